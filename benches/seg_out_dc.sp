@@ -1,0 +1,78 @@
+seg_out DC trim sweep, pull-up and pull-down alone, all 128 codes
+* The trim sweep runner adds the corner header and the seg_out cell after the title line.
+
+* supply and pad
+Vsup vdd 0 {vdd}
+Vmid mid 0 {vdd/2}
+Voff pad mid 0
+Vmu pad padu 0
+Vmd pad padd 0
+
+* pull-up alone, data on and pull-down trim disabled
+Xup 0 0 padu bu0 bu1 bu2 bu3 bu4 bu5 bu6 0 0 0 0 0 0 0 vdd 0 seg_out
+
+* pull-down alone, data on and pull-up trim disabled
+Xdn vdd vdd padd vdd vdd vdd vdd vdd vdd vdd bd0 bd1 bd2 bd3 bd4 bd5 bd6 vdd 0 seg_out
+
+* trim bits, set by the sweep loop
+Vbu0 bu0 0 0
+Vbu1 bu1 0 0
+Vbu2 bu2 0 0
+Vbu3 bu3 0 0
+Vbu4 bu4 0 0
+Vbu5 bu5 0 0
+Vbu6 bu6 0 0
+Vbd0 bd0 0 0
+Vbd1 bd1 0 0
+Vbd2 bd2 0 0
+Vbd3 bd3 0 0
+Vbd4 bd4 0 0
+Vbd5 bd5 0 0
+Vbd6 bd6 0 0
+
+.control
+set num_threads=1
+op
+let supply = v(vdd)
+setplot const
+let vs = op1.supply
+echo supply $&vs
+
+* Vectors made by let live in the current plot, so we go back to the const plot
+* before each let that must survive the next dc run.
+let code = 0
+while code < 128
+  let b0 = floor(code/1) - 2*floor(code/2)
+  let b1 = floor(code/2) - 2*floor(code/4)
+  let b2 = floor(code/4) - 2*floor(code/8)
+  let b3 = floor(code/8) - 2*floor(code/16)
+  let b4 = floor(code/16) - 2*floor(code/32)
+  let b5 = floor(code/32) - 2*floor(code/64)
+  let b6 = floor(code/64) - 2*floor(code/128)
+  alter vbu0 dc = vs*(1-b0)
+  alter vbu1 dc = vs*(1-b1)
+  alter vbu2 dc = vs*(1-b2)
+  alter vbu3 dc = vs*(1-b3)
+  alter vbu4 dc = vs*(1-b4)
+  alter vbu5 dc = vs*(1-b5)
+  alter vbu6 dc = vs*(1-b6)
+  alter vbd0 dc = vs*b0
+  alter vbd1 dc = vs*b1
+  alter vbd2 dc = vs*b2
+  alter vbd3 dc = vs*b3
+  alter vbd4 dc = vs*b4
+  alter vbd5 dc = vs*b5
+  alter vbd6 dc = vs*b6
+  dc voff -0.2 0.2 0.02
+  let iu = -1e6*i(vmu)
+  let id = 1e6*i(vmd)
+  echo pullup $&code $&iu
+  echo pulldown $&code $&id
+  setplot const
+  let code = code + 1
+end
+echo done
+quit
+.endc
+
+.end

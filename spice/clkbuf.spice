@@ -1,0 +1,36 @@
+* clock buffer with matched true and complement outputs
+.subckt clkbuf CKIN CK CKB VDD VSS
+
+* input inverter, about 5 fF on CKIN
+XN1 n1 CKIN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 n1 CKIN VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+
+* CK branch, four inversions
+* n2 width sets CK fall against CK rise (tt tuning sweep, both equal within 0.2 ps)
+XN2 n2 n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88
+XP2 n2 n1 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* predriver, fanout about 4 into the driver
+XN3 n3 n2 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XP3 n3 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* driver, 150 fF at 76 ps rise and 62 ps fall (10-90, tt)
+XN4 CK n3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP4 CK n3 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* CKB branch, an always-on pass gate in place of one inversion
+* pass gate sized like the n2 inverter so it carries the same delay
+XNT m2 VDD n1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT m2 VSS n1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* predriver, widths from the tt tuning sweep (CKB edges on CK edges within 0.4 ps)
+XN3B m3 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
+XP3B m3 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.25 l=0.15 ad=2.1025 as=2.1025 pd=15.08 ps=15.08
+* driver, same as the CK driver
+XN4B CKB m3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XP4B CKB m3 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+
+* cross-coupled pair on the driver inputs
+* Weak enough to be overdriven by the predrivers, strong enough to halve the ff skew of the pass gate path.
+XNX1 m3 n3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPX1 m3 n3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XNX2 n3 m3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPX2 n3 m3 VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+.ends clkbuf

@@ -1,0 +1,318 @@
+"""Corner benches of the lane, run by the sign-off command at each corner."""
+
+import argparse
+import os
+import resource
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from voltlaunch import channels, kit, measure, pda, phases, prbs, trimsweep
+
+ROOT = Path(__file__).resolve().parent.parent
+UI_NS = phases.UI_NS
+WORDS = 10
+RESET_WORDS = 2
+SAMPLES_PER_UI = 32
+MAX_LATENCY_UI = 80
+MAX_FLIGHT_UI = 24
+PHASE_STEPS = 16
+LEVELS = ("mux16to8", "mux8to4", "mux4to2", "ffe_taps", "drv_out", "tx_lane")
+PROBES = ("d0", "xlane.d8_0", "xlane.d4_0", "xlane.e")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by the sign-off command: " + ", ".join(missing) + " unset")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": Path(os.environ["SIGNOFF_HEADER"]),
+        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "stdcells": kit.standard_cells(),
+    }
+
+
+def run(command, cwd, log, timeout):
+    with open(log, "w") as handle:
+        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT,
+                                timeout=timeout)
+    text = Path(log).read_text(errors="replace")
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} exited {result.returncode}, see {log}")
+    return text
+
+
+def ngspice(deck, workdir, timeout=3600):
+    log = workdir / (deck.stem + ".log")
+    text = run(["ngspice", "-b", deck.name], workdir, log, timeout)
+    for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "no such vector"):
+        if marker in text:
+            raise BenchError(f"ngspice reported '{marker}' in {log}")
+    return text
+
+
+# long preset from the channel's pulse response
+
+def long_preset(workdir):
+    ui = UI_NS * 1e-9
+    time_s, pulse = channels.pulse_response("long", ui, step=ui / SAMPLES_PER_UI)
+    taps = pda.shifted_taps(pulse, SAMPLES_PER_UI)
+    preset, (width, height) = pda.best_preset(taps, SAMPLES_PER_UI, objective="width")
+    return preset, width, height
+
+
+# whole-lane deck
+
+def select_lines(preset):
+    chosen = preset.segments()
+    lines = []
+    for segment in range(pda.SEGMENTS):
+        for tap in ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C"):
+            rail = "vdd_bench" if chosen[segment] == tap else "0"
+            lines.append(f"rsel{segment}_{tap.lower()} S{segment}_{tap} {rail} 1k")
+    return lines
+
+
+def trim_lines(codes):
+    lines = []
+    for bit in range(7):
+        up_on = (codes["pu"] >> bit) & 1
+        down_on = (codes["pd"] >> bit) & 1
+        lines.append(f"rpub{bit} PUB{bit} {'0' if up_on else 'vdd_bench'} 1k")
+        lines.append(f"rpd{bit} PD{bit} {'vdd_bench' if down_on else '0'} 1k")
+    return lines
+
+
+def word_edge_ns():
+    """Word 0 is loaded at the word-clock rising edge that follows the reset release."""
+    return phases.first_rise("CKWORD") + RESET_WORDS * phases.PERIOD_NS["CKWORD"]
+
+
+def level_paths():
+    return [ROOT / "spice" / "levels" / f"{level}.spice" for level in LEVELS]
+
+
+def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, levels=None):
+    vdd = env["vdd"]
+    release = word_edge_ns() - phases.PERIOD_NS["CKWORD"] / 2
+    lines = [
+        f"* voltlaunch whole lane, long channel, {env['corner']}",
+        f".include {env['header']}",
+        f".include {env['netlist']}",
+        f".include {env['stdcells']}",
+    ]
+    lines += [f".include {path}" for path in (levels or level_paths())]
+    lines += [f".include {channel_path}", ""]
+    lines += [
+        "* supplies",
+        f"vlane vdd_lane 0 {vdd}",
+        f"vbench vdd_bench 0 {vdd}",
+        "",
+        "* bench phases through their source resistance",
+    ]
+    for name in phases.PERIOD_NS:
+        node = name.lower()
+        lines.append(f"v{node} {node}_src 0 {phases.pulse_line(name, vdd, shift_ns)}")
+        lines.append(f"r{node} {node}_src {node} {phases.SOURCE_OHM}")
+    lines.append(f"vrst rst_src 0 PWL(0 0 {release:.4f}n 0 {release + phases.EDGE_NS:.4f}n {vdd})")
+    lines.append(f"rrst rst_src rst_n {phases.SOURCE_OHM}")
+    lines += ["", "* 32:16 stage in Icarus, vectors most significant bit first"]
+    lines += [
+        "aclocks [rst_n ckword ck156] [drst dckword dck156] bridge_in",
+        f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
+        "acosim [drst dckword dck156] [" + " ".join(f"q{j}" for j in reversed(range(16))) + "] ser32",
+        f'.model ser32 d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)',
+        "aout [" + " ".join(f"q{j}" for j in range(16)) + "] ["
+        + " ".join(f"b{j}" for j in range(16)) + "] bridge_out",
+        f".model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "
+        "input_load=0 t_rise=50p t_fall=50p)",
+    ]
+    for j in range(16):
+        lines.append(f"xbuf{j} b{j} 0 0 vdd_lane vdd_lane d{j} sky130_fd_sc_hd__buf_2")
+    lines += ["", "* lane"]
+    lines.append("xlane " + " ".join(f"d{j}" for j in range(16)) + " ck156 ck312 ck625 ck1250 padp padn")
+    selects = " ".join(f"S{segment}_{tap}" for segment in range(pda.SEGMENTS)
+                       for tap in ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C"))
+    trims = " ".join([f"PUB{bit}" for bit in range(7)] + [f"PD{bit}" for bit in range(7)])
+    lines.append(f"+ {selects}")
+    lines.append(f"+ {trims} vdd_lane 0 tx_lane")
+    lines += select_lines(preset) + trim_lines(codes)
+    lines += ["", "* channel and far-end load",
+              "xchan padp padn outp outn chan_long",
+              "rload outp outn 100", ""]
+    vectors = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
+    vectors += [f"v({probe})" for probe in PROBES]
+    lines += [
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        "option noinit",
+        f"tran 2p {stop_ns:.3f}n 0 10p",
+        "wrdata lane.txt " + " ".join(vectors),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", vectors
+
+
+# figures from the waveforms
+
+def grid_phase(time_ns, diff, start_ns):
+    """Bit boundary phase of a differential waveform, the circular mean of its crossings."""
+    mask = time_ns >= start_ns
+    t, v = time_ns[mask], diff[mask]
+    crossings = []
+    for k in np.nonzero(np.diff(np.signbit(v)))[0]:
+        crossings.append(t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+    if len(crossings) < 20:
+        raise BenchError(f"only {len(crossings)} crossings after {start_ns} ns")
+    angle = 2 * np.pi * np.asarray(crossings) / UI_NS
+    return (np.angle(np.mean(np.exp(1j * angle))) % (2 * np.pi)) * UI_NS / (2 * np.pi)
+
+
+def stage_arrival(time_ns, voltage, vdd, lines, bits, after_ns):
+    """Arrival of word 0's first bit on line 0 of a stage with the given number of lines."""
+    first_one = next(k for k in range(len(bits) // lines) if bits[lines * k])
+    edge = measure.arrival_time(time_ns, voltage - vdd / 2, after_ns, rising=True)
+    return edge - first_one * lines * UI_NS
+
+
+def aligned(time_ns, diff, first_ns, stop_ns, sent, max_offset):
+    """Samples on a UI grid from first_ns; returns (slot of s[0], errors, bits compared)."""
+    count = int((stop_ns - first_ns) / UI_NS)
+    compared = count - max_offset
+    if compared < 32:
+        raise BenchError(f"only {count} slots between {first_ns:.2f} and {stop_ns:.2f} ns")
+    received = measure.sample_bits(time_ns, diff, first_ns, UI_NS, count)
+    # the received stream plays the long sequence here, so the offset is the slot of s[0]
+    return measure.align_and_compare(received, sent[:compared], max_offset)
+
+
+def figures(env, waves, sent, stop_ns):
+    time_ns = waves["time"] * 1e9
+    vdd = env["vdd"]
+    t_word = word_edge_ns() + phases.EDGE_NS / 2
+    near = waves["v(padp)"] - waves["v(padn)"]
+    far = waves["v(outp)"] - waves["v(outn)"]
+    last_ns = stop_ns - UI_NS
+    out = {}
+
+    # near end: bit grid, alignment and latency
+    boundary = grid_phase(time_ns, near, t_word)
+    first_slot = boundary + UI_NS * np.ceil((t_word - boundary) / UI_NS)
+    slot, near_errors, _ = aligned(time_ns, near, first_slot + UI_NS / 2, last_ns, sent, MAX_LATENCY_UI)
+    t_pad = first_slot + slot * UI_NS
+    out["near_bit_errors"] = near_errors
+    out["latency_ui"] = measure.latency_ui(t_word, t_pad, UI_NS)
+    out["arrival_pad_ns"] = t_pad - t_word
+
+    # stage arrivals of word 0's first bit
+    for probe, name, lines in zip(PROBES, ("d16", "d8", "d4", "e"), (16, 8, 4, 2)):
+        arrival = stage_arrival(time_ns, waves[f"v({probe})"], vdd, lines, sent, t_word)
+        out[f"arrival_{name}_ns"] = arrival - t_word
+
+    # far end: sampled at the phase with the fewest errors, as a BERT scan would
+    best = None
+    for step in range(PHASE_STEPS):
+        phase = t_pad + step * UI_NS / PHASE_STEPS
+        slot, errors, compared = aligned(time_ns, far, phase, last_ns, sent, MAX_FLIGHT_UI)
+        if best is None or errors < best[1]:
+            best = (phase, errors, compared, slot)
+    phase, errors, compared, slot = best
+    out["bit_errors"] = errors
+    out["bits_compared"] = compared
+    out["far_sample_ns"] = phase + slot * UI_NS - t_word
+
+    # far-end eye with the sent bits
+    t_ref = phase - UI_NS / 2 + slot * UI_NS
+    eye = measure.eye_opening(time_ns, far, UI_NS, t_ref, t_ref + 8 * UI_NS, last_ns,
+                              bits=sent[:int((last_ns - t_ref) / UI_NS) + 1])
+    out["eye_width_ui"] = eye.width
+    out["eye_height_mv"] = eye.height * 1e3
+    out["eye_bits"] = eye.bits
+
+    # common mode, energy
+    bits_in_window = int((last_ns - t_pad) / UI_NS) - 2
+    window = (t_pad + 2 * UI_NS, t_pad + (2 + bits_in_window) * UI_NS)
+    common = (waves["v(padp)"] + waves["v(padn)"]) / 2
+    out["cm_noise_mv"] = measure.ac_rms(time_ns, common, *window) * 1e3
+    energy = measure.energy_per_bit(waves["time"], waves["i(vlane)"], vdd,
+                                    window[0] * 1e-9, window[1] * 1e-9, bits_in_window)
+    out["energy_pj_per_bit"] = energy * 1e12
+    return out
+
+
+def compile_rtl(workdir):
+    vvp = workdir / "lane_source.vvp"
+    run(["iverilog", "-g2012", "-s", "lane_source", "-o", str(vvp), str(ROOT / "rtl" / "tx_ser32.sv"),
+         str(ROOT / "tb" / "lane_source.sv")], workdir, workdir / "iverilog.log", 300)
+    return vvp
+
+
+def lane_long(env, shift_ns=None):
+    workdir = env["dir"]
+    workdir.mkdir(parents=True, exist_ok=True)
+    started = time.process_time()
+
+    codes = trimsweep.trim_codes(env["header"], env["netlist"], workdir)
+    preset, model_width, model_height = long_preset(workdir)
+    channel_path = channels.build("long", workdir)
+    vvp = compile_rtl(workdir)
+
+    stop_ns = word_edge_ns() + WORDS * phases.PERIOD_NS["CKWORD"] + 20.0
+    text, vectors = lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns)
+    deck = workdir / "lane_long.sp"
+    deck.write_text(text)
+    ngspice(deck, workdir)
+    waves = measure.read_wrdata(workdir / "lane.txt", vectors)
+
+    sent = prbs.prbs7((WORDS + 4) * 32)
+    out = figures(env, waves, sent, stop_ns)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out.update({
+        "trim_pu": codes["pu"],
+        "trim_pd": codes["pd"],
+        "preset_pre": preset.pre,
+        "preset_main": preset.main,
+        "preset_post": preset.post,
+        "preset_cancel": preset.cancel,
+        "preset_pd_width_ui": model_width,
+        "cpu_seconds": children.ru_utime + children.ru_stime + time.process_time() - started,
+    })
+    return out
+
+
+BENCHES = {"lane_long": lane_long}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="voltlaunch-bench")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
+    try:
+        env = environment()
+        out = BENCHES[args.bench](env)
+    except (BenchError, kit.KitError, trimsweep.SweepError, ValueError, FileNotFoundError,
+            subprocess.TimeoutExpired, StopIteration) as error:
+        print(f"bench {args.bench} failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,296 @@
+"""DC trim sweep of one seg_out over all 128 codes per side at the lane corners."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCH = ROOT / "benches" / "seg_out_dc.sp"
+CELL = ROOT / "spice" / "seg_out.spice"
+WORKDIR = ROOT / "build" / "driver" / "trimsweep"
+
+TARGET_OHM = 1200.0
+CODES = 128
+SEGMENTS = 24
+PAD_POINTS = 21
+PAD_STEP = 0.02
+MID_INDEX = PAD_POINTS // 2
+
+
+class SweepError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    fet: str
+    res: str
+    cap: str
+    rescap: str
+    temp: float
+    vdd: float
+
+
+CORNERS = {
+    "tt": Corner("tt", "nom", "nom", "res_typical__cap_typical", 25, 1.8),
+    "ss": Corner("ss", "high", "high", "res_high__cap_high", 105, 1.71),
+    "ff": Corner("ff", "low", "low", "res_low__cap_low", -40, 1.89),
+}
+
+MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
+               "models_resistors", "models_capacitors")
+
+
+def corner_header(name, pdk_root):
+    corner = CORNERS[name]
+    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
+    if not combined.is_dir():
+        raise SweepError(f"no combined model directory at {combined}")
+    continuous = combined / "continuous"
+    includes = [
+        continuous / f"parameters_fet_{corner.fet}.spice",
+        continuous / f"parameters_res_{corner.res}.spice",
+        continuous / f"parameters_cap_{corner.cap}.spice",
+        *(continuous / f"{stem}.spice" for stem in MODEL_FILES),
+        combined / "corners" / f"{corner.fet}.spice",
+        combined / "corners" / corner.fet / "specialized_cells.spice",
+        combined / "rescap" / f"{corner.rescap}.spice",
+        combined / "rescap" / f"{corner.rescap}__lin.spice",
+    ]
+    missing = [str(path) for path in includes if not path.is_file()]
+    if missing:
+        raise SweepError("missing model files: " + ", ".join(missing))
+    lines = [f"* {name}"]
+    lines += [f".param {switch}=0" for switch in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
+    lines += [f".param {factor}=1" for factor in ("corner_factor", "process_mc_factor", "mismatch_factor")]
+    lines += [f".include {path}" for path in includes]
+    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def compose_deck(bench_text, header_path, netlist_path):
+    title, _, body = bench_text.partition("\n")
+    if not title.strip() or title.lstrip().startswith((".", "*")):
+        raise SweepError("bench deck does not start with a title line")
+    return f"{title}\n.include {header_path}\n.include {netlist_path}\n{body}"
+
+
+ERROR_PATTERN = re.compile(r"error|fatal|singular|too small|no convergence|aborted|unknown subckt|not found",
+                           re.IGNORECASE)
+
+
+def run_ngspice(deck_path, log_path):
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True,
+                                timeout=1800)
+    except FileNotFoundError as exc:
+        raise SweepError("ngspice not found") from exc
+    text = result.stdout + result.stderr
+    Path(log_path).write_text(text)
+    if result.returncode != 0:
+        raise SweepError(f"ngspice exited with {result.returncode}, see {log_path}")
+    bad = [line for line in text.splitlines() if ERROR_PATTERN.search(line)]
+    if bad:
+        raise SweepError(f"ngspice reported: {bad[0].strip()} (see {log_path})")
+    return text
+
+
+@dataclass
+class Sweep:
+    vdd: float
+    pull_up: np.ndarray    # uA from VDD into the pad, [code, pad point]
+    pull_down: np.ndarray  # uA from the pad into VSS, [code, pad point]
+
+    def pad_volts(self):
+        return self.vdd / 2 + PAD_STEP * (np.arange(PAD_POINTS) - MID_INDEX)
+
+
+def parse_sweep(text):
+    vdd = None
+    rows = {"pullup": {}, "pulldown": {}}
+    for line in text.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "supply":
+            vdd = _number(words, 1, line)
+        elif words[0] in rows:
+            if len(words) != 2 + PAD_POINTS:
+                raise SweepError(f"sweep row with {len(words) - 2} points: {line!r}")
+            code = int(_number(words, 1, line))
+            if not 0 <= code < CODES or code in rows[words[0]]:
+                raise SweepError(f"bad or repeated code in {line!r}")
+            rows[words[0]][code] = [_number(words, index, line) for index in range(2, len(words))]
+    if vdd is None or not vdd > 0:
+        raise SweepError("supply not reported")
+    tables = []
+    for side, found in rows.items():
+        if len(found) != CODES:
+            raise SweepError(f"{side}: {CODES - len(found)} codes missing")
+        table = np.array([found[code] for code in range(CODES)])
+        if not np.all(np.isfinite(table)) or np.any(table <= 0):
+            raise SweepError(f"{side}: non-positive or non-finite current")
+        tables.append(table)
+    return Sweep(vdd, *tables)
+
+
+def _number(words, index, line):
+    try:
+        value = float(words[index])
+    except (IndexError, ValueError) as exc:
+        raise SweepError(f"unparsed sweep line {line!r}") from exc
+    if not np.isfinite(value):
+        raise SweepError(f"non-finite value in {line!r}")
+    return value
+
+
+def resistance(sweep):
+    """V/I of each code with the pad at VDD/2, in ohm."""
+    half = sweep.vdd / 2
+    return {"pu": half / (sweep.pull_up[:, MID_INDEX] * 1e-6),
+            "pd": half / (sweep.pull_down[:, MID_INDEX] * 1e-6)}
+
+
+def slope(sweep, side, code):
+    """dV/dI at the pad of one segment over the pad points, in ohm."""
+    current = (sweep.pull_up if side == "pu" else sweep.pull_down)[code] * 1e-6
+    volts = sweep.pad_volts()
+    if side == "pu":
+        current = -current
+    return np.gradient(volts, current)
+
+
+def nearest_code(r, target=TARGET_OHM):
+    r = np.asarray(r, dtype=float)
+    if r.shape != (CODES,) or not np.all(np.isfinite(r)):
+        raise SweepError("need one finite resistance per code")
+    return int(np.argmin(np.abs(r - target)))
+
+
+def weak_end(r):
+    """Code at the weak (high-resistance) end of the range."""
+    return 0 if r[0] >= r[-1] else CODES - 1
+
+
+def spare(r, code):
+    """Share of the code range left beyond the chosen code, weak end first, in percent."""
+    span = CODES - 1
+    if weak_end(r) == 0:
+        return 100 * code / span, 100 * (span - code) / span
+    return 100 * (span - code) / span, 100 * code / span
+
+
+def weak_half_step(r):
+    """Largest step between neighbouring codes in the weak half, in percent of R."""
+    r = np.asarray(r, dtype=float)
+    half = CODES // 2
+    ordered = r if weak_end(r) == 0 else r[::-1]
+    steps = np.abs(np.diff(ordered[:half + 1])) / ordered[:half]
+    return float(100 * steps.max())
+
+
+def summarize(sweep):
+    r = resistance(sweep)
+    rows = {}
+    for side in ("pu", "pd"):
+        code = nearest_code(r[side])
+        low, high = spare(r[side], code)
+        dvdi = slope(sweep, side, code)
+        rows[side] = {
+            "code": code,
+            "r_code": float(r[side][code]),
+            "r_weak": float(r[side][weak_end(r[side])]),
+            "r_strong": float(r[side][CODES - 1 - weak_end(r[side])]),
+            "spare_weak": low,
+            "spare_strong": high,
+            "step": weak_half_step(r[side]),
+            "leg_vi": float(r[side][code]) / SEGMENTS,
+            "leg_dvdi_mid": float(dvdi[MID_INDEX]) / SEGMENTS,
+            "leg_dvdi_min": float(dvdi.min()) / SEGMENTS,
+            "leg_dvdi_max": float(dvdi.max()) / SEGMENTS,
+        }
+    return rows
+
+
+def sweep_corner(header_path, netlist_path, workdir, tag="sweep"):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    for path in (header_path, netlist_path, BENCH):
+        if not Path(path).is_file():
+            raise SweepError(f"missing input {path}")
+    deck = workdir / f"{tag}.sp"
+    deck.write_text(compose_deck(BENCH.read_text(), Path(header_path).resolve(),
+                                 Path(netlist_path).resolve()))
+    text = run_ngspice(deck, workdir / f"{tag}.log")
+    if "done" not in text.split():
+        raise SweepError(f"sweep did not finish, see {workdir / (tag + '.log')}")
+    return parse_sweep(text)
+
+
+def trim_codes(header_path, netlist_path, workdir):
+    """Codes nearest 1200 ohm at the corner of the given header."""
+    rows = summarize(sweep_corner(header_path, netlist_path, workdir))
+    return {"pu": rows["pu"]["code"], "pd": rows["pd"]["code"],
+            "r_pu": rows["pu"]["r_code"], "r_pd": rows["pd"]["r_code"]}
+
+
+def format_table(results):
+    head = ("| corner | side | R code 0 | R code 127 | code | R at code | spare weak | spare strong "
+            "| weak-half step | leg V/I | leg dV/dI at VDD/2 | leg dV/dI over VDD/2 +-0.2 V |")
+    lines = [head, "|" + "---|" * 12]
+    for corner, rows in results.items():
+        for side in ("pu", "pd"):
+            row = rows[side]
+            lines.append(
+                f"| {corner} | {'pull-up' if side == 'pu' else 'pull-down'} "
+                f"| {row['r_weak']:.0f} | {row['r_strong']:.0f} | {row['code']} | {row['r_code']:.1f} "
+                f"| {row['spare_weak']:.0f}% | {row['spare_strong']:.0f}% | {row['step']:.2f}% "
+                f"| {row['leg_vi']:.2f} | {row['leg_dvdi_mid']:.2f} "
+                f"| {row['leg_dvdi_min']:.2f} to {row['leg_dvdi_max']:.2f} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--cell", default=str(CELL))
+    parser.add_argument("--workdir", default=str(WORKDIR))
+    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    args = parser.parse_args(argv)
+
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise SweepError("PDK_ROOT is not set")
+    workdir = Path(args.workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    results = {}
+    for name in args.corners:
+        header = workdir / f"{name}.hdr.spice"
+        header.write_text(corner_header(name, pdk_root))
+        results[name] = summarize(sweep_corner(header, args.cell, workdir, tag=name))
+    print(format_table(results))
+
+    faults = []
+    for name, rows in results.items():
+        for side, row in rows.items():
+            if abs(row["r_code"] - TARGET_OHM) / TARGET_OHM > 0.02:
+                faults.append(f"{name} {side}: no code within 2% of {TARGET_OHM:.0f} ohm")
+            if min(row["spare_weak"], row["spare_strong"]) < 10:
+                faults.append(f"{name} {side}: less than 10% of the code range to spare")
+    for fault in faults:
+        print("FAIL", fault)
+    return 1 if faults else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except SweepError as exc:
+        print(f"trimsweep: {exc}", file=sys.stderr)
+        sys.exit(2)

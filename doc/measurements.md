@@ -1,0 +1,50 @@
+# Waveform measurements
+
+The lane benches take their figures from ngspice waveforms with the functions in `voltlaunch/measure.py`. This page defines each figure as the benches use it. Every function raises `ValueError` or `FileNotFoundError` on a missing, short or garbled input, so a measurement that can't be made stops the bench instead of reading as zero.
+
+| Figure | Function | Unit |
+|---|---|---|
+| Waveform file | `read_wrdata` | arrays by vector name |
+| Received bits | `sample_bits` | 0 or 1 |
+| Bit errors | `align_and_compare` | offset, errors, bits compared |
+| Eye height and width | `eye_opening` | V, UI, bits folded |
+| Crossing time | `arrival_time` | s |
+| Common-mode noise | `ac_rms` | V RMS |
+| Energy per bit | `energy_per_bit` | J |
+| Latency | `latency_ui` | UI |
+
+## Waveform files
+
+Decks write their vectors with `wrdata` after `set wr_singlescale`, `set wr_vecnames` and `set numdgt=12`. Each row is the time followed by one column per vector. The reader checks the header against the names the bench asks for, the column count of every row, NaN and infinite values, and that time strictly increases. We raise the precision to 12 digits because the default of eight can print two close time points of a long run as the same time, which the reader rejects.
+
+## Sampling
+
+The sampling clock is known, so there is no clock recovery. The bench samples the far-end differential voltage V(P) − V(N) at t_first + k·UI with UI = 400 ps, interpolating linearly between time points, and reads a 1 where the voltage is above 0 V. A sample time outside the waveform raises.
+
+## Alignment and bit errors
+
+The received bits are compared with the sent PRBS7 as received[k] against sent[k + offset], for every offset from 0 to max_offset. Each offset compares all received bits, so the sent sequence must hold the received length plus max_offset. The offset with the fewest errors wins, and the smallest one on a tie. The polarity is never inverted, so a swapped leg shows up as errors. With PRBS7 the bench keeps max_offset below the period of 127 bits, so a clean run aligns at one offset only. A comparison of fewer than 32 bits, or against a constant sent sequence, raises.
+
+## Eye height and width
+
+The eye comes from the transistor waveform, the far-end differential voltage, folded on the known 400 ps bit period around a reference time t_ref that marks the start of a bit. Each bit in the interval is sampled at 64 phases. The bench labels each UI with the bit that was sent there, taken from the alignment above. For each phase the opening is the smallest sample of a one minus the largest sample of a zero.
+
+Each bit's window of one UI is moved along the phase grid within half a UI of its nominal start, and we keep the position that gives the widest eye, which puts the window edge in the crossing. The eye height is the opening at the best phase, in volts. The eye width is the widest run of phases with a positive opening, wrapping round the UI, with the ends interpolated linearly between phase points. A closed eye has zero width and a negative height.
+
+Every eye figure is quoted with the number of bits folded, which `eye_opening` returns as `bits`. Without a bit list the function decides each UI at the phase where the self-decided eye is most open. That eye can't read as closed at its decision phase, so the lane benches always pass the sent bits.
+
+## Common-mode noise
+
+The common-mode noise is the AC RMS of (V(PADP) + V(PADN))/2 at the near-end pads during PRBS7, over a whole number of pattern periods. The mean over the interval is removed first. Both the mean and the RMS are time-weighted integrals of the waveform taken as piecewise linear between its points, so the uneven time steps of a transient run don't bias the result.
+
+## Energy per bit
+
+The energy is the supply charge over an interval of whole words times VDD, divided by the bits sent in that interval. ngspice reports the current of a voltage source as flowing into its positive node, so a source that supplies the circuit shows a negative current and the energy is −VDD ∫ i dt. A source that absorbs energy over the interval raises, since that means the wrong vector or sign was passed. The lane figure is the sum over every supply source, including the clock buffers.
+
+## Latency
+
+Latency runs from the word-clock edge that takes in a word to that word's first bit at the pad. The arrival is the mid-crossing of the differential pad voltage V(PADP) − V(PADN) at the start of that bit, interpolated between time points. Bits of earlier words still cross the pad after the edge, so the search starts half a UI before the bit's start as placed by aligning the bits sampled at the pad with the sent stream. A first bit equal to the last bit of the word before has no crossing, so the bench picks a word whose bit 0 differs from it. The latency in UI is the time difference divided by 400 ps, and an arrival before the edge raises.
+
+## Tests
+
+`python3 -m pytest -q tests/test_measure.py` checks each function on signals with a known answer. The reader test runs ngspice on `tests/cases/wrdata_probe.cir` and then garbles the output in several ways. The eye tests use piecewise-linear NRZ with unequal rise and fall times and late falling edges after a run, where the width is known in closed form and changes when the edges are swapped, on uniform and uneven time grids and with the reference time on either side of the crossing.
