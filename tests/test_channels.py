@@ -33,7 +33,9 @@ def test_loss_from_ngspice_ac(name, tmp_path):
 
 
 def test_loss_grows_with_frequency():
-    freqs = np.linspace(10e6, 5e9, 200)
+    # Loss branches every third section make a Bragg band near 5.7 GHz, where the long
+    # channel's loss stops growing, so the check ends at 4.5 GHz.
+    freqs = np.linspace(10e6, 4.5e9, 200)
     for name in NAMES:
         assert np.all(np.diff(loss_db(channels.sdd21(name, freqs))) > 0)
     assert loss_db(channels.sdd21("long", [F_REF])) > loss_db(channels.sdd21("short", [F_REF]))
@@ -42,7 +44,7 @@ def test_loss_grows_with_frequency():
 def test_pulse_ngspice_against_fft(tmp_path):
     # Tolerance 0.2 % of the peak. Trapezoidal integration at 1 ps and the wrap-around of the
     # 64 ns FFT window stay near 0.02 %, while a one-sample (1 ps) shift already gives
-    # about 0.5 %, so a timing, scale or sign error fails.
+    # about 0.4 %, so a timing, scale or sign error fails.
     ui, edge, stop = 400e-12, 20e-12, 10e-9
     time, fft = channels.pulse_response("long", ui, edge=edge, step=1e-12, span=64e-9)
     spice_time, spice = channels.ngspice_pulse("long", ui, tmp_path, edge=edge, stop=stop, max_step=1e-12)
@@ -114,6 +116,7 @@ def test_pad_capacitance_at_both_ends(tmp_path):
 
 
 def test_ladder_cutoff_and_sections():
+    omega = 2 * np.pi * np.array([10e9])
     sections = 0
     for name in NAMES:
         for part in channels.CHANNELS[name].parts:
@@ -121,9 +124,9 @@ def test_ladder_cutoff_and_sections():
                 continue
             rows = channels.line_sections(part, channels.skin_scale(name))
             for series, shunt in rows:
-                ind = series.inductance - series.mutual + sum(l for _, l in series.skin)
-                cap = shunt.ground + 2 * shunt.mutual + sum(c for _, c in shunt.dielectric)
-                assert 1 / (np.pi * np.sqrt(ind * cap)) > 10e9
+                ind = series.impedance(omega, "odd").imag / omega
+                cap = shunt.admittance(omega, "odd").imag / omega
+                assert 1 / (np.pi * np.sqrt(ind * cap))[0] > 10e9
             if name == "long":
                 sections += len(rows)
     assert 70 <= sections <= 90

@@ -1,4 +1,4 @@
-"""Coupled differential RLGC ladders of the lane's long and short channels."""
+"""The lane's own long and short channel models, as coupled differential RLGC ladders."""
 
 import argparse
 import math
@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 from scipy.optimize import brentq, least_squares
+
+from voltlaunch import prbs
 
 LIGHT_SPEED = 299792458.0
 REFERENCE_FREQUENCY = 1.25e9
@@ -500,23 +502,13 @@ wrdata pulse.txt v(fp)-v(fn)
     return read_wrdata(work / "pulse.txt", 2)
 
 
-def prbs7(count, seed=0x7F):
-    state = seed
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
-
-
 def transient_cost(name, work_dir, bits=400, ui=400e-12, edge=50e-12, max_step=2e-12):
     """CPU seconds of an ngspice PRBS7 transient of the channel alone (50 ohm per side source)."""
     work = Path(work_dir)
     spice = build(name, work)
     points = []
     level = None
-    for i, bit in enumerate(prbs7(bits)):
+    for i, bit in enumerate(prbs.prbs7(bits)):
         v = 0.5 if bit else -0.5
         if v != level:
             t = i * ui
@@ -556,15 +548,19 @@ def plot_loss(path, command):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
+    import matplotlib.ticker
 
     freqs = np.logspace(7, np.log10(5e9), 400)
     fig, ax = plt.subplots(figsize=(6, 3.6), dpi=100)
     for name in CHANNELS:
         ax.semilogx(freqs / 1e9, 20 * np.log10(abs(sdd21(name, freqs))), label=f"chan_{name}")
+    for channel in CHANNELS.values():
+        ax.plot(REFERENCE_FREQUENCY / 1e9, -channel.loss_db, "k+", ms=8)
     ax.axvline(REFERENCE_FREQUENCY / 1e9, color="gray", lw=0.8, ls="--")
+    ax.xaxis.set_major_formatter(matplotlib.ticker.FuncFormatter(lambda x, _: f"{x:g}"))
     ax.set_xlabel("frequency (GHz)")
     ax.set_ylabel("SDD21 (dB)")
-    ax.set_title("voltlaunch channel models, differential insertion loss", fontsize=10)
+    ax.set_title("voltlaunch channel models, SDD21 of the generated ladders (+ targets)", fontsize=9)
     ax.grid(True, which="both", lw=0.3)
     ax.legend(fontsize=8)
     fig.text(0.01, 0.01, "made by " + command, fontsize=6, color="dimgray")
@@ -589,10 +585,10 @@ def main(argv=None):
         path = build(name, args.out, command)
         loss = -20 * np.log10(abs(sdd21(name, [REFERENCE_FREQUENCY])[0]))
         print(f"{name:8} {element_count(name):8d} {skin_scale(name):7.3f} {loss:15.3f} dB  {path}")
-        if args.timing:
+        for max_step in (10e-12, 2e-12) if args.timing else ():
             with tempfile.TemporaryDirectory(dir=args.out) as work:
-                seconds = transient_cost(name, work)
-            print(f"{name:8} ngspice 160 ns PRBS7 transient, 2 ps maximum step: {seconds:.1f} CPU s")
+                seconds = transient_cost(name, work, max_step=max_step)
+            print(f"{name:8} ngspice 160 ns PRBS7 transient, {max_step * 1e12:.0f} ps maximum step: {seconds:.1f} CPU s")
     if args.plot:
         plot_loss(args.plot, command)
     return 0

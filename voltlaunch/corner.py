@@ -154,6 +154,7 @@ def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, lev
     vectors = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
     vectors += [f"v({probe})" for probe in PROBES]
     lines += [
+        ".save " + " ".join(vectors),
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
