@@ -22,13 +22,13 @@ def behavioural_run(tmp_path_factory):
     codes = {"pu": 64, "pd": 64}
     source_vvp = corner.compile_rtl(workdir)
     channel = channels.build("long", workdir)
-    stop_ns = corner.word_edge_ns() + corner.WORDS * 12.8 + 20.0
+    stop_ns = corner.word_edge_ns() + corner.RUN_AFTER_WORD_NS
     text, vectors = corner.lane_deck(env, codes, preset, channel, source_vvp, stop_ns, levels=[level])
     deck = workdir / "lane_behav.sp"
     deck.write_text(text)
     corner.ngspice(deck, workdir)
     waves = corner.measure.read_wrdata(workdir / "lane.txt", vectors)
-    return corner.figures(env, waves, prbs.prbs7((corner.WORDS + 4) * 32), stop_ns)
+    return corner.figures(env, waves, prbs.prbs7(corner.SENT_BITS), stop_ns)
 
 
 def test_behavioural_lane_carries_prbs7(behavioural_run):

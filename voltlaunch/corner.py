@@ -14,10 +14,12 @@ from voltlaunch import channels, kit, measure, pda, phases, prbs, trimsweep
 
 ROOT = Path(__file__).resolve().parent.parent
 UI_NS = phases.UI_NS
-WORDS = 10
-RESET_WORDS = 2
+RESET_WORDS = 1
+RUN_AFTER_WORD_NS = 134.0
 SAMPLES_PER_UI = 32
+SUPPLY_RAMP_NS = 0.5
 MAX_LATENCY_UI = 80
+SENT_BITS = 14 * 32
 MAX_FLIGHT_UI = 24
 PHASE_STEPS = 16
 LEVELS = ("mux16to8", "mux8to4", "mux4to2", "ffe_taps", "drv_out", "tx_lane")
@@ -115,9 +117,9 @@ def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, lev
     lines += [f".include {path}" for path in (levels or level_paths())]
     lines += [f".include {channel_path}", ""]
     lines += [
-        "* supplies",
-        f"vlane vdd_lane 0 {vdd}",
-        f"vbench vdd_bench 0 {vdd}",
+        "* supplies, ramped because the run starts from zero without an operating point",
+        f"vlane vdd_lane 0 PWL(0 0 {SUPPLY_RAMP_NS}n {vdd})",
+        f"vbench vdd_bench 0 PWL(0 0 {SUPPLY_RAMP_NS}n {vdd})",
         "",
         "* bench phases through their source resistance",
     ]
@@ -153,7 +155,11 @@ def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, lev
               "rload outp outn 100", ""]
     vectors = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
     vectors += [f"v({probe})" for probe in PROBES]
+    # KLU and a 25 ps step ceiling halve the transient time of the 48 segments against
+    # Sparse and 10 ps; the operating point is skipped because gmin stepping on this
+    # netlist took minutes.
     lines += [
+        ".option klu",
         ".save " + " ".join(vectors),
         ".control",
         "set num_threads=1",
@@ -161,7 +167,7 @@ def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, lev
         "set wr_vecnames",
         "set numdgt=12",
         "option noinit",
-        f"tran 2p {stop_ns:.3f}n 0 10p",
+        f"tran 10p {stop_ns:.3f}n 0 25p uic",
         "wrdata lane.txt " + " ".join(vectors),
         ".endc",
         ".end",
@@ -273,14 +279,14 @@ def lane_long(env, shift_ns=None):
     channel_path = channels.build("long", workdir)
     vvp = compile_rtl(workdir)
 
-    stop_ns = word_edge_ns() + WORDS * phases.PERIOD_NS["CKWORD"] + 20.0
+    stop_ns = word_edge_ns() + RUN_AFTER_WORD_NS
     text, vectors = lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns)
     deck = workdir / "lane_long.sp"
     deck.write_text(text)
     ngspice(deck, workdir)
     waves = measure.read_wrdata(workdir / "lane.txt", vectors)
 
-    sent = prbs.prbs7((WORDS + 4) * 32)
+    sent = prbs.prbs7(SENT_BITS)
     out = figures(env, waves, sent, stop_ns)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     out.update({

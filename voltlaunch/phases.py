@@ -12,13 +12,16 @@ PERIOD_NS = {
     "CKWORD": 12.8,
 }
 
-# rising edge of each bench phase after a 1.25 GHz rising edge
+# Rising edge of each bench phase after a 1.25 GHz rising edge. Each boundary puts the
+# data change half way between capture edges at tt, from the mux tree bench's delays
+# (clkbuf about 220 ps, ser2 clock to output about 90 ps), and E and O change about 200 ps
+# after the 1.25 GHz clock inside ffe_taps rises.
 RISE_NS = {
     "CK1250": 0.0,
-    "CK625": 0.0,
-    "CK312": 0.0,
-    "CK156": 0.0,
-    "CKWORD": 0.0,
+    "CK625": 0.110,
+    "CK312": 0.812,
+    "CK156": 2.312,
+    "CKWORD": 2.312,
 }
 
 # the whole table is laid after this much settling time

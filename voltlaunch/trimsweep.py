@@ -1,8 +1,9 @@
-"""DC trim sweep of one seg_out over all 128 codes per side at the lane corners."""
+"""Trim sweep of one seg_out over all 128 codes per side at the lane corners, and the drv_out transient."""
 
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -14,6 +15,11 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "seg_out_dc.sp"
 CELL = ROOT / "spice" / "seg_out.spice"
 WORKDIR = ROOT / "build" / "driver" / "trimsweep"
+TRAN_BENCH = ROOT / "benches" / "drv_out_tran.sp"
+TRAN_CELLS = [ROOT / "spice" / name for name in
+              ("seg_sel.spice", "predrv.spice", "seg_out.spice", "levels/drv_out.spice")]
+TRAN_RESULTS = ("swing_v", "p_rise_s", "p_fall_s", "n_rise_s", "n_fall_s",
+                "skew_rise_s", "skew_fall_s", "supply_power_w")
 
 TARGET_OHM = 1200.0
 CODES = 128
@@ -74,21 +80,31 @@ def corner_header(name, pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def compose_deck(bench_text, header_path, netlist_path):
+def compose_deck(bench_text, header_path, netlist_paths):
     title, _, body = bench_text.partition("\n")
     if not title.strip() or title.lstrip().startswith((".", "*")):
         raise SweepError("bench deck does not start with a title line")
-    return f"{title}\n.include {header_path}\n.include {netlist_path}\n{body}"
+    if isinstance(netlist_paths, (str, Path)):
+        netlist_paths = [netlist_paths]
+    includes = "".join(f".include {path}\n" for path in netlist_paths)
+    return f"{title}\n.include {header_path}\n{includes}{body}"
 
+
+# The kit's ngspice start-up settings. With them the sky130 device subcircuits of drv_out
+# load in seconds instead of minutes, and the trim sweep currents move by less than 0.05%.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 ERROR_PATTERN = re.compile(r"error|fatal|singular|too small|no convergence|aborted|unknown subckt|not found",
                            re.IGNORECASE)
 
 
 def run_ngspice(deck_path, log_path):
+    """Run one deck in batch mode and return its output, refusing any error."""
+    rundir = Path(deck_path).parent
+    (rundir / ".spiceinit").write_text(SPICEINIT)
     try:
-        result = subprocess.run(["ngspice", "-b", str(deck_path)], capture_output=True, text=True,
-                                timeout=1800)
+        result = subprocess.run(["ngspice", "-b", Path(deck_path).name], capture_output=True, text=True,
+                                timeout=1800, cwd=rundir)
     except FileNotFoundError as exc:
         raise SweepError("ngspice not found") from exc
     text = result.stdout + result.stderr
@@ -195,6 +211,14 @@ def weak_half_step(r):
     return float(100 * steps.max())
 
 
+def step_at(r, code):
+    """Larger of the two steps next to a code, in percent of R."""
+    r = np.asarray(r, dtype=float)
+    steps = [abs(r[other] - r[code]) / max(r[other], r[code])
+             for other in (code - 1, code + 1) if 0 <= other < CODES]
+    return float(100 * max(steps))
+
+
 def summarize(sweep):
     r = resistance(sweep)
     rows = {}
@@ -210,6 +234,7 @@ def summarize(sweep):
             "spare_weak": low,
             "spare_strong": high,
             "step": weak_half_step(r[side]),
+            "step_code": step_at(r[side], code),
             "leg_vi": float(r[side][code]) / SEGMENTS,
             "leg_dvdi_mid": float(dvdi[MID_INDEX]) / SEGMENTS,
             "leg_dvdi_min": float(dvdi.min()) / SEGMENTS,
@@ -240,20 +265,71 @@ def trim_codes(header_path, netlist_path, workdir):
             "r_pu": rows["pu"]["r_code"], "r_pd": rows["pd"]["r_code"]}
 
 
+def parse_results(text, names):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0] == "result":
+            if len(words) != 3 or words[1] in found:
+                raise SweepError(f"bad result line {line!r}")
+            found[words[1]] = _number(words, 2, line)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SweepError("missing results: " + ", ".join(missing))
+    return found
+
+
+def standard_cells(pdk_root):
+    path = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise SweepError(f"missing standard cell netlist {path}")
+    return path
+
+
+def drv_tran(header_path, cell_paths, workdir):
+    """Transient of drv_out with FFE off; returns its results and the CPU seconds of ngspice."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    for path in (header_path, TRAN_BENCH, *cell_paths):
+        if not Path(path).is_file():
+            raise SweepError(f"missing input {path}")
+    deck = workdir / "drv_out_tran.sp"
+    deck.write_text(compose_deck(TRAN_BENCH.read_text(), Path(header_path).resolve(),
+                                 [Path(path).resolve() for path in cell_paths]))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    text = run_ngspice(deck, workdir / "drv_out_tran.log")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return parse_results(text, TRAN_RESULTS), cpu
+
+
 def format_table(results):
     head = ("| corner | side | R code 0 | R code 127 | code | R at code | spare weak | spare strong "
-            "| weak-half step | leg V/I | leg dV/dI at VDD/2 | leg dV/dI over VDD/2 +-0.2 V |")
-    lines = [head, "|" + "---|" * 12]
+            "| weak-half step | step at code | leg V/I | leg dV/dI at VDD/2 | leg dV/dI over VDD/2 +-0.2 V |")
+    lines = [head, "|" + "---|" * 13]
     for corner, rows in results.items():
         for side in ("pu", "pd"):
             row = rows[side]
             lines.append(
                 f"| {corner} | {'pull-up' if side == 'pu' else 'pull-down'} "
                 f"| {row['r_weak']:.0f} | {row['r_strong']:.0f} | {row['code']} | {row['r_code']:.1f} "
-                f"| {row['spare_weak']:.0f}% | {row['spare_strong']:.0f}% | {row['step']:.2f}% "
+                f"| {row['spare_weak']:.0f}% | {row['spare_strong']:.0f}% | {row['step']:.2f}% | {row['step_code']:.2f}% "
                 f"| {row['leg_vi']:.2f} | {row['leg_dvdi_mid']:.2f} "
                 f"| {row['leg_dvdi_min']:.2f} to {row['leg_dvdi_max']:.2f} |")
     return "\n".join(lines)
+
+
+def format_tran(results, cpu):
+    rows = [("launched swing", f"{1e3 * results['swing_v']:.0f} mVppd"),
+            ("PADP rise, 20-80%", f"{1e12 * results['p_rise_s']:.1f} ps"),
+            ("PADP fall, 20-80%", f"{1e12 * results['p_fall_s']:.1f} ps"),
+            ("PADN rise, 20-80%", f"{1e12 * results['n_rise_s']:.1f} ps"),
+            ("PADN fall, 20-80%", f"{1e12 * results['n_fall_s']:.1f} ps"),
+            ("P/N skew, P rising", f"{1e12 * results['skew_rise_s']:.1f} ps"),
+            ("P/N skew, P falling", f"{1e12 * results['skew_fall_s']:.1f} ps"),
+            ("supply power", f"{1e3 * results['supply_power_w']:.1f} mW"),
+            ("ngspice CPU", f"{cpu:.0f} s")]
+    return "\n".join(["| figure | value |", "|---|---|"] + [f"| {name} | {value} |" for name, value in rows])
 
 
 def main(argv=None):
@@ -261,6 +337,8 @@ def main(argv=None):
     parser.add_argument("--cell", default=str(CELL))
     parser.add_argument("--workdir", default=str(WORKDIR))
     parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--drv-tran", action="store_true",
+                        help="run the drv_out transient at tt instead of the trim sweep")
     args = parser.parse_args(argv)
 
     pdk_root = os.environ.get("PDK_ROOT")
@@ -269,6 +347,13 @@ def main(argv=None):
     workdir = Path(args.workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
+    if args.drv_tran:
+        header = workdir / "tt.hdr.spice"
+        header.write_text(corner_header("tt", pdk_root))
+        results, cpu = drv_tran(header, [standard_cells(pdk_root), *TRAN_CELLS], workdir)
+        print(format_tran(results, cpu))
+        return 0
+
     results = {}
     for name in args.corners:
         header = workdir / f"{name}.hdr.spice"
@@ -276,13 +361,20 @@ def main(argv=None):
         results[name] = summarize(sweep_corner(header, args.cell, workdir, tag=name))
     print(format_table(results))
 
+    # A corner without a code near 1200 ohm, or without spare range, fails the sweep because the
+    # calibration cannot converge there. The step and dV/dI limits are reported but do not fail it.
     faults = []
     for name, rows in results.items():
         for side, row in rows.items():
+            where = f"{name} {'pull-up' if side == 'pu' else 'pull-down'}"
             if abs(row["r_code"] - TARGET_OHM) / TARGET_OHM > 0.02:
-                faults.append(f"{name} {side}: no code within 2% of {TARGET_OHM:.0f} ohm")
+                faults.append(f"{where}: no code within 2% of {TARGET_OHM:.0f} ohm")
             if min(row["spare_weak"], row["spare_strong"]) < 10:
-                faults.append(f"{name} {side}: less than 10% of the code range to spare")
+                faults.append(f"{where}: less than 10% of the code range to spare")
+            if row["step"] > 1.5:
+                print(f"missed: {where}: weak-half step {row['step']:.2f}% above 1.5%")
+            if not 45 <= row["leg_dvdi_mid"] <= 55:
+                print(f"missed: {where}: leg dV/dI {row['leg_dvdi_mid']:.1f} ohm outside 45 to 55")
     for fault in faults:
         print("FAIL", fault)
     return 1 if faults else 0

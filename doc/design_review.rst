@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan of the lane was reviewed before design work by reviewers who had only the
+requirements and the plan. Each fault they could show is listed below with the case that
+fails, how bad it is, the fix now in the design, and the test or run that covers it. A
+second reading of the plan added R12 and R13. Where the covering part is not built yet, the
+row says so and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A five-bit trim sized for -20 % to +25 % ends near 1330 ohm at ss and 105 C (Rout
+       55 ohm), so calibration fails at a corner that is in range, and its step at ff is
+       3.5 to 6 % of R.
+     - stops rout, cal_rout
+     - Seven binary trim fingers beside a fixed finger, range taken from the kit's spread
+       with temperature, step at most 1.5 % at the weak end.
+     - ``make seg-sweep`` (DC sweep of seg_out at tt, ss and ff, R at both end codes and the
+       largest step), recorded in ``doc/seg_out_trim.md``. The ``cal`` runs at ss and ff are
+       not built yet.
+   * - R2
+     - One step, comparator offset and replica mismatch on the pull-up are inherited again
+       by the chained pull-down, and 1 ohm of pad wiring is never seen by the replica, so a
+       bad mismatch sample reaches 55.6 ohm.
+     - stops cal_rout_mismatch
+     - Step at most 1.5 %, error stack budgeted at 4 % and 8 %, one segment's wiring in the
+       replica path, pad wiring below 0.5 ohm.
+     - ``cal`` with eight mismatch samples (row cal_rout_mismatch). Not built yet.
+   * - R3
+     - Pulse responses taken before the trim codes exist are 11 to 16 % low at ss, which
+       uses up most of the model's 20 % agreement.
+     - costs model margin
+     - Each corner bench runs sweep, codes, pulses, presets, then the driver and lane runs,
+       in that order.
+     - ``lane_long`` takes its codes from the seg_out sweep at its own corner before the
+       lane run. The ``blocks`` bench and the model rows are not built yet.
+   * - R4
+     - With one bit high among lows as the pulse, EH = 2 (h0 - sum of the other cursors)
+       doubles the launched swing.
+     - stops model rows
+     - The pulse is half of (one bit high minus all low), the response to a symbol of +-1.
+     - ``tests/test_pda.py`` checks the peak-distortion eye on pulses with known answers. The
+       ideal-channel test against the launched swing comes with the model.
+   * - R5
+     - Rising-edge delay flops put s[n] on the post tap in odd slots, and a pre tap built as
+       (E, O) comes out of order.
+     - stops eye_width_long, prbs_errors
+     - The retimed table: pre (R(O), E), main (R(E), O'), post (R(O'), E').
+     - ``make taps-r5``: ffe_taps on PRBS7 at tt, each tap checked against its shifted
+       stream in even and odd slots, true and complement. The ss and ff runs are pending.
+   * - R6
+     - When the 32:16 and 16:8 stages share one 156.25 MHz edge, the capture takes the new,
+       old or mixed half-word depending on the corner.
+     - stops prbs_errors, latency
+     - The 32:16 stage launches on the falling edge, and every boundary keeps launch and
+       capture a quarter of the slower period apart, from one phase table
+       (``voltlaunch/phases.py``).
+     - ``make margin-scan``: the lane at tt with each bench phase moved by +-100 ps, errors
+       and latency recorded in ``doc/margin_scan.md``. The ss and ff scans are pending.
+   * - R7
+     - Budgeted with FFE off, the common-mode noise misses the long preset's four times
+       larger mean squared pad step, so it reaches 13 to 15 mV.
+     - costs cm_noise margin
+     - Budget with the long preset: skew at most 3 ps, edges within 10 %, imbalance at most
+       8 %; true and complement final muxes matched.
+     - ``lane_long`` prints cm_noise_mv at every corner. The run with 5 ps of extra delay on
+       leg N is pending.
+   * - R8
+     - 335 simulated bits per lane run cost 11 CPU-min, so the CI critical path is 32 to 35
+       minutes.
+     - costs CI time
+     - Each lane bench characterises its own channel only, faults aim at short benches.
+     - ``lane_long`` prints its cpu_seconds. The datasheet records the figure of the run.
+   * - R9
+     - The per-stage latency budget left out the capture margins, so it does not add up to
+       the pad arrival.
+     - minor
+     - Per-stage budget with capture margins (35 UI).
+     - ``lane_long`` prints the arrival of word 0's first bit at d16, d8, d4, E and the pad.
+   * - R10
+     - The off-side drains seen through their resistors add about 450 fF, so a pad node is
+       700 to 800 fF.
+     - minor
+     - Budget 800 fF per pad node.
+     - sdd22 on the extracted drv_out. Not built yet.
+   * - R11
+     - A 1.5 kohm reference converges at tt and ss, so the out-of-range case would pass.
+     - stops cal_out_of_range
+     - A 600 ohm reference, out of range at every corner.
+     - ``cal`` out-of-range run at every corner and the logic bench's stuck-comparator case.
+       Not built yet.
+   * - R12
+     - Calibration balances V/I at VDD/2, but the line sees dV/dI. At ff the triode fingers
+       carry a larger share of the segment and their dV/dI is about 1.3 times V/I, so a leg
+       calibrated to 50 ohm shows 57 to 61 ohm.
+     - stops rout
+     - Rout is defined as dV/dI at the pad at operating levels, and the value farthest from
+       50 ohm is reported. The segment keeps the transistor share small.
+     - ``make seg-sweep`` prints dV/dI beside V/I at each corner. The ``blocks`` rout
+       figure with that definition is not built yet.
+   * - R13
+     - Presets picked per corner pass each corner's rows with a different setting, while
+       the chip stores one short and one long preset, so the shipped pair never ran at the
+       other corners.
+     - stops eye and error rows
+     - One short and one long preset chosen for the worst result over the three corners,
+       stored as register reset values and used in every corner's benches, with the
+       per-corner optimum only printed.
+     - Not built yet: the model and the register block come next, and the lane bench now
+       computes its long preset from the channel alone, the same at every corner.
