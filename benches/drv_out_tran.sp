@@ -7,19 +7,22 @@ drv_out transient at tt, FFE off, eight ones and eight zeros
 Vsup vpwr 0 {vdd}
 Vmid mid 0 {vdd/2}
 
-* tap lines, each from a PWL through buf_16; pre leads main by one UI and post lags it
-Vpre_t pre_t_in 0 pwl(0 0 2.80n 0 2.84n {vdd} 6.00n {vdd} 6.04n 0 9.20n 0 9.24n {vdd})
-Xbuf_pre_t pre_t_in 0 0 vpwr vpwr pre_t sky130_fd_sc_hd__buf_16
-Vpre_c pre_c_in 0 pwl(0 {vdd} 2.80n {vdd} 2.84n 0 6.00n 0 6.04n {vdd} 9.20n {vdd} 9.24n 0)
-Xbuf_pre_c pre_c_in 0 0 vpwr vpwr pre_c sky130_fd_sc_hd__buf_16
-Vmain_t main_t_in 0 pwl(0 0 3.20n 0 3.24n {vdd} 6.40n {vdd} 6.44n 0 9.60n 0 9.64n {vdd})
-Xbuf_main_t main_t_in 0 0 vpwr vpwr main_t sky130_fd_sc_hd__buf_16
-Vmain_c main_c_in 0 pwl(0 {vdd} 3.20n {vdd} 3.24n 0 6.40n 0 6.44n {vdd} 9.60n {vdd} 9.64n 0)
-Xbuf_main_c main_c_in 0 0 vpwr vpwr main_c sky130_fd_sc_hd__buf_16
-Vpost_t post_t_in 0 pwl(0 0 3.60n 0 3.64n {vdd} 6.80n {vdd} 6.84n 0 10.00n 0 10.04n {vdd})
-Xbuf_post_t post_t_in 0 0 vpwr vpwr post_t sky130_fd_sc_hd__buf_16
-Vpost_c post_c_in 0 pwl(0 {vdd} 3.60n {vdd} 3.64n 0 6.80n 0 6.84n {vdd} 10.00n {vdd} 10.04n 0)
-Xbuf_post_c post_c_in 0 0 vpwr vpwr post_c sky130_fd_sc_hd__buf_16
+* tap lines, each from a PWL through clkbuf_16
+* Pre leads main by one UI and post lags it. Rising PWL edges come 32 ps early because the
+* buffer's rising output is 32 ps slower than its falling one on this load, and the true and
+* complement lines should cross together as the final muxes are built to do.
+Vpre_t pre_t_in 0 pwl(0 0 2.768n 0 2.808n {vdd} 6.00n {vdd} 6.04n 0 9.168n 0 9.208n {vdd})
+Xbuf_pre_t pre_t_in 0 0 vpwr vpwr pre_t sky130_fd_sc_hd__clkbuf_16
+Vpre_c pre_c_in 0 pwl(0 {vdd} 2.80n {vdd} 2.84n 0 5.968n 0 6.008n {vdd} 9.20n {vdd} 9.24n 0)
+Xbuf_pre_c pre_c_in 0 0 vpwr vpwr pre_c sky130_fd_sc_hd__clkbuf_16
+Vmain_t main_t_in 0 pwl(0 0 3.168n 0 3.208n {vdd} 6.40n {vdd} 6.44n 0 9.568n 0 9.608n {vdd})
+Xbuf_main_t main_t_in 0 0 vpwr vpwr main_t sky130_fd_sc_hd__clkbuf_16
+Vmain_c main_c_in 0 pwl(0 {vdd} 3.20n {vdd} 3.24n 0 6.368n 0 6.408n {vdd} 9.60n {vdd} 9.64n 0)
+Xbuf_main_c main_c_in 0 0 vpwr vpwr main_c sky130_fd_sc_hd__clkbuf_16
+Vpost_t post_t_in 0 pwl(0 0 3.568n 0 3.608n {vdd} 6.80n {vdd} 6.84n 0 9.968n 0 10.008n {vdd})
+Xbuf_post_t post_t_in 0 0 vpwr vpwr post_t sky130_fd_sc_hd__clkbuf_16
+Vpost_c post_c_in 0 pwl(0 {vdd} 3.60n {vdd} 3.64n 0 6.768n 0 6.808n {vdd} 10.00n {vdd} 10.04n 0)
+Xbuf_post_c post_c_in 0 0 vpwr vpwr post_c sky130_fd_sc_hd__clkbuf_16
 
 * FFE off: segments 0 to 16 are +main, 17 to 23 are -main
 * trim at the tt codes of make seg-sweep, pull-up 45 and pull-down 40
@@ -37,7 +40,7 @@ Rtermn padn mid 50
 
 .control
 set num_threads=1
-save v(padp) v(padn) v(vpwr) i(vsup)
+save v(padp) v(padn) v(main_t) v(main_c) v(vpwr) i(vsup)
 tran 5p 12.8n
 
 * settled levels at the end of the ones and of the zeros
@@ -55,6 +58,7 @@ let p80 = p_low + 0.8*(p_high - p_low)
 let n20 = n_low + 0.2*(n_high - n_low)
 let n50 = n_low + 0.5*(n_high - n_low)
 let n80 = n_low + 0.8*(n_high - n_low)
+let half = 0.5*v(vpwr)[0]
 
 * pad edges, falling after 6.4 ns and rising after 9.6 ns
 meas tran p_fall80 when v(padp)=$&p80 fall=1 td=6.4n
@@ -69,6 +73,8 @@ meas tran p_rise50 when v(padp)=$&p50 rise=1 td=9.6n
 meas tran n_fall80 when v(padn)=$&n80 fall=1 td=9.6n
 meas tran n_fall20 when v(padn)=$&n20 fall=1 td=9.6n
 meas tran n_fall50 when v(padn)=$&n50 fall=1 td=9.6n
+meas tran tap_t_rise when v(main_t)=$&half rise=1 td=9.6n
+meas tran tap_c_fall when v(main_c)=$&half fall=1 td=9.6n
 meas tran supply_current avg i(vsup) from=3.2n to=9.6n
 
 let p_rise = p_rise80 - p_rise20
@@ -77,6 +83,7 @@ let n_rise = n_rise80 - n_rise20
 let n_fall = n_fall20 - n_fall80
 let skew_rise = p_rise50 - n_fall50
 let skew_fall = p_fall50 - n_rise50
+let skew_tap = tap_t_rise - tap_c_fall
 let supply_power = -supply_current*v(vpwr)[0]
 echo result swing_v $&swing
 echo result p_rise_s $&p_rise
@@ -85,6 +92,7 @@ echo result n_rise_s $&n_rise
 echo result n_fall_s $&n_fall
 echo result skew_rise_s $&skew_rise
 echo result skew_fall_s $&skew_fall
+echo result skew_tap_s $&skew_tap
 echo result supply_power_w $&supply_power
 quit
 .endc

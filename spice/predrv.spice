@@ -1,8 +1,12 @@
 * predrv: three inverting stages from the selector output to the segment data gates
 .subckt predrv A PG NG VDD VSS
 
-* input stage, minimum so that each tap line carries 24 small loads
-XAN AB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* input stage, small because each tap line carries 24 of them
+* Leg N switches on the opposite edge of leg P, and in the FFE-off setting the 7 cancel
+* segments about double any difference between the rising and the falling path at the pads.
+* The nfet width trims that difference, set in the drv_out transient at tt for a P/N skew
+* of 1.6 ps (0.55 um gave 25 ps, 0.65 um gave -9 ps).
+XAN AB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82
 XAP AB A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * middle stage, fanout about 3 into both gate inverters
@@ -10,13 +14,14 @@ XBN AD AB VSS VSS sky130_fd_pr__nfet_01v8 w=1.20 l=0.15 ad=0.3480 as=0.3480 pd=2
 XBP AD AB VDD VDD sky130_fd_pr__pfet_01v8 w=2.40 l=0.15 ad=0.6960 as=0.6960 pd=5.38 ps=5.38
 
 * pull-up gate inverter, about 45 fF of pfet gates on PG
-* The nfet turns the pull-up on and the pfet turns it off. Both were set in the one-segment
-* edge sweep (leg load scaled by 24) for pad rise and fall within 7% at tt, ss and ff.
+* The nfet turns the pull-up on and the pfet turns it off. Both gate inverters were set for
+* pad rise and fall within 4% at tt, ss and ff in a one-segment edge sweep (leg load scaled
+* by 24) and within 2% in the drv_out transient at tt.
 XPGN PG AD VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
-XPGP PG AD VDD VDD sky130_fd_pr__pfet_01v8 w=4.50 l=0.15 ad=1.3050 as=1.3050 pd=9.58 ps=9.58
+XPGP PG AD VDD VDD sky130_fd_pr__pfet_01v8 w=5.50 l=0.15 ad=1.5950 as=1.5950 pd=11.58 ps=11.58
 
-* pull-down gate inverter, about 35 fF of nfet gates on NG, same sweep
+* pull-down gate inverter, about 35 fF of nfet gates on NG
 XNGN NG AD VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
-XNGP NG AD VDD VDD sky130_fd_pr__pfet_01v8 w=3.50 l=0.15 ad=1.0150 as=1.0150 pd=7.58 ps=7.58
+XNGP NG AD VDD VDD sky130_fd_pr__pfet_01v8 w=4.50 l=0.15 ad=1.3050 as=1.3050 pd=9.58 ps=9.58
 
 .ends predrv

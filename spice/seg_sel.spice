@@ -16,7 +16,7 @@ XIPOST_CN S_POST_C_B S_POST_C VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0
 XIPOST_CP S_POST_C_B S_POST_C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * transmission gates
-* 1.0 and 1.5 um pass the tap edge to the predrv input with about 50 ps added at tt.
+* 1.0 and 1.5 um keep the predrv input edge within about 60 ps (20-80%) of the tap edge at tt.
 * Wider gates load each tap line with 48 more junctions and gave slower edges in the sweep.
 XTPRE_TN Y S_PRE_T PRE_T VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XTPRE_TP Y S_PRE_T_B PRE_T VDD sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58

@@ -55,7 +55,13 @@ def run(command, cwd, log, timeout):
     return text
 
 
+# The kit's own ngspice start-up settings. Without ng_nomodcheck the lane netlist
+# took minutes to load.
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
+
+
 def ngspice(deck, workdir, timeout=3600):
+    (workdir / ".spiceinit").write_text(SPICEINIT)
     log = workdir / (deck.stem + ".log")
     text = run(["ngspice", "-b", deck.name], workdir, log, timeout)
     for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "no such vector"):
@@ -157,7 +163,8 @@ def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, lev
     vectors += [f"v({probe})" for probe in PROBES]
     # KLU and a 25 ps step ceiling halve the transient time of the 48 segments against
     # Sparse and 10 ps; the operating point is skipped because gmin stepping on this
-    # netlist took minutes.
+    # netlist took minutes. XSPICE bridges cut trtol to 1 unless xtrtol is set, which
+    # tightens the step of the whole analog netlist for the sake of the bridges.
     lines += [
         ".option klu",
         ".save " + " ".join(vectors),
@@ -166,6 +173,7 @@ def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, lev
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
+        "set xtrtol=7",
         "option noinit",
         f"tran 10p {stop_ns:.3f}n 0 25p uic",
         "wrdata lane.txt " + " ".join(vectors),
@@ -270,7 +278,7 @@ def compile_rtl(workdir):
 
 
 def lane_long(env, shift_ns=None):
-    workdir = env["dir"]
+    workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     started = time.process_time()
 

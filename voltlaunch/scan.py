@@ -19,6 +19,7 @@ def cells():
 
 
 def prepare(workdir, corner_name):
+    workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     header = workdir / "header.spice"
     header.write_text(kit.corner_header(corner_name))

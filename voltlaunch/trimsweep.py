@@ -19,7 +19,7 @@ TRAN_BENCH = ROOT / "benches" / "drv_out_tran.sp"
 TRAN_CELLS = [ROOT / "spice" / name for name in
               ("seg_sel.spice", "predrv.spice", "seg_out.spice", "levels/drv_out.spice")]
 TRAN_RESULTS = ("swing_v", "p_rise_s", "p_fall_s", "n_rise_s", "n_fall_s",
-                "skew_rise_s", "skew_fall_s", "supply_power_w")
+                "skew_rise_s", "skew_fall_s", "skew_tap_s", "supply_power_w")
 
 TARGET_OHM = 1200.0
 CODES = 128
@@ -327,6 +327,7 @@ def format_tran(results, cpu):
             ("PADN fall, 20-80%", f"{1e12 * results['n_fall_s']:.1f} ps"),
             ("P/N skew, P rising", f"{1e12 * results['skew_rise_s']:.1f} ps"),
             ("P/N skew, P falling", f"{1e12 * results['skew_fall_s']:.1f} ps"),
+            ("MAIN_T rise to MAIN_C fall at the tap lines", f"{1e12 * results['skew_tap_s']:.1f} ps"),
             ("supply power", f"{1e3 * results['supply_power_w']:.1f} mW"),
             ("ngspice CPU", f"{cpu:.0f} s")]
     return "\n".join(["| figure | value |", "|---|---|"] + [f"| {name} | {value} |" for name, value in rows])

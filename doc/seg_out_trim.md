@@ -36,6 +36,6 @@ Every corner reaches 1200 ohm within 0.3% with at least 13% of the code range to
 
 The pull-up meets the step target, with at most 1.48% in the weak half (ff). The pull-down does not. Its weak-half step is 4.4 to 5.7%, and at the ff code it is 2.1%. The nfet triode resistance changes by a factor of 2.1 between ss at 105 C and ff at -40 C, and the poly by a factor of 1.54, so the trim conductance has to span about four times between code 13 at ff and code 114 at ss. With binary fingers that makes the unit about 6% of the fixed finger. A first-order model of both sides says that a 1.5% step at code 0 would need the pull-down poly below about 200 ohm, which puts 0.75 V across the nfet and drives it into saturation at ff.
 
-The leg dV/dI is 52 to 57 ohm at tt and ss but 64 to 66 ohm at ff at VDD/2, above the 45 to 55 ohm window. At ff the poly is 19% below nominal, so the transistors carry about half of R with about 0.5 V across them, where dV/dI of a triode device is 1.5 to 1.6 times its V/I. More poly would help at ff, but the poly alone reaches 1200 ohm at ss once it is above about 960 ohm at tt, and the ss range already sets the size of the trim. The pull-down fixed finger uses L 0.75 because a 0.15 um nfet at ff with 0.5 V across has dV/dI near four times its V/I.
+At VDD/2 the leg dV/dI is 52.5 ohm at ss, 57 ohm at tt and 64 to 66 ohm at ff, so only ss is inside the 45 to 55 ohm window. At ff the poly is 19% below nominal, so the transistors carry about half of R with about 0.5 V across them, where dV/dI of a triode device is 1.5 to 1.6 times its V/I. More poly would help at ff, but the poly alone reaches 1200 ohm at ss once it is above about 960 ohm at tt, and the ss range already sets the size of the trim. The pull-down fixed finger uses L 0.75 because a 0.15 um nfet at ff with 0.5 V across has dV/dI near four times its V/I.
 
 Not run here: mismatch samples, the calibration loop, and extraction of the drawn segment.

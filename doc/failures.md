@@ -1,0 +1,41 @@
+# Design failures
+
+Each entry is a failure met while building the lane, with its cause and the fix now in the design.
+
+## Circuits
+
+**clkbuf skew at the corners.** With only an always-on pass gate standing in for the missing inversion on the CKB branch, CK and CKB crossed 0.2 ps apart at tt but 12 ps apart at ff, because a pass gate and an inverter change speed differently over the corners. A small cross-coupled inverter pair on the two driver inputs brought the skew to 6.7 ps at ff and 3.6 ps at ss, for about 7 ps more delay.
+
+**Final mux drifting between true and complement.** Clocked inverters as the first stage of tap_mux let the true and complement tap lines drift 15 ps apart between ss and ff, because the p/n on-resistance ratio moves from 3.2 to 5.5 over the corners. A static data inverter followed by a clocked transmission gate cut the spread to within 2.7 ps with the real clkbuf.
+
+**Two-finger nfet fails at ff.** An nfet with w=6 and nf=2 stopped the simulation at -40 C ("u0 not positive", in the kit's 5 to 7 um bin). Every device is now a single finger, with `m=` for the wide ones.
+
+**Pull-down dV/dI at ff.** A 0.15 um fixed pull-down finger carries most of the current at ff and -40 C with about 0.5 V across it, where it is near velocity saturation and its dV/dI is about four times its V/I. The fixed finger now has L = 0.75 um, where the ratio is about 1.6.
+
+## Benches and tools
+
+**ngspice ignores `m=` on a subcircuit instance** unless some kit nfet and kit pfet are each called with `m=` elsewhere in the deck, and a nested `m=` gives a wrong multiple (seg_out with m=24 drew 1.69 times one segment's current). The ffe_taps bench prints how many copies its loads really count and fails if that is not 24. drv_out writes every segment out and never multiplies a segment.
+
+**Out of memory on the tap bench.** The first ffe_taps bench wrote out 144 selector and predriver copies and saved every node, and ngspice reached 7 GB. Saving only the needed vectors fixed it.
+
+**Lane transient cost.** Each kit transistor expands into its own copy of the binned models, so the first whole-lane deck spent minutes in subcircuit expansion and then minutes in gmin stepping for its operating point, and its transient ran at about 0.1 s a time point with Sparse and a 10 ps step ceiling. The lane deck now skips the operating point (supplies ramp from zero), uses KLU and a 25 ps ceiling, which cut the driver's transient time by about 60 % in a 4 ns test, and saves only the vectors it writes.
+
+**Channel transient cost.** The first ladder with loss branches on every section had 3013 elements and took 108 CPU s for 160 ns. Lumping the loss on every third section, with the plain L and C reduced by what the branches add at 1.25 GHz, brought it to 1393 elements and 36 s.
+
+**Overflow in the channel's analytic response.** The inverse FFT gave NaN at a 1 ps step because the ABCD entries overflow far above the ladder cutoff. The cascade is now renormalised after every stage.
+
+**Negative inductance in the package lumping.** Lumping the package trace's loss made the lossy section's inductance negative. Each line now shrinks its lump group until L and C keep a quarter of their plain value, which leaves the package with loss on every section.
+
+**Timestep too small at a PULSE breakpoint.** A 160 ns setup and hold run of ser2 stopped with ngspice's default step ceiling. The benches cap the step at 10 to 25 ps.
+
+**PWL times rounded.** Source times written with four significant digits were rounded to 10 ps beyond 100 ns and moved the setup and hold offsets. They are written with eight digits.
+
+**gmin leakage floor in the gm/ID tables.** The long pfet's gm/ID read 0.001 to 4 at low VGS because the default gmin of 1 pS adds about 1 pA/um of current. The gm/ID decks set gmin to 1e-18.
+
+**Two Icarus co-simulations in one ngspice.** A behavioural stand-in of the data path in a second d_cosim instance stopped the run ("This VVP simulation has already run"), because one ngspice process can hold one Icarus simulation. The stand-in uses XSPICE gates instead.
+
+## Logic
+
+**Part-select of a function call.** Icarus 13 refuses `unroll(state)[31:0]`. The word generator assigns the result to a 39-bit net and selects from that.
+
+**Reset never fired in the first tx_ser32 testbench.** A variable initialiser makes no event, so the asynchronous reset did not trigger and d16 read unknown at 0.1 ns. The testbench starts rst_n unknown and drives it low at time 0.
