@@ -21,7 +21,7 @@ clean:
 	rm -rf build
 
 # the README's test command: pytest, then every sign-off configuration
-check:
+check: rtl channels
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -ne 0 ]; then exit $$status; fi
 	cat signoff/pending

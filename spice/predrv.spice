@@ -2,6 +2,7 @@
 .subckt predrv A PG NG VDD VSS
 
 * input stage, small because each tap line carries 24 of them
+* unit pfet, about 3 unit loads on AB (delay_inv inv1_fo4_tt, 57 ps rise at tt)
 * Leg N switches on the opposite edge of leg P, and in the FFE-off setting the 7 cancel
 * segments about double any difference between the rising and the falling path at the pads.
 * The nfet width trims that difference, set in the drv_out transient at tt for a P/N skew
@@ -9,7 +10,8 @@
 XAN AB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.62 l=0.15 ad=0.1798 as=0.1798 pd=1.82 ps=1.82
 XAP AB A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* middle stage, fanout about 3 into both gate inverters
+* middle stage, fanout about 3.8 into both gate inverters
+* 2.9x unit, between delay_inv inv2_fo8_tt and inv4_fo16_tt (62 and 71 ps rise at tt)
 XBN AD AB VSS VSS sky130_fd_pr__nfet_01v8 w=1.20 l=0.15 ad=0.3480 as=0.3480 pd=2.98 ps=2.98
 XBP AD AB VDD VDD sky130_fd_pr__pfet_01v8 w=2.40 l=0.15 ad=0.6960 as=0.6960 pd=5.38 ps=5.38
 
@@ -17,10 +19,14 @@ XBP AD AB VDD VDD sky130_fd_pr__pfet_01v8 w=2.40 l=0.15 ad=0.6960 as=0.6960 pd=5
 * The nfet turns the pull-up on and the pfet turns it off. Both gate inverters were set for
 * pad rise and fall within 4% at tt, ss and ff in a one-segment edge sweep (leg load scaled
 * by 24) and within 2% in the drv_out transient at tt.
+* PG falls through 515 ohm and rises through 775 ohm at tt, an RC of 23 and 35 ps
+* (ron_nfet ronn_l015_vds03_tt, ron_pfet ronp_l015_vds03_tt).
 XPGN PG AD VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
 XPGP PG AD VDD VDD sky130_fd_pr__pfet_01v8 w=5.50 l=0.15 ad=1.5950 as=1.5950 pd=11.58 ps=11.58
 
 * pull-down gate inverter, about 35 fF of nfet gates on NG
+* NG rises through 947 ohm and falls through 686 ohm at tt, an RC of 33 and 24 ps
+* (ron_pfet ronp_l015_vds03_tt, ron_nfet ronn_l015_vds03_tt).
 XNGN NG AD VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XNGP NG AD VDD VDD sky130_fd_pr__pfet_01v8 w=4.50 l=0.15 ad=1.3050 as=1.3050 pd=9.58 ps=9.58
 

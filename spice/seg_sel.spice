@@ -18,6 +18,8 @@ XIPOST_CP S_POST_C_B S_POST_C VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0
 * transmission gates
 * 1.0 and 1.5 um keep the predrv input edge within about 60 ps (20-80%) of the tap edge at tt.
 * Wider gates load each tap line with 48 more junctions and gave slower edges in the sweep.
+* An on gate is about 750 ohm at full gate drive at tt, a third of a unit nfet, and drives
+* about one unit load of predrv input (ron_nfet ronn_l015_vds03_tt, ron_pfet ronp_l015_vds03_tt).
 XTPRE_TN Y S_PRE_T PRE_T VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
 XTPRE_TP Y S_PRE_T_B PRE_T VDD sky130_fd_pr__pfet_01v8 w=1.50 l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
 XTPRE_CN Y S_PRE_C PRE_C VSS sky130_fd_pr__nfet_01v8 w=1.00 l=0.15 ad=0.2900 as=0.2900 pd=2.58 ps=2.58
