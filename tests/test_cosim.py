@@ -1,13 +1,13 @@
-import os
 import re
 import resource
-import shutil
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from tests.tools import require
+from voltlaunch import kit
 from voltlaunch.prbs import prbs7, words
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -23,46 +23,12 @@ HALF_PERIOD = 6.4e-9
 LAUNCH_WINDOW = 0.5e-9
 SAMPLE_AFTER = 3.0e-9
 
-TT_MODELS = [
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-]
-
-
-def require(tool):
-    path = shutil.which(tool)
-    if path is None:
-        pytest.fail(f"{tool} not found on PATH")
-    return path
-
 
 def tt_header():
-    pdk_root = os.environ.get("PDK_ROOT")
-    if not pdk_root:
-        pytest.fail("PDK_ROOT is not set")
-    combined = Path(pdk_root) / "sky130A/libs.tech/combined"
-    cells = Path(pdk_root) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    lines = ["* tt"]
-    lines += [f".param {name}=0" for name in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {name}=1" for name in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    for name in TT_MODELS + [cells]:
-        path = combined / name
-        if not path.is_file():
-            pytest.fail(f"kit file missing: {path}")
-        lines.append(f".include {path}")
-    lines += [".option seed=1", ".temp 25", f".param vdd={VDD}"]
-    return "\n".join(lines) + "\n"
+    try:
+        return kit.corner_header("tt") + f".include {kit.standard_cells()}\n"
+    except kit.KitError as error:
+        pytest.fail(str(error))
 
 
 def crossings(time, volts, rising):

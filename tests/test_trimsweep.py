@@ -133,7 +133,9 @@ def test_deck_keeps_the_title_first(tmp_path):
 
 def test_header_needs_every_model_file(tmp_path):
     combined = tmp_path / "sky130A" / "libs.tech" / "combined"
-    for stem in ("parameters_fet_ss", "parameters_res_high", "parameters_cap_high", *ts.MODEL_FILES):
+    models = ("models_global", "models_fet", "models_bjt", "models_diodes",
+              "models_resistors", "models_capacitors")
+    for stem in ("parameters_fet_ss", "parameters_res_high", "parameters_cap_high", *models):
         (combined / "continuous").mkdir(parents=True, exist_ok=True)
         (combined / "continuous" / f"{stem}.spice").write_text("")
     for relative in ("corners/ss.spice", "corners/ss/specialized_cells.spice",

@@ -1,19 +1,11 @@
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
-import pytest
+from tests.tools import require
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "rtl" / "tx_ser32"
-
-
-def require(tool):
-    path = shutil.which(tool)
-    if path is None:
-        pytest.fail(f"{tool} not found on PATH")
-    return path
 
 
 def test_tx_ser32_bench():

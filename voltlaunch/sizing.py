@@ -7,28 +7,13 @@ import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
+
+from voltlaunch import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    fet: str
-    res: str
-    cap: str
-    rescap: str
-    temp: float
-    vdd: float
-
-
-CORNERS = (
-    Corner("tt", "tt", "nom", "nom", "res_typical__cap_typical", 25, 1.80),
-    Corner("ss", "ss", "high", "high", "res_high__cap_high", 105, 1.71),
-    Corner("ff", "ff", "low", "low", "res_low__cap_low", -40, 1.89),
-)
+CORNERS = tuple(kit.CORNERS.values())
 
 DECKS = ("gmid_nfet", "gmid_pfet", "delay_inv", "delay_latch", "delay_mux")
 
@@ -56,36 +41,10 @@ class SizingError(RuntimeError):
 # corner header
 
 def corner_header(corner, pdk_root):
-    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
-    files = [
-        f"continuous/parameters_fet_{corner.fet}.spice",
-        f"continuous/parameters_res_{corner.res}.spice",
-        f"continuous/parameters_cap_{corner.cap}.spice",
-        "continuous/models_global.spice",
-        "continuous/models_fet.spice",
-        "continuous/models_bjt.spice",
-        "continuous/models_diodes.spice",
-        "continuous/models_resistors.spice",
-        "continuous/models_capacitors.spice",
-        f"corners/{corner.fet}.spice",
-        f"corners/{corner.fet}/specialized_cells.spice",
-        f"rescap/{corner.rescap}.spice",
-        f"rescap/{corner.rescap}__lin.spice",
-    ]
-    lines = [f"* {corner.name}"]
-    for name in ("MC_MM_SWITCH", "MC_PR_SWITCH"):
-        lines.append(f".param {name}=0")
-    for name in ("corner_factor", "process_mc_factor", "mismatch_factor"):
-        lines.append(f".param {name}=1")
-    for name in files:
-        path = combined / name
-        if not path.is_file():
-            raise SizingError(f"corner {corner.name}: model file {path} is missing")
-        lines.append(f".include {path}")
-    lines.append(".option seed=1")
-    lines.append(f".temp {corner.temp:g}")
-    lines.append(f".param vdd={corner.vdd:g}")
-    return "\n".join(lines) + "\n"
+    try:
+        return kit.corner_header(corner, pdk_root)
+    except kit.KitError as error:
+        raise SizingError(str(error)) from error
 
 
 # output parsing

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from voltlaunch import kit
+
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "seg_out_dc.sp"
 CELL = ROOT / "spice" / "seg_out.spice"
@@ -33,51 +35,14 @@ class SweepError(RuntimeError):
     pass
 
 
-@dataclass(frozen=True)
-class Corner:
-    fet: str
-    res: str
-    cap: str
-    rescap: str
-    temp: float
-    vdd: float
-
-
-CORNERS = {
-    "tt": Corner("tt", "nom", "nom", "res_typical__cap_typical", 25, 1.8),
-    "ss": Corner("ss", "high", "high", "res_high__cap_high", 105, 1.71),
-    "ff": Corner("ff", "low", "low", "res_low__cap_low", -40, 1.89),
-}
-
-MODEL_FILES = ("models_global", "models_fet", "models_bjt", "models_diodes",
-               "models_resistors", "models_capacitors")
+CORNERS = kit.CORNERS
 
 
 def corner_header(name, pdk_root):
-    corner = CORNERS[name]
-    combined = Path(pdk_root) / "sky130A" / "libs.tech" / "combined"
-    if not combined.is_dir():
-        raise SweepError(f"no combined model directory at {combined}")
-    continuous = combined / "continuous"
-    includes = [
-        continuous / f"parameters_fet_{corner.fet}.spice",
-        continuous / f"parameters_res_{corner.res}.spice",
-        continuous / f"parameters_cap_{corner.cap}.spice",
-        *(continuous / f"{stem}.spice" for stem in MODEL_FILES),
-        combined / "corners" / f"{corner.fet}.spice",
-        combined / "corners" / corner.fet / "specialized_cells.spice",
-        combined / "rescap" / f"{corner.rescap}.spice",
-        combined / "rescap" / f"{corner.rescap}__lin.spice",
-    ]
-    missing = [str(path) for path in includes if not path.is_file()]
-    if missing:
-        raise SweepError("missing model files: " + ", ".join(missing))
-    lines = [f"* {name}"]
-    lines += [f".param {switch}=0" for switch in ("MC_MM_SWITCH", "MC_PR_SWITCH")]
-    lines += [f".param {factor}=1" for factor in ("corner_factor", "process_mc_factor", "mismatch_factor")]
-    lines += [f".include {path}" for path in includes]
-    lines += [".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-    return "\n".join(lines) + "\n"
+    try:
+        return kit.corner_header(name, pdk_root)
+    except kit.KitError as error:
+        raise SweepError(str(error)) from error
 
 
 def compose_deck(bench_text, header_path, netlist_paths):
@@ -280,10 +245,10 @@ def parse_results(text, names):
 
 
 def standard_cells(pdk_root):
-    path = Path(pdk_root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise SweepError(f"missing standard cell netlist {path}")
-    return path
+    try:
+        return kit.standard_cells(pdk_root)
+    except kit.KitError as error:
+        raise SweepError(str(error)) from error
 
 
 def drv_tran(header_path, cell_paths, workdir):
