@@ -37,19 +37,20 @@ def tx_lane():
     out.append(".subckt tx_lane")
     out += wrap(ports)
     out.append("")
+    # ngspice node names ignore case, so the buffered clocks must not be ck<rate>
     out.append("* clock buffers, one a domain")
     for clock in clocks:
         rate = clock[2:]
-        out.append(f"xclk{rate} {clock} ck{rate} ckb{rate} VPWR VGND clkbuf")
+        out.append(f"xclk{rate} {clock} clk{rate} clkb{rate} VPWR VGND clkbuf")
     out.append("")
     out.append("* 16:8, 8:4, 4:2")
-    out += ["xmux16 " + " ".join(data)] + wrap(["ck156", "ckb156"] + [f"d8_{j}" for j in range(8)] + ["VPWR", "VGND", "mux16to8"])
-    out += ["xmux8 " + " ".join(f"d8_{j}" for j in range(8)) + " ck312 ckb312"]
+    out += ["xmux16 " + " ".join(data)] + wrap(["clk156", "clkb156"] + [f"d8_{j}" for j in range(8)] + ["VPWR", "VGND", "mux16to8"])
+    out += ["xmux8 " + " ".join(f"d8_{j}" for j in range(8)) + " clk312 clkb312"]
     out += wrap([f"d4_{j}" for j in range(4)] + ["VPWR", "VGND", "mux8to4"])
-    out.append("xmux4 " + " ".join(f"d4_{j}" for j in range(4)) + " ck625 ckb625 e o VPWR VGND mux4to2")
+    out.append("xmux4 " + " ".join(f"d4_{j}" for j in range(4)) + " clk625 clkb625 e o VPWR VGND mux4to2")
     out.append("")
     out.append("* taps and driver")
-    out.append("xtaps e o ck1250 ckb1250 pre_t pre_c main_t main_c post_t post_c VPWR VGND ffe_taps")
+    out.append("xtaps e o clk1250 clkb1250 pre_t pre_c main_t main_c post_t post_c VPWR VGND ffe_taps")
     out.append("xdrv pre_t pre_c main_t main_c post_t post_c PADP PADN")
     out += wrap(select_ports() + trim_ports() + ["VPWR", "VGND", "drv_out"])
     out.append(".ends tx_lane")
