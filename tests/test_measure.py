@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from voltlaunch import measure
 from voltlaunch.measure import (
     _eye_width, ac_rms, align_and_compare, arrival_time, energy_per_bit,
     eye_opening, latency_ui, read_wrdata, sample_bits)
@@ -314,3 +315,23 @@ def test_latency_ui():
         latency_ui(23.6e-9, 10e-9, UI)
     with pytest.raises(ValueError, match="ui"):
         latency_ui(0.0, 1e-9, 0.0)
+
+
+def test_centre_of_fewest_picks_middle_of_longest_run():
+    assert measure.centre_of_fewest([3, 0, 0, 0, 0, 0, 2, 5]) == 3
+    assert measure.centre_of_fewest([0, 0, 4, 0, 0, 0, 0, 0, 0, 1]) == 5
+
+
+def test_centre_of_fewest_in_both_orders_and_wrapping():
+    # the clean run wraps round the UI: 6, 7, 0, 1, 2 and, reversed, 5, 6, 7, 0, 1
+    assert measure.centre_of_fewest([0, 0, 0, 7, 7, 7, 0, 0]) == 0
+    assert measure.centre_of_fewest([0, 0, 7, 7, 7, 0, 0, 0]) == 7
+    assert measure.centre_of_fewest([5, 1, 9]) == 1
+    assert measure.centre_of_fewest([9, 1, 5]) == 1
+
+
+def test_centre_of_fewest_rejects_garbage():
+    with pytest.raises(ValueError):
+        measure.centre_of_fewest([])
+    with pytest.raises(ValueError):
+        measure.centre_of_fewest([1.0, float("nan")])

@@ -72,7 +72,7 @@ def ngspice(deck, workdir, timeout=3600):
 
 # long preset from the channel's pulse response
 
-def long_preset(workdir):
+def long_preset():
     ui = UI_NS * 1e-9
     time_s, pulse = channels.pulse_response("long", ui, step=ui / SAMPLES_PER_UI)
     taps = pda.shifted_taps(pulse, SAMPLES_PER_UI)
@@ -102,9 +102,9 @@ def trim_lines(codes):
     return lines
 
 
-def word_edge_ns():
+def word_edge_ns(shift_ns=None):
     """Word 0 is loaded at the word-clock rising edge that follows the reset release."""
-    return phases.first_rise("CKWORD") + RESET_WORDS * phases.PERIOD_NS["CKWORD"]
+    return phases.first_rise("CKWORD", shift_ns) + RESET_WORDS * phases.PERIOD_NS["CKWORD"]
 
 
 def level_paths():
@@ -113,7 +113,7 @@ def level_paths():
 
 def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, levels=None):
     vdd = env["vdd"]
-    release = word_edge_ns() - phases.PERIOD_NS["CKWORD"] / 2
+    release = word_edge_ns(shift_ns) - phases.PERIOD_NS["CKWORD"] / 2
     lines = [
         f"* voltlaunch whole lane, long channel, {env['corner']}",
         f".include {env['header']}",
@@ -216,10 +216,10 @@ def aligned(time_ns, diff, first_ns, stop_ns, sent, max_offset):
     return measure.align_and_compare(received, sent[:compared], max_offset)
 
 
-def figures(env, waves, sent, stop_ns):
+def figures(env, waves, sent, stop_ns, shift_ns=None):
     time_ns = waves["time"] * 1e9
     vdd = env["vdd"]
-    t_word = word_edge_ns() + phases.EDGE_NS / 2
+    t_word = word_edge_ns(shift_ns) + phases.EDGE_NS / 2
     near = waves["v(padp)"] - waves["v(padn)"]
     far = waves["v(outp)"] - waves["v(outn)"]
     last_ns = stop_ns - UI_NS
@@ -239,17 +239,16 @@ def figures(env, waves, sent, stop_ns):
         arrival = stage_arrival(time_ns, waves[f"v({probe})"], vdd, lines, sent, t_word)
         out[f"arrival_{name}_ns"] = arrival - t_word
 
-    # far end: sampled at the phase with the fewest errors, as a BERT scan would
-    best = None
+    # far end: a phase scan, sampled at the centre of the clean phases as a BERT would
+    scan = []
     for step in range(PHASE_STEPS):
         phase = t_pad + step * UI_NS / PHASE_STEPS
-        slot, errors, compared = aligned(time_ns, far, phase, last_ns, sent, MAX_FLIGHT_UI)
-        if best is None or errors < best[1]:
-            best = (phase, errors, compared, slot)
-    phase, errors, compared, slot = best
+        scan.append((phase,) + tuple(aligned(time_ns, far, phase, last_ns, sent, MAX_FLIGHT_UI)))
+    phase, slot, errors, compared = scan[measure.centre_of_fewest([entry[2] for entry in scan])]
     out["bit_errors"] = errors
     out["bits_compared"] = compared
     out["far_sample_ns"] = phase + slot * UI_NS - t_word
+    out["clean_phases"] = sum(1 for entry in scan if entry[2] == 0)
 
     # far-end eye with the sent bits
     t_ref = phase - UI_NS / 2 + slot * UI_NS
@@ -283,11 +282,11 @@ def lane_long(env, shift_ns=None):
     started = time.process_time()
 
     codes = trimsweep.trim_codes(env["header"], env["netlist"], workdir)
-    preset, model_width, model_height = long_preset(workdir)
+    preset, model_width, model_height = long_preset()
     channel_path = channels.build("long", workdir)
     vvp = compile_rtl(workdir)
 
-    stop_ns = word_edge_ns() + RUN_AFTER_WORD_NS
+    stop_ns = word_edge_ns(shift_ns) + RUN_AFTER_WORD_NS
     text, vectors = lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns)
     deck = workdir / "lane_long.sp"
     deck.write_text(text)
@@ -295,7 +294,7 @@ def lane_long(env, shift_ns=None):
     waves = measure.read_wrdata(workdir / "lane.txt", vectors)
 
     sent = prbs.prbs7(SENT_BITS)
-    out = figures(env, waves, sent, stop_ns)
+    out = figures(env, waves, sent, stop_ns, shift_ns)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     out.update({
         "trim_pu": codes["pu"],

@@ -419,3 +419,31 @@ def latency_ui(t_word_edge, t_arrival, ui):
         raise ValueError(
             f"arrival {t_arrival:g} s comes before the word-clock edge {t_word_edge:g} s")
     return (t_arrival - t_word_edge) / ui
+
+
+def centre_of_fewest(counts):
+    """Index at the centre of the longest circular run of entries equal to the minimum.
+
+    A phase scan of bit errors uses it to sample at the middle of the open eye rather
+    than at its first clean phase."""
+    counts = np.asarray(counts)
+    if counts.ndim != 1 or len(counts) == 0:
+        raise ValueError("counts must be a non-empty sequence")
+    if not np.all(np.isfinite(counts)):
+        raise ValueError("counts must be finite")
+    best = counts == counts.min()
+    size = len(counts)
+    if best.all():
+        return size // 2
+    start = int(np.argmin(best))  # a position outside every run, so runs do not wrap past it
+    longest, first = 0, 0
+    length = 0
+    for step in range(1, size + 1):
+        index = (start + step) % size
+        if best[index]:
+            length += 1
+            if length > longest:
+                longest, first = length, (index - length + 1) % size
+        else:
+            length = 0
+    return (first + (longest - 1) // 2) % size

@@ -6,7 +6,7 @@ import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from voltlaunch import corner, kit
+from voltlaunch import corner, kit, measure, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 DOMAINS = (("CK625",), ("CK312",), ("CK156", "CKWORD"))
@@ -37,8 +37,23 @@ def cases(step_ns):
             yield f"{group[0]} {word}", {name: sign * step_ns for name in group}
 
 
+def measured_case(name, shift, workdir, corner_name):
+    """Figures of a case from the waveform file that an earlier scan left in its folder."""
+    vectors = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
+    vectors += [f"v({probe})" for probe in corner.PROBES]
+    waves = measure.read_wrdata(Path(workdir) / "lane.txt", vectors)
+    stop_ns = waves["time"][-1] * 1e9
+    env = {"vdd": kit.CORNERS[corner_name].vdd}
+    return name, corner.figures(env, waves, prbs.prbs7(corner.SENT_BITS), stop_ns, shift), None
+
+
 def run_case(args):
-    name, shift, workdir, corner_name = args
+    name, shift, workdir, corner_name, reuse = args
+    if reuse:
+        try:
+            return measured_case(name, shift, workdir, corner_name)
+        except Exception as error:  # every failure is recorded as a failed case
+            return name, None, f"{type(error).__name__}: {error}"
     env = prepare(workdir, corner_name)
     try:
         return name, corner.lane_long(env, shift_ns=shift), None
@@ -53,8 +68,9 @@ def table(results, corner_name, step_ns):
         "",
         f"Whole transistor lane on the long channel at {corner_name}, schematic, with each bench "
         f"phase moved {step_ns * 1000:.0f} ps early and late against the 1.25 GHz clock. "
-        "The 156.25 MHz clock and the word clock move together. Each run simulates ten "
-        "PRBS7 words.",
+        "The 156.25 MHz clock and the word clock move together, and latency counts from "
+        "each case's own word-clock edge. Each run compares at least 254 PRBS7 bits at "
+        "the far end.",
         "",
         "| case | " + " | ".join(FIGURES) + " |",
         "|---" * (len(FIGURES) + 1) + "|",
@@ -77,10 +93,12 @@ def main(argv=None):
     parser.add_argument("--step-ps", type=float, default=100.0)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--out", default=str(ROOT / "doc" / "margin_scan.md"))
+    parser.add_argument("--reuse", action="store_true",
+                        help="measure the waveforms of an earlier scan instead of running it")
     args = parser.parse_args(argv)
     step_ns = args.step_ps / 1000
     base = ROOT / "build" / "scan" / args.corner
-    jobs = [(name, shift, base / f"case{index}", args.corner)
+    jobs = [(name, shift, base / f"case{index}", args.corner, args.reuse)
             for index, (name, shift) in enumerate(cases(step_ns))]
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         results = list(pool.map(run_case, jobs))
