@@ -71,8 +71,8 @@ row says so and the item stands in ``signoff/pending``.
      - costs cm_noise margin
      - Budget with the long preset: skew at most 3 ps, edges within 10 %, imbalance at most
        8 %; true and complement final muxes matched.
-     - ``lane_long`` prints cm_noise_mv at every corner. The run with 5 ps of extra delay on
-       leg N is pending.
+     - ``lane_long`` prints cm_noise_mv at every corner (4.8, 7.8 and 8.4 mV at tt, ss and
+       ff with the long preset). The run with 5 ps of extra delay on leg N is pending.
    * - R8
      - 335 simulated bits per lane run cost 11 CPU-min, so the CI critical path is 32 to 35
        minutes.
@@ -84,7 +84,8 @@ row says so and the item stands in ``signoff/pending``.
        the pad arrival.
      - minor
      - Per-stage budget with capture margins (35 UI).
-     - ``lane_long`` prints the arrival of word 0's first bit at d16, d8, d4, E and the pad.
+     - ``lane_long`` prints the arrival of word 0's first bit at d16, d8, d4, E and the pad
+       (40 UI to the pad at tt).
    * - R10
      - The off-side drains seen through their resistors add about 450 fF, so a pad node is
        700 to 800 fF.

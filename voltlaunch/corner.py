@@ -2,6 +2,7 @@
 
 import argparse
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -60,14 +61,28 @@ def run(command, cwd, log, timeout):
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
+# When ngspice rejects a time step that spans a clock edge it has already passed to
+# Icarus, the d_cosim shim cannot step back. It reports a time reversal of a few ps and
+# goes on. We count these and print the count; every bit that the 32:16 stage sends is
+# checked at the near and the far end, so a reversal that upset the data shows there.
+TIME_REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!")
+
+
 def ngspice(deck, workdir, timeout=3600):
+    """Runs a deck; returns its log and the number of d_cosim time reversals."""
     (workdir / ".spiceinit").write_text(SPICEINIT)
     log = workdir / (deck.stem + ".log")
     text = run(["ngspice", "-b", deck.name], workdir, log, timeout)
+    return text, check_log(text, log)
+
+
+def check_log(text, log="ngspice log"):
+    reversals = len(TIME_REVERSAL.findall(text))
+    rest = TIME_REVERSAL.sub("", text)
     for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "no such vector"):
-        if marker in text:
+        if marker in rest:
             raise BenchError(f"ngspice reported '{marker}' in {log}")
-    return text
+    return reversals
 
 
 # long preset from the channel's pulse response
@@ -290,7 +305,7 @@ def lane_long(env, shift_ns=None):
     text, vectors = lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns)
     deck = workdir / "lane_long.sp"
     deck.write_text(text)
-    ngspice(deck, workdir)
+    _, reversals = ngspice(deck, workdir)
     waves = measure.read_wrdata(workdir / "lane.txt", vectors)
 
     sent = prbs.prbs7(SENT_BITS)
@@ -304,6 +319,7 @@ def lane_long(env, shift_ns=None):
         "preset_post": preset.post,
         "preset_cancel": preset.cancel,
         "preset_pd_width_ui": model_width,
+        "cosim_time_reversals": reversals,
         "cpu_seconds": children.ru_utime + children.ru_stime + time.process_time() - started,
     })
     return out

@@ -93,12 +93,15 @@ def main(argv=None):
     parser.add_argument("--step-ps", type=float, default=100.0)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--out", default=str(ROOT / "doc" / "margin_scan.md"))
+    parser.add_argument("--cases", type=int, nargs="*",
+                        help="run only these case numbers and measure the others from their folders")
     parser.add_argument("--reuse", action="store_true",
                         help="measure the waveforms of an earlier scan instead of running it")
     args = parser.parse_args(argv)
     step_ns = args.step_ps / 1000
     base = ROOT / "build" / "scan" / args.corner
-    jobs = [(name, shift, base / f"case{index}", args.corner, args.reuse)
+    jobs = [(name, shift, base / f"case{index}", args.corner,
+             args.reuse or (args.cases is not None and index not in args.cases))
             for index, (name, shift) in enumerate(cases(step_ns))]
     with ProcessPoolExecutor(max_workers=args.workers) as pool:
         results = list(pool.map(run_case, jobs))

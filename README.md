@@ -16,21 +16,30 @@ The channels are the project's own models (coupled RLGC ladders, see `doc/channe
 
 ## Results
 
-Every figure below names the run that made it. "Schematic" means the hand-written transistor netlists with estimated wire loads and junction areas, without extraction. Nothing has been drawn or extracted yet.
+Every figure below names the run that made it. All transistor figures are from the schematic, which means the hand-written transistor netlists with estimated wire loads and junction areas, without extraction. Nothing has been drawn or extracted yet.
 
-| Figure | Value | Limit | Source |
+The whole-lane figures come from `signoff run signoff/lane.toml`, bench `lane_long` (long channel, PRBS7, long preset pre 0, main 15, post -9, trim codes from the seg_out sweep at each corner), with every block as schematic transistors and the 32:16 stage in d_cosim. Each run compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye.
+
+| Figure | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Far-end bit errors, long channel | 0 of 269 | 0 of 269 | 0 of 269 | 0 |
+| Far-end eye width | 0.85 UI | 0.82 UI | 0.84 UI | at least 0.46 UI |
+| Far-end eye height | 322 mV | 294 mV | 352 mV | none |
+| Common-mode noise at the pads (AC RMS) | 4.8 mV | 7.8 mV | 8.4 mV | at most 17.5 mV |
+| Latency, word-clock edge to the pad | 40.0 UI | 40.4 UI | 39.6 UI | at most 48 UI |
+| Energy per bit, every block and clock buffer | 17.6 pJ | 16.3 pJ | 19.1 pJ | at most 35 pJ at tt |
+| Arrival of word 0's first bit at d16, d8, d4, E, pad | 3.34, 9.91, 13.20, 14.90, 15.98 ns | 3.37, 10.00, 13.28, 14.99, 16.17 ns | 3.32, 9.85, 13.14, 14.84, 15.83 ns | |
+| CPU time of the lane run | not printed | 29 min | not printed | |
+
+The tt and ff runs of that sign-off run stopped before printing their CPU time, on an Icarus co-simulation message that the bench now counts instead (`doc/failures.md`); their figures above were measured afterwards from the waveforms those runs wrote, with the same code. Their wall time was about 35 and 45 minutes with up to ten simulations sharing eight cores.
+
+| Block figure | Value | Limit | Source |
 |---|---|---|---|
-| Far-end bit errors, long channel, PRBS7, tt | RESULT_ERRORS of RESULT_BITS bits | 0 | schematic, `signoff sim signoff/lane.toml lane_long --corner tt` |
-| Far-end eye width, long channel, tt | RESULT_EW UI (RESULT_EYEBITS bits folded) | at least 0.46 UI | schematic, same run |
-| Far-end eye height, long channel, tt | RESULT_EH mV (same bits) | none | schematic, same run |
-| Common-mode noise at the pads, long preset, tt | RESULT_CM mV RMS | at most 17.5 mV | schematic, same run |
-| Latency, word-clock edge to the pad, tt | RESULT_LAT UI | at most 48 UI | schematic, same run |
-| Energy per bit, tt, long preset | RESULT_EN pJ/bit | at most 35 pJ/bit | schematic, same run |
-| CPU time of the lane run, tt | RESULT_CPU s | | same run |
 | Segment trim, every corner | 1200 ohm within 0.3 %, at least 13 % of the code range spare | | schematic, `make seg-sweep` (`doc/seg_out_trim.md`) |
 | FFE-off launched swing, tt | 795 mVppd | 650 to 900 mVppd | schematic, `make drv-tran` |
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss and ff | 0 | schematic, `make taps-r5-corners` |
 | Mux tree on PRBS7 | 0 errors of 300 at tt, ss and ff | 0 | schematic, `make muxtree-corners` |
+| Phase margin, each bench phase moved by 100 ps | see `doc/margin_scan.md` | 0 errors | schematic, `make margin-scan` |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 
 The transient runs are noiseless and each compares a few hundred bits, so they prove no low error rate. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.

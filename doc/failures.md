@@ -16,6 +16,10 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Clock buffers shorted in the first lane netlist.** tx_lane named its buffered clocks ck156 to ck1250 beside the ports CK156 to CK1250, and ngspice node names ignore case, so each clkbuf drove its own input net. The bench phase reached CK directly while CKB came through the buffer about 200 ps later, and the near-end pads showed leg N leading leg P by 120 to 150 ps (152 mV RMS of common-mode noise at tt) while the far end still had no errors. The buffered clocks are now clk and clkb nets, and every cell and level was checked for names that differ only in case.
 
+**Co-simulation time reversal stopped the bench.** When ngspice rejects a time step that spans a 156.25 MHz clock edge already passed to Icarus, the d_cosim shim prints "Error: time reversal ... in Icarus Shim VPI" and goes on. The bench took every "Error" in the log as fatal, so the tt and ff lane runs of the first full sign-off run failed although their waveforms held zero near-end and far-end errors. The bench now counts these lines, prints the count as cosim_time_reversals, and still fails on any other error.
+
+**Lane runs killed for memory.** Each lane run holds about 3.2 GB, and ten at once on the 24 GB machine lost three margin-scan cases to the kernel's out-of-memory killer. The scan runs at most three cases at once beside a sign-off run.
+
 **A node named like a parameter.** On an instance line of more than about 100 nodes, ngspice replaced the node vdd with the value of `.param vdd`, which left drv_out's supply unconnected. tx_lane calls its supplies VPWR and VGND, and the driver bench calls its supply vpwr.
 
 **ngspice ignores `m=` on a subcircuit instance** unless some kit nfet and kit pfet are each called with `m=` elsewhere in the deck, and a nested `m=` gives a wrong multiple (seg_out with m=24 drew 1.69 times one segment's current). The ffe_taps bench prints how many copies its loads really count and fails if that is not 24. drv_out writes every segment out and never multiplies a segment.
