@@ -42,7 +42,7 @@ def main(argv=None):
     far = (waves["v(outp)"] - waves["v(outn)"]) * 1e3
     phase, traces = fold(time_ns, far, args.sample_ns, args.sample_ns + 8 * corner.UI_NS,
                          time_ns[-1] - corner.UI_NS)
-    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.2), dpi=80)
     axes.plot(phase, traces.T, color="tab:blue", linewidth=0.4, alpha=0.35)
     axes.axvline(0, color="grey", linewidth=0.6)
     axes.set_xlabel("time from sampling instant (UI)")

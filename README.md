@@ -33,6 +33,8 @@ The whole-lane figures come from `signoff run signoff/lane.toml`, bench `lane_lo
 
 The tt and ff runs of that sign-off run stopped before printing their CPU time, on an Icarus co-simulation message that the bench now counts instead (`doc/failures.md`); their figures above were measured afterwards from the waveforms those runs wrote, with the same code. Their wall time was about 35 and 45 minutes with up to ten simulations sharing eight cores.
 
+The far-end eye of the tt run is plotted in `doc/plots/eye_long_tt.png` (278 bits, drawn by `python3 -m voltlaunch.eyeplot`, which `make eye-plot` runs, from that run's waveform), and the channel loss in `doc/plots/channel_loss.png`.
+
 | Block figure | Value | Limit | Source |
 |---|---|---|---|
 | Segment trim, every corner | 1200 ohm within 0.3 %, at least 13 % of the code range spare | | schematic, `make seg-sweep` (`doc/seg_out_trim.md`) |
@@ -88,3 +90,5 @@ make check
 | `sizing` | gm/ID and delay tables at tt, ss and ff |
 | `channels`, `channel-plot` | the channel subcircuits and Touchstone files, and the loss plot |
 | `rtl` | the Icarus build of the word source and 32:16 stage |
+| `eye-plot` | the far-end eye of the last tt lane run, into `doc/plots` |
+| `margin-scan-table` | the margin table again from the waveforms of the last scan |
