@@ -335,3 +335,13 @@ def test_centre_of_fewest_rejects_garbage():
         measure.centre_of_fewest([])
     with pytest.raises(ValueError):
         measure.centre_of_fewest([1.0, float("nan")])
+
+
+def test_crossings_known_edges_and_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 1.0, 0.0, 0.0])
+    times, sense = measure.crossings(t, v, 0.25)
+    assert np.allclose(times, [0.25, 2.75])
+    assert list(sense) == [1, -1]
+    with pytest.raises(ValueError):
+        measure.crossings(t, v[:3], 0.25)

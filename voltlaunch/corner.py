@@ -203,10 +203,7 @@ def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, lev
 def grid_phase(time_ns, diff, start_ns):
     """Bit boundary phase of a differential waveform, the circular mean of its crossings."""
     mask = time_ns >= start_ns
-    t, v = time_ns[mask], diff[mask]
-    crossings = []
-    for k in np.nonzero(np.diff(np.signbit(v)))[0]:
-        crossings.append(t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k]))
+    crossings, _ = measure.crossings(time_ns[mask], diff[mask], 0.0)
     if len(crossings) < 20:
         raise BenchError(f"only {len(crossings)} crossings after {start_ns} ns")
     angle = 2 * np.pi * np.asarray(crossings) / UI_NS

@@ -447,3 +447,14 @@ def centre_of_fewest(counts):
         else:
             length = 0
     return (first + (longest - 1) // 2) % size
+
+
+def crossings(t, v, level):
+    """Interpolated crossing times of level, with +1 for rising and -1 for falling."""
+    t, v = _waveform(t, v)
+    s = v - level
+    up = (s[:-1] < 0) & (s[1:] >= 0)
+    down = (s[:-1] >= 0) & (s[1:] < 0)
+    index = np.flatnonzero(up | down)
+    frac = -s[index] / (s[index + 1] - s[index])
+    return t[index] + frac * (t[index + 1] - t[index]), np.where(up[index], 1, -1)

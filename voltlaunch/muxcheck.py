@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from voltlaunch.measure import read_wrdata
+from voltlaunch.measure import crossings, read_wrdata
 from voltlaunch.prbs import prbs7
 
 PERIOD = {"ck156": 6.4e-9, "ck312": 3.2e-9, "ck625": 1.6e-9, "ck1250": 0.8e-9}
@@ -57,16 +57,6 @@ def data_sources(first_change_ns, words=WORDS, period_ns=6.4, edge_ns=0.05):
 
 
 # waveform helpers
-
-def crossings(t, v, level):
-    """Interpolated crossing times of level, with +1 for rising and -1 for falling."""
-    s = v - level
-    up = (s[:-1] < 0) & (s[1:] >= 0)
-    down = (s[:-1] >= 0) & (s[1:] < 0)
-    index = np.flatnonzero(up | down)
-    frac = -s[index] / (s[index + 1] - s[index])
-    return t[index] + frac * (t[index + 1] - t[index]), np.where(up[index], 1, -1)
-
 
 def clock_edges(t, v, level, period, name):
     """Rising and falling edges of a clock, checked against its period."""

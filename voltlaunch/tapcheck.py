@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from voltlaunch.measure import read_wrdata
+from voltlaunch.measure import crossings, read_wrdata
 
 TAPS = {"pre": 1, "main": 2, "post": 3}
 LINES = [f"{tap}_{side}" for tap in TAPS for side in ("t", "c")]
@@ -19,17 +19,6 @@ OFFSETS = range(-2, 5)
 
 class TapCheckError(ValueError):
     pass
-
-
-def crossings(t, v, level):
-    """Interpolated crossing times of level, and +1 for rising, -1 for falling."""
-    s = v - level
-    up = (s[:-1] < 0) & (s[1:] >= 0)
-    down = (s[:-1] >= 0) & (s[1:] < 0)
-    index = np.flatnonzero(up | down)
-    frac = -s[index] / (s[index + 1] - s[index])
-    times = t[index] + frac * (t[index + 1] - t[index])
-    return times, np.where(up[index], 1, -1)
 
 
 def clock_edges(t, ck, level, max_jitter=0.1):
