@@ -63,8 +63,9 @@ row says so and the item stands in ``signoff/pending``.
      - The 32:16 stage launches on the falling edge, and every boundary keeps launch and
        capture a quarter of the slower period apart, from one phase table
        (``voltlaunch/phases.py``).
-     - ``make margin-scan``: the lane at tt with each bench phase moved by +-100 ps, errors
-       and latency recorded in ``doc/margin_scan.md``. The ss and ff scans are pending.
+     - ``make margin-scan``: the lane at tt with each bench phase moved by +-100 ps, recorded
+       in ``doc/margin_scan.md`` with zero errors in all seven cases and the word's first bit
+       in the same pad slot. The ss and ff scans are pending.
    * - R7
      - Budgeted with FFE off, the common-mode noise misses the long preset's four times
        larger mean squared pad step, so it reaches 13 to 15 mV.

@@ -33,6 +33,8 @@ The whole-lane figures come from `signoff run signoff/lane.toml`, bench `lane_lo
 
 The tt and ff runs of that sign-off run stopped before printing their CPU time, on an Icarus co-simulation message that the bench now counts instead (`doc/failures.md`); their figures above were measured afterwards from the waveforms those runs wrote, with the same code. Their wall time was about 35 and 45 minutes with up to ten simulations sharing eight cores.
 
+Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
+
 The far-end eye of the tt run is plotted in `doc/plots/eye_long_tt.png` (278 bits, drawn by `python3 -m voltlaunch.eyeplot`, which `make eye-plot` runs, from that run's waveform), and the channel loss in `doc/plots/channel_loss.png`.
 
 | Block figure | Value | Limit | Source |
@@ -41,7 +43,7 @@ The far-end eye of the tt run is plotted in `doc/plots/eye_long_tt.png` (278 bit
 | FFE-off launched swing, tt | 795 mVppd | 650 to 900 mVppd | schematic, `make drv-tran` |
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss and ff | 0 | schematic, `make taps-r5-corners` |
 | Mux tree on PRBS7 | 0 errors of 300 at tt, ss and ff | 0 | schematic, `make muxtree-corners` |
-| Phase margin, each bench phase moved by 100 ps | see `doc/margin_scan.md` | 0 errors | schematic, `make margin-scan` |
+| Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan.md`) | 0 errors | schematic, `make margin-scan` |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 
 The transient runs are noiseless and each compares a few hundred bits, so they prove no low error rate. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
