@@ -29,9 +29,9 @@ The whole-lane figures come from `signoff run signoff/lane.toml`, bench `lane_lo
 | Latency, word-clock edge to the pad | 40.0 UI | 40.4 UI | 39.6 UI | at most 48 UI |
 | Energy per bit, every block and clock buffer | 17.6 pJ | 16.3 pJ | 19.1 pJ | at most 35 pJ at tt |
 | Arrival of word 0's first bit at d16, d8, d4, E, pad | 3.34, 9.91, 13.20, 14.90, 15.98 ns | 3.37, 10.00, 13.28, 14.99, 16.17 ns | 3.32, 9.85, 13.14, 14.84, 15.83 ns | |
-| CPU time of the lane run | not printed | 29 min | not printed | |
+| CPU time of the lane run | 30 min | 27 min | 37 min | |
 
-The tt and ff runs of that sign-off run stopped before printing their CPU time, on an Icarus co-simulation message that the bench now counts instead (`doc/failures.md`); their figures above were measured afterwards from the waveforms those runs wrote, with the same code. Their wall time was about 35 and 45 minutes with up to ten simulations sharing eight cores.
+These are the figures of the CI run of `.ci/run` on a clean clone, whose whole run took 39 minutes on eight cores, with three margin-scan cases running beside it. Its verdict was SIGNOFF OPEN with 7 of the 29 specification rows met and every other row on the pending list.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
