@@ -43,7 +43,7 @@ The energy is the supply charge over an interval of whole words times VDD, divid
 
 ## Latency
 
-Latency runs from the word-clock edge that takes in a word to that word's first bit at the pad. The arrival is the mid-crossing of the differential pad voltage V(PADP) − V(PADN) at the start of that bit, interpolated between time points. Bits of earlier words still cross the pad after the edge, so the search starts half a UI before the bit's start as placed by aligning the bits sampled at the pad with the sent stream. A first bit equal to the last bit of the word before has no crossing, so the bench picks a word whose bit 0 differs from it. The latency in UI is the time difference divided by 400 ps, and an arrival before the edge raises.
+Latency runs from the word-clock edge that takes in a word to the start of that word's first bit at the pad. The lane bench finds the bit boundaries of the differential pad voltage V(PADP) − V(PADN) as the circular mean of its zero crossings modulo 400 ps, samples the pad in the middle of each bit, and aligns those bits with the sent stream. The start of the slot that holds bit 0 of word 0 is the arrival. The latency in UI is the time difference divided by 400 ps, and an arrival before the edge raises. The figures in the README come from the `lane_long` runs of the sign-off on the schematic.
 
 ## Tests
 
