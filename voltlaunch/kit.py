@@ -26,6 +26,14 @@ CORNERS = {
     "ff": Corner("ff", "ff", "low", "low", "res_low__cap_low", -40, 1.89),
 }
 
+# crossings of the ranges, run once outside CI
+CROSSINGS = {
+    "ss_cold": Corner("ss_cold", "ss", "high", "high", "res_high__cap_high", -40, 1.71),
+    "ff_hot_low": Corner("ff_hot_low", "ff", "low", "low", "res_low__cap_low", 105, 1.71),
+    "ss_rc_low": Corner("ss_rc_low", "ss", "low", "low", "res_low__cap_low", 105, 1.71),
+    "ff_rc_high": Corner("ff_rc_high", "ff", "high", "high", "res_high__cap_high", -40, 1.89),
+}
+
 
 def pdk_root(value=None):
     root = value or os.environ.get("PDK_ROOT")
@@ -43,9 +51,10 @@ def standard_cells(root=None):
 
 def corner_header(corner, root=None):
     if isinstance(corner, str):
-        if corner not in CORNERS:
+        known = {**CORNERS, **CROSSINGS}
+        if corner not in known:
             raise KitError(f"unknown corner {corner}")
-        corner = CORNERS[corner]
+        corner = known[corner]
     combined = pdk_root(root) / "sky130A" / "libs.tech" / "combined"
     files = [
         f"continuous/parameters_fet_{corner.fet}.spice",
