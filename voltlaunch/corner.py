@@ -322,7 +322,12 @@ def lane_long(env, shift_ns=None):
     return out
 
 
-BENCHES = {"lane_long": lane_long}
+def blocks(env):
+    from voltlaunch import blocks as driver_bench
+    return driver_bench.blocks(env)
+
+
+BENCHES = {"lane_long": lane_long, "blocks": blocks}
 
 
 def main(argv=None):
