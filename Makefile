@@ -14,8 +14,11 @@ test:
 lane:
 	signoff sim signoff/lane.toml lane_long --corner tt
 
+# A whole-lane run holds about 3.2 GB, so at most six benches run at once.
+SIGNOFF_JOBS ?= 6
+
 signoff:
-	signoff run signoff/lane.toml
+	signoff run -j $(SIGNOFF_JOBS) signoff/lane.toml
 
 clean:
 	rm -rf build
@@ -27,5 +30,5 @@ check: rtl channels
 	cat signoff/pending
 	set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
-	    signoff run $$config; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config; \
 	done

@@ -1,6 +1,6 @@
 """Behavioural tx_lane for bench plumbing tests: XSPICE data path, Thevenin driver."""
 
-from voltlaunch import lanegen
+from voltlaunch import lanegen, ports
 
 TAP_ORDER = ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C")
 SWAP = {"PRE_T": "PRE_C", "PRE_C": "PRE_T", "MAIN_T": "MAIN_C", "MAIN_C": "MAIN_T",
@@ -33,8 +33,8 @@ def ser2(name, a, b, clock, out):
 def tx_lane(vdd, rout=50.0):
     data = [f"D{j}" for j in range(16)]
     clocks = ["CK156", "CK312", "CK625", "CK1250"]
-    ports = data + clocks + ["PADP", "PADN"] + lanegen.select_ports() + lanegen.trim_ports()
-    lines = [".subckt tx_lane"] + lanegen.wrap(ports + ["VDD", "VSS"])
+    names = data + clocks + ["PADP", "PADN"] + ports.all_select_ports() + ports.trim_ports()
+    lines = [".subckt tx_lane"] + lanegen.wrap(names + ["VDD", "VSS"])
     lines += MODELS.format(half=vdd / 2, vdd=vdd).splitlines()
     lines.append("ain [" + " ".join(data + clocks) + "] ["
                  + " ".join([f"g{j}" for j in range(16)] + ["c156", "c312", "c625", "c1250"]) + "] bin")

@@ -3,7 +3,7 @@
 import pytest
 
 from tests import behavioural
-from voltlaunch import channels, corner, kit, pda, prbs
+from voltlaunch import channels, corner, kit, ports, prbs
 
 @pytest.fixture(scope="module")
 def behavioural_run(tmp_path_factory):
@@ -18,17 +18,24 @@ def behavioural_run(tmp_path_factory):
     level = workdir / "tx_lane_behav.spice"
     level.write_text(behavioural.tx_lane(1.8))
 
-    preset = pda.Preset(0, 15, 9, 0)
-    codes = {"pu": 64, "pd": 64}
+    # the long preset (main 15, post -9) tied by hand, as the logic would drive it
+    chosen = ["MAIN_T"] * 15 + ["POST_C"] * 9
+    sel = [0] * (ports.SEGMENTS * len(ports.TAPS))
+    for segment, tap in enumerate(chosen):
+        sel[ports.select_index(segment, tap)] = 1
+    selects = {"counts": (0, 15, 9, 0), "sel": sel, "sel_b": [1 - bit for bit in sel], "sum_ok": 1}
+    codes = {"pu": 256, "pd": 256}
     source_vvp = corner.compile_rtl(workdir)
     channel = channels.build("long", workdir)
     stop_ns = corner.word_edge_ns() + corner.RUN_AFTER_WORD_NS
-    text, vectors = corner.lane_deck(env, codes, preset, channel, source_vvp, stop_ns, levels=[level])
+    text, vectors = corner.lane_deck(env, codes, selects, channel, source_vvp, stop_ns, levels=[level])
     deck = workdir / "lane_behav.sp"
     deck.write_text(text)
     corner.ngspice(deck, workdir)
     waves = corner.measure.read_wrdata(workdir / "lane.txt", vectors)
-    return corner.figures(env, waves, prbs.prbs7(corner.SENT_BITS), stop_ns)
+    out = corner.figures(env, waves, prbs.prbs7(corner.SENT_BITS), stop_ns)
+    out.pop("eye")
+    return out
 
 
 def test_behavioural_lane_carries_prbs7(behavioural_run):

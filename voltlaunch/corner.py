@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import channels, kit, measure, pda, phases, prbs, trimsweep
+from voltlaunch import channels, kit, measure, phases, ports, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 UI_NS = phases.UI_NS
@@ -85,36 +85,42 @@ def check_log(text, log="ngspice log"):
     return reversals
 
 
-# long preset from the channel's pulse response
+# codes and selects as the logic finds them
 
-def long_preset():
-    ui = UI_NS * 1e-9
-    time_s, pulse = channels.pulse_response("long", ui, step=ui / SAMPLES_PER_UI)
-    taps = pda.shifted_taps(pulse, SAMPLES_PER_UI)
-    preset, (width, height) = pda.best_preset(taps, SAMPLES_PER_UI, objective="width")
-    return preset, width, height
-
-
-# whole-lane deck
-
-def select_lines(preset):
-    chosen = preset.segments()
+def select_lines(selects):
+    """Static selects of every segment, each tied to a bench rail through 1 kohm."""
     lines = []
-    for segment in range(pda.SEGMENTS):
-        for tap in ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C"):
-            rail = "vdd_bench" if chosen[segment] == tap else "0"
-            lines.append(f"rsel{segment}_{tap.lower()} S{segment}_{tap} {rail} 1k")
+    for segment in range(ports.SEGMENTS):
+        for tap in ports.TAPS:
+            index = ports.select_index(segment, tap)
+            for name, bus in ((f"S{segment}_{tap}", "sel"), (f"SB{segment}_{tap}", "sel_b")):
+                rail = "vdd_bench" if selects[bus][index] else "0"
+                lines.append(f"r{name.lower()} {name} {rail} 1k")
     return lines
 
 
 def trim_lines(codes):
     lines = []
-    for bit in range(7):
-        up_on = (codes["pu"] >> bit) & 1
-        down_on = (codes["pd"] >> bit) & 1
-        lines.append(f"rpub{bit} PUB{bit} {'0' if up_on else 'vdd_bench'} 1k")
-        lines.append(f"rpd{bit} PD{bit} {'vdd_bench' if down_on else '0'} 1k")
+    for name, level in zip(ports.trim_ports(), ports.trim_levels(codes["pu"], codes["pd"])):
+        lines.append(f"r{name.lower()} {name} {'vdd_bench' if level else '0'} 1k")
     return lines
+
+
+def calibrated_codes(env, workdir):
+    """Replica sweep at the corner, then the calibration RTL in Icarus against it."""
+    from voltlaunch import calfront
+    codes = calfront.corner_codes(workdir, env["corner"], env["header"], [env["netlist"]], env["vdd"])
+    if codes["fail"] or not codes["done"]:
+        raise BenchError(f"calibration on the replica sweep ended with cal_fail, codes {codes}")
+    return codes
+
+
+def stored_selects(which, workdir):
+    from voltlaunch import logicsim
+    selects = logicsim.preset_selects(which, workdir)
+    if not selects["sum_ok"]:
+        raise BenchError(f"stored {which} preset {selects['counts']} does not use 24 segments")
+    return selects
 
 
 def word_edge_ns(shift_ns=None):
@@ -126,7 +132,7 @@ def level_paths():
     return [ROOT / "spice" / "levels" / f"{level}.spice" for level in LEVELS]
 
 
-def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, levels=None):
+def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, levels=None):
     vdd = env["vdd"]
     release = word_edge_ns(shift_ns) - phases.PERIOD_NS["CKWORD"] / 2
     lines = [
@@ -165,12 +171,9 @@ def lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns=None, lev
         lines.append(f"xbuf{j} b{j} 0 0 vdd_lane vdd_lane d{j} sky130_fd_sc_hd__buf_2")
     lines += ["", "* lane"]
     lines.append("xlane " + " ".join(f"d{j}" for j in range(16)) + " ck156 ck312 ck625 ck1250 padp padn")
-    selects = " ".join(f"S{segment}_{tap}" for segment in range(pda.SEGMENTS)
-                       for tap in ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C"))
-    trims = " ".join([f"PUB{bit}" for bit in range(7)] + [f"PD{bit}" for bit in range(7)])
-    lines.append(f"+ {selects}")
-    lines.append(f"+ {trims} vdd_lane 0 tx_lane")
-    lines += select_lines(preset) + trim_lines(codes)
+    lines.append("+ " + " ".join(ports.all_select_ports()))
+    lines.append("+ " + " ".join(ports.trim_ports()) + " vdd_lane 0 tx_lane")
+    lines += select_lines(selects) + trim_lines(codes)
     lines += ["", "* channel and far-end load",
               "xchan padp padn outp outn chan_long",
               "rload outp outn 100", ""]
@@ -269,6 +272,7 @@ def figures(env, waves, sent, stop_ns, shift_ns=None):
     out["eye_width_ui"] = eye.width
     out["eye_height_mv"] = eye.height * 1e3
     out["eye_bits"] = eye.bits
+    out["eye"] = eye
 
     # common mode, energy
     bits_in_window = int((last_ns - t_pad) / UI_NS) - 2
@@ -288,18 +292,33 @@ def compile_rtl(workdir):
     return vvp
 
 
+def model_agreement(pulse_path, counts, sent, transistor_eye):
+    """Model eye of the bits the transistors ran, and its error against them in percent."""
+    from voltlaunch import model
+    eye = model.sequence_eye(pulse_path, counts, sent[:transistor_eye.bits + 16])
+    return {
+        "model_eye_height_mv": eye.height * 1e3,
+        "model_eye_width_ui": eye.width,
+        "model_eh_error_pct": 100 * abs(eye.height * 1e3 - transistor_eye.height * 1e3)
+        / transistor_eye.height / 1e3,
+        "model_ew_error_pct": 100 * abs(eye.width - transistor_eye.width) / transistor_eye.width,
+    }
+
+
 def lane_long(env, shift_ns=None):
+    from voltlaunch import pulses
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    started = time.process_time()
 
-    codes = trimsweep.trim_codes(env["header"], env["netlist"], workdir)
-    preset, model_width, model_height = long_preset()
+    codes = calibrated_codes(env, workdir)
+    selects = stored_selects("long", workdir)
+    pulse_path = pulses.simulate(workdir, env["corner"], codes, "long", env["header"], [env["netlist"]],
+                                 env["vdd"])
     channel_path = channels.build("long", workdir)
     vvp = compile_rtl(workdir)
 
     stop_ns = word_edge_ns(shift_ns) + RUN_AFTER_WORD_NS
-    text, vectors = lane_deck(env, codes, preset, channel_path, vvp, stop_ns, shift_ns)
+    text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns)
     deck = workdir / "lane_long.sp"
     deck.write_text(text)
     _, reversals = ngspice(deck, workdir)
@@ -307,17 +326,16 @@ def lane_long(env, shift_ns=None):
 
     sent = prbs.prbs7(SENT_BITS)
     out = figures(env, waves, sent, stop_ns, shift_ns)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out.update(model_agreement(pulse_path, selects["counts"], sent, out.pop("eye")))
+    pre, main, post, cancel = selects["counts"]
     out.update({
         "trim_pu": codes["pu"],
         "trim_pd": codes["pd"],
-        "preset_pre": preset.pre,
-        "preset_main": preset.main,
-        "preset_post": preset.post,
-        "preset_cancel": preset.cancel,
-        "preset_pd_width_ui": model_width,
+        "preset_pre": pre,
+        "preset_main": main,
+        "preset_post": post,
+        "preset_cancel": cancel,
         "cosim_time_reversals": reversals,
-        "cpu_seconds": children.ru_utime + children.ru_stime + time.process_time() - started,
     })
     return out
 
@@ -330,17 +348,29 @@ def blocks(env):
 BENCHES = {"lane_long": lane_long, "blocks": blocks}
 
 
+def usage(started):
+    """CPU seconds of the bench and its simulators, and the largest child's resident memory."""
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    return {
+        "cpu_seconds": children.ru_utime + children.ru_stime + time.process_time() - started,
+        "peak_memory_mb": max(children.ru_maxrss, own.ru_maxrss) / 1024,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="voltlaunch-bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
+    started = time.process_time()
     try:
         env = environment()
         out = BENCHES[args.bench](env)
-    except (BenchError, kit.KitError, trimsweep.SweepError, ValueError, FileNotFoundError,
+    except (BenchError, kit.KitError, RuntimeError, ValueError, KeyError, OSError,
             subprocess.TimeoutExpired, StopIteration) as error:
-        print(f"bench {args.bench} failed: {error}", file=sys.stderr)
+        print(f"bench {args.bench} failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
+    out.update(usage(started))
     for name, value in out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
