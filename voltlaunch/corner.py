@@ -23,6 +23,7 @@ MAX_LATENCY_UI = 80
 SENT_BITS = 14 * 32
 MAX_FLIGHT_UI = 24
 PHASE_STEPS = 16
+EYE_FIRST_BIT = 8
 LEVELS = ("mux16to8", "mux8to4", "mux4to2", "ffe_taps", "drv_out", "tx_lane")
 PROBES = ("d0", "xlane.d8_0", "xlane.d4_0", "xlane.e")
 
@@ -267,7 +268,7 @@ def figures(env, waves, sent, stop_ns, shift_ns=None):
 
     # far-end eye with the sent bits
     t_ref = phase - UI_NS / 2 + slot * UI_NS
-    eye = measure.eye_opening(time_ns, far, UI_NS, t_ref, t_ref + 8 * UI_NS, last_ns,
+    eye = measure.eye_opening(time_ns, far, UI_NS, t_ref, t_ref + EYE_FIRST_BIT * UI_NS, last_ns,
                               bits=sent[:int((last_ns - t_ref) / UI_NS) + 1])
     out["eye_width_ui"] = eye.width
     out["eye_height_mv"] = eye.height * 1e3
@@ -293,15 +294,14 @@ def compile_rtl(workdir):
 
 
 def model_agreement(pulse_path, counts, sent, transistor_eye):
-    """Model eye of the bits the transistors ran, and its error against them in percent."""
+    """Model eye of the bits the transistors folded, and its error against them in percent."""
     from voltlaunch import model
-    eye = model.sequence_eye(pulse_path, counts, sent[:transistor_eye.bits + 16])
+    agreement = model.compare(pulse_path, counts, sent, transistor_eye, first=EYE_FIRST_BIT)
     return {
-        "model_eye_height_mv": eye.height * 1e3,
-        "model_eye_width_ui": eye.width,
-        "model_eh_error_pct": 100 * abs(eye.height * 1e3 - transistor_eye.height * 1e3)
-        / transistor_eye.height / 1e3,
-        "model_ew_error_pct": 100 * abs(eye.width - transistor_eye.width) / transistor_eye.width,
+        "model_eye_height_mv": agreement.model.height * 1e3,
+        "model_eye_width_ui": agreement.model.width,
+        "model_eh_error_pct": agreement.height_error_pct,
+        "model_ew_error_pct": agreement.width_error_pct,
     }
 
 
