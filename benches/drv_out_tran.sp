@@ -24,13 +24,20 @@ Xbuf_post_t post_t_in 0 0 vpwr vpwr post_t sky130_fd_sc_hd__clkbuf_16
 Vpost_c post_c_in 0 pwl(0 {vdd} 3.60n {vdd} 3.64n 0 6.768n 0 6.808n {vdd} 10.00n {vdd} 10.04n 0)
 Xbuf_post_c post_c_in 0 0 vpwr vpwr post_c sky130_fd_sc_hd__clkbuf_16
 
-* FFE off: segments 0 to 16 are +main, 17 to 23 are -main
-* trim at the tt codes of make seg-sweep, pull-up 45 and pull-down 40
-Xdrv pre_t pre_c main_t main_c post_t post_c padp padn 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0
-+ 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr
-+ 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0
-+ 0 vpwr 0 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr 0 0 0 0 0 vpwr
-+ 0 0 0 0 0 vpwr 0 0 0 vpwr 0 0 vpwr 0 vpwr 0 0 0 vpwr 0 vpwr 0 vpwr 0 drv_out
+* FFE off: segments 0 to 16 are +main, 17 to 23 are -main, each select with its complement
+* trim at the tt codes that calibration settles on in make seg-sweep, pull-up 215 and pull-down 214
+Xdrv pre_t pre_c main_t main_c post_t post_c padp padn 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0
++ vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0
++ vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0
++ vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr
++ 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0
++ vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0
++ vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr
++ 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 0 vpwr 0 0
++ vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr
++ 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0
++ 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0
++ vpwr 0 0 vpwr 0 vpwr vpwr 0 vpwr 0 vpwr vpwr 0 vpwr 0 drv_out
 
 * pads, 200 fF of pad and ESD and 50 ohm to VDD/2 each
 Cpadp padp 0 200f

@@ -48,27 +48,27 @@ xdut e o ck ckb pre_t pre_c main_t main_c post_t post_c vdd 0 ffe_taps
 * ngspice honours m on these instances only because the deck calls the kit devices with m
 * elsewhere (tap_mux fingers), so the control block checks the multiplier it applied.
 vload vload 0 {vdd}
-xsel_pre_t pre_t pre_c 0 0 0 0 vload 0 0 0 0 0 y_pre_t vload 0 seg_sel m=24
+xsel_pre_t pre_t pre_c 0 0 0 0 vload 0 0 0 0 0 0 vload vload vload vload vload y_pre_t vload 0 seg_sel m=24
 xpre_pre_t y_pre_t pg_pre_t ng_pre_t vload 0 predrv m=24
 c_est_pg_pre_t pg_pre_t 0 1080f
 c_est_ng_pre_t ng_pre_t 0 840f
-xsel_pre_c pre_t pre_c 0 0 0 0 0 vload 0 0 0 0 y_pre_c vload 0 seg_sel m=24
+xsel_pre_c pre_t pre_c 0 0 0 0 0 vload 0 0 0 0 vload 0 vload vload vload vload y_pre_c vload 0 seg_sel m=24
 xpre_pre_c y_pre_c pg_pre_c ng_pre_c vload 0 predrv m=24
 c_est_pg_pre_c pg_pre_c 0 1080f
 c_est_ng_pre_c ng_pre_c 0 840f
-xsel_main_t 0 0 main_t main_c 0 0 0 0 vload 0 0 0 y_main_t vload 0 seg_sel m=24
+xsel_main_t 0 0 main_t main_c 0 0 0 0 vload 0 0 0 vload vload 0 vload vload vload y_main_t vload 0 seg_sel m=24
 xpre_main_t y_main_t pg_main_t ng_main_t vload 0 predrv m=24
 c_est_pg_main_t pg_main_t 0 1080f
 c_est_ng_main_t ng_main_t 0 840f
-xsel_main_c 0 0 main_t main_c 0 0 0 0 0 vload 0 0 y_main_c vload 0 seg_sel m=24
+xsel_main_c 0 0 main_t main_c 0 0 0 0 0 vload 0 0 vload vload vload 0 vload vload y_main_c vload 0 seg_sel m=24
 xpre_main_c y_main_c pg_main_c ng_main_c vload 0 predrv m=24
 c_est_pg_main_c pg_main_c 0 1080f
 c_est_ng_main_c ng_main_c 0 840f
-xsel_post_t 0 0 0 0 post_t post_c 0 0 0 0 vload 0 y_post_t vload 0 seg_sel m=24
+xsel_post_t 0 0 0 0 post_t post_c 0 0 0 0 vload 0 vload vload vload vload 0 vload y_post_t vload 0 seg_sel m=24
 xpre_post_t y_post_t pg_post_t ng_post_t vload 0 predrv m=24
 c_est_pg_post_t pg_post_t 0 1080f
 c_est_ng_post_t ng_post_t 0 840f
-xsel_post_c 0 0 0 0 post_t post_c 0 0 0 0 0 vload y_post_c vload 0 seg_sel m=24
+xsel_post_c 0 0 0 0 post_t post_c 0 0 0 0 0 vload vload vload vload vload vload 0 y_post_c vload 0 seg_sel m=24
 xpre_post_c y_post_c pg_post_c ng_post_c vload 0 predrv m=24
 c_est_pg_post_c pg_post_c 0 1080f
 c_est_ng_post_c ng_post_c 0 840f

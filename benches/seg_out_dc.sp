@@ -1,4 +1,4 @@
-seg_out DC trim sweep, pull-up and pull-down alone, all 128 codes
+seg_out DC trim sweep, pull-up and pull-down alone, all 512 codes
 * The trim sweep runner adds the corner header and the seg_out cell after the title line.
 
 * supply and pad
@@ -9,10 +9,10 @@ Vmu pad padu 0
 Vmd pad padd 0
 
 * pull-up alone, data on and pull-down trim disabled
-Xup 0 0 padu bu0 bu1 bu2 bu3 bu4 bu5 bu6 0 0 0 0 0 0 0 vdd 0 seg_out
+Xup 0 0 padu bu0 bu1 bu2 bu3 bu4 bu5 bu6 bu7 bu8 0 0 0 0 0 0 0 0 0 vdd 0 seg_out
 
 * pull-down alone, data on and pull-up trim disabled
-Xdn vdd vdd padd vdd vdd vdd vdd vdd vdd vdd bd0 bd1 bd2 bd3 bd4 bd5 bd6 vdd 0 seg_out
+Xdn vdd vdd padd vdd vdd vdd vdd vdd vdd vdd vdd vdd bd0 bd1 bd2 bd3 bd4 bd5 bd6 bd7 bd8 vdd 0 seg_out
 
 * trim bits, set by the sweep loop
 Vbu0 bu0 0 0
@@ -22,6 +22,8 @@ Vbu3 bu3 0 0
 Vbu4 bu4 0 0
 Vbu5 bu5 0 0
 Vbu6 bu6 0 0
+Vbu7 bu7 0 0
+Vbu8 bu8 0 0
 Vbd0 bd0 0 0
 Vbd1 bd1 0 0
 Vbd2 bd2 0 0
@@ -29,6 +31,8 @@ Vbd3 bd3 0 0
 Vbd4 bd4 0 0
 Vbd5 bd5 0 0
 Vbd6 bd6 0 0
+Vbd7 bd7 0 0
+Vbd8 bd8 0 0
 
 .control
 set num_threads=1
@@ -39,9 +43,9 @@ let vs = op1.supply
 echo supply $&vs
 
 * Vectors made by let live in the current plot, so we go back to the const plot
-* before each let that must survive the next dc run.
+* before each let that must survive the next analysis.
 let code = 0
-while code < 128
+while code < 512
   let b0 = floor(code/1) - 2*floor(code/2)
   let b1 = floor(code/2) - 2*floor(code/4)
   let b2 = floor(code/4) - 2*floor(code/8)
@@ -49,6 +53,8 @@ while code < 128
   let b4 = floor(code/16) - 2*floor(code/32)
   let b5 = floor(code/32) - 2*floor(code/64)
   let b6 = floor(code/64) - 2*floor(code/128)
+  let b7 = floor(code/128) - 2*floor(code/256)
+  let b8 = floor(code/256) - 2*floor(code/512)
   alter vbu0 dc = vs*(1-b0)
   alter vbu1 dc = vs*(1-b1)
   alter vbu2 dc = vs*(1-b2)
@@ -56,6 +62,8 @@ while code < 128
   alter vbu4 dc = vs*(1-b4)
   alter vbu5 dc = vs*(1-b5)
   alter vbu6 dc = vs*(1-b6)
+  alter vbu7 dc = vs*(1-b7)
+  alter vbu8 dc = vs*(1-b8)
   alter vbd0 dc = vs*b0
   alter vbd1 dc = vs*b1
   alter vbd2 dc = vs*b2
@@ -63,12 +71,27 @@ while code < 128
   alter vbd4 dc = vs*b4
   alter vbd5 dc = vs*b5
   alter vbd6 dc = vs*b6
-  dc voff -0.2 0.2 0.02
+  alter vbd7 dc = vs*b7
+  alter vbd8 dc = vs*b8
+  dc voff -0.5 0.5 0.05
   let iu = -1e6*i(vmu)
   let id = 1e6*i(vmd)
   echo pullup $&code $&iu
   echo pulldown $&code $&id
+
+  * transistor share of the dissipation with the pad at VDD/2
+  * The sums name every poly resistor of seg_out, so a renamed resistor stops the sweep.
+  op
+  let pu_poly = @r.xup.xrus.rsky130_fd_pr__res_generic_po[p] + @r.xup.xruf.rsky130_fd_pr__res_generic_po[p] + @r.xup.xrut0.rsky130_fd_pr__res_generic_po[p] + @r.xup.xrut1.rsky130_fd_pr__res_generic_po[p] + @r.xup.xru2.rsky130_fd_pr__res_generic_po[p] + @r.xup.xru3.rsky130_fd_pr__res_generic_po[p] + @r.xup.xru4.rsky130_fd_pr__res_generic_po[p] + @r.xup.xru5.rsky130_fd_pr__res_generic_po[p] + @r.xup.xru6.rsky130_fd_pr__res_generic_po[p] + @r.xup.xru7.rsky130_fd_pr__res_generic_po[p] + @r.xup.xru8.rsky130_fd_pr__res_generic_po[p]
+  let pd_poly = @r.xdn.xrds.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrdf.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrdt0.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrdt1.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrd2.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrd3.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrd4.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrd5.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrd6.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrd7.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrd8.rsky130_fd_pr__res_generic_po[p]
+  let pu_total = -0.5*vs*i(vmu)
+  let pd_total = 0.5*vs*i(vmd)
+  let pu_fet = 1 - pu_poly/pu_total
+  let pd_fet = 1 - pd_poly/pd_total
+  echo share $&code $&pu_fet $&pd_fet
+  * Every analysis leaves a plot behind, and the loop slows down tenfold without this.
   setplot const
+  destroy all
   let code = code + 1
 end
 echo done

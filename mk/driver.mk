@@ -1,4 +1,4 @@
-# driver: segment trim sweep, drv_out netlist and its transient
+# driver: segment trim sweep at the corners and crossings, drv_out netlist and its transient
 
 .PHONY: seg-sweep drv-out drv-tran
 

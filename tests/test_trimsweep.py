@@ -9,85 +9,170 @@ from voltlaunch import trimsweep as ts
 VDD = 1.8
 
 
-def segment_r(code, poly=700.0, fixed=1.0 / 1600, unit=1.0 / 1600 * 0.03):
+def segment_r(code, poly=300.0, fixed=1.0 / 1400, unit=1.0 / 1400 / 400):
     return poly + 1.0 / (fixed + code * unit)
 
 
-def sweep_text(r_of_code, slope_ratio=1.1, order=None, drop=None, garble=None):
-    """ngspice output as the sweep deck prints it, pad currents in uA."""
+def sweep_text(r_of_code, ratio_pu=1.0, ratio_pd=1.0, order=None, drop=None, garble=None, share=0.2):
+    """ngspice output as the sweep deck prints it, pad currents in uA.
+
+    Each side is linear in the pad voltage, with V/I equal to r_of_code(code) at its balance
+    point and dV/dI equal to the ratio times that.
+    """
     volts = VDD / 2 + ts.PAD_STEP * (np.arange(ts.PAD_POINTS) - ts.MID_INDEX)
     lines = ["Circuit: made up", f"supply {VDD}"]
     codes = list(range(ts.CODES)) if order is None else order
     for code in codes:
         r = r_of_code(code)
-        mid = VDD / 2 / r
-        delta = volts - VDD / 2
-        up = (mid - delta / (r * slope_ratio)) * 1e6
-        down = (mid + delta / (r * slope_ratio)) * 1e6
-        for side, values in (("pullup", up), ("pulldown", down)):
+        balance = VDD * ts.TARGET_OHM / (r + ts.TARGET_OHM)
+        up = ((VDD - balance) / r + (balance - volts) / (ratio_pu * r)) * 1e6
+        down = (VDD / 2 / r + (volts - VDD / 2) / (ratio_pd * r)) * 1e6
+        rows = [("pullup", [f"{value:.9g}" for value in up]),
+                ("pulldown", [f"{value:.9g}" for value in down]),
+                ("share", [f"{share:.4f}", f"{share:.4f}"])]
+        for side, values in rows:
             if (side, code) == drop:
                 continue
-            words = [side, str(code)] + [f"{value:.6g}" for value in values]
+            words = [side, str(code)] + values
             if (side, code) == garble:
-                words[5] = "nan(ind)"
+                words[3] = "nan(ind)"
             lines.append(" ".join(words))
     lines.append("done")
     return "\n".join(lines)
 
 
-def known_code():
-    r = np.array([segment_r(code) for code in range(ts.CODES)])
-    return int(np.argmin(np.abs(r - 1200))), r
+@pytest.fixture(scope="module")
+def plain():
+    return ts.parse_sweep(sweep_text(segment_r))
 
 
-def test_known_answer():
-    code, r = known_code()
-    rows = ts.summarize(ts.parse_sweep(sweep_text(segment_r)))
-    for side in ("pu", "pd"):
-        row = rows[side]
-        assert row["code"] == code
-        assert row["r_code"] == pytest.approx(r[code], rel=1e-4)
-        assert row["r_weak"] == pytest.approx(r[0], rel=1e-4)
-        assert row["r_strong"] == pytest.approx(r[-1], rel=1e-4)
-        assert row["spare_weak"] == pytest.approx(100 * code / 127)
-        assert row["spare_strong"] == pytest.approx(100 * (127 - code) / 127)
-        assert row["step"] == pytest.approx(100 * (r[0] - r[1]) / r[0], rel=1e-3)
-        assert row["leg_vi"] == pytest.approx(r[code] / 24, rel=1e-4)
-        assert row["leg_dvdi_mid"] == pytest.approx(1.1 * r[code] / 24, rel=1e-3)
+@pytest.fixture(scope="module")
+def bent():
+    return ts.parse_sweep(sweep_text(segment_r, ratio_pu=1.05, ratio_pd=1.10))
+
+
+def table():
+    return np.array([segment_r(code) for code in range(ts.CODES)])
+
+
+def test_resistance_is_vi_at_the_balance_point(bent):
+    r = ts.resistance(bent)
+    assert np.allclose(r["pu"], table(), rtol=1e-6)
+    assert np.allclose(r["pd"], table(), rtol=1e-6)
+    code = 100
+    volts = ts.balance_volts(bent, code)
+    assert volts == pytest.approx(VDD * 1200 / (table()[code] + 1200), rel=1e-6)
+
+
+def test_slope_and_ratio_known_answer(bent):
+    r = ts.resistance(bent)
+    assert np.allclose(ts.slope(bent, "pu", 10), 1.05 * table()[10], rtol=1e-6)
+    assert np.allclose(ts.slope(bent, "pd", 10), 1.10 * table()[10], rtol=1e-6)
+    found = ts.ratios(bent, r, 200, 300)
+    assert len(found["pu"]) == len(found["pd"]) == 5
+    assert np.allclose(found["pu"], 1.05, rtol=1e-6)
+    assert np.allclose(found["pd"], 1.10, rtol=1e-6)
+
+
+def test_levels_of_a_50_ohm_leg(plain):
+    code = ts.nearest_code(table())
+    r = table()[code]
+    for level in ts.leg_levels(plain, code, code):
+        thevenin = VDD * level["pull_ups"] / ts.SEGMENTS
+        leg = r / ts.SEGMENTS
+        expected = thevenin + (VDD / 2 - thevenin) * leg / (leg + ts.LOAD_OHM)
+        assert level["volts"] == pytest.approx(expected, abs=1e-6)
+        assert level["leg"] == pytest.approx(leg, rel=1e-6)
+    counts = sorted(level["pull_ups"] for level in ts.leg_levels(plain, code, code))
+    assert counts == [0, 7, 9, 15, 17, 24]
+
+
+def test_summary_known_answer(bent):
+    rows = ts.summarize(bent, 1.05, 1.10)
+    r = table()
+    pu = ts.nearest_code(r, 1200 / 1.05)
+    pd = ts.nearest_code(r, r[pu] * 1.05 / 1.10)
+    assert (rows["pu"]["code"], rows["pd"]["code"]) == (pu, pd)
+    assert rows["pu"]["code_target"] == ts.nearest_code(r)
+    assert rows["pu"]["r_weak"] == pytest.approx(r[0], rel=1e-6)
+    assert rows["pu"]["r_strong"] == pytest.approx(r[-1], rel=1e-6)
+    assert rows["pu"]["spare_weak"] == pytest.approx(100 * pu / 511)
+    assert rows["pd"]["spare_strong"] == pytest.approx(100 * (511 - pd) / 511)
+    assert rows["pu"]["step"] == pytest.approx(100 * (r[0] - r[1]) / r[0], rel=1e-4)
+    assert rows["pd"]["leg_vi"] == pytest.approx(r[pd] / 24, rel=1e-6)
+    assert rows["pd"]["leg_dvdi_mid"] == pytest.approx(1.10 * r[pd] / 24, rel=1e-6)
+    assert rows["pu"]["ratio_max"] == pytest.approx(1.05, rel=1e-6)
+    assert rows["pu"]["share_max"] == pytest.approx(0.2)
+    ends = [1.05 * r[pu] / 24, 1.10 * r[pd] / 24]
+    assert rows["leg"]["worst"] == pytest.approx(max(ends, key=lambda value: abs(value - 50)), rel=1e-6)
+
+
+def test_calibration_lands_dvdi_on_50_ohm(bent):
+    results, means = ts.calibrate_all({"a": bent, "b": bent}, rounds=2)
+    assert means["pu"][0] == pytest.approx(1.05, rel=1e-6)
+    assert means["pd"][0] == pytest.approx(1.10, rel=1e-6)
+    assert means["pu"][1] == pytest.approx(0, abs=1e-4)
+    assert results["a"]["leg"]["worst"] == pytest.approx(50, abs=0.2)
+    assert ts.misses(results, means) == []
 
 
 def test_row_order_does_not_matter():
     order = list(range(ts.CODES))
     random.Random(7).shuffle(order)
-    forward = ts.summarize(ts.parse_sweep(sweep_text(segment_r)))
-    shuffled = ts.summarize(ts.parse_sweep(sweep_text(segment_r, order=order)))
-    reverse = ts.summarize(ts.parse_sweep(sweep_text(segment_r, order=order[::-1])))
-    assert forward == shuffled == reverse
+    forward = ts.parse_sweep(sweep_text(segment_r))
+    shuffled = ts.parse_sweep(sweep_text(segment_r, order=order))
+    assert np.array_equal(forward.pull_up, shuffled.pull_up)
+    assert np.array_equal(forward.share_down, shuffled.share_down)
 
 
 def test_code_running_the_other_way():
-    code, r = known_code()
-    rows = ts.summarize(ts.parse_sweep(sweep_text(lambda c: segment_r(127 - c))))
-    row = rows["pu"]
-    assert row["code"] == 127 - code
-    assert row["r_weak"] == pytest.approx(r[0], rel=1e-4)
-    assert row["spare_weak"] == pytest.approx(100 * code / 127)
-    assert row["step"] == pytest.approx(100 * (r[0] - r[1]) / r[0], rel=1e-3)
+    r = table()[::-1]
+    assert ts.weak_end(r) == ts.CODES - 1
+    code = ts.nearest_code(r)
+    assert ts.spare(r, code) == pytest.approx((100 * (511 - code) / 511, 100 * code / 511))
+    assert ts.weak_half_step(r) == pytest.approx(ts.weak_half_step(table()))
 
 
 def test_step_finds_a_bump_in_the_weak_half():
-    r = np.array([segment_r(code) for code in range(ts.CODES)])
-    r[40] = r[39] * 0.95
-    assert ts.weak_half_step(r) == pytest.approx(5.0, rel=1e-6)
-    r = np.array([segment_r(code) for code in range(ts.CODES)])
-    r[100] = r[99] * 0.9
-    assert ts.weak_half_step(r) < 5
+    r = table()
+    r[40] = r[39] * 0.99
+    assert ts.weak_half_step(r) == pytest.approx(1.0, rel=1e-6)
+    assert ts.step_at(r, 40) == pytest.approx(1.0, rel=1e-6)
+    r = table()
+    r[400] = r[399] * 0.9
+    assert ts.weak_half_step(r) < 1
+
+
+def test_worst_from_both_orders():
+    assert ts.worst_from([48.0, 53.0]) == ts.worst_from([53.0, 48.0]) == 53.0
+    assert ts.worst_from([46.0, 53.0]) == ts.worst_from([53.0, 46.0]) == 46.0
+    with pytest.raises(ts.SweepError):
+        ts.worst_from([])
+
+
+def test_misses_are_listed(bent):
+    rows = ts.summarize(bent, 1.05, 1.10)
+    means = {"pu": (1.05, 0.0), "pd": (1.10, 5.0)}
+    found = ts.misses({"tt": rows}, means)
+    assert found == ["pull-down: dV/dI ratio 5.00% from its mean, above 4%"]
+    rows["pu"]["step"] = 0.8
+    rows["leg"]["worst"] = 56.0
+    found = ts.misses({"tt": rows}, means)
+    assert "tt pull-up: weak-half step 0.80% above 0.75%" in found
+    assert "tt: leg dV/dI 56.00 ohm outside 45 to 55" in found
+
+
+def test_pull_up_with_the_wrong_sign_fails():
+    sweep = ts.parse_sweep(sweep_text(segment_r))
+    sweep.pull_up = sweep.pull_up[:, ::-1].copy()
+    with pytest.raises(ts.SweepError):
+        ts.slope(sweep, "pu", 3)
 
 
 def test_nearest_code_rejects_bad_input():
     with pytest.raises(ts.SweepError):
         ts.nearest_code([1200.0] * 10)
-    r = [segment_r(code) for code in range(ts.CODES)]
+    r = table()
     r[3] = float("nan")
     with pytest.raises(ts.SweepError):
         ts.nearest_code(r)
@@ -95,11 +180,14 @@ def test_nearest_code_rejects_bad_input():
 
 @pytest.mark.parametrize("text", [
     sweep_text(segment_r, drop=("pulldown", 77)),
+    sweep_text(segment_r, drop=("share", 300)),
     sweep_text(segment_r, garble=("pullup", 5)),
+    sweep_text(segment_r, share=1.2),
     sweep_text(segment_r).replace(f"supply {VDD}", "supply"),
     sweep_text(segment_r).replace(f"supply {VDD}\n", ""),
     sweep_text(segment_r).replace("pullup 9 ", "pullup 8 "),
     sweep_text(segment_r).replace("pulldown 3 ", "pulldown 3 1.0 "),
+    sweep_text(segment_r).replace("share 12 0.2000 0.2000", "share 12 0.2000"),
     "",
 ])
 def test_missing_or_garbled_output_raises(text):
@@ -131,6 +219,13 @@ def test_deck_keeps_the_title_first(tmp_path):
         ts.compose_deck("* comment first\n.end\n", "h", "a")
 
 
+def test_bench_drives_nine_bits_and_every_code():
+    text = ts.BENCH.read_text()
+    assert "while code < 512" in text
+    assert all(f"alter vbu{bit} " in text and f"alter vbd{bit} " in text for bit in range(9))
+    assert "alter vbu9 " not in text
+
+
 def test_header_needs_every_model_file(tmp_path):
     combined = tmp_path / "sky130A" / "libs.tech" / "combined"
     models = ("models_global", "models_fet", "models_bjt", "models_diodes",
@@ -148,6 +243,7 @@ def test_header_needs_every_model_file(tmp_path):
     header = ts.corner_header("ss", tmp_path)
     assert ".temp 105" in header and ".param vdd=1.71" in header
     assert header.index("parameters_fet_ss") < header.index("models_fet") < header.index("corners/ss.spice")
+    assert ".temp -40" in ts.corner_header("ss_cold", tmp_path)
 
 
 def test_tran_results_must_all_be_there():

@@ -3,9 +3,8 @@
 import sys
 from pathlib import Path
 
-SEGMENTS = 24
-TAPS = ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C")
-TRIM_BITS = 7
+from voltlaunch.ports import SEGMENTS, TAPS, all_select_ports, select_ports, trim_ports
+
 COMMAND = "python3 -m voltlaunch.drvgen spice/levels/drv_out.spice"
 
 # Leg N takes the complement of each tap line in place of the true one and back.
@@ -23,17 +22,8 @@ PAD_WIRES = (
 TAP_WIRE = (360, 0.15, "met2 0.5 um next to the five other tap lines, across both legs")
 
 
-def select_ports(segment):
-    return [f"S{segment}_{tap}" for tap in TAPS]
-
-
 def ports():
-    names = list(TAPS) + ["PADP", "PADN"]
-    for segment in range(SEGMENTS):
-        names += select_ports(segment)
-    names += [f"PUB{bit}" for bit in range(TRIM_BITS)]
-    names += [f"PD{bit}" for bit in range(TRIM_BITS)]
-    return names + ["VDD", "VSS"]
+    return [*TAPS, "PADP", "PADN", *all_select_ports(), *trim_ports(), "VDD", "VSS"]
 
 
 def wrap(words, indent="+ ", width=100):
@@ -53,12 +43,11 @@ def segment_lines(leg, segment):
     select_out = f"Y{leg}{segment}"
     gate_up = f"PG{leg}{segment}"
     gate_down = f"NG{leg}{segment}"
-    trim = [f"PUB{bit}" for bit in range(TRIM_BITS)] + [f"PD{bit}" for bit in range(TRIM_BITS)]
     return [
-        " ".join([f"XSEL{leg}{segment}", *LEG_INPUTS[leg], *select_ports(segment), select_out,
-                  "VDD VSS seg_sel"]),
+        *wrap([f"XSEL{leg}{segment}", *LEG_INPUTS[leg], *select_ports(segment), select_out,
+               "VDD", "VSS", "seg_sel"]),
         f"XPRE{leg}{segment} {select_out} {gate_up} {gate_down} VDD VSS predrv",
-        " ".join([f"XSEG{leg}{segment}", gate_up, gate_down, pad, *trim, "VDD VSS seg_out"]),
+        *wrap([f"XSEG{leg}{segment}", gate_up, gate_down, pad, *trim_ports(), "VDD", "VSS", "seg_out"]),
     ]
 
 

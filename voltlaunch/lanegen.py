@@ -2,17 +2,15 @@
 
 import sys
 
-TAPS = ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C")
-SEGMENTS = 24
-TRIM_BITS = 7
+from voltlaunch import ports as names
 
 
 def select_ports():
-    return [f"S{segment}_{tap}" for segment in range(SEGMENTS) for tap in TAPS]
+    return names.all_select_ports()
 
 
 def trim_ports():
-    return [f"PUB{bit}" for bit in range(TRIM_BITS)] + [f"PD{bit}" for bit in range(TRIM_BITS)]
+    return names.trim_ports()
 
 
 def wrap(words, indent="+ ", width=100):

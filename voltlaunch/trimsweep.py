@@ -1,4 +1,4 @@
-"""Trim sweep of one seg_out over all 128 codes per side at the lane corners, and the drv_out transient."""
+"""Trim sweep of one seg_out over all 512 codes per side at the lane corners and crossings, and the drv_out transient."""
 
 import argparse
 import os
@@ -6,12 +6,15 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
+from scipy.optimize import brentq
 
-from voltlaunch import kit
+from voltlaunch import kit, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "seg_out_dc.sp"
@@ -24,11 +27,27 @@ TRAN_RESULTS = ("swing_v", "p_rise_s", "p_fall_s", "n_rise_s", "n_fall_s",
                 "skew_rise_s", "skew_fall_s", "skew_tap_s", "supply_power_w")
 
 TARGET_OHM = 1200.0
-CODES = 128
-SEGMENTS = 24
+CODES = ports.CODES
+SEGMENTS = ports.SEGMENTS
 PAD_POINTS = 21
-PAD_STEP = 0.02
+PAD_STEP = 0.05
 MID_INDEX = PAD_POINTS // 2
+
+# leg termination of the level solve, half of the 100 ohm differential load
+LOAD_OHM = 50.0
+
+# Pull-up segments of one leg at each pad level. The FFE-off setting is 17 +main and 7 -main,
+# and the long preset (pre 0, main 15, post -9) gives 24, 15, 9 and 0. Leg N mirrors leg P,
+# so these counts cover both legs.
+LEVELS = {"ffe_off": (17, 7), "long": (24, 15, 9, 0)}
+
+# limits of the segment and the leg
+SPARE_MIN = 10.0
+STEP_MAX = 0.75
+SHARE_MAX = 0.30
+RATIO_SPREAD_MAX = 4.0
+ROUT_RANGE = (45.0, 55.0)
+MAX_WORKERS = 2
 
 
 class SweepError(RuntimeError):
@@ -36,6 +55,7 @@ class SweepError(RuntimeError):
 
 
 CORNERS = kit.CORNERS
+ALL_CORNERS = {**kit.CORNERS, **kit.CROSSINGS}
 
 
 def corner_header(name, pdk_root):
@@ -85,8 +105,10 @@ def run_ngspice(deck_path, log_path):
 @dataclass
 class Sweep:
     vdd: float
-    pull_up: np.ndarray    # uA from VDD into the pad, [code, pad point]
-    pull_down: np.ndarray  # uA from the pad into VSS, [code, pad point]
+    pull_up: np.ndarray     # uA from VDD into the pad, [code, pad point]
+    pull_down: np.ndarray   # uA from the pad into VSS, [code, pad point]
+    share_up: np.ndarray    # transistor share of the pull-up dissipation at VDD/2, per code
+    share_down: np.ndarray
 
     def pad_volts(self):
         return self.vdd / 2 + PAD_STEP * (np.arange(PAD_POINTS) - MID_INDEX)
@@ -95,6 +117,7 @@ class Sweep:
 def parse_sweep(text):
     vdd = None
     rows = {"pullup": {}, "pulldown": {}}
+    shares = {}
     for line in text.splitlines():
         words = line.split()
         if not words:
@@ -104,10 +127,13 @@ def parse_sweep(text):
         elif words[0] in rows:
             if len(words) != 2 + PAD_POINTS:
                 raise SweepError(f"sweep row with {len(words) - 2} points: {line!r}")
-            code = int(_number(words, 1, line))
-            if not 0 <= code < CODES or code in rows[words[0]]:
-                raise SweepError(f"bad or repeated code in {line!r}")
+            code = _code(words, line, rows[words[0]])
             rows[words[0]][code] = [_number(words, index, line) for index in range(2, len(words))]
+        elif words[0] == "share":
+            if len(words) != 4:
+                raise SweepError(f"unparsed share line {line!r}")
+            code = _code(words, line, shares)
+            shares[code] = (_number(words, 2, line), _number(words, 3, line))
     if vdd is None or not vdd > 0:
         raise SweepError("supply not reported")
     tables = []
@@ -118,7 +144,19 @@ def parse_sweep(text):
         if not np.all(np.isfinite(table)) or np.any(table <= 0):
             raise SweepError(f"{side}: non-positive or non-finite current")
         tables.append(table)
-    return Sweep(vdd, *tables)
+    if len(shares) != CODES:
+        raise SweepError(f"share: {CODES - len(shares)} codes missing")
+    share = np.array([shares[code] for code in range(CODES)])
+    if np.any(share < 0) or np.any(share >= 1):
+        raise SweepError("transistor share outside 0 to 1")
+    return Sweep(vdd, *tables, share[:, 0], share[:, 1])
+
+
+def _code(words, line, seen):
+    code = _number(words, 1, line)
+    if code != int(code) or not 0 <= code < CODES or int(code) in seen:
+        raise SweepError(f"bad or repeated code in {line!r}")
+    return int(code)
 
 
 def _number(words, index, line):
@@ -131,27 +169,117 @@ def _number(words, index, line):
     return value
 
 
+# pad current against pad voltage
+
+def _curve(sweep, side, code):
+    """Spline of the side's current in A against the pad voltage."""
+    table = sweep.pull_up if side == "pu" else sweep.pull_down
+    return CubicSpline(sweep.pad_volts(), table[code] * 1e-6)
+
+
+def _root(function, volts):
+    values = np.array([function(v) for v in volts])
+    change = np.nonzero(np.sign(values[:-1]) != np.sign(values[1:]))[0]
+    if len(change) != 1:
+        raise SweepError("no single crossing inside the swept pad range")
+    index = change[0]
+    return brentq(function, volts[index], volts[index + 1], xtol=1e-9)
+
+
+def balance_volts(sweep, code):
+    """Pad voltage of the pull-up against TARGET_OHM to ground."""
+    curve = _curve(sweep, "pu", code)
+    return _root(lambda v: curve(v) - v / TARGET_OHM, sweep.pad_volts())
+
+
 def resistance(sweep):
-    """V/I of each code with the pad at VDD/2, in ohm."""
-    half = sweep.vdd / 2
-    return {"pu": half / (sweep.pull_up[:, MID_INDEX] * 1e-6),
-            "pd": half / (sweep.pull_down[:, MID_INDEX] * 1e-6)}
+    """V/I of each code at its balance point, in ohm.
+
+    The pull-up is taken against TARGET_OHM to ground and the pull-down at VDD/2, where it
+    balances against a calibrated pull-up.
+    """
+    pull_up = np.empty(CODES)
+    for code in range(CODES):
+        volts = balance_volts(sweep, code)
+        pull_up[code] = (sweep.vdd - volts) / float(_curve(sweep, "pu", code)(volts))
+    pull_down = (sweep.vdd / 2) / (sweep.pull_down[:, MID_INDEX] * 1e-6)
+    return {"pu": pull_up, "pd": pull_down}
 
 
-def slope(sweep, side, code):
-    """dV/dI at the pad of one segment over the pad points, in ohm."""
-    current = (sweep.pull_up if side == "pu" else sweep.pull_down)[code] * 1e-6
-    volts = sweep.pad_volts()
-    if side == "pu":
-        current = -current
-    return np.gradient(volts, current)
+def slope(sweep, side, code, volts=None):
+    """dV/dI of one segment side at the given pad voltages (the sweep points by default), in ohm."""
+    volts = sweep.pad_volts() if volts is None else np.asarray(volts, dtype=float)
+    derivative = _curve(sweep, side, code).derivative()(volts)
+    conductance = -derivative if side == "pu" else derivative
+    if np.any(conductance <= 0):
+        raise SweepError(f"{side} code {code}: current does not follow the pad voltage")
+    return 1 / conductance
 
+
+def level_volts(sweep, pu_code, pd_code, pull_ups):
+    """Pad voltage of a leg with pull_ups of its 24 segments pulling up, into LOAD_OHM to VDD/2."""
+    up = _curve(sweep, "pu", pu_code)
+    down = _curve(sweep, "pd", pd_code)
+    pull_downs = SEGMENTS - pull_ups
+
+    def error(v):
+        return pull_ups * up(v) - pull_downs * down(v) - (v - sweep.vdd / 2) / LOAD_OHM
+
+    return _root(error, sweep.pad_volts())
+
+
+def leg_levels(sweep, pu_code, pd_code):
+    """Every operating level of the leg at the given codes, with the leg's dV/dI there."""
+    levels = []
+    for pattern, counts in LEVELS.items():
+        for pull_ups in counts:
+            volts = level_volts(sweep, pu_code, pd_code, pull_ups)
+            segment = {"pu": float(slope(sweep, "pu", pu_code, [volts])[0]),
+                       "pd": float(slope(sweep, "pd", pd_code, [volts])[0])}
+            conductance = pull_ups / segment["pu"] + (SEGMENTS - pull_ups) / segment["pd"]
+            levels.append({"pattern": pattern, "pull_ups": pull_ups, "volts": volts,
+                           "segment": segment, "leg": 1 / conductance})
+    return levels
+
+
+def worst_from(values, center=50.0):
+    """The value farthest from center."""
+    values = list(values)
+    if not values:
+        raise SweepError("no values to pick the worst from")
+    return max(values, key=lambda value: abs(value - center))
+
+
+def ratios(sweep, r, pu_code, pd_code):
+    """dV/dI at each level where the side drives, over its V/I at the balance point."""
+    found = {"pu": [], "pd": []}
+    for level in leg_levels(sweep, pu_code, pd_code):
+        if level["pull_ups"] > 0:
+            found["pu"].append(level["segment"]["pu"] / r["pu"][pu_code])
+        if level["pull_ups"] < SEGMENTS:
+            found["pd"].append(level["segment"]["pd"] / r["pd"][pd_code])
+    return found
+
+
+# code selection and steps
 
 def nearest_code(r, target=TARGET_OHM):
     r = np.asarray(r, dtype=float)
     if r.shape != (CODES,) or not np.all(np.isfinite(r)):
         raise SweepError("need one finite resistance per code")
     return int(np.argmin(np.abs(r - target)))
+
+
+def calibrated_codes(r, ratio_pu, ratio_pd):
+    """Codes the two calibration steps settle on with taps set from the mean ratios.
+
+    The pull-up is balanced against TARGET_OHM at the first tap, so its V/I lands on
+    TARGET_OHM / ratio_pu. The pull-down is balanced against that pull-up at the second tap,
+    so it inherits the pull-up's quantisation.
+    """
+    pu = nearest_code(r["pu"], TARGET_OHM / ratio_pu)
+    pd = nearest_code(r["pd"], r["pu"][pu] * ratio_pu / ratio_pd)
+    return pu, pd
 
 
 def weak_end(r):
@@ -184,13 +312,29 @@ def step_at(r, code):
     return float(100 * max(steps))
 
 
-def summarize(sweep):
+def summarize(sweep, ratio_pu=None, ratio_pd=None):
+    """Figures of each side at one corner.
+
+    Without mean ratios the chosen code is the one nearest TARGET_OHM; with them it is the
+    code that calibration settles on.
+    """
     r = resistance(sweep)
+    near = {side: nearest_code(r[side]) for side in ("pu", "pd")}
+    if ratio_pu is None or ratio_pd is None:
+        codes = near
+    else:
+        codes = dict(zip(("pu", "pd"), calibrated_codes(r, ratio_pu, ratio_pd)))
+    levels = leg_levels(sweep, codes["pu"], codes["pd"])
+    found = ratios(sweep, r, codes["pu"], codes["pd"])
+    shares = {"pu": sweep.share_up, "pd": sweep.share_down}
     rows = {}
     for side in ("pu", "pd"):
-        code = nearest_code(r[side])
+        code = codes[side]
         low, high = spare(r[side], code)
-        dvdi = slope(sweep, side, code)
+        near_low, near_high = spare(r[side], near[side])
+        mid = float(slope(sweep, side, code, [sweep.vdd / 2])[0])
+        segment = [level["segment"][side] for level in levels
+                   if (level["pull_ups"] if side == "pu" else SEGMENTS - level["pull_ups"]) > 0]
         rows[side] = {
             "code": code,
             "r_code": float(r[side][code]),
@@ -198,14 +342,43 @@ def summarize(sweep):
             "r_strong": float(r[side][CODES - 1 - weak_end(r[side])]),
             "spare_weak": low,
             "spare_strong": high,
+            "code_target": near[side],
+            "spare_target": min(near_low, near_high),
             "step": weak_half_step(r[side]),
             "step_code": step_at(r[side], code),
             "leg_vi": float(r[side][code]) / SEGMENTS,
-            "leg_dvdi_mid": float(dvdi[MID_INDEX]) / SEGMENTS,
-            "leg_dvdi_min": float(dvdi.min()) / SEGMENTS,
-            "leg_dvdi_max": float(dvdi.max()) / SEGMENTS,
+            "leg_dvdi_mid": mid / SEGMENTS,
+            "leg_dvdi_min": min(segment) / SEGMENTS,
+            "leg_dvdi_max": max(segment) / SEGMENTS,
+            "ratio_min": min(found[side]),
+            "ratio_max": max(found[side]),
+            "ratios": found[side],
+            "share_code": float(shares[side][code]),
+            "share_max": float(shares[side].max()),
         }
+    rows["leg"] = {"levels": levels, "worst": worst_from(level["leg"] for level in levels)}
     return rows
+
+
+def mean_ratios(results):
+    """Mean ratio of each side over every corner and level, and the largest deviation in percent."""
+    out = {}
+    for side in ("pu", "pd"):
+        values = np.array([value for rows in results.values() for value in rows[side]["ratios"]])
+        if values.size == 0:
+            raise SweepError("no ratios to average")
+        mean = float(values.mean())
+        out[side] = (mean, float(100 * np.max(np.abs(values / mean - 1))))
+    return out
+
+
+def calibrate_all(sweeps, rounds=3):
+    """Summaries at the calibrated codes, with the mean ratios they were set from."""
+    results = {name: summarize(sweep) for name, sweep in sweeps.items()}
+    for _ in range(rounds):
+        means = mean_ratios(results)
+        results = {name: summarize(sweep, means["pu"][0], means["pd"][0]) for name, sweep in sweeps.items()}
+    return results, mean_ratios(results)
 
 
 def sweep_corner(header_path, netlist_path, workdir, tag="sweep"):
@@ -268,41 +441,95 @@ def drv_tran(header_path, cell_paths, workdir):
     return parse_results(text, TRAN_RESULTS), cpu
 
 
+# report
+
+def side_name(side):
+    return "pull-up" if side == "pu" else "pull-down"
+
+
 def format_table(results):
-    head = ("| corner | side | R code 0 | R code 127 | code | R at code | spare weak | spare strong "
-            "| weak-half step | step at code | leg V/I | leg dV/dI at VDD/2 | leg dV/dI over VDD/2 +-0.2 V |")
-    lines = [head, "|" + "---|" * 13]
+    head = ("| corner | side | R code 0 | R code 511 | code | V/I at balance | spare weak | spare strong "
+            "| weak-half step | step at code | leg dV/dI of the side | dV/dI over V/I | transistor share at code "
+            "| largest transistor share |")
+    lines = [head, "|" + "---|" * 14]
     for corner, rows in results.items():
         for side in ("pu", "pd"):
             row = rows[side]
             lines.append(
-                f"| {corner} | {'pull-up' if side == 'pu' else 'pull-down'} "
-                f"| {row['r_weak']:.0f} | {row['r_strong']:.0f} | {row['code']} | {row['r_code']:.1f} "
-                f"| {row['spare_weak']:.0f}% | {row['spare_strong']:.0f}% | {row['step']:.2f}% | {row['step_code']:.2f}% "
-                f"| {row['leg_vi']:.2f} | {row['leg_dvdi_mid']:.2f} "
-                f"| {row['leg_dvdi_min']:.2f} to {row['leg_dvdi_max']:.2f} |")
+                f"| {corner} | {side_name(side)} | {row['r_weak']:.0f} | {row['r_strong']:.0f} | {row['code']} "
+                f"| {row['r_code']:.1f} | {row['spare_weak']:.0f}% | {row['spare_strong']:.0f}% "
+                f"| {row['step']:.2f}% | {row['step_code']:.2f}% "
+                f"| {row['leg_dvdi_min']:.2f} to {row['leg_dvdi_max']:.2f} "
+                f"| {row['ratio_min']:.3f} to {row['ratio_max']:.3f} "
+                f"| {100 * row['share_code']:.1f}% | {100 * row['share_max']:.1f}% |")
     return "\n".join(lines)
 
 
-def format_tran(results, cpu):
-    rows = [("launched swing", f"{1e3 * results['swing_v']:.0f} mVppd"),
-            ("PADP rise, 20-80%", f"{1e12 * results['p_rise_s']:.1f} ps"),
-            ("PADP fall, 20-80%", f"{1e12 * results['p_fall_s']:.1f} ps"),
-            ("PADN rise, 20-80%", f"{1e12 * results['n_rise_s']:.1f} ps"),
-            ("PADN fall, 20-80%", f"{1e12 * results['n_fall_s']:.1f} ps"),
-            ("P/N skew, P rising", f"{1e12 * results['skew_rise_s']:.1f} ps"),
-            ("P/N skew, P falling", f"{1e12 * results['skew_fall_s']:.1f} ps"),
-            ("MAIN_T rise to MAIN_C fall at the tap lines", f"{1e12 * results['skew_tap_s']:.1f} ps"),
-            ("supply power", f"{1e3 * results['supply_power_w']:.1f} mW"),
-            ("ngspice CPU", f"{cpu:.0f} s")]
-    return "\n".join(["| figure | value |", "|---|---|"] + [f"| {name} | {value} |" for name, value in rows])
+def format_legs(results):
+    counts = [pull_ups for pattern in LEVELS.values() for pull_ups in pattern]
+    head = ("| corner | pull-up code | pull-down code | "
+            + " | ".join(f"{count} up" for count in counts) + " | worst |")
+    lines = [head, "|" + "---|" * (len(counts) + 4)]
+    for corner, rows in results.items():
+        legs = {level["pull_ups"]: level["leg"] for level in rows["leg"]["levels"]}
+        lines.append(f"| {corner} | {rows['pu']['code']} | {rows['pd']['code']} | "
+                     + " | ".join(f"{legs[count]:.2f}" for count in counts)
+                     + f" | {rows['leg']['worst']:.2f} |")
+    return "\n".join(lines)
+
+
+def format_means(means):
+    tap1 = means["pu"][0] / (1 + means["pu"][0])
+    tap2 = means["pu"][0] / (means["pu"][0] + means["pd"][0])
+    return "\n".join([
+        f"r_pu = {means['pu'][0]:.4f}, largest deviation {means['pu'][1]:.2f}%",
+        f"r_pd = {means['pd'][0]:.4f}, largest deviation {means['pd'][1]:.2f}%",
+        f"taps: {tap1:.4f} and {tap2:.4f} of VDD"])
+
+
+def misses(results, means):
+    """Every limit that a corner misses, as text lines."""
+    found = []
+    for corner, rows in results.items():
+        for side in ("pu", "pd"):
+            row = rows[side]
+            where = f"{corner} {side_name(side)}"
+            if min(row["spare_weak"], row["spare_strong"]) < SPARE_MIN or row["spare_target"] < SPARE_MIN:
+                found.append(f"{where}: less than {SPARE_MIN:.0f}% of the code range to spare")
+            if row["step"] > STEP_MAX:
+                found.append(f"{where}: weak-half step {row['step']:.2f}% above {STEP_MAX}%")
+            if row["share_max"] > SHARE_MAX:
+                found.append(f"{where}: transistor share {100 * row['share_max']:.1f}% above "
+                             f"{100 * SHARE_MAX:.0f}%")
+        worst = rows["leg"]["worst"]
+        if not ROUT_RANGE[0] <= worst <= ROUT_RANGE[1]:
+            found.append(f"{corner}: leg dV/dI {worst:.2f} ohm outside {ROUT_RANGE[0]:.0f} to {ROUT_RANGE[1]:.0f}")
+    for side in ("pu", "pd"):
+        if means[side][1] > RATIO_SPREAD_MAX:
+            found.append(f"{side_name(side)}: dV/dI ratio {means[side][1]:.2f}% from its mean, "
+                         f"above {RATIO_SPREAD_MAX:.0f}%")
+    return found
+
+
+def run_corners(names, cell, workdir, pdk_root):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+
+    def one(name):
+        header = workdir / f"{name}.hdr.spice"
+        header.write_text(corner_header(name, pdk_root))
+        return sweep_corner(header, cell, workdir, tag=name)
+
+    with ThreadPoolExecutor(max_workers=MAX_WORKERS) as pool:
+        sweeps = list(pool.map(one, names))
+    return dict(zip(names, sweeps))
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cell", default=str(CELL))
     parser.add_argument("--workdir", default=str(WORKDIR))
-    parser.add_argument("--corners", nargs="+", default=list(CORNERS), choices=list(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(ALL_CORNERS), choices=list(ALL_CORNERS))
     parser.add_argument("--drv-tran", action="store_true",
                         help="run the drv_out transient at tt instead of the trim sweep")
     args = parser.parse_args(argv)
@@ -320,30 +547,31 @@ def main(argv=None):
         print(format_tran(results, cpu))
         return 0
 
-    results = {}
-    for name in args.corners:
-        header = workdir / f"{name}.hdr.spice"
-        header.write_text(corner_header(name, pdk_root))
-        results[name] = summarize(sweep_corner(header, args.cell, workdir, tag=name))
+    sweeps = run_corners(args.corners, args.cell, workdir, pdk_root)
+    results, means = calibrate_all(sweeps)
     print(format_table(results))
+    print()
+    print(format_legs(results))
+    print()
+    print(format_means(means))
+    found = misses(results, means)
+    for line in found:
+        print("missed:", line)
+    return 1 if found else 0
 
-    # A corner without a code near 1200 ohm, or without spare range, fails the sweep because the
-    # calibration cannot converge there. The step and dV/dI limits are reported but do not fail it.
-    faults = []
-    for name, rows in results.items():
-        for side, row in rows.items():
-            where = f"{name} {'pull-up' if side == 'pu' else 'pull-down'}"
-            if abs(row["r_code"] - TARGET_OHM) / TARGET_OHM > 0.02:
-                faults.append(f"{where}: no code within 2% of {TARGET_OHM:.0f} ohm")
-            if min(row["spare_weak"], row["spare_strong"]) < 10:
-                faults.append(f"{where}: less than 10% of the code range to spare")
-            if row["step"] > 1.5:
-                print(f"missed: {where}: weak-half step {row['step']:.2f}% above 1.5%")
-            if not 45 <= row["leg_dvdi_mid"] <= 55:
-                print(f"missed: {where}: leg dV/dI {row['leg_dvdi_mid']:.1f} ohm outside 45 to 55")
-    for fault in faults:
-        print("FAIL", fault)
-    return 1 if faults else 0
+
+def format_tran(results, cpu):
+    rows = [("launched swing", f"{1e3 * results['swing_v']:.0f} mVppd"),
+            ("PADP rise, 20-80%", f"{1e12 * results['p_rise_s']:.1f} ps"),
+            ("PADP fall, 20-80%", f"{1e12 * results['p_fall_s']:.1f} ps"),
+            ("PADN rise, 20-80%", f"{1e12 * results['n_rise_s']:.1f} ps"),
+            ("PADN fall, 20-80%", f"{1e12 * results['n_fall_s']:.1f} ps"),
+            ("P/N skew, P rising", f"{1e12 * results['skew_rise_s']:.1f} ps"),
+            ("P/N skew, P falling", f"{1e12 * results['skew_fall_s']:.1f} ps"),
+            ("MAIN_T rise to MAIN_C fall at the tap lines", f"{1e12 * results['skew_tap_s']:.1f} ps"),
+            ("supply power", f"{1e3 * results['supply_power_w']:.1f} mW"),
+            ("ngspice CPU", f"{cpu:.0f} s")]
+    return "\n".join(["| figure | value |", "|---|---|"] + [f"| {name} | {value} |" for name, value in rows])
 
 
 if __name__ == "__main__":
