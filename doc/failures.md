@@ -12,6 +12,18 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Pull-down dV/dI at ff.** A 0.15 um fixed pull-down finger carries most of the current at ff and -40 C with about 0.5 V across it, where it is near velocity saturation and its dV/dI is about four times its V/I. The fixed finger now has L = 0.75 um, where the ratio is about 1.6.
 
+**Pull-down dV/dI with a seven-bit transistor trim.** With the trim made of binary transistor fingers, the leg read 57 ohm dV/dI at tt and 64 to 66 ohm at ff after calibration to 50 ohm V/I, and the pull-down's weak-end step was 4.4 to 5.7 %. Raising the poly share alone fails on range, so the segment was rebuilt with switched poly fingers (seven coarse bits, each a poly finger with a data switch and a stacked enable) and two fine bits that shunt poly pieces of the fixed finger. The leg now reads 48.96 to 50.56 ohm dV/dI after calibration at every corner and crossing (`make seg-sweep`, `doc/seg_out_trim.md`).
+
+**Coarse bit 8 too heavy.** Switches clamped at minimum width made the small coarse bits heavier than binary, and the step reached 0.88 % at ss. The coarse switches are now multiples of one device pair, and the poly of the smallest bits is lengthened to land on weight.
+
+**Three transistor-only fine bits.** Their weight follows the transistor and not the poly, so it drifted by 0.65 to 1.4 steps over the corners and gave 0.86 % steps at the hot crossings. Two fine bits remain, and bit 2 became a poly finger.
+
+**Pull-down ratio spread.** L = 0.3 um data nfets took 27 % of R at ss with low res and cap, and the dV/dI ratio spread to 5.8 %. L = 0.2 um brought it within 1.7 % of its mean.
+
+**Too little range at ss.** The first 9-bit cell had 8 % of its code range spare at ss. The fixed finger and the step size were centred again, and the tightest corner now has 15 % spare.
+
+**Edges and P/N skew after the segment rework.** The poly of the coarse fingers adds about 25 fF a side behind the series resistor, and the pad edges slowed from about 50 to about 120 ps at tt. Moving the transistor share between the sides moved rise, fall and skew together (97 ps rise and 154 ps fall in one sizing). The final cell gives 124 ps rise and 110 to 114 ps fall, and the predriver's input nfet was retrimmed from 0.62 to 0.71 um, which brought the P/N skew of the drv_out transient at tt from 23 ps to about 1 ps (`make drv-tran`).
+
 ## Benches and tools
 
 **Clock buffers shorted in the first lane netlist.** tx_lane named its buffered clocks ck156 to ck1250 beside the ports CK156 to CK1250, and ngspice node names ignore case, so each clkbuf drove its own input net. The bench phase reached CK directly while CKB came through the buffer about 200 ps later, and the near-end pads showed leg N leading leg P by 120 to 150 ps (152 mV RMS of common-mode noise at tt) while the far end still had no errors. The buffered clocks are now clk and clkb nets, and every cell and level was checked for names that differ only in case.
@@ -42,8 +54,18 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Two Icarus co-simulations in one ngspice.** A behavioural stand-in of the data path in a second d_cosim instance stopped the run ("This VVP simulation has already run"), because one ngspice process can hold one Icarus simulation. The stand-in uses XSPICE gates instead.
 
+**Segment sweep slowed tenfold.** ngspice kept a plot of every DC analysis of the 512-code loop. The sweep deck destroys the plots after each code.
+
+**gmin stepping at every point at ff.** A wide nfet at L = 0.15 um with about 12 mV across it needed gmin stepping at every sweep point at ff and -40 C. The pull-down moved to L = 0.2 um, which also helped its ratio spread. The ff sweeps still take about five minutes.
+
 ## Logic
 
 **Part-select of a function call.** Icarus 13 refuses `unroll(state)[31:0]`. The word generator assigns the result to a 39-bit net and selects from that.
 
 **Reset never fired in the first tx_ser32 testbench.** A variable initialiser makes no event, so the asynchronous reset did not trigger and d16 read unknown at 0.1 ns. The testbench starts rst_n unknown and drives it low at time 0.
+
+**Reset test found 360 unknown bits.** rst_n started at 0, so the asynchronous resets saw no falling edge before the first sample. The test starts rst_n unknown and drives it low at 0.5 ns.
+
+**Incomplete always_comb is no latch in read_slang.** Yosys with read_slang turns an incomplete `always_comb` into a combinational loop rather than a latch cell, so a search for latch cells alone would pass a latch. The synthesis check also fails on loops and on what Yosys `check` reports, and `tests/cases/latch_probe.sv` is its test input.
+
+**Calibration with one table reported a failure.** With no pull-down table the fixed step-2 answer always ends at code 0 with cal_fail, so a good pull-up read as failed. The calibration wrapper prints the step the run ended in, and only a step-1 failure counts in that mode.
