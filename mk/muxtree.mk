@@ -6,14 +6,16 @@ MUXTREE_CELLS := spice/clkbuf.spice spice/ser2.spice spice/levels/mux16to8.spice
 	spice/tap_inv.spice spice/tap_latch.spice spice/tap_mux.spice spice/levels/ffe_taps.spice
 MUXTREE_KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: muxtree muxtree-tt muxtree-ss muxtree-ff muxtree-corners
+MUXTREE_CROSSINGS := muxtree-ss_cold muxtree-ff_hot_low muxtree-ss_rc_low muxtree-ff_rc_high
+
+.PHONY: muxtree muxtree-tt muxtree-ss muxtree-ff muxtree-corners $(MUXTREE_CROSSINGS)
 
 muxtree: muxtree-tt
 
 muxtree-corners: muxtree-tt muxtree-ss muxtree-ff
 
 # The deck gets its title line first, then the corner header, the kit cells and ours.
-muxtree-tt muxtree-ss muxtree-ff: muxtree-%: $(MUXTREE_BENCH) $(MUXTREE_CELLS)
+muxtree-tt muxtree-ss muxtree-ff $(MUXTREE_CROSSINGS): muxtree-%: $(MUXTREE_BENCH) $(MUXTREE_CELLS)
 	@test -f "$(MUXTREE_KIT_CELLS)" || { echo "kit standard cells not found: $(MUXTREE_KIT_CELLS)"; exit 1; }
 	mkdir -p $(MUXTREE_BUILD)/$*
 	$(PYTHON) -c 'import sys; from voltlaunch.kit import corner_header; sys.stdout.write(corner_header(sys.argv[1]))' \

@@ -6,14 +6,16 @@ TAPS_CELLS := spice/tap_inv.spice spice/tap_latch.spice spice/tap_mux.spice spic
 	spice/levels/ffe_taps.spice
 TAPS_KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: taps-r5 taps-r5-tt taps-r5-ss taps-r5-ff taps-r5-corners
+TAPS_CROSSINGS := taps-r5-ss_cold taps-r5-ff_hot_low taps-r5-ss_rc_low taps-r5-ff_rc_high
+
+.PHONY: taps-r5 taps-r5-tt taps-r5-ss taps-r5-ff taps-r5-corners $(TAPS_CROSSINGS)
 
 taps-r5: taps-r5-tt
 
 taps-r5-corners: taps-r5-tt taps-r5-ss taps-r5-ff
 
 # The deck gets its title line first, then the corner header, the kit cells and ours.
-taps-r5-tt taps-r5-ss taps-r5-ff: taps-r5-%: $(TAPS_BENCH) $(TAPS_CELLS)
+taps-r5-tt taps-r5-ss taps-r5-ff $(TAPS_CROSSINGS): taps-r5-%: $(TAPS_BENCH) $(TAPS_CELLS)
 	@test -f "$(TAPS_KIT_CELLS)" || { echo "kit standard cells not found: $(TAPS_KIT_CELLS)"; exit 1; }
 	mkdir -p $(TAPS_BUILD)/$*
 	$(PYTHON) -c 'import sys; from voltlaunch.kit import corner_header; sys.stdout.write(corner_header(sys.argv[1]))' \
