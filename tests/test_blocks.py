@@ -1,0 +1,299 @@
+import numpy as np
+import pytest
+
+from voltlaunch import blocks, model, ports, prbs, pulses
+
+UI = 0.4
+
+
+def two_leg_z(r_p, r_n, load=100.0, c_pad=0.0, freq=(1e3,)):
+    """Z of two legs to ground with a load between the pads, as the probe runs give it."""
+    omega = 2 * np.pi * np.asarray(freq, dtype=float)
+    y_p = 1 / r_p + 1j * omega * c_pad
+    y_n = 1 / r_n + 1j * omega * c_pad
+    g = 1 / load
+    y = np.empty((omega.size, 2, 2), dtype=complex)
+    y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1] = y_p + g, -g, -g, y_n + g
+    z = np.linalg.inv(y)
+    return (z[:, 0, 0], z[:, 1, 0]), (z[:, 0, 1], z[:, 1, 1])
+
+
+# output resistance
+
+@pytest.mark.parametrize("r_p, r_n", [(48.0, 53.0), (53.0, 48.0)])
+def test_leg_resistance_of_a_known_pair(r_p, r_n):
+    legs = blocks.leg_resistance(blocks.impedance_matrix(*two_leg_z(r_p, r_n)))
+    assert legs[0][0] == pytest.approx(r_p, rel=1e-9)
+    assert legs[1][0] == pytest.approx(r_n, rel=1e-9)
+
+
+def test_leg_resistance_does_not_depend_on_the_load():
+    for load in (50.0, 100.0, 1e6):
+        legs = blocks.leg_resistance(blocks.impedance_matrix(*two_leg_z(47.0, 51.0, load)))
+        assert legs[0][0] == pytest.approx(47.0) and legs[1][0] == pytest.approx(51.0)
+
+
+def test_swapped_probe_columns_give_swapped_legs():
+    injected_p, injected_n = two_leg_z(45.0, 56.0)
+    legs = blocks.leg_resistance(blocks.impedance_matrix(injected_n[::-1], injected_p[::-1]))
+    assert legs[0][0] == pytest.approx(56.0) and legs[1][0] == pytest.approx(45.0)
+
+
+def test_garbled_impedance_data_fails():
+    injected_p, injected_n = two_leg_z(50.0, 50.0)
+    with pytest.raises(blocks.BenchError):
+        blocks.impedance_matrix((np.array([np.nan]), injected_p[1]), injected_n)
+    with pytest.raises(blocks.BenchError):
+        blocks.impedance_matrix(injected_p, (injected_n[0], np.array([1.0, 2.0])))
+    with pytest.raises(blocks.BenchError):
+        blocks.impedance_matrix(injected_p, injected_p)
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([47.0, 54.0], 54.0), ([54.0, 47.0], 54.0),
+    ([44.0, 53.0], 44.0), ([53.0, 44.0], 44.0),
+])
+def test_farthest_from_fifty_in_both_orders(values, worst):
+    assert blocks.farthest_from(values, 50.0) == worst
+
+
+def test_farthest_from_refuses_empty_or_nan():
+    with pytest.raises(blocks.BenchError):
+        blocks.farthest_from([], 50.0)
+    with pytest.raises(blocks.BenchError):
+        blocks.farthest_from([50.0, float("nan")], 50.0)
+
+
+# return loss
+
+def test_sdd22_of_matched_legs_with_pad_capacitance():
+    freq = np.array([50e6, 625e6, 1.25e9])
+    r_leg, c_pad = 60.0, 200e-15
+    z = blocks.impedance_matrix(*two_leg_z(r_leg, r_leg, c_pad=c_pad, freq=freq))
+    leg = r_leg / (1 + 2j * np.pi * freq * r_leg * c_pad)
+    expected = (2 * leg - 100) / (2 * leg + 100)
+    assert np.allclose(blocks.sdd22(z), expected, rtol=1e-9, atol=1e-12)
+    assert abs(blocks.sdd22(z)[0]) == pytest.approx(20 / 220, rel=1e-3)
+
+
+def test_sdd22_of_unequal_legs_averages_the_single_ended_reflections():
+    z = blocks.impedance_matrix(*two_leg_z(45.0, 58.0))
+    expected = ((45 - 50) / 95 + (58 - 50) / 108) / 2
+    assert blocks.sdd22(z)[0].real == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("values, worst", [
+    ([-20.0, -15.0, -12.0], -12.0), ([-12.0, -15.0, -20.0], -12.0),
+])
+def test_worst_in_band_in_both_orders(values, worst):
+    freq = [50e6, 600e6, 1.25e9]
+    assert blocks.worst_in_band(freq, values) == worst
+
+
+def test_worst_in_band_ignores_points_outside_and_needs_the_whole_band():
+    freq = [10e6, 50e6, 600e6, 1.25e9, 3e9]
+    assert blocks.worst_in_band(freq, [-3.0, -20.0, -18.0, -16.0, -2.0]) == -16.0
+    with pytest.raises(blocks.BenchError):
+        blocks.worst_in_band([50e6, 600e6], [-20.0, -18.0])
+    with pytest.raises(blocks.BenchError):
+        blocks.worst_in_band([50e6, 600e6, 1.25e9], [-20.0, float("nan"), -18.0])
+
+
+def test_read_ac_known_and_garbled(tmp_path):
+    good = tmp_path / "ac.txt"
+    good.write_text(" frequency v(padp) v(padp) v(padn) v(padn)\n"
+                    " 1e3 25.0 -0.5 10.0 0.25\n 2e3 24.0 -1.0 9.0 0.5\n")
+    freq, data = blocks.read_ac(good, ["v(padp)", "v(padn)"])
+    assert list(freq) == [1e3, 2e3]
+    assert data["v(padp)"][0] == 25.0 - 0.5j and data["v(padn)"][1] == 9.0 + 0.5j
+    for text in (" frequency v(padp) v(padp)\n 1e3 1 2\n",
+                 " frequency v(padp) v(padp) v(padn) v(padn)\n 1e3 1 2 3\n",
+                 " frequency v(padp) v(padp) v(padn) v(padn)\n 1e3 1 2 3 nan(ind)\n",
+                 " frequency v(padp) v(padp) v(padn) v(padn)\n"):
+        bad = tmp_path / "bad.txt"
+        bad.write_text(text)
+        with pytest.raises(blocks.BenchError):
+            blocks.read_ac(bad, ["v(padp)", "v(padn)"])
+    with pytest.raises(FileNotFoundError):
+        blocks.read_ac(tmp_path / "missing.txt", ["v(padp)"])
+
+
+# launched swing
+
+def square_runs(high, low, run_ui=8, periods=3, tau_ui=0.5, lead_ui=4.0):
+    time = np.arange(0, lead_ui + 2 * run_ui * periods + 4, 1 / 64) * UI
+    target = np.full(time.size, low)
+    for period in range(periods):
+        start = (lead_ui + 2 * run_ui * period) * UI
+        target[(time >= start) & (time < start + run_ui * UI)] = high
+    diff = np.empty_like(target)
+    diff[0] = low
+    step = time[1] - time[0]
+    for k in range(1, time.size):
+        diff[k] = diff[k - 1] + (target[k] - diff[k - 1]) * (1 - np.exp(-step / (tau_ui * UI)))
+    return time, diff
+
+
+def test_settled_swing_known_levels():
+    time, diff = square_runs(0.40, -0.39)
+    assert blocks.settled_swing(time, diff, 8) == pytest.approx(0.79, abs=2e-3)
+
+
+def test_settled_swing_needs_both_runs():
+    time, diff = square_runs(0.40, -0.39)
+    with pytest.raises(blocks.BenchError):
+        blocks.settled_swing(time, np.full(time.size, 0.3), 8)
+    with pytest.raises(blocks.BenchError):
+        blocks.settled_swing(time, diff, 4)
+    with pytest.raises(ValueError):
+        blocks.settled_swing(time[:-1], diff, 8)
+
+
+# vertical closure
+
+def two_tap_waveform(bits, main=0.3, post=0.05, points=32):
+    symbols = 2 * np.asarray(bits) - 1
+    previous = np.concatenate([[-1], symbols[:-1]])
+    per_ui = main * symbols + post * previous
+    time = np.arange(len(bits) * points) / points * UI
+    return time, np.repeat(per_ui, points), per_ui
+
+
+def test_mean_amplitude_and_closure_of_a_known_two_tap_eye():
+    bits = prbs.prbs7(140)
+    time, wave, per_ui = two_tap_waveform(bits)
+    ones = np.asarray(bits[8:136], dtype=bool)
+    amplitude, opening, _ = blocks.mean_amplitude(time, wave, UI, 0.0, 8, 128, bits)
+    assert opening == pytest.approx(2 * (0.3 - 0.05))
+    assert amplitude == pytest.approx(per_ui[8:136][ones].mean() - per_ui[8:136][~ones].mean())
+    assert blocks.closure_db(amplitude, opening) == pytest.approx(20 * np.log10(amplitude / 0.5))
+
+
+def test_mean_amplitude_with_bits_one_ui_off_reads_a_closed_eye():
+    bits = prbs.prbs7(140)
+    time, wave, _ = two_tap_waveform(bits)
+    _, opening, _ = blocks.mean_amplitude(time, wave, UI, UI, 8, 128, bits)
+    assert opening < 0
+
+
+def test_closure_refuses_a_closed_eye():
+    with pytest.raises(blocks.BenchError):
+        blocks.closure_db(0.5, 0.0)
+    with pytest.raises(blocks.BenchError):
+        blocks.closure_db(float("nan"), 0.3)
+
+
+# segment map check
+
+def hand_levels(chosen):
+    levels = {}
+    for segment, line in enumerate(chosen):
+        for tap in ports.TAPS:
+            levels[f"S{segment}_{tap}"] = int(tap == line)
+            levels[f"SB{segment}_{tap}"] = int(tap != line)
+    return levels
+
+
+def test_map_check_accepts_the_preset_and_refuses_others():
+    preset = model.Preset(1, 17, 4, 1)
+    chosen = ["MAIN_T"] * 18 + ["MAIN_C"] + ["PRE_C"] + ["POST_C"] * 4
+    blocks.check_map(hand_levels(chosen), preset)
+    with pytest.raises(blocks.BenchError):
+        blocks.check_map(hand_levels(chosen), model.Preset(0, 18, 4, 1))
+    double = hand_levels(chosen)
+    double["S3_POST_T"] = 1
+    with pytest.raises(blocks.BenchError):
+        blocks.check_map(double, preset)
+
+
+def test_level_lines_parse_and_missing_states_fail():
+    names = [blocks.state_name(*state) for state in blocks.static_states()]
+    text = "\n".join(f"level {name} 1.1 0.7" for name in names)
+    levels = blocks.parse_levels("noise\n" + text)
+    assert levels[names[0]] == (1.1, 0.7)
+    with pytest.raises(blocks.BenchError):
+        blocks.parse_levels("\n".join(text.splitlines()[1:]))
+    with pytest.raises(blocks.BenchError):
+        blocks.parse_levels(text + f"\nlevel {names[0]} 1.1 0.7")
+
+
+def test_static_states_cover_ffe_off_and_every_long_level():
+    states = blocks.static_states()
+    assert ("ffe_off", (0, 1, 0)) in states and ("ffe_off", (0, 0, 0)) in states
+    assert sum(1 for which, _ in states if which == "long") == 8
+
+
+def test_eye_pattern_is_long_enough_to_fold():
+    assert len(blocks.eye_pattern()) >= blocks.EYE_FIRST + 254 + model.TRAILING_BITS
+    assert len(blocks.eye_pattern()) % 2 == 0
+    assert pulses.split_streams(blocks.swing_pattern())[0][:4] == [1, 1, 1, 1]
+
+
+# far-end alignment and eye
+
+def nrz(bits, latency_ns, amplitude=0.3, edge_ns=0.08):
+    """Far-end NRZ of the bits, bit 0 leaving latency_ns after word 0's launch, lows around it."""
+    start = pulses.launch_ns(0) + latency_ns
+    time_ns = np.arange(0, pulses.launch_ns(0) + (len(bits) + blocks.MAX_FLIGHT_UI + 1) * UI, UI / 64)
+    levels = np.concatenate([[-1.0], 2 * np.asarray(bits, dtype=float) - 1, [-1.0]])
+    index = np.clip(np.floor((time_ns - start) / UI).astype(int) + 1, 0, len(levels) - 1)
+    square = amplitude * levels[index]
+    kernel = np.ones(int(edge_ns / (UI / 64)))
+    return time_ns, np.convolve(square, kernel / kernel.sum(), mode="same")
+
+
+def test_far_end_eye_finds_the_latency_and_a_clean_eye():
+    sent = blocks.eye_pattern()
+    time_ns, far = nrz(sent, 5 * UI + 0.13)
+    eye, errors, compared, amplitude, t_sample = blocks.far_end_eye(time_ns, far, sent)
+    assert errors == 0 and compared == len(sent)
+    assert eye.bits == blocks.EYE_FOLDED
+    assert eye.height == pytest.approx(0.6, abs=0.01)
+    assert amplitude == pytest.approx(0.6, abs=0.01)
+    # the best sample of bit 0 lies inside its UI, away from both edges
+    assert 0.1 * UI < t_sample - pulses.launch_ns(0) - (5 * UI + 0.13) < 0.9 * UI
+
+
+def test_far_end_eye_of_inverted_data_counts_errors():
+    sent = blocks.eye_pattern()
+    time_ns, far = nrz(sent, 4 * UI)
+    _, errors, _, _, _ = blocks.far_end_eye(time_ns, -far, sent)
+    assert errors > 50
+
+
+def test_static_deck_probes_every_state_at_both_pads(tmp_path, monkeypatch):
+    from tests.test_pulses import fake_levels
+    monkeypatch.setattr(pulses, "LEVEL_DIR", fake_levels(tmp_path))
+    off = hand_levels(["MAIN_T"] * 17 + ["MAIN_C"] * 7)
+    long = hand_levels(["MAIN_T"] * 15 + ["POST_C"] * 9)
+    text = blocks.static_deck("tt", tmp_path / "h", [tmp_path / "c"], 1.8, {"pu": 320, "pd": 296},
+                              {"ffe_off": off, "long": long})
+    control = text[text.index(".control"):]
+    for which, state in blocks.static_states():
+        name = blocks.state_name(which, state)
+        assert f"echo level {name} " in control
+        for pad in ("p", "n"):
+            assert f"wrdata rout_{name}_{pad}.txt v(padp) v(padn)" in control
+            assert (f"wrdata sdd_{name}_{pad}.txt" in control) == (which == "ffe_off")
+    # the long preset's selects replace the FFE-off ones before its first state
+    first_long = control.index("echo level long_000")
+    assert control.rindex("alter vsel_S20_POST_C dc = 1.8", 0, first_long) > control.index("echo level ffe_off_000")
+    # the tap lines of state (pre 0, main 1, post 0) are set just before its operating point
+    state = control[control.index("echo level long_001"):control.index("echo level long_010")]
+    assert "alter vtap_main_t dc = 1.8" in state and "alter vtap_main_c dc = 0" in state
+    assert "alter vtap_post_t dc = 0" in state and "alter vtap_pre_c dc = 1.8" in state
+    assert "cpadp padp 0 2e-13" in text and "rload padp padn 100" in text
+
+
+@pytest.mark.parametrize("result", [
+    {"pu": 200, "pd": 190, "done": 1, "fail": 1},
+    {"pu": 200, "pd": 190, "done": 0, "fail": 0},
+])
+def test_failed_calibration_stops_the_bench(result, monkeypatch, tmp_path):
+    monkeypatch.setattr(blocks.calfront, "corner_codes", lambda *args: result)
+    env = {"corner": "tt", "header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": 1.8}
+    with pytest.raises(blocks.BenchError):
+        blocks.corner_codes(tmp_path, env)
+    monkeypatch.setattr(blocks.calfront, "corner_codes",
+                        lambda *args: {"pu": 200, "pd": 190, "done": 1, "fail": 0})
+    assert blocks.corner_codes(tmp_path, env) == {"pu": 200, "pd": 190}

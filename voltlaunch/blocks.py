@@ -1,0 +1,521 @@
+"""Driver bench of one corner: codes, stored presets, tap pulses, the model, and the driver's own figures."""
+
+import itertools
+import resource
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from voltlaunch import calfront, channels, corner, logicsim, measure, model, phases, ports, prbs, pulses
+
+UI_NS = phases.UI_NS
+PRESETS = ("short", "long", "ffe_off")
+ROUT_TARGET_OHM = 50.0
+PROBE_HZ = 1e3
+BAND_HZ = (50e6, 1.25e9)
+BAND_POINTS = 60
+PAD_FARAD = channels.PAD_CAPACITANCE
+LOAD_OHM = pulses.LOAD_OHM
+PORT_OHM = 50.0
+SWING_RUN_UI = 8
+SWING_PERIODS = 2
+EYE_FIRST = model.FOLD_START_BITS
+EYE_FOLDED = 254
+EYE_BITS = EYE_FIRST + EYE_FOLDED + model.TRAILING_BITS
+MAX_FLIGHT_UI = 8
+PHASE_STEPS = 16
+EYE_PHASES = 64
+
+
+class BenchError(corner.BenchError):
+    pass
+
+
+# AC and DC measurements
+
+def read_ac(path, names):
+    """wrdata of an AC run: frequency, then the real and imaginary column of each vector."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"AC data missing: {path}")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise BenchError(f"{path}: no data rows")
+    header = [word.lower() for word in lines[0].split()]
+    expected = ["frequency"] + [name.lower() for name in names for _ in range(2)]
+    if header != expected:
+        raise BenchError(f"{path}: header {header} is not {expected}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(expected):
+            raise BenchError(f"{path}:{number}: {len(fields)} columns, expected {len(expected)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path}:{number}: unparsed number in {line.strip()!r}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: NaN or infinite value")
+    if len(data) > 1 and np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path}: frequency does not increase")
+    values = {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(names)}
+    return data[:, 0], values
+
+
+def impedance_matrix(injected_p, injected_n):
+    """Z[f] of the two pads from the pad voltages with 1 A injected at PADP, then at PADN."""
+    columns = [np.asarray(column, dtype=complex) for pair in (injected_p, injected_n) for column in pair]
+    if len({column.shape for column in columns}) != 1 or columns[0].ndim != 1 or not columns[0].size:
+        raise BenchError("the four pad responses must be one-dimensional and of one length")
+    if not all(np.all(np.isfinite(column)) for column in columns):
+        raise BenchError("NaN or infinite pad response")
+    vp_p, vn_p, vp_n, vn_n = columns
+    z = np.empty((vp_p.size, 2, 2), dtype=complex)
+    z[:, 0, 0], z[:, 1, 0], z[:, 0, 1], z[:, 1, 1] = vp_p, vn_p, vp_n, vn_n
+    if np.any(np.abs(np.linalg.det(z)) <= 1e-12 * np.abs(z).max(axis=(1, 2)) ** 2):
+        raise BenchError("singular pad impedance matrix")
+    return z
+
+
+def leg_resistance(z):
+    """dV/dI of each leg to ground: the row sums of Y = inv(Z), whatever the load between the pads."""
+    y = np.linalg.inv(z)
+    sums = y.sum(axis=2)
+    if np.any(sums.real <= 0):
+        raise BenchError("a leg shows no positive conductance to the rails")
+    legs = 1 / sums.real
+    return legs[:, 0], legs[:, 1]
+
+
+def farthest_from(values, target):
+    """The value farthest from target; the first of equals."""
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise BenchError("no finite values to pick from")
+    return max(values, key=lambda value: abs(value - target))
+
+
+def sdd22(z, load_ohm=LOAD_OHM, port_ohm=PORT_OHM):
+    """Mixed-mode differential reflection of the driver alone, from Z of the driver with its load.
+
+    The differential load between the pads is taken out of Y first. The ports are single-ended
+    with port_ohm each, so 2 port_ohm differential."""
+    y = np.linalg.inv(z)
+    g = 1.0 / load_ohm
+    y = y - np.array([[g, -g], [-g, g]])
+    unit = np.eye(2)
+    s = np.linalg.solve(unit + port_ohm * y, unit - port_ohm * y)
+    return (s[:, 0, 0] - s[:, 0, 1] - s[:, 1, 0] + s[:, 1, 1]) / 2
+
+
+def worst_in_band(freq, values_db, band=BAND_HZ):
+    """Largest value from band[0] to band[1]; the points must span the band."""
+    freq = np.asarray(freq, dtype=float)
+    values_db = np.asarray(values_db, dtype=float)
+    if freq.shape != values_db.shape or freq.ndim != 1:
+        raise BenchError("frequency and values must be one-dimensional and of one length")
+    if not np.all(np.isfinite(values_db)):
+        raise BenchError("NaN or infinite value in the band")
+    inside = (freq >= band[0] * (1 - 1e-6)) & (freq <= band[1] * (1 + 1e-6))
+    if inside.sum() < 2 or freq[inside].min() > band[0] * 1.001 or freq[inside].max() < band[1] * 0.999:
+        raise BenchError(f"points do not span {band[0]:g} to {band[1]:g} Hz")
+    return float(values_db[inside].max())
+
+
+def settled_swing(time_ns, diff, run_ui, ui_ns=UI_NS):
+    """Peak-to-peak differential swing from the settled ends of the last full runs of ones and zeros.
+
+    A run is the span between two crossings of zero about run_ui apart. Its level is the mean over
+    the UI that ends three quarters of a UI before the next crossing, clear of that edge's start."""
+    time_ns, diff = measure._waveform(time_ns, diff, "diff")
+    times, senses = measure.crossings(time_ns, diff, 0.0)
+    levels = {1: None, -1: None}
+    for k in range(len(times) - 1):
+        length = (times[k + 1] - times[k]) / ui_ns
+        if abs(length - run_ui) > 0.5:
+            continue
+        stop = times[k + 1] - 0.75 * ui_ns
+        start = stop - ui_ns
+        inside = (time_ns >= start) & (time_ns <= stop)
+        if inside.sum() < 3:
+            raise BenchError(f"too few points to settle the run ending at {times[k + 1]:.3f} ns")
+        levels[int(senses[k])] = float(np.mean(diff[inside]))
+    if levels[1] is None or levels[-1] is None:
+        raise BenchError(f"no full run of {run_ui} UI of both ones and zeros")
+    if levels[1] <= 0 or levels[-1] >= 0:
+        raise BenchError(f"settled levels {levels[1]:g} and {levels[-1]:g} do not straddle zero")
+    return levels[1] - levels[-1]
+
+
+def mean_amplitude(time, values, ui, t_ref, first, count, bits, phases=EYE_PHASES):
+    """Mean ones minus mean zeros at the phase where the smallest one less the largest zero peaks.
+
+    UI k starts at t_ref + k ui and carries bits[k]; UIs first to first + count - 1 are used.
+    Returns (mean amplitude, opening at that phase, that phase as a time after t_ref)."""
+    time, values = measure._waveform(time, values)
+    labels = measure._bit_array(bits, "bits")[first:first + count].astype(bool)
+    if len(labels) != count or count < 2 or labels.all() or not labels.any():
+        raise BenchError("need count bits of both values from first on")
+    grid = t_ref + ui * (np.arange(first, first + count)[:, None] + np.arange(phases)[None, :] / phases)
+    if grid.min() < time[0] or grid.max() > time[-1]:
+        raise BenchError("the folded UIs lie outside the waveform")
+    samples = np.interp(grid, time, values)
+    opening = samples[labels].min(axis=0) - samples[~labels].max(axis=0)
+    best = int(np.argmax(opening))
+    amplitude = samples[labels, best].mean() - samples[~labels, best].mean()
+    return float(amplitude), float(opening[best]), best * ui / phases
+
+
+def closure_db(amplitude, height):
+    """Vertical eye closure 20 log10(AV / EH)."""
+    if not (np.isfinite(amplitude) and np.isfinite(height)) or height <= 0 or amplitude <= 0:
+        raise BenchError(f"closure needs a positive amplitude and eye height, "
+                         f"got {amplitude:g} and {height:g}")
+    return float(20 * np.log10(amplitude / height))
+
+
+def count_selects(levels):
+    """Segments on each tap line, checked one-hot."""
+    counts = dict.fromkeys(ports.TAPS, 0)
+    for segment in range(ports.SEGMENTS):
+        on = [tap for tap in ports.TAPS if levels[f"S{segment}_{tap}"]]
+        if len(on) != 1:
+            raise BenchError(f"segment {segment} has {len(on)} selects on")
+        counts[on[0]] += 1
+    return counts
+
+
+def check_map(levels, preset):
+    counts = count_selects(levels)
+    expected = {"PRE_T": 0, "PRE_C": preset.pre, "MAIN_T": preset.main + preset.cancel,
+                "MAIN_C": preset.cancel, "POST_T": 0, "POST_C": preset.post}
+    if counts != expected:
+        raise BenchError(f"segment map gives {counts} for {preset}")
+
+
+# decks
+
+def tap_sources():
+    lines = []
+    for line in pulses.TAP_LINES:
+        lines.append(f"vtap_{line.lower()} tap_{line.lower()} 0 dc 0")
+        lines.append(f"rtap_{line.lower()} tap_{line.lower()} {line.lower()} {phases.SOURCE_OHM:g}")
+    return lines
+
+
+def tap_alters(state, vdd):
+    """Hold the tap lines at (pre, main, post), each complement line the opposite."""
+    lines = []
+    for name, level in zip(("PRE", "MAIN", "POST"), state):
+        lines.append(f"alter vtap_{name.lower()}_t dc = {vdd * level:g}")
+        lines.append(f"alter vtap_{name.lower()}_c dc = {vdd * (1 - level):g}")
+    return lines
+
+
+def static_states():
+    """Pad levels in use: data high and low with FFE off, every tap combination of the long preset."""
+    states = [("ffe_off", (0, 1, 0)), ("ffe_off", (0, 0, 0))]
+    states += [("long", state) for state in itertools.product((0, 1), repeat=3)]
+    return states
+
+
+def state_name(setting, state):
+    return setting + "_" + "".join(str(level) for level in state)
+
+
+def static_deck(corner_name, header, netlists, vdd, codes, levels):
+    """drv_out with its tap lines held, pads with their capacitance and the 100 ohm load, AC probes."""
+    driver, names = pulses.driver_lines()
+    lines = pulses.head_lines(f"* voltlaunch driver static bench, {corner_name}", header, netlists)
+    lines += ["", f"vpwr vpwr 0 {vdd:g}", "", "* tap lines held through their source resistance"]
+    lines += tap_sources()
+    lines += ["", "* driver, selects and trim"] + driver
+    lines += pulses.select_sources(levels["ffe_off"], vdd) + pulses.trim_lines(codes, names)
+    lines += ["", "* pad and ESD, the 100 ohm load and the probe currents",
+              f"cpadp padp 0 {PAD_FARAD:g}", f"cpadn padn 0 {PAD_FARAD:g}",
+              f"rload padp padn {LOAD_OHM}", "iprobep 0 padp dc 0 ac 0", "iproben 0 padn dc 0 ac 0", ""]
+    lines += [".save v(padp) v(padn)"] + pulses.control_head()
+    setting = None
+    for which, state in static_states():
+        name = state_name(which, state)
+        if which != setting:
+            lines += pulses.select_alters(levels[which], vdd)
+            setting = which
+        lines += tap_alters(state, vdd)
+        lines += ["op", "let level_p = v(padp)", "let level_n = v(padn)",
+                  f"echo level {name} $&level_p $&level_n"]
+        runs = [("rout", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}")]
+        if which == "ffe_off":
+            runs.append(("sdd", f"ac lin {BAND_POINTS} {BAND_HZ[0]:g} {BAND_HZ[1]:g}"))
+        for kind, analysis in runs:
+            for pad, other in (("p", "n"), ("n", "p")):
+                lines += [f"alter @iprobe{pad}[acmag] = 1", f"alter @iprobe{other}[acmag] = 0", analysis,
+                          f"wrdata {kind}_{name}_{pad}.txt v(padp) v(padn)"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parse_levels(text):
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["level"]:
+            if len(words) != 4 or words[1] in found:
+                raise BenchError(f"bad level line {line!r}")
+            try:
+                found[words[1]] = (float(words[2]), float(words[3]))
+            except ValueError:
+                raise BenchError(f"unparsed level line {line!r}") from None
+    missing = [state_name(*entry) for entry in static_states() if state_name(*entry) not in found]
+    if missing:
+        raise BenchError("no pad levels for " + ", ".join(missing))
+    return found
+
+
+def transient_deck(name, title, corner_name, header, netlists, vdd, codes, levels, serial, stop_ns, load,
+                   extra=()):
+    """Final 2:1 stage and driver fed with a serial sequence through E and O."""
+    even, odd = pulses.split_streams(serial)
+    driver, names = pulses.driver_lines()
+    lines = pulses.head_lines(f"* voltlaunch {title}, {corner_name}", header, netlists, extra)
+    lines += ["", f"vpwr vpwr 0 {vdd:g}", ""] + pulses.clock_lines(vdd)
+    lines += ["", "* half-rate data"] + pulses.data_lines("e", even, vdd) + pulses.data_lines("o", odd, vdd)
+    lines += ["", pulses.taps_line()] + pulses.latch_states(vdd)
+    lines += ["", "* driver, selects and trim"] + driver
+    lines += pulses.select_sources(levels, vdd) + pulses.trim_lines(codes, names)
+    lines += [""] + load + [""]
+    vectors = ["v(padp)", "v(padn)"] + (["v(outp)", "v(outn)"] if extra else [])
+    lines += [".save " + " ".join(vectors)] + pulses.control_head()
+    lines += [pulses.TRAN_STEP.format(stop=stop_ns, ceiling=pulses.MAX_STEP_PS), "rusage all",
+              f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def swing_pattern():
+    return ([1] * SWING_RUN_UI + [0] * SWING_RUN_UI) * SWING_PERIODS
+
+
+def eye_pattern():
+    return prbs.prbs7(EYE_BITS)
+
+
+# runs
+
+class Clock:
+    """CPU seconds of the children and of this process between marks."""
+
+    def __init__(self):
+        self.last = self.total()
+        self.spent = {}
+
+    @staticmethod
+    def total():
+        children = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return children.ru_utime + children.ru_stime + time.process_time()
+
+    def mark(self, name):
+        now = self.total()
+        self.spent[name] = now - self.last
+        self.last = now
+
+
+def run_deck(text, name, workdir):
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    log, _ = corner.ngspice(deck, workdir)
+    return log
+
+
+def static_figures(log, workdir):
+    levels = parse_levels(log)
+    rout = {}
+    worst_sdd = []
+    for which, state in static_states():
+        name = state_name(which, state)
+        columns = []
+        for pad in ("p", "n"):
+            _, data = read_ac(workdir / f"rout_{name}_{pad}.txt", ["v(padp)", "v(padn)"])
+            columns.append((data["v(padp)"], data["v(padn)"]))
+        legs = leg_resistance(impedance_matrix(*columns))
+        rout[name] = (float(legs[0][0]), float(legs[1][0]))
+        if which == "ffe_off":
+            sweep = []
+            for pad in ("p", "n"):
+                freq, data = read_ac(workdir / f"sdd_{name}_{pad}.txt", ["v(padp)", "v(padn)"])
+                sweep.append((data["v(padp)"], data["v(padn)"]))
+            reflection = sdd22(impedance_matrix(*sweep))
+            worst_sdd.append(worst_in_band(freq, 20 * np.log10(np.abs(reflection))))
+    values = [value for pair in rout.values() for value in pair]
+    out = {
+        "rout_ohm": farthest_from(values, ROUT_TARGET_OHM),
+        "rout_min_ohm": min(values),
+        "rout_max_ohm": max(values),
+        "rout_ffe_off_p_ohm": rout[state_name("ffe_off", (0, 1, 0))][0],
+        "rout_ffe_off_n_ohm": rout[state_name("ffe_off", (0, 1, 0))][1],
+        "sdd22_max_db": max(worst_sdd),
+    }
+    high = levels[state_name("ffe_off", (0, 1, 0))]
+    out["pad_high_ffe_off_v"] = high[0]
+    out["pad_low_ffe_off_v"] = high[1]
+    return out
+
+
+def swing_figures(workdir, vectors):
+    waves = measure.read_wrdata(workdir / "swing.txt", vectors)
+    diff = waves["v(padp)"] - waves["v(padn)"]
+    return {"swing_mvppd": 1e3 * settled_swing(waves["time"] * 1e9, diff, SWING_RUN_UI)}
+
+
+def far_end_eye(time_ns, far, sent):
+    """Far-end alignment, bit errors, eye and mean amplitude of the sent sequence.
+
+    Returns (eye, errors, bits compared, mean amplitude, time of bit 0's best sample)."""
+    sent = list(sent)
+    start = pulses.launch_ns(0)
+    count = len(sent) + MAX_FLIGHT_UI
+    scan = []
+    for step in range(PHASE_STEPS):
+        phase = start + step * UI_NS / PHASE_STEPS
+        received = measure.sample_bits(time_ns, far, phase, UI_NS, count)
+        # received is searched for the sent sequence, so the offset is the slot of s[0]
+        slot, errors, compared = measure.align_and_compare(received, sent, MAX_FLIGHT_UI)
+        scan.append((phase, slot, errors, compared))
+    phase, slot, errors, compared = scan[measure.centre_of_fewest([entry[2] for entry in scan])]
+    t_ref = phase + slot * UI_NS - UI_NS / 2
+    eye = measure.eye_opening(time_ns, far, UI_NS, t_ref, t_ref + EYE_FIRST * UI_NS,
+                              t_ref + (EYE_FIRST + EYE_FOLDED) * UI_NS, phases=EYE_PHASES, bits=sent)
+    amplitude, _, sample = mean_amplitude(time_ns, far, UI_NS, t_ref, EYE_FIRST, EYE_FOLDED, sent)
+    return eye, errors, compared, amplitude, t_ref + sample
+
+
+def eye_figures(workdir, vectors, sent, short_pulses, short_preset):
+    waves = measure.read_wrdata(workdir / "eye.txt", vectors)
+    time_ns = waves["time"] * 1e9
+    far = waves["v(outp)"] - waves["v(outn)"]
+    eye, errors, compared, amplitude, t_sample = far_end_eye(time_ns, far, sent)
+    out = {
+        "eye_height_short_mv": 1e3 * eye.height,
+        "eye_width_short_ui": eye.width,
+        "bits_short": min(eye.bits, compared),
+        "bits_compared_short": compared,
+        "bit_errors_short": errors,
+        "far_sample_short_ns": t_sample - pulses.launch_ns(0),
+    }
+    if eye.height > 0:
+        out["vec_short_db"] = closure_db(amplitude, eye.height)
+    if eye.height > 0 and eye.width > 0:
+        agreement = model.compare(short_pulses, short_preset, sent, eye, first=EYE_FIRST)
+        out["model_eh_short_mv"] = 1e3 * agreement.model.height
+        out["model_ew_short_ui"] = agreement.model.width
+        out["model_eh_error_pct"] = agreement.height_error_pct
+        out["model_ew_error_pct"] = agreement.width_error_pct
+    else:
+        print("blocks: the transistor eye is closed, so the model errors are not formed", file=sys.stderr)
+    return out
+
+
+def model_figures(pulse_files, stored, corner_name):
+    out = {}
+    for channel, objective in (("short", "height"), ("long", "width")):
+        grid = model.on_grid(pulse_files[channel])
+        eye = model.preset_eye(grid, stored[channel])
+        out[f"pd_eh_{channel}_mv"] = 1e3 * eye.height
+        out[f"pd_ew_{channel}_ui"] = eye.width
+        choice = model.search({corner_name: pulse_files[channel]}, objective)
+        best = choice.own_best[corner_name][0]
+        for tap, count in zip(("pre", "main", "post", "cancel"), best):
+            out[f"own_{channel}_{tap}"] = count
+        out[f"own_{channel}_pd_eh_mv"] = 1e3 * choice.worst.height
+        out[f"own_{channel}_pd_ew_ui"] = choice.worst.width
+    stat = model.preset_statistical_eye(pulse_files["long"], stored["long"])
+    out["model_eh_long_1e6_mv"] = 1e3 * stat.height
+    out["model_ew_long_1e6_ui"] = stat.width
+    return out
+
+
+def corner_codes(workdir, env):
+    codes = calfront.corner_codes(workdir, env["corner"], env["header"], [env["netlist"]], env["vdd"])
+    if not codes.get("done") or codes.get("fail"):
+        raise BenchError(f"calibration ended with done {codes.get('done')} and fail {codes.get('fail')}")
+    return {"pu": int(codes["pu"]), "pd": int(codes["pd"])}
+
+
+def blocks(env):
+    workdir = Path(env["dir"]).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    corner_name = env["corner"]
+    clock = Clock()
+    out = {}
+
+    # codes, as the calibration logic finds them on the replica sweep
+    codes = corner_codes(workdir / "cal", env)
+    out["trim_pu"], out["trim_pd"] = codes["pu"], codes["pd"]
+    clock.mark("codes")
+
+    # stored presets, selects from the register block and segment map
+    levels, stored = {}, {}
+    for which in PRESETS:
+        result = logicsim.preset_selects(which, workdir / "logic" / which)
+        if result["sum_ok"] != 1:
+            raise BenchError(f"segment map flags the {which} preset's sum")
+        stored[which] = model.Preset(*result["counts"])
+        levels[which] = pulses.select_levels(result["sel"], result["sel_b"])
+        check_map(levels[which], stored[which])
+        for tap, count in zip(("pre", "main", "post", "cancel"), stored[which]):
+            out[f"preset_{which}_{tap}"] = count
+    clock.mark("selects")
+
+    # tap pulses at the calibrated codes
+    header, netlists, vdd = pulses.corner_inputs(workdir, corner_name, env["header"], env["netlist"],
+                                                 env["vdd"])
+    pulse_files = {}
+    for channel in ("short", "long"):
+        pulse_files[channel] = pulses.simulate(workdir, corner_name, codes, channel, header, netlists, vdd)
+        out[f"main_peak_{channel}_mv"] = 1e3 * pulses.main_peak(pulse_files[channel])
+        clock.mark(f"pulses_{channel}")
+
+    # model with the stored presets, and this corner's own best for information
+    out.update(model_figures(pulse_files, stored, corner_name))
+    clock.mark("model")
+
+    # rout and sdd22 with the tap lines held
+    static_dir = workdir / "static"
+    text = static_deck(corner_name, header, netlists, vdd, codes, levels)
+    log = run_deck(text, "blocks_static", static_dir)
+    out.update(static_figures(log, static_dir))
+    clock.mark("static")
+
+    # launched swing, FFE off, eight ones and eight zeros
+    swing_dir = workdir / "swing"
+    serial = swing_pattern()
+    # two runs of ones and the zeros between them are enough for settled_swing
+    stop = pulses.launch_ns(0) + (3 * SWING_RUN_UI + MAX_FLIGHT_UI) * UI_NS
+    pads = [f"cpadp padp 0 {PAD_FARAD:g}", f"cpadn padn 0 {PAD_FARAD:g}", f"rload padp padn {LOAD_OHM}"]
+    text, vectors = transient_deck("swing", "launched swing, eight ones and eight zeros", corner_name, header,
+                                   netlists, vdd, codes, levels["ffe_off"], serial, stop, pads)
+    run_deck(text, "blocks_swing", swing_dir)
+    out.update(swing_figures(swing_dir, vectors))
+    clock.mark("swing")
+
+    # short-channel eye with the stored short preset
+    eye_dir = workdir / "eye"
+    sent = eye_pattern()
+    channel_path = channels.build("short", eye_dir)
+    stop = pulses.launch_ns(0) + (len(sent) + MAX_FLIGHT_UI + 1) * UI_NS
+    load = ["xchan padp padn outp outn chan_short", f"rload outp outn {LOAD_OHM}"]
+    text, vectors = transient_deck("eye", "short-channel eye, PRBS7", corner_name, header, netlists, vdd,
+                                   codes, levels["short"], sent, stop, load, [channel_path])
+    run_deck(text, "blocks_eye", eye_dir)
+    out.update(eye_figures(eye_dir, vectors, sent, pulse_files["short"], stored["short"]))
+    clock.mark("eye")
+
+    for name, seconds in clock.spent.items():
+        out[f"cpu_{name}_s"] = seconds
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    out["cpu_seconds"] = sum(clock.spent.values())
+    out["peak_memory_mb"] = children.ru_maxrss / 1024
+    return out
