@@ -4,8 +4,9 @@ Design review
 The plan of the lane was reviewed before design work by reviewers who had only the
 requirements and the plan. Each fault they could show is listed below with the case that
 fails, how bad it is, the fix now in the design, and the test or run that covers it. A
-second reading of the plan added R12 and R13. Where the covering part is not built yet, the
-row says so and the item stands in ``signoff/pending``.
+second reading of the plan added R12 and R13, and a review of the changed plan after the
+first lane added R14 to R18. Where the covering part is not built yet, the row says so and
+the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -23,9 +24,9 @@ row says so and the item stands in ``signoff/pending``.
      - stops rout, cal_rout
      - Seven binary trim fingers beside a fixed finger, range taken from the kit's spread
        with temperature, step at most 1.5 % at the weak end.
-     - ``make seg-sweep`` (DC sweep of seg_out at tt, ss and ff, R at both end codes and the
-       largest step), recorded in ``doc/seg_out_trim.md``. The ``cal`` runs at ss and ff are
-       not built yet.
+     - ``make seg-sweep`` (DC sweep of seg_out at tt, ss, ff and the four crossings, R at both
+       end codes and the largest step), recorded in ``doc/seg_out_trim.md``. ``cal`` at ss and
+       ff against 1200 ohm ends with cal_fail low (``signoff run signoff/lane.toml``).
    * - R2
      - One step, comparator offset and replica mismatch on the pull-up are inherited again
        by the chained pull-down, and 1 ohm of pad wiring is never seen by the replica, so a
@@ -33,22 +34,23 @@ row says so and the item stands in ``signoff/pending``.
      - stops cal_rout_mismatch
      - Step at most 1.5 %, error stack budgeted at 4 % and 8 %, one segment's wiring in the
        replica path, pad wiring below 0.5 ohm.
-     - ``cal`` with eight mismatch samples (row cal_rout_mismatch). Not built yet.
+     - ``cal`` with eight mismatch samples at tt (row cal_rout_mismatch).
    * - R3
      - Pulse responses taken before the trim codes exist are 11 to 16 % low at ss, which
        uses up most of the model's 20 % agreement.
      - costs model margin
      - Each corner bench runs sweep, codes, pulses, presets, then the driver and lane runs,
        in that order.
-     - ``lane_long`` takes its codes from the seg_out sweep at its own corner before the
-       lane run. The ``blocks`` bench and the model rows are not built yet.
+     - ``blocks`` and ``lane_long`` sweep the replica, run the calibration RTL on it and
+       simulate their pulses at those codes before anything else, and ``blocks`` prints the
+       main-cursor peak. Rows model_eh_short, model_ew_short, model_eh_long, model_ew_long.
    * - R4
      - With one bit high among lows as the pulse, EH = 2 (h0 - sum of the other cursors)
        doubles the launched swing.
      - stops model rows
      - The pulse is half of (one bit high minus all low), the response to a symbol of +-1.
-     - ``tests/test_pda.py`` checks the peak-distortion eye on pulses with known answers. The
-       ideal-channel test against the launched swing comes with the model.
+     - ``tests/test_model.py``: an ideal channel with FFE off, whose eye height equals the
+       launched swing, beside the pulses with known worst-case eyes.
    * - R5
      - Rising-edge delay flops put s[n] on the post tap in odd slots, and a pre tap built as
        (E, O) comes out of order.
@@ -92,13 +94,15 @@ row says so and the item stands in ``signoff/pending``.
        700 to 800 fF.
      - minor
      - Budget 800 fF per pad node.
-     - sdd22 on the extracted drv_out. Not built yet.
+     - ``blocks`` prints sdd22_max_db on the schematic. It misses (-7.9 dB at tt), because the
+       switched poly fingers of the reworked segment put 2.3 to 2.9 pF on each pad node, and
+       the row is pending. The extracted stage comes with the drawing.
    * - R11
      - A 1.5 kohm reference converges at tt and ss, so the out-of-range case would pass.
      - stops cal_out_of_range
      - A 600 ohm reference, out of range at every corner.
-     - ``cal`` out-of-range run at every corner and the logic bench's stuck-comparator case.
-       Not built yet.
+     - ``cal`` out-of-range run at every corner (row cal_out_of_range) and the logic bench's
+       600 ohm and stuck-comparator cases (row logic_cal_fail).
    * - R12
      - Calibration balances V/I at VDD/2, but the line sees dV/dI. At ff the triode fingers
        carry a larger share of the segment and their dV/dI is about 1.3 times V/I, so a leg
@@ -106,8 +110,9 @@ row says so and the item stands in ``signoff/pending``.
      - stops rout
      - Rout is defined as dV/dI at the pad at operating levels, and the value farthest from
        50 ohm is reported. The segment keeps the transistor share small.
-     - ``make seg-sweep`` prints dV/dI beside V/I at each corner. The ``blocks`` rout
-       figure with that definition is not built yet.
+     - ``make seg-sweep`` prints V/I, dV/dI and their ratio at every corner and crossing.
+       ``blocks`` prints rout_ohm as the leg's dV/dI at the pad levels of the FFE-off setting
+       and the long preset, and ``cal`` prints it for the leg at the codes its loop found.
    * - R13
      - Presets picked per corner pass each corner's rows with a different setting, while
        the chip stores one short and one long preset, so the shipped pair never ran at the
@@ -116,5 +121,50 @@ row says so and the item stands in ``signoff/pending``.
      - One short and one long preset chosen for the worst result over the three corners,
        stored as register reset values and used in every corner's benches, with the
        per-corner optimum only printed.
-     - Not built yet: the model and the register block come next, and the lane bench now
-       computes its long preset from the channel alone, the same at every corner.
+     - ``make presets`` records the choice in ``doc/presets.md`` and writes the reset values
+       of tx_regs. ``blocks`` and ``lane_long`` read the stored pair from tx_regs and
+       tx_segmap in Icarus at every corner and print each corner's own best beside it.
+   * - R14
+     - One divider tap balances the pull-down against a pull-up that was set by the same
+       tap, so the pull-down's V/I always lands on 50 ohm and its dV/dI on 50 times its ratio.
+     - stops rout (pull-down)
+     - Two taps on one string, r_pu/(1 + r_pu) for the pull-up step and r_pu/(r_pu + r_pd)
+       for the pull-down step, set from the ratios that the segment sweep measures
+       (``spice/vref_div.spice``).
+     - ``cal`` prints rout_pu_ohm and rout_pd_ohm at every corner.
+   * - R15
+     - A sign-only comparator leaves a full step, the pull-down step was driven by a second
+       replica's pull-up, and the worst of eight samples is 1.7 sigma, so the pull-down leg
+       reaches 56.5 ohm.
+     - stops cal_rout_mismatch
+     - Step at most 0.75 %, the same replica pull-up for both steps (the reference switch
+       opens for the pull-down step and is sensed between its two halves), offset sigma at
+       most 2.6 mV, the wiring copy scaled by 24 in the replica path
+       (``doc/calibration.md``).
+     - ``cal`` with eight mismatch samples at tt (row cal_rout_mismatch). ``make
+       cal-mismatch`` runs the same samples at ss and ff; its table must be run again on the
+       final segment (pending item cal_mismatch_ss_ff).
+   * - R16
+     - More poly alone does not fit the trim: with 60 % poly at ff the transistors must span
+       9 to 10 times between the ff and ss codes, and the ratio spread stays at +-6.5 %.
+     - stops rout and cal_rout
+     - Coarse trim as switched poly fingers, the transistors at most 30 % of R, two fine
+       bits, nine bits in all.
+     - ``make seg-sweep``: range, step, transistor share and the dV/dI ratio at every corner
+       and crossing, within 3.64 % (pull-up) and 1.66 % (pull-down) of the mean.
+   * - R17
+     - The first lane took 27 to 37 CPU-min and 3.2 GB a run, so the ff lane run neared its
+       time-out and eight benches at once needed more than 24 GB.
+     - costs CI time, a killed bench fails its rows
+     - At most six benches at once (``signoff run -j 6``), time-outs of 75 minutes for the
+       heavy benches, the pulses and the all-low baseline in one deck, no select inverters in
+       seg_sel.
+     - Every bench prints cpu_seconds and peak_memory_mb. The CI run's time is recorded in
+       the README.
+   * - R18
+     - Capacitance-only extraction hides the trunk and via resistance of the drawn output
+       stage, and its one locked row can't catch a resistive slip.
+     - hides rout error after extraction
+     - The layout script measures each leg's wiring from its drawn shapes, held to 0.5 ohm
+       by a row of the project's own configuration, with a layout fault on the trunk.
+     - Not built yet: comes with the drawing (pending item layout_out_stage).

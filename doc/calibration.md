@@ -59,7 +59,7 @@ The wiring copy (`rep_wire`) is met4, 2 um by 230 um, 5.32 ohm at tt. That is 24
 
 TAP1 sets the pull-up and TAP2 the pull-down. With r_pu and r_pd the mean ratios of the leg's dV/dI at its operating levels to its V/I at the balance point, TAP1 = r_pu/(1 + r_pu) of VDD and TAP2 = r_pu/(r_pu + r_pd). A pull-up at V/I = 1200/r_pu then has a dV/dI of 1200 ohm a segment, 50 ohm a leg, and the pull-down follows at 1200/r_pd.
 
-The seg-sweep (`make seg-sweep`, schematic) gives r_pu = 1.0118 and r_pd = 1.0181, so TAP1 is 0.50293 and TAP2 0.49845 of VDD. The string is built from one unit of res_high_po, 2.85 um by 10 um (1281 ohm at tt): 22 units above TAP1, 1/5 unit between the taps (five units in parallel) and 22 1/16 units below TAP2. That lands within 0.013% of both taps in terms of the calibrated resistance. Every element is the unit or units of it in parallel, so the ratio of heads to bodies is the same everywhere and the taps hold at every res corner and temperature. res_high_po matches far better than res_generic_po (2.06% um against 12% um in the kit's matching constants), so a section of 22 units has a sigma of 0.11% and TAP1 moves the pull-up target by 0.15% sigma. The string is 56.7 kohm and draws 32 uA at tt.
+The seg-sweep (`make seg-sweep`, schematic, `doc/seg_out_trim.md`) gives r_pu = 1.0192 and r_pd = 1.0063 over every corner, crossing and pad level, so TAP1 is 0.50475 and TAP2 0.50318 of VDD. The string is built from one unit of res_high_po, 2.85 um by 10 um (1281 ohm at tt): 21 units above TAP1, 1/15 unit between the taps (15 units in parallel) and 21 1/3 units below TAP2. That lands within 0.016% of both taps in terms of the calibrated resistance. Every element is the unit or units of it in parallel, so the ratio of heads to bodies is the same everywhere and the taps hold at every res corner and temperature. res_high_po matches far better than res_generic_po (2.06% um against 12% um in the kit's matching constants), so a section of 21 units has a sigma of 0.11% and TAP1 moves the pull-up target by 0.15% sigma. The string is 54.3 kohm and draws 33 uA at tt.
 
 ## Comparator
 
@@ -80,7 +80,7 @@ A comparator that gives only a sign leaves up to one full step after its last de
 | Replica against the average of 24 segments | 1% | set by the seg_out resistor area (0.6% sigma) | seg_out |
 | Wiring copy | | 5.32 ohm against 24 x 0.222 ohm, under 0.05% | rep_wire and the rout bench's leg wiring at tt |
 | Reference switch | | 0.8 ohm of 1200 (0.07%) at tt | replica sweep at tt, h1 and h2 |
-| Reference string | | 0.15% sigma, 0.013% from rounding the taps | kit matching table |
+| Reference string | | 0.15% sigma, 0.016% from rounding the taps | kit matching table |
 | Pull-up in all | 2.75% | | |
 | Pull-down in all | 5.5% | | |
 
@@ -96,11 +96,15 @@ Every figure below is from the schematic (hand-written netlists with estimated w
 | ss | 435, 453 | 50.91 ohm | 49.36 ohm | 1 (pull-up at 511) | 260 s |
 | ff | 74, 91 | 51.25 ohm | 49.30 ohm | 1 (pull-up at 511) | 439 s |
 
-The ss and ff rows are from `python3 -m voltlaunch.calfront cal --corner CORNER` on the same netlists. The tt row is from `signoff sim` of bench `cal` at tt (command `python3 -m voltlaunch.calfront cal`, which includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`). The same run took the eight fixed-seed mismatch samples at tt: rout from 48.97 to 51.50 ohm, worst in sample 6. An earlier revision of seg_out gave codes from the replica sweep and `tx_cal` in Icarus equal to those of the transistor loop at all three corners (tt 221 and 224, ss 452 and 463, ff 76 and 88), with rout between 49.37 and 50.67 ohm.
+These three rows ran with the string's earlier taps (0.50293 and 0.49845, from ratios of dV/dI at VDD/2 alone). With the present taps the tt loop gives codes 217 and 216 and rout 50.82 ohm (pull-up) and 50.22 ohm (pull-down) (`python3 -m voltlaunch.calfront cal --corner tt`). The ss and ff rows are from `python3 -m voltlaunch.calfront cal --corner CORNER` on the same netlists. The tt row is from `signoff sim` of bench `cal` at tt (command `python3 -m voltlaunch.calfront cal`, which includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`). The same run took the eight fixed-seed mismatch samples at tt: rout from 48.97 to 51.50 ohm, worst in sample 6. An earlier revision of seg_out gave codes from the replica sweep and `tx_cal` in Icarus equal to those of the transistor loop at all three corners (tt 221 and 224, ss 452 and 463, ff 76 and 88), with rout between 49.37 and 50.67 ohm.
 
 rout is the leg's dV/dI at pad levels of VDD/2 -0.2, -0.1, +0.1 and +0.2 V, with all 24 segments pulling up and then all pulling down, and each side reports the level farthest from 50 ohm. At every corner the loop reaches cal_done 11.04 us after start, with no d_cosim time reversal. The peak memory of a run is 0.8 GB.
 
 The SAR steps of the tt loop are plotted in `doc/plots/cal_training_tt.png` (`make cal-trace`). The common spikes on both comparator inputs at each strobe are the kickback of the input pair, which the 1.8 pF input capacitors keep equal on both sides.
+
+## Crossed corners
+
+At ss with -40 C (`ss_cold`) the loop misses. With one-finger sense switches it settled at 56.7 ohm (`make crossed-cal`, `doc/crossed_corners.md`): the comparator input was still 200 mV from its settled level at the first strobe of a step, because a one-finger gate near VDD/2 is barely on there and each input carries 1.8 pF. Sixteen-finger sense and tap switches settled the input but moved the loop to 43.7 ohm at the same crossing (`python3 -m voltlaunch.calfront cal --corner ss_cold`), for a cause not yet found, so the one-finger switches stay and the crossing is listed as open.
 
 ## Running the checks
 

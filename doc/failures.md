@@ -24,6 +24,16 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Edges and P/N skew after the segment rework.** The poly of the coarse fingers adds about 25 fF a side behind the series resistor, and the pad edges slowed from about 50 to about 120 ps at tt. Moving the transistor share between the sides moved rise, fall and skew together (97 ps rise and 154 ps fall in one sizing). The final cell gives 124 ps rise and 110 to 114 ps fall, and the predriver's input nfet was retrimmed from 0.62 to 0.71 um, which brought the P/N skew of the drv_out transient at tt from 23 ps to about 1 ps (`make drv-tran`).
 
+**Reference switch too weak.** The first reference switch of 80 fingers a half read 137 and 87 ohm at tt, because a transmission gate near VDD/2 is barely on and each half sits at its own voltage. The pull-up calibrated 4.5 % low (code 257 where 221 was right). Each half now has 800 fingers (13.5 and 12.7 ohm), which leaves 0.8 ohm of 1200 after sensing between the halves.
+
+**Comparator offset over budget.** cmp_sa with a W 6 um by L 1 um input pair and W 2 um latch devices had an offset sigma of 2.8 mV against 2.6 mV. A W 8 um by L 1.5 um pair and W 4 um by L 0.5 um latch devices gave 1.97 mV (`make cmp-offset`). A VALID gate on the raw StrongARM outputs loaded them unequally and gave 0.94 mV of systematic offset. VALID is now a NOR of the buffered outputs (-0.22 mV).
+
+**Taps from assumed ratios.** Taps set from ratios of 1.10 put the ss pull-up target (1091 ohm) beyond the strongest code, so the loop ended in cal_fail at ss. The taps are set from the ratios that the segment sweep measures.
+
+**Calibration at ss and -40 C.** The loop reads 56.7 ohm at this crossing with one-finger sense switches, because the comparator input still lags its node by about 200 mV at the first strobe of a step. Sixteen-finger switches moved it to 43.7 ohm instead, for a cause not yet found. The one-finger switches stay, and the crossing is open in `signoff/pending`.
+
+**Return loss after the segment rework.** The driver bench reads -7.9 dB at tt and -7.2 dB at ss against -11 dB, where the seven-bit segment gave -11.3 dB in the same bench. The body capacitance of the switched poly fingers (0.35 um poly up to several hundred um long) and of the wide fixed finger sits behind only the 200 ohm series resistor, so each pad node carries 2.3 to 2.9 pF against the 800 fF budget. This is the first recorded attempt. A fix needs the trim fingers in a poly of higher sheet resistance or a larger share in the series resistor, and the segment sweep and calibration taps again after it.
+
 ## Benches and tools
 
 **Clock buffers shorted in the first lane netlist.** tx_lane named its buffered clocks ck156 to ck1250 beside the ports CK156 to CK1250, and ngspice node names ignore case, so each clkbuf drove its own input net. The bench phase reached CK directly while CKB came through the buffer about 200 ps later, and the near-end pads showed leg N leading leg P by 120 to 150 ps (152 mV RMS of common-mode noise at tt) while the far end still had no errors. The buffered clocks are now clk and clkb nets, and every cell and level was checked for names that differ only in case.
@@ -57,6 +67,16 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 **Segment sweep slowed tenfold.** ngspice kept a plot of every DC analysis of the 512-code loop. The sweep deck destroys the plots after each code.
 
 **gmin stepping at every point at ff.** A wide nfet at L = 0.15 um with about 12 mV across it needed gmin stepping at every sweep point at ff and -40 C. The pull-down moved to L = 0.2 um, which also helped its ratio spread. The ff sweeps still take about five minutes.
+
+**Start-up glitch in the pulses.** The latches of ffe_taps that hold at the operating point have two solutions, and a `.nodeset` was lost when ngspice fell back on gmin stepping, so a glitch left a tail of up to 185 mV at the far end that differed per tap. Every pulse run sets `.ic` on each latch to the all-low state.
+
+**Second run of one deck from a wrong state.** After `alter`, the next `tran` of the pulse deck began from a state that was not an operating point (pad at -60 mV with 1 V across the channel). The deck runs `reset` before each later run, then the alters.
+
+**Pulses with a baseline error passed the model.** The first transistor pulses of the long channel started at 270 mV and ended at 39 mV and gave a -680 mV eye. The model now refuses a pulse file that starts or ends beyond 5 % of its peak.
+
+**An inverted preset won the search.** The eye took the sign of the largest peak of h, so a preset with pre 15 and main 9 (the data inverted and a UI early) scored well. Preset eyes now take the main tap's sign.
+
+**Start pulse on a clock edge.** In the calibration loop bench, the start pulse moved on rising clock edges, a race with tx_cal's sampling. It moves on falling edges.
 
 ## Logic
 
