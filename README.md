@@ -16,37 +16,58 @@ The channels are the project's own models (coupled RLGC ladders, see `doc/channe
 
 ## Results
 
-Every figure below names the run that made it. All transistor figures are from the schematic, which means the hand-written transistor netlists with estimated wire loads and junction areas, without extraction. Nothing has been drawn or extracted yet.
+Every figure below names the run that made it. All transistor figures are from the schematic, which means the hand-written transistor netlists with estimated wire loads and junction areas, without extraction. Nothing has been drawn or extracted yet. Model figures are marked as such.
 
-The whole-lane figures come from `signoff run signoff/lane.toml`, bench `lane_long` (long channel, PRBS7, long preset pre 0, main 15, post -9, trim codes from the seg_out sweep at each corner), with every block as schematic transistors and the 32:16 stage in d_cosim. Each run compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye.
+Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 15, post -9 and short pre 0, main 17, post -7, one pair for every corner.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Far-end bit errors, long channel | 0 of 269 | 0 of 269 | 0 of 269 | 0 |
-| Far-end eye width | 0.85 UI | 0.82 UI | 0.84 UI | at least 0.46 UI |
-| Far-end eye height | 322 mV | 294 mV | 352 mV | none |
-| Common-mode noise at the pads (AC RMS) | 4.8 mV | 7.8 mV | 8.4 mV | at most 17.5 mV |
-| Latency, word-clock edge to the pad | 40.0 UI | 40.4 UI | 39.6 UI | at most 48 UI |
-| Energy per bit, every block and clock buffer | 17.6 pJ | 16.3 pJ | 19.1 pJ | at most 35 pJ at tt |
-| Arrival of word 0's first bit at d16, d8, d4, E, pad | 3.34, 9.91, 13.20, 14.90, 15.98 ns | 3.37, 10.00, 13.28, 14.99, 16.17 ns | 3.32, 9.85, 13.14, 14.84, 15.83 ns | |
-| CPU time of the lane run | 30 min | 27 min | 37 min | |
+The figures come from `signoff sim signoff/lane.toml BENCH --corner CORNER` of each bench at each corner on the committed netlists (the `cal` figures at ss and ff from `python3 -m voltlaunch.calfront cal --corner CORNER`, the same bench outside the sign-off command). `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
 
-These are the figures of the CI run of `.ci/run` on a clean clone, whose whole run took 39 minutes on eight cores, with three margin-scan cases running beside it. Its verdict was SIGNOFF OPEN with 7 of the 29 specification rows met and every other row on the pending list.
+| Row | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| Far-end bit errors, long channel (prbs_errors) | 0 of 269 | 0 of 269 | 0 of 269 | 0 | lane_long |
+| Far-end eye width, long channel (eye_width_long) | 0.86 UI | 0.82 UI | 0.85 UI | at least 0.46 UI | lane_long |
+| Far-end eye height, long channel | 317 mV | 270 mV | 308 mV | | lane_long |
+| Common-mode noise at the pads (cm_noise_long) | 6.7 mV | 5.1 mV | 5.3 mV | at most 17.5 mV | lane_long |
+| Latency, word-clock edge to the pad (latency) | 40.0 UI | 40.5 UI | 39.6 UI | at most 48 UI | lane_long |
+| Energy per bit, every block and clock buffer (energy) | 20.0 pJ | 17.5 pJ | 20.4 pJ | at most 35 pJ at tt | lane_long |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) | 2.1 %, 0.6 % | 3.4 %, 1.3 % | 5.2 %, 2.8 % | at most 20 % | lane_long, model |
+| Short-channel eye height, short preset (eye_height_short) | 656 mV | 621 mV | FF_EH | at least 250 mV | blocks |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) | 1.1 %, 1.2 % | 2.4 %, 0.5 % | FF_MODEL | at most 20 % | blocks, model |
+| Launched swing, FFE off (swing) | 759 mVppd | 721 mVppd | FF_SWING | 650 to 900 mVppd | blocks |
+| Output resistance per leg, dV/dI at the pad levels, worst (rout) | 49.0 ohm | 48.8 ohm | FF_ROUT | 45 to 55 ohm | blocks |
+| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss) | -7.1 dB | -7.2 dB | FF_RL | at most -11 dB, **not met** | blocks |
+| Vertical eye closure, short channel (vec_short, stretch) | 2.9 dB | 2.8 dB | FF_VEC | at most 4 dB | blocks |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) | 272 mV | 240 mV | FF_1E6 | at least 50 mV | blocks, model estimate |
+| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.2 ohm | 50.6, 50.5 ohm | 50.8, 49.9 ohm | 45 to 55 ohm | cal |
+| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.97 to 51.50 ohm | | | 45 to 55 ohm | cal |
+| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
+| Logic bench failures and cases (logic_failures, logic_cases) | 0 of 18 | | | 0, at least 8 | logic |
+| cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
+| Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
+| Trim codes, pull-up and pull-down | 212, 223 | 435, 453 | 74, 91 | | blocks, lane_long at ss and ff |
+| CPU time of the bench | lane_long 36 min, blocks 30 min, cal 5 min | lane_long 29 min, blocks 30 min | lane_long 45 min | | each bench's cpu_seconds |
+| Peak memory of the bench | lane_long 2.8 GB, blocks 2.2 GB, cal 0.8 GB | | | 24 GB in all | each bench's peak_memory_mb |
+
+The lane_long figure at tt ran before the segment's sizes and the predriver's skew trim were final (codes 320 and 296 of that revision); its ss and ff figures ran on the final cells. The tt row of `cal` ran with the final reference taps, the pull-up and pull-down of the tt mismatch samples with the taps before them (`doc/calibration.md`). The short lane, the logic's OpenROAD flow, and the drawn output stage are not built yet and stand in `signoff/pending` with the return loss.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
-The far-end eye of the tt run is plotted in `doc/plots/eye_long_tt.png` (278 bits, drawn by `python3 -m voltlaunch.eyeplot`, which `make eye-plot` runs, from that run's waveform), and the channel loss in `doc/plots/channel_loss.png`.
+The far-end eye of an earlier tt run is plotted in `doc/plots/eye_long_tt.png` (278 bits, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform, before the segment rework), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`.
 
 | Block figure | Value | Limit | Source |
 |---|---|---|---|
-| Segment trim, every corner | 1200 ohm within 0.3 %, at least 13 % of the code range spare | | schematic, `make seg-sweep` (`doc/seg_out_trim.md`) |
-| FFE-off launched swing, tt | 795 mVppd | 650 to 900 mVppd | schematic, `make drv-tran` |
-| ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss and ff | 0 | schematic, `make taps-r5-corners` |
-| Mux tree on PRBS7 | 0 errors of 300 at tt, ss and ff | 0 | schematic, `make muxtree-corners` |
-| Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan.md`) | 0 errors | schematic, `make margin-scan` |
+| Segment trim, tt, ss, ff and four crossings | 1200 ohm V/I reached with at least 15 % of the code range spare, weak-half step at most 0.65 %, transistors at most 24 % of R | step 0.75 %, share 30 % | schematic, `make seg-sweep` (`doc/seg_out_trim.md`) |
+| Leg dV/dI after calibration, every corner and crossing | 48.96 to 51.81 ohm | 45 to 55 ohm | schematic, `make seg-sweep` and `make crossed-seg` |
+| dV/dI over V/I, spread about its mean | 3.64 % pull-up, 1.66 % pull-down | 4 % | schematic, `make seg-sweep` |
+| FFE-off transient, tt | 756 mVppd, rise 124 ps, fall 114 ps, P/N skew 2.1 ps with the predriver's input nfet at 0.70 um (the committed 0.71 um is interpolated towards 0 ps and was not run alone) | 650 to 900 mVppd | schematic, `make drv-tran` |
+| Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
+| ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-corners`, `make crossed-taps` |
+| Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-corners`, `make crossed-muxtree` |
+| Calibration loop at the crossings | 51.2, 51.9 and 49.2 ohm at ff hot, ss with low res and cap, ff with high res and cap; 56.7 ohm at ss cold, **not met** | 45 to 55 ohm | schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
+| Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 
-The transient runs are noiseless and each compares a few hundred bits, so they prove no low error rate. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The transient runs are noiseless and each compares a few hundred bits, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 ## Setting up and running
 
@@ -64,7 +85,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The lane bench at each corner takes about half an hour of CPU.
+`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The lane bench at each corner takes 30 to 45 minutes of CPU, the driver bench about 30.
 
 ## Layout of the project
 
@@ -73,11 +94,11 @@ make check
 | `spice/` | leaf cells, one subcircuit a file |
 | `spice/levels/` | mux tree stages, `ffe_taps`, `drv_out` and `tx_lane` |
 | `benches/` | ngspice decks of the blocks, and the sizing decks with their tables in `doc/sizing/` |
-| `rtl/`, `tb/` | the 32:16 stage, and the PRBS7 word source that ngspice runs in d_cosim |
-| `voltlaunch/` | channels, measurements, the peak-distortion preset search and the corner bench script |
+| `rtl/`, `tb/` | the lane logic (`tx_ctrl` and its modules, the stored presets), its reset test and cocotb bench, and the word source and calibration wrappers that ngspice runs in d_cosim |
+| `voltlaunch/` | channels, the pulse-response model and preset search, the logic and calibration runners, measurements and the corner bench script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, with their inputs in `tests/cases/` |
-| `doc/` | design review, failures, measurements, channels, trim and sizing tables |
+| `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | design review, failures, measurements, channels, calibration, presets, crossed corners, trim and sizing tables |
 
 ## Make targets
 
@@ -85,7 +106,13 @@ make check
 |---|---|
 | `lane` | the whole transistor lane on the long channel at tt through `signoff sim` |
 | `margin-scan` | the lane at tt with each bench phase moved 100 ps early and late, into `doc/margin_scan.md` |
-| `seg-sweep` | DC sweep of seg_out over all trim codes at tt, ss and ff |
+| `seg-sweep` | DC sweep of seg_out over all trim codes at tt, ss, ff and the four crossings |
+| `blocks`, `blocks-corners` | the driver bench through `signoff sim` at tt, or at every corner |
+| `pulses` | the per-tap pulse benches of one corner and channel |
+| `presets`, `presets-again` | the pulses at tt, ss and ff and the stored preset pair, or the choice again from the last pulses |
+| `cal`, `cal-codes`, `cal-trace`, `cal-mismatch`, `cmp-offset` | the calibration loop at tt, the replica sweep codes, the training trace plot, eight mismatch samples at ss and ff, the comparator offset |
+| `logic`, `logic-synth`, `rtables` | the logic bench, the Yosys synthesis check of tx_ctrl, the R(code) tables of the logic bench |
+| `crossed-corners` | each block's shortest bench at the four crossings, into `doc/crossed_corners.md` |
 | `drv-tran` | drv_out with FFE off into 50 ohm loads at tt |
 | `taps-r5`, `taps-r5-corners` | ffe_taps on PRBS7, every tap checked in even and odd slots |
 | `muxtree`, `muxtree-corners` | the mux tree from d16 to E and O on PRBS7 |
