@@ -94,7 +94,7 @@ the item stands in ``signoff/pending``.
        700 to 800 fF.
      - minor
      - Budget 800 fF per pad node.
-     - ``blocks`` prints sdd22_max_db on the schematic. It misses (-7.9 dB at tt), because the
+     - ``blocks`` prints sdd22_max_db on the schematic. It misses (-7.1 to -7.3 dB), because the
        switched poly fingers of the reworked segment put 2.3 to 2.9 pF on each pad node, and
        the row is pending. The extracted stage comes with the drawing.
    * - R11

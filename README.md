@@ -31,13 +31,13 @@ The figures come from `signoff sim signoff/lane.toml BENCH --corner CORNER` of e
 | Latency, word-clock edge to the pad (latency) | 40.0 UI | 40.5 UI | 39.6 UI | at most 48 UI | lane_long |
 | Energy per bit, every block and clock buffer (energy) | 20.0 pJ | 17.5 pJ | 20.4 pJ | at most 35 pJ at tt | lane_long |
 | Model against transistors, long eye height and width (model_eh_long, model_ew_long) | 2.1 %, 0.6 % | 3.4 %, 1.3 % | 5.2 %, 2.8 % | at most 20 % | lane_long, model |
-| Short-channel eye height, short preset (eye_height_short) | 656 mV | 621 mV | FF_EH | at least 250 mV | blocks |
-| Model against transistors, short eye height and width (model_eh_short, model_ew_short) | 1.1 %, 1.2 % | 2.4 %, 0.5 % | FF_MODEL | at most 20 % | blocks, model |
-| Launched swing, FFE off (swing) | 759 mVppd | 721 mVppd | FF_SWING | 650 to 900 mVppd | blocks |
-| Output resistance per leg, dV/dI at the pad levels, worst (rout) | 49.0 ohm | 48.8 ohm | FF_ROUT | 45 to 55 ohm | blocks |
-| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss) | -7.1 dB | -7.2 dB | FF_RL | at most -11 dB, **not met** | blocks |
-| Vertical eye closure, short channel (vec_short, stretch) | 2.9 dB | 2.8 dB | FF_VEC | at most 4 dB | blocks |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) | 272 mV | 240 mV | FF_1E6 | at least 50 mV | blocks, model estimate |
+| Short-channel eye height, short preset (eye_height_short) | 656 mV | 621 mV | 689 mV | at least 250 mV | blocks |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) | 1.1 %, 1.2 % | 2.4 %, 0.5 % | 3.4 %, 0.9 % | at most 20 % | blocks, model |
+| Launched swing, FFE off (swing) | 759 mVppd | 721 mVppd | 797 mVppd | 650 to 900 mVppd | blocks |
+| Output resistance per leg, dV/dI at the pad levels, worst (rout) | 49.0 ohm | 48.8 ohm | 49.0 ohm | 45 to 55 ohm | blocks |
+| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss) | -7.1 dB | -7.2 dB | -7.3 dB | at most -11 dB, **not met** | blocks |
+| Vertical eye closure, short channel (vec_short, stretch) | 2.9 dB | 2.8 dB | 2.7 dB | at most 4 dB | blocks |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) | 272 mV | 240 mV | 293 mV | at least 50 mV | blocks, model estimate |
 | rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.2 ohm | 50.6, 50.5 ohm | 50.8, 49.9 ohm | 45 to 55 ohm | cal |
 | rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.97 to 51.50 ohm | | | 45 to 55 ohm | cal |
 | cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |

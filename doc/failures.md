@@ -32,7 +32,7 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Calibration at ss and -40 C.** The loop reads 56.7 ohm at this crossing with one-finger sense switches, because the comparator input still lags its node by about 200 mV at the first strobe of a step. Sixteen-finger switches moved it to 43.7 ohm instead, for a cause not yet found. The one-finger switches stay, and the crossing is open in `signoff/pending`.
 
-**Return loss after the segment rework.** The driver bench reads -7.9 dB at tt and -7.2 dB at ss against -11 dB, where the seven-bit segment gave -11.3 dB in the same bench. The body capacitance of the switched poly fingers (0.35 um poly up to several hundred um long) and of the wide fixed finger sits behind only the 200 ohm series resistor, so each pad node carries 2.3 to 2.9 pF against the 800 fF budget. This is the first recorded attempt. A fix needs the trim fingers in a poly of higher sheet resistance or a larger share in the series resistor, and the segment sweep and calibration taps again after it.
+**Return loss after the segment rework.** The driver bench reads -7.1, -7.2 and -7.3 dB at tt, ss and ff against -11 dB, where the seven-bit segment gave -11.3 dB in the same bench. The body capacitance of the switched poly fingers (0.35 um poly up to several hundred um long) and of the wide fixed finger sits behind only the 200 ohm series resistor, so each pad node carries 2.3 to 2.9 pF against the 800 fF budget. This is the first recorded attempt. A fix needs the trim fingers in a poly of higher sheet resistance or a larger share in the series resistor, and the segment sweep and calibration taps again after it.
 
 ## Benches and tools
 
