@@ -32,7 +32,7 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Calibration at ss and -40 C.** The loop reads 56.7 ohm at this crossing with one-finger sense switches, because the comparator input still lags its node by about 200 mV at the first strobe of a step. Sixteen-finger switches moved it to 43.7 ohm instead, for a cause not yet found. The one-finger switches stay, and the crossing is open in `signoff/pending`.
 
-**Return loss after the segment rework.** The driver bench reads -7.1, -7.2 and -7.3 dB at tt, ss and ff against -11 dB, where the seven-bit segment gave -11.3 dB in the same bench. The body capacitance of the switched poly fingers (0.35 um poly up to several hundred um long) and of the wide fixed finger sits behind only the 200 ohm series resistor, so each pad node carries 2.3 to 2.9 pF against the 800 fF budget. This is the first recorded attempt. An AC run of one seg_out at tt with its pad at VDD/2 and the tt codes (schematic) reads about 100 fF at 1.25 GHz with the data gates on either side, 50 fF with the body capacitance of coarse bits 2 to 8 left out, and 30 fF with every poly body left out, so the coarse fingers hold about half of the segment's pad capacitance and the transistors about a third. Each poly body is modelled as two halves at its ends, which overstates what a long finger of tens of kohm shows at 1.25 GHz, so a finer RC model of the long fingers comes first. A fix then needs the coarse fingers in a poly of higher sheet resistance and smaller data switches and fixed fingers, followed by the segment sweep and the calibration taps again.
+**Return loss after the segment rework.** The driver bench reads -7.1 to -7.3 dB at tt, ss and ff against -11 dB, where the seven-bit segment gave -11.3 dB in the same bench. The body capacitance of the switched poly fingers (0.35 um poly up to several hundred um long) and of the wide fixed finger sits behind only the 200 ohm series resistor, so each pad node carries 2.3 to 2.9 pF against the 800 fF budget. This is the first recorded attempt. An AC run of one seg_out at tt with its pad at VDD/2 and the tt codes (schematic) reads about 100 fF at 1.25 GHz with the data gates on either side, 50 fF with the body capacitance of coarse bits 2 to 8 left out, and 30 fF with every poly body left out, so the coarse fingers hold about half of the segment's pad capacitance and the transistors about a third. Each poly body is modelled as two halves at its ends, which overstates what a long finger of tens of kohm shows at 1.25 GHz, so a finer RC model of the long fingers comes first. A fix then needs the coarse fingers in a poly of higher sheet resistance and smaller data switches and fixed fingers, followed by the segment sweep and the calibration taps again.
 
 ## Benches and tools
 
