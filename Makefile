@@ -14,8 +14,10 @@ test:
 lane:
 	signoff sim signoff/lane.toml lane_long --corner tt
 
-# A whole-lane run holds about 3.2 GB, so at most six benches run at once.
-SIGNOFF_JOBS ?= 6
+# Nine at once: the three lane runs (2.85 GB each), the three driver benches (2.23 GB) and
+# three calibration runs (0.81 GB) hold about 18 GB. signoff shares -j among the faults, and
+# with 6 the driver-bench fault ran its corners two at a time, which put CI near 120 minutes.
+SIGNOFF_JOBS ?= 9
 
 signoff:
 	signoff run -j $(SIGNOFF_JOBS) signoff/lane.toml

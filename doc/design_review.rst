@@ -156,7 +156,8 @@ the item stands in ``signoff/pending``.
      - The first lane took 27 to 37 CPU-min and 3.2 GB a run, so the ff lane run neared its
        time-out and eight benches at once needed more than 24 GB.
      - costs CI time, a killed bench fails its rows
-     - At most six benches at once (``signoff run -j 6``), time-outs of 75 minutes for the
+     - At most nine benches at once (``signoff run -j 9``, about 18 GB at the measured
+       peaks of 2.85, 2.23 and 0.81 GB), time-outs of 75 minutes for the
        heavy benches, the pulses and the all-low baseline in one deck, no select inverters in
        seg_sel.
      - Every bench prints cpu_seconds and peak_memory_mb. The CI run's time is recorded in

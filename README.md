@@ -49,7 +49,7 @@ The figures come from `signoff run -j 6 signoff/lane.toml` in the CI run of `.ci
 | CPU time (cpu_seconds) | lane_long 35 min, blocks 28 min, cal 6 min | lane_long 31 min, blocks 25 min, cal 6 min | lane_long 46 min, blocks 40 min, cal 8 min | | each bench |
 | Peak memory (peak_memory_mb) | lane_long 2.85 GB, blocks 2.23 GB, cal 0.81 GB, logic 0.10 GB | the same | the same | 24 GB in all | each bench |
 
-The benches of that run took 48 minutes of its wall time on eight cores, six at a time. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending` with the return loss.
+The benches of that run took 48 minutes of its wall time on eight cores, six at a time. Its fault runs then shared those six slots, so the driver-bench fault ran its corners two at a time and the whole run neared two hours. The Makefile now runs nine at once (about 18 GB at the measured peaks), which lets each fault run its three corners together; no CI run has been made with that setting yet. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending` with the return loss.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
