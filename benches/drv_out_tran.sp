@@ -1,4 +1,4 @@
-drv_out transient at tt, FFE off, eight ones and eight zeros
+drv_out transient, FFE off, eight ones and eight zeros
 * The runner adds the corner header, the cells and the kit standard cells after the title line.
 
 * supplies and terminations
@@ -25,7 +25,8 @@ Vpost_c post_c_in 0 pwl(0 {vdd} 3.60n {vdd} 3.64n 0 6.768n 0 6.808n {vdd} 10.00n
 Xbuf_post_c post_c_in 0 0 vpwr vpwr post_c sky130_fd_sc_hd__clkbuf_16
 
 * FFE off: segments 0 to 16 are +main, 17 to 23 are -main, each select with its complement
-* trim at the tt codes that calibration settles on in make seg-sweep, pull-up 215 and pull-down 214
+* The runner puts the corner's trim levels, PUB0 to PUB8 then PD0 to PD8, in place of @TRIM@
+* and refuses to run without codes, so the deck never runs at another corner's trim.
 Xdrv pre_t pre_c main_t main_c post_t post_c padp padn 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0
 + vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0
 + vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0
@@ -36,8 +37,9 @@ Xdrv pre_t pre_c main_t main_c post_t post_c padp padn 0 0 vpwr 0 0 0 vpwr vpwr 
 + 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 vpwr 0 0 0 vpwr vpwr 0 vpwr vpwr vpwr 0 0 0 vpwr 0 0
 + vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr
 + 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0
-+ 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0
-+ vpwr 0 0 vpwr 0 vpwr vpwr 0 vpwr 0 vpwr vpwr 0 vpwr 0 drv_out
++ 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr 0 0 0 vpwr 0 0 vpwr vpwr vpwr 0 vpwr vpwr
++ @TRIM@
++ vpwr 0 drv_out
 
 * pads, 200 fF of pad and ESD and 50 ohm to VDD/2 each
 Cpadp padp 0 200f

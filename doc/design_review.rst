@@ -94,9 +94,10 @@ the item stands in ``signoff/pending``.
        700 to 800 fF.
      - minor
      - Budget 800 fF per pad node.
-     - ``blocks`` prints sdd22_max_db on the schematic. It misses (-7.1 to -7.3 dB), because the
-       switched poly fingers of the reworked segment put 2.3 to 2.9 pF on each pad node, and
-       the row is pending. The extracted stage comes with the drawing.
+     - ``blocks`` prints sdd22_max_db on the schematic, -11.2 dB at ff against -11 dB, after
+       the coarse trim fingers moved to res_high_po. A pad node still carries about 1.3 pF
+       against the 800 fF budget, which stays open in the pending list. The extracted stage
+       comes with the drawing.
    * - R11
      - A 1.5 kohm reference converges at tt and ss, so the out-of-range case would pass.
      - stops cal_out_of_range
@@ -142,8 +143,8 @@ the item stands in ``signoff/pending``.
        most 2.6 mV, the wiring copy scaled by 24 in the replica path
        (``doc/calibration.md``).
      - ``cal`` with eight mismatch samples at tt (row cal_rout_mismatch). ``make
-       cal-mismatch`` runs the same samples at ss and ff; its table must be run again on the
-       final segment (pending item cal_mismatch_ss_ff).
+       cal-mismatch`` runs the same samples at ss and ff, worst legs 51.58 and 52.41 ohm
+       (``doc/calibration.md``).
    * - R16
      - More poly alone does not fit the trim: with 60 % poly at ff the transistors must span
        9 to 10 times between the ff and ss codes, and the ratio spread stays at +-6.5 %.
@@ -151,7 +152,7 @@ the item stands in ``signoff/pending``.
      - Coarse trim as switched poly fingers, the transistors at most 30 % of R, two fine
        bits, nine bits in all.
      - ``make seg-sweep``: range, step, transistor share and the dV/dI ratio at every corner
-       and crossing, within 3.64 % (pull-up) and 1.66 % (pull-down) of the mean.
+       and crossing, within 3.56 % (pull-up) and 2.17 % (pull-down) of the mean.
    * - R17
      - The first lane took 27 to 37 CPU-min and 3.2 GB a run, so the ff lane run neared its
        time-out and eight benches at once needed more than 24 GB.

@@ -1,5 +1,5 @@
 # each block's shortest bench at the four crossings of the kit and at tt, into doc/crossed_corners.md
-.PHONY: crossed-corners crossed-muxtree crossed-taps crossed-seg crossed-cal crossed-page
+.PHONY: crossed-corners crossed-muxtree crossed-taps crossed-seg crossed-drv crossed-cal crossed-page
 
 crossed-corners:
 	$(PYTHON) -m voltlaunch.crossed all
@@ -12,6 +12,9 @@ crossed-taps:
 
 crossed-seg:
 	$(PYTHON) -m voltlaunch.crossed seg
+
+crossed-drv:
+	$(PYTHON) -m voltlaunch.crossed drv
 
 crossed-cal:
 	$(PYTHON) -m voltlaunch.crossed cal

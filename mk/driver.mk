@@ -8,5 +8,9 @@ seg-sweep:
 drv-out:
 	$(PYTHON) -m voltlaunch.drvgen spice/levels/drv_out.spice
 
+# at another corner or crossing with DRV_CORNER=ss_cold; the codes are swept and calibrated there first
+DRV_CORNER ?= tt
+DRV_TRAN_BUILD ?= build/driver/drv_tran
+
 drv-tran:
-	$(PYTHON) -m voltlaunch.trimsweep --drv-tran
+	$(PYTHON) -m voltlaunch.trimsweep --drv-tran --corner $(DRV_CORNER) --workdir $(DRV_TRAN_BUILD)/$(DRV_CORNER)

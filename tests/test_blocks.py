@@ -285,6 +285,41 @@ def test_static_deck_probes_every_state_at_both_pads(tmp_path, monkeypatch):
     assert "cpadp padp 0 2e-13" in text and "rload padp padn 100" in text
 
 
+def test_static_levels_come_from_the_first_ac_operating_point_of_each_state(tmp_path, monkeypatch):
+    from tests.test_pulses import fake_levels
+    monkeypatch.setattr(pulses, "LEVEL_DIR", fake_levels(tmp_path))
+    off = hand_levels(["MAIN_T"] * 17 + ["MAIN_C"] * 7)
+    text = blocks.static_deck("ff", tmp_path / "h", [tmp_path / "c"], 1.89, {"pu": 83, "pd": 89},
+                              {"ffe_off": off, "long": off})
+    assert ".option keepopinfo" in text[:text.index(".control")] and "noopiter" not in text
+    control = text[text.index(".control"):].splitlines()
+    assert "op" not in control
+    analyses = [index for index, line in enumerate(control) if line.startswith("ac ")]
+    assert len(analyses) == 2 * 4 + 8 * 2
+    # ffe_off states run four ac each, the long states two, so the first ac of each state is
+    # ac 1, 5, 9, 11 and so on, and its operating point is the plot of the same number
+    expected = [1, 5] + [9 + 2 * k for k in range(8)]
+    for (which, state), number in zip(blocks.static_states(), expected):
+        name = blocks.state_name(which, state)
+        echo = control.index(f"echo level {name} $&level_p $&level_n")
+        assert control[echo - 2:echo] == [f"let level_p = op{number}.v(padp)",
+                                          f"let level_n = op{number}.v(padn)"]
+        assert sum(1 for index in analyses if index < echo) == number
+        assert control[analyses[number - 1] + 1] == f"wrdata rout_{name}_p.txt v(padp) v(padn)"
+
+
+def test_transient_decks_hold_qi_and_skip_the_plain_newton_start(tmp_path, monkeypatch):
+    from tests.test_pulses import fake_levels
+    monkeypatch.setattr(pulses, "LEVEL_DIR", fake_levels(tmp_path))
+    off = hand_levels(["MAIN_T"] * 17 + ["MAIN_C"] * 7)
+    text, vectors = blocks.transient_deck("swing", "swing", "ff", tmp_path / "h", [tmp_path / "c"], 1.89,
+                                          {"pu": 83, "pd": 89}, off, blocks.swing_pattern(), 20.0, [])
+    head = text[:text.index(".control")]
+    assert ".option noopiter" in head.splitlines() and ".option klu" in head.splitlines()
+    assert "v(xtaps.xre_t.qi)=1.89" in head and ".fb)" not in head and ".x)" not in head
+    assert vectors == ["v(padp)", "v(padn)"]
+
+
 @pytest.mark.parametrize("result", [
     {"pu": 200, "pd": 190, "done": 1, "fail": 1},
     {"pu": 200, "pd": 190, "done": 0, "fail": 0},

@@ -148,6 +148,40 @@ def test_clean_log_passes():
     calfront.check_log("Circuit: voltlaunch replica sweep\nNo. of Data Rows : 512\n")
 
 
+def test_statistics_and_gmin_notes_pass_the_log_check():
+    calfront.check_log(GMIN_AND_RUSAGE)
+
+
+GMIN_AND_RUSAGE = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+No. of Data Rows : 512
+Total elapsed time (seconds) = 20.5
+Total DRAM available = 24103.859 MB.
+Shared ngspice pages =    9.355 MB.
+Text (code) pages =    6.340 MB.
+Stack = 0 bytes.
+Number of lines in the deck = 30809
+Netlist loading time = 0.710422
+Subckt and Param expansion time = 0.813547
+Total iterations = 32630
+Circuit Equations = 828
+Rejected timepoints = 0
+Matrix reorder time = 0.184626
+Transient trunc time = 0
+"""
+
+
+def test_sweep_deck_uses_klu_and_keeps_the_warm_start(tmp_path):
+    header, cells = tmp_path / "h.spice", tmp_path / "cells.spice"
+    header.write_text("* h\n")
+    cells.write_text("* cells\n")
+    for step, pu in ((1, None), (2, 300)):
+        text = calfront.sweep_deck(step, header, [cells], 1.89, pu)
+        head, control = text.split(".control", 1)
+        assert ".option klu" in head.splitlines() and "noopiter" not in text
+        assert control.index("dc vcode 0 511 1") < control.index("rusage all") < control.index("wrdata")
+
+
 def loop_table(vdd, pu, pd, done=1, fail=0, busy=0):
     row = {"cal_busy": busy, "cal_done": done, "cal_fail": fail, "cmp_clk": 0, "valid": 0, "q": 0,
            "xcal.inp": 0.5, "xcal.inn": 0.5}

@@ -20,3 +20,8 @@ def test_time_reversals_are_counted_not_fatal():
 def test_other_errors_stop_the_bench(line):
     with pytest.raises(corner.BenchError):
         corner.check_log(f"{REVERSAL}\n{line}\n")
+
+
+def test_statistics_pass_the_log_check():
+    from tests.test_calfront import GMIN_AND_RUSAGE
+    assert corner.check_log(GMIN_AND_RUSAGE) == 0

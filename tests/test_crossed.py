@@ -267,12 +267,3 @@ def test_cells_as_printed():
     assert crossed.cell(run, "small") == "0.0015"
     assert crossed.cell(run, "bit_errors") == "not printed"
     assert crossed.cell(None, "bit_errors") == "not run"
-
-
-def test_unrun_block_is_never_a_pass(tmp_path):
-    page = tmp_path / "page.md"
-    crossed.write_page(tmp_path, page)
-    text = page.read_text()
-    row = next(line for line in text.splitlines() if line.startswith("| Driver transient"))
-    assert row.count("not run") == len(crossed.CORNERS)
-    assert crossed.main(["drv", "--workdir", str(tmp_path), "--page", str(page)]) == 1

@@ -149,8 +149,7 @@ def test_latch_states_hold_true_chain_low_and_complement_high(tmp_path, monkeypa
     monkeypatch.setattr(pulses, "LEVEL_DIR", fake_levels(tmp_path))
     text = " ".join(pulses.latch_states(1.8)).replace("+ ", "")
     assert text.startswith(".ic ")
-    assert "v(xtaps.xre_t.x)=0 v(xtaps.xre_t.qi)=1.8 v(xtaps.xre_t.fb)=0" in text
-    assert "v(xtaps.xep_c.x)=1.8 v(xtaps.xep_c.qi)=0 v(xtaps.xep_c.fb)=1.8" in text
+    assert text == ".ic v(xtaps.xre_t.qi)=1.8 v(xtaps.xep_c.qi)=0"
     assert "xpre_t" not in text
 
 
@@ -174,6 +173,15 @@ def test_pulse_deck_runs_the_baseline_then_each_tap(tmp_path, monkeypatch):
     assert "rtrim_PUB0 PUB0 vpwr " in text and "rtrim_PUB4 PUB4 vpwr " in text
     assert "rtrim_PD2 PD2 vpwr " in text and "rtrim_PD3 PD3 0 " in text
     assert "xchan padp padn outp outn chan_short" in text and "rload outp outn 100" in text
+
+
+def test_operating_points_skip_the_plain_newton_start(tmp_path, monkeypatch):
+    monkeypatch.setattr(pulses, "LEVEL_DIR", fake_levels(tmp_path))
+    text, _, _ = pulses.pulse_deck("ff", "long", tmp_path / "chan_long.spice", tmp_path / "h",
+                                   [tmp_path / "cells"], 1.89, {"pu": 83, "pd": 89})
+    head = text[:text.index(".control")].splitlines()
+    assert ".option klu" in head and ".option noopiter" in head
+    assert ".option noopiter" not in text[text.index(".control"):]
 
 
 def test_driver_ports_must_match_the_shared_names(tmp_path, monkeypatch):

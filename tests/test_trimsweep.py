@@ -84,7 +84,7 @@ def test_levels_of_a_50_ohm_leg(plain):
         assert level["volts"] == pytest.approx(expected, abs=1e-6)
         assert level["leg"] == pytest.approx(leg, rel=1e-6)
     counts = sorted(level["pull_ups"] for level in ts.leg_levels(plain, code, code))
-    assert counts == [0, 7, 9, 15, 17, 24]
+    assert counts == [0, 7, 8, 16, 17, 24]
 
 
 def test_summary_known_answer(bent):

@@ -237,16 +237,18 @@ def static_deck(corner_name, header, netlists, vdd, codes, levels):
     lines += ["", "* pad and ESD, the 100 ohm load and the probe currents",
               f"cpadp padp 0 {PAD_FARAD:g}", f"cpadn padn 0 {PAD_FARAD:g}",
               f"rload padp padn {LOAD_OHM}", "iprobep 0 padp dc 0 ac 0", "iproben 0 padn dc 0 ac 0", ""]
-    lines += [".save v(padp) v(padn)"] + pulses.control_head()
+    # Every ac solves its own operating point, and keepopinfo keeps it as plot opN beside acN.
+    # The pad levels are read from the first one of each state, which spares a separate op of
+    # about 10 s a state at ff.
+    lines += [".save v(padp) v(padn)", ".option keepopinfo"] + pulses.control_head()
     setting = None
+    analyses = 0
     for which, state in static_states():
         name = state_name(which, state)
         if which != setting:
             lines += pulses.select_alters(levels[which], vdd)
             setting = which
         lines += tap_alters(state, vdd)
-        lines += ["op", "let level_p = v(padp)", "let level_n = v(padn)",
-                  f"echo level {name} $&level_p $&level_n"]
         runs = [("rout", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}")]
         if which == "ffe_off":
             runs.append(("sdd", f"ac lin {BAND_POINTS} {BAND_HZ[0]:g} {BAND_HZ[1]:g}"))
@@ -254,7 +256,11 @@ def static_deck(corner_name, header, netlists, vdd, codes, levels):
             for pad, other in (("p", "n"), ("n", "p")):
                 lines += [f"alter @iprobe{pad}[acmag] = 1", f"alter @iprobe{other}[acmag] = 0", analysis,
                           f"wrdata {kind}_{name}_{pad}.txt v(padp) v(padn)"]
-    lines += [".endc", ".end"]
+                analyses += 1
+                if kind == "rout" and pad == "p":
+                    lines += [f"let level_p = op{analyses}.v(padp)", f"let level_n = op{analyses}.v(padn)",
+                              f"echo level {name} $&level_p $&level_n"]
+    lines += ["rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -288,7 +294,7 @@ def transient_deck(name, title, corner_name, header, netlists, vdd, codes, level
     lines += pulses.select_sources(levels, vdd) + pulses.trim_lines(codes, names)
     lines += [""] + load + [""]
     vectors = ["v(padp)", "v(padn)"] + (["v(outp)", "v(outn)"] if extra else [])
-    lines += [".save " + " ".join(vectors)] + pulses.control_head()
+    lines += [".save " + " ".join(vectors)] + pulses.control_head(latched=True)
     lines += [pulses.TRAN_STEP.format(stop=stop_ns, ceiling=pulses.MAX_STEP_PS), "rusage all",
               f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors

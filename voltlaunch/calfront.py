@@ -165,14 +165,19 @@ def sweep_deck(step, header, netlists, vdd, pu=None):
         else:
             lines.append(rail(f"pub{bit}", not code_bits(pu)[bit], vdd))
             lines += swept_bit(f"pd{bit}", bit, vdd, invert=False)
+    # KLU takes a few percent off the sweep. noopiter would halve it at ff, where every point
+    # falls back on gmin stepping, but it also skips the warm start from the previous point,
+    # which converges at almost every point at tt, and made the tt sweep three times slower.
     lines += [
         "",
+        ".option klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=10",
         f"dc vcode 0 {CODES - 1} 1",
+        "rusage all",
         "wrdata sweep.txt v(code) v(xcal.inp) v(xcal.inn) v(xcal.node)",
         ".endc",
         ".end",
@@ -724,6 +729,7 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--corners", nargs="+", default=["ss", "ff"])
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--jobs", type=int, default=2, help="mismatch runs at once, one core each")
     args = parser.parse_args(argv)
     try:
         if args.command == "offset":
@@ -735,7 +741,7 @@ def main(argv=None):
         elif args.command == "trace":
             print_figures(trace(Path(args.workdir or WORKDIR / "trace")))
         elif args.command == "mismatch":
-            results = mismatch_runs(args.corners, Path(args.workdir or WORKDIR / "mismatch"))
+            results = mismatch_runs(args.corners, Path(args.workdir or WORKDIR / "mismatch"), jobs=args.jobs)
             table = mismatch_table(results)
             print(table)
             write_mismatch(DOC, table, "python3 -m voltlaunch.calfront mismatch --corners "

@@ -195,6 +195,7 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
         "set xtrtol=7",
         "option noinit",
         f"tran 10p {stop_ns:.3f}n 0 25p uic",
+        "rusage all",
         "wrdata lane.txt " + " ".join(vectors),
         ".endc",
         ".end",
@@ -306,14 +307,17 @@ def model_agreement(pulse_path, counts, sent, transistor_eye):
 
 
 def lane_long(env, shift_ns=None):
-    from voltlaunch import pulses
+    from voltlaunch import blocks, pulses
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    clock = blocks.Clock()
 
     codes = calibrated_codes(env, workdir)
     selects = stored_selects("long", workdir)
+    clock.mark("codes")
     pulse_path = pulses.simulate(workdir, env["corner"], codes, "long", env["header"], [env["netlist"]],
                                  env["vdd"])
+    clock.mark("pulses_long")
     channel_path = channels.build("long", workdir)
     vvp = compile_rtl(workdir)
 
@@ -323,10 +327,14 @@ def lane_long(env, shift_ns=None):
     deck.write_text(text)
     _, reversals = ngspice(deck, workdir)
     waves = measure.read_wrdata(workdir / "lane.txt", vectors)
+    clock.mark("lane")
 
     sent = prbs.prbs7(SENT_BITS)
     out = figures(env, waves, sent, stop_ns, shift_ns)
     out.update(model_agreement(pulse_path, selects["counts"], sent, out.pop("eye")))
+    clock.mark("figures")
+    for name, seconds in clock.spent.items():
+        out[f"cpu_{name}_s"] = seconds
     pre, main, post, cancel = selects["counts"]
     out.update({
         "trim_pu": codes["pu"],

@@ -23,20 +23,24 @@ class PresetError(RuntimeError):
 # pulses of every corner
 
 def simulate(workdir, corners):
-    """Calibrated codes at each corner, then the tap pulses of both channels at those codes."""
+    """Calibrated codes at each corner, then the tap pulses of both channels at those codes.
+
+    The corners run side by side, one ngspice process each."""
+    from concurrent.futures import ThreadPoolExecutor
+
     from voltlaunch import calfront, pulses
 
-    found = {channel: {} for channel in CHANNELS}
-    codes = {}
-    for corner in corners:
+    def one(corner):
         folder = Path(workdir) / corner
         folder.mkdir(parents=True, exist_ok=True)
-        codes[corner] = calfront.corner_codes(folder, corner)
-        if codes[corner].get("fail") or not codes[corner].get("done", 1):
-            raise PresetError(f"calibration at {corner} did not settle: {codes[corner]}")
-        for channel in CHANNELS:
-            found[channel][corner] = Path(pulses.simulate(folder, corner, codes[corner], channel))
-    return found
+        codes = calfront.corner_codes(folder, corner)
+        if codes.get("fail") or not codes.get("done", 1):
+            raise PresetError(f"calibration at {corner} did not settle: {codes}")
+        return {channel: Path(pulses.simulate(folder, corner, codes, channel)) for channel in CHANNELS}
+
+    with ThreadPoolExecutor(max_workers=len(corners)) as pool:
+        by_corner = dict(zip(corners, pool.map(one, corners)))
+    return {channel: {corner: by_corner[corner][channel] for corner in corners} for channel in CHANNELS}
 
 
 def existing(folder, corners):

@@ -175,7 +175,12 @@ def latch_states(vdd):
     A latch that holds at the operating point has two solutions, and the one ngspice found
     flushed out through the taps in the first clock cycle. That glitch left a tail of tens of
     mV at the far end for several ns, different on each tap. A .nodeset was lost when the
-    operating point fell back on gmin stepping, and .ic holds the state through it."""
+    operating point fell back on gmin stepping, and .ic holds the state through it.
+
+    Only the storage node qi is held, and x and fb follow from it through the inverters. At
+    every operating-point iteration ngspice looks up each of the 18283 unknowns in the row of
+    every .ic node, so the 30 nodes of x, qi and fb took half the time of the ff operating
+    point. Holding qi alone moved no node by more than 10 uV there."""
     lines = (LEVEL_DIR / "ffe_taps.spice").read_text().splitlines()
     latches = [line.split()[0] for line in lines if line.split() and line.split()[-1] == "tap_latch"]
     if not latches:
@@ -185,9 +190,8 @@ def latch_states(vdd):
         chain = name.upper()[-2:]
         if chain not in ("_T", "_C"):
             raise PulseError(f"latch {name} is in neither the true nor the complement chain")
-        low = chain == "_T"
-        for node, level in (("x", low), ("qi", not low), ("fb", low)):
-            settings.append(f"v(xtaps.{name.lower()}.{node})={0 if level else vdd:g}")
+        high = chain == "_T"
+        settings.append(f"v(xtaps.{name.lower()}.qi)={vdd if high else 0:g}")
     return wrap([".ic", *settings])
 
 
@@ -242,9 +246,16 @@ def head_lines(title, header, netlists, extra=()):
     return lines
 
 
-def control_head():
-    return [".option klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "set numdgt=12"]
+def control_head(latched=False):
+    """Options and the start of the control block, latched for a deck whose latches start from .ic.
+
+    The plain Newton start of an operating point that holds the latches by .ic ran out its 100
+    iterations at tt, ss and ff on the pulse deck, and dynamic gmin stepping then starts again
+    from zero. noopiter goes there at once and gives the same solution 100 iterations sooner.
+    Without .ic the plain start converged at tt, so the static deck keeps it."""
+    options = [".option klu"] + ([".option noopiter"] if latched else [])
+    return options + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      "set numdgt=12"]
 
 
 # pulse deck
@@ -269,7 +280,7 @@ def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes)
     lines += select_sources(one_tap_levels("MAIN_T"), vdd) + trim_lines(codes, names)
     lines += ["", "* channel and far-end load", f"xchan padp padn outp outn chan_{channel}",
               f"rload outp outn {LOAD_OHM}", ""]
-    lines += [".save v(outp) v(outn)"] + control_head()
+    lines += [".save v(outp) v(outn)"] + control_head(latched=True)
     runs = ["base", *PULSE_TAPS]
     for index, run in enumerate(runs):
         line = PULSE_TAPS.get(run, "MAIN_T")

@@ -20,9 +20,11 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "seg_out_dc.sp"
 CELL = ROOT / "spice" / "seg_out.spice"
 WORKDIR = ROOT / "build" / "driver" / "trimsweep"
+TRAN_WORKDIR = ROOT / "build" / "driver" / "drv_tran"
 TRAN_BENCH = ROOT / "benches" / "drv_out_tran.sp"
 TRAN_CELLS = [ROOT / "spice" / name for name in
               ("seg_sel.spice", "predrv.spice", "seg_out.spice", "levels/drv_out.spice")]
+TRAN_TRIM = "@TRIM@"
 TRAN_RESULTS = ("swing_v", "p_rise_s", "p_fall_s", "n_rise_s", "n_fall_s",
                 "skew_rise_s", "skew_fall_s", "skew_tap_s", "supply_power_w")
 
@@ -37,9 +39,9 @@ MID_INDEX = PAD_POINTS // 2
 LOAD_OHM = 50.0
 
 # Pull-up segments of one leg at each pad level. The FFE-off setting is 17 +main and 7 -main,
-# and the long preset (pre 0, main 15, post -9) gives 24, 15, 9 and 0. Leg N mirrors leg P,
+# and the long preset (pre 0, main 16, post -8) gives 24, 16, 8 and 0. Leg N mirrors leg P,
 # so these counts cover both legs.
-LEVELS = {"ffe_off": (17, 7), "long": (24, 15, 9, 0)}
+LEVELS = {"ffe_off": (17, 7), "long": (24, 16, 8, 0)}
 
 # limits of the segment and the leg
 SPARE_MIN = 10.0
@@ -47,7 +49,7 @@ STEP_MAX = 0.75
 SHARE_MAX = 0.30
 RATIO_SPREAD_MAX = 4.0
 ROUT_RANGE = (45.0, 55.0)
-MAX_WORKERS = 2
+MAX_WORKERS = 7  # the three corners and four crossings at once, one ngspice thread each
 
 
 class SweepError(RuntimeError):
@@ -424,18 +426,51 @@ def standard_cells(pdk_root):
         raise SweepError(str(error)) from error
 
 
-def drv_tran(header_path, cell_paths, workdir):
-    """Transient of drv_out with FFE off; returns its results and the CPU seconds of ngspice."""
+# Mean dV/dI over V/I ratios of the pull-up and pull-down that `make seg-sweep` settles on over
+# all seven corners with the present seg_out (doc/seg_out_trim.md). A corner swept alone has no
+# other corners to average over, so it is calibrated with these.
+MEAN_RATIO_PU = 1.0186
+MEAN_RATIO_PD = 1.0070
+
+
+def corner_codes(sweep):
+    """Pull-up and pull-down codes that calibration settles on at the corner of one sweep."""
+    return calibrated_codes(resistance(sweep), MEAN_RATIO_PU, MEAN_RATIO_PD)
+
+
+def fill_trim(bench_text, codes):
+    """The bench with the trim levels of (pull-up, pull-down) codes in place of its marker."""
+    if codes is None or len(codes) != 2:
+        raise SweepError("the drv_out transient needs a pull-up and a pull-down code")
+    if any(isinstance(code, bool) or not isinstance(code, (int, np.integer)) for code in codes):
+        raise SweepError(f"trim codes must be integers, not {codes!r}")
+    lines = bench_text.splitlines(keepends=True)
+    marked = [index for index, line in enumerate(lines)
+              if TRAN_TRIM in line and not line.lstrip().startswith("*")]
+    if len(marked) != 1:
+        raise SweepError(f"bench holds {len(marked)} trim markers outside comments, not one")
+    try:
+        levels = ports.trim_levels(int(codes[0]), int(codes[1]))
+    except ValueError as error:
+        raise SweepError(str(error)) from error
+    nodes = " ".join("vpwr" if level else "0" for level in levels)
+    lines[marked[0]] = lines[marked[0]].replace(TRAN_TRIM, nodes)
+    return "".join(lines)
+
+
+def drv_tran(header_path, cell_paths, workdir, codes, tag="drv_out_tran"):
+    """drv_out with FFE off at (pull-up, pull-down) trim codes; its results and the CPU seconds of ngspice."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for path in (header_path, TRAN_BENCH, *cell_paths):
         if not Path(path).is_file():
             raise SweepError(f"missing input {path}")
-    deck = workdir / "drv_out_tran.sp"
-    deck.write_text(compose_deck(TRAN_BENCH.read_text(), Path(header_path).resolve(),
+    bench = fill_trim(TRAN_BENCH.read_text(), codes)
+    deck = workdir / f"{tag}.sp"
+    deck.write_text(compose_deck(bench, Path(header_path).resolve(),
                                  [Path(path).resolve() for path in cell_paths]))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = run_ngspice(deck, workdir / "drv_out_tran.log")
+    text = run_ngspice(deck, workdir / f"{tag}.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return parse_results(text, TRAN_RESULTS), cpu
@@ -528,24 +563,27 @@ def run_corners(names, cell, workdir, pdk_root):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cell", default=str(CELL))
-    parser.add_argument("--workdir", default=str(WORKDIR))
+    parser.add_argument("--workdir")
     parser.add_argument("--corners", nargs="+", default=list(ALL_CORNERS), choices=list(ALL_CORNERS))
     parser.add_argument("--drv-tran", action="store_true",
-                        help="run the drv_out transient at tt instead of the trim sweep")
+                        help="run the drv_out transient at one corner instead of the trim sweep")
+    parser.add_argument("--corner", default="tt", choices=list(ALL_CORNERS),
+                        help="corner of the drv_out transient")
+    parser.add_argument("--codes", nargs=2, type=int, metavar=("PU", "PD"),
+                        help="trim codes of the drv_out transient; by default the segment is swept at "
+                             "the corner and calibrated first")
     args = parser.parse_args(argv)
+    if not args.drv_tran and args.codes is not None:
+        parser.error("--codes needs --drv-tran")
 
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise SweepError("PDK_ROOT is not set")
-    workdir = Path(args.workdir)
+    workdir = Path(args.workdir or (TRAN_WORKDIR if args.drv_tran else WORKDIR))
     workdir.mkdir(parents=True, exist_ok=True)
 
     if args.drv_tran:
-        header = workdir / "tt.hdr.spice"
-        header.write_text(corner_header("tt", pdk_root))
-        results, cpu = drv_tran(header, [standard_cells(pdk_root), *TRAN_CELLS], workdir)
-        print(format_tran(results, cpu))
-        return 0
+        return run_drv_tran(args.corner, args.codes, Path(args.cell), workdir, pdk_root)
 
     sweeps = run_corners(args.corners, args.cell, workdir, pdk_root)
     results, means = calibrate_all(sweeps)
@@ -558,6 +596,32 @@ def main(argv=None):
     for line in found:
         print("missed:", line)
     return 1 if found else 0
+
+
+def run_drv_tran(corner, codes, cell, workdir, pdk_root):
+    header = workdir / f"{corner}.hdr.spice"
+    header.write_text(corner_header(corner, pdk_root))
+    if codes is None:
+        codes = corner_codes(sweep_corner(header, cell, workdir, tag=f"{corner}_sweep"))
+        origin = "calibrated"
+    else:
+        origin = "given"
+    cells = [standard_cells(pdk_root), *(cell if path == CELL else path for path in TRAN_CELLS)]
+    results, cpu = drv_tran(header, cells, workdir, codes, tag=f"drv_out_tran_{corner}")
+    print(f"drv_out transient at {corner}, FFE off, {origin} codes {codes[0]} and {codes[1]}")
+    print(format_tran(results, cpu))
+    print(format_figures(results, codes, cpu))
+    return 0
+
+
+def format_figures(results, codes, cpu):
+    """The results as name = value lines, as voltlaunch.crossed reads them."""
+    figures = [("pu_code", f"{codes[0]}"), ("pd_code", f"{codes[1]}"),
+               ("swing_mvppd", f"{1e3 * results['swing_v']:.1f}")]
+    for name in ("p_rise", "p_fall", "n_rise", "n_fall", "skew_rise", "skew_fall", "skew_tap"):
+        figures.append((f"{name}_ps", f"{1e12 * results[name + '_s']:.1f}"))
+    figures += [("supply_power_mw", f"{1e3 * results['supply_power_w']:.2f}"), ("ngspice_cpu_s", f"{cpu:.0f}")]
+    return "\n".join(f"{name} = {value}" for name, value in figures)
 
 
 def format_tran(results, cpu):

@@ -14,15 +14,18 @@ XWIRED PADD NODE rep_wire
 
 * reference switch in two halves, sensed between them
 * Sensing at MID puts half the switch on either side of the sense point, so the pull-up target
-* moves by h (1 - 2t)/t, under 0.2 ohm in 1200 at TAP1, as long as both halves are equal.
-* A transmission gate near VDD/2 is barely on: one finger is 10.1 kohm at tt and 12.5 kohm
-* at ss. With 80 fingers a half the halves sat at 137 and 87 ohm, because each sees its
-* own voltage, and the pull-up landed 4.5% low. 800 fingers (13 ohm at tt, 16 ohm at ss)
-* drop 10 mV a half, so the halves stay within about 1 ohm of each other.
-XZQA NODE MID ZQ_EN ZQ_ENB VDD VSS cal_sw fingers=800
-XZQB MID ZQ ZQ_EN ZQ_ENB VDD VSS cal_sw fingers=800
+* moves by h (1 - 2t)/t, under 0.3 ohm in 1200 at TAP1, as long as both halves are equal.
+* Each half sits at its own voltage, so the halves are only equal where the gate's resistance
+* is flat over the drop across one half. With nfet_01v8 and pfet_01v8 at ss and -40 C the upper
+* half sat in the gate's dead band near 0.9 V and dropped 165 mV against a few mV for the lower,
+* and the pull-up landed 12% strong (43.7 ohm). The low-Vt cal_sw of 600 fingers is 3.8 ohm a half
+* at tt and 12 ohm at ss and -40 C, where each half drops 9 mV.
+XZQA NODE MID ZQ_EN ZQ_ENB VDD VSS cal_sw fingers=600
+XZQB MID ZQ ZQ_EN ZQ_ENB VDD VSS cal_sw fingers=600
 
 * comparator input: MID while the reference is connected, NODE otherwise
+* One low-Vt finger is 7.6 kohm at most, 14 ns with the comparator's 1.8 pF, so INP has
+* settled by the first strobe, 100 ns after ZQ_EN rises.
 XSENZ MID INP ZQ_EN ZQ_ENB VDD VSS cal_sw fingers=1
 XSENN NODE INP ZQ_ENB ZQ_EN VDD VSS cal_sw fingers=1
 

@@ -18,7 +18,7 @@ The channels are the project's own models (coupled RLGC ladders, see `doc/channe
 
 Every figure below names the run that made it. All transistor figures are from the schematic, which means the hand-written transistor netlists with estimated wire loads and junction areas, without extraction. Nothing has been drawn or extracted yet. Model figures are marked as such.
 
-Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 15, post -9 and short pre 0, main 17, post -7, one pair for every corner.
+Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
 
 The figures come from `signoff run -j 6 signoff/lane.toml` in the CI run of `.ci/run` on a clean clone of commit d191a94 (the netlists and benches as committed here), whose verdict was SIGNOFF OPEN with 22 of the 29 specification rows met and every other row on the pending list. `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
 
@@ -53,18 +53,19 @@ The benches of that run took 48 minutes of its wall time on eight cores, six at 
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
-The far-end eye of an earlier tt run is plotted in `doc/plots/eye_long_tt.png` (278 bits, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform, before the segment rework), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`.
+The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of a `signoff sim signoff/lane.toml lane_long --corner tt` run on the present netlists, schematic, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform as `make eye-plot` does), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`.
 
 | Block figure | Value | Limit | Source |
 |---|---|---|---|
-| Segment trim, tt, ss, ff and four crossings | 1200 ohm V/I reached with at least 15 % of the code range spare, weak-half step at most 0.65 %, transistors at most 24 % of R | step 0.75 %, share 30 % | schematic, `make seg-sweep` (`doc/seg_out_trim.md`) |
-| Leg dV/dI after calibration, every corner and crossing | 48.96 to 51.81 ohm | 45 to 55 ohm | schematic, `make seg-sweep` and `make crossed-seg` |
-| dV/dI over V/I, spread about its mean | 3.64 % pull-up, 1.66 % pull-down | 4 % | schematic, `make seg-sweep` |
-| FFE-off transient, tt | 756 mVppd, rise 124 ps, fall 114 ps, P/N skew 2.1 ps with the predriver's input nfet at 0.70 um (the committed 0.71 um is interpolated towards 0 ps and was not run alone) | 650 to 900 mVppd | schematic, `make drv-tran` |
+| Segment trim, tt, ss, ff and four crossings | 1200 ohm V/I reached with at least 15 % of the code range spare, weak-half step at most 0.72 %, transistors at most 24.1 % of R | step 0.75 %, share 30 % | schematic, `make seg-sweep` (`doc/seg_out_trim.md`) |
+| Leg dV/dI after calibration, every corner and crossing | 49.01 to 50.62 ohm | 45 to 55 ohm | schematic, `make seg-sweep` and `make crossed-seg` |
+| dV/dI over V/I, spread about its mean | 3.56 % pull-up, 2.17 % pull-down | 4 % | schematic, `make seg-sweep` |
+| FFE-off transient, tt, ss, ff and four crossings | 722 to 797 mVppd; at tt rise 64.9 ps, fall 55.3 ps, P/N skew 4.6 ps; skew 63 ps at ss and 111 ps at ss cold with the bench's slow tap lines, against the plan's 3 ps (`doc/seg_out_trim.md`) | 650 to 900 mVppd | schematic, `make drv-tran DRV_CORNER=<corner>`, `make crossed-drv` |
 | Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-corners`, `make crossed-taps` |
 | Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-corners`, `make crossed-muxtree` |
-| Calibration loop at the crossings | 51.2, 51.9 and 49.2 ohm at ff hot, ss with low res and cap, ff with high res and cap; 56.7 ohm at ss cold, **not met** | 45 to 55 ohm | schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
+| Calibration loop at the crossings | 52.07 ohm at ss cold, 50.71 at ff hot, 51.57 at ss with low res and cap, 49.46 at ff with high res and cap | 45 to 55 ohm | schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
+| Calibration mismatch, eight samples at ss and ff | worst leg 51.58 ohm at ss, 52.41 ohm at ff | 45 to 55 ohm | schematic, `make cal-mismatch` (`doc/calibration.md`) |
 | Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 
@@ -114,7 +115,7 @@ make check
 | `cal`, `cal-codes`, `cal-trace`, `cal-mismatch`, `cmp-offset` | the calibration loop at tt, the replica sweep codes, the training trace plot, eight mismatch samples at ss and ff, the comparator offset |
 | `logic`, `logic-synth`, `rtables` | the logic bench, the Yosys synthesis check of tx_ctrl, the R(code) tables of the logic bench |
 | `crossed-corners` | each block's shortest bench at the four crossings, into `doc/crossed_corners.md` |
-| `drv-tran` | drv_out with FFE off into 50 ohm loads at tt |
+| `drv-tran` | drv_out with FFE off into 50 ohm loads at tt, or at `DRV_CORNER` with that corner's codes |
 | `taps-r5`, `taps-r5-corners` | ffe_taps on PRBS7, every tap checked in even and odd slots |
 | `muxtree`, `muxtree-corners` | the mux tree from d16 to E and O on PRBS7 |
 | `sizing` | gm/ID and delay tables at tt, ss and ff |

@@ -49,9 +49,20 @@ An isolation switch in series with the reference carries the whole step 1 curren
 
 Rpu + Rwire = 1200 (1 - t)/t + h2 (1 - t)/t - h1,
 
-which is 1200 (1 - t)/t - 0.012 h for equal halves. The catch is that the halves are only equal when they drop little. A transmission gate near VDD/2 is barely on (one finger of W 1 um nfet and W 2 um pfet is 10.1 kohm at tt and 12.5 kohm at ss), and each half sits at its own voltage. Our first switch of 80 fingers a half read 137 and 87 ohm at tt, so the pull-up settled 4.5% low (code 257 where 221 was right). With 800 fingers a half each drops about 10 mV, and the replica sweep at tt reads h1 = 13.5 ohm and h2 = 12.7 ohm, so the residue is 0.8 ohm (0.07%). The comparator inputs draw no current, so the two small switches that pick MID or NODE and TAP1 or TAP2 add no error.
+which is 1200 (1 - t)/t - 0.018 h for equal halves. The catch is that the halves are only equal where the switch's resistance is flat over the drop across one half, because each half sits at its own voltage. A transmission gate is weakest near VDD/2, and with the standard nfet_01v8 and pfet_01v8 it has a dead band there at ss, 1.71 V and -40 C, where both devices are near threshold. In a DC sweep of one finger with 10 mV across it (schematic), W 1 um nfet and W 2 um pfet read 8.7 kohm at 0.88 V at tt but 220 kohm at 0.88 V and 380 kohm at 0.92 V at that crossing. The upper half of our earlier switch (800 such fingers) sat in the band there and dropped 165 mV while the lower half dropped a few, so the pull-up landed 12% strong (see Crossed corners).
 
-In step 2 the open switch still leaks from NODE towards the grounded reference through both halves in series. The figure at ss and ff in the results below includes it.
+`cal_sw` therefore uses the low-Vt nfet_01v8_lvt (W 1 um, L 0.15 um) and pfet_01v8_lvt (W 3 um, L 0.35 um). In the same sweep one finger peaks at 7.6 kohm at ss_cold and reads 2.2 kohm at 0.88 V at tt. The reference switch has 600 fingers a half. The operating point of cal_front in step 1 at the pull-up code that the loop found, with the 1200 ohm reference (schematic), reads:
+
+| Corner | Code | h1 | h2 | Error in Rpu + Rwire |
+|---|---|---|---|---|
+| tt | 207 | 3.85 ohm | 3.82 ohm | -0.10 ohm (0.01%) |
+| ss | 384 | 6.76 ohm | 6.69 ohm | -0.19 ohm (0.02%) |
+| ff | 75 | 2.11 ohm | 2.11 ohm | -0.04 ohm (under 0.01%) |
+| ss_cold | 307 | 12.41 ohm | 12.09 ohm | -0.54 ohm (0.05%) |
+
+The comparator inputs draw no DC current, so the small switches that pick MID or NODE and TAP1 or TAP2 add no static error. They must still charge the comparator's 1.8 pF input capacitors before the first strobe, which comes 100 ns after ZQ_EN rises. One low-Vt finger does that with a time constant of 14 ns at most.
+
+In step 2 the open switch still leaks from NODE towards the grounded reference through both halves in series. A low-Vt finger leaks 0.23 nA when off at ff and 105 C, so 600 fingers take about 0.14 uA, 0.02% of the pull-down current. The results below include it.
 
 The wiring copy (`rep_wire`) is met4, 2 um by 230 um, 5.32 ohm at tt. That is 24 times the leg's pad wiring of 0.22 ohm, which one segment of 24 sees as 5.3 ohm. It sits between each replica's pad and NODE, so both steps see the wiring in series with the devices, as the leg does. The copy follows the metal's corner and temperature like the real wiring. It is 5.3/1200, so a 10% error in the copy moves the result by 0.04%.
 
@@ -59,7 +70,7 @@ The wiring copy (`rep_wire`) is met4, 2 um by 230 um, 5.32 ohm at tt. That is 24
 
 TAP1 sets the pull-up and TAP2 the pull-down. With r_pu and r_pd the mean ratios of the leg's dV/dI at its operating levels to its V/I at the balance point, TAP1 = r_pu/(1 + r_pu) of VDD and TAP2 = r_pu/(r_pu + r_pd). A pull-up at V/I = 1200/r_pu then has a dV/dI of 1200 ohm a segment, 50 ohm a leg, and the pull-down follows at 1200/r_pd.
 
-The seg-sweep (`make seg-sweep`, schematic, `doc/seg_out_trim.md`) gives r_pu = 1.0192 and r_pd = 1.0063 over every corner, crossing and pad level, so TAP1 is 0.50475 and TAP2 0.50318 of VDD. The string is built from one unit of res_high_po, 2.85 um by 10 um (1281 ohm at tt): 21 units above TAP1, 1/15 unit between the taps (15 units in parallel) and 21 1/3 units below TAP2. That lands within 0.016% of both taps in terms of the calibrated resistance. Every element is the unit or units of it in parallel, so the ratio of heads to bodies is the same everywhere and the taps hold at every res corner and temperature. res_high_po matches far better than res_generic_po (2.06% um against 12% um in the kit's matching constants), so a section of 21 units has a sigma of 0.11% and TAP1 moves the pull-up target by 0.15% sigma. The string is 54.3 kohm and draws 33 uA at tt.
+The seg-sweep (`make seg-sweep`, schematic, `doc/seg_out_trim.md`) gives r_pu = 1.0186 and r_pd = 1.0070 over every corner, crossing and pad level, so TAP1 is 0.50461 and TAP2 0.50286 of VDD. The string is built from one unit of res_high_po, 2.85 um by 10 um (1281 ohm at tt): 20 units and a fifth of a unit (five in parallel) above TAP1, 1/14 unit between the taps (14 units in parallel) and 20 1/2 units below TAP2. That lands within 0.025% of both taps in terms of the calibrated resistance. Every element is the unit or units of it in parallel, so the ratio of heads to bodies is the same everywhere and the taps hold at every res corner and temperature. res_high_po matches far better than res_generic_po (2.06% um against 12% um in the kit's matching constants), so a section of 20 units has a sigma of 0.11% and TAP1 moves the pull-up target by 0.15% sigma. The string is 52.2 kohm and draws 34 uA at tt.
 
 ## Comparator
 
@@ -79,24 +90,24 @@ A comparator that gives only a sign leaves up to one full step after its last de
 | Comparator offset, 1.7 sigma | 1% | 0.74% (sigma 1.97 mV at 0.61 mV a code and 0.135% a code at tt) | `make cmp-offset`, schematic |
 | Replica against the average of 24 segments | 1% | set by the seg_out resistor area (0.6% sigma) | seg_out |
 | Wiring copy | | 5.32 ohm against 24 x 0.222 ohm, under 0.05% | rep_wire and the rout bench's leg wiring at tt |
-| Reference switch | | 0.8 ohm of 1200 (0.07%) at tt | replica sweep at tt, h1 and h2 |
-| Reference string | | 0.15% sigma, 0.016% from rounding the taps | kit matching table |
+| Reference switch | | 0.10 ohm of 1200 (0.01%) at tt, 0.54 ohm (0.05%) at ss_cold | operating point at the found code, h1 and h2 |
+| Reference string | | 0.15% sigma, 0.025% from rounding the taps | kit matching table |
 | Pull-up in all | 2.75% | | |
 | Pull-down in all | 5.5% | | |
 
-With the dV/dI ratio within 4% of its mean across corners and levels, the leg stays within 45 to 55 ohm as long as the pull-down stack holds. The eight mismatch samples at each corner (table at the end) carry every term at once. Their worst legs are 51.50 ohm at tt (pull-up, 3.0% high, the same in the sign-off run below), 47.99 ohm at ss (pull-down, 4.0% low) and 51.51 ohm at ff (pull-up), inside the specification's 45 to 55 ohm.
+With the dV/dI ratio within 4% of its mean across corners and levels, the leg stays within 45 to 55 ohm as long as the pull-down stack holds. The eight mismatch samples at each corner carry every term at once. At ss and ff (`make cal-mismatch`, table at the end) their worst legs are 51.58 ohm at ss and 52.41 ohm at ff (both pull-up, 3.2% and 4.8% high), inside the specification's 45 to 55 ohm. The tt samples run in the sign-off bench `cal` (row cal_rout_mismatch, README).
 
 ## Results
 
 Every figure below is from the schematic (hand-written netlists with estimated wire loads and junction areas, no extraction). The codes of the transistor loop come from `python3 -m voltlaunch.calfront cal --corner CORNER`, which is what `make cal` runs at tt and what the sign-off command runs as bench `cal`. The loop runs `tx_cal` in d_cosim against cal_front with a 1200 ohm reference, then simulates one leg of 24 seg_out with its 0.22 ohm pad wiring at the found codes, and then runs the loop again against 600 ohm. The codes of the replica sweep come from `python3 -m voltlaunch.calfront codes --corner CORNER` (`make cal-codes` at tt), the way the corner benches get theirs.
 
-| Corner | Codes, transistor loop (pu, pd) | rout pull-up | rout pull-down | fail_flag at 600 ohm | CPU |
-|---|---|---|---|---|---|
-| tt | 212, 223 | 51.08 ohm | 49.41 ohm | 1 (pull-up at 511) | 274 s |
-| ss | 435, 453 | 50.91 ohm | 49.36 ohm | 1 (pull-up at 511) | 260 s |
-| ff | 74, 91 | 51.25 ohm | 49.30 ohm | 1 (pull-up at 511) | 439 s |
+| Corner | Codes, transistor loop (pu, pd) | Codes, replica sweep | rout pull-up | rout pull-down | fail_flag at 600 ohm | CPU |
+|---|---|---|---|---|---|---|
+| tt | 207, 215 | 208, 216 | 50.77 ohm | 50.34 ohm | 1 (pull-up at 511) | 330 s |
+| ss | 384, 399 | 384, 399 | 50.54 ohm | 50.64 ohm | 1 (pull-up at 511) | 284 s |
+| ff | 75, 89 | 75, 89 | 50.94 ohm | 50.09 ohm | 1 (pull-up at 511) | 449 s |
 
-These three rows ran with the string's earlier taps (0.50293 and 0.49845, from ratios of dV/dI at VDD/2 alone). With the present taps the tt loop gives codes 217 and 216 and rout 50.82 ohm (pull-up) and 50.22 ohm (pull-down) (`python3 -m voltlaunch.calfront cal --corner tt`). The ss and ff rows are from `python3 -m voltlaunch.calfront cal --corner CORNER` on the same netlists. The tt row is from `signoff sim` of bench `cal` at tt (command `python3 -m voltlaunch.calfront cal`, which includes `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`). The same run took the eight fixed-seed mismatch samples at tt: rout from 48.97 to 51.50 ohm, worst in sample 6. An earlier revision of seg_out gave codes from the replica sweep and `tx_cal` in Icarus equal to those of the transistor loop at all three corners (tt 221 and 224, ss 452 and 463, ff 76 and 88), with rout between 49.37 and 50.67 ohm.
+The loop columns are from `python3 -m voltlaunch.calfront cal --corner CORNER` and the sweep column from `python3 -m voltlaunch.calfront codes --corner CORNER`, both on the present netlists. At tt the loop lands one code below the sweep on both sides. The sweep puts the node 0.10 mV below TAP1 at pull-up code 208, and the comparator called that decision the other way, which is well inside its offset. The pull-down then follows the weaker pull-up by one code.
 
 rout is the leg's dV/dI at pad levels of VDD/2 -0.2, -0.1, +0.1 and +0.2 V, with all 24 segments pulling up and then all pulling down, and each side reports the level farthest from 50 ohm. At every corner the loop reaches cal_done 11.04 us after start, with no d_cosim time reversal. The peak memory of a run is 0.8 GB.
 
@@ -104,7 +115,18 @@ The SAR steps of the tt loop are plotted in `doc/plots/cal_training_tt.png` (`ma
 
 ## Crossed corners
 
-At ss with -40 C (`ss_cold`) the loop misses. With one-finger sense switches it settled at 56.7 ohm (`make crossed-cal`, `doc/crossed_corners.md`): the comparator input was still 200 mV from its settled level at the first strobe of a step, because a one-finger gate near VDD/2 is barely on there and each input carries 1.8 pF. Sixteen-finger sense and tap switches settled the input but moved the loop to 43.7 ohm at the same crossing (`python3 -m voltlaunch.calfront cal --corner ss_cold`), for a cause not yet found, so the one-finger switches stay and the crossing is listed as open.
+The loop runs at the four crossings of `voltlaunch/kit.py` with `python3 -m voltlaunch.calfront cal --corner CROSSING` (schematic).
+
+| Crossing | Codes (pu, pd) | rout pull-up | rout pull-down | fail_flag at 600 ohm |
+|---|---|---|---|---|
+| ss_cold | 307, 272 | 52.07 ohm | 50.28 ohm | 1 (pull-up at 511) |
+| ff_hot_low | 153, 183 | 50.71 ohm | 50.41 ohm | 1 (pull-up at 511) |
+| ss_rc_low | 200, 213 | 51.57 ohm | 51.15 ohm | 1 (pull-up at 511) |
+| ff_rc_high | 236, 249 | 49.46 ohm | 49.77 ohm | 1 (pull-up at 511) |
+
+At ss_cold the pull-up reads 52.07 ohm at VDD/2 - 0.2 V and 49.97 ohm at VDD/2 + 0.2 V, which is the segment's own spread of dV/dI over the pad levels. The replica sweep there (`python3 -m voltlaunch.calfront codes --corner ss_cold`) finds the same codes, 307 and 272.
+
+ss_cold failed twice while `cal_sw` was built from nfet_01v8 and pfet_01v8 (the loop of `python3 -m voltlaunch.calfront cal --corner ss_cold` on the earlier cal_sw and cal_front with the reworked seg_out, schematic). With one-finger sense switches the loop settled at codes 255 and 227 and read 55.25 ohm. The sense switch from MID to INP sat in the gate's dead band, so at the first strobe, 100 ns after ZQ_EN rose, INP was still at 1.006 V against 0.805 V on MID. The comparator saw INP 144 mV above the tap where the settled difference was 57 mV below it, so the search lost its most significant bit and then set every lower one. With sixteen-finger sense and tap switches INP had settled by each strobe and the loop found exactly the codes of the replica sweep (439 and 381), but the leg read 43.7 ohm. The sweep showed why. At that code NODE sat at 1.027 V and MID at 0.862 V, so the upper half of the reference switch dropped 165 mV (about 230 ohm) in the dead band while the lower half dropped a few millivolts. MID was no longer the middle of the switch, and the pull-up came out 12% strong. The low-Vt gate has no such band, so the halves now stay within 0.4 ohm of each other and one sense finger settles INP long before the first strobe.
 
 ## Running the checks
 
@@ -120,39 +142,30 @@ At ss with -40 C (`ss_cold`) the loop misses. With one-finger sense switches it 
 
 Each sample runs with the kit's corner header with device mismatch on (`MC_MM_SWITCH=1`) and a fixed seed of 1 to 8, which is the header that the sign-off command gives its mismatch samples. The replica and the leg draw their own mismatch, and the rout deck places the front end first, as the loop deck does, so that a sample draws the same replica in both. The loop against 600 ohm is left out of these runs.
 
-The seg_out netlist was revised while this table was being run. tt samples 1 and 2 ran wholly on the earlier revision, and samples 3 and 4 ran their loop on it and their rout on the present one, so those four rows are not a valid sample. The rest ran on the present netlist. `make cal-mismatch` must be run again before these figures are quoted.
+The table below ran on the present seg_out, vref_div and low-Vt cal_sw, with four samples at a time (`make cal-mismatch`, 31 minutes on a shared eight-core machine).
 
 <!-- cal-mismatch table begin -->
-Written by `python3 -m voltlaunch.calfront mismatch --corners tt ss ff` (schematic).
+Written by `python3 -m voltlaunch.calfront mismatch --corners ss ff` (schematic).
 
 | corner | sample | pu code | pd code | rout pull-up (ohm) | rout pull-down (ohm) |
 |---|---|---|---|---|---|
-| ff | 1 | 77 | 88 | 50.73 | 49.53 |
-| ff | 2 | 75 | 82 | 51.13 | 50.41 |
-| ff | 3 | 75 | 90 | 51.25 | 49.39 |
-| ff | 4 | 75 | 84 | 51.14 | 50.32 |
-| ff | 5 | 78 | 90 | 50.80 | 49.33 |
-| ff | 6 | 75 | 89 | 51.16 | 49.29 |
-| ff | 7 | 74 | 86 | 51.25 | 49.85 |
-| ff | 8 | 68 | 88 | 51.51 | 49.52 |
-| ss | 1 | 439 | 442 | 50.66 | 50.50 |
-| ss | 2 | 427 | 438 | 51.19 | 50.69 |
-| ss | 3 | 440 | 483 | 50.71 | 47.99 |
-| ss | 4 | 441 | 428 | 50.55 | 51.13 |
-| ss | 5 | 432 | 436 | 50.93 | 50.52 |
-| ss | 6 | 428 | 461 | 51.15 | 48.78 |
-| ss | 7 | 420 | 478 | 51.25 | 48.51 |
-| ss | 8 | 440 | 456 | 50.62 | 49.53 |
-| tt | 1 | 226 | 216 | 49.55 | 50.53 |
-| tt | 2 | 230 | 219 | 49.21 | 49.62 |
-| tt | 3 | 218 | 229 | 50.88 | 48.76 |
-| tt | 4 | 224 | 218 | 49.15 | 49.77 |
-| tt | 5 | 216 | 224 | 50.85 | 48.97 |
-| tt | 6 | 207 | 220 | 51.50 | 49.35 |
-| tt | 7 | 211 | 220 | 51.31 | 49.75 |
-| tt | 8 | 205 | 221 | 51.46 | 49.56 |
+| ff | 1 | 83 | 95 | 49.31 | 49.26 |
+| ff | 2 | 81 | 92 | 49.05 | 49.63 |
+| ff | 3 | 84 | 82 | 48.96 | 50.85 |
+| ff | 4 | 79 | 88 | 49.44 | 50.43 |
+| ff | 5 | 82 | 85 | 48.81 | 50.45 |
+| ff | 6 | 72 | 96 | 51.08 | 49.07 |
+| ff | 7 | 81 | 98 | 49.07 | 48.66 |
+| ff | 8 | 59 | 81 | 52.41 | 50.56 |
+| ss | 1 | 390 | 403 | 49.38 | 50.47 |
+| ss | 2 | 397 | 407 | 48.82 | 49.40 |
+| ss | 3 | 395 | 395 | 49.03 | 50.85 |
+| ss | 4 | 396 | 387 | 48.92 | 51.42 |
+| ss | 5 | 392 | 395 | 48.87 | 50.82 |
+| ss | 6 | 383 | 399 | 50.69 | 50.50 |
+| ss | 7 | 401 | 400 | 48.70 | 50.35 |
+| ss | 8 | 366 | 394 | 51.58 | 50.67 |
 
-Worst leg at ff: 51.51 ohm.
-Worst leg at ss: 47.99 ohm.
-Worst leg at tt: 51.50 ohm.
+Worst leg at ff: 52.41 ohm.
+Worst leg at ss: 51.58 ohm.
 <!-- cal-mismatch table end -->

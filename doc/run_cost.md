@@ -1,0 +1,150 @@
+# Run cost of the corner benches
+
+Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes at ff, which simulator settings we changed to cut it, and the figures before and after. The circuits, limits and compared bits are the same in both runs. At ff the changes took `blocks` from 2967 to 2627 CPU s (11%), almost all of it in operating points, and `lane_long` from 3353 to 3301 CPU s, which is within the noise of the machine because its whole-lane transient is untouched.
+
+Every figure here is from schematic netlists. The runs were made with `signoff sim signoff/lane.toml BENCH --corner ff --out build/runcost/BENCH_ff_TAG`, two at a time on the shared eight-core machine, with a load average of 5 to 10 from other work. CPU seconds under that load varied by 10 to 40% between runs of the same deck, so iteration and time-point counts are given as well, and those do not depend on the load. Before and after used the same cell netlists, byte for byte (`cells.spice` compared), and the same levels.
+
+## Where the time goes
+
+Each deck ends with `rusage all`, so its log holds ngspice's own statistics. Set-up is netlist loading, subcircuit expansion and parsing, which a `reset` repeats. The operating point column holds everything in an analysis that is not transient or AC time, which for the replica sweeps is the whole DC sweep. Gmin counts the operating points that fell back on dynamic gmin stepping.
+
+### blocks at ff, before
+
+Total 2967 CPU s, 51 min of wall time, peak 2.23 GB.
+
+| Part | CPU (s) | Set-up (s) | Operating points (s) | Transient or AC (s) | Iterations | Time points (rejected) | Gmin |
+|---|---|---|---|---|---|---|---|
+| codes: two replica sweeps of 512 points | 89 | 2 | 87 | | 170177 | | 1024 |
+| pulses, short channel, 4 runs | 426 | 54 | 170 | 221 | 11145 | 2149 (150) | 4 |
+| pulses, long channel, 4 runs | 663 | 70 | 216 | 418 | 17900 | 3780 (267) | 4 |
+| static: 10 op and 24 ac | 355 | 24 | 337 | 4 | 9220 | | 34 |
+| swing | 225 | 37 | 100 | 120 | 4730 | 943 (73) | 1 |
+| eye, 113 ns PRBS7 | 1207 | 27 | 91 | 1146 | 42011 | 8486 (1039) | 1 |
+| model, selects and the rest | 1 | | | | | | |
+
+### lane_long at ff, before
+
+Total 3353 CPU s, 58 min of wall time, peak 2.85 GB.
+
+| Part | Set-up (s) | Operating points (s) | Transient (s) | Iterations | Time points (rejected) | Gmin |
+|---|---|---|---|---|---|---|
+| codes: two replica sweeps | 3 | 82 | | 170177 | | 1024 |
+| pulses, long channel, 4 runs | 62 | 204 | 396 | 17900 | 3780 (267) | 4 |
+| whole lane, 151 ns, no operating point | 42 | | 2711 | 77466 | 15680 (2263) | 0 |
+
+The whole-lane transient is 81% of `lane_long`, at about 0.17 CPU s a time point and 4.9 iterations a point. In `blocks` the eye transient is 41% and the operating points together are another third.
+
+## Why the operating points are slow
+
+Three things made the operating points cost more than their transients.
+
+1. **The plain Newton start fails on the latched decks.** The pulse, swing and eye decks hold the `ffe_taps` latches with `.ic`. Their operating point first runs plain Newton for 100 iterations and then starts dynamic gmin stepping from zero. The plain start failed on the pulse deck at tt, ss and ff alike, and on the swing and eye decks at ff. Raising `itl1` to 400 only made it fail later.
+2. **Every `.ic` node is paid for at every iteration.** In a transient operating point ngspice clears the matrix row of each `.ic` node by looking up every one of the 18283 unknowns in it. With 30 such nodes an operating-point iteration took about 150 ms against 22 ms without `.ic`, at ff on the short pulse deck.
+3. **Each analysis call has a fixed cost.** Of the static deck's 341 s of analysis at ff, load, factor, solve and AC account for 203 s. The other 137 s, about 4 s for each of its 34 `op` and `ac` calls, goes to the set-up that every call repeats, which fits the kit's model cards sitting inside each transistor's subcircuit. Each `ac` also solves its own operating point, so the separate `op` before it did that work twice.
+
+The replica sweep at ff falls back on gmin stepping at all 512 points. At tt the warm start from the previous point converges at 504 of them in the pull-up step and at all of them in the pull-down step.
+
+## Changes kept
+
+| Change | Where | Why it leaves the result alone |
+|---|---|---|
+| `.ic` holds only the storage node `qi` of each latch, not `x`, `qi` and `fb` | `pulses.latch_states` | `x` and `fb` follow from `qi` through the latch's inverters, so the state is still pinned through gmin stepping. No node of the ff operating point moved by more than 10 uV. |
+| `.option noopiter` on the latched decks (pulses, swing, eye) | `pulses.control_head(latched=True)` | The skipped plain start always failed, and gmin stepping starts from zero either way, so the solution is the same. The 4 ns test transient came out bit for bit equal. |
+| Static levels read from the operating point of the first `ac` of each state (`.option keepopinfo`, plot `opN`), so the 10 separate `op` calls go | `blocks.static_deck` | The `ac` solves the same operating point from the same start as the `op` it replaces. |
+| `.option klu` on the replica sweeps | `calfront.sweep_deck` | Only the linear solver changes, and the sweep tables agree within 1e-10 V. |
+
+## Before and after at ff
+
+### blocks
+
+| Part | CPU before (s) | CPU after (s) | Operating-point iterations before / after | Time points before / after |
+|---|---|---|---|---|
+| codes | 89 | 102 | 170177 / 169811 | |
+| pulses, short channel | 426 | 342 | 2136 / 2156 | 2149 / 2149 |
+| pulses, long channel | 663 | 538 | 2136 / 2451 | 3780 / 3780 |
+| static | 355 | 260 | 9220 / 6512 | |
+| swing | 225 | 171 | 543 / 547 | 943 / 943 |
+| eye | 1207 | 1212 | 544 / 555 | 8486 / 8486 |
+| whole bench | 2967 | 2627 | | |
+| wall time | 51.0 min | 45.8 min | | |
+| peak memory | 2.23 GB | 2.23 GB | | |
+
+The operating points of the latched decks fell from 578 s to 289 s and the static deck from 337 s to 247 s, which is where the 340 s went. The latched operating points took about as many iterations as before (the 100 of the plain start are gone, and gmin stepping takes a few more with only `qi` held), but each iteration costs about 40% of what it did (62 ms against 150 ms of matrix load in the short pulse deck at ff). The codes and the eye moved by the load on the machine: their iteration and point counts are the same as before, and the eye's operating point alone fell from 91 s to 38 s.
+
+Every figure the bench prints is the same to the printed digits, except the short-channel eye, which moved by a few parts in a million.
+
+| Figure | Before | After | Limit | Margin |
+|---|---|---|---|---|
+| eye_height_short_mv | 694.768 | 694.771 | at least 250 | 444.8 |
+| eye_width_short_ui | 0.929825 | 0.929779 | | |
+| vec_short_db | 3.26733 | 3.26810 | at most 4 | 0.733 |
+| model_eh_error_pct | 4.65809 | 4.65754 | at most 20 | 15.3 |
+| model_ew_error_pct | 0.955013 | 0.959952 | at most 20 | 19.0 |
+| swing_mvppd | 797.751 | 797.751 | 650 to 900 | 102.2 |
+| rout_ohm | 48.9275 | 48.9275 | 45 to 55 | 3.93 |
+| sdd22_max_db | -11.4687 | -11.4687 | at most -11 | 0.469 |
+| bits_short | 254 | 254 | at least 254 | 0 |
+| model_eh_long_1e6_mv | 306.04 | 306.04 | at least 50 | 256 |
+
+The trim codes (83 and 89), the stored presets, the main-cursor peaks, the pulse files to their 10 nV resolution, the pad levels and the model figures did not change.
+
+### lane_long
+
+The bench now prints its own parts (`cpu_codes_s`, `cpu_pulses_long_s`, `cpu_lane_s`, `cpu_figures_s`), which the run before did not, so this table takes the analysis times from the ngspice logs for both.
+
+| Part | ngspice before (s) | ngspice after (s) | Operating-point iterations before / after | Time points before / after |
+|---|---|---|---|---|
+| codes, two sweeps | 85 | 97 | 170177 / 169811 | |
+| pulses, long channel | 640 | 544 | 2136 / 2451 | 3780 / 3780 |
+| whole lane | 2740 | 2837 | | 15680 / 15680 |
+| whole bench, cpu_seconds | 3353 | 3301 | | |
+| wall time | 57.8 min | 58.1 min | | |
+| peak memory | 2.85 GB | 2.85 GB | | |
+
+The pulse deck's operating points fell from 204 s to 111 s. The whole-lane transient took the same 15680 points, 2263 rejected, and 77466 iterations in both runs, and its 97 s more CPU is the load on the machine. The bench gains little, because its time is in that transient.
+
+Every figure is the same to the printed digits, except model_ew_error_pct, which went from 2.08025 to 2.08024 against its limit of 20. The rows and their margins at ff:
+
+| Figure | Value before and after | Limit | Margin |
+|---|---|---|---|
+| bit_errors | 0 | at most 0 | 0 |
+| bits_compared | 270 | at least 254 | 16 |
+| eye_width_ui | 0.854286 | at least 0.46 | 0.394 |
+| cm_noise_mv | 5.88999 | at most 17.5 | 11.6 |
+| latency_ui | 39.5506 | at most 48 | 8.45 |
+| energy_pj_per_bit | 19.591 | at most 35 | 15.4 |
+| model_eh_error_pct | 5.0021 | at most 20 | 15.0 |
+
+### blocks at tt
+
+The before and after settings were also run at tt (`--corner tt`, same netlists). The after run had not reached the end of its eye deck when this table was made, so only the decks that had finished are compared, from the ngspice logs. The before run took 2273 CPU s and 39.9 min of wall time.
+
+| Deck | ngspice before (s) | ngspice after (s) | Operating points before / after (s) | Time points before / after |
+|---|---|---|---|---|
+| codes, two sweeps | 15 | 14 | 13 / 12 | |
+| pulses, short channel | 317 | 275 | 64 / 16 | 2159 / 2159 |
+| pulses, long channel | 500 | 488 | 65 / 18 | 3767 / 3767 |
+| static | 238 | 157 | 215 / 136 | |
+| swing | 162 | 167 | 31 / 10 | 949 / 949 |
+
+The pulse files of both channels agree within 0.02 uV, and the static deck's pad levels and AC tables are the same byte for byte. At tt the static deck had no gmin stepping at all, and its cost was almost all the per-call set-up, so dropping 10 of its 34 calls took a third off it. The latched operating points fell to a quarter or a third.
+
+## Tried and not kept
+
+These were run on single decks cut from the ff bench folder (`build/runcost/scratch`), one setting at a time.
+
+| Setting | Result | Why not kept |
+|---|---|---|
+| `noopiter` on the replica sweep | ff 41.0 s to 20.5 s, tt 6.4 s to 20.1 s | it also skips the warm start of each sweep point, which converges almost everywhere at tt |
+| `noopiter` on the static deck | ff first state 49.0 s to 43.1 s, tt 17.2 s to 22.9 s | the plain start converges at tt without `.ic` |
+| source stepping alone (`noopiter`, `gminsteps=0`) on the pulse operating point | ff 87 s to 36 s, tt and ss no change | no gain at tt and ss, and the operating point moved by up to 140 uV at ss |
+| `gminfactor` of 100, 1000 and 1e4 on the sweep | 1.9 to 2.1 times slower | each larger gmin step took more iterations |
+| `itl2` of 200 on the sweep | no change in iterations | the warm start does not fail on its iteration limit |
+| `bypass=1` on the short pulse deck, 4 ns | operating point twice as slow, transient 3% faster | net loss |
+| Sparse in place of KLU for the latched operating point | 72 s to 137 s | the matrix lookups of `.ic` are slower in Sparse |
+
+## Not done yet
+
+- `lane_long` is dominated by its transient, which none of the changes above touches. It already runs with KLU, a 25 ps ceiling and no operating point. Looser tolerances (`reltol`, `trtol`) were not tried on it or on the eye deck, because each trial is a whole run.
+- The decks of `blocks` after the codes (both pulse decks, static, swing and eye) do not depend on each other and could run two at a time. That would take the bench's peak to about 4.5 GB. With nine benches at once the sign-off run would then pass the machine's 24 GB, so it has not been done.
+- The `cal` bench and its fault were not profiled.
