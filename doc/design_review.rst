@@ -162,7 +162,7 @@ the item stands in ``signoff/pending``.
        heavy benches, the pulses and the all-low baseline in one deck, no select inverters in
        seg_sel.
      - Every bench prints cpu_seconds and peak_memory_mb. The CI run's time is recorded in
-       the README.
+       the README (111 minutes with nine at once, inside 120 but not far inside it).
    * - R18
      - Capacitance-only extraction hides the trunk and via resistance of the drawn output
        stage, and its one locked row can't catch a resistive slip.
