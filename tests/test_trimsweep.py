@@ -255,3 +255,33 @@ def test_tran_results_must_all_be_there():
         ts.parse_results(text.replace("swing_v 1e-12", "swing_v"), ts.TRAN_RESULTS)
     with pytest.raises(ts.SweepError):
         ts.parse_results(text + "\nresult swing_v 2", ts.TRAN_RESULTS)
+
+
+def preset_text(pre, main, post, cancel):
+    lines = [f"localparam logic [4:0] LONG_{name} = 5'd{value};"
+             for name, value in (("PRE", pre), ("MAIN", main), ("POST", post), ("CANCEL", cancel))]
+    return "// stored presets\n" + "\n".join(lines) + "\n"
+
+
+def test_long_levels_follow_the_stored_preset(tmp_path):
+    path = tmp_path / "presets.svh"
+    path.write_text(preset_text(0, 16, 8, 0))
+    assert ts.long_levels(path) == (24, 16, 8, 0)
+    path.write_text(preset_text(0, 15, 9, 0))
+    assert ts.long_levels(path) == (24, 15, 9, 0)
+    path.write_text(preset_text(2, 16, 6, 0))
+    assert ts.long_levels(path) == (24, 22, 18, 16, 8, 6, 2, 0)
+    path.write_text(preset_text(0, 10, 0, 7))
+    assert ts.long_levels(path) == (17, 7)
+
+
+def test_long_levels_fail_on_a_bad_file(tmp_path):
+    with pytest.raises(ts.SweepError):
+        ts.long_levels(tmp_path / "missing.svh")
+    path = tmp_path / "presets.svh"
+    path.write_text(preset_text(0, 16, 8, 0).replace("LONG_POST", "LONG_PST"))
+    with pytest.raises(ts.SweepError):
+        ts.long_levels(path)
+    path.write_text(preset_text(0, 16, 9, 0))
+    with pytest.raises(ts.SweepError):
+        ts.long_levels(path)

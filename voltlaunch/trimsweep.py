@@ -38,10 +38,38 @@ MID_INDEX = PAD_POINTS // 2
 # leg termination of the level solve, half of the 100 ohm differential load
 LOAD_OHM = 50.0
 
+
+class SweepError(RuntimeError):
+    pass
+
+
+PRESETS_SVH = ROOT / "rtl" / "tx_presets.svh"
+PRESET_LINE = re.compile(r"localparam\s+logic\s*\[4:0\]\s+LONG_(PRE|MAIN|POST|CANCEL)\s*=\s*5'd(\d+)\s*;")
+
+
+def long_levels(path=PRESETS_SVH):
+    """Pull-up segments of one leg at each pad level of the stored long preset, highest first.
+
+    Main follows the bit, post and pre follow the bits before and after with the minus sign,
+    and each cancel pair holds one segment up whatever the data."""
+    path = Path(path)
+    if not path.is_file():
+        raise SweepError(f"missing stored presets {path}")
+    found = dict(PRESET_LINE.findall(path.read_text()))
+    if set(found) != {"PRE", "MAIN", "POST", "CANCEL"}:
+        raise SweepError(f"{path}: long preset incomplete, found {sorted(found)}")
+    pre, main, post, cancel = (int(found[name]) for name in ("PRE", "MAIN", "POST", "CANCEL"))
+    if pre + main + post + 2 * cancel != SEGMENTS:
+        raise SweepError(f"{path}: long preset uses {pre + main + post + 2 * cancel} segments, not {SEGMENTS}")
+    ups = {main * bit + post * (1 - before) + pre * (1 - after) + cancel
+           for bit in (0, 1) for before in (0, 1) for after in (0, 1)}
+    return tuple(sorted(ups, reverse=True))
+
+
 # Pull-up segments of one leg at each pad level. The FFE-off setting is 17 +main and 7 -main,
-# and the long preset (pre 0, main 16, post -8) gives 24, 16, 8 and 0. Leg N mirrors leg P,
-# so these counts cover both legs.
-LEVELS = {"ffe_off": (17, 7), "long": (24, 16, 8, 0)}
+# and the stored long preset (pre 0, main 16, post -8 now) gives 24, 16, 8 and 0. Leg N
+# mirrors leg P, so these counts cover both legs.
+LEVELS = {"ffe_off": (17, 7), "long": long_levels()}
 
 # limits of the segment and the leg
 SPARE_MIN = 10.0
@@ -50,10 +78,6 @@ SHARE_MAX = 0.30
 RATIO_SPREAD_MAX = 4.0
 ROUT_RANGE = (45.0, 55.0)
 MAX_WORKERS = 7  # the three corners and four crossings at once, one ngspice thread each
-
-
-class SweepError(RuntimeError):
-    pass
 
 
 CORNERS = kit.CORNERS

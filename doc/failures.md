@@ -34,6 +34,8 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Calibration at ss and -40 C, the reference switch.** Rerun on the reworked seg_out, one-finger sense switches of nfet_01v8 and pfet_01v8 gave codes 255 and 227 and 55.25 ohm, and sixteen-finger sense and tap switches gave codes 439 and 381 and 43.7 ohm. The second run lands exactly on the codes of the replica sweep, so its error is static. At that code the sweep puts NODE at 1.027 V and MID at 0.862 V. The upper half of the reference switch drops 165 mV and the lower half a few millivolts, because a gate of standard-Vt devices has a dead band near 0.9 V at this crossing (one finger reads 380 kohm at 0.92 V in a DC sweep). MID then no longer splits the switch in two, and the pull-up is set 12% strong. The one-finger run fails in the same band, in its sense switch, which leaves INP 200 mV from MID at the first strobe. The mend is a `cal_sw` of nfet_01v8_lvt (W 1, L 0.15) and pfet_01v8_lvt (W 3, L 0.35), 600 fingers for each half of the reference switch and one finger for each sense and tap switch. The loop then finds the sweep's codes at ss_cold (307 and 272) and reads 52.07 ohm on the pull-up and 50.28 ohm on the pull-down. At tt, ss and ff and the other three crossings it reads 49.46 to 51.57 ohm (`python3 -m voltlaunch.calfront cal --corner CORNER`, schematic).
 
+**Pull-up ratio spread with res_high_po fingers.** With the coarse fingers in res_high_po and the 0.42 um data pfets kept, the segment sweep (`make seg-sweep`, schematic) read a pull-up dV/dI of up to 1.077 times its V/I at ss_cold, 5.31% from the mean against 4%, with 0.84 um enables, and 1.066 (4.14%) with the 1.35 um enables restored. res_high_po grows less than 48 ohm/sq poly at ss and -40 C (1.07 against 1.18 of its tt value), so the switches take more of R there. 0.50 um data pfets on coarse bits 4 to 8 bring the ratio to 1.055 and the spread to 3.56%.
+
 **Return loss after the segment rework.** The driver bench reads -7.1 to -7.3 dB at tt, ss and ff against -11 dB, where the seven-bit segment gave -11.3 dB in the same bench. The body capacitance of the switched poly fingers (0.35 um poly up to several hundred um long) and of the wide fixed finger sits behind only the 200 ohm series resistor, so each pad node carries 2.3 to 2.9 pF against the 800 fF budget. This was the first recorded attempt. An AC run of one seg_out at tt with its pad at VDD/2 and the tt codes (schematic) reads about 100 fF at 1.25 GHz with the data gates on either side, 50 fF with the body capacitance of coarse bits 2 to 8 left out, and 30 fF with every poly body left out, so the coarse fingers hold about half of the segment's pad capacitance and the transistors about a third. In the second attempt the coarse fingers became res_high_po of 0.35 um (325 ohm/sq) at the same resistance at tt, a seventh of the area, bits 6 to 8 strips of one unit, and the series and fixed resistors 1.5 and 1 um wide instead of 3 and 2 um. A one-segment AC estimate (one seg_out per side and pad level at the calibrated codes of each corner, scaled to the 17:7 FFE-off leg with the 277 fF of pad, ESD and wiring, schematic, exploration script outside the repository) read -7.05 dB for the earlier cell at tt, as the driver bench did, and -11.4 to -12.6 dB for the new one over the corners and crossings, with ff the worst. Each segment still puts 40 to 55 fF on its pad node, and a third of it is the switches, so a pad node carries about 1.3 pF against the 800 fF budget. The driver bench at ff (`signoff sim signoff/lane.toml blocks --corner ff`, schematic) reads -11.20 dB, which meets -11 dB with 0.2 dB to spare; the low ff codes leave the large switches of the disabled coarse bits on the pad. Moving the enables to the finger end gained 0.1 dB at ff and lost 2 dB at ss in the same estimate, and was not kept.
 
 ## Benches and tools
