@@ -176,6 +176,35 @@ def test_mean_amplitude_with_bits_one_ui_off_reads_a_closed_eye():
     assert opening < 0
 
 
+def test_eye_centre_is_the_middle_of_the_open_run():
+    # a flat opening whose largest value sits at one end of the run, in both orders
+    assert blocks.eye_centre([-1, 6.61, 6.60, 6.59, 6.60, 6.60, -1]) == 3
+    assert blocks.eye_centre([-1, 6.60, 6.60, 6.59, 6.60, 6.61, -1]) == 3
+    # the run may wrap round the end of the folded UI
+    assert blocks.eye_centre([5, 5, -1, -1, 5, 5, 5]) == 6
+    # the widest run wins over a taller narrow one
+    assert blocks.eye_centre([-1, 9, -1, 2, 2, 2, -1]) == 4
+    # open everywhere or nowhere: the largest opening
+    assert blocks.eye_centre([1, 3, 2]) == 1
+    assert blocks.eye_centre([-3, -1, -2]) == 1
+
+
+def test_mean_amplitude_is_read_at_the_eye_centre():
+    # an eye open at phases 8 to 23 of 32, whose levels rise through the UI, so its largest
+    # opening is at phase 23 and its centre at phase 15
+    bits = prbs.prbs7(140)
+    points = 32
+    symbols = 2 * np.asarray(bits) - 1
+    fraction = np.tile(np.arange(points) / points, len(bits))
+    level = np.repeat(symbols, points) * (0.3 + 0.1 * fraction)
+    wave = np.where((fraction >= 0.25) & (fraction < 0.75), level, 0.0)
+    time = np.arange(len(bits) * points) / points * UI
+    amplitude, opening, phase = blocks.mean_amplitude(time, wave, UI, 0.0, 8, 128, bits, phases=points)
+    assert phase == pytest.approx(15 / points * UI)
+    assert amplitude == pytest.approx(2 * (0.3 + 0.1 * 15 / points))
+    assert opening == pytest.approx(2 * (0.3 + 0.1 * 15 / points))
+
+
 def test_closure_refuses_a_closed_eye():
     with pytest.raises(blocks.BenchError):
         blocks.closure_db(0.5, 0.0)

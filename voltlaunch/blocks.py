@@ -1,14 +1,12 @@
 """Driver bench of one corner: codes, stored presets, tap pulses, the model, and the driver's own figures."""
 
 import itertools
-import resource
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import calfront, channels, corner, logicsim, measure, model, phases, ports, prbs, pulses
+from voltlaunch import calfront, channels, corner, logicsim, measure, memory, model, parts, phases, ports, prbs, pulses
 
 UI_NS = phases.UI_NS
 PRESETS = ("short", "long", "ffe_off")
@@ -150,8 +148,31 @@ def settled_swing(time_ns, diff, run_ui, ui_ns=UI_NS):
     return levels[1] - levels[-1]
 
 
+def eye_centre(opening):
+    """Phase index in the middle of the widest circular run of phases where the eye is open.
+
+    The opening of an equalised eye is flat over much of the UI while the mean levels still
+    move, so the phase of the largest opening is not a stable place to read them. With the eye
+    open at every phase or at none, the phase of the largest opening is returned."""
+    opening = np.asarray(opening, dtype=float)
+    is_open = opening > 0
+    if is_open.all() or not is_open.any():
+        return int(np.argmax(opening))
+    shift = int(np.argmin(is_open))          # a closed phase, so no run wraps past the end
+    rolled = np.roll(is_open, -shift)
+    best_start, best_length, start = 0, 0, None
+    for index, value in enumerate(np.append(rolled, False)):
+        if value and start is None:
+            start = index
+        elif not value and start is not None:
+            if index - start > best_length:
+                best_start, best_length = start, index - start
+            start = None
+    return int((shift + best_start + (best_length - 1) // 2) % len(opening))
+
+
 def mean_amplitude(time, values, ui, t_ref, first, count, bits, phases=EYE_PHASES):
-    """Mean ones minus mean zeros at the phase where the smallest one less the largest zero peaks.
+    """Mean ones minus mean zeros at the centre of the eye (eye_centre).
 
     UI k starts at t_ref + k ui and carries bits[k]; UIs first to first + count - 1 are used.
     Returns (mean amplitude, opening at that phase, that phase as a time after t_ref)."""
@@ -164,7 +185,7 @@ def mean_amplitude(time, values, ui, t_ref, first, count, bits, phases=EYE_PHASE
         raise BenchError("the folded UIs lie outside the waveform")
     samples = np.interp(grid, time, values)
     opening = samples[labels].min(axis=0) - samples[~labels].max(axis=0)
-    best = int(np.argmax(opening))
+    best = eye_centre(opening)
     amplitude = samples[labels, best].mean() - samples[~labels, best].mean()
     return float(amplitude), float(opening[best]), best * ui / phases
 
@@ -310,24 +331,6 @@ def eye_pattern():
 
 # runs
 
-class Clock:
-    """CPU seconds of the children and of this process between marks."""
-
-    def __init__(self):
-        self.last = self.total()
-        self.spent = {}
-
-    @staticmethod
-    def total():
-        children = resource.getrusage(resource.RUSAGE_CHILDREN)
-        return children.ru_utime + children.ru_stime + time.process_time()
-
-    def mark(self, name):
-        now = self.total()
-        self.spent[name] = now - self.last
-        self.last = now
-
-
 def run_deck(text, name, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
@@ -454,74 +457,77 @@ def blocks(env):
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     corner_name = env["corner"]
-    clock = Clock()
     out = {}
 
     # codes, as the calibration logic finds them on the replica sweep
-    codes = corner_codes(workdir / "cal", env)
+    with parts.part("codes"):
+        codes = corner_codes(workdir / "cal", env)
     out["trim_pu"], out["trim_pd"] = codes["pu"], codes["pd"]
-    clock.mark("codes")
 
     # stored presets, selects from the register block and segment map
     levels, stored = {}, {}
-    for which in PRESETS:
-        result = logicsim.preset_selects(which, workdir / "logic" / which)
-        if result["sum_ok"] != 1:
-            raise BenchError(f"segment map flags the {which} preset's sum")
-        stored[which] = model.Preset(*result["counts"])
-        levels[which] = pulses.select_levels(result["sel"], result["sel_b"])
-        check_map(levels[which], stored[which])
-        for tap, count in zip(("pre", "main", "post", "cancel"), stored[which]):
-            out[f"preset_{which}_{tap}"] = count
-    clock.mark("selects")
+    with parts.part("selects"):
+        for which in PRESETS:
+            result = logicsim.preset_selects(which, workdir / "logic" / which)
+            if result["sum_ok"] != 1:
+                raise BenchError(f"segment map flags the {which} preset's sum")
+            stored[which] = model.Preset(*result["counts"])
+            levels[which] = pulses.select_levels(result["sel"], result["sel_b"])
+            check_map(levels[which], stored[which])
+            for tap, count in zip(("pre", "main", "post", "cancel"), stored[which]):
+                out[f"preset_{which}_{tap}"] = count
 
-    # tap pulses at the calibrated codes
     header, netlists, vdd = pulses.corner_inputs(workdir, corner_name, env["header"], env["netlist"],
                                                  env["vdd"])
-    pulse_files = {}
-    for channel in ("short", "long"):
-        pulse_files[channel] = pulses.simulate(workdir, corner_name, codes, channel, header, netlists, vdd)
-        out[f"main_peak_{channel}_mv"] = 1e3 * pulses.main_peak(pulse_files[channel])
-        clock.mark(f"pulses_{channel}")
-
-    # model with the stored presets, and this corner's own best for information
-    out.update(model_figures(pulse_files, stored, corner_name))
-    clock.mark("model")
-
-    # rout and sdd22 with the tap lines held
-    static_dir = workdir / "static"
-    text = static_deck(corner_name, header, netlists, vdd, codes, levels)
-    log = run_deck(text, "blocks_static", static_dir)
-    out.update(static_figures(log, static_dir))
-    clock.mark("static")
-
-    # launched swing, FFE off, eight ones and eight zeros
-    swing_dir = workdir / "swing"
-    serial = swing_pattern()
-    # two runs of ones and the zeros between them are enough for settled_swing
-    stop = pulses.launch_ns(0) + (3 * SWING_RUN_UI + MAX_FLIGHT_UI) * UI_NS
-    pads = [f"cpadp padp 0 {PAD_FARAD:g}", f"cpadn padn 0 {PAD_FARAD:g}", f"rload padp padn {LOAD_OHM}"]
-    text, vectors = transient_deck("swing", "launched swing, eight ones and eight zeros", corner_name, header,
-                                   netlists, vdd, codes, levels["ffe_off"], serial, stop, pads)
-    run_deck(text, "blocks_swing", swing_dir)
-    out.update(swing_figures(swing_dir, vectors))
-    clock.mark("swing")
-
-    # short-channel eye with the stored short preset
-    eye_dir = workdir / "eye"
     sent = eye_pattern()
-    channel_path = channels.build("short", eye_dir)
-    stop = pulses.launch_ns(0) + (len(sent) + MAX_FLIGHT_UI + 1) * UI_NS
-    load = ["xchan padp padn outp outn chan_short", f"rload outp outn {LOAD_OHM}"]
-    text, vectors = transient_deck("eye", "short-channel eye, PRBS7", corner_name, header, netlists, vdd,
-                                   codes, levels["short"], sent, stop, load, [channel_path])
-    run_deck(text, "blocks_eye", eye_dir)
-    out.update(eye_figures(eye_dir, vectors, sent, pulse_files["short"], stored["short"]))
-    clock.mark("eye")
 
-    for name, seconds in clock.spent.items():
-        out[f"cpu_{name}_s"] = seconds
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    out["cpu_seconds"] = sum(clock.spent.values())
-    out["peak_memory_mb"] = children.ru_maxrss / 1024
+    def pulse_run(channel):
+        return lambda: pulses.simulate(workdir, corner_name, codes, channel, header, netlists, vdd)
+
+    def static():
+        # rout and sdd22 with the tap lines held
+        static_dir = workdir / "static"
+        text = static_deck(corner_name, header, netlists, vdd, codes, levels)
+        return static_figures(run_deck(text, "blocks_static", static_dir), static_dir)
+
+    def swing():
+        # launched swing, FFE off, eight ones and eight zeros; two runs of ones and the zeros
+        # between them are enough for settled_swing
+        swing_dir = workdir / "swing"
+        stop = pulses.launch_ns(0) + (3 * SWING_RUN_UI + MAX_FLIGHT_UI) * UI_NS
+        pads = [f"cpadp padp 0 {PAD_FARAD:g}", f"cpadn padn 0 {PAD_FARAD:g}", f"rload padp padn {LOAD_OHM}"]
+        text, vectors = transient_deck("swing", "launched swing, eight ones and eight zeros", corner_name,
+                                       header, netlists, vdd, codes, levels["ffe_off"], swing_pattern(), stop,
+                                       pads)
+        run_deck(text, "blocks_swing", swing_dir)
+        return swing_figures(swing_dir, vectors)
+
+    def eye():
+        # short-channel eye with the stored short preset
+        eye_dir = workdir / "eye"
+        channel_path = channels.build("short", eye_dir)
+        stop = pulses.launch_ns(0) + (len(sent) + MAX_FLIGHT_UI + 1) * UI_NS
+        load = ["xchan padp padn outp outn chan_short", f"rload outp outn {LOAD_OHM}"]
+        text, vectors = transient_deck("eye", "short-channel eye, PRBS7", corner_name, header, netlists, vdd,
+                                       codes, levels["short"], sent, stop, load, [channel_path])
+        run_deck(text, "blocks_eye", eye_dir)
+        return eye_dir, vectors
+
+    # The decks do not depend on each other. The eye, the longest, goes first; the second
+    # worker takes the others in turn when the machine has room for a second deck.
+    done = parts.side_by_side([("eye", eye), ("pulses_long", pulse_run("long")),
+                               ("pulses_short", pulse_run("short")), ("static", static), ("swing", swing)],
+                              workers=2, side_gb=memory.DRIVER_GB)
+    pulse_files = {channel: done[f"pulses_{channel}"] for channel in ("short", "long")}
+    for channel, path in pulse_files.items():
+        out[f"main_peak_{channel}_mv"] = 1e3 * pulses.main_peak(path)
+    out.update(done["static"])
+    out.update(done["swing"])
+    with parts.part("model"):
+        # model with the stored presets, and this corner's own best for information
+        out.update(model_figures(pulse_files, stored, corner_name))
+        out.update(eye_figures(*done["eye"], sent, pulse_files["short"], stored["short"]))
+
+    for name in ("codes", "selects", "pulses_short", "pulses_long", "model", "static", "swing", "eye"):
+        out[f"cpu_{name}_s"] = parts.SPENT.get(name, 0.0)
     return out

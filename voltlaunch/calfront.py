@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import kit, ports
+from voltlaunch import kit, parts, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("seg_out", "cal_sw", "rep_wire", "vref_div", "cmp_sa")
@@ -68,14 +68,12 @@ def run_ngspice(deck, text, timeout=3600):
     (deck.parent / ".spiceinit").write_text(SPICEINIT)
     log = deck.with_suffix(".log")
     try:
-        with open(log, "w") as handle:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
-                                    stderr=subprocess.STDOUT, timeout=timeout)
+        code = parts.run_child(["ngspice", "-b", deck.name], deck.parent, log, timeout)
     except FileNotFoundError as error:
         raise CalError("ngspice not found") from error
     output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise CalError(f"ngspice exited with {result.returncode}, see {log}")
+    if code != 0:
+        raise CalError(f"ngspice exited with {code}, see {log}")
     check_log(output, log)
     return output
 
@@ -752,7 +750,9 @@ def main(argv=None):
                 env = corner.environment()
             else:
                 env = local_env(args.corner, Path(args.workdir or WORKDIR / f"cal_{args.corner}"))
-            print_figures(cal(env))
+            from voltlaunch import memory
+            with memory.booking(memory.CAL_GB, wait=False):
+                print_figures(cal(env))
         else:
             workdir = Path(args.workdir or WORKDIR / f"codes_{args.corner}")
             print_figures(corner_codes(workdir, args.corner))

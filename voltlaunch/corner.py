@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import channels, kit, measure, phases, ports, prbs
+from voltlaunch import channels, kit, measure, memory, parts, phases, ports, prbs
 
 ROOT = Path(__file__).resolve().parent.parent
 UI_NS = phases.UI_NS
@@ -48,14 +48,20 @@ def environment():
 
 
 def run(command, cwd, log, timeout):
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT,
-                                timeout=timeout)
+    code = parts.run_child(command, cwd, log, timeout)
     text = Path(log).read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"{command[0]} exited {result.returncode}, see {log}")
+    if code != 0:
+        raise BenchError(f"{command[0]} exited {code}, see {log}")
     return text
 
+
+# Tolerances of every transient deck on transistors (the lane, pulse, swing and eye decks).
+# Device bypass skips a transistor whose terminal voltages and currents moved by less than
+# the tolerances since its last evaluation, which most of the 48 segments' static select and
+# trim devices do at every step; reltol 2e-3 (default 1e-3), abstol 0.1 nA and vntol 10 uV
+# cut the rejected steps. On the first 40 ns of the lane at tt they took the analysis from
+# 453 s to 290 s, and moved the far-end waveform by at most 5.5 mV (doc/run_cost.md).
+TRANSIENT_OPTIONS = ".option bypass=1 reltol=2e-3 abstol=1e-10 vntol=1e-5"
 
 # The kit's own ngspice start-up settings. Without ng_nomodcheck the lane netlist
 # took minutes to load.
@@ -186,6 +192,7 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
     # tightens the step of the whole analog netlist for the sake of the bridges.
     lines += [
         ".option klu",
+        TRANSIENT_OPTIONS,
         ".save " + " ".join(vectors),
         ".control",
         "set num_threads=1",
@@ -307,34 +314,39 @@ def model_agreement(pulse_path, counts, sent, transistor_eye):
 
 
 def lane_long(env, shift_ns=None):
-    from voltlaunch import blocks, pulses
+    from voltlaunch import pulses
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    clock = blocks.Clock()
 
-    codes = calibrated_codes(env, workdir)
-    selects = stored_selects("long", workdir)
-    clock.mark("codes")
-    pulse_path = pulses.simulate(workdir, env["corner"], codes, "long", env["header"], [env["netlist"]],
-                                 env["vdd"])
-    clock.mark("pulses_long")
+    with parts.part("codes"):
+        codes = calibrated_codes(env, workdir)
+        selects = stored_selects("long", workdir)
     channel_path = channels.build("long", workdir)
     vvp = compile_rtl(workdir)
-
     stop_ns = word_edge_ns(shift_ns) + RUN_AFTER_WORD_NS
-    text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns)
-    deck = workdir / "lane_long.sp"
-    deck.write_text(text)
-    _, reversals = ngspice(deck, workdir)
-    waves = measure.read_wrdata(workdir / "lane.txt", vectors)
-    clock.mark("lane")
 
-    sent = prbs.prbs7(SENT_BITS)
-    out = figures(env, waves, sent, stop_ns, shift_ns)
-    out.update(model_agreement(pulse_path, selects["counts"], sent, out.pop("eye")))
-    clock.mark("figures")
-    for name, seconds in clock.spent.items():
-        out[f"cpu_{name}_s"] = seconds
+    def lane():
+        text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns)
+        deck = workdir / "lane_long.sp"
+        deck.write_text(text)
+        _, reversals = ngspice(deck, workdir)
+        return measure.read_wrdata(workdir / "lane.txt", vectors), reversals
+
+    def pulses_long():
+        return pulses.simulate(workdir, env["corner"], codes, "long", env["header"], [env["netlist"]],
+                               env["vdd"])
+
+    # the pulse deck runs beside the lane when the machine has room for it
+    done = parts.side_by_side([("lane", lane), ("pulses_long", pulses_long)], workers=2,
+                              side_gb=memory.DRIVER_GB)
+    waves, reversals = done["lane"]
+
+    with parts.part("figures"):
+        sent = prbs.prbs7(SENT_BITS)
+        out = figures(env, waves, sent, stop_ns, shift_ns)
+        out.update(model_agreement(done["pulses_long"], selects["counts"], sent, out.pop("eye")))
+    for name in ("codes", "pulses_long", "lane", "figures"):
+        out[f"cpu_{name}_s"] = parts.SPENT.get(name, 0.0)
     pre, main, post, cancel = selects["counts"]
     out.update({
         "trim_pu": codes["pu"],
@@ -354,6 +366,7 @@ def blocks(env):
 
 
 BENCHES = {"lane_long": lane_long, "blocks": blocks}
+MAIN_GB = {"lane_long": memory.LANE_GB, "blocks": memory.DRIVER_GB}
 
 
 def usage(started):
@@ -373,8 +386,9 @@ def main(argv=None):
     started = time.process_time()
     try:
         env = environment()
-        out = BENCHES[args.bench](env)
-    except (BenchError, kit.KitError, RuntimeError, ValueError, KeyError, OSError,
+        with memory.booking(MAIN_GB[args.bench], wait=False):
+            out = BENCHES[args.bench](env)
+    except (BenchError, kit.KitError, memory.LedgerError, RuntimeError, ValueError, KeyError, OSError,
             subprocess.TimeoutExpired, StopIteration) as error:
         print(f"bench {args.bench} failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -252,8 +252,10 @@ def control_head(latched=False):
     The plain Newton start of an operating point that holds the latches by .ic ran out its 100
     iterations at tt, ss and ff on the pulse deck, and dynamic gmin stepping then starts again
     from zero. noopiter goes there at once and gives the same solution 100 iterations sooner.
-    Without .ic the plain start converged at tt, so the static deck keeps it."""
-    options = [".option klu"] + ([".option noopiter"] if latched else [])
+    Without .ic the plain start converged at tt, so the static deck keeps it. The latched
+    decks are the transient ones, which take the transient tolerances of the lane deck; the
+    static deck's operating points and AC keep the default ones."""
+    options = [".option klu"] + ([".option noopiter", corner.TRANSIENT_OPTIONS] if latched else [])
     return options + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "set numdgt=12"]
 

@@ -1,0 +1,76 @@
+import os
+import subprocess
+
+import pytest
+
+from voltlaunch import memory
+
+
+def meminfo(tmp_path, text):
+    path = tmp_path / "meminfo"
+    path.write_text(text)
+    return path
+
+
+def test_total_from_meminfo(tmp_path):
+    path = meminfo(tmp_path, "MemTotal:       24576000 kB\nMemFree:         1000 kB\n")
+    assert memory.total_gb(path) == pytest.approx(24576000 / 1024 ** 2)
+    assert memory.budget_gb(path) == pytest.approx(24576000 / 1024 ** 2 - memory.RESERVE_GB)
+
+
+@pytest.mark.parametrize("text", ["MemFree: 1000 kB\n", "MemTotal: lots kB\n", "MemTotal: 1000 MB\n"])
+def test_missing_or_garbled_meminfo_fails(tmp_path, text):
+    with pytest.raises(memory.LedgerError):
+        memory.total_gb(meminfo(tmp_path, text))
+
+
+def ended_pid():
+    process = subprocess.Popen(["true"])
+    process.wait()
+    return process.pid
+
+
+def test_booked_sums_live_and_drops_ended(tmp_path):
+    (tmp_path / f"{os.getpid()}-1.gb").write_text("2.9\n")
+    (tmp_path / f"{os.getpid()}-2.gb").write_text("0.9\n")
+    ended = tmp_path / f"{ended_pid()}-1.gb"
+    ended.write_text("2.3\n")
+    assert memory.booked(tmp_path) == pytest.approx(3.8)
+    assert not ended.exists()
+
+
+@pytest.mark.parametrize("text", ["", "much\n", "-1\n"])
+def test_garbled_booking_fails(tmp_path, text):
+    (tmp_path / f"{os.getpid()}-1.gb").write_text(text)
+    with pytest.raises(memory.LedgerError):
+        memory.booked(tmp_path)
+
+
+def test_booking_waits_for_room_then_fails_by_count(tmp_path):
+    with memory.booking(2.9, wait=False, folder=tmp_path, budget=4.0):
+        with pytest.raises(memory.LedgerError, match="3 polls"):
+            with memory.booking(2.3, folder=tmp_path, budget=4.0, poll_s=0, max_polls=3):
+                pass
+        with memory.booking(1.0, folder=tmp_path, budget=4.0, poll_s=0, max_polls=1) as path:
+            assert memory.booked(tmp_path) == pytest.approx(3.9)
+    assert not path.exists()
+    assert memory.booked(tmp_path) == 0
+
+
+def test_main_booking_does_not_wait(tmp_path):
+    with memory.booking(3.0, wait=False, folder=tmp_path, budget=4.0):
+        with memory.booking(3.0, wait=False, folder=tmp_path, budget=4.0):
+            assert memory.booked(tmp_path) == pytest.approx(6.0)
+
+
+def test_booking_no_longer_needed_yields_none(tmp_path):
+    with memory.booking(3.0, wait=False, folder=tmp_path, budget=4.0):
+        with memory.booking(2.0, folder=tmp_path, budget=4.0, poll_s=0, still_needed=lambda: False) as path:
+            assert path is None
+        assert memory.booked(tmp_path) == pytest.approx(3.0)
+
+
+def test_booking_larger_than_budget_fails(tmp_path):
+    with pytest.raises(memory.LedgerError):
+        with memory.booking(5.0, folder=tmp_path, budget=4.0):
+            pass

@@ -1,0 +1,64 @@
+import subprocess
+import sys
+import threading
+from contextlib import contextmanager
+
+import pytest
+
+from voltlaunch import parts
+
+BUSY = [sys.executable, "-c", "import time\nt = time.process_time()\nwhile time.process_time() - t < 0.3: pass"]
+
+
+def test_child_cpu_goes_to_its_part(tmp_path):
+    parts.SPENT.clear()
+    with parts.part("busy"):
+        assert parts.run_child(BUSY, tmp_path, tmp_path / "busy.log", 60) == 0
+    assert 0.25 < parts.SPENT["busy"] < 2.0
+    with parts.part("idle"):
+        assert parts.run_child([sys.executable, "-c", "pass"], tmp_path, tmp_path / "idle.log", 60) == 0
+    assert parts.SPENT["idle"] < parts.SPENT["busy"]
+
+
+def test_child_exit_code_and_timeout(tmp_path):
+    assert parts.run_child([sys.executable, "-c", "raise SystemExit(3)"], tmp_path, tmp_path / "x.log", 60) == 3
+    with pytest.raises(subprocess.TimeoutExpired):
+        parts.run_child([sys.executable, "-c", "import time; time.sleep(30)"], tmp_path, tmp_path / "y.log", 0.5)
+
+
+def fake_booking(calls, room):
+    @contextmanager
+    def booking(gb, still_needed=None):
+        calls.append(gb)
+        yield "booked" if room else None
+    return booking
+
+
+def test_side_by_side_returns_every_part():
+    calls = []
+    tasks = [(name, lambda name=name: name.upper()) for name in ("eye", "pulses", "static")]
+    done = parts.side_by_side(tasks, workers=2, side_gb=2.3, booking=fake_booking(calls, room=True))
+    assert done == {"eye": "EYE", "pulses": "PULSES", "static": "STATIC"}
+    assert all(gb == 2.3 for gb in calls)
+
+
+def test_first_worker_runs_all_without_room():
+    calls = []
+    order = []
+    tasks = [(name, lambda name=name: order.append(name)) for name in ("lane", "pulses")]
+    parts.side_by_side(tasks, workers=2, side_gb=2.3, booking=fake_booking(calls, room=False))
+    assert order == ["lane", "pulses"]
+
+
+def test_side_by_side_runs_at_once_when_there_is_room():
+    both = threading.Barrier(2, timeout=10)
+    tasks = [("a", both.wait), ("b", both.wait)]
+    parts.side_by_side(tasks, workers=2, side_gb=1.0, booking=fake_booking([], room=True))
+
+
+def test_error_of_a_part_is_raised():
+    def broken():
+        raise ValueError("deck failed")
+    with pytest.raises(ValueError, match="deck failed"):
+        parts.side_by_side([("a", lambda: 1), ("b", broken)], workers=2, side_gb=1.0,
+                           booking=fake_booking([], room=True))

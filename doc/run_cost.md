@@ -1,10 +1,80 @@
 # Run cost of the corner benches
 
-Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes at ff, which simulator settings we changed to cut it, and the figures before and after. The circuits, limits and compared bits are the same in both runs. At ff the changes took `blocks` from 2967 to 2627 CPU s (11%), almost all of it in operating points, and `lane_long` from 3353 to 3301 CPU s, which is within the noise of the machine because its whole-lane transient is untouched.
+Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in two rounds, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
+
+- First round (operating points, further below): `blocks` at ff from 2967 to 2627 CPU s, `lane_long` unchanged.
+- Second round (transient tolerances, and the independent decks of a bench side by side): at tt, `lane_long` from 2586 to 1515 CPU s (43 to 25 CPU-min) and 20 min of wall time, `blocks` from 2131 to 1345 CPU s and from 36 to 11.5 min of wall time.
+
+## Second round: transient tolerances and decks side by side
+
+### Where the lane's time went
+
+The whole-lane transient was 81 % of `lane_long`. Its ngspice statistics at tt in the CI run of commit c4b3401 (`rusage all` in the deck): 14364 time points of which 1941 rejected, 58980 iterations (4.1 a point), 2359 s of analysis, of which 1750 s matrix load (device evaluation), 267 s factor and 72 s solve. Load is 30 ms an iteration for about 4,100 transistors, and most of those (the select and trim devices of the 48 segments, the idle mux stages) sit still at most time points.
+
+### Settings tried on the lane
+
+Each setting ran the lane deck of that CI run at tt (same netlists, same codes and presets) to 40 ns instead of 151 ns, three decks at a time on the eight-core machine with nothing else running. "Far end" is the largest difference of the far-end differential waveform from the default run between 2 and 40 ns, interpolated on a 1 ps grid (`/tmp` script, not kept: the whole-run figures below are the ones that count).
+
+| Run | Settings beyond KLU, 25 ps ceiling, xtrtol 7 | Analysis (s) | Load (s) | Time points (rejected) | Iterations | Far end, max / RMS (mV) |
+|---|---|---|---|---|---|---|
+| A | none (the CI deck) | 453 | 335 | 3583 (430) | 14158 | 0 |
+| B | bypass=1 | 381 | 259 | 3587 (434) | 14179 | 1.3 / 0.16 |
+| D | method=gear | 606 | 449 | 4917 (939) | 18450 | not compared |
+| E | bypass=1, 50 ps ceiling | 371 | 253 | 3559 (581) | 14299 | 8.5 / 0.85 |
+| H | bypass=1, abstol 1e-10, vntol 1e-5 | 349 | 235 | 3580 (432) | 13796 | 1.7 / 0.22 |
+| F | bypass=1, reltol 2e-3 | 308 | 210 | 2939 (67) | 11930 | 5.5 / 0.70 |
+| G | bypass=1, reltol 2e-3, abstol 1e-10, vntol 1e-5 | 290 | 196 | 2938 (68) | 11558 | 5.5 / 0.70 |
+| I | bypass=1, reltol 3e-3 | 292 | 200 | 2848 (15) | 11495 | 7.5 / 0.88 |
+
+Device bypass (a transistor whose terminal voltages and currents moved by less than the tolerances since its last evaluation is not evaluated again) cut the load by 23 %. reltol 2e-3 removed almost all rejected steps and a sixth of the time points. reltol 3e-3 gained nothing more and moved the waveform further, and gear integration was a third slower. G is kept as `corner.TRANSIENT_OPTIONS`, in the lane deck and in every latched transient deck of the driver bench (pulses, swing, eye); the static deck's operating points and AC keep the default tolerances, since rout and return loss come from them.
+
+### Decks side by side
+
+The pulse deck of `lane_long` does not depend on its lane transient, and the five decks of `blocks` after the codes (eye, long and short pulses, static, swing) do not depend on each other. Each bench now runs them on two workers (`parts.side_by_side`). The first worker runs under the memory that the bench booked when it started and never waits; the second books 2.3 GB for each deck it takes and waits until the bookings of every bench on the machine leave room for it (`voltlaunch/memory.py`: booked + wanted at most the machine's memory less 1.5 GB; `lane_long` books 2.9 GB, `blocks` 2.3 GB and `cal` 0.9 GB at their start). With nine benches at once the bookings come to 18.3 GB, so the second decks run one or two at a time until the calibration benches end; in the fault runs there is room for all of them. The order of the decks does not change what any deck computes. Each child's CPU seconds are read with wait4 and added to its part, so the cpu_<part>_s figures still add up with the decks running at once.
+
+### Before and after at tt
+
+Before: the CI run of c4b3401. After: `signoff sim signoff/lane.toml BENCH --corner tt`, both benches at once on the otherwise idle machine, with the same cell netlists.
+
+| Part | lane_long before (CPU s) | after | blocks before (CPU s) | after |
+|---|---|---|---|---|
+| codes | 16 | 13 | 16 | 12 |
+| pulses, long channel | 456 | 295 | 448 | 294 |
+| pulses, short channel | | | 291 | 170 |
+| whole lane transient | 2114 | 1206 | | |
+| static (default tolerances) | | | 143 | 118 |
+| swing | | | 138 | 90 |
+| eye, 113 ns PRBS7 | | | 1093 | 660 |
+| whole bench, cpu_seconds | 2586 | 1515 | 2131 | 1345 |
+| wall time | 43 min (CI, nine at once) | 20.4 min | 36 min (CI) | 11.5 min |
+
+The before column ran nine benches at once on eight cores and the after column four decks at once, so part of each gain is the lighter load: the static deck, whose settings did not change, went from 143 to 118 s. The counts do not depend on the load. The whole-lane transient took 11234 time points (263 rejected) and 46443 iterations against 14364 (1941) and 58980, and its load time per iteration fell from 29.7 to 17.4 ms; the eye deck took 6658 points (241 rejected) and 29686 iterations against 8676 (1372) and 37327. The nine-at-once figures of the CI run of this tree are in the README.
+
+| Figure (tt) | Before | After | Limit | Margin after |
+|---|---|---|---|---|
+| lane_long bit_errors, bits_compared | 0 of 269 | 0 of 269 | 0, at least 254 | 15 bits |
+| eye_width_ui | 0.8624 | 0.8586 | at least 0.46 | 0.399 |
+| eye_height_mv | 339.5 | 338.1 | | |
+| cm_noise_mv | 5.385 | 5.113 | at most 17.5 | 12.4 |
+| latency_ui | 39.947 | 39.952 | at most 48 | 8.05 |
+| energy_pj_per_bit | 18.054 | 18.077 | at most 35 | 16.9 |
+| model_eh_error_pct, model_ew_error_pct (long) | 4.16, 2.26 | 4.12, 2.40 | at most 20 | 15.9, 17.6 |
+| cosim_time_reversals | 7 | 0 | | |
+| blocks eye_height_short_mv | 660.75 | 661.54 | at least 250 | 411.5 |
+| model_eh_error_pct, model_ew_error_pct (short) | 0.82, 1.16 | 0.77, 1.22 | at most 20 | 19.2, 18.8 |
+| swing_mvppd | 760.465 | 760.457 | 650 to 900 | 110.5 |
+| rout_ohm | 48.848 | 48.848 | 45 to 55 | 3.85 |
+| sdd22_max_db | -11.734 | -11.734 | at most -11 | 0.734 |
+| model_eh_long_1e6_mv | 315.6 | 314.3 | at least 50 | 264.3 |
+| main_peak_short_mv, main_peak_long_mv | 689.0, 336.0 | 689.7, 334.9 | | |
+
+Every figure moved by far less than its margin. One did not: vec_short went from 1.01 to 3.28 dB (limit 4), because the bench read the mean amplitude at the phase of the largest opening, and the short eye's opening is flat within 10 mV over half a UI while its mean levels still rise through it. That reading is now taken at the centre of the eye (doc/failures.md, "Vertical eye closure read on a flat eye"); on the same two waveforms it gives 3.08 dB before and 3.00 dB after.
+
+## First round: operating points
 
 Every figure here is from schematic netlists. The runs were made with `signoff sim signoff/lane.toml BENCH --corner ff --out build/runcost/BENCH_ff_TAG`, two at a time on the shared eight-core machine, with a load average of 5 to 10 from other work. CPU seconds under that load varied by 10 to 40% between runs of the same deck, so iteration and time-point counts are given as well, and those do not depend on the load. Before and after used the same cell netlists, byte for byte (`cells.spice` compared), and the same levels.
 
-## Where the time goes
+### Where the time goes
 
 Each deck ends with `rusage all`, so its log holds ngspice's own statistics. Set-up is netlist loading, subcircuit expansion and parsing, which a `reset` repeats. The operating point column holds everything in an analysis that is not transient or AC time, which for the replica sweeps is the whole DC sweep. Gmin counts the operating points that fell back on dynamic gmin stepping.
 
@@ -34,7 +104,7 @@ Total 3353 CPU s, 58 min of wall time, peak 2.85 GB.
 
 The whole-lane transient is 81% of `lane_long`, at about 0.17 CPU s a time point and 4.9 iterations a point. In `blocks` the eye transient is 41% and the operating points together are another third.
 
-## Why the operating points are slow
+### Why the operating points are slow
 
 Three things made the operating points cost more than their transients.
 
@@ -44,7 +114,7 @@ Three things made the operating points cost more than their transients.
 
 The replica sweep at ff falls back on gmin stepping at all 512 points. At tt the warm start from the previous point converges at 504 of them in the pull-up step and at all of them in the pull-down step.
 
-## Changes kept
+### Changes kept
 
 | Change | Where | Why it leaves the result alone |
 |---|---|---|
@@ -53,9 +123,9 @@ The replica sweep at ff falls back on gmin stepping at all 512 points. At tt the
 | Static levels read from the operating point of the first `ac` of each state (`.option keepopinfo`, plot `opN`), so the 10 separate `op` calls go | `blocks.static_deck` | The `ac` solves the same operating point from the same start as the `op` it replaces. |
 | `.option klu` on the replica sweeps | `calfront.sweep_deck` | Only the linear solver changes, and the sweep tables agree within 1e-10 V. |
 
-## Before and after at ff
+### Before and after at ff
 
-### blocks
+#### blocks
 
 | Part | CPU before (s) | CPU after (s) | Operating-point iterations before / after | Time points before / after |
 |---|---|---|---|---|
@@ -88,7 +158,7 @@ Every figure the bench prints is the same to the printed digits, except the shor
 
 The trim codes (83 and 89), the stored presets, the main-cursor peaks, the pulse files to their 10 nV resolution, the pad levels and the model figures did not change.
 
-### lane_long
+#### lane_long
 
 The bench now prints its own parts (`cpu_codes_s`, `cpu_pulses_long_s`, `cpu_lane_s`, `cpu_figures_s`), which the run before did not, so this table takes the analysis times from the ngspice logs for both.
 
@@ -115,7 +185,7 @@ Every figure is the same to the printed digits, except model_ew_error_pct, which
 | energy_pj_per_bit | 19.591 | at most 35 | 15.4 |
 | model_eh_error_pct | 5.0021 | at most 20 | 15.0 |
 
-### blocks at tt
+#### blocks at tt
 
 The before and after settings were also run at tt (`--corner tt`, same netlists). The after run had not reached the end of its eye deck when this table was made, so only the decks that had finished are compared, from the ngspice logs. The before run took 2273 CPU s and 39.9 min of wall time.
 
@@ -129,7 +199,7 @@ The before and after settings were also run at tt (`--corner tt`, same netlists)
 
 The pulse files of both channels agree within 0.02 uV, and the static deck's pad levels and AC tables are the same byte for byte. At tt the static deck had no gmin stepping at all, and its cost was almost all the per-call set-up, so dropping 10 of its 34 calls took a third off it. The latched operating points fell to a quarter or a third.
 
-## Tried and not kept
+### Tried and not kept
 
 These were run on single decks cut from the ff bench folder (`build/runcost/scratch`), one setting at a time.
 
@@ -145,6 +215,5 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 
 ## Not done yet
 
-- `lane_long` is dominated by its transient, which none of the changes above touches. It already runs with KLU, a 25 ps ceiling and no operating point. Looser tolerances (`reltol`, `trtol`) were not tried on it or on the eye deck, because each trial is a whole run.
-- The decks of `blocks` after the codes (both pulse decks, static, swing and eye) do not depend on each other and could run two at a time. That would take the bench's peak to about 4.5 GB. With nine benches at once the sign-off run would then pass the machine's 24 GB, so it has not been done.
+- The replica sweep at ff still falls back on gmin stepping at all 512 points (116 CPU s of the ff benches).
 - The `cal` bench and its fault were not profiled.
