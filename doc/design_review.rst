@@ -81,7 +81,8 @@ the item stands in ``signoff/pending``.
        minutes.
      - costs CI time
      - Each lane bench characterises its own channel only, faults aim at short benches.
-     - ``lane_long`` prints its cpu_seconds. The datasheet records the figure of the run.
+     - ``lane_long`` prints its cpu_seconds: 26 to 49 CPU-min a corner in the last CI run
+       (README, ``doc/run_cost.md``). The datasheet that is to record it is not written yet.
    * - R9
      - The per-stage latency budget left out the capture margins, so it does not add up to
        the pad arrival.
@@ -160,9 +161,12 @@ the item stands in ``signoff/pending``.
      - At most nine benches at once (``signoff run -j 9``, about 18 GB at the measured
        peaks of 2.85, 2.23 and 0.81 GB), time-outs of 75 minutes for the
        heavy benches, the pulses and the all-low baseline in one deck, no select inverters in
-       seg_sel.
+       seg_sel. Transient tolerances with device bypass, and a bench's independent decks two
+       at a time when the memory bookings of all benches leave room (``doc/run_cost.md``).
      - Every bench prints cpu_seconds and peak_memory_mb. The CI run's time is recorded in
-       the README (111 minutes with nine at once, inside 120 but not far inside it).
+       the README: 71 minutes with nine at once (111 before the tolerances and the decks side
+       by side), no bench killed; available memory fell to 1.6 GB once, when two
+       benches started late (``doc/run_cost.md``, Memory).
    * - R18
      - Capacitance-only extraction hides the trunk and via resistance of the drawn output
        stage, and its one locked row can't catch a resistive slip.

@@ -20,24 +20,24 @@ Every figure below names the run that made it. All transistor figures are from t
 
 Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
 
-The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci/run` on a clean clone of commit c4b3401 (the netlists and benches as committed here), whose verdict was SIGNOFF OPEN with 23 of the 29 specification rows met and every other row on the pending list. `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
+The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci/run` on a clean clone of commit bbe3ef5 (the netlists and benches as committed here), whose verdict was SIGNOFF OPEN with 23 of the 29 specification rows met and every other row on the pending list. `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Far-end bit errors, long channel (prbs_errors) | 0 of 269 | 0 of 269 | 0 of 269 | 0 | lane_long |
 | Far-end eye width, long channel (eye_width_long) | 0.86 UI | 0.84 UI | 0.86 UI | at least 0.46 UI | lane_long |
-| Far-end eye height, long channel | 339 mV | 319 mV | 352 mV | | lane_long |
-| Common-mode noise at the pads (cm_noise_long) | 5.4 mV | 6.6 mV | 5.3 mV | at most 17.5 mV | lane_long |
+| Far-end eye height, long channel | 338 mV | 318 mV | 353 mV | | lane_long |
+| Common-mode noise at the pads (cm_noise_long) | 5.1 mV | 6.7 mV | 5.8 mV | at most 17.5 mV | lane_long |
 | Latency, word-clock edge to the pad (latency) | 39.9 UI | 40.4 UI | 39.6 UI | at most 48 UI | lane_long |
 | Energy per bit, every block and clock buffer (energy) | 18.1 pJ | 16.7 pJ | 19.5 pJ | at most 35 pJ at tt | lane_long |
-| Model against transistors, long eye height and width (model_eh_long, model_ew_long) | 4.2 %, 2.3 % | 2.9 %, 4.6 % | 5.6 %, 2.8 % | at most 20 % | lane_long, model |
-| Short-channel eye height, short preset (eye_height_short) | 661 mV | 628 mV | 694 mV | at least 250 mV | blocks |
-| Model against transistors, short eye height and width (model_eh_short, model_ew_short) | 0.8 %, 1.2 % | 1.0 %, 0.7 % | 5.3 %, 1.0 % | at most 20 % | blocks, model |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) | 4.1 %, 2.4 % | 3.6 %, 4.4 % | 5.0 %, 2.8 % | at most 20 % | lane_long, model |
+| Short-channel eye height, short preset (eye_height_short) | 662 mV | 629 mV | 700 mV | at least 250 mV | blocks |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) | 0.8 %, 1.2 % | 0.9 %, 0.9 % | 1.1 %, 0.3 % | at most 20 % | blocks, model |
 | Launched swing, FFE off (swing) | 760 mVppd | 724 mVppd | 797 mVppd | 650 to 900 mVppd | blocks |
 | Output resistance per leg, dV/dI at the pad levels, worst (rout) | 48.8 ohm | 48.7 ohm | 49.1 ohm | 45 to 55 ohm | blocks |
 | Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss) | -11.7 dB | -12.4 dB | -11.2 dB | at most -11 dB | blocks |
-| Vertical eye closure, short channel (vec_short, stretch) | 1.0 dB | 3.3 dB | 3.2 dB | at most 4 dB | blocks |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) | 316 mV | 296 mV | 324 mV | at least 50 mV | blocks, model estimate |
+| Vertical eye closure at the eye centre, short channel (vec_short, stretch) | 3.0 dB | 3.1 dB | 3.0 dB | at most 4 dB | blocks |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) | 314 mV | 296 mV | 329 mV | at least 50 mV | blocks, model estimate |
 | rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.5, 50.6 ohm | 50.9, 50.1 ohm | 45 to 55 ohm | cal |
 | rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.89 to 51.72 ohm | | | 45 to 55 ohm | cal |
 | cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
@@ -45,11 +45,11 @@ The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
 | Trim codes, pull-up and pull-down, replica sweep and tx_cal | 208, 216 | 384, 399 | 75, 89 | | every bench at its corner |
-| Arrival of word 0's first bit at d16, d8, d4, E, pad | 3.34, 9.91, 13.20, 14.90, 15.98 ns | 3.37, 10.00, 13.28, 14.99, 16.17 ns | 3.32, 9.85, 13.14, 14.84, 15.82 ns | | lane_long |
-| CPU time (cpu_seconds) | lane_long 43 min, blocks 36 min, cal 6 min | lane_long 38 min, blocks 32 min, cal 6 min | lane_long 57 min, blocks 48 min, cal 9 min | | each bench |
-| Peak memory (peak_memory_mb) | lane_long 2.85 GB, blocks 2.23 GB, cal 0.82 GB, logic 0.10 GB | the same | the same | 24 GB in all | each bench |
+| Arrival of word 0's first bit at d16, d8, d4, E, pad | 3.34, 9.92, 13.20, 14.91, 15.98 ns | 3.37, 10.00, 13.28, 14.99, 16.17 ns | 3.32, 9.85, 13.14, 14.84, 15.83 ns | | lane_long |
+| CPU time (cpu_seconds) | lane_long 27 min, blocks 25 min, cal 5 min | lane_long 26 min, blocks 23 min, cal 5 min | lane_long 49 min, blocks 46 min, cal 8 min | | each bench |
+| Peak memory of one deck (peak_memory_mb) | lane_long 2.85 GB, blocks 2.23 GB, cal 0.82 GB, logic 0.10 GB | the same | the same | 24 GB in all | each bench |
 
-That CI run took 111 minutes on eight cores, nine benches at a time: 64 minutes for the benches, whose longest was lane_long at ff (57 CPU-min), then 45 minutes for the three faults side by side, whose longest was the driver-bench fault at ff. That is inside the 120-minute limit but not far inside it. All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 97.8 and 30.0 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 121, 113 and 139 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`.
+That CI run took 71 minutes on eight cores, nine benches at a time: 47 minutes for the benches, whose longest was lane_long at ff (49 CPU-min), then 22 minutes for the three faults side by side, whose longest was the driver-bench fault at ff; pytest took 2 minutes. The CI run before this one, on commit c4b3401, took 111 minutes; the transient tolerances and the decks run side by side that cut it are in `doc/run_cost.md`, with every figure before and after. A bench now runs two decks at once when the memory bookings of all benches leave room, so its wall time is less than its CPU time (lane_long at tt, run alone: 25 CPU-min in 20 min), and peak_memory_mb is the largest single deck. During the benches the machine's available memory fell to 1.6 GB once, when two calibration benches started after two second decks had been admitted; no bench was killed (`doc/run_cost.md`). All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 97.8 and 30.0 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 131, 120 and 126 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
@@ -87,7 +87,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The lane bench at each corner takes 30 to 45 minutes of CPU, the driver bench about 30.
+`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The lane bench takes 26 to 49 minutes of CPU a corner and the driver bench 23 to 46, the most at ff; each runs two decks at once when there is memory for them.
 
 ## Layout of the project
 

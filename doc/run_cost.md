@@ -70,6 +70,52 @@ The before column ran nine benches at once on eight cores and the after column f
 
 Every figure moved by far less than its margin. One did not: vec_short went from 1.01 to 3.28 dB (limit 4), because the bench read the mean amplitude at the phase of the largest opening, and the short eye's opening is flat within 10 mV over half a UI while its mean levels still rise through it. That reading is now taken at the centre of the eye (doc/failures.md, "Vertical eye closure read on a flat eye"); on the same two waveforms it gives 3.08 dB before and 3.00 dB after.
 
+### Before and after in CI, every corner
+
+Before: the CI run of `.ci/run` on a clean clone of c4b3401 (111 min). After: the CI run on a clean clone of bbe3ef5, the commit that made these changes (71 min). Both ran `signoff run -j 9` on the same eight-core machine with nothing else running, so their CPU seconds are comparable.
+
+| CPU seconds | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| lane_long, whole lane transient | 2114 | 1299 | 1845 | 1235 | 2634 | 2169 |
+| lane_long, pulses | 456 | 332 | 425 | 306 | 670 | 663 |
+| lane_long, cpu_seconds | 2586 | 1647 | 2285 | 1558 | 3420 | 2935 |
+| blocks, eye | 1093 | 692 | 952 | 620 | 1267 | 1095 |
+| blocks, cpu_seconds | 2131 | 1521 | 1910 | 1362 | 2875 | 2763 |
+
+| Phase of the CI run | Before | After |
+|---|---|---|
+| pytest | 2 min | 2 min |
+| benches, nine at once | 64 min (lane_long at ff the longest) | 47 min (lane_long at ff the longest) |
+| faults, three side by side | 45 min (the driver-bench fault at ff) | 22 min (the same) |
+| whole run | 111 min | 71 min |
+
+The gain is smallest at ff. Against the first-round runs at ff below, the tolerances cut the lane's time points from 15680 to 12836 and its rejected steps from 2263 to 891, but its Newton iterations rose from 77466 to 91674 (4.9 to 7.1 a point), and the eye deck went from 42011 to 49434 iterations on 7252 points against 8486. At tt the iterations fell with the points (58980 to 46443). Which of bypass and reltol costs the iterations at ff was not separated; the 40 ns trials above were run at tt only.
+
+The figures of both CI runs, with the limits and margins after:
+
+| Figure | tt before / after | ss before / after | ff before / after | Limit | Smallest margin after |
+|---|---|---|---|---|---|
+| lane bit errors, bits compared | 0 of 269 / same | 0 of 269 / same | 0 of 269 / same | 0, at least 254 | 15 bits |
+| eye_width_ui | 0.862 / 0.859 | 0.84 / 0.840 | 0.86 / 0.856 | at least 0.46 | 0.380 |
+| eye_height_mv (long) | 339.5 / 338.1 | 319 / 318.0 | 352 / 352.9 | | |
+| cm_noise_mv | 5.38 / 5.11 | 6.6 / 6.69 | 5.3 / 5.81 | at most 17.5 | 10.8 |
+| latency_ui | 39.95 / 39.95 | 40.4 / 40.43 | 39.6 / 39.56 | at most 48 | 7.57 |
+| energy_pj_per_bit | 18.05 / 18.08 | 16.7 / 16.74 | 19.5 / 19.54 | at most 35 at tt | 16.9 |
+| model errors, long eye height, width (%) | 4.16, 2.26 / 4.12, 2.40 | 2.9, 4.6 / 3.59, 4.43 | 5.6, 2.8 / 4.99, 2.85 | at most 20 | 15.0 |
+| eye_height_short_mv | 660.8 / 661.5 | 628 / 629.4 | 694 / 700.1 | at least 250 | 379 |
+| model errors, short eye height, width (%) | 0.82, 1.16 / 0.77, 1.22 | 1.0, 0.7 / 0.85, 0.87 | 5.3, 1.0 / 1.11, 0.32 | at most 20 | 18.8 |
+| swing_mvppd | 760.5 / 760.5 | 724 / 724.1 | 797 / 796.9 | 650 to 900 | 74.1 |
+| rout_ohm | 48.85 / 48.85 | 48.7 / 48.74 | 49.1 / 49.05 | 45 to 55 | 3.74 |
+| sdd22_max_db | -11.73 / -11.73 | -12.4 / -12.42 | -11.2 / -11.20 | at most -11 | 0.198 |
+| vec_short_db (read at the eye centre after) | 1.01 / 3.00 | 3.3 / 3.07 | 3.2 / 2.96 | at most 4 | 0.93 |
+| model_eh_long_1e6_mv | 315.6 / 314.3 | 296 / 295.8 | 324 / 328.8 | at least 50 | 246 |
+
+The before values at ss and ff are the README's of that run, to its printed digits. Every figure moved by less than its margin. The largest moves of a row with a limit are the model's short eye error at ff (5.3 to 1.1 %, against 20 %) and the long eye's model errors at ss (about 0.7 points); return loss, rout and swing come from the static and swing decks and moved by less than 0.1 %. vec_short changed with its measurement, as above.
+
+### Memory
+
+The bookings assume that every bench books its main deck before any second deck asks for room. The sign-off command ran the ten benches nine at a time, so two calibration benches started about seven minutes in, after two second decks had been admitted, and the bookings reached 22.9 GB against the 21.9 GB budget. The machine's available memory fell to 1.6 GB for about a minute (read from `free` every 30 s during the run) and no bench was killed. A larger reserve, or second decks held back until every bench has started, would close that gap; neither is done yet.
+
 ## First round: operating points
 
 Every figure here is from schematic netlists. The runs were made with `signoff sim signoff/lane.toml BENCH --corner ff --out build/runcost/BENCH_ff_TAG`, two at a time on the shared eight-core machine, with a load average of 5 to 10 from other work. CPU seconds under that load varied by 10 to 40% between runs of the same deck, so iteration and time-point counts are given as well, and those do not depend on the load. Before and after used the same cell netlists, byte for byte (`cells.spice` compared), and the same levels.
@@ -215,5 +261,8 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 
 ## Not done yet
 
-- The replica sweep at ff still falls back on gmin stepping at all 512 points (116 CPU s of the ff benches).
+- The replica sweep at ff still falls back on gmin stepping at all 512 points (about 100 CPU s of the ff benches).
+- At ff the transient tolerances raise the Newton iterations a point (above); bypass and reltol were not tried apart at ff.
+- `lane_long` is at 26 to 27 CPU-min a corner at tt and ss and 49 at ff, against the 25 CPU-min a corner that the next step asks for.
+- The memory reserve for benches that start late (above).
 - The `cal` bench and its fault were not profiled.
