@@ -74,3 +74,47 @@ def test_booking_larger_than_budget_fails(tmp_path):
     with pytest.raises(memory.LedgerError):
         with memory.booking(5.0, folder=tmp_path, budget=4.0):
             pass
+
+
+def test_more_urgent_waiter_goes_first(tmp_path):
+    # a live booking waits at priority 0: a priority 1 booking waits behind it, in both orders
+    (tmp_path / f"{os.getpid()}-90.wait").write_text("0\n")
+    with pytest.raises(memory.LedgerError, match="2 polls"):
+        with memory.booking(1.0, folder=tmp_path, budget=4.0, poll_s=0, max_polls=2, priority=1):
+            pass
+    with memory.booking(1.0, folder=tmp_path, budget=4.0, poll_s=0, max_polls=1, priority=0) as path:
+        assert path is not None
+    (tmp_path / f"{os.getpid()}-90.wait").write_text("1\n")
+    with memory.booking(1.0, folder=tmp_path, budget=4.0, poll_s=0, max_polls=1, priority=0) as path:
+        assert path is not None
+    assert not list(tmp_path.glob(f"{os.getpid()}-*.gb"))
+
+
+def test_waiter_of_an_ended_process_is_dropped(tmp_path):
+    ended = tmp_path / f"{ended_pid()}-1.wait"
+    ended.write_text("0\n")
+    with memory.booking(1.0, folder=tmp_path, budget=4.0, poll_s=0, max_polls=1, priority=1) as path:
+        assert path is not None
+    assert not ended.exists()
+
+
+def test_a_waiting_booking_leaves_its_mark_and_removes_it(tmp_path):
+    seen = []
+
+    def needed():
+        seen.append(sorted(p.suffix for p in tmp_path.glob("*.wait")))
+        return len(seen) < 3
+
+    with memory.booking(3.0, wait=False, folder=tmp_path, budget=4.0):
+        with memory.booking(2.0, folder=tmp_path, budget=4.0, poll_s=0, still_needed=needed) as path:
+            assert path is None
+    assert seen[1] == [".wait"]
+    assert not list(tmp_path.glob("*.wait"))
+
+
+@pytest.mark.parametrize("text", ["", "soon\n"])
+def test_garbled_waiting_booking_fails(tmp_path, text):
+    (tmp_path / f"{os.getpid()}-1.wait").write_text(text)
+    with pytest.raises(memory.LedgerError):
+        with memory.booking(1.0, folder=tmp_path, budget=4.0, poll_s=0, max_polls=1):
+            pass

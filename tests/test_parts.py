@@ -28,18 +28,29 @@ def test_child_exit_code_and_timeout(tmp_path):
 
 def fake_booking(calls, room):
     @contextmanager
-    def booking(gb, still_needed=None):
-        calls.append(gb)
+    def booking(gb, still_needed=None, priority=None):
+        calls.append((gb, priority))
         yield "booked" if room else None
     return booking
 
 
 def test_side_by_side_returns_every_part():
     calls = []
-    tasks = [(name, lambda name=name: name.upper()) for name in ("eye", "pulses", "static")]
-    done = parts.side_by_side(tasks, workers=2, side_gb=2.3, booking=fake_booking(calls, room=True))
+    started = threading.Event()
+
+    def eye():
+        # holds the first worker until the second has taken a part
+        assert started.wait(10)
+        return "EYE"
+
+    def pulses():
+        started.set()
+        return "PULSES"
+
+    tasks = [("eye", eye), ("pulses", pulses), ("static", lambda: "STATIC")]
+    done = parts.side_by_side(tasks, workers=2, side_gb=2.3, priority=0, booking=fake_booking(calls, room=True))
     assert done == {"eye": "EYE", "pulses": "PULSES", "static": "STATIC"}
-    assert all(gb == 2.3 for gb in calls)
+    assert calls and all(call == (2.3, 0) for call in calls)
 
 
 def test_first_worker_runs_all_without_room():

@@ -517,7 +517,7 @@ def blocks(env):
     # worker takes the others in turn when the machine has room for a second deck.
     done = parts.side_by_side([("eye", eye), ("pulses_long", pulse_run("long")),
                                ("pulses_short", pulse_run("short")), ("static", static), ("swing", swing)],
-                              workers=2, side_gb=memory.DRIVER_GB)
+                              workers=2, side_gb=memory.DRIVER_GB, priority=memory.DRIVER_SIDE)
     pulse_files = {channel: done[f"pulses_{channel}"] for channel in ("short", "long")}
     for channel, path in pulse_files.items():
         out[f"main_peak_{channel}_mv"] = 1e3 * pulses.main_peak(path)

@@ -338,7 +338,7 @@ def lane_long(env, shift_ns=None):
 
     # the pulse deck runs beside the lane when the machine has room for it
     done = parts.side_by_side([("lane", lane), ("pulses_long", pulses_long)], workers=2,
-                              side_gb=memory.DRIVER_GB)
+                              side_gb=memory.DRIVER_GB, priority=memory.LANE_SIDE)
     waves, reversals = done["lane"]
 
     with parts.part("figures"):

@@ -20,7 +20,11 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-RESERVE_GB = 1.5
+# The reserve leaves room for one second deck beside nine main decks, and for the benches
+# that the sign-off command starts late, after its first jobs end (ten benches on nine jobs):
+# with 1.5 GB, two calibration benches that started after two second decks took the free
+# memory down to 1.6 GB (doc/run_cost.md).
+RESERVE_GB = 2.5
 POLL_S = 2.0
 MAX_POLLS = 3600
 
@@ -28,6 +32,11 @@ MAX_POLLS = 3600
 LANE_GB = 2.9
 DRIVER_GB = 2.3
 CAL_GB = 0.9
+
+# priorities of second decks, the most urgent first: a lane's pulse deck, whose bench has
+# the longest run of all beside it, then the decks of the driver bench
+LANE_SIDE = 0
+DRIVER_SIDE = 1
 
 _serial = 0
 
@@ -101,41 +110,73 @@ def _locked(folder):
             fcntl.flock(handle, fcntl.LOCK_UN)
 
 
-def _write(folder, wanted_gb):
+def _name():
     global _serial
     _serial += 1
-    path = folder / f"{os.getpid()}-{_serial}.gb"
-    scratch = folder / f".{path.name}"
-    scratch.write_text(f"{wanted_gb}\n")
+    return f"{os.getpid()}-{_serial}"
+
+
+def _write(path, text):
+    scratch = path.with_name(path.name + ".tmp")
+    scratch.write_text(text)
     scratch.replace(path)
     return path
 
 
+def waiting_ahead(folder, priority, own=None, is_alive=alive):
+    """Whether a live booking waits with a more urgent priority (a smaller number) than this one."""
+    for path in sorted(folder.glob("*.wait")):
+        if path.name == own:
+            continue
+        try:
+            pid = int(path.stem.split("-")[0])
+            value = int(path.read_text())
+        except (ValueError, OSError) as error:
+            raise LedgerError(f"unreadable waiting booking {path}: {error}") from error
+        if not is_alive(pid):
+            path.unlink(missing_ok=True)
+        elif value < priority:
+            return True
+    return False
+
+
+def _admit(folder, wanted_gb, wait, limit, poll_s, max_polls, still_needed, priority):
+    """Path of the booking once admitted, or None when it is no longer needed."""
+    name = _name()
+    waiting = folder / f"{name}.wait"
+    try:
+        for _ in range(max_polls):
+            if still_needed is not None and not still_needed():
+                return None
+            with _locked(folder):
+                if not wait or (fits(booked(folder), wanted_gb, limit)
+                                and not waiting_ahead(folder, priority, waiting.name)):
+                    return _write(folder / f"{name}.gb", f"{wanted_gb}\n")
+                if not waiting.exists():
+                    _write(waiting, f"{priority}\n")
+            time.sleep(poll_s)
+    finally:
+        waiting.unlink(missing_ok=True)
+    raise LedgerError(f"no room for {wanted_gb} GB after {max_polls} polls")
+
+
 @contextmanager
 def booking(wanted_gb, wait=True, folder=None, budget=None, poll_s=POLL_S, max_polls=MAX_POLLS,
-            still_needed=None):
+            still_needed=None, priority=1):
     """Books wanted_gb for the block; with wait, first waits until it fits the budget.
 
     The main run of a bench books without waiting: the sign-off command's job count already
-    allows for it. A waiting booking that is no longer needed (still_needed() false) yields
-    None. Waiting is bounded by a number of polls; running out of them fails."""
+    allows for it. A waiting booking goes ahead only when no live booking with a more urgent
+    priority (a smaller number) waits as well. A waiting booking that is no longer needed
+    (still_needed() false) yields None. Waiting is bounded by a number of polls; running out
+    of them fails."""
     folder = Path(folder) if folder else ledger_dir()
     limit = budget_gb() if budget is None else budget
     if wanted_gb <= 0 or wanted_gb > limit:
         raise LedgerError(f"cannot book {wanted_gb} GB of a {limit:.1f} GB budget")
-    path = None
-    for _ in range(max_polls):
-        if still_needed is not None and not still_needed():
-            yield None
-            return
-        with _locked(folder):
-            if not wait or fits(booked(folder), wanted_gb, limit):
-                path = _write(folder, wanted_gb)
-                break
-        time.sleep(poll_s)
-    if path is None:
-        raise LedgerError(f"no room for {wanted_gb} GB after {max_polls} polls")
+    path = _admit(folder, wanted_gb, wait, limit, poll_s, max_polls, still_needed, priority)
     try:
         yield path
     finally:
-        path.unlink(missing_ok=True)
+        if path is not None:
+            path.unlink(missing_ok=True)

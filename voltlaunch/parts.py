@@ -65,10 +65,11 @@ def run_child(command, cwd, log, timeout):
     return process.returncode
 
 
-def side_by_side(tasks, workers, side_gb, booking=memory.booking):
+def side_by_side(tasks, workers, side_gb, priority=memory.DRIVER_SIDE, booking=memory.booking):
     """Runs named callables, longest first as listed; returns their results by name.
 
-    Worker 0 takes parts without booking; workers 1.. book side_gb for each part they take.
+    Worker 0 takes parts without booking; workers 1.. book side_gb for each part they take, at
+    the given priority (memory.booking).
     The first error of any part is raised once every worker has stopped."""
     queue = list(tasks)
     results, errors = {}, []
@@ -99,7 +100,7 @@ def side_by_side(tasks, workers, side_gb, booking=memory.booking):
     def side_worker():
         try:
             while pending():
-                with booking(side_gb, still_needed=pending) as booked:
+                with booking(side_gb, still_needed=pending, priority=priority) as booked:
                     if booked is None:
                         return
                     task = take()
