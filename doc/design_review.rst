@@ -81,7 +81,7 @@ the item stands in ``signoff/pending``.
        minutes.
      - costs CI time
      - Each lane bench characterises its own channel only, faults aim at short benches.
-     - ``lane_long`` prints its cpu_seconds: 26 to 49 CPU-min a corner in the last CI run
+     - ``lane_long`` prints its cpu_seconds: 28 to 50 CPU-min a corner in the last CI run
        (README, ``doc/run_cost.md``). The datasheet that is to record it is not written yet.
    * - R9
      - The per-stage latency budget left out the capture margins, so it does not add up to
@@ -165,8 +165,8 @@ the item stands in ``signoff/pending``.
        at a time when the memory bookings of all benches leave room (``doc/run_cost.md``).
      - Every bench prints cpu_seconds and peak_memory_mb. The CI run's time is recorded in
        the README: 71 minutes with nine at once (111 before the tolerances and the decks side
-       by side), no bench killed; available memory fell to 1.6 GB once, when two
-       benches started late (``doc/run_cost.md``, Memory).
+       by side), no bench killed, available memory at least 3.3 GB with the 2.5 GB reserve of
+       the memory bookings (``doc/run_cost.md``, Memory).
    * - R18
      - Capacitance-only extraction hides the trunk and via resistance of the drawn output
        stage, and its one locked row can't catch a resistive slip.

@@ -20,7 +20,7 @@ Every figure below names the run that made it. All transistor figures are from t
 
 Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
 
-The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci/run` on a clean clone of commit bbe3ef5 (the netlists and benches as committed here), whose verdict was SIGNOFF OPEN with 23 of the 29 specification rows met and every other row on the pending list. `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
+The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci/run` on a clean clone of commit 43a76be (the netlists and benches as committed here), whose verdict was SIGNOFF OPEN with 23 of the 29 specification rows met and every other row on the pending list. `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -46,10 +46,10 @@ The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
 | Trim codes, pull-up and pull-down, replica sweep and tx_cal | 208, 216 | 384, 399 | 75, 89 | | every bench at its corner |
 | Arrival of word 0's first bit at d16, d8, d4, E, pad | 3.34, 9.92, 13.20, 14.91, 15.98 ns | 3.37, 10.00, 13.28, 14.99, 16.17 ns | 3.32, 9.85, 13.14, 14.84, 15.83 ns | | lane_long |
-| CPU time (cpu_seconds) | lane_long 27 min, blocks 25 min, cal 5 min | lane_long 26 min, blocks 23 min, cal 5 min | lane_long 49 min, blocks 46 min, cal 8 min | | each bench |
+| CPU time (cpu_seconds) | lane_long 29 min, blocks 26 min, cal 6 min | lane_long 28 min, blocks 25 min, cal 6 min | lane_long 50 min, blocks 46 min, cal 9 min | | each bench |
 | Peak memory of one deck (peak_memory_mb) | lane_long 2.85 GB, blocks 2.23 GB, cal 0.82 GB, logic 0.10 GB | the same | the same | 24 GB in all | each bench |
 
-That CI run took 71 minutes on eight cores, nine benches at a time: 47 minutes for the benches, whose longest was lane_long at ff (49 CPU-min), then 22 minutes for the three faults side by side, whose longest was the driver-bench fault at ff; pytest took 2 minutes. The CI run before this one, on commit c4b3401, took 111 minutes; the transient tolerances and the decks run side by side that cut it are in `doc/run_cost.md`, with every figure before and after. A bench now runs two decks at once when the memory bookings of all benches leave room, so its wall time is less than its CPU time (lane_long at tt, run alone: 25 CPU-min in 20 min), and peak_memory_mb is the largest single deck. During the benches the machine's available memory fell to 1.6 GB once, when two calibration benches started after two second decks had been admitted; no bench was killed (`doc/run_cost.md`). All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 97.8 and 30.0 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 131, 120 and 126 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`.
+That CI run took 71 minutes on eight cores, nine benches at a time: 44 minutes for the benches, whose longest was lane_long at ff (50 CPU-min), then 25 minutes for the three faults side by side, whose longest was the driver-bench fault at ff; pytest took 2 minutes. The CI run on commit c4b3401 took 111 minutes; the transient tolerances and the decks run side by side that cut it are in `doc/run_cost.md`, with every figure before and after. A bench runs a second deck beside its first when the memory bookings of all benches leave room for it, so its wall time is less than its CPU time (lane_long at tt, run alone: 25 CPU-min in 20 min), and peak_memory_mb is the largest single deck. The machine's available memory never fell below 3.3 GB during the run (read every 20 s), and no bench was killed. All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 97.8 and 30.0 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 131, 120 and 126 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
@@ -87,7 +87,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The lane bench takes 26 to 49 minutes of CPU a corner and the driver bench 23 to 46, the most at ff; each runs two decks at once when there is memory for them.
+`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The lane bench takes 28 to 50 minutes of CPU a corner and the driver bench 25 to 46, the most at ff; each runs two decks at once when there is memory for them.
 
 ## Layout of the project
 

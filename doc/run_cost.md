@@ -114,7 +114,9 @@ The before values at ss and ff are the README's of that run, to its printed digi
 
 ### Memory
 
-The bookings assume that every bench books its main deck before any second deck asks for room. The sign-off command ran the ten benches nine at a time, so two calibration benches started about seven minutes in, after two second decks had been admitted, and the bookings reached 22.9 GB against the 21.9 GB budget. The machine's available memory fell to 1.6 GB for about a minute (read from `free` every 30 s during the run) and no bench was killed. A larger reserve, or second decks held back until every bench has started, would close that gap; neither is done yet.
+The bookings first assumed that every bench books its main deck before any second deck asks for room, with 1.5 GB kept in reserve. The sign-off command runs the ten benches nine at a time, so in the CI run of bbe3ef5 two calibration benches started about seven minutes in, after two second decks had been admitted. The bookings reached 22.9 GB against the 21.9 GB budget, and the machine's available memory fell to 1.6 GB for about a minute (read from `free` every 30 s); no bench was killed.
+
+The reserve is now 2.5 GB, which leaves room for one second deck beside all nine main decks and for the benches that start late, and a lane's pulse deck goes ahead of the driver bench's decks (a waiting booking marks its priority, and a less urgent one waits behind it). In the CI run of 43a76be the available memory never fell below 3.3 GB (read every 20 s), no bench was killed, the benches took 44 minutes against 47 and the faults 25 against 22, 71 minutes in all in both runs. Every figure of the two runs is the same to the printed digits; the CPU seconds of 43a76be are within 10 % of those above (lane_long 1725, 1666 and 2983 s, blocks 1573, 1485 and 2761 s at tt, ss and ff).
 
 ## First round: operating points
 
@@ -263,6 +265,5 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 
 - The replica sweep at ff still falls back on gmin stepping at all 512 points (about 100 CPU s of the ff benches).
 - At ff the transient tolerances raise the Newton iterations a point (above); bypass and reltol were not tried apart at ff.
-- `lane_long` is at 26 to 27 CPU-min a corner at tt and ss and 49 at ff, against the 25 CPU-min a corner that the next step asks for.
-- The memory reserve for benches that start late (above).
+- `lane_long` is at 28 to 29 CPU-min a corner at tt and ss and 50 at ff in CI (25 at tt run alone), against the 25 CPU-min a corner that the next step asks for.
 - The `cal` bench and its fault were not profiled.
