@@ -73,3 +73,12 @@ def test_error_of_a_part_is_raised():
     with pytest.raises(ValueError, match="deck failed"):
         parts.side_by_side([("a", lambda: 1), ("b", broken)], workers=2, side_gb=1.0,
                            booking=fake_booking([], room=True))
+
+
+def test_cpu_figures_count_from_the_snapshot():
+    parts.add("lane", 5.0)
+    since = parts.snapshot()
+    parts.add("lane", 2.0)
+    parts.add("codes", 0.5)
+    assert parts.cpu_figures(since, ("lane", "codes", "figures")) == {
+        "cpu_lane_s": pytest.approx(2.0), "cpu_codes_s": pytest.approx(0.5), "cpu_figures_s": 0.0}

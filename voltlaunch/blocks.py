@@ -315,7 +315,7 @@ def transient_deck(name, title, corner_name, header, netlists, vdd, codes, level
     lines += pulses.select_sources(levels, vdd) + pulses.trim_lines(codes, names)
     lines += [""] + load + [""]
     vectors = ["v(padp)", "v(padn)"] + (["v(outp)", "v(outn)"] if extra else [])
-    lines += [".save " + " ".join(vectors)] + pulses.control_head(latched=True)
+    lines += [".save " + " ".join(vectors)] + pulses.control_head(latched=True, transient=True)
     lines += [pulses.TRAN_STEP.format(stop=stop_ns, ceiling=pulses.MAX_STEP_PS), "rusage all",
               f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
@@ -457,6 +457,7 @@ def blocks(env):
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     corner_name = env["corner"]
+    spent = parts.snapshot()
     out = {}
 
     # codes, as the calibration logic finds them on the replica sweep
@@ -528,6 +529,6 @@ def blocks(env):
         out.update(model_figures(pulse_files, stored, corner_name))
         out.update(eye_figures(*done["eye"], sent, pulse_files["short"], stored["short"]))
 
-    for name in ("codes", "selects", "pulses_short", "pulses_long", "model", "static", "swing", "eye"):
-        out[f"cpu_{name}_s"] = parts.SPENT.get(name, 0.0)
+    out.update(parts.cpu_figures(spent, ("codes", "selects", "pulses_short", "pulses_long", "model", "static",
+                                          "swing", "eye")))
     return out

@@ -378,12 +378,10 @@ def run_loop(env, reference_ohm, vvp, stdcells, tag):
     deck.write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     log = folder / "loop.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=3600)
+    code = parts.run_child(["ngspice", "-b", deck.name], folder, log, 3600)
     output = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise CalError(f"ngspice exited with {result.returncode}, see {log}")
+    if code != 0:
+        raise CalError(f"ngspice exited with {code}, see {log}")
     reversals = len(TIME_REVERSAL.findall(output))
     check_log(TIME_REVERSAL.sub("", output), log)
     table = read_table(folder / "loop.txt", 1 + len(LOOP_VECTORS))

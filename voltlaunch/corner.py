@@ -317,6 +317,7 @@ def lane_long(env, shift_ns=None):
     from voltlaunch import pulses
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
+    spent = parts.snapshot()
 
     with parts.part("codes"):
         codes = calibrated_codes(env, workdir)
@@ -345,8 +346,7 @@ def lane_long(env, shift_ns=None):
         sent = prbs.prbs7(SENT_BITS)
         out = figures(env, waves, sent, stop_ns, shift_ns)
         out.update(model_agreement(done["pulses_long"], selects["counts"], sent, out.pop("eye")))
-    for name in ("codes", "pulses_long", "lane", "figures"):
-        out[f"cpu_{name}_s"] = parts.SPENT.get(name, 0.0)
+    out.update(parts.cpu_figures(spent, ("codes", "pulses_long", "lane", "figures")))
     pre, main, post, cancel = selects["counts"]
     out.update({
         "trim_pu": codes["pu"],

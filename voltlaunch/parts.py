@@ -42,6 +42,18 @@ def part(name):
         _local.name = outer
 
 
+def snapshot():
+    with _lock:
+        return dict(SPENT)
+
+
+def cpu_figures(since, names):
+    """cpu_<name>_s of each part since a snapshot, so a process that runs several benches in
+    turn (the margin scan's workers) prints each bench's own seconds."""
+    now = snapshot()
+    return {f"cpu_{name}_s": now.get(name, 0.0) - since.get(name, 0.0) for name in names}
+
+
 def run_child(command, cwd, log, timeout):
     """Runs a command with its output in log; returns its exit code, its CPU seconds booked."""
     expired = []

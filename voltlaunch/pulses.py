@@ -246,16 +246,18 @@ def head_lines(title, header, netlists, extra=()):
     return lines
 
 
-def control_head(latched=False):
-    """Options and the start of the control block, latched for a deck whose latches start from .ic.
+def control_head(latched=False, transient=False):
+    """Options and the start of the control block, latched for a deck whose latches start from
+    .ic, transient for a deck whose analysis is a transient (corner.TRANSIENT_OPTIONS).
 
     The plain Newton start of an operating point that holds the latches by .ic ran out its 100
     iterations at tt, ss and ff on the pulse deck, and dynamic gmin stepping then starts again
     from zero. noopiter goes there at once and gives the same solution 100 iterations sooner.
-    Without .ic the plain start converged at tt, so the static deck keeps it. The latched
-    decks are the transient ones, which take the transient tolerances of the lane deck; the
-    static deck's operating points and AC keep the default ones."""
-    options = [".option klu"] + ([".option noopiter", corner.TRANSIENT_OPTIONS] if latched else [])
+    Without .ic the plain start converged at tt, so the static deck keeps it. The static deck's
+    operating points and AC keep the default tolerances, since rout and return loss come from
+    them."""
+    options = [".option klu"] + ([".option noopiter"] if latched else [])
+    options += [corner.TRANSIENT_OPTIONS] if transient else []
     return options + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "set numdgt=12"]
 
@@ -282,7 +284,7 @@ def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes)
     lines += select_sources(one_tap_levels("MAIN_T"), vdd) + trim_lines(codes, names)
     lines += ["", "* channel and far-end load", f"xchan padp padn outp outn chan_{channel}",
               f"rload outp outn {LOAD_OHM}", ""]
-    lines += [".save v(outp) v(outn)"] + control_head(latched=True)
+    lines += [".save v(outp) v(outn)"] + control_head(latched=True, transient=True)
     runs = ["base", *PULSE_TAPS]
     for index, run in enumerate(runs):
         line = PULSE_TAPS.get(run, "MAIN_T")

@@ -49,7 +49,7 @@ The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci
 | CPU time (cpu_seconds) | lane_long 29 min, blocks 26 min, cal 6 min | lane_long 28 min, blocks 25 min, cal 6 min | lane_long 50 min, blocks 46 min, cal 9 min | | each bench |
 | Peak memory of one deck (peak_memory_mb) | lane_long 2.85 GB, blocks 2.23 GB, cal 0.82 GB, logic 0.10 GB | the same | the same | 24 GB in all | each bench |
 
-That CI run took 71 minutes on eight cores, nine benches at a time: 44 minutes for the benches, whose longest was lane_long at ff (50 CPU-min), then 25 minutes for the three faults side by side, whose longest was the driver-bench fault at ff; pytest took 2 minutes. The CI run on commit c4b3401 took 111 minutes; the transient tolerances and the decks run side by side that cut it are in `doc/run_cost.md`, with every figure before and after. A bench runs a second deck beside its first when the memory bookings of all benches leave room for it, so its wall time is less than its CPU time (lane_long at tt, run alone: 25 CPU-min in 20 min), and peak_memory_mb is the largest single deck. The machine's available memory never fell below 3.3 GB during the run (read every 20 s), and no bench was killed. All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 97.8 and 30.0 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 131, 120 and 126 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`.
+That CI run took 71 minutes on eight cores, nine benches at a time: 44 minutes for the benches, whose longest was lane_long at ff (50 CPU-min), then 25 minutes for the three faults side by side, whose longest was the driver-bench fault at ff; pytest took 2 minutes. The CI run on commit c4b3401 took 111 minutes; the transient tolerances and the decks run side by side that cut it are in `doc/run_cost.md`, with every figure before and after. A bench runs a second deck beside its first when the memory bookings of all benches leave room for it, so its wall time is less than its CPU time (lane_long at tt run alone with `signoff sim`, schematic: 25 CPU-min in 20 min, `doc/run_cost.md`), and peak_memory_mb is the largest single deck. The machine's available memory never fell below 3.3 GB during the run (read every 20 s), and no bench was killed. All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 97.8 and 30.0 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 131, 120 and 126 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 

@@ -80,7 +80,7 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **An inverted preset won the search.** The eye took the sign of the largest peak of h, so a preset with pre 15 and main 9 (the data inverted and a UI early) scored well. Preset eyes now take the main tap's sign.
 
-**Vertical eye closure read on a flat eye.** The driver bench read the short channel's mean amplitude at the phase where the eye opening peaked. With the short preset the opening is flat within 10 mV over half a UI while the mean levels still rise through it (742 to 974 mV at tt), so a few mV of difference between two runs moved that phase by 0.4 UI and vec_short from 1.0 to 3.3 dB at tt (a rerun with the transient tolerances of the run-cost page). The mean amplitude is now read in the middle of the widest run of open phases (blocks.eye_centre), which gives 3.08 and 3.00 dB on the two tt waveforms and 3.07 and 3.10 dB on the ss and ff waveforms of the same CI run.
+**Vertical eye closure read on a flat eye.** The driver bench read the short channel's mean amplitude at the phase where the eye opening peaked. With the short preset the opening is flat within 10 mV over half a UI while the mean levels still rise through it (742 to 974 mV at tt), so a few mV of difference between two runs moved that phase by 0.4 UI and vec_short from 1.0 to 3.3 dB at tt (schematic: the blocks bench of the CI run of c4b3401, then `signoff sim signoff/lane.toml blocks --corner tt` with the transient tolerances of the run-cost page). The mean amplitude is now read in the middle of the widest run of open phases (blocks.eye_centre). Read again from the saved eye waveforms, it gives 3.08 and 3.00 dB on those two tt runs and 3.07 and 3.10 dB on the ss and ff eyes of the c4b3401 CI run; the CI run of 43a76be printed 3.00, 3.07 and 2.96 dB.
 
 **Start pulse on a clock edge.** In the calibration loop bench, the start pulse moved on rising clock edges, a race with tx_cal's sampling. It moves on falling edges.
 

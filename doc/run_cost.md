@@ -30,7 +30,7 @@ Device bypass (a transistor whose terminal voltages and currents moved by less t
 
 ### Decks side by side
 
-The pulse deck of `lane_long` does not depend on its lane transient, and the five decks of `blocks` after the codes (eye, long and short pulses, static, swing) do not depend on each other. Each bench now runs them on two workers (`parts.side_by_side`). The first worker runs under the memory that the bench booked when it started and never waits; the second books 2.3 GB for each deck it takes and waits until the bookings of every bench on the machine leave room for it (`voltlaunch/memory.py`: booked + wanted at most the machine's memory less 1.5 GB; `lane_long` books 2.9 GB, `blocks` 2.3 GB and `cal` 0.9 GB at their start). With nine benches at once the bookings come to 18.3 GB, so the second decks run one or two at a time until the calibration benches end; in the fault runs there is room for all of them. The order of the decks does not change what any deck computes. Each child's CPU seconds are read with wait4 and added to its part, so the cpu_<part>_s figures still add up with the decks running at once.
+The pulse deck of `lane_long` does not depend on its lane transient, and the five decks of `blocks` after the codes (eye, long and short pulses, static, swing) do not depend on each other. Each bench now runs them on two workers (`parts.side_by_side`). The first worker runs under the memory that the bench booked when it started and never waits; the second books 2.3 GB for each deck it takes and waits until the bookings of every bench on the machine leave room for it (`voltlaunch/memory.py`: booked + wanted at most the machine's memory less a reserve, first 1.5 GB and now 2.5 GB, see Memory below; `lane_long` books 2.9 GB, `blocks` 2.3 GB and `cal` 0.9 GB at their start, and a lane's pulse deck goes ahead of the driver bench's decks). With nine benches at once the bookings come to 18.3 GB, so the second decks run one at a time until benches end; in the fault runs there is room for all of them. The order of the decks does not change what any deck computes. Each child's CPU seconds are read with wait4 and added to its part, so the cpu_<part>_s figures still add up with the decks running at once.
 
 ### Before and after at tt
 
