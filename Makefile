@@ -27,12 +27,16 @@ signoff:
 clean:
 	rm -rf build
 
-# the README's test command: pytest, then every sign-off configuration
+# the README's test command: pytest, then every sign-off configuration, each phase timed
 check: rtl channels
+	@echo "phase pytest started $$(date +%T)"
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -ne 0 ]; then exit $$status; fi
+	@echo "phase pytest ended $$(date +%T)"
 	cat signoff/pending
 	set -e; for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "phase $$config started $$(date +%T)"; \
 	    signoff run -j $(SIGNOFF_JOBS) $$config; \
+	    echo "phase $$config ended $$(date +%T)"; \
 	done
