@@ -39,4 +39,7 @@ check: rtl channels
 	    echo "phase $$config started $$(date +%T)"; \
 	    signoff run -j $(SIGNOFF_JOBS) $$config; \
 	    echo "phase $$config ended $$(date +%T)"; \
+	    echo "CPU seconds and peak memory of each bench run of $$config:"; \
+	    grep -rH --include=command.log -E '^(cpu_seconds|peak_memory_mb) =' \
+	        build/signoff/$$(basename $$config .toml)/spec || echo "none printed"; \
 	done
