@@ -17,8 +17,8 @@ lane:
 # Nine at once: the three lane runs (2.85 GB each), the three driver benches (2.23 GB) and
 # three calibration runs (0.81 GB) hold about 18 GB. signoff shares -j among the faults, and
 # with 6 the driver-bench fault ran its corners two at a time, which put CI near 120 minutes.
-# A bench runs a second deck beside its first only when the memory bookings of all benches
-# leave room for it (voltlaunch/memory.py).
+# Every deck waits in the memory ledger until the bookings of all benches leave room for it
+# (voltlaunch/memory.py).
 SIGNOFF_JOBS ?= 9
 
 signoff:

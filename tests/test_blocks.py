@@ -6,11 +6,11 @@ from voltlaunch import blocks, model, ports, prbs, pulses
 UI = 0.4
 
 
-def two_leg_z(r_p, r_n, load=100.0, c_pad=0.0, freq=(1e3,)):
+def two_leg_z(r_p, r_n, load=100.0, c_pad=0.0, freq=(1e3,), c_n=None):
     """Z of two legs to ground with a load between the pads, as the probe runs give it."""
     omega = 2 * np.pi * np.asarray(freq, dtype=float)
     y_p = 1 / r_p + 1j * omega * c_pad
-    y_n = 1 / r_n + 1j * omega * c_pad
+    y_n = 1 / r_n + 1j * omega * (c_pad if c_n is None else c_n)
     g = 1 / load
     y = np.empty((omega.size, 2, 2), dtype=complex)
     y[:, 0, 0], y[:, 0, 1], y[:, 1, 0], y[:, 1, 1] = y_p + g, -g, -g, y_n + g
@@ -88,6 +88,45 @@ def test_sdd22_of_unequal_legs_averages_the_single_ended_reflections():
 def test_worst_in_band_in_both_orders(values, worst):
     freq = [50e6, 600e6, 1.25e9]
     assert blocks.worst_in_band(freq, values) == worst
+
+
+# pad capacitance
+
+SWEEP = np.linspace(50e6, 1.25e9, 60)
+
+
+def test_pad_capacitance_of_known_legs():
+    z = blocks.impedance_matrix(*two_leg_z(49.0, 52.0, c_pad=1.2e-12, c_n=0.9e-12, freq=SWEEP))
+    assert blocks.pad_capacitance(SWEEP, z) == pytest.approx([1.2e-12, 0.9e-12], rel=1e-9)
+
+
+def test_pad_capacitance_does_not_see_the_load_between_the_pads():
+    for load in (100.0, 1e6):
+        z = blocks.impedance_matrix(*two_leg_z(50.0, 50.0, load=load, c_pad=1.05e-12, freq=SWEEP))
+        assert blocks.pad_capacitance(SWEEP, z) == pytest.approx([1.05e-12, 1.05e-12], rel=1e-9)
+
+
+@pytest.mark.parametrize("values", [[1.1e-12, 1.3e-12, 0.9e-12], [1.3e-12, 0.9e-12, 1.1e-12]])
+def test_largest_capacitance_in_both_orders(values):
+    assert blocks.largest(values) == 1.3e-12
+
+
+def test_pad_capacitance_refuses_garbled_sweeps():
+    z = blocks.impedance_matrix(*two_leg_z(50.0, 50.0, c_pad=1e-12, freq=SWEEP))
+    with pytest.raises(blocks.BenchError, match="points of the sweep"):
+        blocks.pad_capacitance(SWEEP[:-1], z[:-1])
+    with pytest.raises(blocks.BenchError):
+        blocks.pad_capacitance(SWEEP, z[:-1])
+    broken = z.copy()
+    broken[-1, 0, 0] = np.nan
+    with pytest.raises(blocks.BenchError):
+        blocks.pad_capacitance(SWEEP, broken)
+    with pytest.raises(blocks.BenchError, match="no capacitance"):
+        blocks.pad_capacitance(SWEEP, np.conj(z))
+    with pytest.raises(blocks.BenchError):
+        blocks.largest([1e-12, float("nan")])
+    with pytest.raises(blocks.BenchError):
+        blocks.largest([])
 
 
 def test_worst_in_band_ignores_points_outside_and_needs_the_whole_band():
@@ -347,17 +386,3 @@ def test_transient_decks_hold_qi_and_skip_the_plain_newton_start(tmp_path, monke
     assert ".option noopiter" in head.splitlines() and ".option klu" in head.splitlines()
     assert "v(xtaps.xre_t.qi)=1.89" in head and ".fb)" not in head and ".x)" not in head
     assert vectors == ["v(padp)", "v(padn)"]
-
-
-@pytest.mark.parametrize("result", [
-    {"pu": 200, "pd": 190, "done": 1, "fail": 1},
-    {"pu": 200, "pd": 190, "done": 0, "fail": 0},
-])
-def test_failed_calibration_stops_the_bench(result, monkeypatch, tmp_path):
-    monkeypatch.setattr(blocks.calfront, "corner_codes", lambda *args: result)
-    env = {"corner": "tt", "header": tmp_path / "h", "netlist": tmp_path / "n", "vdd": 1.8}
-    with pytest.raises(blocks.BenchError):
-        blocks.corner_codes(tmp_path, env)
-    monkeypatch.setattr(blocks.calfront, "corner_codes",
-                        lambda *args: {"pu": 200, "pd": 190, "done": 1, "fail": 0})
-    assert blocks.corner_codes(tmp_path, env) == {"pu": 200, "pd": 190}

@@ -4,11 +4,6 @@ import pytest
 from voltlaunch import calfront
 
 
-def sweep_table(inp, inn):
-    codes = np.arange(calfront.CODES, dtype=float)
-    return np.column_stack([codes, codes, inp, inn, inp])
-
-
 def write(path, text):
     path.write_text(text)
     return path
@@ -84,102 +79,6 @@ def test_worst_from_nothing_fails():
         calfront.worst_from([])
 
 
-# decisions from the replica sweep
-
-def test_decisions_follow_the_sign_of_node_minus_tap():
-    node = np.linspace(0.7, 1.2, calfront.CODES)
-    tap = np.full(calfront.CODES, 0.95)
-    decisions = calfront.decisions_from_table(sweep_table(node, tap))
-    first = int(np.argmax(node > 0.95))
-    assert decisions[:first] == [False] * first
-    assert decisions[first:] == [True] * (calfront.CODES - first)
-
-
-def test_decisions_refuse_a_short_sweep():
-    table = sweep_table(np.ones(calfront.CODES), np.zeros(calfront.CODES))[:-1]
-    with pytest.raises(calfront.CalError):
-        calfront.decisions_from_table(table)
-
-
-def test_decisions_refuse_codes_out_of_order():
-    table = sweep_table(np.ones(calfront.CODES), np.zeros(calfront.CODES))
-    table[[3, 4]] = table[[4, 3]]
-    with pytest.raises(calfront.CalError):
-        calfront.decisions_from_table(table)
-
-
-# tables and logs
-
-def test_read_table(tmp_path):
-    path = write(tmp_path / "t.txt", " v-sweep v(pad) i(vpad)\n 0.0 0.8 1e-3\n 1.0 0.9 2e-3\n")
-    assert calfront.read_table(path, 3).tolist() == [[0.0, 0.8, 1e-3], [1.0, 0.9, 2e-3]]
-
-
-def test_read_table_missing_file_fails(tmp_path):
-    with pytest.raises(calfront.CalError):
-        calfront.read_table(tmp_path / "none.txt", 3)
-
-
-@pytest.mark.parametrize("text", [
-    "",
-    " v-sweep v(pad) i(vpad)\n",
-    " v-sweep v(pad)\n 0.0 0.8\n",
-    " v-sweep v(pad) i(vpad)\n 0.0 0.8 x\n",
-    " v-sweep v(pad) i(vpad)\n 0.0 0.8\n",
-    " v-sweep v(pad) i(vpad)\n 0.0 0.8 nan\n",
-])
-def test_read_table_garbled_fails(tmp_path, text):
-    with pytest.raises(calfront.CalError):
-        calfront.read_table(write(tmp_path / "t.txt", text), 3)
-
-
-@pytest.mark.parametrize("line", [
-    "Error: no such vector v(xcal.inp)",
-    "doAnalyses: TRAN:  Timestep too small; time = 1e-07",
-    "Error on line 12 : unknown subckt: xcal ...",
-    "run simulation(s) aborted",
-])
-def test_log_errors_fail(line):
-    with pytest.raises(calfront.CalError):
-        calfront.check_log("Circuit: voltlaunch\n" + line + "\n")
-
-
-def test_clean_log_passes():
-    calfront.check_log("Circuit: voltlaunch replica sweep\nNo. of Data Rows : 512\n")
-
-
-def test_statistics_and_gmin_notes_pass_the_log_check():
-    calfront.check_log(GMIN_AND_RUSAGE)
-
-
-GMIN_AND_RUSAGE = """Note: Starting dynamic gmin stepping
-Note: Dynamic gmin stepping completed
-No. of Data Rows : 512
-Total elapsed time (seconds) = 20.5
-Total DRAM available = 24103.859 MB.
-Shared ngspice pages =    9.355 MB.
-Text (code) pages =    6.340 MB.
-Stack = 0 bytes.
-Number of lines in the deck = 30809
-Netlist loading time = 0.710422
-Subckt and Param expansion time = 0.813547
-Total iterations = 32630
-Circuit Equations = 828
-Rejected timepoints = 0
-Matrix reorder time = 0.184626
-Transient trunc time = 0
-"""
-
-
-def test_sweep_deck_uses_klu_and_keeps_the_warm_start(tmp_path):
-    header, cells = tmp_path / "h.spice", tmp_path / "cells.spice"
-    header.write_text("* h\n")
-    cells.write_text("* cells\n")
-    for step, pu in ((1, None), (2, 300)):
-        text = calfront.sweep_deck(step, header, [cells], 1.89, pu)
-        head, control = text.split(".control", 1)
-        assert ".option klu" in head.splitlines() and "noopiter" not in text
-        assert control.index("dc vcode 0 511 1") < control.index("rusage all") < control.index("wrdata")
 
 
 def loop_table(vdd, pu, pd, done=1, fail=0, busy=0):
@@ -216,11 +115,6 @@ def test_loop_result_refuses_a_short_row():
     with pytest.raises(calfront.CalError):
         calfront.loop_result(loop_table(1.8, 301, 190)[:, :-1], 1.8)
 
-
-def test_code_bits_refuse_out_of_range():
-    assert calfront.code_bits(5)[:3] == [1, 0, 1]
-    with pytest.raises(calfront.CalError):
-        calfront.code_bits(calfront.CODES)
 
 
 # comparator offset on a ramp

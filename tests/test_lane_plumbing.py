@@ -3,7 +3,8 @@
 import pytest
 
 from tests import behavioural
-from voltlaunch import channels, corner, kit, ports, prbs
+from voltlaunch import channels, corner, kit, memory, ports, prbs, runs
+
 
 @pytest.fixture(scope="module")
 def behavioural_run(tmp_path_factory):
@@ -31,7 +32,8 @@ def behavioural_run(tmp_path_factory):
     text, vectors = corner.lane_deck(env, codes, selects, channel, source_vvp, stop_ns, levels=[level])
     deck = workdir / "lane_behav.sp"
     deck.write_text(text)
-    corner.ngspice(deck, workdir)
+    # the behavioural lane holds a few MB, so it books a token amount
+    runs.ngspice(deck, workdir, 0.1, memory.LANE_PRIORITY)
     waves = corner.measure.read_wrdata(workdir / "lane.txt", vectors)
     out = corner.figures(env, waves, prbs.prbs7(corner.SENT_BITS), stop_ns)
     out.pop("eye")

@@ -345,3 +345,93 @@ def test_crossings_known_edges_and_directions():
     assert list(sense) == [1, -1]
     with pytest.raises(ValueError):
         measure.crossings(t, v[:3], 0.25)
+
+
+# P/N skew
+
+SKEW_UI = 0.4
+SKEW_EDGE = 0.06
+
+
+def leg_wave(bits, low, high, delay, t):
+    """NRZ leg with linear edges centred delay(k, rising) after boundary k."""
+    points = [(0.0, high if bits[0] else low)]
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            centre = k * SKEW_UI + delay(k, bool(bits[k]))
+            points += [(centre - SKEW_EDGE / 2, high if bits[k - 1] else low),
+                       (centre + SKEW_EDGE / 2, high if bits[k] else low)]
+    times, levels = zip(*points)
+    return np.interp(t, times, levels)
+
+
+SKEW_BITS = prbs7(60)
+SKEW_T = np.arange(0, len(SKEW_BITS) * SKEW_UI, 0.001)
+
+
+def skew_pair(n_delay, p_levels=(0.40, 1.40), n_levels=(0.46, 1.30)):
+    p = leg_wave(SKEW_BITS, *p_levels, lambda k, rising: 0.0, SKEW_T)
+    n = leg_wave([1 - bit for bit in SKEW_BITS], *n_levels, n_delay, SKEW_T)
+    return p, n
+
+
+def test_pn_skew_of_a_known_delay_and_its_sign():
+    p, n = skew_pair(lambda k, rising: 0.003)
+    skews = measure.pn_skews(SKEW_T, p, n, 2.0, 22.0, SKEW_UI)
+    assert len(skews) >= 20
+    assert skews == pytest.approx(np.full(len(skews), -0.003), abs=1e-6)
+    assert measure.largest_magnitude(skews) == pytest.approx(-0.003, abs=1e-6)
+    swapped = measure.pn_skews(SKEW_T, n, p, 2.0, 22.0, SKEW_UI)
+    assert measure.largest_magnitude(swapped) == pytest.approx(0.003, abs=1e-6)
+
+
+@pytest.mark.parametrize("rise, fall, worst", [(0.002, -0.005, 0.005), (-0.005, 0.002, 0.005),
+                                               (0.005, -0.002, -0.005)])
+def test_pn_skew_keeps_the_worst_of_unequal_edges(rise, fall, worst):
+    # rising N edges meet falling P edges
+    p, n = skew_pair(lambda k, rising: rise if rising else fall)
+    skews = measure.pn_skews(SKEW_T, p, n, 2.0, 22.0, SKEW_UI)
+    assert sorted(set(np.round(skews, 6))) == sorted({-rise, -fall})
+    assert measure.largest_magnitude(skews) == pytest.approx(worst, abs=1e-6)
+
+
+@pytest.mark.parametrize("values, worst", [([1.0, -4.0, 3.0], -4.0), ([3.0, 1.0, -4.0], -4.0),
+                                           ([-1.0, 4.0, -3.0], 4.0), ([4.0, -3.0, -1.0], 4.0)])
+def test_largest_magnitude_in_any_order(values, worst):
+    assert measure.largest_magnitude(values) == worst
+
+
+def test_pn_skew_ignores_a_glitch_short_of_the_far_band():
+    p, n = skew_pair(lambda k, rising: 0.003)
+    run = next(k for k in range(10, 50) if SKEW_BITS[k] == SKEW_BITS[k + 1] == 1)
+    glitch = np.interp(SKEW_T, [run * SKEW_UI + 0.3, run * SKEW_UI + 0.33, run * SKEW_UI + 0.36], [0, 0.52, 0])
+    skews = measure.pn_skews(SKEW_T, p - glitch, n, 2.0, 22.0, SKEW_UI)
+    assert measure.largest_magnitude(skews) == pytest.approx(-0.003, abs=1e-6)
+    deep = 2.2 * glitch
+    with pytest.raises(ValueError, match="transitions of the other leg"):
+        measure.pn_skews(SKEW_T, p - deep, n, 2.0, 22.0, SKEW_UI)
+
+
+def test_pn_skew_refuses_missing_or_garbled_legs():
+    p, n = skew_pair(lambda k, rising: 0.0)
+    with pytest.raises(ValueError, match="does not move"):
+        measure.pn_skews(SKEW_T, p, np.full_like(n, 0.9), 2.0, 22.0, SKEW_UI)
+    # N misses one single-bit pulse
+    single = next(k for k in range(10, 50) if SKEW_BITS[k - 1] != SKEW_BITS[k] != SKEW_BITS[k + 1])
+    held = (SKEW_T > single * SKEW_UI - 0.05) & (SKEW_T < (single + 1) * SKEW_UI + 0.05)
+    stuck = n.copy()
+    stuck[held] = n[np.flatnonzero(held)[0] - 1]
+    with pytest.raises(ValueError, match="transitions of the other leg"):
+        measure.pn_skews(SKEW_T, p, stuck, 2.0, 22.0, SKEW_UI)
+    broken = n.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        measure.pn_skews(SKEW_T, p, broken, 2.0, 22.0, SKEW_UI)
+    with pytest.raises(ValueError):
+        measure.pn_skews(SKEW_T, p, n[:-1], 2.0, 22.0, SKEW_UI)
+    with pytest.raises(ValueError):
+        measure.pn_skews(SKEW_T, p, n, 2.0, 40.0, SKEW_UI)
+    with pytest.raises(ValueError, match="need 8"):
+        measure.pn_skews(SKEW_T, p, n, 2.0, 3.0, SKEW_UI)
+    with pytest.raises(ValueError):
+        measure.largest_magnitude([])

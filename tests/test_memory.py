@@ -1,5 +1,7 @@
 import os
 import subprocess
+import threading
+import time
 
 import pytest
 
@@ -47,7 +49,7 @@ def test_garbled_booking_fails(tmp_path, text):
 
 
 def test_booking_waits_for_room_then_fails_by_count(tmp_path):
-    with memory.booking(2.9, wait=False, folder=tmp_path, budget=4.0):
+    with memory.booking(2.9, folder=tmp_path, budget=4.0):
         with pytest.raises(memory.LedgerError, match="3 polls"):
             with memory.booking(2.3, folder=tmp_path, budget=4.0, poll_s=0, max_polls=3):
                 pass
@@ -57,14 +59,43 @@ def test_booking_waits_for_room_then_fails_by_count(tmp_path):
     assert memory.booked(tmp_path) == 0
 
 
-def test_main_booking_does_not_wait(tmp_path):
-    with memory.booking(3.0, wait=False, folder=tmp_path, budget=4.0):
-        with memory.booking(3.0, wait=False, folder=tmp_path, budget=4.0):
-            assert memory.booked(tmp_path) == pytest.approx(6.0)
+def test_first_deck_waits_for_room(tmp_path):
+    # another bench's deck fills the budget; the first deck of this one waits until it ends
+    other = subprocess.Popen(["sleep", "30"])
+    (tmp_path / f"{other.pid}-1.gb").write_text("3.0\n")
+    admitted = []
+
+    def first_deck():
+        with memory.booking(2.3, folder=tmp_path, budget=4.0, poll_s=0.01, max_polls=3000) as path:
+            admitted.append(path)
+
+    deck = threading.Thread(target=first_deck)
+    deck.start()
+    try:
+        for _ in range(500):
+            if list(tmp_path.glob("*.wait")):
+                break
+            time.sleep(0.01)
+        assert list(tmp_path.glob("*.wait")) and not admitted
+    finally:
+        other.kill()
+        other.wait()
+    deck.join(timeout=30)
+    assert admitted and admitted[0] is not None
+    assert not list(tmp_path.glob("*.gb")) and not list(tmp_path.glob("*.wait"))
+
+
+def test_room_books_nothing_and_gives_up_when_not_needed(tmp_path):
+    assert memory.room(2.0, folder=tmp_path, budget=4.0, poll_s=0, max_polls=1)
+    assert memory.booked(tmp_path) == 0
+    with memory.booking(3.0, folder=tmp_path, budget=4.0):
+        assert not memory.room(2.0, folder=tmp_path, budget=4.0, poll_s=0, still_needed=lambda: False)
+        with pytest.raises(memory.LedgerError, match="2 polls"):
+            memory.room(2.0, folder=tmp_path, budget=4.0, poll_s=0, max_polls=2)
 
 
 def test_booking_no_longer_needed_yields_none(tmp_path):
-    with memory.booking(3.0, wait=False, folder=tmp_path, budget=4.0):
+    with memory.booking(3.0, folder=tmp_path, budget=4.0):
         with memory.booking(2.0, folder=tmp_path, budget=4.0, poll_s=0, still_needed=lambda: False) as path:
             assert path is None
         assert memory.booked(tmp_path) == pytest.approx(3.0)
@@ -105,7 +136,7 @@ def test_a_waiting_booking_leaves_its_mark_and_removes_it(tmp_path):
         seen.append(sorted(p.suffix for p in tmp_path.glob("*.wait")))
         return len(seen) < 3
 
-    with memory.booking(3.0, wait=False, folder=tmp_path, budget=4.0):
+    with memory.booking(3.0, folder=tmp_path, budget=4.0):
         with memory.booking(2.0, folder=tmp_path, budget=4.0, poll_s=0, still_needed=needed) as path:
             assert path is None
     assert seen[1] == [".wait"]

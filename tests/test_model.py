@@ -348,6 +348,23 @@ def test_search_is_exhaustive_and_holds_the_swing():
     assert model.HELD["width"](model.Preset(0, 15, 9, 0))
 
 
+def test_ffe_off_preset_and_segment_count():
+    assert model.FFE_OFF == model.Preset(0, 10, 0, 7)
+    assert model.SEGMENTS == 24
+
+
+def test_best_preset_in_both_orders():
+    spu = 16
+    ui = np.arange(8 * spu) / spu
+    main = np.interp(ui, [0, 2, 3, 4, 5, 8], [0, 0, 1.0, 0.45, 0.15, 0])
+    pulses = model.shifted_taps(main, spu)
+    good, weak = model.Preset(0, 18, 6, 0), model.Preset(0, 24, 0, 0)
+    first, (width, height) = model.best_preset(pulses, spu, candidates=[good, weak])
+    second, _ = model.best_preset(pulses, spu, candidates=[weak, good])
+    assert first == second == good
+    assert width > 0.5 and height > 0
+
+
 def test_ffe_off_swing_range():
     low, high = model.swing_range(model.FFE_OFF.net())
     assert low == pytest.approx(0.6786, abs=1e-4)

@@ -1,4 +1,5 @@
-"""Driver bench of one corner: codes, stored presets, tap pulses, the model, and the driver's own figures."""
+"""Driver bench of one corner: codes, stored presets, short-channel tap pulses, the model, and the
+driver's own figures."""
 
 import itertools
 import sys
@@ -6,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import calfront, channels, corner, logicsim, measure, memory, model, parts, phases, ports, prbs, pulses
+from voltlaunch import (channels, logicsim, measure, memory, model, parts, phases, ports, prbs, pulses, runs,
+                        trimcodes)
 
 UI_NS = phases.UI_NS
 PRESETS = ("short", "long", "ffe_off")
@@ -14,6 +16,7 @@ ROUT_TARGET_OHM = 50.0
 PROBE_HZ = 1e3
 BAND_HZ = (50e6, 1.25e9)
 BAND_POINTS = 60
+PAD_CAP_HZ = 1.25e9
 PAD_FARAD = channels.PAD_CAPACITANCE
 LOAD_OHM = pulses.LOAD_OHM
 PORT_OHM = 50.0
@@ -27,7 +30,7 @@ PHASE_STEPS = 16
 EYE_PHASES = 64
 
 
-class BenchError(corner.BenchError):
+class BenchError(runs.BenchError):
     pass
 
 
@@ -94,6 +97,35 @@ def farthest_from(values, target):
     if not values or not all(np.isfinite(values)):
         raise BenchError("no finite values to pick from")
     return max(values, key=lambda value: abs(value - target))
+
+
+def pad_capacitance(freq, z, at_hz=PAD_CAP_HZ):
+    """Capacitance of each pad node to ground at at_hz, from Z[f] of the two pads.
+
+    A row sum of Y = inv(Z) is that pad's admittance to ground with both pads at one voltage,
+    so the load between the pads drops out; its imaginary part over omega is the capacitance.
+    One point of the sweep must lie at at_hz."""
+    freq = np.asarray(freq, dtype=float)
+    z = np.asarray(z, dtype=complex)
+    if freq.ndim != 1 or z.shape != (freq.size, 2, 2):
+        raise BenchError(f"need a 2 by 2 impedance at each of the {freq.size} frequencies, got {z.shape}")
+    if not np.all(np.isfinite(freq)) or not np.all(np.isfinite(z)):
+        raise BenchError("NaN or infinite frequency or impedance")
+    at = np.nonzero(np.abs(freq - at_hz) <= 1e-6 * at_hz)[0]
+    if len(at) != 1:
+        raise BenchError(f"{len(at)} points of the sweep at {at_hz:g} Hz, need one")
+    sums = np.linalg.inv(z[at[0]]).sum(axis=1)
+    farad = sums.imag / (2 * np.pi * at_hz)
+    if np.any(farad <= 0):
+        raise BenchError(f"a pad shows no capacitance to ground at {at_hz:g} Hz: {farad}")
+    return farad
+
+
+def largest(values):
+    values = [float(value) for value in values]
+    if not values or not all(np.isfinite(values)):
+        raise BenchError("no finite values to pick from")
+    return max(values)
 
 
 def sdd22(z, load_ohm=LOAD_OHM, port_ohm=PORT_OHM):
@@ -335,7 +367,7 @@ def run_deck(text, name, workdir):
     workdir.mkdir(parents=True, exist_ok=True)
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
-    log, _ = corner.ngspice(deck, workdir)
+    log, _ = runs.ngspice(deck, workdir, memory.DRIVER_GB, memory.DRIVER_PRIORITY)
     return log
 
 
@@ -343,6 +375,7 @@ def static_figures(log, workdir):
     levels = parse_levels(log)
     rout = {}
     worst_sdd = []
+    pad_farad = []
     for which, state in static_states():
         name = state_name(which, state)
         columns = []
@@ -356,8 +389,9 @@ def static_figures(log, workdir):
             for pad in ("p", "n"):
                 freq, data = read_ac(workdir / f"sdd_{name}_{pad}.txt", ["v(padp)", "v(padn)"])
                 sweep.append((data["v(padp)"], data["v(padn)"]))
-            reflection = sdd22(impedance_matrix(*sweep))
-            worst_sdd.append(worst_in_band(freq, 20 * np.log10(np.abs(reflection))))
+            z = impedance_matrix(*sweep)
+            worst_sdd.append(worst_in_band(freq, 20 * np.log10(np.abs(sdd22(z)))))
+            pad_farad.extend(pad_capacitance(freq, z))
     values = [value for pair in rout.values() for value in pair]
     out = {
         "rout_ohm": farthest_from(values, ROUT_TARGET_OHM),
@@ -366,6 +400,7 @@ def static_figures(log, workdir):
         "rout_ffe_off_p_ohm": rout[state_name("ffe_off", (0, 1, 0))][0],
         "rout_ffe_off_n_ohm": rout[state_name("ffe_off", (0, 1, 0))][1],
         "sdd22_max_db": max(worst_sdd),
+        "pad_cap_pf": 1e12 * largest(pad_farad),
     }
     high = levels[state_name("ffe_off", (0, 1, 0))]
     out["pad_high_ffe_off_v"] = high[0]
@@ -427,30 +462,19 @@ def eye_figures(workdir, vectors, sent, short_pulses, short_preset):
     return out
 
 
-def model_figures(pulse_files, stored, corner_name):
+def model_figures(pulse_file, stored, corner_name):
+    """Short-channel model eye with the stored preset, and this corner's own best preset."""
     out = {}
-    for channel, objective in (("short", "height"), ("long", "width")):
-        grid = model.on_grid(pulse_files[channel])
-        eye = model.preset_eye(grid, stored[channel])
-        out[f"pd_eh_{channel}_mv"] = 1e3 * eye.height
-        out[f"pd_ew_{channel}_ui"] = eye.width
-        choice = model.search({corner_name: pulse_files[channel]}, objective)
-        best = choice.own_best[corner_name][0]
-        for tap, count in zip(("pre", "main", "post", "cancel"), best):
-            out[f"own_{channel}_{tap}"] = count
-        out[f"own_{channel}_pd_eh_mv"] = 1e3 * choice.worst.height
-        out[f"own_{channel}_pd_ew_ui"] = choice.worst.width
-    stat = model.preset_statistical_eye(pulse_files["long"], stored["long"])
-    out["model_eh_long_1e6_mv"] = 1e3 * stat.height
-    out["model_ew_long_1e6_ui"] = stat.width
+    eye = model.preset_eye(model.on_grid(pulse_file), stored)
+    out["pd_eh_short_mv"] = 1e3 * eye.height
+    out["pd_ew_short_ui"] = eye.width
+    choice = model.search({corner_name: pulse_file}, "height")
+    best = choice.own_best[corner_name][0]
+    for tap, count in zip(("pre", "main", "post", "cancel"), best):
+        out[f"own_short_{tap}"] = count
+    out["own_short_pd_eh_mv"] = 1e3 * choice.worst.height
+    out["own_short_pd_ew_ui"] = choice.worst.width
     return out
-
-
-def corner_codes(workdir, env):
-    codes = calfront.corner_codes(workdir, env["corner"], env["header"], [env["netlist"]], env["vdd"])
-    if not codes.get("done") or codes.get("fail"):
-        raise BenchError(f"calibration ended with done {codes.get('done')} and fail {codes.get('fail')}")
-    return {"pu": int(codes["pu"]), "pd": int(codes["pd"])}
 
 
 def blocks(env):
@@ -462,7 +486,8 @@ def blocks(env):
 
     # codes, as the calibration logic finds them on the replica sweep
     with parts.part("codes"):
-        codes = corner_codes(workdir / "cal", env)
+        codes = trimcodes.calibrated_codes(workdir / "cal", corner_name, env["header"], [env["netlist"]],
+                                           env["vdd"])
     out["trim_pu"], out["trim_pd"] = codes["pu"], codes["pd"]
 
     # stored presets, selects from the register block and segment map
@@ -478,12 +503,12 @@ def blocks(env):
             for tap, count in zip(("pre", "main", "post", "cancel"), stored[which]):
                 out[f"preset_{which}_{tap}"] = count
 
-    header, netlists, vdd = pulses.corner_inputs(workdir, corner_name, env["header"], env["netlist"],
-                                                 env["vdd"])
+    header, netlists, vdd = runs.corner_inputs(workdir, corner_name, pulses.CELLS, env["header"],
+                                               env["netlist"], env["vdd"])
     sent = eye_pattern()
 
-    def pulse_run(channel):
-        return lambda: pulses.simulate(workdir, corner_name, codes, channel, header, netlists, vdd)
+    def pulses_short():
+        return pulses.simulate(workdir, corner_name, codes, "short", header, netlists, vdd)
 
     def static():
         # rout and sdd22 with the tap lines held
@@ -516,19 +541,17 @@ def blocks(env):
 
     # The decks do not depend on each other. The eye, the longest, goes first; the second
     # worker takes the others in turn when the machine has room for a second deck.
-    done = parts.side_by_side([("eye", eye), ("pulses_long", pulse_run("long")),
-                               ("pulses_short", pulse_run("short")), ("static", static), ("swing", swing)],
-                              workers=2, side_gb=memory.DRIVER_GB, priority=memory.DRIVER_SIDE)
-    pulse_files = {channel: done[f"pulses_{channel}"] for channel in ("short", "long")}
-    for channel, path in pulse_files.items():
-        out[f"main_peak_{channel}_mv"] = 1e3 * pulses.main_peak(path)
+    done = parts.side_by_side([("eye", eye), ("pulses_short", pulses_short), ("static", static),
+                               ("swing", swing)],
+                              workers=2, side_gb=memory.DRIVER_GB, priority=memory.DRIVER_PRIORITY)
+    out["main_peak_short_mv"] = 1e3 * pulses.main_peak(done["pulses_short"])
     out.update(done["static"])
     out.update(done["swing"])
     with parts.part("model"):
-        # model with the stored presets, and this corner's own best for information
-        out.update(model_figures(pulse_files, stored, corner_name))
-        out.update(eye_figures(*done["eye"], sent, pulse_files["short"], stored["short"]))
+        # model with the stored short preset, and this corner's own best for information
+        out.update(model_figures(done["pulses_short"], stored["short"], corner_name))
+        out.update(eye_figures(*done["eye"], sent, done["pulses_short"], stored["short"]))
 
-    out.update(parts.cpu_figures(spent, ("codes", "selects", "pulses_short", "pulses_long", "model", "static",
-                                          "swing", "eye")))
+    out.update(parts.cpu_figures(spent, ("codes", "selects", "pulses_short", "model", "static", "swing",
+                                          "eye")))
     return out

@@ -1,8 +1,7 @@
-"""Calibration front end: replica sweeps for the corner benches and the transistor loop `cal`."""
+"""Calibration loop `cal` on transistors, with its leg rout, offset, trace and mismatch runs."""
 
 import argparse
 import os
-import re
 import resource
 import subprocess
 import sys
@@ -11,18 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import kit, parts, ports
+from voltlaunch import kit, memory, ports, runs, trimcodes
+from voltlaunch.trimcodes import (BITS, CELLS, REFERENCE_OHM, CalError, check_log, code_bits, deck_head,
+                                  front_instance, rail, read_table, run_ngspice)
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("seg_out", "cal_sw", "rep_wire", "vref_div", "cmp_sa")
-LEVEL = ROOT / "spice" / "levels" / "cal_front.spice"
 LOOP_SOURCES = (ROOT / "tb" / "cal_loop.sv", ROOT / "rtl" / "tx_cal.sv")
 WORKDIR = ROOT / "build" / "calfront"
 
-CODES = ports.CODES
-BITS = ports.TRIM_BITS
 SEGMENTS = ports.SEGMENTS
-REFERENCE_OHM = 1200.0
 OUT_OF_RANGE_OHM = 600.0
 TARGET_OHM = 50.0
 
@@ -37,214 +33,6 @@ SOURCE_OHM = 50
 START_CLOCKS = (6, 14)
 LOOP_CLOCKS = 1100
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
-LOG_ERRORS = re.compile(r"error|fatal|singular|too small|no convergence|aborted|unknown subckt|"
-                        r"not found|no such vector|cannot|undefined", re.IGNORECASE)
-
-
-class CalError(RuntimeError):
-    pass
-
-
-# decks and ngspice
-
-def cell_paths():
-    return [ROOT / "spice" / f"{cell}.spice" for cell in CELLS]
-
-
-def deck_head(title, header, netlists, extra=()):
-    paths = [Path(header), *map(Path, netlists), *map(Path, extra), LEVEL]
-    for path in paths:
-        if not path.is_file():
-            raise CalError(f"missing deck input {path}")
-    return [f"* {title}"] + [f".include {path.resolve()}" for path in paths] + [""]
-
-
-def run_ngspice(deck, text, timeout=3600):
-    """Writes and runs one deck in its folder; returns the log, refusing any error line."""
-    deck = Path(deck)
-    deck.parent.mkdir(parents=True, exist_ok=True)
-    deck.write_text(text)
-    (deck.parent / ".spiceinit").write_text(SPICEINIT)
-    log = deck.with_suffix(".log")
-    try:
-        code = parts.run_child(["ngspice", "-b", deck.name], deck.parent, log, timeout)
-    except FileNotFoundError as error:
-        raise CalError("ngspice not found") from error
-    output = log.read_text(errors="replace")
-    if code != 0:
-        raise CalError(f"ngspice exited with {code}, see {log}")
-    check_log(output, log)
-    return output
-
-
-def check_log(text, where="ngspice log"):
-    for line in text.splitlines():
-        if LOG_ERRORS.search(line):
-            raise CalError(f"ngspice reported '{line.strip()}' in {where}")
-
-
-def read_table(path, columns):
-    """Rows of a wrdata file written with wr_singlescale and wr_vecnames, scale first."""
-    path = Path(path)
-    if not path.is_file():
-        raise CalError(f"missing simulation output {path}")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines:
-        raise CalError(f"{path} is empty")
-    header = lines[0].split()
-    if len(header) != columns:
-        raise CalError(f"{path}: header {header} has {len(header)} columns, need {columns}")
-    rows = []
-    for line in lines[1:]:
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError as error:
-            raise CalError(f"{path}: unparsed line {line!r}") from error
-        if len(values) != columns or not all(np.isfinite(values)):
-            raise CalError(f"{path}: bad line {line!r}")
-        rows.append(values)
-    if not rows:
-        raise CalError(f"{path} holds no rows")
-    return np.array(rows)
-
-
-def rail(node, high, vdd):
-    return f"r{node} {node} {'vdd' if high else '0'} 1k"
-
-
-def code_bits(code):
-    if not 0 <= code < CODES:
-        raise CalError(f"trim code {code} outside 0 to {CODES - 1}")
-    return [(code >> bit) & 1 for bit in range(BITS)]
-
-
-# replica sweeps
-
-def front_instance():
-    return ("xcal zq cmp_clk q valid pgr ngr zq_en zq_enb tap_sel tap_selb "
-            + " ".join(f"pub{bit}" for bit in range(BITS)) + " "
-            + " ".join(f"pd{bit}" for bit in range(BITS)) + " vdd 0 cal_front")
-
-
-def swept_bit(node, bit, vdd, invert):
-    """A trim line following bit `bit` of the swept code source, through 1 kohm."""
-    value = (f"(floor((v(code) + 0.25)/{2 ** bit}) - 2*floor((v(code) + 0.25)/{2 ** (bit + 1)}))")
-    if invert:
-        value = f"(1 - {value})"
-    return [f"b{node} {node}_src 0 v = {vdd:g}*{value}", f"r{node} {node}_src {node} 1k"]
-
-
-def sweep_deck(step, header, netlists, vdd, pu=None):
-    title = f"voltlaunch replica sweep, {'pull-up' if step == 1 else 'pull-down'} step"
-    lines = deck_head(title, header, netlists)
-    lines += [
-        f"vsupply vdd 0 {vdd:g}",
-        front_instance(),
-        f"rref zq 0 {REFERENCE_OHM:g}",
-        "",
-        "* step controls, the strobe low so that cmp_sa rests in reset",
-        rail("cmp_clk", 0, vdd),
-        rail("pgr", 0, vdd),
-        rail("ngr", step == 2, vdd),
-        rail("zq_en", step == 1, vdd),
-        rail("zq_enb", step == 2, vdd),
-        rail("tap_sel", step == 2, vdd),
-        rail("tap_selb", step == 1, vdd),
-        "",
-        "* trim lines, the swept side following the code source",
-        "vcode code 0 0",
-    ]
-    for bit in range(BITS):
-        if step == 1:
-            lines += swept_bit(f"pub{bit}", bit, vdd, invert=True)
-            lines.append(rail(f"pd{bit}", 0, vdd))
-        else:
-            lines.append(rail(f"pub{bit}", not code_bits(pu)[bit], vdd))
-            lines += swept_bit(f"pd{bit}", bit, vdd, invert=False)
-    # KLU takes a few percent off the sweep. noopiter would halve it at ff, where every point
-    # falls back on gmin stepping, but it also skips the warm start from the previous point,
-    # which converges at almost every point at tt, and made the tt sweep three times slower.
-    lines += [
-        "",
-        ".option klu",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=10",
-        f"dc vcode 0 {CODES - 1} 1",
-        "rusage all",
-        "wrdata sweep.txt v(code) v(xcal.inp) v(xcal.inn) v(xcal.node)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
-
-
-def decisions_from_table(table):
-    """cmp_q of an ideal comparator at each code: 1 when the sensed node is above the tap."""
-    if table.shape[1] != 5:
-        raise CalError(f"sweep table has {table.shape[1]} columns, need 5")
-    codes = np.rint(table[:, 1]).astype(int)
-    if len(codes) != CODES or not np.array_equal(codes, np.arange(CODES)):
-        raise CalError(f"sweep covers {len(codes)} points, not codes 0 to {CODES - 1} in order")
-    if np.any(np.abs(table[:, 1] - codes) > 1e-3):
-        raise CalError("sweep points are not on whole codes")
-    return [bool(value) for value in table[:, 2] > table[:, 3]]
-
-
-def run_sweep(workdir, step, header, netlists, vdd, pu=None):
-    folder = Path(workdir) / f"sweep_step{step}"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.txt").unlink(missing_ok=True)
-    run_ngspice(folder / "sweep.sp", sweep_deck(step, header, netlists, vdd, pu))
-    return read_table(folder / "sweep.txt", 5)
-
-
-def pullup_decisions(workdir, header, netlists, vdd):
-    return decisions_from_table(run_sweep(workdir, 1, header, netlists, vdd))
-
-
-def pulldown_decisions(workdir, header, netlists, vdd, pu):
-    code_bits(pu)
-    return decisions_from_table(run_sweep(workdir, 2, header, netlists, vdd, pu))
-
-
-def corner_inputs(workdir, corner, header=None, netlists=None, vdd=None):
-    """The corner header, cell netlists and supply, built from the kit where not given."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    if header is None:
-        header = workdir / f"{corner}.hdr.spice"
-        header.write_text(kit.corner_header(corner))
-    if netlists is None:
-        netlists = cell_paths()
-    if vdd is None:
-        known = {**kit.CORNERS, **kit.CROSSINGS}
-        if corner not in known:
-            raise CalError(f"unknown corner {corner}")
-        vdd = known[corner].vdd
-    return Path(header), [Path(path) for path in netlists], float(vdd)
-
-
-def corner_codes(workdir, corner, header=None, netlists=None, vdd=None):
-    """Trim codes as the chip finds them: replica sweeps at the corner, then tx_cal in Icarus."""
-    from voltlaunch import logicsim
-    header, netlists, vdd = corner_inputs(workdir, corner, header, netlists, vdd)
-    workdir = Path(workdir)
-    up = pullup_decisions(workdir, header, netlists, vdd)
-    first = logicsim.calibrate(up, None, workdir / "logic_step1")
-    if first["fail"]:
-        return {"pu": first["pu"], "pd": first["pd"], "done": first["done"], "fail": 1}
-    down = pulldown_decisions(workdir, header, netlists, vdd, first["pu"])
-    both = logicsim.calibrate(up, down, workdir / "logic_step2")
-    if both["pu"] != first["pu"]:
-        raise CalError(f"pull-up code moved from {first['pu']} to {both['pu']} between the two runs")
-    return {"pu": both["pu"], "pd": both["pd"], "done": both["done"], "fail": both["fail"]}
-
-
 # transistor loop
 
 LOOP_INPUTS = ("rst_n", "ck", "start", "q_buf", "valid_buf")
@@ -254,7 +42,6 @@ LOOP_OUTPUTS = (("cmp_clk", "pgr", "ngr", "zq_en", "zq_enb", "tap_sel", "tap_sel
                 + ("cal_busy", "cal_done", "cal_fail"))
 LOOP_VECTORS = (("cal_busy", "cal_done", "cal_fail", "cmp_clk", "valid", "q", "xcal.inp", "xcal.inn")
                 + tuple(f"pub{bit}" for bit in range(BITS)) + tuple(f"pd{bit}" for bit in range(BITS)))
-TIME_REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!")
 
 
 def compile_loop(workdir):
@@ -373,17 +160,9 @@ def run_loop(env, reference_ohm, vvp, stdcells, tag):
     folder = Path(env["dir"]) / tag
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop.txt").unlink(missing_ok=True)
-    text = loop_deck(env, reference_ohm, vvp, stdcells)
-    deck = folder / "loop.sp"
-    deck.write_text(text)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    log = folder / "loop.log"
-    code = parts.run_child(["ngspice", "-b", deck.name], folder, log, 3600)
-    output = log.read_text(errors="replace")
-    if code != 0:
-        raise CalError(f"ngspice exited with {code}, see {log}")
-    reversals = len(TIME_REVERSAL.findall(output))
-    check_log(TIME_REVERSAL.sub("", output), log)
+    output = trimcodes.simulate(folder / "loop.sp", loop_deck(env, reference_ohm, vvp, stdcells), memory.CAL_GB)
+    reversals = len(runs.TIME_REVERSAL.findall(output))
+    check_log(runs.TIME_REVERSAL.sub("", output), folder / "loop.log")
     table = read_table(folder / "loop.txt", 1 + len(LOOP_VECTORS))
     out = loop_result(table, env["vdd"])
     out["reversals"] = reversals
@@ -481,7 +260,7 @@ def leg_rout(env, pu, pd, tag="rout"):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("pullup.txt", "pulldown.txt"):
         (folder / name).unlink(missing_ok=True)
-    run_ngspice(folder / "rout.sp", rout_deck(env, pu, pd))
+    run_ngspice(folder / "rout.sp", rout_deck(env, pu, pd), memory.CAL_GB)
     levels = [env["vdd"] / 2 + offset for offset in LEVEL_OFFSETS]
     out = {}
     for side, name in (("pu", "pullup.txt"), ("pd", "pulldown.txt")):
@@ -546,7 +325,7 @@ def sample_header(corner, seed):
 
 def local_env(corner, workdir, netlists=None):
     """The bench environment outside the sign-off command, from the kit and the project's cells."""
-    header, netlists, vdd = corner_inputs(workdir, corner, None, netlists, None)
+    header, netlists, vdd = runs.corner_inputs(workdir, corner, CELLS, None, netlists, None)
     return {"dir": Path(workdir), "header": header, "netlists": netlists, "corner": corner, "vdd": vdd,
             "stdcells": kit.standard_cells()}
 
@@ -744,16 +523,13 @@ def main(argv=None):
                            + " ".join(args.corners))
         elif args.command == "cal":
             if os.environ.get("SIGNOFF_DIR"):
-                from voltlaunch import corner
-                env = corner.environment()
+                env = runs.environment()
             else:
                 env = local_env(args.corner, Path(args.workdir or WORKDIR / f"cal_{args.corner}"))
-            from voltlaunch import memory
-            with memory.booking(memory.CAL_GB, wait=False):
-                print_figures(cal(env))
+            print_figures(cal(env))
         else:
             workdir = Path(args.workdir or WORKDIR / f"codes_{args.corner}")
-            print_figures(corner_codes(workdir, args.corner))
+            print_figures(trimcodes.corner_codes(workdir, args.corner))
     except (CalError, kit.KitError, OSError, subprocess.TimeoutExpired, RuntimeError) as error:
         print(f"calfront {args.command} failed: {error}", file=sys.stderr)
         return 1

@@ -1,9 +1,6 @@
 """Corner benches of the lane, run by the sign-off command at each corner."""
 
 import argparse
-import os
-import re
-import resource
 import subprocess
 import sys
 import time
@@ -11,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import channels, kit, measure, memory, parts, phases, ports, prbs
+from voltlaunch import (blocks, channels, kit, logicsim, measure, memory, model, parts, phases, ports, prbs,
+                        pulses, runs, trimcodes)
+from voltlaunch.runs import BenchError, run
 
 ROOT = Path(__file__).resolve().parent.parent
 UI_NS = phases.UI_NS
@@ -26,70 +25,6 @@ PHASE_STEPS = 16
 EYE_FIRST_BIT = 8
 LEVELS = ("mux16to8", "mux8to4", "mux4to2", "ffe_taps", "drv_out", "tx_lane")
 PROBES = ("d0", "xlane.d8_0", "xlane.d4_0", "xlane.e")
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise BenchError("not run by the sign-off command: " + ", ".join(missing) + " unset")
-    return {
-        "dir": Path(os.environ["SIGNOFF_DIR"]),
-        "header": Path(os.environ["SIGNOFF_HEADER"]),
-        "netlist": Path(os.environ["SIGNOFF_NETLIST"]),
-        "corner": os.environ["SIGNOFF_CORNER"],
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "stdcells": kit.standard_cells(),
-    }
-
-
-def run(command, cwd, log, timeout):
-    code = parts.run_child(command, cwd, log, timeout)
-    text = Path(log).read_text(errors="replace")
-    if code != 0:
-        raise BenchError(f"{command[0]} exited {code}, see {log}")
-    return text
-
-
-# Tolerances of every transient deck on transistors (the lane, pulse, swing and eye decks).
-# Device bypass skips a transistor whose terminal voltages and currents moved by less than
-# the tolerances since its last evaluation, which most of the 48 segments' static select and
-# trim devices do at every step; reltol 2e-3 (default 1e-3), abstol 0.1 nA and vntol 10 uV
-# cut the rejected steps. On the first 40 ns of the lane at tt they took the analysis from
-# 453 s to 290 s, and moved the far-end waveform by at most 5.5 mV (doc/run_cost.md).
-TRANSIENT_OPTIONS = ".option bypass=1 reltol=2e-3 abstol=1e-10 vntol=1e-5"
-
-# The kit's own ngspice start-up settings. Without ng_nomodcheck the lane netlist
-# took minutes to load.
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
-
-
-# When ngspice rejects a time step that spans a clock edge it has already passed to
-# Icarus, the d_cosim shim cannot step back. It reports a time reversal of a few ps and
-# goes on. We count these and print the count; every bit that the 32:16 stage sends is
-# checked at the near and the far end, so a reversal that upset the data shows there.
-TIME_REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!")
-
-
-def ngspice(deck, workdir, timeout=3600):
-    """Runs a deck; returns its log and the number of d_cosim time reversals."""
-    (workdir / ".spiceinit").write_text(SPICEINIT)
-    log = workdir / (deck.stem + ".log")
-    text = run(["ngspice", "-b", deck.name], workdir, log, timeout)
-    return text, check_log(text, log)
-
-
-def check_log(text, log="ngspice log"):
-    reversals = len(TIME_REVERSAL.findall(text))
-    rest = TIME_REVERSAL.sub("", text)
-    for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "no such vector"):
-        if marker in rest:
-            raise BenchError(f"ngspice reported '{marker}' in {log}")
-    return reversals
 
 
 # codes and selects as the logic finds them
@@ -113,17 +48,7 @@ def trim_lines(codes):
     return lines
 
 
-def calibrated_codes(env, workdir):
-    """Replica sweep at the corner, then the calibration RTL in Icarus against it."""
-    from voltlaunch import calfront
-    codes = calfront.corner_codes(workdir, env["corner"], env["header"], [env["netlist"]], env["vdd"])
-    if codes["fail"] or not codes["done"]:
-        raise BenchError(f"calibration on the replica sweep ended with cal_fail, codes {codes}")
-    return codes
-
-
 def stored_selects(which, workdir):
-    from voltlaunch import logicsim
     selects = logicsim.preset_selects(which, workdir)
     if not selects["sum_ok"]:
         raise BenchError(f"stored {which} preset {selects['counts']} does not use 24 segments")
@@ -192,7 +117,7 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
     # tightens the step of the whole analog netlist for the sake of the bridges.
     lines += [
         ".option klu",
-        TRANSIENT_OPTIONS,
+        runs.TRANSIENT_OPTIONS,
         ".save " + " ".join(vectors),
         ".control",
         "set num_threads=1",
@@ -283,11 +208,14 @@ def figures(env, waves, sent, stop_ns, shift_ns=None):
     out["eye_bits"] = eye.bits
     out["eye"] = eye
 
-    # common mode, energy
+    # common mode, P/N skew, energy
     bits_in_window = int((last_ns - t_pad) / UI_NS) - 2
     window = (t_pad + 2 * UI_NS, t_pad + (2 + bits_in_window) * UI_NS)
     common = (waves["v(padp)"] + waves["v(padn)"]) / 2
     out["cm_noise_mv"] = measure.ac_rms(time_ns, common, *window) * 1e3
+    skews = measure.pn_skews(time_ns, waves["v(padp)"], waves["v(padn)"], *window, UI_NS)
+    out["pn_skew_ps"] = 1e3 * measure.largest_magnitude(skews)
+    out["pn_skew_transitions"] = len(skews)
     energy = measure.energy_per_bit(waves["time"], waves["i(vlane)"], vdd,
                                     window[0] * 1e-9, window[1] * 1e-9, bits_in_window)
     out["energy_pj_per_bit"] = energy * 1e12
@@ -296,14 +224,14 @@ def figures(env, waves, sent, stop_ns, shift_ns=None):
 
 def compile_rtl(workdir):
     vvp = workdir / "lane_source.vvp"
-    run(["iverilog", "-g2012", "-s", "lane_source", "-o", str(vvp), str(ROOT / "rtl" / "tx_ser32.sv"),
-         str(ROOT / "tb" / "lane_source.sv")], workdir, workdir / "iverilog.log", 300)
+    sources = [ROOT / "rtl" / "tx_prbs.sv", ROOT / "rtl" / "tx_ser32.sv", ROOT / "tb" / "lane_source.sv"]
+    run(["iverilog", "-g2012", "-s", "lane_source", "-o", str(vvp), *map(str, sources)], workdir,
+        workdir / "iverilog.log", 300)
     return vvp
 
 
 def model_agreement(pulse_path, counts, sent, transistor_eye):
     """Model eye of the bits the transistors folded, and its error against them in percent."""
-    from voltlaunch import model
     agreement = model.compare(pulse_path, counts, sent, transistor_eye, first=EYE_FIRST_BIT)
     return {
         "model_eye_height_mv": agreement.model.height * 1e3,
@@ -313,14 +241,32 @@ def model_agreement(pulse_path, counts, sent, transistor_eye):
     }
 
 
+def long_model(pulse_path, stored, corner_name):
+    """Long-channel model eye with the stored preset, its estimate at 1e-6, and this corner's own
+    best preset for information."""
+    out = {"main_peak_long_mv": 1e3 * pulses.main_peak(pulse_path)}
+    eye = model.preset_eye(model.on_grid(pulse_path), stored)
+    out["pd_eh_long_mv"] = 1e3 * eye.height
+    out["pd_ew_long_ui"] = eye.width
+    choice = model.search({corner_name: pulse_path}, "width")
+    best = choice.own_best[corner_name][0]
+    for tap, count in zip(("pre", "main", "post", "cancel"), best):
+        out[f"own_long_{tap}"] = count
+    out["own_long_pd_eh_mv"] = 1e3 * choice.worst.height
+    out["own_long_pd_ew_ui"] = choice.worst.width
+    stat = model.preset_statistical_eye(pulse_path, stored)
+    out["model_eh_long_1e6_mv"] = 1e3 * stat.height
+    out["model_ew_long_1e6_ui"] = stat.width
+    return out
+
+
 def lane_long(env, shift_ns=None):
-    from voltlaunch import pulses
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     spent = parts.snapshot()
 
     with parts.part("codes"):
-        codes = calibrated_codes(env, workdir)
+        codes = trimcodes.calibrated_codes(workdir, env["corner"], env["header"], [env["netlist"]], env["vdd"])
         selects = stored_selects("long", workdir)
     channel_path = channels.build("long", workdir)
     vvp = compile_rtl(workdir)
@@ -330,22 +276,23 @@ def lane_long(env, shift_ns=None):
         text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns)
         deck = workdir / "lane_long.sp"
         deck.write_text(text)
-        _, reversals = ngspice(deck, workdir)
+        _, reversals = runs.ngspice(deck, workdir, memory.LANE_GB, memory.LANE_PRIORITY)
         return measure.read_wrdata(workdir / "lane.txt", vectors), reversals
 
     def pulses_long():
         return pulses.simulate(workdir, env["corner"], codes, "long", env["header"], [env["netlist"]],
-                               env["vdd"])
+                               env["vdd"], priority=memory.LANE_PRIORITY)
 
     # the pulse deck runs beside the lane when the machine has room for it
     done = parts.side_by_side([("lane", lane), ("pulses_long", pulses_long)], workers=2,
-                              side_gb=memory.DRIVER_GB, priority=memory.LANE_SIDE)
+                              side_gb=memory.DRIVER_GB, priority=memory.LANE_PRIORITY)
     waves, reversals = done["lane"]
 
     with parts.part("figures"):
         sent = prbs.prbs7(SENT_BITS)
         out = figures(env, waves, sent, stop_ns, shift_ns)
         out.update(model_agreement(done["pulses_long"], selects["counts"], sent, out.pop("eye")))
+        out.update(long_model(done["pulses_long"], model.Preset(*selects["counts"]), env["corner"]))
     out.update(parts.cpu_figures(spent, ("codes", "pulses_long", "lane", "figures")))
     pre, main, post, cancel = selects["counts"]
     out.update({
@@ -360,23 +307,7 @@ def lane_long(env, shift_ns=None):
     return out
 
 
-def blocks(env):
-    from voltlaunch import blocks as driver_bench
-    return driver_bench.blocks(env)
-
-
-BENCHES = {"lane_long": lane_long, "blocks": blocks}
-MAIN_GB = {"lane_long": memory.LANE_GB, "blocks": memory.DRIVER_GB}
-
-
-def usage(started):
-    """CPU seconds of the bench and its simulators, and the largest child's resident memory."""
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    return {
-        "cpu_seconds": children.ru_utime + children.ru_stime + time.process_time() - started,
-        "peak_memory_mb": max(children.ru_maxrss, own.ru_maxrss) / 1024,
-    }
+BENCHES = {"lane_long": lane_long, "blocks": blocks.blocks}
 
 
 def main(argv=None):
@@ -385,14 +316,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     started = time.process_time()
     try:
-        env = environment()
-        with memory.booking(MAIN_GB[args.bench], wait=False):
-            out = BENCHES[args.bench](env)
+        out = BENCHES[args.bench](runs.environment())
     except (BenchError, kit.KitError, memory.LedgerError, RuntimeError, ValueError, KeyError, OSError,
             subprocess.TimeoutExpired, StopIteration) as error:
         print(f"bench {args.bench} failed: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
-    out.update(usage(started))
+    out.update(runs.usage(started))
     for name, value in out.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0

@@ -458,3 +458,77 @@ def crossings(t, v, level):
     index = np.flatnonzero(up | down)
     frac = -s[index] / (s[index + 1] - s[index])
     return t[index] + frac * (t[index + 1] - t[index]), np.where(up[index], 1, -1)
+
+
+# P/N skew at the pads
+
+def leg_transitions(t, v, mid, hysteresis):
+    """Times and senses of the leg's transitions through mid.
+
+    A transition is the last crossing of mid before the leg passes mid + hysteresis coming
+    from below mid - hysteresis, or the other way round, so a glitch that does not reach the
+    far band is no transition."""
+    times, senses = crossings(t, v, mid)
+    zone = np.where(v > mid + hysteresis, 1, np.where(v < mid - hysteresis, -1, 0))
+    banded = np.flatnonzero(zone)
+    changes = banded[1:][zone[banded[1:]] != zone[banded[:-1]]]
+    found_times, found_senses = [], []
+    for index in changes:
+        sense = zone[index]
+        before = np.flatnonzero((times <= t[index]) & (senses == sense))
+        found_times.append(times[before[-1]])
+        found_senses.append(sense)
+    return np.array(found_times), np.array(found_senses, dtype=int)
+
+
+def _paired(times, senses, other_times, other_senses, t_start, t_stop, half_ui, name):
+    """For each transition in the interval, the one transition of the other leg in the opposite
+    direction less than half a UI away."""
+    partners = []
+    for time, sense in zip(times, senses):
+        if not t_start <= time <= t_stop:
+            continue
+        near = np.flatnonzero((np.abs(other_times - time) < half_ui) & (other_senses == -sense))
+        if len(near) != 1:
+            raise ValueError(f"{name} transition at {time:g} has {len(near)} transitions of the other leg "
+                             "in the other direction within half a UI")
+        partners.append((time, other_times[near[0]]))
+    return partners
+
+
+def pn_skews(t, v_p, v_n, t_start, t_stop, ui, hysteresis=0.2, min_pairs=8):
+    """t_P - t_N at every transition in the interval, in the unit of t.
+
+    Each leg is read at its own mid level, halfway between its lowest and highest value in the
+    interval, with a band of hysteresis times its half swing either side (leg_transitions). A
+    transition of P pairs with the one transition of N in the other direction less than half a
+    UI away, and every transition of either leg in the interval must find its pair."""
+    t, v_p = _waveform(t, v_p, "v_p")
+    _, v_n = _waveform(t, v_n, "v_n")
+    ui = _positive(ui, "ui")
+    hysteresis = _positive(hysteresis, "hysteresis")
+    if hysteresis >= 1:
+        raise ValueError(f"hysteresis {hysteresis:g} must be a fraction of the half swing")
+    t_start, t_stop = _interval(t, t_start, t_stop)
+    found = []
+    for name, v in (("v_p", v_p), ("v_n", v_n)):
+        _, values = _clipped(t, v, t_start, t_stop)
+        half = (values.max() - values.min()) / 2
+        if half <= 0:
+            raise ValueError(f"{name} does not move in the interval")
+        found.append(leg_transitions(t, v, values.min() + half, hysteresis * half))
+    (p_times, p_senses), (n_times, n_senses) = found
+    pairs = _paired(p_times, p_senses, n_times, n_senses, t_start, t_stop, ui / 2, "v_p")
+    backward = _paired(n_times, n_senses, p_times, p_senses, t_start, t_stop, ui / 2, "v_n")
+    if len(pairs) < min_pairs or len(backward) < min_pairs:
+        raise ValueError(f"{len(pairs)} and {len(backward)} transitions of the legs in the interval, "
+                         f"need {min_pairs}")
+    return np.array([p_time - n_time for p_time, n_time in pairs])
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign; the first of equals."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("need a non-empty sequence of finite values")
+    return float(values[int(np.argmax(np.abs(values)))])

@@ -2,15 +2,17 @@
 
 A schematic deck of the driver holds 2.2 GB and the whole lane 2.9 GB from the moment it
 is parsed, because every kit transistor carries its own model cards. The sign-off command
-starts nine benches at once, and a bench may start a second deck beside its first. So each
-bench books the memory of its main run when it starts, and a deck run beside it waits until
-the bookings of every bench on the machine leave room for it:
+starts nine benches at once and a bench may run two decks at a time, so six lane decks and
+three driver decks could ask for 24 GB together. Every deck therefore books its own size for
+as long as it runs, and waits until the bookings of every bench on the machine leave room:
 
     booked + wanted <= total memory - RESERVE_GB
 
 A booking is a file in a folder shared by all benches (one file a booking, named by the
 booking process), read under a file lock. The booking of a process that has ended no longer
-counts, so a bench killed by the sign-off command frees its memory.
+counts, so a bench killed by the sign-off command frees its memory. A bench holds a booking
+only while its deck runs and never asks for a second one meanwhile, so no two benches can
+wait on each other.
 """
 
 import fcntl
@@ -20,23 +22,22 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-# The reserve leaves room for one second deck beside nine main decks, and for the benches
-# that the sign-off command starts late, after its first jobs end (ten benches on nine jobs):
-# with 1.5 GB, two calibration benches that started after two second decks took the free
-# memory down to 1.6 GB (doc/run_cost.md).
+# With 1.5 GB kept free, two calibration benches that started late, after two second decks
+# had been admitted, took the machine's free memory down to 1.6 GB (doc/run_cost.md).
 RESERVE_GB = 2.5
 POLL_S = 2.0
 MAX_POLLS = 3600
 
-# booked sizes, from the peak memory that each deck printed (README, run cost)
+# booked sizes, from the peak memory that each deck printed (README, run cost); the replica
+# sweeps hold about 120 MB and book nothing
 LANE_GB = 2.9
 DRIVER_GB = 2.3
 CAL_GB = 0.9
 
-# priorities of second decks, the most urgent first: a lane's pulse deck, whose bench has
-# the longest run of all beside it, then the decks of the driver bench
-LANE_SIDE = 0
-DRIVER_SIDE = 1
+# priorities of waiting decks, the most urgent first: the decks of a lane bench, whose whole-lane
+# transient is the longest run of all, then those of the driver and calibration benches
+LANE_PRIORITY = 0
+DRIVER_PRIORITY = 1
 
 _serial = 0
 
@@ -140,18 +141,18 @@ def waiting_ahead(folder, priority, own=None, is_alive=alive):
     return False
 
 
-def _admit(folder, wanted_gb, wait, limit, poll_s, max_polls, still_needed, priority):
-    """Path of the booking once admitted, or None when it is no longer needed."""
+def _admit(folder, wanted_gb, limit, poll_s, max_polls, still_needed, priority, keep=True):
+    """Path of the booking once admitted (None without keep), or False when it is no longer needed."""
     name = _name()
     waiting = folder / f"{name}.wait"
     try:
         for _ in range(max_polls):
             if still_needed is not None and not still_needed():
-                return None
+                return False
             with _locked(folder):
-                if not wait or (fits(booked(folder), wanted_gb, limit)
-                                and not waiting_ahead(folder, priority, waiting.name)):
-                    return _write(folder / f"{name}.gb", f"{wanted_gb}\n")
+                if (fits(booked(folder), wanted_gb, limit)
+                        and not waiting_ahead(folder, priority, waiting.name)):
+                    return _write(folder / f"{name}.gb", f"{wanted_gb}\n") if keep else None
                 if not waiting.exists():
                     _write(waiting, f"{priority}\n")
             time.sleep(poll_s)
@@ -160,23 +161,37 @@ def _admit(folder, wanted_gb, wait, limit, poll_s, max_polls, still_needed, prio
     raise LedgerError(f"no room for {wanted_gb} GB after {max_polls} polls")
 
 
-@contextmanager
-def booking(wanted_gb, wait=True, folder=None, budget=None, poll_s=POLL_S, max_polls=MAX_POLLS,
-            still_needed=None, priority=1):
-    """Books wanted_gb for the block; with wait, first waits until it fits the budget.
-
-    The main run of a bench books without waiting: the sign-off command's job count already
-    allows for it. A waiting booking goes ahead only when no live booking with a more urgent
-    priority (a smaller number) waits as well. A waiting booking that is no longer needed
-    (still_needed() false) yields None. Waiting is bounded by a number of polls; running out
-    of them fails."""
-    folder = Path(folder) if folder else ledger_dir()
+def _limit(wanted_gb, budget):
     limit = budget_gb() if budget is None else budget
     if wanted_gb <= 0 or wanted_gb > limit:
         raise LedgerError(f"cannot book {wanted_gb} GB of a {limit:.1f} GB budget")
-    path = _admit(folder, wanted_gb, wait, limit, poll_s, max_polls, still_needed, priority)
+    return limit
+
+
+@contextmanager
+def booking(wanted_gb, folder=None, budget=None, poll_s=POLL_S, max_polls=MAX_POLLS,
+            still_needed=None, priority=DRIVER_PRIORITY):
+    """Books wanted_gb for the block once it fits the budget.
+
+    A waiting booking goes ahead only when no live booking with a more urgent priority (a
+    smaller number) waits as well. A waiting booking that is no longer needed (still_needed()
+    false) yields None. Waiting is bounded by a number of polls; running out of them fails."""
+    folder = Path(folder) if folder else ledger_dir()
+    limit = _limit(wanted_gb, budget)
+    path = _admit(folder, wanted_gb, limit, poll_s, max_polls, still_needed, priority)
     try:
-        yield path
+        yield path or None
     finally:
-        if path is not None:
+        if path:
             path.unlink(missing_ok=True)
+
+
+def room(wanted_gb, folder=None, budget=None, poll_s=POLL_S, max_polls=MAX_POLLS, still_needed=None,
+         priority=DRIVER_PRIORITY):
+    """Waits, as booking does, until wanted_gb would be admitted, and books nothing.
+
+    Returns True then, or False once still_needed() is false. A bench asks this before it
+    takes a deck for a second worker, and the deck books for itself when it starts."""
+    folder = Path(folder) if folder else ledger_dir()
+    limit = _limit(wanted_gb, budget)
+    return _admit(folder, wanted_gb, limit, poll_s, max_polls, still_needed, priority, keep=False) is not False

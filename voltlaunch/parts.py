@@ -2,9 +2,10 @@
 
 Every simulator run of a bench goes through run_child, which reaps the child with wait4 and
 adds its CPU seconds to the part that the calling thread is in. Parts that do not depend on
-each other run side by side: the first worker runs under the bench's own memory booking and
-never waits, and each further worker books memory for each part it takes (memory.booking),
-so a bench always makes progress and the machine never holds more decks than it has room for.
+each other run side by side. Each deck books its own memory when it starts (memory.booking),
+so the machine never holds more decks than it has room for. The first worker takes the parts
+in turn; a further worker takes a part only once the ledger has room for it (memory.room),
+and stops waiting when no part is left, so a full machine runs a bench's decks one by one.
 """
 
 import os
@@ -77,11 +78,10 @@ def run_child(command, cwd, log, timeout):
     return process.returncode
 
 
-def side_by_side(tasks, workers, side_gb, priority=memory.DRIVER_SIDE, booking=memory.booking):
+def side_by_side(tasks, workers, side_gb, priority=memory.DRIVER_PRIORITY, room=memory.room):
     """Runs named callables, longest first as listed; returns their results by name.
 
-    Worker 0 takes parts without booking; workers 1.. book side_gb for each part they take, at
-    the given priority (memory.booking).
+    Workers 1.. wait for room for side_gb at the given priority before each part they take.
     The first error of any part is raised once every worker has stopped."""
     queue = list(tasks)
     results, errors = {}, []
@@ -111,15 +111,12 @@ def side_by_side(tasks, workers, side_gb, priority=memory.DRIVER_SIDE, booking=m
 
     def side_worker():
         try:
-            while pending():
-                with booking(side_gb, still_needed=pending, priority=priority) as booked:
-                    if booked is None:
-                        return
-                    task = take()
-                    if task is None:
-                        return
-                    one(*task)
-        except BaseException as error:  # a booking that failed; raised again below
+            while pending() and room(side_gb, still_needed=pending, priority=priority):
+                task = take()
+                if task is None:
+                    return
+                one(*task)
+        except BaseException as error:  # a ledger that failed; raised again below
             with guard:
                 errors.append(error)
 

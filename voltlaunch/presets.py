@@ -4,9 +4,10 @@ import argparse
 import shlex
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from voltlaunch import model
+from voltlaunch import model, pulses, trimcodes
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff")
@@ -26,16 +27,11 @@ def simulate(workdir, corners):
     """Calibrated codes at each corner, then the tap pulses of both channels at those codes.
 
     The corners run side by side, one ngspice process each."""
-    from concurrent.futures import ThreadPoolExecutor
-
-    from voltlaunch import calfront, pulses
 
     def one(corner):
         folder = Path(workdir) / corner
         folder.mkdir(parents=True, exist_ok=True)
-        codes = calfront.corner_codes(folder, corner)
-        if codes.get("fail") or not codes.get("done", 1):
-            raise PresetError(f"calibration at {corner} did not settle: {codes}")
+        codes = trimcodes.calibrated_codes(folder, corner)
         return {channel: Path(pulses.simulate(folder, corner, codes, channel)) for channel in CHANNELS}
 
     with ThreadPoolExecutor(max_workers=len(corners)) as pool:

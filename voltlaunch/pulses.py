@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import channels, corner, kit, measure, model, phases, ports
+from voltlaunch import channels, kit, measure, memory, model, phases, ports, runs, trimcodes
 
 ROOT = Path(__file__).resolve().parent.parent
 UI_S = phases.UI_NS * 1e-9
@@ -36,34 +36,11 @@ MAX_STEP_PS = 25
 TRAN_STEP = "tran 10p {stop:.4f}n 0 {ceiling}p"
 
 
-class PulseError(corner.BenchError):
+class PulseError(runs.BenchError):
     pass
 
 
 # deck parts shared with the driver bench
-
-def corner_inputs(workdir, corner_name, header=None, netlists=None, vdd=None):
-    """Header path, leaf cell files and supply of a corner; the project's own files without a header."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    if header is None:
-        header = workdir / f"{corner_name}.hdr.spice"
-        header.write_text(kit.corner_header(corner_name))
-    if netlists is None:
-        netlists = [ROOT / "spice" / f"{cell}.spice" for cell in CELLS]
-    elif isinstance(netlists, (str, Path)):
-        netlists = [netlists]
-    if vdd is None:
-        known = {**kit.CORNERS, **kit.CROSSINGS}
-        if corner_name not in known:
-            raise kit.KitError(f"unknown corner {corner_name}")
-        vdd = known[corner_name].vdd
-    paths = [Path(header).resolve()] + [Path(path).resolve() for path in netlists]
-    for path in paths:
-        if not path.is_file():
-            raise FileNotFoundError(f"deck input missing: {path}")
-    return paths[0], paths[1:], float(vdd)
-
 
 def level_paths():
     return [LEVEL_DIR / f"{level}.spice" for level in LEVELS]
@@ -248,7 +225,7 @@ def head_lines(title, header, netlists, extra=()):
 
 def control_head(latched=False, transient=False):
     """Options and the start of the control block, latched for a deck whose latches start from
-    .ic, transient for a deck whose analysis is a transient (corner.TRANSIENT_OPTIONS).
+    .ic, transient for a deck whose analysis is a transient (runs.TRANSIENT_OPTIONS).
 
     The plain Newton start of an operating point that holds the latches by .ic ran out its 100
     iterations at tt, ss and ff on the pulse deck, and dynamic gmin stepping then starts again
@@ -257,7 +234,7 @@ def control_head(latched=False, transient=False):
     operating points and AC keep the default tolerances, since rout and return loss come from
     them."""
     options = [".option klu"] + ([".option noopiter"] if latched else [])
-    options += [corner.TRANSIENT_OPTIONS] if transient else []
+    options += [runs.TRANSIENT_OPTIONS] if transient else []
     return options + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "set numdgt=12"]
 
@@ -354,17 +331,20 @@ def main_peak(path):
     return float(np.max(taps["main"]))
 
 
-def simulate(workdir, corner_name, codes, channel, header=None, netlists=None, vdd=None):
-    """Tap pulses of one channel at one corner at the given trim codes; returns the pulse file."""
+def simulate(workdir, corner_name, codes, channel, header=None, netlists=None, vdd=None,
+             priority=memory.DRIVER_PRIORITY):
+    """Tap pulses of one channel at one corner at the given trim codes; returns the pulse file.
+
+    The deck waits in the memory ledger at the given priority."""
     if channel not in SPAN_UI:
         raise PulseError(f"unknown channel {channel!r}")
     workdir = Path(workdir).resolve() / f"pulses_{channel}"
-    header, netlists, vdd = corner_inputs(workdir, corner_name, header, netlists, vdd)
+    header, netlists, vdd = runs.corner_inputs(workdir, corner_name, CELLS, header, netlists, vdd)
     channel_path = channels.build(channel, workdir)
     text, runs, launch_s = pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes)
     deck = workdir / f"pulses_{channel}.sp"
     deck.write_text(text)
-    corner.ngspice(deck, workdir)
+    runs.ngspice(deck, workdir, memory.DRIVER_GB, priority)
 
     waves = {}
     for run in runs:
@@ -392,14 +372,11 @@ def main(argv=None):
         if (args.pu is None) != (args.pd is None):
             raise PulseError("give both codes or neither")
         if args.pu is None:
-            from voltlaunch import calfront
-            codes = calfront.corner_codes(workdir / "cal", args.corner)
-            if codes["fail"] or not codes["done"]:
-                raise PulseError(f"calibration ended with done {codes['done']} and fail {codes['fail']}")
+            codes = trimcodes.calibrated_codes(workdir / "cal", args.corner)
         else:
             codes = {"pu": args.pu, "pd": args.pd}
         path = simulate(workdir, args.corner, codes, args.channel)
-    except (PulseError, corner.BenchError, kit.KitError, ValueError, FileNotFoundError) as error:
+    except (runs.BenchError, kit.KitError, memory.LedgerError, ValueError, OSError) as error:
         print(f"pulses: {error}", file=sys.stderr)
         return 1
     print(f"pulses = {path}")

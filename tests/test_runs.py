@@ -1,0 +1,50 @@
+from contextlib import contextmanager
+
+import pytest
+
+from voltlaunch import runs
+
+REVERSAL = "Error: time reversal (5.195e-08->5.194490902e-08) in Icarus Shim VPI!"
+
+
+def test_time_reversals_are_counted_not_fatal():
+    text = f" Reference value :  5.19421e-08{REVERSAL}\n Reference value : 5.2e-08\n{REVERSAL}\n"
+    assert runs.check_log(text) == 2
+    assert runs.check_log("No. of Data Rows : 3206\n") == 0
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector xlane.ck1250",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-08",
+    "Error: time reversal in something else",
+    "simulation(s) aborted",
+])
+def test_other_errors_stop_the_bench(line):
+    with pytest.raises(runs.BenchError):
+        runs.check_log(f"{REVERSAL}\n{line}\n")
+
+
+def test_statistics_pass_the_log_check():
+    from tests.test_trimcodes import GMIN_AND_RUSAGE
+    assert runs.check_log(GMIN_AND_RUSAGE) == 0
+
+
+def test_every_deck_books_its_own_size_while_it_runs(tmp_path, monkeypatch):
+    events = []
+
+    @contextmanager
+    def booking(gb, priority):
+        events.append(("book", gb, priority))
+        yield tmp_path / "booked.gb"
+        events.append(("free", gb, priority))
+
+    def run_child(command, cwd, log, timeout):
+        events.append(("run", command[-1]))
+        log.write_text("No. of Data Rows : 3\n")
+        return 0
+
+    monkeypatch.setattr(runs.memory, "booking", booking)
+    monkeypatch.setattr(runs.parts, "run_child", run_child)
+    deck = tmp_path / "lane_long.sp"
+    assert runs.ngspice(deck, tmp_path, 2.9, 0) == ("No. of Data Rows : 3\n", 0)
+    assert events == [("book", 2.9, 0), ("run", "lane_long.sp"), ("free", 2.9, 0)]
