@@ -196,3 +196,33 @@ def test_driver_ports_must_match_the_shared_names(tmp_path, monkeypatch):
     (tmp_path / "drv_out.spice").write_text(text.replace(" PD8", " PD8 PD9"))
     with pytest.raises(pulses.PulseError):
         pulses.driver_lines()
+
+
+def test_simulate_books_its_deck_and_writes_the_tap_pulses(tmp_path, monkeypatch):
+    monkeypatch.setattr(pulses, "LEVEL_DIR", fake_levels(tmp_path))
+    monkeypatch.setattr(pulses.channels, "build", lambda channel, folder: folder / f"chan_{channel}.spice")
+    header, cells = tmp_path / "h.spice", tmp_path / "cells.spice"
+    header.write_text("* h\n")
+    cells.write_text("* cells\n")
+    launch = pulses.launch_ns(0) * 1e-9
+    time = np.linspace(0, launch + 20 * UI, 4001)
+    heights = {"base": 0.0, "pre": 0.1, "main": 0.6, "post": 0.2}
+    booked = []
+
+    def ngspice(deck, workdir, gb, priority):
+        booked.append((deck.name, gb, priority))
+        for run, height in heights.items():
+            bump = height * np.exp(-((time - launch - 2 * UI) / UI) ** 2)
+            rows = np.column_stack([time, 0.9 + bump, 0.9 - bump])
+            np.savetxt(workdir / f"pulses_short_{run}.txt", rows, header="time v(outp) v(outn)", comments="")
+        return "", 0
+
+    monkeypatch.setattr(pulses.runs, "ngspice", ngspice)
+    path = pulses.simulate(tmp_path / "run", "tt", {"pu": 208, "pd": 216}, "short", header, [cells], 1.8,
+                           priority=0)
+    assert booked == [("pulses_short.sp", pulses.memory.DRIVER_GB, 0)]
+    _, taps, meta = model.read_pulses(path)
+    assert meta["corner"] == "tt" and meta["channel"] == "short"
+    # a tap pulse is half the differential change against the baseline
+    assert max(taps["main"]) == pytest.approx(0.6, abs=1e-3)
+    assert max(taps["post"]) == pytest.approx(0.2, abs=1e-3)

@@ -302,10 +302,10 @@ def static_deck(corner_name, header, netlists, vdd, codes, levels):
             lines += pulses.select_alters(levels[which], vdd)
             setting = which
         lines += tap_alters(state, vdd)
-        runs = [("rout", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}")]
+        sweeps = [("rout", f"ac lin 1 {PROBE_HZ:g} {PROBE_HZ:g}")]
         if which == "ffe_off":
-            runs.append(("sdd", f"ac lin {BAND_POINTS} {BAND_HZ[0]:g} {BAND_HZ[1]:g}"))
-        for kind, analysis in runs:
+            sweeps.append(("sdd", f"ac lin {BAND_POINTS} {BAND_HZ[0]:g} {BAND_HZ[1]:g}"))
+        for kind, analysis in sweeps:
             for pad, other in (("p", "n"), ("n", "p")):
                 lines += [f"alter @iprobe{pad}[acmag] = 1", f"alter @iprobe{other}[acmag] = 0", analysis,
                           f"wrdata {kind}_{name}_{pad}.txt v(padp) v(padn)"]

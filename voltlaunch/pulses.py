@@ -262,8 +262,8 @@ def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes)
     lines += ["", "* channel and far-end load", f"xchan padp padn outp outn chan_{channel}",
               f"rload outp outn {LOAD_OHM}", ""]
     lines += [".save v(outp) v(outn)"] + control_head(latched=True, transient=True)
-    runs = ["base", *PULSE_TAPS]
-    for index, run in enumerate(runs):
+    cases = ["base", *PULSE_TAPS]
+    for index, run in enumerate(cases):
         line = PULSE_TAPS.get(run, "MAIN_T")
         lines.append(f"* {run}")
         if index:
@@ -276,7 +276,7 @@ def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes)
         lines.append("rusage all")
         lines.append(f"wrdata pulses_{channel}_{run}.txt v(outp) v(outn)")
     lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n", runs, launch * 1e-9
+    return "\n".join(lines) + "\n", cases, launch * 1e-9
 
 
 # extraction
@@ -296,12 +296,12 @@ def _window(time, diff, name, start, stop):
     return time, diff
 
 
-def extract(baseline, runs, launch_s, ui_s, span_ui, samples_per_ui=SAMPLES_PER_UI):
+def extract(baseline, tap_runs, launch_s, ui_s, span_ui, samples_per_ui=SAMPLES_PER_UI):
     """Tap pulses p_k = (v_k - v_base) / 2 on a uniform grid, time 0 at the launch.
 
-    baseline and each entry of runs are (time, far-end differential voltage). Returns
+    baseline and each entry of tap_runs are (time, far-end differential voltage). Returns
     (time, {tap: pulse})."""
-    if not runs:
+    if not tap_runs:
         raise PulseError("no tap runs")
     if ui_s <= 0 or span_ui <= 0 or samples_per_ui < 8:
         raise PulseError("UI, span and samples a UI must be positive, at least 8 samples a UI")
@@ -310,7 +310,7 @@ def extract(baseline, runs, launch_s, ui_s, span_ui, samples_per_ui=SAMPLES_PER_
     base_time, base = _window(*baseline, "baseline", launch_s, stop)
     reference = np.interp(launch_s + grid, base_time, base)
     taps = {}
-    for tap, (time, diff) in runs.items():
+    for tap, (time, diff) in tap_runs.items():
         time, diff = _window(time, diff, tap, launch_s, stop)
         taps[tap] = (np.interp(launch_s + grid, time, diff) - reference) / 2
     return grid, taps
@@ -341,13 +341,13 @@ def simulate(workdir, corner_name, codes, channel, header=None, netlists=None, v
     workdir = Path(workdir).resolve() / f"pulses_{channel}"
     header, netlists, vdd = runs.corner_inputs(workdir, corner_name, CELLS, header, netlists, vdd)
     channel_path = channels.build(channel, workdir)
-    text, runs, launch_s = pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes)
+    text, cases, launch_s = pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes)
     deck = workdir / f"pulses_{channel}.sp"
     deck.write_text(text)
     runs.ngspice(deck, workdir, memory.DRIVER_GB, priority)
 
     waves = {}
-    for run in runs:
+    for run in cases:
         data = measure.read_wrdata(workdir / f"pulses_{channel}_{run}.txt", ["v(outp)", "v(outn)"])
         waves[run] = (data["time"], data["v(outp)"] - data["v(outn)"])
     time, taps = extract(waves["base"], {tap: waves[tap] for tap in PULSE_TAPS}, launch_s, UI_S,
