@@ -29,7 +29,7 @@ POLL_S = 2.0
 MAX_POLLS = 3600
 
 # booked sizes, from the peak memory that each deck printed (README, run cost); the replica
-# sweeps hold about 120 MB and book nothing
+# sweeps hold about 116 MB and book nothing
 LANE_GB = 2.9
 DRIVER_GB = 2.3
 CAL_GB = 0.9

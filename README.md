@@ -37,7 +37,7 @@ The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci
 | Output resistance per leg, dV/dI at the pad levels, worst (rout) | 48.8 ohm | 48.7 ohm | 49.1 ohm | 45 to 55 ohm | blocks |
 | Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss) | -11.7 dB | -12.4 dB | -11.2 dB | at most -11 dB | blocks |
 | Vertical eye closure at the eye centre, short channel (vec_short, stretch) | 3.0 dB | 3.1 dB | 3.0 dB | at most 4 dB | blocks |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) | 314 mV | 296 mV | 329 mV | at least 50 mV | blocks, model estimate |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) | 314 mV | 296 mV | 329 mV | at least 50 mV | lane_long, model estimate (blocks in that run) |
 | rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.5, 50.6 ohm | 50.9, 50.1 ohm | 45 to 55 ohm | cal |
 | rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.89 to 51.72 ohm | | | 45 to 55 ohm | cal |
 | cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
@@ -68,6 +68,8 @@ The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of a `
 | Calibration mismatch, eight samples at ss and ff | worst leg 51.58 ohm at ss, 52.41 ohm at ff | 45 to 55 ohm | schematic, `make cal-mismatch` (`doc/calibration.md`) |
 | Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
+| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD, worst pad and FFE-off level, tt | 1.45 pF | 1.1 pF as extracted (plan) | schematic, `signoff sim signoff/lane.toml blocks --corner tt` (`pad_cap_pf`) |
+| P/N skew at the near-end pads of the whole lane, long preset, tt | -6.7 ps worst over 141 transitions (PADP early); on average +2.9 ps where PADP rises and -2.9 ps where it falls | 3 ps at ss (plan) | schematic, `signoff sim signoff/lane.toml lane_long --corner tt` (`pn_skew_ps`, `doc/measurements.md`) |
 
 The transient runs are noiseless and each compares a few hundred bits, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -87,7 +89,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The lane bench takes 28 to 50 minutes of CPU a corner and the driver bench 25 to 46, the most at ff; each runs two decks at once when there is memory for them.
+`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The lane bench takes 28 to 50 minutes of CPU a corner, the most at ff. The driver bench took 25 to 46 in CI while it still simulated the long-channel pulses, which only the lane bench runs now, and 17.4 at tt without them (`doc/run_cost.md`). Each bench runs two decks at once when there is memory for them, and every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits.
 
 ## Layout of the project
 
@@ -120,6 +122,6 @@ make check
 | `muxtree`, `muxtree-corners` | the mux tree from d16 to E and O on PRBS7 |
 | `sizing` | gm/ID and delay tables at tt, ss and ff |
 | `channels`, `channel-plot` | the channel subcircuits and Touchstone files, and the loss plot |
-| `rtl` | the Icarus build of the word source and 32:16 stage |
+| `rtl` | the Icarus build of the word source (tx_prbs into the 32:16 stage) that ngspice runs in d_cosim |
 | `eye-plot` | the far-end eye of the last tt lane run, into `doc/plots` |
 | `margin-scan-table` | the margin table again from the waveforms of the last scan |

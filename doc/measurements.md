@@ -10,6 +10,7 @@ The lane benches take their figures from ngspice waveforms with the functions in
 | Eye height and width | `eye_opening` | V, UI, bits folded |
 | Crossing time | `arrival_time` | s |
 | Common-mode noise | `ac_rms` | V RMS |
+| P/N skew at the pads | `pn_skews`, `largest_magnitude` | s, signed |
 | Energy per bit | `energy_per_bit` | J |
 | Latency | `latency_ui` | UI |
 
@@ -37,6 +38,18 @@ Every eye figure is quoted with the number of bits folded, which `eye_opening` r
 
 The common-mode noise is the AC RMS of (V(PADP) + V(PADN))/2 at the near-end pads during PRBS7, over a whole number of pattern periods. The mean over the interval is removed first. Both the mean and the RMS are time-weighted integrals of the waveform taken as piecewise linear between its points, so the uneven time steps of a transient run don't bias the result.
 
+## P/N skew at the pads
+
+The skew is read on the two near-end pads of the whole lane, V(PADP) and V(PADN) taken apart, over the same window as the common-mode noise, which starts two UI after word 0's first bit reaches the pad. Each leg is read at its own mid level, halfway between its lowest and highest value in the window, so a leg that swings a little higher or sits a little lower than the other does not shift its crossings.
+
+A transition of a leg is its last crossing of the mid level before it passes the mid level plus 20 % of its half swing, coming from below the mid level less 20 %, or the same the other way round. With the long preset a transition always lands on an emphasized level and the de-emphasized levels sit about a third of the half swing from the middle, so every real transition clears that band, while a glitch at a bit boundary where the data does not change stays inside it. Each PADP transition is paired with the one PADN transition in the other direction less than half a UI away. A transition of either leg without exactly one partner, fewer than eight pairs, a leg that does not move, or a garbled waveform raises.
+
+The bench prints `pn_skew_ps`, the skew t(PADP) − t(PADN) of largest magnitude over every pair, with its sign, so a positive value means PADP crosses late, and `pn_skew_transitions`, the number of pairs. The budget of 3 ps at ss applies to its magnitude.
+
+## Pad capacitance
+
+The driver bench's static deck injects 1 A of AC current into each pad in turn and reads both pad voltages, which gives the 2 by 2 impedance matrix Z of the two pads at each frequency, with the 200 fF of pad and ESD and the 100 ohm load in place. The row sum of Y = inv(Z) is a pad's admittance to ground when both pads move together, so the load between the pads drops out. `blocks.pad_capacitance` divides its imaginary part by ω at 1.25 GHz, the last point of the sweep that also gives SDD22. The bench prints `pad_cap_pf`, the largest of both pads at both FFE-off levels. Everything inside a segment reaches the pad through at most a few hundred ohm, so at 1.25 GHz this is the capacitance that sets the return loss, and it includes the pad and ESD.
+
 ## Energy per bit
 
 The energy is the supply charge over an interval of whole words times VDD, divided by the bits sent in that interval. ngspice reports the current of a voltage source as flowing into its positive node, so a source that supplies the circuit shows a negative current and the energy is −VDD ∫ i dt. A source that absorbs energy over the interval raises, since that means the wrong vector or sign was passed. The lane figure is the sum over every supply source, including the clock buffers.
@@ -47,4 +60,4 @@ Latency runs from the word-clock edge that takes in a word to the start of that 
 
 ## Tests
 
-`python3 -m pytest -q tests/test_measure.py` checks each function on signals with a known answer. The reader test runs ngspice on `tests/cases/wrdata_probe.cir` and then garbles the output in several ways. The eye tests use piecewise-linear NRZ with unequal rise and fall times and late falling edges after a run, where the width is known in closed form and changes when the edges are swapped, on uniform and uneven time grids and with the reference time on either side of the crossing.
+`python3 -m pytest -q tests/test_measure.py` checks each function on signals with a known answer. The reader test runs ngspice on `tests/cases/wrdata_probe.cir` and then garbles the output in several ways. The eye tests use piecewise-linear NRZ with unequal rise and fall times and late falling edges after a run, where the width is known in closed form and changes when the edges are swapped, on uniform and uneven time grids and with the reference time on either side of the crossing. The skew tests use two NRZ legs of unequal swing and mid level with a known delay on one leg, swapped legs, unequal delays on rising and falling edges in both orders, a glitch short of the band and one beyond it, and a leg that misses a pulse. The pad capacitance tests in `tests/test_blocks.py` use two legs of known resistance and unequal capacitance behind a load that does not change the answer.

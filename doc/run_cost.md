@@ -1,9 +1,10 @@
 # Run cost of the corner benches
 
-Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in two rounds, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
+Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in three rounds, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
 
 - First round (operating points, further below): `blocks` at ff from 2967 to 2627 CPU s, `lane_long` unchanged.
 - Second round (transient tolerances, and the independent decks of a bench side by side): at tt, `lane_long` from 2586 to 1515 CPU s (43 to 25 CPU-min) and 20 min of wall time, `blocks` from 2131 to 1345 CPU s and from 36 to 11.5 min of wall time.
+- Third round (every deck in the memory ledger, and the driver bench without the long-channel pulses): `blocks` at tt from 1405 to 1041 CPU s.
 
 ## Second round: transient tolerances and decks side by side
 
@@ -30,7 +31,7 @@ Device bypass (a transistor whose terminal voltages and currents moved by less t
 
 ### Decks side by side
 
-The pulse deck of `lane_long` does not depend on its lane transient, and the five decks of `blocks` after the codes (eye, long and short pulses, static, swing) do not depend on each other. Each bench now runs them on two workers (`parts.side_by_side`). The first worker runs under the memory that the bench booked when it started and never waits; the second books 2.3 GB for each deck it takes and waits until the bookings of every bench on the machine leave room for it (`voltlaunch/memory.py`: booked + wanted at most the machine's memory less a reserve, first 1.5 GB and now 2.5 GB, see Memory below; `lane_long` books 2.9 GB, `blocks` 2.3 GB and `cal` 0.9 GB at their start, and a lane's pulse deck goes ahead of the driver bench's decks). With nine benches at once the bookings come to 18.3 GB, so the second decks run one at a time until benches end; in the fault runs there is room for all of them. The order of the decks does not change what any deck computes. Each child's CPU seconds are read with wait4 and added to its part, so the cpu_<part>_s figures still add up with the decks running at once.
+The pulse deck of `lane_long` does not depend on its lane transient, and the five decks of `blocks` after the codes (eye, long and short pulses, static, swing) do not depend on each other. Each bench now runs them on two workers (`parts.side_by_side`). In these runs the first worker ran under the memory that the bench booked when it started and never waited; the second booked 2.3 GB for each deck it took and waited until the bookings of every bench on the machine left room for it (`voltlaunch/memory.py`: booked + wanted at most the machine's memory less a reserve, first 1.5 GB and then 2.5 GB; `lane_long` booked 2.9 GB, `blocks` 2.3 GB and `cal` 0.9 GB at their start, and a lane's pulse deck went ahead of the driver bench's decks). With nine benches at once the bookings came to 18.3 GB, so the second decks ran one at a time until benches ended; in the fault runs there was room for all of them. Every deck now books for itself, as described in the third round below. The order of the decks does not change what any deck computes. Each child's CPU seconds are read with wait4 and added to its part, so the cpu_<part>_s figures still add up with the decks running at once.
 
 ### Before and after at tt
 
@@ -116,7 +117,41 @@ The before values at ss and ff are the README's of that run, to its printed digi
 
 The bookings first assumed that every bench books its main deck before any second deck asks for room, with 1.5 GB kept in reserve. The sign-off command runs the ten benches nine at a time, so in the CI run of bbe3ef5 two calibration benches started about seven minutes in, after two second decks had been admitted. The bookings reached 22.9 GB against the 21.9 GB budget, and the machine's available memory fell to 1.6 GB for about a minute (read from `free` every 30 s); no bench was killed.
 
-The reserve is now 2.5 GB, which leaves room for one second deck beside all nine main decks and for the benches that start late, and a lane's pulse deck goes ahead of the driver bench's decks (a waiting booking marks its priority, and a less urgent one waits behind it). In the CI run of 43a76be the available memory never fell below 3.3 GB (read every 20 s), no bench was killed, the benches took 44 minutes against 47 and the faults 25 against 22, 71 minutes in all in both runs. Every figure of the two runs is the same to the printed digits; the CPU seconds of 43a76be are within 10 % of those above (lane_long 1725, 1666 and 2983 s, blocks 1573, 1485 and 2761 s at tt, ss and ff).
+The reserve was then raised to 2.5 GB, which left room for one second deck beside all nine main decks and for the benches that start late, and a lane's pulse deck went ahead of the driver bench's decks (a waiting booking marks its priority, and a less urgent one waits behind it). In the CI run of 43a76be the available memory never fell below 3.3 GB (read every 20 s), no bench was killed, the benches took 44 minutes against 47 and the faults 25 against 22, 71 minutes in all in both runs. Every figure of the two runs is the same to the printed digits; the CPU seconds of 43a76be are within 10 % of those above (lane_long 1725, 1666 and 2983 s, blocks 1573, 1485 and 2761 s at tt, ss and ff).
+
+## Third round: the driver bench without the long pulses, every deck in the ledger
+
+### Driver bench without the long pulses
+
+The driver bench simulated the tap pulses of both channels, although only the short ones feed a figure of its own; the long pulses gave the model's long-channel figures and the estimate at 1e-6, which `lane_long` can make from the pulse deck it runs anyway. `blocks` now keeps its codes, the short-channel pulses and its static, swing and eye decks, and `lane_long` prints the long-channel model figures (`pd_eh_long_mv`, `own_long_*`, `model_eh_long_1e6_mv`, `model_ew_long_1e6_ui`, `main_peak_long_mv`) from its own pulses with the stored long preset. Both runs below are `signoff sim signoff/lane.toml blocks --corner tt` on the same schematic netlists, each beside other simulations that kept the machine's load average at 6 to 9.
+
+| Part | Before (CPU s) | After (CPU s) |
+|---|---|---|
+| codes | 12.6 | 13.2 |
+| pulses, short channel | 189 | 167 |
+| pulses, long channel | 304 | |
+| static | 127 | 124 |
+| swing | 88 | 92 |
+| eye | 682 | 645 |
+| model | 1.4 | 0.1 |
+| whole bench, cpu_seconds | 1405 (23.4 min) | 1041 (17.4 min) |
+| wall time | 13.0 min | 12.8 min |
+
+Every figure that both runs print is the same to the printed digits, and the decks of the two runs are the same text apart from their folders. The long-channel figures that `blocks` printed before came out of the `lane_long` run at tt (`signoff sim signoff/lane.toml lane_long --corner tt`) with the same digits, from the same pulse deck. Without the long pulses `blocks` stays under the plan's 20 CPU-min at tt; ss and ff were not run, and at ff the bench took 46 CPU-min in CI with the long pulses, of which the long pulse deck was about 11, so ff will still be over 20 (the CI tables above).
+
+### Every deck in the ledger
+
+With `lane_short` and the drawn stage's configuration, six lane decks and three driver decks could run at once and need 23.8 GB of the machine's 24 GB, so a bench can no longer book its first deck without waiting. Every deck now books its own size for as long as it runs and waits until it fits with 2.5 GB kept free, the first deck of a bench too. The sizes are those of the table below, and the waiting is bounded by 3600 polls of 2 s.
+
+| Deck | Booked | Priority | Where |
+|---|---|---|---|
+| whole lane | 2.9 GB | lane | `runs.ngspice` from `corner.lane_long` |
+| pulses of `lane_long` | 2.3 GB | lane | `pulses.simulate` |
+| pulses, static, swing and eye of `blocks` | 2.3 GB | driver | `pulses.simulate`, `blocks.run_deck` |
+| loop and rout decks of `cal` | 0.9 GB | driver | `trimcodes.simulate` from `calfront` |
+| replica sweeps | nothing | | about 116 MB (`rusage` of the tt sweep) |
+
+A waiting deck marks its priority in the ledger, and a deck of a lane bench goes ahead of those of the driver and calibration benches, whose transients are shorter. A bench holds a booking only while that deck runs and never asks for a second one meanwhile, so no two benches can wait on each other. The second worker of a bench waits for room before it takes a deck (`memory.room`, which books nothing) and gives up once the first worker has taken every deck, so on a full machine a bench runs its decks one after the other. `python3 -m pytest -q tests/test_memory.py tests/test_parts.py tests/test_runs.py` checks both orders of priority, the bound on polls, a first deck that waits for another bench's deck to end, and that `runs.ngspice` books around the run and not before it.
 
 ## First round: operating points
 
@@ -267,3 +302,5 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 - At ff the transient tolerances raise the Newton iterations a point (above); bypass and reltol were not tried apart at ff.
 - `lane_long` is at 28 to 29 CPU-min a corner at tt and ss and 50 at ff in CI (25 at tt run alone), against the 25 CPU-min a corner that the next step asks for.
 - The `cal` bench and its fault were not profiled.
+- `blocks` without the long pulses has run at tt only (17.4 CPU-min). At ff it took 46 CPU-min in CI with them, of which the long pulse deck was about 11, so it is still about 35 against the 20 that the plan asks for at every corner.
+- The ledger that every deck waits in has not been through a CI run yet, so the lowest free memory and the benches' wall times under it are not measured.
