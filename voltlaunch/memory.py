@@ -10,9 +10,9 @@ as long as it runs, and waits until the bookings of every bench on the machine l
 
 A booking is a file in a folder shared by all benches (one file a booking, named by the
 booking process), read under a file lock. The booking of a process that has ended no longer
-counts, so a bench killed by the sign-off command frees its memory. A bench holds a booking
-only while its deck runs and never asks for a second one meanwhile, so no two benches can
-wait on each other.
+counts, so a bench killed by the sign-off command frees its memory. Only a deck that runs
+holds a booking, never one that waits, so every booking is freed when its deck ends and no
+two decks can wait on each other.
 """
 
 import fcntl

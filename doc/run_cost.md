@@ -151,7 +151,7 @@ With `lane_short` and the drawn stage's configuration, six lane decks and three 
 | loop and rout decks of `cal` | 0.9 GB | driver | `trimcodes.simulate` from `calfront` |
 | replica sweeps | nothing | | about 116 MB (`rusage` of the tt sweep) |
 
-A waiting deck marks its priority in the ledger, and a deck of a lane bench goes ahead of those of the driver and calibration benches, whose transients are shorter. A bench holds a booking only while that deck runs and never asks for a second one meanwhile, so no two benches can wait on each other. The second worker of a bench waits for room before it takes a deck (`memory.room`, which books nothing) and gives up once the first worker has taken every deck, so on a full machine a bench runs its decks one after the other. `python3 -m pytest -q tests/test_memory.py tests/test_parts.py tests/test_runs.py` checks both orders of priority, the bound on polls, a first deck that waits for another bench's deck to end, and that `runs.ngspice` books around the run and not before it.
+A waiting deck marks its priority in the ledger, and a deck of a lane bench goes ahead of those of the driver and calibration benches, whose transients are shorter. Only a deck that runs holds a booking, never one that waits, so every booking is freed when its deck ends and no two decks, of one bench or of two, can wait on each other. The second worker of a bench waits for room before it takes a deck (`memory.room`, which books nothing) and gives up once the first worker has taken every deck, so on a full machine a bench runs its decks one after the other. `python3 -m pytest -q tests/test_memory.py tests/test_parts.py tests/test_runs.py` checks both orders of priority, the bound on polls, a first deck that waits for another bench's deck to end, and that `runs.ngspice` books around the run and not before it.
 
 ## First round: operating points
 
