@@ -1,9 +1,80 @@
 # Run cost of the corner benches
 
-Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in two rounds, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
+Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in three rounds, with the figures before and after each. The circuits, limits and compared bits are the same throughout. The circuit change that the third round points to was measured on scratch decks only and is not in the netlists yet.
 
 - First round (operating points, further below): `blocks` at ff from 2967 to 2627 CPU s, `lane_long` unchanged.
 - Second round (transient tolerances, and the independent decks of a bench side by side): at tt, `lane_long` from 2586 to 1515 CPU s (43 to 25 CPU-min) and 20 min of wall time, `blocks` from 2131 to 1345 CPU s and from 36 to 11.5 min of wall time.
+- Third round (why the lane costs twice as much at ff): Newton failures at the turn-on of the clock buffers' output nfets, at ff and -40 C only. With those nfets at L 0.18 um the first 40 ns of the ff lane took 336 CPU s against 550, and the tt cut 326.
+
+## Third round: the lane at ff
+
+In the CI runs after the second round the whole-lane transient took 44 to 50 CPU-min at ff against 25 to 28 at tt, with 7.1 Newton iterations a time point against 4.1. We cut the real decks of both corners to their first 40 ns and bisected the difference. Every figure in this section is from schematic netlists.
+
+The decks were written by `signoff sim signoff/lane.toml lane_long --corner tt` and `--corner ff` on commit ec5873c, stopped once `lane_long.sp` existed, copied to a scratch folder and cut to `tran 10p 40n 0 25p uic`. Each variant changed one thing in a copy of the ff deck. The runs were made three at a time on the shared eight-core machine under a memory booking, with other work running beside them, so CPU seconds vary by about 10 %. Time points and iterations do not depend on the load (the tt cut gave exactly the 2938 points and 11558 iterations of run G above). CPU is the ngspice process's own CPU time. The analysis, load and factor times are ngspice's `rusage` figures, which on this machine follow the wall clock and so include waiting under load. ngspice prints no count of device evaluations, so the load time stands for them.
+
+### The two corners on the 40 ns cut
+
+| 40 ns cut | CPU (s) | Analysis (s) | Load (s) | Factor (s) | Time points (rejected) | Iterations | Iterations a point | Load a iteration (ms) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 326 | 304 | 203 | 42 | 2938 (68) | 11558 | 3.93 | 17.6 |
+| ff | 550 | 526 | 361 | 86 | 3357 (216) | 22971 | 6.84 | 15.7 |
+
+The cut shows the same ratio as the whole run in CI (1.69 in CPU time, 6.8 against 3.9 iterations a point). A load iteration costs no more at ff, so the whole difference is in the number of iterations: 11400 more on 420 more time points, of which 148 more were rejected.
+
+### Bisection
+
+| Run | What changed against the ff cut | CPU (s) | Analysis (s) | Time points (rejected) | Iterations | Iterations a point |
+|---|---|---|---|---|---|---|
+| ff | nothing | 550 | 526 | 3357 (216) | 22971 | 6.84 |
+| ff at 25 C | `.temp 25`, ff models and codes kept | 345 | 324 | 2993 (113) | 12269 | 4.10 |
+| tt at -40 C | the tt cut with `.temp -40` | 357 | 330 | 2986 (98) | 12423 | 4.16 |
+| res and cap nominal | ff transistors, typical resistor and capacitor cards | 542 | 527 | 3361 (212) | 23287 | 6.93 |
+| bypass off | `bypass=0`, the other tolerances kept | 739 | 717 | 3356 (212) | 23009 | 6.86 |
+| itl4 200 | `itl4=200` | 691 | 673 | 3357 (216) | 32069 | 9.55 |
+| gear | `method=gear` | 483 | 499 | 4179 (594) | 20136 | 4.82 |
+| ideal clocks | the four clkbuf instances replaced by ideal CK and CKB sources | 432 | 424 | 4611 (188) | 16170 | 3.51 |
+| N4 in two fingers | XN4 and XN4B of clkbuf as two 6 um devices (`m=2`) | 519 | 503 | 3290 (208) | 22341 | 6.79 |
+| N4 at L 0.18 | XN4 and XN4B of clkbuf at W 14.4 um, L 0.18 um | 336 | 321 | 3048 (136) | 13141 | 4.31 |
+| tt, N4 at L 0.18 | the same change on the tt cut | 310 | 296 | 2900 (51) | 11382 | 3.92 |
+
+The extra iterations need the ff transistors and -40 C together: either alone costs what tt costs. The resistor and capacitor corner and device bypass play no part, so the second round's tolerances are not the cause (the first round's ff lane already took 4.9 iterations a point). A `rusage` at every nanosecond of the ff cut showed them spread evenly, 465 to 700 iterations a nanosecond from 2 ns on, so they come with a periodic event and not with the start-up or the data.
+
+With `itl4=200` the run took the same time points and the same rejected steps, and 9098 more iterations. ngspice raises any transient iteration limit below 100 to 100, so at ff about 91 time points in 40 ns run Newton to that limit without converging, are rejected and retried with an eighth of the step. Those 91 failures make 9200 of the 11400 extra iterations and most of the extra rejected steps. Ideal clock sources in place of the clock buffers bring the ff cut to 3.5 iterations a point (its breakpoints add time points, so its time is not comparable).
+
+Small scratch decks of one block each, 40 ns with the lane's tolerances, locate the failure more closely. Each row gives iterations a point at ff and 25 C against ff and -40 C.
+
+| Scratch deck | ff, 25 C | ff, -40 C |
+|---|---|---|
+| a segment a leg with its predriver and selector, ideal tap lines | 3.55 | 3.61 |
+| mux4to2 with ideal clocks | 3.26 | 3.32 |
+| ffe_taps with ideal clocks | 3.72 | 3.85 |
+| ffe_taps behind a clkbuf | 4.32 | 5.63 |
+| the same, clkbuf XN4 and XN4B at W 14.4 um, L 0.18 um | 4.41 | 4.52 |
+| inverter of nfet W 12 um, L 0.15 um and pfet W 2.5 um on 1 fF | 3.38 | 5.36 |
+| the same inverter, nfet W 12 um, L 0.18 um | 3.29 | 3.37 |
+| the same inverter, nfet W 6.9 um, L 0.15 um | 3.33 | 3.68 |
+| the same inverter, nfet two of W 6 um, L 0.15 um | 3.33 | 5.30 |
+
+In the inverter deck every rising input edge at ff and -40 C has one time point that runs Newton to the 100-iteration limit (read with a `rusage` every 2 ps), then converges on the shorter step. The failing point sits where the nfet turns on under the full supply. The same deck at tt and -40 C converges (3.43 with the 12/30 um pair). Gear integration removed the failures in the inverter deck but added rejected steps in the ffe_taps deck. Setting the temperature coefficient `ua1` of the kit's nfet card to zero, in a copy used only for this test, removed them as well, which points at the cold mobility of the kit's L 0.15 um nfet cards at ff. These cards give the device 0.22 mA/um at 0.1 V across it and 1.89 V on the gate at -40 C against 0.14 at 25 C.
+
+### Cause
+
+The eight output nfets of the four clock buffers (XN4 and XN4B of `clkbuf`, W 12 um, L 0.15 um) cost the extra iterations. At ff and -40 C, at about 91 of their turn-ons in the first 40 ns, ngspice's Newton iteration does not converge at all on the first try. Each failure spends 100 iterations before the step is cut, whatever the tolerances. Two parallel 6 um devices fail the same way, and one 6.9 um device nearly does, so the cause is the kit's L 0.15 um nfet at ff and -40 C in a wide, fast-switching device, and not the single width bin that the 12 um device falls in. At L 0.18 um the same drive converges.
+
+### Fix
+
+We found no solver setting that removes the failures at a lower cost. The iteration limit cannot be lowered below 100, and bypass and the tolerances of the second round do not touch the failures. In the scratch decks a 10 ps step ceiling kept them, and a 5 ps ceiling avoided them with two to three times the time points and more iterations in all (the ffe_taps deck behind a clkbuf took 27899 iterations against 15397 with 25 ps). Gear integration on the ff cut took 483 CPU s against 550, with 4179 time points (594 rejected) and 20136 iterations, and moved the far end by up to 14.1 mV, so it leaves ff at 1.5 times tt. `corner.TRANSIENT_OPTIONS` is therefore unchanged.
+
+The fix is in the circuit. XN4 and XN4B of `spice/clkbuf.spice` at W 14.4 um and L 0.18 um (the same W/L) bring the ff cut to 1.03 times the tt cut in CPU time (1.06 in analysis time), and leave tt unchanged:
+
+| 40 ns cut | CPU before (s) | after (s) | Iterations before | after | Time points (rejected) before | after |
+|---|---|---|---|---|---|---|
+| ff | 550 | 336 | 22971 | 13141 | 3357 (216) | 3048 (136) |
+| tt | 326 | 310 | 11558 | 11382 | 2938 (68) | 2900 (51) |
+
+The change moves the clock edges, so it moves the waveform by more than a solver setting may. Between 2 and 40 ns the far-end differential waveform moved by at most 18.9 mV at ff (3.1 mV RMS) and 13.6 mV at tt (2.5 mV RMS), interpolated on a 1 ps grid. In a scratch deck of a clkbuf driving ffe_taps, the new driver adds 7 ps of delay at tt (6 to 9 ps at ss and ff), keeps CK rise and fall within 0.1 ps of each other at tt and keeps the CK/CKB crossing within 2.4 ps at every corner (6.2 ps before at ff). doc/failures.md holds the entry. The netlist is not changed yet, and the lane, driver-bench and calibration figures must be run again at every corner once it is.
+
+The scratch scripts that cut the decks, ran the variants and compared the waveforms were not kept. One variant was repeated because ngspice lowers the case of the `d_cosim` `sim_args` path: from a folder with capitals in its name Icarus did not start, and ngspice only warned "mismatched XSPICE/co-simulator input counts: 3/0" and ran the lane without data.
 
 ## Second round: transient tolerances and decks side by side
 
@@ -89,7 +160,7 @@ Before: the CI run of `.ci/run` on a clean clone of c4b3401 (111 min). After: th
 | faults, three side by side | 45 min (the driver-bench fault at ff) | 22 min (the same) |
 | whole run | 111 min | 71 min |
 
-The gain is smallest at ff. Against the first-round runs at ff below, the tolerances cut the lane's time points from 15680 to 12836 and its rejected steps from 2263 to 891, but its Newton iterations rose from 77466 to 91674 (4.9 to 7.1 a point), and the eye deck went from 42011 to 49434 iterations on 7252 points against 8486. At tt the iterations fell with the points (58980 to 46443). Which of bypass and reltol costs the iterations at ff was not separated; the 40 ns trials above were run at tt only.
+The gain is smallest at ff. Against the first-round runs at ff below, the tolerances cut the lane's time points from 15680 to 12836 and its rejected steps from 2263 to 891, but its Newton iterations rose from 77466 to 91674 (4.9 to 7.1 a point), and the eye deck went from 42011 to 49434 iterations on 7252 points against 8486. At tt the iterations fell with the points (58980 to 46443). Which of bypass and reltol costs the iterations at ff was not separated here; the third round (above) found that neither does.
 
 The figures of both CI runs, with the limits and margins after:
 
@@ -264,6 +335,6 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 ## Not done yet
 
 - The replica sweep at ff still falls back on gmin stepping at all 512 points (about 100 CPU s of the ff benches).
-- At ff the transient tolerances raise the Newton iterations a point (above); bypass and reltol were not tried apart at ff.
+- The clock-buffer change of the third round is not in `spice/clkbuf.spice`, and no bench has run with it. Its figures are from 40 ns cuts of scratch decks.
 - `lane_long` is at 28 to 29 CPU-min a corner at tt and ss and 50 at ff in CI (25 at tt run alone), against the 25 CPU-min a corner that the next step asks for.
 - The `cal` bench and its fault were not profiled.
