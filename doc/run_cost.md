@@ -4,7 +4,7 @@ Two command benches dominate the sign-off run, `lane_long` (the whole transistor
 
 - First round (operating points, further below): `blocks` at ff from 2967 to 2627 CPU s, `lane_long` unchanged.
 - Second round (transient tolerances, and the independent decks of a bench side by side): at tt, `lane_long` from 2586 to 1515 CPU s (43 to 25 CPU-min) and 20 min of wall time, `blocks` from 2131 to 1345 CPU s and from 36 to 11.5 min of wall time.
-- Third round (why the lane costs twice as much at ff): Newton failures at the turn-on of the clock buffers' output nfets, at ff and -40 C only. With those nfets at L 0.18 um the first 40 ns of the ff lane took 336 CPU s against 550, and the tt cut 326.
+- Third round (why the lane costs twice as much at ff): Newton failures at the turn-on of the clock buffers' output nfets, at ff and -40 C only. With those nfets at L 0.18 um the first 40 ns of the ff lane took 336 CPU s against 550 (tt 326), and the whole ff lane transient 1432 CPU s against 2008 (tt 1245), on scratch decks.
 
 ## Third round: the lane at ff
 
@@ -73,6 +73,30 @@ The fix is in the circuit. XN4 and XN4B of `spice/clkbuf.spice` at W 14.4 um and
 | tt | 326 | 310 | 11558 | 11382 | 2938 (68) | 2900 (51) |
 
 The change moves the clock edges, so it moves the waveform by more than a solver setting may. Between 2 and 40 ns the far-end differential waveform moved by at most 18.9 mV at ff (3.1 mV RMS) and 13.6 mV at tt (2.5 mV RMS), interpolated on a 1 ps grid. In a scratch deck of a clkbuf driving ffe_taps, the new driver adds 7 ps of delay at tt (6 to 9 ps at ss and ff), keeps CK rise and fall within 0.1 ps of each other at tt and keeps the CK/CKB crossing within 2.4 ps at every corner (6.2 ps before at ff). doc/failures.md holds the entry. The netlist is not changed yet, and the lane, driver-bench and calibration figures must be run again at every corner once it is.
+
+### The whole run with the fix
+
+The same scratch decks were then run to the bench's full 150.7 ns, three at a time on the machine (the tt and ff runs of today's netlists reproduced exactly the time points, rejected steps and iterations given for the second round below). The bench's figures below come from `corner.figures` on these waveforms. The model comparison needs the pulse deck and was not run.
+
+| Whole-lane transient, 150.7 ns | CPU (s) | Time points (rejected) | Iterations | Iterations a point |
+|---|---|---|---|---|
+| tt | 1245 | 11234 (263) | 46443 | 4.13 |
+| tt, N4 at L 0.18 | 1110 | 11158 (324) | 45655 | 4.09 |
+| ff | 2008 | 12836 (891) | 91674 | 7.14 |
+| ff, N4 at L 0.18 | 1432 | 11975 (634) | 54580 | 4.56 |
+
+With the fix the ff run takes 1.15 times the tt run of today's netlists in CPU time and 1.18 times its iterations. Against the tt run with the fix it is 1.29 in CPU time, because that run met a lighter load (16.5 against 18.5 ms a load iteration), and 1.20 in iterations. ff still rejects about twice as many steps as tt; where the remaining 8000 extra iterations go was not looked into.
+
+| Figure | tt before | tt after | ff before | ff after | Limit |
+|---|---|---|---|---|---|
+| bit errors, bits compared | 0 of 269 | 0 of 269 | 0 of 269 | 0 of 269 | 0, at least 254 |
+| latency_ui | 39.952 | 39.969 | 39.563 | 39.583 | at most 48 |
+| eye_width_ui | 0.8587 | 0.8597 | 0.8564 | 0.8593 | at least 0.46 |
+| eye_height_mv | 338.1 | 338.0 | 352.9 | 352.8 | |
+| cm_noise_mv | 5.11 | 5.97 | 5.81 | 4.83 | at most 17.5 |
+| energy_pj_per_bit | 18.08 | 18.13 | 19.54 | 19.62 | at most 35 at tt |
+
+Over the whole run the far-end waveform moved by at most 16.7 mV at tt (5.2 mV RMS) and 24.6 mV at ff (6.4 mV RMS). The latency grows by the 7 ps of the slower driver. The common-mode noise moved by up to 1 mV either way, well inside its limit, and why was not looked into.
 
 The scratch scripts that cut the decks, ran the variants and compared the waveforms were not kept. One variant was repeated because ngspice lowers the case of the `d_cosim` `sim_args` path: from a folder with capitals in its name Icarus did not start, and ngspice only warned "mismatched XSPICE/co-simulator input counts: 3/0" and ran the lane without data.
 
