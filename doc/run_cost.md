@@ -55,7 +55,7 @@ Small scratch decks of one block each, 40 ns with the lane's tolerances, locate 
 | the same inverter, nfet W 6.9 um, L 0.15 um | 3.33 | 3.68 |
 | the same inverter, nfet two of W 6 um, L 0.15 um | 3.33 | 5.30 |
 
-In the inverter deck every rising input edge at ff and -40 C has one time point that runs Newton to the 100-iteration limit (read with a `rusage` every 2 ps), then converges on the shorter step. The failing point sits where the nfet turns on under the full supply. The same deck at tt and -40 C converges (3.43 with the 12/30 um pair). Gear integration removed the failures in the inverter deck but added rejected steps in the ffe_taps deck. Setting the temperature coefficient `ua1` of the kit's nfet card to zero, in a copy used only for this test, removed them as well, which points at the cold mobility of the kit's L 0.15 um nfet cards at ff. These cards give the device 0.22 mA/um at 0.1 V across it and 1.89 V on the gate at -40 C against 0.14 at 25 C.
+In the inverter deck each of the 48 rising input edges at ff and -40 C costs one rejected time point on which Newton ran to the 100-iteration limit, and the shorter step after it converges. A `rusage` every 2 ps puts the failing point where the nfet turns on with the full supply across it. The same deck at tt and -40 C converges (3.43 with the 12/30 um pair). Gear integration removed the failures in the inverter deck but added rejected steps in the ffe_taps deck. Setting the temperature coefficient `ua1` of the kit's nfet card to zero, in a copy used only for this test, removed them as well, which points at the cold mobility of the kit's L 0.15 um nfet cards at ff. These cards give the device 0.22 mA/um at 0.1 V across it and 1.89 V on the gate at -40 C against 0.14 at 25 C.
 
 ### Cause
 
@@ -359,6 +359,8 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 ## Not done yet
 
 - The replica sweep at ff still falls back on gmin stepping at all 512 points (about 100 CPU s of the ff benches).
-- The clock-buffer change of the third round is not in `spice/clkbuf.spice`, and no bench has run with it. Its figures are from 40 ns cuts of scratch decks.
+- The clock-buffer change of the third round is not in `spice/clkbuf.spice`, and no bench has run with it. Its figures are from scratch decks, and the ss corner, the crossings and the calibration bench were not run with it.
+- With the fix the whole ff lane still takes about 8000 more iterations than tt, with twice the rejected steps; their source was not looked for.
+- Every transient deck of the driver bench drives ffe_taps through a clkbuf, the scratch deck that showed the failures, so its ff eye deck (6.8 iterations a point against 4.5 at tt) likely has the same cause. It was not measured.
 - `lane_long` is at 28 to 29 CPU-min a corner at tt and ss and 50 at ff in CI (25 at tt run alone), against the 25 CPU-min a corner that the next step asks for.
 - The `cal` bench and its fault were not profiled.
