@@ -72,7 +72,7 @@ The fix is in the circuit. XN4 and XN4B of `spice/clkbuf.spice` at W 14.4 um and
 | ff | 550 | 336 | 22971 | 13141 | 3357 (216) | 3048 (136) |
 | tt | 326 | 310 | 11558 | 11382 | 2938 (68) | 2900 (51) |
 
-The change moves the clock edges, so it moves the waveform by more than a solver setting may. Between 2 and 40 ns the far-end differential waveform moved by at most 18.9 mV at ff (3.1 mV RMS) and 13.6 mV at tt (2.5 mV RMS), interpolated on a 1 ps grid. In a scratch deck of a clkbuf driving ffe_taps, the new driver adds 7 ps of delay at tt (6 to 9 ps at ss and ff), keeps CK rise and fall within 0.1 ps of each other at tt and keeps the CK/CKB crossing within 2.4 ps at every corner (6.2 ps before at ff). doc/failures.md holds the entry. The netlist is not changed yet, and the lane, driver-bench and calibration figures must be run again at every corner once it is.
+The change moves the clock edges, so it moves the waveform by more than a solver setting may. Between 2 and 40 ns the far-end differential waveform moved by at most 18.9 mV at ff (3.1 mV RMS) and 13.6 mV at tt (2.5 mV RMS), interpolated on a 1 ps grid. In a scratch deck of a clkbuf driving ffe_taps, the new driver adds 7 ps of delay at tt (5 to 9 ps at ss and ff), keeps CK rise and fall within 0.1 ps of each other at tt and keeps the CK/CKB crossing within 2.4 ps at every corner (6.2 ps before at ff). doc/failures.md holds the entry. The netlist is not changed yet, and the lane, driver-bench and calibration figures must be run again at every corner once it is.
 
 ### The whole run with the fix
 
@@ -85,7 +85,7 @@ The same scratch decks were then run to the bench's full 150.7 ns, three at a ti
 | ff | 2008 | 12836 (891) | 91674 | 7.14 |
 | ff, N4 at L 0.18 | 1432 | 11975 (634) | 54580 | 4.56 |
 
-With the fix the ff run takes 1.15 times the tt run of today's netlists in CPU time and 1.18 times its iterations. Against the tt run with the fix it is 1.29 in CPU time, because that run met a lighter load (16.5 against 18.5 ms a load iteration), and 1.20 in iterations. ff still rejects about twice as many steps as tt; where the remaining 8000 extra iterations go was not looked into.
+With the fix the ff run takes 1.15 times the tt run of today's netlists in CPU time and 1.18 times its iterations. Against the tt run with the fix it is 1.29 in CPU time, because that run met a lighter load (16.5 against 18.5 ms a load iteration), and 1.20 in iterations. ff still rejects about twice as many steps as tt, and where the remaining 8000 extra iterations go was not looked into.
 
 | Figure | tt before | tt after | ff before | ff after | Limit |
 |---|---|---|---|---|---|
@@ -97,6 +97,10 @@ With the fix the ff run takes 1.15 times the tt run of today's netlists in CPU t
 | energy_pj_per_bit | 18.08 | 18.13 | 19.54 | 19.62 | at most 35 at tt |
 
 Over the whole run the far-end waveform moved by at most 16.7 mV at tt (5.2 mV RMS) and 24.6 mV at ff (6.4 mV RMS). The latency grows by the 7 ps of the slower driver. The common-mode noise moved by up to 1 mV either way, well inside its limit, and why was not looked into.
+
+### The driver bench
+
+Every transient deck of the driver bench drives ffe_taps through a clkbuf as well. Its ff eye deck, written by `signoff sim signoff/lane.toml blocks --corner ff` and cut to 40 ns in the same way, took 17588 transient iterations on 2578 time points (189 rejected), 6.8 a point, and 322 s of transient analysis. With XN4 and XN4B at L 0.18 um it took 12407 iterations on 2543 time points (147 rejected), 4.9 a point, and 250 s. The whole eye deck at tt took 4.5 a point in the second round. The eye waveforms of the two runs were not compared.
 
 The scratch scripts that cut the decks, ran the variants and compared the waveforms were not kept. One variant was repeated because ngspice lowers the case of the `d_cosim` `sim_args` path: from a folder with capitals in its name Icarus did not start, and ngspice only warned "mismatched XSPICE/co-simulator input counts: 3/0" and ran the lane without data.
 
@@ -361,6 +365,6 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 - The replica sweep at ff still falls back on gmin stepping at all 512 points (about 100 CPU s of the ff benches).
 - The clock-buffer change of the third round is not in `spice/clkbuf.spice`, and no bench has run with it. Its figures are from scratch decks, and the ss corner, the crossings and the calibration bench were not run with it.
 - With the fix the whole ff lane still takes about 8000 more iterations than tt, with twice the rejected steps; their source was not looked for.
-- Every transient deck of the driver bench drives ffe_taps through a clkbuf, the scratch deck that showed the failures, so its ff eye deck (6.8 iterations a point against 4.5 at tt) likely has the same cause. It was not measured.
+- The driver bench was measured on the first 40 ns of its ff eye deck only (third round).
 - `lane_long` is at 28 to 29 CPU-min a corner at tt and ss and 50 at ff in CI (25 at tt run alone), against the 25 CPU-min a corner that the next step asks for.
 - The `cal` bench and its fault were not profiled.
