@@ -38,7 +38,7 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Return loss after the segment rework.** The driver bench reads -7.1 to -7.3 dB at tt, ss and ff against -11 dB, where the seven-bit segment gave -11.3 dB in the same bench. The body capacitance of the switched poly fingers (0.35 um poly up to several hundred um long) and of the wide fixed finger sits behind only the 200 ohm series resistor, so each pad node carries 2.3 to 2.9 pF against the 800 fF budget. This was the first recorded attempt. An AC run of one seg_out at tt with its pad at VDD/2 and the tt codes (schematic) reads about 100 fF at 1.25 GHz with the data gates on either side, 50 fF with the body capacitance of coarse bits 2 to 8 left out, and 30 fF with every poly body left out, so the coarse fingers hold about half of the segment's pad capacitance and the transistors about a third. In the second attempt the coarse fingers became res_high_po of 0.35 um (325 ohm/sq) at the same resistance at tt, a seventh of the area, bits 6 to 8 strips of one unit, and the series and fixed resistors 1.5 and 1 um wide instead of 3 and 2 um. A one-segment AC estimate (one seg_out per side and pad level at the calibrated codes of each corner, scaled to the 17:7 FFE-off leg with the 277 fF of pad, ESD and wiring, schematic, exploration script outside the repository) read -7.05 dB for the earlier cell at tt, as the driver bench did, and -11.4 to -12.6 dB for the new one over the corners and crossings, with ff the worst. Each segment still puts 40 to 55 fF on its pad node, and a third of it is the switches, so a pad node carries about 1.3 pF against the 800 fF budget. The driver bench at ff (`signoff sim signoff/lane.toml blocks --corner ff`, schematic) reads -11.20 dB, which meets -11 dB with 0.2 dB to spare; the low ff codes leave the large switches of the disabled coarse bits on the pad. Moving the enables to the finger end gained 0.1 dB at ff and lost 2 dB at ss in the same estimate, and was not kept.
 
-**Clock buffer driver doubles the ff lane's run time.** At ff and -40 C the whole-lane transient took 7.1 Newton iterations a time point against 4.1 at tt, and 44 to 50 CPU-min against 25 to 28. In the first 40 ns about 91 time points, at turn-ons of the clock buffers' output nfets XN4 and XN4B (W 12 um, L 0.15 um), ran Newton to ngspice's limit of 100 iterations without converging and were retried on a shorter step. The failure comes with the kit's L 0.15 um nfet cards at ff and -40 C in wide devices (at L 0.18 um the same drive converges), and no solver setting avoids it at less cost (doc/run_cost.md, third round). The fix is XN4 and XN4B at W 14.4 um and L 0.18 um, which took the whole ff lane transient from 2008 to 1432 CPU s against 1245 at tt (scratch decks, schematic) and adds 7 ps of clock delay at tt, with the CK/CKB crossing within 2.4 ps at every corner. It is not applied to spice/clkbuf.spice yet, and once it is, every bench that holds a clock buffer must be run again at every corner.
+**Clock buffer driver doubles the ff lane's run time.** At ff and -40 C the whole-lane transient took 7.1 Newton iterations a time point against 4.1 at tt, and 44 to 50 CPU-min against 25 to 28. In the first 40 ns about 91 time points, at turn-ons of the clock buffers' output nfets XN4 and XN4B (W 12 um, L 0.15 um), ran Newton to ngspice's limit of 100 iterations without converging and were retried on a shorter step. The failure comes with the kit's L 0.15 um nfet cards at ff and -40 C in wide devices (at L 0.18 um the same drive converges), and no solver setting avoids it at less cost (doc/run_cost.md, third round). The fix is XN4 and XN4B at W 14.4 um and L 0.18 um, which took the whole ff lane transient from 2008 to 1432 CPU s against 1245 at tt (scratch decks, schematic), and the first 40 ns of the driver bench's ff eye deck from 17588 to 12407 iterations. It adds 7 ps of clock delay at tt, with the CK/CKB crossing within 2.4 ps at every corner. It is not applied to spice/clkbuf.spice yet, and once it is, every bench that holds a clock buffer must be run again at every corner.
 
 ## Benches and tools
 

@@ -100,7 +100,7 @@ Over the whole run the far-end waveform moved by at most 16.7 mV at tt (5.2 mV R
 
 ### The driver bench
 
-Every transient deck of the driver bench drives ffe_taps through a clkbuf as well. Its ff eye deck, written by `signoff sim signoff/lane.toml blocks --corner ff` and cut to 40 ns in the same way, took 17588 transient iterations on 2578 time points (189 rejected), 6.8 a point, and 322 s of transient analysis. With XN4 and XN4B at L 0.18 um it took 12407 iterations on 2543 time points (147 rejected), 4.9 a point, and 250 s. The whole eye deck at tt took 4.5 a point in the second round. The eye waveforms of the two runs were not compared.
+Every transient deck of the driver bench drives ffe_taps through a clkbuf as well. Its ff eye deck, written by `signoff sim signoff/lane.toml blocks --corner ff` and cut to 40 ns in the same way, took 17588 transient iterations on 2578 time points (189 rejected), 6.8 a point, and 322 s of transient analysis. With XN4 and XN4B at L 0.18 um it took 12407 iterations on 2543 time points (147 rejected), 4.9 a point, and 250 s. The whole eye deck at tt took 4.5 a point in the second round. The far-end waveform of the cut moved by up to 95 mV at its edges, almost all of it an 8 ps shift from the slower clock driver. With that shift taken out the two differ by at most 26 mV (5 mV RMS).
 
 The scratch scripts that cut the decks, ran the variants and compared the waveforms were not kept. One variant was repeated because ngspice lowers the case of the `d_cosim` `sim_args` path: from a folder with capitals in its name Icarus did not start, and ngspice only warned "mismatched XSPICE/co-simulator input counts: 3/0" and ran the lane without data.
 
