@@ -20,7 +20,9 @@ XP3 n3 n2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.5 l=0.15 ad=2.175 as=2.175 pd=15.5
 * driver, 150 fF at 76 ps rise and 62 ps fall (10-90, tt)
 * P4 is 142 ohm and N4 86 ohm at tt (ron_pfet ronp_l015_vds03_tt, 4260 ohm um, and
 * ron_nfet ronn_l015_vds03_tt, 1029 ohm um), an RC of 21 and 13 ps on 150 fF.
-XN4 CK n3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* N4 is L 0.18 at the same W/L: at ff and -40 C the L 0.15 card stalls Newton at every
+* turn-on of a wide device, which doubled the ff lane run (doc/run_cost.md, fourth round).
+XN4 CK n3 VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.18 ad=4.176 as=4.176 pd=29.38 ps=29.38
 XP4 CK n3 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * CKB branch, an always-on pass gate in place of one inversion
@@ -33,8 +35,8 @@ XPT m2 VSS n1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58
 * started from the CK predriver, fanout 4.2 (delay_inv inv4_fo16_tt, 71 ps rise at tt)
 XN3B m3 m2 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78
 XP3B m3 m2 VDD VDD sky130_fd_pr__pfet_01v8 w=7.25 l=0.15 ad=2.1025 as=2.1025 pd=15.08 ps=15.08
-* driver, same as the CK driver (ron_pfet ronp_l015_vds03_tt, ron_nfet ronn_l015_vds03_tt)
-XN4B CKB m3 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* driver, same as the CK driver, N4B at L 0.18 as N4 (ron_pfet ronp_l015_vds03_tt, ron_nfet ronn_l015_vds03_tt)
+XN4B CKB m3 VSS VSS sky130_fd_pr__nfet_01v8 w=14.4 l=0.18 ad=4.176 as=4.176 pd=29.38 ps=29.38
 XP4B CKB m3 VDD VDD sky130_fd_pr__pfet_01v8 w=30 l=0.15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * cross-coupled pair on the driver inputs

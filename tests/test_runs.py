@@ -18,6 +18,7 @@ def test_time_reversals_are_counted_not_fatal():
     "doAnalyses: TRAN:  Timestep too small; time = 1e-08",
     "Error: time reversal in something else",
     "simulation(s) aborted",
+    "Warning: mismatched XSPICE/co-simulator input counts: 3/0.",
 ])
 def test_other_errors_stop_the_bench(line):
     with pytest.raises(runs.BenchError):

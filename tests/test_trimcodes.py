@@ -68,6 +68,7 @@ def test_read_table_garbled_fails(tmp_path, text):
     "doAnalyses: TRAN:  Timestep too small; time = 1e-07",
     "Error on line 12 : unknown subckt: xcal ...",
     "run simulation(s) aborted",
+    "Warning: mismatched XSPICE/co-simulator input counts: 3/0.",
 ])
 def test_log_errors_fail(line):
     with pytest.raises(trimcodes.CalError):

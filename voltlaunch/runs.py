@@ -97,7 +97,10 @@ def ngspice(deck, workdir, gb, priority, timeout=3600):
 def check_log(text, log="ngspice log"):
     reversals = len(TIME_REVERSAL.findall(text))
     rest = TIME_REVERSAL.sub("", text)
-    for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "no such vector"):
+    # A d_cosim whose simulator did not start only warns of mismatched input counts, then
+    # runs the deck without the RTL.
+    for marker in ("Error", "error:", "Timestep too small", "simulation(s) aborted", "no such vector",
+                   "mismatched XSPICE/co-simulator"):
         if marker in rest:
             raise BenchError(f"ngspice reported '{marker}' in {log}")
     return reversals

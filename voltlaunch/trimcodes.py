@@ -18,7 +18,7 @@ REFERENCE_OHM = 1200.0
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 LOG_ERRORS = re.compile(r"error|fatal|singular|too small|no convergence|aborted|unknown subckt|"
-                        r"not found|no such vector|cannot|undefined", re.IGNORECASE)
+                        r"not found|no such vector|cannot|undefined|mismatched", re.IGNORECASE)
 
 
 class CalError(runs.BenchError):
