@@ -1,9 +1,14 @@
 # driver: segment trim sweep at the corners and crossings, drv_out netlist and its transient
 
-.PHONY: seg-sweep drv-out drv-tran
+.PHONY: seg-sweep seg-cap drv-out drv-tran
 
 seg-sweep:
 	$(PYTHON) -m voltlaunch.trimsweep
+
+SEG_CAP_CORNERS ?= tt ss ff
+
+seg-cap:
+	$(PYTHON) -m voltlaunch.segcap --corners $(SEG_CAP_CORNERS)
 
 drv-out:
 	$(PYTHON) -m voltlaunch.drvgen spice/levels/drv_out.spice
