@@ -1,9 +1,16 @@
 # driver: segment trim sweep at the corners and crossings, drv_out netlist and its transient
 
-.PHONY: seg-sweep seg-cap drv-out drv-tran
+.PHONY: seg-sweep seg-sweep-contacts seg-cap drv-out drv-tran
 
 seg-sweep:
 	$(PYTHON) -m voltlaunch.trimsweep
+
+# ss once more with every poly contact at the kit's high value, codes from the stored mean ratios
+CONTACT_HIGH_OHM ?= 252
+
+seg-sweep-contacts:
+	$(PYTHON) -m voltlaunch.trimsweep --corners ss --rcontact $(CONTACT_HIGH_OHM) --stored-ratios \
+	    --workdir build/driver/trimsweep_contacts
 
 SEG_CAP_CORNERS ?= tt ss ff
 

@@ -285,3 +285,21 @@ def test_long_levels_fail_on_a_bad_file(tmp_path):
     path.write_text(preset_text(0, 16, 9, 0))
     with pytest.raises(ts.SweepError):
         ts.long_levels(path)
+
+
+def test_contact_resistance_reaches_every_segment():
+    bench = "title\nXup 0 0 padu a b seg_out\nXdn vdd vdd padd c d seg_out\n* seg_out\n"
+    text = ts.with_rcontact(bench, 252)
+    assert text.count("seg_out rcontact=252") == 2
+    assert ts.with_rcontact(bench, None) == bench
+
+
+@pytest.mark.parametrize("rcontact", [0, -152])
+def test_contact_resistance_must_be_positive(rcontact):
+    with pytest.raises(ts.SweepError):
+        ts.with_rcontact("t\nXup a b seg_out\n", rcontact)
+
+
+def test_contact_resistance_without_a_segment_fails():
+    with pytest.raises(ts.SweepError):
+        ts.with_rcontact("t\nXup a b other\n", 252)

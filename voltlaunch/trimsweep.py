@@ -398,8 +398,15 @@ def mean_ratios(results):
     return out
 
 
-def calibrate_all(sweeps, rounds=3):
-    """Summaries at the calibrated codes, with the mean ratios they were set from."""
+def calibrate_all(sweeps, rounds=3, stored=False):
+    """Summaries at the calibrated codes, with the mean ratios they were set from.
+
+    With stored, the codes come from MEAN_RATIO_PU and MEAN_RATIO_PD, as for a corner swept
+    apart from the others, and the means returned are those of the swept corners.
+    """
+    if stored:
+        results = {name: summarize(sweep, MEAN_RATIO_PU, MEAN_RATIO_PD) for name, sweep in sweeps.items()}
+        return results, mean_ratios(results)
     results = {name: summarize(sweep) for name, sweep in sweeps.items()}
     for _ in range(rounds):
         means = mean_ratios(results)
@@ -407,14 +414,29 @@ def calibrate_all(sweeps, rounds=3):
     return results, mean_ratios(results)
 
 
-def sweep_corner(header_path, netlist_path, workdir, tag="sweep"):
+SEG_OUT_INSTANCE = re.compile(r"^(X\S*\s.*\sseg_out)\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def with_rcontact(bench_text, rcontact):
+    """The bench with every seg_out instance given the poly contact resistance in ohm."""
+    if rcontact is None:
+        return bench_text
+    if not rcontact > 0:
+        raise SweepError(f"contact resistance must be positive, not {rcontact!r}")
+    text, count = SEG_OUT_INSTANCE.subn(lambda match: f"{match.group(1)} rcontact={rcontact:g}", bench_text)
+    if count == 0:
+        raise SweepError("bench holds no seg_out instance to give the contact resistance")
+    return text
+
+
+def sweep_corner(header_path, netlist_path, workdir, tag="sweep", rcontact=None):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     for path in (header_path, netlist_path, BENCH):
         if not Path(path).is_file():
             raise SweepError(f"missing input {path}")
     deck = workdir / f"{tag}.sp"
-    deck.write_text(compose_deck(BENCH.read_text(), Path(header_path).resolve(),
+    deck.write_text(compose_deck(with_rcontact(BENCH.read_text(), rcontact), Path(header_path).resolve(),
                                  Path(netlist_path).resolve()))
     text = run_ngspice(deck, workdir / f"{tag}.log")
     if "done" not in text.split():
@@ -453,8 +475,8 @@ def standard_cells(pdk_root):
 # Mean dV/dI over V/I ratios of the pull-up and pull-down that `make seg-sweep` settles on over
 # all seven corners with the present seg_out (doc/seg_out_trim.md). A corner swept alone has no
 # other corners to average over, so it is calibrated with these.
-MEAN_RATIO_PU = 1.0186
-MEAN_RATIO_PD = 1.0070
+MEAN_RATIO_PU = 1.0185
+MEAN_RATIO_PD = 1.0092
 
 
 def corner_codes(sweep):
@@ -570,14 +592,14 @@ def misses(results, means):
     return found
 
 
-def run_corners(names, cell, workdir, pdk_root):
+def run_corners(names, cell, workdir, pdk_root, rcontact=None):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
 
     def one(name):
         header = workdir / f"{name}.hdr.spice"
         header.write_text(corner_header(name, pdk_root))
-        return sweep_corner(header, cell, workdir, tag=name)
+        return sweep_corner(header, cell, workdir, tag=name, rcontact=rcontact)
 
     with ThreadPoolExecutor(max_workers=MAX_WORKERS) as pool:
         sweeps = list(pool.map(one, names))
@@ -593,6 +615,10 @@ def main(argv=None):
                         help="run the drv_out transient at one corner instead of the trim sweep")
     parser.add_argument("--corner", default="tt", choices=list(ALL_CORNERS),
                         help="corner of the drv_out transient")
+    parser.add_argument("--rcontact", type=float,
+                        help="poly contact resistance of the res_generic_po heads in ohm (seg_out default if unset)")
+    parser.add_argument("--stored-ratios", action="store_true",
+                        help="calibrate with MEAN_RATIO_PU and MEAN_RATIO_PD instead of the swept corners' means")
     parser.add_argument("--codes", nargs=2, type=int, metavar=("PU", "PD"),
                         help="trim codes of the drv_out transient; by default the segment is swept at "
                              "the corner and calibrated first")
@@ -609,8 +635,12 @@ def main(argv=None):
     if args.drv_tran:
         return run_drv_tran(args.corner, args.codes, Path(args.cell), workdir, pdk_root)
 
-    sweeps = run_corners(args.corners, args.cell, workdir, pdk_root)
-    results, means = calibrate_all(sweeps)
+    sweeps = run_corners(args.corners, args.cell, workdir, pdk_root, args.rcontact)
+    results, means = calibrate_all(sweeps, stored=args.stored_ratios)
+    if args.rcontact is not None:
+        print(f"poly contacts at {args.rcontact:g} ohm")
+    if args.stored_ratios:
+        print(f"codes calibrated with the stored r_pu = {MEAN_RATIO_PU} and r_pd = {MEAN_RATIO_PD}")
     print(format_table(results))
     print()
     print(format_legs(results))
