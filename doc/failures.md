@@ -38,6 +38,12 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Return loss after the segment rework.** The driver bench reads -7.1 to -7.3 dB at tt, ss and ff against -11 dB, where the seven-bit segment gave -11.3 dB in the same bench. The body capacitance of the switched poly fingers (0.35 um poly up to several hundred um long) and of the wide fixed finger sits behind only the 200 ohm series resistor, so each pad node carries 2.3 to 2.9 pF against the 800 fF budget. This was the first recorded attempt. An AC run of one seg_out at tt with its pad at VDD/2 and the tt codes (schematic) reads about 100 fF at 1.25 GHz with the data gates on either side, 50 fF with the body capacitance of coarse bits 2 to 8 left out, and 30 fF with every poly body left out, so the coarse fingers hold about half of the segment's pad capacitance and the transistors about a third. In the second attempt the coarse fingers became res_high_po of 0.35 um (325 ohm/sq) at the same resistance at tt, a seventh of the area, bits 6 to 8 strips of one unit, and the series and fixed resistors 1.5 and 1 um wide instead of 3 and 2 um. A one-segment AC estimate (one seg_out per side and pad level at the calibrated codes of each corner, scaled to the 17:7 FFE-off leg with the 277 fF of pad, ESD and wiring, schematic, exploration script outside the repository) read -7.05 dB for the earlier cell at tt, as the driver bench did, and -11.4 to -12.6 dB for the new one over the corners and crossings, with ff the worst. Each segment still puts 40 to 55 fF on its pad node, and a third of it is the switches, so a pad node carries about 1.3 pF against the 800 fF budget. The driver bench at ff (`signoff sim signoff/lane.toml blocks --corner ff`, schematic) reads -11.20 dB, which meets -11 dB with 0.2 dB to spare; the low ff codes leave the large switches of the disabled coarse bits on the pad. Moving the enables to the finger end gained 0.1 dB at ff and lost 2 dB at ss in the same estimate, and was not kept.
 
+**Segment pad capacitance over the 33 fF budget.** The first AC measurement of one seg_out (`make seg-cap` at tt, ss, ff and the four crossings, schematic) read 43.4 to 55.4 fF a segment at the worse FFE-off level, with ff the worst (55.4 fF, 14.2 fF of poly and 41.1 fF of devices). The devices, not the poly bodies, held most of it: a disabled coarse finger keeps its data switch on while its side drives, and that channel hangs on the pad through the finger, so the low codes of ff were the worst. The attempts below were read with the same AC run at the codes and pad levels of that first cell (exploration script outside the repository, schematic).
+1. Drain areas as drawn (mirrored pairs sharing the finger-end drain and an uncontacted diffusion inside each pair): 40.2 to 49.1 fF, ff the worst.
+2. Enables at the finger end on both sides, with the data switch at the rail: 32.5 to 43.7 fF, now with ss the worst, where most fingers are enabled and their enable channels show while the side is off. With 0.42 um enables, 2.0 and 1.1 um data switches and the fixed switches drawn as two fingers around one drain: 29.7 to 39.6 fF.
+3. As 2, with the fixed fingers in res_high_po 1.41 um, bits 2 and 3 in res_xhigh_po, cap_p2ps halves on the fine-bit pieces (which had none) and the heads: 28.3 to 32.8 fF with 2.6 um data pfets, and the sweep passed at the six corners that finished (largest weak-half step 0.73% at ss_cold). PG then carries 94 um of pfet gate against 28.8 um, more than the predriver was sized for, so it was not kept. With 1.6 and 1.0 um data pfets the worst corner read 34.0 and 37.5 fF (63 and 44 um on PG).
+4. The cell kept: the pull-up in its former order (PG unchanged), the pull-down with enables at the finger end and 0.93 um data nfets (NG carries 32% more gate), and the rest of attempt 3. With the data nfets at L 0.15 (13% more gate on NG) the ff sweeps at -40 C ran over 13 minutes in gmin stepping and were stopped, so they stay at L 0.2. `make seg-cap` reads 34.5, 31.3 and 37.5 fF at tt, ss and ff (poly 10.5, 12.2 and 8.7 fF), so tt and ff still miss 33 fF, and the exploration run at the former codes read 31.9 to 35.7 fF at the crossings. The segment sweep passes every limit at every corner and crossing (`make seg-sweep`, `doc/seg_out_trim.md`). The remaining part is the pull-up's disabled data switches, and the fix of attempt 3 on the pull-up needs a predriver for about three times the gate on PG.
+
 ## Benches and tools
 
 **Clock buffers shorted in the first lane netlist.** tx_lane named its buffered clocks ck156 to ck1250 beside the ports CK156 to CK1250, and ngspice node names ignore case, so each clkbuf drove its own input net. The bench phase reached CK directly while CKB came through the buffer about 200 ps later, and the near-end pads showed leg N leading leg P by 120 to 150 ps (152 mV RMS of common-mode noise at tt) while the far end still had no errors. The buffered clocks are now clk and clkb nets, and every cell and level was checked for names that differ only in case.

@@ -6,33 +6,61 @@ Each segment has a pull-up and a pull-down of about 1200 ohm, so 24 segments in 
 
 | Part | Pull-up | Pull-down |
 |---|---|---|
-| series resistor | 200 ohm, res_generic_po 1.5 x 6.0 um | 200 ohm, res_generic_po 1.5 x 6.0 um |
-| fixed finger | 1175 ohm of 1 um res_generic_po, pfet 12.48 / 0.15 | 1490 ohm of 1 um res_generic_po, nfet 8.06 / 0.20 |
-| fine bits 0 and 1 | pfet 0.68 and 0.69 / 0.15 across 140 and 200 ohm of the fixed finger | nfet 0.44 / 0.15 across 105 and 150 ohm |
-| coarse bits 2 to 5 | res_high_po 0.35 um, 123.1, 60.0, 26.2 and 12.6 um | res_high_po 0.35 um, 137.6, 66.9, 30.0 and 13.0 um |
+| series resistor | 200 ohm with heads, res_generic_po 1.5 x 5.23 um | as the pull-up |
+| fixed finger | 835 ohm of res_high_po 1.41 x 2.42 um, then the two fine pieces, pfet 12.48 / 0.15 | 1238 ohm of res_high_po 1.41 x 4.16 um, then the fine pieces, nfet 8.06 / 0.20 |
+| fine bits 0 and 1 | pfet 0.68 and 0.69 / 0.15 across 140 and 200 ohm pieces of 1 um res_generic_po | nfet 0.44 / 0.15 across 105 and 150 ohm |
+| coarse bits 2 and 3 | res_xhigh_po 0.35 um, 16.8 and 8.3 um (123.7 and 60.8 kohm at tt) | res_xhigh_po 0.35 um, 18.7 and 9.2 um (137.9 and 67.7 kohm) |
+| coarse bits 4 and 5 | res_high_po 0.35 um, 26.2 and 12.6 um | res_high_po 0.35 um, 30.0 and 13.0 um |
 | coarse bits 6 to 8 | 1, 2 and 4 strips of one 6.76 kohm unit (res_high_po 0.35 x 5.83 um) | 1, 2 and 4 strips of 6.94 kohm (0.35 x 6.01 um) |
-| coarse switches | data pfet with an enable pfet next to VDD; bits 4 to 8 m = 1 to 16 of one pair (data 0.50 / 0.15, enable 1.35 / 0.15), bits 2 and 3 minimum pairs | bits 5 to 8 m = 1 to 8 of one pair (data 0.55 / 0.20, enable 0.84 / 0.15), bits 2 to 4 minimum pairs |
+| coarse switch order | finger, data pfet, enable pfet, VDD | finger, enable nfet, data nfet, VSS |
+| coarse switches | bits 4 to 8 m = 1 to 16 of one pair (data 0.50 / 0.15, enable 1.35 / 0.15), bits 2 and 3 minimum pairs | bits 5 to 8 m = 1 to 8 of one pair (enable 0.42 / 0.15, data 0.93 / 0.20), bits 2 to 4 minimum pairs |
 
-Every capacitance inside a segment reaches the pad through a few hundred ohm at most, so at 1.25 GHz the 24 segments of a leg act as one capacitance on the pad node. The first 9-bit cell built the coarse fingers of 48 ohm/sq poly, 0.35 um wide and up to 840 um long, and the return loss fell to -7.1 dB. The coarse fingers are now res_high_po (325 ohm/sq at tt), which needs a seventh of the area for the same resistance, and the series and fixed resistors are narrower. Each finger keeps the resistance that the earlier cell's finger had at tt, so the switches and the fit of bits 2 to 4 carry over.
+The coarse fingers carry the range. The kit's poly moves with its own corner, with temperature and with a width bias that follows the transistor corner, so the segment spreads by about 1.5 times between ff and ss. The fingers give the parallel part a binary conductance, and because the coarse fingers of bits 4 to 8 are poly of one kind and width with switches scaled to their conductance, a step keeps its size in percent at every corner. The smallest coarse bits use minimum switch pairs, and their poly is made 11 to 24% above the binary value to land on weight at tt. The fixed finger's body is res_high_po too, 1.41 um wide for the finger current, so the fixed and the coarse parts keep their ratio over the corners.
 
-res_high_po moves less than res_generic_po over the corners (by 0.86 to 1.15 of its tt value against 0.77 to 1.34 for 0.35 um res_generic_po, from tt to ff and ss), so the coarse fingers are relatively stronger at ss and weaker at ff, which eases the range. It also changes the transistor share. At ss and -40 C the fingers now grow less than the switches, and with the earlier 0.42 um data pfets the pull-up's dV/dI reached 1.066 times its V/I, more than 4% from the mean. The data pfets of bits 4 to 8 are therefore 0.50 um.
+The fine bits are single transistors that shunt the last poly pieces of the fixed finger. A shunt of a few kohm across 100 to 200 ohm of poly moves the finger by one or two steps while it carries a few percent of the finger current with millivolts across it. Its weight follows the transistor and not the poly, so it drifts by about a step over the corners and crossings.
 
-Every coarse finger is 0.35 um, so the width bias of the transistor corner moves them alike. The heads of res_high_po have no temperature coefficient and a unit strip's heads are 14% of it, against under 1% for bit 2. Bits 6 to 8 are strips of one unit, so they track each other exactly, and bits 2 to 5 (60 of the 511 codes) drift against them by under 0.5% over temperature.
+Each coarse finger has a data switch and a stacked enable. A segment holds 34 transistors, as before.
 
-The coarse fingers carry the range. The kit's poly moves with its own corner, with temperature and with a width bias that follows the transistor corner, so the segment spreads by about 1.5 times between ff and ss. The fingers give the parallel part a binary conductance, and because every coarse finger is poly of one width with switches scaled to its conductance, a step keeps its size in percent at every corner. The switches of bits 4 to 8 (pull-up) and 5 to 8 (pull-down) are multiples of one device pair, so their ratios hold too. The smallest coarse bits use minimum pairs, and their poly is made 11 to 24% longer than the binary length to land on weight at tt.
+## Pad capacitance
 
-The fine bits are single transistors that shunt the last poly pieces of the fixed finger. A shunt of a few kohm across 100 to 200 ohm of poly moves the finger by one or two steps while it carries a few percent of the finger current with millivolts across it. Its weight follows the transistor and not the poly, so it drifts between 0.7 and 1.7 of a step over the corners and crossings. Two fine bits keep that drift below two steps at the bit-2 and bit-3 boundaries, where three bits gave up to 4 steps.
+Every capacitance inside a segment reaches the pad through a few hundred ohm at most, so at 1.25 GHz the 24 segments of a leg act as one capacitance on the pad node, and that capacitance sets the return loss. The budget is at most 33 fF a segment at every corner (1.1 pF a pad node with 200 fF of pad and ESD and 60 fF of trunk).
 
-Each coarse finger is ordered poly, data switch, enable, rail. The enable is stacked because gating the drive of each finger would add a gate a finger in each of the 48 segments. The enables sit next to the rail and are wider than the data switches, so the data switches keep nearly the full gate drive. A segment holds 34 transistors.
+`make seg-cap` (`python3 -m voltlaunch.segcap`) measures it. At each corner it sweeps one seg_out for the codes that calibration settles on (with the stored mean ratios of the trimsweep module) and solves the two FFE-off pad levels, 17 and 7 segments pulling up, into the 50 ohm leg load. Then an AC run holds the pad of one seg_out at each level, once pulling up and once pulling down, and reads Im(Y)/omega at 1.25 GHz. A second run with the kit's poly capacitance factor (sw_fox_poly_cap) at zero gives the devices, and the difference is the poly. The figure of a level is the mean over the leg, 17 segments in one state and 7 in the other, and the segment figure is the larger of the two levels.
 
-The data switches load PG and NG as follows, against the cell before the 9-bit trim (same pad at VDD/2, codes at the tt calibration point, from a gate-charge run at tt):
+The first measurement showed that the devices, not the poly, held most of it: 24 to 41 fF of devices against 14 to 20 fF of poly. A coarse finger whose enable is off still has its data switch on while its side drives, and that switch's channel hangs on the pad through the finger. So the low codes of ff were the worst. The channel of a switch that conducts is hidden only behind a finger many times its own resistance, and every coarse switch is a fifth of its finger or more.
 
-| Gate | 9-bit seg_out | 7-bit seg_out | Change |
-|---|---|---|---|
-| PG | 24.1 fF | 24.3 fF | -1% |
-| NG | 25.4 fF | 21.9 fF | +16% |
+The rework moves the pull-down's enable to the finger end. A disabled finger then shows the pad only the enable's drain, and an enabled finger shows the narrow enable's channel only while the pull-down is off. The data nfet at VSS grows from 0.55 to 0.93 um to keep the pair's resistance, so NG carries 32% more gate area (4.65 against 3.51 um^2). The pull-up keeps its order, because the same move there needs about three times the pfet gate on PG that the predriver was sized for. Pairs with m of 2 and more are mirrored to share the finger-end drain, the two devices of a pair share an uncontacted diffusion, and the fixed switches are drawn as two fingers around one drain. Bits 2 and 3 are res_xhigh_po, which takes a sixth of the area of res_high_po for the same resistance. Its body moves by about -2.5e-3/K against +0.5e-3/K for res_high_po, but those two bits weigh 12 codes, so their drift stays well inside a step. The fixed fingers moved from res_generic_po to res_high_po 1.41 um for the same reason. The fine-bit pieces, which had no cap_p2ps halves before, now carry them (about 2 fF a segment).
 
-The table is from the cell with 48 ohm/sq coarse fingers and 0.42 um data pfets. The 0.50 um data pfets of bits 4 to 8 add 2.5 um of gate to PG, about 9% of its width, and the gate-charge run was not repeated.
+Segment pad capacitance at 1.25 GHz at the worse FFE-off level (17 up at every corner), total with poly and devices, in fF (`make seg-cap` with `SEG_CAP_CORNERS` set to all seven before the rework, `make seg-cap` after, schematic):
+
+| corner | before: total | poly | devices | after: total | poly | devices | budget |
+|---|---|---|---|---|---|---|---|
+| tt | 50.0 | 17.1 | 32.9 | 34.5 | 10.5 | 24.1 | 33 |
+| ss | 43.4 | 19.2 | 24.2 | 31.3 | 12.2 | 19.1 | 33 |
+| ff | 55.4 | 14.2 | 41.1 | 37.5 | 8.7 | 28.8 | 33 |
+| ss_cold | 46.2 | 19.9 | 26.3 | | | | 33 |
+| ff_hot_low | 49.9 | 13.9 | 36.0 | | | | 33 |
+| ss_rc_low | 51.0 | 14.6 | 36.4 | | | | 33 |
+| ff_rc_high | 47.3 | 19.1 | 28.2 | | | | 33 |
+
+The after run at the crossings was not made with `make seg-cap`. The same AC run at the codes and pad levels of the former cell (exploration script outside the repository) read 31.9, 35.2, 35.7 and 33.2 fF at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high, and 34.7, 30.9 and 38.4 fF at tt, ss and ff, within 1 fF of the table.
+
+The segment meets 33 fF at ss only. A pull-up that pulls up is still the largest part (38.6 to 43.3 fF against 21.9 to 26.8 fF pulling down), because the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as on the pull-down brings every corner to 24 to 33 fF in the same AC run, but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. With the 277 fF of pad, ESD and estimated wiring, 37.5 fF a segment makes a pad node of about 1.18 pF at ff, against 1.6 pF before.
+
+## Heads
+
+A poly contact is 152 ohm nominal and 252 ohm at the kit's high-resistance corner, and neither the res_generic_po model nor capacitance-only extraction holds it. Each res_generic_po is drawn with three rows of contacts at each end. A row holds four contacts at 1.5 um and three at 1 um (licon 0.17 um, spacing 0.17 um, poly enclosure 0.05 um), so a series resistor carries 2 x 152/12 = 25.3 ohm of heads and a fine piece 2 x 152/9 = 33.8 ohm. The heads go into the model's r through two subcircuit parameters, heads_w1p5 and heads_w1, from one parameter of seg_out, `rcontact=152`, which a deck can set per instance. The bodies were shortened so that body and heads give the former resistances at tt. res_high_po and res_xhigh_po hold their heads in the kit model.
+
+The names keep the two parasitic kinds apart for the netlist that LVS compares. The heads are only the `r={heads_...}` term of a res_generic_po instance, and the poly bodies of res_generic_po are the cap_p2ps instances XC<resistor>A and XC<resistor>B.
+
+`make seg-sweep-contacts` sweeps ss once more with every contact at 252 ohm, with the codes from the stored mean ratios:
+
+| corner | side | code | spare weak | spare strong | weak-half step | dV/dI over V/I |
+|---|---|---|---|---|---|---|
+| ss, 252 ohm | pull-up | 378 | 74% | 26% | 0.36% | 0.999 to 1.029 |
+| ss, 252 ohm | pull-down | 406 | 79% | 21% | 0.35% | 0.999 to 1.027 |
+
+At 152 ohm the same corner settles on codes 352 and 384 with 31% and 25% spare at the strong end, so the high contact value costs 4 to 5% of the range. The leg's dV/dI stays within 49.04 to 50.17 ohm at every level.
 
 ## Ports
 
@@ -49,7 +77,7 @@ Code 0 is the weakest on both sides and the codes are binary.
 
 ## How the figures were made
 
-All figures on this page are from the schematic netlist `spice/seg_out.spice` without extraction or mismatch, made by `make seg-sweep` (`python3 -m voltlaunch.trimsweep`). It runs `benches/seg_out_dc.sp` at tt, ss and ff and at the four crossings of `voltlaunch.kit.CROSSINGS`, all at once. For each of the 512 codes of each side the deck sweeps the pad from VDD/2 - 0.5 V to VDD/2 + 0.5 V in 50 mV steps with the other side off, and prints the transistor share of the dissipation with the pad at VDD/2 (one minus the power in the poly over the power in the side).
+All figures on this page are from the schematic netlist `spice/seg_out.spice` without extraction or mismatch, made by `make seg-sweep` (`python3 -m voltlaunch.trimsweep`) unless a section names another command. It runs `benches/seg_out_dc.sp` at tt, ss and ff and at the four crossings of `voltlaunch.kit.CROSSINGS`, all at once. For each of the 512 codes of each side the deck sweeps the pad from VDD/2 - 0.5 V to VDD/2 + 0.5 V in 50 mV steps with the other side off, and prints the transistor share of the dissipation with the pad at VDD/2 (one minus the power in the poly over the power in the side).
 
 The pull-up's V/I is taken at its balance point against 1200 ohm to ground, and the pull-down's at VDD/2, where it balances against the calibrated pull-up. The script fits a cubic spline to each current curve and takes dV/dI from its slope. The pad levels are the FFE-off setting (17 and 7 segments pulling up) and the long preset (24, 16, 8 and 0), each solved with the leg into 50 ohm to VDD/2, which is the 100 ohm differential load with both legs mirrored. The ratio of a side is its segment dV/dI at every level where it drives, over its V/I at the balance point.
 
@@ -57,48 +85,50 @@ The calibrated codes come from the two-step calibration with taps set from the m
 
 ## Results
 
-The run took 8 minutes with the seven corners at once on a shared eight-core machine. The ff sweeps at -40 C take about five minutes each, because the pull-down's fixed nfet has only about 40 mV across it there and the kit model needs gmin stepping at every DC point. The other corners take about one minute.
+The run took 8 minutes with the seven corners at once on a shared eight-core machine. The ff sweeps at -40 C take about five minutes each, because the pull-down's fixed nfet has only about 40 mV across it there and the kit model needs gmin stepping at every DC point. The other corners take about one minute when the machine is free. Every figure is with the heads at 152 ohm.
 
 Every side at every corner and crossing, at its calibrated code (leg figures are one segment over 24):
 
 | corner | side | R code 0 | R code 511 | code | V/I at balance | spare weak | spare strong | weak-half step | step at code | leg dV/dI of the side | dV/dI over V/I | transistor share at code | largest transistor share |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | pull-up | 1662 | 853 | 205 | 1178.4 | 40% | 60% | 0.43% | 0.11% | 49.06 to 50.58 | 0.999 to 1.030 | 18.8% | 19.4% |
-| tt | pull-down | 1812 | 845 | 214 | 1191.7 | 42% | 58% | 0.61% | 0.14% | 49.64 to 50.18 | 1.000 to 1.011 | 10.1% | 11.2% |
-| ss | pull-up | 2082 | 1040 | 379 | 1177.9 | 74% | 26% | 0.47% | 0.18% | 49.04 to 50.53 | 0.999 to 1.030 | 19.2% | 19.2% |
-| ss | pull-down | 2325 | 1060 | 393 | 1191.6 | 77% | 23% | 0.64% | 0.08% | 49.62 to 50.59 | 1.000 to 1.019 | 13.6% | 14.0% |
-| ff | pull-up | 1353 | 707 | 75 | 1178.4 | 15% | 85% | 0.39% | 0.31% | 49.06 to 50.80 | 0.999 to 1.035 | 18.9% | 19.4% |
-| ff | pull-down | 1449 | 687 | 89 | 1192.3 | 17% | 83% | 0.57% | 0.23% | 49.68 to 49.94 | 1.000 to 1.005 | 7.1% | 9.2% |
-| ss_cold | pull-up | 1877 | 963 | 304 | 1178.4 | 59% | 41% | 0.60% | 0.21% | 49.01 to 51.80 | 0.998 to 1.055 | 20.9% | 21.3% |
-| ss_cold | pull-down | 1992 | 913 | 270 | 1192.7 | 53% | 47% | 0.68% | 0.14% | 49.68 to 50.23 | 1.000 to 1.011 | 9.2% | 10.1% |
-| ff_hot_low | pull-up | 1546 | 786 | 150 | 1178.7 | 29% | 71% | 0.42% | 0.13% | 49.08 to 50.66 | 0.999 to 1.032 | 19.3% | 19.7% |
-| ff_hot_low | pull-down | 1714 | 802 | 180 | 1191.3 | 35% | 65% | 0.56% | 0.27% | 49.58 to 50.31 | 0.999 to 1.014 | 12.0% | 13.7% |
-| ss_rc_low | pull-up | 1665 | 835 | 197 | 1178.1 | 39% | 61% | 0.65% | 0.09% | 49.03 to 51.43 | 0.999 to 1.048 | 23.2% | 24.1% |
-| ss_rc_low | pull-down | 1806 | 839 | 211 | 1193.8 | 41% | 59% | 0.72% | 0.42% | 49.70 to 51.18 | 0.999 to 1.029 | 15.7% | 17.7% |
-| ff_rc_high | pull-up | 1705 | 892 | 234 | 1177.5 | 46% | 54% | 0.24% | 0.15% | 49.04 to 49.99 | 1.000 to 1.019 | 15.2% | 15.4% |
-| ff_rc_high | pull-down | 1886 | 889 | 246 | 1191.7 | 48% | 52% | 0.45% | 0.21% | 49.65 to 49.87 | 1.000 to 1.004 | 6.7% | 7.2% |
+| tt | pull-up | 1662 | 853 | 205 | 1178.5 | 40% | 60% | 0.43% | 0.11% | 49.07 to 50.58 | 0.999 to 1.030 | 18.8% | 19.4% |
+| tt | pull-down | 1812 | 854 | 220 | 1190.0 | 43% | 57% | 0.42% | 0.16% | 49.57 to 50.19 | 1.000 to 1.012 | 10.3% | 12.1% |
+| ss | pull-up | 1978 | 1016 | 352 | 1177.5 | 69% | 31% | 0.43% | 0.16% | 49.03 to 50.52 | 0.999 to 1.030 | 19.2% | 19.5% |
+| ss | pull-down | 2184 | 1051 | 384 | 1187.9 | 75% | 25% | 0.47% | 0.15% | 49.45 to 50.87 | 0.999 to 1.028 | 14.7% | 15.3% |
+| ff | pull-up | 1398 | 719 | 91 | 1179.6 | 18% | 82% | 0.41% | 0.32% | 49.11 to 50.74 | 0.999 to 1.032 | 18.5% | 19.1% |
+| ff | pull-down | 1507 | 706 | 106 | 1191.7 | 21% | 79% | 0.39% | 0.23% | 49.65 to 49.99 | 1.000 to 1.007 | 7.8% | 10.0% |
+| ss_cold | pull-up | 1851 | 955 | 296 | 1178.3 | 58% | 42% | 0.55% | 0.14% | 49.01 to 51.81 | 0.998 to 1.055 | 21.0% | 21.4% |
+| ss_cold | pull-down | 1958 | 919 | 273 | 1188.7 | 53% | 47% | 0.62% | 0.13% | 49.51 to 50.33 | 1.000 to 1.016 | 10.2% | 11.3% |
+| ff_hot_low | pull-up | 1541 | 788 | 149 | 1178.3 | 29% | 71% | 0.45% | 0.14% | 49.07 to 50.61 | 0.999 to 1.031 | 19.2% | 19.7% |
+| ff_hot_low | pull-down | 1701 | 809 | 183 | 1188.6 | 36% | 64% | 0.44% | 0.24% | 49.46 to 50.31 | 0.999 to 1.016 | 12.8% | 14.3% |
+| ss_rc_low | pull-up | 1610 | 826 | 182 | 1178.7 | 36% | 64% | 0.60% | 0.10% | 49.04 to 51.55 | 0.999 to 1.050 | 23.5% | 24.2% |
+| ss_rc_low | pull-down | 1719 | 844 | 203 | 1190.7 | 40% | 60% | 0.62% | 0.38% | 49.54 to 51.58 | 0.999 to 1.040 | 16.4% | 19.0% |
+| ff_rc_high | pull-up | 1738 | 897 | 241 | 1178.9 | 47% | 53% | 0.27% | 0.14% | 49.10 to 50.00 | 1.000 to 1.018 | 15.0% | 15.3% |
+| ff_rc_high | pull-down | 1940 | 902 | 261 | 1189.0 | 51% | 49% | 0.46% | 0.18% | 49.54 to 49.78 | 1.000 to 1.005 | 7.1% | 7.9% |
 
 The leg's dV/dI at each pad level after calibration, in ohm, with the number of segments pulling up:
 
 | corner | pull-up code | pull-down code | 17 up | 7 up | 24 up | 16 up | 8 up | 0 up | worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 205 | 214 | 49.78 | 50.06 | 49.06 | 49.84 | 50.07 | 49.64 | 49.06 |
-| ss | 379 | 393 | 49.87 | 50.14 | 49.04 | 49.95 | 50.16 | 49.62 | 49.04 |
-| ff | 75 | 89 | 49.76 | 50.07 | 49.06 | 49.83 | 50.08 | 49.68 | 49.06 |
-| ss_cold | 304 | 270 | 50.02 | 50.43 | 49.01 | 50.12 | 50.46 | 49.68 | 49.01 |
-| ff_hot_low | 150 | 180 | 49.85 | 50.09 | 49.08 | 49.92 | 50.11 | 49.58 | 49.08 |
-| ss_rc_low | 197 | 211 | 50.24 | 50.57 | 49.03 | 50.35 | 50.62 | 49.70 | 49.03 |
-| ff_rc_high | 234 | 246 | 49.53 | 49.81 | 49.04 | 49.58 | 49.81 | 49.65 | 49.04 |
+| tt | 205 | 220 | 49.78 | 50.02 | 49.07 | 49.85 | 50.05 | 49.57 | 49.07 |
+| ss | 352 | 384 | 49.94 | 50.11 | 49.03 | 50.02 | 50.15 | 49.45 | 49.03 |
+| ff | 91 | 106 | 49.78 | 50.06 | 49.11 | 49.85 | 50.07 | 49.65 | 49.11 |
+| ss_cold | 296 | 273 | 50.05 | 50.37 | 49.01 | 50.15 | 50.41 | 49.51 | 49.01 |
+| ff_hot_low | 149 | 183 | 49.83 | 50.02 | 49.07 | 49.90 | 50.05 | 49.46 | 49.07 |
+| ss_rc_low | 182 | 203 | 50.39 | 50.60 | 49.04 | 50.50 | 50.67 | 49.54 | 49.04 |
+| ff_rc_high | 241 | 261 | 49.54 | 49.74 | 49.10 | 49.58 | 49.74 | 49.54 | 49.10 |
 
-The mean ratios over the seven corners, both sides' levels and the calibrated codes are r_pu = 1.0186 and r_pd = 1.0070. Every pull-up ratio lies within 3.56% of its mean and every pull-down ratio within 2.17%. The calibration taps that follow are 0.5046 and 0.5029 of VDD.
+The mean ratios over the seven corners, both sides' levels and the calibrated codes are r_pu = 1.0185 and r_pd = 1.0092. Every pull-up ratio lies within 3.62% of its mean and every pull-down ratio within 3.01%. The calibration taps that follow are 0.50458 and 0.50229 of VDD (`spice/vref_div.spice`). Before the rework the same run gave r_pu = 1.0186 and r_pd = 1.0070, with 3.56% and 2.17%.
 
 ## Against the targets
 
-Every side of every corner and crossing reaches its calibration target with at least 15% of the code range to spare at both ends. The tightest are ff (codes 75 and 89 of 511) and ss (379 and 393). The largest step in the weak half is 0.72% (ss_rc_low pull-down), below the 0.75% limit. R falls monotonically with the code on both sides at every corner and crossing except at ff_rc_high, where the fine bits weigh more than a step and R rises at 112 codes of the pull-down (by up to 1.65 steps) and 23 of the pull-up (up to 0.12 steps), each at a carry into bit 2.
+Every side of every corner and crossing reaches its calibration target with at least 18% of the code range to spare at both ends (ff pull-up, code 91 of 511), against 15% before. The largest step in the weak half is 0.62% (ss_cold and ss_rc_low pull-down), below the 0.75% limit, where the cell before reached 0.72%. The transistors hold at most 24.2% of R (ss_rc_low pull-up), below 30% at every corner and code. After calibration the leg's dV/dI is 49.01 to 50.67 ohm at every level, corner and crossing, inside 45 to 55 ohm. The largest departures are the 24:0 level of the long preset, where the pull-ups carry the full leg current with little voltage across them, and the 8:16 level at ss_rc_low, where the pfets are weakest against the poly.
 
-The transistors hold at most 24.1% of R (ss_rc_low pull-up), below 30% at every corner and code. This keeps the ratio of dV/dI to V/I between 0.998 and 1.055 on the pull-up and between 0.999 and 1.029 on the pull-down, so after calibration the leg's dV/dI is 49.01 to 50.62 ohm at every level, corner and crossing, inside 45 to 55 ohm. The largest departures are the 24:0 level of the long preset, where the pull-ups carry the full leg current with little voltage across them, and the 8:16 level at ss_rc_low, where the pfets are weakest against the poly.
+The segment still misses its 33 fF budget at tt (34.5 fF) and ff (37.5 fF), and at three crossings in the exploration run (see Pad capacitance).
 
 ## Edges
+
+The figures in this section are from the cell before the pad-capacitance rework, with its codes and mean ratios, and were not run again on the present cell.
 
 The poly bodies behind the series resistor set the pad edges. With the 48 ohm/sq coarse fingers of the first 9-bit cell the pad edges slowed from about 50 ps to 124 ps (rise) and 110 ps (fall) at tt, and with the res_high_po fingers they are back near 60 ps.
 
@@ -120,4 +150,4 @@ The swing is inside the 650 to 900 mVppd of the specification at every corner. T
 
 ## Not run here
 
-Mismatch samples of the segment alone and extraction of the drawn segment were not run for this cell. The calibration loop and the driver bench's return loss run in the sign-off benches `cal` and `blocks`.
+Mismatch samples of the segment alone and extraction of the drawn segment were not run for this cell. The drv_out transient of the Edges section was not repeated on the reworked cell, which has 32% more gate on NG. The calibration loop and the driver bench's return loss run in the sign-off benches `cal` and `blocks`.
