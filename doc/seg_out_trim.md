@@ -31,21 +31,19 @@ The first measurement showed that the devices, not the poly, held most of it: 24
 
 The rework moves the pull-down's enable to the finger end. A disabled finger then shows the pad only the enable's drain, and an enabled finger shows the narrow enable's channel only while the pull-down is off. The data nfet at VSS grows from 0.55 to 0.93 um to keep the pair's resistance, so NG carries 32% more gate area (4.65 against 3.51 um^2). The pull-up keeps its order, because the same move there needs about three times the pfet gate on PG that the predriver was sized for. Pairs with m of 2 and more are mirrored to share the finger-end drain, the two devices of a pair share an uncontacted diffusion, and the fixed switches are drawn as two fingers around one drain. Bits 2 and 3 are res_xhigh_po, which takes a sixth of the area of res_high_po for the same resistance. Its body moves by about -2.5e-3/K against +0.5e-3/K for res_high_po, but those two bits weigh 12 codes, so their drift stays well inside a step. The fixed fingers moved from res_generic_po to res_high_po 1.41 um for the same reason. The fine-bit pieces, which had no cap_p2ps halves before, now carry them (about 2 fF a segment).
 
-Segment pad capacitance at 1.25 GHz at the worse FFE-off level (17 up at every corner), total with poly and devices, in fF (`make seg-cap` with `SEG_CAP_CORNERS` set to all seven before the rework, `make seg-cap` after, schematic):
+Segment pad capacitance at 1.25 GHz at the worse FFE-off level (17 up at every corner), total with poly and devices, in fF (`make seg-cap SEG_CAP_CORNERS="tt ss ff ss_cold ff_hot_low ss_rc_low ff_rc_high"` before the rework, `make seg-cap` and `python3 -m voltlaunch.segcap --corners ss_cold ff_hot_low ss_rc_low ff_rc_high` after, schematic):
 
 | corner | before: total | poly | devices | after: total | poly | devices | budget |
 |---|---|---|---|---|---|---|---|
 | tt | 50.0 | 17.1 | 32.9 | 34.5 | 10.5 | 24.1 | 33 |
 | ss | 43.4 | 19.2 | 24.2 | 31.3 | 12.2 | 19.1 | 33 |
 | ff | 55.4 | 14.2 | 41.1 | 37.5 | 8.7 | 28.8 | 33 |
-| ss_cold | 46.2 | 19.9 | 26.3 | | | | 33 |
-| ff_hot_low | 49.9 | 13.9 | 36.0 | | | | 33 |
-| ss_rc_low | 51.0 | 14.6 | 36.4 | | | | 33 |
-| ff_rc_high | 47.3 | 19.1 | 28.2 | | | | 33 |
+| ss_cold | 46.2 | 19.9 | 26.3 | 32.3 | 12.4 | 19.8 | 33 |
+| ff_hot_low | 49.9 | 13.9 | 36.0 | 35.5 | 8.3 | 27.2 | 33 |
+| ss_rc_low | 51.0 | 14.6 | 36.4 | 36.3 | 8.8 | 27.4 | 33 |
+| ff_rc_high | 47.3 | 19.1 | 28.2 | 33.0 | 11.9 | 21.1 | 33 |
 
-The after run at the crossings was not made with `make seg-cap`. The same AC run at the codes and pad levels of the former cell (exploration script outside the repository) read 31.9, 35.2, 35.7 and 33.2 fF at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high, and 34.7, 30.9 and 38.4 fF at tt, ss and ff, within 1 fF of the table.
-
-The segment meets 33 fF at ss only. A pull-up that pulls up is still the largest part (38.6 to 43.3 fF against 21.9 to 26.8 fF pulling down), because the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as on the pull-down brings every corner to 24 to 33 fF in the same AC run, but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. With the 277 fF of pad, ESD and estimated wiring, 37.5 fF a segment makes a pad node of about 1.18 pF at ff, against 1.6 pF before.
+The segment meets 33 fF at ss and ss_cold only, and ff_rc_high lands just above it. A pull-up that pulls up is still the largest part (33.1 to 43.7 fF against 21.4 to 26.8 fF pulling down), because the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as on the pull-down brings every corner to 24 to 33 fF in the same AC run at the former cell's codes (exploration script outside the repository), but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. With the 277 fF of pad, ESD and estimated wiring, 37.5 fF a segment makes a pad node of about 1.18 pF at ff, against 1.6 pF before.
 
 ## Heads
 
@@ -124,7 +122,7 @@ The mean ratios over the seven corners, both sides' levels and the calibrated co
 
 Every side of every corner and crossing reaches its calibration target with at least 18% of the code range to spare at both ends (ff pull-up, code 91 of 511), against 15% before. The largest step in the weak half is 0.62% (ss_cold and ss_rc_low pull-down), below the 0.75% limit, where the cell before reached 0.72%. The transistors hold at most 24.2% of R (ss_rc_low pull-up), below 30% at every corner and code. After calibration the leg's dV/dI is 49.01 to 50.67 ohm at every level, corner and crossing, inside 45 to 55 ohm. The largest departures are the 24:0 level of the long preset, where the pull-ups carry the full leg current with little voltage across them, and the 8:16 level at ss_rc_low, where the pfets are weakest against the poly.
 
-The segment still misses its 33 fF budget at tt (34.5 fF) and ff (37.5 fF), and at three crossings in the exploration run (see Pad capacitance).
+The segment still misses its 33 fF budget at tt (34.5 fF), ff (37.5 fF), ff_hot_low (35.5 fF), ss_rc_low (36.3 fF) and, just, ff_rc_high (33.0 fF); see Pad capacitance.
 
 ## Edges
 
