@@ -27,14 +27,14 @@ Run: `make presets`. The pulses are schematic transistor pulses (final 2:1 stage
 
 | Preset | Pre / main / post / cancel | Corner | Eye height | Eye width | Height at 1e-6 (estimate) | Width at 1e-6 (estimate) |
 |---|---|---|---|---|---|---|
-| short | 0 / 17 / -7 / 0 | tt | 659 mV | 0.931 UI | 649 mV | 0.893 UI |
-| short | 0 / 17 / -7 / 0 | ss | 613 mV | 0.916 UI | 604 mV | 0.878 UI |
-| short | 0 / 17 / -7 / 0 | ff | 720 mV | 0.936 UI | 709 mV | 0.899 UI |
-| short | 0 / 17 / -7 / 0 | worst | 613 mV | 0.916 UI | | |
-| long | 0 / 16 / -8 / 0 | tt | 308 mV | 0.802 UI | 316 mV | 0.806 UI |
-| long | 0 / 16 / -8 / 0 | ss | 291 mV | 0.815 UI | 296 mV | 0.811 UI |
-| long | 0 / 16 / -8 / 0 | ff | 312 mV | 0.797 UI | 324 mV | 0.802 UI |
-| long | 0 / 16 / -8 / 0 | worst | 291 mV | 0.797 UI | | |
+| short | 0 / 17 / -7 / 0 | tt | 657 mV | 0.926 UI | 648 mV | 0.889 UI |
+| short | 0 / 17 / -7 / 0 | ss | 610 mV | 0.913 UI | 600 mV | 0.875 UI |
+| short | 0 / 17 / -7 / 0 | ff | 700 mV | 0.928 UI | 691 mV | 0.891 UI |
+| short | 0 / 17 / -7 / 0 | worst | 610 mV | 0.913 UI | | |
+| long | 0 / 16 / -8 / 0 | tt | 311 mV | 0.801 UI | 319 mV | 0.804 UI |
+| long | 0 / 16 / -8 / 0 | ss | 291 mV | 0.813 UI | 297 mV | 0.808 UI |
+| long | 0 / 16 / -8 / 0 | ff | 324 mV | 0.798 UI | 335 mV | 0.803 UI |
+| long | 0 / 16 / -8 / 0 | worst | 291 mV | 0.798 UI | | |
 
 | Preset | Pre / main / post / cancel | Peak launched swing at 1.8 V and 50 ohm | At 1.89 V and 45 ohm |
 |---|---|---|---|
@@ -45,20 +45,20 @@ Each corner's own best preset is given for information only. Every bench runs th
 
 | Channel | Corner | Own best, pre / main / post / cancel | Eye height | Eye width |
 |---|---|---|---|---|
-| short | tt | 0 / 17 / -7 / 0 | 659 mV | 0.931 UI |
-| short | ss | 0 / 17 / -7 / 0 | 613 mV | 0.916 UI |
-| short | ff | 0 / 17 / -7 / 0 | 720 mV | 0.936 UI |
-| long | tt | 0 / 16 / -8 / 0 | 308 mV | 0.802 UI |
-| long | ss | 0 / 16 / -8 / 0 | 291 mV | 0.815 UI |
-| long | ff | 0 / 16 / -8 / 0 | 312 mV | 0.797 UI |
+| short | tt | 0 / 17 / -7 / 0 | 657 mV | 0.926 UI |
+| short | ss | 0 / 17 / -7 / 0 | 610 mV | 0.913 UI |
+| short | ff | 0 / 17 / -7 / 0 | 700 mV | 0.928 UI |
+| long | tt | 0 / 16 / -8 / 0 | 311 mV | 0.801 UI |
+| long | ss | -1 / 16 / -7 / 0 | 293 mV | 0.797 UI |
+| long | ff | 0 / 16 / -8 / 0 | 324 mV | 0.798 UI |
 
 ## Pulses
 
 | Channel | Corner | Trim codes (pull-up, pull-down) | Main-cursor peak |
 |---|---|---|---|
-| short | tt | 208, 216 | 689 mV |
-| short | ss | 384, 399 | 652 mV |
-| short | ff | 75, 89 | 723 mV |
-| long | tt | 208, 216 | 336 mV |
-| long | ss | 384, 399 | 309 mV |
-| long | ff | 75, 89 | 356 mV |
+| short | tt | 208, 223 | 699 mV |
+| short | ss | 358, 389 | 659 mV |
+| short | ff | 92, 108 | 738 mV |
+| long | tt | 208, 223 | 339 mV |
+| long | ss | 358, 389 | 311 mV |
+| long | ff | 92, 108 | 358 mV |
