@@ -81,11 +81,9 @@ while code < 512
 
   * transistor share of the dissipation with the pad at VDD/2
   * The sums name every poly resistor of seg_out, so a renamed resistor stops the sweep.
-  * The body of res_xhigh_po is a behavioural source in the kit model, so each of those
-  * resistors counts as the voltage across it times the current in its first head.
   op
-  let pu_poly = @r.xup.xrus.rsky130_fd_pr__res_generic_po[p] + @r.xup.xruf.x0.rhead[p] + @r.xup.xruf.x0.rbody[p] + @r.xup.xrut1.rsky130_fd_pr__res_generic_po[p] + @r.xup.xrut0.rsky130_fd_pr__res_generic_po[p] + (v(xup.nu)-v(xup.uc2))*@r.xup.xru2.x0.rend1[i] + (v(xup.nu)-v(xup.uc3))*@r.xup.xru3.x0.rend1[i] + @r.xup.xru4.x0.rhead[p] + @r.xup.xru4.x0.rbody[p] + @r.xup.xru5.x0.rhead[p] + @r.xup.xru5.x0.rbody[p] + @r.xup.xru6a.x0.rhead[p] + @r.xup.xru6a.x0.rbody[p] + @r.xup.xru7a.x0.rhead[p] + @r.xup.xru7a.x0.rbody[p] + @r.xup.xru7b.x0.rhead[p] + @r.xup.xru7b.x0.rbody[p] + @r.xup.xru8a.x0.rhead[p] + @r.xup.xru8a.x0.rbody[p] + @r.xup.xru8b.x0.rhead[p] + @r.xup.xru8b.x0.rbody[p] + @r.xup.xru8c.x0.rhead[p] + @r.xup.xru8c.x0.rbody[p] + @r.xup.xru8d.x0.rhead[p] + @r.xup.xru8d.x0.rbody[p]
-  let pd_poly = @r.xdn.xrds.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrdf.x0.rhead[p] + @r.xdn.xrdf.x0.rbody[p] + @r.xdn.xrdt1.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrdt0.rsky130_fd_pr__res_generic_po[p] + (v(xdn.nd)-v(xdn.dc2))*@r.xdn.xrd2.x0.rend1[i] + (v(xdn.nd)-v(xdn.dc3))*@r.xdn.xrd3.x0.rend1[i] + @r.xdn.xrd4.x0.rhead[p] + @r.xdn.xrd4.x0.rbody[p] + @r.xdn.xrd5.x0.rhead[p] + @r.xdn.xrd5.x0.rbody[p] + @r.xdn.xrd6a.x0.rhead[p] + @r.xdn.xrd6a.x0.rbody[p] + @r.xdn.xrd7a.x0.rhead[p] + @r.xdn.xrd7a.x0.rbody[p] + @r.xdn.xrd7b.x0.rhead[p] + @r.xdn.xrd7b.x0.rbody[p] + @r.xdn.xrd8a.x0.rhead[p] + @r.xdn.xrd8a.x0.rbody[p] + @r.xdn.xrd8b.x0.rhead[p] + @r.xdn.xrd8b.x0.rbody[p] + @r.xdn.xrd8c.x0.rhead[p] + @r.xdn.xrd8c.x0.rbody[p] + @r.xdn.xrd8d.x0.rhead[p] + @r.xdn.xrd8d.x0.rbody[p]
+  let pu_poly = @r.xup.xrus.rsky130_fd_pr__res_generic_po[p] + @r.xup.xruf.x0.rhead[p] + @r.xup.xruf.x0.rbody[p] + @r.xup.xrut1.rsky130_fd_pr__res_generic_po[p] + @r.xup.xrut0.rsky130_fd_pr__res_generic_po[p] + @r.xup.xru2.x0.rhead[p] + @r.xup.xru2.x0.rbody[p] + @r.xup.xru3.x0.rhead[p] + @r.xup.xru3.x0.rbody[p] + @r.xup.xru4.x0.rhead[p] + @r.xup.xru4.x0.rbody[p] + @r.xup.xru5.x0.rhead[p] + @r.xup.xru5.x0.rbody[p] + @r.xup.xru6a.x0.rhead[p] + @r.xup.xru6a.x0.rbody[p] + @r.xup.xru7a.x0.rhead[p] + @r.xup.xru7a.x0.rbody[p] + @r.xup.xru7b.x0.rhead[p] + @r.xup.xru7b.x0.rbody[p] + @r.xup.xru8a.x0.rhead[p] + @r.xup.xru8a.x0.rbody[p] + @r.xup.xru8b.x0.rhead[p] + @r.xup.xru8b.x0.rbody[p] + @r.xup.xru8c.x0.rhead[p] + @r.xup.xru8c.x0.rbody[p] + @r.xup.xru8d.x0.rhead[p] + @r.xup.xru8d.x0.rbody[p]
+  let pd_poly = @r.xdn.xrds.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrdf.x0.rhead[p] + @r.xdn.xrdf.x0.rbody[p] + @r.xdn.xrdt1.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrdt0.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrd2.x0.rhead[p] + @r.xdn.xrd2.x0.rbody[p] + @r.xdn.xrd3.x0.rhead[p] + @r.xdn.xrd3.x0.rbody[p] + @r.xdn.xrd4.x0.rhead[p] + @r.xdn.xrd4.x0.rbody[p] + @r.xdn.xrd5.x0.rhead[p] + @r.xdn.xrd5.x0.rbody[p] + @r.xdn.xrd6a.x0.rhead[p] + @r.xdn.xrd6a.x0.rbody[p] + @r.xdn.xrd7a.x0.rhead[p] + @r.xdn.xrd7a.x0.rbody[p] + @r.xdn.xrd7b.x0.rhead[p] + @r.xdn.xrd7b.x0.rbody[p] + @r.xdn.xrd8a.x0.rhead[p] + @r.xdn.xrd8a.x0.rbody[p] + @r.xdn.xrd8b.x0.rhead[p] + @r.xdn.xrd8b.x0.rbody[p] + @r.xdn.xrd8c.x0.rhead[p] + @r.xdn.xrd8c.x0.rbody[p] + @r.xdn.xrd8d.x0.rhead[p] + @r.xdn.xrd8d.x0.rbody[p]
   let pu_total = -0.5*vs*i(vmu)
   let pd_total = 0.5*vs*i(vmd)
   let pu_fet = 1 - pu_poly/pu_total

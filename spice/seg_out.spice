@@ -41,15 +41,15 @@ XMUT0 UF2 PUB0 UX VDD sky130_fd_pr__pfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 
 * The data switch sits at the finger end and the enable at VDD, so PG carries no more
 * gate than one 0.50 um pfet a unit pair. Pairs of m >= 2 are mirrored to share the
 * finger-end drain, and each pair shares an uncontacted diffusion.
-* Bits 2 and 3 are res_xhigh_po, a sixth of the area of res_high_po. They move against
-* the res_high_po fingers over temperature, which their 12 codes of weight can afford.
-* Bits 4 to 8 are res_high_po of 0.35 um, bits 6 to 8 in 1, 2 and 4 strips of one
-* 6.76 kohm unit, and switch through m-multiples of one pair (0.50 um data, 1.35 um enable).
+* Every coarse finger is res_high_po of 0.35 um. res_xhigh_po would take a sixth of the area,
+* but its voltage-dependent body let the drv_out transient's operating point settle with
+* nodes at -1.8 kV. Bits 6 to 8 are 1, 2 and 4 strips of one 6.76 kohm unit, and bits 4 to 8
+* switch through m-multiples of one pair (0.50 um data, 1.35 um enable).
 * Bits 2 and 3 use minimum pairs, so their poly is 14% and 12% above the binary value.
-XRU2 NU UC2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=16.789
+XRU2 NU UC2 VSS sky130_fd_pr__res_high_po_0p35 l=123.09
 XMUD2 UC2 PG UE2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
 XMUE2 UE2 PUB2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
-XRU3 NU UC3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=8.261
+XRU3 NU UC3 VSS sky130_fd_pr__res_high_po_0p35 l=59.97
 XMUD3 UC3 PG UE3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
 XMUE3 UE3 PUB3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
 XRU4 NU UC4 VSS sky130_fd_pr__res_high_po_0p35 l=26.24
@@ -98,13 +98,13 @@ XMDT0 DF2 PD0 DX VSS sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 p
 * enable's drain, and the narrow enable's channel is all that an enabled finger shows
 * while the side is off. The data nfets stay at L 0.2, because at L 0.15 with a few mV across
 * them the ff sweeps at -40 C needed gmin stepping at every point. NG carries 32% more gate.
-* Bits 2 and 3 are res_xhigh_po as on the pull-up, bits 6 to 8 strips of one 6.94 kohm
+* Bits 6 to 8 are strips of one 6.94 kohm
 * unit. Bits 5 to 8 switch through m-multiples of one pair (0.42 um enable, 0.93 um data),
 * bits 2 to 4 through minimum pairs with poly 24%, 22% and 11% above the binary value.
-XRD2 ND DC2 VSS sky130_fd_pr__res_xhigh_po_0p35 l=18.745
+XRD2 ND DC2 VSS sky130_fd_pr__res_high_po_0p35 l=137.57
 XMDE2 DC2 PD2 DE2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
 XMDD2 DE2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
-XRD3 ND DC3 VSS sky130_fd_pr__res_xhigh_po_0p35 l=9.199
+XRD3 ND DC3 VSS sky130_fd_pr__res_high_po_0p35 l=66.91
 XMDE3 DC3 PD3 DE3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
 XMDD3 DE3 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
 XRD4 ND DC4 VSS sky130_fd_pr__res_high_po_0p35 l=29.95
