@@ -9,13 +9,12 @@ Each segment has a pull-up and a pull-down of about 1200 ohm, so 24 segments in 
 | series resistor | 200 ohm with heads, res_generic_po 1.5 x 5.23 um | as the pull-up |
 | fixed finger | 835 ohm of res_high_po 1.41 x 2.42 um, then the two fine pieces, pfet 12.48 / 0.15 | 1238 ohm of res_high_po 1.41 x 4.16 um, then the fine pieces, nfet 8.06 / 0.20 |
 | fine bits 0 and 1 | pfet 0.68 and 0.69 / 0.15 across 140 and 200 ohm pieces of 1 um res_generic_po | nfet 0.44 / 0.15 across 105 and 150 ohm |
-| coarse bits 2 and 3 | res_xhigh_po 0.35 um, 16.8 and 8.3 um (123.7 and 60.8 kohm at tt) | res_xhigh_po 0.35 um, 18.7 and 9.2 um (137.9 and 67.7 kohm) |
-| coarse bits 4 and 5 | res_high_po 0.35 um, 26.2 and 12.6 um | res_high_po 0.35 um, 30.0 and 13.0 um |
+| coarse bits 2 to 5 | res_high_po 0.35 um, 123.1, 60.0, 26.2 and 12.6 um | res_high_po 0.35 um, 137.6, 66.9, 30.0 and 13.0 um |
 | coarse bits 6 to 8 | 1, 2 and 4 strips of one 6.76 kohm unit (res_high_po 0.35 x 5.83 um) | 1, 2 and 4 strips of 6.94 kohm (0.35 x 6.01 um) |
 | coarse switch order | finger, data pfet, enable pfet, VDD | finger, enable nfet, data nfet, VSS |
 | coarse switches | bits 4 to 8 m = 1 to 16 of one pair (data 0.50 / 0.15, enable 1.35 / 0.15), bits 2 and 3 minimum pairs | bits 5 to 8 m = 1 to 8 of one pair (enable 0.42 / 0.15, data 0.93 / 0.20), bits 2 to 4 minimum pairs |
 
-The coarse fingers carry the range. The kit's poly moves with its own corner, with temperature and with a width bias that follows the transistor corner, so the segment spreads by about 1.5 times between ff and ss. The fingers give the parallel part a binary conductance, and because the coarse fingers of bits 4 to 8 are poly of one kind and width with switches scaled to their conductance, a step keeps its size in percent at every corner. The smallest coarse bits use minimum switch pairs, and their poly is made 11 to 24% above the binary value to land on weight at tt. The fixed finger's body is res_high_po too, 1.41 um wide for the finger current, so the fixed and the coarse parts keep their ratio over the corners.
+The coarse fingers carry the range. The kit's poly moves with its own corner, with temperature and with a width bias that follows the transistor corner, so the segment spreads by about 1.5 times between ff and ss. The fingers give the parallel part a binary conductance, and because every coarse finger is res_high_po of one width, with the switches of bits 4 to 8 (pull-up) and 5 to 8 (pull-down) scaled to their conductance, a step keeps its size in percent at every corner. The smallest coarse bits use minimum switch pairs, and their poly is made 11 to 24% above the binary value to land on weight at tt. The fixed finger's body is res_high_po too, 1.41 um wide for the finger current, so the fixed and the coarse parts keep their ratio over the corners.
 
 The fine bits are single transistors that shunt the last poly pieces of the fixed finger. A shunt of a few kohm across 100 to 200 ohm of poly moves the finger by one or two steps while it carries a few percent of the finger current with millivolts across it. Its weight follows the transistor and not the poly, so it drifts by about a step over the corners and crossings.
 
@@ -29,21 +28,21 @@ Every capacitance inside a segment reaches the pad through a few hundred ohm at 
 
 The first measurement showed that the devices, not the poly, held most of it: 24 to 41 fF of devices against 14 to 20 fF of poly. A coarse finger whose enable is off still has its data switch on while its side drives, and that switch's channel hangs on the pad through the finger. So the low codes of ff were the worst. The channel of a switch that conducts is hidden only behind a finger many times its own resistance, and every coarse switch is a fifth of its finger or more.
 
-The rework moves the pull-down's enable to the finger end. A disabled finger then shows the pad only the enable's drain, and an enabled finger shows the narrow enable's channel only while the pull-down is off. The data nfet at VSS grows from 0.55 to 0.93 um to keep the pair's resistance, so NG carries 32% more gate area (4.65 against 3.51 um^2). The pull-up keeps its order, because the same move there needs about three times the pfet gate on PG that the predriver was sized for. Pairs with m of 2 and more are mirrored to share the finger-end drain, the two devices of a pair share an uncontacted diffusion, and the fixed switches are drawn as two fingers around one drain. Bits 2 and 3 are res_xhigh_po, which takes a sixth of the area of res_high_po for the same resistance. Its body moves by about -2.5e-3/K against +0.5e-3/K for res_high_po, but those two bits weigh 12 codes, so their drift stays well inside a step. The fixed fingers moved from res_generic_po to res_high_po 1.41 um for the same reason. The fine-bit pieces, which had no cap_p2ps halves before, now carry them (about 2 fF a segment).
+The rework moves the pull-down's enable to the finger end. A disabled finger then shows the pad only the enable's drain, and an enabled finger shows the narrow enable's channel only while the pull-down is off. The data nfet at VSS grows from 0.55 to 0.93 um to keep the pair's resistance, so NG carries 32% more gate area (4.65 against 3.51 um^2). The pull-up keeps its order, because the same move there needs about three times the pfet gate on PG that the predriver was sized for. Pairs with m of 2 and more are mirrored to share the finger-end drain, the two devices of a pair share an uncontacted diffusion, and the fixed switches are drawn as two fingers around one drain. Bits 2 and 3 were res_xhigh_po for a while, which takes a sixth of the area of res_high_po and saved 3 to 4 fF a segment. The kit models its body with a resistance that falls with the voltage across it, and the drv_out transient at tt (`make drv-tran`) then found an operating point with padp at 2.03 V and the far end of bit 2 at -1788 V, where that resistance is negative, and stopped on a time step too small. With res_high_po in those two bits the same deck finds the 0.712 V level, so every coarse finger is res_high_po again. The fixed fingers moved from 1 um res_generic_po to res_high_po 1.41 um, which needs about a third of the area. The fine-bit pieces, which had no cap_p2ps halves before, now carry them (about 2 fF a segment).
 
 Segment pad capacitance at 1.25 GHz at the worse FFE-off level (17 up at every corner), total with poly and devices, in fF (`make seg-cap SEG_CAP_CORNERS="tt ss ff ss_cold ff_hot_low ss_rc_low ff_rc_high"` before the rework, `make seg-cap` and `python3 -m voltlaunch.segcap --corners ss_cold ff_hot_low ss_rc_low ff_rc_high` after, schematic):
 
 | corner | before: total | poly | devices | after: total | poly | devices | budget |
 |---|---|---|---|---|---|---|---|
-| tt | 50.0 | 17.1 | 32.9 | 34.5 | 10.5 | 24.1 | 33 |
-| ss | 43.4 | 19.2 | 24.2 | 31.3 | 12.2 | 19.1 | 33 |
-| ff | 55.4 | 14.2 | 41.1 | 37.5 | 8.7 | 28.8 | 33 |
-| ss_cold | 46.2 | 19.9 | 26.3 | 32.3 | 12.4 | 19.8 | 33 |
-| ff_hot_low | 49.9 | 13.9 | 36.0 | 35.5 | 8.3 | 27.2 | 33 |
-| ss_rc_low | 51.0 | 14.6 | 36.4 | 36.3 | 8.8 | 27.4 | 33 |
-| ff_rc_high | 47.3 | 19.1 | 28.2 | 33.0 | 11.9 | 21.1 | 33 |
+| tt | 50.0 | 17.1 | 32.9 | 39.7 | 15.7 | 24.1 | 33 |
+| ss | 43.4 | 19.2 | 24.2 | 37.1 | 18.0 | 19.1 | 33 |
+| ff | 55.4 | 14.2 | 41.1 | 41.8 | 13.1 | 28.8 | 33 |
+| ss_cold | 46.2 | 19.9 | 26.3 | 38.5 | 18.6 | 19.9 | 33 |
+| ff_hot_low | 49.9 | 13.9 | 36.0 | 39.9 | 12.8 | 27.1 | 33 |
+| ss_rc_low | 51.0 | 14.6 | 36.4 | 40.9 | 13.5 | 27.4 | 33 |
+| ff_rc_high | 47.3 | 19.1 | 28.2 | 38.8 | 17.7 | 21.1 | 33 |
 
-The segment meets 33 fF at ss and ss_cold only, and ff_rc_high lands just above it. A pull-up that pulls up is still the largest part (33.1 to 43.7 fF against 21.4 to 26.8 fF pulling down), because the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as on the pull-down brings every corner to 24 to 33 fF in the same AC run at the former cell's codes (exploration script outside the repository), but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. With the 277 fF of pad, ESD and estimated wiring, 37.5 fF a segment makes a pad node of about 1.18 pF at ff, against 1.6 pF before.
+The segment misses 33 fF at every corner, by 4 fF at ss and by 9 fF at ff, but takes 6 to 14 fF off the segment. A pull-up that pulls up is still the largest part (38.9 to 49.0 fF against 26.1 to 33.0 fF pulling down), because the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as on the pull-down, with res_xhigh_po bits 2 and 3, brought every corner to 24 to 33 fF in the same AC run at the former cell's codes (exploration script outside the repository), but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. With the 277 fF of pad, ESD and estimated wiring, 41.8 fF a segment makes a pad node of about 1.28 pF at ff, against 1.6 pF before.
 
 ## Heads
 
@@ -55,7 +54,7 @@ The names keep the two parasitic kinds apart for the netlist that LVS compares. 
 
 | corner | side | code | spare weak | spare strong | weak-half step | dV/dI over V/I |
 |---|---|---|---|---|---|---|
-| ss, 252 ohm | pull-up | 378 | 74% | 26% | 0.36% | 0.999 to 1.029 |
+| ss, 252 ohm | pull-up | 378 | 74% | 26% | 0.35% | 0.999 to 1.029 |
 | ss, 252 ohm | pull-down | 406 | 79% | 21% | 0.35% | 0.999 to 1.027 |
 
 At 152 ohm the same corner settles on codes 352 and 384 with 31% and 25% spare at the strong end, so the high contact value costs 4 to 5% of the range. The leg's dV/dI stays within 49.04 to 50.17 ohm at every level.
@@ -89,40 +88,40 @@ Every side at every corner and crossing, at its calibrated code (leg figures are
 
 | corner | side | R code 0 | R code 511 | code | V/I at balance | spare weak | spare strong | weak-half step | step at code | leg dV/dI of the side | dV/dI over V/I | transistor share at code | largest transistor share |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | pull-up | 1662 | 853 | 205 | 1178.5 | 40% | 60% | 0.43% | 0.11% | 49.07 to 50.58 | 0.999 to 1.030 | 18.8% | 19.4% |
-| tt | pull-down | 1812 | 854 | 220 | 1190.0 | 43% | 57% | 0.42% | 0.16% | 49.57 to 50.19 | 1.000 to 1.012 | 10.3% | 12.1% |
-| ss | pull-up | 1978 | 1016 | 352 | 1177.5 | 69% | 31% | 0.43% | 0.16% | 49.03 to 50.52 | 0.999 to 1.030 | 19.2% | 19.5% |
-| ss | pull-down | 2184 | 1051 | 384 | 1187.9 | 75% | 25% | 0.47% | 0.15% | 49.45 to 50.87 | 0.999 to 1.028 | 14.7% | 15.3% |
-| ff | pull-up | 1398 | 719 | 91 | 1179.6 | 18% | 82% | 0.41% | 0.32% | 49.11 to 50.74 | 0.999 to 1.032 | 18.5% | 19.1% |
-| ff | pull-down | 1507 | 706 | 106 | 1191.7 | 21% | 79% | 0.39% | 0.23% | 49.65 to 49.99 | 1.000 to 1.007 | 7.8% | 10.0% |
-| ss_cold | pull-up | 1851 | 955 | 296 | 1178.3 | 58% | 42% | 0.55% | 0.14% | 49.01 to 51.81 | 0.998 to 1.055 | 21.0% | 21.4% |
-| ss_cold | pull-down | 1958 | 919 | 273 | 1188.7 | 53% | 47% | 0.62% | 0.13% | 49.51 to 50.33 | 1.000 to 1.016 | 10.2% | 11.3% |
-| ff_hot_low | pull-up | 1541 | 788 | 149 | 1178.3 | 29% | 71% | 0.45% | 0.14% | 49.07 to 50.61 | 0.999 to 1.031 | 19.2% | 19.7% |
-| ff_hot_low | pull-down | 1701 | 809 | 183 | 1188.6 | 36% | 64% | 0.44% | 0.24% | 49.46 to 50.31 | 0.999 to 1.016 | 12.8% | 14.3% |
-| ss_rc_low | pull-up | 1610 | 826 | 182 | 1178.7 | 36% | 64% | 0.60% | 0.10% | 49.04 to 51.55 | 0.999 to 1.050 | 23.5% | 24.2% |
-| ss_rc_low | pull-down | 1719 | 844 | 203 | 1190.7 | 40% | 60% | 0.62% | 0.38% | 49.54 to 51.58 | 0.999 to 1.040 | 16.4% | 19.0% |
-| ff_rc_high | pull-up | 1738 | 897 | 241 | 1178.9 | 47% | 53% | 0.27% | 0.14% | 49.10 to 50.00 | 1.000 to 1.018 | 15.0% | 15.3% |
-| ff_rc_high | pull-down | 1940 | 902 | 261 | 1189.0 | 51% | 49% | 0.46% | 0.18% | 49.54 to 49.78 | 1.000 to 1.005 | 7.1% | 7.9% |
+| tt | pull-up | 1662 | 853 | 205 | 1178.4 | 40% | 60% | 0.43% | 0.11% | 49.06 to 50.59 | 0.999 to 1.030 | 18.8% | 19.4% |
+| tt | pull-down | 1812 | 854 | 220 | 1190.0 | 43% | 57% | 0.42% | 0.16% | 49.58 to 50.19 | 1.000 to 1.012 | 10.3% | 12.1% |
+| ss | pull-up | 1978 | 1016 | 352 | 1177.5 | 69% | 31% | 0.42% | 0.16% | 49.03 to 50.52 | 0.999 to 1.030 | 19.2% | 19.5% |
+| ss | pull-down | 2184 | 1051 | 384 | 1187.9 | 75% | 25% | 0.47% | 0.16% | 49.45 to 50.87 | 0.999 to 1.028 | 14.7% | 15.3% |
+| ff | pull-up | 1398 | 719 | 91 | 1179.8 | 18% | 82% | 0.40% | 0.31% | 49.12 to 50.75 | 0.999 to 1.032 | 18.5% | 19.1% |
+| ff | pull-down | 1507 | 706 | 106 | 1191.8 | 21% | 79% | 0.41% | 0.23% | 49.65 to 50.00 | 1.000 to 1.007 | 7.8% | 10.0% |
+| ss_cold | pull-up | 1851 | 954 | 296 | 1177.8 | 58% | 42% | 0.60% | 0.16% | 48.99 to 51.80 | 0.998 to 1.055 | 21.0% | 21.4% |
+| ss_cold | pull-down | 1958 | 918 | 273 | 1188.7 | 53% | 47% | 0.44% | 0.13% | 49.51 to 50.33 | 1.000 to 1.016 | 10.2% | 11.3% |
+| ff_hot_low | pull-up | 1541 | 788 | 149 | 1178.9 | 29% | 71% | 0.38% | 0.14% | 49.09 to 50.64 | 0.999 to 1.031 | 19.2% | 19.7% |
+| ff_hot_low | pull-down | 1701 | 810 | 183 | 1189.2 | 36% | 64% | 0.36% | 0.19% | 49.48 to 50.34 | 0.999 to 1.016 | 12.8% | 14.3% |
+| ss_rc_low | pull-up | 1610 | 826 | 182 | 1178.8 | 36% | 64% | 0.59% | 0.10% | 49.05 to 51.55 | 0.999 to 1.050 | 23.5% | 24.2% |
+| ss_rc_low | pull-down | 1719 | 844 | 203 | 1190.9 | 40% | 60% | 0.61% | 0.37% | 49.55 to 51.58 | 0.999 to 1.040 | 16.4% | 19.0% |
+| ff_rc_high | pull-up | 1738 | 897 | 241 | 1178.9 | 47% | 53% | 0.26% | 0.14% | 49.10 to 50.00 | 1.000 to 1.018 | 15.0% | 15.3% |
+| ff_rc_high | pull-down | 1940 | 902 | 261 | 1189.0 | 51% | 49% | 0.45% | 0.18% | 49.54 to 49.78 | 1.000 to 1.005 | 7.1% | 7.9% |
 
 The leg's dV/dI at each pad level after calibration, in ohm, with the number of segments pulling up:
 
 | corner | pull-up code | pull-down code | 17 up | 7 up | 24 up | 16 up | 8 up | 0 up | worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 205 | 220 | 49.78 | 50.02 | 49.07 | 49.85 | 50.05 | 49.57 | 49.07 |
+| tt | 205 | 220 | 49.78 | 50.02 | 49.06 | 49.85 | 50.04 | 49.58 | 49.06 |
 | ss | 352 | 384 | 49.94 | 50.11 | 49.03 | 50.02 | 50.15 | 49.45 | 49.03 |
-| ff | 91 | 106 | 49.78 | 50.06 | 49.11 | 49.85 | 50.07 | 49.65 | 49.11 |
-| ss_cold | 296 | 273 | 50.05 | 50.37 | 49.01 | 50.15 | 50.41 | 49.51 | 49.01 |
-| ff_hot_low | 149 | 183 | 49.83 | 50.02 | 49.07 | 49.90 | 50.05 | 49.46 | 49.07 |
-| ss_rc_low | 182 | 203 | 50.39 | 50.60 | 49.04 | 50.50 | 50.67 | 49.54 | 49.04 |
+| ff | 91 | 106 | 49.79 | 50.06 | 49.12 | 49.86 | 50.08 | 49.65 | 49.12 |
+| ss_cold | 296 | 273 | 50.04 | 50.36 | 48.99 | 50.14 | 50.41 | 49.51 | 48.99 |
+| ff_hot_low | 149 | 183 | 49.85 | 50.04 | 49.09 | 49.92 | 50.07 | 49.48 | 49.09 |
+| ss_rc_low | 182 | 203 | 50.39 | 50.61 | 49.05 | 50.51 | 50.68 | 49.55 | 49.05 |
 | ff_rc_high | 241 | 261 | 49.54 | 49.74 | 49.10 | 49.58 | 49.74 | 49.54 | 49.10 |
 
-The mean ratios over the seven corners, both sides' levels and the calibrated codes are r_pu = 1.0185 and r_pd = 1.0092. Every pull-up ratio lies within 3.62% of its mean and every pull-down ratio within 3.01%. The calibration taps that follow are 0.50458 and 0.50229 of VDD (`spice/vref_div.spice`). Before the rework the same run gave r_pu = 1.0186 and r_pd = 1.0070, with 3.56% and 2.17%.
+The mean ratios over the seven corners, both sides' levels and the calibrated codes are r_pu = 1.0185 and r_pd = 1.0092. Every pull-up ratio lies within 3.63% of its mean and every pull-down ratio within 3.01%. The calibration taps that follow are 0.50458 and 0.50229 of VDD (`spice/vref_div.spice`). Before the rework the same run gave r_pu = 1.0186 and r_pd = 1.0070, with 3.56% and 2.17%.
 
 ## Against the targets
 
-Every side of every corner and crossing reaches its calibration target with at least 18% of the code range to spare at both ends (ff pull-up, code 91 of 511), against 15% before. The largest step in the weak half is 0.62% (ss_cold and ss_rc_low pull-down), below the 0.75% limit, where the cell before reached 0.72%. The transistors hold at most 24.2% of R (ss_rc_low pull-up), below 30% at every corner and code. After calibration the leg's dV/dI is 49.01 to 50.67 ohm at every level, corner and crossing, inside 45 to 55 ohm. The largest departures are the 24:0 level of the long preset, where the pull-ups carry the full leg current with little voltage across them, and the 8:16 level at ss_rc_low, where the pfets are weakest against the poly.
+Every side of every corner and crossing reaches its calibration target with at least 18% of the code range to spare at both ends (ff pull-up, code 91 of 511), against 15% before. The largest step in the weak half is 0.61% (ss_rc_low pull-down), below the 0.75% limit, where the cell before reached 0.72%. The transistors hold at most 24.2% of R (ss_rc_low pull-up), below 30% at every corner and code. After calibration the leg's dV/dI is 48.99 to 50.68 ohm at every level, corner and crossing, inside 45 to 55 ohm. The largest departures are the 24:0 level of the long preset, where the pull-ups carry the full leg current with little voltage across them, and the 8:16 level at ss_rc_low, where the pfets are weakest against the poly.
 
-The segment still misses its 33 fF budget at tt (34.5 fF), ff (37.5 fF), ff_hot_low (35.5 fF), ss_rc_low (36.3 fF) and, just, ff_rc_high (33.0 fF); see Pad capacitance.
+The segment still misses its 33 fF budget at every corner and crossing, with 37.1 to 41.8 fF (see Pad capacitance).
 
 ## Edges
 
