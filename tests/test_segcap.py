@@ -57,6 +57,25 @@ def test_plain_capacitor_behind_a_resistor(kit, tmp_path):
     assert figures["worst"] == "up7"
 
 
+def test_extra_capacitance_while_pulling_up_makes_17_up_the_worst(kit, tmp_path):
+    require("ngspice")
+    header, cell = kit
+    cell.write_text(FAKE_CELL.replace("V(PG)/1.8", "(1.8-V(PG))/1.8"))
+    figures = sc.measure(header, cell, tmp_path / "run", (100, 200), [1.1, 0.7])
+    total = behind(50e-15) * 1e15
+    assert figures["parts"]["up17_up"]["total"] == pytest.approx(total + 15.0, rel=2e-3)
+    assert figures["parts"]["up17_down"]["total"] == pytest.approx(total, rel=2e-3)
+    assert figures["worst"] == "up17"
+
+
+def test_contact_resistance_reaches_every_probe():
+    deck = sc.ac_deck((0, 511), {"up17": 1.1, "up7": 0.7}, rcontact=252)
+    instances = [line for line in deck.splitlines() if line.startswith("X")]
+    assert len(instances) == 4
+    assert all(line.endswith("seg_out rcontact=252") for line in instances)
+    assert "rcontact" not in sc.ac_deck((0, 511), {"up17": 1.1}, rcontact=None)
+
+
 def test_segment_mean_weights_the_states_by_level():
     parts = {"a_up": {"total": 40.0}, "a_down": {"total": 16.0}}
     assert sc.segment_mean(parts, "a", 17)["total"] == pytest.approx((17 * 40 + 7 * 16) / 24)
