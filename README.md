@@ -62,6 +62,7 @@ The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of a `
 | dV/dI over V/I, spread about its mean | 3.63 % pull-up, 3.01 % pull-down | 4 % | schematic, `make seg-sweep` |
 | Segment pad capacitance at 1.25 GHz, tt, ss, ff | 39.7, 37.1 and 41.8 fF (50.0, 43.4 and 55.4 fF before the rework) | 33 fF (plan budget) | schematic, `make seg-cap` (`doc/seg_out_trim.md`) |
 | FFE-off transient, tt, ss, ff and four crossings, cell before the pad-capacitance rework | 722 to 797 mVppd; at tt rise 64.9 ps, fall 55.3 ps, P/N skew 4.6 ps; skew 63 ps at ss and 111 ps at ss cold with the bench's slow tap lines, against the plan's 3 ps (`doc/seg_out_trim.md`) | 650 to 900 mVppd | schematic, `make drv-tran DRV_CORNER=<corner>`, `make crossed-drv` |
+| FFE-off transient at tt, present cell | 760 mVppd, rise 96.9 ps, fall 37.3 ps, P/N skew 11.6 ps (`doc/seg_out_trim.md`) | 650 to 900 mVppd | schematic, `make drv-tran` |
 | Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-corners`, `make crossed-taps` |
 | Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-corners`, `make crossed-muxtree` |

@@ -125,7 +125,7 @@ The segment still misses its 33 fF budget at every corner and crossing, with 37.
 
 ## Edges
 
-The figures in this section are from the cell before the pad-capacitance rework, with its codes and mean ratios, and were not run again on the present cell.
+The table below is from the cell before the pad-capacitance rework, with its codes and mean ratios. On the present cell only tt was run again (`make drv-tran`, schematic, codes 205 and 220, 312 CPU-s): 760 mVppd, 96.9 ps rise and 37.3 ps fall on both pads, and 11.6 ps of P/N skew, against 64.9 ps, 55.3 ps and 4.6 ps before. The pull-down now turns off and on more slowly against the pull-up, because NG carries 32% more gate and the charge between each enable and its data nfet moves with the edge. The predriver's NG inverter was sized for the former load and has not been retuned.
 
 The poly bodies behind the series resistor set the pad edges. With the 48 ohm/sq coarse fingers of the first 9-bit cell the pad edges slowed from about 50 ps to 124 ps (rise) and 110 ps (fall) at tt, and with the res_high_po fingers they are back near 60 ps.
 
@@ -147,4 +147,4 @@ The swing is inside the 650 to 900 mVppd of the specification at every corner. T
 
 ## Not run here
 
-Mismatch samples of the segment alone and extraction of the drawn segment were not run for this cell. The drv_out transient of the Edges section was not repeated on the reworked cell, which has 32% more gate on NG. The calibration loop and the driver bench's return loss run in the sign-off benches `cal` and `blocks`.
+Mismatch samples of the segment alone and extraction of the drawn segment were not run for this cell. The drv_out transient was repeated on the reworked cell at tt only. The calibration loop and the driver bench's return loss run in the sign-off benches `cal` and `blocks`.
