@@ -125,7 +125,7 @@ The segment still misses its 33 fF budget at every corner and crossing, with 37.
 
 ## Edges
 
-The table below is from the cell before the pad-capacitance rework, with its codes and mean ratios. On the present cell only tt was run again (`make drv-tran`, schematic, codes 205 and 220, 312 CPU-s): 760 mVppd, 96.9 ps rise and 37.3 ps fall on both pads, and 11.6 ps of P/N skew, against 64.9 ps, 55.3 ps and 4.6 ps before. The pull-down now turns off and on more slowly against the pull-up, because NG carries 32% more gate and the charge between each enable and its data nfet moves with the edge. The predriver's NG inverter was sized for the former load and has not been retuned.
+The table below is from the cell before the pad-capacitance rework, with its codes and mean ratios. On the present cell only tt was run again (`make drv-tran`, schematic, codes 205 and 220, 312 CPU-s): 760 mVppd, 96.9 ps rise and 37.3 ps fall on both pads, and 11.6 ps of P/N skew, against 64.9 ps, 55.3 ps and 4.6 ps before. NG now carries 32% more gate, and the predriver's NG inverter, sized for the former load, has not been retuned. Which part of the move comes from NG and which from the reordered pull-down fingers was not separated.
 
 The poly bodies behind the series resistor set the pad edges. With the 48 ohm/sq coarse fingers of the first 9-bit cell the pad edges slowed from about 50 ps to 124 ps (rise) and 110 ps (fall) at tt, and with the res_high_po fingers they are back near 60 ps.
 
