@@ -27,14 +27,14 @@ Run: `make presets`. The pulses are schematic transistor pulses (final 2:1 stage
 
 | Preset | Pre / main / post / cancel | Corner | Eye height | Eye width | Height at 1e-6 (estimate) | Width at 1e-6 (estimate) |
 |---|---|---|---|---|---|---|
-| short | 0 / 17 / -7 / 0 | tt | 657 mV | 0.926 UI | 648 mV | 0.889 UI |
-| short | 0 / 17 / -7 / 0 | ss | 610 mV | 0.913 UI | 600 mV | 0.875 UI |
-| short | 0 / 17 / -7 / 0 | ff | 700 mV | 0.928 UI | 691 mV | 0.891 UI |
+| short | 0 / 17 / -7 / 0 | tt | 658 mV | 0.927 UI | 649 mV | 0.889 UI |
+| short | 0 / 17 / -7 / 0 | ss | 610 mV | 0.913 UI | 601 mV | 0.875 UI |
+| short | 0 / 17 / -7 / 0 | ff | 701 mV | 0.929 UI | 693 mV | 0.892 UI |
 | short | 0 / 17 / -7 / 0 | worst | 610 mV | 0.913 UI | | |
-| long | 0 / 16 / -8 / 0 | tt | 311 mV | 0.801 UI | 319 mV | 0.804 UI |
-| long | 0 / 16 / -8 / 0 | ss | 291 mV | 0.813 UI | 297 mV | 0.808 UI |
-| long | 0 / 16 / -8 / 0 | ff | 324 mV | 0.798 UI | 335 mV | 0.803 UI |
-| long | 0 / 16 / -8 / 0 | worst | 291 mV | 0.798 UI | | |
+| long | 0 / 16 / -8 / 0 | tt | 308 mV | 0.800 UI | 316 mV | 0.803 UI |
+| long | 0 / 16 / -8 / 0 | ss | 289 mV | 0.811 UI | 294 mV | 0.807 UI |
+| long | 0 / 16 / -8 / 0 | ff | 322 mV | 0.798 UI | 333 mV | 0.803 UI |
+| long | 0 / 16 / -8 / 0 | worst | 289 mV | 0.798 UI | | |
 
 | Preset | Pre / main / post / cancel | Peak launched swing at 1.8 V and 50 ohm | At 1.89 V and 45 ohm |
 |---|---|---|---|
@@ -45,20 +45,20 @@ Each corner's own best preset is given for information only. Every bench runs th
 
 | Channel | Corner | Own best, pre / main / post / cancel | Eye height | Eye width |
 |---|---|---|---|---|
-| short | tt | 0 / 17 / -7 / 0 | 657 mV | 0.926 UI |
+| short | tt | 0 / 17 / -7 / 0 | 658 mV | 0.927 UI |
 | short | ss | 0 / 17 / -7 / 0 | 610 mV | 0.913 UI |
-| short | ff | 0 / 17 / -7 / 0 | 700 mV | 0.928 UI |
-| long | tt | 0 / 16 / -8 / 0 | 311 mV | 0.801 UI |
-| long | ss | -1 / 16 / -7 / 0 | 293 mV | 0.797 UI |
-| long | ff | 0 / 16 / -8 / 0 | 324 mV | 0.798 UI |
+| short | ff | 0 / 17 / -7 / 0 | 701 mV | 0.929 UI |
+| long | tt | 0 / 16 / -8 / 0 | 308 mV | 0.800 UI |
+| long | ss | 0 / 16 / -8 / 0 | 289 mV | 0.811 UI |
+| long | ff | 0 / 16 / -8 / 0 | 322 mV | 0.798 UI |
 
 ## Pulses
 
 | Channel | Corner | Trim codes (pull-up, pull-down) | Main-cursor peak |
 |---|---|---|---|
-| short | tt | 208, 223 | 699 mV |
-| short | ss | 358, 389 | 659 mV |
-| short | ff | 92, 108 | 738 mV |
-| long | tt | 208, 223 | 339 mV |
-| long | ss | 358, 389 | 311 mV |
-| long | ff | 92, 108 | 358 mV |
+| short | tt | 208, 223 | 694 mV |
+| short | ss | 358, 389 | 653 mV |
+| short | ff | 92, 108 | 733 mV |
+| long | tt | 208, 223 | 336 mV |
+| long | ss | 358, 389 | 309 mV |
+| long | ff | 92, 108 | 356 mV |
