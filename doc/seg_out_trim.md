@@ -44,6 +44,8 @@ Segment pad capacitance at 1.25 GHz at the worse FFE-off level (17 up at every c
 
 The segment misses 33 fF at every corner, by 4 fF at ss and by 9 fF at ff, but takes 6 to 14 fF off the segment. A pull-up that pulls up is still the largest part (38.9 to 49.0 fF against 26.1 to 33.0 fF pulling down), because the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as on the pull-down, with res_xhigh_po bits 2 and 3, brought every corner to 24 to 33 fF in the same AC run at the former cell's codes (exploration script outside the repository), but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. With the 277 fF of pad, ESD and estimated wiring, 41.8 fF a segment makes a pad node of about 1.28 pF at ff, against 1.6 pF before.
 
+The driver bench at ff, the worst return-loss corner (`signoff sim signoff/lane.toml blocks --corner ff`, schematic, codes 92 and 108), reads a worst SDD22 of -13.46 dB against -11.20 dB with the former cell, rout 48.96 ohm (dV/dI, worst level) and 797.6 mVppd of FFE-off swing. tt and ss were not run on this cell.
+
 ## Heads
 
 A poly contact is 152 ohm nominal and 252 ohm at the kit's high-resistance corner, and neither the res_generic_po model nor capacitance-only extraction holds it. Each res_generic_po is drawn with three rows of contacts at each end. A row holds four contacts at 1.5 um and three at 1 um (licon 0.17 um, spacing 0.17 um, poly enclosure 0.05 um), so a series resistor carries 2 x 152/12 = 25.3 ohm of heads and a fine piece 2 x 152/9 = 33.8 ohm. The heads go into the model's r through two subcircuit parameters, heads_w1p5 and heads_w1, from one parameter of seg_out, `rcontact=152`, which a deck can set per instance. The bodies were shortened so that body and heads give the former resistances at tt. res_high_po and res_xhigh_po hold their heads in the kit model.
