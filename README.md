@@ -67,7 +67,7 @@ The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of a `
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-corners`, `make crossed-taps` |
 | Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-corners`, `make crossed-muxtree` |
 | Calibration loop at the crossings | 52.07 ohm at ss cold, 50.71 at ff hot, 51.57 at ss with low res and cap, 49.46 at ff with high res and cap | 45 to 55 ohm | schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
-| Calibration mismatch, eight samples at ss and ff | worst leg 51.58 ohm at ss, 52.41 ohm at ff | 45 to 55 ohm | schematic, `make cal-mismatch` (`doc/calibration.md`) |
+| Calibration mismatch, eight samples at ss and ff | worst leg 52.40 ohm at ss, 51.34 ohm at ff | 45 to 55 ohm | schematic, `make cal-mismatch` (`doc/calibration.md`) |
 | Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 

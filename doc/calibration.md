@@ -95,7 +95,7 @@ A comparator that gives only a sign leaves up to one full step after its last de
 | Pull-up in all | 2.75% | | |
 | Pull-down in all | 5.5% | | |
 
-With the dV/dI ratio within 4% of its mean across corners and levels, the leg stays within 45 to 55 ohm as long as the pull-down stack holds. The eight mismatch samples at each corner carry every term at once. At ss and ff (`make cal-mismatch`, table at the end) their worst legs are 51.58 ohm at ss and 52.41 ohm at ff (both pull-up, 3.2% and 4.8% high), inside the specification's 45 to 55 ohm. The tt samples run in the sign-off bench `cal` (row cal_rout_mismatch, README).
+With the dV/dI ratio within 4% of its mean across corners and levels, the leg stays within 45 to 55 ohm as long as the pull-down stack holds. The eight mismatch samples at each corner carry every term at once. At ss and ff (`make cal-mismatch`, table at the end) their worst legs are 52.40 ohm at ss and 51.34 ohm at ff (both pull-down, 4.8% and 2.7% high), inside the specification's 45 to 55 ohm. The tt samples run in the sign-off bench `cal` (row cal_rout_mismatch, README).
 
 ## Results
 
@@ -149,23 +149,23 @@ Written by `python3 -m voltlaunch.calfront mismatch --corners ss ff` (schematic)
 
 | corner | sample | pu code | pd code | rout pull-up (ohm) | rout pull-down (ohm) |
 |---|---|---|---|---|---|
-| ff | 1 | 83 | 95 | 49.31 | 49.26 |
-| ff | 2 | 81 | 92 | 49.05 | 49.63 |
-| ff | 3 | 84 | 82 | 48.96 | 50.85 |
-| ff | 4 | 79 | 88 | 49.44 | 50.43 |
-| ff | 5 | 82 | 85 | 48.81 | 50.45 |
-| ff | 6 | 72 | 96 | 51.08 | 49.07 |
-| ff | 7 | 81 | 98 | 49.07 | 48.66 |
-| ff | 8 | 59 | 81 | 52.41 | 50.56 |
-| ss | 1 | 390 | 403 | 49.38 | 50.47 |
-| ss | 2 | 397 | 407 | 48.82 | 49.40 |
-| ss | 3 | 395 | 395 | 49.03 | 50.85 |
-| ss | 4 | 396 | 387 | 48.92 | 51.42 |
-| ss | 5 | 392 | 395 | 48.87 | 50.82 |
-| ss | 6 | 383 | 399 | 50.69 | 50.50 |
-| ss | 7 | 401 | 400 | 48.70 | 50.35 |
-| ss | 8 | 366 | 394 | 51.58 | 50.67 |
+| ff | 1 | 87 | 94 | 50.97 | 51.34 |
+| ff | 2 | 99 | 105 | 49.11 | 50.38 |
+| ff | 3 | 98 | 105 | 49.18 | 50.22 |
+| ff | 4 | 87 | 103 | 51.23 | 50.45 |
+| ff | 5 | 91 | 95 | 50.68 | 51.22 |
+| ff | 6 | 97 | 115 | 49.18 | 49.02 |
+| ff | 7 | 99 | 106 | 48.82 | 50.23 |
+| ff | 8 | 95 | 100 | 50.58 | 50.76 |
+| ss | 1 | 349 | 367 | 50.87 | 52.28 |
+| ss | 2 | 374 | 387 | 48.72 | 51.34 |
+| ss | 3 | 366 | 379 | 49.17 | 51.31 |
+| ss | 4 | 355 | 376 | 50.84 | 51.57 |
+| ss | 5 | 358 | 365 | 49.31 | 52.40 |
+| ss | 6 | 363 | 403 | 49.27 | 49.15 |
+| ss | 7 | 377 | 375 | 48.40 | 51.98 |
+| ss | 8 | 364 | 389 | 49.29 | 51.13 |
 
-Worst leg at ff: 52.41 ohm.
-Worst leg at ss: 51.58 ohm.
+Worst leg at ff: 51.34 ohm.
+Worst leg at ss: 52.40 ohm.
 <!-- cal-mismatch table end -->
