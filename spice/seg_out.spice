@@ -42,9 +42,9 @@ XMUT0 UF2 PUB0 UX VDD sky130_fd_pr__pfet_01v8 w=0.68 l=0.15 ad=0.1972 as=0.1972 
 * gate than one 0.50 um pfet a unit pair. Pairs of m >= 2 are mirrored to share the
 * finger-end drain, and each pair shares an uncontacted diffusion.
 * Every coarse finger is res_high_po of 0.35 um. res_xhigh_po would take a sixth of the area,
-* but its voltage-dependent body let the drv_out transient's operating point settle with
-* nodes at -1.8 kV. Bits 6 to 8 are 1, 2 and 4 strips of one 6.76 kohm unit, and bits 4 to 8
-* switch through m-multiples of one pair (0.50 um data, 1.35 um enable).
+* but the kit's voltage-dependent body model lets the drv_out operating point settle where
+* that body is a negative resistance. Bits 6 to 8 are 1, 2 and 4 strips of one 6.76 kohm
+* unit, and bits 4 to 8 switch through m-multiples of one pair (0.50 um data, 1.35 um enable).
 * Bits 2 and 3 use minimum pairs, so their poly is 14% and 12% above the binary value.
 XRU2 NU UC2 VSS sky130_fd_pr__res_high_po_0p35 l=123.09
 XMUD2 UC2 PG UE2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
