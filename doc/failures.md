@@ -43,6 +43,13 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 **P/N skew at the lane's pads over its budget.** The whole lane at tt reads -6.7 ps of skew between the near-end pads' mid-swing crossings at worst, over 141 transitions (`pn_skew_ps`, `signoff sim signoff/lane.toml lane_long --corner tt`, schematic), against the 3 ps budget at ss. The sign follows the edge: PADP crosses 2.9 ps late on average where it rises and 2.9 ps early where it falls, so the pull-down edges of both legs reach mid-swing about 2.9 ps sooner than their pull-up edges, the two legs match each other to within 0.1 ps on average, and the pattern moves each transition by a few ps more. The common-mode noise is 5.1 mV against 17.5 mV. ss and ff were not run, and nothing has been changed for it yet.
 **Clock buffer driver doubles the ff lane's run time.** At ff and -40 C the whole-lane transient took 7.1 Newton iterations a time point against 4.1 at tt, and 44 to 50 CPU-min against 25 to 28. In the first 40 ns about 91 time points, at turn-ons of the clock buffers' output nfets XN4 and XN4B (W 12 um, L 0.15 um), ran Newton to ngspice's limit of 100 iterations without converging and were retried on a shorter step. The failure comes with the kit's L 0.15 um nfet cards at ff and -40 C in wide devices (at L 0.18 um the same drive converges), and no solver setting avoids it at less cost (doc/run_cost.md, third round). The fix is XN4 and XN4B at W 14.4 um and L 0.18 um, which took the whole ff lane transient from 2008 to 1432 CPU s against 1245 at tt (scratch decks, schematic), and the first 40 ns of the driver bench's ff eye deck from 17588 to 12407 iterations. It adds 7 ps of clock delay at tt, with the CK/CKB crossing within 2.4 ps at every corner. spice/clkbuf.spice now holds it, and the sign-off benches run with it at every corner.
 
+**Segment pad capacitance over the 33 fF budget.** The first AC measurement of one seg_out (`make seg-cap` at tt, ss, ff and the four crossings, schematic) read 43.4 to 55.4 fF a segment at the worse FFE-off level, with ff the worst (55.4 fF, 14.2 fF of poly and 41.1 fF of devices). The devices, not the poly bodies, held most of it: a disabled coarse finger keeps its data switch on while its side drives, and that channel hangs on the pad through the finger, so the low codes of ff were the worst. The attempts below were read with the same AC run at the codes and pad levels of that first cell (exploration script outside the repository, schematic).
+1. Drain areas as drawn (mirrored pairs sharing the finger-end drain and an uncontacted diffusion inside each pair): 40.2 to 49.1 fF, ff the worst.
+2. Enables at the finger end on both sides, with the data switch at the rail: 32.5 to 43.7 fF, now with ss the worst, where most fingers are enabled and their enable channels show while the side is off. With 0.42 um enables, 2.0 and 1.1 um data switches and the fixed switches drawn as two fingers around one drain: 29.7 to 39.6 fF.
+3. As 2, with the fixed fingers in res_high_po 1.41 um, bits 2 and 3 in res_xhigh_po, cap_p2ps halves on the fine-bit pieces (which had none) and the heads: 28.3 to 32.8 fF with 2.6 um data pfets, and the sweep passed at the six corners that finished (largest weak-half step 0.73% at ss_cold). PG then carries 94 um of pfet gate against 28.8 um, more than the predriver was sized for, so it was not kept. With 1.6 and 1.0 um data pfets the worst corner read 34.0 and 37.5 fF (63 and 44 um on PG).
+4. The pull-up in its former order (PG unchanged), the pull-down with enables at the finger end and 0.93 um data nfets (NG carries 32% more gate), and the rest of attempt 3. With the data nfets at L 0.15 (13% more gate on NG) the ff sweeps at -40 C ran over 13 minutes in gmin stepping and were stopped, so they stay at L 0.2. `make seg-cap` read 34.5, 31.3 and 37.5 fF at tt, ss and ff and 32.3 to 36.3 fF at the crossings, and the segment sweep passed every limit. The drv_out transient at tt (`make drv-tran`) then stopped on a time step too small: its operating point had padp at 2.03 V and the far end of bit 2 at -1788 V, where the kit's res_xhigh_po body, whose resistance falls with the voltage across it, is negative. The same deck with res_high_po in bits 2 and 3 found the 0.712 V level.
+5. The cell kept: attempt 4 with bits 2 and 3 in res_high_po again. `make seg-cap` reads 39.7, 37.1 and 41.8 fF at tt, ss and ff (15.7, 18.0 and 13.1 fF of poly), and 38.5 to 40.9 fF at the crossings, so every corner still misses 33 fF. The segment sweep passes every limit at every corner and crossing (`make seg-sweep`, `doc/seg_out_trim.md`), and the driver bench at ff reads -13.46 dB of SDD22 against -11.20 dB before (`signoff sim signoff/lane.toml blocks --corner ff`, schematic). The rest of the capacitance is mostly the pull-up's disabled data switches, and the fix of attempt 3 on the pull-up needs a predriver for about three times the gate on PG.
+
 ## Benches and tools
 
 **Clock buffers shorted in the first lane netlist.** tx_lane named its buffered clocks ck156 to ck1250 beside the ports CK156 to CK1250, and ngspice node names ignore case, so each clkbuf drove its own input net. The bench phase reached CK directly while CKB came through the buffer about 200 ps later, and the near-end pads showed leg N leading leg P by 120 to 150 ps (152 mV RMS of common-mode noise at tt) while the far end still had no errors. The buffered clocks are now clk and clkb nets, and every cell and level was checked for names that differ only in case.
