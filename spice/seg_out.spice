@@ -93,38 +93,34 @@ XMDF DX NG VSS VSS sky130_fd_pr__nfet_01v8 w=8.06 l=0.20 ad=1.1687 as=2.3374 pd=
 XMDT1 DF1 PD1 DF2 VSS sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
 XMDT0 DF2 PD0 DX VSS sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1276 as=0.1276 pd=1.46 ps=1.46
 
-* pull-down coarse bits 2 to 8: finger, enable, data switch, VSS
-* The enable sits at the finger end. A disabled finger then shows the pad only the
-* enable's drain, and the narrow enable's channel is all that an enabled finger shows
-* while the side is off. The data nfets stay at L 0.2, because at L 0.15 with a few mV across
-* them the ff sweeps at -40 C needed gmin stepping at every point. NG carries 32% more gate.
-* Bits 6 to 8 are strips of one 6.94 kohm
-* unit. Bits 5 to 8 switch through m-multiples of one pair (0.42 um enable, 0.93 um data),
-* bits 2 to 4 through minimum pairs with poly 24%, 22% and 11% above the binary value.
+* pull-down coarse bits 2 to 8: finger, data switch, enable, VSS
+* Bits 6 to 8 are strips of one 6.94 kohm unit. Bits 5 to 8 switch through m-multiples of
+* one 0.55 um pair at L 0.2 with a 0.84 um enable, bits 2 to 4 through minimum pairs, with
+* poly 24%, 22% and 11% above the binary value.
 XRD2 ND DC2 VSS sky130_fd_pr__res_high_po_0p35 l=137.57
-XMDE2 DC2 PD2 DE2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
-XMDD2 DE2 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+XMDD2 DC2 NG DE2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDE2 DE2 PD2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRD3 ND DC3 VSS sky130_fd_pr__res_high_po_0p35 l=66.91
-XMDE3 DC3 PD3 DE3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
-XMDD3 DE3 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+XMDD3 DC3 NG DE3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDE3 DE3 PD3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRD4 ND DC4 VSS sky130_fd_pr__res_high_po_0p35 l=29.95
-XMDE4 DC4 PD4 DE4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
-XMDD4 DE4 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.0441 as=0.1218 pd=0.63 ps=1.42
+XMDD4 DC4 NG DE4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMDE4 DE4 PD4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRD5 ND DC5 VSS sky130_fd_pr__res_high_po_0p35 l=13.00
-XMDE5 DC5 PD5 DE5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0441 pd=1.42 ps=0.63
-XMDD5 DE5 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.93 l=0.20 ad=0.0977 as=0.2697 pd=1.14 ps=2.44
+XMDD5 DC5 NG DE5 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+XMDE5 DE5 PD5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XRD6A ND DC6 VSS sky130_fd_pr__res_high_po_0p35 l=6.01
-XMDE6 DC6 PD6 DE6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.63 m=2
-XMDD6 DE6 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.93 l=0.20 ad=0.0977 as=0.2697 pd=1.14 ps=2.44 m=2
+XMDD6 DC6 NG DE6 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=2
+XMDE6 DE6 PD6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=2
 XRD7A ND DC7 VSS sky130_fd_pr__res_high_po_0p35 l=6.01
 XRD7B ND DC7 VSS sky130_fd_pr__res_high_po_0p35 l=6.01
-XMDE7 DC7 PD7 DE7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.63 m=4
-XMDD7 DE7 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.93 l=0.20 ad=0.0977 as=0.2697 pd=1.14 ps=2.44 m=4
+XMDD7 DC7 NG DE7 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=4
+XMDE7 DE7 PD7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=4
 XRD8A ND DC8 VSS sky130_fd_pr__res_high_po_0p35 l=6.01
 XRD8B ND DC8 VSS sky130_fd_pr__res_high_po_0p35 l=6.01
 XRD8C ND DC8 VSS sky130_fd_pr__res_high_po_0p35 l=6.01
 XRD8D ND DC8 VSS sky130_fd_pr__res_high_po_0p35 l=6.01
-XMDE8 DC8 PD8 DE8 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0609 as=0.0441 pd=0.71 ps=0.63 m=8
-XMDD8 DE8 NG VSS VSS sky130_fd_pr__nfet_01v8 w=0.93 l=0.20 ad=0.0977 as=0.2697 pd=1.14 ps=2.44 m=8
+XMDD8 DC8 NG DE8 VSS sky130_fd_pr__nfet_01v8 w=0.55 l=0.20 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 m=8
+XMDE8 DE8 PD8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 m=8
 
 .ends seg_out

@@ -97,8 +97,8 @@ def test_corner_codes_use_the_mean_ratios():
     sweep = ts.parse_sweep(sweep_text(segment_r))
     r = table()
     pu, pd = ts.corner_codes(sweep)
-    assert pu == int(np.argmin(np.abs(r - 1200 / 1.0185)))
-    assert pd == int(np.argmin(np.abs(r - r[pu] * 1.0185 / 1.0092)))
+    assert pu == int(np.argmin(np.abs(r - 1200 / 1.0186)))
+    assert pd == int(np.argmin(np.abs(r - r[pu] * 1.0186 / 1.0070)))
     assert pu != ts.nearest_code(r)
 
 
