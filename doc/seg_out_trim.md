@@ -11,14 +11,14 @@ Each segment has a pull-up and a pull-down of about 1200 ohm, so 24 segments in 
 | fine bits 0 and 1 | pfet 0.68 and 0.69 / 0.15 across 140 and 200 ohm pieces of 1 um res_generic_po | nfet 0.44 / 0.15 across 105 and 150 ohm |
 | coarse bits 2 to 5 | res_high_po 0.35 um, 123.1, 60.0, 26.2 and 12.6 um | res_high_po 0.35 um, 137.6, 66.9, 30.0 and 13.0 um |
 | coarse bits 6 to 8 | 1, 2 and 4 strips of one 6.76 kohm unit (res_high_po 0.35 x 5.83 um) | 1, 2 and 4 strips of 6.94 kohm (0.35 x 6.01 um) |
-| coarse switch order | finger, data pfet, enable pfet, VDD | finger, enable nfet, data nfet, VSS |
-| coarse switches | bits 4 to 8 m = 1 to 16 of one pair (data 0.50 / 0.15, enable 1.35 / 0.15), bits 2 and 3 minimum pairs | bits 5 to 8 m = 1 to 8 of one pair (enable 0.42 / 0.15, data 0.93 / 0.20), bits 2 to 4 minimum pairs |
+| coarse switch order | finger, data pfet, enable pfet, VDD | finger, data nfet, enable nfet, VSS |
+| coarse switches | bits 4 to 8 m = 1 to 16 of one pair (data 0.50 / 0.15, enable 1.35 / 0.15), bits 2 and 3 minimum pairs (0.42 / 0.15) | bits 5 to 8 m = 1 to 8 of one pair (data 0.55 / 0.20, enable 0.84 / 0.15), bits 2 to 4 minimum pairs (data 0.42 / 0.20, enable 0.42 / 0.15) |
 
 The coarse fingers carry the range. The kit's poly moves with its own corner, with temperature and with a width bias that follows the transistor corner, so the segment spreads by about 1.5 times between ff and ss. The fingers give the parallel part a binary conductance, and because every coarse finger is res_high_po of one width, with the switches of bits 4 to 8 (pull-up) and 5 to 8 (pull-down) scaled to their conductance, a step keeps its size in percent at every corner. The smallest coarse bits use minimum switch pairs, and their poly is made 11 to 24% above the binary value to land on weight at tt. The fixed finger's body is res_high_po too, 1.41 um wide for the finger current, so the fixed and the coarse parts keep their ratio over the corners.
 
 The fine bits are single transistors that shunt the last poly pieces of the fixed finger. A shunt of a few kohm across 100 to 200 ohm of poly moves the finger by one or two steps while it carries a few percent of the finger current with millivolts across it. Its weight follows the transistor and not the poly, so it drifts by about a step over the corners and crossings.
 
-Each coarse finger has a data switch and a stacked enable. A segment holds 34 transistors, as before.
+Each coarse finger has a data switch at the finger end and a stacked enable at the rail, on both sides. A segment holds 34 transistors.
 
 ## Pad capacitance
 
@@ -28,23 +28,27 @@ Every capacitance inside a segment reaches the pad through a few hundred ohm at 
 
 The first measurement showed that the devices, not the poly, held most of it: 24 to 41 fF of devices against 14 to 20 fF of poly. A coarse finger whose enable is off still has its data switch on while its side drives, and that switch's channel hangs on the pad through the finger. So the low codes of ff were the worst. The channel of a switch that conducts is hidden only behind a finger many times its own resistance, and every coarse switch is a fifth of its finger or more.
 
-The rework moves the pull-down's enable to the finger end. A disabled finger then shows the pad only the enable's drain, and an enabled finger shows the narrow enable's channel only while the pull-down is off. The data nfet at VSS grows from 0.55 to 0.93 um to keep the pair's resistance, so NG carries 32% more gate area (4.65 against 3.51 um^2). The pull-up keeps its order, because the same move there needs about three times the pfet gate on PG that the predriver was sized for. Pairs with m of 2 and more are mirrored to share the finger-end drain, the two devices of a pair share an uncontacted diffusion, and the fixed switches are drawn as two fingers around one drain. Bits 2 and 3 were res_xhigh_po for a while, which takes a sixth of the area of res_high_po and saved 3 to 4 fF a segment. The kit models its body with a resistance that falls with the voltage across it, and the drv_out transient at tt (`make drv-tran`) then found an operating point with padp at 2.03 V and the far end of bit 2 at -1788 V, where that resistance is negative, and stopped on a time step too small. With res_high_po in those two bits the same deck finds the 0.712 V level, so every coarse finger is res_high_po again. The fixed fingers moved from 1 um res_generic_po to res_high_po 1.41 um, which needs about a third of the area. The fine-bit pieces, which had no cap_p2ps halves before, now carry them (about 2 fF a segment).
+The reworked cell keeps the former switch order on both sides and takes the capacitance off in the drawing and the poly instead. On the pull-up, pairs with m of 2 and more are mirrored to share the finger-end drain, and the two devices of a pair share an uncontacted diffusion. The fixed switches of both sides are drawn as two fingers around one drain. The fixed fingers moved from 1 um res_generic_po to res_high_po 1.41 um, which needs about a third of the area. The fine-bit pieces, which had no cap_p2ps halves before, now carry them (about 2 fF a segment).
 
-Segment pad capacitance at 1.25 GHz at the worse FFE-off level (17 up at every corner), total with poly and devices, in fF (`make seg-cap SEG_CAP_CORNERS="tt ss ff ss_cold ff_hot_low ss_rc_low ff_rc_high"` before the rework, `make seg-cap` and `python3 -m voltlaunch.segcap --corners ss_cold ff_hot_low ss_rc_low ff_rc_high` after, schematic):
+Two steps of the rework were taken back. Bits 2 and 3 were res_xhigh_po for a while, which takes a sixth of the area of res_high_po and saved 3 to 4 fF a segment. The kit models its body with a resistance that falls with the voltage across it, and the drv_out transient at tt (`make drv-tran`) then found an operating point with padp at 2.03 V and the far end of bit 2 at -1788 V, where that resistance is negative, and stopped on a time step too small. With res_high_po in those two bits the same deck finds the 0.712 V level, so every coarse finger is res_high_po again.
 
-| corner | before: total | poly | devices | after: total | poly | devices | budget |
-|---|---|---|---|---|---|---|---|
-| tt | 50.0 | 17.1 | 32.9 | 39.7 | 15.7 | 24.1 | 33 |
-| ss | 43.4 | 19.2 | 24.2 | 37.1 | 18.0 | 19.1 | 33 |
-| ff | 55.4 | 14.2 | 41.1 | 41.8 | 13.1 | 28.8 | 33 |
-| ss_cold | 46.2 | 19.9 | 26.3 | 38.5 | 18.6 | 19.9 | 33 |
-| ff_hot_low | 49.9 | 13.9 | 36.0 | 39.9 | 12.8 | 27.1 | 33 |
-| ss_rc_low | 51.0 | 14.6 | 36.4 | 40.9 | 13.5 | 27.4 | 33 |
-| ff_rc_high | 47.3 | 19.1 | 28.2 | 38.8 | 17.7 | 21.1 | 33 |
+The pull-down also had its enables at the finger end for a while, with the data nfet at VSS grown from 0.55 to 0.93 um to keep the pair's resistance (32% more gate on NG). A disabled finger then showed the pad only the enable's drain, and that cell read 37.1 to 41.8 fF at tt, ss and ff. It failed in the whole lane, though. `signoff sim signoff/lane.toml lane_long` (schematic, with the clock-buffer change in) read 20.3 mV of common-mode noise at tt and 21.6 mV at ss against the 17.5 mV limit, with a P/N skew of -6.2 ps and -7.2 ps. The drv_out transient at tt (`make drv-tran`, schematic) showed the cause, a pad rise of 96.9 ps against a fall of 37.3 ps. The pull-down is therefore back in its former order and sizes, with the data nfet at the finger end and the enable at VSS, and its coarse pairs are drawn with a contacted diffusion on every terminal as before. NG's extra gate and the new order went in and out together, so which of the two slowed the rise was not separated.
 
-The segment misses 33 fF at every corner, by 4 fF at ss and by 9 fF at ff, but takes 6 to 14 fF off the segment. A pull-up that pulls up is still the largest part (38.9 to 49.0 fF against 26.1 to 33.0 fF pulling down), because the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as on the pull-down, with res_xhigh_po bits 2 and 3, brought every corner to 24 to 33 fF in the same AC run at the former cell's codes (exploration script outside the repository), but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. With the 277 fF of pad, ESD and estimated wiring, 41.8 fF a segment makes a pad node of about 1.28 pF at ff, against 1.6 pF before.
+Segment pad capacitance at 1.25 GHz at the worse FFE-off level (17 up at every corner), in fF, as the total with poly and devices in brackets (schematic). The cell before the rework was run with `make seg-cap SEG_CAP_CORNERS="tt ss ff ss_cold ff_hot_low ss_rc_low ff_rc_high"`, the cell with finger-end enables with `make seg-cap` and `python3 -m voltlaunch.segcap --corners ss_cold ff_hot_low ss_rc_low ff_rc_high`, and the final cell with `make seg-cap` at codes 205/215 (tt), 352/370 (ss) and 91/104 (ff). The crossings were not run on the final cell.
 
-The driver bench at ff, the worst return-loss corner (`signoff sim signoff/lane.toml blocks --corner ff`, schematic, codes 92 and 108), reads a worst SDD22 of -13.46 dB against -11.20 dB with the former cell, rout 48.96 ohm (dV/dI, worst level) and 797.6 mVppd of FFE-off swing. tt and ss were not run on this cell.
+| corner | before the rework | finger-end enables | final | budget |
+|---|---|---|---|---|
+| tt | 50.0 (17.1 + 32.9) | 39.7 (15.7 + 24.1) | 44.0 (15.7 + 28.3) | 33 |
+| ss | 43.4 (19.2 + 24.2) | 37.1 (18.0 + 19.1) | 39.0 (17.7 + 21.3) | 33 |
+| ff | 55.4 (14.2 + 41.1) | 41.8 (13.1 + 28.8) | 47.1 (13.0 + 34.1) | 33 |
+| ss_cold | 46.2 (19.9 + 26.3) | 38.5 (18.6 + 19.9) | not run | 33 |
+| ff_hot_low | 49.9 (13.9 + 36.0) | 39.9 (12.8 + 27.1) | not run | 33 |
+| ss_rc_low | 51.0 (14.6 + 36.4) | 40.9 (13.5 + 27.4) | not run | 33 |
+| ff_rc_high | 47.3 (19.1 + 28.2) | 38.8 (17.7 + 21.1) | not run | 33 |
+
+The final cell misses 33 fF at every corner that was run, by 6 fF at ss and by 14 fF at ff, and takes 4 to 8 fF off the segment against the cell before the rework. Against the finger-end enables it gives back 2 to 5 fF of devices, because the disabled data nfets of the pull-down show on the pad again while it drives (35.8 to 43.3 fF pulling down at tt, ss and ff, against 26.1 to 33.0 fF). A pull-up that pulls up is still the largest part (40.2 to 48.8 fF), for the same reason: the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as well, with res_xhigh_po bits 2 and 3, brought every corner to 24 to 33 fF in the same AC run at the former cell's codes (exploration script outside the repository), but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. With the 277 fF of pad, ESD and estimated wiring, 47.1 fF a segment makes a pad node of about 1.41 pF at ff, against 1.6 pF before the rework.
+
+The driver bench at ff, the worst return-loss corner (`signoff sim signoff/lane.toml blocks --corner ff`, schematic, 1761 CPU-s), reads a worst SDD22 of -12.13 dB on the final cell and 1.385 pF on the pad node with pad and ESD (pad_cap_pf), against -13.46 dB with the finger-end enables and -11.20 dB before the rework. It also reads rout 48.96 ohm (dV/dI, worst level) and 797.4 mVppd of FFE-off swing. That run still had the divider taps of the finger-end-enable cell (0.50458 and 0.50229 of VDD) and settled on codes 92 and 105. The same bench at ss read -13.19 dB and 1.170 pF on the finger-end-enable cell. tt and ss were not run on the final cell.
 
 ## Heads
 
@@ -52,14 +56,14 @@ A poly contact is 152 ohm nominal and 252 ohm at the kit's high-resistance corne
 
 The names keep the two parasitic kinds apart for the netlist that LVS compares. The heads are only the `r={heads_...}` term of a res_generic_po instance, and the poly bodies of res_generic_po are the cap_p2ps instances XC<resistor>A and XC<resistor>B.
 
-`make seg-sweep-contacts` sweeps ss once more with every contact at 252 ohm, with the codes from the stored mean ratios:
+`make seg-sweep-contacts` sweeps ss once more with every contact at 252 ohm, with the codes from the stored mean ratios (r_pu = 1.0186, r_pd = 1.0070). On the final cell (schematic) it reads:
 
 | corner | side | code | spare weak | spare strong | weak-half step | dV/dI over V/I |
 |---|---|---|---|---|---|---|
 | ss, 252 ohm | pull-up | 378 | 74% | 26% | 0.35% | 0.999 to 1.029 |
-| ss, 252 ohm | pull-down | 406 | 79% | 21% | 0.35% | 0.999 to 1.027 |
+| ss, 252 ohm | pull-down | 388 | 76% | 24% | 0.46% | 1.000 to 1.018 |
 
-At 152 ohm the same corner settles on codes 352 and 384 with 31% and 25% spare at the strong end, so the high contact value costs 4 to 5% of the range. The leg's dV/dI stays within 49.04 to 50.17 ohm at every level.
+At 152 ohm the same corner settles on codes 352 and 368 with 31% and 28% spare at the strong end (Results), so the high contact value costs 4 to 5% of the range. The leg's dV/dI stays within 49.04 to 50.15 ohm at every level.
 
 ## Ports
 
@@ -84,54 +88,66 @@ The calibrated codes come from the two-step calibration with taps set from the m
 
 ## Results
 
-The run took 8 minutes with the seven corners at once on a shared eight-core machine. The ff sweeps at -40 C take about five minutes each, because the pull-down's fixed nfet has only about 40 mV across it there and the kit model needs gmin stepping at every DC point. The other corners take about one minute when the machine is free. Every figure is with the heads at 152 ohm.
+The tables below are from `make seg-sweep` on the final cell (schematic). The seven corners run at once. The ff sweeps at -40 C are the slowest (about five minutes each in earlier runs, against about one minute for the other corners on a free machine), because the pull-down's fixed nfet has only about 40 mV across it there and the kit model needs gmin stepping at every DC point. Every figure is with the heads at 152 ohm.
 
 Every side at every corner and crossing, at its calibrated code (leg figures are one segment over 24):
 
 | corner | side | R code 0 | R code 511 | code | V/I at balance | spare weak | spare strong | weak-half step | step at code | leg dV/dI of the side | dV/dI over V/I | transistor share at code | largest transistor share |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | pull-up | 1662 | 853 | 205 | 1178.4 | 40% | 60% | 0.43% | 0.11% | 49.06 to 50.59 | 0.999 to 1.030 | 18.8% | 19.4% |
-| tt | pull-down | 1812 | 854 | 220 | 1190.0 | 43% | 57% | 0.42% | 0.16% | 49.58 to 50.19 | 1.000 to 1.012 | 10.3% | 12.1% |
+| tt | pull-up | 1662 | 853 | 205 | 1178.4 | 40% | 60% | 0.43% | 0.11% | 49.06 to 50.58 | 0.999 to 1.030 | 18.8% | 19.4% |
+| tt | pull-down | 1812 | 845 | 214 | 1191.6 | 42% | 58% | 0.61% | 0.14% | 49.64 to 50.18 | 1.000 to 1.011 | 10.1% | 11.2% |
 | ss | pull-up | 1978 | 1016 | 352 | 1177.5 | 69% | 31% | 0.42% | 0.16% | 49.03 to 50.52 | 0.999 to 1.030 | 19.2% | 19.5% |
-| ss | pull-down | 2184 | 1051 | 384 | 1187.9 | 75% | 25% | 0.47% | 0.16% | 49.45 to 50.87 | 0.999 to 1.028 | 14.7% | 15.3% |
-| ff | pull-up | 1398 | 719 | 91 | 1179.8 | 18% | 82% | 0.40% | 0.31% | 49.12 to 50.75 | 0.999 to 1.032 | 18.5% | 19.1% |
-| ff | pull-down | 1507 | 706 | 106 | 1191.8 | 21% | 79% | 0.41% | 0.23% | 49.65 to 50.00 | 1.000 to 1.007 | 7.8% | 10.0% |
-| ss_cold | pull-up | 1851 | 954 | 296 | 1177.8 | 58% | 42% | 0.60% | 0.16% | 48.99 to 51.80 | 0.998 to 1.055 | 21.0% | 21.4% |
-| ss_cold | pull-down | 1958 | 918 | 273 | 1188.7 | 53% | 47% | 0.44% | 0.13% | 49.51 to 50.33 | 1.000 to 1.016 | 10.2% | 11.3% |
-| ff_hot_low | pull-up | 1541 | 788 | 149 | 1178.9 | 29% | 71% | 0.38% | 0.14% | 49.09 to 50.64 | 0.999 to 1.031 | 19.2% | 19.7% |
-| ff_hot_low | pull-down | 1701 | 810 | 183 | 1189.2 | 36% | 64% | 0.36% | 0.19% | 49.48 to 50.34 | 0.999 to 1.016 | 12.8% | 14.3% |
-| ss_rc_low | pull-up | 1610 | 826 | 182 | 1178.8 | 36% | 64% | 0.59% | 0.10% | 49.05 to 51.55 | 0.999 to 1.050 | 23.5% | 24.2% |
-| ss_rc_low | pull-down | 1719 | 844 | 203 | 1190.9 | 40% | 60% | 0.61% | 0.37% | 49.55 to 51.58 | 0.999 to 1.040 | 16.4% | 19.0% |
-| ff_rc_high | pull-up | 1738 | 897 | 241 | 1178.9 | 47% | 53% | 0.26% | 0.14% | 49.10 to 50.00 | 1.000 to 1.018 | 15.0% | 15.3% |
-| ff_rc_high | pull-down | 1940 | 902 | 261 | 1189.0 | 51% | 49% | 0.45% | 0.18% | 49.54 to 49.78 | 1.000 to 1.005 | 7.1% | 7.9% |
+| ss | pull-down | 2184 | 1034 | 368 | 1190.2 | 72% | 28% | 0.57% | 0.14% | 49.57 to 50.51 | 1.000 to 1.018 | 13.4% | 14.0% |
+| ff | pull-up | 1398 | 719 | 91 | 1179.7 | 18% | 82% | 0.40% | 0.31% | 49.11 to 50.75 | 0.999 to 1.032 | 18.5% | 19.1% |
+| ff | pull-down | 1507 | 699 | 103 | 1192.3 | 20% | 80% | 0.59% | 0.24% | 49.67 to 50.00 | 1.000 to 1.006 | 7.7% | 9.2% |
+| ss_cold | pull-up | 1851 | 954 | 296 | 1177.8 | 58% | 42% | 0.60% | 0.16% | 48.99 to 51.79 | 0.998 to 1.055 | 21.0% | 21.4% |
+| ss_cold | pull-down | 1958 | 905 | 262 | 1191.6 | 51% | 49% | 0.70% | 0.13% | 49.64 to 50.20 | 1.000 to 1.011 | 9.3% | 10.1% |
+| ff_hot_low | pull-up | 1541 | 788 | 150 | 1177.5 | 29% | 71% | 0.38% | 0.14% | 49.03 to 50.62 | 0.999 to 1.032 | 19.4% | 19.7% |
+| ff_hot_low | pull-down | 1701 | 803 | 179 | 1190.4 | 35% | 65% | 0.49% | 0.22% | 49.54 to 50.32 | 0.999 to 1.015 | 12.5% | 13.6% |
+| ss_rc_low | pull-up | 1610 | 826 | 183 | 1177.6 | 36% | 64% | 0.59% | 0.17% | 49.00 to 51.52 | 0.999 to 1.050 | 23.7% | 24.2% |
+| ss_rc_low | pull-down | 1719 | 826 | 192 | 1191.3 | 38% | 62% | 0.61% | 0.28% | 49.60 to 51.01 | 0.999 to 1.028 | 15.4% | 17.5% |
+| ff_rc_high | pull-up | 1738 | 897 | 242 | 1177.4 | 47% | 53% | 0.26% | 0.14% | 49.04 to 49.97 | 1.000 to 1.019 | 15.1% | 15.3% |
+| ff_rc_high | pull-down | 1940 | 895 | 256 | 1189.6 | 50% | 50% | 0.58% | 0.34% | 49.56 to 49.76 | 1.000 to 1.004 | 6.5% | 7.2% |
 
 The leg's dV/dI at each pad level after calibration, in ohm, with the number of segments pulling up:
 
 | corner | pull-up code | pull-down code | 17 up | 7 up | 24 up | 16 up | 8 up | 0 up | worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 205 | 220 | 49.78 | 50.02 | 49.06 | 49.85 | 50.04 | 49.58 | 49.06 |
-| ss | 352 | 384 | 49.94 | 50.11 | 49.03 | 50.02 | 50.15 | 49.45 | 49.03 |
-| ff | 91 | 106 | 49.79 | 50.06 | 49.12 | 49.86 | 50.08 | 49.65 | 49.12 |
-| ss_cold | 296 | 273 | 50.04 | 50.36 | 48.99 | 50.14 | 50.41 | 49.51 | 48.99 |
-| ff_hot_low | 149 | 183 | 49.85 | 50.04 | 49.09 | 49.92 | 50.07 | 49.48 | 49.09 |
-| ss_rc_low | 182 | 203 | 50.39 | 50.61 | 49.05 | 50.51 | 50.68 | 49.55 | 49.05 |
-| ff_rc_high | 241 | 261 | 49.54 | 49.74 | 49.10 | 49.58 | 49.74 | 49.54 | 49.10 |
+| tt | 205 | 214 | 49.78 | 50.06 | 49.06 | 49.85 | 50.07 | 49.64 | 49.06 |
+| ss | 352 | 368 | 49.84 | 50.09 | 49.03 | 49.91 | 50.11 | 49.57 | 49.03 |
+| ff | 91 | 103 | 49.79 | 50.07 | 49.11 | 49.86 | 50.08 | 49.67 | 49.11 |
+| ss_cold | 296 | 262 | 50.00 | 50.40 | 48.99 | 50.10 | 50.43 | 49.64 | 48.99 |
+| ff_hot_low | 150 | 179 | 49.82 | 50.06 | 49.03 | 49.89 | 50.09 | 49.54 | 49.03 |
+| ss_rc_low | 183 | 192 | 50.21 | 50.51 | 49.00 | 50.31 | 50.56 | 49.60 | 49.00 |
+| ff_rc_high | 242 | 256 | 49.49 | 49.74 | 49.04 | 49.54 | 49.74 | 49.56 | 49.04 |
 
-The mean ratios over the seven corners, both sides' levels and the calibrated codes are r_pu = 1.0185 and r_pd = 1.0092. Every pull-up ratio lies within 3.63% of its mean and every pull-down ratio within 3.01%. The calibration taps that follow are 0.50458 and 0.50229 of VDD (`spice/vref_div.spice`). Before the rework the same run gave r_pu = 1.0186 and r_pd = 1.0070, with 3.56% and 2.17%.
+The mean ratios over the seven corners, both sides' levels and the calibrated codes are r_pu = 1.0186 and r_pd = 1.0070. Every pull-up ratio lies within 3.61% of its mean and every pull-down ratio within 2.05%. The calibration taps that follow are 0.50461 and 0.50286 of VDD (`spice/vref_div.spice`), which are the ratios and taps of the cell before the rework. The cell with finger-end enables gave r_pu = 1.0185 and r_pd = 1.0092 (3.63% and 3.01%) and taps of 0.50458 and 0.50229.
 
 ## Against the targets
 
-Every side of every corner and crossing reaches its calibration target with at least 18% of the code range to spare at both ends (ff pull-up, code 91 of 511), against 15% before. The largest step in the weak half is 0.61% (ss_rc_low pull-down), below the 0.75% limit, where the cell before reached 0.72%. The transistors hold at most 24.2% of R (ss_rc_low pull-up), below 30% at every corner and code. After calibration the leg's dV/dI is 48.99 to 50.68 ohm at every level, corner and crossing, inside 45 to 55 ohm. The largest departures are the 24:0 level of the long preset, where the pull-ups carry the full leg current with little voltage across them, and the 8:16 level at ss_rc_low, where the pfets are weakest against the poly.
+Every side of every corner and crossing reaches its calibration target with at least 18% of the code range to spare at both ends (ff pull-up, code 91 of 511), against 15% before the rework. The largest step in the weak half is 0.70% (ss_cold pull-down), below the 0.75% limit. The transistors hold at most 24.2% of R (ss_rc_low pull-up), below 30% at every corner and code. After calibration the leg's dV/dI is 48.99 to 50.56 ohm at every level, corner and crossing, inside 45 to 55 ohm. The largest departures are the 24:0 level of the long preset, where the pull-ups carry the full leg current with little voltage across them, and the 8:16 level at ss_rc_low, where the pfets are weakest against the poly.
 
-The segment still misses its 33 fF budget at every corner and crossing, with 37.1 to 41.8 fF (see Pad capacitance).
+The segment still misses its 33 fF budget at tt, ss and ff, with 39.0 to 47.1 fF (see Pad capacitance).
 
 ## Edges
 
-The table below is from the cell before the pad-capacitance rework, with its codes and mean ratios. On the present cell only tt was run again (`make drv-tran`, schematic, codes 205 and 220, 312 CPU-s): 760 mVppd, 96.9 ps rise and 37.3 ps fall on both pads, and 11.6 ps of P/N skew, against 64.9 ps, 55.3 ps and 4.6 ps before. NG now carries 32% more gate, and the predriver's NG inverter, sized for the former load, has not been retuned. Which part of the move comes from NG and which from the reordered pull-down fingers was not separated.
+The drv_out transient at tt (schematic) was run on each of the three cells, with `make crossed-drv` before the rework and with `make drv-tran` after it:
+
+| Cell | Codes (up, down) | Swing (mVppd) | Rise (ps) | Fall (ps) | P/N skew, size (ps) | CPU (s) |
+|---|---|---|---|---|---|---|
+| before the rework | 205, 214 | 759 | 64.9 | 55.3 | 4.6 | 361 |
+| finger-end enables | 205, 220 | 760 | 96.9 | 37.3 | 11.6 | 312 |
+| final | 205, 215 | 759.5 | 63.5 | 46.8 | 3.4 | 358 |
+
+The final cell's rise is back at the former value, its fall is 8.5 ps faster than before the rework, and the P/N skew reads -3.4 ps with PADP rising and +3.4 ps with it falling. Its tap-line skew is 1.5 ps and its supply power 33.3 mW, as before. Its pull-down code at tt is 215, one above the 214 of the Results table, and `make seg-cap` settles on 215 as well. The cause of that one-code difference was not looked into. The predriver has not been retuned for either change.
+
+In the whole lane at tt (`signoff sim signoff/lane.toml lane_long --corner tt`, schematic) the final cell reads 8.08 mV of common-mode noise against the 17.5 mV limit, a P/N skew of +7.36 ps at the near-end pads, no error in 269 bits, an eye of 0.860 UI by 341 mV, 18.04 pJ/bit and a latency of 39.96 UI. That run still had the divider taps of the finger-end-enable cell (0.50458 and 0.50229 of VDD). ss and ff were not run on the final cell. The skew is over the 3 ps that the plan gives the pads at ss.
+
+ss, ff and the crossings of the drv_out transient were not run on the final cell either, so the corner table below is from the cell before the rework, with its codes and mean ratios.
 
 The poly bodies behind the series resistor set the pad edges. With the 48 ohm/sq coarse fingers of the first 9-bit cell the pad edges slowed from about 50 ps to 124 ps (rise) and 110 ps (fall) at tt, and with the res_high_po fingers they are back near 60 ps.
 
-`make drv-tran` drives drv_out with FFE off, eight ones and eight zeros, into 50 ohm to VDD/2 and 200 fF on each pad. With `DRV_CORNER=<corner>` it first sweeps one seg_out at that corner and takes the codes that calibration settles on there with r_pu = 1.0186 and r_pd = 1.0070, and the deck is never run without codes. These codes match the Results table at every corner except ff_rc_high, where the pull-down is not monotonic near its target and code 248 (1190.6 ohm) lands half an ohm closer than 246. The figures below are from the schematic. tt and the crossings come from `make crossed-drv` (see doc/crossed_corners.md), and ss and ff from `python3 -m voltlaunch.trimsweep --drv-tran --corner ss` and `--corner ff`. Each run took 350 to 390 CPU-s of transient after a sweep of one to five minutes.
+`make drv-tran` drives drv_out with FFE off, eight ones and eight zeros, into 50 ohm to VDD/2 and 200 fF on each pad. With `DRV_CORNER=<corner>` it first sweeps one seg_out at that corner and takes the codes that calibration settles on there with r_pu = 1.0186 and r_pd = 1.0070, and the deck is never run without codes. On the cell before the rework these codes matched that cell's sweep at every corner except ff_rc_high, where the pull-down is not monotonic near its target and code 248 (1190.6 ohm) lands half an ohm closer than 246. The figures below are from the schematic. tt and the crossings come from `make crossed-drv` (see doc/crossed_corners.md), and ss and ff from `python3 -m voltlaunch.trimsweep --drv-tran --corner ss` and `--corner ff`. Each run took 350 to 390 CPU-s of transient after a sweep of one to five minutes.
 
 | Corner | Codes (up, down) | Swing (mVppd) | Rise (ps) | Fall (ps) | P/N skew (ps) | Tap-line skew (ps) | Supply power (mW) |
 |---|---|---|---|---|---|---|---|
@@ -149,4 +165,4 @@ The swing is inside the 650 to 900 mVppd of the specification at every corner. T
 
 ## Not run here
 
-Mismatch samples of the segment alone and extraction of the drawn segment were not run for this cell. The drv_out transient was repeated on the reworked cell at tt only. The calibration loop and the driver bench's return loss run in the sign-off benches `cal` and `blocks`.
+The following were not run on the final cell: mismatch samples of the segment alone, extraction of the drawn segment, `make seg-cap` at the crossings, the drv_out transient at ss, ff and the crossings, the driver bench at tt and ss, the whole lane at ss and ff, and the crossed corners (`doc/crossed_corners.md`). The calibration mismatch table of `doc/calibration.md` (`make cal-mismatch`) and the pulses of `doc/presets.md` (`make presets`) are from the cell with finger-end enables. The driver bench at ff and the lane at tt ran with that cell's divider taps. `make rtables` regenerated the R(code) tables in `tests/cases/` from the final cell. The calibration loop and the driver bench's return loss run in the sign-off benches `cal` and `blocks`.
