@@ -142,7 +142,7 @@ ss_cold failed twice while `cal_sw` was built from nfet_01v8 and pfet_01v8 (the 
 
 Each sample runs with the kit's corner header with device mismatch on (`MC_MM_SWITCH=1`) and a fixed seed of 1 to 8, which is the header that the sign-off command gives its mismatch samples. The replica and the leg draw their own mismatch, and the rout deck places the front end first, as the loop deck does, so that a sample draws the same replica in both. The loop against 600 ohm is left out of these runs.
 
-The table below ran on the present seg_out, vref_div and low-Vt cal_sw, with four samples at a time (`make cal-mismatch`, 31 minutes on a shared eight-core machine).
+The table below ran on the segment with finger-end pull-down enables and its divider taps (0.50458 and 0.50229 of VDD), with the low-Vt cal_sw and four samples at a time (`make cal-mismatch`, 31 minutes on a shared eight-core machine), and has not been run again on the final segment.
 
 <!-- cal-mismatch table begin -->
 Written by `python3 -m voltlaunch.calfront mismatch --corners ss ff` (schematic).

@@ -186,7 +186,7 @@ The skew between the true and complement line of a tap is the figure that moves.
 
 ### Output segment trim
 
-The figures of this section are from the cell before the pad-capacitance rework, and `doc/seg_out_trim.md` has the present cell at every crossing. The segment passes at every crossing with the res_high_po trim fingers. Each side reaches its balance point with at least 29% of the code range to spare at each end, the largest weak-half step at a crossing is 0.72% (ss_rc_low pull-down) against the 0.75% target, and the largest transistor share is 24.1% (ss_rc_low pull-up) against 30%. At the codes the sweep finds for each crossing, the leg's dV/dI stays within 49.01 to 50.62 ohm at every pad level. The widest dV/dI over V/I ratio is 1.055 on the pull-up at ss_cold, which keeps the pull-up spread at 3.56% from its mean, inside the 4% that the calibration taps allow. With 0.42 um data pfets on the coarse pull-up bits the same crossing read 1.066 and missed the 4%, because res_high_po grows less than the switches there, so those pfets are now 0.50 um (`doc/seg_out_trim.md`). At ff_rc_high the fine bits weigh more than a step and the pull-down's R rises at 112 codes by up to 1.65 steps, each at a carry into bit 2.
+The figures of this section, of the driver transient and of the calibration loop are from the segment before the pad-capacitance rework, and every run on this page predates the clock buffers' output nfets at L 0.18 um. `doc/seg_out_trim.md` has the sweep of the final segment at every crossing (`make seg-sweep`), and the other crossed runs have not been repeated on it. The segment passes at every crossing with the res_high_po trim fingers. Each side reaches its balance point with at least 29% of the code range to spare at each end, the largest weak-half step at a crossing is 0.72% (ss_rc_low pull-down) against the 0.75% target, and the largest transistor share is 24.1% (ss_rc_low pull-up) against 30%. At the codes the sweep finds for each crossing, the leg's dV/dI stays within 49.01 to 50.62 ohm at every pad level. The widest dV/dI over V/I ratio is 1.055 on the pull-up at ss_cold, which keeps the pull-up spread at 3.56% from its mean, inside the 4% that the calibration taps allow. With 0.42 um data pfets on the coarse pull-up bits the same crossing read 1.066 and missed the 4%, because res_high_po grows less than the switches there, so those pfets are now 0.50 um (`doc/seg_out_trim.md`). At ff_rc_high the fine bits weigh more than a step and the pull-down's R rises at 112 codes by up to 1.65 steps, each at a carry into bit 2.
 
 ### Driver transient
 

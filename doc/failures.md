@@ -48,7 +48,10 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 2. Enables at the finger end on both sides, with the data switch at the rail: 32.5 to 43.7 fF, now with ss the worst, where most fingers are enabled and their enable channels show while the side is off. With 0.42 um enables, 2.0 and 1.1 um data switches and the fixed switches drawn as two fingers around one drain: 29.7 to 39.6 fF.
 3. As 2, with the fixed fingers in res_high_po 1.41 um, bits 2 and 3 in res_xhigh_po, cap_p2ps halves on the fine-bit pieces (which had none) and the heads: 28.3 to 32.8 fF with 2.6 um data pfets, and the sweep passed at the six corners that finished (largest weak-half step 0.73% at ss_cold). PG then carries 94 um of pfet gate against 28.8 um, more than the predriver was sized for, so it was not kept. With 1.6 and 1.0 um data pfets the worst corner read 34.0 and 37.5 fF (63 and 44 um on PG).
 4. The pull-up in its former order (PG unchanged), the pull-down with enables at the finger end and 0.93 um data nfets (NG carries 32% more gate), and the rest of attempt 3. With the data nfets at L 0.15 (13% more gate on NG) the ff sweeps at -40 C ran over 13 minutes in gmin stepping and were stopped, so they stay at L 0.2. `make seg-cap` read 34.5, 31.3 and 37.5 fF at tt, ss and ff and 32.3 to 36.3 fF at the crossings, and the segment sweep passed every limit. The drv_out transient at tt (`make drv-tran`) then stopped on a time step too small: its operating point had padp at 2.03 V and the far end of bit 2 at -1788 V, where the kit's res_xhigh_po body, whose resistance falls with the voltage across it, is negative. The same deck with res_high_po in bits 2 and 3 found the 0.712 V level.
-5. The cell kept: attempt 4 with bits 2 and 3 in res_high_po again. `make seg-cap` reads 39.7, 37.1 and 41.8 fF at tt, ss and ff (15.7, 18.0 and 13.1 fF of poly), and 38.5 to 40.9 fF at the crossings, so every corner still misses 33 fF. The segment sweep passes every limit at every corner and crossing (`make seg-sweep`, `doc/seg_out_trim.md`), and the driver bench at ff reads -13.46 dB of SDD22 against -11.20 dB before (`signoff sim signoff/lane.toml blocks --corner ff`, schematic). The rest of the capacitance is mostly the pull-up's disabled data switches, and the fix of attempt 3 on the pull-up needs a predriver for about three times the gate on PG.
+5. Attempt 4 with bits 2 and 3 in res_high_po again. `make seg-cap` reads 39.7, 37.1 and 41.8 fF at tt, ss and ff (15.7, 18.0 and 13.1 fF of poly), and 38.5 to 40.9 fF at the crossings, so every corner still misses 33 fF. The segment sweep passes every limit at every corner and crossing (`make seg-sweep`, `doc/seg_out_trim.md`), and the driver bench at ff reads -13.46 dB of SDD22 against -11.20 dB before (`signoff sim signoff/lane.toml blocks --corner ff`, schematic). The rest of the capacitance is mostly the pull-up's disabled data switches, and the fix of attempt 3 on the pull-up needs a predriver for about three times the gate on PG.
+6. The cell of attempt 5 failed the lane's common-mode noise. `signoff sim signoff/lane.toml lane_long` (schematic, with the clock-buffer change in) read 20.3 mV at tt and 21.6 mV at ss against the specification's 17.5 mV, where the previous CI run had read 5.1 mV at tt, and a P/N skew of -6.2 ps at tt and -7.2 ps at ss at the near-end pads. The cause was the asymmetry of the pad edges. The drv_out transient at tt (`make drv-tran`, schematic) showed a rise of 96.9 ps against a fall of 37.3 ps, where the cell before the rework gave 64.9 and 55.3 ps. The finger-end enables and NG's 32% more gate came in together, and which of the two slowed the rise was not separated. The fix puts the pull-down's coarse bits back in their former order and sizes, with the data nfet at the finger end (0.42/0.20 um for bits 2 to 4, 0.55/0.20 um m = 1 to 8 for bits 5 to 8) and the enable at VSS (0.42/0.15 and 0.84/0.15 um), and keeps the rest of attempt 5. The divider taps and the mean ratios went back to 0.50461/0.50286 and 1.0186/1.0070, from the sweep of this cell. `make seg-cap` reads 44.0, 39.0 and 47.1 fF at tt, ss and ff, 2 to 5 fF more than attempt 5, because the pull-down's disabled data nfets show on the pad again while it drives. The drv_out transient at tt gives 63.5 ps rise, 46.8 ps fall and 3.4 ps of P/N skew. The driver bench at ff reads -12.13 dB of SDD22 and 1.385 pF on the pad node (`signoff sim signoff/lane.toml blocks --corner ff`), and the lane at tt reads 8.08 mV of common-mode noise with a P/N skew of +7.36 ps (`signoff sim signoff/lane.toml lane_long --corner tt`), both schematic and both with the taps of attempt 5 still in the divider. This is the cell kept (`doc/seg_out_trim.md`).
+
+After these attempts the segment still misses the 33 fF budget at tt, ss and ff, by 6 to 14 fF, and a pad node holds 1.385 pF at ff against 1.1 pF. Most of what is left is the pull-up's disabled data switches, whose channels hang on the pad through their fingers while the pull-up drives. Taking them off as in attempt 3 puts the data pfets at VDD and about 94 um of pfet gate on PG against 28.8 um, which needs a larger predriver. That predriver has not been designed, so the budget stays open.
 
 ## Benches and tools
 

@@ -25,6 +25,8 @@ As an example, with an ideal channel and FFE off h is a one-UI rectangle of 10/2
 
 Run: `make presets`. The pulses are schematic transistor pulses (final 2:1 stage and drv_out at each corner's calibrated trim codes) through the channel models. Every eye figure below comes from the model. Heights and widths are peak-distortion figures, and the last two columns are the statistical eye estimate at a bit error ratio of 1e-6 with 2 ps RMS random jitter and 2 mV RMS noise.
 
+The pulses of this page were simulated on the segment with finger-end pull-down enables (attempt 5 of the pad-capacitance entry in `doc/failures.md`), and `make presets` has not been run on the final segment.
+
 | Preset | Pre / main / post / cancel | Corner | Eye height | Eye width | Height at 1e-6 (estimate) | Width at 1e-6 (estimate) |
 |---|---|---|---|---|---|---|
 | short | 0 / 17 / -7 / 0 | tt | 658 mV | 0.927 UI | 649 mV | 0.889 UI |
