@@ -4,8 +4,8 @@ Design review
 The plan of the lane was reviewed before design work by reviewers who had only the
 requirements and the plan. Each fault they could show is listed below with the case that
 fails, how bad it is, the fix now in the design, and the test or run that covers it. A
-second reading of the plan added R12 and R13, and a review of the changed plan after the
-first lane added R14 to R18. Where the covering part is not built yet, the row says so and
+second reading of the plan added R12 and R13, a review of the changed plan after the
+first lane added R14 to R18, and a review before the output stage is drawn added R19 to R25. Where the covering part is not built yet, the row says so and
 the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -174,3 +174,75 @@ the item stands in ``signoff/pending``.
      - The layout script measures each leg's wiring from its drawn shapes, held to 0.5 ohm
        by a row of the project's own configuration, with a layout fault on the trunk.
      - Not built yet: comes with the drawing (pending item layout_out_stage).
+   * - R19
+     - 24 segments of 40 to 55 fF and 277 fF of pad, ESD and wiring make about 1.3 pF a pad
+       node, and the driver bench read -11.2 dB at ff, so any drawn trunk beyond the wiring
+       estimate fails return_loss.
+     - stops return_loss and return_loss_drawn at ff after drawing
+     - A budget of 1.1 pF a pad node as extracted (33 fF a segment, 60 fF of trunk). The
+       segment was reworked (fixed fingers in res_high_po, drain areas as drawn), which took
+       a segment from 43 to 55 fF to 39 to 47 fF at tt, ss and ff. The 33 fF are still
+       missed, because the channels of the pull-up's disabled data switches hang on the
+       pad, and moving its enables to the finger end needs about three times the gate on PG
+       (``doc/failures.md``). Finger-end enables on the pull-down alone lifted the lane's
+       common-mode noise to 20 mV and were taken out again.
+     - ``make seg-cap`` prints each segment's pad capacitance split into poly and devices
+       (``doc/seg_out_trim.md``). ``blocks`` prints ``pad_cap_pf`` (row pad_cap of the
+       project's configuration, 1.39 pF at ff, pending) and ``sdd22_max_db`` (-12.13 dB at
+       ff against -11.2 before, ``signoff sim``). The extracted stage comes with the drawing.
+   * - R20
+     - Magic extracts no resistor-poly capacitance and res_generic_po has none in its model,
+       so the drawn stage loses 175 fF a pad node, while the cap_p2ps halves of the
+       schematic have no layout device and fail LVS.
+     - stops the analog configuration, or hides about 1 dB of return loss
+     - The schematic that LVS compares holds no cap_p2ps, and the project's extracted netlist
+       adds the halves at the cap-high value. The halves in seg_out are named
+       XC<resistor>A and XC<resistor>B so that the writer finds them.
+     - Comes with the drawn stage (pending item layout_out_stage): LVS of out_stage, a
+       pytest of the netlist writer, and the AC comparison of the pad-node capacitance.
+   * - R21
+     - Magic writes each device of an m= group as its own instance, 5,184 instead of 1,632 in
+       out_stage, about 2.8 GB more in every deck that holds the driver.
+     - benches killed for memory or timed out
+     - The project's netlist folds parallel identical devices into one instance with m=.
+     - Comes with the drawn stage (pending item layout_out_stage): a pytest of the instance
+       count and one lane run at ff on the extracted stage.
+   * - R22
+     - A poly contact is 152 ohm (252 at the high-resistance corner) and no model or
+       capacitance-only extraction holds it, so at ss the strongest code kept 6.8 % spare and
+       at the high value the pull-up ended in cal_fail.
+     - stops cal_rout and rout at ss in silicon
+     - Each res_generic_po carries heads of three contact rows a side in the kit model's r
+       term, set by one seg_out parameter (rcontact), with the bodies shortened so that the
+       resistances at tt stay.
+     - ``make seg-sweep`` with the heads at every corner and crossing (at least 18 % spare at
+       both ends, weak-half step at most 0.70 %), and ``make seg-sweep-contacts`` at ss with
+       252 ohm a contact (26 % and 24 % spare at the strong end), ``doc/seg_out_trim.md``.
+       The layout script prints the head resistance with the drawing. ``make cal-mismatch``
+       at ss and ff has not been run on the final cell (pending item cal_mismatch_final).
+   * - R23
+     - Six lane decks and three driver decks need 23.8 GB, and with lane_short and the drawn
+       stage the run comes to 130 to 145 minutes against 120.
+     - no landing
+     - Every deck, the first of a bench too, waits in the memory ledger with 2.5 GB kept
+       free and holds its booking only while it runs. ``blocks`` no longer simulates the
+       long-channel pulses, whose 1e-6 estimate moved to ``lane_long``. The clock buffers'
+       output nfets went to L 0.18 um, which took the ff lane from 1.7 to about 1.15 times
+       the tt lane (``doc/run_cost.md``, fourth round).
+     - ``.ci/run`` prints each phase's time, each bench's cpu_seconds and peak memory, and
+       the lowest available memory read every 20 s (CI_FIGURES).
+   * - R24
+     - The driver transient read 63 ps of P/N skew at ss and 111 ps at ss and -40 C from its
+       own slow tap lines, so the 3 ps budget of R7 was never measured where it applies.
+     - costs margin on cm_noise
+     - ``lane_long`` prints ``pn_skew_ps``, the signed skew of the transition with the largest
+       difference between the near-end pads' mid-swing crossings.
+     - ``pn_skew_ps`` of the lane at tt, ss and ff on the schematic (SKEW_FIGURES, pending
+       item pn_skew_ss); after extraction with the drawn stage.
+   * - R25
+     - The out_stage instance carries about 118 nodes, and ngspice replaces a node named vdd
+       on lines of more than about 100 nodes.
+     - leaves the driver unpowered in every bench
+     - Supplies VPWR and VGND on out_stage.
+     - Comes with the drawn stage (pending item layout_out_stage): the driver bench's swing
+       and rout rows on the extracted stage.

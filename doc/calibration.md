@@ -70,7 +70,7 @@ The wiring copy (`rep_wire`) is met4, 2 um by 230 um, 5.32 ohm at tt. That is 24
 
 TAP1 sets the pull-up and TAP2 the pull-down. With r_pu and r_pd the mean ratios of the leg's dV/dI at its operating levels to its V/I at the balance point, TAP1 = r_pu/(1 + r_pu) of VDD and TAP2 = r_pu/(r_pu + r_pd). A pull-up at V/I = 1200/r_pu then has a dV/dI of 1200 ohm a segment, 50 ohm a leg, and the pull-down follows at 1200/r_pd.
 
-The seg-sweep (`make seg-sweep`, schematic, `doc/seg_out_trim.md`) gives r_pu = 1.0185 and r_pd = 1.0092 over every corner, crossing and pad level, so TAP1 is 0.50458 and TAP2 0.50229 of VDD. The string is built from one unit of res_high_po, 2.85 um by 10 um (1281 ohm at tt): 20 units and 1/19 of a unit (19 in parallel) above TAP1, 1/11 unit between the taps (11 units in parallel) and 20 1/3 units below TAP2. That lands within 0.02% of both taps in terms of the calibrated resistance. Every element is the unit or units of it in parallel, so the ratio of heads to bodies is the same everywhere and the taps hold at every res corner and temperature. res_high_po matches far better than res_generic_po (2.06% um against 12% um in the kit's matching constants), so a section of 20 units has a sigma of 0.11% and TAP1 moves the pull-up target by 0.15% sigma. The string is 51.9 kohm and draws 35 uA at tt.
+The seg-sweep of the present segment (`make seg-sweep`, schematic, `doc/seg_out_trim.md`) gives r_pu = 1.0186 and r_pd = 1.0070 over every corner, crossing and pad level, so TAP1 is 0.50461 and TAP2 0.50286 of VDD. The string is built from one unit of res_high_po, 2.85 um by 10 um (1281 ohm at tt): 20 units and a fifth of a unit (five in parallel) above TAP1, 1/14 unit between the taps (14 units in parallel) and 20 1/2 units below TAP2. That lands within 0.025% of both taps in terms of the calibrated resistance. Every element is the unit or units of it in parallel, so the ratio of heads to bodies is the same everywhere and the taps hold at every res corner and temperature. res_high_po matches far better than res_generic_po (2.06% um against 12% um in the kit's matching constants), so a section of 20 units has a sigma of 0.11% and TAP1 moves the pull-up target by 0.15% sigma. The string is 52.2 kohm and draws 34 uA at tt.
 
 ## Comparator
 
@@ -95,7 +95,7 @@ A comparator that gives only a sign leaves up to one full step after its last de
 | Pull-up in all | 2.75% | | |
 | Pull-down in all | 5.5% | | |
 
-With the dV/dI ratio within 4% of its mean across corners and levels, the leg stays within 45 to 55 ohm as long as the pull-down stack holds. The eight mismatch samples at each corner carry every term at once. At ss and ff (`make cal-mismatch`, table at the end) their worst legs are 52.40 ohm at ss and 51.34 ohm at ff (both pull-down, 4.8% and 2.7% high), inside the specification's 45 to 55 ohm. The tt samples run in the sign-off bench `cal` (row cal_rout_mismatch, README).
+With the dV/dI ratio within 4% of its mean across corners and levels, the leg stays within 45 to 55 ohm as long as the pull-down stack holds. The eight mismatch samples at each corner carry every term at once. At ss and ff (`make cal-mismatch`, table at the end, run on the segment with finger-end pull-down enables and its taps, not yet on the present cell) their worst legs are 52.40 ohm at ss and 51.34 ohm at ff (both pull-down, 4.8% and 2.7% high), inside the specification's 45 to 55 ohm. The tt samples run in the sign-off bench `cal` (row cal_rout_mismatch, README).
 
 ## Results
 
