@@ -188,8 +188,9 @@ the item stands in ``signoff/pending``.
        common-mode noise to 20 mV and were taken out again.
      - ``make seg-cap`` prints each segment's pad capacitance split into poly and devices
        (``doc/seg_out_trim.md``). ``blocks`` prints ``pad_cap_pf`` (row pad_cap of the
-       project's configuration, 1.39 pF at ff, pending) and ``sdd22_max_db`` (-12.13 dB at
-       ff against -11.2 before, ``signoff sim``). The extracted stage comes with the drawing.
+       project's configuration, 1.31, 1.21 and 1.38 pF at tt, ss and ff in CI, pending) and
+       ``sdd22_max_db`` (row return_loss_room at -12 dB, -12.5, -13.0 and -12.1 dB against
+       -11.7, -12.4 and -11.2 before). The extracted stage comes with the drawing.
    * - R20
      - Magic extracts no resistor-poly capacitance and res_generic_po has none in its model,
        so the drawn stage loses 175 fF a pad node, while the cap_p2ps halves of the
@@ -230,15 +231,18 @@ the item stands in ``signoff/pending``.
        output nfets went to L 0.18 um, which took the ff lane from 1.7 to about 1.15 times
        the tt lane (``doc/run_cost.md``, fourth round).
      - ``.ci/run`` prints each phase's time, each bench's cpu_seconds and peak memory, and
-       the lowest available memory read every 20 s (CI_FIGURES).
+       the lowest available memory read every 20 s. The CI run on a clean clone of a0e720e
+       took 44 minutes (benches 26.5, faults 15), lane_long 22 to 29 CPU-min and blocks 15
+       to 25 a corner, available memory at least 3.27 GB, no bench killed (README).
    * - R24
      - The driver transient read 63 ps of P/N skew at ss and 111 ps at ss and -40 C from its
        own slow tap lines, so the 3 ps budget of R7 was never measured where it applies.
      - costs margin on cm_noise
      - ``lane_long`` prints ``pn_skew_ps``, the signed skew of the transition with the largest
        difference between the near-end pads' mid-swing crossings.
-     - ``pn_skew_ps`` of the lane at tt, ss and ff on the schematic (SKEW_FIGURES, pending
-       item pn_skew_ss); after extraction with the drawn stage.
+     - ``pn_skew_ps`` of the lane on the schematic in the CI run of a0e720e: +7.2, +1.8 and
+       -4.1 ps at tt, ss and ff, with common-mode noise of 7.9, 7.8 and 5.5 mV. After
+       extraction it comes with the drawn stage (pending item pn_skew_ss).
    * - R25
      - The out_stage instance carries about 118 nodes, and ngspice replaces a node named vdd
        on lines of more than about 100 nodes.

@@ -13,7 +13,7 @@ margin-scan-table:
 
 # eye of the last tt lane run that `make lane` left in build/signoff; SAMPLE_NS is the
 # far-end sampling instant, the word-clock edge plus far_sample_ns
-SAMPLE_NS ?= 35.266
+SAMPLE_NS ?= 35.297
 eye-plot:
 	$(PYTHON) -m voltlaunch.eyeplot build/signoff/lane.sim.lane_long/spec/lane_long/tt/lane.txt \
 	    --sample-ns $(SAMPLE_NS) --caption "lane_long at tt, schematic, long channel" \

@@ -18,60 +18,60 @@ The channels are the project's own models (coupled RLGC ladders, see `doc/channe
 
 Every figure below names the run that made it. All transistor figures are from the schematic, which means the hand-written transistor netlists with estimated wire loads and junction areas, without extraction. Nothing has been drawn or extracted yet. Model figures are marked as such.
 
-Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
+Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model: `blocks` the short channel's, `lane_long` the long channel's. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
 
-The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci/run` on a clean clone of commit 43a76be (the netlists and benches as committed here), whose verdict was SIGNOFF OPEN with 23 of the 29 specification rows met and every other row on the pending list. `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
+The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci/run` on a clean clone of commit a0e720e (the netlists and benches as committed here), whose verdict was SIGNOFF OPEN with 23 of the 29 specification rows met and every other row on the pending list, together with the project's own rows return_loss_room, which is met, and pad_cap, which is not. The row return_loss_room was added to `signoff/lane.toml` after that run, from its figures. `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Far-end bit errors, long channel (prbs_errors) | 0 of 269 | 0 of 269 | 0 of 269 | 0 | lane_long |
-| Far-end eye width, long channel (eye_width_long) | 0.86 UI | 0.84 UI | 0.86 UI | at least 0.46 UI | lane_long |
-| Far-end eye height, long channel | 338 mV | 318 mV | 353 mV | | lane_long |
-| Common-mode noise at the pads (cm_noise_long) | 5.1 mV | 6.7 mV | 5.8 mV | at most 17.5 mV | lane_long |
-| Latency, word-clock edge to the pad (latency) | 39.9 UI | 40.4 UI | 39.6 UI | at most 48 UI | lane_long |
-| Energy per bit, every block and clock buffer (energy) | 18.1 pJ | 16.7 pJ | 19.5 pJ | at most 35 pJ at tt | lane_long |
-| Model against transistors, long eye height and width (model_eh_long, model_ew_long) | 4.1 %, 2.4 % | 3.6 %, 4.4 % | 5.0 %, 2.8 % | at most 20 % | lane_long, model |
-| Short-channel eye height, short preset (eye_height_short) | 662 mV | 629 mV | 700 mV | at least 250 mV | blocks |
-| Model against transistors, short eye height and width (model_eh_short, model_ew_short) | 0.8 %, 1.2 % | 0.9 %, 0.9 % | 1.1 %, 0.3 % | at most 20 % | blocks, model |
+| Far-end eye width, long channel (eye_width_long) | 0.86 UI | 0.83 UI | 0.86 UI | at least 0.46 UI | lane_long |
+| Far-end eye height, long channel | 340 mV | 319 mV | 357 mV | | lane_long |
+| Common-mode noise at the pads (cm_noise_long) | 7.9 mV | 7.8 mV | 5.5 mV | at most 17.5 mV | lane_long |
+| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) | +7.2 ps | +1.8 ps | -4.1 ps | 3 ps at ss after extraction (plan) | lane_long |
+| Latency, word-clock edge to the pad (latency) | 40.0 UI | 40.4 UI | 39.6 UI | at most 48 UI | lane_long |
+| Energy per bit, every block and clock buffer (energy) | 18.0 pJ | 16.7 pJ | 19.5 pJ | at most 35 pJ at tt | lane_long |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) | 3.9 %, 2.3 % | 3.9 %, 5.1 % | 4.6 %, 2.3 % | at most 20 % | lane_long, model |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) | 316 mV | 297 mV | 332 mV | at least 50 mV | lane_long, model estimate |
+| Short-channel eye height, short preset (eye_height_short) | 662 mV | 630 mV | 700 mV | at least 250 mV | blocks |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) | 0.7 %, 1.1 % | 0.8 %, 1.0 % | 1.7 %, 0.8 % | at most 20 % | blocks, model |
 | Launched swing, FFE off (swing) | 760 mVppd | 724 mVppd | 797 mVppd | 650 to 900 mVppd | blocks |
-| Output resistance per leg, dV/dI at the pad levels, worst (rout) | 48.8 ohm | 48.7 ohm | 49.1 ohm | 45 to 55 ohm | blocks |
-| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss) | -11.7 dB | -12.4 dB | -11.2 dB | at most -11 dB | blocks |
-| Vertical eye closure at the eye centre, short channel (vec_short, stretch) | 3.0 dB | 3.1 dB | 3.0 dB | at most 4 dB | blocks |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) | 314 mV | 296 mV | 329 mV | at least 50 mV | lane_long, model estimate (blocks in that run) |
-| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.5, 50.6 ohm | 50.9, 50.1 ohm | 45 to 55 ohm | cal |
-| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.89 to 51.72 ohm | | | 45 to 55 ohm | cal |
+| Output resistance per leg, dV/dI at the pad levels, worst (rout) | 48.9 ohm | 48.8 ohm | 49.0 ohm | 45 to 55 ohm | blocks |
+| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) | -12.5 dB | -13.0 dB | -12.1 dB | at most -11 dB, and -12 dB to leave room for the drawn stage | blocks |
+| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) | 1.31 pF | 1.21 pF | 1.38 pF | at most 1.1 pF (not met, pending) | blocks |
+| Vertical eye closure at the eye centre, short channel (vec_short, stretch) | 3.1 dB | 3.0 dB | 3.0 dB | at most 4 dB | blocks |
+| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.6, 49.8 ohm | 50.6, 50.6 ohm | 50.6, 49.8 ohm | 45 to 55 ohm | cal |
+| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.76 to 51.50 ohm | | | 45 to 55 ohm | cal |
 | cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
 | Logic bench failures and cases (logic_failures, logic_cases) | 0 of 18 | | | 0, at least 8 | logic |
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
-| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 208, 216 | 384, 399 | 75, 89 | | every bench at its corner |
-| Arrival of word 0's first bit at d16, d8, d4, E, pad | 3.34, 9.92, 13.20, 14.91, 15.98 ns | 3.37, 10.00, 13.28, 14.99, 16.17 ns | 3.32, 9.85, 13.14, 14.84, 15.83 ns | | lane_long |
-| CPU time (cpu_seconds) | lane_long 29 min, blocks 26 min, cal 6 min | lane_long 28 min, blocks 25 min, cal 6 min | lane_long 50 min, blocks 46 min, cal 9 min | | each bench |
+| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 208, 216 | 357, 372 | 92, 104 | | every bench at its corner |
+| Arrival of word 0's first bit at d16, d8, d4, E, pad | 3.34, 9.92, 13.21, 14.91, 15.99 ns | 3.37, 10.01, 13.29, 15.00, 16.18 ns | 3.32, 9.86, 13.15, 14.85, 15.83 ns | | lane_long |
+| CPU time (cpu_seconds) | lane_long 22.7 min, blocks 16.2 min, cal 3.8 min | lane_long 21.8 min, blocks 15.1 min, cal 3.9 min | lane_long 28.9 min, blocks 25.0 min, cal 6.2 min | | each bench |
 | Peak memory of one deck (peak_memory_mb) | lane_long 2.85 GB, blocks 2.23 GB, cal 0.82 GB, logic 0.10 GB | the same | the same | 24 GB in all | each bench |
 
-That CI run took 71 minutes on eight cores, nine benches at a time: 44 minutes for the benches, whose longest was lane_long at ff (50 CPU-min), then 25 minutes for the three faults side by side, whose longest was the driver-bench fault at ff; pytest took 2 minutes. The CI run on commit c4b3401 took 111 minutes; the transient tolerances and the decks run side by side that cut it are in `doc/run_cost.md`, with every figure before and after. A bench runs a second deck beside its first when the memory bookings of all benches leave room for it, so its wall time is less than its CPU time (lane_long at tt run alone with `signoff sim`, schematic: 25 CPU-min in 20 min, `doc/run_cost.md`), and peak_memory_mb is the largest single deck. The machine's available memory never fell below 3.3 GB during the run (read every 20 s), and no bench was killed. All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 97.8 and 30.0 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 131, 120 and 126 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`.
+That CI run took 44 minutes on eight cores, nine benches at a time: pytest 1.5 minutes, then 26.5 minutes for the benches, whose longest was lane_long at ff (28.9 CPU-min), then 15 minutes for the three faults side by side. The CI run on commit 43a76be took 71 minutes. The cuts since then are the driver bench without the long-channel pulses and the clock buffers' output nfets at L 0.18 um, which took the ff lane from 50 to 29 CPU-min (`doc/run_cost.md`, third and fourth rounds). Every deck waits in the memory ledger with 2.5 GB kept free and each bench runs a second deck when there is room, so a bench's wall time is less than its CPU time, and peak_memory_mb is the largest single deck. The machine's available memory never fell below 3.27 GB (130 readings 20 s apart, printed by `.ci/run`), and no bench was killed. All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 91.9 and 30.5 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 126, 116 and 120 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`, with the pad capacitance that the segment still misses.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
-The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of a `signoff sim signoff/lane.toml lane_long --corner tt` run on the present netlists, schematic, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform as `make eye-plot` does), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`.
+The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, schematic, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform as `make eye-plot` does), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`.
 
 | Block figure | Value | Limit | Source |
 |---|---|---|---|
-| Segment trim, tt, ss, ff and four crossings | 1200 ohm V/I reached with at least 18 % of the code range spare, weak-half step at most 0.61 %, transistors at most 24.2 % of R, heads at 152 ohm a contact | step 0.75 %, share 30 % | schematic, `make seg-sweep` (`doc/seg_out_trim.md`) |
-| Leg dV/dI after calibration, every corner and crossing | 48.99 to 50.68 ohm | 45 to 55 ohm | schematic, `make seg-sweep` |
-| dV/dI over V/I, spread about its mean | 3.63 % pull-up, 3.01 % pull-down | 4 % | schematic, `make seg-sweep` |
-| Segment pad capacitance at 1.25 GHz, tt, ss, ff | 39.7, 37.1 and 41.8 fF (50.0, 43.4 and 55.4 fF before the rework) | 33 fF (plan budget) | schematic, `make seg-cap` (`doc/seg_out_trim.md`) |
+| Segment trim, tt, ss, ff and four crossings | 1200 ohm V/I reached with at least 18 % of the code range spare, weak-half step at most 0.70 %, transistors at most 24.2 % of R, heads at 152 ohm a contact; at ss with 252 ohm a contact, 24 % spare at the strong end | step 0.75 %, share 30 % | schematic, `make seg-sweep` (`doc/seg_out_trim.md`) |
+| Leg dV/dI after calibration, every corner and crossing | 48.99 to 50.56 ohm | 45 to 55 ohm | schematic, `make seg-sweep` |
+| dV/dI over V/I, spread about its mean | 3.61 % pull-up, 2.05 % pull-down | 4 % | schematic, `make seg-sweep` |
+| Segment pad capacitance at 1.25 GHz, tt, ss, ff | 44.0, 39.0 and 47.1 fF (50.0, 43.4 and 55.4 fF before the rework), not met | 33 fF (plan budget) | schematic, `make seg-cap` (`doc/seg_out_trim.md`) |
 | FFE-off transient, tt, ss, ff and four crossings, cell before the pad-capacitance rework | 722 to 797 mVppd; at tt rise 64.9 ps, fall 55.3 ps, P/N skew 4.6 ps; skew 63 ps at ss and 111 ps at ss cold with the bench's slow tap lines, against the plan's 3 ps (`doc/seg_out_trim.md`) | 650 to 900 mVppd | schematic, `make drv-tran DRV_CORNER=<corner>`, `make crossed-drv` |
-| FFE-off transient at tt, present cell | 760 mVppd, rise 96.9 ps, fall 37.3 ps, P/N skew 11.6 ps (`doc/seg_out_trim.md`) | 650 to 900 mVppd | schematic, `make drv-tran` |
+| FFE-off transient at tt, present cell | 760 mVppd, rise 63.5 ps, fall 46.8 ps, P/N skew 3.4 ps with the bench's tap lines (`doc/seg_out_trim.md`) | 650 to 900 mVppd | schematic, `make drv-tran` |
 | Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
-| ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-corners`, `make crossed-taps` |
-| Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-corners`, `make crossed-muxtree` |
-| Calibration loop at the crossings | 52.07 ohm at ss cold, 50.71 at ff hot, 51.57 at ss with low res and cap, 49.46 at ff with high res and cap | 45 to 55 ohm | schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
-| Calibration mismatch, eight samples at ss and ff | worst leg 52.40 ohm at ss, 51.34 ohm at ff | 45 to 55 ohm | schematic, `make cal-mismatch` (`doc/calibration.md`) |
+| ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-corners`, `make crossed-taps`, before the clock-buffer change |
+| Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-corners`, `make crossed-muxtree`, before the clock-buffer change |
+| Calibration loop at the crossings, segment before the pad-capacitance rework | 52.07 ohm at ss cold, 50.71 at ff hot, 51.57 at ss with low res and cap, 49.46 at ff with high res and cap | 45 to 55 ohm | schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
+| Calibration mismatch, eight samples at ss and ff | worst leg 52.40 ohm at ss, 51.34 ohm at ff, on the segment with finger-end pull-down enables (not yet run on the present cell) | 45 to 55 ohm | schematic, `make cal-mismatch` (`doc/calibration.md`) |
 | Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
-| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD, worst pad and FFE-off level, tt | 1.45 pF | 1.1 pF as extracted (plan) | schematic, `signoff sim signoff/lane.toml blocks --corner tt` (`pad_cap_pf`) |
-| P/N skew at the near-end pads of the whole lane, long preset, tt | -6.7 ps worst over 141 transitions (PADP early); on average +2.9 ps where PADP rises and -2.9 ps where it falls | 3 ps at ss (plan) | schematic, `signoff sim signoff/lane.toml lane_long --corner tt` (`pn_skew_ps`, `doc/measurements.md`) |
 
 The transient runs are noiseless and each compares a few hundred bits, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
@@ -91,7 +91,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`. The lane bench takes 28 to 50 minutes of CPU a corner, the most at ff. The driver bench took 25 to 46 in CI while it still simulated the long-channel pulses, which only the lane bench runs now, and 17.4 at tt without them (`doc/run_cost.md`). Each bench runs two decks at once when there is memory for them, and every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits.
+`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. In CI the lane bench took 22 to 29 minutes of CPU a corner and the driver bench 15 to 25, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
 
 ## Layout of the project
 

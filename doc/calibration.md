@@ -103,11 +103,11 @@ Every figure below is from the schematic (hand-written netlists with estimated w
 
 | Corner | Codes, transistor loop (pu, pd) | Codes, replica sweep | rout pull-up | rout pull-down | fail_flag at 600 ohm | CPU |
 |---|---|---|---|---|---|---|
-| tt | 207, 215 | 208, 216 | 50.77 ohm | 50.34 ohm | 1 (pull-up at 511) | 330 s |
-| ss | 384, 399 | 384, 399 | 50.54 ohm | 50.64 ohm | 1 (pull-up at 511) | 284 s |
-| ff | 75, 89 | 75, 89 | 50.94 ohm | 50.09 ohm | 1 (pull-up at 511) | 449 s |
+| tt | 208, 217 | 208, 216 | 50.61 ohm | 49.83 ohm | 1 (pull-up at 511) | 230 s |
+| ss | 357, 372 | 357, 372 | 50.61 ohm | 50.62 ohm | 1 (pull-up at 511) | 231 s |
+| ff | 92, 105 | 92, 104 | 50.61 ohm | 49.79 ohm | 1 (pull-up at 511) | 372 s |
 
-The loop columns are from `python3 -m voltlaunch.calfront cal --corner CORNER` and the sweep column from `python3 -m voltlaunch.calfront codes --corner CORNER`, both on the present netlists. At tt the loop lands one code below the sweep on both sides. The sweep puts the node 0.10 mV below TAP1 at pull-up code 208, and the comparator called that decision the other way, which is well inside its offset. The pull-down then follows the weaker pull-up by one code.
+The table is from the CI run of `.ci/run` on a clean clone of a0e720e, the present netlists: the loop columns from the bench `cal` and the sweep column from the bench `blocks` at each corner. At tt and ff the loop lands one pull-down code above the sweep, a last decision that falls within the comparator's offset, and the pull-up codes agree.
 
 rout is the leg's dV/dI at pad levels of VDD/2 -0.2, -0.1, +0.1 and +0.2 V, with all 24 segments pulling up and then all pulling down, and each side reports the level farthest from 50 ohm. At every corner the loop reaches cal_done 11.04 us after start, with no d_cosim time reversal. The peak memory of a run is 0.8 GB.
 

@@ -105,6 +105,19 @@ Every transient deck of the driver bench drives ffe_taps through a clkbuf as wel
 
 The scratch scripts that cut the decks, ran the variants and compared the waveforms were not kept. One variant was repeated because ngspice lowers the case of the `d_cosim` `sim_args` path: from a folder with capitals in its name Icarus did not start, and ngspice only warned "mismatched XSPICE/co-simulator input counts: 3/0" and ran the lane without data.
 
+### In CI
+
+The CI run of `.ci/run` on a clean clone of a0e720e is the first with the clock-buffer change, the driver bench without the long-channel pulses and every deck in the ledger. CPU seconds of each bench (schematic):
+
+| Bench | tt | ss | ff | ff over tt |
+|---|---|---|---|---|
+| lane_long | 1364 | 1311 | 1731 | 1.27 |
+| of which the lane transient | 1098 | 1052 | 1228 | 1.12 |
+| blocks | 973 | 906 | 1502 | 1.54 |
+| cal | 230 | 231 | 372 | 1.62 |
+
+Against the CI run of 43a76be, lane_long went from 29, 28 and 50 CPU-min to 23, 22 and 29, and blocks from 26, 25 and 46 to 16, 15 and 25. The lane transient at ff is now within 1.2 times the tt one, and the rest of the ff lane's excess is its pulse deck (421 s against 253) and the replica sweep. blocks at ff is still over the 20 CPU-min that the plan gives it; its eye deck alone took 739 s. The whole run took 44 minutes: pytest 1.5, benches 26.5 and faults 15. The lowest available memory was 3.27 GB over 130 readings 20 s apart, and no bench was killed.
+
 ## Third round: the driver bench without the long pulses, every deck in the ledger
 
 ### Driver bench without the long pulses
@@ -401,7 +414,6 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 - The crossed corners were not run again with the clock-buffer change of the fourth round.
 - With the fix the whole ff lane still takes about 8000 more iterations than tt, with twice the rejected steps; their source was not looked for.
 - The clock-buffer change was measured on the driver bench's first 40 ns of its ff eye deck only (fourth round) before it went in.
-- `lane_long` is at 28 to 29 CPU-min a corner at tt and ss and 50 at ff in CI (25 at tt run alone), against the 25 CPU-min a corner that the next step asks for.
+- `lane_long` is at 22 to 29 CPU-min a corner in CI, against the 25 CPU-min a corner that the next step asks for, with ff over it.
 - The `cal` bench and its fault were not profiled.
-- `blocks` without the long pulses has run at tt only (17.4 CPU-min). At ff it took 46 CPU-min in CI with them, of which the long pulse deck was about 11, so it is still about 35 against the 20 that the plan asks for at every corner.
-- The ledger that every deck waits in has not been through a CI run yet, so the lowest free memory and the benches' wall times under it are not measured.
+- `blocks` without the long pulses took 16, 15 and 25 CPU-min at tt, ss and ff in CI, so ff is still over the 20 that the plan asks for at every corner.
