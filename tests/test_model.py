@@ -439,3 +439,21 @@ def test_presets_refuse_a_pulse_file_of_another_corner(tmp_path):
         (tmp_path / "pulses" / "ff" / "pulses_long.txt").read_text())
     with pytest.raises(presets.PresetError):
         presets.read_all(presets.existing(tmp_path / "pulses", presets.CORNERS))
+
+
+def test_preset_figures_of_a_channel():
+    path = CASES / "pulses_long_ideal.txt"
+    stored = model.Preset(0, 16, 8, 0)
+    out = model.preset_figures(path, stored, "tt", "long", "width")
+    eye = model.preset_eye(model.on_grid(path), stored)
+    assert out["pd_eh_long_mv"] == pytest.approx(1e3 * eye.height)
+    assert out["pd_ew_long_ui"] == pytest.approx(eye.width)
+    own = model.Preset(*(out[f"own_long_{tap}"] for tap in ("pre", "main", "post", "cancel")))
+    assert sum(own[:3]) + 2 * own[3] == model.SEGMENTS
+    assert out["own_long_pd_ew_ui"] >= out["pd_ew_long_ui"] - model.WIDTH_TOLERANCE_UI
+    assert not any(name.startswith(("pd_eh_short", "own_short")) for name in out)
+
+
+def test_preset_figures_missing_pulse_file_fails(tmp_path):
+    with pytest.raises((FileNotFoundError, model.PulseFileError)):
+        model.preset_figures(tmp_path / "none.txt", model.Preset(0, 16, 8, 0), "tt", "long", "width")

@@ -462,21 +462,6 @@ def eye_figures(workdir, vectors, sent, short_pulses, short_preset):
     return out
 
 
-def model_figures(pulse_file, stored, corner_name):
-    """Short-channel model eye with the stored preset, and this corner's own best preset."""
-    out = {}
-    eye = model.preset_eye(model.on_grid(pulse_file), stored)
-    out["pd_eh_short_mv"] = 1e3 * eye.height
-    out["pd_ew_short_ui"] = eye.width
-    choice = model.search({corner_name: pulse_file}, "height")
-    best = choice.own_best[corner_name][0]
-    for tap, count in zip(("pre", "main", "post", "cancel"), best):
-        out[f"own_short_{tap}"] = count
-    out["own_short_pd_eh_mv"] = 1e3 * choice.worst.height
-    out["own_short_pd_ew_ui"] = choice.worst.width
-    return out
-
-
 def blocks(env):
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -549,7 +534,7 @@ def blocks(env):
     out.update(done["swing"])
     with parts.part("model"):
         # model with the stored short preset, and this corner's own best for information
-        out.update(model_figures(done["pulses_short"], stored["short"], corner_name))
+        out.update(model.preset_figures(done["pulses_short"], stored["short"], corner_name, "short", "height"))
         out.update(eye_figures(*done["eye"], sent, done["pulses_short"], stored["short"]))
 
     out.update(parts.cpu_figures(spent, ("codes", "selects", "pulses_short", "model", "static", "swing",

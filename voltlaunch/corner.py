@@ -245,15 +245,7 @@ def long_model(pulse_path, stored, corner_name):
     """Long-channel model eye with the stored preset, its estimate at 1e-6, and this corner's own
     best preset for information."""
     out = {"main_peak_long_mv": 1e3 * pulses.main_peak(pulse_path)}
-    eye = model.preset_eye(model.on_grid(pulse_path), stored)
-    out["pd_eh_long_mv"] = 1e3 * eye.height
-    out["pd_ew_long_ui"] = eye.width
-    choice = model.search({corner_name: pulse_path}, "width")
-    best = choice.own_best[corner_name][0]
-    for tap, count in zip(("pre", "main", "post", "cancel"), best):
-        out[f"own_long_{tap}"] = count
-    out["own_long_pd_eh_mv"] = 1e3 * choice.worst.height
-    out["own_long_pd_ew_ui"] = choice.worst.width
+    out.update(model.preset_figures(pulse_path, stored, corner_name, "long", "width"))
     stat = model.preset_statistical_eye(pulse_path, stored)
     out["model_eh_long_1e6_mv"] = 1e3 * stat.height
     out["model_ew_long_1e6_ui"] = stat.width

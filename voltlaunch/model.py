@@ -625,6 +625,21 @@ def ideal_pulses(channel, ui_s=4e-10, vdd=1.8, samples_per_ui=32, span_ui=48, de
     return time[:count], taps
 
 
+def preset_figures(pulses, stored, corner_name, channel, objective):
+    """Bench figures of one channel: the peak-distortion eye of the stored preset, and this
+    corner's own best preset by the objective, for information."""
+    out = {}
+    eye = preset_eye(on_grid(pulses), stored)
+    out[f"pd_eh_{channel}_mv"] = 1e3 * eye.height
+    out[f"pd_ew_{channel}_ui"] = eye.width
+    choice = search({corner_name: pulses}, objective)
+    best = choice.own_best[corner_name][0]
+    for tap, count in zip(("pre", "main", "post", "cancel"), best):
+        out[f"own_{channel}_{tap}"] = count
+    out[f"own_{channel}_pd_eh_mv"] = 1e3 * choice.worst.height
+    out[f"own_{channel}_pd_ew_ui"] = choice.worst.width
+    return out
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m voltlaunch.model")
     commands = parser.add_subparsers(dest="command", required=True)
