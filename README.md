@@ -20,7 +20,7 @@ Every figure below names the run that made it. All transistor figures are from t
 
 Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model: `blocks` the short channel's, `lane_long` the long channel's. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
 
-The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci/run` on a clean clone of commit a0e720e (the netlists and benches as committed here), whose verdict was SIGNOFF OPEN with 23 of the 29 specification rows met and every other row on the pending list, together with the project's own rows return_loss_room, which is met, and pad_cap, which is not. The row return_loss_room was added to `signoff/lane.toml` after that run, from its figures. `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
+The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci/run` on a clean clone of commit 75c5fce (the netlists and benches as committed here), whose verdict was SIGNOFF OPEN with 23 of the 29 specification rows met and every other row on the pending list, together with the project's own rows return_loss_room, which is met, and pad_cap, which is not. `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -48,14 +48,14 @@ The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
 | Trim codes, pull-up and pull-down, replica sweep and tx_cal | 208, 216 | 357, 372 | 92, 104 | | every bench at its corner |
 | Arrival of word 0's first bit at d16, d8, d4, E, pad | 3.34, 9.92, 13.21, 14.91, 15.99 ns | 3.37, 10.01, 13.29, 15.00, 16.18 ns | 3.32, 9.86, 13.15, 14.85, 15.83 ns | | lane_long |
-| CPU time (cpu_seconds) | lane_long 22.7 min, blocks 16.2 min, cal 3.8 min | lane_long 21.8 min, blocks 15.1 min, cal 3.9 min | lane_long 28.9 min, blocks 25.0 min, cal 6.2 min | | each bench |
+| CPU time (cpu_seconds) | lane_long 26.2 min, blocks 19.1 min, cal 5.3 min | lane_long 25.2 min, blocks 18.1 min, cal 5.4 min | lane_long 33.9 min, blocks 27.6 min, cal 8.3 min | | each bench |
 | Peak memory of one deck (peak_memory_mb) | lane_long 2.85 GB, blocks 2.23 GB, cal 0.82 GB, logic 0.10 GB | the same | the same | 24 GB in all | each bench |
 
-That CI run took 44 minutes on eight cores, nine benches at a time: pytest 1.5 minutes, then 26.5 minutes for the benches, whose longest was lane_long at ff (28.9 CPU-min), then 15 minutes for the three faults side by side. The CI run on commit 43a76be took 71 minutes. The cuts since then are the driver bench without the long-channel pulses and the clock buffers' output nfets at L 0.18 um, which took the ff lane from 50 to 29 CPU-min (`doc/run_cost.md`, third and fourth rounds). Every deck waits in the memory ledger with 2.5 GB kept free and each bench runs a second deck when there is room, so a bench's wall time is less than its CPU time, and peak_memory_mb is the largest single deck. The machine's available memory never fell below 3.27 GB (130 readings 20 s apart, printed by `.ci/run`), and no bench was killed. All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 91.9 and 30.5 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 126, 116 and 120 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`, with the pad capacitance that the segment still misses.
+That CI run took 47 minutes on eight cores, nine benches at a time: pytest 1.6 minutes, then 30 minutes for the benches, whose longest was lane_long at ff (33.9 CPU-min), then 15 minutes for the three faults side by side. The CI run of a0e720e just before it, with the same netlists and benches, gave every figure the same to the printed digits in 44 minutes, with 13 to 15 % less CPU a bench (lane_long 22.7, 21.8 and 28.9 CPU-min, blocks 16.2, 15.1 and 25.0). The CI run on commit 43a76be took 71 minutes. The cuts since then are the driver bench without the long-channel pulses and the clock buffers' output nfets at L 0.18 um, which took the ff lane from 50 to 29 CPU-min (`doc/run_cost.md`, third and fourth rounds). Every deck waits in the memory ledger with 2.5 GB kept free and each bench runs a second deck when there is room, so a bench's wall time is less than its CPU time, and peak_memory_mb is the largest single deck. The machine's available memory never fell below 3.46 GB (140 readings 20 s apart, printed by `.ci/run`; 3.27 GB in the a0e720e run), and no bench was killed. All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 91.9 and 30.5 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 126, 116 and 120 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`, with the pad capacitance that the segment still misses.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
-The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, schematic, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform as `make eye-plot` does), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`.
+The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, the same netlists as 75c5fce, schematic, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform as `make eye-plot` does), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`.
 
 | Block figure | Value | Limit | Source |
 |---|---|---|---|
@@ -91,7 +91,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. In CI the lane bench took 22 to 29 minutes of CPU a corner and the driver bench 15 to 25, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
+`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. In CI the lane bench took 22 to 34 minutes of CPU a corner and the driver bench 15 to 28, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
 
 ## Layout of the project
 

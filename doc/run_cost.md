@@ -116,7 +116,7 @@ The CI run of `.ci/run` on a clean clone of a0e720e is the first with the clock-
 | blocks | 973 | 906 | 1502 | 1.54 |
 | cal | 230 | 231 | 372 | 1.62 |
 
-Against the CI run of 43a76be, lane_long went from 29, 28 and 50 CPU-min to 23, 22 and 29, and blocks from 26, 25 and 46 to 16, 15 and 25. The lane transient at ff is now within 1.2 times the tt one, and the rest of the ff lane's excess is its pulse deck (421 s against 253) and the replica sweep. blocks at ff is still over the 20 CPU-min that the plan gives it; its eye deck alone took 739 s. The whole run took 44 minutes: pytest 1.5, benches 26.5 and faults 15. The lowest available memory was 3.27 GB over 130 readings 20 s apart, and no bench was killed.
+Against the CI run of 43a76be, lane_long went from 29, 28 and 50 CPU-min to 23, 22 and 29, and blocks from 26, 25 and 46 to 16, 15 and 25. The lane transient at ff is now within 1.2 times the tt one, and the rest of the ff lane's excess is its pulse deck (421 s against 253) and the replica sweep. blocks at ff is still over the 20 CPU-min that the plan gives it; its eye deck alone took 739 s. The whole run took 44 minutes: pytest 1.5, benches 26.5 and faults 15. The lowest available memory was 3.27 GB over 130 readings 20 s apart, and no bench was killed. The CI run on a clean clone of 75c5fce, with the same netlists and benches, printed every figure the same to the printed digits, but each bench took 13 to 15 % more CPU (lane_long 1573, 1509 and 2035 s, blocks 1149, 1085 and 1656 s, cal 318, 323 and 498 s at tt, ss and ff), and the run 47 minutes (benches 30, faults 15), with 3.46 GB of available memory at the lowest. The ratios of ff to tt are the same in both runs; why the machine ran slower in the second was not looked into.
 
 ## Third round: the driver bench without the long pulses, every deck in the ledger
 
