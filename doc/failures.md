@@ -50,8 +50,9 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 4. The pull-up in its former order (PG unchanged), the pull-down with enables at the finger end and 0.93 um data nfets (NG carries 32% more gate), and the rest of attempt 3. With the data nfets at L 0.15 (13% more gate on NG) the ff sweeps at -40 C ran over 13 minutes in gmin stepping and were stopped, so they stay at L 0.2. `make seg-cap` read 34.5, 31.3 and 37.5 fF at tt, ss and ff and 32.3 to 36.3 fF at the crossings, and the segment sweep passed every limit. The drv_out transient at tt (`make drv-tran`) then stopped on a time step too small: its operating point had padp at 2.03 V and the far end of bit 2 at -1788 V, where the kit's res_xhigh_po body, whose resistance falls with the voltage across it, is negative. The same deck with res_high_po in bits 2 and 3 found the 0.712 V level.
 5. Attempt 4 with bits 2 and 3 in res_high_po again. `make seg-cap` reads 39.7, 37.1 and 41.8 fF at tt, ss and ff (15.7, 18.0 and 13.1 fF of poly), and 38.5 to 40.9 fF at the crossings, so every corner still misses 33 fF. The segment sweep passes every limit at every corner and crossing (`make seg-sweep`, `doc/seg_out_trim.md`), and the driver bench at ff reads -13.46 dB of SDD22 against -11.20 dB before (`signoff sim signoff/lane.toml blocks --corner ff`, schematic). The rest of the capacitance is mostly the pull-up's disabled data switches, and the fix of attempt 3 on the pull-up needs a predriver for about three times the gate on PG.
 6. The cell of attempt 5 failed the lane's common-mode noise. `signoff sim signoff/lane.toml lane_long` (schematic, with the clock-buffer change in) read 20.3 mV at tt and 21.6 mV at ss against the specification's 17.5 mV, where the previous CI run had read 5.1 mV at tt, and a P/N skew of -6.2 ps at tt and -7.2 ps at ss at the near-end pads. The cause was the asymmetry of the pad edges. The drv_out transient at tt (`make drv-tran`, schematic) showed a rise of 96.9 ps against a fall of 37.3 ps, where the cell before the rework gave 64.9 and 55.3 ps. The finger-end enables and NG's 32% more gate came in together, and which of the two slowed the rise was not separated. The fix puts the pull-down's coarse bits back in their former order and sizes, with the data nfet at the finger end (0.42/0.20 um for bits 2 to 4, 0.55/0.20 um m = 1 to 8 for bits 5 to 8) and the enable at VSS (0.42/0.15 and 0.84/0.15 um), and keeps the rest of attempt 5. The divider taps and the mean ratios went back to 0.50461/0.50286 and 1.0186/1.0070, from the sweep of this cell. `make seg-cap` reads 44.0, 39.0 and 47.1 fF at tt, ss and ff, 2 to 5 fF more than attempt 5, because the pull-down's disabled data nfets show on the pad again while it drives. The drv_out transient at tt gives 63.5 ps rise, 46.8 ps fall and 3.4 ps of P/N skew. The driver bench at ff reads -12.13 dB of SDD22 and 1.385 pF on the pad node (`signoff sim signoff/lane.toml blocks --corner ff`), and the lane at tt reads 8.08 mV of common-mode noise with a P/N skew of +7.36 ps (`signoff sim signoff/lane.toml lane_long --corner tt`), both schematic and both with the taps of attempt 5 still in the divider. This is the cell kept (`doc/seg_out_trim.md`).
+7. One shared data switch on each side. The coarse fingers kept only an enable at the finger end and hung from the drain of the fixed finger's data switch, so the pull-up ran VDD, data switch, node UX, then the fixed finger with its fine shunts in parallel with each enable and its coarse finger, then NU and the series resistor (the pull-down the same from VSS through DX). PG and NG then drive one switch each, sized to the gate the present cell puts on each line: a 28.80/0.15 um pfet and a 17.56/0.20 um nfet, both four fingers around two drains. The fixed finger bodies went to 3.09 and 4.43 um of res_high_po 1.41 um and the coarse poly was resized, so R at codes 0 and 511 stayed within 1% of the present cell at tt (operating point at VDD/2). With the enables at the share of their branch that bit 3's 0.42 um switch takes (0.84 um units), `python3 -m voltlaunch.segcap --cell <candidate>` read 49.9, 55.9 and 44.7 fF at tt, ss and ff. With minimum enables (0.42/0.15 um for bits 2 to 4 and m = 2 to 16 of it for bits 5 to 8 on the pull-up, 0.42/0.15 um for bits 2 to 5 and m = 2, 4 and 8 for bits 6 to 8 on the pull-down) it read 39.2, 44.3 and 34.9 fF (14.4, 16.3 and 12.4 fF of poly). Cutting one side from the pad in the same AC run (exploration script outside the repository) showed why. A side that drives now shows only 7 to 9 fF, against 12 to 29 fF in the present cell, but a side that is off shows 26 to 43 fF, against 19 to 27 fF. With its data switch off, UX floats behind the fixed finger and the enabled fingers, about 900 ohm, and carries the shared switch's drain and the channel and junctions of every enabled enable. Calibration enables the most fingers at ss, so the worst corner moves from ff to ss instead of going away. The same AC run at the codes of that cell still gave about 38 fF at ss with the shared switches at a third of that gate and the larger enables 30 to 50% smaller, which puts a third of the segment's resistance in the pull-up's switch. Neither side gains on its own either: the new pull-up with the present pull-down read 44.8, 44.9 and 44.8 fF, and the present pull-up with the new pull-down 45.2, 42.1 and 47.1 fF (`segcap`, tt, ss and ff). Neither tt nor ff came under 33 fF, so the segment sweep, the crossings and the drv_out transient were not run on any of these cells, and the cell of attempt 6 stays.
 
-After these attempts the segment still misses the 33 fF budget at tt, ss and ff, by 6 to 14 fF, and a pad node holds 1.385 pF at ff against 1.1 pF. Most of what is left is the pull-up's disabled data switches, whose channels hang on the pad through their fingers while the pull-up drives. Taking them off as in attempt 3 puts the data pfets at VDD and about 94 um of pfet gate on PG against 28.8 um, which needs a larger predriver. That predriver has not been designed, so the budget stays open.
+After these attempts the segment still misses the 33 fF budget at tt, ss and ff, by 6 to 14 fF, and a pad node holds 1.385 pF at ff against 1.1 pF. Most of what is left is the pull-up's disabled data switches, whose channels hang on the pad through their fingers while the pull-up drives. Taking them off as in attempt 3 puts the data pfets at VDD and about 94 um of pfet gate on PG against 28.8 um, which needs a larger predriver. One data switch shared by every finger of a side (attempt 7) keeps today's gate on PG and NG but hangs the enabled enables on the pad while the side is off, which costs more at ss than it saves at ff. The predriver for attempt 3 has not been designed, so the budget stays open.
 
 ## Benches and tools
 

@@ -46,7 +46,7 @@ Segment pad capacitance at 1.25 GHz at the worse FFE-off level (17 up at every c
 | ss_rc_low | 51.0 (14.6 + 36.4) | 40.9 (13.5 + 27.4) | not run | 33 |
 | ff_rc_high | 47.3 (19.1 + 28.2) | 38.8 (17.7 + 21.1) | not run | 33 |
 
-The final cell misses 33 fF at every corner that was run, by 6 fF at ss and by 14 fF at ff, and takes 4 to 8 fF off the segment against the cell before the rework. Against the finger-end enables it gives back 2 to 5 fF of devices, because the disabled data nfets of the pull-down show on the pad again while it drives (35.8 to 43.3 fF pulling down at tt, ss and ff, against 26.1 to 33.0 fF). A pull-up that pulls up is still the largest part (40.2 to 48.8 fF), for the same reason: the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as well, with res_xhigh_po bits 2 and 3, brought every corner to 24 to 33 fF in the same AC run at the former cell's codes (exploration script outside the repository), but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. With the 277 fF of pad, ESD and estimated wiring, 47.1 fF a segment makes a pad node of about 1.41 pF at ff, against 1.6 pF before the rework.
+The final cell misses 33 fF at every corner that was run, by 6 fF at ss and by 14 fF at ff, and takes 4 to 8 fF off the segment against the cell before the rework. Against the finger-end enables it gives back 2 to 5 fF of devices, because the disabled data nfets of the pull-down show on the pad again while it drives (35.8 to 43.3 fF pulling down at tt, ss and ff, against 26.1 to 33.0 fF). A pull-up that pulls up is still the largest part (40.2 to 48.8 fF), for the same reason: the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as well, with res_xhigh_po bits 2 and 3, brought every corner to 24 to 33 fF in the same AC run at the former cell's codes (exploration script outside the repository), but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. One data switch shared by all fingers of a side, with only an enable at each coarse finger's end, keeps today's gate on PG and NG, but while a side is off its enabled enables then hang on the pad through the fingers. That cell read 39.2, 44.3 and 34.9 fF at tt, ss and ff (`python3 -m voltlaunch.segcap --cell <candidate>`, schematic, attempt 7 in `doc/failures.md`). With the 277 fF of pad, ESD and estimated wiring, 47.1 fF a segment makes a pad node of about 1.41 pF at ff, against 1.6 pF before the rework.
 
 The driver bench at ff, the worst return-loss corner (`signoff sim signoff/lane.toml blocks --corner ff`, schematic, 1761 CPU-s), reads a worst SDD22 of -12.13 dB on the final cell and 1.385 pF on the pad node with pad and ESD (pad_cap_pf), against -13.46 dB with the finger-end enables and -11.20 dB before the rework. It also reads rout 48.96 ohm (dV/dI, worst level) and 797.4 mVppd of FFE-off swing. That run still had the divider taps of the finger-end-enable cell (0.50458 and 0.50229 of VDD) and settled on codes 92 and 105. The same bench at ss read -13.19 dB and 1.170 pF on the finger-end-enable cell. tt and ss were not run on the final cell.
 
