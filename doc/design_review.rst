@@ -185,7 +185,10 @@ the item stands in ``signoff/pending``.
        missed, because the channels of the pull-up's disabled data switches hang on the
        pad, and moving its enables to the finger end needs about three times the gate on PG
        (``doc/failures.md``). Finger-end enables on the pull-down alone lifted the lane's
-       common-mode noise to 20 mV and were taken out again.
+       common-mode noise to 20 mV and were taken out again. One data switch shared by the
+       fingers of a side keeps the gate on PG but hangs the enabled enables on the pad while
+       the side is off (39 to 44 fF). After seven recorded attempts the budget stays
+       pending with its best figures.
      - ``make seg-cap`` prints each segment's pad capacitance split into poly and devices
        (``doc/seg_out_trim.md``). ``blocks`` prints ``pad_cap_pf`` (row pad_cap of the
        project's configuration, 1.31, 1.21 and 1.38 pF at tt, ss and ff in CI, pending) and
@@ -220,7 +223,8 @@ the item stands in ``signoff/pending``.
        both ends, weak-half step at most 0.70 %), and ``make seg-sweep-contacts`` at ss with
        252 ohm a contact (26 % and 24 % spare at the strong end), ``doc/seg_out_trim.md``.
        The layout script prints the head resistance with the drawing. ``make cal-mismatch``
-       at ss and ff has not been run on the final cell (pending item cal_mismatch_final).
+       on the final cell puts the worst of eight mismatch samples at 51.82 ohm at ss and
+       51.34 ohm at ff (``doc/calibration.md``).
    * - R23
      - Six lane decks and three driver decks need 23.8 GB, and with lane_short and the drawn
        stage the run comes to 130 to 145 minutes against 120.

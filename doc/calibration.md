@@ -95,7 +95,7 @@ A comparator that gives only a sign leaves up to one full step after its last de
 | Pull-up in all | 2.75% | | |
 | Pull-down in all | 5.5% | | |
 
-With the dV/dI ratio within 4% of its mean across corners and levels, the leg stays within 45 to 55 ohm as long as the pull-down stack holds. The eight mismatch samples at each corner carry every term at once. At ss and ff (`make cal-mismatch`, table at the end, run on the segment with finger-end pull-down enables and its taps, not yet on the present cell) their worst legs are 52.40 ohm at ss and 51.34 ohm at ff (both pull-down, 4.8% and 2.7% high), inside the specification's 45 to 55 ohm. The tt samples run in the sign-off bench `cal` (row cal_rout_mismatch, README).
+With the dV/dI ratio within 4% of its mean across corners and levels, the leg stays within 45 to 55 ohm as long as the pull-down stack holds. The eight mismatch samples at each corner carry every term at once. At ss and ff (`make cal-mismatch`, table at the end) their worst legs are 51.82 ohm at ss and 51.34 ohm at ff (both pull-down, 3.6% and 2.7% high), inside the specification's 45 to 55 ohm. The tt samples run in the sign-off bench `cal` (row cal_rout_mismatch, README).
 
 ## Results
 
@@ -142,30 +142,30 @@ ss_cold failed twice while `cal_sw` was built from nfet_01v8 and pfet_01v8 (the 
 
 Each sample runs with the kit's corner header with device mismatch on (`MC_MM_SWITCH=1`) and a fixed seed of 1 to 8, which is the header that the sign-off command gives its mismatch samples. The replica and the leg draw their own mismatch, and the rout deck places the front end first, as the loop deck does, so that a sample draws the same replica in both. The loop against 600 ohm is left out of these runs.
 
-The table below ran on the segment with finger-end pull-down enables and its divider taps (0.50458 and 0.50229 of VDD), with the low-Vt cal_sw and four samples at a time (`make cal-mismatch`, 31 minutes on a shared eight-core machine), and has not been run again on the final segment.
+The table below ran on the present segment and its divider taps (0.50461 and 0.50286 of VDD), with the low-Vt cal_sw and three samples at a time (`make cal-mismatch CAL_JOBS=3`, 28 minutes on a shared eight-core machine). The pull-up codes and legs are those of the run on the segment with finger-end pull-down enables, whose pull-up was the same, and the pull-down legs moved by at most 0.6 ohm.
 
 <!-- cal-mismatch table begin -->
 Written by `python3 -m voltlaunch.calfront mismatch --corners ss ff` (schematic).
 
 | corner | sample | pu code | pd code | rout pull-up (ohm) | rout pull-down (ohm) |
 |---|---|---|---|---|---|
-| ff | 1 | 87 | 94 | 50.97 | 51.34 |
-| ff | 2 | 99 | 105 | 49.11 | 50.38 |
-| ff | 3 | 98 | 105 | 49.18 | 50.22 |
-| ff | 4 | 87 | 103 | 51.23 | 50.45 |
-| ff | 5 | 91 | 95 | 50.68 | 51.22 |
-| ff | 6 | 97 | 115 | 49.18 | 49.02 |
-| ff | 7 | 99 | 106 | 48.82 | 50.23 |
-| ff | 8 | 95 | 100 | 50.58 | 50.76 |
-| ss | 1 | 349 | 367 | 50.87 | 52.28 |
-| ss | 2 | 374 | 387 | 48.72 | 51.34 |
-| ss | 3 | 366 | 379 | 49.17 | 51.31 |
-| ss | 4 | 355 | 376 | 50.84 | 51.57 |
-| ss | 5 | 358 | 365 | 49.31 | 52.40 |
-| ss | 6 | 363 | 403 | 49.27 | 49.15 |
-| ss | 7 | 377 | 375 | 48.40 | 51.98 |
-| ss | 8 | 364 | 389 | 49.29 | 51.13 |
+| ff | 1 | 87 | 92 | 50.97 | 51.34 |
+| ff | 2 | 99 | 101 | 49.11 | 50.47 |
+| ff | 3 | 98 | 101 | 49.18 | 50.33 |
+| ff | 4 | 87 | 100 | 51.23 | 50.46 |
+| ff | 5 | 91 | 93 | 50.68 | 51.23 |
+| ff | 6 | 97 | 112 | 49.18 | 49.11 |
+| ff | 7 | 99 | 102 | 48.82 | 50.32 |
+| ff | 8 | 95 | 97 | 50.58 | 50.77 |
+| ss | 1 | 349 | 352 | 50.87 | 51.77 |
+| ss | 2 | 374 | 371 | 48.72 | 50.89 |
+| ss | 3 | 366 | 363 | 49.17 | 51.07 |
+| ss | 4 | 355 | 363 | 50.84 | 51.21 |
+| ss | 5 | 358 | 352 | 49.31 | 51.82 |
+| ss | 6 | 363 | 384 | 49.27 | 49.10 |
+| ss | 7 | 377 | 363 | 48.40 | 51.29 |
+| ss | 8 | 363 | 366 | 49.39 | 51.10 |
 
 Worst leg at ff: 51.34 ohm.
-Worst leg at ss: 52.40 ohm.
+Worst leg at ss: 51.82 ohm.
 <!-- cal-mismatch table end -->
