@@ -25,18 +25,16 @@ As an example, with an ideal channel and FFE off h is a one-UI rectangle of 10/2
 
 Run: `make presets`. The pulses are schematic transistor pulses (final 2:1 stage and drv_out at each corner's calibrated trim codes) through the channel models. Every eye figure below comes from the model. Heights and widths are peak-distortion figures, and the last two columns are the statistical eye estimate at a bit error ratio of 1e-6 with 2 ps RMS random jitter and 2 mV RMS noise.
 
-The pulses of this page were simulated on the segment with finger-end pull-down enables (attempt 5 of the pad-capacitance entry in `doc/failures.md`), and `make presets` has not been run on the final segment.
-
 | Preset | Pre / main / post / cancel | Corner | Eye height | Eye width | Height at 1e-6 (estimate) | Width at 1e-6 (estimate) |
 |---|---|---|---|---|---|---|
-| short | 0 / 17 / -7 / 0 | tt | 658 mV | 0.927 UI | 649 mV | 0.889 UI |
-| short | 0 / 17 / -7 / 0 | ss | 610 mV | 0.913 UI | 601 mV | 0.875 UI |
-| short | 0 / 17 / -7 / 0 | ff | 701 mV | 0.929 UI | 693 mV | 0.892 UI |
-| short | 0 / 17 / -7 / 0 | worst | 610 mV | 0.913 UI | | |
-| long | 0 / 16 / -8 / 0 | tt | 308 mV | 0.800 UI | 316 mV | 0.803 UI |
-| long | 0 / 16 / -8 / 0 | ss | 289 mV | 0.811 UI | 294 mV | 0.807 UI |
-| long | 0 / 16 / -8 / 0 | ff | 322 mV | 0.798 UI | 333 mV | 0.803 UI |
-| long | 0 / 16 / -8 / 0 | worst | 289 mV | 0.798 UI | | |
+| short | 0 / 17 / -7 / 0 | tt | 657 mV | 0.928 UI | 648 mV | 0.890 UI |
+| short | 0 / 17 / -7 / 0 | ss | 615 mV | 0.918 UI | 605 mV | 0.880 UI |
+| short | 0 / 17 / -7 / 0 | ff | 702 mV | 0.932 UI | 694 mV | 0.894 UI |
+| short | 0 / 17 / -7 / 0 | worst | 615 mV | 0.918 UI | | |
+| long | 0 / 16 / -8 / 0 | tt | 309 mV | 0.802 UI | 316 mV | 0.805 UI |
+| long | 0 / 16 / -8 / 0 | ss | 292 mV | 0.815 UI | 297 mV | 0.810 UI |
+| long | 0 / 16 / -8 / 0 | ff | 321 mV | 0.799 UI | 332 mV | 0.804 UI |
+| long | 0 / 16 / -8 / 0 | worst | 292 mV | 0.799 UI | | |
 
 | Preset | Pre / main / post / cancel | Peak launched swing at 1.8 V and 50 ohm | At 1.89 V and 45 ohm |
 |---|---|---|---|
@@ -47,20 +45,20 @@ Each corner's own best preset is given for information only. Every bench runs th
 
 | Channel | Corner | Own best, pre / main / post / cancel | Eye height | Eye width |
 |---|---|---|---|---|
-| short | tt | 0 / 17 / -7 / 0 | 658 mV | 0.927 UI |
-| short | ss | 0 / 17 / -7 / 0 | 610 mV | 0.913 UI |
-| short | ff | 0 / 17 / -7 / 0 | 701 mV | 0.929 UI |
-| long | tt | 0 / 16 / -8 / 0 | 308 mV | 0.800 UI |
-| long | ss | 0 / 16 / -8 / 0 | 289 mV | 0.811 UI |
-| long | ff | 0 / 16 / -8 / 0 | 322 mV | 0.798 UI |
+| short | tt | 0 / 17 / -7 / 0 | 657 mV | 0.928 UI |
+| short | ss | 0 / 17 / -7 / 0 | 615 mV | 0.918 UI |
+| short | ff | 0 / 17 / -7 / 0 | 702 mV | 0.932 UI |
+| long | tt | 0 / 16 / -8 / 0 | 309 mV | 0.802 UI |
+| long | ss | 0 / 16 / -8 / 0 | 292 mV | 0.815 UI |
+| long | ff | 0 / 16 / -8 / 0 | 321 mV | 0.799 UI |
 
 ## Pulses
 
 | Channel | Corner | Trim codes (pull-up, pull-down) | Main-cursor peak |
 |---|---|---|---|
-| short | tt | 208, 223 | 694 mV |
-| short | ss | 358, 389 | 653 mV |
-| short | ff | 92, 108 | 733 mV |
-| long | tt | 208, 223 | 336 mV |
-| long | ss | 358, 389 | 309 mV |
-| long | ff | 92, 108 | 356 mV |
+| short | tt | 208, 216 | 694 mV |
+| short | ss | 357, 372 | 657 mV |
+| short | ff | 92, 104 | 732 mV |
+| long | tt | 208, 216 | 336 mV |
+| long | ss | 357, 372 | 310 mV |
+| long | ff | 92, 104 | 355 mV |
