@@ -386,3 +386,13 @@ def test_transient_decks_hold_qi_and_skip_the_plain_newton_start(tmp_path, monke
     assert ".option noopiter" in head.splitlines() and ".option klu" in head.splitlines()
     assert "v(xtaps.xre_t.qi)=1.89" in head and ".fb)" not in head and ".x)" not in head
     assert vectors == ["v(padp)", "v(padn)"]
+
+
+def test_driver_decks_refuse_an_operating_point_past_source_stepping(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.runs, "ngspice",
+                        lambda deck, workdir, gb, priority: ("Note: Transient op started\n", 0))
+    with pytest.raises(blocks.pulses.PulseError):
+        blocks.run_deck("* deck\n", "blocks_swing", tmp_path / "swing")
+    monkeypatch.setattr(blocks.runs, "ngspice",
+                        lambda deck, workdir, gb, priority: ("Note: Source stepping completed\n", 0))
+    assert blocks.run_deck("* deck\n", "blocks_swing", tmp_path / "swing").startswith("Note: Source")

@@ -180,8 +180,34 @@ def test_operating_points_skip_the_plain_newton_start(tmp_path, monkeypatch):
     text, _, _ = pulses.pulse_deck("ff", "long", tmp_path / "chan_long.spice", tmp_path / "h",
                                    [tmp_path / "cells"], 1.89, {"pu": 83, "pd": 89})
     head = text[:text.index(".control")].splitlines()
-    assert ".option klu" in head and ".option noopiter" in head
+    assert ".option klu" in head and ".option noopiter" in head and ".option gminsteps=0" in head
     assert ".option noopiter" not in text[text.index(".control"):]
+
+
+def test_static_control_head_keeps_the_plain_start_and_gmin_stepping():
+    head = pulses.control_head()
+    assert ".option klu" in head and not any("noopiter" in line or "gminsteps" in line for line in head)
+
+
+SOURCE_STEPPING = "Note: Starting source stepping\nNote: Source stepping completed\n"
+
+
+def test_operating_points_reached_by_newton_gmin_or_source_stepping_pass():
+    pulses.check_operating_points("")
+    pulses.check_operating_points(SOURCE_STEPPING + "Total iterations = 264\n")
+    pulses.check_operating_points("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+@pytest.mark.parametrize("fallback", [
+    "Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n",
+    "Note: Transient op started\n",
+    "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+    "Note: True gmin stepping completed\n",
+    "warning: Source Stepping Failed\n",
+])
+def test_operating_points_past_source_stepping_fail(fallback):
+    with pytest.raises(pulses.PulseError):
+        pulses.check_operating_points(SOURCE_STEPPING + fallback, "deck.log")
 
 
 def test_driver_ports_must_match_the_shared_names(tmp_path, monkeypatch):
@@ -215,7 +241,7 @@ def test_simulate_books_its_deck_and_writes_the_tap_pulses(tmp_path, monkeypatch
             bump = height * np.exp(-((time - launch - 2 * UI) / UI) ** 2)
             rows = np.column_stack([time, 0.9 + bump, 0.9 - bump])
             np.savetxt(workdir / f"pulses_short_{run}.txt", rows, header="time v(outp) v(outn)", comments="")
-        return "", 0
+        return SOURCE_STEPPING, 0
 
     monkeypatch.setattr(pulses.runs, "ngspice", ngspice)
     path = pulses.simulate(tmp_path / "run", "tt", {"pu": 208, "pd": 216}, "short", header, [cells], 1.8,
@@ -226,3 +252,15 @@ def test_simulate_books_its_deck_and_writes_the_tap_pulses(tmp_path, monkeypatch
     # a tap pulse is half the differential change against the baseline
     assert max(taps["main"]) == pytest.approx(0.6, abs=1e-3)
     assert max(taps["post"]) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_simulate_refuses_an_operating_point_past_source_stepping(tmp_path, monkeypatch):
+    monkeypatch.setattr(pulses, "LEVEL_DIR", fake_levels(tmp_path))
+    monkeypatch.setattr(pulses.channels, "build", lambda channel, folder: folder / f"chan_{channel}.spice")
+    header, cells = tmp_path / "h.spice", tmp_path / "cells.spice"
+    header.write_text("* h\n")
+    cells.write_text("* cells\n")
+    monkeypatch.setattr(pulses.runs, "ngspice",
+                        lambda deck, workdir, gb, priority: ("Warning: source stepping failed\n", 0))
+    with pytest.raises(pulses.PulseError, match="source stepping failed"):
+        pulses.simulate(tmp_path / "run", "ff", {"pu": 83, "pd": 89}, "short", header, [cells], 1.89)

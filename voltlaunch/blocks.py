@@ -368,6 +368,7 @@ def run_deck(text, name, workdir):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     log, _ = runs.ngspice(deck, workdir, memory.DRIVER_GB, memory.DRIVER_PRIORITY)
+    pulses.check_operating_points(log, deck.with_suffix(".log"))
     return log
 
 

@@ -228,15 +228,32 @@ def control_head(latched=False, transient=False):
     .ic, transient for a deck whose analysis is a transient (runs.TRANSIENT_OPTIONS).
 
     The plain Newton start of an operating point that holds the latches by .ic ran out its 100
-    iterations at tt, ss and ff on the pulse deck, and dynamic gmin stepping then starts again
-    from zero. noopiter goes there at once and gives the same solution 100 iterations sooner.
+    iterations at tt, ss and ff on the pulse deck, so noopiter skips it. Such an operating point
+    then goes straight to source stepping (gminsteps=0). At ff, dynamic gmin stepping failed
+    after about 1100 iterations there, and the true gmin stepping that ngspice falls back on
+    then "completed" on a state that is no operating point: both pads at 0.98 V and 0.89 A
+    drawn from the supply. Source stepping reaches the operating point in about 260 iterations
+    at ff and 200 at tt and ss, where it lies within 0.4 mV of what gmin stepping found.
     Without .ic the plain start converged at tt, so the static deck keeps it. The static deck's
     operating points and AC keep the default tolerances, since rout and return loss come from
     them."""
-    options = [".option klu"] + ([".option noopiter"] if latched else [])
+    options = [".option klu"] + ([".option noopiter", ".option gminsteps=0"] if latched else [])
     options += [runs.TRANSIENT_OPTIONS] if transient else []
     return options + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "set numdgt=12"]
+
+
+# An operating point that source stepping did not reach falls back on a transient from zero
+# (ngspice's optran), whose end is no operating point of the deck.
+FALLBACKS = ("source stepping failed", "Transient op started", "True gmin stepping")
+
+
+def check_operating_points(text, log="ngspice log"):
+    """Refuses a log in which an operating point fell past source stepping."""
+    for line in text.splitlines():
+        for marker in FALLBACKS:
+            if marker.lower() in line.lower():
+                raise PulseError(f"an operating point fell back on '{marker}' in {log}")
 
 
 # pulse deck
@@ -344,7 +361,8 @@ def simulate(workdir, corner_name, codes, channel, header=None, netlists=None, v
     text, cases, launch_s = pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes)
     deck = workdir / f"pulses_{channel}.sp"
     deck.write_text(text)
-    runs.ngspice(deck, workdir, memory.DRIVER_GB, priority)
+    log, _ = runs.ngspice(deck, workdir, memory.DRIVER_GB, priority)
+    check_operating_points(log, deck.with_suffix(".log"))
 
     waves = {}
     for run in cases:
