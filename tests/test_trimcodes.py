@@ -111,6 +111,57 @@ def test_sweep_deck_uses_klu_and_keeps_the_warm_start(tmp_path):
         head, control = text.split(".control", 1)
         assert ".option klu" in head.splitlines() and "noopiter" not in text
         assert control.index("dc vcode 0 511 1") < control.index("rusage all") < control.index("wrdata")
+        cold = trimcodes.sweep_deck(step, header, [cells], 1.89, pu, cold=True)
+        assert ".option noopiter" in cold.split(".control", 1)[0].splitlines()
+        assert cold.replace(".option noopiter\n", "") == text
+
+
+GMIN = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+
+
+def test_gmin_fallbacks_count_the_points_and_refuse_more_than_the_sweep_holds():
+    assert trimcodes.gmin_fallbacks("", 4) == 0
+    assert trimcodes.gmin_fallbacks(GMIN + "Total iterations = 680\n" + GMIN, 4) == 2
+    assert trimcodes.gmin_fallbacks(" Reference value :  0.00000e+00" + GMIN * 3, 4) == 3
+    with pytest.raises(trimcodes.CalError):
+        trimcodes.gmin_fallbacks(GMIN * 5, 4)
+
+
+@pytest.mark.parametrize("fallbacks, warm", [(0, True), (1, True), (3, True), (4, False)])
+def test_probe_sweeps_the_first_codes_and_goes_cold_when_every_point_fell_back(fallbacks, warm, tmp_path,
+                                                                              monkeypatch):
+    decks = []
+
+    def run(deck, text, *args, **kwargs):
+        decks.append((deck, text))
+        return GMIN * fallbacks
+
+    monkeypatch.setattr(trimcodes, "run_ngspice", run)
+    monkeypatch.setattr(trimcodes, "deck_head", lambda title, header, netlists: [f"* {title}"])
+    assert trimcodes.warm_start_holds(tmp_path, tmp_path / "h", [tmp_path / "c"], 1.89) is warm
+    (deck, text), = decks
+    assert deck == tmp_path / "sweep_probe" / "sweep.sp"
+    assert "dc vcode 0 3 1" in text.splitlines() and "noopiter" not in text
+
+
+@pytest.mark.parametrize("warm", [True, False])
+def test_both_sweeps_follow_the_probe(warm, tmp_path, monkeypatch):
+    header, cells = tmp_path / "h.spice", tmp_path / "cells.spice"
+    header.write_text("* h\n")
+    cells.write_text("* cells\n")
+    sweeps = []
+
+    def run_sweep(workdir, step, header, netlists, vdd, pu=None, cold=False):
+        sweeps.append((step, cold))
+        return np.zeros((1, 5))
+
+    monkeypatch.setattr(trimcodes, "warm_start_holds", lambda *args: warm)
+    monkeypatch.setattr(trimcodes, "run_sweep", run_sweep)
+    monkeypatch.setattr(trimcodes, "decisions_from_table", lambda table: [False] * trimcodes.CODES)
+    monkeypatch.setattr(trimcodes.logicsim, "calibrate",
+                        lambda up, down, folder: {"pu": 200, "pd": 190, "done": 1, "fail": 0})
+    assert trimcodes.corner_codes(tmp_path, "ff", header, [cells], 1.89)["pd"] == 190
+    assert sweeps == [(1, not warm), (2, not warm)]
 
 
 def test_code_bits_refuse_out_of_range():

@@ -15,6 +15,7 @@ LEVEL = ROOT / "spice" / "levels" / "cal_front.spice"
 CODES = ports.CODES
 BITS = ports.TRIM_BITS
 REFERENCE_OHM = 1200.0
+PROBE_POINTS = 4
 
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n"
 LOG_ERRORS = re.compile(r"error|fatal|singular|too small|no convergence|aborted|unknown subckt|"
@@ -126,7 +127,7 @@ def swept_bit(node, bit, vdd, invert):
     return [f"b{node} {node}_src 0 v = {vdd:g}*{value}", f"r{node} {node}_src {node} 1k"]
 
 
-def sweep_deck(step, header, netlists, vdd, pu=None):
+def sweep_deck(step, header, netlists, vdd, pu=None, last=CODES - 1, cold=False):
     title = f"voltlaunch replica sweep, {'pull-up' if step == 1 else 'pull-down'} step"
     lines = deck_head(title, header, netlists)
     lines += [
@@ -153,18 +154,16 @@ def sweep_deck(step, header, netlists, vdd, pu=None):
         else:
             lines.append(rail(f"pub{bit}", not code_bits(pu)[bit], vdd))
             lines += swept_bit(f"pd{bit}", bit, vdd, invert=False)
-    # KLU takes a few percent off the sweep. noopiter would halve it at ff, where every point
-    # falls back on gmin stepping, but it also skips the warm start from the previous point,
-    # which converges at almost every point at tt, and made the tt sweep three times slower.
+    # KLU takes a few percent off the sweep. A cold sweep (warm_start_holds) goes straight to
+    # gmin stepping at every point.
+    lines += ["", ".option klu"] + ([".option noopiter"] if cold else [])
     lines += [
-        "",
-        ".option klu",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=10",
-        f"dc vcode 0 {CODES - 1} 1",
+        f"dc vcode 0 {last} 1",
         "rusage all",
         "wrdata sweep.txt v(code) v(xcal.inp) v(xcal.inn) v(xcal.node)",
         ".endc",
@@ -185,21 +184,43 @@ def decisions_from_table(table):
     return [bool(value) for value in table[:, 2] > table[:, 3]]
 
 
-def run_sweep(workdir, step, header, netlists, vdd, pu=None):
+def run_sweep(workdir, step, header, netlists, vdd, pu=None, cold=False):
     folder = Path(workdir) / f"sweep_step{step}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.txt").unlink(missing_ok=True)
-    run_ngspice(folder / "sweep.sp", sweep_deck(step, header, netlists, vdd, pu))
+    run_ngspice(folder / "sweep.sp", sweep_deck(step, header, netlists, vdd, pu, cold=cold))
     return read_table(folder / "sweep.txt", 5)
 
 
-def pullup_decisions(workdir, header, netlists, vdd):
-    return decisions_from_table(run_sweep(workdir, 1, header, netlists, vdd))
+def gmin_fallbacks(log, points):
+    """Points of a sweep of the given length that fell back on gmin stepping, from its log."""
+    count = log.count("Starting dynamic gmin stepping")
+    if count > points:
+        raise CalError(f"{count} gmin stepping runs in a sweep of {points} points")
+    return count
 
 
-def pulldown_decisions(workdir, header, netlists, vdd, pu):
+def warm_start_holds(workdir, header, netlists, vdd):
+    """Whether the sweep's warm start from the previous point converges at this corner.
+
+    At tt and ss it converges at almost every point. At ff it failed at every one, and each point
+    then spent 100 iterations on a failed plain Newton start before gmin stepping, so the sweep
+    took 166 iterations a point. noopiter goes straight to gmin stepping, 66 a point, and gave
+    the same table to the last digit, but it skips the warm start as well and made the tt sweep
+    three times slower. The first PROBE_POINTS codes of the pull-up sweep tell the two apart."""
+    folder = Path(workdir) / "sweep_probe"
+    folder.mkdir(parents=True, exist_ok=True)
+    log = run_ngspice(folder / "sweep.sp", sweep_deck(1, header, netlists, vdd, last=PROBE_POINTS - 1))
+    return gmin_fallbacks(log, PROBE_POINTS) < PROBE_POINTS
+
+
+def pullup_decisions(workdir, header, netlists, vdd, cold=False):
+    return decisions_from_table(run_sweep(workdir, 1, header, netlists, vdd, cold=cold))
+
+
+def pulldown_decisions(workdir, header, netlists, vdd, pu, cold=False):
     code_bits(pu)
-    return decisions_from_table(run_sweep(workdir, 2, header, netlists, vdd, pu))
+    return decisions_from_table(run_sweep(workdir, 2, header, netlists, vdd, pu, cold=cold))
 
 
 # codes
@@ -210,11 +231,12 @@ def corner_codes(workdir, corner, header=None, netlists=None, vdd=None):
     Without a header, netlists or supply they come from the kit and the project's cells."""
     header, netlists, vdd = runs.corner_inputs(workdir, corner, CELLS, header, netlists, vdd)
     workdir = Path(workdir)
-    up = pullup_decisions(workdir, header, netlists, vdd)
+    cold = not warm_start_holds(workdir, header, netlists, vdd)
+    up = pullup_decisions(workdir, header, netlists, vdd, cold)
     first = logicsim.calibrate(up, None, workdir / "logic_step1")
     if first["fail"]:
         return {"pu": first["pu"], "pd": first["pd"], "done": first["done"], "fail": 1}
-    down = pulldown_decisions(workdir, header, netlists, vdd, first["pu"])
+    down = pulldown_decisions(workdir, header, netlists, vdd, first["pu"], cold)
     both = logicsim.calibrate(up, down, workdir / "logic_step2")
     if both["pu"] != first["pu"]:
         raise CalError(f"pull-up code moved from {first['pu']} to {both['pu']} between the two runs")
