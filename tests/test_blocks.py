@@ -360,6 +360,12 @@ def test_static_levels_come_from_the_first_ac_operating_point_of_each_state(tmp_
     text = blocks.static_deck("ff", tmp_path / "h", [tmp_path / "c"], 1.89, {"pu": 83, "pd": 89},
                               {"ffe_off": off, "long": off})
     assert ".option keepopinfo" in text[:text.index(".control")] and "noopiter" not in text
+    cold = blocks.static_deck("ff", tmp_path / "h", [tmp_path / "c"], 1.89, {"pu": 83, "pd": 89},
+                              {"ffe_off": off, "long": off}, cold=True)
+    head = cold[:cold.index(".control")].splitlines()
+    assert ".option noopiter" in head and ".option gminsteps=0" in head
+    assert [line for line in cold.splitlines() if "gminsteps" not in line and "noopiter" not in line] \
+        == text.splitlines()
     control = text[text.index(".control"):].splitlines()
     assert "op" not in control
     analyses = [index for index, line in enumerate(control) if line.startswith("ac ")]

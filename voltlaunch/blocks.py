@@ -279,8 +279,10 @@ def state_name(setting, state):
     return setting + "_" + "".join(str(level) for level in state)
 
 
-def static_deck(corner_name, header, netlists, vdd, codes, levels):
-    """drv_out with its tap lines held, pads with their capacitance and the 100 ohm load, AC probes."""
+def static_deck(corner_name, header, netlists, vdd, codes, levels, cold=False):
+    """drv_out with its tap lines held, pads with their capacitance and the 100 ohm load, AC probes.
+
+    cold skips the plain Newton start of each operating point (pulses.control_head)."""
     driver, names = pulses.driver_lines()
     lines = pulses.head_lines(f"* voltlaunch driver static bench, {corner_name}", header, netlists)
     lines += ["", f"vpwr vpwr 0 {vdd:g}", "", "* tap lines held through their source resistance"]
@@ -293,7 +295,7 @@ def static_deck(corner_name, header, netlists, vdd, codes, levels):
     # Every ac solves its own operating point, and keepopinfo keeps it as plot opN beside acN.
     # The pad levels are read from the first one of each state, which spares a separate op of
     # about 10 s a state at ff.
-    lines += [".save v(padp) v(padn)", ".option keepopinfo"] + pulses.control_head()
+    lines += [".save v(padp) v(padn)", ".option keepopinfo"] + pulses.control_head(cold=cold)
     setting = None
     analyses = 0
     for which, state in static_states():
@@ -470,10 +472,13 @@ def blocks(env):
     spent = parts.snapshot()
     out = {}
 
-    # codes, as the calibration logic finds them on the replica sweep
+    # codes, as the calibration logic finds them on the replica sweep. Where the sweep's warm
+    # start fails (ff), the plain Newton start of the static deck fails as well.
     with parts.part("codes"):
-        codes = trimcodes.calibrated_codes(workdir / "cal", corner_name, env["header"], [env["netlist"]],
-                                           env["vdd"])
+        cal_inputs = runs.corner_inputs(workdir / "cal", corner_name, trimcodes.CELLS, env["header"],
+                                        env["netlist"], env["vdd"])
+        warm = trimcodes.warm_start_holds(workdir / "cal", *cal_inputs)
+        codes = trimcodes.calibrated_codes(workdir / "cal", corner_name, *cal_inputs, warm=warm)
     out["trim_pu"], out["trim_pd"] = codes["pu"], codes["pd"]
 
     # stored presets, selects from the register block and segment map
@@ -499,7 +504,7 @@ def blocks(env):
     def static():
         # rout and sdd22 with the tap lines held
         static_dir = workdir / "static"
-        text = static_deck(corner_name, header, netlists, vdd, codes, levels)
+        text = static_deck(corner_name, header, netlists, vdd, codes, levels, cold=not warm)
         return static_figures(run_deck(text, "blocks_static", static_dir), static_dir)
 
     def swing():

@@ -223,9 +223,10 @@ def head_lines(title, header, netlists, extra=()):
     return lines
 
 
-def control_head(latched=False, transient=False):
+def control_head(latched=False, transient=False, cold=False):
     """Options and the start of the control block, latched for a deck whose latches start from
-    .ic, transient for a deck whose analysis is a transient (runs.TRANSIENT_OPTIONS).
+    .ic, transient for a deck whose analysis is a transient (runs.TRANSIENT_OPTIONS), cold for
+    a deck without .ic at a corner where the plain Newton start fails.
 
     The plain Newton start of an operating point that holds the latches by .ic ran out its 100
     iterations at tt, ss and ff on the pulse deck, so noopiter skips it. Such an operating point
@@ -234,10 +235,13 @@ def control_head(latched=False, transient=False):
     then "completed" on a state that is no operating point: both pads at 0.98 V and 0.89 A
     drawn from the supply. Source stepping reaches the operating point in about 260 iterations
     at ff and 200 at tt and ss, where it lies within 0.4 mV of what gmin stepping found.
-    Without .ic the plain start converged at tt, so the static deck keeps it. The static deck's
-    operating points and AC keep the default tolerances, since rout and return loss come from
-    them."""
-    options = [".option klu"] + ([".option noopiter", ".option gminsteps=0"] if latched else [])
+
+    Without .ic the plain start converges at tt and ss in about 20 iterations, so the static
+    deck keeps it there. At ff it failed at each of the static deck's 24 operating points, and
+    source stepping took half the iterations of the plain start and gmin stepping after it. The
+    static deck's operating points and AC keep the default tolerances, since rout and return
+    loss come from them."""
+    options = [".option klu"] + ([".option noopiter", ".option gminsteps=0"] if latched or cold else [])
     options += [runs.TRANSIENT_OPTIONS] if transient else []
     return options + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "set numdgt=12"]

@@ -225,13 +225,16 @@ def pulldown_decisions(workdir, header, netlists, vdd, pu, cold=False):
 
 # codes
 
-def corner_codes(workdir, corner, header=None, netlists=None, vdd=None):
+def corner_codes(workdir, corner, header=None, netlists=None, vdd=None, warm=None):
     """Codes, cal_done and cal_fail as tx_cal leaves them after both steps on the replica sweeps.
 
-    Without a header, netlists or supply they come from the kit and the project's cells."""
+    Without a header, netlists or supply they come from the kit and the project's cells. warm is
+    warm_start_holds of this corner, probed here when not given."""
     header, netlists, vdd = runs.corner_inputs(workdir, corner, CELLS, header, netlists, vdd)
     workdir = Path(workdir)
-    cold = not warm_start_holds(workdir, header, netlists, vdd)
+    if warm is None:
+        warm = warm_start_holds(workdir, header, netlists, vdd)
+    cold = not warm
     up = pullup_decisions(workdir, header, netlists, vdd, cold)
     first = logicsim.calibrate(up, None, workdir / "logic_step1")
     if first["fail"]:
@@ -243,9 +246,9 @@ def corner_codes(workdir, corner, header=None, netlists=None, vdd=None):
     return {"pu": both["pu"], "pd": both["pd"], "done": both["done"], "fail": both["fail"]}
 
 
-def calibrated_codes(workdir, corner, header=None, netlists=None, vdd=None):
+def calibrated_codes(workdir, corner, header=None, netlists=None, vdd=None, warm=None):
     """corner_codes of a calibration that finished without cal_fail; any other ending fails."""
-    codes = corner_codes(workdir, corner, header, netlists, vdd)
+    codes = corner_codes(workdir, corner, header, netlists, vdd, warm)
     if codes["fail"] or not codes["done"]:
         raise CalError(f"calibration on the replica sweep ended with done {codes['done']} and fail "
                        f"{codes['fail']} at codes {codes['pu']} and {codes['pd']}")
