@@ -182,6 +182,10 @@ def test_operating_points_skip_the_plain_newton_start(tmp_path, monkeypatch):
     head = text[:text.index(".control")].splitlines()
     assert ".option klu" in head and ".option noopiter" in head and ".option gminsteps=0" in head
     assert ".option noopiter" not in text[text.index(".control"):]
+    warm, _, _ = pulses.pulse_deck("tt", "long", tmp_path / "chan_long.spice", tmp_path / "h",
+                                   [tmp_path / "cells"], 1.8, {"pu": 83, "pd": 89}, cold=False)
+    head = warm[:warm.index(".control")].splitlines()
+    assert ".option noopiter" in head and not any("gminsteps" in line for line in head)
 
 
 def test_static_control_head_keeps_the_plain_start_and_gmin_stepping():

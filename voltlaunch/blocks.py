@@ -337,7 +337,7 @@ def parse_levels(text):
 
 
 def transient_deck(name, title, corner_name, header, netlists, vdd, codes, levels, serial, stop_ns, load,
-                   extra=()):
+                   extra=(), cold=True):
     """Final 2:1 stage and driver fed with a serial sequence through E and O."""
     even, odd = pulses.split_streams(serial)
     driver, names = pulses.driver_lines()
@@ -349,7 +349,7 @@ def transient_deck(name, title, corner_name, header, netlists, vdd, codes, level
     lines += pulses.select_sources(levels, vdd) + pulses.trim_lines(codes, names)
     lines += [""] + load + [""]
     vectors = ["v(padp)", "v(padn)"] + (["v(outp)", "v(outn)"] if extra else [])
-    lines += [".save " + " ".join(vectors)] + pulses.control_head(latched=True, transient=True)
+    lines += [".save " + " ".join(vectors)] + pulses.control_head(latched=True, transient=True, cold=cold)
     lines += [pulses.TRAN_STEP.format(stop=stop_ns, ceiling=pulses.MAX_STEP_PS), "rusage all",
               f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
@@ -473,7 +473,7 @@ def blocks(env):
     out = {}
 
     # codes, as the calibration logic finds them on the replica sweep. Where the sweep's warm
-    # start fails (ff), the plain Newton start of the static deck fails as well.
+    # start fails (ff), gmin stepping fails on the driver decks as well.
     with parts.part("codes"):
         cal_inputs = runs.corner_inputs(workdir / "cal", corner_name, trimcodes.CELLS, env["header"],
                                         env["netlist"], env["vdd"])
@@ -499,7 +499,7 @@ def blocks(env):
     sent = eye_pattern()
 
     def pulses_short():
-        return pulses.simulate(workdir, corner_name, codes, "short", header, netlists, vdd)
+        return pulses.simulate(workdir, corner_name, codes, "short", header, netlists, vdd, cold=not warm)
 
     def static():
         # rout and sdd22 with the tap lines held
@@ -515,7 +515,7 @@ def blocks(env):
         pads = [f"cpadp padp 0 {PAD_FARAD:g}", f"cpadn padn 0 {PAD_FARAD:g}", f"rload padp padn {LOAD_OHM}"]
         text, vectors = transient_deck("swing", "launched swing, eight ones and eight zeros", corner_name,
                                        header, netlists, vdd, codes, levels["ffe_off"], swing_pattern(), stop,
-                                       pads)
+                                       pads, cold=not warm)
         run_deck(text, "blocks_swing", swing_dir)
         return swing_figures(swing_dir, vectors)
 
@@ -526,7 +526,7 @@ def blocks(env):
         stop = pulses.launch_ns(0) + (len(sent) + MAX_FLIGHT_UI + 1) * UI_NS
         load = ["xchan padp padn outp outn chan_short", f"rload outp outn {LOAD_OHM}"]
         text, vectors = transient_deck("eye", "short-channel eye, PRBS7", corner_name, header, netlists, vdd,
-                                       codes, levels["short"], sent, stop, load, [channel_path])
+                                       codes, levels["short"], sent, stop, load, [channel_path], not warm)
         run_deck(text, "blocks_eye", eye_dir)
         return eye_dir, vectors
 

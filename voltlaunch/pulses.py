@@ -226,22 +226,23 @@ def head_lines(title, header, netlists, extra=()):
 def control_head(latched=False, transient=False, cold=False):
     """Options and the start of the control block, latched for a deck whose latches start from
     .ic, transient for a deck whose analysis is a transient (runs.TRANSIENT_OPTIONS), cold for
-    a deck without .ic at a corner where the plain Newton start fails.
+    a corner where gmin stepping fails (trimcodes.warm_start_holds).
 
     The plain Newton start of an operating point that holds the latches by .ic ran out its 100
-    iterations at tt, ss and ff on the pulse deck, so noopiter skips it. Such an operating point
-    then goes straight to source stepping (gminsteps=0). At ff, dynamic gmin stepping failed
-    after about 1100 iterations there, and the true gmin stepping that ngspice falls back on
-    then "completed" on a state that is no operating point: both pads at 0.98 V and 0.89 A
-    drawn from the supply. Source stepping reaches the operating point in about 260 iterations
-    at ff and 200 at tt and ss, where it lies within 0.4 mV of what gmin stepping found.
+    iterations at tt, ss and ff on the pulse deck, so noopiter skips it and dynamic gmin stepping
+    converges in about 85 iterations at tt and ss. At ff that gmin stepping failed after about
+    1100 iterations, and the true gmin stepping that ngspice falls back on then "completed" on
+    a state that is no operating point: both pads at 0.98 V and 0.89 A drawn from the supply.
+    A cold deck goes straight to source stepping (gminsteps=0), which reaches the operating
+    point in about 260 iterations at ff and 200 at tt and ss, within 0.4 mV of gmin stepping.
 
     Without .ic the plain start converges at tt and ss in about 20 iterations, so the static
     deck keeps it there. At ff it failed at each of the static deck's 24 operating points, and
     source stepping took half the iterations of the plain start and gmin stepping after it. The
     static deck's operating points and AC keep the default tolerances, since rout and return
     loss come from them."""
-    options = [".option klu"] + ([".option noopiter", ".option gminsteps=0"] if latched or cold else [])
+    options = [".option klu"] + ([".option noopiter"] if latched or cold else [])
+    options += [".option gminsteps=0"] if cold else []
     options += [runs.TRANSIENT_OPTIONS] if transient else []
     return options + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "set numdgt=12"]
@@ -262,7 +263,7 @@ def check_operating_points(text, log="ngspice log"):
 
 # pulse deck
 
-def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes):
+def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes, cold=True):
     """One deck: the all-low baseline, then one E word high with every segment on each tap."""
     launch = launch_ns(0)
     stop = launch + SPAN_UI[channel] * phases.UI_NS + phases.UI_NS
@@ -282,7 +283,7 @@ def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes)
     lines += select_sources(one_tap_levels("MAIN_T"), vdd) + trim_lines(codes, names)
     lines += ["", "* channel and far-end load", f"xchan padp padn outp outn chan_{channel}",
               f"rload outp outn {LOAD_OHM}", ""]
-    lines += [".save v(outp) v(outn)"] + control_head(latched=True, transient=True)
+    lines += [".save v(outp) v(outn)"] + control_head(latched=True, transient=True, cold=cold)
     cases = ["base", *PULSE_TAPS]
     for index, run in enumerate(cases):
         line = PULSE_TAPS.get(run, "MAIN_T")
@@ -353,16 +354,18 @@ def main_peak(path):
 
 
 def simulate(workdir, corner_name, codes, channel, header=None, netlists=None, vdd=None,
-             priority=memory.DRIVER_PRIORITY):
+             priority=memory.DRIVER_PRIORITY, cold=True):
     """Tap pulses of one channel at one corner at the given trim codes; returns the pulse file.
 
-    The deck waits in the memory ledger at the given priority."""
+    The deck waits in the memory ledger at the given priority. Its operating points take source
+    stepping unless cold is False (control_head), which works at every corner."""
     if channel not in SPAN_UI:
         raise PulseError(f"unknown channel {channel!r}")
     workdir = Path(workdir).resolve() / f"pulses_{channel}"
     header, netlists, vdd = runs.corner_inputs(workdir, corner_name, CELLS, header, netlists, vdd)
     channel_path = channels.build(channel, workdir)
-    text, cases, launch_s = pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes)
+    text, cases, launch_s = pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes,
+                                       cold)
     deck = workdir / f"pulses_{channel}.sp"
     deck.write_text(text)
     log, _ = runs.ngspice(deck, workdir, memory.DRIVER_GB, priority)
