@@ -258,7 +258,10 @@ def lane_long(env, shift_ns=None):
     spent = parts.snapshot()
 
     with parts.part("codes"):
-        codes = trimcodes.calibrated_codes(workdir, env["corner"], env["header"], [env["netlist"]], env["vdd"])
+        cal_inputs = runs.corner_inputs(workdir, env["corner"], trimcodes.CELLS, env["header"], env["netlist"],
+                                        env["vdd"])
+        warm = trimcodes.warm_start_holds(workdir, *cal_inputs)
+        codes = trimcodes.calibrated_codes(workdir, env["corner"], *cal_inputs, warm=warm)
         selects = stored_selects("long", workdir)
     channel_path = channels.build("long", workdir)
     vvp = compile_rtl(workdir)
@@ -273,7 +276,7 @@ def lane_long(env, shift_ns=None):
 
     def pulses_long():
         return pulses.simulate(workdir, env["corner"], codes, "long", env["header"], [env["netlist"]],
-                               env["vdd"], priority=memory.LANE_PRIORITY)
+                               env["vdd"], priority=memory.LANE_PRIORITY, cold=not warm)
 
     # the pulse deck runs beside the lane when the machine has room for it
     done = parts.side_by_side([("lane", lane), ("pulses_long", pulses_long)], workers=2,
