@@ -6,6 +6,119 @@ Two command benches dominate the sign-off run, `lane_long` (the whole transistor
 - Second round (transient tolerances, and the independent decks of a bench side by side): at tt, `lane_long` from 2586 to 1515 CPU s (43 to 25 CPU-min) and 20 min of wall time, `blocks` from 2131 to 1345 CPU s and from 36 to 11.5 min of wall time.
 - Third round (every deck in the memory ledger, and the driver bench without the long-channel pulses): `blocks` at tt from 1405 to 1041 CPU s.
 - Fourth round (why the lane costs twice as much at ff): Newton failures at the turn-on of the clock buffers' output nfets, at ff and -40 C only. With those nfets at L 0.18 um the first 40 ns of the ff lane took 336 CPU s against 550 (tt 326), and the whole ff lane transient 1432 CPU s against 2008 (tt 1245), on scratch decks. The nfets are now L 0.18 um in `spice/clkbuf.spice`.
+- Fifth round (the driver bench at ff): the pulse, swing and eye decks found no operating point at ff, and the replica sweeps and the static deck spent most of their time on failed Newton starts. Source stepping and a probe of the sweep's warm start took the analysis time of the ff operating points from 531 to 243 s, and `blocks` at ff from 1383 to 1216 CPU s under a heavier load (about 1140 at the before run's rate). tt is unchanged.
+
+## Fifth round: the driver bench at ff
+
+In the CI runs after the fourth round `blocks` took 16 to 19 CPU-min at tt and ss and 25 to 28 at ff. We ran the bench at ff and tt on the unchanged code, read every ngspice log of the run, and tried settings on copies of its decks in a scratch folder. Every figure in this section is from schematic netlists.
+
+### Where the ff time went
+
+The before runs are `signoff sim signoff/lane.toml blocks --corner ff --out build/cpu_ff_before` and `--corner tt --out build/cpu_tt_before` on commit 0be79c3. Operating point here means the analysis time outside the transient, from each deck's `rusage`.
+
+| Deck, before | ff CPU (s) | ff operating points (s) | ff iterations in them | tt CPU (s) | tt operating points (s) | tt iterations in them |
+|---|---|---|---|---|---|---|
+| codes, two replica sweeps | 58 | 57 | 170796 | 10 | 9 | 22044 |
+| pulses, short channel, 4 runs | 296 | 152 | 4688 | 179 | 12 | 306 |
+| static, 24 ac | 198 | 196 | 6472 | 121 | 106 | 752 |
+| swing | 139 | 65 | 1172 | 76 | 4 | 83 |
+| eye | 691 | 61 | 1171 | 613 | 5 | 84 |
+| whole bench, cpu_seconds | 1383 | | | 1000 | | |
+
+The transients themselves cost little more at ff than at tt (the eye 642 s of transient analysis against 593, 35157 iterations on 7176 points against 28778 on 6595). The excess of ff was in the operating points, 531 s of analysis against 136 at tt, and it came from three places.
+
+1. **The latched decks found no operating point at ff.** The pulse, swing and eye decks hold the tap latches by `.ic` and go straight to gmin stepping (`noopiter`, first round). At ff dynamic gmin stepping failed after about 1100 iterations, and ngspice then fell back on its true gmin stepping, which steps the gmin of every device and reported "completed". The state it left is no operating point: both pads and both far-end nodes at 0.982 V, the tap lines at 0.89 V, the bench's E input at 66 mV with 1.3 mA in its 0 V source, and 0.89 A drawn from vpwr. Every ff transient of the driver bench started from that state, at the cost of 30 to 65 s an operating point. Source stepping (`gminsteps=0`) reaches the operating point, with the pads at 0.467 and 1.432 V and 9 mA from the supply, in 264 iterations and 15 s against 1221 and 71 s (first run of the ff pulse deck cut to 20 ps). At tt and ss dynamic gmin stepping converges in 105 and 106 iterations, and source stepping takes twice that, 214 and 185, with no node more than 0.33 mV (tt) and 0.18 mV (ss) from the gmin-stepping solution.
+2. **The replica sweep's warm start failed at every ff point.** Each of the 512 points of both sweeps fell back on gmin stepping after a failed warm start and a plain Newton start that ran to 100 iterations, 166 iterations a point. The warm start fails even from the point's own solution (a sweep of code 0 from 0 to 0.5 V in steps of 0.1 fell back at all 6 points), with the same iteration count under gmin 1e-11 and 1e-10, rshunt 1e12, gshunt 1e-12, vntol 1e-5, reltol 2e-3 and itl2 500, so no tolerance is to blame. `noopiter` goes straight to gmin stepping, 66 iterations a point, and gives the same sweep table to the last printed digit (36.3 against 13.1 CPU s a sweep at ff). It also skips the warm start, which holds at 509 of the 512 points of the pull-up sweep at tt and at all of the pull-down sweep, and there it made the sweep 3.4 times slower (4.1 against 14.1 s). A sweep of the first four codes tells the corners apart: all four points fell back at ff, none at tt or ss.
+3. **The static deck's plain Newton start failed at ff.** All 24 of its operating points (one a call of `ac`) ran the plain start to 100 iterations and then dynamic gmin stepping, 270 iterations each against 31 at tt. On the first state (two `ac`), source stepping took 271 iterations and 8.8 s of analysis against 544 and 12.2 s, with the 1 kHz impedances within 5e-7 of each other and the pad levels within 3 uV. At tt the plain start converges (42 iterations, 4.2 s) and source stepping cost twice as much (301, 8.2 s).
+
+### Changes
+
+| Change | Where | Why it leaves the result alone |
+|---|---|---|
+| A sweep of the first four codes (`sweep_probe`) before the replica sweeps; where all four fall back on gmin stepping the corner counts as cold | `trimcodes.warm_start_holds`, called by `blocks` and `lane_long` | It only picks the solver path. |
+| At a cold corner the two replica sweeps take `noopiter` | `trimcodes.sweep_deck(cold=True)` | The same table to the last digit at ff, so the same decisions and codes. |
+| At a cold corner the pulse, swing and eye decks take source stepping (`gminsteps=0`) | `pulses.control_head(cold=True)` | It replaces a state that was no operating point by the operating point. At tt and ss the decks are unchanged. |
+| At a cold corner the static deck skips the plain start and takes source stepping | `blocks.static_deck(cold=True)` | The same operating points within 3 uV. |
+| A driver deck whose log shows true gmin stepping, failed source stepping or a transient operating point fails the bench | `pulses.check_operating_points` | A state like the one above can no longer pass unseen. |
+
+Pulse decks run without the probe (`python3 -m voltlaunch.pulses`, `voltlaunch.presets`) take source stepping at every corner, since it reached the operating point at tt, ss and ff. `lane_long` probes like `blocks` and gives its pulse deck the same path; it was not run with the change.
+
+### Before and after
+
+The after runs are the same commands with `--out build/cpu_ff_after` on commit 5b5af50 and `--out build/cpu_tt_after` on commit 953e381, which differ only in `lane_long`. Operating-point iterations and their analysis time, from the ngspice logs:
+
+| Deck, ff | Operating-point iterations before | after | Operating points before (s) | after (s) |
+|---|---|---|---|---|
+| codes, two replica sweeps (and the probe after) | 170796 | 68052 | 57 | 29 |
+| pulses, 4 runs | 4688 | 920 | 152 | 34 |
+| static, 24 ac | 6472 | 3173 | 196 | 152 |
+| swing | 1172 | 235 | 65 | 14 |
+| eye | 1171 | 213 | 61 | 14 |
+
+At tt the decks, their iteration counts and time points are the same as before, apart from the probe (72 iterations).
+
+The CPU seconds that the bench printed:
+
+| CPU (s) | ff before | ff after | tt before | tt after |
+|---|---|---|---|---|
+| codes | 58 | 31 | 10 | 12 |
+| pulses, short channel | 296 | 203 | 179 | 174 |
+| static | 198 | 166 | 121 | 137 |
+| swing | 139 | 97 | 76 | 104 |
+| eye | 691 | 720 | 613 | 718 |
+| whole bench, cpu_seconds | 1383 (23.0 min) | 1216 (20.3 min) | 1000 (16.7 min) | 1144 (19.1 min) |
+
+The machine was shared with other simulations, and the after runs met a heavier load than the before runs. The tt after run did the same work as its before run, iteration for iteration, and took 14 % more CPU; its eye transient took 713 s against 593 for the same 28778 iterations. The ff eye transient took 686 s against 642 for 35113 iterations against 35157, 7 % more an iteration. Scaled to the before run's rate, the ff after run comes to about 1140 CPU s (19 min). Its operating points took 260 s less analysis time than before and its sweeps 28 s less. The margin to 20 CPU-min at ff is therefore smaller than the load can move it, and the CI run will tell. A second ff run after the change (`--out build/cpu_ff_after2`) is listed below the figures.
+
+Every printed figure at tt is the same as before to the printed digits, since the tt decks did not change. At ff every figure moved by far less than its margin:
+
+| Figure at ff | Before | After | Limit | Margin after |
+|---|---|---|---|---|
+| trim_pu, trim_pd | 92, 104 | same | | |
+| stored presets, own_short preset | 0/17/7/0 short, 0/16/8/0 long, 0/10/0/7 FFE off; own short 0/17/7/0 | same | | |
+| main_peak_short_mv | 731.955 | 731.737 |  |  |
+| rout_ohm | 48.9602 | same | 45 to 55 | 3.96 |
+| rout_min_ohm | 48.9602 | same |  |  |
+| rout_max_ohm | 49.9649 | same |  |  |
+| rout_ffe_off_p_ohm | 49.6243 | same |  |  |
+| rout_ffe_off_n_ohm | 49.9604 | same |  |  |
+| sdd22_max_db | -12.1451 | -12.1463 | at most -11, and -12 in the project's own row | 0.1463 |
+| pad_cap_pf | 1.38199 | 1.38159 | at most 1.1, in signoff/pending | missed before and after |
+| pad_high_ffe_off_v | 1.1502 | same |  |  |
+| pad_low_ffe_off_v | 0.751736 | 0.751739 |  |  |
+| swing_mvppd | 796.929 | 796.981 | 650 to 900 | 103 |
+| pd_eh_short_mv | 701.758 | 700.428 |  |  |
+| pd_ew_short_ui | 0.931604 | 0.931342 |  |  |
+| own_short_pd_eh_mv | 701.758 | 700.428 |  |  |
+| own_short_pd_ew_ui | 0.931604 | 0.931342 |  |  |
+| eye_height_short_mv | 700.356 | 694.74 | at least 250 | 444.7 |
+| eye_width_short_ui | 0.928237 | 0.927269 |  |  |
+| bits_short | 254 | same | at least 254 | 0 |
+| bits_compared_short | 270 | same |  |  |
+| bit_errors_short | 0 | same |  |  |
+| far_sample_short_ns | 1.59375 | same |  |  |
+| vec_short_db | 3.03451 | 3.11331 | at most 4 | 0.8867 |
+| model_eh_short_mv | 712.25 | 711.074 |  |  |
+| model_ew_short_ui | 0.935463 | 0.935265 |  |  |
+| model_eh_error_pct | 1.69821 | 2.35106 | at most 20 | 17.65 |
+| model_ew_error_pct | 0.778476 | 0.86233 | at most 20 | 19.14 |
+
+The trim codes come out the same at both corners, since the sweep tables are the same. The static figures at ff moved by a few parts in 10^4 or less (source stepping against gmin stepping). The tap pulses moved by at most 1.9 mV. The eye moved more, because the before run's transients started from the false operating point above: its far-end differential waveform carried an offset that decayed from 17 mV at 6 ns (about where the first folded bit arrives) through 10 mV at 10 ns and 3 mV at 20 ns to nothing by 40 ns (averaged over a UI). After 40 ns the two waveforms differ by at most 12 mV at the edges (0.7 mV RMS). The after figures are the ones from an operating point. The eye height fell by 5.6 mV against a margin of 445, vec_short rose by 0.08 dB against a margin of 0.89, and the model's short-eye height error rose from 1.7 to 2.4 % against 20.
+
+### Tried and not kept
+
+| Setting | Result | Why not kept |
+|---|---|---|
+| `set dyngmin` on the latched decks (dynamic gmin stepping, then source stepping) | 1407 iterations, 83 s at ff on the pulse operating point | dynamic gmin stepping runs 1100 iterations before it fails |
+| `gshunt=1e-15` on the latched decks | the same path as before at ff | |
+| Source stepping on the latched decks at every corner | tt and ss twice the iterations of gmin stepping (6 s more a deck) | kept for cold corners only, so tt and ss stay as they were |
+| No `reset` between the four pulse runs, with source stepping | the pre, main and post runs differed from the reset runs by up to 1.07 V, and took longer | the reset stays |
+| `itl1=400` on the static deck at ff | 1144 iterations against 544 on the first state | the plain start does not converge later either |
+| Source stepping on the static deck at tt | 301 iterations against 42 on the first state | kept for cold corners only |
+| Sparse in place of KLU on the static deck at tt | 9.1 s of analysis against 4.2 on the first state | slower |
+| `rshunt=1e15` or `abstol=1e-11` on the ff sweep | 34 and 33 s against 36 | the warm start still fails at every point |
+
+The static deck spends about 1.6 s of analysis on each `ac` call outside load, factor and solve at tt, with or without `keepopinfo` and the `alter` lines before it. An `sp` analysis of the same first state took 0.56 s in all. We did not find where that time goes, and an `sp` analysis with two ports in place of the 24 `ac` calls was not tried on the bench.
 
 ## Fourth round: the lane at ff
 
@@ -410,10 +523,11 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 
 ## Not done yet
 
-- The replica sweep at ff still falls back on gmin stepping at all 512 points (about 100 CPU s of the ff benches).
+- The replica sweep at ff still falls back on gmin stepping at all 512 points, now at 66 iterations a point, and why its warm start fails there was not found.
 - The crossed corners were not run again with the clock-buffer change of the fourth round.
 - With the fix the whole ff lane still takes about 8000 more iterations than tt, with twice the rejected steps; their source was not looked for.
 - The clock-buffer change was measured on the driver bench's first 40 ns of its ff eye deck only (fourth round) before it went in.
 - `lane_long` is at 22 to 29 CPU-min a corner in CI, against the 25 CPU-min a corner that the next step asks for, with ff over it.
 - The `cal` bench and its fault were not profiled.
-- `blocks` without the long pulses took 16, 15 and 25 CPU-min at tt, ss and ff in CI, so ff is still over the 20 that the plan asks for at every corner.
+- `blocks` took 16, 15 and 25 CPU-min at tt, ss and ff in CI before the fifth round. After it, the ff bench took 20.3 CPU-min on a loaded machine (about 19 at the before run's rate), so whether CI keeps it under 20 is open. ss was not run with the change, and neither were `lane_long`, `cal` and the crossed corners, whose pulse decks now take the new operating-point path at ff.
+- The static deck's fixed cost of about 1.6 s an `ac` call, and an `sp` analysis in place of its 24 `ac` calls, were not looked into further.
