@@ -28,7 +28,7 @@ The before runs are `signoff sim signoff/lane.toml blocks --corner ff --out buil
 The transients themselves cost little more at ff than at tt (the eye 642 s of transient analysis against 593, 35157 iterations on 7176 points against 28778 on 6595). The excess of ff was in the operating points, 531 s of analysis against 136 at tt, and it came from three places.
 
 1. **The latched decks found no operating point at ff.** The pulse, swing and eye decks hold the tap latches by `.ic` and go straight to gmin stepping (`noopiter`, first round). At ff dynamic gmin stepping failed after about 1100 iterations, and ngspice then fell back on its true gmin stepping, which steps the gmin of every device and reported "completed". The state it left is no operating point: both pads and both far-end nodes at 0.982 V, the tap lines at 0.89 V, the bench's E input at 66 mV with 1.3 mA in its 0 V source, and 0.89 A drawn from vpwr. Every ff transient of the driver bench started from that state, at the cost of 30 to 65 s an operating point. Source stepping (`gminsteps=0`) reaches the operating point, with the pads at 0.467 and 1.432 V and 9 mA from the supply, in 264 iterations and 15 s against 1221 and 71 s (first run of the ff pulse deck cut to 20 ps). At tt and ss dynamic gmin stepping converges in 105 and 106 iterations, and source stepping takes twice that, 214 and 185, with no node more than 0.33 mV (tt) and 0.18 mV (ss) from the gmin-stepping solution.
-2. **The replica sweep's warm start failed at every ff point.** Each of the 512 points of both sweeps fell back on gmin stepping after a failed warm start and a plain Newton start that ran to 100 iterations, 166 iterations a point. The warm start fails even from the point's own solution (a sweep of code 0 from 0 to 0.5 V in steps of 0.1 fell back at all 6 points), with the same iteration count under gmin 1e-11 and 1e-10, rshunt 1e12, gshunt 1e-12, vntol 1e-5, reltol 2e-3 and itl2 500, so no tolerance is to blame. `noopiter` goes straight to gmin stepping, 66 iterations a point, and gives the same sweep table to the last printed digit (36.3 against 13.1 CPU s a sweep at ff). It also skips the warm start, which holds at 509 of the 512 points of the pull-up sweep at tt and at all of the pull-down sweep, and there it made the sweep 3.4 times slower (4.1 against 14.1 s). A sweep of the first four codes tells the corners apart: all four points fell back at ff, none at tt or ss.
+2. **The replica sweep's warm start failed at every ff point.** Each of the 512 points of both sweeps fell back on gmin stepping after a failed warm start and a plain Newton start that ran to 100 iterations, 166 iterations a point. The warm start fails even from the point's own solution (a sweep of code 0 from 0 to 0.5 V in steps of 0.1 fell back at all 6 points), with the same iteration count under gmin 1e-11 and 1e-10, rshunt 1e12, gshunt 1e-12, vntol 1e-5, reltol 2e-3 and itl2 500, so no tolerance is to blame (an earlier fallback of this kind was traced to a wide L 0.15 um nfet with a few mV across it, doc/failures.md, and that pull-down has been at L 0.2 um since). `noopiter` goes straight to gmin stepping, 66 iterations a point, and gives the same sweep table to the last printed digit (36.3 against 13.1 CPU s a sweep at ff). It also skips the warm start, which holds at 509 of the 512 points of the pull-up sweep at tt and at all of the pull-down sweep, and there it made the sweep 3.4 times slower (4.1 against 14.1 s). A sweep of the first four codes tells the corners apart: all four points fell back at ff, none at tt or ss.
 3. **The static deck's plain Newton start failed at ff.** All 24 of its operating points (one a call of `ac`) ran the plain start to 100 iterations and then dynamic gmin stepping, 270 iterations each against 31 at tt. On the first state (two `ac`), source stepping took 271 iterations and 8.8 s of analysis against 544 and 12.2 s, with the 1 kHz impedances within 5e-7 of each other and the pad levels within 3 uV. At tt the plain start converges (42 iterations, 4.2 s) and source stepping cost twice as much (301, 8.2 s).
 
 ### Changes
