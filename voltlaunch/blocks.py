@@ -282,7 +282,8 @@ def state_name(setting, state):
 def static_deck(corner_name, header, netlists, vdd, codes, levels, cold=False):
     """drv_out with its tap lines held, pads with their capacitance and the 100 ohm load, AC probes.
 
-    cold skips the plain Newton start of each operating point (pulses.control_head)."""
+    cold takes each operating point by source stepping without the plain Newton start
+    (pulses.control_head)."""
     driver, names = pulses.driver_lines()
     lines = pulses.head_lines(f"* voltlaunch driver static bench, {corner_name}", header, netlists)
     lines += ["", f"vpwr vpwr 0 {vdd:g}", "", "* tap lines held through their source resistance"]

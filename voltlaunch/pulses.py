@@ -358,7 +358,7 @@ def simulate(workdir, corner_name, codes, channel, header=None, netlists=None, v
     """Tap pulses of one channel at one corner at the given trim codes; returns the pulse file.
 
     The deck waits in the memory ledger at the given priority. Its operating points take source
-    stepping unless cold is False (control_head), which works at every corner."""
+    stepping, which reached them at tt, ss and ff, unless cold is False (control_head)."""
     if channel not in SPAN_UI:
         raise PulseError(f"unknown channel {channel!r}")
     workdir = Path(workdir).resolve() / f"pulses_{channel}"
