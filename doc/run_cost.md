@@ -1,6 +1,6 @@
 # Run cost of the corner benches
 
-Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in four rounds, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
+Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in five rounds, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
 
 - First round (operating points, further below): `blocks` at ff from 2967 to 2627 CPU s, `lane_long` unchanged.
 - Second round (transient tolerances, and the independent decks of a bench side by side): at tt, `lane_long` from 2586 to 1515 CPU s (43 to 25 CPU-min) and 20 min of wall time, `blocks` from 2131 to 1345 CPU s and from 36 to 11.5 min of wall time.
@@ -529,5 +529,5 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 - The clock-buffer change was measured on the driver bench's first 40 ns of its ff eye deck only (fourth round) before it went in.
 - `lane_long` is at 22 to 29 CPU-min a corner in CI, against the 25 CPU-min a corner that the next step asks for, with ff over it.
 - The `cal` bench and its fault were not profiled.
-- `blocks` took 16, 15 and 25 CPU-min at tt, ss and ff in CI before the fifth round. After it, the ff bench took 20.3 and 25.8 CPU-min in two runs on a loaded machine, 18.9 and 19.5 scaled to the before run's load, so whether CI keeps it under 20 is open. ss was not run with the change, and neither were `lane_long`, `cal` and the crossed corners, whose pulse decks now take the new operating-point path at ff.
+- `blocks` took 16, 15 and 25 CPU-min at tt, ss and ff in CI before the fifth round. After it, the ff bench took 20.3 and 25.8 CPU-min in two runs on a loaded machine, 18.9 and 19.5 scaled to the before run's load, so whether CI keeps it under 20 is open. ss was not run with the change, and neither was `lane_long`, whose pulse deck now takes the same operating-point path as the driver bench's.
 - The static deck's fixed cost of about 1.6 s an `ac` call, and an `sp` analysis in place of its 24 `ac` calls, were not looked into further.
