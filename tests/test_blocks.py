@@ -360,6 +360,12 @@ def test_static_levels_come_from_the_first_ac_operating_point_of_each_state(tmp_
     text = blocks.static_deck("ff", tmp_path / "h", [tmp_path / "c"], 1.89, {"pu": 83, "pd": 89},
                               {"ffe_off": off, "long": off})
     assert ".option keepopinfo" in text[:text.index(".control")] and "noopiter" not in text
+    cold = blocks.static_deck("ff", tmp_path / "h", [tmp_path / "c"], 1.89, {"pu": 83, "pd": 89},
+                              {"ffe_off": off, "long": off}, cold=True)
+    head = cold[:cold.index(".control")].splitlines()
+    assert ".option noopiter" in head and ".option gminsteps=0" in head
+    assert [line for line in cold.splitlines() if "gminsteps" not in line and "noopiter" not in line] \
+        == text.splitlines()
     control = text[text.index(".control"):].splitlines()
     assert "op" not in control
     analyses = [index for index, line in enumerate(control) if line.startswith("ac ")]
@@ -386,3 +392,13 @@ def test_transient_decks_hold_qi_and_skip_the_plain_newton_start(tmp_path, monke
     assert ".option noopiter" in head.splitlines() and ".option klu" in head.splitlines()
     assert "v(xtaps.xre_t.qi)=1.89" in head and ".fb)" not in head and ".x)" not in head
     assert vectors == ["v(padp)", "v(padn)"]
+
+
+def test_driver_decks_refuse_an_operating_point_past_source_stepping(tmp_path, monkeypatch):
+    monkeypatch.setattr(blocks.runs, "ngspice",
+                        lambda deck, workdir, gb, priority: ("Note: Transient op started\n", 0))
+    with pytest.raises(blocks.pulses.PulseError):
+        blocks.run_deck("* deck\n", "blocks_swing", tmp_path / "swing")
+    monkeypatch.setattr(blocks.runs, "ngspice",
+                        lambda deck, workdir, gb, priority: ("Note: Source stepping completed\n", 0))
+    assert blocks.run_deck("* deck\n", "blocks_swing", tmp_path / "swing").startswith("Note: Source")

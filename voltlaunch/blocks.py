@@ -279,8 +279,11 @@ def state_name(setting, state):
     return setting + "_" + "".join(str(level) for level in state)
 
 
-def static_deck(corner_name, header, netlists, vdd, codes, levels):
-    """drv_out with its tap lines held, pads with their capacitance and the 100 ohm load, AC probes."""
+def static_deck(corner_name, header, netlists, vdd, codes, levels, cold=False):
+    """drv_out with its tap lines held, pads with their capacitance and the 100 ohm load, AC probes.
+
+    cold takes each operating point by source stepping without the plain Newton start
+    (pulses.control_head)."""
     driver, names = pulses.driver_lines()
     lines = pulses.head_lines(f"* voltlaunch driver static bench, {corner_name}", header, netlists)
     lines += ["", f"vpwr vpwr 0 {vdd:g}", "", "* tap lines held through their source resistance"]
@@ -293,7 +296,7 @@ def static_deck(corner_name, header, netlists, vdd, codes, levels):
     # Every ac solves its own operating point, and keepopinfo keeps it as plot opN beside acN.
     # The pad levels are read from the first one of each state, which spares a separate op of
     # about 10 s a state at ff.
-    lines += [".save v(padp) v(padn)", ".option keepopinfo"] + pulses.control_head()
+    lines += [".save v(padp) v(padn)", ".option keepopinfo"] + pulses.control_head(cold=cold)
     setting = None
     analyses = 0
     for which, state in static_states():
@@ -335,7 +338,7 @@ def parse_levels(text):
 
 
 def transient_deck(name, title, corner_name, header, netlists, vdd, codes, levels, serial, stop_ns, load,
-                   extra=()):
+                   extra=(), cold=True):
     """Final 2:1 stage and driver fed with a serial sequence through E and O."""
     even, odd = pulses.split_streams(serial)
     driver, names = pulses.driver_lines()
@@ -347,7 +350,7 @@ def transient_deck(name, title, corner_name, header, netlists, vdd, codes, level
     lines += pulses.select_sources(levels, vdd) + pulses.trim_lines(codes, names)
     lines += [""] + load + [""]
     vectors = ["v(padp)", "v(padn)"] + (["v(outp)", "v(outn)"] if extra else [])
-    lines += [".save " + " ".join(vectors)] + pulses.control_head(latched=True, transient=True)
+    lines += [".save " + " ".join(vectors)] + pulses.control_head(latched=True, transient=True, cold=cold)
     lines += [pulses.TRAN_STEP.format(stop=stop_ns, ceiling=pulses.MAX_STEP_PS), "rusage all",
               f"wrdata {name}.txt " + " ".join(vectors), ".endc", ".end"]
     return "\n".join(lines) + "\n", vectors
@@ -368,6 +371,7 @@ def run_deck(text, name, workdir):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     log, _ = runs.ngspice(deck, workdir, memory.DRIVER_GB, memory.DRIVER_PRIORITY)
+    pulses.check_operating_points(log, deck.with_suffix(".log"))
     return log
 
 
@@ -469,10 +473,13 @@ def blocks(env):
     spent = parts.snapshot()
     out = {}
 
-    # codes, as the calibration logic finds them on the replica sweep
+    # codes, as the calibration logic finds them on the replica sweep. Where the sweep's warm
+    # start fails (ff), gmin stepping fails on the driver decks as well.
     with parts.part("codes"):
-        codes = trimcodes.calibrated_codes(workdir / "cal", corner_name, env["header"], [env["netlist"]],
-                                           env["vdd"])
+        cal_inputs = runs.corner_inputs(workdir / "cal", corner_name, trimcodes.CELLS, env["header"],
+                                        env["netlist"], env["vdd"])
+        warm = trimcodes.warm_start_holds(workdir / "cal", *cal_inputs)
+        codes = trimcodes.calibrated_codes(workdir / "cal", corner_name, *cal_inputs, warm=warm)
     out["trim_pu"], out["trim_pd"] = codes["pu"], codes["pd"]
 
     # stored presets, selects from the register block and segment map
@@ -493,12 +500,12 @@ def blocks(env):
     sent = eye_pattern()
 
     def pulses_short():
-        return pulses.simulate(workdir, corner_name, codes, "short", header, netlists, vdd)
+        return pulses.simulate(workdir, corner_name, codes, "short", header, netlists, vdd, cold=not warm)
 
     def static():
         # rout and sdd22 with the tap lines held
         static_dir = workdir / "static"
-        text = static_deck(corner_name, header, netlists, vdd, codes, levels)
+        text = static_deck(corner_name, header, netlists, vdd, codes, levels, cold=not warm)
         return static_figures(run_deck(text, "blocks_static", static_dir), static_dir)
 
     def swing():
@@ -509,7 +516,7 @@ def blocks(env):
         pads = [f"cpadp padp 0 {PAD_FARAD:g}", f"cpadn padn 0 {PAD_FARAD:g}", f"rload padp padn {LOAD_OHM}"]
         text, vectors = transient_deck("swing", "launched swing, eight ones and eight zeros", corner_name,
                                        header, netlists, vdd, codes, levels["ffe_off"], swing_pattern(), stop,
-                                       pads)
+                                       pads, cold=not warm)
         run_deck(text, "blocks_swing", swing_dir)
         return swing_figures(swing_dir, vectors)
 
@@ -520,7 +527,7 @@ def blocks(env):
         stop = pulses.launch_ns(0) + (len(sent) + MAX_FLIGHT_UI + 1) * UI_NS
         load = ["xchan padp padn outp outn chan_short", f"rload outp outn {LOAD_OHM}"]
         text, vectors = transient_deck("eye", "short-channel eye, PRBS7", corner_name, header, netlists, vdd,
-                                       codes, levels["short"], sent, stop, load, [channel_path])
+                                       codes, levels["short"], sent, stop, load, [channel_path], not warm)
         run_deck(text, "blocks_eye", eye_dir)
         return eye_dir, vectors
 
