@@ -34,19 +34,19 @@ Two steps of the rework were taken back. Bits 2 and 3 were res_xhigh_po for a wh
 
 The pull-down also had its enables at the finger end for a while, with the data nfet at VSS grown from 0.55 to 0.93 um to keep the pair's resistance (32% more gate on NG). A disabled finger then showed the pad only the enable's drain, and that cell read 37.1 to 41.8 fF at tt, ss and ff. It failed in the whole lane, though. `signoff sim signoff/lane.toml lane_long` (schematic, with the clock-buffer change in) read 20.3 mV of common-mode noise at tt and 21.6 mV at ss against the 17.5 mV limit, with a P/N skew of -6.2 ps and -7.2 ps. The drv_out transient at tt (`make drv-tran`, schematic) showed the cause, a pad rise of 96.9 ps against a fall of 37.3 ps. The pull-down is therefore back in its former order and sizes, with the data nfet at the finger end and the enable at VSS, and its coarse pairs are drawn with a contacted diffusion on every terminal as before. NG's extra gate and the new order went in and out together, so which of the two slowed the rise was not separated.
 
-Segment pad capacitance at 1.25 GHz at the worse FFE-off level (17 up at every corner), in fF, as the total with poly and devices in brackets (schematic). The cell before the rework was run with `make seg-cap SEG_CAP_CORNERS="tt ss ff ss_cold ff_hot_low ss_rc_low ff_rc_high"`, the cell with finger-end enables with `make seg-cap` and `python3 -m voltlaunch.segcap --corners ss_cold ff_hot_low ss_rc_low ff_rc_high`, and the final cell with `make seg-cap` at codes 205/215 (tt), 352/370 (ss) and 91/104 (ff). The crossings were not run on the final cell.
+Segment pad capacitance at 1.25 GHz at the worse FFE-off level (17 up at every corner), in fF, as the total with poly and devices in brackets (schematic). The cell before the rework was run with `make seg-cap SEG_CAP_CORNERS="tt ss ff ss_cold ff_hot_low ss_rc_low ff_rc_high"`, the cell with finger-end enables with `make seg-cap` and `python3 -m voltlaunch.segcap --corners ss_cold ff_hot_low ss_rc_low ff_rc_high`, and the final cell with `make seg-cap` at codes 205/215 (tt), 352/370 (ss) and 91/104 (ff) and with `python3 -m voltlaunch.segcap --corners ss_cold ff_hot_low ss_rc_low ff_rc_high`.
 
 | corner | before the rework | finger-end enables | final | budget |
 |---|---|---|---|---|
 | tt | 50.0 (17.1 + 32.9) | 39.7 (15.7 + 24.1) | 44.0 (15.7 + 28.3) | 33 |
 | ss | 43.4 (19.2 + 24.2) | 37.1 (18.0 + 19.1) | 39.0 (17.7 + 21.3) | 33 |
 | ff | 55.4 (14.2 + 41.1) | 41.8 (13.1 + 28.8) | 47.1 (13.0 + 34.1) | 33 |
-| ss_cold | 46.2 (19.9 + 26.3) | 38.5 (18.6 + 19.9) | not run | 33 |
-| ff_hot_low | 49.9 (13.9 + 36.0) | 39.9 (12.8 + 27.1) | not run | 33 |
-| ss_rc_low | 51.0 (14.6 + 36.4) | 40.9 (13.5 + 27.4) | not run | 33 |
-| ff_rc_high | 47.3 (19.1 + 28.2) | 38.8 (17.7 + 21.1) | not run | 33 |
+| ss_cold | 46.2 (19.9 + 26.3) | 38.5 (18.6 + 19.9) | 41.6 (18.5 + 23.0) | 33 |
+| ff_hot_low | 49.9 (13.9 + 36.0) | 39.9 (12.8 + 27.1) | 43.6 (12.8 + 30.8) | 33 |
+| ss_rc_low | 51.0 (14.6 + 36.4) | 40.9 (13.5 + 27.4) | 45.3 (13.4 + 31.8) | 33 |
+| ff_rc_high | 47.3 (19.1 + 28.2) | 38.8 (17.7 + 21.1) | 41.6 (17.5 + 24.2) | 33 |
 
-The final cell misses 33 fF at every corner that was run, by 6 fF at ss and by 14 fF at ff, and takes 4 to 8 fF off the segment against the cell before the rework. Against the finger-end enables it gives back 2 to 5 fF of devices, because the disabled data nfets of the pull-down show on the pad again while it drives (35.8 to 43.3 fF pulling down at tt, ss and ff, against 26.1 to 33.0 fF). A pull-up that pulls up is still the largest part (40.2 to 48.8 fF), for the same reason: the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as well, with res_xhigh_po bits 2 and 3, brought every corner to 24 to 33 fF in the same AC run at the former cell's codes (exploration script outside the repository), but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. One data switch shared by all fingers of a side, with only an enable at each coarse finger's end, keeps today's gate on PG and NG, but while a side is off its enabled enables then hang on the pad through the fingers. That cell read 39.2, 44.3 and 34.9 fF at tt, ss and ff (`python3 -m voltlaunch.segcap --cell <candidate>`, schematic, attempt 7 in `doc/failures.md`). With the 277 fF of pad, ESD and estimated wiring, 47.1 fF a segment makes a pad node of about 1.41 pF at ff, against 1.6 pF before the rework.
+The final cell misses 33 fF at every corner and crossing, by 6 fF at ss and by 14 fF at ff, and takes 4 to 8 fF off the segment against the cell before the rework. Against the finger-end enables it gives back 2 to 5 fF of devices, because the disabled data nfets of the pull-down show on the pad again while it drives (35.8 to 43.3 fF pulling down at tt, ss and ff, against 26.1 to 33.0 fF). A pull-up that pulls up is still the largest part (40.2 to 48.8 fF), for the same reason: the channels of its disabled fingers' data switches show while it drives, most at the low codes of ff. Moving the pull-up's enables to the finger end as well, with res_xhigh_po bits 2 and 3, brought every corner to 24 to 33 fF in the same AC run at the former cell's codes (exploration script outside the repository), but then the data pfets at VDD must carry the pair's resistance, which puts about 94 um of pfet gate on PG against 28.8 um today. That needs a larger predriver and was not done. One data switch shared by all fingers of a side, with only an enable at each coarse finger's end, keeps today's gate on PG and NG, but while a side is off its enabled enables then hang on the pad through the fingers. That cell read 39.2, 44.3 and 34.9 fF at tt, ss and ff (`python3 -m voltlaunch.segcap --cell <candidate>`, schematic, attempt 7 in `doc/failures.md`). With the 277 fF of pad, ESD and estimated wiring, 47.1 fF a segment makes a pad node of about 1.41 pF at ff, against 1.6 pF before the rework.
 
 The driver bench at ff, the worst return-loss corner (`signoff sim signoff/lane.toml blocks --corner ff`, schematic, 1761 CPU-s), reads a worst SDD22 of -12.13 dB on the final cell and 1.385 pF on the pad node with pad and ESD (pad_cap_pf), against -13.46 dB with the finger-end enables and -11.20 dB before the rework. It also reads rout 48.96 ohm (dV/dI, worst level) and 797.4 mVppd of FFE-off swing. That run still had the divider taps of the finger-end-enable cell (0.50458 and 0.50229 of VDD) and settled on codes 92 and 105. The same bench at ss read -13.19 dB and 1.170 pF on the finger-end-enable cell. tt and ss were not run on the final cell.
 
