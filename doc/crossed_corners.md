@@ -33,25 +33,25 @@ The bench is `benches/muxtree_tran.sp`, checked by `python3 -m voltlaunch.muxche
 | E and O bit errors | exactly 0 (bench) | 0 | 0 | 0 | 0 | 0 |
 | bits compared |  | 300 | 300 | 300 | 300 | 300 |
 | E/O pair offset against the words sent |  | 10 | 10 | 10 | 10 | 10 |
-| 16:8 setup room (ps) |  | 3293.3 | 3287.6 | 3305.5 | 3328.3 | 3270.2 |
-| 16:8 hold room (ps) |  | 3082.2 | 3067.2 | 3078.2 | 3045.5 | 3113.1 |
-| 8:4 setup room (ps) |  | 1589.4 | 1540.2 | 1591.3 | 1553.0 | 1613.5 |
-| 8:4 hold room (ps) |  | 1595.0 | 1624.4 | 1583.6 | 1616.8 | 1569.2 |
-| 4:2 setup room (ps) |  | 796.3 | 748.4 | 798.4 | 761.4 | 817.4 |
-| 4:2 hold room (ps) |  | 788.9 | 814.5 | 777.7 | 808.6 | 765.0 |
-| 16:8 clock to d8, slowest (ps) |  | 100.4 | 135.6 | 97.9 | 134.6 | 72.7 |
-| 8:4 clock to d4, slowest (ps) |  | 96.1 | 130.6 | 93.6 | 129.5 | 69.7 |
-| 4:2 clock to E, slowest (ps) |  | 107.9 | 140.2 | 107.1 | 142.9 | 80.1 |
-| E and O after the taps' clock, earliest (ps) |  | 187.8 | 212.7 | 176.3 | 205.8 | 165.1 |
-| E and O after the taps' clock, latest (ps) |  | 211.0 | 255.8 | 209.6 | 245.6 | 189.6 |
-| 156.25 MHz phase to buffered clock (ps) |  | 227.6 | 273.3 | 227.3 | 293.9 | 180.8 |
-| 1.25 GHz phase to buffered clock (ps) |  | 218.4 | 260.9 | 217.6 | 281.1 | 173.5 |
-| clkbuf 156 CK/CKB skew, CK falling (ps) |  | 0.18 | -6.89 | 5.79 | 1.88 | -2.15 |
-| clkbuf 312 CK/CKB skew, CK falling (ps) |  | -0.05 | -5.76 | 5.29 | 1.39 | -1.84 |
-| clkbuf 625 CK/CKB skew, CK falling (ps) |  | 0.04 | -4.94 | 5.70 | 1.64 | -1.30 |
-| clkbuf 1250 CK/CKB skew, CK rising (ps) |  | 0.70 | 0.00 | -0.60 | -2.37 | 6.65 |
-| clkbuf 1250 CK/CKB skew, CK falling (ps) |  | -0.14 | -6.10 | 5.28 | 1.47 | -1.90 |
-| tree and its clock buffers (pJ/bit) |  | 0.60 | 0.52 | 0.60 | 0.56 | 0.66 |
+| 16:8 setup room (ps) |  | 3300.3 | 3295.6 | 3312.6 | 3337.6 | 3275.7 |
+| 16:8 hold room (ps) |  | 3075.2 | 3059.2 | 3071.1 | 3036.3 | 3107.5 |
+| 8:4 setup room (ps) |  | 1588.9 | 1541.8 | 1590.1 | 1550.6 | 1610.6 |
+| 8:4 hold room (ps) |  | 1595.2 | 1623.9 | 1584.0 | 1617.6 | 1571.4 |
+| 4:2 setup room (ps) |  | 795.5 | 749.2 | 797.1 | 759.4 | 815.2 |
+| 4:2 hold room (ps) |  | 789.0 | 814.3 | 778.3 | 809.3 | 766.6 |
+| 16:8 clock to d8, slowest (ps) |  | 100.9 | 134.2 | 99.0 | 136.8 | 76.1 |
+| 8:4 clock to d4, slowest (ps) |  | 96.8 | 129.9 | 94.6 | 131.4 | 72.6 |
+| 4:2 clock to E, slowest (ps) |  | 108.6 | 140.1 | 108.3 | 144.5 | 82.5 |
+| E and O after the taps' clock, earliest (ps) |  | 188.1 | 213.2 | 176.5 | 206.6 | 166.6 |
+| E and O after the taps' clock, latest (ps) |  | 211.5 | 255.0 | 210.6 | 247.2 | 191.8 |
+| 156.25 MHz phase to buffered clock (ps) |  | 234.7 | 281.3 | 234.4 | 303.2 | 186.2 |
+| 1.25 GHz phase to buffered clock (ps) |  | 225.4 | 268.7 | 224.6 | 290.0 | 179.0 |
+| clkbuf 156 CK/CKB skew, CK falling (ps) |  | 0.32 | -9.21 | 7.00 | 3.50 | 2.08 |
+| clkbuf 312 CK/CKB skew, CK falling (ps) |  | 0.03 | -7.47 | 6.37 | 2.66 | 2.02 |
+| clkbuf 625 CK/CKB skew, CK falling (ps) |  | 0.13 | -6.60 | 6.35 | 2.63 | 2.37 |
+| clkbuf 1250 CK/CKB skew, CK rising (ps) |  | 0.53 | 1.96 | -1.85 | -3.84 | 2.46 |
+| clkbuf 1250 CK/CKB skew, CK falling (ps) |  | -0.04 | -7.93 | 6.44 | 2.82 | 1.93 |
+| tree and its clock buffers (pJ/bit) |  | 0.63 | 0.54 | 0.62 | 0.58 | 0.69 |
 | Verdict | | pass | pass | pass | pass | pass |
 
 ## FFE tap retimer with selectors and predrivers as load
@@ -70,18 +70,18 @@ The bench is `benches/ffe_taps_prbs.sp`, checked by `python3 -m voltlaunch.tapch
 | main errors, odd slots |  | 0 | 0 | 0 | 0 | 0 |
 | post errors, even slots |  | 0 | 0 | 0 | 0 | 0 |
 | post errors, odd slots |  | 0 | 0 | 0 | 0 | 0 |
-| E/O input after the clock (ps) |  | 199.9 | 198.2 | 190.1 | 166.5 | 224.8 |
-| tap lines after the clock, modulo one UI (ps) |  | 237.7 | 299.7 | 233.4 | 301.6 | 178.5 |
-| pre true/complement skew, largest (ps) |  | 2.97 | 5.32 | 4.98 | 1.51 | 1.2 |
-| main true/complement skew, largest (ps) |  | 2.28 | 3.93 | 4.95 | 1.19 | 1.2 |
-| post true/complement skew, largest (ps) |  | 1.12 | 3.81 | 5.28 | 2.05 | 0.86 |
-| main_t 20-80 % rise, slowest (ps) |  | 39.1 | 42.3 | 44.9 | 49.9 | 30.0 |
-| main_t 20-80 % fall, slowest (ps) |  | 52.3 | 49.9 | 67.2 | 68.1 | 39.0 |
-| main_c 20-80 % rise, slowest (ps) |  | 39.1 | 42.3 | 44.9 | 49.9 | 30.0 |
-| main_c 20-80 % fall, slowest (ps) |  | 52.3 | 49.9 | 67.2 | 68.1 | 39.0 |
-| taps and their line loads (pJ/bit) |  | 3.646 | 3.25 | 3.414 | 3.455 | 3.833 |
-| clock buffer and data buffers (pJ/bit) |  | 0.5821 | 0.4975 | 0.5717 | 0.5352 | 0.6375 |
-| ngspice CPU time (s) |  | 134.90 | 148.52 | 199.76 | 185.26 | 171.51 |
+| E/O input after the clock (ps) |  | 192.9 | 190.4 | 183.2 | 157.7 | 219.3 |
+| tap lines after the clock, modulo one UI (ps) |  | 238.0 | 298.9 | 234.1 | 302.7 | 180.5 |
+| pre true/complement skew, largest (ps) |  | 2.84 | 5.8 | 5.32 | 1.83 | 1.92 |
+| main true/complement skew, largest (ps) |  | 2.14 | 4.45 | 5.28 | 1.84 | 1.9 |
+| post true/complement skew, largest (ps) |  | 1.02 | 4.35 | 5.63 | 2.71 | 2.04 |
+| main_t 20-80 % rise, slowest (ps) |  | 39.1 | 42.4 | 44.9 | 50.0 | 30.0 |
+| main_t 20-80 % fall, slowest (ps) |  | 52.4 | 50.0 | 67.5 | 68.3 | 39.1 |
+| main_c 20-80 % rise, slowest (ps) |  | 39.1 | 42.4 | 44.9 | 50.0 | 30.0 |
+| main_c 20-80 % fall, slowest (ps) |  | 52.4 | 50.0 | 67.5 | 68.3 | 39.1 |
+| taps and their line loads (pJ/bit) |  | 3.661 | 3.262 | 3.427 | 3.468 | 3.849 |
+| clock buffer and data buffers (pJ/bit) |  | 0.6116 | 0.5235 | 0.5984 | 0.5615 | 0.6695 |
+| ngspice CPU time (s) |  | 154.96 | 149.22 | 150.29 | 144.02 | 144.46 |
 | Verdict | | pass | pass | pass | pass | pass |
 
 ## Output segment trim
@@ -91,33 +91,33 @@ Each corner's figures come from one run of `make seg-sweep`, which covers tt, ss
 | corner | side | R code 0 | R code 511 | code | V/I at balance | spare weak | spare strong | weak-half step | step at code | leg dV/dI of the side | dV/dI over V/I | transistor share at code | largest transistor share |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | pull-up | 1662 | 853 | 205 | 1178.4 | 40% | 60% | 0.43% | 0.11% | 49.06 to 50.58 | 0.999 to 1.030 | 18.8% | 19.4% |
-| tt | pull-down | 1812 | 845 | 214 | 1191.7 | 42% | 58% | 0.61% | 0.14% | 49.64 to 50.18 | 1.000 to 1.011 | 10.1% | 11.2% |
-| ss | pull-up | 2082 | 1040 | 379 | 1177.9 | 74% | 26% | 0.47% | 0.19% | 49.04 to 50.53 | 0.999 to 1.030 | 19.2% | 19.2% |
-| ss | pull-down | 2325 | 1059 | 392 | 1191.7 | 77% | 23% | 0.65% | 0.19% | 49.63 to 50.60 | 1.000 to 1.019 | 13.4% | 14.0% |
-| ff | pull-up | 1353 | 707 | 75 | 1178.4 | 15% | 85% | 0.39% | 0.31% | 49.06 to 50.80 | 0.999 to 1.035 | 18.9% | 19.4% |
-| ff | pull-down | 1449 | 687 | 89 | 1192.3 | 17% | 83% | 0.57% | 0.23% | 49.68 to 49.94 | 1.000 to 1.005 | 7.1% | 9.2% |
-| ss_cold | pull-up | 1877 | 963 | 304 | 1178.4 | 59% | 41% | 0.60% | 0.21% | 49.01 to 51.80 | 0.998 to 1.055 | 20.9% | 21.3% |
-| ss_cold | pull-down | 1992 | 913 | 270 | 1192.7 | 53% | 47% | 0.68% | 0.14% | 49.68 to 50.23 | 1.000 to 1.011 | 9.2% | 10.1% |
-| ff_hot_low | pull-up | 1546 | 786 | 150 | 1178.7 | 29% | 71% | 0.42% | 0.13% | 49.08 to 50.66 | 0.999 to 1.032 | 19.3% | 19.7% |
-| ff_hot_low | pull-down | 1714 | 802 | 180 | 1191.3 | 35% | 65% | 0.56% | 0.27% | 49.58 to 50.31 | 0.999 to 1.014 | 12.0% | 13.7% |
-| ss_rc_low | pull-up | 1665 | 835 | 197 | 1178.1 | 39% | 61% | 0.65% | 0.09% | 49.03 to 51.43 | 0.999 to 1.048 | 23.2% | 24.1% |
-| ss_rc_low | pull-down | 1806 | 839 | 211 | 1193.8 | 41% | 59% | 0.72% | 0.42% | 49.70 to 51.18 | 0.999 to 1.029 | 15.7% | 17.7% |
-| ff_rc_high | pull-up | 1705 | 892 | 234 | 1177.5 | 46% | 54% | 0.24% | 0.15% | 49.04 to 49.99 | 1.000 to 1.019 | 15.2% | 15.4% |
-| ff_rc_high | pull-down | 1886 | 889 | 248 | 1190.6 | 49% | 51% | 0.45% | 0.21% | 49.60 to 49.79 | 1.000 to 1.004 | 6.3% | 7.2% |
+| tt | pull-down | 1812 | 845 | 214 | 1191.6 | 42% | 58% | 0.61% | 0.14% | 49.64 to 50.18 | 1.000 to 1.011 | 10.1% | 11.2% |
+| ss | pull-up | 1978 | 1016 | 352 | 1177.5 | 69% | 31% | 0.42% | 0.16% | 49.03 to 50.52 | 0.999 to 1.030 | 19.2% | 19.5% |
+| ss | pull-down | 2184 | 1034 | 368 | 1190.2 | 72% | 28% | 0.57% | 0.14% | 49.57 to 50.51 | 1.000 to 1.018 | 13.4% | 14.0% |
+| ff | pull-up | 1398 | 719 | 91 | 1179.7 | 18% | 82% | 0.40% | 0.31% | 49.11 to 50.75 | 0.999 to 1.032 | 18.5% | 19.1% |
+| ff | pull-down | 1507 | 699 | 103 | 1192.3 | 20% | 80% | 0.59% | 0.24% | 49.67 to 50.00 | 1.000 to 1.006 | 7.7% | 9.2% |
+| ss_cold | pull-up | 1851 | 954 | 296 | 1177.8 | 58% | 42% | 0.60% | 0.16% | 48.99 to 51.79 | 0.998 to 1.055 | 21.0% | 21.4% |
+| ss_cold | pull-down | 1958 | 905 | 262 | 1191.6 | 51% | 49% | 0.70% | 0.13% | 49.64 to 50.20 | 1.000 to 1.011 | 9.3% | 10.1% |
+| ff_hot_low | pull-up | 1541 | 788 | 150 | 1177.5 | 29% | 71% | 0.38% | 0.14% | 49.03 to 50.62 | 0.999 to 1.032 | 19.4% | 19.7% |
+| ff_hot_low | pull-down | 1701 | 803 | 179 | 1190.4 | 35% | 65% | 0.49% | 0.22% | 49.54 to 50.32 | 0.999 to 1.015 | 12.5% | 13.6% |
+| ss_rc_low | pull-up | 1610 | 826 | 183 | 1177.6 | 36% | 64% | 0.59% | 0.17% | 49.00 to 51.52 | 0.999 to 1.050 | 23.7% | 24.2% |
+| ss_rc_low | pull-down | 1719 | 826 | 192 | 1191.3 | 38% | 62% | 0.61% | 0.28% | 49.60 to 51.01 | 0.999 to 1.028 | 15.4% | 17.5% |
+| ff_rc_high | pull-up | 1738 | 897 | 242 | 1177.4 | 47% | 53% | 0.26% | 0.14% | 49.04 to 49.97 | 1.000 to 1.019 | 15.1% | 15.3% |
+| ff_rc_high | pull-down | 1940 | 895 | 256 | 1189.6 | 50% | 50% | 0.58% | 0.34% | 49.56 to 49.76 | 1.000 to 1.004 | 6.5% | 7.2% |
 
 | corner | pull-up code | pull-down code | 17 up | 7 up | 24 up | 16 up | 8 up | 0 up | worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 205 | 214 | 49.78 | 50.06 | 49.06 | 49.84 | 50.07 | 49.64 | 49.06 |
-| ss | 379 | 392 | 49.87 | 50.14 | 49.04 | 49.95 | 50.17 | 49.63 | 49.04 |
-| ff | 75 | 89 | 49.76 | 50.07 | 49.06 | 49.83 | 50.08 | 49.68 | 49.06 |
-| ss_cold | 304 | 270 | 50.02 | 50.43 | 49.01 | 50.12 | 50.46 | 49.68 | 49.01 |
-| ff_hot_low | 150 | 180 | 49.85 | 50.09 | 49.08 | 49.92 | 50.11 | 49.58 | 49.08 |
-| ss_rc_low | 197 | 211 | 50.24 | 50.57 | 49.03 | 50.35 | 50.62 | 49.70 | 49.03 |
-| ff_rc_high | 234 | 248 | 49.51 | 49.77 | 49.04 | 49.56 | 49.77 | 49.60 | 49.04 |
+| tt | 205 | 214 | 49.78 | 50.06 | 49.06 | 49.85 | 50.07 | 49.64 | 49.06 |
+| ss | 352 | 368 | 49.84 | 50.09 | 49.03 | 49.91 | 50.11 | 49.57 | 49.03 |
+| ff | 91 | 103 | 49.79 | 50.07 | 49.11 | 49.86 | 50.08 | 49.67 | 49.11 |
+| ss_cold | 296 | 262 | 50.00 | 50.40 | 48.99 | 50.10 | 50.43 | 49.64 | 48.99 |
+| ff_hot_low | 150 | 179 | 49.82 | 50.06 | 49.03 | 49.89 | 50.09 | 49.54 | 49.03 |
+| ss_rc_low | 183 | 192 | 50.21 | 50.51 | 49.00 | 50.31 | 50.56 | 49.60 | 49.00 |
+| ff_rc_high | 242 | 256 | 49.49 | 49.74 | 49.04 | 49.54 | 49.74 | 49.56 | 49.04 |
 
 ```
-r_pu = 1.0186, largest deviation 3.56%
-r_pd = 1.0070, largest deviation 2.17%
+r_pu = 1.0186, largest deviation 3.61%
+r_pd = 1.0070, largest deviation 2.05%
 taps: 0.5046 and 0.5029 of VDD
 ```
 
@@ -131,18 +131,18 @@ The bench is `benches/drv_out_tran.sp`, run and measured by `voltlaunch.trimswee
 
 | Figure | Criterion | tt | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| launched swing (mVppd) | 650 to 900 (specification) | 759.2 | 723.1 | 721.7 | 724.5 | 795.3 |
-| PADP rise, 20-80% (ps) |  | 64.9 | 66.4 | 63.3 | 44.9 | 60.5 |
-| PADP fall, 20-80% (ps) |  | 55.3 | 23.2 | 49.8 | 60.5 | 50.0 |
-| PADN rise, 20-80% (ps) |  | 64.9 | 66.4 | 63.3 | 44.9 | 60.5 |
-| PADN fall, 20-80% (ps) |  | 55.3 | 23.2 | 49.8 | 60.6 | 50.0 |
-| P/N skew, P rising (ps) |  | -4.6 | 111.0 | 13.8 | -59.3 | 16.6 |
-| P/N skew, P falling (ps) |  | 4.6 | -111.0 | -13.8 | 59.3 | -16.6 |
+| launched swing (mVppd) | 650 to 900 (specification) | 759.2 | 723.5 | 722.1 | 725.0 | 795.5 |
+| PADP rise, 20-80% (ps) |  | 62.6 | 59.7 | 63.5 | 34.5 | 56.3 |
+| PADP fall, 20-80% (ps) |  | 47.0 | 21.2 | 42.3 | 53.8 | 43.0 |
+| PADN rise, 20-80% (ps) |  | 62.6 | 59.7 | 63.5 | 34.5 | 56.3 |
+| PADN fall, 20-80% (ps) |  | 47.0 | 21.2 | 42.3 | 53.8 | 43.0 |
+| P/N skew, P rising (ps) |  | -3.8 | 108.0 | 15.5 | -57.8 | 17.0 |
+| P/N skew, P falling (ps) |  | 3.8 | -108.0 | -15.5 | 57.8 | -17.0 |
 | MAIN_T rise to MAIN_C fall at the tap lines (ps) |  | 1.5 | 52.3 | -2.8 | -20.8 | 13.9 |
-| supply power (mW) |  | 33.36 | 29.40 | 30.23 | 30.20 | 36.74 |
-| pull-up code |  | 205 | 304 | 150 | 197 | 234 |
-| pull-down code |  | 214 | 270 | 180 | 211 | 248 |
-| ngspice CPU time (s) |  | 361 | 374 | 352 | 360 | 387 |
+| supply power (mW) |  | 33.31 | 29.35 | 30.20 | 30.16 | 36.68 |
+| pull-up code |  | 205 | 296 | 150 | 183 | 242 |
+| pull-down code |  | 214 | 262 | 179 | 192 | 256 |
+| ngspice CPU time (s) |  | 373 | 386 | 385 | 379 | 362 |
 | Verdict | | pass | pass | pass | pass | pass |
 
 - Least margin on swing_mvppd: ff_hot_low.
@@ -153,17 +153,17 @@ The bench is `spice/levels/cal_front.spice` with tx_cal in d_cosim, run and meas
 
 | Figure | Criterion | tt | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| leg dV/dI farthest from 50 ohm (ohm) | 45 to 55 (specification) | 50.7731 | 52.0741 | 50.7122 | 51.569 | 49.4553 |
-| pull-up leg dV/dI (ohm) |  | 50.7731 | 52.0741 | 50.7122 | 51.569 | 49.4553 |
-| pull-down leg dV/dI (ohm) |  | 50.3414 | 50.2842 | 50.4123 | 51.1498 | 49.7693 |
-| pull-up code |  | 207 | 307 | 153 | 200 | 236 |
-| pull-down code |  | 215 | 272 | 183 | 213 | 249 |
+| leg dV/dI farthest from 50 ohm (ohm) | 45 to 55 (specification) | 50.6133 | 52.0729 | 50.7136 | 51.66 | 49.4369 |
+| pull-up leg dV/dI (ohm) |  | 50.6133 | 52.0729 | 50.7136 | 51.66 | 49.4369 |
+| pull-down leg dV/dI (ohm) |  | 49.8277 | 50.3471 | 50.4117 | 51.1747 | 49.8347 |
+| pull-up code |  | 208 | 299 | 152 | 186 | 244 |
+| pull-down code |  | 217 | 263 | 180 | 195 | 256 |
 | cal_done against 1200 ohm | exactly 1 (bench) | 1 | 1 | 1 | 1 | 1 |
 | time to cal_done (ns) |  | 11040.5 | 11040.6 | 11040.5 | 11040.6 | 11040.5 |
 | cal_fail against 600 ohm | at least 1 (specification) | 1 | 1 | 1 | 1 | 1 |
 | pull-up code against 600 ohm |  | 511 | 511 | 511 | 511 | 511 |
 | d_cosim time reversals |  | 0 | 0 | 0 | 0 | 0 |
-| CPU time (s) |  | 383.038 | 375.734 | 347.515 | 371.096 | 435.569 |
+| CPU time (s) |  | 365.197 | 353.693 | 383.407 | 381.852 | 534.654 |
 | Verdict | | pass | pass | pass | pass | pass |
 
 - Least margin on rout_ohm: ss_cold.
@@ -174,24 +174,24 @@ The bench is `spice/levels/cal_front.spice` with tx_cal in d_cosim, run and meas
 
 The tree passes at all four crossings with no error in 300 bits and the same E/O pair offset as at tt, so its latency does not move by a bit pair. No limit of the specification applies to the tree alone. Its figures feed the lane's eye, latency and common-mode rows.
 
-The two slow crossings (ss_cold and ss_rc_low) add 32 to 35 ps to each stage's clock-to-output delay, and about 45 ps (ss_cold) and 65 ps (ss_rc_low) to each clock buffer. The tightest room is the 4:2 setup room at ss_cold, 748 ps against 796 ps at tt, out of the 1.6 ns that each d4 bit lasts. Every room stays within 50 ps of its tt value, because the stage delay and the clock buffer delay of a boundary move together.
+The two slow crossings (ss_cold and ss_rc_low) add 32 to 36 ps to each stage's clock-to-output delay, and about 45 ps (ss_cold) and 65 ps (ss_rc_low) to each clock buffer. The tightest room is the 4:2 setup room at ss_cold, 749 ps against 796 ps at tt, out of the 1.6 ns that each d4 bit lasts. Every room stays within 50 ps of its tt value, because the stage delay and the clock buffer delay of a boundary move together.
 
-The CK/CKB skew of the clock buffers, under 1 ps at tt, reaches -6.9 ps on the falling edge at ss_cold, +5.8 ps at ff_hot_low and +6.7 ps on the rising 1.25 GHz edge at ff_rc_high. That is the size the cross-coupled pair of clkbuf left at ff (6.7 ps, in the clkbuf entry of the design failures page), and no bench judges it. The two final muxes of a tap share CK and CKB, so this skew moves both legs alike. What the common-mode budget counts is the skew between the true and complement tap lines, which the taps bench measures.
+The CK/CKB skew of the clock buffers, under 1 ps at tt, reaches -9.2 ps on the falling edge at ss_cold and +7.0 ps at ff_hot_low. The output nfets at L 0.18 um (the clock-buffer entry of the design failures page) added about 2 ps to both against the L 0.15 um devices (-6.9 and +5.8 ps), and took the rising 1.25 GHz edge at ff_rc_high from +6.7 to +2.5 ps. No bench judges this skew. The two final muxes of a tap share CK and CKB, so this skew moves both legs alike. What the common-mode budget counts is the skew between the true and complement tap lines, which the taps bench measures.
 
 ### FFE tap retimer
 
 Every tap passes at all four crossings, in even and odd slots, with the same slot offset as at tt. The bench ran with seg_sel taking its select complements as ports (SB_ ports), as the driver now uses it. No limit of the specification applies to the taps alone.
 
-The skew between the true and complement line of a tap is the figure that moves. It is at most 3.0 ps at tt, 5.3 ps at ss_cold and ff_hot_low, and 2.1 ps or less at ss_rc_low and ff_rc_high. The architecture budgets 3 ps of P/N skew at the pads for the common-mode noise, and at the two crossings at 1.71 V with the temperature against the process the tap lines alone take 1.8 times that. The skew has the opposite sign for rising and falling true edges (+3.5 and -3.3 ps on main at ss_cold, -4.0 and +3.6 ps at ff_hot_low), so it is a delay difference between the rising and the falling output of the final mux rather than an offset between the two muxes. The likely cause is the CK/CKB skew of the 1.25 GHz clkbuf, which the mux tree bench shows at the same crossings (-6.1 ps on the falling CK edge at ss_cold, +5.3 ps at ff_hot_low). In tap_mux the transmission gate that opens on the falling CK edge has its pfet on CK and its nfet on CKB. At ss_cold CK falls before CKB rises, so the pfet opens first and a falling tap line leads a rising one, which is the sign measured. At ff_hot_low the order and the sign reverse. The p/n drive ratio of the output chain also moves at these crossings, and these runs do not separate the two causes. The circuit is left as it is. Whether the whole lane holds its 17.5 mV common-mode limit at these crossings has not been run.
+The skew between the true and complement line of a tap is the figure that moves. It is at most 2.8 ps at tt, 5.8 ps at ss_cold, 5.6 ps at ff_hot_low, and 2.7 ps or less at ss_rc_low and ff_rc_high. The architecture budgets 3 ps of P/N skew at the pads for the common-mode noise, and at the two crossings at 1.71 V with the temperature against the process the tap lines alone take 1.8 times that. The skew has the opposite sign for rising and falling true edges (+3.5 and -3.3 ps on main at ss_cold, -4.0 and +3.6 ps at ff_hot_low), so it is a delay difference between the rising and the falling output of the final mux rather than an offset between the two muxes. The likely cause is the CK/CKB skew of the 1.25 GHz clkbuf, which the mux tree bench shows at the same crossings (-7.9 ps on the falling CK edge at ss_cold, +6.4 ps at ff_hot_low). In tap_mux the transmission gate that opens on the falling CK edge has its pfet on CK and its nfet on CKB. At ss_cold CK falls before CKB rises, so the pfet opens first and a falling tap line leads a rising one, which is the sign measured. At ff_hot_low the order and the sign reverse. The p/n drive ratio of the output chain also moves at these crossings, and these runs do not separate the two causes. The circuit is left as it is. Whether the whole lane holds its 17.5 mV common-mode limit at these crossings has not been run.
 
 ### Output segment trim
 
-The figures of this section, of the driver transient and of the calibration loop are from the segment before the pad-capacitance rework, and every run on this page predates the clock buffers' output nfets at L 0.18 um. `doc/seg_out_trim.md` has the sweep of the final segment at every crossing (`make seg-sweep`), and the other crossed runs have not been repeated on it. The segment passes at every crossing with the res_high_po trim fingers. Each side reaches its balance point with at least 29% of the code range to spare at each end, the largest weak-half step at a crossing is 0.72% (ss_rc_low pull-down) against the 0.75% target, and the largest transistor share is 24.1% (ss_rc_low pull-up) against 30%. At the codes the sweep finds for each crossing, the leg's dV/dI stays within 49.01 to 50.62 ohm at every pad level. The widest dV/dI over V/I ratio is 1.055 on the pull-up at ss_cold, which keeps the pull-up spread at 3.56% from its mean, inside the 4% that the calibration taps allow. With 0.42 um data pfets on the coarse pull-up bits the same crossing read 1.066 and missed the 4%, because res_high_po grows less than the switches there, so those pfets are now 0.50 um (`doc/seg_out_trim.md`). At ff_rc_high the fine bits weigh more than a step and the pull-down's R rises at 112 codes by up to 1.65 steps, each at a carry into bit 2.
+Every run on this page is of the present segment and the clock buffers with their output nfets at L 0.18 um (`make crossed-corners`, schematic). The segment passes at every crossing. Each side reaches its balance point with at least 29% of the code range to spare at each end at a crossing (ff_hot_low pull-up, 18% at ff), the largest weak-half step at a crossing is 0.70% (ss_cold pull-down) against the 0.75% target, and the largest transistor share is 24.2% (ss_rc_low pull-up) against 30%. At the codes the sweep finds for each crossing, the leg's dV/dI stays within 48.99 to 50.56 ohm at every pad level. The widest dV/dI over V/I ratio is 1.055 on the pull-up at ss_cold, which keeps the pull-up spread inside the 4% that the calibration taps allow. With 0.42 um data pfets on the coarse pull-up bits the same crossing read 1.066 and missed the 4%, because res_high_po grows less than the switches there, so those pfets are now 0.50 um (`doc/seg_out_trim.md`). At ff_rc_high the fine bits weigh more than a step and the pull-down's R rises at 96 codes by up to 1.75 ohm (0.98 of a median step), each at a carry into bit 2.
 
 ### Driver transient
 
-The launched swing stays inside 650 to 900 mVppd at every crossing (722 to 795 mVppd). The P/N skew of this bench misses the plan's 3 ps at every corner, 111 ps at ss_cold and 59 ps at ss_rc_low. Its tap lines come from one clkbuf_16 each with PWL edges moved 32 ps to line them up at tt, and at the slow corners they take 260 to 410 ps from 20 to 80%, so both pads first move the same way while both lines sit near mid-rail. The figure describes that bump more than the driver. The skew at the pads is measured again with the drawn stage and tap lines that have the lane's edges (pending item drv_skew_ss).
+The launched swing stays inside 650 to 900 mVppd at every crossing (722 to 796 mVppd). The P/N skew of this bench misses the plan's 3 ps at every crossing, 108 ps at ss_cold and 58 ps at ss_rc_low. Its tap lines come from one clkbuf_16 each with PWL edges moved 32 ps to line them up at tt, and at the slow corners they take 260 to 410 ps from 20 to 80%, so both pads first move the same way while both lines sit near mid-rail. The figure describes that bump more than the driver. The skew at the pads is measured by `lane_long` with the lane's own tap lines (`pn_skew_ps`), and after extraction with the drawn stage (pending item pn_skew_ss).
 
 ### Calibration loop
 
-The loop passes at every crossing, with the leg between 49.46 and 52.07 ohm. It failed at ss_cold before (56.7 ohm with one-finger sense switches, 43.7 ohm with sixteen), because a transmission gate of standard-Vt devices has a dead band near 0.9 V at ss, -40 C and 1.71 V. One finger reads 380 kohm at 0.92 V there, so the sense switch left the comparator input 200 mV from its node at the first strobe, and the upper half of the reference switch dropped 165 mV and moved the sensed middle. cal_sw now uses nfet_01v8_lvt and pfet_01v8_lvt, which peak at 7.6 kohm a finger at ss_cold (`doc/calibration.md`, `doc/failures.md`). At ss_cold the loop finds the replica sweep's codes (307 and 272) and reads 52.07 ohm on the pull-up, the spread of the segment's own dV/dI over the pad levels.
+The loop passes at every crossing, with the leg between 49.44 and 52.07 ohm. It failed at ss_cold before (56.7 ohm with one-finger sense switches, 43.7 ohm with sixteen), because a transmission gate of standard-Vt devices has a dead band near 0.9 V at ss, -40 C and 1.71 V. One finger reads 380 kohm at 0.92 V there, so the sense switch left the comparator input 200 mV from its node at the first strobe, and the upper half of the reference switch dropped 165 mV and moved the sensed middle. cal_sw now uses nfet_01v8_lvt and pfet_01v8_lvt, which peak at 7.6 kohm a finger at ss_cold (`doc/calibration.md`, `doc/failures.md`). At ss_cold the loop finds the replica sweep's codes (307 and 272) and reads 52.07 ohm on the pull-up, the spread of the segment's own dV/dI over the pad levels.
