@@ -147,22 +147,22 @@ ss, ff and the crossings of the drv_out transient were not run on the final cell
 
 The poly bodies behind the series resistor set the pad edges. With the 48 ohm/sq coarse fingers of the first 9-bit cell the pad edges slowed from about 50 ps to 124 ps (rise) and 110 ps (fall) at tt, and with the res_high_po fingers they are back near 60 ps.
 
-`make drv-tran` drives drv_out with FFE off, eight ones and eight zeros, into 50 ohm to VDD/2 and 200 fF on each pad. With `DRV_CORNER=<corner>` it first sweeps one seg_out at that corner and takes the codes that calibration settles on there with r_pu = 1.0186 and r_pd = 1.0070, and the deck is never run without codes. On the cell before the rework these codes matched that cell's sweep at every corner except ff_rc_high, where the pull-down is not monotonic near its target and code 248 (1190.6 ohm) lands half an ohm closer than 246. The figures below are from the schematic. tt and the crossings come from `make crossed-drv` (see doc/crossed_corners.md), and ss and ff from `python3 -m voltlaunch.trimsweep --drv-tran --corner ss` and `--corner ff`. Each run took 350 to 390 CPU-s of transient after a sweep of one to five minutes.
+`make drv-tran` drives drv_out with FFE off, eight ones and eight zeros, into 50 ohm to VDD/2 and 200 fF on each pad. With `DRV_CORNER=<corner>` it first sweeps one seg_out at that corner and takes the codes that calibration settles on there with r_pu = 1.0186 and r_pd = 1.0070, and the deck is never run without codes. The figures below are of the present cell, from the schematic. tt and the crossings come from `make crossed-drv` (see doc/crossed_corners.md), and ss and ff from `make drv-tran DRV_CORNER=ss` and `DRV_CORNER=ff`. Each run took 350 to 390 CPU-s of transient after a sweep of one to five minutes.
 
 | Corner | Codes (up, down) | Swing (mVppd) | Rise (ps) | Fall (ps) | P/N skew (ps) | Tap-line skew (ps) | Supply power (mW) |
 |---|---|---|---|---|---|---|---|
-| tt | 205, 214 | 759 | 64.9 | 55.3 | -4.6 | 1.5 | 33.4 |
-| ss | 379, 393 | 722 | 51.0 | 68.0 | -63.3 | -20.8 | 30.4 |
-| ff | 75, 89 | 797 | 52.5 | 45.1 | 15.3 | 13.9 | 36.5 |
-| ss_cold | 304, 270 | 723 | 66.4 | 23.2 | 111.0 | 52.3 | 29.4 |
-| ff_hot_low | 150, 180 | 722 | 63.3 | 49.8 | 13.8 | -2.8 | 30.2 |
-| ss_rc_low | 197, 211 | 725 | 44.9 | 60.5 | -59.3 | -20.8 | 30.2 |
-| ff_rc_high | 234, 248 | 795 | 60.5 | 50.0 | 16.6 | 13.9 | 36.7 |
+| tt | 205, 214 | 759 | 62.6 | 47.0 | -3.8 | 1.5 | 33.3 |
+| ss | 352, 367 | 722 | 46.2 | 55.2 | -59.7 | -20.8 | 30.3 |
+| ff | 91, 103 | 797 | 50.8 | 38.3 | 15.5 | 13.9 | 36.5 |
+| ss_cold | 296, 262 | 724 | 59.7 | 21.2 | 108.0 | 52.3 | 29.4 |
+| ff_hot_low | 150, 179 | 722 | 63.5 | 42.3 | 15.5 | -2.8 | 30.2 |
+| ss_rc_low | 183, 192 | 725 | 34.5 | 53.8 | -57.8 | -20.8 | 30.2 |
+| ff_rc_high | 242, 256 | 796 | 56.3 | 43.0 | 17.0 | 13.9 | 36.7 |
 
 Rise and fall are 20-80% of PADP between its own settled levels, and PADN is within 0.1 ps of them. The P/N skew is the midpoint crossing of PADP minus that of PADN with PADP rising. With PADP falling it has the same size and the opposite sign at every corner. The tap-line skew is MAIN_T rising minus MAIN_C falling at the drv_out inputs.
 
-The swing is inside the 650 to 900 mVppd of the specification at every corner. The P/N skew misses the 3 ps budget of the plan everywhere, with 4.6 ps at tt, 63.3 ps at ss and 111.0 ps at ss_cold. Part of it belongs to the bench. Each tap line comes from one clkbuf_16, and the rising PWL edges are moved 32 ps early to line the lines up at tt, so at the other corners they arrive up to 52 ps apart. The lines are slow as well. A rerun of the ss and ss_cold decks with `wrdata` on the pads and tap lines shows 260 to 410 ps 20-80% on MAIN_T and MAIN_C, against at most 68 ps on the tap lines of the taps bench, and about 430 ps from the MAIN_T midpoint to the PADP midpoint. While both lines sit near mid-rail the two pads first move the same way, so the common mode rises by 170 mV at ss and falls by 340 mV at ss_cold before the pads part. In such an edge the 20-80% times (23.2 ps fall at ss_cold) and the midpoint skew describe the bump rather than the driver alone. The predriver has not been retuned, and the skew at ss can only be judged with tap lines that have the lane's edges at each corner.
+The swing is inside the 650 to 900 mVppd of the specification at every corner. The P/N skew of this bench misses the 3 ps budget of the plan everywhere but tt, with 3.8 ps at tt, 59.7 ps at ss and 108.0 ps at ss_cold. Part of it belongs to the bench. Each tap line comes from one clkbuf_16, and the rising PWL edges are moved 32 ps early to line the lines up at tt, so at the other corners they arrive up to 52 ps apart. The lines are slow as well. A rerun of the ss and ss_cold decks with `wrdata` on the pads and tap lines shows 260 to 410 ps 20-80% on MAIN_T and MAIN_C, against at most 68 ps on the tap lines of the taps bench, and about 430 ps from the MAIN_T midpoint to the PADP midpoint. While both lines sit near mid-rail the two pads first move the same way, so the common mode rises by 170 mV at ss and falls by 340 mV at ss_cold before the pads part. In such an edge the 20-80% times (21.2 ps fall at ss_cold) and the midpoint skew describe the bump rather than the driver alone. The predriver has not been retuned, and the skew at ss can only be judged with tap lines that have the lane's edges at each corner.
 
 ## Not run here
 
-The following were not run on the final cell: mismatch samples of the segment alone, extraction of the drawn segment, `make seg-cap` at the crossings, the drv_out transient at ss, ff and the crossings, the driver bench at tt and ss, the whole lane at ss and ff, and the crossed corners (`doc/crossed_corners.md`). The calibration mismatch table of `doc/calibration.md` (`make cal-mismatch`) and the pulses of `doc/presets.md` (`make presets`) are from the cell with finger-end enables. The driver bench at ff and the lane at tt ran with that cell's divider taps. `make rtables` regenerated the R(code) tables in `tests/cases/` from the final cell. The calibration loop and the driver bench's return loss run in the sign-off benches `cal` and `blocks`.
+The following were not run on the final cell: mismatch samples of the segment alone, extraction of the drawn segment, and the driver bench at tt and ss outside CI. `make rtables` regenerated the R(code) tables in `tests/cases/` from the final cell, and `make cal-mismatch`, `make presets` and the crossed corners (`doc/crossed_corners.md`) were run on it. The calibration loop and the driver bench's return loss run in the sign-off benches `cal` and `blocks`.
