@@ -228,12 +228,18 @@ def test_driver_ports_must_match_the_shared_names(tmp_path, monkeypatch):
         pulses.driver_lines()
 
 
-def test_simulate_books_its_deck_and_writes_the_tap_pulses(tmp_path, monkeypatch):
+def simulate_inputs(tmp_path, monkeypatch):
+    """Fake levels and channel, and a header and cell file, for pulses.simulate."""
     monkeypatch.setattr(pulses, "LEVEL_DIR", fake_levels(tmp_path))
     monkeypatch.setattr(pulses.channels, "build", lambda channel, folder: folder / f"chan_{channel}.spice")
     header, cells = tmp_path / "h.spice", tmp_path / "cells.spice"
     header.write_text("* h\n")
     cells.write_text("* cells\n")
+    return header, cells
+
+
+def test_simulate_books_its_deck_and_writes_the_tap_pulses(tmp_path, monkeypatch):
+    header, cells = simulate_inputs(tmp_path, monkeypatch)
     launch = pulses.launch_ns(0) * 1e-9
     time = np.linspace(0, launch + 20 * UI, 4001)
     heights = {"base": 0.0, "pre": 0.1, "main": 0.6, "post": 0.2}
@@ -259,11 +265,7 @@ def test_simulate_books_its_deck_and_writes_the_tap_pulses(tmp_path, monkeypatch
 
 
 def test_simulate_refuses_an_operating_point_past_source_stepping(tmp_path, monkeypatch):
-    monkeypatch.setattr(pulses, "LEVEL_DIR", fake_levels(tmp_path))
-    monkeypatch.setattr(pulses.channels, "build", lambda channel, folder: folder / f"chan_{channel}.spice")
-    header, cells = tmp_path / "h.spice", tmp_path / "cells.spice"
-    header.write_text("* h\n")
-    cells.write_text("* cells\n")
+    header, cells = simulate_inputs(tmp_path, monkeypatch)
     monkeypatch.setattr(pulses.runs, "ngspice",
                         lambda deck, workdir, gb, priority: ("Warning: source stepping failed\n", 0))
     with pytest.raises(pulses.PulseError, match="source stepping failed"):
