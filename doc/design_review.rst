@@ -235,9 +235,10 @@ the item stands in ``signoff/pending``.
        output nfets went to L 0.18 um, which took the ff lane from 1.7 to about 1.15 times
        the tt lane (``doc/run_cost.md``, fourth round).
      - ``.ci/run`` prints each phase's time, each bench's cpu_seconds and peak memory, and
-       the lowest available memory read every 20 s. The CI runs on clean clones of a0e720e
-       and 75c5fce took 44 and 47 minutes (benches 26.5 and 30, faults 15), lane_long 22 to
-       34 CPU-min and blocks 15 to 28 a corner, available memory at least 3.27 GB, no bench
+       the lowest available memory read every 20 s. The CI runs on clean clones of a0e720e,
+       75c5fce and 5baba0f took 44, 47 and 52 minutes (benches 26.5 to 33, faults 15 to 16),
+       lane_long 22 to 34 CPU-min and blocks 15 to 28 a corner (24.7 at ff in the last, over
+       its 20, pending item blocks_cpu_ff), available memory at least 3.27 GB, no bench
        killed (README, ``doc/run_cost.md``).
    * - R24
      - The driver transient read 63 ps of P/N skew at ss and 111 ps at ss and -40 C from its

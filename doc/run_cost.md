@@ -6,7 +6,7 @@ Two command benches dominate the sign-off run, `lane_long` (the whole transistor
 - Second round (transient tolerances, and the independent decks of a bench side by side): at tt, `lane_long` from 2586 to 1515 CPU s (43 to 25 CPU-min) and 20 min of wall time, `blocks` from 2131 to 1345 CPU s and from 36 to 11.5 min of wall time.
 - Third round (every deck in the memory ledger, and the driver bench without the long-channel pulses): `blocks` at tt from 1405 to 1041 CPU s.
 - Fourth round (why the lane costs twice as much at ff): Newton failures at the turn-on of the clock buffers' output nfets, at ff and -40 C only. With those nfets at L 0.18 um the first 40 ns of the ff lane took 336 CPU s against 550 (tt 326), and the whole ff lane transient 1432 CPU s against 2008 (tt 1245), on scratch decks. The nfets are now L 0.18 um in `spice/clkbuf.spice`.
-- Fifth round (the driver bench at ff): the pulse, swing and eye decks found no operating point at ff, and the replica sweeps and the static deck spent most of their time on failed Newton starts. Source stepping and a probe of the sweep's warm start took the analysis time of the ff operating points from 531 to 243 s, and `blocks` at ff from 1383 to 1216 CPU s under a heavier load (1136 to 1170 in three runs, scaled to the before run's load). tt is unchanged.
+- Fifth round (the driver bench at ff): the pulse, swing and eye decks found no operating point at ff, and the replica sweeps and the static deck spent most of their time on failed Newton starts. Source stepping and a probe of the sweep's warm start took the analysis time of the ff operating points from 531 to 243 s, and `blocks` at ff from 1383 to 1216 CPU s under a heavier load (1136 to 1170 in three runs, scaled to the before run's load). tt is unchanged. In CI it took 24.7 CPU-min at ff, still over 20.
 
 ## Fifth round: the driver bench at ff
 
@@ -68,7 +68,7 @@ The CPU seconds that the bench printed:
 | eye | 691 | 720 | 613 | 718 |
 | whole bench, cpu_seconds | 1383 (23.0 min) | 1216 (20.3 min) | 1000 (16.7 min) | 1144 (19.1 min) |
 
-The machine was shared with other simulations, and CPU seconds followed its load more than the work. The tt after run did the same work as its before run, iteration for iteration, and took 14 % more CPU. Two more ff runs after the change (`--out build/cpu_ff_after2` and `build/cpu_ff_after3`, on b2d2949) did exactly the work of the first, printed the same figures to every digit, and took 1545 and 1454 CPU s (codes 49 and 44, pulses 261 and 250, static 227 and 200, swing 121 and 113, eye 888 and 846) against 1216. We therefore compare the runs by the eye deck's CPU seconds a Newton iteration, which were 19.0 ms in the ff before run, 20.4, 25.1 and 24.0 ms in the three ff after runs, and 21.2 and 24.9 ms in the tt before and after runs. Scaled by it to the ff before run's rate, the three ff after runs come to 1136, 1170 and 1155 CPU s (18.9 to 19.5 min) against 1383. The same scaling puts the tt after run at 978 s against the 1000 of an identical run, so it is good to a few percent. In ngspice's own accounting the ff operating points took 288 s less analysis time than before (260 s in the driver decks, 28 s in the sweeps). The margin to 20 CPU-min at ff is of the size of the load's effect, so the CI run will tell.
+The machine was shared with other simulations, and CPU seconds followed its load more than the work. The tt after run did the same work as its before run, iteration for iteration, and took 14 % more CPU. Two more ff runs after the change (`--out build/cpu_ff_after2` and `build/cpu_ff_after3`, on b2d2949) did exactly the work of the first, printed the same figures to every digit, and took 1545 and 1454 CPU s (codes 49 and 44, pulses 261 and 250, static 227 and 200, swing 121 and 113, eye 888 and 846) against 1216. We therefore compare the runs by the eye deck's CPU seconds a Newton iteration, which were 19.0 ms in the ff before run, 20.4, 25.1 and 24.0 ms in the three ff after runs, and 21.2 and 24.9 ms in the tt before and after runs. Scaled by it to the ff before run's rate, the three ff after runs come to 1136, 1170 and 1155 CPU s (18.9 to 19.5 min) against 1383. The same scaling puts the tt after run at 978 s against the 1000 of an identical run, so it is good to a few percent. In ngspice's own accounting the ff operating points took 288 s less analysis time than before (260 s in the driver decks, 28 s in the sweeps). The margin to 20 CPU-min at ff is of the size of the load's effect. In the CI run on a clean clone of 5baba0f, nine benches at a time, `blocks` took 1480 CPU s at ff (24.7 min) against 1656 and 1502 in the two CI runs before, and 1213 and 1141 s at tt and ss. Its ff eye deck took 939 s for 35113 iterations against 809 s for 28778 at tt, so the ff eye transient still does 22 % more Newton iterations than the tt one, and the bench at ff stays over 20 CPU-min in CI. Where those iterations go in the ff eye transient was not looked into.
 
 Every printed figure at tt is the same as before to the printed digits, since the tt decks did not change. At ff every figure moved by far less than its margin:
 
