@@ -1,12 +1,109 @@
 # Run cost of the corner benches
 
-Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in five rounds, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
+Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in six rounds, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
 
 - First round (operating points, further below): `blocks` at ff from 2967 to 2627 CPU s, `lane_long` unchanged.
 - Second round (transient tolerances, and the independent decks of a bench side by side): at tt, `lane_long` from 2586 to 1515 CPU s (43 to 25 CPU-min) and 20 min of wall time, `blocks` from 2131 to 1345 CPU s and from 36 to 11.5 min of wall time.
 - Third round (every deck in the memory ledger, and the driver bench without the long-channel pulses): `blocks` at tt from 1405 to 1041 CPU s.
 - Fourth round (why the lane costs twice as much at ff): Newton failures at the turn-on of the clock buffers' output nfets, at ff and -40 C only. With those nfets at L 0.18 um the first 40 ns of the ff lane took 336 CPU s against 550 (tt 326), and the whole ff lane transient 1432 CPU s against 2008 (tt 1245), on scratch decks. The nfets are now L 0.18 um in `spice/clkbuf.spice`.
 - Fifth round (the driver bench at ff): the pulse, swing and eye decks found no operating point at ff, and the replica sweeps and the static deck spent most of their time on failed Newton starts. Source stepping and a probe of the sweep's warm start took the analysis time of the ff operating points from 531 to 243 s, and `blocks` at ff from 1383 to 1216 CPU s under a heavier load (1136 to 1170 in three runs, scaled to the before run's load). tt is unchanged. In CI it took 24.7 CPU-min at ff, still over 20.
+- Sixth round (where the driver bench's eye deck spends its time, on its first 40 ns): at ff and -40 C it takes 22 % more Newton iterations than at tt, no longer through failed Newton solves but a little more on every edge, spread over the taps, the driver and the clock buffer. At both corners a fifth to two fifths of its transient time goes to the segments' trim enables, which never move, and the idle branches behind them. No solver setting or deck change that was tried cut the time without moving the far-end waveform by 37 mV or more, so nothing changed.
+
+## Sixth round: the driver bench's eye deck
+
+The eye deck (`blocks_eye`: the final 2:1 stage, `ffe_taps` behind a `clkbuf`, `drv_out` with its 48 `seg_out`, the short channel and 254 folded bits of PRBS7) is about 60 % of `blocks`, and in the last CI run it took 809 s for 28778 transient iterations at tt and 939 s for 35113 at ff. We cut the decks of both corners to their first 40 ns, as in the fourth round, and looked for where the time and the extra ff iterations go. Nothing in `spice/` or `voltlaunch/` changed. Every figure in this section is from schematic netlists.
+
+The decks were written by `signoff sim signoff/lane.toml blocks --corner tt --out build/eye_tt` and `--corner ff --out build/eye_ff` on commit 24fb2f7, which were stopped once `blocks_eye.sp` existed. Each deck was copied with its header, cell netlist and channel to a scratch folder under `build/`, and its analysis was cut to `tran 10p 40n 0 25p`. The options are those of the bench (KLU, `noopiter`, `runs.TRANSIENT_OPTIONS`, and source stepping at ff). Each variant changed one thing in a copy of a cut. The runs were made at most three at a time, each under a 2.3 GB booking in the memory ledger. CPU is the ngspice process's own CPU time. On this machine it moves by about 15 % with the load: the ff run with `itl4=200` did exactly the work of the plain ff run and took 271 CPU s against 320 (14.0 against 16.7 ms of load an iteration). The time points and iterations do not depend on the load, so we compare those first. "Far end" is the largest and RMS difference of the far-end differential waveform from the unchanged cut of the same corner between 2 and 40 ns, interpolated on a 1 ps grid.
+
+### The two corners on the 40 ns cut
+
+| 40 ns cut | CPU (s) | Transient analysis (s) | Load (s) | Time points (rejected) | Iterations | Iterations a point | Load an iteration (ms) |
+|---|---|---|---|---|---|---|---|
+| tt | 268 | 247 | 177 | 2336 (82) | 10181 | 4.36 | 17.4 |
+| ff | 320 | 288 | 207 | 2538 (145) | 12380 | 4.88 | 16.7 |
+| ff at 25 C (`.temp 25`, ff models and codes kept) | 280 | 252 | 181 | 2348 (49) | 10655 | 4.54 | 16.9 |
+
+On the cut ff takes 1.22 times the tt iterations, as the whole deck did in CI (35113 against 28778). As in the fourth round the excess needs the ff transistors and -40 C together. At 25 C the ff cut is within 5 % of tt.
+
+### Where the ff iterations go
+
+With `itl4=200` the ff cut took the same 2538 time points, 145 of them rejected, and the same 12380 iterations. A Newton solve that ran to the limit would have cost 100 iterations more each, so none of the ff time points fails for lack of convergence, and the rejected steps are all truncation-error rejections. The failures of the fourth round at the clock buffers' output nfets are gone, and no device or node holds a failed Newton step. The extra ff work is 0.52 iteration more a time point on average and 202 more time points, 63 more of them rejected.
+
+ngspice prints no iteration count for a single time point, so we placed the accepted points in the 0.8 ns clock period instead (2 to 40 ns). The bench's clock and data edges start at 200 and 600 ps in the period, and the tap lines cross mid-rail at about 280 and 680 ps at tt and 170 and 570 ps at ff.
+
+| Phase in the period (ps) | tt | ff | ff at 25 C |
+|---|---|---|---|
+| 150 to 200 | 126 | 126 | 126 |
+| 200 to 250 | 237 | 297 | 255 |
+| 250 to 300 | 201 | 240 | 219 |
+| 550 to 600 | 131 | 131 | 131 |
+| 600 to 650 | 240 | 313 | 266 |
+| 650 to 700 | 205 | 207 | 231 |
+| the other 12 bins of 50 ps, together | 994 | 959 | 950 |
+
+Away from the edges the step stays at the 25 ps ceiling at both corners (about 94 points a bin). Every extra ff point falls in the 100 ps after the bench's edges, where its sources, the clock buffer's first stages, the tap lines and the drivers behind them all switch. A search of the accepted steps for cuts by 6 or more away from the source breakpoints, the mark of a Newton failure, found none at either corner.
+
+We then replaced blocks by ideal sources. In "driver alone" the clock buffer, the taps and the bench's clock and data sources are out, and B sources replay the six tap lines of the unchanged cut of the same corner. In "clock replayed" the clock buffer and its PULSE source are out, and B sources replay CK and CKB. A B source with `pwl(time, ...)` sets no breakpoints, so these runs take fewer points, and only their differences between the corners count here.
+
+| Run | tt iterations | ff iterations | ff over tt | tt points (rejected) | ff points (rejected) |
+|---|---|---|---|---|---|
+| unchanged cut | 10181 | 12380 | +2199 | 2336 (82) | 2538 (145) |
+| clock replayed | 8647 | 10499 | +1852 | 1965 (88) | 2033 (105) |
+| driver alone | 6230 | 6838 | +608 | 1637 (21) | 1667 (36) |
+| tap_mux XN3 and XN4 at L 0.18 um | | 12334 | | | 2509 (94) |
+
+Of the 2199 extra ff iterations, about 350 go with the clock buffer and its source, about 600 with the driver (its selectors, predrivers and segments, 4.10 iterations a point at ff against 3.81 at tt), and the remaining 1250 with the taps, the data sources and the driver's response to the tap lines. The output stage of `tap_mux` has the widest L 0.15 um nfets left in the deck (XN3, W 6.2 um, and XN4, four fingers of 5.75 um), of the kind that failed in the fourth round. At L 0.18 um (the same W/L, in a scratch copy of the cell netlist) they left the ff iterations where they were and took 51 rejected points away, so they are not the cause. We found no single device behind the ff excess. As far as these runs show, it is spread over the switching logic of the taps and the driver, where the kit's ff cards at -40 C take more Newton iterations at the edges without failing.
+
+### Where the tt time goes
+
+| Run at tt | CPU (s) | Transient analysis (s) | Load (s) | Time points (rejected) | Iterations | Load an iteration (ms) | Far end (mV) |
+|---|---|---|---|---|---|---|---|
+| unchanged cut | 268 | 247 | 177 | 2336 (82) | 10181 | 17.4 | 0 |
+| driver alone | 150 | 133 | 97 | 1637 (21) | 6230 | 15.6 | 39.6 / 9.6 |
+| clock replayed | 183 | 166 | 121 | 1965 (88) | 8647 | 14.0 | 38.9 / 6.4 |
+| segments with their coarse trim resolved | 136 | 126 | 93 | 2346 (92) | 10210 | 9.1 | 204 / 65 |
+| coarse enables resolved | 193 | 178 | 132 | 2335 (81) | 10173 | 13.0 | 18.1 / 4.6 |
+| unchanged cut, run again beside the two below | 260 | 243 | 175 | 2336 (82) | 10181 | 17.2 | 0 |
+| coarse enables resolved, again | 204 | 190 | 141 | 2335 (81) | 10173 | 13.8 | 18.1 / 4.6 |
+| segments with their coarse trim resolved, again | 160 | 149 | 110 | 2346 (92) | 10210 | 10.8 | 204 / 65 |
+
+In "segments with their coarse trim resolved" each of the 48 `seg_out` had its coarse enables (XMUE2 to XMUE8, XMDE2 to XMDE8) at the trim code of the cut replaced by a 1 ohm resistor where the enable is on, and the whole branch (finger, data switch and enable) left out where it is off. That takes 21 of the 34 transistors out of each segment, 1008 of about 2800 in the deck, and it changes the circuit, so its waveform does not count. In "coarse enables resolved" only the 14 enables of each segment changed: an enable that is on became a resistor of about its on-resistance at tt (from the kit's ron tables), and one that is off was left out, so the fingers and data switches stay. Both took the same iterations as the unchanged cut to within 0.3 %, so what they save is load an iteration. Because the first runs met a different load on the machine, the unchanged cut was run again beside both. Against that run the enables alone took 20 % of the load an iteration away (13.8 against 17.2 ms) and the whole trim branch 37 % (10.8 ms). The first pair of runs gave 25 % and 48 %. At ff the same two changes, at the ff code, took 12.6 and 9.3 ms an iteration against 16.7 and 14.0 ms in the two identical ff runs, with 12413 and 12599 iterations against 12380.
+
+The enables hold still for the whole deck, and the data switches of the branches that are off switch with the data but carry no current. Device bypass (on since the second round) does not make them cheap. As we read ngspice's BSIM4 code, bypass is never tried on the first iteration of a time point, and a bypassed device still loads its stamps into the matrix.
+
+So at tt a fifth of the eye deck's transient time goes to the segments' 672 enables, which never move, and about two fifths to those and the idle branches behind the enables that are off. The driver as a whole takes nearly all of the load of an iteration (15.6 of 17.4 ms in "driver alone", within the spread of the machine). The clock buffer, the taps and the bench's sources take little load themselves, but they set the time step: they add 39 % of the iterations (3951 of 10181), each of which evaluates the whole driver. Of those, the clock buffer and its PULSE source account for about 1500, and the taps with the data sources for the other 2400.
+
+### Candidates
+
+Each candidate ran on both cuts, apart from `itl4=200`, which is the diagnostic above. The 10 ps ceiling was run as a reference for the error of the 25 ps step, not as a candidate.
+
+| Candidate | tt CPU (s) | tt points (rejected) | tt iterations | tt far end (mV) | ff CPU (s) | ff points (rejected) | ff iterations | ff far end (mV) |
+|---|---|---|---|---|---|---|---|---|
+| none (unchanged cut) | 268 | 2336 (82) | 10181 | 0 | 320 | 2538 (145) | 12380 | 0 |
+| bench sources as B sources of the same waveform, so no breakpoints | 220 | 1747 (93) | 8180 | 37.5 / 8.0 | 260 | 1820 (131) | 10278 | 51.3 / 7.4 |
+| 50 ps step ceiling | 204 | 2060 (291) | 9446 | 162 / 29 | 259 | 2188 (317) | 11399 | 223 / 40 |
+| `itl4=200` | | | | | 271 | 2538 (145) | 12380 | 0 |
+| 10 ps step ceiling (reference) | 369 | 4608 (0) | 17192 | 122 / 28 | 414 | 4608 (0) | 18004 | 142 / 33 |
+
+The B sources take the breakpoints of the bench's PULSE and PWL sources away, about 200 in 40 ns, each of which ngspice follows with a first-order step of a tenth of the interval to the next one. They saved 20 % of the iterations at tt and 17 % at ff, and 25 % of the time points, but they moved the far end by up to 37 mV at tt and 51 mV at ff, because the 25 ps step then crosses the 50 ps edges of the sources without stopping at their corners. The 50 ps ceiling saved 7 % and 8 % of the iterations at the cost of three times the rejected steps and 162 to 223 mV at the far end. Neither is kept, and `corner.TRANSIENT_OPTIONS` and `pulses.MAX_STEP_PS` are unchanged.
+
+The reference run found something that the second round did not test: against a 10 ps ceiling the unchanged cut differs by 122 mV at the far end at tt (28 mV RMS) and 142 mV at ff (33 mV RMS). Most of it is a shift of the edges, which come about 7 ps later with the 25 ps ceiling at both corners, and with that shift taken out 63 and 79 mV are left. The second round compared each tolerance against the default tolerances at the same 25 ps ceiling. Whether the eye figures move with the ceiling was not looked into. The eye is read at the centre of the UI, where the waveform is flat, and every CI run so far has used the 25 ps ceiling.
+
+### Cause and what would fix it
+
+- The ff excess at ff and -40 C (22 % more iterations) is no longer a convergence failure. It is about half an iteration more a time point on average and 200 more time points in the 100 ps after the bench's edges, spread over the taps, the driver and the clock buffer. The largest share (about 1250 of the 2199 iterations) is left once the clock buffer and the driver are taken out, and that holds the taps. We found no device to change and no solver setting that takes it away at the same waveform.
+- At tt and ff alike a fifth of the transient time goes to the coarse enables of the 48 segments, which sit still, and about two fifths to those and the idle branches behind the enables that are off. This is not a circuit fault, and no deck change that leaves `seg_out` as it is makes them cheaper. Fewer transistor instances in the segment is the only lever, as with the memory.
+- The bench's source breakpoints cost about a fifth of the iterations, but the cheaper way to take them costs waveform accuracy.
+
+The bench at ff therefore stays over 20 CPU-min in CI, and this round changes no code. The scratch scripts that cut the decks, made the variants and compared the waveforms were not kept.
+
+### Not run
+
+- No whole 113 ns eye deck was run with any candidate, and no bench figure was computed from a cut.
+- ss was not cut or run.
+- The `stop when` and `resume` commands of ngspice did not give a profile of iterations over time in batch mode (the condition stays true and stops every later point), so the iterations were placed by time point instead.
+- The eye figures with a 10 ps ceiling, and a 5 ps ceiling to show whether 10 ps has converged, were not run.
+- Neither the clock buffer nor the taps were bisected further inside the block, and no per-device iteration count exists in ngspice without a rebuild.
 
 ## Fifth round: the driver bench at ff
 
@@ -530,4 +627,6 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 - `lane_long` is at 22 to 29 CPU-min a corner in CI, against the 25 CPU-min a corner that the next step asks for, with ff over it.
 - The `cal` bench and its fault were not profiled.
 - `blocks` took 16, 15 and 25 CPU-min at tt, ss and ff in CI before the fifth round. After it, the ff bench took 20.3, 25.8 and 24.2 CPU-min in three runs on a loaded machine, 18.9 to 19.5 scaled to the before run's load, so whether CI keeps it under 20 is open. ss was not run with the change, and neither was `lane_long`, whose pulse deck now takes the same operating-point path as the driver bench's.
+- The eye deck's extra iterations at ff and the cost of the segments' still trim devices (sixth round) have no fix yet, so `blocks` at ff stays over 20 CPU-min in CI.
+- The far end of the eye deck moves by up to 142 mV with a 10 ps step ceiling in place of 25 ps (sixth round). Whether the bench's eye figures move with it was not run.
 - The static deck's fixed cost of about 1.6 s an `ac` call, and an `sp` analysis in place of its 24 `ac` calls, were not looked into further.
