@@ -476,10 +476,8 @@ def blocks(env):
     # codes, as the calibration logic finds them on the replica sweep. Where the sweep's warm
     # start fails (ff), gmin stepping fails on the driver decks as well.
     with parts.part("codes"):
-        cal_inputs = runs.corner_inputs(workdir / "cal", corner_name, trimcodes.CELLS, env["header"],
-                                        env["netlist"], env["vdd"])
-        warm = trimcodes.warm_start_holds(workdir / "cal", *cal_inputs)
-        codes = trimcodes.calibrated_codes(workdir / "cal", corner_name, *cal_inputs, warm=warm)
+        codes, warm = trimcodes.probed_codes(workdir / "cal", corner_name, env["header"], env["netlist"],
+                                             env["vdd"])
     out["trim_pu"], out["trim_pd"] = codes["pu"], codes["pd"]
 
     # stored presets, selects from the register block and segment map
@@ -527,7 +525,7 @@ def blocks(env):
         stop = pulses.launch_ns(0) + (len(sent) + MAX_FLIGHT_UI + 1) * UI_NS
         load = ["xchan padp padn outp outn chan_short", f"rload outp outn {LOAD_OHM}"]
         text, vectors = transient_deck("eye", "short-channel eye, PRBS7", corner_name, header, netlists, vdd,
-                                       codes, levels["short"], sent, stop, load, [channel_path], not warm)
+                                       codes, levels["short"], sent, stop, load, [channel_path], cold=not warm)
         run_deck(text, "blocks_eye", eye_dir)
         return eye_dir, vectors
 

@@ -258,10 +258,7 @@ def lane_long(env, shift_ns=None):
     spent = parts.snapshot()
 
     with parts.part("codes"):
-        cal_inputs = runs.corner_inputs(workdir, env["corner"], trimcodes.CELLS, env["header"], env["netlist"],
-                                        env["vdd"])
-        warm = trimcodes.warm_start_holds(workdir, *cal_inputs)
-        codes = trimcodes.calibrated_codes(workdir, env["corner"], *cal_inputs, warm=warm)
+        codes, warm = trimcodes.probed_codes(workdir, env["corner"], env["header"], env["netlist"], env["vdd"])
         selects = stored_selects("long", workdir)
     channel_path = channels.build("long", workdir)
     vvp = compile_rtl(workdir)

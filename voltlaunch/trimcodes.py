@@ -253,3 +253,10 @@ def calibrated_codes(workdir, corner, header=None, netlists=None, vdd=None, warm
         raise CalError(f"calibration on the replica sweep ended with done {codes['done']} and fail "
                        f"{codes['fail']} at codes {codes['pu']} and {codes['pd']}")
     return codes
+
+
+def probed_codes(workdir, corner, header, netlist, vdd):
+    """calibrated_codes of a bench, with warm_start_holds, which picks its decks' solver path."""
+    inputs = runs.corner_inputs(workdir, corner, CELLS, header, netlist, vdd)
+    warm = warm_start_holds(workdir, *inputs)
+    return calibrated_codes(workdir, corner, *inputs, warm=warm), warm
