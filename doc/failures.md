@@ -70,7 +70,7 @@ After these attempts the segment still misses the 33 fF budget at tt, ss and ff,
 
 **Driver decks at ff started from no operating point.** At ff the pulse, swing and eye decks of the driver bench hold their latches by `.ic` and went to dynamic gmin stepping, which failed after about 1100 iterations. ngspice then fell back on true gmin stepping, which reported "completed" on a state that is no operating point (both pads and both far-end nodes at 0.982 V and 0.89 A drawn from vpwr), and every ff transient started from it. The far end of the short eye carried an offset that decayed from 17 mV at 6 ns to nothing by 40 ns, and the short eye height at ff read 700 mV against 695 mV from the true operating point (`signoff sim signoff/lane.toml blocks --corner ff`, schematic). A four-code probe of the replica sweep now marks such a corner, whose decks take source stepping, and a deck whose log shows true gmin stepping, failed source stepping or a transient operating point fails the bench (`doc/run_cost.md`, fifth round).
 
-**Driver bench over its CPU budget.** The plan gives `blocks` 20 CPU-min a corner. Three rounds of `doc/run_cost.md` took it at ff from 2967 to 2627 CPU s (first round, operating points), from 46 to 25 CPU-min in CI (fourth round, the clock buffers' output nfets at L 0.18 um) and from 27.6 to 24.7 CPU-min in CI (fifth round, the operating points at ff), schematic. In the CI run of 5baba0f it took 20.2, 19.0 and 24.7 CPU-min at tt, ss and ff, nine benches at a time. The eye deck is 60 % of it, and on 40 ns cuts its ff transient shows no Newton failures, only more steps after the bench's edges, spread over the clock buffer, the driver and the taps (sixth round). The settings that saved time there moved the far end by 37 mV or more and were not kept, so the budget stays open.
+**Driver bench over its CPU budget.** The plan gives `blocks` 20 CPU-min a corner. Three rounds of `doc/run_cost.md` took it at ff from 2967 to 2627 CPU s (first round, operating points), from 46 to 25 CPU-min in CI (third and fourth rounds, the bench without the long-channel pulses and the clock buffers' output nfets at L 0.18 um) and from 27.6 to 24.7 CPU-min in CI (fifth round, the operating points at ff), schematic. In the CI run of 5baba0f it took 20.2, 19.0 and 24.7 CPU-min at tt, ss and ff, nine benches at a time. The eye deck is 60 % of it, and on 40 ns cuts its ff transient shows no Newton failures, only more steps after the bench's edges, spread over the clock buffer, the driver and the taps (sixth round). The settings that saved time there moved the far end by 37 mV or more and were not kept, so the budget stays open.
 
 **Lane transient cost.** Each kit transistor expands into its own copy of the binned models, so the first whole-lane deck spent minutes in subcircuit expansion and then minutes in gmin stepping for its operating point, and its transient ran at about 0.1 s a time point with Sparse and a 10 ps step ceiling. The lane deck now skips the operating point (supplies ramp from zero), uses KLU and a 25 ps ceiling, which cut the driver's transient time by about 60 % in a 4 ns test, and saves only the vectors it writes.
 
