@@ -18,7 +18,7 @@ seg-cap:
 	$(PYTHON) -m voltlaunch.segcap --corners $(SEG_CAP_CORNERS)
 
 drv-out:
-	$(PYTHON) -m voltlaunch.drvgen spice/levels/drv_out.spice
+	$(PYTHON) -m voltlaunch.drvgen spice/levels/drv_out.spice spice/out_stage.spice
 
 # at another corner or crossing with DRV_CORNER=ss_cold; the codes are swept and calibrated there first
 DRV_CORNER ?= tt

@@ -10,14 +10,13 @@
 .param heads_w1 = {2*rcontact/9}
 
 * poly bodies
-* res_generic_po has no capacitance in its model, so each carries two cap_p2ps halves,
-* XC<resistor>A and XC<resistor>B, over its drawn area with its heads (l + 2.08).
+* res_generic_po has no capacitance in its model, and LVS finds no device for a cap_p2ps, so
+* the bodies are left out here. The drawn stage's netlist (voltlaunch.extracted) puts half of
+* each body's area with its heads (l + 2.08) on either end, as voltlaunch.polybody gives it.
 
 * pull-up series resistor, 200 ohm at tt with its heads
 * 1.5 um carries the side's 0.9 mA at most (pad at a rail) at 0.6 mA/um.
 XRUS PAD NU sky130_fd_pr__res_generic_po w=1.5 l=5.233 r={heads_w1p5}
-XCRUSA PAD VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1.5 l=7.313 m=0.5
-XCRUSB NU VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1.5 l=7.313 m=0.5
 
 * pull-up fixed finger, 1175 ohm of poly and its data switch
 * The body is res_high_po like the coarse fingers, so the two keep their ratio over the
@@ -26,11 +25,7 @@ XCRUSB NU VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1.5 l=7.313 m=0.5
 * It is drawn as two fingers around one drain, which halves the drain on UX.
 XRUF NU UF1 VSS sky130_fd_pr__res_high_po_1p41 l=2.415
 XRUT1 UF1 UF2 sky130_fd_pr__res_generic_po w=1 l=3.255 r={heads_w1}
-XCRUT1A UF1 VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=5.335 m=0.5
-XCRUT1B UF2 VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=5.335 m=0.5
 XRUT0 UF2 UX sky130_fd_pr__res_generic_po w=1 l=2.080 r={heads_w1}
-XCRUT0A UF2 VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=4.160 m=0.5
-XCRUT0B UX VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=4.160 m=0.5
 XMUF UX PG VDD VDD sky130_fd_pr__pfet_01v8 w=12.48 l=0.15 ad=1.8096 as=3.6192 pd=13.06 ps=25.54
 
 * pull-up fine bits 0 and 1, shunts of a few kohm across the last two poly pieces
@@ -74,19 +69,13 @@ XMUE8 UE8 PUB8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.35 l=0.15 ad=0.1418 as=0.3915
 
 * pull-down series resistor, as the pull-up's
 XRDS PAD ND sky130_fd_pr__res_generic_po w=1.5 l=5.233 r={heads_w1p5}
-XCRDSA PAD VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1.5 l=7.313 m=0.5
-XCRDSB ND VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1.5 l=7.313 m=0.5
 
 * pull-down fixed finger, 1490 ohm of poly and its data switch
 * L 0.2 at 8.06 um is about 140 ohm at tt, 10% of R. At L 0.15 the kit model needed gmin
 * stepping at every DC point at ff and -40 C. Two fingers around one drain.
 XRDF ND DF1 VSS sky130_fd_pr__res_high_po_1p41 l=4.162
 XRDT1 DF1 DF2 sky130_fd_pr__res_generic_po w=1 l=2.276 r={heads_w1}
-XCRDT1A DF1 VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=4.356 m=0.5
-XCRDT1B DF2 VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=4.356 m=0.5
 XRDT0 DF2 DX sky130_fd_pr__res_generic_po w=1 l=1.395 r={heads_w1}
-XCRDT0A DF2 VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=3.475 m=0.5
-XCRDT0B DX VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1 l=3.475 m=0.5
 XMDF DX NG VSS VSS sky130_fd_pr__nfet_01v8 w=8.06 l=0.20 ad=1.1687 as=2.3374 pd=8.64 ps=16.70
 
 * pull-down fine bits 0 and 1, shunts of a few kohm across the last two poly pieces

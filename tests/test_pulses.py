@@ -134,7 +134,7 @@ def test_subckt_ports_follow_continuation_lines(tmp_path):
 def fake_levels(tmp_path):
     """Level files with the real port names and nothing inside."""
     names = (list(pulses.TAP_LINES) + ["PADP", "PADN"] + ports.all_select_ports() + ports.trim_ports()
-             + ["VDD", "VSS"])
+             + ["VPWR", "VGND"])
     (tmp_path / "drv_out.spice").write_text(
         "\n".join([".subckt drv_out " + " ".join(names[:10])] + ["+ " + " ".join(names[k:k + 10])
                   for k in range(10, len(names), 10)] + [".ends drv_out"]) + "\n")

@@ -14,7 +14,7 @@ SAMPLES_PER_UI = 64
 LEVEL_DIR = ROOT / "spice" / "levels"
 LOAD_OHM = 100
 SELECT_OHM = 1000
-CELLS = ("clkbuf", "tap_latch", "tap_inv", "tap_mux", "seg_sel", "predrv", "seg_out")
+CELLS = ("clkbuf", "tap_latch", "tap_inv", "tap_mux", "seg_sel", "predrv", "seg_out", "out_stage")
 LEVELS = ("ffe_taps", "drv_out")
 TAP_LINES = ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C")
 PULSE_TAPS = {"pre": "PRE_T", "main": "MAIN_T", "post": "POST_T"}
@@ -76,14 +76,14 @@ def wrap(words, width=100):
 def driver_lines(supply="vpwr"):
     """drv_out instance with every port on a net of its own name, supplies on the bench rails."""
     names = subckt_ports(LEVEL_DIR / "drv_out.spice", "drv_out")
-    expected = (set(TAP_LINES) | {"PADP", "PADN", "VDD", "VSS"} | set(ports.all_select_ports())
+    expected = (set(TAP_LINES) | {"PADP", "PADN", "VPWR", "VGND"} | set(ports.all_select_ports())
                 | set(ports.trim_ports()))
     missing = sorted(expected - set(names))
     unknown = sorted(set(names) - expected)
     if missing or unknown or len(names) != len(expected):
         raise PulseError(f"drv_out ports differ from voltlaunch.ports: missing {missing[:6]}, "
                          f"unknown {unknown[:6]}")
-    rails = {"VDD": supply, "VSS": "0"}
+    rails = {"VPWR": supply, "VGND": "0"}
     nets = [rails.get(name, name.lower() if name in TAP_LINES + ("PADP", "PADN") else name)
             for name in names]
     return wrap(["xdrv", *nets, "drv_out"]), names

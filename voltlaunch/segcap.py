@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from voltlaunch import ports
+from voltlaunch import polybody, ports
 from voltlaunch import trimsweep as ts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -142,8 +142,12 @@ def run_ac(header_path, cell_path, workdir, codes, levels, tag, poly=True, rcont
             raise CapError(f"missing input {path}")
     if not poly:
         header_path = header_without_poly(header_path, workdir)
+    # The schematic holds no res_generic_po bodies (the drawn stage's netlist adds them), so the
+    # segment is measured with them as they will be extracted.
+    cell = workdir / "seg_out_bodies.spice"
+    cell.write_text(polybody.with_model_halves(Path(cell_path).read_text()))
     body = ac_deck(codes, levels, rcontact)
-    deck_text = ts.compose_deck(body, Path(header_path).resolve(), Path(cell_path).resolve())
+    deck_text = ts.compose_deck(body, Path(header_path).resolve(), cell.resolve())
     deck = workdir / f"{tag}.sp"
     deck.write_text(deck_text)
     try:

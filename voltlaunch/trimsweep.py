@@ -23,7 +23,7 @@ WORKDIR = ROOT / "build" / "driver" / "trimsweep"
 TRAN_WORKDIR = ROOT / "build" / "driver" / "drv_tran"
 TRAN_BENCH = ROOT / "benches" / "drv_out_tran.sp"
 TRAN_CELLS = [ROOT / "spice" / name for name in
-              ("seg_sel.spice", "predrv.spice", "seg_out.spice", "levels/drv_out.spice")]
+              ("seg_sel.spice", "predrv.spice", "seg_out.spice", "out_stage.spice", "levels/drv_out.spice")]
 TRAN_TRIM = "@TRIM@"
 TRAN_RESULTS = ("swing_v", "p_rise_s", "p_fall_s", "n_rise_s", "n_fall_s",
                 "skew_rise_s", "skew_fall_s", "skew_tap_s", "supply_power_w")
