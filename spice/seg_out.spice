@@ -5,9 +5,9 @@
 * poly contact heads
 * Every res_generic_po carries its two heads in r, three rows of contacts at each end, four
 * to a row at 1.5 um and three at 1 um (licon 0.17, spacing 0.17, poly enclosure 0.05).
-* Decks may set rcontact (152 ohm nominal, 252 at the high-resistance corner).
-.param heads_w1p5 = {2*rcontact/12}
-.param heads_w1 = {2*rcontact/9}
+* Decks may set rcontact (152 ohm nominal, 252 at the high-resistance corner). The heads are
+* written out in each r, because a .param inside the subcircuit breaks ngspice where a deck holds
+* the cell twice (out_stage's schematic brings its own copy).
 
 * poly bodies
 * res_generic_po has no capacitance in its model, and LVS finds no device for a cap_p2ps, so
@@ -16,7 +16,7 @@
 
 * pull-up series resistor, 200 ohm at tt with its heads
 * 1.5 um carries the side's 0.9 mA at most (pad at a rail) at 0.6 mA/um.
-XRUS PAD NU sky130_fd_pr__res_generic_po w=1.5 l=5.233 r={heads_w1p5}
+XRUS PAD NU sky130_fd_pr__res_generic_po w=1.5 l=5.233 r={2*rcontact/12}
 
 * pull-up fixed finger, 1175 ohm of poly and its data switch
 * The body is res_high_po like the coarse fingers, so the two keep their ratio over the
@@ -24,8 +24,8 @@ XRUS PAD NU sky130_fd_pr__res_generic_po w=1.5 l=5.233 r={heads_w1p5}
 * (ron_pfet ronp_l015_vds01_tt, 3802 ohm um), so the transistors hold 15 to 25% of R.
 * It is drawn as two fingers around one drain, which halves the drain on UX.
 XRUF NU UF1 VSS sky130_fd_pr__res_high_po_1p41 l=2.415
-XRUT1 UF1 UF2 sky130_fd_pr__res_generic_po w=1 l=3.255 r={heads_w1}
-XRUT0 UF2 UX sky130_fd_pr__res_generic_po w=1 l=2.080 r={heads_w1}
+XRUT1 UF1 UF2 sky130_fd_pr__res_generic_po w=1 l=3.255 r={2*rcontact/9}
+XRUT0 UF2 UX sky130_fd_pr__res_generic_po w=1 l=2.080 r={2*rcontact/9}
 XMUF UX PG VDD VDD sky130_fd_pr__pfet_01v8 w=12.48 l=0.15 ad=1.8096 as=3.6192 pd=13.06 ps=25.54
 
 * pull-up fine bits 0 and 1, shunts of a few kohm across the last two poly pieces
@@ -68,14 +68,14 @@ XMUD8 UC8 PG UE8 VDD sky130_fd_pr__pfet_01v8 w=0.50 l=0.15 ad=0.0725 as=0.0525 p
 XMUE8 UE8 PUB8 VDD VDD sky130_fd_pr__pfet_01v8 w=1.35 l=0.15 ad=0.1418 as=0.3915 pd=1.56 ps=3.28 m=16
 
 * pull-down series resistor, as the pull-up's
-XRDS PAD ND sky130_fd_pr__res_generic_po w=1.5 l=5.233 r={heads_w1p5}
+XRDS PAD ND sky130_fd_pr__res_generic_po w=1.5 l=5.233 r={2*rcontact/12}
 
 * pull-down fixed finger, 1490 ohm of poly and its data switch
 * L 0.2 at 8.06 um is about 140 ohm at tt, 10% of R. At L 0.15 the kit model needed gmin
 * stepping at every DC point at ff and -40 C. Two fingers around one drain.
 XRDF ND DF1 VSS sky130_fd_pr__res_high_po_1p41 l=4.162
-XRDT1 DF1 DF2 sky130_fd_pr__res_generic_po w=1 l=2.276 r={heads_w1}
-XRDT0 DF2 DX sky130_fd_pr__res_generic_po w=1 l=1.395 r={heads_w1}
+XRDT1 DF1 DF2 sky130_fd_pr__res_generic_po w=1 l=2.276 r={2*rcontact/9}
+XRDT0 DF2 DX sky130_fd_pr__res_generic_po w=1 l=1.395 r={2*rcontact/9}
 XMDF DX NG VSS VSS sky130_fd_pr__nfet_01v8 w=8.06 l=0.20 ad=1.1687 as=2.3374 pd=8.64 ps=16.70
 
 * pull-down fine bits 0 and 1, shunts of a few kohm across the last two poly pieces

@@ -52,7 +52,7 @@ The driver bench at ff, the worst return-loss corner (`signoff sim signoff/lane.
 
 ## Heads
 
-A poly contact is 152 ohm nominal and 252 ohm at the kit's high-resistance corner, and neither the res_generic_po model nor capacitance-only extraction holds it. Each res_generic_po is drawn with three rows of contacts at each end. A row holds four contacts at 1.5 um and three at 1 um (licon 0.17 um, spacing 0.17 um, poly enclosure 0.05 um), so a series resistor carries 2 x 152/12 = 25.3 ohm of heads and a fine piece 2 x 152/9 = 33.8 ohm. The heads go into the model's r through two subcircuit parameters, heads_w1p5 and heads_w1, from one parameter of seg_out, `rcontact=152`, which a deck can set per instance. The bodies were shortened so that body and heads give the former resistances at tt. res_high_po and res_xhigh_po hold their heads in the kit model.
+A poly contact is 152 ohm nominal and 252 ohm at the kit's high-resistance corner, and neither the res_generic_po model nor capacitance-only extraction holds it. Each res_generic_po is drawn with three rows of contacts at each end. A row holds four contacts at 1.5 um and three at 1 um (licon 0.17 um, spacing 0.17 um, poly enclosure 0.05 um), so a series resistor carries 2 x 152/12 = 25.3 ohm of heads and a fine piece 2 x 152/9 = 33.8 ohm. The heads go into the model's r as 2*rcontact/12 and 2*rcontact/9, from one parameter of seg_out, `rcontact=152`, which a deck can set per instance. The bodies were shortened so that body and heads give the former resistances at tt. res_high_po and res_xhigh_po hold their heads in the kit model.
 
 The names keep the two parasitic kinds apart for the netlist that LVS compares. The heads are only the `r={heads_...}` term of a res_generic_po instance, and the poly bodies of res_generic_po are the cap_p2ps instances XC<resistor>A and XC<resistor>B.
 
