@@ -293,6 +293,8 @@ def build(magic_text, heads, command=COMMAND):
     for item in netlist.generic:
         replaced[id(item.line)] = [f"{item.line.text} r={head_of(item, heads)}"]
 
+    # Magic already gives each head its poly and metal, so the halves count the head poly a
+    # second time (l + 2.08 um), which errs high like the cap-high value.
     halves = polybody.fixed_halves([item.line.text for item in netlist.generic], ground)
     if len(halves) != 2 * len(netlist.generic):
         raise ExtractedError(f"{len(halves)} body halves for {len(netlist.generic)} res_generic_po")
