@@ -300,6 +300,16 @@ def test_missing_input_fails_and_clears_an_old_output(tmp_path):
     assert not target.exists()
 
 
+def test_unreadable_input_fails(tmp_path, capsys):
+    binary = tmp_path / "binary.spice"
+    binary.write_bytes(b"\xff\xfe\x00\x81 not text")
+    for source in (binary, tmp_path):
+        target = tmp_path / "out_stage.spice"
+        assert extracted.main([str(source), str(target)]) == 1
+        assert not target.exists()
+        assert capsys.readouterr().err.startswith("extracted: ")
+
+
 def test_missing_schematic_fails(tmp_path):
     status, target = run(tmp_path, segment=tmp_path / "none.spice")
     assert status == 1
