@@ -166,7 +166,7 @@ def test_heads_from_the_schematic_by_width(tmp_path):
     out = target.read_text()
     for name, (_, model, parameters) in devices(out).items():
         if model == "sky130_fd_pr__res_generic_po":
-            expected = {"1.5": "{heads_w1p5}", "1": "{heads_w1}"}[parameters["w"]]
+            expected = {"1.5": "{2*rcontact/12}", "1": "{2*rcontact/9}"}[parameters["w"]]
             assert parameters["r"] == expected, name
         else:
             assert "r" not in parameters, name
