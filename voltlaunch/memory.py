@@ -32,6 +32,7 @@ MAX_POLLS = 3600
 # sweeps hold about 116 MB and book nothing
 LANE_GB = 2.9
 DRIVER_GB = 2.3
+STAGE_GB = 1.4
 CAL_GB = 0.9
 
 # priorities of waiting decks, the most urgent first: the decks of a lane bench, whose whole-lane
