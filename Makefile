@@ -27,19 +27,44 @@ signoff:
 clean:
 	rm -rf build
 
-# the README's test command: pytest, then every sign-off configuration, each phase timed
+# Jobs of the drawn stage's configuration, which runs beside the lane's: one bench at three
+# corners, a 1.4 GB deck each, which waits in the memory ledger behind the lane's decks
+STAGE_JOBS ?= 3
+CHECK_LOG := build/check
+LATER_CONFIGS = $(filter-out %.limits.toml signoff/lane.toml signoff/out_stage.toml,$(wildcard signoff/*.toml))
+
+# The README's test command: pytest, then every sign-off configuration, each phase timed.
+# The drawn stage starts together with the lane and keeps its output in a log until both have
+# ended; any other configuration runs after them. Every phase runs, and check fails if any failed.
 check: rtl channels
 	@echo "phase pytest started $$(date +%T)"
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -ne 0 ]; then exit $$status; fi
 	@echo "phase pytest ended $$(date +%T)"
 	cat signoff/pending
-	set -e; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    echo "phase $$config started $$(date +%T)"; \
-	    signoff run -j $(SIGNOFF_JOBS) $$config; \
-	    echo "phase $$config ended $$(date +%T)"; \
-	    echo "CPU seconds and peak memory of each bench run of $$config:"; \
+	mkdir -p $(CHECK_LOG)
+	phase() { \
+	    echo "phase $$1 started $$(date +%T)"; \
+	    if [ -n "$$3" ]; then signoff run -j $$2 $$1 > $$3 2>&1; else signoff run -j $$2 $$1; fi; \
+	    status=$$?; \
+	    echo "phase $$1 ended $$(date +%T)"; \
+	    return $$status; \
+	}; \
+	costs() { \
+	    echo "CPU seconds and peak memory of each bench run of $$1:"; \
 	    grep -rH --include=command.log -E '^(cpu_seconds|peak_memory_mb) =' \
-	        build/signoff/$$(basename $$config .toml)/spec || echo "none printed"; \
-	done
+	        build/signoff/$$(basename $$1 .toml)/spec || echo "none printed"; \
+	}; \
+	failed=0; \
+	phase signoff/lane.toml $(SIGNOFF_JOBS) & lane=$$!; \
+	phase signoff/out_stage.toml $(STAGE_JOBS) $(CHECK_LOG)/out_stage.log & stage=$$!; \
+	wait $$lane || failed=1; \
+	wait $$stage || failed=1; \
+	costs signoff/lane.toml; \
+	echo "signoff/out_stage.toml:"; cat $(CHECK_LOG)/out_stage.log; \
+	costs signoff/out_stage.toml; \
+	for config in $(LATER_CONFIGS); do \
+	    phase $$config $(SIGNOFF_JOBS) || failed=1; \
+	    costs $$config; \
+	done; \
+	exit $$failed
