@@ -90,7 +90,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. In CI the lane bench took 22 to 34 minutes of CPU a corner and the driver bench 15 to 28, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
+`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 9`), and its output is printed once both have ended. Its bench takes under a CPU-minute a corner on the schematic. In CI the lane bench took 22 to 34 minutes of CPU a corner and the driver bench 15 to 28, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
 
 ## Layout of the project
 
@@ -115,6 +115,7 @@ make check
 | `seg-sweep-contacts` | the same sweep at ss with every poly contact at 252 ohm |
 | `seg-cap` | pad capacitance of one seg_out at 1.25 GHz at the FFE-off levels, poly and devices apart |
 | `blocks`, `blocks-corners` | the driver bench through `signoff sim` at tt, or at every corner |
+| `stage`, `stage-bodies` | the output stage's AC bench through `signoff sim` on the schematic at `STAGE_CORNER`, or outside it with the res_generic_po bodies added |
 | `pulses` | the per-tap pulse benches of one corner and channel |
 | `presets`, `presets-again` | the pulses at tt, ss and ff and the stored preset pair, or the choice again from the last pulses |
 | `cal`, `cal-codes`, `cal-trace`, `cal-mismatch`, `cmp-offset` | the calibration loop at tt, the replica sweep codes, the training trace plot, eight mismatch samples at ss and ff, the comparator offset |

@@ -40,6 +40,8 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 **Pad node measured over its budget.** The driver bench now reads the pad-node capacitance from its AC run (`pad_cap_pf`): 1.45 pF at tt on the schematic with the 200 fF of pad and ESD, against the 1.1 pF a pad node that the drawn stage is allowed as extracted (`signoff sim signoff/lane.toml blocks --corner tt`). The pad that is pulled up carries 1.45 pF and the one pulled down 1.37 pF. This confirms the AC estimate of the previous entry and is not fixed yet.
 
+**Pad node of the output stage alone over its budget.** The stage's own AC bench reads 1.161, 1.051 and 1.248 pF a pad node at tt, ss and ff with pad and ESD on the schematic, and 1.248, 1.136 and 1.336 pF with the res_generic_po bodies at cap high, against the 1.1 pF a pad node that the drawn stage is allowed as extracted (`signoff sim signoff/out_stage.toml stage_ac --corner CORNER --schematic`, and `python3 -m voltlaunch.stage stage_ac --corner CORNER --poly-bodies`). Its return loss is -13.47, -14.23 and -13.02 dB, and -12.88, -13.58 and -12.45 dB with the bodies, so ff keeps 0.45 dB against the -12 dB that the sign-off must print before any drawn trunk. This is the pad node of the entries above without the estimated wiring, and is not fixed yet.
+
 **P/N skew at the lane's pads over its budget.** The whole lane at tt reads -6.7 ps of skew between the near-end pads' mid-swing crossings at worst, over 141 transitions (`pn_skew_ps`, `signoff sim signoff/lane.toml lane_long --corner tt`, schematic), against the 3 ps budget at ss. The sign follows the edge: PADP crosses 2.9 ps late on average where it rises and 2.9 ps early where it falls, so the pull-down edges of both legs reach mid-swing about 2.9 ps sooner than their pull-up edges, the two legs match each other to within 0.1 ps on average, and the pattern moves each transition by a few ps more. The common-mode noise is 5.1 mV against 17.5 mV. ss and ff were not run, and nothing has been changed for it yet.
 **Clock buffer driver doubles the ff lane's run time.** At ff and -40 C the whole-lane transient took 7.1 Newton iterations a time point against 4.1 at tt, and 44 to 50 CPU-min against 25 to 28. In the first 40 ns about 91 time points, at turn-ons of the clock buffers' output nfets XN4 and XN4B (W 12 um, L 0.15 um), ran Newton to ngspice's limit of 100 iterations without converging and were retried on a shorter step. The failure comes with the kit's L 0.15 um nfet cards at ff and -40 C in wide devices (at L 0.18 um the same drive converges), and no solver setting avoids it at less cost (doc/run_cost.md, third round). The fix is XN4 and XN4B at W 14.4 um and L 0.18 um, which took the whole ff lane transient from 2008 to 1432 CPU s against 1245 at tt (scratch decks, schematic), and the first 40 ns of the driver bench's ff eye deck from 17588 to 12407 iterations. It adds 7 ps of clock delay at tt, with the CK/CKB crossing within 2.4 ps at every corner. spice/clkbuf.spice now holds it, and the sign-off benches run with it at every corner.
 

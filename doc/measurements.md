@@ -50,6 +50,22 @@ The bench prints `pn_skew_ps`, the skew t(PADP) − t(PADN) of largest magnitude
 
 The driver bench's static deck injects 1 A of AC current into each pad in turn and reads both pad voltages, which gives the 2 by 2 impedance matrix Z of the two pads at each frequency, with the 200 fF of pad and ESD and the 100 ohm load in place. The row sum of Y = inv(Z) is a pad's admittance to ground when both pads move together, so the load between the pads drops out. `blocks.pad_capacitance` divides its imaginary part by ω at 1.25 GHz, the last point of the sweep that also gives SDD22. The bench prints `pad_cap_pf`, the largest of both pads at both FFE-off levels. Everything inside a segment reaches the pad through at most a few hundred ohm, so at 1.25 GHz this is the capacitance that sets the return loss, and it includes the pad and ESD.
 
+## The output stage alone
+
+The drawn stage is signed off on its own in `signoff/out_stage.toml`, whose bench `stage_ac` (`voltlaunch/stage.py`) uses the same probe runs, SDD22 and pad capacitance as the driver bench. Its deck holds one `out_stage` with the 200 fF of pad and ESD at each pad and the 100 ohm load, and no selectors or predrivers. Ideal sources hold every PG and NG where the FFE-off setting puts them. The stored FFE-off preset goes through the segment map (tx_regs and tx_segmap in Icarus), and both gates of a segment sit at the complement of the tap line that its selector passes, as seg_sel and the three inverting stages of predrv leave them. With data high, 17 segments of leg P pull up and 7 pull down, and leg N is the reverse. The operating point of each data state must put PADP above PADN for data high and below it for data low, or the bench fails. The trim codes come from the replica sweep and the calibration RTL at the corner. The replica cells are read from `spice/` and not from the sign-off netlist, because signoff never judges the row of a bench that lists a cell without a layout.
+
+The bench prints `sdd22_max_db`, the worst from 50 MHz to 1.25 GHz over both data states, and `pad_cap_pf`, the worst pad and state at 1.25 GHz. On the schematic (`signoff sim signoff/out_stage.toml stage_ac --corner CORNER --schematic`) it reads:
+
+| Corner | sdd22_max_db | pad_cap_pf | With bodies: sdd22_max_db | With bodies: pad_cap_pf | Codes (pu, pd) | CPU s |
+|---|---|---|---|---|---|---|
+| tt | -13.47 | 1.161 | -12.88 | 1.248 | 208, 216 | 29 |
+| ss | -14.23 | 1.051 | -13.58 | 1.136 | 357, 372 | 31 |
+| ff | -13.02 | 1.248 | -12.45 | 1.336 | 92, 104 | 53 |
+
+The schematic seg_out holds no res_generic_po bodies, and the drawn stage's netlist will add them. The columns with bodies come from `python3 -m voltlaunch.stage stage_ac --corner CORNER --poly-bodies` (`make stage-bodies`), which adds both halves of each body to a copy of the cell netlist as capacitors at cap high (`polybody.fixed_halves`), as the drawn stage's netlist holds them. That run is for study only, and its figures at tt without the option equal the sign-off command's. Every run peaks at 1.31 GB, and the deck books 1.4 GB in the memory ledger.
+
+The driver bench read -12.5, -13.0 and -12.1 dB and 1.31, 1.21 and 1.38 pF at tt, ss and ff in the last CI run. With the bodies the stage alone is 62, 74 and 44 fF lighter. That is about the 77 fF of estimated pad wiring that drv_out held then, less the difference between the bodies at cap high here and at the corner's cap there. No drawn trunk is in these figures, so its capacitance adds to the columns with bodies.
+
 ## Energy per bit
 
 The energy is the supply charge over an interval of whole words times VDD, divided by the bits sent in that interval. ngspice reports the current of a voltage source as flowing into its positive node, so a source that supplies the circuit shows a negative current and the energy is −VDD ∫ i dt. A source that absorbs energy over the interval raises, since that means the wrong vector or sign was passed. The lane figure is the sum over every supply source, including the clock buffers.
