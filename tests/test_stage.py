@@ -211,3 +211,10 @@ def test_missing_or_crossed_pad_levels_fail(tmp_path):
         stage.stage_figures(LEVELS + "level ffe_off_000 0.78 1.02\n", tmp_path)
     with pytest.raises(stage.StageError):
         stage.stage_figures("level ffe_off_010 1.02 high\n", tmp_path)
+
+
+def test_bench_outside_the_sign_off_command_fails(monkeypatch, capsys):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    assert stage.main(["stage_ac"]) == 1
+    assert "SIGNOFF_DIR" in capsys.readouterr().err
