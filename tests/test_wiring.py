@@ -230,6 +230,21 @@ def test_fewest_head_contacts_in_both_orders(values, tmp_path, fewer):
     assert figures["head_ohm_max"] == pytest.approx(values.contact / 9)
 
 
+def test_head_of_abutting_shapes_and_a_link_between_bodies(tmp_path):
+    cell = gdstk.Cell("out_stage")
+
+    # one head of 10 contacts drawn as two abutting boxes, two bodies joined by bare poly
+    box(cell, "poly", 0, 20, 1, 21.5)
+    box(cell, "poly", 1, 20, 2, 21.5)
+    squares(cell, "licon", array(1, 20.75, 2, 5, step=0.34))
+    box(cell, "poly", 2, 20, 12, 21.5)
+    box(cell, "marker", 2, 19.9, 5, 21.6)
+    box(cell, "marker", 7, 19.9, 10, 21.6)
+    squares(cell, "licon", array(11, 20.75, 4, 3, step=0.34))
+    layout, top = wiring.load(write(tmp_path, cell))
+    assert sorted(wiring.head_contacts(layout, top)) == [10, 12]
+
+
 def test_head_without_contact_fails(tmp_path):
     cell = gdstk.Cell("out_stage")
     strip_leg(cell, "PADP", 0, 0, 50)

@@ -114,6 +114,7 @@ make check
 | `seg-sweep` | DC sweep of seg_out over all trim codes at tt, ss, ff and the four crossings |
 | `seg-sweep-contacts` | the same sweep at ss with every poly contact at 252 ohm |
 | `seg-cap` | pad capacitance of one seg_out at 1.25 GHz at the FFE-off levels, poly and devices apart |
+| `wiring` | pad wiring of each leg and the poly contact heads, from the drawn stage's GDS (`doc/wiring.md`) |
 | `blocks`, `blocks-corners` | the driver bench through `signoff sim` at tt, or at every corner |
 | `pulses` | the per-tap pulse benches of one corner and channel |
 | `presets`, `presets-again` | the pulses at tt, ss and ff and the stored preset pair, or the choice again from the last pulses |
