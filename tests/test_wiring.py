@@ -285,6 +285,22 @@ def test_legs_shorted_fail(tmp_path):
         wiring.measure(write(tmp_path, cell))
 
 
+def test_label_on_no_routing_layer_fails(tmp_path):
+    cell = gdstk.Cell("out_stage")
+    strip_leg(cell, "PADP", 0, 0, 50)
+    stack(cell, 0, 10, "met4")
+    cell.add(gdstk.Label("PADN", (0, 10), layer=83, texttype=44))
+    with pytest.raises(wiring.WiringError, match="no routing layer"):
+        wiring.measure(write(tmp_path, cell))
+
+
+def test_singular_solve_fails(tmp_path, monkeypatch):
+    path = two_strips(tmp_path, 50, 50)
+    monkeypatch.setattr(wiring, "spsolve", lambda matrix, vector: vector * float("nan"))
+    with pytest.raises(wiring.WiringError, match="no solution"):
+        wiring.measure(path)
+
+
 def test_unreadable_or_missing_file_fails(tmp_path):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02" + bytes(range(256)) * 4)
