@@ -54,6 +54,8 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 After these attempts the segment still misses the 33 fF budget at tt, ss and ff, by 6 to 14 fF, and a pad node holds 1.385 pF at ff against 1.1 pF. Most of what is left is the pull-up's disabled data switches, whose channels hang on the pad through their fingers while the pull-up drives. Taking them off as in attempt 3 puts the data pfets at VDD and about 94 um of pfet gate on PG against 28.8 um, which needs a larger predriver. One data switch shared by every finger of a side (attempt 7) keeps today's gate on PG and NG but hangs the enabled enables on the pad while the side is off, which costs more at ss than it saves at ff. The predriver for attempt 3 has not been designed, so the budget stays open.
 
+**Pad trunk over its capacitance budget.** The first drawn trunk of out_stage, met4 9 um wide under met5 7 um wide with met3 landings across the gap to each pair of PADs, had 82 fF to substrate a leg against the 60 fF budget, and met5 alone 12 um wide with tabs overhanging the PADs still had 72 fF. Magic counts the fringe of every layer edge, including the edges of met4 and met5 over a PAD of the same net, so each added layer and each overhang cost capacitance. The trunk is now met5 alone, 7 um wide, with met4 and the vias kept 0.25 um inside each PAD: 56.9 fF a leg. The figures are Magic's extraction of the flattened stage (`extract all`, `ext2spice cthresh 0`) built around a segment of pins and strips only, less the 16.9 fF of its PAD pins.
+
 ## Benches and tools
 
 **Clock buffers shorted in the first lane netlist.** tx_lane named its buffered clocks ck156 to ck1250 beside the ports CK156 to CK1250, and ngspice node names ignore case, so each clkbuf drove its own input net. The bench phase reached CK directly while CKB came through the buffer about 200 ps later, and the near-end pads showed leg N leading leg P by 120 to 150 ps (152 mV RMS of common-mode noise at tt) while the far end still had no errors. The buffered clocks are now clk and clkb nets, and every cell and level was checked for names that differ only in case.

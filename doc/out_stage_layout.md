@@ -1,0 +1,65 @@
+# Output stage layout
+
+The drawn output stage `out_stage` holds the 48 segments of both legs, the pad trunk of each leg, and the straps that join the trim buses and supplies of the two rows. It is drawn by `layout/out_stage.py` (gdstk), which reads `WIDTH`, `HEIGHT` and `PINS` from the segment's own script `layout/seg_out.py` and places its cell `seg_out`. `make layout` writes `build/layout/out_stage.gds`, and `make layout-plot` draws it into `doc/plots/out_stage_layout.png` with KLayout's layout view (`layout/plot_stage.py`, run by `$PYTHON_EXE`, which has the klayout module).
+
+## Placement
+
+The segments sit in two rows of 24 at a pitch of `WIDTH`. The bottom row is placed as drawn, with its PAD pins on its top edge. The top row is mirrored about the x axis, so its PAD pins face down. The rows are 8 um apart, and the two pad trunks run in that gap. In each row the first 12 columns belong to leg P and the last 12 to leg N.
+
+| Port | Segment |
+|---|---|
+| PGP*k*, NGP*k*, k = 0 to 11 | leg P, bottom row, column k |
+| PGP*k*, NGP*k*, k = 12 to 23 | leg P, top row, column k - 12 |
+| PGN*k*, NGN*k*, k = 0 to 11 | leg N, bottom row, column 12 + k |
+| PGN*k*, NGN*k*, k = 12 to 23 | leg N, top row, column k |
+
+Every segment's PAD, PUB0 to PUB8, PD0 to PD8, VDD and VSS are joined as in `spice/out_stage.spice`, so the order above only decides which gate pins carry which label.
+
+## Pad trunks
+
+Each leg's trunk is a 7 um met5 strip, 0.5 um clear of both rows, from the first PAD of the leg to the last (333.5 um with a 30 um segment and its PAD in the middle). The P and N trunks are 26.5 um apart. The pad node of a leg is the middle of its trunk, where the PADP or PADN label sits, and the pad connects there from above.
+
+Each PAD is reached inside its own footprint: met4 0.25 um inside the PAD's met3, via3 and via4 arrays over that met4, and a met5 tab from the via4 array to the trunk's centre line. The tabs run to the centre line so that a narrower piece of trunk drawn about that line still reaches every PAD.
+
+We use met5 alone because the trunk's capacitance to substrate is mostly fringe, and every layer added under met5 brought its own fringe with it. In Magic's extraction (the sky130A tech file, `extract all` and `ext2spice cthresh 0` on the flattened stage), a 334 um trunk of met4 9 um wide under met5 7 um wide had 75 fF to substrate, against 52 fF for met5 alone 12 um wide, and met3 landings across the gap added more. The attempts are listed in `doc/failures.md`.
+
+The figures below come from that extraction of the stage built with a stand-in segment of 30 x 160 um that holds only its pins, rails and buses (PAD 4 x 3 um). Magic gives each PADP and PADN 73.9 fF to substrate, of which 16.9 fF is the 24 stand-in PAD pins, so the drawn trunk, tabs and via stacks come to 56.9 fF a leg, against the budget of 60 fF. The trunk also couples 0.9 fF to VPWR. The segment's own metal near its top edge will take some of the trunk's fringe, so the figure is read again from the extraction of the stage with the drawn segment.
+
+The resistances are estimates with met5 at 0.0285 ohm/sq and the cut resistances of Magic's tech file (via3 3.41 ohm, via4 0.38 ohm), with the trunk as a line and the 24 segments as equal loads.
+
+| Quantity | Estimate |
+|---|---|
+| Trunk, pad node to the farthest PAD | 0.67 ohm |
+| Via stack and tab of one PAD (48 via3, 2 via4) | 0.28 ohm |
+| Series resistance of a leg's wiring, 24 segments carrying equal currents | 0.14 ohm |
+
+The series resistance is the one that adds to a leg's output resistance. The path to the farthest PAD is in series with one 1.2 kohm segment only.
+
+## Straps
+
+At both ends of the rows, every row strip is carried out on its own layer to a vertical strap that joins the bottom row to the top row.
+
+| Strap | Layers | Width | Joins |
+|---|---|---|---|
+| VGND | met3 and met4 | 12 um | VSS of both rows |
+| VPWR | met3 and met4 | 12 um | VDD of both rows |
+| PUB0 to PUB8, PD0 to PD8 | met3 | 1 um at a 2 um pitch | each trim bus of both rows |
+
+The supply straps are nearest the rows, 2 um out, and the bus straps lie beyond them. A supply carries at most 43 mA (48 segments at 0.9 mA), shared by the two ends. A met1 rail gets a met2 pad under its strap, so the script stops if a met2 bus passes within 0.3 um of such a rail.
+
+## Labels
+
+Every port of `spice/out_stage.spice` has one label in the top cell: the text on the metal's label layer (70/5, 71/5 or 72/5) over a pin shape on its pin layer (70/16, 71/16 or 72/16), over drawn metal.
+
+| Ports | Metal | Place |
+|---|---|---|
+| PADP, PADN | met5 | middle of the trunk |
+| PGP*k*, NGP*k*, PGN*k*, NGN*k* | met3 | the segment's PG or NG pin, copied into the top cell |
+| PUB0 to PUB8, PD0 to PD8 | met3 | the left bus strap, in the gap between the rows |
+| VPWR, VGND | met4 | the left supply strap, in the gap between the rows |
+
+## Checks
+
+`signoff run signoff/out_stage.toml --only drc` on the stage built with the stand-in segment passes the kit's KLayout deck and Magic's full rules. It was also run with a second stand-in (26.5 x 140 um, VDD on met1, VSS on met2, a 6 um PAD) and with the layout fault applied, and passed both times. LVS and the extracted figures need the drawn segment.
+
+`tests/test_layout_stage.py` builds the stage around two stand-in segments and checks the top cell, the 48 references and one label on a pin shape for every port. The layout fault `tests/faults/trunk_too_narrow.patch` draws the PADP trunk at 1.6 um. By the same estimate, this raises leg P's series resistance from 0.14 to 0.55 ohm and the path to its farthest PAD from 0.67 to 2.9 ohm, and lowers PADP's capacitance to substrate by 5.3 fF.
