@@ -40,6 +40,7 @@ BUS_STRAP = 1.0
 BUS_PITCH = 2.0
 STRAP_OVERHANG = 0.5
 MET2_PAD_SPACING = 0.3
+MET2_PAD_MIN = 0.6
 
 SEGMENTS = 12
 BITS = 9
@@ -92,6 +93,19 @@ def via_stack(cell, bottom, top, x0, y0, x1, y1):
             rect(cell, upper, x0, y0, x1, y1)
         thin = THIN_ENCLOSURE if lower == MET2 else None
         via_array(cell, lower, upper, x0, y0, x1, y1, thin=thin)
+
+
+def clear_span(y0, y1, blocked):
+    """Longest part of [y0, y1] at least MET2_PAD_SPACING from every blocked span."""
+    free, start = [], y0
+    for low, high in sorted(blocked):
+        free.append((start, min(low - MET2_PAD_SPACING, y1)))
+        start = max(start, high + MET2_PAD_SPACING)
+    free.append((start, y1))
+    low, high = max(free, key=lambda span: span[1] - span[0])
+    if high - low < MET2_PAD_MIN:
+        raise ValueError(f"no {MET2_PAD_MIN} um of the met1 rail at {y0} to {y1} is clear of met2")
+    return low, high
 
 
 def label(cell, text, metal, x0, y0, x1, y1):
@@ -173,8 +187,8 @@ def build(library, segment):
         offsets[name] = (edge, edge + strap)
         edge += strap + (SUPPLY_SPACING if name in SUPPLIES else BUS_PITCH - BUS_STRAP)
 
-    bus_spans = [placed(bus, 0, mirrored)[1][1::2] for bus in BUSES for mirrored in (False, True)
-                 if pins[bus][:2] == MET2]
+    met2_spans = [placed(strip, 0, mirrored)[1][1::2] for strip in BUSES + list(SUPPLIES.values())
+                  for mirrored in (False, True) if pins[strip][:2] == MET2]
     for side in ("left", "right"):
         for name in names:
             near, far = offsets[name]
@@ -199,12 +213,9 @@ def build(library, segment):
                 else:
                     rect(top, metal, row_width, y0, strap_x1, y1)
                 # A met1 rail needs a met2 pad under the strap, which must keep clear of the
-                # met2 buses that pass beneath the same strap.
+                # met2 strips that pass beneath the same strap.
                 if metal == MET1:
-                    for bus_y0, bus_y1 in bus_spans:
-                        if bus_y0 < y1 + MET2_PAD_SPACING and bus_y1 > y0 - MET2_PAD_SPACING:
-                            raise ValueError(f"{pin} rail on met1 lies within "
-                                             f"{MET2_PAD_SPACING} um of a met2 bus")
+                    y0, y1 = clear_span(y0, y1, met2_spans)
                 via_stack(top, metal, top_metal, strap_x0, y0, strap_x1, y1)
 
             if side == "left":

@@ -26,7 +26,7 @@ def stage_ports():
     return words
 
 
-def stub_segment(width, height, vdd_layer, vss_layer, pad_width):
+def stub_segment(width, height, vdd_layer, vss_layer, pad_width, bus_over_rail=False):
     """A seg_out of pins, rails and buses only, as the segment interface describes it."""
     pins = {
         "PG": (70, 20, (2.0, 0.0, 3.0, 2.0)),
@@ -38,6 +38,8 @@ def stub_segment(width, height, vdd_layer, vss_layer, pad_width):
     for bit in range(9):
         pins[f"PD{bit}"] = (69, 20, (0.0, 6.0 + 0.6 * bit, width, 6.3 + 0.6 * bit))
         pins[f"PUB{bit}"] = (69, 20, (0.0, height - 20.0 + 0.6 * bit, width, height - 19.7 + 0.6 * bit))
+    if bus_over_rail:
+        pins["PUB8"] = (69, 20, (0.0, height - 6.5, width, height - 6.2))
 
     def draw(library):
         cell = gdstk.Cell("seg_out")
@@ -49,15 +51,16 @@ def stub_segment(width, height, vdd_layer, vss_layer, pad_width):
     return types.SimpleNamespace(WIDTH=width, HEIGHT=height, PINS=pins, draw=draw)
 
 
-@pytest.mark.parametrize("width, height, vdd_layer, vss_layer, pad_width", [
-    (30.0, 160.0, 69, 68, 4.0),
-    (26.5, 140.0, 68, 69, 6.0),
+@pytest.mark.parametrize("width, height, vdd_layer, vss_layer, pad_width, bus_over_rail", [
+    (30.0, 160.0, 69, 68, 4.0, False),
+    (26.5, 140.0, 68, 69, 6.0, False),
+    (30.0, 160.0, 68, 68, 4.0, True),
 ])
 def test_stage_places_48_segments_and_labels_every_port_once(tmp_path, width, height, vdd_layer,
-                                                            vss_layer, pad_width):
+                                                            vss_layer, pad_width, bus_over_rail):
     stage = load_stage_script()
     library = gdstk.Library("out_stage", unit=1e-6, precision=1e-9)
-    stage.build(library, stub_segment(width, height, vdd_layer, vss_layer, pad_width))
+    stage.build(library, stub_segment(width, height, vdd_layer, vss_layer, pad_width, bus_over_rail))
     gds = tmp_path / "out_stage.gds"
     library.write_gds(gds)
 
@@ -78,3 +81,12 @@ def test_stage_places_48_segments_and_labels_every_port_once(tmp_path, width, he
                 if polygon.layer == label.layer and polygon.datatype == 16]
         assert any(polygon.contain(label.origin) for polygon in pins), label.text
 
+
+
+def test_met1_rail_under_met2_bus_is_refused():
+    stage = load_stage_script()
+    segment = stub_segment(30.0, 160.0, 68, 68, 4.0)
+    segment.PINS["PUB8"] = (69, 20, (0.0, 152.4, 30.0, 152.7))
+    segment.PINS["PUB7"] = (69, 20, (0.0, 153.2, 30.0, 153.5))
+    with pytest.raises(ValueError, match="clear of met2"):
+        stage.build(gdstk.Library("out_stage"), segment)

@@ -45,7 +45,7 @@ At both ends of the rows, every row strip is carried out on its own layer to a v
 | VPWR | met3 and met4 | 12 um | VDD of both rows |
 | PUB0 to PUB8, PD0 to PD8 | met3 | 1 um at a 2 um pitch | each trim bus of both rows |
 
-The supply straps are nearest the rows, 2 um out, and the bus straps lie beyond them. A supply carries at most 43 mA (48 segments at 0.9 mA), shared by the two ends. A met1 rail gets a met2 pad under its strap, so the script stops if a met2 bus passes within 0.3 um of such a rail.
+The supply straps are nearest the rows, 2 um out, and the bus straps lie beyond them. A supply carries at most 43 mA (48 segments at 0.9 mA), shared by the two ends. A met1 rail gets a met2 pad under its strap, kept 0.3 um from every met2 strip that passes beneath, and the script stops if less than 0.6 um of the rail is left for it.
 
 ## Labels
 
@@ -60,6 +60,6 @@ Every port of `spice/out_stage.spice` has one label in the top cell: the text on
 
 ## Checks
 
-`signoff run signoff/out_stage.toml --only drc` on the stage built with the stand-in segment passes the kit's KLayout deck and Magic's full rules. It was also run with a second stand-in (26.5 x 140 um, VDD on met1, VSS on met2, a 6 um PAD) and with the layout fault applied, and passed both times. LVS and the extracted figures need the drawn segment.
+`signoff run signoff/out_stage.toml --only drc` on the stage built with the stand-in segment passes the kit's KLayout deck and Magic's full rules. It was also run with a second stand-in (26.5 x 140 um, VDD on met1, VSS on met2, a 6 um PAD), with a third whose met1 VDD rail has a met2 bus over part of it, and with the layout fault applied, and passed each time. LVS and the extracted figures need the drawn segment.
 
 `tests/test_layout_stage.py` builds the stage around two stand-in segments and checks the top cell, the 48 references and one label on a pin shape for every port. The layout fault `tests/faults/trunk_too_narrow.patch` draws the PADP trunk at 1.6 um. By the same estimate, this raises leg P's series resistance from 0.14 to 0.55 ohm and the path to its farthest PAD from 0.67 to 2.9 ohm, and lowers PADP's capacitance to substrate by 5.3 fF.
