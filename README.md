@@ -98,6 +98,7 @@ make check
 |---|---|
 | `spice/` | leaf cells, one subcircuit a file |
 | `spice/levels/` | mux tree stages, `ffe_taps`, `drv_out` and `tx_lane` |
+| `layout/` | gdstk scripts of the drawn output stage and its segment, and the stage's plot (`doc/out_stage_layout.md`) |
 | `benches/` | ngspice decks of the blocks, and the sizing decks with their tables in `doc/sizing/` |
 | `rtl/`, `tb/` | the lane logic (`tx_ctrl` and its modules, the stored presets), its reset test and cocotb bench, and the word source and calibration wrappers that ngspice runs in d_cosim |
 | `voltlaunch/` | channels, the pulse-response model and preset search, the logic and calibration runners, measurements and the corner bench script |
@@ -128,3 +129,4 @@ make check
 | `rtl` | the Icarus build of the word source (tx_prbs into the 32:16 stage) that ngspice runs in d_cosim |
 | `eye-plot` | the far-end eye of the last tt lane run, into `doc/plots` |
 | `margin-scan-table` | the margin table again from the waveforms of the last scan |
+| `layout`, `layout-plot` | the GDS of out_stage in `build/layout/`, and its plot into `doc/plots` |
