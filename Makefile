@@ -36,7 +36,7 @@ LATER_CONFIGS = $(filter-out %.limits.toml signoff/lane.toml signoff/out_stage.t
 # The README's test command: pytest, then every sign-off configuration, each phase timed.
 # The drawn stage starts together with the lane and keeps its output in a log until both have
 # ended; any other configuration runs after them. Every phase runs, and check fails if any failed.
-check: rtl channels
+check: rtl channels layout
 	@echo "phase pytest started $$(date +%T)"
 	$(PYTHON) -m pytest -q tests; status=$$?; \
 	if [ $$status -ne 0 ]; then exit $$status; fi
