@@ -127,6 +127,7 @@ def via2(cv, x, y):
 
 
 def stack_to_met3(cv, x, y):
+    cv.box("met1", x, y, 0.16, 0.16)
     via1(cv, x, y)
     cv.box("met2", x, y, 0.2, 0.2)
     via2(cv, x, y)
@@ -268,9 +269,12 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
             if any(g and g["kind"] == "D" for g in (left, right)):
                 gate_contacts.append(xc)
 
-    # implants
-    for xa, xb, height in chain_spans.values():
+    # implants, bridged across the gaps between chains
+    spans = sorted(chain_spans.values())
+    for xa, xb, height in spans:
         cv.rect(implant, xa - 0.125, y0 - 0.125, xb + 0.125, y0 + height + 0.125)
+    for (_, xb, h0), (xa, _, h1) in zip(spans, spans[1:]):
+        cv.rect(implant, xb, y0 - 0.125, xa, y0 + min(h0, h1) + 0.125)
 
     # gate strip below, one contact under every drain between data gates
     d_gates = [(it[1], it[2]) for it in row.items if it[0] == "g" and it[3]["kind"] == "D"]
@@ -292,10 +296,10 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
             continue
         xc = (xa + xb) / 2 + element["shift"]
         if groups and groups[-1][0] == element["bus"] and xa - groups[-1][2] < 0.5:
-            groups[-1][2] = xb + 0.06
+            groups[-1][2] = max(xb + 0.06, xc + 0.135)
             groups[-1][3].append(xc)
         else:
-            groups.append([element["bus"], min(xa, xc - 0.145) - 0.06, max(xb, xc + 0.145) + 0.06, [xc]])
+            groups.append([element["bus"], min(xa - 0.06, xc - 0.135), max(xb + 0.06, xc + 0.135), [xc]])
     for bus, xa, xb, contacts in groups:
         cv.rect("poly", xa, y_e, xb, y_e + 0.33)
         y_bus = slots[bus]
@@ -303,7 +307,7 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
             cv.rect("licon", xc - 0.085, y_e + 0.08, xc + 0.085, y_e + 0.25)
             cv.rect("li", xc - 0.085, y_e, xc + 0.085, y_bus + 0.085)
             cv.rect("mcon", xc - 0.085, y_bus - 0.085, xc + 0.085, y_bus + 0.085)
-            cv.rect("met1", xc - 0.145, y_bus - 0.16, xc + 0.145, y_bus + 0.16)
+            cv.rect("met1", xc - 0.16, y_bus - 0.16, xc + 0.16, y_bus + 0.16)
             via1(cv, xc, y_bus)
     if groups:
         cv.rect("npc", min(g[1] for g in groups) - 0.04, y_e - 0.02, max(g[2] for g in groups) + 0.04, y_e + 0.35)
@@ -461,7 +465,7 @@ class Segment:
             top_tap = max(r.y0 for r in side) - 1.45
             cv.rect("met1", strap - 0.2, ya, strap + 0.2, top_tap)
             for k in range(4):
-                via1(cv, strap, ya + 0.3 + k * 0.3)
+                via1(cv, strap, ya + 0.3 + k * 0.35)
         nwell_bottom = min(r.y0 for r in left) - 2.35
         nwell_top = max(r.y0 + max(r.widths("D") + r.widths("E")) for r in left) + 0.45
         cv.rect("nwell", LEFT_ROW_X - 0.7, nwell_bottom, max(r.x1 for r in left) + 0.5, nwell_top)
@@ -533,14 +537,14 @@ class Segment:
                     x_t, y_t = targets[net]
                     cv.rect("met2", min(x_s, x_t) - 0.2, y_j - 0.2, max(x_s, x_t) + 0.2, y_j + 0.2)
                     via1(cv, x_t, y_j)
-                    cv.rect("met1", x_t - 0.15, min(y_j, y_t) - 0.2, x_t + 0.15, max(y_j, y_t) + 0.2)
+                    cv.rect("met1", x_t - 0.16, min(y_j, y_t) - 0.2, x_t + 0.16, max(y_j, y_t) + 0.2)
 
     def short_fingers(self, targets):
         cv = self.cv
         lowest = TOP_FINGER
         for side in ("left", "right"):
             if side == "left":
-                x = LEFT_ROW_X + 0.4
+                x = LEFT_ROW_X + 0.6
                 plan = [("UC8", [5.83] * 4), ("UC7", [5.83] * 2), ("UC6", [5.83]), ("UC5", [12.63])]
                 chain = (2.415, 3.255, 2.080, ["UF1", "UF2", "UX"])
             else:
@@ -566,12 +570,12 @@ class Segment:
             fixed_l, trim1_l, trim0_l, nets = chain
             x += 0.1
             y_bot = high_po(cv, x, TOP_FINGER, 1.41, fixed_l)
-            high_po_implants(cv, x, x + 1.41, y_bot, TOP_FINGER)
+            high_po_implants(cv, x - 0.3, x + 1.41, y_bot, TOP_FINGER)
             cv.rect("met1", x + 0.05, TOP_FINGER - 0.5, x + 1.36, NU_Y)
             xg = x + 0.205
             y1_top = y_bot - 0.2 - 0.5
             heads1 = generic_po(cv, xg, y1_top - trim1_l - 2.46, 1.0, trim1_l)
-            y0_top = y1_top - trim1_l - 2.46 - 0.3
+            y0_top = y1_top - trim1_l - 2.46 - 0.4
             heads0 = generic_po(cv, xg, y0_top - trim0_l - 2.46, 1.0, trim0_l)
             # fixed finger bottom head to the upper trim head
             cv.rect("met1", xg, heads1[1][1], xg + 1.0, y_bot + 1.0)
