@@ -125,7 +125,7 @@ def test_select_buses_map_by_index_and_reject_bad_complements():
 def test_subckt_ports_follow_continuation_lines(tmp_path):
     path = tmp_path / "cell.spice"
     path.write_text("* cell\n.subckt other A B\n.ends\n"
-                    ".SUBCKT drv_out A B\n+ C D\n+ E\nx1 A B C res\n.ends\n")
+                    ".SUBCKT drv_out A B\n+ C D\n+ E rc=152\nx1 A B C res\n.ends\n")
     assert pulses.subckt_ports(path, "drv_out") == ["A", "B", "C", "D", "E"]
     with pytest.raises(pulses.PulseError):
         pulses.subckt_ports(path, "missing")

@@ -47,7 +47,7 @@ def level_paths():
 
 
 def subckt_ports(path, name):
-    """Port list of a .subckt, continuation lines included."""
+    """Port list of a .subckt, continuation lines included, without its parameters."""
     lines = Path(path).read_text().splitlines()
     for index, line in enumerate(lines):
         words = line.split()
@@ -57,7 +57,7 @@ def subckt_ports(path, name):
                 if not more.startswith("+"):
                     break
                 names += more[1:].split()
-            return names
+            return [word for word in names if "=" not in word]
     raise PulseError(f"no .subckt {name} in {path}")
 
 
