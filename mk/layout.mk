@@ -21,7 +21,7 @@ $(LAYOUT_GDS): layout/out_stage.py layout/seg_out.py
 
 # Magic's flat netlist, capacitance only, with the schematic's ports and net names
 $(MAGIC_NETLIST): $(LAYOUT_GDS) spice/out_stage.spice spice/seg_out.spice
-	signoff extract signoff/out_stage.toml out_stage
+	signoff extract -D stage_netlist= signoff/out_stage.toml out_stage
 
 # folded fingers, res_generic_po heads and bodies (voltlaunch/extracted.py)
 $(LAYOUT_NETLIST): $(MAGIC_NETLIST) spice/seg_out.spice voltlaunch/extracted.py voltlaunch/polybody.py
