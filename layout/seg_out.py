@@ -185,17 +185,12 @@ class Row:
                     self.items.append(("t", x, x + width, element[1], k, chain))
                     x += width
                 else:
-                    left, right = neighbours(chain, k)
-                    width = 0.43 if element and left and right and left["w"] != right["w"] else 0.33
-                    self.items.append(("c" if element else "u", x, x + width, element, k, chain))
-                    x += width
+                    self.items.append(("c" if element else "u", x, x + 0.33, element, k, chain))
+                    x += 0.33
         self.x1 = x
 
     def widths(self, kind):
         return [it[3]["w"] for it in self.items if it[0] == "g" and it[3]["kind"] == kind]
-
-    def drains(self):
-        return sorted({it[3] for it in self.items if it[0] == "c" and it[3] != self.supply})
 
     def buses(self):
         found = []
@@ -258,13 +253,8 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
                 cv.rect("diff", xb - 0.25, y0, xb, y0 + wide)
             continue
         height = max(heights)
-        if len(heights) == 2 and heights[0] != heights[1]:
-            xc = xa + 0.165 if left["w"] > right["w"] else xb - 0.165
-            cv.rect("diff", xa, y0, xb, y0 + min(heights))
-            cv.rect("diff", xc - 0.165, y0, xc + 0.165, y0 + height)
-        else:
-            cv.rect("diff", xa, y0, xb, y0 + height)
-            xc = (xa + xb) / 2
+        cv.rect("diff", xa, y0, xb, y0 + height)
+        xc = (xa + xb) / 2
         rows = contact_rows(height)
         for y in rows:
             cv.rect("licon", xc - 0.085, y0 + y, xc + 0.085, y0 + y + 0.17)
@@ -358,18 +348,17 @@ def left_rows():
             chain += units(count, bit)[:-1]
         return chain + ["VDD"]
 
-    def half(bit):
-        return [f"UC{bit}", gate(0.42, 0.15, "PG", "D"), None, gate(0.42, 0.15, "VDD", "E", f"PUB{bit}")]
-
-    bit4 = [gate(1.35, 0.15, "VDD", "E", "PUB4"), None, gate(0.50, 0.15, "PG", "D"), "UC4"]
+    bit4 = ["VDD", gate(1.35, 0.15, "VDD", "E", "PUB4"), None, gate(0.50, 0.15, "PG", "D"), "UC4"]
+    bits23 = ["UC2", gate(0.42, 0.15, "PG", "D"), None, gate(0.42, 0.15, "VDD", "E", "PUB2"), "VDD",
+              gate(0.42, 0.15, "VDD", "E", "PUB3"), None, gate(0.42, 0.15, "PG", "D"), "UC3"]
     fixed = ["VDD", gate(6.24, 0.15, "PG", "D"), "UX", gate(6.24, 0.15, "PG", "D"), "VDD"]
     trim0 = ["UX", gate(0.68, 0.15, "VDD", "E", "PUB0", -0.6), "UF2"]
     trim1 = ["UF2", gate(0.69, 0.15, "VDD", "E", "PUB1", -0.6), "UF1"]
     return [
-        [(0.0, half(3) + units(4, 8))],
-        [(0.0, half(2) + units(4, 8) + bit4)],
-        [(0.0, mixed([(4, 7), (1, 5)]))],
-        [(0.0, units(2, 6)), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
+        [(0.0, mixed([(5, 8)]))],
+        [(0.0, mixed([(3, 8), (2, 7)]))],
+        [(0.0, mixed([(2, 6), (1, 5), (2, 7)]))],
+        [(0.0, bits23), (0.5, bit4), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
     ]
 
 
@@ -377,110 +366,20 @@ def right_rows():
     def units(count, bit):
         return mirrored_units(count, 0.55, 0.20, 0.84, 0.15, f"DC{bit}", "NG", f"PD{bit}", "VSS")
 
-    bit5 = [gate(0.84, 0.15, "VSS", "E", "PD5"), None, gate(0.55, 0.20, "NG", "D"), "DC5"]
-    bit4 = ["DC4", gate(0.42, 0.20, "NG", "D"), None, gate(0.42, 0.15, "VSS", "E", "PD4"), "VSS"]
+    bit5 = ["VSS", gate(0.84, 0.15, "VSS", "E", "PD5"), None, gate(0.55, 0.20, "NG", "D"), "DC5"]
+    bit4 = ["VSS", gate(0.42, 0.15, "VSS", "E", "PD4"), None, gate(0.42, 0.20, "NG", "D"), "DC4"]
     bits23 = ["DC2", gate(0.42, 0.20, "NG", "D"), None, gate(0.42, 0.15, "VSS", "E", "PD2"), "VSS",
               gate(0.42, 0.15, "VSS", "E", "PD3"), None, gate(0.42, 0.20, "NG", "D"), "DC3"]
     fixed = ["VSS", gate(4.03, 0.20, "NG", "D"), "DX", gate(4.03, 0.20, "NG", "D"), "VSS"]
     trim0 = ["DX", gate(0.44, 0.15, "VSS", "E", "PD0", -0.6), "DF2"]
     trim1 = ["DF2", gate(0.44, 0.15, "VSS", "E", "PD1", -0.6), "DF1"]
+    seven_six = units(2, 7)[:-1] + units(1, 6)
     return [
         [(0.0, units(4, 8))],
-        [(0.0, units(2, 7)[:-1] + units(1, 6) + bit5)],
+        [(0.0, seven_six), (0.5, bit5)],
         [(0.0, bit4), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
         [(0.0, bits23)],
     ]
-
-
-# finger sets next to each row; the fixed finger chain goes with the fixed switch
-LEFT_SETS = [
-    ([("UC8", [5.83] * 2)], None),
-    ([("UC8", [5.83] * 2)], None),
-    ([("UC7", [5.83] * 2), ("UC5", [12.63])], None),
-    ([("UC6", [5.83])], (2.415, 3.255, 2.080, ["UF1", "UF2", "UX"])),
-]
-RIGHT_SETS = [
-    ([("DC8", [6.01] * 4)], None),
-    ([("DC7", [6.01] * 2), ("DC6", [6.01]), ("DC5", [13.00])], None),
-    ([], (4.162, 2.276, 1.395, ["DF1", "DF2", "DX"])),
-    ([], None),
-]
-
-
-class View:
-    """A canvas seen with y mapped to base + sign * y."""
-
-    def __init__(self, cv, base, sign):
-        self.cv = cv
-        self.base = base
-        self.sign = sign
-
-    def y(self, value):
-        return self.base + self.sign * value
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.cv.rect(layer, x0, self.y(y0), x1, self.y(y1))
-
-    def box(self, layer, xc, yc, half_x, half_y):
-        self.rect(layer, xc - half_x, yc - half_y, xc + half_x, yc + half_y)
-
-
-def finger_set(cv, x, plan, chain, nu_gap):
-    """Fingers hanging from local y = 0 (their NU end), B ends below; returns targets and lowest y."""
-    targets = {}
-    lowest = 0.0
-    x_first = x
-    for net, lengths in plan:
-        bottoms = []
-        for length in lengths:
-            bottoms.append((x + 0.175, high_po(cv, x, 0.0, 0.35, length)))
-            cv.rect("met1", x + 0.05, -0.5, x + 0.3, nu_gap)
-            x += FINGER_PITCH
-        y_head = bottoms[0][1] + 1.0
-        cv.rect("met1", bottoms[0][0] - 0.125, y_head - 0.25, bottoms[-1][0] + 0.125, y_head + 0.25)
-        targets[net] = (bottoms[0][0], y_head)
-        lowest = min(lowest, min(b for _, b in bottoms))
-    if plan:
-        high_po_implants(cv, x_first - 0.3, x - FINGER_PITCH + 0.65, lowest, 0.0)
-        cv.rect("psdm", x_first - 0.41, 0.0, x - FINGER_PITCH + 0.76, nu_gap)
-        cv.rect("npc", x_first - 0.395, 0.0, x - FINGER_PITCH + 0.745, nu_gap)
-        x += 0.1
-    if chain:
-        fixed_l, trim1_l, trim0_l, nets = chain
-        y_bot = high_po(cv, x, 0.0, 1.41, fixed_l)
-        high_po_implants(cv, x - (0.3 if plan else 0.0), x + 1.41, y_bot, 0.0)
-        cv.rect("psdm", x - (0.41 if plan else 0.11), 0.0, x + 1.52, nu_gap)
-        cv.rect("npc", x - (0.395 if plan else 0.095), 0.0, x + 1.505, nu_gap)
-        cv.rect("met1", x + 0.05, -0.5, x + 1.36, nu_gap)
-        xg = x + 0.205
-        y1_top = y_bot - 0.7
-        heads1 = generic_po(cv, xg, y1_top - trim1_l - 2.46, 1.0, trim1_l)
-        y0_top = y1_top - trim1_l - 2.46 - 0.4
-        heads0 = generic_po(cv, xg, y0_top - trim0_l - 2.46, 1.0, trim0_l)
-        cv.rect("met1", xg, heads1[1][1], xg + 1.0, y_bot + 1.0)
-        cv.rect("met1", xg, heads0[1][1], xg + 1.0, heads1[0][3])
-        x_right = x + 1.41
-        uf1_y = (heads1[1][1] + heads1[1][3]) / 2
-        uf2_y = (heads0[1][1] + heads1[0][3]) / 2
-        cv.rect("met1", xg + 0.5, uf2_y - 0.2, x_right + 0.66, uf2_y + 0.2)
-        cv.rect("met1", xg + 0.5, uf1_y - 0.2, x_right + 1.26, uf1_y + 0.2)
-        targets[nets[0]] = (x_right + 1.1, uf1_y)
-        targets[nets[1]] = (x_right + 0.5, uf2_y)
-        targets[nets[2]] = (xg + 0.5, (heads0[0][1] + heads0[0][3]) / 2)
-        lowest = min(lowest, heads0[0][1] - 0.2)
-        x = x_right + 1.26
-    return targets, lowest, x
-
-
-def row_frame(pair):
-    buses = [b for r in pair for b in r.buses()]
-    we = max(w for r in pair for w in r.widths("E"))
-    wd = max(w for r in pair for w in r.widths("D"))
-    rise = max(we + 0.25, wd + 0.34)
-    y_u = rise + 0.58
-    slots = {bus: y_u + 0.65 + BUS_SLOT * k for k, bus in enumerate(buses)}
-    top = y_u + 0.65 + BUS_SLOT * (len(buses) - 1) + 0.16
-    return rise, y_u, slots, top
 
 
 class Segment:
@@ -491,13 +390,12 @@ class Segment:
         self.build()
 
     def free_x(self, candidates, net, y_lo, y_hi):
-        y_lo, y_hi = min(y_lo, y_hi), max(y_lo, y_hi)
         for x in candidates:
             if all(abs(x - used) >= 0.65 or owner == net or y_hi + 0.6 < lo or y_lo - 0.6 > hi
                    for used, owner, lo, hi in self.used_met3):
                 self.used_met3.append((x, net, y_lo, y_hi))
                 return x
-        raise ValueError(f"no free met3 track for {net}")
+        raise ValueError(f"no free met3 track near {candidates[:1]}")
 
     def build(self):
         cv = self.cv
@@ -506,91 +404,49 @@ class Segment:
         assert max(r.x1 for r in left) < VDD_STRAP_X - 0.5
         assert max(r.x1 for r in right) < RIGHT_LONG_X[0] - 1.3
 
+        # short fingers hang from the NU and ND lines
         targets = {}
+        short_bottom = self.short_fingers(targets)
         self.long_fingers(targets)
         self.top_band()
 
-        routes = [max(len(left[k].drains()), len(right[k].drains())) for k in range(4)]
+        # jog band and row stack, from the top down
+        routes_left = ["UC8", "UC7", "UC6", "UC5", "UC4", "UC3", "UC2", "UX", "UF2", "UF1"]
+        routes_right = ["DC8", "DC7", "DC6", "DC5", "DC4", "DC3", "DC2", "DX", "DF2", "DF1"]
+        sources = max(len(routes_left), len(routes_right)) + 3
+        jog_top = short_bottom - 0.8
+        jog_y = [jog_top - BUS_SLOT * k for k in range(sources)]
+        top = jog_y[-1] - 0.6
 
-        # the stack from the top: set, jogs, buses, row, taps, mirrored row, buses, jogs, set, NU line
-        x_sets = {"left": LEFT_ROW_X + 0.65, "right": RIGHT_ROW_X + 0.6}
-        nu_lines = {"left": [], "right": []}
-        set_extent = []
-        for k in range(4):
-            deepest = 0.0
-            for side, sets in (("left", LEFT_SETS), ("right", RIGHT_SETS)):
-                plan, chain = sets[k]
-                if plan or chain:
-                    _, low, _ = finger_set(Canvas(), x_sets[side], plan, chain, 0.45)
-                    deepest = min(deepest, low)
-            set_extent.append(-deepest)
+        count = max(len(left), len(right))
+        rows = []
+        for index in range(count - 1, -1, -1):
+            pair = [side[index] for side in (left, right) if index < len(side)]
+            buses = [b for r in pair for b in r.buses()]
+            we = max(w for r in pair for w in r.widths("E"))
+            wd = max(w for r in pair for w in r.widths("D"))
+            rise = max(we + 0.25, wd + 0.34)
+            height = rise + 0.58 + 0.65 + BUS_SLOT * (len(buses) - 1) + 0.16
+            y0 = top - height
+            y_e = y0 + rise
+            y_u = y_e + 0.58
+            slots = {bus: y_u + 0.65 + BUS_SLOT * k for k, bus in enumerate(buses)}
+            rows.append((index, pair, y0, y_e, y_u, slots))
+            top = y0 - 2.35
+        rows.reverse()
 
-        placed = []
-        nu_y = NU_Y
-        edge = TOP_FINGER
-        for pair_index in range(2):
-            upper, lower = 2 * pair_index, 2 * pair_index + 1
-            upper_set_top = edge
-            upper_set_bottom = upper_set_top - set_extent[upper]
-            jog_edge = upper_set_bottom - 0.8
-            jogs_upper = [jog_edge - 0.2 - BUS_SLOT * j for j in range(routes[upper] + 1)]
-            frame_upper = row_frame([left[upper], right[upper]])
-            y0_upper = jogs_upper[-1] - 0.6 - frame_upper[3]
-            y0_lower = y0_upper - 4.45
-            frame_lower = row_frame([left[lower], right[lower]])
-            jog_edge = y0_lower - frame_lower[3] - 0.6
-            jogs_lower = [jog_edge + 0.2 - BUS_SLOT * (j + 1) for j in range(routes[lower] + 1)]
-            lower_set_top = jogs_lower[-1] - 0.8
-            lower_nu = lower_set_top - set_extent[lower] - 0.2
-            placed.append((upper, View(cv, y0_upper, 1), frame_upper, jogs_upper, View(cv, upper_set_top, 1), nu_y))
-            placed.append((lower, View(cv, y0_lower, -1), frame_lower, jogs_lower, View(cv, lower_nu + 0.2, -1), lower_nu))
-            nu_y = lower_nu
-            edge = lower_nu - 0.2
-
-        # finger sets beside their rows
-        for index, view_row, frame, jogs, view_set, nu in placed:
-            for side, sets in (("left", LEFT_SETS), ("right", RIGHT_SETS)):
-                plan, chain = sets[index]
-                if not (plan or chain):
-                    continue
-                gap = abs(nu - view_set.base)
-                found, _, x_end = finger_set(view_set, x_sets[side], plan, chain, gap)
-                for net, (x, y) in found.items():
-                    targets.setdefault(net, []).append((x, view_set.y(y), index))
-                nu_lines[side].append((nu, x_sets[side], x_end))
-
-        # NU and ND lines, tied together by one vertical each
-        for side in ("left", "right"):
-            spine = 3.65 if side == "left" else RIGHT_LONG_X[0] - 0.85
-            ys = [NU_Y]
-            for nu, xa, xb in nu_lines[side]:
-                if abs(nu - NU_Y) < 1e-6:
-                    if side == "left":
-                        cv.rect("met1", LEFT_LONG_X[0] - 0.2, NU_Y - 0.25, max(xb + 0.2, 9.2), NU_Y + 0.25)
-                    else:
-                        cv.rect("met1", xa - 0.3, NU_Y - 0.25, RIGHT_LONG_X[-1] + 0.2, NU_Y + 0.25)
-                    continue
-                lo, hi = min(xa - 0.3, spine - 0.15), max(xb + 0.2, spine + 0.15)
-                cv.rect("met1", lo, nu - 0.15, hi, nu + 0.15)
-                ys.append(nu)
-            cv.rect("met1", spine - 0.15, min(ys) - 0.15, spine + 0.15, NU_Y)
-
-        # rows
         bus_strips = {}
-        for index, view_row, frame, jogs, view_set, nu in placed:
-            rise, y_u, slots, top = frame
-            for r in (left[index], right[index]):
+        for index, pair, y0, y_e, y_u, slots in rows:
+            for r in pair:
                 strap = VDD_STRAP_X if r.well == "n" else VSS_STRAP_X
-                draw_row(view_row, r, 0.0, rise, y_u, slots, strap)
-                r.view = view_row
-                r.jogs = jogs
-                r.index = index
+                draw_row(cv, r, y0, y_e, y_u, slots, strap)
+                r.y0 = y0
             for bus, y in slots.items():
-                y = view_row.y(y)
                 cv.rect("met2", 0, y - 0.15, WIDTH, y + 0.15)
                 bus_strips.setdefault(bus, []).append(y)
 
-        joiner_x = [(VDD_STRAP_X + VSS_STRAP_X) / 2]
+        # buses drawn twice are tied by met3 in the middle gap
+        joiner_x = [(VDD_STRAP_X + VSS_STRAP_X) / 2 - 0.35, (VDD_STRAP_X + VSS_STRAP_X) / 2 + 0.35]
         for bus, ys in bus_strips.items():
             if len(ys) > 1:
                 x = joiner_x.pop(0)
@@ -599,94 +455,144 @@ class Segment:
                 cv.rect("met3", x - 0.17, min(ys) - 0.2, x + 0.17, max(ys) + 0.2)
             self.pins[bus] = ("met2", (0.0, min(ys) - 0.15, WIDTH, min(ys) + 0.15))
 
-        # rails under the stack, tied to every row tap by a strap
-        rail_top = nu_y - 1.0
+        # rails under the rows, tied to every row tap by a strap
+        rail_top = rows[0][2] - 2.7
         vdd_rail = (rail_top - 1.6, rail_top)
         vss_rail = (rail_top - 3.5, rail_top - 1.9)
         for name, (ya, yb), strap, side in (("VDD", vdd_rail, VDD_STRAP_X, left), ("VSS", vss_rail, VSS_STRAP_X, right)):
             cv.rect("met2", 0, ya, WIDTH, yb)
             self.pins[name] = ("met2", (0.0, ya, WIDTH, yb))
-            top_tap = max(max(r.view.y(-1.45), r.view.y(-1.95)) for r in side)
+            top_tap = max(r.y0 for r in side) - 1.45
             cv.rect("met1", strap - 0.2, ya, strap + 0.2, top_tap)
             for k in range(4):
                 via1(cv, strap, ya + 0.3 + k * 0.35)
-        for upper, lower in ((left[0], left[1]), (left[2], left[3])):
-            top_w = max(upper.widths("D") + upper.widths("E"))
-            low_w = max(lower.widths("D") + lower.widths("E"))
-            cv.rect("nwell", LEFT_ROW_X - 0.7, lower.view.y(low_w + 0.45),
-                    max(upper.x1, lower.x1) + 0.5, upper.view.y(top_w + 0.45))
+        nwell_bottom = min(r.y0 for r in left) - 2.35
+        nwell_top = max(r.y0 + max(r.widths("D") + r.widths("E")) for r in left) + 0.45
+        cv.rect("nwell", LEFT_ROW_X - 0.7, nwell_bottom, max(r.x1 for r in left) + 0.5, nwell_top)
 
         # data gates from the bottom pins
         for name, side in (("PG", left), ("NG", right)):
-            lo, hi = side[-1].gate_line
-            y_top = max(r.view.y(-0.505) for r in side)
-            x = self.free_x([lo + 0.3 + 0.05 * k for k in range(200)], name, 0.0, y_top)
+            lo, hi = side[0].gate_line
+            x = self.free_x([lo + 0.3 + 0.05 * k for k in range(200)], name, 0.0, HEIGHT)
             for r in side:
                 gl = r.gate_line
-                cv.rect("met1", min(gl[0], x - 0.2), r.view.y(-0.65), max(gl[1], x + 0.2), r.view.y(-0.36))
-                stack_to_met3(cv, x, r.view.y(-0.505))
+                cv.rect("met1", min(gl[0], x - 0.2), r.y0 - 0.65, max(gl[1], x + 0.2), r.y0 - 0.36)
+                stack_to_met3(cv, x, r.y0 - 0.505)
+            top_y = max(r.y0 for r in side) - 0.505
             cv.rect("met3", x - 0.4, 0, x + 0.4, 2.0)
-            cv.rect("met3", x - 0.17, 0, x + 0.17, y_top + 0.2)
+            cv.rect("met3", x - 0.17, 0, x + 0.17, top_y + 0.2)
             self.pins[name] = ("met3", (x - 0.4, 0.0, x + 0.4, 2.0))
 
-        # a net drawn in two rows is tied through met3: middle nodes and finger-end drains
+        # pairs of one bit split over two rows share their middle node through met3
         for side in (left, right):
-            for kind in ("tie_lines", "drain_lines"):
-                for a in range(len(side)):
-                    for b in range(a + 1, len(side)):
-                        upper, lower = side[a], side[b]
-                        for net in sorted(set(getattr(upper, kind)) & set(getattr(lower, kind))):
-                            self.link(kind, net, upper, lower)
+            for lower, upper in zip(side, side[1:]):
+                for net in set(lower.tie_lines) & set(upper.tie_lines):
+                    spans = [(r, r.tie_lines[net]) for r in (lower, upper)]
 
-        # drains to their fingers: met3 to the jog band, met2 across, met1 to the head
-        for side in (left, right):
-            for r in side:
-                for k, net in enumerate(sorted(r.drain_lines, key=lambda n: min(r.drain_lines[n][0]))):
-                    xs, y_local = r.drain_lines[net]
-                    y_line = r.view.y(y_local)
-                    y_j = r.jogs[k]
-                    x_t, y_t, _ = min(targets[net], key=lambda t: (t[2] != r.index, abs(t[1] - y_line)))
-                    x_s = self.source_x(r, net, y_line, y_j)
-                    cv.rect("met3", x_s - 0.17, min(y_line, y_j) - 0.2, x_s + 0.17, max(y_line, y_j) + 0.2)
+                    def reachable(x):
+                        for r, (xs, _) in spans:
+                            lo, hi = min(xs + [x]) - 0.145, max(xs + [x]) + 0.145
+                            for other, (oxs, _) in r.tie_lines.items():
+                                if other != net and not (hi + 0.15 <= min(oxs) - 0.145 or lo - 0.15 >= max(oxs) + 0.145):
+                                    return False
+                        return True
+
+                    xs_all = spans[0][1][0] + spans[1][1][0]
+                    candidates = sorted({round(x + 0.05 * k, 3) for x in xs_all for k in range(-20, 21)},
+                                        key=lambda c: min(abs(c - x) for x in xs_all))
+                    x = self.free_x([c for c in candidates if reachable(c)], net,
+                                    spans[0][1][1], spans[1][1][1])
+                    for r, (xs, y) in spans:
+                        cv.rect("met1", min(xs + [x]) - 0.145, y - 0.145, max(xs + [x]) + 0.145, y + 0.145)
+                        stack_to_met3(cv, x, y)
+                    cv.rect("met3", x - 0.17, spans[0][1][1], x + 0.17, spans[1][1][1])
+
+        # drains up to their fingers: met3 up, met2 across, met1 to the head
+        for routes, side in ((routes_left, left), (routes_right, right)):
+            jog = 0
+            jog_of = {}
+            for net in routes:
+                for r in side:
+                    if net not in r.drain_lines:
+                        continue
+                    xs, y_line = r.drain_lines[net]
+                    others = [(min(v[0]) - 0.145, max(v[0]) + 0.145) for n, v in r.drain_lines.items() if n != net]
+
+                    def clear(x):
+                        lo, hi = min(xs + [x]) - 0.145, max(xs + [x]) + 0.145
+                        return all(hi + 0.15 <= a or lo - 0.15 >= b for a, b in others)
+
+                    candidates = sorted({round(x + 0.05 * k, 3) for x in xs for k in range(-30, 31)},
+                                        key=lambda c: min(abs(c - x) for x in xs))
+                    earlier = [x for x, owner, _, _ in self.used_met3 if owner == net and clear(x)]
+                    x_s = self.free_x(earlier + [c for c in candidates if clear(c)], net, y_line, jog_y[0])
+                    cv.rect("met1", min(xs + [x_s]) - 0.145, y_line - 0.145, max(xs + [x_s]) + 0.145, y_line + 0.145)
+                    stack_to_met3(cv, x_s, y_line)
+                    if net not in jog_of:
+                        jog_of[net] = jog_y[jog]
+                        jog += 1
+                    y_j = jog_of[net]
+                    cv.rect("met3", x_s - 0.17, y_line - 0.2, x_s + 0.17, y_j + 0.2)
                     via2(cv, x_s, y_j)
+                    x_t, y_t = targets[net]
                     cv.rect("met2", min(x_s, x_t) - 0.2, y_j - 0.2, max(x_s, x_t) + 0.2, y_j + 0.2)
                     via1(cv, x_t, y_j)
                     cv.rect("met1", x_t - 0.16, min(y_j, y_t) - 0.2, x_t + 0.16, max(y_j, y_t) + 0.2)
 
-    def clear_span(self, lines, net, xs, x):
-        if min(abs(x - VDD_STRAP_X), abs(x - VSS_STRAP_X)) < 0.6:
-            return False
-        lo, hi = min(xs + [x]) - 0.145, max(xs + [x]) + 0.145
-        for other, (oxs, _) in lines.items():
-            if other != net and not (hi + 0.15 <= min(oxs) - 0.145 or lo - 0.15 >= max(oxs) + 0.145):
-                return False
-        return True
-
-    def source_x(self, r, net, y_line, y_far):
-        xs, y_local = r.drain_lines[net]
-        candidates = sorted({round(x + 0.05 * k, 3) for x in xs for k in range(-30, 31)},
-                            key=lambda c: min(abs(c - x) for x in xs))
-        earlier = [x for x, owner, _, _ in self.used_met3 if owner == net]
-        x_s = self.free_x([c for c in earlier + candidates if self.clear_span(r.drain_lines, net, xs, c)],
-                          net, y_line, y_far)
-        self.cv.rect("met1", min(xs + [x_s]) - 0.145, y_line - 0.145, max(xs + [x_s]) + 0.145, y_line + 0.145)
-        stack_to_met3(self.cv, x_s, y_line)
-        return x_s
-
-    def link(self, kind, net, upper, lower):
+    def short_fingers(self, targets):
         cv = self.cv
-        spans = [(r, getattr(r, kind)[net]) for r in (upper, lower)]
-        xs_all = spans[0][1][0] + spans[1][1][0]
-        candidates = sorted({round(x + 0.05 * k, 3) for x in xs_all for k in range(-20, 21)},
-                            key=lambda c: min(abs(c - x) for x in xs_all))
-        ys = [r.view.y(y) for r, (_, y) in spans]
-        usable = [c for c in candidates
-                  if all(self.clear_span(getattr(r, kind), net, xs, c) for r, (xs, _) in spans)]
-        x = self.free_x(usable, net, min(ys), max(ys))
-        for (r, (xs, _)), y in zip(spans, ys):
-            cv.rect("met1", min(xs + [x]) - 0.145, y - 0.145, max(xs + [x]) + 0.145, y + 0.145)
-            stack_to_met3(cv, x, y)
-        cv.rect("met3", x - 0.17, min(ys), x + 0.17, max(ys))
+        lowest = TOP_FINGER
+        for side in ("left", "right"):
+            if side == "left":
+                x = LEFT_ROW_X + 0.6
+                plan = [("UC8", [5.83] * 4), ("UC7", [5.83] * 2), ("UC6", [5.83]), ("UC5", [12.63])]
+                chain = (2.415, 3.255, 2.080, ["UF1", "UF2", "UX"])
+            else:
+                x = RIGHT_ROW_X + 0.4
+                plan = [("DC8", [6.01] * 4), ("DC7", [6.01] * 2), ("DC6", [6.01]), ("DC5", [13.00])]
+                chain = (4.162, 2.276, 1.395, ["DF1", "DF2", "DX"])
+            x_first = x
+            for net, lengths in plan:
+                bottoms = []
+                for length in lengths:
+                    bottoms.append((x + 0.175, high_po(cv, x, TOP_FINGER, 0.35, length)))
+                    cv.rect("met1", x + 0.05, TOP_FINGER - 0.5, x + 0.3, NU_Y)
+                    x += FINGER_PITCH
+                y_head = bottoms[0][1] + 1.0
+                cv.rect("met1", bottoms[0][0] - 0.125, y_head - 0.25, bottoms[-1][0] + 0.125, y_head + 0.25)
+                targets[net] = (bottoms[0][0], y_head)
+                lowest = min(lowest, min(b for _, b in bottoms))
+            # rpm, psdm and npc as one region over the finger group
+            y_low = min(TOP_FINGER - 4.16 - l for _, ls in plan for l in ls)
+            high_po_implants(cv, x_first - 0.425 + 0.175, x - FINGER_PITCH + 0.425 + 0.175, y_low, TOP_FINGER)
+
+            # fixed finger and the two fine-trim pieces in series below it
+            fixed_l, trim1_l, trim0_l, nets = chain
+            x += 0.1
+            y_bot = high_po(cv, x, TOP_FINGER, 1.41, fixed_l)
+            high_po_implants(cv, x - 0.3, x + 1.41, y_bot, TOP_FINGER)
+            cv.rect("met1", x + 0.05, TOP_FINGER - 0.5, x + 1.36, NU_Y)
+            xg = x + 0.205
+            y1_top = y_bot - 0.2 - 0.5
+            heads1 = generic_po(cv, xg, y1_top - trim1_l - 2.46, 1.0, trim1_l)
+            y0_top = y1_top - trim1_l - 2.46 - 0.4
+            heads0 = generic_po(cv, xg, y0_top - trim0_l - 2.46, 1.0, trim0_l)
+            # fixed finger bottom head to the upper trim head
+            cv.rect("met1", xg, heads1[1][1], xg + 1.0, y_bot + 1.0)
+            cv.rect("met1", xg, heads0[1][1], xg + 1.0, heads1[0][3])
+            x_right = x + 1.41
+            uf1_y = (heads1[1][1] + heads1[1][3]) / 2
+            uf2_y = (heads0[1][1] + heads1[0][3]) / 2
+            cv.rect("met1", xg + 0.5, uf2_y - 0.2, x_right + 0.65, uf2_y + 0.2)
+            cv.rect("met1", xg + 0.5, uf1_y - 0.2, x_right + 1.25, uf1_y + 0.2)
+            targets[nets[0]] = (x_right + 1.1, uf1_y)
+            targets[nets[1]] = (x_right + 0.5, uf2_y)
+            targets[nets[2]] = (xg + 0.5, (heads0[0][1] + heads0[0][3]) / 2)
+            lowest = min(lowest, heads0[0][1] - 1.0)
+            line_x0 = LEFT_LONG_X[0] - 0.2 if side == "left" else x_first - 0.3
+            line_x1 = x + 1.41 + 0.2 if side == "left" else RIGHT_LONG_X[-1] + 0.2
+            cv.rect("met1", line_x0, NU_Y - 0.25, line_x1, NU_Y + 0.25)
+        return lowest
 
     def long_fingers(self, targets):
         cv = self.cv
@@ -696,7 +602,7 @@ class Segment:
                 y_bot = high_po(cv, xc - 0.175, TOP_FINGER, 0.35, length)
                 high_po_implants(cv, xc - 0.435, xc + 0.435, y_bot, TOP_FINGER)
                 cv.rect("met1", xc - 0.125, TOP_FINGER - 0.5, xc + 0.125, NU_Y)
-                targets[net] = [(xc, y_bot + 1.0, None)]
+                targets[net] = (xc, y_bot + 1.0)
 
     def top_band(self):
         cv = self.cv
