@@ -14,7 +14,7 @@ GRID = 0.005
 
 
 def snap(value):
-    return round(value / GRID) * GRID
+    return round(round(value / GRID) * GRID, 4)
 
 
 class Canvas:
@@ -628,12 +628,7 @@ class Segment:
             cv.rect("met1", x0, NU_Y - 0.25, x1, y1)
 
 
-def _plan():
-    segment = Segment()
-    return segment
-
-
-_SEGMENT = _plan()
+_SEGMENT = Segment()
 PINS = {
     name: (LAYERS[layer][0], LAYERS[layer][1], tuple(snap(v) for v in box))
     for name, (layer, box) in _SEGMENT.pins.items()
