@@ -413,9 +413,9 @@ class Segment:
         # jog band and row stack, from the top down
         routes_left = ["UC8", "UC7", "UC6", "UC5", "UC4", "UC3", "UC2", "UX", "UF2", "UF1"]
         routes_right = ["DC8", "DC7", "DC6", "DC5", "DC4", "DC3", "DC2", "DX", "DF2", "DF1"]
-        sources = max(len(routes_left), len(routes_right)) + 3
+        side_nets = ("UC2", "UC3", "UC4", "DC2", "DC3", "DC4")
         jog_top = short_bottom - 0.8
-        jog_y = [jog_top - BUS_SLOT * k for k in range(sources)]
+        jog_y = [jog_top - BUS_SLOT * k for k in range(3)]
         top = jog_y[-1] - 0.6
 
         count = max(len(left), len(right))
@@ -507,7 +507,19 @@ class Segment:
                         stack_to_met3(cv, x, y)
                     cv.rect("met3", x - 0.17, spans[0][1][1], x + 0.17, spans[1][1][1])
 
-        # drains up to their fingers: met3 up, met2 across, met1 to the head
+        # drains up to their fingers: met3 up to the finger end and met2 across to it; the
+        # long fingers at the sides take a jog line above the rows and met1 down the side
+        jogs_placed = []
+
+        def head_jog(net, x_a, x_b, y_t):
+            lo, hi = min(x_a, x_b) - 0.5, max(x_a, x_b) + 0.5
+            for step in (0, -1, 1, -2, 2):
+                y = y_t + 0.6 * step
+                if all(abs(y - y2) >= 0.6 or hi < a2 or lo > b2 or n2 == net for y2, a2, b2, n2 in jogs_placed):
+                    jogs_placed.append((y, lo, hi, net))
+                    return y
+            raise ValueError(f"no jog for {net}")
+
         for routes, side in ((routes_left, left), (routes_right, right)):
             jog = 0
             jog_of = {}
@@ -524,17 +536,21 @@ class Segment:
 
                     candidates = sorted({round(x + 0.05 * k, 3) for x in xs for k in range(-30, 31)},
                                         key=lambda c: min(abs(c - x) for x in xs))
+                    x_t, y_t = targets[net]
                     earlier = [x for x, owner, _, _ in self.used_met3 if owner == net and clear(x)]
-                    x_s = self.free_x(earlier + [c for c in candidates if clear(c)], net, y_line, jog_y[0])
+                    y_reach = jog_y[0] if net in side_nets else y_t + 1.2
+                    x_s = self.free_x(earlier + [c for c in candidates if clear(c)], net, y_line, y_reach)
                     cv.rect("met1", min(xs + [x_s]) - 0.145, y_line - 0.145, max(xs + [x_s]) + 0.145, y_line + 0.145)
                     stack_to_met3(cv, x_s, y_line)
                     if net not in jog_of:
-                        jog_of[net] = jog_y[jog]
-                        jog += 1
+                        if net in side_nets:
+                            jog_of[net] = jog_y[jog]
+                            jog += 1
+                        else:
+                            jog_of[net] = head_jog(net, x_s, x_t, y_t)
                     y_j = jog_of[net]
                     cv.rect("met3", x_s - 0.17, y_line - 0.2, x_s + 0.17, y_j + 0.2)
                     via2(cv, x_s, y_j)
-                    x_t, y_t = targets[net]
                     cv.rect("met2", min(x_s, x_t) - 0.2, y_j - 0.2, max(x_s, x_t) + 0.2, y_j + 0.2)
                     via1(cv, x_t, y_j)
                     cv.rect("met1", x_t - 0.16, min(y_j, y_t) - 0.2, x_t + 0.16, max(y_j, y_t) + 0.2)
