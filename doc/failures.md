@@ -54,7 +54,7 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 After these attempts the segment still misses the 33 fF budget at tt, ss and ff, by 6 to 14 fF, and a pad node holds 1.385 pF at ff against 1.1 pF. Most of what is left is the pull-up's disabled data switches, whose channels hang on the pad through their fingers while the pull-up drives. Taking them off as in attempt 3 puts the data pfets at VDD and about 94 um of pfet gate on PG against 28.8 um, which needs a larger predriver. One data switch shared by every finger of a side (attempt 7) keeps today's gate on PG and NG but hangs the enabled enables on the pad while the side is off, which costs more at ss than it saves at ff. The predriver for attempt 3 has not been designed, so the budget stays open.
 
-**Drawn segment doubles its pad capacitance.** The first drawing of seg_out (`layout/seg_out.py`) is clean in the kit's DRC deck, in Magic's full rules and in LVS, but its wiring adds as much pad capacitance as the whole schematic holds. We appended the capacitors of Magic's netlist (`signoff extract` on a scratch configuration, capacitance only) to the schematic (exploration script outside the repository) and ran `python3 -m voltlaunch.segcap --cell <that netlist> --corners tt`. It read 88.3 fF a segment against 44.3 fF for the schematic alone. With only the NU, ND and PAD wiring added it read 53.9 fF, and with only the wiring of the pairs' joined middle nodes 47.0 fF, so about 32 fF comes from the drain routes. Each coarse drain runs from its switch row up through the rows above (met3), across a jog band (met2) and up to its finger end (met1), and the rows are four deep on each side. A second drawing put every row beside its own fingers, with the rows mirrored in pairs and the fingers hanging from three NU lines joined by one vertical. It cut the drain wiring, but the 116 um vertical and the extra lines put about 14 fF on NU and 7 fF on ND, and it read 95.2 fF (97.7 fF with the vertical on met3). Jog lines at 1 um instead of 0.6 um read 89.3 fF. The first drawing is kept, and the segment's capacitance as drawn was read at tt only.
+**Drawn segment doubles its pad capacitance.** The first drawing of seg_out (`layout/seg_out.py`) is clean in the kit's DRC deck, in Magic's full rules and in LVS, but its wiring adds as much pad capacitance as the whole schematic holds. We appended the capacitors of Magic's netlist (`signoff extract` on a scratch configuration, capacitance only) to the schematic (exploration script outside the repository) and ran `python3 -m voltlaunch.segcap --cell <that netlist> --corners tt`. It read 88.3 fF a segment against 44.3 fF for the schematic alone. With only the NU, ND and PAD wiring added it read 53.9 fF, and with only the wiring of the pairs' joined middle nodes 47.0 fF, so about 32 fF comes from the drain routes. Each coarse drain runs from its switch row up through the rows above (met3), across a jog band (met2) and up to its finger end (met1), and the rows are four deep on each side. A second drawing put every row beside its own fingers, with the rows mirrored in pairs and the fingers hanging from three NU lines joined by one vertical. It cut the drain wiring, but the 116 um vertical and the extra lines put about 14 fF on NU and 7 fF on ND, and it read 95.2 fF (97.7 fF with the vertical on met3). Jog lines at 1 um instead of 0.6 um read 89.3 fF. The first drawing is kept, with each drain crossing over to its finger end at the end's own height instead of in a jog band above the rows, which brings the rows 6 um closer to the fingers and reads 85.8 fF. The segment's capacitance as drawn was read at tt only.
 
 ## Benches and tools
 
