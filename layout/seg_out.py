@@ -366,10 +366,10 @@ def left_rows():
     trim0 = ["UX", gate(0.68, 0.15, "VDD", "E", "PUB0", -0.6), "UF2"]
     trim1 = ["UF2", gate(0.69, 0.15, "VDD", "E", "PUB1", -0.6), "UF1"]
     return [
+        [(0.0, units(2, 6)), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
+        [(0.0, mixed([(4, 7), (1, 5)]))],
         [(0.0, half(3) + units(4, 8))],
         [(0.0, half(2) + units(4, 8) + bit4)],
-        [(0.0, mixed([(4, 7), (1, 5)]))],
-        [(0.0, units(2, 6)), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
     ]
 
 
@@ -385,26 +385,22 @@ def right_rows():
     trim0 = ["DX", gate(0.44, 0.15, "VSS", "E", "PD0", -0.6), "DF2"]
     trim1 = ["DF2", gate(0.44, 0.15, "VSS", "E", "PD1", -0.6), "DF1"]
     return [
-        [(0.0, units(4, 8))],
-        [(0.0, units(2, 7)[:-1] + units(1, 6) + bit5)],
         [(0.0, bit4), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
+        [(0.0, units(2, 7)[:-1] + units(1, 6) + bit5)],
+        [(0.0, units(4, 8))],
         [(0.0, bits23)],
     ]
 
 
-# finger sets next to each row; the fixed finger chain goes with the fixed switch
-LEFT_SETS = [
-    ([("UC8", [5.83] * 2)], None),
-    ([("UC8", [5.83] * 2)], None),
-    ([("UC7", [5.83] * 2), ("UC5", [12.63])], None),
-    ([("UC6", [5.83])], (2.415, 3.255, 2.080, ["UF1", "UF2", "UX"])),
-]
-RIGHT_SETS = [
-    ([("DC8", [6.01] * 4)], None),
-    ([("DC7", [6.01] * 2), ("DC6", [6.01]), ("DC5", [13.00])], None),
-    ([], (4.162, 2.276, 1.395, ["DF1", "DF2", "DX"])),
-    ([], None),
-]
+# every short finger in one set a side, hanging from the NU or ND line at the top
+LEFT_SET = (
+    [("UC8", [5.83] * 4), ("UC7", [5.83] * 2), ("UC6", [5.83]), ("UC5", [12.63])],
+    (2.415, 3.255, 2.080, ["UF1", "UF2", "UX"]),
+)
+RIGHT_SET = (
+    [("DC8", [6.01] * 4), ("DC7", [6.01] * 2), ("DC6", [6.01]), ("DC5", [13.00])],
+    (4.162, 2.276, 1.395, ["DF1", "DF2", "DX"]),
+)
 
 
 class View:
@@ -510,80 +506,68 @@ class Segment:
         self.long_fingers(targets)
         self.top_band()
 
-        routes = [max(len(left[k].drains()), len(right[k].drains())) for k in range(4)]
-
-        # the stack from the top: set, jogs, buses, row, taps, mirrored row, buses, jogs, set, NU line
+        # finger sets under the NU and ND lines
         x_sets = {"left": LEFT_ROW_X + 0.65, "right": RIGHT_ROW_X + 0.6}
-        nu_lines = {"left": [], "right": []}
-        set_extent = []
-        for k in range(4):
-            deepest = 0.0
-            for side, sets in (("left", LEFT_SETS), ("right", RIGHT_SETS)):
-                plan, chain = sets[k]
-                if plan or chain:
-                    _, low, _ = finger_set(Canvas(), x_sets[side], plan, chain, 0.45)
-                    deepest = min(deepest, low)
-            set_extent.append(-deepest)
+        top_set = View(cv, TOP_FINGER, 1)
+        band_bottom = TOP_FINGER
+        for side, (plan, chain) in (("left", LEFT_SET), ("right", RIGHT_SET)):
+            found, low, x_end = finger_set(top_set, x_sets[side], plan, chain, NU_Y - TOP_FINGER)
+            for net, (x, y) in found.items():
+                targets[net] = [(x, top_set.y(y), None)]
+            band_bottom = min(band_bottom, top_set.y(low))
+            if side == "left":
+                cv.rect("met1", LEFT_LONG_X[0] - 0.2, NU_Y - 0.25, x_end + 0.2, NU_Y + 0.25)
+            else:
+                cv.rect("met1", x_sets[side] - 0.3, NU_Y - 0.25, RIGHT_LONG_X[-1] + 0.2, NU_Y + 0.25)
 
+        # one jog a net: under the band for the set's fingers and a long finger met from the
+        # upper pair, under the stack for a long finger met from the lower pair
+        first_row = {}
+        for side in (left, right):
+            for index, r in enumerate(side):
+                for net in r.drains():
+                    first_row.setdefault(net, index)
+        self.jogs = {}
+        self.low_nets = sorted(net for net in first_row if targets[net][0][1] < band_bottom and first_row[net] >= 2)
+        for prefix in ("U", "D"):
+            high_nets = sorted((net for net in first_row if net[0] == prefix and net not in self.low_nets),
+                               key=lambda net: -targets[net][0][1])
+            y = None
+            for net in high_nets:
+                head = targets[net][0][1] - 0.6
+                if head < band_bottom:
+                    head = y - BUS_SLOT
+                y = head if y is None else min(head, y - BUS_SLOT)
+                self.jogs[net] = y
+        lowest_jog = min(self.jogs.values())
+
+        # two pairs of rows under the jogs, each pair mirrored about its taps
         placed = []
-        nu_y = NU_Y
-        edge = TOP_FINGER
-        for pair_index in range(2):
-            upper, lower = 2 * pair_index, 2 * pair_index + 1
-            upper_set_top = edge
-            upper_set_bottom = upper_set_top - set_extent[upper]
-            jog_edge = upper_set_bottom - 0.8
-            jogs_upper = [jog_edge - 0.2 - BUS_SLOT * j for j in range(routes[upper] + 1)]
+        edge = min(band_bottom - 0.8, lowest_jog - 0.6)
+        for upper, lower in ((0, 1), (2, 3)):
             frame_upper = row_frame([left[upper], right[upper]])
-            y0_upper = jogs_upper[-1] - 0.6 - frame_upper[3]
+            y0_upper = edge - frame_upper[3]
             y0_lower = y0_upper - 4.45
             frame_lower = row_frame([left[lower], right[lower]])
-            jog_edge = y0_lower - frame_lower[3] - 0.6
-            jogs_lower = [jog_edge + 0.2 - BUS_SLOT * (j + 1) for j in range(routes[lower] + 1)]
-            lower_set_top = jogs_lower[-1] - 0.8
-            lower_nu = lower_set_top - set_extent[lower] - 0.2
-            placed.append((upper, View(cv, y0_upper, 1), frame_upper, jogs_upper, View(cv, upper_set_top, 1), nu_y))
-            placed.append((lower, View(cv, y0_lower, -1), frame_lower, jogs_lower, View(cv, lower_nu + 0.2, -1), lower_nu))
-            nu_y = lower_nu
-            edge = lower_nu - 0.2
-
-        # finger sets beside their rows
-        for index, view_row, frame, jogs, view_set, nu in placed:
-            for side, sets in (("left", LEFT_SETS), ("right", RIGHT_SETS)):
-                plan, chain = sets[index]
-                if not (plan or chain):
-                    continue
-                gap = abs(nu - view_set.base)
-                found, _, x_end = finger_set(view_set, x_sets[side], plan, chain, gap)
-                for net, (x, y) in found.items():
-                    targets.setdefault(net, []).append((x, view_set.y(y), index))
-                nu_lines[side].append((nu, x_sets[side], x_end))
-
-        # NU and ND lines, tied together by one vertical each
-        for side in ("left", "right"):
-            spine = 3.65 if side == "left" else RIGHT_LONG_X[0] - 0.85
-            ys = [NU_Y]
-            for nu, xa, xb in nu_lines[side]:
-                if abs(nu - NU_Y) < 1e-6:
-                    if side == "left":
-                        cv.rect("met1", LEFT_LONG_X[0] - 0.2, NU_Y - 0.25, max(xb + 0.2, 9.2), NU_Y + 0.25)
-                    else:
-                        cv.rect("met1", xa - 0.3, NU_Y - 0.25, RIGHT_LONG_X[-1] + 0.2, NU_Y + 0.25)
-                    continue
-                lo, hi = min(xa - 0.3, spine - 0.15), max(xb + 0.2, spine + 0.15)
-                cv.rect("met1", lo, nu - 0.15, hi, nu + 0.15)
-                ys.append(nu)
-            cv.rect("met1", spine - 0.15, min(ys) - 0.15, spine + 0.15, NU_Y)
+            placed.append((upper, View(cv, y0_upper, 1), frame_upper))
+            placed.append((lower, View(cv, y0_lower, -1), frame_lower))
+            edge = y0_lower - frame_lower[3] - 1.0
+        stack_bottom = edge + 1.0
+        for prefix in ("U", "D"):
+            y = stack_bottom
+            for net in (n for n in self.low_nets if n[0] == prefix):
+                y -= BUS_SLOT
+                self.jogs[net] = y
+        stack_bottom = min(self.jogs.values()) - 0.4
 
         # rows
         bus_strips = {}
-        for index, view_row, frame, jogs, view_set, nu in placed:
+        for index, view_row, frame in placed:
             rise, y_u, slots, top = frame
             for r in (left[index], right[index]):
                 strap = VDD_STRAP_X if r.well == "n" else VSS_STRAP_X
                 draw_row(view_row, r, 0.0, rise, y_u, slots, strap)
                 r.view = view_row
-                r.jogs = jogs
                 r.index = index
             for bus, y in slots.items():
                 y = view_row.y(y)
@@ -600,7 +584,7 @@ class Segment:
             self.pins[bus] = ("met2", (0.0, min(ys) - 0.15, WIDTH, min(ys) + 0.15))
 
         # rails under the stack, tied to every row tap by a strap
-        rail_top = nu_y - 1.0
+        rail_top = stack_bottom - 1.0
         vdd_rail = (rail_top - 1.6, rail_top)
         vss_rail = (rail_top - 3.5, rail_top - 1.9)
         for name, (ya, yb), strap, side in (("VDD", vdd_rail, VDD_STRAP_X, left), ("VSS", vss_rail, VSS_STRAP_X, right)):
@@ -630,6 +614,7 @@ class Segment:
             self.pins[name] = ("met3", (x - 0.4, 0.0, x + 0.4, 2.0))
 
         # a net drawn in two rows is tied through met3: middle nodes and finger-end drains
+        routed = set()
         for side in (left, right):
             for kind in ("tie_lines", "drain_lines"):
                 for a in range(len(side)):
@@ -638,14 +623,18 @@ class Segment:
                         for net in sorted(set(getattr(upper, kind)) & set(getattr(lower, kind))):
                             self.link(kind, net, upper, lower)
 
-        # drains to their fingers: met3 to the jog band, met2 across, met1 to the head
+        # drains to their fingers from the highest row that has them: met3 up to the net's
+        # jog, met2 across, met1 to the head
         for side in (left, right):
             for r in side:
-                for k, net in enumerate(sorted(r.drain_lines, key=lambda n: min(r.drain_lines[n][0]))):
+                for net in sorted(r.drain_lines, key=lambda n: min(r.drain_lines[n][0])):
+                    if net in routed:
+                        continue
+                    routed.add(net)
                     xs, y_local = r.drain_lines[net]
                     y_line = r.view.y(y_local)
-                    y_j = r.jogs[k]
-                    x_t, y_t, _ = min(targets[net], key=lambda t: (t[2] != r.index, abs(t[1] - y_line)))
+                    y_j = self.jogs[net]
+                    x_t, y_t, _ = targets[net][0]
                     x_s = self.source_x(r, net, y_line, y_j)
                     cv.rect("met3", x_s - 0.17, min(y_line, y_j) - 0.2, x_s + 0.17, max(y_line, y_j) + 0.2)
                     via2(cv, x_s, y_j)
@@ -664,7 +653,7 @@ class Segment:
 
     def source_x(self, r, net, y_line, y_far):
         xs, y_local = r.drain_lines[net]
-        candidates = sorted({round(x + 0.05 * k, 3) for x in xs for k in range(-30, 31)},
+        candidates = sorted({round(x + 0.05 * k, 3) for x in xs for k in range(-80, 81)},
                             key=lambda c: min(abs(c - x) for x in xs))
         earlier = [x for x, owner, _, _ in self.used_met3 if owner == net]
         x_s = self.free_x([c for c in earlier + candidates if self.clear_span(r.drain_lines, net, xs, c)],
