@@ -48,6 +48,9 @@ HEIGHT = 147.0
 TOP_FINGER = HEIGHT - 3.45
 NU_Y = HEIGHT - 3.0
 BUS_SLOT = 0.6
+# The taps sit 0.5 um from the met1 line of the series middle nodes, whose coupling to
+# the supply counts at the pad.
+TAP_DROP = 0.3
 
 
 # res_high_po finger with the kit's standard heads (0.35 or 1.41 wide), x0 at its left poly edge
@@ -271,7 +274,7 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
         li_bottom = y0 + rows[0] - 0.08
         li_top = y0 + rows[-1] + 0.17 + 0.08
         if element == row.supply:
-            cv.rect("li", xc - 0.085, y0 - 1.785, xc + 0.085, li_top)
+            cv.rect("li", xc - 0.085, y0 - 1.785 - TAP_DROP, xc + 0.085, li_top)
         else:
             cv.rect("li", xc - 0.085, li_bottom, xc + 0.085, y_u + 0.29)
             cv.rect("mcon", xc - 0.085, y_u + 0.06, xc + 0.085, y_u + 0.23)
@@ -336,15 +339,15 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
 
     # supply tap
     tx0, tx1 = row.x0 - 0.2, row.x1 + 0.2
-    cv.rect("tap", tx0, y0 - 1.905, tx1, y0 - 1.495)
-    cv.rect(tap_implant, tx0 - 0.125, y0 - 2.03, tx1 + 0.125, y0 - 1.37)
-    cv.rect("li", tx0 + 0.04, y0 - 1.785, tx1 - 0.04, y0 - 1.615)
+    cv.rect("tap", tx0, y0 - 1.905 - TAP_DROP, tx1, y0 - 1.495 - TAP_DROP)
+    cv.rect(tap_implant, tx0 - 0.125, y0 - 2.03 - TAP_DROP, tx1 + 0.125, y0 - 1.37 - TAP_DROP)
+    cv.rect("li", tx0 + 0.04, y0 - 1.785 - TAP_DROP, tx1 - 0.04, y0 - 1.615 - TAP_DROP)
     count = int((tx1 - tx0 - 0.24 - 0.17) / 0.5) + 1
     for k in range(count):
         x = tx0 + 0.12 + k * 0.5
-        cv.rect("licon", x, y0 - 1.785, x + 0.17, y0 - 1.615)
-        cv.rect("mcon", x, y0 - 1.785, x + 0.17, y0 - 1.615)
-    cv.rect("met1", min(tx0, strap_x - 0.2), y0 - 1.95, max(tx1, strap_x + 0.2), y0 - 1.45)
+        cv.rect("licon", x, y0 - 1.785 - TAP_DROP, x + 0.17, y0 - 1.615 - TAP_DROP)
+        cv.rect("mcon", x, y0 - 1.785 - TAP_DROP, x + 0.17, y0 - 1.615 - TAP_DROP)
+    cv.rect("met1", min(tx0, strap_x - 0.2), y0 - 1.95 - TAP_DROP, max(tx1, strap_x + 0.2), y0 - 1.45 - TAP_DROP)
     return row
 
 
@@ -362,7 +365,7 @@ def left_rows():
         return [f"UC{bit}", gate(0.42, 0.15, "PG", "D"), None, gate(0.42, 0.15, "VDD", "E", f"PUB{bit}")]
 
     bit4 = [gate(1.35, 0.15, "VDD", "E", "PUB4"), None, gate(0.50, 0.15, "PG", "D"), "UC4"]
-    fixed = ["VDD", gate(6.24, 0.15, "PG", "D"), "UX", gate(6.24, 0.15, "PG", "D"), "VDD"]
+    fixed = ["VDD"] + [gate(3.12, 0.15, "PG", "D"), "UX", gate(3.12, 0.15, "PG", "D"), "VDD"] * 2
     trim0 = ["UX", gate(0.68, 0.15, "VDD", "E", "PUB0", -0.6), "UF2"]
     trim1 = ["UF2", gate(0.69, 0.15, "VDD", "E", "PUB1", -0.6), "UF1"]
     return [
@@ -381,7 +384,7 @@ def right_rows():
     bit4 = ["DC4", gate(0.42, 0.20, "NG", "D"), None, gate(0.42, 0.15, "VSS", "E", "PD4"), "VSS"]
     bits23 = ["DC2", gate(0.42, 0.20, "NG", "D"), None, gate(0.42, 0.15, "VSS", "E", "PD2"), "VSS",
               gate(0.42, 0.15, "VSS", "E", "PD3"), None, gate(0.42, 0.20, "NG", "D"), "DC3"]
-    fixed = ["VSS", gate(4.03, 0.20, "NG", "D"), "DX", gate(4.03, 0.20, "NG", "D"), "VSS"]
+    fixed = ["VSS"] + [gate(2.015, 0.20, "NG", "D"), "DX", gate(2.015, 0.20, "NG", "D"), "VSS"] * 2
     trim0 = ["DX", gate(0.44, 0.15, "VSS", "E", "PD0", -0.6), "DF2"]
     trim1 = ["DF2", gate(0.44, 0.15, "VSS", "E", "PD1", -0.6), "DF1"]
     return [
@@ -434,7 +437,7 @@ def finger_set(cv, x, plan, chain, nu_gap):
             x += FINGER_PITCH
         y_head = bottoms[0][1] + 1.0
         cv.rect("met1", bottoms[0][0] - 0.125, y_head - 0.25, bottoms[-1][0] + 0.125, y_head + 0.25)
-        targets[net] = (bottoms[0][0], y_head)
+        targets[net] = (bottoms[0][0], y_head, bottoms[-1][0])
         lowest = min(lowest, min(b for _, b in bottoms))
     if plan:
         high_po_implants(cv, x_first - 0.3, x - FINGER_PITCH + 0.65, lowest, 0.0)
@@ -460,9 +463,9 @@ def finger_set(cv, x, plan, chain, nu_gap):
         uf2_y = (heads0[1][1] + heads1[0][3]) / 2
         cv.rect("met1", xg + 0.5, uf2_y - 0.2, x_right + 0.66, uf2_y + 0.2)
         cv.rect("met1", xg + 0.5, uf1_y - 0.2, x_right + 1.26, uf1_y + 0.2)
-        targets[nets[0]] = (x_right + 1.1, uf1_y)
-        targets[nets[1]] = (x_right + 0.5, uf2_y)
-        targets[nets[2]] = (xg + 0.5, (heads0[0][1] + heads0[0][3]) / 2)
+        targets[nets[0]] = (x_right + 1.1, uf1_y, x_right + 1.1)
+        targets[nets[1]] = (x_right + 0.5, uf2_y, x_right + 0.5)
+        targets[nets[2]] = (xg + 0.5, (heads0[0][1] + heads0[0][3]) / 2, xg + 0.5)
         lowest = min(lowest, heads0[0][1] - 0.2)
         x = x_right + 1.26
     return targets, lowest, x
@@ -512,8 +515,8 @@ class Segment:
         band_bottom = TOP_FINGER
         for side, (plan, chain) in (("left", LEFT_SET), ("right", RIGHT_SET)):
             found, low, x_end = finger_set(top_set, x_sets[side], plan, chain, NU_Y - TOP_FINGER)
-            for net, (x, y) in found.items():
-                targets[net] = [(x, top_set.y(y), None)]
+            for net, (x_lo, y, x_hi) in found.items():
+                targets[net] = (x_lo, top_set.y(y), x_hi)
             band_bottom = min(band_bottom, top_set.y(low))
             if side == "left":
                 cv.rect("met1", LEFT_LONG_X[0] - 0.2, NU_Y - 0.25, x_end + 0.2, NU_Y + 0.25)
@@ -528,13 +531,13 @@ class Segment:
                 for net in r.drains():
                     first_row.setdefault(net, index)
         self.jogs = {}
-        self.low_nets = sorted(net for net in first_row if targets[net][0][1] < band_bottom and first_row[net] >= 2)
+        self.low_nets = sorted(net for net in first_row if targets[net][1] < band_bottom and first_row[net] >= 2)
         for prefix in ("U", "D"):
             high_nets = sorted((net for net in first_row if net[0] == prefix and net not in self.low_nets),
-                               key=lambda net: -targets[net][0][1])
+                               key=lambda net: -targets[net][1])
             y = None
             for net in high_nets:
-                head = targets[net][0][1] - 0.6
+                head = targets[net][1] - 0.6
                 if head < band_bottom:
                     head = y - BUS_SLOT
                 y = head if y is None else min(head, y - BUS_SLOT)
@@ -547,7 +550,7 @@ class Segment:
         for upper, lower in ((0, 1), (2, 3)):
             frame_upper = row_frame([left[upper], right[upper]])
             y0_upper = edge - frame_upper[3]
-            y0_lower = y0_upper - 4.45
+            y0_lower = y0_upper - 4.45 - 2 * TAP_DROP
             frame_lower = row_frame([left[lower], right[lower]])
             placed.append((upper, View(cv, y0_upper, 1), frame_upper))
             placed.append((lower, View(cv, y0_lower, -1), frame_lower))
@@ -590,7 +593,7 @@ class Segment:
         for name, (ya, yb), strap, side in (("VDD", vdd_rail, VDD_STRAP_X, left), ("VSS", vss_rail, VSS_STRAP_X, right)):
             cv.rect("met2", 0, ya, WIDTH, yb)
             self.pins[name] = ("met2", (0.0, ya, WIDTH, yb))
-            top_tap = max(max(r.view.y(-1.45), r.view.y(-1.95)) for r in side)
+            top_tap = max(max(r.view.y(-1.45 - TAP_DROP), r.view.y(-1.95 - TAP_DROP)) for r in side)
             cv.rect("met1", strap - 0.2, ya, strap + 0.2, top_tap)
             for k in range(4):
                 via1(cv, strap, ya + 0.3 + k * 0.35)
@@ -634,8 +637,9 @@ class Segment:
                     xs, y_local = r.drain_lines[net]
                     y_line = r.view.y(y_local)
                     y_j = self.jogs[net]
-                    x_t, y_t, _ = targets[net][0]
+                    x_lo, y_t, x_hi = targets[net]
                     x_s = self.source_x(r, net, y_line, y_j)
+                    x_t = min(max(x_s, x_lo), x_hi)
                     cv.rect("met3", x_s - 0.17, min(y_line, y_j) - 0.2, x_s + 0.17, max(y_line, y_j) + 0.2)
                     via2(cv, x_s, y_j)
                     cv.rect("met2", min(x_s, x_t) - 0.2, y_j - 0.2, max(x_s, x_t) + 0.2, y_j + 0.2)
@@ -685,7 +689,7 @@ class Segment:
                 y_bot = high_po(cv, xc - 0.175, TOP_FINGER, 0.35, length)
                 high_po_implants(cv, xc - 0.435, xc + 0.435, y_bot, TOP_FINGER)
                 cv.rect("met1", xc - 0.125, TOP_FINGER - 0.5, xc + 0.125, NU_Y)
-                targets[net] = [(xc, y_bot + 1.0, None)]
+                targets[net] = (xc, y_bot + 1.0, xc)
 
     def top_band(self):
         cv = self.cv

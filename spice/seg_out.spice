@@ -22,11 +22,12 @@ XRUS PAD NU sky130_fd_pr__res_generic_po w=1.5 l=5.233 r={2*rcontact/12}
 * The body is res_high_po like the coarse fingers, so the two keep their ratio over the
 * corners, and 1.41 um wide for the finger current. The pfet is about 300 ohm at tt
 * (ron_pfet ronp_l015_vds01_tt, 3802 ohm um), so the transistors hold 15 to 25% of R.
-* It is drawn as two fingers around one drain, which halves the drain on UX.
+* It is drawn as four fingers around two drains, which halves the drain on UX and keeps its
+* switch row low.
 XRUF NU UF1 VSS sky130_fd_pr__res_high_po_1p41 l=2.415
 XRUT1 UF1 UF2 sky130_fd_pr__res_generic_po w=1 l=3.255 r={2*rcontact/9}
 XRUT0 UF2 UX sky130_fd_pr__res_generic_po w=1 l=2.080 r={2*rcontact/9}
-XMUF UX PG VDD VDD sky130_fd_pr__pfet_01v8 w=12.48 l=0.15 ad=2.0592 as=4.1184 pd=13.14 ps=26.28
+XMUF UX PG VDD VDD sky130_fd_pr__pfet_01v8 w=12.48 l=0.15 ad=2.0592 as=3.0888 pd=13.8 ps=20.7
 
 * pull-up fine bits 0 and 1, shunts of a few kohm across the last two poly pieces
 XMUT1 UF1 PUB1 UF2 VDD sky130_fd_pr__pfet_01v8 w=0.69 l=0.15 ad=0.2277 as=0.2277 pd=2.04 ps=2.04
@@ -74,11 +75,11 @@ XRDS PAD ND sky130_fd_pr__res_generic_po w=1.5 l=5.233 r={2*rcontact/12}
 
 * pull-down fixed finger, 1490 ohm of poly and its data switch
 * L 0.2 at 8.06 um is about 140 ohm at tt, 10% of R. At L 0.15 the kit model needed gmin
-* stepping at every DC point at ff and -40 C. Two fingers around one drain.
+* stepping at every DC point at ff and -40 C. Four fingers around two drains.
 XRDF ND DF1 VSS sky130_fd_pr__res_high_po_1p41 l=4.162
 XRDT1 DF1 DF2 sky130_fd_pr__res_generic_po w=1 l=2.276 r={2*rcontact/9}
 XRDT0 DF2 DX sky130_fd_pr__res_generic_po w=1 l=1.395 r={2*rcontact/9}
-XMDF DX NG VSS VSS sky130_fd_pr__nfet_01v8 w=8.06 l=0.20 ad=1.3299 as=2.6598 pd=8.72 ps=17.44
+XMDF DX NG VSS VSS sky130_fd_pr__nfet_01v8 w=8.06 l=0.20 ad=1.3299 as=1.9949 pd=9.38 ps=14.07
 
 * pull-down fine bits 0 and 1, shunts of a few kohm across the last two poly pieces
 XMDT1 DF1 PD1 DF2 VSS sky130_fd_pr__nfet_01v8 w=0.44 l=0.15 ad=0.1452 as=0.1452 pd=1.54 ps=1.54

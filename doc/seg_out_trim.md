@@ -28,7 +28,7 @@ Every capacitance inside a segment reaches the pad through a few hundred ohm at 
 
 The first measurement showed that the devices, not the poly, held most of it: 24 to 41 fF of devices against 14 to 20 fF of poly. A coarse finger whose enable is off still has its data switch on while its side drives, and that switch's channel hangs on the pad through the finger. So the low codes of ff were the worst. The channel of a switch that conducts is hidden only behind a finger many times its own resistance, and every coarse switch is a fifth of its finger or more.
 
-The reworked cell keeps the former switch order on both sides and takes the capacitance off in the drawing and the poly instead. On the pull-up, pairs with m of 2 and more are mirrored to share the finger-end drain, and the two devices of a pair share an uncontacted diffusion. The fixed switches of both sides are drawn as two fingers around one drain. The fixed fingers moved from 1 um res_generic_po to res_high_po 1.41 um, which needs about a third of the area. The fine-bit pieces, which had no cap_p2ps halves before, now carry them (about 2 fF a segment).
+The reworked cell keeps the former switch order on both sides and takes the capacitance off in the drawing and the poly instead. On the pull-up, pairs with m of 2 and more are mirrored to share the finger-end drain, and the two devices of a pair share an uncontacted diffusion. The fixed switches of both sides are drawn as four fingers around two drains. The fixed fingers moved from 1 um res_generic_po to res_high_po 1.41 um, which needs about a third of the area. The fine-bit pieces, which had no cap_p2ps halves before, now carry them (about 2 fF a segment).
 
 Two steps of the rework were taken back. Bits 2 and 3 were res_xhigh_po for a while, which takes a sixth of the area of res_high_po and saved 3 to 4 fF a segment. The kit models its body with a resistance that falls with the voltage across it, and the drv_out transient at tt (`make drv-tran`) then found an operating point with padp at 2.03 V and the far end of bit 2 at -1788 V, where that resistance is negative, and stopped on a time step too small. With res_high_po in those two bits the same deck finds the 0.712 V level, so every coarse finger is res_high_po again.
 
