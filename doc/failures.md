@@ -58,6 +58,13 @@ After these attempts the segment still misses the 33 fF budget at tt, ss and ff,
 
 **Pad trunk over its capacitance budget.** The first drawn trunk of out_stage, met4 9 um wide under met5 7 um wide with met3 landings across the gap to each pair of PADs, had 82 fF to substrate a leg against the 60 fF budget, and met5 alone 12 um wide with tabs overhanging the PADs still had 72 fF. Magic counts the fringe of every layer edge, including the edges of met4 and met5 over a PAD of the same net, so each added layer and each overhang cost capacitance. The trunk is now met5 alone, 7 um wide, with met4 and the vias kept 0.25 um inside each PAD: 56.9 fF a leg. The figures are Magic's extraction of the flattened stage (`extract all`, `ext2spice cthresh 0`) built around a segment of pins and strips only, less the 16.9 fF of its PAD pins.
 
+**Pad node of the drawn stage over its budget.** With the first drawn segment the stage read 2.517, 2.304 and 2.721 pF on the pad node and -7.62, -8.28 and -7.20 dB of SDD22 at tt, ss and ff (`signoff sim signoff/out_stage.toml stage_ac --corner CORNER`, extracted), against the 1.1 pF and -12 dB rows and the -11 dB of the specification. Each segment had 32 fF of wiring on NU and ND, most of it a met1 spine of about 110 um on each side that joined finger sets at three heights of the cell. Removing the capacitors of NU and ND alone from the extracted netlist took the pad node at ff to 2.182 pF, and those of the long fingers' far ends only to 2.656 pF (`doc/out_stage_layout.md`).
+
+1. Every short finger in one set under the NU and ND lines at the top, the switch rows below it, and each finger end routed from its highest row on met3 and met2: 11 fF a segment on NU and ND, and 2.150, 1.908 and 2.368 pF (-8.66, -9.49 and -8.16 dB) at tt, ss and ff. The finger ends of bits 5 to 8 gained a little, because rows 1 to 3 now reach their heads through 20 to 30 um of met3.
+2. The fixed switches in four fingers instead of two, which lowered row 0 by 3 um, and the row taps 0.5 um from the met1 lines of the middle nodes instead of 0.2 um: 2.133, 1.891 and 2.346 pF (-8.72, -9.55 and -8.21 dB). This is the segment kept.
+
+Keeping 1.3 um between long met3 routes of different nets moved the routes away from their drains and left the sum of Magic's capacitors on these nets where it was, so it was not simulated or kept. Folding the long fingers of bits 2 to 4 so that both heads sit at the top was not drawn. It needs three more columns a side, and all of their wiring is worth 0.065 pF at ff, while each extra strip adds the model's head term of 590 ohm (0.4 to 2% of those fingers). What remains is the rows: the segment still carries 73 fF on the finger ends and middle nodes of bits 5 to 8 and 29 fF on the fixed-finger nets. Getting near 1.1 pF would take the switches drawn right under their fingers. The wiring of the middle nodes UE*k* and DE*k* is worth 0.076 pF at ff (removed in the same way), and most of it would go only if the schematic wrote the m > 1 pairs out one by one, each with its own middle node. The budget stays open.
+
 ## Benches and tools
 
 **Clock buffers shorted in the first lane netlist.** tx_lane named its buffered clocks ck156 to ck1250 beside the ports CK156 to CK1250, and ngspice node names ignore case, so each clkbuf drove its own input net. The bench phase reached CK directly while CKB came through the buffer about 200 ps later, and the near-end pads showed leg N leading leg P by 120 to 150 ps (152 mV RMS of common-mode noise at tt) while the far end still had no errors. The buffered clocks are now clk and clkb nets, and every cell and level was checked for names that differ only in case.

@@ -15,6 +15,41 @@ The segments sit in two rows of 24 at a pitch of `WIDTH`. The bottom row is plac
 
 Every segment's PAD, PUB0 to PUB8, PD0 to PD8, VDD and VSS are joined as in `spice/out_stage.spice`, so the order above only decides which gate pins carry which label.
 
+## Segment
+
+`layout/seg_out.py` draws one seg_out as a cell of 30.55 x 147 um. The two series resistors lie across the top on either side of the PAD pin, and the NU line (pull-up, left half) and the ND line (pull-down, right half) run on met1 just under them. Every finger hangs from its line: the three long coarse fingers of a side (bits 2 to 4) along the outer edge, and one set in the middle of the half that holds the short fingers of bits 5 to 8 and the fixed finger with its two fine-bit pieces. The four switch rows sit under that set in two pairs, each pair mirrored about its taps, with the pfets of the pull-up on the left in nwell and the nfets of the pull-down on the right. The VDD and VSS rails run under the rows, and the PG and NG pins are at the bottom edge.
+
+| Row | Drains face | Pull-up | Pull-down |
+|---|---|---|---|
+| 0 | up | bit 6, fixed switch, fine bits 0 and 1 | bit 4, fixed switch, fine bits 0 and 1 |
+| 1 | down | bits 7 and 5 | bits 7, 6 and 5 |
+| 2 | up | bit 3, 8 pairs of bit 8 | bit 8 |
+| 3 | down | bit 2, 8 pairs of bit 8, bit 4 | bits 2 and 3 |
+
+A finger-end net leaves the highest row that holds it on a met3 track beside its drains, crosses on its own met2 track just under its finger's head, and reaches the head on met1. The switches of bits 2 to 4 that sit in the lower pair go down instead, to met2 tracks under the rows, because their fingers end far down the cell, and run along the finger on met1. A net drawn in two rows (UC8 and the middle nodes UE*k*) is joined between the rows on met3. The fixed switches are drawn as four fingers around two drains, which keeps row 0 low and so shortens every route from the rows below it.
+
+The reason for this floorplan is the weight each net has on the pad node. NU and ND sit 200 ohm from the pad and count in full, the finger ends of bits 5 to 8 and the fixed-finger nets nearly so while their switch is off, and the far ends of the long fingers hardly at all, because at 1.25 GHz 10 fF is 13 kohm and those fingers are 30 to 150 kohm. One fF in a segment is 24 fF on a pad node. We measured the weights by removing Magic's capacitors of one group of nets from the extracted netlist of the earlier segment (which had its finger sets at three heights joined by NU and ND spines) and running `stage_ac` at ff on the copy.
+
+| Capacitors removed | Wiring a segment (fF) | Pad node at ff (pF) |
+|---|---|---|
+| none | | 2.721 |
+| NU and ND | 32.1 | 2.182 |
+| finger ends and middle nodes of bits 5 to 8 | 63.7 | 2.244 |
+| UF1, UF2, UX, DF1, DF2, DX | 34.6 | 2.488 |
+| finger ends of bits 2 to 4 | 46.4 | 2.656 |
+
+The wiring column sums Magic's capacitors on each net of the group, so a capacitor between two nets of one group counts twice. On the present segment, removing the capacitors of every UE*k* and DE*k* in the same way takes the pad node at ff from 2.346 to 2.270 pF.
+
+The stage on the present segment (`make layout`, then `signoff sim signoff/out_stage.toml stage_ac --corner CORNER`, extracted) reads:
+
+| Corner | Pad node (pF) | SDD22 (dB) |
+|---|---|---|
+| tt | 2.133 | -8.72 |
+| ss | 1.891 | -9.55 |
+| ff | 2.346 | -8.21 |
+
+This is still far over the 1.1 pF row and the -12 dB row (`doc/failures.md`). Summed per net over the 48 segments of `build/layout/out_stage_extracted.spice`, a segment still carries about 11 fF on NU and ND together, 73 fF on the finger ends and middle nodes of bits 5 to 8 (UC8 11.7 fF and UE8 9.2 fF the largest) and 29 fF on the fixed-finger nets.
+
 ## Pad trunks
 
 Each leg's trunk is a 7 um met5 strip, 0.5 um clear of both rows, from the first PAD of the leg to the last (333.5 um with a 30 um segment and its PAD in the middle). The P and N trunks are 26.5 um apart. The pad node of a leg is the middle of its trunk, where the PADP or PADN label sits, and the pad connects there from above.
