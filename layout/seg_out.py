@@ -48,8 +48,8 @@ HEIGHT = 147.0
 TOP_FINGER = HEIGHT - 3.45
 NU_Y = HEIGHT - 3.0
 BUS_SLOT = 0.6
-# The taps sit 0.5 um from the met1 line of the series middle nodes, whose coupling to
-# the supply counts at the pad.
+# The row taps are kept 0.5 um clear of the middle-node lines under the rows, because that
+# coupling to the supply shows on the pad.
 TAP_DROP = 0.3
 
 
@@ -523,8 +523,8 @@ class Segment:
             else:
                 cv.rect("met1", x_sets[side] - 0.3, NU_Y - 0.25, RIGHT_LONG_X[-1] + 0.2, NU_Y + 0.25)
 
-        # one jog a net: under the band for the set's fingers and a long finger met from the
-        # upper pair, under the stack for a long finger met from the lower pair
+        # one met2 jog a net: just under its head for a finger of the set, below those for a
+        # long finger switched from the upper pair, under the rows for one from the lower pair
         first_row = {}
         for side in (left, right):
             for index, r in enumerate(side):
@@ -617,7 +617,6 @@ class Segment:
             self.pins[name] = ("met3", (x - 0.4, 0.0, x + 0.4, 2.0))
 
         # a net drawn in two rows is tied through met3: middle nodes and finger-end drains
-        routed = set()
         for side in (left, right):
             for kind in ("tie_lines", "drain_lines"):
                 for a in range(len(side)):
@@ -626,8 +625,9 @@ class Segment:
                         for net in sorted(set(getattr(upper, kind)) & set(getattr(lower, kind))):
                             self.link(kind, net, upper, lower)
 
-        # drains to their fingers from the highest row that has them: met3 up to the net's
-        # jog, met2 across, met1 to the head
+        # drains to their fingers from the highest row that has them: met3 to the net's jog,
+        # met2 across, met1 to the head
+        routed = set()
         for side in (left, right):
             for r in side:
                 for net in sorted(r.drain_lines, key=lambda n: min(r.drain_lines[n][0])):
