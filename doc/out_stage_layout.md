@@ -38,7 +38,7 @@ The reason for this floorplan is the weight each net has on the pad node. NU and
 | UF1, UF2, UX, DF1, DF2, DX | 34.6 | 2.488 |
 | finger ends of bits 2 to 4 | 46.4 | 2.656 |
 
-The wiring column sums Magic's capacitors on each net of the group, so a capacitor between two nets of one group counts twice. On the present segment, removing the capacitors of every UE*k* and DE*k* in the same way takes the pad node at ff from 2.346 to 2.270 pF.
+The wiring column sums Magic's capacitors on each net of the group, so a capacitor between two nets of one group counts twice. On the present segment, removing the capacitors of every UE*k* and DE*k* in the same way takes the pad node at ff from 2.346 to 2.270 pF. Removing every capacitor of the pull-up's nets (NU, UF1, UF2, UX, UC*k*, UE*k*) gives 1.925 pF, and of the pull-down's nets 1.869 pF, so both sides weigh about the same.
 
 The stage on the present segment (`make layout`, then `signoff sim signoff/out_stage.toml stage_ac --corner CORNER`, extracted) reads:
 
