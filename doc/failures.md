@@ -63,7 +63,7 @@ After these attempts the segment still misses the 33 fF budget at tt, ss and ff,
 1. Every short finger in one set under the NU and ND lines at the top, the switch rows below it, and each finger end routed from its highest row on met3 and met2: 11 fF a segment on NU and ND, and 2.150, 1.908 and 2.368 pF (-8.66, -9.49 and -8.16 dB) at tt, ss and ff. The finger ends of bits 5 to 8 gained a little, because rows 1 to 3 now reach their heads through 20 to 30 um of met3.
 2. The fixed switches in four fingers instead of two, which lowered row 0 by 3 um, and the row taps 0.5 um from the met1 lines of the middle nodes instead of 0.2 um: 2.133, 1.891 and 2.346 pF (-8.72, -9.55 and -8.21 dB). This is the segment kept.
 
-Keeping 1.3 um between long met3 routes of different nets moved the routes away from their drains and left the sum of Magic's capacitors on these nets where it was, so it was not simulated or kept. Folding the long fingers of bits 2 to 4 so that both heads sit at the top was not drawn. It needs three more columns a side, and all of their wiring is worth 0.065 pF at ff, while each extra strip adds the model's head term of 590 ohm (0.4 to 2% of those fingers). What remains is the rows: the segment still carries 73 fF on the finger ends and middle nodes of bits 5 to 8 and 29 fF on the fixed-finger nets. Getting near 1.1 pF would take the switches drawn right under their fingers. The wiring of the middle nodes UE*k* and DE*k* is worth 0.076 pF at ff (removed in the same way), and most of it would go only if the schematic wrote the m > 1 pairs out one by one, each with its own middle node. Even with every wiring capacitor of the pull-up's nets removed the pad node at ff reads 1.925 pF, and 1.869 pF without those of the pull-down, so a drawing of this schematic alone is unlikely to reach 1.1 pF. The budget stays open.
+Keeping 1.3 um between long met3 routes of different nets moved the routes away from their drains and left the sum of Magic's capacitors on these nets where it was, so it was not simulated or kept. Folding the long fingers of bits 2 to 4 so that both heads sit at the top was not drawn. It needs three more columns a side, and all of their wiring was worth 0.065 pF at ff on the first segment, while each extra strip adds the model's head term of 590 ohm (0.4 to 2% of those fingers). What remains is the rows: the segment still carries 73 fF on the finger ends and middle nodes of bits 5 to 8 and 29 fF on the fixed-finger nets. Switches drawn right under their fingers would shorten those routes. The wiring of the middle nodes UE*k* and DE*k* is worth 0.076 pF at ff (removed in the same way), and most of it would go only if the schematic wrote the m > 1 pairs out one by one, each with its own middle node. Even with every wiring capacitor of the pull-up's nets removed the pad node at ff reads 1.925 pF, and 1.869 pF without those of the pull-down, so a drawing of this schematic alone is unlikely to reach 1.1 pF. The budget stays open.
 
 ## Benches and tools
 
