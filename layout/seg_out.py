@@ -14,7 +14,7 @@ GRID = 0.005
 
 
 def snap(value):
-    return round(round(value / GRID) * GRID, 4)
+    return round(value / GRID) * GRID
 
 
 class Canvas:
@@ -48,6 +48,9 @@ HEIGHT = 147.0
 TOP_FINGER = HEIGHT - 3.45
 NU_Y = HEIGHT - 3.0
 BUS_SLOT = 0.6
+# The row taps are kept 0.5 um clear of the middle-node lines under the rows, because that
+# coupling to the supply shows on the pad.
+TAP_DROP = 0.3
 
 
 # res_high_po finger with the kit's standard heads (0.35 or 1.41 wide), x0 at its left poly edge
@@ -185,12 +188,17 @@ class Row:
                     self.items.append(("t", x, x + width, element[1], k, chain))
                     x += width
                 else:
-                    self.items.append(("c" if element else "u", x, x + 0.33, element, k, chain))
-                    x += 0.33
+                    left, right = neighbours(chain, k)
+                    width = 0.43 if element and left and right and left["w"] != right["w"] else 0.33
+                    self.items.append(("c" if element else "u", x, x + width, element, k, chain))
+                    x += width
         self.x1 = x
 
     def widths(self, kind):
         return [it[3]["w"] for it in self.items if it[0] == "g" and it[3]["kind"] == kind]
+
+    def drains(self):
+        return sorted({it[3] for it in self.items if it[0] == "c" and it[3] != self.supply})
 
     def buses(self):
         found = []
@@ -253,15 +261,20 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
                 cv.rect("diff", xb - 0.25, y0, xb, y0 + wide)
             continue
         height = max(heights)
-        cv.rect("diff", xa, y0, xb, y0 + height)
-        xc = (xa + xb) / 2
+        if len(heights) == 2 and heights[0] != heights[1]:
+            xc = xa + 0.165 if left["w"] > right["w"] else xb - 0.165
+            cv.rect("diff", xa, y0, xb, y0 + min(heights))
+            cv.rect("diff", xc - 0.165, y0, xc + 0.165, y0 + height)
+        else:
+            cv.rect("diff", xa, y0, xb, y0 + height)
+            xc = (xa + xb) / 2
         rows = contact_rows(height)
         for y in rows:
             cv.rect("licon", xc - 0.085, y0 + y, xc + 0.085, y0 + y + 0.17)
         li_bottom = y0 + rows[0] - 0.08
         li_top = y0 + rows[-1] + 0.17 + 0.08
         if element == row.supply:
-            cv.rect("li", xc - 0.085, y0 - 1.785, xc + 0.085, li_top)
+            cv.rect("li", xc - 0.085, y0 - 1.785 - TAP_DROP, xc + 0.085, li_top)
         else:
             cv.rect("li", xc - 0.085, li_bottom, xc + 0.085, y_u + 0.29)
             cv.rect("mcon", xc - 0.085, y_u + 0.06, xc + 0.085, y_u + 0.23)
@@ -326,15 +339,15 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
 
     # supply tap
     tx0, tx1 = row.x0 - 0.2, row.x1 + 0.2
-    cv.rect("tap", tx0, y0 - 1.905, tx1, y0 - 1.495)
-    cv.rect(tap_implant, tx0 - 0.125, y0 - 2.03, tx1 + 0.125, y0 - 1.37)
-    cv.rect("li", tx0 + 0.04, y0 - 1.785, tx1 - 0.04, y0 - 1.615)
+    cv.rect("tap", tx0, y0 - 1.905 - TAP_DROP, tx1, y0 - 1.495 - TAP_DROP)
+    cv.rect(tap_implant, tx0 - 0.125, y0 - 2.03 - TAP_DROP, tx1 + 0.125, y0 - 1.37 - TAP_DROP)
+    cv.rect("li", tx0 + 0.04, y0 - 1.785 - TAP_DROP, tx1 - 0.04, y0 - 1.615 - TAP_DROP)
     count = int((tx1 - tx0 - 0.24 - 0.17) / 0.5) + 1
     for k in range(count):
         x = tx0 + 0.12 + k * 0.5
-        cv.rect("licon", x, y0 - 1.785, x + 0.17, y0 - 1.615)
-        cv.rect("mcon", x, y0 - 1.785, x + 0.17, y0 - 1.615)
-    cv.rect("met1", min(tx0, strap_x - 0.2), y0 - 1.95, max(tx1, strap_x + 0.2), y0 - 1.45)
+        cv.rect("licon", x, y0 - 1.785 - TAP_DROP, x + 0.17, y0 - 1.615 - TAP_DROP)
+        cv.rect("mcon", x, y0 - 1.785 - TAP_DROP, x + 0.17, y0 - 1.615 - TAP_DROP)
+    cv.rect("met1", min(tx0, strap_x - 0.2), y0 - 1.95 - TAP_DROP, max(tx1, strap_x + 0.2), y0 - 1.45 - TAP_DROP)
     return row
 
 
@@ -348,17 +361,18 @@ def left_rows():
             chain += units(count, bit)[:-1]
         return chain + ["VDD"]
 
-    bit4 = ["VDD", gate(1.35, 0.15, "VDD", "E", "PUB4"), None, gate(0.50, 0.15, "PG", "D"), "UC4"]
-    bits23 = ["UC2", gate(0.42, 0.15, "PG", "D"), None, gate(0.42, 0.15, "VDD", "E", "PUB2"), "VDD",
-              gate(0.42, 0.15, "VDD", "E", "PUB3"), None, gate(0.42, 0.15, "PG", "D"), "UC3"]
-    fixed = ["VDD", gate(6.24, 0.15, "PG", "D"), "UX", gate(6.24, 0.15, "PG", "D"), "VDD"]
+    def half(bit):
+        return [f"UC{bit}", gate(0.42, 0.15, "PG", "D"), None, gate(0.42, 0.15, "VDD", "E", f"PUB{bit}")]
+
+    bit4 = [gate(1.35, 0.15, "VDD", "E", "PUB4"), None, gate(0.50, 0.15, "PG", "D"), "UC4"]
+    fixed = ["VDD"] + [gate(3.12, 0.15, "PG", "D"), "UX", gate(3.12, 0.15, "PG", "D"), "VDD"] * 2
     trim0 = ["UX", gate(0.68, 0.15, "VDD", "E", "PUB0", -0.6), "UF2"]
     trim1 = ["UF2", gate(0.69, 0.15, "VDD", "E", "PUB1", -0.6), "UF1"]
     return [
-        [(0.0, mixed([(5, 8)]))],
-        [(0.0, mixed([(3, 8), (2, 7)]))],
-        [(0.0, mixed([(2, 6), (1, 5), (2, 7)]))],
-        [(0.0, bits23), (0.5, bit4), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
+        [(0.0, units(2, 6)), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
+        [(0.0, mixed([(4, 7), (1, 5)]))],
+        [(0.0, half(3) + units(4, 8))],
+        [(0.0, half(2) + units(4, 8) + bit4)],
     ]
 
 
@@ -366,20 +380,106 @@ def right_rows():
     def units(count, bit):
         return mirrored_units(count, 0.55, 0.20, 0.84, 0.15, f"DC{bit}", "NG", f"PD{bit}", "VSS")
 
-    bit5 = ["VSS", gate(0.84, 0.15, "VSS", "E", "PD5"), None, gate(0.55, 0.20, "NG", "D"), "DC5"]
-    bit4 = ["VSS", gate(0.42, 0.15, "VSS", "E", "PD4"), None, gate(0.42, 0.20, "NG", "D"), "DC4"]
+    bit5 = [gate(0.84, 0.15, "VSS", "E", "PD5"), None, gate(0.55, 0.20, "NG", "D"), "DC5"]
+    bit4 = ["DC4", gate(0.42, 0.20, "NG", "D"), None, gate(0.42, 0.15, "VSS", "E", "PD4"), "VSS"]
     bits23 = ["DC2", gate(0.42, 0.20, "NG", "D"), None, gate(0.42, 0.15, "VSS", "E", "PD2"), "VSS",
               gate(0.42, 0.15, "VSS", "E", "PD3"), None, gate(0.42, 0.20, "NG", "D"), "DC3"]
-    fixed = ["VSS", gate(4.03, 0.20, "NG", "D"), "DX", gate(4.03, 0.20, "NG", "D"), "VSS"]
+    fixed = ["VSS"] + [gate(2.015, 0.20, "NG", "D"), "DX", gate(2.015, 0.20, "NG", "D"), "VSS"] * 2
     trim0 = ["DX", gate(0.44, 0.15, "VSS", "E", "PD0", -0.6), "DF2"]
     trim1 = ["DF2", gate(0.44, 0.15, "VSS", "E", "PD1", -0.6), "DF1"]
-    seven_six = units(2, 7)[:-1] + units(1, 6)
     return [
-        [(0.0, units(4, 8))],
-        [(0.0, seven_six), (0.5, bit5)],
         [(0.0, bit4), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
+        [(0.0, units(2, 7)[:-1] + units(1, 6) + bit5)],
+        [(0.0, units(4, 8))],
         [(0.0, bits23)],
     ]
+
+
+# every short finger in one set a side, hanging from the NU or ND line at the top
+LEFT_SET = (
+    [("UC8", [5.83] * 4), ("UC7", [5.83] * 2), ("UC6", [5.83]), ("UC5", [12.63])],
+    (2.415, 3.255, 2.080, ["UF1", "UF2", "UX"]),
+)
+RIGHT_SET = (
+    [("DC8", [6.01] * 4), ("DC7", [6.01] * 2), ("DC6", [6.01]), ("DC5", [13.00])],
+    (4.162, 2.276, 1.395, ["DF1", "DF2", "DX"]),
+)
+
+
+class View:
+    """A canvas seen with y mapped to base + sign * y."""
+
+    def __init__(self, cv, base, sign):
+        self.cv = cv
+        self.base = base
+        self.sign = sign
+
+    def y(self, value):
+        return self.base + self.sign * value
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.cv.rect(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def box(self, layer, xc, yc, half_x, half_y):
+        self.rect(layer, xc - half_x, yc - half_y, xc + half_x, yc + half_y)
+
+
+def finger_set(cv, x, plan, chain, nu_gap):
+    """Fingers hanging from local y = 0 (their NU end), B ends below; returns targets and lowest y."""
+    targets = {}
+    lowest = 0.0
+    x_first = x
+    for net, lengths in plan:
+        bottoms = []
+        for length in lengths:
+            bottoms.append((x + 0.175, high_po(cv, x, 0.0, 0.35, length)))
+            cv.rect("met1", x + 0.05, -0.5, x + 0.3, nu_gap)
+            x += FINGER_PITCH
+        y_head = bottoms[0][1] + 1.0
+        cv.rect("met1", bottoms[0][0] - 0.125, y_head - 0.25, bottoms[-1][0] + 0.125, y_head + 0.25)
+        targets[net] = (bottoms[0][0], y_head, bottoms[-1][0])
+        lowest = min(lowest, min(b for _, b in bottoms))
+    if plan:
+        high_po_implants(cv, x_first - 0.3, x - FINGER_PITCH + 0.65, lowest, 0.0)
+        cv.rect("psdm", x_first - 0.41, 0.0, x - FINGER_PITCH + 0.76, nu_gap)
+        cv.rect("npc", x_first - 0.395, 0.0, x - FINGER_PITCH + 0.745, nu_gap)
+        x += 0.1
+    if chain:
+        fixed_l, trim1_l, trim0_l, nets = chain
+        y_bot = high_po(cv, x, 0.0, 1.41, fixed_l)
+        high_po_implants(cv, x - (0.3 if plan else 0.0), x + 1.41, y_bot, 0.0)
+        cv.rect("psdm", x - (0.41 if plan else 0.11), 0.0, x + 1.52, nu_gap)
+        cv.rect("npc", x - (0.395 if plan else 0.095), 0.0, x + 1.505, nu_gap)
+        cv.rect("met1", x + 0.05, -0.5, x + 1.36, nu_gap)
+        xg = x + 0.205
+        y1_top = y_bot - 0.7
+        heads1 = generic_po(cv, xg, y1_top - trim1_l - 2.46, 1.0, trim1_l)
+        y0_top = y1_top - trim1_l - 2.46 - 0.4
+        heads0 = generic_po(cv, xg, y0_top - trim0_l - 2.46, 1.0, trim0_l)
+        cv.rect("met1", xg, heads1[1][1], xg + 1.0, y_bot + 1.0)
+        cv.rect("met1", xg, heads0[1][1], xg + 1.0, heads1[0][3])
+        x_right = x + 1.41
+        uf1_y = (heads1[1][1] + heads1[1][3]) / 2
+        uf2_y = (heads0[1][1] + heads1[0][3]) / 2
+        cv.rect("met1", xg + 0.5, uf2_y - 0.2, x_right + 0.66, uf2_y + 0.2)
+        cv.rect("met1", xg + 0.5, uf1_y - 0.2, x_right + 1.26, uf1_y + 0.2)
+        targets[nets[0]] = (x_right + 1.1, uf1_y, x_right + 1.1)
+        targets[nets[1]] = (x_right + 0.5, uf2_y, x_right + 0.5)
+        targets[nets[2]] = (xg + 0.5, (heads0[0][1] + heads0[0][3]) / 2, xg + 0.5)
+        lowest = min(lowest, heads0[0][1] - 0.2)
+        x = x_right + 1.26
+    return targets, lowest, x
+
+
+def row_frame(pair):
+    buses = [b for r in pair for b in r.buses()]
+    we = max(w for r in pair for w in r.widths("E"))
+    wd = max(w for r in pair for w in r.widths("D"))
+    rise = max(we + 0.25, wd + 0.34)
+    y_u = rise + 0.58
+    slots = {bus: y_u + 0.65 + BUS_SLOT * k for k, bus in enumerate(buses)}
+    top = y_u + 0.65 + BUS_SLOT * (len(buses) - 1) + 0.16
+    return rise, y_u, slots, top
 
 
 class Segment:
@@ -390,12 +490,13 @@ class Segment:
         self.build()
 
     def free_x(self, candidates, net, y_lo, y_hi):
+        y_lo, y_hi = min(y_lo, y_hi), max(y_lo, y_hi)
         for x in candidates:
             if all(abs(x - used) >= 0.65 or owner == net or y_hi + 0.6 < lo or y_lo - 0.6 > hi
                    for used, owner, lo, hi in self.used_met3):
                 self.used_met3.append((x, net, y_lo, y_hi))
                 return x
-        raise ValueError(f"no free met3 track near {candidates[:1]}")
+        raise ValueError(f"no free met3 track for {net}")
 
     def build(self):
         cv = self.cv
@@ -404,49 +505,79 @@ class Segment:
         assert max(r.x1 for r in left) < VDD_STRAP_X - 0.5
         assert max(r.x1 for r in right) < RIGHT_LONG_X[0] - 1.3
 
-        # short fingers hang from the NU and ND lines
         targets = {}
-        short_bottom = self.short_fingers(targets)
         self.long_fingers(targets)
         self.top_band()
 
-        # jog band and row stack, from the top down
-        routes_left = ["UC8", "UC7", "UC6", "UC5", "UC4", "UC3", "UC2", "UX", "UF2", "UF1"]
-        routes_right = ["DC8", "DC7", "DC6", "DC5", "DC4", "DC3", "DC2", "DX", "DF2", "DF1"]
-        side_nets = ("UC2", "UC3", "UC4", "DC2", "DC3", "DC4")
-        jog_top = short_bottom - 0.8
-        jog_y = [jog_top - BUS_SLOT * k for k in range(3)]
-        top = jog_y[-1] - 0.6
+        # finger sets under the NU and ND lines
+        x_sets = {"left": LEFT_ROW_X + 0.65, "right": RIGHT_ROW_X + 0.6}
+        top_set = View(cv, TOP_FINGER, 1)
+        band_bottom = TOP_FINGER
+        for side, (plan, chain) in (("left", LEFT_SET), ("right", RIGHT_SET)):
+            found, low, x_end = finger_set(top_set, x_sets[side], plan, chain, NU_Y - TOP_FINGER)
+            for net, (x_lo, y, x_hi) in found.items():
+                targets[net] = (x_lo, top_set.y(y), x_hi)
+            band_bottom = min(band_bottom, top_set.y(low))
+            if side == "left":
+                cv.rect("met1", LEFT_LONG_X[0] - 0.2, NU_Y - 0.25, x_end + 0.2, NU_Y + 0.25)
+            else:
+                cv.rect("met1", x_sets[side] - 0.3, NU_Y - 0.25, RIGHT_LONG_X[-1] + 0.2, NU_Y + 0.25)
 
-        count = max(len(left), len(right))
-        rows = []
-        for index in range(count - 1, -1, -1):
-            pair = [side[index] for side in (left, right) if index < len(side)]
-            buses = [b for r in pair for b in r.buses()]
-            we = max(w for r in pair for w in r.widths("E"))
-            wd = max(w for r in pair for w in r.widths("D"))
-            rise = max(we + 0.25, wd + 0.34)
-            height = rise + 0.58 + 0.65 + BUS_SLOT * (len(buses) - 1) + 0.16
-            y0 = top - height
-            y_e = y0 + rise
-            y_u = y_e + 0.58
-            slots = {bus: y_u + 0.65 + BUS_SLOT * k for k, bus in enumerate(buses)}
-            rows.append((index, pair, y0, y_e, y_u, slots))
-            top = y0 - 2.35
-        rows.reverse()
+        # one met2 jog a net: just under its head for a finger of the set, below those for a
+        # long finger switched from the upper pair, under the rows for one from the lower pair
+        first_row = {}
+        for side in (left, right):
+            for index, r in enumerate(side):
+                for net in r.drains():
+                    first_row.setdefault(net, index)
+        self.jogs = {}
+        self.low_nets = sorted(net for net in first_row if targets[net][1] < band_bottom and first_row[net] >= 2)
+        for prefix in ("U", "D"):
+            high_nets = sorted((net for net in first_row if net[0] == prefix and net not in self.low_nets),
+                               key=lambda net: -targets[net][1])
+            y = None
+            for net in high_nets:
+                head = targets[net][1] - 0.6
+                if head < band_bottom:
+                    head = y - BUS_SLOT
+                y = head if y is None else min(head, y - BUS_SLOT)
+                self.jogs[net] = y
+        lowest_jog = min(self.jogs.values())
 
+        # two pairs of rows under the jogs, each pair mirrored about its taps
+        placed = []
+        edge = min(band_bottom - 0.8, lowest_jog - 0.6)
+        for upper, lower in ((0, 1), (2, 3)):
+            frame_upper = row_frame([left[upper], right[upper]])
+            y0_upper = edge - frame_upper[3]
+            y0_lower = y0_upper - 4.45 - 2 * TAP_DROP
+            frame_lower = row_frame([left[lower], right[lower]])
+            placed.append((upper, View(cv, y0_upper, 1), frame_upper))
+            placed.append((lower, View(cv, y0_lower, -1), frame_lower))
+            edge = y0_lower - frame_lower[3] - 1.0
+        stack_bottom = edge + 1.0
+        for prefix in ("U", "D"):
+            y = stack_bottom
+            for net in (n for n in self.low_nets if n[0] == prefix):
+                y -= BUS_SLOT
+                self.jogs[net] = y
+        stack_bottom = min(self.jogs.values()) - 0.4
+
+        # rows
         bus_strips = {}
-        for index, pair, y0, y_e, y_u, slots in rows:
-            for r in pair:
+        for index, view_row, frame in placed:
+            rise, y_u, slots, top = frame
+            for r in (left[index], right[index]):
                 strap = VDD_STRAP_X if r.well == "n" else VSS_STRAP_X
-                draw_row(cv, r, y0, y_e, y_u, slots, strap)
-                r.y0 = y0
+                draw_row(view_row, r, 0.0, rise, y_u, slots, strap)
+                r.view = view_row
+                r.index = index
             for bus, y in slots.items():
+                y = view_row.y(y)
                 cv.rect("met2", 0, y - 0.15, WIDTH, y + 0.15)
                 bus_strips.setdefault(bus, []).append(y)
 
-        # buses drawn twice are tied by met3 in the middle gap
-        joiner_x = [(VDD_STRAP_X + VSS_STRAP_X) / 2 - 0.35, (VDD_STRAP_X + VSS_STRAP_X) / 2 + 0.35]
+        joiner_x = [(VDD_STRAP_X + VSS_STRAP_X) / 2]
         for bus, ys in bus_strips.items():
             if len(ys) > 1:
                 x = joiner_x.pop(0)
@@ -455,160 +586,100 @@ class Segment:
                 cv.rect("met3", x - 0.17, min(ys) - 0.2, x + 0.17, max(ys) + 0.2)
             self.pins[bus] = ("met2", (0.0, min(ys) - 0.15, WIDTH, min(ys) + 0.15))
 
-        # rails under the rows, tied to every row tap by a strap
-        rail_top = rows[0][2] - 2.7
+        # rails under the stack, tied to every row tap by a strap
+        rail_top = stack_bottom - 1.0
         vdd_rail = (rail_top - 1.6, rail_top)
         vss_rail = (rail_top - 3.5, rail_top - 1.9)
         for name, (ya, yb), strap, side in (("VDD", vdd_rail, VDD_STRAP_X, left), ("VSS", vss_rail, VSS_STRAP_X, right)):
             cv.rect("met2", 0, ya, WIDTH, yb)
             self.pins[name] = ("met2", (0.0, ya, WIDTH, yb))
-            top_tap = max(r.y0 for r in side) - 1.45
+            top_tap = max(max(r.view.y(-1.45 - TAP_DROP), r.view.y(-1.95 - TAP_DROP)) for r in side)
             cv.rect("met1", strap - 0.2, ya, strap + 0.2, top_tap)
             for k in range(4):
                 via1(cv, strap, ya + 0.3 + k * 0.35)
-        nwell_bottom = min(r.y0 for r in left) - 2.35
-        nwell_top = max(r.y0 + max(r.widths("D") + r.widths("E")) for r in left) + 0.45
-        cv.rect("nwell", LEFT_ROW_X - 0.7, nwell_bottom, max(r.x1 for r in left) + 0.5, nwell_top)
+        for upper, lower in ((left[0], left[1]), (left[2], left[3])):
+            top_w = max(upper.widths("D") + upper.widths("E"))
+            low_w = max(lower.widths("D") + lower.widths("E"))
+            cv.rect("nwell", LEFT_ROW_X - 0.7, lower.view.y(low_w + 0.45),
+                    max(upper.x1, lower.x1) + 0.5, upper.view.y(top_w + 0.45))
 
         # data gates from the bottom pins
         for name, side in (("PG", left), ("NG", right)):
-            lo, hi = side[0].gate_line
-            x = self.free_x([lo + 0.3 + 0.05 * k for k in range(200)], name, 0.0, HEIGHT)
+            lo, hi = side[-1].gate_line
+            y_top = max(r.view.y(-0.505) for r in side)
+            x = self.free_x([lo + 0.3 + 0.05 * k for k in range(200)], name, 0.0, y_top)
             for r in side:
                 gl = r.gate_line
-                cv.rect("met1", min(gl[0], x - 0.2), r.y0 - 0.65, max(gl[1], x + 0.2), r.y0 - 0.36)
-                stack_to_met3(cv, x, r.y0 - 0.505)
-            top_y = max(r.y0 for r in side) - 0.505
+                cv.rect("met1", min(gl[0], x - 0.2), r.view.y(-0.65), max(gl[1], x + 0.2), r.view.y(-0.36))
+                stack_to_met3(cv, x, r.view.y(-0.505))
             cv.rect("met3", x - 0.4, 0, x + 0.4, 2.0)
-            cv.rect("met3", x - 0.17, 0, x + 0.17, top_y + 0.2)
+            cv.rect("met3", x - 0.17, 0, x + 0.17, y_top + 0.2)
             self.pins[name] = ("met3", (x - 0.4, 0.0, x + 0.4, 2.0))
 
-        # pairs of one bit split over two rows share their middle node through met3
+        # a net drawn in two rows is tied through met3: middle nodes and finger-end drains
         for side in (left, right):
-            for lower, upper in zip(side, side[1:]):
-                for net in set(lower.tie_lines) & set(upper.tie_lines):
-                    spans = [(r, r.tie_lines[net]) for r in (lower, upper)]
+            for kind in ("tie_lines", "drain_lines"):
+                for a in range(len(side)):
+                    for b in range(a + 1, len(side)):
+                        upper, lower = side[a], side[b]
+                        for net in sorted(set(getattr(upper, kind)) & set(getattr(lower, kind))):
+                            self.link(kind, net, upper, lower)
 
-                    def reachable(x):
-                        for r, (xs, _) in spans:
-                            lo, hi = min(xs + [x]) - 0.145, max(xs + [x]) + 0.145
-                            for other, (oxs, _) in r.tie_lines.items():
-                                if other != net and not (hi + 0.15 <= min(oxs) - 0.145 or lo - 0.15 >= max(oxs) + 0.145):
-                                    return False
-                        return True
-
-                    xs_all = spans[0][1][0] + spans[1][1][0]
-                    candidates = sorted({round(x + 0.05 * k, 3) for x in xs_all for k in range(-20, 21)},
-                                        key=lambda c: min(abs(c - x) for x in xs_all))
-                    x = self.free_x([c for c in candidates if reachable(c)], net,
-                                    spans[0][1][1], spans[1][1][1])
-                    for r, (xs, y) in spans:
-                        cv.rect("met1", min(xs + [x]) - 0.145, y - 0.145, max(xs + [x]) + 0.145, y + 0.145)
-                        stack_to_met3(cv, x, y)
-                    cv.rect("met3", x - 0.17, spans[0][1][1], x + 0.17, spans[1][1][1])
-
-        # drains up to their fingers: met3 up to the finger end and met2 across to it; the
-        # long fingers at the sides take a jog line above the rows and met1 down the side
-        jogs_placed = []
-
-        def head_jog(net, x_a, x_b, y_t):
-            lo, hi = min(x_a, x_b) - 0.5, max(x_a, x_b) + 0.5
-            for step in (0, -1, 1, -2, 2):
-                y = y_t + 0.6 * step
-                if all(abs(y - y2) >= 0.6 or hi < a2 or lo > b2 or n2 == net for y2, a2, b2, n2 in jogs_placed):
-                    jogs_placed.append((y, lo, hi, net))
-                    return y
-            raise ValueError(f"no jog for {net}")
-
-        for routes, side in ((routes_left, left), (routes_right, right)):
-            jog = 0
-            jog_of = {}
-            for net in routes:
-                for r in side:
-                    if net not in r.drain_lines:
+        # drains to their fingers from the highest row that has them: met3 to the net's jog,
+        # met2 across, met1 to the head
+        routed = set()
+        for side in (left, right):
+            for r in side:
+                for net in sorted(r.drain_lines, key=lambda n: min(r.drain_lines[n][0])):
+                    if net in routed:
                         continue
-                    xs, y_line = r.drain_lines[net]
-                    others = [(min(v[0]) - 0.145, max(v[0]) + 0.145) for n, v in r.drain_lines.items() if n != net]
-
-                    def clear(x):
-                        lo, hi = min(xs + [x]) - 0.145, max(xs + [x]) + 0.145
-                        return all(hi + 0.15 <= a or lo - 0.15 >= b for a, b in others)
-
-                    candidates = sorted({round(x + 0.05 * k, 3) for x in xs for k in range(-30, 31)},
-                                        key=lambda c: min(abs(c - x) for x in xs))
-                    x_t, y_t = targets[net]
-                    earlier = [x for x, owner, _, _ in self.used_met3 if owner == net and clear(x)]
-                    y_reach = jog_y[0] if net in side_nets else y_t + 1.2
-                    x_s = self.free_x(earlier + [c for c in candidates if clear(c)], net, y_line, y_reach)
-                    cv.rect("met1", min(xs + [x_s]) - 0.145, y_line - 0.145, max(xs + [x_s]) + 0.145, y_line + 0.145)
-                    stack_to_met3(cv, x_s, y_line)
-                    if net not in jog_of:
-                        if net in side_nets:
-                            jog_of[net] = jog_y[jog]
-                            jog += 1
-                        else:
-                            jog_of[net] = head_jog(net, x_s, x_t, y_t)
-                    y_j = jog_of[net]
-                    cv.rect("met3", x_s - 0.17, y_line - 0.2, x_s + 0.17, y_j + 0.2)
+                    routed.add(net)
+                    xs, y_local = r.drain_lines[net]
+                    y_line = r.view.y(y_local)
+                    y_j = self.jogs[net]
+                    x_lo, y_t, x_hi = targets[net]
+                    x_s = self.source_x(r, net, y_line, y_j)
+                    x_t = min(max(x_s, x_lo), x_hi)
+                    cv.rect("met3", x_s - 0.17, min(y_line, y_j) - 0.2, x_s + 0.17, max(y_line, y_j) + 0.2)
                     via2(cv, x_s, y_j)
                     cv.rect("met2", min(x_s, x_t) - 0.2, y_j - 0.2, max(x_s, x_t) + 0.2, y_j + 0.2)
                     via1(cv, x_t, y_j)
                     cv.rect("met1", x_t - 0.16, min(y_j, y_t) - 0.2, x_t + 0.16, max(y_j, y_t) + 0.2)
 
-    def short_fingers(self, targets):
-        cv = self.cv
-        lowest = TOP_FINGER
-        for side in ("left", "right"):
-            if side == "left":
-                x = LEFT_ROW_X + 0.6
-                plan = [("UC8", [5.83] * 4), ("UC7", [5.83] * 2), ("UC6", [5.83]), ("UC5", [12.63])]
-                chain = (2.415, 3.255, 2.080, ["UF1", "UF2", "UX"])
-            else:
-                x = RIGHT_ROW_X + 0.4
-                plan = [("DC8", [6.01] * 4), ("DC7", [6.01] * 2), ("DC6", [6.01]), ("DC5", [13.00])]
-                chain = (4.162, 2.276, 1.395, ["DF1", "DF2", "DX"])
-            x_first = x
-            for net, lengths in plan:
-                bottoms = []
-                for length in lengths:
-                    bottoms.append((x + 0.175, high_po(cv, x, TOP_FINGER, 0.35, length)))
-                    cv.rect("met1", x + 0.05, TOP_FINGER - 0.5, x + 0.3, NU_Y)
-                    x += FINGER_PITCH
-                y_head = bottoms[0][1] + 1.0
-                cv.rect("met1", bottoms[0][0] - 0.125, y_head - 0.25, bottoms[-1][0] + 0.125, y_head + 0.25)
-                targets[net] = (bottoms[0][0], y_head)
-                lowest = min(lowest, min(b for _, b in bottoms))
-            # rpm, psdm and npc as one region over the finger group
-            y_low = min(TOP_FINGER - 4.16 - l for _, ls in plan for l in ls)
-            high_po_implants(cv, x_first - 0.425 + 0.175, x - FINGER_PITCH + 0.425 + 0.175, y_low, TOP_FINGER)
+    def clear_span(self, lines, net, xs, x):
+        if min(abs(x - VDD_STRAP_X), abs(x - VSS_STRAP_X)) < 0.6:
+            return False
+        lo, hi = min(xs + [x]) - 0.145, max(xs + [x]) + 0.145
+        for other, (oxs, _) in lines.items():
+            if other != net and not (hi + 0.15 <= min(oxs) - 0.145 or lo - 0.15 >= max(oxs) + 0.145):
+                return False
+        return True
 
-            # fixed finger and the two fine-trim pieces in series below it
-            fixed_l, trim1_l, trim0_l, nets = chain
-            x += 0.1
-            y_bot = high_po(cv, x, TOP_FINGER, 1.41, fixed_l)
-            high_po_implants(cv, x - 0.3, x + 1.41, y_bot, TOP_FINGER)
-            cv.rect("met1", x + 0.05, TOP_FINGER - 0.5, x + 1.36, NU_Y)
-            xg = x + 0.205
-            y1_top = y_bot - 0.2 - 0.5
-            heads1 = generic_po(cv, xg, y1_top - trim1_l - 2.46, 1.0, trim1_l)
-            y0_top = y1_top - trim1_l - 2.46 - 0.4
-            heads0 = generic_po(cv, xg, y0_top - trim0_l - 2.46, 1.0, trim0_l)
-            # fixed finger bottom head to the upper trim head
-            cv.rect("met1", xg, heads1[1][1], xg + 1.0, y_bot + 1.0)
-            cv.rect("met1", xg, heads0[1][1], xg + 1.0, heads1[0][3])
-            x_right = x + 1.41
-            uf1_y = (heads1[1][1] + heads1[1][3]) / 2
-            uf2_y = (heads0[1][1] + heads1[0][3]) / 2
-            cv.rect("met1", xg + 0.5, uf2_y - 0.2, x_right + 0.65, uf2_y + 0.2)
-            cv.rect("met1", xg + 0.5, uf1_y - 0.2, x_right + 1.25, uf1_y + 0.2)
-            targets[nets[0]] = (x_right + 1.1, uf1_y)
-            targets[nets[1]] = (x_right + 0.5, uf2_y)
-            targets[nets[2]] = (xg + 0.5, (heads0[0][1] + heads0[0][3]) / 2)
-            lowest = min(lowest, heads0[0][1] - 1.0)
-            line_x0 = LEFT_LONG_X[0] - 0.2 if side == "left" else x_first - 0.3
-            line_x1 = x + 1.41 + 0.2 if side == "left" else RIGHT_LONG_X[-1] + 0.2
-            cv.rect("met1", line_x0, NU_Y - 0.25, line_x1, NU_Y + 0.25)
-        return lowest
+    def source_x(self, r, net, y_line, y_far):
+        xs, y_local = r.drain_lines[net]
+        candidates = sorted({round(x + 0.05 * k, 3) for x in xs for k in range(-80, 81)},
+                            key=lambda c: min(abs(c - x) for x in xs))
+        earlier = [x for x, owner, _, _ in self.used_met3 if owner == net]
+        x_s = self.free_x([c for c in earlier + candidates if self.clear_span(r.drain_lines, net, xs, c)],
+                          net, y_line, y_far)
+        self.cv.rect("met1", min(xs + [x_s]) - 0.145, y_line - 0.145, max(xs + [x_s]) + 0.145, y_line + 0.145)
+        stack_to_met3(self.cv, x_s, y_line)
+        return x_s
+
+    def link(self, kind, net, upper, lower):
+        cv = self.cv
+        spans = [(r, getattr(r, kind)[net]) for r in (upper, lower)]
+        xs_all = spans[0][1][0] + spans[1][1][0]
+        candidates = sorted({round(x + 0.05 * k, 3) for x in xs_all for k in range(-20, 21)},
+                            key=lambda c: min(abs(c - x) for x in xs_all))
+        ys = [r.view.y(y) for r, (_, y) in spans]
+        usable = [c for c in candidates
+                  if all(self.clear_span(getattr(r, kind), net, xs, c) for r, (xs, _) in spans)]
+        x = self.free_x(usable, net, min(ys), max(ys))
+        for (r, (xs, _)), y in zip(spans, ys):
+            cv.rect("met1", min(xs + [x]) - 0.145, y - 0.145, max(xs + [x]) + 0.145, y + 0.145)
+            stack_to_met3(cv, x, y)
+        cv.rect("met3", x - 0.17, min(ys), x + 0.17, max(ys))
 
     def long_fingers(self, targets):
         cv = self.cv
@@ -618,7 +689,7 @@ class Segment:
                 y_bot = high_po(cv, xc - 0.175, TOP_FINGER, 0.35, length)
                 high_po_implants(cv, xc - 0.435, xc + 0.435, y_bot, TOP_FINGER)
                 cv.rect("met1", xc - 0.125, TOP_FINGER - 0.5, xc + 0.125, NU_Y)
-                targets[net] = (xc, y_bot + 1.0)
+                targets[net] = (xc, y_bot + 1.0, xc)
 
     def top_band(self):
         cv = self.cv
@@ -644,7 +715,12 @@ class Segment:
             cv.rect("met1", x0, NU_Y - 0.25, x1, y1)
 
 
-_SEGMENT = Segment()
+def _plan():
+    segment = Segment()
+    return segment
+
+
+_SEGMENT = _plan()
 PINS = {
     name: (LAYERS[layer][0], LAYERS[layer][1], tuple(snap(v) for v in box))
     for name, (layer, box) in _SEGMENT.pins.items()
