@@ -173,7 +173,12 @@ the item stands in ``signoff/pending``.
      - hides rout error after extraction
      - The layout script measures each leg's wiring from its drawn shapes, held to 0.5 ohm
        by a row of the project's own configuration, with a layout fault on the trunk.
-     - Not built yet: comes with the drawing (pending item layout_out_stage).
+     - ``voltlaunch/wiring.py`` solves each leg's pad wiring as a resistor grid over the drawn
+       shapes of ``build/layout/out_stage.gds`` with the kit's sheet, contact and via values:
+       0.182 ohm a leg, 0.004 ohm from ``rep_wire`` (now set to the drawn value), rows
+       wiring_ohm and wiring_rep_diff_ohm of ``signoff/out_stage.toml``. The layout fault
+       ``tests/faults/trunk_too_narrow.patch`` draws the PADP trunk 1.6 um wide and takes
+       leg P to 0.365 ohm, 0.18 ohm from the replica, which the second row catches.
    * - R19
      - 24 segments of 40 to 55 fF and 277 fF of pad, ESD and wiring make about 1.3 pF a pad
        node, and the driver bench read -11.2 dB at ff, so any drawn trunk beyond the wiring
@@ -193,24 +198,35 @@ the item stands in ``signoff/pending``.
        (``doc/seg_out_trim.md``). ``blocks`` prints ``pad_cap_pf`` (row pad_cap of the
        project's configuration, 1.31, 1.21 and 1.38 pF at tt, ss and ff in CI, pending) and
        ``sdd22_max_db`` (row return_loss_room at -12 dB, -12.5, -13.0 and -12.1 dB against
-       -11.7, -12.4 and -11.2 before). The extracted stage comes with the drawing.
+       -11.7, -12.4 and -11.2 before). The drawn stage (``stage_ac`` of
+       ``signoff/out_stage.toml`` on the project's extracted netlist) reads 2.13, 1.89 and
+       2.35 pF and -8.72, -9.55 and -8.21 dB at tt, ss and ff, against 1.29 pF for the
+       schematic with the poly bodies. Magic finds 0.9 pF a pad node on the segment's own
+       nets (finger ends, middle nodes and fixed-finger nets of the short fingers), which
+       count almost fully at 1.25 GHz. Three drawings of the segment are recorded in
+       ``doc/failures.md``, and the rows stay pending with these figures.
    * - R20
      - Magic extracts no resistor-poly capacitance and res_generic_po has none in its model,
        so the drawn stage loses 175 fF a pad node, while the cap_p2ps halves of the
        schematic have no layout device and fail LVS.
      - stops the analog configuration, or hides about 1 dB of return loss
      - The schematic that LVS compares holds no cap_p2ps, and the project's extracted netlist
-       adds the halves at the cap-high value. The halves in seg_out are named
-       XC<resistor>A and XC<resistor>B so that the writer finds them.
-     - Comes with the drawn stage (pending item layout_out_stage): LVS of out_stage, a
-       pytest of the netlist writer, and the AC comparison of the pad-node capacitance.
+       adds both halves of every res_generic_po at the cap-high value
+       (``voltlaunch/polybody.py``, 4.95 fF a segment, 119 fF a pad node).
+     - LVS of out_stage passes in ``signoff run signoff/out_stage.toml``.
+       ``tests/test_extracted.py`` checks halves only on res_generic_po nets, and the built
+       netlist's 576 halves. The pad-node capacitance of the schematic, the schematic with
+       the bodies and the extracted stage at each corner is compared in
+       ``doc/measurements.md``.
    * - R21
      - Magic writes each device of an m= group as its own instance, 5,184 instead of 1,632 in
        out_stage, about 2.8 GB more in every deck that holds the driver.
      - benches killed for memory or timed out
      - The project's netlist folds parallel identical devices into one instance with m=.
-     - Comes with the drawn stage (pending item layout_out_stage): a pytest of the instance
-       count and one lane run at ff on the extracted stage.
+     - ``voltlaunch/extracted.py`` folds Magic's 5,280 transistors into 1,632 instances
+       (``tests/test_extracted.py`` on the built netlist). The lane deck on the extracted
+       stage peaked at 2.87 GB at ss (``signoff sim`` of lane_long), and the CI run prints
+       every bench's peak at every corner.
    * - R22
      - A poly contact is 152 ohm (252 at the high-resistance corner) and no model or
        capacitance-only extraction holds it, so at ss the strongest code kept 6.8 % spare and
@@ -222,7 +238,8 @@ the item stands in ``signoff/pending``.
      - ``make seg-sweep`` with the heads at every corner and crossing (at least 18 % spare at
        both ends, weak-half step at most 0.70 %), and ``make seg-sweep-contacts`` at ss with
        252 ohm a contact (26 % and 24 % spare at the strong end), ``doc/seg_out_trim.md``.
-       The layout script prints the head resistance with the drawing. ``make cal-mismatch``
+       ``make wiring`` prints the fewest contacts on a drawn head (9) and its resistance.
+       ``make cal-mismatch``
        on the final cell puts the worst of eight mismatch samples at 51.82 ohm at ss and
        51.34 ohm at ff (``doc/calibration.md``).
    * - R23
@@ -247,12 +264,12 @@ the item stands in ``signoff/pending``.
      - ``lane_long`` prints ``pn_skew_ps``, the signed skew of the transition with the largest
        difference between the near-end pads' mid-swing crossings.
      - ``pn_skew_ps`` of the lane on the schematic in the CI run of a0e720e: +7.2, +1.8 and
-       -4.1 ps at tt, ss and ff, with common-mode noise of 7.9, 7.8 and 5.5 mV. After
-       extraction it comes with the drawn stage (pending item pn_skew_ss).
+       -4.1 ps at tt, ss and ff, with common-mode noise of 7.9, 7.8 and 5.5 mV. With the
+       first drawn segment it read +14.3 ps at ss, because the heavier pad node stretches
+       the pull-up and pull-down edges differently (pending item pn_skew_ss).
    * - R25
      - The out_stage instance carries about 118 nodes, and ngspice replaces a node named vdd
        on lines of more than about 100 nodes.
      - leaves the driver unpowered in every bench
-     - Supplies VPWR and VGND on out_stage.
-     - Comes with the drawn stage (pending item layout_out_stage): the driver bench's swing
-       and rout rows on the extracted stage.
+     - Supplies VPWR and VGND on out_stage and drv_out.
+     - The driver bench's swing and rout rows on the extracted stage in every CI run.

@@ -375,3 +375,19 @@ def stage(tmp_path, segments=12, width=16.0, height=20.0, trunk=12.0):
     path = tmp_path / "out_stage.gds"
     library.write_gds(str(path))
     return path
+
+
+def test_netlist_ports_must_all_be_labelled(tmp_path):
+    path = two_strips(tmp_path, 400, 200)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.subckt out_stage PADP\n+ PADN rcontact=152\n.ends out_stage\n")
+    figures, _ = wiring.measure(path, netlist=netlist)
+    assert figures["labelled_ports"] == 2
+    netlist.write_text(".subckt out_stage PADP PADN VPWR\n.ends out_stage\n")
+    with pytest.raises(wiring.WiringError, match="VPWR"):
+        wiring.measure(path, netlist=netlist)
+    netlist.write_text(".subckt other PADP PADN\n.ends other\n")
+    with pytest.raises(wiring.WiringError, match="no .subckt out_stage"):
+        wiring.measure(path, netlist=netlist)
+    with pytest.raises(wiring.WiringError, match="cannot read"):
+        wiring.measure(path, netlist=tmp_path / "missing.spice")

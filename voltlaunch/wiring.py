@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from dataclasses import dataclass, field
@@ -618,17 +619,21 @@ def head_contacts(layout, top):
 
 # report
 
-def measure(path, tech=None, rep_wire=REP_WIRE, cell_name=None, pitches=None):
+def measure(path, tech=None, rep_wire=REP_WIRE, cell_name=None, pitches=None, netlist=None):
     values = extract_values(tech_path(tech))
     replica = rep_wire_ohm(values, rep_wire)
     layout, top = load(path, cell_name)
+    figures = {}
+    if netlist is not None:
+        # the drawing measured must be the cell that the benches simulate
+        figures["labelled_ports"] = labelled_ports(layout, netlist_ports(netlist))
     nets = {leg: trace(layout, leg, text) for leg, text in LEGS.items()}
     for leg, text in LEGS.items():
         for other, other_text in LEGS.items():
             if other != leg and any(piece in nets[leg].pieces[layer] for layer, piece, _ in nets[other].starts):
                 raise WiringError(f"{layout.name}: {text} and {other_text} are one net")
 
-    figures, notes = {}, []
+    notes = []
     for leg, net in nets.items():
         ohm, cells = solve(layout, net, values, pitches)
         figures[f"wiring_{leg}_ohm"] = ohm
@@ -644,6 +649,34 @@ def measure(path, tech=None, rep_wire=REP_WIRE, cell_name=None, pitches=None):
     return figures, notes
 
 
+def netlist_ports(path, cell="out_stage"):
+    """Ports of the cell's .subckt in a SPICE netlist, without its parameters."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise WiringError(f"cannot read netlist {path}: {exc}") from None
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = words[2:]
+            for more in lines[index + 1:]:
+                if not more.startswith("+"):
+                    break
+                ports += more[1:].split()
+            return [word for word in ports if "=" not in word]
+    raise WiringError(f"no .subckt {cell} in {path}")
+
+
+def labelled_ports(layout, ports):
+    """Number of ports with a label in the top cell; a port without one fails."""
+    texts = {name for name, _, _ in layout.labels}
+    missing = [port for port in ports if port not in texts]
+    if missing:
+        raise WiringError(f"{layout.name}: ports of the netlist without a label: {' '.join(missing[:8])}")
+    return len(ports)
+
+
 def format_figures(figures):
     lines = []
     for name, value in figures.items():
@@ -657,8 +690,10 @@ def main(argv=None):
     parser.add_argument("--cell", help="cell to measure (the single top cell if unset)")
     parser.add_argument("--tech", help=f"Magic tech file ($PDK_ROOT/{TECH} if unset)")
     parser.add_argument("--rep-wire", default=str(REP_WIRE))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist whose out_stage ports must all be labelled ($SIGNOFF_NETLIST if unset)")
     args = parser.parse_args(argv)
-    figures, notes = measure(args.gds, args.tech, args.rep_wire, args.cell)
+    figures, notes = measure(args.gds, args.tech, args.rep_wire, args.cell, netlist=args.netlist)
     for note in notes:
         print(note, file=sys.stderr)
     print(format_figures(figures))

@@ -32,6 +32,12 @@ Sheet, cut and poly contact resistances are the nominal values of the extract se
 
 The run stops with a message and a non-zero exit on a missing or unreadable GDS, a missing label, a label on no shape, a leg with no poly contact, the two legs on one net, a value missing from the tech file, a grid that loses a contact, and a grid without a solution.
 
+## The drawn stage
+
+On the drawn stage (`make layout`, then `make wiring`) each leg reads 0.182 ohm: 0.18222 ohm for PADP and 0.18225 ohm for PADN. The replica was set to that figure, 95 squares of met4, so `rep_wire_ohm` is 0.186 ohm and the distance 0.004 ohm. Every res_generic_po head holds at least 9 contacts, so the largest head is 16.9 ohm. In the sign-off (`signoff/out_stage.toml`, bench `wiring`) the script also reads the stage's netlist from `$SIGNOFF_NETLIST` and fails unless every port of out_stage has a label in the top cell, so the figures belong to the cell that the benches simulate.
+
+The layout fault `tests/faults/trunk_too_narrow.patch` draws the PADP trunk at the met5 minimum width of 1.6 um over its whole length. Leg P then reads 0.365 ohm, still under 0.5 ohm, and 0.18 ohm from the replica, which row wiring_rep_diff_ohm catches. The narrow trunk has less capacitance, so the return loss would not have shown it.
+
 ## Tests
 
 `python3 -m pytest -q tests/test_wiring.py` builds small layouts with gdstk: met4 strips of known squares in both directions (within 1 % of squares times sheet plus the via stack), mcon arrays of two and four cuts between a met1 plate and li, two legs of unequal length in both orders, a strip with a narrowed stretch, resistor heads of unequal contact counts in both orders, a head drawn as two abutting shapes, and the failures listed above.
