@@ -52,19 +52,19 @@ The driver bench's static deck injects 1 A of AC current into each pad in turn a
 
 ## The output stage alone
 
-The drawn stage is signed off on its own in `signoff/out_stage.toml`, whose bench `stage_ac` (`voltlaunch/stage.py`) uses the same probe runs, SDD22 and pad capacitance as the driver bench. Its deck holds one `out_stage` with the 200 fF of pad and ESD at each pad and the 100 ohm load, and no selectors or predrivers. Ideal sources hold every PG and NG where the FFE-off setting puts them. The stored FFE-off preset goes through the segment map (tx_regs and tx_segmap in Icarus), and both gates of a segment sit at the complement of the tap line that its selector passes, as seg_sel and the three inverting stages of predrv leave them. With data high, 17 segments of leg P pull up and 7 pull down, and leg N is the reverse. The operating point of each data state must put PADP above PADN for data high and below it for data low, or the bench fails. The trim codes come from the replica sweep and the calibration RTL at the corner. The replica cells are read from `spice/` and not from the sign-off netlist, because signoff never judges the row of a bench that lists a cell without a layout.
+The drawn stage is signed off on its own in `signoff/out_stage.toml`, whose bench `stage_ac` (`voltlaunch/stage.py`) uses the same probe runs, SDD22 and pad capacitance as the driver bench. Its deck holds one `out_stage` with the 200 fF of pad and ESD at each pad and the 100 ohm load, and no selectors or predrivers. Ideal sources hold every PG and NG where the FFE-off setting puts them. The stored FFE-off preset goes through the segment map (tx_regs and tx_segmap in Icarus), and both gates of a segment sit at the complement of the tap line that its selector passes, as seg_sel and the three inverting stages of predrv leave them. With data high, 17 segments of leg P pull up and 7 pull down, and leg N is the reverse. The operating point of each data state must put PADP above PADN for data high and below it for data low, or the bench fails. The trim codes come from the replica sweep and the calibration RTL at the corner.
 
-The bench prints `sdd22_max_db`, the worst from 50 MHz to 1.25 GHz over both data states, and `pad_cap_pf`, the worst pad and state at 1.25 GHz. On the schematic (`signoff sim signoff/out_stage.toml stage_ac --corner CORNER --schematic`) it reads:
+The bench prints `sdd22_max_db`, the worst from 50 MHz to 1.25 GHz over both data states, and `pad_cap_pf`, the worst pad and state at 1.25 GHz. In the sign-off it runs on the project's extracted netlist of the drawn stage (`make layout`). For comparison it also runs on the schematic (`signoff sim signoff/out_stage.toml stage_ac --corner CORNER --schematic`), and on the schematic with the res_generic_po bodies added (`python3 -m voltlaunch.stage stage_ac --corner CORNER --poly-bodies`, `make stage-bodies`, for study only), which puts both halves of each body on a copy of the cell netlist at cap high, as the extracted netlist holds them. On the present segment these read:
 
-| Corner | sdd22_max_db | pad_cap_pf | With bodies: sdd22_max_db | With bodies: pad_cap_pf | Codes (pu, pd) | CPU s |
-|---|---|---|---|---|---|---|
-| tt | -13.47 | 1.161 | -12.88 | 1.248 | 208, 216 | 29 |
-| ss | -14.23 | 1.051 | -13.58 | 1.136 | 357, 372 | 31 |
-| ff | -13.02 | 1.248 | -12.45 | 1.336 | 92, 104 | 53 |
+| Corner | Schematic | Schematic with bodies | Extracted | Codes (pu, pd) |
+|---|---|---|---|---|
+| tt | 1.200 pF, -13.30 dB | 1.286 pF, -12.72 dB | 2.133 pF, -8.72 dB | 207, 215 |
+| ss | 1.043 pF, -14.28 dB | 1.128 pF, -13.64 dB | 1.891 pF, -9.55 dB | 356, 371 |
+| ff | 1.281 pF, -12.99 dB | 1.369 pF, -12.43 dB | 2.346 pF, -8.21 dB | 92, 104 |
 
-The schematic seg_out holds no res_generic_po bodies, and the drawn stage's netlist will add them. The columns with bodies come from `python3 -m voltlaunch.stage stage_ac --corner CORNER --poly-bodies` (`make stage-bodies`), which adds both halves of each body to a copy of the cell netlist as capacitors at cap high (`polybody.fixed_halves`), as the drawn stage's netlist holds them. That run is for study only, and its figures at tt without the option equal the sign-off command's. Every run peaks at 1.31 GB, and the deck books 1.4 GB in the memory ledger.
+The bodies add 85 to 88 fF a pad node, and the drawing adds 0.76 to 0.98 pF more. Of that, the pad trunk, its tabs and the segments' PAD pins are 112 fF (`doc/out_stage_layout.md`), and the rest is the wiring of the segment's own nets, which sit behind a few hundred ohm to a few kilohm and so count almost fully at 1.25 GHz (`doc/failures.md`, pad node of the drawn stage). The extracted column comes from the final segment with `signoff sim signoff/out_stage.toml stage_ac --corner CORNER`; the CI figures are in the README. A run peaks at 1.3 GB on the schematic, and the deck books 1.4 GB in the memory ledger.
 
-The driver bench read -12.5, -13.0 and -12.1 dB and 1.31, 1.21 and 1.38 pF at tt, ss and ff in the last CI run. With the bodies the stage alone is 62, 74 and 44 fF lighter. That is about the 77 fF of estimated pad wiring that drv_out held then, less the difference between the bodies at cap high here and at the corner's cap there. No drawn trunk is in these figures, so its capacitance adds to the columns with bodies.
+The replica cells are read from `spice/` and not from the sign-off netlist, because signoff never judges the row of a bench that lists a cell without a layout.
 
 ## Energy per bit
 

@@ -58,17 +58,9 @@ Each PAD is reached inside its own footprint: met4 0.25 um inside the PAD's met3
 
 We use met5 alone because the trunk's capacitance to substrate is mostly fringe, and every layer added under met5 brought its own fringe with it. In Magic's extraction (the sky130A tech file, `extract all` and `ext2spice cthresh 0` on the flattened stage), a 334 um trunk of met4 9 um wide under met5 7 um wide had 75 fF to substrate, against 52 fF for met5 alone 12 um wide, and met3 landings across the gap added more. The attempts are listed in `doc/failures.md`.
 
-The figures below come from that extraction of the stage built with a stand-in segment of 30 x 160 um that holds only its pins, rails and buses (PAD 4 x 3 um). Magic gives each PADP and PADN 73.9 fF to substrate, of which 16.9 fF is the 24 stand-in PAD pins, so the drawn trunk, tabs and via stacks come to 56.9 fF a leg, against the budget of 60 fF. The trunk also couples 0.9 fF to VPWR. The segment's own metal near its top edge will take some of the trunk's fringe, so the figure is read again from the extraction of the stage with the drawn segment.
+With the drawn segment, Magic's netlist of the stage (`make layout`) gives each pad node 103.2 fF to substrate and 9.0 fF to the segments' own nets, which is the trunk, its tabs and via stacks and the 24 PAD pins of the segments together. Built around a stand-in segment that holds only its pins, the same trunk, tabs and stacks came to 56.9 fF a leg against the budget of 60 fF, and the rest is the segments' PAD metal and the fringe that the drawn segments add near their top edge.
 
-The resistances are estimates with met5 at 0.0285 ohm/sq and the cut resistances of Magic's tech file (via3 3.41 ohm, via4 0.38 ohm), with the trunk as a line and the 24 segments as equal loads.
-
-| Quantity | Estimate |
-|---|---|
-| Trunk, pad node to the farthest PAD | 0.67 ohm |
-| Via stack and tab of one PAD (48 via3, 2 via4) | 0.28 ohm |
-| Series resistance of a leg's wiring, 24 segments carrying equal currents | 0.14 ohm |
-
-The series resistance is the one that adds to a leg's output resistance. The path to the farthest PAD is in series with one 1.2 kohm segment only.
+The wiring resistance is measured from the drawn shapes by `make wiring` (`doc/wiring.md`): 0.182 ohm on each leg, from the pad label to the 24 segments' series-resistor contacts, with the kit's sheet and via values. A first estimate with the trunk as a line and the 24 segments as equal loads gave 0.14 ohm, and 0.28 ohm for the via stack and tab of one PAD (48 via3, 2 via4), which is in series with that segment alone.
 
 ## Straps
 
@@ -95,6 +87,6 @@ Every port of `spice/out_stage.spice` has one label in the top cell: the text on
 
 ## Checks
 
-`signoff run signoff/out_stage.toml --only drc` on the stage built with the stand-in segment passes the kit's KLayout deck and Magic's full rules. It was also run with a second stand-in (26.5 x 140 um, VDD on met1, VSS on met2, a 6 um PAD), with a third whose met1 VDD rail has a met2 bus over part of it, and with the layout fault applied, and passed each time. LVS and the extracted figures need the drawn segment.
+`signoff run signoff/out_stage.toml` on the drawn stage passes DRC in the kit's KLayout deck and Magic's full rules, LVS against `spice/out_stage.spice` with `spice/seg_out.spice`, and pex, with an area of 260,690 um^2. The rows and the layout fault are in `signoff/out_stage.toml` and in the README.
 
-`tests/test_layout_stage.py` builds the stage around two stand-in segments and checks the top cell, the 48 references and one label on a pin shape for every port. The layout fault `tests/faults/trunk_too_narrow.patch` draws the PADP trunk at 1.6 um. By the same estimate, this raises leg P's series resistance from 0.14 to 0.55 ohm and the path to its farthest PAD from 0.67 to 2.9 ohm, and lowers PADP's capacitance to substrate by 5.3 fF.
+`tests/test_layout_stage.py` builds the stage around two stand-in segments and checks the top cell, the 48 references and one label on a pin shape for every port. The layout fault `tests/faults/trunk_too_narrow.patch` draws the PADP trunk at 1.6 um. Measured on the shapes, leg P goes from 0.182 to 0.365 ohm, 0.18 ohm from the replica, and PADP loses 5.3 fF to substrate by the stand-in's extraction.
