@@ -200,7 +200,8 @@ the item stands in ``signoff/pending``.
        ``sdd22_max_db`` (row return_loss_room at -12 dB, -12.5, -13.0 and -12.1 dB against
        -11.7, -12.4 and -11.2 before). The drawn stage (``stage_ac`` of
        ``signoff/out_stage.toml`` on the project's extracted netlist) reads 2.13, 1.89 and
-       2.35 pF and -8.72, -9.55 and -8.21 dB at tt, ss and ff, against 1.29 pF for the
+       2.35 pF and -8.72, -9.55 and -8.21 dB at tt, ss and ff (CI run of 24e7153, with the
+       driver bench at -8.74, -9.56 and -8.24 dB), against 1.29 pF for the
        schematic with the poly bodies. Magic finds 0.9 pF a pad node on the segment's own
        nets (finger ends, middle nodes and fixed-finger nets of the short fingers), which
        count almost fully at 1.25 GHz. Three drawings of the segment are recorded in
@@ -224,9 +225,9 @@ the item stands in ``signoff/pending``.
      - benches killed for memory or timed out
      - The project's netlist folds parallel identical devices into one instance with m=.
      - ``voltlaunch/extracted.py`` folds Magic's 5,280 transistors into 1,632 instances
-       (``tests/test_extracted.py`` on the built netlist). The lane deck on the extracted
-       stage peaked at 2.87 GB at ss (``signoff sim`` of lane_long), and the CI run prints
-       every bench's peak at every corner.
+       (``tests/test_extracted.py`` on the built netlist). In the CI run of 24e7153 the lane
+       deck on the extracted stage peaked at 2.87 GB and the driver deck at 2.25 GB at every
+       corner, with lane_long at 36 to 46 CPU-min a corner.
    * - R22
      - A poly contact is 152 ohm (252 at the high-resistance corner) and no model or
        capacitance-only extraction holds it, so at ss the strongest code kept 6.8 % spare and
@@ -256,7 +257,10 @@ the item stands in ``signoff/pending``.
        75c5fce and 5baba0f took 44, 47 and 52 minutes (benches 26.5 to 33, faults 15 to 16),
        lane_long 22 to 34 CPU-min and blocks 15 to 28 a corner (24.7 at ff in the last, over
        its 20, pending item blocks_cpu_ff), available memory at least 3.27 GB, no bench
-       killed (README, ``doc/run_cost.md``).
+       killed (README, ``doc/run_cost.md``). With the drawn stage in the decks and its own
+       configuration beside the lane's, ``make check`` on a clean clone of 24e7153 took 73
+       minutes, lane_long 36 to 46 CPU-min and blocks 26 to 32, with available memory at
+       least 2.94 GB.
    * - R24
      - The driver transient read 63 ps of P/N skew at ss and 111 ps at ss and -40 C from its
        own slow tap lines, so the 3 ps budget of R7 was never measured where it applies.
@@ -266,7 +270,8 @@ the item stands in ``signoff/pending``.
      - ``pn_skew_ps`` of the lane on the schematic in the CI run of a0e720e: +7.2, +1.8 and
        -4.1 ps at tt, ss and ff, with common-mode noise of 7.9, 7.8 and 5.5 mV. With the
        first drawn segment it read +14.3 ps at ss, because the heavier pad node stretches
-       the pull-up and pull-down edges differently (pending item pn_skew_ss).
+       the pull-up and pull-down edges differently, and +15.6, +14.0 and -12.9 ps at tt, ss
+       and ff on the final drawing in the CI run of 24e7153 (pending item pn_skew_ss).
    * - R25
      - The out_stage instance carries about 118 nodes, and ngspice replaces a node named vdd
        on lines of more than about 100 nodes.

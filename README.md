@@ -7,8 +7,8 @@ voltlaunch is a 2.5 GBd NRZ transmitter lane for a Fibre Channel host bus adapte
  --> tx_ser32 (RTL) --> mux16to8 --> mux8to4 --> mux4to2 --> ffe_taps
                         (8 ser2)     (4 ser2)    (2 ser2)      | pre, main, post
                                                                | true and complement, 2.5 Gb/s
-        seg_sel x24 -> predrv x24 -> seg_out x24 (leg P) --> pad_p --+
-        seg_sel x24 -> predrv x24 -> seg_out x24 (leg N) --> pad_n --+-- channel --> 100 ohm
+        seg_sel x24 -> predrv x24 -> out_stage, seg_out x24 (leg P) --> pad_p --+
+        seg_sel x24 -> predrv x24 -> out_stage, seg_out x24 (leg N) --> pad_n --+-- channel --> 100 ohm
  clkbuf per clock domain, fed by bench phases with real edges
 ```
 
@@ -16,42 +16,52 @@ The channels are the project's own models (coupled RLGC ladders, see `doc/channe
 
 ## Results
 
-Every figure below names the run that made it. All transistor figures are from the schematic, which means the hand-written transistor netlists with estimated wire loads and junction areas, without extraction. Nothing has been drawn or extracted yet. Model figures are marked as such.
+Every figure below names the run that made it. The output stage (`out_stage`, both legs' 48 segments and their pad wiring) is drawn (`layout/`, `doc/out_stage_layout.md`), and every bench that holds it simulates the project's netlist of its extraction (`make layout`: Magic's capacitance-only netlist with the fingers folded into m= instances, the res_generic_po heads in r and their bodies at cap high). Every other block is simulated from its schematic, the hand-written transistor netlist with estimated wire loads and junction areas. Model figures are marked as such.
 
 Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model: `blocks` the short channel's, `lane_long` the long channel's. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
 
-The figures come from `signoff run -j 9 signoff/lane.toml` in the CI run of `.ci/run` on a clean clone of commit 5baba0f (the netlists and benches as committed here), whose verdict was SIGNOFF OPEN with 23 of the 29 specification rows met and every other row on the pending list, together with the project's own rows return_loss_room, which is met, and pad_cap, which is not. `lane_long` compares 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
+The figures come from `signoff run -j 9 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the CI run of `.ci/run` on a clean clone of commit 24e7153 (the netlists and benches as committed here). The lane's verdict was SIGNOFF OPEN with 22 of the 29 specification rows met and every other row on the pending list. return_loss, met on the schematic before, misses on the drawn stage, and so do the project's own rows return_loss_room and pad_cap. `lane_long` compares 268 to 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254. Figures marked (x) hold the extracted output stage.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Far-end bit errors, long channel (prbs_errors) | 0 of 269 | 0 of 269 | 0 of 269 | 0 | lane_long |
-| Far-end eye width, long channel (eye_width_long) | 0.86 UI | 0.83 UI | 0.86 UI | at least 0.46 UI | lane_long |
-| Far-end eye height, long channel | 340 mV | 319 mV | 357 mV | | lane_long |
-| Common-mode noise at the pads (cm_noise_long) | 7.9 mV | 7.8 mV | 5.5 mV | at most 17.5 mV | lane_long |
-| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) | +7.2 ps | +1.8 ps | -4.1 ps | 3 ps at ss after extraction (plan) | lane_long |
-| Latency, word-clock edge to the pad (latency) | 40.0 UI | 40.4 UI | 39.6 UI | at most 48 UI | lane_long |
-| Energy per bit, every block and clock buffer (energy) | 18.0 pJ | 16.7 pJ | 19.5 pJ | at most 35 pJ at tt | lane_long |
-| Model against transistors, long eye height and width (model_eh_long, model_ew_long) | 3.9 %, 2.3 % | 3.9 %, 5.1 % | 4.4 %, 2.2 % | at most 20 % | lane_long, model |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) | 316 mV | 297 mV | 331 mV | at least 50 mV | lane_long, model estimate |
-| Short-channel eye height, short preset (eye_height_short) | 662 mV | 630 mV | 695 mV | at least 250 mV | blocks |
-| Model against transistors, short eye height and width (model_eh_short, model_ew_short) | 0.7 %, 1.1 % | 0.8 %, 1.0 % | 2.4 %, 0.9 % | at most 20 % | blocks, model |
-| Launched swing, FFE off (swing) | 760 mVppd | 724 mVppd | 797 mVppd | 650 to 900 mVppd | blocks |
-| Output resistance per leg, dV/dI at the pad levels, worst (rout) | 48.9 ohm | 48.8 ohm | 49.0 ohm | 45 to 55 ohm | blocks |
-| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) | -12.5 dB | -13.0 dB | -12.1 dB | at most -11 dB, and -12 dB to leave room for the drawn stage | blocks |
-| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) | 1.31 pF | 1.21 pF | 1.38 pF | at most 1.1 pF (not met, pending) | blocks |
-| Vertical eye closure at the eye centre, short channel (vec_short, stretch) | 3.1 dB | 3.0 dB | 3.1 dB | at most 4 dB | blocks |
-| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.6, 49.8 ohm | 50.6, 50.6 ohm | 50.6, 49.8 ohm | 45 to 55 ohm | cal |
-| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.76 to 51.50 ohm | | | 45 to 55 ohm | cal |
+| Far-end bit errors, long channel (prbs_errors) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0 | lane_long |
+| Far-end eye width, long channel (eye_width_long) (x) | 0.85 UI | 0.83 UI | 0.85 UI | at least 0.46 UI | lane_long |
+| Far-end eye height, long channel (x) | 302 mV | 281 mV | 312 mV | | lane_long |
+| Common-mode noise at the pads (cm_noise_long) (x) | 10.4 mV | 8.5 mV | 8.5 mV | at most 17.5 mV | lane_long |
+| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | +15.6 ps | +14.0 ps | -12.9 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
+| Latency, word-clock edge to the pad (latency) (x) | 40.1 UI | 40.6 UI | 39.7 UI | at most 48 UI | lane_long |
+| Energy per bit, every block and clock buffer (energy) (x) | 20.7 pJ | 18.9 pJ | 22.5 pJ | at most 35 pJ at tt | lane_long |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 6.7 %, 3.0 % | 8.7 %, 6.4 % | 8.5 %, 3.6 % | at most 20 % | lane_long, model |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 273 mV | 274 mV | 281 mV | at least 50 mV | lane_long, model estimate |
+| Short-channel eye height, short preset (eye_height_short) (x) | 658 mV | 624 mV | 691 mV | at least 250 mV | blocks |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 1.4 %, 0.9 % | 1.8 %, 1.3 % | 2.7 %, 1.6 % | at most 20 % | blocks, model |
+| Launched swing, FFE off (swing) (x) | 757 mVppd | 721 mVppd | 794 mVppd | 650 to 900 mVppd | blocks |
+| Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.2 ohm | 49.0 ohm | 49.3 ohm | 45 to 55 ohm | blocks |
+| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -8.74 dB | -9.56 dB | -8.24 dB | at most -11 dB, not met, pending | blocks |
+| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 2.12 pF | 1.89 pF | 2.33 pF | at most 1.1 pF, not met, pending | blocks |
+| Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 2.5 dB | 2.6 dB | 2.5 dB | at most 4 dB | blocks |
+| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.6, 50.7 ohm | 50.9, 50.2 ohm | 45 to 55 ohm | cal |
+| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.56 to 51.46 ohm | | | 45 to 55 ohm | cal |
 | cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
 | Logic bench failures and cases (logic_failures, logic_cases) | 0 of 18 | | | 0, at least 8 | logic |
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
-| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 208, 216 | 357, 372 | 92, 104 | | every bench at its corner |
-| Arrival of word 0's first bit at d16, d8, d4, E, pad | 3.34, 9.92, 13.21, 14.91, 15.99 ns | 3.37, 10.01, 13.29, 15.00, 16.18 ns | 3.32, 9.86, 13.15, 14.85, 15.83 ns | | lane_long |
-| CPU time (cpu_seconds) | lane_long 28.2 min, blocks 20.2 min, cal 6.2 min | lane_long 27.0 min, blocks 19.0 min, cal 6.0 min | lane_long 32.2 min, blocks 24.7 min, cal 9.2 min | | each bench |
-| Peak memory of one deck (peak_memory_mb) | lane_long 2.85 GB, blocks 2.23 GB, cal 0.82 GB, logic 0.10 GB | the same | the same | 24 GB in all | each bench |
+| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 207, 215 | 356, 371 | 92, 104 | | every bench at its corner |
+| CPU time (cpu_seconds) | lane_long 39.7 min, blocks 28.2 min, cal 5.9 min | lane_long 36.5 min, blocks 26.3 min, cal 5.5 min | lane_long 45.5 min, blocks 32.4 min, cal 9.0 min | | each bench |
+| Peak memory of one deck (peak_memory_mb) | lane_long 2.87 GB, blocks 2.25 GB, cal 0.82 GB, logic 0.10 GB | the same | the same | 24 GB in all | each bench |
 
-That CI run took 52 minutes on eight cores, nine benches at a time: pytest 2.1 minutes, then 33 minutes for the benches, whose longest was lane_long at ff (32.2 CPU-min), then 16 minutes for the three faults side by side. It is the first CI run in which the driver decks at ff reach their operating point by source stepping (`doc/run_cost.md`, fifth round). Before that change they started from a state that was no operating point, which moved the short eye at ff from 700 to 695 mV. Every other figure at tt, ss and ff is the same as in the CI run of 75c5fce to the printed digits or within 1 in the last one. blocks at ff took 24.7 CPU-min against 27.6 in that run and 25.0 in the run of a0e720e, still over the 20 CPU-min that the plan gives it, while tt took 20.2 against 19.1 under the same load. The CI run on commit 43a76be took 71 minutes. The cuts since then are the driver bench without the long-channel pulses, the clock buffers' output nfets at L 0.18 um, which took the ff lane from 50 to about 32 CPU-min, and the ff operating points (`doc/run_cost.md`, third to fifth rounds). Every deck waits in the memory ledger with 2.5 GB kept free and each bench runs a second deck when there is room, so a bench's wall time is less than its CPU time, and peak_memory_mb is the largest single deck. The machine's available memory never fell below 3.45 GB (155 readings 20 s apart, printed by `.ci/run`), and no bench was killed. All three faults were caught: the segment map without break-before-make gave 1 logic failure, the swapped comparator inputs gave 76.1, 91.9 and 30.5 ohm at tt, ss and ff, and the seg_sel post-complement fault put the model's short eye height 116 to 136 % away from the transistors'. The short lane, the logic's OpenROAD flow and the drawn output stage are not built yet and stand in `signoff/pending`, with the pad capacitance that the segment still misses.
+The drawn stage alone (`signoff/out_stage.toml`, SIGNOFF OPEN in the same CI run) passes DRC in the kit's KLayout deck and Magic's full rules, LVS and pex, with an area of 260,690 um^2. Its netlist holds 1,632 transistor instances (5,280 in Magic's). The layout fault, a PADP trunk drawn 1.6 um wide, was caught by the wiring row.
+
+| Row of signoff/out_stage.toml | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| SDD22 of the stage alone with pad and ESD (return_loss_drawn, and return_loss_drawn_room at -12 dB) (x) | -8.72 dB | -9.55 dB | -8.21 dB | at most -11 dB, not met, pending |
+| Pad-node capacitance (pad_cap_drawn) (x) | 2.13 pF | 1.89 pF | 2.35 pF | at most 1.1 pF, not met, pending |
+| Pad wiring of the worse leg, from the drawn shapes (wiring_ohm) | 0.182 ohm | | | at most 0.5 ohm |
+| Distance of a leg's wiring from rep_wire (wiring_rep_diff_ohm) | 0.004 ohm | | | at most 0.1 ohm |
+
+The drawing takes the pad node from 1.29 pF (the schematic with the poly bodies, at tt) to 2.13 pF, and the return loss from -12.7 to -8.7 dB. About 0.1 pF of that is the pad trunk and the segments' PAD pins. The rest is the wiring of the segment's own nets, the finger ends and middle nodes of the short coarse fingers and the fixed-finger nets, which sit a few hundred ohm to a few kilohm from the pad and count almost fully at 1.25 GHz. Three drawings of the segment are recorded in `doc/failures.md`, and with every wiring capacitor of one side's nets removed the pad node still reads 1.9 pF at ff, so no drawing of the present segment meets the row. The heavier pad node also slows the pull-up and pull-down edges by different amounts, which moved the near-end P/N skew from +7.2, +1.8 and -4.1 ps to the figures above, and lowers the long eye by 38 to 45 mV. Both wait on a segment with less capacitance on its pad side, and stand in `signoff/pending`.
+
+`make check` took 73 minutes in that run on eight cores. `make layout` and pytest came first (2.3 minutes for pytest). The lane's configuration then ran for 70 minutes, 47 for its benches and 24 for its three faults side by side, and the drawn stage's configuration ran beside it for 16 minutes. The longest bench was lane_long at ff (45.5 CPU-min). With the drawn stage's netlist in every deck that holds the driver, lane_long went from 27 to 32 CPU-min a corner to 36 to 46, and blocks from 19 to 25 to 26 to 32 (pending item blocks_cpu_ff). Every deck waits in the memory ledger with 2.5 GB kept free and each bench runs a second deck when there is room, so a bench's wall time is less than its CPU time, and peak_memory_mb is the largest single deck. The machine's available memory never fell below 2.94 GB (220 readings 20 s apart, printed by `.ci/run`), and no bench was killed. All four faults were caught. The segment map without break-before-make gave 1 logic failure. The swapped comparator inputs gave 30.5 to 91.9 ohm. The seg_sel post-complement fault put the model's short eye height 226 to 268 % away from the transistors'. The PADP trunk drawn 1.6 um wide put leg P 0.179 ohm from the replica. The short lane and the logic's OpenROAD flow are not built yet and stand in `signoff/pending`.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
@@ -90,7 +100,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 9`), and its output is printed once both have ended. Its bench takes under a CPU-minute a corner on the schematic. In CI the lane bench took 22 to 34 minutes of CPU a corner and the driver bench 15 to 28, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
+`make check` builds the drawn stage and its netlist (`make layout`), runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 9`), and its output is printed once both have ended. Its AC bench takes under 1.5 CPU-minutes a corner on the extracted stage. In CI the lane bench took 36 to 46 minutes of CPU a corner and the driver bench 26 to 32, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
 
 ## Layout of the project
 

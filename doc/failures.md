@@ -67,6 +67,8 @@ After these attempts the segment still misses the 33 fF budget at tt, ss and ff,
 
 Keeping 1.3 um between long met3 routes of different nets moved the routes away from their drains and left the sum of Magic's capacitors on these nets where it was, so it was not simulated or kept. Folding the long fingers of bits 2 to 4 so that both heads sit at the top was not drawn. It needs three more columns a side, and all of their wiring was worth 0.065 pF at ff on the first segment, while each extra strip adds the model's head term of 590 ohm (0.4 to 2% of those fingers). What remains is the rows: the segment still carries 73 fF on the finger ends and middle nodes of bits 5 to 8 and 29 fF on the fixed-finger nets. Switches drawn right under their fingers would shorten those routes. The wiring of the middle nodes UE*k* and DE*k* is worth 0.076 pF at ff (removed in the same way), and most of it would go only if the schematic wrote the m > 1 pairs out one by one, each with its own middle node. Even with every wiring capacitor of the pull-up's nets removed the pad node at ff reads 1.925 pF, and 1.869 pF without those of the pull-down, so a drawing of this schematic alone is unlikely to reach 1.1 pF. The budget stays open.
 
+**Lane rows after extraction.** With the drawn stage's netlist in every bench that holds the driver (CI run of 24e7153), the driver bench's return loss went from -12.5, -13.0 and -12.1 dB on the schematic to -8.74, -9.56 and -8.24 dB at tt, ss and ff, and its pad node from 1.31, 1.21 and 1.38 pF to 2.12, 1.89 and 2.33 pF, so return_loss, met before, now misses the specification's -11 dB. The cause is the segment's own wiring, as in the entry above. The near-end P/N skew went from +7.2, +1.8 and -4.1 ps to +15.6, +14.0 and -12.9 ps, because the heavier pad node stretches the pull-up and pull-down edges by different amounts, and the long eye height fell from 340, 319 and 357 mV to 302, 281 and 312 mV with the eye width within 0.01 UI. Every other row stayed within its margin. The fix is a segment with far less capacitance on its pad side (fewer switched fingers on the pad, or the impedance trim moved off the pad path), which is not drawn yet, so the rows stand in `signoff/pending` with these figures.
+
 ## Benches and tools
 
 **Clock buffers shorted in the first lane netlist.** tx_lane named its buffered clocks ck156 to ck1250 beside the ports CK156 to CK1250, and ngspice node names ignore case, so each clkbuf drove its own input net. The bench phase reached CK directly while CKB came through the buffer about 200 ps later, and the near-end pads showed leg N leading leg P by 120 to 150 ps (152 mV RMS of common-mode noise at tt) while the far end still had no errors. The buffered clocks are now clk and clkb nets, and every cell and level was checked for names that differ only in case.

@@ -9,6 +9,18 @@ Two command benches dominate the sign-off run, `lane_long` (the whole transistor
 - Fifth round (the driver bench at ff): the pulse, swing and eye decks found no operating point at ff, and the replica sweeps and the static deck spent most of their time on failed Newton starts. Source stepping and a probe of the sweep's warm start took the analysis time of the ff operating points from 531 to 243 s, and `blocks` at ff from 1383 to 1216 CPU s under a heavier load (1136 to 1170 in three runs, scaled to the before run's load). tt is unchanged. In CI it took 24.7 CPU-min at ff, still over 20.
 - Sixth round (where the driver bench's eye deck spends its time, on its first 40 ns): at ff and -40 C it takes 22 % more Newton iterations than at tt, no longer through failed Newton solves but a little more on every edge, spread over the taps, the driver and the clock buffer. At both corners a fifth to two fifths of its transient time goes to the segments' trim enables, which never move, and the idle branches behind them. No solver setting or deck change that was tried cut the time without moving the far-end waveform by 37 mV or more, so nothing changed.
 
+## The drawn stage in the decks
+
+The drawn output stage replaced the schematic's out_stage in every deck that holds the driver. Its netlist (`make layout`) holds the same 1,632 transistor instances, folded from Magic's 5,280, and adds Magic's 21,395 capacitors between the stage's nets and the 576 res_generic_po body halves. In the CI run of 24e7153 the benches read, in CPU-min at tt, ss and ff:
+
+| Bench | Schematic stage (CI of 5baba0f) | Drawn stage (CI of 24e7153) |
+|---|---|---|
+| lane_long | 28.2, 27.0, 32.2 | 39.7, 36.5, 45.5 |
+| blocks | 20.2, 19.0, 24.7 | 28.2, 26.3, 32.4 |
+| cal | 6.2, 6.0, 9.2 | 5.9, 5.5, 9.0 |
+
+The peak of a lane deck went from 2.85 to 2.87 GB and that of a driver deck stayed at 2.25 GB, so the capacitors cost time rather than memory. How much of the time comes from the matrix's extra entries and how much from the heavier pad node (2.1 to 2.3 pF instead of 1.3 to 1.4 pF, slower edges near the pads) was not separated. `make check` took 73 minutes, against 52 before, with the lane's faults at 24 minutes against 16, and the lowest available memory was 2.94 GB.
+
 ## Sixth round: the driver bench's eye deck
 
 The eye deck (`blocks_eye`: the final 2:1 stage, `ffe_taps` behind a `clkbuf`, `drv_out` with its 48 `seg_out`, the short channel and 254 folded bits of PRBS7) is about 60 % of `blocks`, and in the last CI run it took 809 s for 28778 transient iterations at tt and 939 s for 35113 at ff. We cut the decks of both corners to their first 40 ns, as in the fourth round, and looked for where the time and the extra ff iterations go. Nothing in `spice/` or `voltlaunch/` changed. Every figure in this section is from schematic netlists.
