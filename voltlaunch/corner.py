@@ -1,14 +1,12 @@
 """Corner benches of the lane, run by the sign-off command at each corner."""
 
 import argparse
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import (blocks, channels, kit, logicsim, measure, memory, model, parts, phases, ports, prbs,
+from voltlaunch import (blocks, channels, logicsim, measure, memory, model, parts, phases, ports, prbs,
                         pulses, runs, trimcodes)
 from voltlaunch.runs import BenchError, run
 
@@ -306,17 +304,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="voltlaunch-bench")
     parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
-    started = time.process_time()
-    try:
-        out = BENCHES[args.bench](runs.environment())
-    except (BenchError, kit.KitError, memory.LedgerError, RuntimeError, ValueError, KeyError, OSError,
-            subprocess.TimeoutExpired, StopIteration) as error:
-        print(f"bench {args.bench} failed: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-    out.update(runs.usage(started))
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return runs.bench_main(args.bench, lambda: BENCHES[args.bench](runs.environment()))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,8 @@
 import os
 import re
 import resource
+import subprocess
+import sys
 import time
 from pathlib import Path
 
@@ -114,3 +116,18 @@ def usage(started):
         "cpu_seconds": children.ru_utime + children.ru_stime + time.process_time() - started,
         "peak_memory_mb": max(children.ru_maxrss, own.ru_maxrss) / 1024,
     }
+
+
+def bench_main(name, call):
+    """Run a command bench, print its figures as the sign-off command reads them, and return the exit status."""
+    started = time.process_time()
+    try:
+        out = call()
+    except (BenchError, kit.KitError, memory.LedgerError, RuntimeError, ValueError, KeyError, OSError,
+            subprocess.TimeoutExpired, StopIteration) as error:
+        print(f"bench {name} failed: {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
+    out.update(usage(started))
+    for figure, value in out.items():
+        print(f"{figure} = {value:.6g}" if isinstance(value, float) else f"{figure} = {value}")
+    return 0

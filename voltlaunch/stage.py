@@ -2,14 +2,12 @@
 
 import argparse
 import re
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import blocks, drvgen, kit, logicsim, memory, model, parts, polybody, ports, pulses, runs, trimcodes
+from voltlaunch import blocks, drvgen, logicsim, memory, model, parts, polybody, ports, pulses, runs, trimcodes
 
 ROOT = Path(__file__).resolve().parent.parent
 STATES = tuple(state for which, state in blocks.static_states() if which == "ffe_off")
@@ -225,21 +223,15 @@ def main(argv=None):
     parser.add_argument("--corner", help="run outside the sign-off command at this corner")
     parser.add_argument("--workdir", default=str(ROOT / "build" / "stage"))
     args = parser.parse_args(argv)
-    started = time.process_time()
-    try:
+
+    def run():
         if args.corner:
             env = study_environment(args.corner, Path(args.workdir) / args.corner)
         else:
             env = runs.environment()
-        out = BENCHES[args.bench](env, bodies=args.poly_bodies)
-    except (runs.BenchError, kit.KitError, memory.LedgerError, RuntimeError, ValueError, KeyError, OSError,
-            subprocess.TimeoutExpired, StopIteration) as error:
-        print(f"bench {args.bench} failed: {type(error).__name__}: {error}", file=sys.stderr)
-        return 1
-    out.update(runs.usage(started))
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+        return BENCHES[args.bench](env, bodies=args.poly_bodies)
+
+    return runs.bench_main(args.bench, run)
 
 
 if __name__ == "__main__":

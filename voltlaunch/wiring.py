@@ -14,7 +14,7 @@ from scipy import sparse
 from scipy.sparse import csgraph
 from scipy.sparse.linalg import spsolve
 
-from voltlaunch import kit, ports
+from voltlaunch import kit, ports, pulses
 
 ROOT = Path(__file__).resolve().parent.parent
 REP_WIRE = ROOT / "spice" / "rep_wire.spice"
@@ -652,20 +652,11 @@ def measure(path, tech=None, rep_wire=REP_WIRE, cell_name=None, pitches=None, ne
 def netlist_ports(path, cell="out_stage"):
     """Ports of the cell's .subckt in a SPICE netlist, without its parameters."""
     try:
-        text = Path(path).read_text()
+        return pulses.subckt_ports(path, cell)
     except OSError as exc:
         raise WiringError(f"cannot read netlist {path}: {exc}") from None
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = words[2:]
-            for more in lines[index + 1:]:
-                if not more.startswith("+"):
-                    break
-                ports += more[1:].split()
-            return [word for word in ports if "=" not in word]
-    raise WiringError(f"no .subckt {cell} in {path}")
+    except pulses.PulseError as exc:
+        raise WiringError(str(exc)) from None
 
 
 def labelled_ports(layout, ports):
