@@ -5,6 +5,8 @@ from pathlib import Path
 import gdstk
 import pytest
 
+from voltlaunch import pulses
+
 ROOT = Path(__file__).resolve().parents[1]
 
 
@@ -16,14 +18,7 @@ def load_stage_script():
 
 
 def stage_ports():
-    lines = (ROOT / "spice" / "out_stage.spice").read_text().splitlines()
-    start = next(index for index, line in enumerate(lines) if line.startswith(".subckt out_stage"))
-    words = lines[start].split()[2:]
-    for line in lines[start + 1:]:
-        if not line.startswith("+"):
-            break
-        words += line[1:].split()
-    return words
+    return pulses.subckt_ports(ROOT / "spice" / "out_stage.spice", "out_stage")
 
 
 def stub_segment(width, height, vdd_layer, vss_layer, pad_width, bus_over_rail=False):
