@@ -62,11 +62,11 @@ def level_paths():
     return [ROOT / "spice" / "levels" / f"{level}.spice" for level in LEVELS]
 
 
-def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, levels=None):
+def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, levels=None, channel="long"):
     vdd = env["vdd"]
     release = word_edge_ns(shift_ns) - phases.PERIOD_NS["CKWORD"] / 2
     lines = [
-        f"* voltlaunch whole lane, long channel, {env['corner']}",
+        f"* voltlaunch whole lane, {channel} channel, {env['corner']}",
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {env['stdcells']}",
@@ -105,7 +105,7 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
     lines.append("+ " + " ".join(ports.trim_ports()) + " vdd_lane 0 tx_lane")
     lines += select_lines(selects) + trim_lines(codes)
     lines += ["", "* channel and far-end load",
-              "xchan padp padn outp outn chan_long",
+              f"xchan padp padn outp outn chan_{channel}",
               "rload outp outn 100", ""]
     vectors = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
     vectors += [f"v({probe})" for probe in PROBES]
@@ -250,40 +250,54 @@ def long_model(pulse_path, stored, corner_name):
     return out
 
 
-def lane_long(env, shift_ns=None):
+def short_model(pulse_path, stored, corner_name):
+    """Short-channel model figures with the stored preset, and this corner's own best preset for
+    information."""
+    out = {"main_peak_short_mv": 1e3 * pulses.main_peak(pulse_path)}
+    out.update(model.preset_figures(pulse_path, stored, corner_name, "short", "height"))
+    return out
+
+
+def lane(env, channel, shift_ns=None):
+    """Whole transistor lane on one channel with that channel's stored preset."""
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     spent = parts.snapshot()
+    pulse_part = f"pulses_{channel}"
 
     with parts.part("codes"):
         codes, warm = trimcodes.probed_codes(workdir, env["corner"], env["header"], env["netlist"], env["vdd"])
-        selects = stored_selects("long", workdir)
-    channel_path = channels.build("long", workdir)
+        selects = stored_selects(channel, workdir)
+    channel_path = channels.build(channel, workdir)
     vvp = compile_rtl(workdir)
     stop_ns = word_edge_ns(shift_ns) + RUN_AFTER_WORD_NS
 
-    def lane():
-        text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns)
-        deck = workdir / "lane_long.sp"
+    def whole_lane():
+        text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns, channel=channel)
+        deck = workdir / f"lane_{channel}.sp"
         deck.write_text(text)
         _, reversals = runs.ngspice(deck, workdir, memory.LANE_GB, memory.LANE_PRIORITY)
         return measure.read_wrdata(workdir / "lane.txt", vectors), reversals
 
-    def pulses_long():
-        return pulses.simulate(workdir, env["corner"], codes, "long", env["header"], [env["netlist"]],
+    def channel_pulses():
+        return pulses.simulate(workdir, env["corner"], codes, channel, env["header"], [env["netlist"]],
                                env["vdd"], priority=memory.LANE_PRIORITY, cold=not warm)
 
     # the pulse deck runs beside the lane when the machine has room for it
-    done = parts.side_by_side([("lane", lane), ("pulses_long", pulses_long)], workers=2,
+    done = parts.side_by_side([("lane", whole_lane), (pulse_part, channel_pulses)], workers=2,
                               side_gb=memory.DRIVER_GB, priority=memory.LANE_PRIORITY)
     waves, reversals = done["lane"]
 
     with parts.part("figures"):
         sent = prbs.prbs7(SENT_BITS)
         out = figures(env, waves, sent, stop_ns, shift_ns)
-        out.update(model_agreement(done["pulses_long"], selects["counts"], sent, out.pop("eye")))
-        out.update(long_model(done["pulses_long"], model.Preset(*selects["counts"]), env["corner"]))
-    out.update(parts.cpu_figures(spent, ("codes", "pulses_long", "lane", "figures")))
+        out.update(model_agreement(done[pulse_part], selects["counts"], sent, out.pop("eye")))
+        stored = model.Preset(*selects["counts"])
+        if channel == "long":
+            out.update(long_model(done[pulse_part], stored, env["corner"]))
+        else:
+            out.update(short_model(done[pulse_part], stored, env["corner"]))
+    out.update(parts.cpu_figures(spent, ("codes", pulse_part, "lane", "figures")))
     pre, main, post, cancel = selects["counts"]
     out.update({
         "trim_pu": codes["pu"],
@@ -297,7 +311,15 @@ def lane_long(env, shift_ns=None):
     return out
 
 
-BENCHES = {"lane_long": lane_long, "blocks": blocks.blocks}
+def lane_long(env, shift_ns=None):
+    return lane(env, "long", shift_ns)
+
+
+def lane_short(env, shift_ns=None):
+    return lane(env, "short", shift_ns)
+
+
+BENCHES = {"lane_long": lane_long, "lane_short": lane_short, "blocks": blocks.blocks}
 
 
 def main(argv=None):
