@@ -10,6 +10,8 @@ blocks-corners:
 
 # tap pulses of both channels at calibrated codes, outside the sign-off command
 PULSE_CORNER ?= tt
+PULSE_CHANNELS ?= short long
 pulses:
-	$(PYTHON) -m voltlaunch.pulses $(PULSE_CORNER) short
-	$(PYTHON) -m voltlaunch.pulses $(PULSE_CORNER) long
+	set -e; for channel in $(PULSE_CHANNELS); do \
+	    $(PYTHON) -m voltlaunch.pulses $(PULSE_CORNER) $$channel; \
+	done

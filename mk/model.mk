@@ -8,3 +8,23 @@ presets:
 # the choice again from the pulse files of the last run, without simulating
 presets-again:
 	$(PYTHON) -m voltlaunch.presets --from-pulses build/presets
+
+# Bathtub of the stored long preset (rtl/tx_presets.svh) at ss from the long-channel pulses of
+# `make pulses`, which run first when their file is missing (one driver deck in the memory ledger)
+BATHTUB_PULSES := build/pulses/ss/pulses_long.txt
+BATHTUB_COMMIT = $(shell git rev-parse --short HEAD)
+BATHTUB_CAPTION = Model estimate (voltlaunch.model.bathtub) of the stored long preset, pre 0, main 16, \
+    post -8, on the long channel at ss, from transistor pulses of the schematic (ffe_taps and drv_out \
+    with the schematic out_stage) at the calibrated trim codes, 2 ps RMS random jitter and 2 mV RMS \
+    noise, threshold 0 V, statistical over random data. make bathtub at $(BATHTUB_COMMIT): \
+    make pulses PULSE_CORNER=ss PULSE_CHANNELS=long, then python3 -m voltlaunch.bathtub \
+    $(BATHTUB_PULSES) --preset 0 16 8 0.
+
+.PHONY: bathtub
+
+bathtub: $(BATHTUB_PULSES)
+	$(PYTHON) -m voltlaunch.bathtub $(BATHTUB_PULSES) --preset 0 16 8 0 \
+	    --caption "$(BATHTUB_CAPTION)" --out doc/plots/bathtub_long_ss.png
+
+$(BATHTUB_PULSES):
+	$(MAKE) pulses PULSE_CORNER=ss PULSE_CHANNELS=long

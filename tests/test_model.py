@@ -275,6 +275,81 @@ def test_statistical_eye_refuses_bad_settings():
         model.statistical_eye(h, SPU, UI, ber=0.7)
 
 
+# bathtub
+
+def gaussian_tail(x):
+    from scipy.special import erfc
+    return 0.5 * erfc(x / np.sqrt(2))
+
+
+def test_bathtub_without_isi_is_the_noise_tail():
+    spu = 256
+    amplitude, noise = 0.375, 0.075
+    tub = model.bathtub(staircase([amplitude], spu=spu), spu, UI, jitter_s=0.0, noise_v=noise)
+    centre = int(np.argmin(np.abs(tub.phase_ui)))
+    assert tub.phase_ui[centre] == pytest.approx(0.0)
+    assert tub.ber[centre] == pytest.approx(gaussian_tail(amplitude / noise), rel=0.01)
+    assert tub.phase_ui[0] == pytest.approx(-0.5) and tub.phase_ui[-1] == pytest.approx(0.5)
+
+
+def test_bathtub_of_a_triangle_is_known_at_every_phase():
+    # cursors 1 - |x| and |x| at phase x: a one errs when the neighbour is -1 and the noise
+    # beats 1 - 2|x|, or when it is +1 and the noise beats 1
+    spu, noise = 128, 0.1
+    ui = np.arange(8 * spu) / spu
+    triangle = np.interp(ui, [0, 2, 3, 4, 8], [0, 0, 1, 0, 0])
+    tub = model.bathtub(triangle, spu, UI, jitter_s=0.0, noise_v=noise)
+    for x in (-0.4, -0.25, -0.1, 0.1, 0.25, 0.4):
+        k = int(np.argmin(np.abs(tub.phase_ui - x)))
+        phase = abs(tub.phase_ui[k])
+        expected = 0.5 * gaussian_tail((1 - 2 * phase) / noise) + 0.5 * gaussian_tail(1 / noise)
+        assert tub.ber[k] == pytest.approx(expected, rel=0.02)
+
+    # the walls rise towards both edges of the UI, from 0.1875 UI out, where the ratio is
+    # well above the rounding floor of the FFT (about 1e-15)
+    centre = int(np.argmin(np.abs(tub.phase_ui)))
+    step = int(round(1 / 16 / (tub.phase_ui[1] - tub.phase_ui[0])))
+    right = tub.ber[centre + 3 * step::step]
+    left = tub.ber[centre - 3 * step::-step]
+    assert len(right) == len(left) == 6
+    assert np.all(np.diff(right) > 0) and np.all(np.diff(left) > 0)
+    assert tub.ber[0] > 1e-3 and tub.ber[-1] > 1e-3
+
+    # width where 0.5 Q((1 - 2|x|) / noise) stays below the ratio
+    for ber in (1e-6, 1e-12):
+        expected = 1 - noise * model.q_of(2 * ber)
+        assert model.bathtub_width(tub, ber) == pytest.approx(expected, abs=2 / spu)
+        left, right = model.bathtub_opening(tub, ber)
+        assert left == pytest.approx(-expected / 2, abs=2 / spu)
+        assert right == pytest.approx(expected / 2, abs=2 / spu)
+
+    # both neighbours low close this eye one time in four
+    closed = model.bathtub(staircase([0.6, 1.0, 0.6], spu=spu), spu, UI, jitter_s=0.0, noise_v=noise)
+    assert closed.ber.min() > 0.2
+    assert model.bathtub_opening(closed, 1e-3) is None and model.bathtub_width(closed, 1e-3) == 0.0
+
+
+def test_bathtub_agrees_with_the_statistical_eye_width():
+    pulses = CASES / "pulses_long_ideal.txt"
+    preset = model.Preset(0, 16, 8, 0)
+    tub = model.preset_bathtub(pulses, preset)
+    eye = model.preset_statistical_eye(pulses, preset)
+    assert model.bathtub_width(tub, 1e-6) == pytest.approx(eye.width, abs=0.01)
+    assert model.bathtub_width(tub, 1e-12) < model.bathtub_width(tub, 1e-6)
+
+
+@pytest.mark.parametrize("name", ["text value", "swapped columns", "too short"])
+def test_bathtub_of_a_garbled_pulse_file_fails(tmp_path, name):
+    path = write_lines(tmp_path, GARBLED[name](good_text()))
+    with pytest.raises(model.PulseFileError):
+        model.preset_bathtub(path, model.FFE_OFF)
+
+
+def test_bathtub_of_a_missing_pulse_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        model.preset_bathtub(tmp_path / "pulses_long.txt", model.FFE_OFF)
+
+
 # preset search
 
 def lossy(corner, scale=1.0, tail=1.0):

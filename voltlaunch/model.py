@@ -435,29 +435,43 @@ def q_of(probability):
     return float(np.sqrt(2) * erfcinv(2 * probability))
 
 
-def statistical_eye(h, samples_per_ui, ui_s, ber=BER, jitter_s=JITTER_RMS_S, noise_v=NOISE_RMS_V,
-                    fine=STAT_SAMPLES_PER_UI, sign=None):
-    """Eye height and width at a bit error ratio, an estimate for random data.
+class PhaseDistributions(NamedTuple):
+    """Cumulative distribution of the ones' level at each sampling phase.
+
+    Row k of cdf is P(level <= voltages[j] + dv / 2) at fine sample indices[k] of h, one
+    step_s apart, with the jitter already averaged in."""
+
+    cdf: np.ndarray
+    voltages: np.ndarray
+    dv: float
+    indices: np.ndarray
+    step_s: float
+    fine: int
+    centre: int
+
+
+def phase_distributions(h, samples_per_ui, ui_s, jitter_s=JITTER_RMS_S, noise_v=NOISE_RMS_V,
+                        fine=STAT_SAMPLES_PER_UI, sign=None, span_ui=0.75):
+    """Distribution of the ones at every phase within span_ui of the peak-distortion centre.
 
     At each sampling phase the ISI of every other cursor, as independent symbols of +-1, is
     convolved with Gaussian noise through characteristic functions. Random jitter moves the
     sampling phase, so it acts through the slope of h: the distribution at each phase is
-    averaged over Gaussian phase offsets. The height at a phase is twice the level below
-    which the ones fall with probability ber (the zeros are its mirror image)."""
+    averaged over Gaussian phase offsets. The zeros are the mirror image of the ones."""
     h = _checked(h, samples_per_ui)
-    if noise_v <= 0 or jitter_s < 0 or not 0 < ber < 0.5:
-        raise ValueError("noise must be positive, jitter not negative and ber below 0.5")
+    if noise_v <= 0 or jitter_s < 0:
+        raise ValueError("noise must be positive and jitter not negative")
     s = polarity(h) if sign is None else sign
     fine = max(int(fine), samples_per_ui)
     times = np.arange(len(h)) / samples_per_ui
     fine_times = np.arange(int(np.floor(times[-1] * fine)) + 1) / fine
     hf = s * np.interp(fine_times, times, h)
 
-    # phases: a UI and a half round the peak-distortion centre, plus the jitter kernel
+    # phases round the peak-distortion centre, plus the jitter kernel
     step_s = ui_s / fine
     reach = int(np.ceil(6 * jitter_s / step_s)) if jitter_s > 0 else 0
     centre = peak_distortion(hf, fine).centre
-    span = (3 * fine) // 4
+    span = int(span_ui * fine)
     first = max(centre - span - reach, 0)
     last = min(centre + span + reach, len(hf) - 1)
     indices = np.arange(first, last + 1)
@@ -501,6 +515,19 @@ def statistical_eye(h, samples_per_ui, ui_s, ber=BER, jitter_s=JITTER_RMS_S, noi
             mixed += weight * cdf[k:k + len(mixed)]
         cdf = mixed
         indices = indices[reach:len(indices) - reach]
+    return PhaseDistributions(cdf, voltages, dv, indices, step_s, fine, centre)
+
+
+def statistical_eye(h, samples_per_ui, ui_s, ber=BER, jitter_s=JITTER_RMS_S, noise_v=NOISE_RMS_V,
+                    fine=STAT_SAMPLES_PER_UI, sign=None):
+    """Eye height and width at a bit error ratio, an estimate for random data.
+
+    The height at a phase is twice the level below which the ones fall with probability ber
+    (phase_distributions), over a UI and a half round the peak-distortion centre."""
+    if not 0 < ber < 0.5:
+        raise ValueError("ber must lie between 0 and 0.5")
+    spread = phase_distributions(h, samples_per_ui, ui_s, jitter_s, noise_v, fine, sign)
+    cdf, voltages, dv, indices = spread.cdf, spread.voltages, spread.dv, spread.indices
 
     heights = np.empty(len(indices))
     for row in range(len(indices)):
@@ -512,15 +539,77 @@ def statistical_eye(h, samples_per_ui, ui_s, ber=BER, jitter_s=JITTER_RMS_S, noi
             low, high = np.log(max(cdf[row, k - 1], 1e-300)), np.log(cdf[row, k])
             level = voltages[k - 1] + dv * (np.log(ber) - low) / (high - low)
         heights[row] = 2 * (level + dv / 2)
-    width, _, _ = longest_run(heights, 1.0 / fine)
+    width, _, _ = longest_run(heights, 1.0 / spread.fine)
     best = int(np.argmax(heights))
-    return StatEye(float(heights[best]), min(width, 1.0), float(indices[best] * step_s), heights)
+    return StatEye(float(heights[best]), min(width, 1.0), float(indices[best] * spread.step_s), heights)
 
 
 def preset_statistical_eye(pulses, preset, **options):
     grid = on_grid(pulses)
     h = combine(grid.taps, preset)
     return statistical_eye(h, grid.samples_per_ui, grid.ui_s, sign=1.0, **options)
+
+
+# bathtub estimate
+
+class Bathtub(NamedTuple):
+    phase_ui: np.ndarray
+    ber: np.ndarray
+    centre_s: float
+
+
+def bathtub(h, samples_per_ui, ui_s, jitter_s=JITTER_RMS_S, noise_v=NOISE_RMS_V,
+            fine=STAT_SAMPLES_PER_UI, sign=None):
+    """Bit error ratio at a threshold of 0 V against the sampling phase, an estimate for random data.
+
+    Phases run over one UI centred on the peak-distortion centre (phase_ui 0, at centre_s on the
+    time axis of h). A one errs where its level falls below 0 V, with the probability that
+    phase_distributions gives, and a zero, the mirror image, just as often."""
+    spread = phase_distributions(h, samples_per_ui, ui_s, jitter_s, noise_v, fine, sign, span_ui=0.5)
+
+    # the cdf of column j holds the levels up to voltages[j] + dv/2
+    edges = spread.voltages + spread.dv / 2
+    upper = int(np.searchsorted(edges, 0.0))
+    fraction = (0.0 - edges[upper - 1]) / spread.dv
+    low = np.log(np.maximum(spread.cdf[:, upper - 1], 1e-300))
+    high = np.log(np.maximum(spread.cdf[:, upper], 1e-300))
+    ber = np.exp(low + fraction * (high - low))
+
+    phase_ui = (spread.indices - spread.centre) / spread.fine
+    return Bathtub(phase_ui, ber, float(spread.centre * spread.step_s))
+
+
+def bathtub_opening(tub, ber):
+    """First and last phase, in UI, of the longest run of phases with a bit error ratio below
+    ber, interpolated in log10; None when no phase is below it."""
+    if not 0 < ber < 0.5:
+        raise ValueError("ber must lie between 0 and 0.5")
+    margin = np.log10(ber) - np.log10(np.maximum(tub.ber, 1e-300))
+    phase = tub.phase_ui
+    step = float(phase[1] - phase[0])
+    width, start, stop = longest_run(margin, step)
+    if width == 0:
+        return None
+    if start > 0:
+        left = phase[start] - step * margin[start] / (margin[start] - margin[start - 1])
+    else:
+        left = phase[start] - step / 2
+    if stop + 1 < len(margin):
+        right = phase[stop] + step * margin[stop] / (margin[stop] - margin[stop + 1])
+    else:
+        right = phase[stop] + step / 2
+    return float(left), float(right)
+
+
+def bathtub_width(tub, ber):
+    opening = bathtub_opening(tub, ber)
+    return 0.0 if opening is None else opening[1] - opening[0]
+
+
+def preset_bathtub(pulses, preset, **options):
+    grid = on_grid(pulses)
+    h = combine(grid.taps, preset)
+    return bathtub(h, grid.samples_per_ui, grid.ui_s, sign=1.0, **options)
 
 
 # preset search
