@@ -29,7 +29,7 @@ def figures(tub):
 
 
 def draw(tub, caption, path):
-    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=90)
+    figure, axes = plt.subplots(figsize=(6.4, 5.0), dpi=90)
     levels = np.log10(np.maximum(tub.ber, 10.0 ** BOTTOM_LOG))
     axes.plot(tub.phase_ui, levels, color="tab:blue", linewidth=1.2)
     axes.axhline(np.log10(LINE), color="tab:red", linewidth=0.8, linestyle="--")
@@ -53,8 +53,8 @@ def draw(tub, caption, path):
     axes.set_xlabel("sampling phase from the eye centre (UI)")
     axes.set_ylabel("log10(bit error ratio)")
     axes.grid(linewidth=0.3)
-    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(caption, 120)), fontsize=6, va="bottom")
-    figure.tight_layout(rect=(0, 0.09, 1, 1))
+    figure.text(0.01, 0.01, "\n".join(textwrap.wrap(caption, 125)), fontsize=6, va="bottom")
+    figure.tight_layout(rect=(0, 0.17, 1, 1))
     figure.savefig(path)
     plt.close(figure)
 
