@@ -114,7 +114,7 @@ make check
 | `voltlaunch/` | channels, the pulse-response model and preset search, the logic and calibration runners, measurements and the corner bench script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest cases, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | design review, failures, measurements, channels, calibration, presets, crossed corners, trim and sizing tables |
+| `doc/` | the lane's datasheet (`doc/datasheet.md`), design review, failures, measurements, channels, calibration, presets, crossed corners, trim and sizing tables |
 
 ## Make targets
 
@@ -128,8 +128,9 @@ make check
 | `wiring` | pad wiring of each leg and the poly contact heads, from the drawn stage's GDS (`doc/wiring.md`) |
 | `blocks`, `blocks-corners` | the driver bench through `signoff sim` at tt, or at every corner |
 | `stage`, `stage-bodies` | the output stage's AC bench through `signoff sim` on the schematic at `STAGE_CORNER`, or outside it with the res_generic_po bodies added |
-| `pulses` | the per-tap pulse benches of one corner and channel |
+| `pulses` | the per-tap pulse benches at `PULSE_CORNER` (tt) for each channel in `PULSE_CHANNELS` (short and long) |
 | `presets`, `presets-again` | the pulses at tt, ss and ff and the stored preset pair, or the choice again from the last pulses |
+| `bathtub` | the model's bathtub of the stored long preset at ss into `doc/plots/bathtub_long_ss.png`, from the long-channel pulses at ss, which it simulates first when they are missing |
 | `cal`, `cal-codes`, `cal-trace`, `cal-mismatch`, `cmp-offset` | the calibration loop at tt, the replica sweep codes, the training trace plot, eight mismatch samples at ss and ff, the comparator offset |
 | `logic`, `logic-synth`, `rtables` | the logic bench, the Yosys synthesis check of tx_ctrl, the R(code) tables of the logic bench |
 | `crossed-corners` | each block's shortest bench at the four crossings, into `doc/crossed_corners.md` |

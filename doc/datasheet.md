@@ -1,0 +1,254 @@
+# voltlaunch transmitter lane
+
+voltlaunch is one 2.5 GBd NRZ transmit lane for a Fibre Channel host bus adapter, in the style of a 32GFC host port, on SKY130 at 1.8 V. A 32-bit word at 78.125 MHz is serialised by an RTL 32:16 stage and a static-CMOS 2:1 mux tree, retimed into a three-tap FFE, and driven out by a source-series-terminated driver of 24 equal segments per leg. Every segment follows the pre-cursor, main or post-cursor stream with either sign, so the same segments set the FFE weights and the swing, and a leg always presents 24 segments in parallel to its pad. A replica segment and a clocked comparator trim the segment resistance against a 1200 ohm reference resistor on the board. No compliance with any standard is claimed.
+
+```
+ word[31:0] 78.125M        d16 156.25M       d8 312.5M      d4 625M      E,O 1.25G
+ --> tx_ser32 (RTL) --> mux16to8 --> mux8to4 --> mux4to2 --> ffe_taps
+                        (8 ser2)     (4 ser2)    (2 ser2)      | pre, main, post
+                                                               | true and complement, 2.5 Gb/s
+        seg_sel x24 -> predrv x24 -> out_stage, seg_out x24 (leg P) --> pad_p --+
+        seg_sel x24 -> predrv x24 -> out_stage, seg_out x24 (leg N) --> pad_n --+-- channel --> 100 ohm
+ clkbuf per clock domain, fed by bench phases with real edges
+```
+
+The IP comes in three parts:
+
+| Part | Source | Contents |
+|---|---|---|
+| `tx_lane` | `spice/levels/tx_lane.spice` | clock buffers, mux tree, `ffe_taps` and `drv_out` (selectors, predrivers and the drawn `out_stage`) |
+| `cal_front` | `spice/levels/cal_front.spice` | two replica segments, the reference switch, `vref_div` and the comparator `cmp_sa` |
+| `tx_ctrl` | `rtl/tx_ctrl.sv` | registers, bring-up sequencer, calibration FSM, pattern generator, segment map and the 32:16 stage |
+
+## Design
+
+The mux tree is one cell, `ser2`, used at 16:8, 8:4 and 4:2. The 4:2 stage delivers the half-rate streams E and O, and `ffe_taps` turns them into the pre, main and post streams at full rate, each in a true and a complement version of matched delay. Every segment's selector (`seg_sel`) passes one of these six lines, picked by one-hot static selects, to its predriver and output segment. Leg N uses the same selects with true and complement exchanged, so both legs switch on the same edge.
+
+A segment is a pull-up and a pull-down of about 1200 ohm each, so 24 in parallel make 50 ohm. A preset gives segment counts: n_pre on the inverted pre stream, n_main on the main stream, n_post on the inverted post stream, and n_cancel pairs of +main and -main, with n_pre + n_main + n_post + 2 n_cancel = 24. The tap weights are the counts over 24. The cancel pairs lower the swing without changing the output resistance. With FFE off, 17 segments follow +main and 7 follow -main (main 10, cancel 7), which launches 2 VDD (10/24) 100/(100 + 2 Rout), 750 mVppd at 1.8 V and 50 ohm.
+
+The pull-up and pull-down resistance of every segment is trimmed by two 9-bit codes, which the replica and both legs share. The pads see the channel through 200 fF of pad and ESD capacitance each, which the channel models hold.
+
+## Analog ports of tx_lane
+
+| Port | Direction | Width | Clock domain | Function |
+|---|---|---|---|---|
+| D0 to D15 | input | 16 | CK156, falling edge | half words from `tx_ser32` (`d16[j]` on Dj) |
+| CK156 | input | 1 | | 156.25 MHz clock of the 16:8 stage |
+| CK312 | input | 1 | | 312.5 MHz clock of the 8:4 stage |
+| CK625 | input | 1 | | 625 MHz clock of the 4:2 stage |
+| CK1250 | input | 1 | | 1.25 GHz clock of `ffe_taps` and the final 2:1 muxes |
+| PADP, PADN | output | 2 | 2.5 Gb/s | differential pads, 50 ohm a leg after calibration |
+| S*k*\_*tap* | input | 144 | static | select of segment *k* (0 to 23) on tap line *tap*, one-hot a segment |
+| SB*k*\_*tap* | input | 144 | static | complement of S*k*\_*tap* |
+| PUB0 to PUB8 | input | 9 | static | pull-up trim code, active low (PUB*k* is the complement of bit *k*) |
+| PD0 to PD8 | input | 9 | static | pull-down trim code, active high |
+| VPWR | supply | 1 | | 1.8 V, 1.71 to 1.89 V |
+| VGND | supply | 1 | | ground |
+
+The tap lines are PRE_T, PRE_C, MAIN_T, MAIN_C, POST_T and POST_C, in that order within a segment's selects. Bit 6*k* + *i* of `tx_ctrl`'s `sel` bus drives S*k* on the *i*-th line, and `sel_b` drives SB*k* in the same way. `tx_segmap` never selects PRE_T or POST_T, because the pre and post taps always carry a minus sign. The supplies are named VPWR and VGND because ngspice replaces a node named like a `.param` (vdd) on an instance line of more than about 100 nodes.
+
+### Clock phases
+
+Each clock input feeds one `clkbuf`, which makes the true and complement clock of its domain. The benches drive every clock from a 50 ohm source with 50 ps edges and a 50 % duty cycle. The phases are given as the delay of each rising edge after a rising edge of CK1250, and they put each data change half way between capture edges at tt (`voltlaunch/phases.py`).
+
+| Clock | Frequency | Rising edge after CK1250 |
+|---|---|---|
+| CK1250 | 1.25 GHz | 0 |
+| CK625 | 625 MHz | 110 ps |
+| CK312 | 312.5 MHz | 812 ps |
+| CK156 | 156.25 MHz | 2312 ps |
+| word clock (`tx_ctrl` only) | 78.125 MHz | 2312 ps, the edge of CK156 |
+
+The word clock must rise together with CK156, because `tx_ser32` samples the word clock on the falling edge of its 156.25 MHz clock to pick the low or the high half. Moving CK625, CK312 and CK156 (with the word clock) 100 ps early and late against CK1250 at tt gave no bit error in the whole lane (`doc/margin_scan.md`, schematic, before the segment rework).
+
+## Analog ports of cal_front
+
+| Port | Direction | Function |
+|---|---|---|
+| ZQ | pad | 1200 ohm precision resistor to ground on the board |
+| CMP_CLK | input | comparator strobe, evaluates while high and resets while low |
+| Q | output | 1 when the replica node is above the selected tap |
+| VALID | output | rises once the comparator has decided, falls in reset |
+| REP_PU_ENB | input | replica pull-up on while low |
+| REP_PD_EN | input | replica pull-down on while high |
+| ZQ_EN, ZQ_ENB | input | reference switch closed while ZQ_EN is high |
+| TAP_SEL, TAP_SELB | input | comparator reference, TAP1 while TAP_SEL is low and TAP2 while high |
+| PUB0 to PUB8, PD0 to PD8 | input | the trim buses of the legs |
+| VDD, VSS | supply | 1.8 V and ground |
+
+`tx_ctrl` gives `rep_pu_en`, `zq_en` and `tap_sel` in one polarity only. REP_PU_ENB, ZQ_ENB and TAP_SELB are their complements, and the pull-up code must be inverted onto PUB0 to PUB8, both here and at `tx_lane`. The integration provides these inverters.
+
+## Logic ports of tx_ctrl
+
+| Port | Direction | Width | Clock domain | Function |
+|---|---|---|---|---|
+| clk_word | input | 1 | | 78.125 MHz word clock |
+| clk_half | input | 1 | | 156.25 MHz clock of `tx_ser32` |
+| rst_n | input | 1 | asynchronous | reset, active low, released on the word clock through two flops |
+| reg_addr | input | 4 | clk_word | register address |
+| reg_wdata | input | 32 | clk_word | write data |
+| reg_write | input | 1 | clk_word | write strobe, sampled on the rising edge |
+| reg_rdata | output | 32 | combinational | read data of reg_addr |
+| d16 | output | 16 | clk_half, falling edge | half words to D0 to D15, low half first |
+| sel, sel_b | output | 144 each | clk_word | segment selects and their complements, registered |
+| drv_en | output | 1 | clk_word | high in ENABLE and DATA |
+| pu_trim, pd_trim | output | 9 each | clk_word | trim codes, active high |
+| cmp_clk | output | 1 | clk_word | comparator strobe to CMP_CLK |
+| cmp_valid, cmp_q | input | 1 each | asynchronous | VALID and Q of `cmp_sa`, through a two-flop synchroniser |
+| rep_pu_en, rep_pd_en | output | 1 each | clk_word | replica pull-up and pull-down on |
+| zq_en | output | 1 | clk_word | reference switch closed |
+| tap_sel | output | 1 | clk_word | comparator on TAP2 |
+| cal_busy, cal_done, cal_fail | output | 1 each | clk_word | calibration status |
+| seq_state | output | 3 | clk_word | sequencer state |
+
+`tx_ctrl` has no input for a data word. The word into `tx_ser32` comes from the pattern generator `tx_prbs`. `drv_en` has no counterpart at `tx_lane`, which holds no driver enable.
+
+## Registers
+
+Writes take effect on the rising edge of the word clock. Reads are combinational from the address. Writes to STATUS, CODES and the unused addresses 6 to 15 are ignored, and the unused addresses and bits read 0.
+
+| Address | Register | Bits | Field | Reset | Function |
+|---|---|---|---|---|---|
+| 0x0 | CONTROL | 0 | enable | 0 | starts the bring-up sequence, and stops the lane when cleared |
+| | | 2:1 | pattern | 0 | test pattern (see Test patterns) |
+| | | 5:4 | preset | 0 | 0 short, 1 long, 2 and 3 FFE off |
+| | | 8 | recal | 0 | write 1 (with the other fields of the same write) to restart the sequence at RESET, reads 0 |
+| 0x1 | SHORT | 4:0 | pre | 0 | short preset, segments on the inverted pre stream |
+| | | 12:8 | main | 17 | segments on the main stream, cancel pairs not counted |
+| | | 20:16 | post | 7 | segments on the inverted post stream |
+| | | 28:24 | cancel | 0 | pairs of +main and -main |
+| 0x2 | LONG | 4:0 | pre | 0 | long preset, fields as in SHORT |
+| | | 12:8 | main | 16 | |
+| | | 20:16 | post | 8 | |
+| | | 28:24 | cancel | 0 | |
+| 0x3 | TRIM | 8:0 | pu_override | 0 | pull-up code used while pu_override_en is set |
+| | | 9 | pu_override_en | 0 | pull-up override on |
+| | | 24:16 | pd_override | 0 | pull-down code used while pd_override_en is set |
+| | | 25 | pd_override_en | 0 | pull-down override on |
+| 0x4 | STATUS | 0 | cal_done | 0 | calibration ended |
+| | | 1 | cal_fail | 0 | calibration ended without valid codes |
+| | | 2 | cal_busy | 0 | calibration running |
+| | | 7:5 | seq_state | 0 | sequencer state |
+| | | 8 | seq_fail | 0 | sequencer in FAIL |
+| | | 9 | sum_ok | 1 | active preset uses exactly 24 segments |
+| | | 10 | settled | 1 | selects equal the segment map's target |
+| 0x5 | CODES | 8:0 | pu_code | 0 | pull-up code of the last calibration |
+| | | 24:16 | pd_code | 0 | pull-down code of the last calibration |
+
+After reset SHORT reads 0x00071100, LONG 0x00081000 and STATUS 0x00000600. The reset values of SHORT and LONG are the stored presets in `rtl/tx_presets.svh`, which `make presets` writes (`doc/presets.md`). The preset registers are writable, so a lane comes up with the stored presets and software may load others.
+
+## Bring-up
+
+After reset the lane is idle with every select off. Setting enable starts the sequence below, which calibrates, loads the segment map, turns the driver on and then runs the pattern generator. A timer counts word clocks from zero on entry to each state, and every wait for another block has a time-out that ends in FAIL. The clock counts below are rising edges of the word clock (12.8 ns) after the edge that entered the state.
+
+| seq_state | State | What happens | Leaves | Time-out |
+|---|---|---|---|---|
+| 0 | IDLE | selects off, pattern generator at its seed | to RESET on the first edge with enable set | |
+| 1 | RESET | front end held quiet | to CAL on edge 17 (timer at 16), with a one-clock `cal_start` | |
+| 2 | CAL | `tx_cal` searches both codes, `cal_busy` high | on cal_done, looked at from edge 3 on: to LOAD, or to FAIL if cal_fail is set | edge 12,001 (timer at 12,000, 153.6 us): FAIL |
+| 3 | LOAD | segment map drives the active preset (map_en) | on settled, looked at from edge 3 on: to ENABLE, or to FAIL if sum_ok is low | edge 17 (timer at 16): FAIL |
+| 4 | ENABLE | selects on, drv_en high, the pads send zeros | to DATA on edge 9 (timer at 8) | |
+| 5 | DATA | pattern generator runs | stays until enable is cleared or recal is written | |
+| 6 | FAIL | selects off, drv_en low, seq_fail high | stays until enable is cleared or recal is written | |
+
+Clearing enable returns the sequencer to IDLE on the next edge from any state, and writing recal (with enable set) sends it to RESET from any state. LOAD normally takes three clocks, because the segment map registers its selects one clock after map_en rises. The calibration loop reached cal_done 11.04 us after its start at tt, ss and ff (`doc/calibration.md`, schematic), about 860 word clocks, so the lane sends data about 11.4 us after enable is set.
+
+## Calibration
+
+`tx_cal` finds the pull-up code first and then the pull-down code, each by a successive approximation over the nine bits, MSB first, from mid-scale (256). In the first step the replica pull-up drives ZQ against the board's 1200 ohm through the closed reference switch, and the comparator compares the node between the switch halves with TAP1. In the second step the switch opens, the replica pull-up stays on at its new code, the replica pull-down turns on, and the comparator compares their node with TAP2. The taps sit at 0.50461 and 0.50286 of VDD, so that the leg's small-signal dV/dI, not its V/I, lands on 50 ohm. A higher code is a stronger pull-up or pull-down.
+
+The FSM moves on a tick of one word clock in eight. Each decision waits for the synchronised VALID to fall with CMP_CLK low, raises CMP_CLK, waits for VALID to rise, reads Q and lowers CMP_CLK. Each of these two waits times out when the 33rd tick passes without the event (264 word clocks, 3.4 us). A search that ends at code 0 takes one more decision there.
+
+| cal_busy | cal_done | cal_fail | Meaning |
+|---|---|---|---|
+| 1 | 0 | 0 | search running, the trim buses carry the trial codes |
+| 0 | 1 | 0 | both codes found and held on the trim buses |
+| 0 | 1 | 1 | a code ended at full scale (511) with the comparator still asking for more, the decision at code 0 still asked for less, or the comparator did not answer within its time-out |
+| 0 | 0 | 0 | no calibration since reset, codes at 0 |
+
+A reference that no corner can reach (600 ohm) ends in cal_fail with the pull-up at 511. The design, the error budget and the results at every corner are in `doc/calibration.md`.
+
+![SAR steps of the calibration loop at tt](plots/cal_training_tt.png)
+
+The SAR steps above are the transistor loop (`cal_front` with `tx_cal` in d_cosim) at tt on the schematic, drawn by `make cal-trace` (`python3 -m voltlaunch.calfront trace`) at commit c4b3401. That run used the segment before its later reworks, so its codes (207 and 215) differ from those of the present loop (208 and 217 in the CI run of a0e720e, `doc/calibration.md`).
+
+## Presets and tap weights
+
+The active preset goes to `tx_segmap`, which hands out the segments of leg P in order: the pre segments on PRE_C, then the main and cancel segments on MAIN_T, the cancel segments on MAIN_C and the post segments on POST_C.
+
+| Preset | pre / main / post / cancel | Tap weights | Chosen for |
+|---|---|---|---|
+| short (reset value) | 0 / 17 / 7 / 0 | 0, 17/24, -7/24 | eye height on the short channel, with the steady swing held within 650 to 900 mVppd |
+| long (reset value) | 0 / 16 / 8 / 0 | 0, 16/24, -8/24 | eye width on the long channel |
+| FFE off | 0 / 10 / 0 / 7 | 0, 10/24, 0 | launched swing, 750 mVppd at 1.8 V and 50 ohm |
+
+A chip can't tell its corner, so each stored preset is the one whose worst figure over tt, ss and ff is best in the model (`doc/presets.md`). As an example, the long preset with a one after a run of zeros drives all 24 segments high in the first bit, and 8 of them low again in the next bit, which de-emphasises the following bits to 8/24 of the full swing.
+
+## Test patterns
+
+`tx_prbs` makes one 32-bit word per word clock, and word bit 0 is the first bit sent. PRBS7 and PRBS9 start from an all-ones seed whenever the sequencer is outside DATA.
+
+| pattern | Sequence |
+|---|---|
+| 0 | PRBS7, x^7 + x^6 + 1 |
+| 1 | PRBS9, x^9 + x^5 + 1 |
+| 2 | 1010, starting with a one (word 0x55555555) |
+| 3 | eight ones and eight zeros (word 0x00FF00FF) |
+
+## Channels
+
+The lane drives two channels of the project's own modelling, each a coupled differential RLGC ladder with skin and dielectric loss and 200 fF of pad and ESD at both ends, into a 100 ohm differential load. The long channel is 35 cm of FR4 with two vias and a connector, 14 dB at 1.25 GHz. The short channel is a package and 5 cm of board to a module connector, 4 dB at 1.25 GHz. Their parameters and checks are in `doc/channels.md`.
+
+![SDD21 of both channels](plots/channel_loss.png)
+
+The loss plot is the model of both ladders, drawn by `make channel-plot` (`python3 -m voltlaunch.channels --out build/channels --plot doc/plots/channel_loss.png`) at commit eb3e934. The channel generator has not changed since.
+
+## Output stage
+
+The 48 segments of both legs, their series resistors and the pad wiring are drawn as `out_stage` by a gdstk script (`layout/out_stage.py`), in two rows of 24 segments of 30.55 x 147 um with the pad trunks of both legs on met5 between the rows. The floorplan, the trunks and the straps are described in `doc/out_stage_layout.md`.
+
+![Drawn out_stage](plots/out_stage_layout.png)
+
+The plot is the drawn layout (the GDS of `make layout`), drawn by `make layout-plot` with KLayout's layout view at commit 24e7153. The drawing has not changed since.
+
+## Special cases
+
+A preset whose counts do not add up to 24 turns every select off and clears sum_ok. Loaded in LOAD it ends in FAIL. Written while the lane is in DATA, it leaves the driver with no segment selected while the sequencer stays in DATA, so software should check sum_ok after changing the active preset.
+
+A preset may be changed under live data. `tx_segmap` changes its selects break-before-make, so a select that goes away is released one clock before any new one is set and no segment ever has two selects on. A pattern change takes effect with the next word. The PRBS7 and PRBS9 generators both advance in DATA whichever pattern is sent, so a switch from one to the other continues the running sequence rather than restarting from the seed.
+
+The trim override in TRIM replaces the calibrated code on its bus while it is enabled, for the replica and both legs, except while a calibration runs. A calibration always searches with its own trial codes and stores its result in CODES, and the override takes the bus back when cal_busy falls. The override value is a code in the same sense as CODES, so PUB0 to PUB8 carry the complement of the pull-up override.
+
+A calibration that fails leaves the sequencer in FAIL with the codes where the search ended. Writing recal, or clearing and setting enable, runs the whole sequence again, and every pass through RESET restarts `tx_cal`, a search in progress included. `tx_cal` ends every search by itself, because the longest search that its decision time-outs allow is 20 decisions of at most 66 ticks (10,560 word clocks). The sequencer's time-out of 12,000 word clocks in CAL is a backstop above that.
+
+Outside LOAD, ENABLE and DATA every select is off, so the selector outputs of all 48 segments are left floating and the pad level is not set by the design. No bench simulates the driver in that state.
+
+## Results at tt, ss and ff
+
+Figures follow from the sign-off run.
+
+## Latency per stage
+
+Figures follow from the sign-off run.
+
+## Eye diagrams
+
+Figures follow from the sign-off run.
+
+## Bathtub estimate
+
+The bathtub gives the model's bit error ratio at a decision threshold of 0 V against the sampling phase, over one UI centred on the peak-distortion eye centre, for the long preset on the long channel at ss. It uses the statistical treatment of the model's eye estimate: every other cursor's ISI as independent symbols of +-1, 2 mV RMS Gaussian noise and 2 ps RMS random jitter through the phase (`voltlaunch.model.bathtub`). It is an estimate for random data and counts no simulated bits.
+
+![Bathtub of the long preset at ss](plots/bathtub_long_ss.png)
+
+| Figure | Value |
+|---|---|
+| Width at 1e-6 | 0.811 UI |
+| Width at 1e-12 | 0.770 UI |
+| Trim codes of the pulse run (pull-up, pull-down) | 356, 371 |
+
+The pulses are transistor pulses of the schematic (`ffe_taps` and `drv_out` with the schematic `out_stage`, through the long channel model) at the codes that the replica sweep and `tx_cal` found at ss, made by `make pulses PULSE_CORNER=ss PULSE_CHANNELS=long` with the netlists and pulse bench of commit aae715f. The plot and figures come from `make bathtub` at commit 56ab1f5, which runs `python3 -m voltlaunch.bathtub build/pulses/ss/pulses_long.txt --preset 0 16 8 0`. The drawn stage's extracted netlist was not used here. Below about 1e-14 the curve is the rounding floor of the FFT in the estimate, not a tail of the distribution.
+
+## Run cost
+
+Figures follow from the sign-off run.
