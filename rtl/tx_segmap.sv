@@ -27,27 +27,29 @@ module tx_segmap (
   localparam int MAIN_C = 3;
   localparam int POST_C = 5;
 
-  logic [6:0]   pre_end;
-  logic [6:0]   main_end;
-  logic [6:0]   cancel_end;
+  // The count sum reaches 155, so it is taken on eight bits to keep an illegal preset
+  // from wrapping round to 24
+  logic [7:0]   pre_end;
+  logic [7:0]   main_end;
+  logic [7:0]   cancel_end;
   logic [143:0] target;
   logic [143:0] next;
 
-  assign pre_end    = 7'(pre);
-  assign main_end   = pre_end + 7'(main) + 7'(cancel);
-  assign cancel_end = main_end + 7'(cancel);
-  assign sum_ok     = cancel_end + 7'(post) == 7'(SEGMENTS);
+  assign pre_end    = 8'(pre);
+  assign main_end   = pre_end + 8'(main) + 8'(cancel);
+  assign cancel_end = main_end + 8'(cancel);
+  assign sum_ok     = cancel_end + 8'(post) == 8'(SEGMENTS);
 
   // Decode
   always_comb begin
     target = '0;
     if (map_en && sum_ok) begin
       for (int segment = 0; segment < SEGMENTS; segment++) begin
-        if (7'(segment) < pre_end)
+        if (8'(segment) < pre_end)
           target[segment * TAPS + PRE_C] = 1'b1;
-        else if (7'(segment) < main_end)
+        else if (8'(segment) < main_end)
           target[segment * TAPS + MAIN_T] = 1'b1;
-        else if (7'(segment) < cancel_end)
+        else if (8'(segment) < cancel_end)
           target[segment * TAPS + MAIN_C] = 1'b1;
         else
           target[segment * TAPS + POST_C] = 1'b1;

@@ -251,7 +251,7 @@ async def pattern_change_at_word_boundary(dut):
 async def segment_map_every_legal_preset(dut):
     lane, _ = await start(dut)
     await lane.bring_up(preset=PRESET_SHORT)
-    illegal = [(0, 15, 9, 1), (1, 15, 7, 0), (31, 0, 0, 0), (0, 24, 0, 31), (24, 0, 0, 0)]
+    illegal = [(0, 15, 9, 1), (1, 15, 7, 0), (31, 0, 0, 0), (0, 24, 0, 31), (24, 0, 0, 0), (31, 31, 28, 31)]
     missed = []
     for counts in [*legal_presets(), *illegal]:
         await lane.write(ADDR_SHORT, preset_word(*counts))
