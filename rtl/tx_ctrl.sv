@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 
-// Top of the lane logic. The registers, sequencer, calibration, pattern
-// generator and segment map run on the word clock and tx_ser32 on the half-word
-// clock. The trim buses are shared by the replica and both legs, so they carry
-// the calibration codes while a calibration runs and the override value, where
-// one is enabled, at all other times.
+// Top of the lane logic. Everything runs on the word clock except tx_ser32, which
+// runs on the half-word clock and sends either the pattern word or the user word
+// from tx_word, both loaded on the same word-clock edge. The trim buses are shared
+// by the replica and both legs, so they carry the calibration codes while a
+// calibration runs and the override value, where one is enabled, at all other times.
 module tx_ctrl (
   input  logic         clk_word,
   input  logic         clk_half,
@@ -15,7 +15,9 @@ module tx_ctrl (
   input  logic         reg_write,
   output logic [31:0]  reg_rdata,
 
+  input  logic [31:0]  tx_word,
   output logic [15:0]  d16,
+
   output logic [143:0] sel,
   output logic [143:0] sel_b,
   output logic         drv_en,
@@ -40,7 +42,7 @@ module tx_ctrl (
   logic        word_rst_n;
 
   logic        enable;
-  logic [1:0]  pattern;
+  logic [2:0]  pattern;
   logic        recal;
   logic [4:0]  pre, main, post, cancel;
   logic [8:0]  pu_override, pd_override;
@@ -50,6 +52,9 @@ module tx_ctrl (
   logic [8:0]  pu_code, pd_code;
   logic        map_en, data_en, seq_fail;
   logic        sum_ok, settled;
+  logic [31:0] pattern_word;
+  logic [31:0] user_word;
+  logic        user_sent;
   logic [31:0] word;
 
   // Reset release on the word clock
@@ -134,9 +139,23 @@ module tx_ctrl (
     .clk     (clk_word),
     .rst_n   (word_rst_n),
     .run     (data_en),
-    .pattern (pattern),
-    .word    (word)
+    .pattern (pattern[1:0]),
+    .word    (pattern_word)
   );
+
+  // User word, patterns 4 to 7
+  always_ff @(posedge clk_word or negedge word_rst_n) begin
+    if (!word_rst_n) begin
+      user_word <= '0;
+      user_sent <= 1'b0;
+    end else begin
+      if (pattern[2])
+        user_word <= tx_word;
+      user_sent <= data_en && pattern[2];
+    end
+  end
+
+  assign word = user_sent ? user_word : pattern_word;
 
   tx_segmap segmap (
     .clk     (clk_word),

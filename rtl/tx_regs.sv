@@ -15,7 +15,7 @@ module tx_regs (
   output logic [31:0] rdata,
 
   output logic        enable,
-  output logic [1:0]  pattern,
+  output logic [2:0]  pattern,
   output logic        recal,
   output logic [4:0]  pre,
   output logic [4:0]  main,
@@ -71,7 +71,7 @@ module tx_regs (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       enable         <= 1'b0;
-      pattern        <= 2'd0;
+      pattern        <= 3'd0;
       preset_sel     <= PRESET_SHORT;
       recal          <= 1'b0;
       short_preset   <= {SHORT_CANCEL, SHORT_POST, SHORT_MAIN, SHORT_PRE};
@@ -86,7 +86,7 @@ module tx_regs (
         case (addr)
           ADDR_CONTROL: begin
             enable     <= wdata[0];
-            pattern    <= wdata[2:1];
+            pattern    <= wdata[3:1];
             preset_sel <= wdata[5:4];
             recal      <= wdata[8];
           end
@@ -123,7 +123,7 @@ module tx_regs (
 
   always_comb begin
     case (addr)
-      ADDR_CONTROL: rdata = {26'b0, preset_sel, 1'b0, pattern, enable};
+      ADDR_CONTROL: rdata = {26'b0, preset_sel, pattern, enable};
       ADDR_SHORT:   rdata = short_word;
       ADDR_LONG:    rdata = long_word;
       ADDR_TRIM:    rdata = {6'b0, pd_override_en, pd_override, 6'b0, pu_override_en, pu_override};

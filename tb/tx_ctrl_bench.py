@@ -1,6 +1,7 @@
 """cocotb testbench of tx_ctrl, with the calibration comparator answered from the segment R tables."""
 
 import os
+import random
 import re
 from pathlib import Path
 
@@ -17,7 +18,7 @@ TABLES = Path(os.environ.get("LOGIC_RTABLES", rtables.CASES))
 
 ADDR_CONTROL, ADDR_SHORT, ADDR_LONG, ADDR_TRIM, ADDR_STATUS, ADDR_CODES = range(6)
 PRESET_SHORT, PRESET_LONG, PRESET_OFF = range(3)
-PATTERN_PRBS7, PATTERN_PRBS9, PATTERN_CLOCK, PATTERN_EIGHTS = range(4)
+PATTERN_PRBS7, PATTERN_PRBS9, PATTERN_CLOCK, PATTERN_EIGHTS, PATTERN_USER = range(5)
 IDLE, RESET, CAL, LOAD, ENABLE, DATA, FAIL = range(7)
 
 R_REF = 1200.0
@@ -116,6 +117,7 @@ class Lane:
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.reg_write.value = 0
+        dut.tx_word.value = 0
         dut.cmp_valid.value = 0
         dut.cmp_q.value = 0
         await ClockCycles(dut.clk_word, 4)
@@ -243,6 +245,67 @@ async def pattern_change_at_word_boundary(dut):
     switch = next((index for index, word in enumerate(sent) if word != seven[index]), None)
     assert switch is not None and 0 < switch < 24, "the pattern did not change"
     assert sent[switch:] == nine[switch:], f"mixed or misaligned words from word {switch} on"
+
+
+# User word
+
+async def drive_words(dut, words):
+    """Each word on tx_word from a falling edge of the word clock to the next."""
+    for word in words:
+        await FallingEdge(dut.clk_word)
+        dut.tx_word.value = word
+
+
+async def word_slots(dut, count):
+    """tx_word at each rising edge of the word clock, with the low and high half of d16 that follow it."""
+    slots = []
+    given = low = None
+    while len(slots) < count:
+        await RisingEdge(dut.clk_word)
+        await ReadOnly()
+        if given is not None:
+            slots.append((given, low, int(dut.d16.value)))
+        given = int(dut.tx_word.value)
+        await FallingEdge(dut.clk_word)
+        await ReadOnly()
+        low = int(dut.d16.value)
+    return slots
+
+
+@cocotb.test()
+async def user_word_sent_in_order(dut):
+    lane, _ = await start(dut)
+    generator = random.Random(5)
+    words = [1 << bit for bit in range(32)] + [0xffff0000, 0x0000ffff, 0x80000001]
+    words += [generator.getrandbits(32) for _ in range(40)]
+    await lane.control(pattern=PATTERN_USER)
+    assert await lane.read(ADDR_CONTROL) == 1 | PATTERN_USER << 1
+
+    # tx_word changes from the start, and nothing of it may reach d16 before DATA
+    driver = cocotb.start_soon(drive_words(dut, words * 200))
+    early = []
+    while True:
+        await RisingEdge(dut.clk_word)
+        await ReadOnly()
+        state = int(dut.seq_state.value)
+        if state in (DATA, FAIL):
+            break
+        if int(dut.d16.value):
+            early.append(state)
+    assert state == DATA, "bring-up ended in FAIL"
+    assert not early, f"d16 not zero before DATA, in states {sorted(set(early))}"
+
+    slots = await word_slots(dut, 3 * len(words))
+    driver.cancel()
+    given = [word for word, _, _ in slots]
+    first = words.index(given[0])
+    assert given == (words * 4)[first:first + len(given)], "tx_word did not step through the list"
+    sent = [(half >> line) & 1 for _, low, high in slots for half in (low, high) for line in range(16)]
+    expected = [(word >> bit) & 1 for word in given for bit in range(32)]
+    wrong = [n for n in range(len(expected)) if sent[n] != expected[n]]
+    assert not wrong, (f"{len(wrong)} of {len(expected)} bits wrong, first in word {wrong[0] // 32}: "
+                       f"{slots[wrong[0] // 32][1] | slots[wrong[0] // 32][2] << 16:#010x} for "
+                       f"{given[wrong[0] // 32]:#010x}")
 
 
 # Segment map

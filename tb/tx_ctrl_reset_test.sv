@@ -10,6 +10,7 @@ module tx_ctrl_reset_test;
   logic         rst_n;
   logic [3:0]   reg_addr = '0;
   logic [31:0]  reg_wdata = '0;
+  logic [31:0]  tx_word = '0;
   logic         reg_write = 1'b0;
   logic         cmp_valid = 1'b0;
   logic         cmp_q = 1'b0;

@@ -10,7 +10,7 @@ module tx_preset_bench;
   logic         write = 1'b0;
   logic [31:0]  rdata;
   logic         enable, recal, pu_override_en, pd_override_en;
-  logic [1:0]   pattern;
+  logic [2:0]   pattern;
   logic [4:0]   pre, main, post, cancel;
   logic [8:0]   pu_override, pd_override;
   logic         sum_ok, settled;

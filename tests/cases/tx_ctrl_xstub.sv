@@ -9,6 +9,7 @@ module tx_ctrl (
   input  logic [31:0]  reg_wdata,
   input  logic         reg_write,
   output logic [31:0]  reg_rdata,
+  input  logic [31:0]  tx_word,
   output logic [15:0]  d16,
   output logic [143:0] sel,
   output logic [143:0] sel_b,
