@@ -2,10 +2,11 @@
 
 // Segment map of leg P from the preset counts. Segments are handed out in
 // order: pre segments on PRE_C, then main and cancel segments on MAIN_T, cancel
-// segments on MAIN_C and post segments on POST_C. The selects are registered and
-// change break-before-make, so a select that goes away is released one clock
-// before any new one is set, and no segment ever has two selects on while a new
-// preset is loaded under live data. A count sum other than 24 turns every select off.
+// segments on MAIN_C and post segments on POST_C. Without map_en, or with a count
+// sum other than 24, the map drives the idle set of 12 cancel pairs, so every
+// predriver input stays driven and both pads sit near mid-level behind 24
+// segments. The selects are registered and change break-before-make, releasing
+// every select that goes away one clock before any new one is set.
 module tx_segmap (
   input  logic         clk,
   input  logic         rst_n,
@@ -27,6 +28,9 @@ module tx_segmap (
   localparam int MAIN_C = 3;
   localparam int POST_C = 5;
 
+  // Idle set: segments 0 to 11 on MAIN_T and 12 to 23 on MAIN_C
+  localparam logic [143:0] IDLE = {{12{6'b001000}}, {12{6'b000100}}};
+
   // The count sum reaches 155, so it is taken on eight bits to keep an illegal preset
   // from wrapping round to 24
   logic [7:0]   pre_end;
@@ -42,8 +46,9 @@ module tx_segmap (
 
   // Decode
   always_comb begin
-    target = '0;
+    target = IDLE;
     if (map_en && sum_ok) begin
+      target = '0;
       for (int segment = 0; segment < SEGMENTS; segment++) begin
         if (8'(segment) < pre_end)
           target[segment * TAPS + PRE_C] = 1'b1;
@@ -61,11 +66,13 @@ module tx_segmap (
   assign next = |(sel & ~target) ? sel & target : target;
   assign settled = sel == target;
 
-  // sel_b has flops of its own so that both polarities switch on the same edge
+  // sel_b has flops of its own so that both polarities switch on the same edge.
+  // Reset loads the idle set directly, without the break clock, so that the pads
+  // are defined from the start of a reset.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      sel   <= '0;
-      sel_b <= '1;
+      sel   <= IDLE;
+      sel_b <= ~IDLE;
     end else begin
       sel   <= next;
       sel_b <= ~next;

@@ -24,6 +24,10 @@ IDLE, RESET, CAL, LOAD, ENABLE, DATA, FAIL = range(7)
 R_REF = 1200.0
 R_OUT_OF_RANGE = 600.0
 BRING_UP_CLOCKS = 4000
+ALL_SELECTS = (1 << SEGMENTS * len(TAPS)) - 1
+
+# idle set: cancel pairs only, segments 0 to 11 on +main and 12 to 23 on -main
+IDLE_SELECTS = sum(1 << select_index(segment, "MAIN_T" if segment < 12 else "MAIN_C") for segment in range(SEGMENTS))
 
 
 def stored_presets():
@@ -38,9 +42,9 @@ def preset_word(pre, main, post, cancel):
 
 
 def expected_selects(pre, main, post, cancel):
-    """Reference map of leg P, with every select off when the counts do not add up to 24."""
+    """Reference map of leg P, with the idle set when the counts do not add up to 24."""
     if pre + main + post + 2 * cancel != SEGMENTS:
-        return 0
+        return IDLE_SELECTS
     taps = ["PRE_C"] * pre + ["MAIN_T"] * (main + cancel) + ["MAIN_C"] * cancel + ["POST_C"] * post
     return sum(1 << select_index(segment, tap) for segment, tap in enumerate(taps))
 
@@ -56,6 +60,68 @@ def segments_with_two_on(selects):
     mask = (1 << len(TAPS)) - 1
     return [segment for segment in range(SEGMENTS)
             if bin((selects >> (segment * len(TAPS))) & mask).count("1") > 1]
+
+
+def tap_counts(selects):
+    """Selects on for each tap line, over all 24 segments."""
+    return {tap: sum((selects >> select_index(segment, tap)) & 1 for segment in range(SEGMENTS)) for tap in TAPS}
+
+
+def idle_problems(dut):
+    """What keeps sel and sel_b from being the idle set, empty when they are."""
+    sel, sel_b = int(dut.sel.value), int(dut.sel_b.value)
+    problems = []
+    counts = tap_counts(sel)
+    if counts != {"PRE_T": 0, "PRE_C": 0, "MAIN_T": 12, "MAIN_C": 12, "POST_T": 0, "POST_C": 0}:
+        problems.append(f"selects on a tap {counts}")
+    if sel != IDLE_SELECTS:
+        problems.append("not the idle set")
+    if sel_b != sel ^ ALL_SELECTS:
+        problems.append("sel_b not the complement of sel")
+    return problems
+
+
+class SelectWatch:
+    """Every change of sel and sel_b, checked for a segment with two selects on across the change.
+
+    A segment that moves from one tap to another on a single edge overlaps in
+    hardware, because its two selects switch with different delays, so the
+    selects before and after each change are checked together.
+    """
+
+    def __init__(self, dut):
+        self.dut = dut
+        self.history = [int(dut.sel.value)]
+        self.overlaps = []
+        self.mismatches = []
+        self.tasks = [cocotb.start_soon(self.watch(dut.sel, "sel", True)),
+                      cocotb.start_soon(self.watch(dut.sel_b, "sel_b", False)),
+                      cocotb.start_soon(self.complement())]
+
+    async def watch(self, signal, label, on):
+        previous = int(signal.value) if on else int(signal.value) ^ ALL_SELECTS
+        while True:
+            await signal.value_change
+            value = int(signal.value) if on else int(signal.value) ^ ALL_SELECTS
+            if segments_with_two_on(previous | value):
+                self.overlaps.append((label, previous, value))
+            if on:
+                self.history.append(value)
+            previous = value
+
+    async def complement(self):
+        dut = self.dut
+        while True:
+            await RisingEdge(dut.clk_word)
+            await ReadOnly()
+            if int(dut.sel.value) ^ int(dut.sel_b.value) != ALL_SELECTS:
+                self.mismatches.append(int(dut.sel.value))
+
+    def finish(self):
+        for task in self.tasks:
+            task.cancel()
+        assert not self.overlaps, f"{len(self.overlaps)} times a segment had two selects on"
+        assert not self.mismatches, f"sel_b not the complement of sel at {len(self.mismatches)} clocks"
 
 
 class Comparator:
@@ -194,8 +260,7 @@ async def reset_values(dut):
     assert await lane.read(ADDR_TRIM) == 0
     status = await lane.read(ADDR_STATUS)
     assert status & 0xff == 0, f"status {status:#x} after reset"
-    assert int(dut.sel.value) == 0
-    assert int(dut.sel_b.value) == (1 << 144) - 1
+    assert not idle_problems(dut), idle_problems(dut)
     for name in ("d16", "drv_en", "cmp_clk", "rep_pu_en", "rep_pd_en", "zq_en", "cal_busy", "cal_done",
                  "cal_fail", "seq_state"):
         assert int(getattr(dut, name).value) == 0, f"{name} not 0 after reset"
@@ -322,7 +387,7 @@ async def segment_map_every_legal_preset(dut):
         await ReadOnly()
         sel, sel_b = int(dut.sel.value), int(dut.sel_b.value)
         sum_ok = bool(int(dut.segmap.sum_ok.value))
-        if (sel != expected_selects(*counts) or sel_b != sel ^ ((1 << 144) - 1)
+        if (sel != expected_selects(*counts) or sel_b != sel ^ ALL_SELECTS
                 or sum_ok != (sum(counts) + counts[3] == SEGMENTS)):
             missed.append(counts)
     assert not missed, f"{len(missed)} presets mapped wrongly, first {missed[0]}"
@@ -332,32 +397,7 @@ async def segment_map_every_legal_preset(dut):
 async def preset_written_while_data_flows(dut):
     lane, _ = await start(dut)
     await lane.bring_up(preset=PRESET_LONG)
-    overlaps = []
-    mismatches = []
-
-    # A segment that moves from one tap to another on a single edge overlaps in
-    # hardware, because its two selects switch with different delays, so the
-    # selects before and after each change are checked together.
-    async def watch(signal, label, on):
-        previous = int(signal.value) if on else int(signal.value) ^ ((1 << 144) - 1)
-        while True:
-            await signal.value_change
-            value = int(signal.value)
-            if not on:
-                value ^= (1 << 144) - 1
-            if segments_with_two_on(previous | value):
-                overlaps.append((label, previous, value))
-            previous = value
-
-    async def complement():
-        while True:
-            await RisingEdge(dut.clk_word)
-            await ReadOnly()
-            if int(dut.sel.value) ^ int(dut.sel_b.value) != (1 << 144) - 1:
-                mismatches.append(int(dut.sel.value))
-
-    watchers = [cocotb.start_soon(watch(dut.sel, "sel", True)), cocotb.start_soon(watch(dut.sel_b, "sel_b", False)),
-                cocotb.start_soon(complement())]
+    watch = SelectWatch(dut)
     capture = cocotb.start_soon(lane.halves(400))
 
     stored = stored_presets()
@@ -374,17 +414,75 @@ async def preset_written_while_data_flows(dut):
     await ReadOnly()
     final = int(dut.sel.value)
     halves = await capture
-    for task in watchers:
-        task.cancel()
-
-    assert not overlaps, f"{len(overlaps)} times a segment had two selects on"
-    assert not mismatches, f"sel_b not the complement of sel at {len(mismatches)} clocks"
+    watch.finish()
     assert final == expected_selects(3, 11, 4, 3)
     assert int(dut.seq_state.value) == DATA
     first = next(index for index, half in enumerate(halves) if half)
     bits = [(half >> line) & 1 for half in halves[first:] for line in range(16)]
     broken = [n for n in range(7, len(bits)) if bits[n] != bits[n - 6] ^ bits[n - 7]]
     assert not broken, f"PRBS7 broken at {len(broken)} of {len(bits)} bits while the preset changed"
+
+
+# Idle set
+
+@cocotb.test()
+async def idle_selects_in_reset_cal_and_fail(dut):
+    lane, comparator = await start(dut)
+    watch = SelectWatch(dut)
+    checked = set()
+    problems = []
+
+    # on leaving LOAD, ENABLE or DATA the break clock and then the idle set follow on the next two edges
+    async def monitor():
+        since_active = 3
+        while True:
+            await RisingEdge(dut.clk_word)
+            await ReadOnly()
+            state = int(dut.seq_state.value)
+            if state in (LOAD, ENABLE, DATA):
+                since_active = 0
+                continue
+            since_active += 1
+            if since_active > 2:
+                checked.add(state)
+                problems.extend(f"state {state}: {problem}" for problem in idle_problems(dut))
+                if int(dut.drv_en.value):
+                    problems.append(f"state {state}: drv_en high")
+
+    task = cocotb.start_soon(monitor())
+    await lane.bring_up()
+    await ClockCycles(dut.clk_word, 4)
+
+    comparator.answering = False
+    await lane.control(recal=1)
+    await lane.wait_state({FAIL})
+    await ClockCycles(dut.clk_word, 20)
+    assert int(dut.seq_state.value) == FAIL and int(dut.cal_fail.value) == 1
+
+    await lane.control(enable=0)
+    await ClockCycles(dut.clk_word, 6)
+    task.cancel()
+    watch.finish()
+    assert checked == {IDLE, RESET, CAL, FAIL}, f"checked in states {sorted(checked)}"
+    assert not problems, f"{len(problems)} clocks off the idle set, first {problems[0]}"
+
+
+@cocotb.test()
+async def idle_to_preset_break_before_make(dut):
+    lane, _ = await start(dut)
+    stored = stored_presets()
+    for preset, counts in ((PRESET_SHORT, stored["SHORT"]), (PRESET_LONG, stored["LONG"]), (PRESET_OFF, (0, 10, 0, 7))):
+        watch = SelectWatch(dut)
+        await lane.bring_up(preset=preset)
+        await ClockCycles(dut.clk_word, 4)
+        await lane.control(enable=0, preset=preset)
+        await ClockCycles(dut.clk_word, 4)
+        watch.finish()
+        active = expected_selects(*counts)
+        kept = active & IDLE_SELECTS
+        assert kept not in (active, IDLE_SELECTS), f"preset {counts} needs no break clock"
+        assert watch.history == [IDLE_SELECTS, kept, active, kept, IDLE_SELECTS], (
+            f"preset {counts}: {len(watch.history)} select sets, expected idle, kept, preset, kept, idle")
 
 
 # Calibration
@@ -447,7 +545,8 @@ async def calibration_comparator_silent(dut):
     assert int(dut.cal_fail.value) == 1 and int(dut.cal_done.value) == 1
     assert int(dut.cmp_clk.value) == 0 and int(dut.rep_pu_en.value) == 0 and int(dut.zq_en.value) == 0
     assert comparator.decisions == 1
-    assert int(dut.sel.value) == 0 and int(dut.drv_en.value) == 0
+    assert not idle_problems(dut), idle_problems(dut)
+    assert int(dut.drv_en.value) == 0
 
 
 @cocotb.test()
@@ -528,8 +627,8 @@ async def sequencer_order(dut):
             order.append(state)
         if int(dut.rep_pu_en.value) and state != CAL:
             violations.append(f"replica on in state {state}")
-        if int(dut.sel.value) and state not in (LOAD, ENABLE, DATA):
-            violations.append(f"selects on in state {state}")
+        if state not in (LOAD, ENABLE, DATA) and idle_problems(dut):
+            violations.append(f"selects in state {state}: {idle_problems(dut)}")
         if int(dut.drv_en.value) != (state in (ENABLE, DATA)):
             violations.append(f"drv_en wrong in state {state}")
         if int(dut.d16.value) and state != DATA:
@@ -543,7 +642,8 @@ async def sequencer_order(dut):
     await ClockCycles(dut.clk_word, 3)
     await ReadOnly()
     assert int(dut.seq_state.value) == IDLE
-    assert int(dut.sel.value) == 0 and int(dut.drv_en.value) == 0
+    assert not idle_problems(dut), idle_problems(dut)
+    assert int(dut.drv_en.value) == 0
 
 
 @cocotb.test()
@@ -554,6 +654,6 @@ async def sequencer_bad_preset_fails_load(dut):
     state = await lane.wait_state({DATA, FAIL})
     assert state == FAIL
     assert int(dut.cal_fail.value) == 0, "the calibration itself should have passed"
-    assert int(dut.sel.value) == 0 and int(dut.sel_b.value) == (1 << 144) - 1
+    assert not idle_problems(dut), idle_problems(dut)
     status = await lane.read(ADDR_STATUS)
     assert (status >> 5) & 7 == FAIL and (status >> 8) & 1 and not (status >> 9) & 1
