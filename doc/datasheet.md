@@ -18,7 +18,7 @@ The IP comes in three parts:
 |---|---|---|
 | `tx_lane` | `spice/levels/tx_lane.spice` | clock buffers, mux tree, `ffe_taps` and `drv_out` (selectors, predrivers and the drawn `out_stage`) |
 | `cal_front` | `spice/levels/cal_front.spice` | two replica segments, the reference switch, `vref_div` and the comparator `cmp_sa` |
-| `tx_ctrl` | `rtl/tx_ctrl.sv` | registers, bring-up sequencer, calibration FSM, pattern generator, segment map and the 32:16 stage |
+| `tx_ctrl` | `rtl/tx_ctrl.sv` | registers, bring-up sequencer, calibration FSM, pattern generator, user word input, segment map and the 32:16 stage |
 
 ## Design
 
@@ -89,9 +89,10 @@ The word clock must rise together with CK156, because `tx_ser32` samples the wor
 | reg_wdata | input | 32 | clk_word | write data |
 | reg_write | input | 1 | clk_word | write strobe, sampled on the rising edge |
 | reg_rdata | output | 32 | combinational | read data of reg_addr |
+| tx_word | input | 32 | clk_word | user word, sampled on the rising edge while pattern 4 is set, bit 0 sent first |
 | d16 | output | 16 | clk_half, falling edge | half words to D0 to D15, low half first |
 | sel, sel_b | output | 144 each | clk_word | segment selects and their complements, registered |
-| drv_en | output | 1 | clk_word | high in ENABLE and DATA |
+| drv_en | output | 1 | clk_word | status, high in ENABLE and DATA |
 | pu_trim, pd_trim | output | 9 each | clk_word | trim codes, active high |
 | cmp_clk | output | 1 | clk_word | comparator strobe to CMP_CLK |
 | cmp_valid, cmp_q | input | 1 each | asynchronous | VALID and Q of `cmp_sa`, through a two-flop synchroniser |
@@ -101,7 +102,7 @@ The word clock must rise together with CK156, because `tx_ser32` samples the wor
 | cal_busy, cal_done, cal_fail | output | 1 each | clk_word | calibration status |
 | seq_state | output | 3 | clk_word | sequencer state |
 
-`tx_ctrl` has no input for a data word. The word into `tx_ser32` comes from the pattern generator `tx_prbs`. `drv_en` has no counterpart at `tx_lane`, which holds no driver enable.
+The word into `tx_ser32` comes from the pattern generator `tx_prbs` or from tx_word, as the pattern field of CONTROL selects. `drv_en` has no counterpart at `tx_lane`, which holds no driver enable. Outside LOAD, ENABLE and DATA the segment map holds the driver on its idle set instead (see Presets and tap weights).
 
 ## Registers
 
@@ -110,7 +111,7 @@ Writes take effect on the rising edge of the word clock. Reads are combinational
 | Address | Register | Bits | Field | Reset | Function |
 |---|---|---|---|---|---|
 | 0x0 | CONTROL | 0 | enable | 0 | starts the bring-up sequence, and stops the lane when cleared |
-| | | 2:1 | pattern | 0 | test pattern (see Test patterns) |
+| | | 3:1 | pattern | 0 | word source, PRBS7 after reset (see Data words and test patterns) |
 | | | 5:4 | preset | 0 | 0 short, 1 long, 2 and 3 FFE off |
 | | | 8 | recal | 0 | write 1 (with the other fields of the same write) to restart the sequence at RESET, reads 0 |
 | 0x1 | SHORT | 4:0 | pre | 0 | short preset, segments on the inverted pre stream |
@@ -139,19 +140,19 @@ After reset SHORT reads 0x00071100, LONG 0x00081000 and STATUS 0x00000600. The r
 
 ## Bring-up
 
-After reset the lane is idle with every select off. Setting enable starts the sequence below, which calibrates, loads the segment map, turns the driver on and then runs the pattern generator. A timer counts word clocks from zero on entry to each state, and every wait for another block has a time-out that ends in FAIL. The clock counts below are rising edges of the word clock (12.8 ns) after the edge that entered the state.
+After reset the lane is idle, with the driver on the segment map's idle set, so both pads sit near mid-level behind 24 segments a leg. Setting enable starts the sequence below, which calibrates, loads the segment map, turns the driver on and then sends data. A timer counts word clocks from zero on entry to each state, and every wait for another block has a time-out that ends in FAIL. The clock counts below are rising edges of the word clock (12.8 ns) after the edge that entered the state.
 
 | seq_state | State | What happens | Leaves | Time-out |
 |---|---|---|---|---|
-| 0 | IDLE | selects off, pattern generator at its seed | to RESET on the first edge with enable set | |
-| 1 | RESET | front end held quiet | to CAL on edge 17 (timer at 16), with a one-clock `cal_start` | |
-| 2 | CAL | `tx_cal` searches both codes, `cal_busy` high | on cal_done, looked at from edge 3 on: to LOAD, or to FAIL if cal_fail is set | edge 12,001 (timer at 12,000, 153.6 us): FAIL |
-| 3 | LOAD | segment map drives the active preset (map_en) | on settled, looked at from edge 3 on: to ENABLE, or to FAIL if sum_ok is low | edge 17 (timer at 16): FAIL |
-| 4 | ENABLE | selects on, drv_en high, the pads send zeros | to DATA on edge 9 (timer at 8) | |
-| 5 | DATA | pattern generator runs | stays until enable is cleared or recal is written | |
-| 6 | FAIL | selects off, drv_en low, seq_fail high | stays until enable is cleared or recal is written | |
+| 0 | IDLE | idle set, pattern generator at its seed | to RESET on the first edge with enable set | |
+| 1 | RESET | front end held quiet, idle set | to CAL on edge 17 (timer at 16), with a one-clock `cal_start` | |
+| 2 | CAL | `tx_cal` searches both codes, `cal_busy` high, idle set | on cal_done, looked at from edge 3 on: to LOAD, or to FAIL if cal_fail is set | edge 12,001 (timer at 12,000, 153.6 us): FAIL |
+| 3 | LOAD | segment map moves from the idle set to the active preset (map_en) | on settled, looked at from edge 3 on: to ENABLE, or to FAIL if sum_ok is low | edge 17 (timer at 16): FAIL |
+| 4 | ENABLE | active preset, drv_en high, the pads send zeros | to DATA on edge 9 (timer at 8) | |
+| 5 | DATA | the pattern or the user word is sent | stays until enable is cleared or recal is written | |
+| 6 | FAIL | idle set, drv_en low, seq_fail high | stays until enable is cleared or recal is written | |
 
-Clearing enable returns the sequencer to IDLE on the next edge from any state, and writing recal (with enable set) sends it to RESET from any state. LOAD normally takes three clocks, because the segment map registers its selects one clock after map_en rises. The calibration loop reached cal_done 11.04 us after its start at tt, ss and ff (`doc/calibration.md`, schematic), about 860 word clocks, so the lane sends data about 11.4 us after enable is set.
+Clearing enable returns the sequencer to IDLE on the next edge from any state, and writing recal (with enable set) sends it to RESET from any state. LOAD normally takes three clocks. On the first edge the segment map releases the idle selects that the preset does not use, on the second it sets the preset's own, and settled is looked at from the third. Leaving ENABLE or DATA takes the selects back to the idle set in the same two steps. The calibration loop reached cal_done 11.04 us after its start at tt, ss and ff (`doc/calibration.md`, schematic), about 860 word clocks, so the lane sends data about 11.4 us after enable is set.
 
 ## Calibration
 
@@ -181,19 +182,25 @@ The active preset goes to `tx_segmap`, which hands out the segments of leg P in 
 | short (reset value) | 0 / 17 / 7 / 0 | 0, 17/24, -7/24 | eye height on the short channel, with the steady swing held within 650 to 900 mVppd |
 | long (reset value) | 0 / 16 / 8 / 0 | 0, 16/24, -8/24 | eye width on the long channel |
 | FFE off | 0 / 10 / 0 / 7 | 0, 10/24, 0 | launched swing, 750 mVppd at 1.8 V and 50 ohm |
+| idle set | 0 / 0 / 0 / 12 | 0, 0, 0 | outside LOAD, ENABLE and DATA, and for a preset whose counts do not add up to 24 |
+
+The idle set is fixed in `tx_segmap` and is not a register. Segments 0 to 11 follow +main and 12 to 23 follow -main, so every predriver input is driven, 12 segments of each leg pull up and 12 pull down in every bit, and the leg still presents 24 segments (50 ohm) with zero differential output. Its pad levels have not been simulated at transistor level.
 
 A chip can't tell its corner, so each stored preset is the one whose worst figure over tt, ss and ff is best in the model (`doc/presets.md`). As an example, the long preset with a one after a run of zeros drives all 24 segments high in the first bit, and 8 of them low again in the next bit, which de-emphasises the following bits to 8/24 of the full swing.
 
-## Test patterns
+## Data words and test patterns
 
-`tx_prbs` makes one 32-bit word per word clock, and word bit 0 is the first bit sent. PRBS7 and PRBS9 start from an all-ones seed whenever the sequencer is outside DATA.
+One 32-bit word goes to `tx_ser32` every word clock, and word bit 0 is the first bit sent. The pattern field of CONTROL picks where the word comes from. Its reset value is 0, so a lane that is only enabled sends PRBS7.
 
-| pattern | Sequence |
+| pattern | Word |
 |---|---|
 | 0 | PRBS7, x^7 + x^6 + 1 |
 | 1 | PRBS9, x^9 + x^5 + 1 |
 | 2 | 1010, starting with a one (word 0x55555555) |
 | 3 | eight ones and eight zeros (word 0x00FF00FF) |
+| 4 to 7 | the user word on tx_word |
+
+tx_word is sampled on the rising edge of the word clock that loads a pattern word, so user data has the same latency as the patterns. The low half leaves on d16 at the next falling edge of clk_half (3.2 ns after the sampling edge) and the high half one clk_half period later. A word of 0x00000001, for example, sends a one followed by 31 zeros. Outside DATA, d16 carries zeros whatever the source, and PRBS7 and PRBS9 start from an all-ones seed.
 
 ## Channels
 
@@ -213,15 +220,15 @@ The plot is the drawn layout (the GDS of `make layout`), drawn by `make layout-p
 
 ## Special cases
 
-A preset whose counts do not add up to 24 turns every select off and clears sum_ok. Loaded in LOAD it ends in FAIL. Written while the lane is in DATA, it leaves the driver with no segment selected while the sequencer stays in DATA, so software should check sum_ok after changing the active preset.
+A preset whose counts do not add up to 24 puts the segment map on its idle set and clears sum_ok. Loaded in LOAD it ends in FAIL. Written while the lane is in DATA, it leaves the sequencer in DATA with the driver on the idle set, which sends a differential zero, so software should check sum_ok after changing the active preset.
 
-A preset may be changed under live data. `tx_segmap` changes its selects break-before-make, so a select that goes away is released one clock before any new one is set and no segment ever has two selects on. A pattern change takes effect with the next word. The PRBS7 and PRBS9 generators both advance in DATA whichever pattern is sent, so a switch from one to the other continues the running sequence rather than restarting from the seed.
+A preset may be changed under live data. `tx_segmap` changes its selects break-before-make, between two presets as between a preset and the idle set, so a select that goes away is released one clock before any new one is set and no segment ever has two selects on. A pattern change, to or from the user word included, takes effect with the next word. The PRBS7 and PRBS9 generators both advance in DATA whichever pattern is sent, so a switch from one to the other continues the running sequence rather than restarting from the seed.
 
 The trim override in TRIM replaces the calibrated code on its bus while it is enabled, for the replica and both legs, except while a calibration runs. A calibration always searches with its own trial codes and stores its result in CODES, and the override takes the bus back when cal_busy falls. The override value is a code in the same sense as CODES, so PUB0 to PUB8 carry the complement of the pull-up override.
 
 A calibration that fails leaves the sequencer in FAIL with the codes where the search ended. Writing recal, or clearing and setting enable, runs the whole sequence again, and every pass through RESET restarts `tx_cal`, a search in progress included. `tx_cal` ends every search by itself, because the longest search that its decision time-outs allow is 20 decisions of at most 66 ticks (10,560 word clocks). The sequencer's time-out of 12,000 word clocks in CAL is a backstop above that.
 
-Outside LOAD, ENABLE and DATA every select is off, so the selector outputs of all 48 segments are left floating and the pad level is not set by the design. No bench simulates the driver in that state.
+An asynchronous reset loads the idle set at once, without the break clock, so that the pads are defined from the start of reset. If rst_n falls while the lane sends data, a segment that changes tap can have both selects on for a gate delay. Clearing enable before the reset avoids this, because the sequencer then returns to the idle set through the break clock.
 
 ## Results at tt, ss and ff
 
