@@ -5,7 +5,7 @@ The plan of the lane was reviewed before design work by reviewers who had only t
 requirements and the plan. Each fault they could show is listed below with the case that
 fails, how bad it is, the fix now in the design, and the test or run that covers it. A
 second reading of the plan added R12 and R13, a review of the changed plan after the
-first lane added R14 to R18, and a review before the output stage is drawn added R19 to R25. Where the covering part is not built yet, the row says so and
+first lane added R14 to R18, and a review before the output stage is drawn added R19 to R25, and a review after the drawn stage came back in the lane added R26 to R32. Where the covering part is not built yet, the row says so and
 the item stands in ``signoff/pending``.
 
 .. list-table::
@@ -56,8 +56,9 @@ the item stands in ``signoff/pending``.
        (E, O) comes out of order.
      - stops eye_width_long, prbs_errors
      - The retimed table: pre (R(O), E), main (R(E), O'), post (R(O'), E').
-     - ``make taps-r5``: ffe_taps on PRBS7 at tt, each tap checked against its shifted
-       stream in even and odd slots, true and complement. The ss and ff runs are pending.
+     - ``make taps-r5-corners``: ffe_taps on PRBS7 at tt, ss and ff, each tap checked against
+       its shifted stream in even and odd slots, true and complement, 0 errors at every
+       corner on the present cells (137 and 138 bits a line at ss and ff).
    * - R6
      - When the 32:16 and 16:8 stages share one 156.25 MHz edge, the capture takes the new,
        old or mixed half-word depending on the corner.
@@ -278,3 +279,65 @@ the item stands in ``signoff/pending``.
      - leaves the driver unpowered in every bench
      - Supplies VPWR and VGND on out_stage and drv_out.
      - The driver bench's swing and rout rows on the extracted stage in every CI run.
+   * - R26
+     - The switched-finger segment has about a dozen pad-side nets a side. Drawn, they take
+       a segment to about 84 fF at ff and the stage's pad node to 2.12, 1.89 and 2.33 pF at
+       tt, ss and ff (SDD22 -8.7, -9.6 and -8.2 dB), and with every wiring capacitor of one
+       side removed the node still reads 1.9 pF at ff.
+     - stops return_loss, return_loss_drawn, pad_cap
+     - A segment with its trim off the pad path and few pad-side nets, at most 32 fF as
+       drawn, chosen from at least two directions compared on one segment.
+     - Not built yet: ``make seg-cap`` and ``make seg-sweep`` of each direction, then
+       ``stage_ac`` and ``blocks`` on the redrawn stage. The rows stand in
+       ``signoff/pending`` with their figures.
+   * - R27
+     - A trim of the switches' gate level sized to carry the whole range lowers the pfet's
+       overdrive from 1.39 to 0.63 V at ff, and the leg's dV/dI spreads to 46.6 to 68.8 ohm
+       over the pad levels on one code.
+     - stops rout and the 4 % ratio rule at ff
+     - A gate-level trim only as a fine trim of a few percent on top of a coarse poly trim.
+     - Not built yet: ``make seg-sweep`` of any direction that uses it, at every corner and
+       crossing.
+   * - R28
+     - Coarse poly bits and a fine switch trim move apart over the corners (the nfet 2.27
+       times against the poly's 1.52), so a fine range of one coarse step leaves the code
+       non-monotonic at ss and the pull-down at 55.8 ohm in the error stack.
+     - stops cal_rout_mismatch, rout at ff
+     - Fine range at least 1.5 coarse steps at ff, coarse bits on top of the code so that
+       the search decides them with the fine bits at zero.
+     - Not built yet: ``make seg-sweep`` printing the step at every calibrated code and the
+       coverage of each coarse step, and ``cal`` at every corner.
+   * - R29
+     - res_xhigh_po moves by -1.47e-3/K against +0.514e-3/K for res_high_po, so a code
+       that mixes them is not monotonic over temperature.
+     - stops the step rule, cal_rout_mismatch
+     - Every trim finger of one segment in res_high_po.
+     - Not built yet: ``make seg-sweep`` at ss_cold and ff_hot_low of the redesigned cell.
+   * - R30
+     - The CPU target was set on the stage that the redesign replaces, and lane_short waited
+       on it, while at the measured figures CI with lane_short comes to about 100 minutes.
+     - delays lane_short
+     - ``lane_short`` joins the sign-off run now, with every deck in the memory ledger, and
+       the run-cost work goes to what the redesign keeps (solver settings, the step ceiling
+       of R32, fault targets). The 25 CPU-min lane target is set again on the redesigned
+       stage.
+     - ``.ci/run`` prints each phase's time, each bench's CPU seconds and peak memory, and
+       the lowest available memory (README, ``doc/run_cost.md``).
+   * - R31
+     - The near-end P/N skew went from +7.2, +1.8 and -4.1 ps on the schematic to +15.6,
+       +14.0 and -12.9 ps at tt, ss and ff on the extracted stage, because the falling pad
+       leads the rising one and the heavier pad node widens the gap.
+     - costs cm_noise margin, misses the 3 ps budget
+     - Pull-up and pull-down edges matched at the pads of the redrawn stage, through the
+       predriver's timing and the two sides' pad-side capacitance.
+     - ``lane_long`` and ``lane_short`` print ``pn_skew_ps`` at every corner; pending item
+       pn_skew_ss until the redrawn stage.
+   * - R32
+     - The lane and driver transients run with a 25 ps step ceiling, which on 40 ns cuts
+       places the far-end edges about 7 ps later than a 10 ps ceiling, and no bench figure
+       was compared between the two.
+     - the skew and eye figures may be off by more than their margin
+     - One ``lane_long`` and one ``blocks`` run at ff with a 10 ps ceiling, compared figure
+       by figure; where a figure moves by more than a tenth of its margin, the ceiling that
+       holds it is used.
+     - R32_PLACEHOLDER

@@ -75,8 +75,8 @@ The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of the
 | Segment pad capacitance at 1.25 GHz, tt, ss, ff and four crossings | 44.0, 39.0 and 47.1 fF at tt, ss and ff, 41.6 to 45.3 fF at the crossings (50.0, 43.4 and 55.4 fF at tt, ss and ff before the rework), not met after seven recorded attempts (`doc/failures.md`) | 33 fF (plan budget) | schematic, `make seg-cap`, `python3 -m voltlaunch.segcap --corners <crossings>` (`doc/seg_out_trim.md`) |
 | FFE-off transient, tt, ss, ff and four crossings | 722 to 797 mVppd; at tt rise 62.6 ps, fall 47.0 ps, P/N skew 3.8 ps; skew 60 ps at ss and 108 ps at ss cold with the bench's slow tap lines, against the plan's 3 ps (`doc/seg_out_trim.md`) | 650 to 900 mVppd | schematic, `make drv-tran DRV_CORNER=<corner>`, `make crossed-drv` |
 | Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
-| ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-corners` (ss and ff before the clock-buffer change), `make crossed-taps` |
-| Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-corners` (ss and ff before the clock-buffer change), `make crossed-muxtree` |
+| ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-ss taps-r5-ff` on the cells of 4806962 (137 and 138 bits a line, every tap in even and odd slots, true and complement), `make crossed-taps` |
+| Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-ss muxtree-ff` on the cells of 4806962, `make crossed-muxtree` |
 | Calibration loop at the crossings | 52.07 ohm at ss cold, 50.71 at ff hot, 51.66 at ss with low res and cap, 49.44 at ff with high res and cap | 45 to 55 ohm | schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
 | Calibration mismatch, eight samples at ss and ff | worst leg 51.82 ohm at ss, 51.34 ohm at ff | 45 to 55 ohm | schematic, `make cal-mismatch` (`doc/calibration.md`) |
 | Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
