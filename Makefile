@@ -14,12 +14,11 @@ test:
 lane:
 	signoff sim signoff/lane.toml lane_long --corner tt
 
-# Nine at once: the three lane runs (2.85 GB each), the three driver benches (2.23 GB) and
-# three calibration runs (0.81 GB) hold about 18 GB. signoff shares -j among the faults, and
-# with 6 the driver-bench fault ran its corners two at a time, which put CI near 120 minutes.
-# Every deck waits in the memory ledger until the bookings of all benches leave room for it
-# (voltlaunch/memory.py).
-SIGNOFF_JOBS ?= 9
+# Every bench at once: three corners of lane_long, lane_short, blocks and cal, and the logic
+# and flow benches. Their decks wait in the memory ledger (voltlaunch/memory.py), which admits
+# the six lane decks (2.9 GB each) first, so fewer jobs would only hold the short benches
+# back until a long one ends. signoff shares -j among the faults.
+SIGNOFF_JOBS ?= 14
 
 signoff:
 	signoff run -j $(SIGNOFF_JOBS) signoff/lane.toml
