@@ -110,6 +110,7 @@ make check
 | `spice/levels/` | mux tree stages, `ffe_taps`, `drv_out` and `tx_lane` |
 | `layout/` | gdstk scripts of the drawn output stage and its segment, and the stage's plot (`doc/out_stage_layout.md`) |
 | `benches/` | ngspice decks of the blocks, and the sizing decks with their tables in `doc/sizing/` |
+| `flow/` | the OpenROAD flow configuration of `tx_ctrl`, its constraints and its step scripts (`doc/flow.md`) |
 | `rtl/`, `tb/` | the lane logic (`tx_ctrl` and its modules, the stored presets), its reset test and cocotb bench, and the word source and calibration wrappers that ngspice runs in d_cosim |
 | `voltlaunch/` | channels, the pulse-response model and preset search, the logic and calibration runners, measurements and the corner bench script |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
@@ -132,6 +133,7 @@ make check
 | `presets`, `presets-again` | the pulses at tt, ss and ff and the stored preset pair, or the choice again from the last pulses |
 | `cal`, `cal-codes`, `cal-trace`, `cal-mismatch`, `cmp-offset` | the calibration loop at tt, the replica sweep codes, the training trace plot, eight mismatch samples at ss and ff, the comparator offset |
 | `logic`, `logic-synth`, `rtables` | the logic bench, the Yosys synthesis check of tx_ctrl, the R(code) tables of the logic bench |
+| `flow` | `tx_ctrl` through the stock OpenROAD flow on sky130hd in `build/flow`, with the flow bench's slack and violation figures |
 | `crossed-corners` | each block's shortest bench at the four crossings, into `doc/crossed_corners.md` |
 | `drv-tran` | drv_out with FFE off into 50 ohm loads at tt, or at `DRV_CORNER` with that corner's codes |
 | `taps-r5`, `taps-r5-corners` | ffe_taps on PRBS7, every tap checked in even and odd slots |
