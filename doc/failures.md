@@ -130,3 +130,5 @@ Keeping 1.3 um between long met3 routes of different nets moved the routes away 
 **Incomplete always_comb is no latch in read_slang.** Yosys with read_slang turns an incomplete `always_comb` into a combinational loop rather than a latch cell, so a search for latch cells alone would pass a latch. The synthesis check also fails on loops and on what Yosys `check` reports, and `tests/cases/latch_probe.sv` is its test input.
 
 **Calibration with one table reported a failure.** With no pull-down table the fixed step-2 answer always ends at code 0 with cal_fail, so a good pull-up read as failed. The calibration wrapper prints the step the run ended in, and only a step-1 failure counts in that mode.
+
+**Setup slack of the routed logic at the slow corner.** Three runs of the OpenROAD flow on tx_ctrl are recorded (the stock flow with `flow/config.mk` in `build/flow`, ss at 1.60 V and 100 C, ff at 1.95 V and -40 C, 5% derate). In the first, the stock flow mapped the segment map's preset sums (`main_end`, `cancel_end`, the check for 24) onto the kit's full and half adder cells, and port budgets counted from the clock at the port. After the tree the worst setup slack was -5.0 ns, on the path from `preset_sel` through the sums and the `settled` compare into `seq.timer` and `reg_rdata[10]`, and we stopped the run in global routing, where repair made no progress. In the second, with `ADDER_MAP_FILE` empty so that ABC maps the sums to plain gates, the worst register path of the synthesised netlist read 10.8 ns at slow instead of 18.6 ns, and the routed block had -0.93 ns at slow (`reg_rdata[10]`, the combinational read of `settled`) and -0.09 ns on d16, with +0.097 ns of hold at fast and no route violation. Both misses were the clock tree's 0.5 to 1.3 ns insertion delay charged against an output budget. In the third, the port budgets count from the mean clock arrival at the registers once the tree is built (`at_mean_arrival` of signoff's `sdc.tcl`), timing repair runs after the tree with the constraints read again (`flow/post_cts.tcl`), and the core starts at 30% utilisation. It gave +0.080 ns setup at slow and +0.110 ns hold at fast with no route violation. The committed flow adds one free site beside each cell, which took the router from 9.6 to 5.5 minutes (`doc/flow.md`).
