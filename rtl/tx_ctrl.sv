@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 // Top of the lane logic. Everything runs on the word clock except tx_ser32, which
-// runs on the half-word clock and sends either the pattern word or the user word
-// from tx_word, both loaded on the same word-clock edge. The trim buses are shared
+// runs on the half-word clock and sends the word that tx_prbs loads on the word-clock
+// edge, a pattern word or the user word from tx_word. The trim buses are shared
 // by the replica and both legs, so they carry the calibration codes while a
 // calibration runs and the override value, where one is enabled, at all other times.
 module tx_ctrl (
@@ -52,9 +52,6 @@ module tx_ctrl (
   logic [8:0]  pu_code, pd_code;
   logic        map_en, data_en, seq_fail;
   logic        sum_ok, settled;
-  logic [31:0] pattern_word;
-  logic [31:0] user_word;
-  logic        user_sent;
   logic [31:0] word;
 
   // Reset release on the word clock
@@ -135,27 +132,16 @@ module tx_ctrl (
   assign pu_trim = pu_override_en && !cal_busy ? pu_override : pu_code;
   assign pd_trim = pd_override_en && !cal_busy ? pd_override : pd_code;
 
+  // Word source: the pattern generator, or the user word for patterns 4 to 7
   tx_prbs prbs (
-    .clk     (clk_word),
-    .rst_n   (word_rst_n),
-    .run     (data_en),
-    .pattern (pattern[1:0]),
-    .word    (pattern_word)
+    .clk       (clk_word),
+    .rst_n     (word_rst_n),
+    .run       (data_en),
+    .pattern   (pattern[1:0]),
+    .user      (pattern[2]),
+    .user_word (tx_word),
+    .word      (word)
   );
-
-  // User word, patterns 4 to 7
-  always_ff @(posedge clk_word or negedge word_rst_n) begin
-    if (!word_rst_n) begin
-      user_word <= '0;
-      user_sent <= 1'b0;
-    end else begin
-      if (pattern[2])
-        user_word <= tx_word;
-      user_sent <= data_en && pattern[2];
-    end
-  end
-
-  assign word = user_sent ? user_word : pattern_word;
 
   tx_segmap segmap (
     .clk     (clk_word),

@@ -10,6 +10,8 @@ module tx_prbs (
   input  logic        rst_n,
   input  logic        run,
   input  logic [1:0]  pattern,
+  input  logic        user,
+  input  logic [31:0] user_word,
   output logic [31:0] word
 );
 
@@ -57,12 +59,17 @@ module tx_prbs (
     end else begin
       state7 <= ahead7[38:32];
       state9 <= ahead9[40:32];
-      case (pattern)
-        PATTERN_PRBS7: word <= ahead7[31:0];
-        PATTERN_PRBS9: word <= ahead9[31:0];
-        PATTERN_CLOCK: word <= 32'h5555_5555;
-        default:       word <= 32'h00ff_00ff;
-      endcase
+      // the user word goes through the same register as the patterns, so no mux
+      // stands between this register and the 32:16 stage's half-clock capture
+      if (user)
+        word <= user_word;
+      else
+        case (pattern)
+          PATTERN_PRBS7: word <= ahead7[31:0];
+          PATTERN_PRBS9: word <= ahead9[31:0];
+          PATTERN_CLOCK: word <= 32'h5555_5555;
+          default:       word <= 32'h00ff_00ff;
+        endcase
     end
   end
 

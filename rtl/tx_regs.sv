@@ -115,6 +115,20 @@ module tx_regs (
 
   assign {cancel, post, main, pre} = active;
 
+  // Status flags of the segment map, registered for the read port: their paths from the
+  // preset registers through the map's sums are too long for the port's output budget
+  logic settled_q, sum_ok_q;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      settled_q <= 1'b1;
+      sum_ok_q  <= 1'b1;
+    end else begin
+      settled_q <= settled;
+      sum_ok_q  <= sum_ok;
+    end
+  end
+
   // Reads
   assign short_word = {3'b0, short_preset[19:15], 3'b0, short_preset[14:10],
                        3'b0, short_preset[9:5], 3'b0, short_preset[4:0]};
@@ -127,7 +141,7 @@ module tx_regs (
       ADDR_SHORT:   rdata = short_word;
       ADDR_LONG:    rdata = long_word;
       ADDR_TRIM:    rdata = {6'b0, pd_override_en, pd_override, 6'b0, pu_override_en, pu_override};
-      ADDR_STATUS:  rdata = {21'b0, settled, sum_ok, seq_fail, seq_state, 2'b0, cal_busy, cal_fail, cal_done};
+      ADDR_STATUS:  rdata = {21'b0, settled_q, sum_ok_q, seq_fail, seq_state, 2'b0, cal_busy, cal_fail, cal_done};
       ADDR_CODES:   rdata = {7'b0, pd_code, 7'b0, pu_code};
       default:      rdata = '0;
     endcase

@@ -18,8 +18,10 @@ module lane_source (
     .clk     (clk_word),
     .rst_n   (rst_n),
     .run     (1'b1),
-    .pattern (PATTERN_PRBS7),
-    .word    (word)
+    .pattern   (PATTERN_PRBS7),
+    .user      (1'b0),
+    .user_word ('0),
+    .word      (word)
   );
 
   tx_ser32 ser (
