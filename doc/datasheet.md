@@ -236,7 +236,21 @@ Figures follow from the sign-off run.
 
 ## Latency per stage
 
-Figures follow from the sign-off run.
+Latency counts from the word-clock edge that loads a word into the 32:16 stage to that word's first bit at the pads. Each lane bench also times word 0's first bit on line 0 of every stage on the way (d16, d8, d4 and E), so the table splits the total by stage. The plan's budget gives each stage its time from its input's launch to its first output bit and adds 8 UI of capture margins at the clock-domain boundaries, 35 UI in all against the specification's 48 UI.
+
+| Stage | Budget (UI) | tt | ss | ff |
+|---|---|---|---|---|
+| word-clock edge to d16 (32:16, falling edge of 156.25 MHz) | 8 | 8.4 | 8.4 | 8.3 |
+| d16 to d8 (16:8) | 8 | 16.5 | 16.6 | 16.3 |
+| d8 to d4 (8:4) | 4 | 8.2 | 8.2 | 8.2 |
+| d4 to E (4:2) | 2 | 4.3 | 4.3 | 4.3 |
+| E to the pads (FFE, final mux, selector, predriver, output stage) | 5 | 2.8 | 3.1 | 2.6 |
+| capture margins at the boundaries | 8 | in the rows above | | |
+| word-clock edge to the pads | 35 | 40.1 | 40.6 | 39.7 |
+
+Every boundary waits for its capture edge, which the phase table places a quarter of the slower period or more after the launch, so the boundary rows carry the margins: about 15 UI at tt against the budget's 8, most of it at the 16:8 stage. The path from E to the pads is 2.2 UI inside its budget. The total stays 7.4 UI inside the specification's limit at the slowest corner and moves by 0.9 UI from ff to ss. The clocked stages hold their slots at every corner, so most of that change comes from the path after the last capture edge.
+
+The figures come from `lane_short` at each corner (`signoff sim signoff/lane.toml lane_short --corner tt`, `ss` and `ff` at commit 33d3b24, transistors with the extracted output stage). `lane_long` has the same data path to the pads and prints the same arrivals.
 
 ## Eye diagrams
 

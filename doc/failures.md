@@ -132,3 +132,5 @@ Keeping 1.3 um between long met3 routes of different nets moved the routes away 
 **Calibration with one table reported a failure.** With no pull-down table the fixed step-2 answer always ends at code 0 with cal_fail, so a good pull-up read as failed. The calibration wrapper prints the step the run ended in, and only a step-1 failure counts in that mode.
 
 **Setup slack of the routed logic at the slow corner.** Three runs of the OpenROAD flow on tx_ctrl are recorded (the stock flow with `flow/config.mk` in `build/flow`, ss at 1.60 V and 100 C, ff at 1.95 V and -40 C, 5% derate). In the first, the stock flow mapped the segment map's preset sums (`main_end`, `cancel_end`, the check for 24) onto the kit's full and half adder cells, and port budgets counted from the clock at the port. After the tree the worst setup slack was -5.0 ns, on the path from `preset_sel` through the sums and the `settled` compare into `seq.timer` and `reg_rdata[10]`, and we stopped the run in global routing, where repair made no progress. In the second, with `ADDER_MAP_FILE` empty so that ABC maps the sums to plain gates, the worst register path of the synthesised netlist read 10.8 ns at slow instead of 18.6 ns, and the routed block had -0.93 ns at slow (`reg_rdata[10]`, the combinational read of `settled`) and -0.09 ns on d16, with +0.097 ns of hold at fast and no route violation. Both misses were the clock tree's 0.5 to 1.3 ns insertion delay charged against an output budget. In the third, the port budgets count from the mean clock arrival at the registers once the tree is built (`at_mean_arrival` of signoff's `sdc.tcl`), timing repair runs after the tree with the constraints read again (`flow/post_cts.tcl`), and the core starts at 30% utilisation. It gave +0.080 ns setup at slow and +0.110 ns hold at fast with no route violation. The committed flow adds one free site beside each cell, which took the router from 9.6 to 5.5 minutes (`doc/flow.md`).
+
+**Setup slack after the user word and the idle set.** With the user word selected by a mux after the pattern register and the segment map's idle set, the flow missed setup at slow by 0.80 ns on `reg_rdata[10]`, the combinational read of `settled` through the map's sums, its select and the compare of all 144 selects, and by 0.50 ns on d16, where the word mux stood between the word-clock registers and the 32:16 stage's capture on the half clock (run at 619962a). The user word is now loaded by the word source's own register (`tx_prbs`), so the path into tx_ser32 is as before, and `settled` and `sum_ok` are registered in tx_regs before the read port, which shows them one word clock later. The run at cc52dd7 met setup with +0.125 ns at slow.

@@ -46,27 +46,25 @@ The slow corner is sky130_fd_sc_hd at ss, 1.60 V and 100 C, and the fast one at 
 
 ## Results
 
-The figures come from `signoff sim signoff/lane.toml flow --corner tt --out build/flow_sim` at commit b88b4db. They are timed on the routed layout with the parasitics that the flow's OpenRCX step extracted, in one OpenROAD session with both corners. The three rows flow_setup_slack, flow_hold_slack and flow_violations were met.
+The figures come from `signoff sim signoff/lane.toml flow --corner tt --out build/flow_sim2` at commit cc52dd7, which has the user word input and the segment map's idle set. They are timed on the routed layout with the parasitics that the flow's OpenRCX step extracted, in one OpenROAD session with both corners. The three rows flow_setup_slack, flow_hold_slack and flow_violations were met.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| Worst setup slack | +0.077 ns | +1.034 ns |
-| Worst hold slack | +0.327 ns | +0.113 ns |
-| Clock insertion delay, clk_word | 0.83 to 1.26 ns | 0.34 to 0.51 ns |
-| Clock insertion delay, clk_half | 0.41 to 0.46 ns | 0.16 to 0.18 ns |
+| Worst setup slack | +0.125 ns | +1.030 ns |
+| Worst hold slack | +0.321 ns | +0.107 ns |
 
 | Figure | Value |
 |---|---|
-| Detailed-route violations | 0 (0 antenna violations after the router) |
-| Cells after synthesis | 2,349, with 387 flip-flops, 22,019 um^2 |
-| Cells of the routed block, fillers aside | 4,209, with 950 tap cells and 950 buffers of timing repair and ports |
-| Standard-cell area | 31,859 um^2 in a 74,483 um^2 die |
-| Bench CPU time | 1,238 s |
-| Bench wall time | 12 min 34 s |
-| Peak memory | 778 MB (openroad in detailed routing) |
+| Detailed-route violations | 0 |
+| Cells of the routed block, fillers aside | 4,051 |
+| Standard-cell area | 30,978 um^2 |
+| Bench CPU time | 1,298 s |
+| Peak memory | 790 MB |
 
-The worst setup path at slow is `reg_rdata[10]` (+0.08 ns), the status register's `settled` bit, which is read combinationally from `preset_sel` through the segment map's preset sums and the compare of all 144 selects. Next come the d16 outputs (+0.13 ns). The register paths keep at least 0.45 ns. The worst hold at fast is on the trim override registers behind `reg_wdata` (+0.11 ns). The clock insertion delays were read from the run's final database and SPEF in openroad.
+The worst setup path at slow now ends at the d16 outputs (+0.13 ns), and the register paths keep at least 0.27 ns. The worst hold at fast is on the trim override registers behind `reg_wdata` (+0.11 ns).
 
-The machine had eight cores with a load average of 8 to 10 from other work. Pin access took about 1.6 minutes in each of the global and detailed routing steps, and the detailed router 4 minutes more. The two earlier runs that missed setup, and the first that met it, are recorded in `doc/failures.md`.
+The first run on this logic (commit 619962a, the user word selected by a mux after the pattern register) missed setup at slow by 0.80 ns: the combinational read of `settled` into `reg_rdata[10]` grew with the idle set's select, and the word mux put 0.5 ns more on the half-clock capture of d16. The user word now goes through the word source's own register, and the status flags are registered before the read port (`doc/failures.md`). The run at commit b88b4db, before either change, gave +0.077 ns of setup at slow, +0.113 ns of hold at fast, no route violation and 4,209 cells, on a 272.9 um square die with 30 % starting utilisation.
+
+The machine had eight cores with a load average of 8 to 10 from other work. In the run at b88b4db pin access took about 1.6 minutes in each of the global and detailed routing steps, and the detailed router 4 minutes more. The run at cc52dd7 took 21.6 CPU-min with other benches on the machine. The two earlier runs that missed setup, and the first that met it, are recorded in `doc/failures.md`.
 
 The flow's `make lvs` fails as installed and is not run, and no DRC deck is run on the flow's GDS. The transistor benches of the lane run the RTL in co-simulation, not this netlist.
