@@ -109,9 +109,8 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
               "rload outp outn 100", ""]
     vectors = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
     vectors += [f"v({probe})" for probe in PROBES]
-    # KLU and a 25 ps step ceiling halve the transient time of the 48 segments against
-    # Sparse and 10 ps; the operating point is skipped because gmin stepping on this
-    # netlist took minutes. XSPICE bridges cut trtol to 1 unless xtrtol is set, which
+    # KLU and the pulse decks' step ceiling; the operating point is skipped because gmin
+    # stepping on this netlist took minutes. XSPICE bridges cut trtol to 1 unless xtrtol is set, which
     # tightens the step of the whole analog netlist for the sake of the bridges.
     lines += [
         ".option klu",
@@ -124,7 +123,7 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
         "set numdgt=12",
         "set xtrtol=7",
         "option noinit",
-        f"tran 10p {stop_ns:.3f}n 0 25p uic",
+        f"tran 10p {stop_ns:.3f}n 0 {pulses.MAX_STEP_PS}p uic",
         "rusage all",
         "wrdata lane.txt " + " ".join(vectors),
         ".endc",

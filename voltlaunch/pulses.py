@@ -31,8 +31,10 @@ DATA_DELAY_NS = 0.40
 # the main cursor (channels.pulse_response of each channel alone)
 SPAN_UI = {"short": 16, "long": 32}
 
-# KLU and a step ceiling
-MAX_STEP_PS = 25
+# KLU and a step ceiling. At ff a 25 ps ceiling moved the near-end P/N skew by a fifth of its
+# miss and vec_short by a tenth of its margin against 10 ps, and 15 ps held every figure within
+# a tenth (doc/run_cost.md, R32).
+MAX_STEP_PS = 15
 TRAN_STEP = "tran 10p {stop:.4f}n 0 {ceiling}p"
 
 
