@@ -340,4 +340,7 @@ the item stands in ``signoff/pending``.
      - One ``lane_long`` and one ``blocks`` run at ff with a 10 ps ceiling, compared figure
        by figure; where a figure moves by more than a tenth of its margin, the ceiling that
        holds it is used.
-     - R32_PLACEHOLDER
+     - ``lane_long`` and ``blocks`` at ff with ceilings of 25, 15 and 10 ps on the extracted
+       stage (``doc/run_cost.md``): against 10 ps the 25 ps ceiling moved pn_skew_ps from
+       10.95 to 12.94 ps in size and vec_short_db by 0.104 of its margin, and 15 ps held
+       every figure within a tenth. Every transient deck now runs with 15 ps.

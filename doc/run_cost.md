@@ -1,6 +1,6 @@
 # Run cost of the corner benches
 
-Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in six rounds, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
+Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in six rounds and a comparison of step ceilings, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
 
 - First round (operating points, further below): `blocks` at ff from 2967 to 2627 CPU s, `lane_long` unchanged.
 - Second round (transient tolerances, and the independent decks of a bench side by side): at tt, `lane_long` from 2586 to 1515 CPU s (43 to 25 CPU-min) and 20 min of wall time, `blocks` from 2131 to 1345 CPU s and from 36 to 11.5 min of wall time.
@@ -8,7 +8,7 @@ Two command benches dominate the sign-off run, `lane_long` (the whole transistor
 - Fourth round (why the lane costs twice as much at ff): Newton failures at the turn-on of the clock buffers' output nfets, at ff and -40 C only. With those nfets at L 0.18 um the first 40 ns of the ff lane took 336 CPU s against 550 (tt 326), and the whole ff lane transient 1432 CPU s against 2008 (tt 1245), on scratch decks. The nfets are now L 0.18 um in `spice/clkbuf.spice`.
 - Fifth round (the driver bench at ff): the pulse, swing and eye decks found no operating point at ff, and the replica sweeps and the static deck spent most of their time on failed Newton starts. Source stepping and a probe of the sweep's warm start took the analysis time of the ff operating points from 531 to 243 s, and `blocks` at ff from 1383 to 1216 CPU s under a heavier load (1136 to 1170 in three runs, scaled to the before run's load). tt is unchanged. In CI it took 24.7 CPU-min at ff, still over 20.
 - Sixth round (where the driver bench's eye deck spends its time, on its first 40 ns): at ff and -40 C it takes 22 % more Newton iterations than at tt, no longer through failed Newton solves but a little more on every edge, spread over the taps, the driver and the clock buffer. At both corners a fifth to two fifths of its transient time goes to the segments' trim enables, which never move, and the idle branches behind them. No solver setting or deck change that was tried cut the time without moving the far-end waveform by 37 mV or more, so nothing changed.
-- Step ceiling at ff (R32, with the drawn stage): against 10 ps, the 25 ps ceiling moves the near-end P/N skew and the short eye's vertical closure by more than a tenth of their margin. 15 ps holds every figure, at 12 to 17 % more CPU.
+- Step ceiling at ff (R32, with the drawn stage): against 10 ps, the 25 ps ceiling moves the near-end P/N skew and the short eye's vertical closure by more than a tenth of their margin. 15 ps holds every figure, at 12 to 17 % more CPU, and is now the ceiling of every transient deck.
 
 ## The drawn stage in the decks
 
@@ -130,7 +130,7 @@ The selects and model parts of `blocks` took under 0.1 s in every run. Against 2
 
 ### Result
 
-A 15 ps ceiling holds every figure within a tenth of its margin of the 10 ps run at ff, and 25 ps does not (the skew and vec_short). We would use 15 ps for every transient deck of both benches. From the runs above that costs 12 to 17 % more CPU at ff, which would take CI's 45.5 and 32.4 CPU-min to about 52 and 38. The ceiling in the code is still 25 ps.
+A 15 ps ceiling holds every figure within a tenth of its margin of the 10 ps run at ff, and 25 ps does not (the skew and vec_short). Every transient deck of `lane_long`, `lane_short` and `blocks` now runs with a 15 ps ceiling (`pulses.MAX_STEP_PS`, which the lane deck reads too). From the runs above that costs 12 to 17 % more CPU at ff, which would take CI's 45.5 and 32.4 CPU-min to about 52 and 38.
 
 Not run: tt and ss, a 5 ps ceiling to show that 10 ps has converged, and a ceiling between 15 and 25 ps.
 
