@@ -139,6 +139,9 @@ def window_ns(t_first_sample_ns, ui_ns=UI_NS):
 
 def supply_energies(waves, vdd, window, bits):
     """pJ per bit drawn from each supply source over the window in ns."""
+    missing = [f"i({source})" for source in SUPPLIES.values() if f"i({source})" not in waves]
+    if missing or "time" not in waves:
+        raise EnergyError("no time or supply current for " + ", ".join(missing or ["time"]))
     start, stop = window
     return {group: 1e12 * measure.energy_per_bit(waves["time"], waves[f"i({source})"], vdd, start * 1e-9,
                                                  stop * 1e-9, bits)
