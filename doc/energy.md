@@ -1,0 +1,33 @@
+# Energy of the selectors, predrivers and output stage
+
+Each of the 48 segments of the driver gets its data from one of the six tap lines through a selector (`seg_sel`, six transmission gates with static one-hot selects) and a predriver (`predrv`, three inverters that end on the segment's PG and NG gates). In `drv_out` all of them share VPWR with the output stage, so the lane's energy figure can't tell them apart. The plan budgets 3 pJ/bit for the 48 selectors and 48 predrivers and 9.6 pJ/bit for the output slices, at tt with the long preset.
+
+## Bench
+
+`make sel-energy` (`voltlaunch/selenergy.py`) measures each group on a supply of its own. It runs the driver bench's eye deck with three changes: a bench copy of `drv_out`, three supply sources and a 100 ohm load at the pads in place of the channel.
+
+- The bench copy (`drv_split`) is written into the run folder from `spice/levels/drv_out.spice` at every run. Every `seg_sel` and `predrv` instance moves from VPWR to a port VSEL of its own, and `out_stage` stays on VPWR. The copy refuses a driver netlist in which any of the 96 instances is missing or on other rails, or in which anything else uses VPWR.
+- The sources are `vsel` (selectors and predrivers), `vstage` (the output stage) and `vpwr` (the clock buffer, `ffe_taps` and the trim levels).
+- The tap lines come from `ffe_taps` behind a `clkbuf`, fed with PRBS7 on E and O, as in the driver bench. The tap lines keep their wire loads from `drv_out`.
+- Each pad carries 200 fF of pad and ESD, with 100 ohm between the pads.
+- The trim codes come from the replica sweep and `tx_cal` in Icarus at the bench's corner, and the selects from `tx_regs` and `tx_segmap` in Icarus with the stored long preset: pre 0, main 16, post -8. The plan's budget row was written for pre -2, main 16, post -6.
+- The output stage is the project's netlist of the drawn stage (`build/layout/out_stage_extracted.spice`, `make layout`), and every other cell is its schematic. `--schematic` swaps in the stage's schematic.
+
+The bench sends 278 bits. It first checks the pads bit by bit against the sent sequence, then integrates each source's current with `measure.energy_per_bit` over 254 bits, two whole periods of PRBS7. The window runs from the eye centre of bit 16 at the pads to that of bit 270. It starts and ends between edges, and because the sequence repeats, every window of two periods holds the same transitions.
+
+Note that a transmission gate draws no supply current of its own. The charge that a selector passes to its predriver's input comes from the `tap_mux` drivers of `ffe_taps` through the tap line, so it is counted in `vpwr`, with the final muxes and tap wiring of the budget. What `vsel` holds is the predrivers (their own nodes, the gate charge of the segments' data switches, and their crowbar current) and the selectors' n-well junctions.
+
+## Results
+
+Run: `make sel-energy` (`SEL_ENERGY_CORNER=<corner>` for ss and ff) at commit 1706b63, on the extracted output stage, 254 bits in the window and 278 bits sent, 0 bit errors at the pads at each corner. The machine was shared with several sign-off runs (load 10 to 15 on 8 cores), so the CPU figures are high.
+
+| Corner | Trim codes (pu, pd) | Selectors and predrivers | Output stage | Clock buffer, taps and tap lines | CPU |
+|---|---|---|---|---|---|
+| tt | 207, 215 | 5.68 pJ/bit | 11.20 pJ/bit | 3.45 pJ/bit | 15.5 min |
+| budget at tt | | 3 pJ/bit | 9.6 pJ/bit | | |
+
+The selectors and predrivers take 1.9 times their budget. Spread over 48 segments, 5.68 pJ/bit is 118 fJ a segment and bit. A segment follows its tap line, which toggles on 64 of every 127 bits of PRBS7, so each toggle costs about 234 fJ, and a rise and a fall together the energy of 145 fF charged to 1.8 V. The data-switch gates on PG and NG are about 80 fF of that (45 and 35 fF by `predrv`'s comments), which alone come to 3.1 pJ/bit at this activity, so the budget can't be met without less gate charge in the segment's data switches. The rest is the predriver's own drains and gates and its crowbar current, which this bench does not separate.
+
+The output stage is 17 % over its budget. With the stored preset and 50 ohm legs the leg currents alone give 17 mA on a bit that repeats its predecessor (16 segments against 8 on each leg) and 9 mA on a transition, 13.0 mA on average over PRBS7 and 9.3 pJ/bit at 1.8 V. That is within the budget. The further 1.9 pJ/bit is dynamic: the pad nodes (2.1 pF each on the drawn stage against a budget of 1.1 pF), the segments' own nodes and the switches' crowbar current, which this bench does not separate.
+
+Not run: the schematic stage (`--schematic`), the crossings, and the long channel as the load.
