@@ -74,7 +74,7 @@ The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of the
 | dV/dI over V/I, spread about its mean | 3.61 % pull-up, 2.05 % pull-down | 4 % | schematic, `make seg-sweep` |
 | Segment pad capacitance at 1.25 GHz, tt, ss, ff and four crossings | 44.0, 39.0 and 47.1 fF at tt, ss and ff, 41.6 to 45.3 fF at the crossings (50.0, 43.4 and 55.4 fF at tt, ss and ff before the rework), not met after seven recorded attempts (`doc/failures.md`) | 33 fF (plan budget) | schematic, `make seg-cap`, `python3 -m voltlaunch.segcap --corners <crossings>` (`doc/seg_out_trim.md`) |
 | FFE-off transient, tt, ss, ff and four crossings | 722 to 797 mVppd; at tt rise 62.6 ps, fall 47.0 ps, P/N skew 3.8 ps; skew 60 ps at ss and 108 ps at ss cold with the bench's slow tap lines, against the plan's 3 ps (`doc/seg_out_trim.md`) | 650 to 900 mVppd | schematic, `make drv-tran DRV_CORNER=<corner>`, `make crossed-drv` |
-| Selectors and predrivers, and output stage, on supplies of their own, long preset on PRBS7 at tt | 5.68 and 11.20 pJ/bit over 254 bits (`doc/energy.md`) | 3 and 9.6 pJ/bit (plan budget) | extracted stage, `make sel-energy` at 1706b63 |
+| Selectors and predrivers, and output stage, on supplies of their own, long preset on PRBS7 | 5.68 and 11.20 pJ/bit at tt over 254 bits, 5.20 and 10.14 at ss, 6.17 and 12.26 at ff (`doc/energy.md`) | 3 and 9.6 pJ/bit at tt (plan budget) | extracted stage, `make sel-energy` at 1706b63 |
 | Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-corners` (ss and ff before the clock-buffer change), `make crossed-taps` |
 | Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-corners` (ss and ff before the clock-buffer change), `make crossed-muxtree` |
