@@ -62,7 +62,10 @@ def level_paths():
     return [ROOT / "spice" / "levels" / f"{level}.spice" for level in LEVELS]
 
 
-def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, levels=None, channel="long"):
+def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, levels=None, channel="long",
+              skew_n_ps=None):
+    """Deck of the whole lane; skew_n_ps puts a lossless 50 ohm line of that delay in leg N
+    between the pad and the channel (node chan_inn)."""
     vdd = env["vdd"]
     release = word_edge_ns(shift_ns) - phases.PERIOD_NS["CKWORD"] / 2
     lines = [
@@ -104,11 +107,17 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
     lines.append("+ " + " ".join(ports.all_select_ports()))
     lines.append("+ " + " ".join(ports.trim_ports()) + " vdd_lane 0 tx_lane")
     lines += select_lines(selects) + trim_lines(codes)
-    lines += ["", "* channel and far-end load",
-              f"xchan padp padn outp outn chan_{channel}",
-              "rload outp outn 100", ""]
     vectors = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
     vectors += [f"v({probe})" for probe in PROBES]
+    if skew_n_ps is None:
+        lines += ["", "* channel and far-end load",
+                  f"xchan padp padn outp outn chan_{channel}"]
+    else:
+        lines += ["", "* extra delay in leg N, channel and far-end load",
+                  f"tskew padn 0 chan_inn 0 z0=50 td={skew_n_ps:g}p",
+                  f"xchan padp chan_inn outp outn chan_{channel}"]
+        vectors.append("v(chan_inn)")
+    lines += ["rload outp outn 100", ""]
     # KLU and a 25 ps step ceiling halve the transient time of the 48 segments against
     # Sparse and 10 ps; the operating point is skipped because gmin stepping on this
     # netlist took minutes. XSPICE bridges cut trtol to 1 unless xtrtol is set, which
@@ -163,10 +172,29 @@ def aligned(time_ns, diff, first_ns, stop_ns, sent, max_offset):
     return measure.align_and_compare(received, sent[:compared], max_offset)
 
 
+def word_time_ns(shift_ns=None):
+    """Mid-edge of the word clock that loads word 0, where latency counts from."""
+    return word_edge_ns(shift_ns) + phases.EDGE_NS / 2
+
+
+def noise_window(t_pad, last_ns):
+    """Window of the common-mode, skew and energy figures from the pad time of s[0]; returns
+    (start, stop) in ns and the whole bits in it."""
+    bits = int((last_ns - t_pad) / UI_NS) - 2
+    return (t_pad + 2 * UI_NS, t_pad + (2 + bits) * UI_NS), bits
+
+
+def common_mode(time_ns, v_p, v_n, window):
+    """AC RMS of (v_p + v_n)/2 in mV and the P/N skews in ps over a window."""
+    noise = measure.ac_rms(time_ns, (v_p + v_n) / 2, *window) * 1e3
+    skews = measure.pn_skews(time_ns, v_p, v_n, *window, UI_NS)
+    return noise, 1e3 * np.asarray(skews)
+
+
 def figures(env, waves, sent, stop_ns, shift_ns=None):
     time_ns = waves["time"] * 1e9
     vdd = env["vdd"]
-    t_word = word_edge_ns(shift_ns) + phases.EDGE_NS / 2
+    t_word = word_time_ns(shift_ns)
     near = waves["v(padp)"] - waves["v(padn)"]
     far = waves["v(outp)"] - waves["v(outn)"]
     last_ns = stop_ns - UI_NS
@@ -207,12 +235,9 @@ def figures(env, waves, sent, stop_ns, shift_ns=None):
     out["eye"] = eye
 
     # common mode, P/N skew, energy
-    bits_in_window = int((last_ns - t_pad) / UI_NS) - 2
-    window = (t_pad + 2 * UI_NS, t_pad + (2 + bits_in_window) * UI_NS)
-    common = (waves["v(padp)"] + waves["v(padn)"]) / 2
-    out["cm_noise_mv"] = measure.ac_rms(time_ns, common, *window) * 1e3
-    skews = measure.pn_skews(time_ns, waves["v(padp)"], waves["v(padn)"], *window, UI_NS)
-    out["pn_skew_ps"] = 1e3 * measure.largest_magnitude(skews)
+    window, bits_in_window = noise_window(t_pad, last_ns)
+    out["cm_noise_mv"], skews = common_mode(time_ns, waves["v(padp)"], waves["v(padn)"], window)
+    out["pn_skew_ps"] = measure.largest_magnitude(skews)
     out["pn_skew_transitions"] = len(skews)
     energy = measure.energy_per_bit(waves["time"], waves["i(vlane)"], vdd,
                                     window[0] * 1e-9, window[1] * 1e-9, bits_in_window)
@@ -258,8 +283,11 @@ def short_model(pulse_path, stored, corner_name):
     return out
 
 
-def lane(env, channel, shift_ns=None):
-    """Whole transistor lane on one channel with that channel's stored preset."""
+def lane(env, channel, shift_ns=None, model=True, skew_n_ps=None):
+    """Whole transistor lane on one channel with that channel's stored preset.
+
+    model=False leaves out the channel's pulse deck and the model figures (the margin scan and
+    the skew run read none of them); skew_n_ps is passed to lane_deck."""
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     spent = parts.snapshot()
@@ -273,7 +301,8 @@ def lane(env, channel, shift_ns=None):
     stop_ns = word_edge_ns(shift_ns) + RUN_AFTER_WORD_NS
 
     def whole_lane():
-        text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns, channel=channel)
+        text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns, channel=channel,
+                                  skew_n_ps=skew_n_ps)
         deck = workdir / f"lane_{channel}.sp"
         deck.write_text(text)
         _, reversals = runs.ngspice(deck, workdir, memory.LANE_GB, memory.LANE_PRIORITY)
@@ -282,6 +311,15 @@ def lane(env, channel, shift_ns=None):
     def channel_pulses():
         return pulses.simulate(workdir, env["corner"], codes, channel, env["header"], [env["netlist"]],
                                env["vdd"], priority=memory.LANE_PRIORITY, cold=not warm)
+
+    if not model:
+        with parts.part("lane"):
+            waves, reversals = whole_lane()
+        with parts.part("figures"):
+            out = figures(env, waves, prbs.prbs7(SENT_BITS), stop_ns, shift_ns)
+            out.pop("eye")
+        out.update(parts.cpu_figures(spent, ("codes", "lane", "figures")))
+        return lane_settings(out, codes, selects, reversals)
 
     # the pulse deck runs beside the lane when the machine has room for it
     done = parts.side_by_side([("lane", whole_lane), (pulse_part, channel_pulses)], workers=2,
@@ -298,6 +336,10 @@ def lane(env, channel, shift_ns=None):
         else:
             out.update(short_model(done[pulse_part], stored, env["corner"]))
     out.update(parts.cpu_figures(spent, ("codes", pulse_part, "lane", "figures")))
+    return lane_settings(out, codes, selects, reversals)
+
+
+def lane_settings(out, codes, selects, reversals):
     pre, main, post, cancel = selects["counts"]
     out.update({
         "trim_pu": codes["pu"],
@@ -311,8 +353,8 @@ def lane(env, channel, shift_ns=None):
     return out
 
 
-def lane_long(env, shift_ns=None):
-    return lane(env, "long", shift_ns)
+def lane_long(env, shift_ns=None, model=True):
+    return lane(env, "long", shift_ns, model)
 
 
 def lane_short(env, shift_ns=None):
