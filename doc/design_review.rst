@@ -66,7 +66,7 @@ the item stands in ``signoff/pending``.
        capture a quarter of the slower period apart, from one phase table
        (``voltlaunch/phases.py``).
      - ``make margin-scan``: the lane at tt with each bench phase moved by +-100 ps, recorded
-       in ``doc/margin_scan.md`` with zero errors in all seven cases and the word's first bit
+       in ``doc/margin_scan_tt.md`` with zero errors in all seven cases and the word's first bit
        in the same pad slot. The ss and ff scans are pending.
    * - R7
      - Budgeted with FFE off, the common-mode noise misses the long preset's four times

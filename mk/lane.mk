@@ -1,15 +1,21 @@
-.PHONY: margin-scan margin-scan-table tx-lane
+.PHONY: margin-scan margin-scan-table tx-lane eye-plot cm-skew-run cm-skew-table
 
-# whole lane with the bench phases moved by +-100 ps (R6), about 7 lane runs
+# whole lane with the bench phases moved by +-100 ps (R6), 7 lane runs at MARGIN_CORNER, on the
+# netlists of the sign-off benches (the extracted output stage), into doc/margin_scan_<corner>.md
+MARGIN_CORNER ?= tt
+MARGIN_WORKERS ?= 3
+
 margin-scan:
-	$(PYTHON) -m voltlaunch.scan --corner tt --step-ps 100 --workers 3
+	$(PYTHON) -m voltlaunch.scan --corner $(MARGIN_CORNER) --step-ps 100 --workers $(MARGIN_WORKERS) \
+	    --command "make margin-scan MARGIN_CORNER=$(MARGIN_CORNER)"
 
 tx-lane:
 	$(PYTHON) -m voltlaunch.lanegen spice/levels/tx_lane.spice
 
 # the same table again from the waveforms that the last scan left in build/scan
 margin-scan-table:
-	$(PYTHON) -m voltlaunch.scan --corner tt --step-ps 100 --reuse
+	$(PYTHON) -m voltlaunch.scan --corner $(MARGIN_CORNER) --step-ps 100 --reuse \
+	    --command "make margin-scan-table MARGIN_CORNER=$(MARGIN_CORNER)"
 
 # eye of the last tt lane run that `make lane` left in build/signoff; SAMPLE_NS is the
 # far-end sampling instant, the word-clock edge plus far_sample_ns
@@ -18,3 +24,12 @@ eye-plot:
 	$(PYTHON) -m voltlaunch.eyeplot build/signoff/lane.sim.lane_long/spec/lane_long/tt/lane.txt \
 	    --sample-ns $(SAMPLE_NS) --caption "lane_long at tt, schematic, long channel" \
 	    --out doc/plots/eye_long_tt.png
+
+# the lane at tt with 5 ps of extra delay in leg N, beside a run without it (R7); both lane
+# decks run at once, and the figures go to build/cmskew/result.txt
+cm-skew-run:
+	$(PYTHON) -m voltlaunch.cmskew --corner tt --skew-ps 5 --command "make cm-skew-run"
+
+# the same figures again from the waveforms of the last run
+cm-skew-table:
+	$(PYTHON) -m voltlaunch.cmskew --corner tt --skew-ps 5 --reuse
