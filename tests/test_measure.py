@@ -281,6 +281,32 @@ def test_ac_rms_rejects_interval_outside():
         ac_rms(t, v, 2e-9, 1e-9)
 
 
+def test_difference_ac_rms_of_delayed_sine_on_its_own_grid():
+    t_a, v_a = uneven_sine(0.02, 0.9)
+    t_b = np.linspace(0, 5e-9, 7001)
+    v_b = 0.9 + 0.02 * np.sin(2 * np.pi * 1e9 * (t_b - 50e-12))
+    # sin(x) - sin(x - d) has amplitude 2 sin(d/2)
+    expected = 2 * math.sin(math.pi * 1e9 * 50e-12) * 0.02 / math.sqrt(2)
+    assert measure.difference_ac_rms(t_a, v_a, t_b, v_b, 0.5e-9, 4.5e-9) == pytest.approx(expected, rel=2e-3)
+    assert measure.difference_ac_rms(t_b, v_b, t_a, v_a, 0.5e-9, 4.5e-9) == pytest.approx(expected, rel=2e-3)
+
+
+def test_difference_ac_rms_ignores_an_offset():
+    t, v = uneven_sine(0.02, 0.9)
+    assert measure.difference_ac_rms(t, v, t, v + 0.3, 0.5e-9, 4.5e-9) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_difference_ac_rms_rejects_short_or_garbled_input():
+    t, v = uneven_sine(0.02, 0.9)
+    short = t < 3e-9
+    with pytest.raises(ValueError, match="outside"):
+        measure.difference_ac_rms(t, v, t[short], v[short], 0.5e-9, 4.5e-9)
+    broken = v.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError, match="NaN"):
+        measure.difference_ac_rms(t, v, t, broken, 0.5e-9, 4.5e-9)
+
+
 def square_current(high, low, period=1e-9, cycles=10, edge=1e-12):
     times, values = [0.0], [high]
     for k in range(cycles):

@@ -386,6 +386,20 @@ def ac_rms(t, v, t_start, t_stop):
     return float(np.sqrt(max(square, 0.0)))
 
 
+def difference_ac_rms(t_a, v_a, t_b, v_b, t_start, t_stop):
+    """ac_rms of v_b - v_a, two waveforms on their own time grids.
+
+    Both are taken as piecewise linear and the difference is formed on the union of their
+    points, where it is piecewise linear as well, so the result is exact for that."""
+    t_a, v_a = _waveform(t_a, v_a, "v_a")
+    t_b, v_b = _waveform(t_b, v_b, "v_b")
+    t_start, t_stop = _interval(t_a, t_start, t_stop)
+    _interval(t_b, t_start, t_stop)
+    times = np.union1d(t_a[(t_a >= t_start) & (t_a <= t_stop)], t_b[(t_b >= t_start) & (t_b <= t_stop)])
+    times = np.union1d(times, [t_start, t_stop])
+    return ac_rms(times, np.interp(times, t_b, v_b) - np.interp(times, t_a, v_a), t_start, t_stop)
+
+
 def energy_per_bit(t, i_supply, vdd, t_start, t_stop, bits):
     """Supply energy over the interval divided by bits, in joules.
 
