@@ -79,7 +79,7 @@ The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of the
 | Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-corners` (ss and ff before the clock-buffer change), `make crossed-muxtree` |
 | Calibration loop at the crossings | 52.07 ohm at ss cold, 50.71 at ff hot, 51.66 at ss with low res and cap, 49.44 at ff with high res and cap | 45 to 55 ohm | schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
 | Calibration mismatch, eight samples at ss and ff | worst leg 51.82 ohm at ss, 51.34 ohm at ff | 45 to 55 ohm | schematic, `make cal-mismatch` (`doc/calibration.md`) |
-| Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
+| Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan_tt.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 
 The transient runs are noiseless and each compares a few hundred bits, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
@@ -121,7 +121,8 @@ make check
 | Target | What it runs |
 |---|---|
 | `lane` | the whole transistor lane on the long channel at tt through `signoff sim` |
-| `margin-scan` | the lane at tt with each bench phase moved 100 ps early and late, into `doc/margin_scan.md` |
+| `margin-scan`, `margin-scan-table` | the lane at `MARGIN_CORNER` (tt unless given) on the extracted output stage with each bench phase moved 100 ps early and late, into `doc/margin_scan_<corner>.md`, or the table again from the last scan's waveforms |
+| `cm-skew-run`, `cm-skew-table` | the lane at tt with a 5 ps line in leg N between the pad and the channel, beside a run without it, and the common-mode noise and P/N skew at the channel's input (`doc/cm_skew.md`) |
 | `seg-sweep` | DC sweep of seg_out over all trim codes at tt, ss, ff and the four crossings |
 | `seg-sweep-contacts` | the same sweep at ss with every poly contact at 252 ohm |
 | `seg-cap` | pad capacitance of one seg_out at 1.25 GHz at the FFE-off levels, poly and devices apart |
