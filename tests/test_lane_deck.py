@@ -1,9 +1,14 @@
 """Leg-N delay option of the lane deck."""
 
+import math
+
+import pytest
+
 from voltlaunch import corner, ports
 
 ENV = {"header": "header.spice", "netlist": "cells.spice", "stdcells": "cells_hd.spice", "corner": "tt",
        "vdd": 1.8}
+UNITS = {"p": 1e-12, "f": 1e-15}
 
 
 def deck(**options):
@@ -14,15 +19,18 @@ def deck(**options):
     return text.splitlines(), vectors
 
 
-def lines_of(lines, first_letter):
-    """Element lines of one kind, ahead of the control block."""
+def skew_elements(lines):
     netlist = lines[:lines.index(".control")]
-    return [line for line in netlist if line[:1].lower() == first_letter]
+    return [line.split() for line in netlist if line.startswith(("lskew", "cskew", "t"))]
+
+
+def value(word):
+    return float(word[:-1]) * UNITS[word[-1]]
 
 
 def test_default_deck_has_no_line():
     lines, vectors = deck()
-    assert lines_of(lines, "t") == []
+    assert skew_elements(lines) == []
     assert "xchan padp padn outp outn chan_long" in lines
     assert not any("chan_inn" in line for line in lines)
     assert "v(chan_inn)" not in vectors
@@ -31,25 +39,35 @@ def test_default_deck_has_no_line():
 def test_skew_adds_one_line_on_leg_n():
     plain, plain_vectors = deck()
     lines, vectors = deck(skew_n_ps=5)
-    assert lines_of(lines, "t") == ["tskew padn 0 chan_inn 0 z0=50 td=5p"]
+    elements = skew_elements(lines)
+    inductors = [words for words in elements if words[0].startswith("lskew")]
+    capacitors = [words for words in elements if words[0].startswith("cskew")]
+    assert len(inductors) + len(capacitors) == len(elements)
+
+    # one chain of inductors from the pad to the channel, every capacitor to ground on it
+    node = "padn"
+    for words in inductors:
+        assert words[1] == node
+        node = words[2]
+    assert node == "chan_inn"
+    chain = {"padn", "chan_inn"} | {words[2] for words in inductors}
+    assert all(words[1] in chain and words[2] == "0" for words in capacitors)
+
+    # 50 ohm and 5 ps in all
+    inductance = sum(value(words[3]) for words in inductors)
+    capacitance = sum(value(words[3]) for words in capacitors)
+    assert math.sqrt(inductance / capacitance) == pytest.approx(50.0, rel=1e-9)
+    assert math.sqrt(inductance * capacitance) == pytest.approx(5e-12, rel=1e-9)
+
     assert "xchan padp chan_inn outp outn chan_long" in lines
     assert vectors == plain_vectors + ["v(chan_inn)"]
-
-    # nothing else moves, leg P included
-    changed = set(lines) ^ set(plain)
-    assert changed == {
-        "tskew padn 0 chan_inn 0 z0=50 td=5p",
-        "xchan padp chan_inn outp outn chan_long",
-        "xchan padp padn outp outn chan_long",
-        "* channel and far-end load",
-        "* extra delay in leg N, channel and far-end load",
-        ".save " + " ".join(plain_vectors),
-        ".save " + " ".join(vectors),
-        "wrdata lane.txt " + " ".join(plain_vectors),
-        "wrdata lane.txt " + " ".join(vectors),
-    }
+    assert not any("padp" in line for line in set(lines) - set(plain) if not line.startswith((".save", "wrdata", "xchan")))
+    assert len(set(plain) - set(lines)) == 4
 
 
-def test_skew_delay_is_written_in_ps():
+def test_skew_delay_scales_the_line():
     lines, _ = deck(skew_n_ps=2.5)
-    assert lines_of(lines, "t") == ["tskew padn 0 chan_inn 0 z0=50 td=2.5p"]
+    elements = skew_elements(lines)
+    inductance = sum(value(words[3]) for words in elements if words[0].startswith("lskew"))
+    capacitance = sum(value(words[3]) for words in elements if words[0].startswith("cskew"))
+    assert math.sqrt(inductance * capacitance) == pytest.approx(2.5e-12, rel=1e-9)

@@ -54,6 +54,10 @@ def channel_input(workdir, record):
     }
 
 
+def number(value):
+    return str(value) if isinstance(value, int) else f"{value:.3f}"
+
+
 def report(records, skew_ps):
     reference, skewed = records
     ref = channel_input(BASE / "reference", reference)
@@ -72,7 +76,7 @@ def report(records, skew_ps):
         ("far-end eye height (mV)", reference["figures"]["eye_height_mv"], skewed["figures"]["eye_height_mv"]),
     ]
     lines = [f"{'figure':<46} {'0 ps':>10} {f'{skew_ps:g} ps':>10}"]
-    lines += [f"{label:<46} {a:>10.3f} {b:>10.3f}" for label, a, b in rows]
+    lines += [f"{label:<46} {number(a):>10} {number(b):>10}" for label, a, b in rows]
     lines += [
         f"cm noise that the line adds, AC RMS of the difference of the two common modes: {added:.3f} mV",
         f"window {ref['window'][0]:.3f} to {ref['window'][1]:.3f} ns, {ref['bits']} bits "

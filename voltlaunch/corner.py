@@ -23,6 +23,8 @@ PHASE_STEPS = 16
 EYE_FIRST_BIT = 8
 LEVELS = ("mux16to8", "mux8to4", "mux4to2", "ffe_taps", "drv_out", "tx_lane")
 PROBES = ("d0", "xlane.d8_0", "xlane.d4_0", "xlane.e")
+SKEW_SECTIONS = 10
+SKEW_OHM = 50.0
 
 
 # codes and selects as the logic finds them
@@ -60,6 +62,24 @@ def word_edge_ns(shift_ns=None):
 
 def level_paths():
     return [ROOT / "spice" / "levels" / f"{level}.spice" for level in LEVELS]
+
+
+def skew_line(delay_ps, sections=SKEW_SECTIONS, impedance=SKEW_OHM):
+    """Lossless line of the given delay from padn to chan_inn as a lumped LC ladder.
+
+    An ngspice T element needs time steps below its delay. At the lane's 25 ps ceiling a 5 ps
+    T line either stalled on breakpoints or, with rel=10, rang by a volt at the pad, so the
+    line is drawn as ten LC sections with half capacitors at its ends (cutoff about 640 GHz
+    for 5 ps). On the behavioural lane it matched a T line run at a 2.5 ps ceiling."""
+    inductance = impedance * delay_ps / sections
+    capacitance = 1e3 * delay_ps / impedance / sections
+    nodes = ["padn"] + [f"skew{k}" for k in range(1, sections)] + ["chan_inn"]
+    lines = [f"cskew0 padn 0 {capacitance / 2:g}f"]
+    for k in range(sections):
+        lines.append(f"lskew{k + 1} {nodes[k]} {nodes[k + 1]} {inductance:g}p")
+        share = 0.5 if k == sections - 1 else 1.0
+        lines.append(f"cskew{k + 1} {nodes[k + 1]} 0 {capacitance * share:g}f")
+    return lines
 
 
 def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, levels=None, channel="long",
@@ -114,7 +134,7 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
                   f"xchan padp padn outp outn chan_{channel}"]
     else:
         lines += ["", "* extra delay in leg N, channel and far-end load",
-                  f"tskew padn 0 chan_inn 0 z0=50 td={skew_n_ps:g}p",
+                  *skew_line(skew_n_ps),
                   f"xchan padp chan_inn outp outn chan_{channel}"]
         vectors.append("v(chan_inn)")
     lines += ["rload outp outn 100", ""]
