@@ -1,4 +1,4 @@
-.PHONY: margin-scan margin-scan-table tx-lane eye-plot cm-skew-run cm-skew-table
+.PHONY: margin-scan margin-scan-table tx-lane eye-plot eye-plot-ss cm-skew-run cm-skew-table
 
 # whole lane with the bench phases moved by +-100 ps (R6), 7 lane runs at MARGIN_CORNER, on the
 # netlists of the sign-off benches (the extracted output stage), into doc/margin_scan_<corner>.md
@@ -33,3 +33,11 @@ cm-skew-run:
 # the same figures again from the waveforms of the last run
 cm-skew-table:
 	$(PYTHON) -m voltlaunch.cmskew --corner tt --skew-ps 5 --reuse
+
+# eye of the ss scan's nominal case (make margin-scan MARGIN_CORNER=ss at f82d105); the
+# sampling instant is the word-clock edge plus half its 50 ps rise plus that case's far_sample_ns
+EYE_SS_SAMPLE_NS ?= 35.547
+eye-plot-ss:
+	$(PYTHON) -m voltlaunch.eyeplot build/scan/ss/case0/lane.txt --sample-ns $(EYE_SS_SAMPLE_NS) \
+	    --caption "lane_long at ss, extracted out_stage, other blocks schematic, long channel, nominal case of make margin-scan MARGIN_CORNER=ss at f82d105" \
+	    --out doc/plots/eye_long_ss.png

@@ -48,7 +48,7 @@ def main(argv=None):
     axes.axvline(0, color="grey", linewidth=0.6)
     axes.set_xlabel("time from sampling instant (UI)")
     axes.set_ylabel("far-end V(P) - V(N) (mV)")
-    axes.set_title(textwrap.fill(f"{args.caption}, {len(traces)} bits", 80), fontsize=8)
+    axes.set_title(textwrap.fill(f"{args.caption}, {len(traces)} bits", 66), fontsize=8)
     figure.tight_layout()
     figure.savefig(args.out)
     return 0
