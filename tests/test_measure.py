@@ -291,6 +291,17 @@ def test_difference_ac_rms_of_delayed_sine_on_its_own_grid():
     assert measure.difference_ac_rms(t_b, v_b, t_a, v_a, 0.5e-9, 4.5e-9) == pytest.approx(expected, rel=2e-3)
 
 
+def test_slope_ac_rms_of_sine_and_ramp():
+    t, v = uneven_sine(0.02, 0.9)
+    # d/dt of A sin(wt) has RMS A w / sqrt(2); a ramp added changes only the mean slope
+    expected = 0.02 * 2 * math.pi * 1e9 / math.sqrt(2)
+    assert measure.slope_ac_rms(t, v, 0.5e-9, 4.5e-9) == pytest.approx(expected, rel=2e-3)
+    assert measure.slope_ac_rms(t, v + 3e7 * t, 0.5e-9, 4.5e-9) == pytest.approx(expected, rel=2e-3)
+    assert measure.slope_ac_rms(t, np.full(t.size, 0.9), 0.5e-9, 4.5e-9) == pytest.approx(0.0, abs=1e-6)
+    with pytest.raises(ValueError, match="outside"):
+        measure.slope_ac_rms(t, v, 1e-9, 6e-9)
+
+
 def test_difference_ac_rms_ignores_an_offset():
     t, v = uneven_sine(0.02, 0.9)
     assert measure.difference_ac_rms(t, v, t, v + 0.3, 0.5e-9, 4.5e-9) == pytest.approx(0.0, abs=1e-9)

@@ -45,6 +45,7 @@ def channel_input(workdir, record):
     return {
         "time_ns": time_ns,
         "common": (waves["v(padp)"] + leg_n) / 2,
+        "leg_n": leg_n,
         "window": window,
         "bits": bits,
         "cm_noise_mv": noise,
@@ -64,6 +65,9 @@ def report(records, skew_ps):
     line = channel_input(BASE / "skew", skewed)
     added = 1e3 * measure.difference_ac_rms(ref["time_ns"], ref["common"], line["time_ns"], line["common"],
                                             *ref["window"])
+    # the first-order common mode of a delay d on one leg is d/2 times that leg's slope
+    slope = measure.slope_ac_rms(ref["time_ns"], ref["leg_n"], *ref["window"])
+    estimate = skew_ps / 2 * slope
     rows = [
         ("cm noise at the channel input (mV)", ref["cm_noise_mv"], line["cm_noise_mv"]),
         ("P/N skew at the channel input, largest (ps)", ref["pn_skew_ps"], line["pn_skew_ps"]),
@@ -79,6 +83,8 @@ def report(records, skew_ps):
     lines += [f"{label:<46} {number(a):>10} {number(b):>10}" for label, a, b in rows]
     lines += [
         f"cm noise that the line adds, AC RMS of the difference of the two common modes: {added:.3f} mV",
+        f"first-order estimate, {skew_ps:g} ps / 2 times the RMS slope of leg N in the 0 ps run "
+        f"({slope:.3f} V/ns): {estimate:.3f} mV",
         f"window {ref['window'][0]:.3f} to {ref['window'][1]:.3f} ns, {ref['bits']} bits "
         f"({line['bits']} in the skewed run), {ref['transitions']} and {line['transitions']} transitions paired",
     ]

@@ -386,6 +386,18 @@ def ac_rms(t, v, t_start, t_stop):
     return float(np.sqrt(max(square, 0.0)))
 
 
+def slope_ac_rms(t, v, t_start, t_stop):
+    """RMS of dv/dt minus its mean over the interval, v taken as piecewise linear."""
+    t, v = _waveform(t, v)
+    t_start, t_stop = _interval(t, t_start, t_stop)
+    times, values = _clipped(t, v, t_start, t_stop)
+    steps = np.diff(times)
+    keep = steps > 0
+    slopes = np.diff(values)[keep] / steps[keep]
+    mean = (values[-1] - values[0]) / (t_stop - t_start)
+    return float(np.sqrt(np.sum(steps[keep] * (slopes - mean) ** 2) / (t_stop - t_start)))
+
+
 def difference_ac_rms(t_a, v_a, t_b, v_b, t_start, t_stop):
     """ac_rms of v_b - v_a, two waveforms on their own time grids.
 
