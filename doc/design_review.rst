@@ -75,7 +75,9 @@ the item stands in ``signoff/pending``.
      - Budget with the long preset: skew at most 3 ps, edges within 10 %, imbalance at most
        8 %; true and complement final muxes matched.
      - ``lane_long`` prints cm_noise_mv at every corner (4.8, 7.8 and 8.4 mV at tt, ss and
-       ff with the long preset). The run with 5 ps of extra delay on leg N is pending.
+       ff with the long preset). ``make cm-skew-run``: the lane at tt on the extracted stage
+       with a 5 ps line in leg N adds 5.6 mV at the channel input (10.4 to 11.8 mV), against
+       the 10.8 mV budgeted (``doc/cm_skew.md``).
    * - R8
      - 335 simulated bits per lane run cost 11 CPU-min, so the CI critical path is 32 to 35
        minutes.
