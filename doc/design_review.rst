@@ -67,7 +67,10 @@ the item stands in ``signoff/pending``.
        (``voltlaunch/phases.py``).
      - ``make margin-scan``: the lane at tt with each bench phase moved by +-100 ps, recorded
        in ``doc/margin_scan_tt.md`` with zero errors in all seven cases and the word's first bit
-       in the same pad slot. The ss and ff scans are pending.
+       in the same pad slot (schematic). ``make margin-scan MARGIN_CORNER=ss`` and ``=ff`` on
+       the extracted output stage: zero errors in all seven cases at each corner, and the
+       latency moves only by the word clock's own 0.25 UI (``doc/margin_scan_ss.md``,
+       ``doc/margin_scan_ff.md``).
    * - R7
      - Budgeted with FFE off, the common-mode noise misses the long preset's four times
        larger mean squared pad step, so it reaches 13 to 15 mV.

@@ -65,7 +65,7 @@ The drawing takes the pad node from 1.29 pF (the schematic with the poly bodies,
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
-The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, the same netlists as 75c5fce, schematic, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform as `make eye-plot` does), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`.
+The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, the same netlists as 75c5fce, schematic, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform as `make eye-plot` does), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`. The far-end eye at ss is in `doc/plots/eye_long_ss.png` (277 bits of the nominal case of `make margin-scan MARGIN_CORNER=ss` at f82d105, extracted output stage, drawn by `make eye-plot-ss`).
 
 | Block figure | Value | Limit | Source |
 |---|---|---|---|
@@ -80,6 +80,8 @@ The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of the
 | Calibration loop at the crossings | 52.07 ohm at ss cold, 50.71 at ff hot, 51.66 at ss with low res and cap, 49.44 at ff with high res and cap | 45 to 55 ohm | schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
 | Calibration mismatch, eight samples at ss and ff | worst leg 51.82 ohm at ss, 51.34 ohm at ff | 45 to 55 ohm | schematic, `make cal-mismatch` (`doc/calibration.md`) |
 | Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan_tt.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
+| Phase margin, each bench phase moved 100 ps early and late at ss and ff | 0 errors in all 7 cases at each corner, 268 to 270 bits compared; latency 40.59 UI at ss and 39.69 UI at ff, moving by the 0.25 UI of the word-clock shift (within 0.002 UI) in the CK156 cases, so the same pad slot (`doc/margin_scan_ss.md`, `doc/margin_scan_ff.md`) | 0 errors | extracted out_stage, other blocks schematic, `make margin-scan MARGIN_CORNER=ss` and `=ff` at f82d105 |
+| Common-mode noise with 5 ps of extra delay in leg N at tt | 11.77 mV at the channel input against 10.38 mV without it, 5.55 mV added against the 10.8 mV budgeted (`doc/cm_skew.md`) | 17.5 mV | extracted out_stage, other blocks schematic, `make cm-skew-run` at 536f734 |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 
 The transient runs are noiseless and each compares a few hundred bits, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
@@ -140,6 +142,5 @@ make check
 | `sizing` | gm/ID and delay tables at tt, ss and ff |
 | `channels`, `channel-plot` | the channel subcircuits and Touchstone files, and the loss plot |
 | `rtl` | the Icarus build of the word source (tx_prbs into the 32:16 stage) that ngspice runs in d_cosim |
-| `eye-plot` | the far-end eye of the last tt lane run, into `doc/plots` |
-| `margin-scan-table` | the margin table again from the waveforms of the last scan |
+| `eye-plot`, `eye-plot-ss` | the far-end eye of the last tt lane run, or of the ss margin scan's nominal case, into `doc/plots` |
 | `layout`, `layout-plot` | the GDS of out_stage in `build/layout/`, and its plot into `doc/plots` |
