@@ -67,8 +67,11 @@ the item stands in ``signoff/pending``.
        capture a quarter of the slower period apart, from one phase table
        (``voltlaunch/phases.py``).
      - ``make margin-scan``: the lane at tt with each bench phase moved by +-100 ps, recorded
-       in ``doc/margin_scan.md`` with zero errors in all seven cases and the word's first bit
-       in the same pad slot. The ss and ff scans are pending.
+       in ``doc/margin_scan_tt.md`` with zero errors in all seven cases and the word's first bit
+       in the same pad slot (schematic). ``make margin-scan MARGIN_CORNER=ss`` and ``=ff`` on
+       the extracted output stage: zero errors in all seven cases at each corner, and the
+       latency moves only by the word clock's own 0.25 UI (``doc/margin_scan_ss.md``,
+       ``doc/margin_scan_ff.md``).
    * - R7
      - Budgeted with FFE off, the common-mode noise misses the long preset's four times
        larger mean squared pad step, so it reaches 13 to 15 mV.
@@ -76,7 +79,9 @@ the item stands in ``signoff/pending``.
      - Budget with the long preset: skew at most 3 ps, edges within 10 %, imbalance at most
        8 %; true and complement final muxes matched.
      - ``lane_long`` prints cm_noise_mv at every corner (4.8, 7.8 and 8.4 mV at tt, ss and
-       ff with the long preset). The run with 5 ps of extra delay on leg N is pending.
+       ff with the long preset). ``make cm-skew-run``: the lane at tt on the extracted stage
+       with a 5 ps line in leg N adds 5.6 mV at the channel input (10.4 to 11.8 mV), against
+       the 10.8 mV budgeted (``doc/cm_skew.md``).
    * - R8
      - 335 simulated bits per lane run cost 11 CPU-min, so the CI critical path is 32 to 35
        minutes.

@@ -23,6 +23,8 @@ PHASE_STEPS = 16
 EYE_FIRST_BIT = 8
 LEVELS = ("mux16to8", "mux8to4", "mux4to2", "ffe_taps", "drv_out", "tx_lane")
 PROBES = ("d0", "xlane.d8_0", "xlane.d4_0", "xlane.e")
+SKEW_SECTIONS = 10
+SKEW_OHM = 50.0
 
 
 # codes and selects as the logic finds them
@@ -62,7 +64,28 @@ def level_paths():
     return [ROOT / "spice" / "levels" / f"{level}.spice" for level in LEVELS]
 
 
-def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, levels=None, channel="long"):
+def skew_line(delay_ps, sections=SKEW_SECTIONS, impedance=SKEW_OHM):
+    """Lossless line of the given delay from padn to chan_inn as a lumped LC ladder.
+
+    An ngspice T element needs time steps below its delay. At the lane's 25 ps ceiling a 5 ps
+    T line either stalled on breakpoints or, with rel=10, rang by a volt at the pad, so the
+    line is drawn as ten LC sections with half capacitors at its ends (cutoff about 640 GHz
+    for 5 ps). On the behavioural lane it matched a T line run at a 2.5 ps ceiling."""
+    inductance = impedance * delay_ps / sections
+    capacitance = 1e3 * delay_ps / impedance / sections
+    nodes = ["padn"] + [f"skew{k}" for k in range(1, sections)] + ["chan_inn"]
+    lines = [f"cskew0 padn 0 {capacitance / 2:g}f"]
+    for k in range(sections):
+        lines.append(f"lskew{k + 1} {nodes[k]} {nodes[k + 1]} {inductance:g}p")
+        share = 0.5 if k == sections - 1 else 1.0
+        lines.append(f"cskew{k + 1} {nodes[k + 1]} 0 {capacitance * share:g}f")
+    return lines
+
+
+def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, levels=None, channel="long",
+              skew_n_ps=None):
+    """Deck of the whole lane; skew_n_ps puts a lossless 50 ohm line of that delay in leg N
+    between the pad and the channel (node chan_inn)."""
     vdd = env["vdd"]
     release = word_edge_ns(shift_ns) - phases.PERIOD_NS["CKWORD"] / 2
     lines = [
@@ -104,11 +127,17 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
     lines.append("+ " + " ".join(ports.all_select_ports()))
     lines.append("+ " + " ".join(ports.trim_ports()) + " vdd_lane 0 tx_lane")
     lines += select_lines(selects) + trim_lines(codes)
-    lines += ["", "* channel and far-end load",
-              f"xchan padp padn outp outn chan_{channel}",
-              "rload outp outn 100", ""]
     vectors = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
     vectors += [f"v({probe})" for probe in PROBES]
+    if skew_n_ps is None:
+        lines += ["", "* channel and far-end load",
+                  f"xchan padp padn outp outn chan_{channel}"]
+    else:
+        lines += ["", "* extra delay in leg N, channel and far-end load",
+                  *skew_line(skew_n_ps),
+                  f"xchan padp chan_inn outp outn chan_{channel}"]
+        vectors.append("v(chan_inn)")
+    lines += ["rload outp outn 100", ""]
     # KLU and the pulse decks' step ceiling; the operating point is skipped because gmin
     # stepping on this netlist took minutes. XSPICE bridges cut trtol to 1 unless xtrtol is set, which
     # tightens the step of the whole analog netlist for the sake of the bridges.
@@ -162,10 +191,29 @@ def aligned(time_ns, diff, first_ns, stop_ns, sent, max_offset):
     return measure.align_and_compare(received, sent[:compared], max_offset)
 
 
+def word_time_ns(shift_ns=None):
+    """Mid-edge of the word clock that loads word 0, where latency counts from."""
+    return word_edge_ns(shift_ns) + phases.EDGE_NS / 2
+
+
+def noise_window(t_pad, last_ns):
+    """Window of the common-mode, skew and energy figures from the pad time of s[0]; returns
+    (start, stop) in ns and the whole bits in it."""
+    bits = int((last_ns - t_pad) / UI_NS) - 2
+    return (t_pad + 2 * UI_NS, t_pad + (2 + bits) * UI_NS), bits
+
+
+def common_mode(time_ns, v_p, v_n, window):
+    """AC RMS of (v_p + v_n)/2 in mV and the P/N skews in ps over a window."""
+    noise = measure.ac_rms(time_ns, (v_p + v_n) / 2, *window) * 1e3
+    skews = measure.pn_skews(time_ns, v_p, v_n, *window, UI_NS)
+    return noise, 1e3 * np.asarray(skews)
+
+
 def figures(env, waves, sent, stop_ns, shift_ns=None):
     time_ns = waves["time"] * 1e9
     vdd = env["vdd"]
-    t_word = word_edge_ns(shift_ns) + phases.EDGE_NS / 2
+    t_word = word_time_ns(shift_ns)
     near = waves["v(padp)"] - waves["v(padn)"]
     far = waves["v(outp)"] - waves["v(outn)"]
     last_ns = stop_ns - UI_NS
@@ -206,12 +254,9 @@ def figures(env, waves, sent, stop_ns, shift_ns=None):
     out["eye"] = eye
 
     # common mode, P/N skew, energy
-    bits_in_window = int((last_ns - t_pad) / UI_NS) - 2
-    window = (t_pad + 2 * UI_NS, t_pad + (2 + bits_in_window) * UI_NS)
-    common = (waves["v(padp)"] + waves["v(padn)"]) / 2
-    out["cm_noise_mv"] = measure.ac_rms(time_ns, common, *window) * 1e3
-    skews = measure.pn_skews(time_ns, waves["v(padp)"], waves["v(padn)"], *window, UI_NS)
-    out["pn_skew_ps"] = 1e3 * measure.largest_magnitude(skews)
+    window, bits_in_window = noise_window(t_pad, last_ns)
+    out["cm_noise_mv"], skews = common_mode(time_ns, waves["v(padp)"], waves["v(padn)"], window)
+    out["pn_skew_ps"] = measure.largest_magnitude(skews)
     out["pn_skew_transitions"] = len(skews)
     energy = measure.energy_per_bit(waves["time"], waves["i(vlane)"], vdd,
                                     window[0] * 1e-9, window[1] * 1e-9, bits_in_window)
@@ -257,8 +302,11 @@ def short_model(pulse_path, stored, corner_name):
     return out
 
 
-def lane(env, channel, shift_ns=None):
-    """Whole transistor lane on one channel with that channel's stored preset."""
+def lane(env, channel, shift_ns=None, model=True, skew_n_ps=None):
+    """Whole transistor lane on one channel with that channel's stored preset.
+
+    model=False leaves out the channel's pulse deck and the model figures (the margin scan and
+    the skew run read none of them); skew_n_ps is passed to lane_deck."""
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     spent = parts.snapshot()
@@ -272,7 +320,8 @@ def lane(env, channel, shift_ns=None):
     stop_ns = word_edge_ns(shift_ns) + RUN_AFTER_WORD_NS
 
     def whole_lane():
-        text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns, channel=channel)
+        text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns, channel=channel,
+                                  skew_n_ps=skew_n_ps)
         deck = workdir / f"lane_{channel}.sp"
         deck.write_text(text)
         _, reversals = runs.ngspice(deck, workdir, memory.LANE_GB, memory.LANE_PRIORITY)
@@ -281,6 +330,15 @@ def lane(env, channel, shift_ns=None):
     def channel_pulses():
         return pulses.simulate(workdir, env["corner"], codes, channel, env["header"], [env["netlist"]],
                                env["vdd"], priority=memory.LANE_PRIORITY, cold=not warm)
+
+    if not model:
+        with parts.part("lane"):
+            waves, reversals = whole_lane()
+        with parts.part("figures"):
+            out = figures(env, waves, prbs.prbs7(SENT_BITS), stop_ns, shift_ns)
+            out.pop("eye")
+        out.update(parts.cpu_figures(spent, ("codes", "lane", "figures")))
+        return lane_settings(out, codes, selects, reversals)
 
     # the pulse deck runs beside the lane when the machine has room for it
     done = parts.side_by_side([("lane", whole_lane), (pulse_part, channel_pulses)], workers=2,
@@ -297,6 +355,10 @@ def lane(env, channel, shift_ns=None):
         else:
             out.update(short_model(done[pulse_part], stored, env["corner"]))
     out.update(parts.cpu_figures(spent, ("codes", pulse_part, "lane", "figures")))
+    return lane_settings(out, codes, selects, reversals)
+
+
+def lane_settings(out, codes, selects, reversals):
     pre, main, post, cancel = selects["counts"]
     out.update({
         "trim_pu": codes["pu"],
@@ -310,8 +372,8 @@ def lane(env, channel, shift_ns=None):
     return out
 
 
-def lane_long(env, shift_ns=None):
-    return lane(env, "long", shift_ns)
+def lane_long(env, shift_ns=None, model=True):
+    return lane(env, "long", shift_ns, model)
 
 
 def lane_short(env, shift_ns=None):
