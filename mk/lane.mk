@@ -1,4 +1,4 @@
-.PHONY: margin-scan margin-scan-table tx-lane eye-plot eye-plot-ss cm-skew-run cm-skew-table
+.PHONY: margin-scan margin-scan-table tx-lane eye-plot eye-plot-ss eye-plot-short-ss cm-skew-run cm-skew-table
 
 # whole lane with the bench phases moved by +-100 ps (R6), 7 lane runs at MARGIN_CORNER, on the
 # netlists of the sign-off benches (the extracted output stage), into doc/margin_scan_<corner>.md
@@ -41,3 +41,11 @@ eye-plot-ss:
 	$(PYTHON) -m voltlaunch.eyeplot build/scan/ss/case0/lane.txt --sample-ns $(EYE_SS_SAMPLE_NS) \
 	    --caption "lane_long at ss, extracted out_stage, other blocks schematic, long channel, nominal case of make margin-scan MARGIN_CORNER=ss at f82d105" \
 	    --out doc/plots/eye_long_ss.png
+
+# short-channel eye at ss from `signoff sim signoff/lane.toml lane_short --corner ss --out build/ls_ss`;
+# the sampling instant is the word-clock edge's midpoint (16.737 ns) plus that run's far_sample_ns
+EYE_SHORT_SS_SAMPLE_NS ?= 33.6306
+eye-plot-short-ss:
+	$(PYTHON) -m voltlaunch.eyeplot build/ls_ss/spec/lane_short/ss/lane.txt --sample-ns $(EYE_SHORT_SS_SAMPLE_NS) \
+	    --caption "lane_short at ss, extracted out_stage, other blocks schematic, short channel, short preset, signoff sim at 33d3b24" \
+	    --out doc/plots/eye_short_ss.png

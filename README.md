@@ -89,7 +89,7 @@ The transient runs are noiseless and each compares a few hundred bits, so they p
 
 ## Setting up and running
 
-The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Only a `signoff` verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the project's sign-off command, on the PATH, together with ngspice 45, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and the SKY130 kit under `$PDK_ROOT`. Only a `signoff` verdict of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine of this kind, this sets everything up and runs the whole lane at typical:
 

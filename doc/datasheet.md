@@ -254,7 +254,15 @@ The figures come from `lane_short` at each corner (`signoff sim signoff/lane.tom
 
 ## Eye diagrams
 
-Figures follow from the sign-off run.
+Both eyes are the far-end differential voltage of the whole transistor lane at ss (1.71 V, 105 C, res and cap high), with the extracted output stage and every other block from its schematic, folded on the bench's sampling instant. The runs are noiseless and short, so they show the channel's intersymbol interference and the lane's own timing, not an error rate.
+
+![Short-channel eye at ss](plots/eye_short_ss.png)
+
+The short-channel eye comes from `signoff sim signoff/lane.toml lane_short --corner ss` at commit 33d3b24 (25 ps step ceiling), with the stored short preset. It folds 282 bits after the pipeline has filled: 624.5 mV of eye height and 0.90 UI of width, with 0 errors in 268 compared bits.
+
+![Long-channel eye at ss](plots/eye_long_ss.png)
+
+The long-channel eye comes from the nominal case of the phase margin scan at ss (`make margin-scan MARGIN_CORNER=ss`, `doc/margin_scan_ss.md`), a `lane_long` run with the stored long preset, as its caption states.
 
 ## Bathtub estimate
 

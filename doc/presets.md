@@ -27,14 +27,14 @@ Run: `make presets`. The pulses are schematic transistor pulses (final 2:1 stage
 
 | Preset | Pre / main / post / cancel | Corner | Eye height | Eye width | Height at 1e-6 (estimate) | Width at 1e-6 (estimate) |
 |---|---|---|---|---|---|---|
-| short | 0 / 17 / -7 / 0 | tt | 657 mV | 0.928 UI | 648 mV | 0.890 UI |
-| short | 0 / 17 / -7 / 0 | ss | 615 mV | 0.918 UI | 605 mV | 0.880 UI |
-| short | 0 / 17 / -7 / 0 | ff | 702 mV | 0.932 UI | 694 mV | 0.894 UI |
-| short | 0 / 17 / -7 / 0 | worst | 615 mV | 0.918 UI | | |
-| long | 0 / 16 / -8 / 0 | tt | 309 mV | 0.802 UI | 316 mV | 0.805 UI |
-| long | 0 / 16 / -8 / 0 | ss | 292 mV | 0.815 UI | 297 mV | 0.810 UI |
-| long | 0 / 16 / -8 / 0 | ff | 321 mV | 0.799 UI | 332 mV | 0.804 UI |
-| long | 0 / 16 / -8 / 0 | worst | 292 mV | 0.799 UI | | |
+| short | 0 / 17 / -7 / 0 | tt | 660 mV | 0.936 UI | 651 mV | 0.898 UI |
+| short | 0 / 17 / -7 / 0 | ss | 618 mV | 0.925 UI | 608 mV | 0.886 UI |
+| short | 0 / 17 / -7 / 0 | ff | 712 mV | 0.940 UI | 698 mV | 0.902 UI |
+| short | 0 / 17 / -7 / 0 | worst | 618 mV | 0.925 UI | | |
+| long | 0 / 16 / -8 / 0 | tt | 316 mV | 0.807 UI | 324 mV | 0.810 UI |
+| long | 0 / 16 / -8 / 0 | ss | 296 mV | 0.820 UI | 302 mV | 0.815 UI |
+| long | 0 / 16 / -8 / 0 | ff | 329 mV | 0.802 UI | 339 mV | 0.807 UI |
+| long | 0 / 16 / -8 / 0 | worst | 296 mV | 0.802 UI | | |
 
 | Preset | Pre / main / post / cancel | Peak launched swing at 1.8 V and 50 ohm | At 1.89 V and 45 ohm |
 |---|---|---|---|
@@ -45,20 +45,20 @@ Each corner's own best preset is given for information only. Every bench runs th
 
 | Channel | Corner | Own best, pre / main / post / cancel | Eye height | Eye width |
 |---|---|---|---|---|
-| short | tt | 0 / 17 / -7 / 0 | 657 mV | 0.928 UI |
-| short | ss | 0 / 17 / -7 / 0 | 615 mV | 0.918 UI |
-| short | ff | 0 / 17 / -7 / 0 | 702 mV | 0.932 UI |
-| long | tt | 0 / 16 / -8 / 0 | 309 mV | 0.802 UI |
-| long | ss | 0 / 16 / -8 / 0 | 292 mV | 0.815 UI |
-| long | ff | 0 / 16 / -8 / 0 | 321 mV | 0.799 UI |
+| short | tt | 0 / 17 / -7 / 0 | 660 mV | 0.936 UI |
+| short | ss | 0 / 17 / -7 / 0 | 618 mV | 0.925 UI |
+| short | ff | 0 / 17 / -7 / 0 | 712 mV | 0.940 UI |
+| long | tt | 0 / 16 / -8 / 0 | 316 mV | 0.807 UI |
+| long | ss | 0 / 16 / -8 / 0 | 296 mV | 0.820 UI |
+| long | ff | 0 / 16 / -8 / 0 | 329 mV | 0.802 UI |
 
 ## Pulses
 
 | Channel | Corner | Trim codes (pull-up, pull-down) | Main-cursor peak |
 |---|---|---|---|
-| short | tt | 208, 216 | 694 mV |
-| short | ss | 357, 372 | 657 mV |
-| short | ff | 92, 104 | 732 mV |
-| long | tt | 208, 216 | 336 mV |
-| long | ss | 357, 372 | 310 mV |
-| long | ff | 92, 104 | 355 mV |
+| short | tt | 207, 215 | 699 mV |
+| short | ss | 356, 371 | 659 mV |
+| short | ff | 92, 104 | 736 mV |
+| long | tt | 207, 215 | 342 mV |
+| long | ss | 356, 371 | 315 mV |
+| long | ff | 92, 104 | 363 mV |
