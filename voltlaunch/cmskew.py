@@ -22,7 +22,7 @@ def run_case(args):
     record = {"case": name, "skew_n_ps": skew_ps, "corner": corner_name, "commit": commit, "command": command}
     try:
         env = scan.prepare(workdir, corner_name)
-        record["figures"] = corner.lane(env, "long", model=False, skew_n_ps=skew_ps)
+        record["figures"] = corner.lane(env, "long", with_model=False, skew_n_ps=skew_ps)
     except Exception as error:  # recorded, and the run fails below
         record["error"] = f"{type(error).__name__}: {error}"
     Path(workdir).mkdir(parents=True, exist_ok=True)

@@ -302,10 +302,21 @@ def short_model(pulse_path, stored, corner_name):
     return out
 
 
-def lane(env, channel, shift_ns=None, model=True, skew_n_ps=None):
+def model_figures(env, waves, stop_ns, shift_ns, pulse_path, counts, channel):
+    """Waveform figures of a lane run, the model's agreement with its eye, and the channel's model
+    figures with the stored preset."""
+    sent = prbs.prbs7(SENT_BITS)
+    out = figures(env, waves, sent, stop_ns, shift_ns)
+    out.update(model_agreement(pulse_path, counts, sent, out.pop("eye")))
+    channel_model = long_model if channel == "long" else short_model
+    out.update(channel_model(pulse_path, model.Preset(*counts), env["corner"]))
+    return out
+
+
+def lane(env, channel, shift_ns=None, with_model=True, skew_n_ps=None):
     """Whole transistor lane on one channel with that channel's stored preset.
 
-    model=False leaves out the channel's pulse deck and the model figures (the margin scan and
+    with_model=False leaves out the channel's pulse deck and the model figures (the margin scan and
     the skew run read none of them); skew_n_ps is passed to lane_deck."""
     workdir = Path(env["dir"]).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -331,7 +342,7 @@ def lane(env, channel, shift_ns=None, model=True, skew_n_ps=None):
         return pulses.simulate(workdir, env["corner"], codes, channel, env["header"], [env["netlist"]],
                                env["vdd"], priority=memory.LANE_PRIORITY, cold=not warm)
 
-    if not model:
+    if not with_model:
         with parts.part("lane"):
             waves, reversals = whole_lane()
         with parts.part("figures"):
@@ -346,14 +357,7 @@ def lane(env, channel, shift_ns=None, model=True, skew_n_ps=None):
     waves, reversals = done["lane"]
 
     with parts.part("figures"):
-        sent = prbs.prbs7(SENT_BITS)
-        out = figures(env, waves, sent, stop_ns, shift_ns)
-        out.update(model_agreement(done[pulse_part], selects["counts"], sent, out.pop("eye")))
-        stored = model.Preset(*selects["counts"])
-        if channel == "long":
-            out.update(long_model(done[pulse_part], stored, env["corner"]))
-        else:
-            out.update(short_model(done[pulse_part], stored, env["corner"]))
+        out = model_figures(env, waves, stop_ns, shift_ns, done[pulse_part], selects["counts"], channel)
     out.update(parts.cpu_figures(spent, ("codes", pulse_part, "lane", "figures")))
     return lane_settings(out, codes, selects, reversals)
 
@@ -372,8 +376,8 @@ def lane_settings(out, codes, selects, reversals):
     return out
 
 
-def lane_long(env, shift_ns=None, model=True):
-    return lane(env, "long", shift_ns, model)
+def lane_long(env, shift_ns=None, with_model=True):
+    return lane(env, "long", shift_ns, with_model)
 
 
 def lane_short(env, shift_ns=None):

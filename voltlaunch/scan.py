@@ -112,7 +112,7 @@ def run_case(args):
     record = {"case": name, "shift_ns": shift, "corner": corner_name, "commit": commit, "command": command}
     try:
         env = prepare(workdir, corner_name)
-        record["figures"] = corner.lane_long(env, shift_ns=shift, model=False)
+        record["figures"] = corner.lane_long(env, shift_ns=shift, with_model=False)
     except Exception as error:  # every failure is recorded as a failed case
         record["error"] = f"{type(error).__name__}: {error}"
     Path(workdir).mkdir(parents=True, exist_ok=True)
