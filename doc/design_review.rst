@@ -78,8 +78,8 @@ the item stands in ``signoff/pending``.
      - costs cm_noise margin
      - Budget with the long preset: skew at most 3 ps, edges within 10 %, imbalance at most
        8 %; true and complement final muxes matched.
-     - ``lane_long`` prints cm_noise_mv at every corner (4.8, 7.8 and 8.4 mV at tt, ss and
-       ff with the long preset). ``make cm-skew-run``: the lane at tt on the extracted stage
+     - ``lane_long`` and ``lane_short`` print cm_noise_mv at every corner (10.1, 8.5 and
+       7.8 mV at tt, ss and ff with the long preset on the extracted stage, CI run of fef83a7). ``make cm-skew-run``: the lane at tt on the extracted stage
        with a 5 ps line in leg N adds 5.6 mV at the channel input (10.4 to 11.8 mV), against
        the 10.8 mV budgeted (``doc/cm_skew.md``).
    * - R8
@@ -87,15 +87,17 @@ the item stands in ``signoff/pending``.
        minutes.
      - costs CI time
      - Each lane bench characterises its own channel only, faults aim at short benches.
-     - ``lane_long`` prints its cpu_seconds: 28 to 50 CPU-min a corner in the last CI run
-       (README, ``doc/run_cost.md``). The datasheet that is to record it is not written yet.
+     - Every bench prints cpu_seconds and peak_memory_mb, and ``.ci/run`` the time of each
+       phase and of the whole run; the datasheet's run-cost section records both for the CI
+       run of fef83a7 (``doc/datasheet.md``, ``doc/run_cost.md``).
    * - R9
      - The per-stage latency budget left out the capture margins, so it does not add up to
        the pad arrival.
      - minor
      - Per-stage budget with capture margins (35 UI).
-     - ``lane_long`` prints the arrival of word 0's first bit at d16, d8, d4, E and the pad
-       (40 UI to the pad at tt).
+     - ``lane_long`` and ``lane_short`` print the arrival of word 0's first bit at d16, d8,
+       d4, E and the pad (40.1, 40.6 and 39.7 UI to the pad at tt, ss and ff), set against
+       the budget stage by stage in the datasheet's latency table.
    * - R10
      - The off-side drains seen through their resistors add about 450 fF, so a pad node is
        700 to 800 fF.

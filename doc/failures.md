@@ -119,6 +119,8 @@ Keeping 1.3 um between long met3 routes of different nets moved the routes away 
 
 **Start pulse on a clock edge.** In the calibration loop bench, the start pulse moved on rising clock edges, a race with tx_cal's sampling. It moves on falling edges.
 
+**The lane benches stopped in their figures on a name clash.** The margin scan gave `corner.lane` a keyword `model` to leave out the pulse deck, and inside `lane` that keyword hid the `model` module, so `model.Preset` of the stored preset raised `AttributeError: 'bool' object has no attribute 'Preset'` after both decks of every `lane_long` and `lane_short` run had ended. The CI run of fef83a7 met it at every corner and ended SIGNOFF FAIL on the lane rows. No test reached that line, because the scan's cases skip the model and the lane tests stop before the decks. The keyword is now `with_model`, and the figures of a run are one function (`corner.model_figures`), which computed the lane figures again from that CI run's waveforms and pulse files.
+
 ## Logic
 
 **Part-select of a function call.** Icarus 13 refuses `unroll(state)[31:0]`. The word generator assigns the result to a 39-bit net and selects from that.
