@@ -121,6 +121,8 @@ Keeping 1.3 um between long met3 routes of different nets moved the routes away 
 
 **The lane benches stopped in their figures on a name clash.** The margin scan gave `corner.lane` a keyword `model` to leave out the pulse deck, and inside `lane` that keyword hid the `model` module, so `model.Preset` of the stored preset raised `AttributeError: 'bool' object has no attribute 'Preset'` after both decks of every `lane_long` and `lane_short` run had ended. The CI run of fef83a7 met it at every corner and ended SIGNOFF FAIL on the lane rows. No test reached that line, because the scan's cases skip the model and the lane tests stop before the decks. The keyword is now `with_model`, and the figures of a run are one function (`corner.model_figures`), which computed the lane figures again from that CI run's waveforms and pulse files.
 
+**The drawn stage's AC bench ran out of time at ff.** With every bench of the lane started at once, `stage_ac` at ff wrote its deck and then waited in the memory ledger at the driver decks' priority while the lane decks kept the memory, until signoff stopped it at its 30-minute limit (CI run of fef83a7; at tt and ss it ran in 27 and 28 CPU s). Its deck now books ahead of the lane decks (`memory.STAGE_PRIORITY`), so it runs as soon as 1.4 GB is free. The fix was not run in CI before the stop.
+
 ## Logic
 
 **Part-select of a function call.** Icarus 13 refuses `unroll(state)[31:0]`. The word generator assigns the result to a 39-bit net and selects from that.
