@@ -19,7 +19,7 @@ OUTPUTS = ("logs", "objects", "reports", "results")
 # because the lane benches keep the ledger full for most of a sign-off run and the flow would
 # otherwise wait past its time bound.
 FLOW_GB = 1.2
-FLOW_PRIORITY = memory.LANE_PRIORITY - 1
+FLOW_PRIORITY = memory.SHORT_PRIORITY
 TIMEOUT_S = 35 * 60
 
 CORNER_LINE = re.compile(r"^(\w+) (setup|hold) (-?\d+\.\d+)$")

@@ -35,11 +35,12 @@ DRIVER_GB = 2.3
 STAGE_GB = 1.4
 CAL_GB = 0.9
 
-# priorities of waiting decks, the most urgent first: the drawn stage's AC deck, which runs for
-# half a minute under a 30-minute bench limit and waited out that limit at ff behind the lane
-# decks in CI, then the decks of a lane bench, whose whole-lane transient is the longest run of
-# all, then those of the driver and calibration benches
-STAGE_PRIORITY = -1
+# priorities of waiting decks, the most urgent first: the decks of the short benches (the
+# calibration loop and the drawn stage's AC deck), which run for seconds to minutes under a
+# 30-minute bench limit and waited out that limit at ff behind the lane decks in CI, then the
+# decks of a lane bench, whose whole-lane transient is the longest run of all, then those of
+# the driver bench
+SHORT_PRIORITY = -1
 LANE_PRIORITY = 0
 DRIVER_PRIORITY = 1
 

@@ -194,7 +194,7 @@ def stage_ac(env, bodies=False):
         deck = workdir / "stage_ac.sp"
         deck.write_text(stage_deck(env["corner"], Path(env["header"]).resolve(), netlist, env["vdd"], codes,
                                    gates, names, cold=not warm))
-        log, _ = runs.ngspice(deck, workdir, memory.STAGE_GB, memory.STAGE_PRIORITY)
+        log, _ = runs.ngspice(deck, workdir, memory.STAGE_GB, memory.SHORT_PRIORITY)
         pulses.check_operating_points(log, deck.with_suffix(".log"))
         out = stage_figures(log, workdir)
 

@@ -121,7 +121,7 @@ Keeping 1.3 um between long met3 routes of different nets moved the routes away 
 
 **The lane benches stopped in their figures on a name clash.** The margin scan gave `corner.lane` a keyword `model` to leave out the pulse deck, and inside `lane` that keyword hid the `model` module, so `model.Preset` of the stored preset raised `AttributeError: 'bool' object has no attribute 'Preset'` after both decks of every `lane_long` and `lane_short` run had ended. The CI run of fef83a7 met it at every corner and ended SIGNOFF FAIL on the lane rows. No test reached that line, because the scan's cases skip the model and the lane tests stop before the decks. The keyword is now `with_model`, and the figures of a run are one function (`corner.model_figures`), which computed the lane figures again from that CI run's waveforms and pulse files.
 
-**The drawn stage's AC bench ran out of time at ff.** With every bench of the lane started at once, `stage_ac` at ff wrote its deck and then waited in the memory ledger at the driver decks' priority while the lane decks kept the memory, until signoff stopped it at its 30-minute limit (CI run of fef83a7; at tt and ss it ran in 27 and 28 CPU s). Its deck now books ahead of the lane decks (`memory.STAGE_PRIORITY`), so it runs as soon as 1.4 GB is free. The fix was not run in CI before the stop.
+**The drawn stage's AC bench ran out of time at ff.** With every bench of the lane started at once, `stage_ac` at ff wrote its deck and then waited in the memory ledger at the driver decks' priority while the lane decks kept the memory, until signoff stopped it at its 30-minute limit (CI run of fef83a7; at tt and ss it ran in 27 and 28 CPU s). The calibration bench at ff met the same end: its 600 ohm loop deck waited from 02:34 until the bench's 30-minute limit, so cal_rout and cal_out_of_range had no value at ff. The decks of both short benches now book ahead of the lane decks (`memory.SHORT_PRIORITY`), so they run as soon as 0.9 or 1.4 GB is free. `signoff run signoff/out_stage.toml` ran with the stage's part of this mend and measured every corner; the calibration's part was not run in CI before the stop.
 
 ## Logic
 
