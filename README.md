@@ -18,39 +18,45 @@ The channels are the project's own models (coupled RLGC ladders, see `doc/channe
 
 Every figure below names the run that made it. The output stage (`out_stage`, both legs' 48 segments and their pad wiring) is drawn (`layout/`, `doc/out_stage_layout.md`), and every bench that holds it simulates the project's netlist of its extraction (`make layout`: Magic's capacitance-only netlist with the fingers folded into m= instances, the res_generic_po heads in r and their bodies at cap high). Every other block is simulated from its schematic, the hand-written transistor netlist with estimated wire loads and junction areas. Model figures are marked as such.
 
-Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model: `blocks` the short channel's, `lane_long` the long channel's. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
+Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model: `blocks` and `lane_short` the short channel's, `lane_long` the long channel's. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
 
-The figures come from `signoff run -j 9 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the CI run of `.ci/run` on a clean clone of commit 24e7153 (the netlists and benches as committed here). The lane's verdict was SIGNOFF OPEN with 22 of the 29 specification rows met and every other row on the pending list. return_loss, met on the schematic before, misses on the drawn stage, and so do the project's own rows return_loss_room and pad_cap. `lane_long` compares 268 to 269 far-end bits after the pipeline has filled and folds 279 to 280 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254. Figures marked (x) hold the extracted output stage.
+The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the run of `.ci/run` on a clean clone of commit fef83a7 with an empty HOME and CI=true. Every bench of that run simulated to its end, but `lane_long` and `lane_short` stopped in their last step, the figures, on a name clash in `voltlaunch/corner.py` (`doc/failures.md`), so the lane's verdict was SIGNOFF FAIL on their rows. The clash is mended in bc937b7, and the figures of both lane benches below were computed again by the mended code (`corner.model_figures`) from the waveforms and pulse files that the CI run left. `lane_short` at tt then ran again whole through `signoff sim` on bc937b7 and printed {LS_FIX}. The full CI run was not repeated after the mend. Every other figure is as the CI run printed it. Figures marked (x) hold the extracted output stage. The step ceiling of every transient deck is 15 ps (R32, `doc/run_cost.md`).
+
+`lane_long` and `lane_short` compare 268 to 269 far-end bits after the pipeline has filled and fold 279 to 285 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Far-end bit errors, long channel (prbs_errors) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0 | lane_long |
-| Far-end eye width, long channel (eye_width_long) (x) | 0.85 UI | 0.83 UI | 0.85 UI | at least 0.46 UI | lane_long |
-| Far-end eye height, long channel (x) | 302 mV | 281 mV | 312 mV | | lane_long |
-| Common-mode noise at the pads (cm_noise_long) (x) | 10.4 mV | 8.5 mV | 8.5 mV | at most 17.5 mV | lane_long |
-| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | +15.6 ps | +14.0 ps | -12.9 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
+| Far-end eye width, long channel (eye_width_long) (x) | 0.86 UI | 0.83 UI | 0.85 UI | at least 0.46 UI | lane_long |
+| Far-end eye height, long channel (x) | 314 mV | 293 mV | 325 mV | | lane_long |
+| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 10.1 mV | 8.5 mV | 7.8 mV | at most 17.5 mV | lane_long |
+| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | +13.7 ps | -13.6 ps | +10.9 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
 | Latency, word-clock edge to the pad (latency) (x) | 40.1 UI | 40.6 UI | 39.7 UI | at most 48 UI | lane_long |
 | Energy per bit, every block and clock buffer (energy) (x) | 20.7 pJ | 18.9 pJ | 22.5 pJ | at most 35 pJ at tt | lane_long |
-| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 6.7 %, 3.0 % | 8.7 %, 6.4 % | 8.5 %, 3.6 % | at most 20 % | lane_long, model |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 273 mV | 274 mV | 281 mV | at least 50 mV | lane_long, model estimate |
-| Short-channel eye height, short preset (eye_height_short) (x) | 658 mV | 624 mV | 691 mV | at least 250 mV | blocks |
-| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 1.4 %, 0.9 % | 1.8 %, 1.3 % | 2.7 %, 1.6 % | at most 20 % | blocks, model |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 6.5 %, 2.6 % | 6.7 %, 5.5 % | 8.3 %, 3.9 % | at most 20 % | lane_long, model |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 286 mV | 280 mV | 293 mV | at least 50 mV | lane_long, model estimate |
+| Far-end bit errors, short channel, whole lane (prbs_errors_short, prbs_bits_short) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0, at least 254 bits | lane_short |
+| Far-end eye, short channel, whole lane (x) | 660 mV, 0.94 UI | 626 mV, 0.91 UI | 692 mV, 0.93 UI | | lane_short |
+| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 8.9 mV | 7.4 mV | 6.8 mV | at most 17.5 mV | lane_short |
+| Model against transistors, short channel, whole lane (x) | 1.1 %, 0.9 % | 1.8 %, 1.2 % | 3.1 %, 1.3 % | | lane_short, model |
+| Short-channel eye height, short preset (eye_height_short) (x) | 659 mV | 625 mV | 692 mV | at least 250 mV | blocks |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 1.2 %, 0.9 % | 1.7 %, 1.2 % | 3.0 %, 1.3 % | at most 20 % | blocks, model |
 | Launched swing, FFE off (swing) (x) | 757 mVppd | 721 mVppd | 794 mVppd | 650 to 900 mVppd | blocks |
 | Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.2 ohm | 49.0 ohm | 49.3 ohm | 45 to 55 ohm | blocks |
 | Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -8.74 dB | -9.56 dB | -8.24 dB | at most -11 dB, not met, pending | blocks |
 | Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 2.12 pF | 1.89 pF | 2.33 pF | at most 1.1 pF, not met, pending | blocks |
-| Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 2.5 dB | 2.6 dB | 2.5 dB | at most 4 dB | blocks |
-| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.6, 50.7 ohm | 50.9, 50.2 ohm | 45 to 55 ohm | cal |
+| Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 2.4 dB | 2.5 dB | 2.4 dB | at most 4 dB | blocks |
+| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.6, 50.7 ohm | {CAL_FF} | 45 to 55 ohm | cal |
 | rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.56 to 51.46 ohm | | | 45 to 55 ohm | cal |
-| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
-| Logic bench failures and cases (logic_failures, logic_cases) | 0 of 18 | | | 0, at least 8 | logic |
+| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | {CAL_FF_FAIL} | 1 | cal |
+| Logic bench failures and cases (logic_failures, logic_cases) | 0 of 21 | | | 0, at least 8 | logic |
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
+| Worst setup and hold slack of the routed logic, slow and fast corners with 5 % derate (flow_setup_slack, flow_hold_slack) | +0.125 ns, +0.107 ns | | | at least 0 | flow |
+| Routing violations (flow_violations) | 0 | | | 0 | flow |
 | Trim codes, pull-up and pull-down, replica sweep and tx_cal | 207, 215 | 356, 371 | 92, 104 | | every bench at its corner |
-| CPU time (cpu_seconds) | lane_long 39.7 min, blocks 28.2 min, cal 5.9 min | lane_long 36.5 min, blocks 26.3 min, cal 5.5 min | lane_long 45.5 min, blocks 32.4 min, cal 9.0 min | | each bench |
-| Peak memory of one deck (peak_memory_mb) | lane_long 2.87 GB, blocks 2.25 GB, cal 0.82 GB, logic 0.10 GB | the same | the same | 24 GB in all | each bench |
 
-The drawn stage alone (`signoff/out_stage.toml`, SIGNOFF OPEN in the same CI run) passes DRC in the kit's KLayout deck and Magic's full rules, LVS and pex, with an area of 260,690 um^2. Its netlist holds 1,632 transistor instances (5,280 in Magic's). The layout fault, a PADP trunk drawn 1.6 um wide, was caught by the wiring row.
+The drawn stage alone (`signoff/out_stage.toml`) passes DRC in the kit's KLayout deck and Magic's full rules, LVS and pex, with an area of 260,690 um^2, and its layout fault is caught. In the CI run its AC bench gave -8.72 and -9.55 dB at tt and ss, and at ff it waited in the memory ledger until its 30-minute limit (`doc/failures.md`). With the mend of 63899e3, `signoff run -j 3 signoff/out_stage.toml` on that commit, run beside the CI run's faults, ended SIGNOFF OPEN with every corner measured. Its netlist holds 1,632 transistor instances, folded from the 5,472 of Magic's netlist on this machine.
 
 | Row of signoff/out_stage.toml | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -61,11 +67,11 @@ The drawn stage alone (`signoff/out_stage.toml`, SIGNOFF OPEN in the same CI run
 
 The drawing takes the pad node from 1.29 pF (the schematic with the poly bodies, at tt) to 2.13 pF, and the return loss from -12.7 to -8.7 dB. About 0.1 pF of that is the pad trunk and the segments' PAD pins. The rest is the wiring of the segment's own nets, the finger ends and middle nodes of the short coarse fingers and the fixed-finger nets, which sit a few hundred ohm to a few kilohm from the pad and count almost fully at 1.25 GHz. Three drawings of the segment are recorded in `doc/failures.md`, and with every wiring capacitor of one side's nets removed the pad node still reads 1.9 pF at ff, so no drawing of the present segment meets the row. The heavier pad node also slows the pull-up and pull-down edges by different amounts, which moved the near-end P/N skew from +7.2, +1.8 and -4.1 ps to the figures above, and lowers the long eye by 38 to 45 mV. Both wait on a segment with less capacitance on its pad side, and stand in `signoff/pending`.
 
-`make check` took 73 minutes in that run on eight cores. `make layout` and pytest came first (2.3 minutes for pytest). The lane's configuration then ran for 70 minutes, 47 for its benches and 24 for its three faults side by side, and the drawn stage's configuration ran beside it for 16 minutes. The longest bench was lane_long at ff (45.5 CPU-min). With the drawn stage's netlist in every deck that holds the driver, lane_long went from 27 to 32 CPU-min a corner to 36 to 46, and blocks from 19 to 25 to 26 to 32 (pending item blocks_cpu_ff). Every deck waits in the memory ledger with 2.5 GB kept free and each bench runs a second deck when there is room, so a bench's wall time is less than its CPU time, and peak_memory_mb is the largest single deck. The machine's available memory never fell below 2.94 GB (220 readings 20 s apart, printed by `.ci/run`), and no bench was killed. All four faults were caught. The segment map without break-before-make gave 1 logic failure. The swapped comparator inputs gave 30.5 to 91.9 ohm. The seg_sel post-complement fault put the model's short eye height 226 to 268 % away from the transistors'. The PADP trunk drawn 1.6 um wide put leg P 0.179 ohm from the replica. The short lane and the logic's OpenROAD flow are not built yet and stand in `signoff/pending`.
+`make check` took 80 minutes in that run on eight cores, and `.ci/run` exited 2 on the lane's SIGNOFF FAIL. `make layout` and pytest came first (656 tests passed in 1.7 minutes). The lane's configuration ran for 78 minutes, about 53 for its benches and 25 for its three faults side by side, and the drawn stage's configuration ran beside it for 32 minutes. Its benches started fourteen at a time (`signoff run -j 14`), so the three `lane_short` runs waited about 14 minutes for the eleven calibration runs (three corners and eight mismatch samples) to free their places. The calibration bench at ff and the drawn stage's AC bench at ff waited in the memory ledger behind the lane decks until their 30-minute limits, which is mended in 8344afb (`doc/failures.md`); without a value of cal_rout at ff the comparator fault could not be judged. The other two lane faults were caught: the segment map without break-before-make and the seg_sel post-complement fault. CPU a bench: blocks 23.8, 24.5 and 29.1 CPU-min at tt, ss and ff (pending item blocks_cpu_ff), cal 3.6 and 3.7 at tt and ss, flow 19.0, logic 0.2. The lane benches stopped before printing theirs, and their whole-lane decks took 33, 32 and 35 minutes (`lane_long`) and 30, 28 and 30 (`lane_short`) by ngspice's clock. The largest decks held 2.25 GB (driver), 0.82 GB (cal) and 0.77 GB (flow), and a lane deck 2.87 GB in the `signoff sim` runs of `lane_short` before CI. The machine's available memory never fell below 2.50 GB (241 readings 20 s apart, printed by `.ci/run`), and no bench was killed for memory.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
-The far-end eye at tt is plotted in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, the same netlists as 75c5fce, schematic, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform as `make eye-plot` does), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`. The far-end eye at ss is in `doc/plots/eye_long_ss.png` (277 bits of the nominal case of `make margin-scan MARGIN_CORNER=ss` at f82d105, extracted output stage, drawn by `make eye-plot-ss`).
+The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots/eye_short_ss.png` (the datasheet gives their runs), the model's bathtub of the long preset at ss in `doc/plots/bathtub_long_ss.png`, the far-end eye at tt of an earlier run in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, the same netlists as 75c5fce, schematic, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform as `make eye-plot` does), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`. The far-end eye at ss is in `doc/plots/eye_long_ss.png` (277 bits of the nominal case of `make margin-scan MARGIN_CORNER=ss` at f82d105, extracted output stage, drawn by `make eye-plot-ss`).
 
 | Block figure | Value | Limit | Source |
 |---|---|---|---|

@@ -232,7 +232,41 @@ An asynchronous reset loads the idle set at once, without the break clock, so th
 
 ## Results at tt, ss and ff
 
-Figures follow from the sign-off run.
+The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). Every figure is a transistor simulation with the extracted output stage and every other block from its schematic, except those marked as model estimates and the logic rows. The transient runs are noiseless and compare a few hundred bits each, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise.
+
+| Row | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| Far-end bit errors, long channel (prbs_errors) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0 | lane_long |
+| Far-end eye width, long channel (eye_width_long) (x) | 0.86 UI | 0.83 UI | 0.85 UI | at least 0.46 UI | lane_long |
+| Far-end eye height, long channel (x) | 314 mV | 293 mV | 325 mV | | lane_long |
+| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 10.1 mV | 8.5 mV | 7.8 mV | at most 17.5 mV | lane_long |
+| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | +13.7 ps | -13.6 ps | +10.9 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
+| Latency, word-clock edge to the pad (latency) (x) | 40.1 UI | 40.6 UI | 39.7 UI | at most 48 UI | lane_long |
+| Energy per bit, every block and clock buffer (energy) (x) | 20.7 pJ | 18.9 pJ | 22.5 pJ | at most 35 pJ at tt | lane_long |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 6.5 %, 2.6 % | 6.7 %, 5.5 % | 8.3 %, 3.9 % | at most 20 % | lane_long, model |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 286 mV | 280 mV | 293 mV | at least 50 mV | lane_long, model estimate |
+| Far-end bit errors, short channel, whole lane (prbs_errors_short, prbs_bits_short) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0, at least 254 bits | lane_short |
+| Far-end eye, short channel, whole lane (x) | 660 mV, 0.94 UI | 626 mV, 0.91 UI | 692 mV, 0.93 UI | | lane_short |
+| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 8.9 mV | 7.4 mV | 6.8 mV | at most 17.5 mV | lane_short |
+| Model against transistors, short channel, whole lane (x) | 1.1 %, 0.9 % | 1.8 %, 1.2 % | 3.1 %, 1.3 % | | lane_short, model |
+| Short-channel eye height, short preset (eye_height_short) (x) | 659 mV | 625 mV | 692 mV | at least 250 mV | blocks |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 1.2 %, 0.9 % | 1.7 %, 1.2 % | 3.0 %, 1.3 % | at most 20 % | blocks, model |
+| Launched swing, FFE off (swing) (x) | 757 mVppd | 721 mVppd | 794 mVppd | 650 to 900 mVppd | blocks |
+| Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.2 ohm | 49.0 ohm | 49.3 ohm | 45 to 55 ohm | blocks |
+| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -8.74 dB | -9.56 dB | -8.24 dB | at most -11 dB, not met, pending | blocks |
+| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 2.12 pF | 1.89 pF | 2.33 pF | at most 1.1 pF, not met, pending | blocks |
+| Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 2.4 dB | 2.5 dB | 2.4 dB | at most 4 dB | blocks |
+| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.6, 50.7 ohm | {CAL_FF} | 45 to 55 ohm | cal |
+| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.56 to 51.46 ohm | | | 45 to 55 ohm | cal |
+| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | {CAL_FF_FAIL} | 1 | cal |
+| Logic bench failures and cases (logic_failures, logic_cases) | 0 of 21 | | | 0, at least 8 | logic |
+| cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
+| Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
+| Worst setup and hold slack of the routed logic, slow and fast corners with 5 % derate (flow_setup_slack, flow_hold_slack) | +0.125 ns, +0.107 ns | | | at least 0 | flow |
+| Routing violations (flow_violations) | 0 | | | 0 | flow |
+| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 207, 215 | 356, 371 | 92, 104 | | every bench at its corner |
+
+The figures come from the run of `.ci/run` on a clean clone of commit fef83a7, with the lane figures computed again from that run's waveforms by the code of bc937b7, as the README explains. Return loss and the pad-node capacitance miss with the present segment drawn, and the P/N skew at the pads misses its 3 ps budget. Each stands in `signoff/pending` with its figure until the segment is redesigned with its trim off the pad path.
 
 ## Latency per stage
 
@@ -280,4 +314,19 @@ The pulses are transistor pulses of the schematic (`ffe_taps` and `drv_out` with
 
 ## Run cost
 
-Figures follow from the sign-off run.
+Each bench prints its own CPU seconds (the bench and every simulator it starts) and the peak resident memory of its largest child. The figures below are from the CI run of fef83a7 on an 8-core machine, with every bench of the lane's configuration started at once (`signoff run -j 14`) and the drawn stage's configuration beside it. CPU time on a shared machine moves with its load by 15 % or more.
+
+| Bench | tt | ss | ff | Peak memory of one deck |
+|---|---|---|---|---|
+| lane_long, whole-lane deck alone by ngspice's clock | 33 min | 32 min | 35 min | 2.87 GB |
+| lane_short, whole-lane deck alone by ngspice's clock | 30 min | 28 min | 30 min | 2.87 GB |
+| blocks | 23.8 CPU-min | 24.5 CPU-min | 29.1 CPU-min | 2.25 GB |
+| cal | 3.6 CPU-min | 3.7 CPU-min | no value | 0.82 GB |
+| logic | 0.2 CPU-min | | | 0.10 GB |
+| flow | 19.0 CPU-min | | | 0.77 GB |
+| stage_ac (drawn stage alone) | 0.5 CPU-min | 0.5 CPU-min | no value | |
+
+The lane benches stopped in their figures step in that run (`doc/failures.md`), so they printed no cpu_seconds, and the lane decks' own times stand in for them. The `signoff sim` runs of `lane_short` before CI took 31.5, 28.4 and 34.3 CPU-min at tt, ss and ff under other load, with their pulse decks. The calibration and drawn-stage benches at ff waited out their 30-minute limits in the memory ledger, which is mended (8344afb).
+
+The whole CI run (`.ci/run`, `make check`) took 80 minutes: 1.7 for the layout and pytest, then 78 for the lane's configuration (about 53 for the benches and 25 for the three faults), with the drawn stage's configuration beside it for 32. The lowest available memory was 2.50 GB over 241 readings, and no bench was killed. The specification aims at 30 minutes and the plan allows 90.
+

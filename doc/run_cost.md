@@ -8,6 +8,7 @@ Two command benches dominate the sign-off run, `lane_long` (the whole transistor
 - Fourth round (why the lane costs twice as much at ff): Newton failures at the turn-on of the clock buffers' output nfets, at ff and -40 C only. With those nfets at L 0.18 um the first 40 ns of the ff lane took 336 CPU s against 550 (tt 326), and the whole ff lane transient 1432 CPU s against 2008 (tt 1245), on scratch decks. The nfets are now L 0.18 um in `spice/clkbuf.spice`.
 - Fifth round (the driver bench at ff): the pulse, swing and eye decks found no operating point at ff, and the replica sweeps and the static deck spent most of their time on failed Newton starts. Source stepping and a probe of the sweep's warm start took the analysis time of the ff operating points from 531 to 243 s, and `blocks` at ff from 1383 to 1216 CPU s under a heavier load (1136 to 1170 in three runs, scaled to the before run's load). tt is unchanged. In CI it took 24.7 CPU-min at ff, still over 20.
 - Sixth round (where the driver bench's eye deck spends its time, on its first 40 ns): at ff and -40 C it takes 22 % more Newton iterations than at tt, no longer through failed Newton solves but a little more on every edge, spread over the taps, the driver and the clock buffer. At both corners a fifth to two fifths of its transient time goes to the segments' trim enables, which never move, and the idle branches behind them. No solver setting or deck change that was tried cut the time without moving the far-end waveform by 37 mV or more, so nothing changed.
+- Both lanes in CI (R30): `make check` took 80 minutes with `lane_short` and the flow in the run, against 73 before them.
 - Step ceiling at ff (R32, with the drawn stage): against 10 ps, the 25 ps ceiling moves the near-end P/N skew and the short eye's vertical closure by more than a tenth of their margin. 15 ps holds every figure, at 12 to 17 % more CPU, and is now the ceiling of every transient deck.
 
 ## The drawn stage in the decks
@@ -21,6 +22,20 @@ The drawn output stage replaced the schematic's out_stage in every deck that hol
 | cal | 6.2, 6.0, 9.2 | 5.9, 5.5, 9.0 |
 
 The peak of a lane deck went from 2.85 to 2.87 GB and that of a driver deck stayed at 2.25 GB, so the capacitors cost time rather than memory. How much of the time comes from the matrix's extra entries and how much from the heavier pad node (2.1 to 2.3 pF instead of 1.3 to 1.4 pF, slower edges near the pads) was not separated. `make check` took 73 minutes, against 52 before, with the lane's faults at 24 minutes against 16, and the lowest available memory was 2.94 GB.
+
+## Both lanes in CI (R30)
+
+`lane_short` joined the sign-off run with the flow bench, the 15 ps ceiling and every bench of the lane's configuration started fourteen at a time. The run of `.ci/run` on a clean clone of fef83a7 took 80 minutes on eight cores, within the 90 that the plan allows and well over the specification's 30-minute aim. The benches took about 53 minutes and the three faults 25, of which the `seg_sel_post_complement` fault's three `blocks` runs were the longest. The fault stays on `blocks`, because the model rows that a circuit fault must move are printed only by `blocks` and `lane_long`, and `blocks` is the shorter of the two.
+
+| Bench, CI run of fef83a7 | tt | ss | ff |
+|---|---|---|---|
+| lane_long, whole-lane deck by ngspice's clock (min) | 33.0 | 32.3 | 34.6 |
+| lane_short, whole-lane deck by ngspice's clock (min) | 29.6 | 28.3 | 30.4 |
+| blocks (CPU-min) | 23.8 | 24.5 | 29.1 |
+| cal (CPU-min) | 3.6 | 3.7 | waited out its limit |
+| flow (CPU-min) | 19.0 | | |
+
+Two benches of that run never simulated their corner. The calibration loop at ff and the drawn stage's AC deck at ff wrote their decks and waited in the memory ledger at the driver decks' priority while six lane decks held the memory, until signoff stopped them at their 30-minute limits. Both now book at a priority above the lane decks (`memory.SHORT_PRIORITY`, with the flow's booking), since they hold 0.9 and 1.4 GB for seconds to minutes. The lane benches stopped after their decks on a name clash, mended in bc937b7, so the run printed no cpu_seconds for them. A lane run stays over the 25 CPU-min target, which the plan sets again on the redesigned stage.
 
 ## Step ceiling at ff (R32)
 
