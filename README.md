@@ -20,7 +20,7 @@ Every figure below names the run that made it. The output stage (`out_stage`, bo
 
 Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model: `blocks` and `lane_short` the short channel's, `lane_long` the long channel's. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
 
-The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the run of `.ci/run` on a clean clone of commit fef83a7 with an empty HOME and CI=true. Every bench of that run simulated to its end, but `lane_long` and `lane_short` stopped in their last step, the figures, on a name clash in `voltlaunch/corner.py` (`doc/failures.md`), so the lane's verdict was SIGNOFF FAIL on their rows. The clash is mended in bc937b7, and the figures of both lane benches below were computed again by the mended code (`corner.model_figures`) from the waveforms and pulse files that the CI run left. `lane_short` at tt then ran again whole through `signoff sim` on bc937b7 and printed {LS_FIX}. The full CI run was not repeated after the mend. Every other figure is as the CI run printed it. Figures marked (x) hold the extracted output stage. The step ceiling of every transient deck is 15 ps (R32, `doc/run_cost.md`).
+The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the run of `.ci/run` on a clean clone of commit fef83a7 with an empty HOME and CI=true. Every bench of that run simulated to its end, but `lane_long` and `lane_short` stopped in their last step, the figures, on a name clash in `voltlaunch/corner.py` (`doc/failures.md`), so the lane's verdict was SIGNOFF FAIL on their rows. The clash is mended in bc937b7, and the figures of both lane benches below were computed again by the mended code (`corner.model_figures`) from the waveforms and pulse files that the CI run left. `lane_short` at tt then ran again whole through `signoff sim` on bc937b7 and printed 0 errors in 269 bits, 659.7 mV and 0.945 UI of eye, the same figures as the recomputation, in 35.4 CPU-min beside the CI run. The full CI run was not repeated after the mend. The calibration bench at ff and the drawn stage's AC bench at ff waited out their limits in that run (`doc/failures.md`), so their ff figures come from `signoff sim signoff/lane.toml cal --corner ff` on 8344afb and `signoff run -j 3 signoff/out_stage.toml` on 63899e3. Every other figure is as the CI run printed it. Figures marked (x) hold the extracted output stage. The step ceiling of every transient deck is 15 ps (R32, `doc/run_cost.md`).
 
 `lane_long` and `lane_short` compare 268 to 269 far-end bits after the pipeline has filled and fold 279 to 285 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
 
@@ -46,9 +46,9 @@ The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 
 | Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -8.74 dB | -9.56 dB | -8.24 dB | at most -11 dB, not met, pending | blocks |
 | Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 2.12 pF | 1.89 pF | 2.33 pF | at most 1.1 pF, not met, pending | blocks |
 | Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 2.4 dB | 2.5 dB | 2.4 dB | at most 4 dB | blocks |
-| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.6, 50.7 ohm | {CAL_FF} | 45 to 55 ohm | cal |
+| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.6, 50.7 ohm | 50.9, 50.2 ohm (`signoff sim` at 8344afb) | 45 to 55 ohm | cal |
 | rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.56 to 51.46 ohm | | | 45 to 55 ohm | cal |
-| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | {CAL_FF_FAIL} | 1 | cal |
+| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 (`signoff sim` at 8344afb) | 1 | cal |
 | Logic bench failures and cases (logic_failures, logic_cases) | 0 of 21 | | | 0, at least 8 | logic |
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |

@@ -256,9 +256,9 @@ The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (
 | Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -8.74 dB | -9.56 dB | -8.24 dB | at most -11 dB, not met, pending | blocks |
 | Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 2.12 pF | 1.89 pF | 2.33 pF | at most 1.1 pF, not met, pending | blocks |
 | Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 2.4 dB | 2.5 dB | 2.4 dB | at most 4 dB | blocks |
-| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.6, 50.7 ohm | {CAL_FF} | 45 to 55 ohm | cal |
+| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.6, 50.7 ohm | 50.9, 50.2 ohm (`signoff sim` at 8344afb) | 45 to 55 ohm | cal |
 | rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.56 to 51.46 ohm | | | 45 to 55 ohm | cal |
-| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | {CAL_FF_FAIL} | 1 | cal |
+| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 (`signoff sim` at 8344afb) | 1 | cal |
 | Logic bench failures and cases (logic_failures, logic_cases) | 0 of 21 | | | 0, at least 8 | logic |
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
@@ -321,7 +321,7 @@ Each bench prints its own CPU seconds (the bench and every simulator it starts) 
 | lane_long, whole-lane deck alone by ngspice's clock | 33 min | 32 min | 35 min | 2.87 GB |
 | lane_short, whole-lane deck alone by ngspice's clock | 30 min | 28 min | 30 min | 2.87 GB |
 | blocks | 23.8 CPU-min | 24.5 CPU-min | 29.1 CPU-min | 2.25 GB |
-| cal | 3.6 CPU-min | 3.7 CPU-min | no value | 0.82 GB |
+| cal | 3.6 CPU-min | 3.7 CPU-min | waited out its limit; 7.8 CPU-min in `signoff sim` at 8344afb | 0.82 GB |
 | logic | 0.2 CPU-min | | | 0.10 GB |
 | flow | 19.0 CPU-min | | | 0.77 GB |
 | stage_ac (drawn stage alone) | 0.5 CPU-min | 0.5 CPU-min | no value | |
