@@ -109,7 +109,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` builds the drawn stage and its netlist (`make layout`), runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 9`), and its output is printed once both have ended. Its AC bench takes under 1.5 CPU-minutes a corner on the extracted stage. In CI the lane bench took 36 to 46 minutes of CPU a corner and the driver bench 26 to 32, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
+`make check` builds the drawn stage and its netlist (`make layout`), runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 14`), and its output is printed once both have ended. Its AC bench takes under 1.5 CPU-minutes a corner on the extracted stage. In the CI run of fef83a7 each whole-lane deck took 28 to 35 minutes and the driver bench 24 to 29 CPU-min a corner, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, the calibration and drawn-stage decks ahead of the lane decks, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
 
 ## Layout of the project
 
