@@ -13,8 +13,6 @@ from voltlaunch import corner, kit, measure, scan
 
 ROOT = Path(__file__).resolve().parent.parent
 BASE = ROOT / "build" / "cmskew"
-VECTORS = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
-VECTORS += [f"v({probe})" for probe in corner.PROBES]
 
 
 def run_case(args):
@@ -34,7 +32,7 @@ def channel_input(workdir, record):
     """Waveforms of a run and its common mode and skew at the channel's input, over the window
     of the lane's own cm_noise_mv."""
     skewed = record["skew_n_ps"] is not None
-    vectors = VECTORS + (["v(chan_inn)"] if skewed else [])
+    vectors = corner.LANE_VECTORS + (["v(chan_inn)"] if skewed else [])
     waves = measure.read_wrdata(Path(workdir) / "lane.txt", vectors)
     time_ns = waves["time"] * 1e9
     stop_ns = corner.word_edge_ns() + corner.RUN_AFTER_WORD_NS

@@ -23,6 +23,10 @@ PHASE_STEPS = 16
 EYE_FIRST_BIT = 8
 LEVELS = ("mux16to8", "mux8to4", "mux4to2", "ffe_taps", "drv_out", "tx_lane")
 PROBES = ("d0", "xlane.d8_0", "xlane.d4_0", "xlane.e")
+
+# vectors that a lane deck writes, in its column order
+LANE_VECTORS = (["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
+                + [f"v({probe})" for probe in PROBES])
 SKEW_SECTIONS = 10
 SKEW_OHM = 50.0
 
@@ -127,8 +131,7 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
     lines.append("+ " + " ".join(ports.all_select_ports()))
     lines.append("+ " + " ".join(ports.trim_ports()) + " vdd_lane 0 tx_lane")
     lines += select_lines(selects) + trim_lines(codes)
-    vectors = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
-    vectors += [f"v({probe})" for probe in PROBES]
+    vectors = list(LANE_VECTORS)
     if skew_n_ps is None:
         lines += ["", "* channel and far-end load",
                   f"xchan padp padn outp outn chan_{channel}"]

@@ -13,7 +13,6 @@ import numpy as np
 
 from voltlaunch import corner, measure
 
-VECTORS = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
 
 
 def fold(time_ns, volts, sample_ns, start_ns, stop_ns, ui_ns=corner.UI_NS):
@@ -37,8 +36,7 @@ def main(argv=None):
     parser.add_argument("--caption", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)
-    vectors = VECTORS + [f"v({probe})" for probe in corner.PROBES]
-    waves = measure.read_wrdata(Path(args.waveform), vectors)
+    waves = measure.read_wrdata(Path(args.waveform), corner.LANE_VECTORS)
     time_ns = waves["time"] * 1e9
     far = (waves["v(outp)"] - waves["v(outn)"]) * 1e3
     phase, traces = fold(time_ns, far, args.sample_ns, args.sample_ns + 8 * corner.UI_NS,

@@ -87,9 +87,7 @@ def plain(value):
 def measured_case(name, shift, workdir, corner_name):
     """Figures of a case from the waveform file that an earlier scan left in its folder; the
     CPU seconds and commit come from that scan's record."""
-    vectors = ["v(outp)", "v(outn)", "v(padp)", "v(padn)", "i(vlane)", "v(ckword)"]
-    vectors += [f"v({probe})" for probe in corner.PROBES]
-    waves = measure.read_wrdata(Path(workdir) / "lane.txt", vectors)
+    waves = measure.read_wrdata(Path(workdir) / "lane.txt", corner.LANE_VECTORS)
     stop_ns = waves["time"][-1] * 1e9
     env = {"vdd": kit.CORNERS[corner_name].vdd}
     out = corner.figures(env, waves, prbs.prbs7(corner.SENT_BITS), stop_ns, shift)
