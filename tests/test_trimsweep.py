@@ -303,3 +303,92 @@ def test_contact_resistance_must_be_positive(rcontact):
 def test_contact_resistance_without_a_segment_fails():
     with pytest.raises(ts.SweepError):
         ts.with_rcontact("t\nXup a b other\n", 252)
+
+
+# split codes
+
+def split_r(code, coarse_bits=4, overlap=1.6, poly=300.0):
+    """Coarse conductance steps on the top bits and a fine series trim below, whose full range is
+    overlap coarse steps; the coarse step grows with the setting, so a coarse boundary steps back."""
+    fine_bits = ts.ports.TRIM_BITS - coarse_bits
+    coarse, fine = divmod(code, 1 << fine_bits)
+    coarse_r = 1.0 / (1.0 / 1400 + coarse / 1400 / 12)
+    step = coarse_r - 1.0 / (1.0 / 1400 + (coarse + 1) / 1400 / 12)
+    return poly + coarse_r - overlap * step * fine / ((1 << fine_bits) - 1)
+
+
+def split_table(**options):
+    return np.array([split_r(code, **options) for code in range(ts.CODES)])
+
+
+def test_search_follows_the_comparator():
+    r = table()
+    for target in (r[0] - 1, r[137] + 1e-9, r[137], 0.5 * (r[300] + r[301]), r[-1] - 1):
+        code = ts.search_code(r, target)
+        assert r[code] >= target or code == 0
+        assert code == ts.CODES - 1 or r[code + 1] < target
+
+
+def test_search_on_a_split_code_keeps_its_coarse_setting():
+    r = split_table()
+    assert ts.stage_reversals(r, 0)[1] > 0
+    assert ts.stage_reversals(r, 4) == (0, 0)
+    target = r[5 * 32] - 0.5 * (r[5 * 32] - r[6 * 32])
+    code = ts.search_code(r, target)
+    assert code // 32 == 5 and 0 < code % 32 < 31
+    assert r[code] >= target > r[code + 1]
+    assert ts.search_code(r, r[6 * 32]) == 6 * 32
+
+
+def test_coverage_known_answer():
+    assert ts.coverage(split_table(overlap=1.6), 4) == pytest.approx(1.6, rel=1e-9)
+    assert ts.coverage(split_table(overlap=0.8), 4) == pytest.approx(0.8, rel=1e-9)
+    with pytest.raises(ts.SweepError):
+        ts.coverage(table(), 0)
+
+
+def test_a_short_fine_range_stops_short_of_its_target():
+    r = split_table(overlap=0.8)
+    target = r[6 * 32] + 0.1 * (r[5 * 32] - r[6 * 32])
+    code = ts.search_code(r, target)
+    assert code == 5 * 32 + 31
+    assert r[code] - target > 0.05 * (r[5 * 32] - r[6 * 32])
+
+
+def test_steps_stay_inside_a_stage():
+    r = split_table()
+    boundary = 5 * 32 + 31
+    jump = abs(r[boundary + 1] - r[boundary]) / r[boundary]
+    assert 100 * jump > ts.step_at(r, boundary, 4)
+    assert ts.step_at(r, boundary, 0) == pytest.approx(100 * abs(r[boundary + 1] - r[boundary])
+                                                       / max(r[boundary + 1], r[boundary]))
+    assert ts.weak_half_step(r, 4) < ts.weak_half_step(r, 0)
+
+
+def test_wrong_way_steps_are_counted_in_both_stages():
+    r = split_table()
+    r[3 * 32 + 7] = r[3 * 32 + 6] + 1.0
+    assert ts.stage_reversals(r, 4) == (0, 1)
+    r = split_table()
+    r[9 * 32] = r[8 * 32] + 1.0
+    coarse, _ = ts.stage_reversals(r, 4)
+    assert coarse == 1
+
+
+def test_split_misses_are_listed(bent):
+    rows = ts.summarize(bent, 1.05, 1.10)
+    means = {"pu": (1.05, 0.0), "pd": (1.10, 0.0)}
+    rows["pu"]["reversals"] = (1, 0)
+    rows["pd"]["coverage"] = 1.2
+    rows["pd"]["step_code"] = 0.9
+    found = ts.misses({"ff": rows}, means)
+    assert "ff pull-up: search not monotonic, 1 coarse and 0 fine steps the wrong way" in found
+    assert "ff pull-down: fine range 1.20 of a coarse step, below 1.5" in found
+    assert f"ff pull-down: step at code {rows['pd']['code']} 0.90% above 0.75%" in found
+    assert not [line for line in ts.misses({"tt": rows}, means) if "fine range" in line]
+
+
+def test_coarse_bits_out_of_range_fail():
+    for bits in (-1, ts.ports.TRIM_BITS):
+        with pytest.raises(ts.SweepError):
+            ts.fine_size(bits)

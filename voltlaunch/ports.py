@@ -3,6 +3,8 @@
 SEGMENTS = 24
 TAPS = ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C")
 TRIM_BITS = 9
+# top bits of a split trim code, searched first with the fine bits at zero (0: one stage)
+COARSE_BITS = 0
 CODES = 1 << TRIM_BITS
 
 

@@ -185,7 +185,7 @@ def measure(header_path, cell_path, workdir, codes, volts, rcontact=None):
     return {"codes": tuple(codes), "levels": levels, "parts": parts, "means": means, "worst": worst}
 
 
-def corner_figures(name, cell_path, workdir, pdk_root, rcontact=None):
+def corner_figures(name, cell_path, workdir, pdk_root, rcontact=None, coarse_bits=None):
     """Sweep one corner for its calibrated codes and levels, then measure."""
     workdir = Path(workdir) / name
     workdir.mkdir(parents=True, exist_ok=True)
@@ -193,7 +193,7 @@ def corner_figures(name, cell_path, workdir, pdk_root, rcontact=None):
     try:
         header.write_text(ts.corner_header(name, pdk_root))
         sweep = ts.sweep_corner(header, cell_path, workdir, tag="sweep")
-        codes = ts.corner_codes(sweep)
+        codes = ts.corner_codes(sweep, coarse_bits)
         volts = [ts.level_volts(sweep, *codes, count) for count in ts.LEVELS["ffe_off"]]
     except ts.SweepError as error:
         raise CapError(f"{name}: {error}") from error
@@ -238,13 +238,19 @@ def main(argv=None):
     parser.add_argument("--workdir", default=str(WORKDIR))
     parser.add_argument("--corners", nargs="+", default=list(DEFAULT_CORNERS), choices=list(ts.ALL_CORNERS))
     parser.add_argument("--rcontact", type=float, help="poly contact resistance in ohm (seg_out default if unset)")
+    parser.add_argument("--coarse-bits", type=int, default=ports.COARSE_BITS,
+                        help="top bits of a split code, searched first with the fine bits at zero")
     args = parser.parse_args(argv)
+    try:
+        ts.fine_size(args.coarse_bits)
+    except ts.SweepError as error:
+        raise CapError(str(error)) from error
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
         raise CapError("PDK_ROOT is not set")
 
     def one(name):
-        return corner_figures(name, Path(args.cell), args.workdir, pdk_root, args.rcontact)
+        return corner_figures(name, Path(args.cell), args.workdir, pdk_root, args.rcontact, args.coarse_bits)
 
     with ThreadPoolExecutor(max_workers=min(len(args.corners), ts.MAX_WORKERS)) as pool:
         results = dict(zip(args.corners, pool.map(one, args.corners)))

@@ -76,6 +76,7 @@ SPARE_MIN = 10.0
 STEP_MAX = 0.75
 SHARE_MAX = 0.30
 RATIO_SPREAD_MAX = 4.0
+COVERAGE_FF = 1.5
 ROUT_RANGE = (45.0, 55.0)
 MAX_WORKERS = 7  # the three corners and four crossings at once, one ngspice thread each
 
@@ -296,16 +297,86 @@ def nearest_code(r, target=TARGET_OHM):
     return int(np.argmin(np.abs(r - target)))
 
 
-def calibrated_codes(r, ratio_pu, ratio_pd):
+def search_code(r, target=TARGET_OHM):
+    """Code of the successive approximation of tx_cal, MSB first.
+
+    A trial bit stays while R is still at or above the target, as the comparator keeps it.
+    With the coarse bits on top, each coarse bit is decided with every bit below it at zero.
+    """
+    r = np.asarray(r, dtype=float)
+    if r.shape != (CODES,) or not np.all(np.isfinite(r)):
+        raise SweepError("need one finite resistance per code")
+    code = 0
+    for bit in reversed(range(ports.TRIM_BITS)):
+        trial = code | (1 << bit)
+        if r[trial] >= target:
+            code = trial
+    return code
+
+
+def chosen_code(r, target, coarse_bits):
+    """A code monotonic as a whole lands within a step of the search, so the nearest code stands
+    for it; a split code takes the search itself."""
+    return search_code(r, target) if coarse_bits else nearest_code(r, target)
+
+
+def calibrated_codes(r, ratio_pu, ratio_pd, coarse_bits=None):
     """Codes the two calibration steps settle on with taps set from the mean ratios.
 
     The pull-up is balanced against TARGET_OHM at the first tap, so its V/I lands on
     TARGET_OHM / ratio_pu. The pull-down is balanced against that pull-up at the second tap,
     so it inherits the pull-up's quantisation.
     """
-    pu = nearest_code(r["pu"], TARGET_OHM / ratio_pu)
-    pd = nearest_code(r["pd"], r["pu"][pu] * ratio_pu / ratio_pd)
+    coarse_bits = ports.COARSE_BITS if coarse_bits is None else coarse_bits
+    pu = chosen_code(r["pu"], TARGET_OHM / ratio_pu, coarse_bits)
+    pd = chosen_code(r["pd"], r["pu"][pu] * ratio_pu / ratio_pd, coarse_bits)
     return pu, pd
+
+
+# split codes: the top coarse_bits are the coarse stage, the rest the fine stage
+
+def fine_size(coarse_bits):
+    if not 0 <= coarse_bits < ports.TRIM_BITS:
+        raise SweepError(f"coarse bits must be 0 to {ports.TRIM_BITS - 1}, not {coarse_bits}")
+    return 1 << (ports.TRIM_BITS - coarse_bits)
+
+
+def same_stage(code, other, coarse_bits):
+    """Whether two codes differ only in the fine stage."""
+    return not coarse_bits or code // fine_size(coarse_bits) == other // fine_size(coarse_bits)
+
+
+def stage_reversals(r, coarse_bits):
+    """Steps that go the wrong way within each stage of the search, as (coarse, fine) counts.
+
+    The coarse stage runs over the coarse settings with the fine bits at zero, the fine stage
+    over the fine bits within each coarse setting. A code in one stage counts as fine only.
+    """
+    r = np.asarray(r, dtype=float)
+    size = fine_size(coarse_bits)
+    sign = 1 if weak_end(r) == 0 else -1
+    coarse = 0
+    if coarse_bits:
+        heads = r[::size]
+        coarse = int(np.count_nonzero(sign * np.diff(heads) >= 0))
+    fine = int(sum(np.count_nonzero(sign * np.diff(r[start:start + size]) >= 0)
+                   for start in range(0, CODES, size)))
+    return coarse, fine
+
+
+def coverage(r, coarse_bits):
+    """Smallest fine range over the coarse step above it, over every coarse setting but the last."""
+    if not coarse_bits:
+        raise SweepError("a code of one stage has no coarse step")
+    r = np.asarray(r, dtype=float)
+    size = fine_size(coarse_bits)
+    ratios = []
+    for start in range(0, CODES - size, size):
+        step = r[start] - r[start + size]
+        if step == 0:
+            raise SweepError(f"coarse step of zero at code {start}")
+        ratios.append((r[start] - r[start + size - 1]) / step)
+    return float(min(ratios))
 
 
 def weak_end(r):
@@ -321,35 +392,39 @@ def spare(r, code):
     return 100 * (span - code) / span, 100 * code / span
 
 
-def weak_half_step(r):
-    """Largest step between neighbouring codes in the weak half, in percent of R."""
+def weak_half_step(r, coarse_bits=0):
+    """Largest step between neighbouring codes of one search stage in the weak half, in percent of R."""
     r = np.asarray(r, dtype=float)
     half = CODES // 2
     ordered = r if weak_end(r) == 0 else r[::-1]
     steps = np.abs(np.diff(ordered[:half + 1])) / ordered[:half]
+    if coarse_bits:
+        inside = [same_stage(code, code + 1, coarse_bits) for code in range(half)]
+        steps = steps[np.array(inside)]
     return float(100 * steps.max())
 
 
-def step_at(r, code):
-    """Larger of the two steps next to a code, in percent of R."""
+def step_at(r, code, coarse_bits=0):
+    """Larger of the two steps next to a code within its search stage, in percent of R."""
     r = np.asarray(r, dtype=float)
     steps = [abs(r[other] - r[code]) / max(r[other], r[code])
-             for other in (code - 1, code + 1) if 0 <= other < CODES]
+             for other in (code - 1, code + 1) if 0 <= other < CODES and same_stage(code, other, coarse_bits)]
     return float(100 * max(steps))
 
 
-def summarize(sweep, ratio_pu=None, ratio_pd=None):
+def summarize(sweep, ratio_pu=None, ratio_pd=None, coarse_bits=None):
     """Figures of each side at one corner.
 
-    Without mean ratios the chosen code is the one nearest TARGET_OHM; with them it is the
-    code that calibration settles on.
+    Without mean ratios the chosen code is the one that reaches TARGET_OHM; with them it is
+    the code that calibration settles on.
     """
+    coarse_bits = ports.COARSE_BITS if coarse_bits is None else coarse_bits
     r = resistance(sweep)
-    near = {side: nearest_code(r[side]) for side in ("pu", "pd")}
+    near = {side: chosen_code(r[side], TARGET_OHM, coarse_bits) for side in ("pu", "pd")}
     if ratio_pu is None or ratio_pd is None:
         codes = near
     else:
-        codes = dict(zip(("pu", "pd"), calibrated_codes(r, ratio_pu, ratio_pd)))
+        codes = dict(zip(("pu", "pd"), calibrated_codes(r, ratio_pu, ratio_pd, coarse_bits)))
     levels = leg_levels(sweep, codes["pu"], codes["pd"])
     found = ratios(sweep, r, codes["pu"], codes["pd"])
     shares = {"pu": sweep.share_up, "pd": sweep.share_down}
@@ -370,8 +445,10 @@ def summarize(sweep, ratio_pu=None, ratio_pd=None):
             "spare_strong": high,
             "code_target": near[side],
             "spare_target": min(near_low, near_high),
-            "step": weak_half_step(r[side]),
-            "step_code": step_at(r[side], code),
+            "step": weak_half_step(r[side], coarse_bits),
+            "step_code": step_at(r[side], code, coarse_bits),
+            "reversals": stage_reversals(r[side], coarse_bits),
+            "coverage": coverage(r[side], coarse_bits) if coarse_bits else None,
             "leg_vi": float(r[side][code]) / SEGMENTS,
             "leg_dvdi_mid": mid / SEGMENTS,
             "leg_dvdi_min": min(segment) / SEGMENTS,
@@ -398,19 +475,21 @@ def mean_ratios(results):
     return out
 
 
-def calibrate_all(sweeps, rounds=3, stored=False):
+def calibrate_all(sweeps, rounds=3, stored=False, coarse_bits=None):
     """Summaries at the calibrated codes, with the mean ratios they were set from.
 
     With stored, the codes come from MEAN_RATIO_PU and MEAN_RATIO_PD, as for a corner swept
     apart from the others, and the means returned are those of the swept corners.
     """
     if stored:
-        results = {name: summarize(sweep, MEAN_RATIO_PU, MEAN_RATIO_PD) for name, sweep in sweeps.items()}
+        results = {name: summarize(sweep, MEAN_RATIO_PU, MEAN_RATIO_PD, coarse_bits)
+                   for name, sweep in sweeps.items()}
         return results, mean_ratios(results)
-    results = {name: summarize(sweep) for name, sweep in sweeps.items()}
+    results = {name: summarize(sweep, coarse_bits=coarse_bits) for name, sweep in sweeps.items()}
     for _ in range(rounds):
         means = mean_ratios(results)
-        results = {name: summarize(sweep, means["pu"][0], means["pd"][0]) for name, sweep in sweeps.items()}
+        results = {name: summarize(sweep, means["pu"][0], means["pd"][0], coarse_bits)
+                   for name, sweep in sweeps.items()}
     return results, mean_ratios(results)
 
 
@@ -479,9 +558,9 @@ MEAN_RATIO_PU = 1.0186
 MEAN_RATIO_PD = 1.0070
 
 
-def corner_codes(sweep):
+def corner_codes(sweep, coarse_bits=None):
     """Pull-up and pull-down codes that calibration settles on at the corner of one sweep."""
-    return calibrated_codes(resistance(sweep), MEAN_RATIO_PU, MEAN_RATIO_PD)
+    return calibrated_codes(resistance(sweep), MEAN_RATIO_PU, MEAN_RATIO_PD, coarse_bits)
 
 
 def fill_trim(bench_text, codes):
@@ -546,6 +625,18 @@ def format_table(results):
     return "\n".join(lines)
 
 
+def format_stages(results):
+    """Reversals within each search stage and, for a split code, the fine range over each coarse step."""
+    lines = ["| corner | side | wrong-way steps, coarse stage | wrong-way steps, fine stage "
+             "| fine range over the coarse step, least |", "|---|---|---|---|---|"]
+    for corner, rows in results.items():
+        for side in ("pu", "pd"):
+            row = rows[side]
+            reach = "one stage" if row["coverage"] is None else f"{row['coverage']:.2f}"
+            lines.append(f"| {corner} | {side_name(side)} | {row['reversals'][0]} | {row['reversals'][1]} | {reach} |")
+    return "\n".join(lines)
+
+
 def format_legs(results):
     counts = [pull_ups for pattern in LEVELS.values() for pull_ups in pattern]
     head = ("| corner | pull-up code | pull-down code | "
@@ -579,6 +670,14 @@ def misses(results, means):
                 found.append(f"{where}: less than {SPARE_MIN:.0f}% of the code range to spare")
             if row["step"] > STEP_MAX:
                 found.append(f"{where}: weak-half step {row['step']:.2f}% above {STEP_MAX}%")
+            if row["step_code"] > STEP_MAX:
+                found.append(f"{where}: step at code {row['code']} {row['step_code']:.2f}% above {STEP_MAX}%")
+            if any(row["reversals"]):
+                found.append(f"{where}: search not monotonic, {row['reversals'][0]} coarse and "
+                             f"{row['reversals'][1]} fine steps the wrong way")
+            if row["coverage"] is not None and row["coverage"] < coverage_min(corner):
+                found.append(f"{where}: fine range {row['coverage']:.2f} of a coarse step, below "
+                             f"{coverage_min(corner):g}")
             if row["share_max"] > SHARE_MAX:
                 found.append(f"{where}: transistor share {100 * row['share_max']:.1f}% above "
                              f"{100 * SHARE_MAX:.0f}%")
@@ -590,6 +689,12 @@ def misses(results, means):
             found.append(f"{side_name(side)}: dV/dI ratio {means[side][1]:.2f}% from its mean, "
                          f"above {RATIO_SPREAD_MAX:.0f}%")
     return found
+
+
+def coverage_min(corner):
+    """The fine range must reach past the next coarse setting everywhere, with half a step more at ff,
+    where the fine and coarse devices part most."""
+    return COVERAGE_FF if corner == "ff" else 1.0
 
 
 def run_corners(names, cell, workdir, pdk_root, rcontact=None):
@@ -619,6 +724,8 @@ def main(argv=None):
                         help="poly contact resistance of the res_generic_po heads in ohm (seg_out default if unset)")
     parser.add_argument("--stored-ratios", action="store_true",
                         help="calibrate with MEAN_RATIO_PU and MEAN_RATIO_PD instead of the swept corners' means")
+    parser.add_argument("--coarse-bits", type=int, default=ports.COARSE_BITS,
+                        help="top bits of a split code, searched first with the fine bits at zero")
     parser.add_argument("--codes", nargs=2, type=int, metavar=("PU", "PD"),
                         help="trim codes of the drv_out transient; by default the segment is swept at "
                              "the corner and calibrated first")
@@ -633,15 +740,18 @@ def main(argv=None):
     workdir.mkdir(parents=True, exist_ok=True)
 
     if args.drv_tran:
-        return run_drv_tran(args.corner, args.codes, Path(args.cell), workdir, pdk_root)
+        return run_drv_tran(args.corner, args.codes, Path(args.cell), workdir, pdk_root, args.coarse_bits)
 
+    fine_size(args.coarse_bits)
     sweeps = run_corners(args.corners, args.cell, workdir, pdk_root, args.rcontact)
-    results, means = calibrate_all(sweeps, stored=args.stored_ratios)
+    results, means = calibrate_all(sweeps, stored=args.stored_ratios, coarse_bits=args.coarse_bits)
     if args.rcontact is not None:
         print(f"poly contacts at {args.rcontact:g} ohm")
     if args.stored_ratios:
         print(f"codes calibrated with the stored r_pu = {MEAN_RATIO_PU} and r_pd = {MEAN_RATIO_PD}")
     print(format_table(results))
+    print()
+    print(format_stages(results))
     print()
     print(format_legs(results))
     print()
@@ -652,11 +762,11 @@ def main(argv=None):
     return 1 if found else 0
 
 
-def run_drv_tran(corner, codes, cell, workdir, pdk_root):
+def run_drv_tran(corner, codes, cell, workdir, pdk_root, coarse_bits=None):
     header = workdir / f"{corner}.hdr.spice"
     header.write_text(corner_header(corner, pdk_root))
     if codes is None:
-        codes = corner_codes(sweep_corner(header, cell, workdir, tag=f"{corner}_sweep"))
+        codes = corner_codes(sweep_corner(header, cell, workdir, tag=f"{corner}_sweep"), coarse_bits)
         origin = "calibrated"
     else:
         origin = "given"
