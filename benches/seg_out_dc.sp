@@ -80,10 +80,9 @@ while code < 512
   echo pulldown $&code $&id
 
   * transistor share of the dissipation with the pad at VDD/2
-  * The sums name every poly resistor of seg_out, so a renamed resistor stops the sweep.
+  * The runner writes the two poly sums from the cell's own resistors.
   op
-  let pu_poly = @r.xup.xrus.rsky130_fd_pr__res_generic_po[p] + @r.xup.xruf.x0.rhead[p] + @r.xup.xruf.x0.rbody[p] + @r.xup.xrut1.rsky130_fd_pr__res_generic_po[p] + @r.xup.xrut0.rsky130_fd_pr__res_generic_po[p] + @r.xup.xru2.x0.rhead[p] + @r.xup.xru2.x0.rbody[p] + @r.xup.xru3.x0.rhead[p] + @r.xup.xru3.x0.rbody[p] + @r.xup.xru4.x0.rhead[p] + @r.xup.xru4.x0.rbody[p] + @r.xup.xru5.x0.rhead[p] + @r.xup.xru5.x0.rbody[p] + @r.xup.xru6a.x0.rhead[p] + @r.xup.xru6a.x0.rbody[p] + @r.xup.xru7a.x0.rhead[p] + @r.xup.xru7a.x0.rbody[p] + @r.xup.xru7b.x0.rhead[p] + @r.xup.xru7b.x0.rbody[p] + @r.xup.xru8a.x0.rhead[p] + @r.xup.xru8a.x0.rbody[p] + @r.xup.xru8b.x0.rhead[p] + @r.xup.xru8b.x0.rbody[p] + @r.xup.xru8c.x0.rhead[p] + @r.xup.xru8c.x0.rbody[p] + @r.xup.xru8d.x0.rhead[p] + @r.xup.xru8d.x0.rbody[p]
-  let pd_poly = @r.xdn.xrds.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrdf.x0.rhead[p] + @r.xdn.xrdf.x0.rbody[p] + @r.xdn.xrdt1.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrdt0.rsky130_fd_pr__res_generic_po[p] + @r.xdn.xrd2.x0.rhead[p] + @r.xdn.xrd2.x0.rbody[p] + @r.xdn.xrd3.x0.rhead[p] + @r.xdn.xrd3.x0.rbody[p] + @r.xdn.xrd4.x0.rhead[p] + @r.xdn.xrd4.x0.rbody[p] + @r.xdn.xrd5.x0.rhead[p] + @r.xdn.xrd5.x0.rbody[p] + @r.xdn.xrd6a.x0.rhead[p] + @r.xdn.xrd6a.x0.rbody[p] + @r.xdn.xrd7a.x0.rhead[p] + @r.xdn.xrd7a.x0.rbody[p] + @r.xdn.xrd7b.x0.rhead[p] + @r.xdn.xrd7b.x0.rbody[p] + @r.xdn.xrd8a.x0.rhead[p] + @r.xdn.xrd8a.x0.rbody[p] + @r.xdn.xrd8b.x0.rhead[p] + @r.xdn.xrd8b.x0.rbody[p] + @r.xdn.xrd8c.x0.rhead[p] + @r.xdn.xrd8c.x0.rbody[p] + @r.xdn.xrd8d.x0.rhead[p] + @r.xdn.xrd8d.x0.rbody[p]
+  @POLY_SUMS@
   let pu_total = -0.5*vs*i(vmu)
   let pd_total = 0.5*vs*i(vmd)
   let pu_fet = 1 - pu_poly/pu_total

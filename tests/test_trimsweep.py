@@ -392,3 +392,45 @@ def test_coarse_bits_out_of_range_fail():
     for bits in (-1, ts.ports.TRIM_BITS):
         with pytest.raises(ts.SweepError):
             ts.fine_size(bits)
+
+
+# poly sums of the sweep deck
+
+CELL_TEXT = """* made-up segment
+.subckt seg_out PG NG PAD A B VDD VSS rcontact=152
+XRUS PAD NU sky130_fd_pr__res_generic_po w=1.5 l=5
++ r={2*rcontact/12}
+XRUF NU UX VSS sky130_fd_pr__res_high_po_1p41 l=2.4
+XMUF UX PG VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=0.15
+XRD2 PAD DX VSS sky130_fd_pr__res_high_po_0p35 l=12
+XMDF DX NG VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.2
+.ends seg_out
+"""
+
+
+def test_poly_sums_name_each_side_own_resistors():
+    pu, pd = ts.poly_sums(CELL_TEXT).splitlines()
+    assert pu == ("let pu_poly = @r.xup.xrus.rsky130_fd_pr__res_generic_po[p] + @r.xup.xruf.x0.rhead[p] "
+                  "+ @r.xup.xruf.x0.rbody[p]")
+    assert pd.strip() == "let pd_poly = @r.xdn.xrd2.x0.rhead[p] + @r.xdn.xrd2.x0.rbody[p]"
+
+
+def test_poly_sums_of_the_present_cell_fill_the_bench():
+    text = ts.with_poly_sums(ts.BENCH.read_text(), ts.CELL.read_text())
+    assert ts.POLY_SUMS not in text
+    assert text.count("@r.xup.") > 10 and text.count("@r.xdn.") > 10
+
+
+@pytest.mark.parametrize("cell", [
+    CELL_TEXT.replace("XRD2", "XRX2"),
+    CELL_TEXT.replace("XRD2 PAD DX VSS sky130_fd_pr__res_high_po_0p35 l=12\n", ""),
+    CELL_TEXT.replace(".subckt seg_out", ".subckt other"),
+])
+def test_poly_sums_refuse_a_cell_they_cannot_split(cell):
+    with pytest.raises(ts.SweepError):
+        ts.poly_sums(cell)
+
+
+def test_bench_needs_its_one_marker():
+    with pytest.raises(ts.SweepError):
+        ts.with_poly_sums("title\n.end\n", CELL_TEXT)

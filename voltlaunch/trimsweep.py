@@ -508,6 +508,56 @@ def with_rcontact(bench_text, rcontact):
     return text
 
 
+POLY_SUMS = "@POLY_SUMS@"
+POLY_MODEL = re.compile(r"sky130_fd_pr__(res_generic_po|res_high_po\w*|res_xhigh_po\w*)", re.IGNORECASE)
+SIDE_INSTANCES = {"xup": "XRU", "xdn": "XRD"}
+
+
+def cell_resistors(cell_text):
+    """Name and kit model of every poly resistor in the seg_out subcircuit."""
+    joined = re.sub(r"\n\+", " ", cell_text)
+    inside = re.search(r"^\.subckt\s+seg_out\b.*?^\.ends\b", joined, re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if not inside:
+        raise SweepError("no seg_out subcircuit in the cell")
+    found = []
+    for line in inside.group(0).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = next((POLY_MODEL.fullmatch(word) for word in words if POLY_MODEL.fullmatch(word)), None)
+        if model:
+            found.append((words[0].lower(), model.group(1).lower()))
+    return found
+
+
+def poly_sums(cell_text):
+    """The sweep deck's two let lines that add the power in every poly resistor of a side.
+
+    A resistor belongs to the pull-up when its name starts with XRU and to the pull-down with
+    XRD; any other name fails, because its power would be counted as the transistors'.
+    """
+    terms = {side: [] for side in SIDE_INSTANCES}
+    for name, model in cell_resistors(cell_text):
+        side = next((side for side, prefix in SIDE_INSTANCES.items() if name.upper().startswith(prefix)), None)
+        if side is None:
+            raise SweepError(f"poly resistor {name} belongs to neither side (XRU or XRD)")
+        if model == "res_generic_po":
+            terms[side].append(f"@r.{side}.{name}.rsky130_fd_pr__res_generic_po[p]")
+        else:
+            terms[side] += [f"@r.{side}.{name}.x0.rhead[p]", f"@r.{side}.{name}.x0.rbody[p]"]
+    for side, found in terms.items():
+        if not found:
+            raise SweepError(f"no poly resistor on the {side} side of seg_out")
+    return (f"let pu_poly = {' + '.join(terms['xup'])}\n"
+            f"  let pd_poly = {' + '.join(terms['xdn'])}")
+
+
+def with_poly_sums(bench_text, cell_text):
+    if bench_text.count(POLY_SUMS) != 1:
+        raise SweepError(f"sweep bench holds {bench_text.count(POLY_SUMS)} poly-sum markers, not one")
+    return bench_text.replace(POLY_SUMS, poly_sums(cell_text))
+
+
 def sweep_corner(header_path, netlist_path, workdir, tag="sweep", rcontact=None):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -515,7 +565,8 @@ def sweep_corner(header_path, netlist_path, workdir, tag="sweep", rcontact=None)
         if not Path(path).is_file():
             raise SweepError(f"missing input {path}")
     deck = workdir / f"{tag}.sp"
-    deck.write_text(compose_deck(with_rcontact(BENCH.read_text(), rcontact), Path(header_path).resolve(),
+    bench = with_poly_sums(with_rcontact(BENCH.read_text(), rcontact), Path(netlist_path).read_text())
+    deck.write_text(compose_deck(bench, Path(header_path).resolve(),
                                  Path(netlist_path).resolve()))
     text = run_ngspice(deck, workdir / f"{tag}.log")
     if "done" not in text.split():
