@@ -4,7 +4,7 @@ SEGMENTS = 24
 TAPS = ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C")
 TRIM_BITS = 9
 # top bits of a split trim code, searched first with the fine bits at zero (0: one stage)
-COARSE_BITS = 0
+COARSE_BITS = 5
 CODES = 1 << TRIM_BITS
 
 
