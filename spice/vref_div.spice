@@ -2,18 +2,18 @@
 .subckt vref_div VDD VSS TAP1 TAP2
 
 * TAP1 = r_pu/(1 + r_pu) of VDD and TAP2 = r_pu/(r_pu + r_pd), from the mean ratios of
-* make seg-sweep, r_pu = 1.0186 and r_pd = 1.0070, which give 0.50461 and 0.50286. In units the
-* string is 20 1/5 above TAP1, 1/14 between the taps and 20 1/2 below TAP2 (40.8 in all), which
-* lands within 0.025% of both taps in terms of the calibrated resistance.
+* make seg-sweep, r_pu = 1.0203 and r_pd = 1.0117, which give 0.50502 and 0.50212. In units the
+* string is 20 1/20 above TAP1, 1/9 between the taps and 20 1/3 below TAP2 (40.5 in all), which
+* lands within 0.07% of both taps in terms of the calibrated resistance.
 * Every element is the same unit or m units of it in parallel, so the head-to-body share is
 * the same everywhere and the ratios hold at every res corner and temperature even though
 * the heads and bodies of res_high_po move apart.
-* Unit: res_high_po w 2.85 l 10, 1281 ohm at tt, 52.2 kohm and 34 uA for the string at tt.
+* Unit: res_high_po w 2.85 l 10, 1281 ohm at tt, 51.9 kohm and 35 uA for the string at tt.
 * Its mismatch is 0.39% (body, 2.06% um) and 0.33% (heads, 6.3% um^0.5 on 115 ohm) a unit,
 * 0.11% for a section of 20, so the TAP1 ratio moves the pull-up target by 0.15% sigma.
 * The body terminals go to VSS as the substrate under the poly.
 
-* upper section, 20 units and 1/5 unit
+* upper section, 20 units and 1/20 unit
 XT1 VDD NT1 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XT2 NT1 NT2 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XT3 NT2 NT3 VSS sky130_fd_pr__res_high_po w=2.85 l=10
@@ -34,12 +34,12 @@ XT17 NT16 NT17 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XT18 NT17 NT18 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XT19 NT18 NT19 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XT20 NT19 NT20 VSS sky130_fd_pr__res_high_po w=2.85 l=10
-XT21 NT20 TAP1 VSS sky130_fd_pr__res_high_po w=2.85 l=10 m=5
+XT21 NT20 TAP1 VSS sky130_fd_pr__res_high_po w=2.85 l=10 m=20
 
-* between the taps, 1/14 unit
-XM1 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=2.85 l=10 m=14
+* between the taps, 1/9 unit
+XM1 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=2.85 l=10 m=9
 
-* lower section, 20 units and 1/2 unit
+* lower section, 20 units and 1/3 unit
 XB1 TAP2 NB1 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XB2 NB1 NB2 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XB3 NB2 NB3 VSS sky130_fd_pr__res_high_po w=2.85 l=10
@@ -60,7 +60,7 @@ XB17 NB16 NB17 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XB18 NB17 NB18 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XB19 NB18 NB19 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XB20 NB19 NB20 VSS sky130_fd_pr__res_high_po w=2.85 l=10
-XB21 NB20 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=10 m=2
+XB21 NB20 VSS VSS sky130_fd_pr__res_high_po w=2.85 l=10 m=3
 
 * tap routes to the switches, 60 um of met1 at 0.1 fF/um each
 cw_tap1 TAP1 VSS 6f

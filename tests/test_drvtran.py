@@ -96,10 +96,13 @@ def test_run_writes_the_codes_into_its_deck(tmp_path, monkeypatch):
 def test_corner_codes_use_the_mean_ratios():
     sweep = ts.parse_sweep(sweep_text(segment_r))
     r = table()
-    pu, pd = ts.corner_codes(sweep)
-    assert pu == int(np.argmin(np.abs(r - 1200 / 1.0186)))
-    assert pd == int(np.argmin(np.abs(r - r[pu] * 1.0186 / 1.0070)))
+    pu, pd = ts.corner_codes(sweep, coarse_bits=0)
+    assert pu == int(np.argmin(np.abs(r - 1200 / ts.MEAN_RATIO_PU)))
+    assert pd == int(np.argmin(np.abs(r - r[pu] * ts.MEAN_RATIO_PU / ts.MEAN_RATIO_PD)))
     assert pu != ts.nearest_code(r)
+    pu, pd = ts.corner_codes(sweep, coarse_bits=5)
+    assert pu == ts.search_code(r, 1200 / ts.MEAN_RATIO_PU)
+    assert pd == ts.search_code(r, r[pu] * ts.MEAN_RATIO_PU / ts.MEAN_RATIO_PD)
 
 
 def test_given_codes_skip_the_sweep(tmp_path, monkeypatch):

@@ -24,13 +24,13 @@ def test_halves_on_both_ends_of_every_generic_resistor_only():
     assert float(halves[2].split()[3]) == pytest.approx(0.5 * 0.106 * 2 * 3.08 * 1.19e-15, rel=1e-3)
 
 
-def test_segment_gets_twelve_model_halves():
+def test_segment_gets_four_model_halves():
     text = (ROOT / "spice" / "seg_out.spice").read_text()
     out = polybody.with_model_halves(text)
     halves = [line for line in out.splitlines() if "cap_p2ps" in line and line.startswith("XC")]
-    assert len(halves) == 12
-    assert "XCRUSA PAD VSS sky130_fd_pr__model__parasitic__cap_p2ps w=1.5 l=7.313 m=0.5" in out
-    assert out.index("XCRUSA") < out.index(".ends seg_out")
+    assert len(halves) == 4
+    assert "XCRURA UX VSS sky130_fd_pr__model__parasitic__cap_p2ps w=2 l=5.944 m=0.5" in out
+    assert out.index("XCRURA") < out.index(".ends seg_out")
 
 
 def test_garbled_resistor_or_subcircuit_fails():

@@ -135,11 +135,11 @@ def test_bodies_go_into_seg_out_only(tmp_path):
     cells = (ROOT / "spice" / "seg_out.spice").read_text() + drvgen.stage_netlist()
     text = stage.with_bodies(cells)
     added = [line for line in text.splitlines() if line.startswith("CX")]
-    assert len(added) == 12
+    assert len(added) == 4
     seg_out = text[:text.index(".ends seg_out")]
     assert all(line in seg_out for line in added)
-    # the series resistor's pad end: half of 1.5 by (5.233 + 2.08) um at 0.106 fF/um^2 and cap high
-    assert "CXRUSA PAD VSS 6.9185e-16" in text
+    # the pull-up rail piece's switch end: half of 2 by (3.864 + 2.08) um at 0.106 fF/um^2 and cap high
+    assert "CXRURA UX VSS 7.4978e-16" in text
     with pytest.raises(stage.StageError):
         stage.with_bodies(drvgen.stage_netlist())
 

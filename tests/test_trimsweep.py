@@ -88,7 +88,7 @@ def test_levels_of_a_50_ohm_leg(plain):
 
 
 def test_summary_known_answer(bent):
-    rows = ts.summarize(bent, 1.05, 1.10)
+    rows = ts.summarize(bent, 1.05, 1.10, coarse_bits=0)
     r = table()
     pu = ts.nearest_code(r, 1200 / 1.05)
     pd = ts.nearest_code(r, r[pu] * 1.05 / 1.10)
@@ -108,7 +108,7 @@ def test_summary_known_answer(bent):
 
 
 def test_calibration_lands_dvdi_on_50_ohm(bent):
-    results, means = ts.calibrate_all({"a": bent, "b": bent}, rounds=2)
+    results, means = ts.calibrate_all({"a": bent, "b": bent}, rounds=2, coarse_bits=0)
     assert means["pu"][0] == pytest.approx(1.05, rel=1e-6)
     assert means["pd"][0] == pytest.approx(1.10, rel=1e-6)
     assert means["pu"][1] == pytest.approx(0, abs=1e-4)
@@ -151,7 +151,7 @@ def test_worst_from_both_orders():
 
 
 def test_misses_are_listed(bent):
-    rows = ts.summarize(bent, 1.05, 1.10)
+    rows = ts.summarize(bent, 1.05, 1.10, coarse_bits=0)
     means = {"pu": (1.05, 0.0), "pd": (1.10, 5.0)}
     found = ts.misses({"tt": rows}, means)
     assert found == ["pull-down: dV/dI ratio 5.00% from its mean, above 4%"]
@@ -376,7 +376,7 @@ def test_wrong_way_steps_are_counted_in_both_stages():
 
 
 def test_split_misses_are_listed(bent):
-    rows = ts.summarize(bent, 1.05, 1.10)
+    rows = ts.summarize(bent, 1.05, 1.10, coarse_bits=0)
     means = {"pu": (1.05, 0.0), "pd": (1.10, 0.0)}
     rows["pu"]["reversals"] = (1, 0)
     rows["pd"]["coverage"] = 1.2
