@@ -6,7 +6,6 @@ import re
 from pathlib import Path
 
 import cocotb
-import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, First, ReadOnly, RisingEdge, Timer
 
@@ -163,12 +162,25 @@ class Comparator:
             await Timer(2, "ns")
             dut.cmp_valid.value = 0
 
-    def best_codes(self, pu_found):
-        """Codes whose divider voltage is nearest each tap, the pull-down against the pull-up found."""
+    def expected_codes(self, pu_found):
+        """Codes that a search MSB first reaches with this comparator's decisions, the pull-down
+        against the pull-up found.
+
+        The segment's code is split, coarse bits on top, so the nearest code over all 512 can lie
+        in another coarse setting than the one the search decides on.
+        """
         pu, pd = self.table["pu"], self.table["pd"]
-        best_pu = int(np.argmin(np.abs(self.r_ref / (pu + self.r_ref) - self.table["tap1"])))
-        best_pd = int(np.argmin(np.abs(pd / (pu[pu_found] + pd) - self.table["tap2"])))
-        return best_pu, best_pd
+        expected_pu = search(lambda code: self.r_ref / (pu[code] + self.r_ref) <= self.table["tap1"])
+        expected_pd = search(lambda code: pd[code] / (pu[pu_found] + pd[code]) > self.table["tap2"])
+        return expected_pu, expected_pd
+
+
+def search(keep, bits=9):
+    code = 0
+    for bit in reversed(range(bits)):
+        if keep(code | 1 << bit):
+            code |= 1 << bit
+    return code
 
 
 class Lane:
@@ -492,13 +504,13 @@ async def check_calibration(dut, corner):
     await lane.bring_up()
     assert int(dut.cal_done.value) == 1 and int(dut.cal_fail.value) == 0
     pu, pd = int(dut.pu_trim.value), int(dut.pd_trim.value)
-    best_pu, best_pd = comparator.best_codes(pu)
+    expected_pu, expected_pd = comparator.expected_codes(pu)
     codes = await lane.read(ADDR_CODES)
     assert codes == pu | pd << 16
-    assert abs(pu - best_pu) <= 1, f"{corner}: pull-up code {pu}, best {best_pu}"
-    assert abs(pd - best_pd) <= 1, f"{corner}: pull-down code {pd}, best {best_pd}"
-    dut._log.info("%s: pu %d (best %d), pd %d (best %d), %d decisions",
-                  corner, pu, best_pu, pd, best_pd, comparator.decisions)
+    assert abs(pu - expected_pu) <= 1, f"{corner}: pull-up code {pu}, expected {expected_pu}"
+    assert abs(pd - expected_pd) <= 1, f"{corner}: pull-down code {pd}, expected {expected_pd}"
+    dut._log.info("%s: pu %d (expected %d), pd %d (expected %d), %d decisions",
+                  corner, pu, expected_pu, pd, expected_pd, comparator.decisions)
 
 
 @cocotb.test()
@@ -569,9 +581,9 @@ async def reset_during_calibration(dut):
     dut.rst_n.value = 1
     await ClockCycles(dut.clk_word, 3)
     await lane.bring_up()
-    best_pu, best_pd = comparator.best_codes(int(dut.pu_trim.value))
-    assert abs(int(dut.pu_trim.value) - best_pu) <= 1
-    assert abs(int(dut.pd_trim.value) - best_pd) <= 1
+    expected_pu, expected_pd = comparator.expected_codes(int(dut.pu_trim.value))
+    assert abs(int(dut.pu_trim.value) - expected_pu) <= 1
+    assert abs(int(dut.pd_trim.value) - expected_pd) <= 1
 
 
 @cocotb.test()
@@ -588,9 +600,9 @@ async def recalibration_restarts(dut):
     restarted = comparator.decisions
     state = await lane.wait_state({DATA, FAIL})
     assert state == DATA
-    best_pu, best_pd = comparator.best_codes(int(dut.pu_trim.value))
-    assert abs(int(dut.pu_trim.value) - best_pu) <= 1
-    assert abs(int(dut.pd_trim.value) - best_pd) <= 1
+    expected_pu, expected_pd = comparator.expected_codes(int(dut.pu_trim.value))
+    assert abs(int(dut.pu_trim.value) - expected_pu) <= 1
+    assert abs(int(dut.pd_trim.value) - expected_pd) <= 1
     assert comparator.decisions - restarted in (18, 19, 20)
 
 
