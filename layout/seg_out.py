@@ -17,6 +17,32 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
+# sizes of spice/seg_out.spice: finger (w, l) lists, switch (w, l), fingers a switch and pairs a bit
+UP = {
+    "fixed": (1.41, 4.135),
+    "switch": (15.5, 0.15, 4),
+    "rail": (2.0, 3.864),
+    "fine": [(1.41, 2.58), (1.41, 0.69), (2.85, 0.653), (5.73, 0.636)],
+    "fine_enable": (3.571, 0.15),
+    "coarse": {4: [56.047], 5: [27.54], 6: [13.286], 7: [13.286] * 2, 8: [13.286] * 4},
+    "pairs": {4: 1, 5: 2, 6: 4, 7: 8, 8: 16},
+    "data": (0.42, 0.15),
+    "enable": (1.5, 0.15),
+}
+DOWN = {
+    "fixed": (1.41, 4.265),
+    "switch": (9.0, 0.20, 4),
+    "rail": (2.0, 7.598),
+    "fine": [(0.35, 4.99), (0.35, 2.01), (0.35, 0.518), (1.41, 2.002)],
+    "fine_enable": (0.442, 0.15),
+    "coarse": {4: [63.389], 5: [29.068], 6: [14.05], 7: [14.05] * 2, 8: [14.05] * 4},
+    "pairs": {4: 1, 5: 1, 6: 2, 7: 4, 8: 8},
+    "data": (0.42, 0.20),
+    "enable": (0.55, 0.15),
+}
+FINE_PAIRS = (1, 2, 4, 8)
+
+
 class Canvas:
     def __init__(self):
         self.shapes = []
@@ -34,32 +60,18 @@ class Canvas:
         self.labels.append((layer, text, snap(x), snap(y)))
 
 
-# cell outline
-HALF_PITCH = 0.425
-FINGER_PITCH = 0.85
-LEFT_LONG_X = (1.15, 2.0, 2.85)
-LEFT_ROW_X = 4.2
-RIGHT_ROW_X = 16.95
-VDD_STRAP_X = 15.65
-VSS_STRAP_X = 16.3
-WIDTH = 30.55
-RIGHT_LONG_X = (WIDTH - 2.85, WIDTH - 2.0, WIDTH - 1.15)
-HEIGHT = 147.0
-TOP_FINGER = HEIGHT - 3.45
-NU_Y = HEIGHT - 3.0
-BUS_SLOT = 0.6
-# The row taps are kept 0.5 um clear of the middle-node lines under the rows, because that
-# coupling to the supply shows on the pad.
-TAP_DROP = 0.3
-
-
-# res_high_po finger with the kit's standard heads (0.35 or 1.41 wide), x0 at its left poly edge
+# res_high_po finger with the kit's standard heads, x0 at its left poly edge
+# The heads take 0.19 x 2.0 um licon slots at a 0.71 um pitch, as the kit's cells draw them.
 def high_po(cv, x0, y_top, width, length):
     y_bot = y_top - length - 4.16
     cv.rect("poly", x0, y_bot, x0 + width, y_top)
     cv.rect("polyres", x0, y_bot + 2.08, x0 + width, y_top - 2.08)
-    slots = [0.08] if width < 1 else [0.255, 0.965]
-    columns = [0.09] if width < 1 else [0.08, 0.44, 0.8, 1.16]
+    count = max(1, int((width + 0.01) / 0.71))
+    first = (width - 0.19 * count - 0.52 * (count - 1)) / 2
+    slots = [first + 0.71 * k for k in range(count)]
+    count = int((width - 0.33) / 0.36 + 1e-9) + 1
+    first = (width - 0.17 - 0.36 * (count - 1)) / 2
+    columns = [first + 0.36 * k for k in range(count)]
     for y_head in (y_bot, y_top - 2.16):
         for slot in slots:
             cv.rect("licon", x0 + slot, y_head + 0.08, x0 + slot + 0.19, y_head + 2.08)
@@ -80,7 +92,8 @@ def high_po_implants(cv, x0, x1, y_bot, y_top):
 
 # res_generic_po with three contact rows a head, drawn along v from (x0, y0)
 def generic_po(cv, x0, y0, width, length, horizontal=False):
-    columns = 4 if width > 1.2 else 3
+    # licon 0.17 at 0.34 um and 0.05 um of poly beside, so 3, 4 and 6 a row at 1, 1.5 and 2 um
+    columns = int((width - 0.1 + 0.17) / 0.34 + 1e-9)
     head = 1.23
     total = length + 2 * head
 
@@ -184,7 +197,7 @@ class Row:
                     x += element["l"]
                 elif isinstance(element, tuple):
                     left, right = neighbours(chain, k)
-                    width = 0.33 if left["w"] == right["w"] else 0.43
+                    width = 0.33 if len({g["w"] for g in (left, right) if g}) == 1 else 0.43
                     self.items.append(("t", x, x + width, element[1], k, chain))
                     x += width
                 else:
@@ -240,7 +253,7 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
         if kind == "t":
             wide, narrow = max(heights), min(heights)
             cv.rect("diff", xa, y0, xb, y0 + narrow)
-            if left["w"] >= right["w"]:
+            if right is None or (left is not None and left["w"] >= right["w"]):
                 xc = xa + 0.165
             else:
                 xc = xb - 0.165
@@ -351,61 +364,6 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
     return row
 
 
-def left_rows():
-    def units(count, bit):
-        return mirrored_units(count, 0.50, 0.15, 1.35, 0.15, f"UC{bit}", "PG", f"PUB{bit}", "VDD")
-
-    def mixed(parts):
-        chain = []
-        for count, bit in parts:
-            chain += units(count, bit)[:-1]
-        return chain + ["VDD"]
-
-    def half(bit):
-        return [f"UC{bit}", gate(0.42, 0.15, "PG", "D"), None, gate(0.42, 0.15, "VDD", "E", f"PUB{bit}")]
-
-    bit4 = [gate(1.35, 0.15, "VDD", "E", "PUB4"), None, gate(0.50, 0.15, "PG", "D"), "UC4"]
-    fixed = ["VDD"] + [gate(3.12, 0.15, "PG", "D"), "UX", gate(3.12, 0.15, "PG", "D"), "VDD"] * 2
-    trim0 = ["UX", gate(0.68, 0.15, "VDD", "E", "PUB0", -0.6), "UF2"]
-    trim1 = ["UF2", gate(0.69, 0.15, "VDD", "E", "PUB1", -0.6), "UF1"]
-    return [
-        [(0.0, units(2, 6)), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
-        [(0.0, mixed([(4, 7), (1, 5)]))],
-        [(0.0, half(3) + units(4, 8))],
-        [(0.0, half(2) + units(4, 8) + bit4)],
-    ]
-
-
-def right_rows():
-    def units(count, bit):
-        return mirrored_units(count, 0.55, 0.20, 0.84, 0.15, f"DC{bit}", "NG", f"PD{bit}", "VSS")
-
-    bit5 = [gate(0.84, 0.15, "VSS", "E", "PD5"), None, gate(0.55, 0.20, "NG", "D"), "DC5"]
-    bit4 = ["DC4", gate(0.42, 0.20, "NG", "D"), None, gate(0.42, 0.15, "VSS", "E", "PD4"), "VSS"]
-    bits23 = ["DC2", gate(0.42, 0.20, "NG", "D"), None, gate(0.42, 0.15, "VSS", "E", "PD2"), "VSS",
-              gate(0.42, 0.15, "VSS", "E", "PD3"), None, gate(0.42, 0.20, "NG", "D"), "DC3"]
-    fixed = ["VSS"] + [gate(2.015, 0.20, "NG", "D"), "DX", gate(2.015, 0.20, "NG", "D"), "VSS"] * 2
-    trim0 = ["DX", gate(0.44, 0.15, "VSS", "E", "PD0", -0.6), "DF2"]
-    trim1 = ["DF2", gate(0.44, 0.15, "VSS", "E", "PD1", -0.6), "DF1"]
-    return [
-        [(0.0, bit4), (0.5, fixed), (0.9, trim0), (0.9, trim1)],
-        [(0.0, units(2, 7)[:-1] + units(1, 6) + bit5)],
-        [(0.0, units(4, 8))],
-        [(0.0, bits23)],
-    ]
-
-
-# every short finger in one set a side, hanging from the NU or ND line at the top
-LEFT_SET = (
-    [("UC8", [5.83] * 4), ("UC7", [5.83] * 2), ("UC6", [5.83]), ("UC5", [12.63])],
-    (2.415, 3.255, 2.080, ["UF1", "UF2", "UX"]),
-)
-RIGHT_SET = (
-    [("DC8", [6.01] * 4), ("DC7", [6.01] * 2), ("DC6", [6.01]), ("DC5", [13.00])],
-    (4.162, 2.276, 1.395, ["DF1", "DF2", "DX"]),
-)
-
-
 class View:
     """A canvas seen with y mapped to base + sign * y."""
 
@@ -424,62 +382,100 @@ class View:
         self.rect(layer, xc - half_x, yc - half_y, xc + half_x, yc + half_y)
 
 
-def finger_set(cv, x, plan, chain, nu_gap):
-    """Fingers hanging from local y = 0 (their NU end), B ends below; returns targets and lowest y."""
-    targets = {}
-    lowest = 0.0
-    x_first = x
-    for net, lengths in plan:
-        bottoms = []
-        for length in lengths:
-            bottoms.append((x + 0.175, high_po(cv, x, 0.0, 0.35, length)))
-            cv.rect("met1", x + 0.05, -0.5, x + 0.3, nu_gap)
-            x += FINGER_PITCH
-        y_head = bottoms[0][1] + 1.0
-        cv.rect("met1", bottoms[0][0] - 0.125, y_head - 0.25, bottoms[-1][0] + 0.125, y_head + 0.25)
-        targets[net] = (bottoms[0][0], y_head, bottoms[-1][0])
-        lowest = min(lowest, min(b for _, b in bottoms))
-    if plan:
-        high_po_implants(cv, x_first - 0.3, x - FINGER_PITCH + 0.65, lowest, 0.0)
-        cv.rect("psdm", x_first - 0.41, 0.0, x - FINGER_PITCH + 0.76, nu_gap)
-        cv.rect("npc", x_first - 0.395, 0.0, x - FINGER_PITCH + 0.745, nu_gap)
-        x += 0.1
-    if chain:
-        fixed_l, trim1_l, trim0_l, nets = chain
-        y_bot = high_po(cv, x, 0.0, 1.41, fixed_l)
-        high_po_implants(cv, x - (0.3 if plan else 0.0), x + 1.41, y_bot, 0.0)
-        cv.rect("psdm", x - (0.41 if plan else 0.11), 0.0, x + 1.52, nu_gap)
-        cv.rect("npc", x - (0.395 if plan else 0.095), 0.0, x + 1.505, nu_gap)
-        cv.rect("met1", x + 0.05, -0.5, x + 1.36, nu_gap)
-        xg = x + 0.205
-        y1_top = y_bot - 0.7
-        heads1 = generic_po(cv, xg, y1_top - trim1_l - 2.46, 1.0, trim1_l)
-        y0_top = y1_top - trim1_l - 2.46 - 0.4
-        heads0 = generic_po(cv, xg, y0_top - trim0_l - 2.46, 1.0, trim0_l)
-        cv.rect("met1", xg, heads1[1][1], xg + 1.0, y_bot + 1.0)
-        cv.rect("met1", xg, heads0[1][1], xg + 1.0, heads1[0][3])
-        x_right = x + 1.41
-        uf1_y = (heads1[1][1] + heads1[1][3]) / 2
-        uf2_y = (heads0[1][1] + heads1[0][3]) / 2
-        cv.rect("met1", xg + 0.5, uf2_y - 0.2, x_right + 0.66, uf2_y + 0.2)
-        cv.rect("met1", xg + 0.5, uf1_y - 0.2, x_right + 1.26, uf1_y + 0.2)
-        targets[nets[0]] = (x_right + 1.1, uf1_y, x_right + 1.1)
-        targets[nets[1]] = (x_right + 0.5, uf2_y, x_right + 0.5)
-        targets[nets[2]] = (xg + 0.5, (heads0[0][1] + heads0[0][3]) / 2, xg + 0.5)
-        lowest = min(lowest, heads0[0][1] - 0.2)
-        x = x_right + 1.26
-    return targets, lowest, x
 
 
-def row_frame(pair):
-    buses = [b for r in pair for b in r.buses()]
-    we = max(w for r in pair for w in r.widths("E"))
-    wd = max(w for r in pair for w in r.widths("D"))
+# floorplan
+FINGER_PITCH = 0.85
+ROW_X = 3.35
+EDGE_FINGER = 1.15
+LINE_GAP = 0.45
+TOP_ROOM = 3.45
+BUS_SLOT = 0.6
+# The row taps are kept 0.5 um clear of the middle-node lines under the rows, because that
+# coupling to the supply shows on the pad.
+TAP_DROP = 0.3
+ROW_FOOT = 2.45
+FINE_X = 4.9
+FINE_GAP = 0.6
+TRACK = 0.65
+
+
+def implants(cv, x0, x1, y_bot, y_top):
+    """rpm, psdm and npc over res_high_po poly from x0 to x1."""
+    high_po_implants(cv, x0 - 0.26, x1 + 0.26, y_bot, y_top)
+
+
+def pair_frame(rows):
+    buses = [b for r in rows for b in r.buses()]
+    we = max(w for r in rows for w in r.widths("E"))
+    wd = max(w for r in rows for w in r.widths("D"))
     rise = max(we + 0.25, wd + 0.34)
     y_u = rise + 0.58
     slots = {bus: y_u + 0.65 + BUS_SLOT * k for k, bus in enumerate(buses)}
-    top = y_u + 0.65 + BUS_SLOT * (len(buses) - 1) + 0.16
-    return rise, y_u, slots, top
+    return rise, y_u, slots, y_u + 0.65 + BUS_SLOT * (len(buses) - 1) + 0.16
+
+
+# The fine enables sit beside their drains, so their strip runs above the drain lines and the
+# fingers reach those lines on met3 past the bus contacts.
+def fine_frame(rows):
+    buses = [b for r in rows for b in r.buses()]
+    y_u = max(w for r in rows for w in r.widths("E") + r.widths("D")) + 0.2
+    rise = y_u + 0.54
+    slots = {bus: rise + 0.43 + BUS_SLOT * k for k, bus in enumerate(buses)}
+    return rise, y_u, slots, rise + 0.43 + BUS_SLOT * (len(buses) - 1) + 0.16
+
+
+def switch_frame(row):
+    wd = max(row.widths("D"))
+    return wd + 0.34, wd + 0.25, {}, wd + 0.54
+
+
+def coarse_units(side, bit, count):
+    prefix, gate_net, bus, supply = side_names(side)
+    return mirrored_units(count, *side["data"], *side["enable"], f"{prefix}C{bit}", gate_net,
+                          f"{bus}{bit}", supply)
+
+
+def side_names(side):
+    return ("U", "PG", "PUB", "VDD") if side is UP else ("D", "NG", "PD", "VSS")
+
+
+def half_unit(side, bit, drain_first):
+    prefix, gate_net, bus, supply = side_names(side)
+    data = gate(*side["data"], gate_net, "D")
+    enable = gate(*side["enable"], supply, "E", f"{bus}{bit}")
+    chain = [f"{prefix}C{bit}", data, None, enable, supply]
+    return chain if drain_first else chain[::-1]
+
+
+def fine_chain(side, bit, count):
+    prefix, _, bus, supply = side_names(side)
+    drain = f"{prefix}T{bit}"
+    if count == 1:
+        return [supply, gate(*side["fine_enable"], supply, "E", f"{bus}{bit}"), drain]
+    chain = [supply]
+    for _ in range(count // 2):
+        chain += [gate(*side["fine_enable"], supply, "E", f"{bus}{bit}"), drain,
+                  gate(*side["fine_enable"], supply, "E", f"{bus}{bit}"), supply]
+    return chain
+
+
+def switch_chain(side):
+    prefix, gate_net, _, _ = side_names(side)
+    width, length, fingers = side["switch"]
+    tie = ("tie", f"{prefix}X")
+    chain = [tie]
+    for k in range(fingers):
+        chain += [gate(width / fingers, length, gate_net, "D"), f"{prefix}F" if k % 2 == 0 else tie]
+    return chain
+
+
+def chain_width(chain):
+    return Row(0.0, [(0.0, chain)], "VDD", "PG", "n").x1
+
+
+def drains_of(row, net):
+    return row.drain_lines[net][0]
 
 
 class Segment:
@@ -492,237 +488,281 @@ class Segment:
     def free_x(self, candidates, net, y_lo, y_hi):
         y_lo, y_hi = min(y_lo, y_hi), max(y_lo, y_hi)
         for x in candidates:
-            if all(abs(x - used) >= 0.65 or owner == net or y_hi + 0.6 < lo or y_lo - 0.6 > hi
+            if all(abs(x - used) >= TRACK or owner == net or y_hi + 0.6 < lo or y_lo - 0.6 > hi
                    for used, owner, lo, hi in self.used_met3):
                 self.used_met3.append((x, net, y_lo, y_hi))
                 return x
         raise ValueError(f"no free met3 track for {net}")
 
+    def drop(self, net, x, y_from, y_to):
+        """met3 from one met1 point to another, with a stack at each end."""
+        self.free_x([x], net, y_from, y_to)
+        stack_to_met3(self.cv, x, y_from)
+        stack_to_met3(self.cv, x, y_to)
+        self.cv.rect("met3", x - 0.17, min(y_from, y_to) - 0.2, x + 0.17, max(y_from, y_to) + 0.2)
+
+    def draw_row(self, row, y0, frame, strap_x):
+        rise, y_u, slots, _ = frame
+        view = View(self.cv, y0, 1)
+        draw_row(view, row, 0.0, rise, y_u, slots, strap_x)
+        row.view = view
+        row.y0 = y0
+        if row.well == "n":
+            top = max(row.widths("D") + row.widths("E"))
+            self.cv.rect("nwell", row.x0 - 0.7, y0 - ROW_FOOT, row.x1 + 0.5, y0 + top + 0.45)
+        for bus, y in slots.items():
+            if bus not in self.pins:
+                y = y0 + y
+                self.cv.rect("met2", 0, y - 0.15, self.width, y + 0.15)
+                self.pins[bus] = ("met2", (0.0, y - 0.15, self.width, y + 0.15))
+
+    def line_y(self, row, net):
+        return row.view.y(row.drain_lines[net][1])
+
     def build(self):
         cv = self.cv
-        left = [Row(LEFT_ROW_X, chains, "VDD", "PG", "n") for chains in left_rows()]
-        right = [Row(RIGHT_ROW_X, chains, "VSS", "NG", "p") for chains in right_rows()]
-        assert max(r.x1 for r in left) < VDD_STRAP_X - 0.5
-        assert max(r.x1 for r in right) < RIGHT_LONG_X[0] - 1.3
 
-        targets = {}
-        self.long_fingers(targets)
-        self.top_band()
+        # rows, placed along x
+        up_top = Row(ROW_X, [(0.0, coarse_units(UP, 8, UP["pairs"][8] // 2))], "VDD", "PG", "n")
+        up_middle = Row(ROW_X, [(0.0, coarse_units(UP, 5, 1)[:-1] + coarse_units(UP, 7, 4)[:-1]
+                                 + coarse_units(UP, 6, 2))], "VDD", "PG", "n")
+        fine_up = [(width, length, f"UT{bit}", fine_chain(UP, bit, FINE_PAIRS[bit]))
+                   for bit, (width, length) in reversed(list(enumerate(UP["fine"])))]
+        chains, x, finger_x = [(0.0, half_unit(UP, 4, True))], ROW_X + chain_width(half_unit(UP, 4, True)), FINE_X
+        for width, length, net, chain in fine_up:
+            start = finger_x + width / 2 - chain_width(chain) / 2
+            assert start - x >= 0.3, net
+            chains.append((start - x, chain))
+            x = start + chain_width(chain)
+            finger_x += width + FINE_GAP
+        up_fine = Row(ROW_X, chains, "VDD", "PG", "n")
+        left = [up_top, up_middle, up_fine]
+        self.vdd_strap = max(r.x1 for r in left) + 0.6
+        self.vss_strap = self.vdd_strap + 0.65
+        right_x = self.vss_strap + 0.65
 
-        # finger sets under the NU and ND lines
-        x_sets = {"left": LEFT_ROW_X + 0.65, "right": RIGHT_ROW_X + 0.6}
-        top_set = View(cv, TOP_FINGER, 1)
-        band_bottom = TOP_FINGER
-        for side, (plan, chain) in (("left", LEFT_SET), ("right", RIGHT_SET)):
-            found, low, x_end = finger_set(top_set, x_sets[side], plan, chain, NU_Y - TOP_FINGER)
-            for net, (x_lo, y, x_hi) in found.items():
-                targets[net] = (x_lo, top_set.y(y), x_hi)
-            band_bottom = min(band_bottom, top_set.y(low))
-            if side == "left":
-                cv.rect("met1", LEFT_LONG_X[0] - 0.2, NU_Y - 0.25, x_end + 0.2, NU_Y + 0.25)
+        down_top = Row(right_x, [(0.0, coarse_units(DOWN, 8, DOWN["pairs"][8] // 2))], "VSS", "NG", "p")
+        down_middle = Row(right_x, [(0.0, coarse_units(DOWN, 7, 2)[:-1] + coarse_units(DOWN, 6, 1)
+                                     + half_unit(DOWN, 5, False)[1:])], "VSS", "NG", "p")
+        fine_down = []
+        for bit in range(4):
+            part = fine_chain(DOWN, bit, FINE_PAIRS[bit])
+            fine_down += (part[::-1] if bit == 0 else part[1:])
+        down_fine = Row(right_x, [(0.0, fine_down + half_unit(DOWN, 4, False)[1:])], "VSS", "NG", "p")
+        right = [down_top, down_middle, down_fine]
+
+        # pad-side fingers: x of each strip centre
+        up_strips = [("UC8", x) for x in (4.575, 5.425, 6.275, 7.125)] + \
+                    [("UC7", 8.39), ("UC7", 9.24), ("UC6", 15.175)]
+        up_switch = Row(17.05, [(0.0, switch_chain(UP))], "VDD", "PG", "n")
+        down_switch = Row(right_x + 0.3, [(0.0, switch_chain(DOWN))], "VSS", "NG", "p")
+        first = down_switch.x1 + 1.45
+        down_strips = [("DC7", first), ("DC7", first + 0.85), ("DC6", first + 1.7)] + \
+                      [("DC8", first + 2.55 + FINGER_PITCH * k) for k in range(4)]
+        outer = max(down_strips[-1][1] + FINGER_PITCH, max(r.x1 for r in right) + 1.3)
+        long_down = (outer, outer + FINGER_PITCH)
+        self.width = long_down[1] + EDGE_FINGER
+        long_up = (EDGE_FINGER, EDGE_FINGER + FINGER_PITCH)
+        width = self.width
+
+        # pad line over every finger top
+        cv.rect("met1", long_up[0] - 0.125, LINE_GAP - 0.25, long_down[1] + 0.125, LINE_GAP + 0.25)
+        middle = width / 2
+        cv.rect("met1", middle - 2.0, LINE_GAP - 0.25, middle + 2.0, LINE_GAP + 1.25)
+        cv.rect("met2", middle - 2.0, LINE_GAP - 0.25, middle + 2.0, LINE_GAP + 1.25)
+        for k in range(12):
+            for j in range(3):
+                via1(cv, middle - 1.76 + 0.32 * k, LINE_GAP - 0.03 + 0.32 * j)
+        for k in range(9):
+            for j in range(2):
+                via2(cv, middle - 1.6 + 0.4 * k, LINE_GAP + 0.1 + 0.4 * j)
+        cv.rect("met3", middle - 2.2, LINE_GAP - 0.25, middle + 2.2, TOP_ROOM)
+        self.pins["PAD"] = ("met3", (middle - 2.2, TOP_ROOM - 2.0, middle + 2.2, TOP_ROOM))
+
+        def finger(x0, w, length, top=0.0, line=LINE_GAP):
+            bottom = high_po(cv, x0, top, w, length)
+            cv.rect("met1", x0 + 0.05, top - 0.5, x0 + w - 0.05, line)
+            return bottom
+
+        # coarse strips and their head lines
+        heads = {}
+        for side, strips in ((UP, up_strips), (DOWN, down_strips)):
+            length = side["coarse"][8][0]
+            for net, xc in strips:
+                bottom = finger(xc - 0.175, 0.35, length)
+                heads.setdefault(net, []).append(xc)
+            xs = [xc for _, xc in strips]
+            implants(cv, min(xs) - 0.175, max(xs) + 0.175, bottom, 0.0)
+        short_bottom = {"U": -UP["coarse"][8][0] - 4.16, "D": -DOWN["coarse"][8][0] - 4.16}
+
+        # long fingers of bits 4 and 5
+        long_heads = {}
+        for side, xs in ((UP, long_up), (DOWN, long_down[::-1])):
+            prefix = side_names(side)[0]
+            for xc, bit in zip(xs, (4, 5)):
+                bottom = finger(xc - 0.175, 0.35, side["coarse"][bit][0])
+                implants(cv, xc - 0.175, xc + 0.175, bottom, 0.0)
+                long_heads[f"{prefix}C{bit}"] = (xc, bottom + 1.08, bottom + 2.135)
+        implants(cv, down_strips[0][1] - 0.175, long_down[1] + 0.175, short_bottom["D"], 0.0)
+
+        # fixed fingers over their data switches
+        switch_rows = []
+        for side, row in ((UP, up_switch), (DOWN, down_switch)):
+            w, length = side["fixed"]
+            x0 = (row.x0 + row.x1) / 2 - w / 2
+            bottom = finger(x0, w, length)
+            implants(cv, x0, x0 + w, bottom, 0.0)
+            frame = switch_frame(row)
+            y0 = bottom - 0.8 - frame[3]
+            self.draw_row(row, y0, frame, self.vdd_strap if side is UP else self.vss_strap)
+            net = side_names(side)[0] + "F"
+            y_line = self.line_y(row, net)
+            xc = x0 + w / 2
+            cv.rect("met1", xc - 0.15, y_line - 0.145, xc + 0.15, bottom + 1.0)
+            switch_rows.append(row)
+
+        # coarse rows under the strips
+        frame_top = pair_frame([up_top, down_top])
+        edge = min(min(short_bottom.values()) - 0.8, min(r.y0 for r in switch_rows) - ROW_FOOT - 1.0)
+        y_top = edge - frame_top[3]
+        frame_middle = pair_frame([up_middle, down_middle])
+        y_middle = y_top - ROW_FOOT - 0.6 - frame_middle[3]
+        frame_fine = fine_frame([up_fine, down_fine])
+        head_y = -DOWN["coarse"][4][0] - 4.16 + 1.08
+        y_fine = head_y - frame_fine[1] - 0.145
+        for rows, y0, frame in (((up_top, down_top), y_top, frame_top),
+                                ((up_middle, down_middle), y_middle, frame_middle),
+                                ((up_fine, down_fine), y_fine, frame_fine)):
+            for r in rows:
+                self.draw_row(r, y0, frame, self.vdd_strap if r.well == "n" else self.vss_strap)
+
+        # strips to their drains: bit 8 on met1 into the top row, bits 6 and 7 on met3 into the next
+        for net, xs in heads.items():
+            side_rows = (up_top, up_middle) if net[0] == "U" else (down_top, down_middle)
+            y_head = short_bottom[net[0]] + 1.0
+            row = side_rows[0] if net.endswith("8") else side_rows[1]
+            targets = drains_of(row, net)
+            enables = [(it[1] + it[2]) / 2 for it in row.items if it[0] == "g" and it[3]["kind"] == "E"
+                       and row in (up_top, down_top)]
+            x_drop = min((x for x in xs if all(abs(x - e) >= 0.45 for e in enables)),
+                         key=lambda x: min(abs(x - t) for t in targets))
+            cv.rect("met1", min(xs) - 0.17, y_head - 0.25, max(xs) + 0.17, y_head + 0.25)
+            y_line = self.line_y(row, net)
+            cv.rect("met1", min(targets + [x_drop]) - 0.145, y_line - 0.145, max(targets + [x_drop]) + 0.145,
+                    y_line + 0.145)
+            if row in (up_top, down_top):
+                cv.rect("met1", x_drop - 0.15, y_line - 0.145, x_drop + 0.15, y_head)
             else:
-                cv.rect("met1", x_sets[side] - 0.3, NU_Y - 0.25, RIGHT_LONG_X[-1] + 0.2, NU_Y + 0.25)
+                self.drop(net, x_drop, y_head, y_line)
 
-        # one met2 jog a net: just under its head for a finger of the set, below those for a
-        # long finger switched from the upper pair, under the rows for one from the lower pair
-        first_row = {}
-        for side in (left, right):
-            for index, r in enumerate(side):
-                for net in r.drains():
-                    first_row.setdefault(net, index)
-        self.jogs = {}
-        self.low_nets = sorted(net for net in first_row if targets[net][1] < band_bottom and first_row[net] >= 2)
-        for prefix in ("U", "D"):
-            high_nets = sorted((net for net in first_row if net[0] == prefix and net not in self.low_nets),
-                               key=lambda net: -targets[net][1])
-            y = None
-            for net in high_nets:
-                head = targets[net][1] - 0.6
-                if head < band_bottom:
-                    head = y - BUS_SLOT
-                y = head if y is None else min(head, y - BUS_SLOT)
-                self.jogs[net] = y
-        lowest_jog = min(self.jogs.values())
+        # long fingers: bit 5 into the middle row, bit 4 into the fine row, on met1
+        for net, row in (("UC5", up_middle), ("DC5", down_middle), ("UC4", up_fine), ("DC4", down_fine)):
+            xc, y_head, head_top = long_heads[net]
+            y_line = self.line_y(row, net)
+            x_drain = drains_of(row, net)[0]
+            cv.rect("met1", xc - 0.125, min(y_head, y_line) - 0.145, xc + 0.125, max(y_head, y_line) + 0.145)
+            cv.rect("met1", min(xc, x_drain) - 0.125, y_line - 0.145, max(xc, x_drain) + 0.125, y_line + 0.145)
 
-        # two pairs of rows under the jogs, each pair mirrored about its taps
-        placed = []
-        edge = min(band_bottom - 0.8, lowest_jog - 0.6)
-        for upper, lower in ((0, 1), (2, 3)):
-            frame_upper = row_frame([left[upper], right[upper]])
-            y0_upper = edge - frame_upper[3]
-            y0_lower = y0_upper - 4.45 - 2 * TAP_DROP
-            frame_lower = row_frame([left[lower], right[lower]])
-            placed.append((upper, View(cv, y0_upper, 1), frame_upper))
-            placed.append((lower, View(cv, y0_lower, -1), frame_lower))
-            edge = y0_lower - frame_lower[3] - 1.0
-        stack_bottom = edge + 1.0
-        for prefix in ("U", "D"):
-            y = stack_bottom
-            for net in (n for n in self.low_nets if n[0] == prefix):
-                y -= BUS_SLOT
-                self.jogs[net] = y
-        stack_bottom = min(self.jogs.values()) - 0.4
+        # fine fingers behind the data switch, hanging from the UX and DX lines
+        fine_top = y_fine + frame_fine[3] + 0.8
+        rails = {}
+        for side, row, fingers in ((UP, up_fine, fine_up), (DOWN, down_fine, None)):
+            prefix = side_names(side)[0]
+            if fingers is None:
+                spots = []
+                for bit, (w, length) in enumerate(side["fine"]):
+                    xs = drains_of(row, f"DT{bit}")
+                    centre = xs[-1] if w < 1 else (xs[1] + xs[2]) / 2
+                    spots.append((w, length, f"DT{bit}", centre, xs[-1] if w < 1 else xs[1]))
+            else:
+                spots, x0 = [], FINE_X
+                for w, length, net, _ in fingers:
+                    xs = drains_of(row, net)
+                    centre = x0 + w / 2
+                    spots.append((w, length, net, centre, min(xs, key=lambda x: abs(x - centre))))
+                    x0 += w + FINE_GAP
+            tallest = max(length for _, length, _, _, _ in spots) + 4.16
+            top = fine_top + tallest
+            line = top + LINE_GAP
+            bottoms = []
+            for w, length, net, centre, x_drop in spots:
+                bottom = finger(centre - w / 2, w, length, top, line)
+                bottoms.append(bottom)
+                self.drop(net, x_drop, bottom + 1.0, self.line_y(row, net))
+            implants(cv, min(s[3] - s[0] / 2 for s in spots), max(s[3] + s[0] / 2 for s in spots), min(bottoms), top)
+            rails[prefix] = (line, min(s[3] - s[0] / 2 for s in spots), max(s[3] + s[0] / 2 for s in spots))
 
-        # rows
-        bus_strips = {}
-        for index, view_row, frame in placed:
-            rise, y_u, slots, top = frame
-            for r in (left[index], right[index]):
-                strap = VDD_STRAP_X if r.well == "n" else VSS_STRAP_X
-                draw_row(view_row, r, 0.0, rise, y_u, slots, strap)
-                r.view = view_row
-                r.index = index
-            for bus, y in slots.items():
-                y = view_row.y(y)
-                cv.rect("met2", 0, y - 0.15, WIDTH, y + 0.15)
-                bus_strips.setdefault(bus, []).append(y)
+        # rail pieces from the line's end to the supply strap
+        for side in (UP, DOWN):
+            prefix = side_names(side)[0]
+            line, x_lo, x_hi = rails[prefix]
+            w, length = side["rail"]
+            total = length + 2.46
+            if side is UP:
+                x0 = self.vdd_strap - 0.5 - total
+            else:
+                x0 = self.vss_strap + 0.35
+            pieces = generic_po(cv, x0, line + 0.8, w, length, horizontal=True)
+            inner, outer = (pieces[0], pieces[1]) if side is UP else (pieces[1], pieces[0])
+            strap = self.vdd_strap if side is UP else self.vss_strap
+            cv.rect("met1", min(outer[0], strap - 0.2), outer[1], max(outer[2], strap + 0.2), outer[3])
+            cv.rect("met1", inner[0], line - 0.25, inner[2], inner[3])
+            rails[prefix] = (line, min(x_lo, inner[0]), max(x_hi, inner[2]))
 
-        joiner_x = [(VDD_STRAP_X + VSS_STRAP_X) / 2]
-        for bus, ys in bus_strips.items():
-            if len(ys) > 1:
-                x = joiner_x.pop(0)
-                for y in ys:
-                    via2(cv, x, y)
-                cv.rect("met3", x - 0.17, min(ys) - 0.2, x + 0.17, max(ys) + 0.2)
-            self.pins[bus] = ("met2", (0.0, min(ys) - 0.15, WIDTH, min(ys) + 0.15))
+        # switch middle nodes down to their lines, and the data gates from the bottom pins
+        rail_top = y_fine - ROW_FOOT - 1.0
+        bottom = rail_top - 3.9
+        for side, row in ((UP, up_switch), (DOWN, down_switch)):
+            prefix, gate_net, _, _ = side_names(side)
+            net = f"{prefix}X"
+            xs, y_local = row.tie_lines[net]
+            line, x_lo, x_hi = rails[prefix]
+            y_tie = row.view.y(y_local)
+            x = self.free_x(sorted(xs, key=lambda c: -abs(c - (row.x0 + row.x1) / 2)), net, y_tie, line)
+            stack_to_met3(cv, x, y_tie)
+            stack_to_met3(cv, x, line)
+            cv.rect("met3", x - 0.17, line - 0.2, x + 0.17, y_tie + 0.2)
+            cv.rect("met1", min(x_lo, x - 0.2), line - 0.25, max(x_hi, x + 0.2), line + 0.25)
 
-        # rails under the stack, tied to every row tap by a strap
-        rail_top = stack_bottom - 1.0
-        vdd_rail = (rail_top - 1.6, rail_top)
-        vss_rail = (rail_top - 3.5, rail_top - 1.9)
-        for name, (ya, yb), strap, side in (("VDD", vdd_rail, VDD_STRAP_X, left), ("VSS", vss_rail, VSS_STRAP_X, right)):
-            cv.rect("met2", 0, ya, WIDTH, yb)
-            self.pins[name] = ("met2", (0.0, ya, WIDTH, yb))
-            top_tap = max(max(r.view.y(-1.45 - TAP_DROP), r.view.y(-1.95 - TAP_DROP)) for r in side)
-            cv.rect("met1", strap - 0.2, ya, strap + 0.2, top_tap)
-            for k in range(4):
-                via1(cv, strap, ya + 0.3 + k * 0.35)
-        for upper, lower in ((left[0], left[1]), (left[2], left[3])):
-            top_w = max(upper.widths("D") + upper.widths("E"))
-            low_w = max(lower.widths("D") + lower.widths("E"))
-            cv.rect("nwell", LEFT_ROW_X - 0.7, lower.view.y(low_w + 0.45),
-                    max(upper.x1, lower.x1) + 0.5, upper.view.y(top_w + 0.45))
-
-        # data gates from the bottom pins
-        for name, side in (("PG", left), ("NG", right)):
-            lo, hi = side[-1].gate_line
-            y_top = max(r.view.y(-0.505) for r in side)
-            x = self.free_x([lo + 0.3 + 0.05 * k for k in range(200)], name, 0.0, y_top)
-            for r in side:
+            rows = [row] + ([up_top, up_middle, up_fine] if side is UP else [down_top, down_middle, down_fine])
+            lo, hi = row.gate_line
+            y_gate = row.view.y(-0.505)
+            candidates = [round(lo + 0.3 + 0.05 * k, 3) for k in range(int((hi - lo) / 0.05))]
+            candidates += [round(hi + 0.05 * k, 3) for k in range(60)] + [round(lo - 0.05 * k, 3) for k in range(60)]
+            x = self.free_x(candidates, gate_net, bottom, y_gate)
+            for r in rows:
                 gl = r.gate_line
                 cv.rect("met1", min(gl[0], x - 0.2), r.view.y(-0.65), max(gl[1], x + 0.2), r.view.y(-0.36))
                 stack_to_met3(cv, x, r.view.y(-0.505))
-            cv.rect("met3", x - 0.4, 0, x + 0.4, 2.0)
-            cv.rect("met3", x - 0.17, 0, x + 0.17, y_top + 0.2)
-            self.pins[name] = ("met3", (x - 0.4, 0.0, x + 0.4, 2.0))
+            cv.rect("met3", x - 0.4, bottom, x + 0.4, bottom + 2.0)
+            cv.rect("met3", x - 0.17, bottom, x + 0.17, y_gate + 0.2)
+            self.pins[gate_net] = ("met3", (x - 0.4, bottom, x + 0.4, bottom + 2.0))
 
-        # a net drawn in two rows is tied through met3: middle nodes and finger-end drains
-        for side in (left, right):
-            for kind in ("tie_lines", "drain_lines"):
-                for a in range(len(side)):
-                    for b in range(a + 1, len(side)):
-                        upper, lower = side[a], side[b]
-                        for net in sorted(set(getattr(upper, kind)) & set(getattr(lower, kind))):
-                            self.link(kind, net, upper, lower)
+        # rails under the rows, tied to every row tap by a strap
+        for name, (ya, yb), strap, side in (("VDD", (rail_top - 1.6, rail_top), self.vdd_strap,
+                                              left + [up_switch]),
+                                             ("VSS", (rail_top - 3.5, rail_top - 1.9), self.vss_strap,
+                                              right + [down_switch])):
+            cv.rect("met2", 0, ya, width, yb)
+            self.pins[name] = ("met2", (0.0, ya, width, yb))
+            top_tap = max(r.view.y(-1.45 - TAP_DROP) for r in side)
+            cv.rect("met1", strap - 0.2, ya, strap + 0.2, top_tap)
+            for k in range(4):
+                via1(cv, strap, ya + 0.3 + k * 0.35)
 
-        # drains to their fingers from the highest row that has them: met3 to the net's jog,
-        # met2 across, met1 to the head
-        routed = set()
-        for side in (left, right):
-            for r in side:
-                for net in sorted(r.drain_lines, key=lambda n: min(r.drain_lines[n][0])):
-                    if net in routed:
-                        continue
-                    routed.add(net)
-                    xs, y_local = r.drain_lines[net]
-                    y_line = r.view.y(y_local)
-                    y_j = self.jogs[net]
-                    x_lo, y_t, x_hi = targets[net]
-                    x_s = self.source_x(r, net, y_line, y_j)
-                    x_t = min(max(x_s, x_lo), x_hi)
-                    cv.rect("met3", x_s - 0.17, min(y_line, y_j) - 0.2, x_s + 0.17, max(y_line, y_j) + 0.2)
-                    via2(cv, x_s, y_j)
-                    cv.rect("met2", min(x_s, x_t) - 0.2, y_j - 0.2, max(x_s, x_t) + 0.2, y_j + 0.2)
-                    via1(cv, x_t, y_j)
-                    cv.rect("met1", x_t - 0.16, min(y_j, y_t) - 0.2, x_t + 0.16, max(y_j, y_t) + 0.2)
-
-    def clear_span(self, lines, net, xs, x):
-        if min(abs(x - VDD_STRAP_X), abs(x - VSS_STRAP_X)) < 0.6:
-            return False
-        lo, hi = min(xs + [x]) - 0.145, max(xs + [x]) + 0.145
-        for other, (oxs, _) in lines.items():
-            if other != net and not (hi + 0.15 <= min(oxs) - 0.145 or lo - 0.15 >= max(oxs) + 0.145):
-                return False
-        return True
-
-    def source_x(self, r, net, y_line, y_far):
-        xs, y_local = r.drain_lines[net]
-        candidates = sorted({round(x + 0.05 * k, 3) for x in xs for k in range(-80, 81)},
-                            key=lambda c: min(abs(c - x) for x in xs))
-        earlier = [x for x, owner, _, _ in self.used_met3 if owner == net]
-        x_s = self.free_x([c for c in earlier + candidates if self.clear_span(r.drain_lines, net, xs, c)],
-                          net, y_line, y_far)
-        self.cv.rect("met1", min(xs + [x_s]) - 0.145, y_line - 0.145, max(xs + [x_s]) + 0.145, y_line + 0.145)
-        stack_to_met3(self.cv, x_s, y_line)
-        return x_s
-
-    def link(self, kind, net, upper, lower):
-        cv = self.cv
-        spans = [(r, getattr(r, kind)[net]) for r in (upper, lower)]
-        xs_all = spans[0][1][0] + spans[1][1][0]
-        candidates = sorted({round(x + 0.05 * k, 3) for x in xs_all for k in range(-20, 21)},
-                            key=lambda c: min(abs(c - x) for x in xs_all))
-        ys = [r.view.y(y) for r, (_, y) in spans]
-        usable = [c for c in candidates
-                  if all(self.clear_span(getattr(r, kind), net, xs, c) for r, (xs, _) in spans)]
-        x = self.free_x(usable, net, min(ys), max(ys))
-        for (r, (xs, _)), y in zip(spans, ys):
-            cv.rect("met1", min(xs + [x]) - 0.145, y - 0.145, max(xs + [x]) + 0.145, y + 0.145)
-            stack_to_met3(cv, x, y)
-        cv.rect("met3", x - 0.17, min(ys), x + 0.17, max(ys))
-
-    def long_fingers(self, targets):
-        cv = self.cv
-        for xs, plan in ((LEFT_LONG_X, [("UC2", 123.09), ("UC3", 59.97), ("UC4", 26.24)]),
-                         (RIGHT_LONG_X[::-1], [("DC2", 137.57), ("DC3", 66.91), ("DC4", 29.95)])):
-            for xc, (net, length) in zip(xs, plan):
-                y_bot = high_po(cv, xc - 0.175, TOP_FINGER, 0.35, length)
-                high_po_implants(cv, xc - 0.435, xc + 0.435, y_bot, TOP_FINGER)
-                cv.rect("met1", xc - 0.125, TOP_FINGER - 0.5, xc + 0.125, NU_Y)
-                targets[net] = (xc, y_bot + 1.0, xc)
-
-    def top_band(self):
-        cv = self.cv
-        mid = (VDD_STRAP_X + VSS_STRAP_X) / 2
-        length = 5.235
-        total = length + 2.46
-        y_res = HEIGHT - 2.4
-        up = generic_po(cv, mid - 0.35 - total, y_res, 1.5, length, horizontal=True)
-        down = generic_po(cv, mid + 0.35, y_res, 1.5, length, horizontal=True)
-        pad_heads = (up[1], down[0])
-        for x0, y0, x1, y1 in pad_heads:
-            for kx in range(2):
-                for ky in range(2):
-                    x = x0 + 0.3 + kx * 0.5
-                    y = y0 + 0.4 + ky * 0.6
-                    via1(cv, x, y)
-                    via2(cv, x, y)
-            cv.rect("met2", x0, y0, x1, y1)
-        pad = (mid - 2.2, HEIGHT - 2.0, mid + 2.2, HEIGHT)
-        cv.rect("met3", pad[0], min(h[1] for h in pad_heads) - 0.1, pad[2], HEIGHT)
-        self.pins["PAD"] = ("met3", pad)
-        for x0, y0, x1, y1 in (up[0], down[1]):
-            cv.rect("met1", x0, NU_Y - 0.25, x1, y1)
+        # cell origin at the bottom left
+        shift = -bottom
+        cv.shapes = [(layer, (x0, snap(y0 + shift), x1, snap(y1 + shift))) for layer, (x0, y0, x1, y1) in cv.shapes]
+        self.pins = {name: (layer, (x0, snap(y0 + shift), x1, snap(y1 + shift)))
+                     for name, (layer, (x0, y0, x1, y1)) in self.pins.items()}
+        self.height = snap(TOP_ROOM + shift)
 
 
-def _plan():
-    segment = Segment()
-    return segment
-
-
-_SEGMENT = _plan()
+_SEGMENT = Segment()
+WIDTH = round(snap(_SEGMENT.width), 3)
+HEIGHT = round(_SEGMENT.height, 3)
 PINS = {
-    name: (LAYERS[layer][0], LAYERS[layer][1], tuple(snap(v) for v in box))
+    name: (LAYERS[layer][0], LAYERS[layer][1], tuple(round(snap(v), 3) for v in box))
     for name, (layer, box) in _SEGMENT.pins.items()
 }
 

@@ -11,6 +11,8 @@ from voltlaunch.kit import corner_header
 
 ROOT = Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "extracted_two_segments.spice"
+# the segment schematic that the two extracted segments of CASE were drawn from
+CASE_SEGMENT = ROOT / "tests" / "cases" / "extracted_two_segments_seg_out.spice"
 BUILT = ROOT / "build" / "layout" / "out_stage_extracted.spice"
 FET = re.compile(r"sky130_fd_pr__[np]fet_01v8")
 
@@ -19,9 +21,7 @@ def run(tmp_path, text=None, segment=None):
     source = tmp_path / "magic.spice"
     source.write_text(CASE.read_text() if text is None else text)
     target = tmp_path / "out_stage.spice"
-    argv = [str(source), str(target)]
-    if segment is not None:
-        argv += ["--segment", str(segment)]
+    argv = [str(source), str(target), "--segment", str(CASE_SEGMENT if segment is None else segment)]
     return extracted.main(argv), target
 
 
@@ -171,7 +171,7 @@ def test_heads_from_the_schematic_by_width(tmp_path):
         else:
             assert "r" not in parameters, name
 
-    segment = (ROOT / "spice" / "seg_out.spice").read_text()
+    segment = CASE_SEGMENT.read_text()
     for line in segment.splitlines():
         if line.startswith(".param"):
             assert line in out.splitlines()
@@ -340,12 +340,13 @@ def test_built_stage_netlist():
         pytest.fail(f"{BUILT.relative_to(ROOT)} is missing: run make layout")
     text = BUILT.read_text()
     found = devices(text)
-    assert sum(1 for _, model, _ in found.values() if FET.fullmatch(model)) == 1632
+    # one instance for each transistor line of seg_out, and its two rail pieces
+    assert sum(1 for _, model, _ in found.values() if FET.fullmatch(model)) == 48 * 30
     generic = {name: nodes for name, (nodes, model, _) in found.items() if model == "sky130_fd_pr__res_generic_po"}
-    assert len(generic) == 48 * 6
+    assert len(generic) == 48 * 2
     assert all("r" in found[name][2] for name in generic)
     halves = {words[0]: words[1] for words in capacitors(text)
               if words[0][:-1][1:] in generic and words[0][-1] in "AB"}
-    assert len(halves) == 576
+    assert len(halves) == 2 * 48 * 2
     for name, nodes in generic.items():
         assert (halves[f"C{name}A"], halves[f"C{name}B"]) == tuple(nodes)
