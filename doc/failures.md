@@ -67,6 +67,20 @@ After these attempts the segment still misses the 33 fF budget at tt, ss and ff,
 
 Keeping 1.3 um between long met3 routes of different nets moved the routes away from their drains and left the sum of Magic's capacitors on these nets where it was, so it was not simulated or kept. Folding the long fingers of bits 2 to 4 so that both heads sit at the top was not drawn. It needs three more columns a side, and all of their wiring was worth 0.065 pF at ff on the first segment, while each extra strip adds the model's head term of 590 ohm (0.4 to 2% of those fingers). What remains is the rows: the segment still carries 73 fF on the finger ends and middle nodes of bits 5 to 8 and 29 fF on the fixed-finger nets. Switches drawn right under their fingers would shorten those routes. The wiring of the middle nodes UE*k* and DE*k* is worth 0.076 pF at ff (removed in the same way), and most of it would go only if the schematic wrote the m > 1 pairs out one by one, each with its own middle node. Even with every wiring capacitor of the pull-up's nets removed the pad node at ff reads 1.925 pF, and 1.869 pF without those of the pull-down, so a drawing of this schematic alone is unlikely to reach 1.1 pF. The budget stays open.
 
+The weight each net had on the pad node was measured on these segments. NU and ND sit 200 ohm from the pad and count in full, the finger ends of bits 5 to 8 and the fixed-finger nets nearly so while their switch is off, and the far ends of the long fingers hardly at all, because at 1.25 GHz 10 fF is 13 kohm and those fingers are 30 to 150 kohm. One fF in a segment is 24 fF on a pad node. We measured the weights by removing Magic's capacitors of one group of nets from the extracted netlist of the earlier segment (which had its finger sets at three heights joined by NU and ND spines) and running `stage_ac` at ff on the copy.
+
+| Capacitors removed | Wiring a segment (fF) | Pad node at ff (pF) |
+|---|---|---|
+| none | | 2.721 |
+| NU and ND | 32.1 | 2.182 |
+| finger ends and middle nodes of bits 5 to 8 | 63.7 | 2.244 |
+| UF1, UF2, UX, DF1, DF2, DX | 34.6 | 2.488 |
+| finger ends of bits 2 to 4 | 46.4 | 2.656 |
+
+The wiring column sums Magic's capacitors on each net of the group, so a capacitor between two nets of one group counts twice. On the second segment, removing the capacitors of every UE*k* and DE*k* in the same way takes the pad node at ff from 2.346 to 2.270 pF. Removing every capacitor of the pull-up's nets (NU, UF1, UF2, UX, UC*k*, UE*k*) gives 1.925 pF, and of the pull-down's nets 1.869 pF, so both sides weigh about the same.
+
+3. The split-trim cell (`spice/seg_out.spice`), drawn with seven pad-side nets a side: the fingers hang from one PAD line at the top, the strips of bit 8 end right over their switch row and those of bits 6 and 7 reach the row under it on 10 um of met3, and the fine fingers and rail pieces sit near the rails (`doc/out_stage_layout.md`). It is clean in DRC and LVS, Magic gives its pad-side nets 45.1 fF a segment, 9.6 fF of it on PAD itself, and the stage reads 1.659 pF on the pad node and -10.66 dB of SDD22 at tt (`signoff sim signoff/out_stage.toml stage_ac --corner tt`, extracted). That is 0.47 pF below the second segment at tt but still over the 1.1 pF row, and 0.34 dB short of the specification's -11 dB. The largest pieces left are the PAD line across the 35 um cell with its 20 finger heads, the 15 um drain line of UC8 and its crossing of the PUB8 strip. ss and ff were not run.
+
 **Lane rows after extraction.** With the drawn stage's netlist in every bench that holds the driver (CI run of 24e7153), the driver bench's return loss went from -12.5, -13.0 and -12.1 dB on the schematic to -8.74, -9.56 and -8.24 dB at tt, ss and ff, and its pad node from 1.31, 1.21 and 1.38 pF to 2.12, 1.89 and 2.33 pF, so return_loss, met before, now misses the specification's -11 dB. The cause is the segment's own wiring, as in the entry above. The near-end P/N skew went from +7.2, +1.8 and -4.1 ps to +15.6, +14.0 and -12.9 ps, because the heavier pad node stretches the pull-up and pull-down edges by different amounts, and the long eye height fell from 340, 319 and 357 mV to 302, 281 and 312 mV with the eye width within 0.01 UI. Every other row stayed within its margin. The fix is a segment with far less capacitance on its pad side (fewer switched fingers on the pad, or the impedance trim moved off the pad path), which is not drawn yet, so the rows stand in `signoff/pending` with these figures.
 
 ## Benches and tools

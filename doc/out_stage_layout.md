@@ -17,50 +17,50 @@ Every segment's PAD, PUB0 to PUB8, PD0 to PD8, VDD and VSS are joined as in `spi
 
 ## Segment
 
-`layout/seg_out.py` draws one seg_out as a cell of 30.55 x 147 um. The two series resistors lie across the top on either side of the PAD pin, and the NU line (pull-up, left half) and the ND line (pull-down, right half) run on met1 just under them. Every finger hangs from its line: the three long coarse fingers of a side (bits 2 to 4) along the outer edge, and one set in the middle of the half that holds the short fingers of bits 5 to 8 and the fixed finger with its two fine-bit pieces. The four switch rows sit under that set in two pairs, each pair mirrored about its taps, with the pfets of the pull-up on the left in nwell and the nfets of the pull-down on the right. The VDD and VSS rails run under the rows, and the PG and NG pins are at the bottom edge.
+`layout/seg_out.py` draws one seg_out as a cell of 35.05 x 81.185 um. Every size of the schematic sits in the `UP` and `DOWN` tables at the top of the script, so a change of a finger or a switch is one edit there. The pull-up is drawn in the left half with its pfets in nwell, and the pull-down in the right half. The seven pad-side nets of a side (PAD, UF or DF and the finger ends UC4 to UC8 or DC4 to DC8) are kept short, and everything behind a data switch goes down near the rails.
 
-| Row | Drains face | Pull-up | Pull-down |
+| Part | Pull-up (left half) | Pull-down (right half) |
+|---|---|---|
+| PAD line | met1 across the top edge, under the PAD pin | the same line |
+| Long fingers, bits 4 and 5 | along the left edge | along the right edge |
+| Short fingers, bits 6 to 8 | over the top row, from x = 4.4 | over the top row, beside the fixed finger |
+| Fixed finger and its switch | near the middle, switch right under the finger end | near the middle, switch right under the finger end |
+| Top row | 16 pairs of bit 8 | 8 pairs of bit 8 |
+| Middle row | bits 5, 7 and 6 | bits 7, 6 and 5 |
+| Fine row | bit 4 and the four fine enables | the four fine enables and bit 4 |
+| Fine fingers and rail piece | over the fine row, from the UX line | over the fine row, from the DX line |
+
+Every finger hangs from the PAD line. The strips of bit 8 end about 0.8 um above the top row and reach its drain line on met1, and the strips of bits 6 and 7 reach the middle row's drain lines on met3, about 10 um down. The middle row sits right under the top row, so the finger end of bit 5 reaches its drain on a short met1 run from the head beside it. The fine row is placed with its drain line at the height of the pull-down's bit 4 head, so DC4 is one met1 run and UC4 runs about 7 um down the left edge. Each data switch of a fixed finger is drawn as four fingers around two drains, with its middle node (UX or DX) on both outer contacts and the centre one, so UF and DF have two drain contacts and a 1 um line up to the finger head. The middle node goes down on met3 to the UX or DX line of the fine block. The rail piece lies across the top of that block, from the line to the supply strap.
+
+The fine enables sit right beside their drains, so their gate strip runs above the drain lines, and each fine finger reaches its drain line on met3 past the bus contacts. The trim buses run across the cell on met2 above their rows, one strip a bus, and the VDD and VSS rails run on met2 along the bottom edge. PG and NG come up from their pins at the bottom on met3 and tap every gate line on the way.
+
+Magic's extraction of the segment alone (`signoff extract` on a configuration that lists only seg_out, capacitance only) gives each pad-side net the wiring below. Each figure is the sum of Magic's capacitors on that net, to substrate and to every other net.
+
+| Net | Pull-up (fF) | Net | Pull-down (fF) |
 |---|---|---|---|
-| 0 | up | bit 6, fixed switch, fine bits 0 and 1 | bit 4, fixed switch, fine bits 0 and 1 |
-| 1 | down | bits 7 and 5 | bits 7, 6 and 5 |
-| 2 | up | bit 3, 8 pairs of bit 8 | bit 8 |
-| 3 | down | bit 2, 8 pairs of bit 8, bit 4 | bits 2 and 3 |
+| UF | 2.14 | DF | 1.59 |
+| UC4 | 2.33 | DC4 | 1.33 |
+| UC5 | 1.28 | DC5 | 1.32 |
+| UC6 | 3.43 | DC6 | 3.01 |
+| UC7 | 4.76 | DC7 | 3.87 |
+| UC8 | 6.55 | DC8 | 3.86 |
+| PAD (both sides) | 9.63 | | |
 
-A finger-end net leaves the highest row that holds it on a met3 track beside its drains, crosses on its own met2 track just under its finger's head, and reaches the head on met1. The switches of bits 2 to 4 that sit in the lower pair go down instead, to met2 tracks under the rows, because their fingers end far down the cell, and run along the finger on met1. A net drawn in two rows (UC8 and the middle nodes UE*k*) is joined between the rows on met3. The fixed switches are drawn as four fingers around two drains, which keeps row 0 low and so shortens every route from the rows below it.
+The stage on this segment reads 1.659 pF on the pad node and -10.66 dB of SDD22 at tt (`make layout`, then `signoff sim signoff/out_stage.toml stage_ac --corner tt`, extracted). That is still over the 1.1 pF row and the -11 dB of the specification (`doc/failures.md`). ss and ff have not been run on it.
 
-The reason for this floorplan is the weight each net has on the pad node. NU and ND sit 200 ohm from the pad and count in full, the finger ends of bits 5 to 8 and the fixed-finger nets nearly so while their switch is off, and the far ends of the long fingers hardly at all, because at 1.25 GHz 10 fF is 13 kohm and those fingers are 30 to 150 kohm. One fF in a segment is 24 fF on a pad node. We measured the weights by removing Magic's capacitors of one group of nets from the extracted netlist of the earlier segment (which had its finger sets at three heights joined by NU and ND spines) and running `stage_ac` at ff on the copy.
-
-| Capacitors removed | Wiring a segment (fF) | Pad node at ff (pF) |
-|---|---|---|
-| none | | 2.721 |
-| NU and ND | 32.1 | 2.182 |
-| finger ends and middle nodes of bits 5 to 8 | 63.7 | 2.244 |
-| UF1, UF2, UX, DF1, DF2, DX | 34.6 | 2.488 |
-| finger ends of bits 2 to 4 | 46.4 | 2.656 |
-
-The wiring column sums Magic's capacitors on each net of the group, so a capacitor between two nets of one group counts twice. On the present segment, removing the capacitors of every UE*k* and DE*k* in the same way takes the pad node at ff from 2.346 to 2.270 pF. Removing every capacitor of the pull-up's nets (NU, UF1, UF2, UX, UC*k*, UE*k*) gives 1.925 pF, and of the pull-down's nets 1.869 pF, so both sides weigh about the same.
-
-The stage on the present segment (`make layout`, then `signoff sim signoff/out_stage.toml stage_ac --corner CORNER`, extracted) reads:
-
-| Corner | Pad node (pF) | SDD22 (dB) |
-|---|---|---|
-| tt | 2.133 | -8.72 |
-| ss | 1.891 | -9.55 |
-| ff | 2.346 | -8.21 |
-
-This is still far over the 1.1 pF row and the -12 dB row (`doc/failures.md`). Summed per net over the 48 segments of `build/layout/out_stage_extracted.spice`, a segment still carries about 11 fF on NU and ND together, 73 fF on the finger ends and middle nodes of bits 5 to 8 (UC8 11.7 fF and UE8 9.2 fF the largest) and 29 fF on the fixed-finger nets.
+The pad-side nets carry 45.1 fF a segment, of which PAD holds 9.6 fF (almost all of it to substrate: the 33 um line, the 20 finger heads and the pin). UC8 is the largest finger end, with 1.9 fF to the PUB8 strip that its drop crosses and a 15 um drain line under 16 pairs. Behind the switches, UX and DX carry 12.6 and 10.1 fF, mostly on their met3 runs to the fine block, and UE8 carries 9.0 fF on the line that joins its 16 pairs under the top row.
 
 ## Pad trunks
 
-Each leg's trunk is a 7 um met5 strip, 0.5 um clear of both rows, from the first PAD of the leg to the last (333.5 um with a 30 um segment and its PAD in the middle). The P and N trunks are 26.5 um apart. The pad node of a leg is the middle of its trunk, where the PADP or PADN label sits, and the pad connects there from above.
+Each leg's trunk is a 7 um met5 strip, 0.5 um clear of both rows, from the first PAD of the leg to the last (389.45 um with the 35.05 um segment). The P and N trunks are 31.15 um apart. The pad node of a leg is the middle of its trunk, where the PADP or PADN label sits, and the pad connects there from above.
 
 Each PAD is reached inside its own footprint: met4 0.25 um inside the PAD's met3, via3 and via4 arrays over that met4, and a met5 tab from the via4 array to the trunk's centre line. The tabs run to the centre line so that a narrower piece of trunk drawn about that line still reaches every PAD.
 
 We use met5 alone because the trunk's capacitance to substrate is mostly fringe, and every layer added under met5 brought its own fringe with it. In Magic's extraction (the sky130A tech file, `extract all` and `ext2spice cthresh 0` on the flattened stage), a 334 um trunk of met4 9 um wide under met5 7 um wide had 75 fF to substrate, against 52 fF for met5 alone 12 um wide, and met3 landings across the gap added more. The attempts are listed in `doc/failures.md`.
 
-With the drawn segment, Magic's netlist of the stage (`make layout`) gives each pad node 103.2 fF to substrate and 9.0 fF to the segments' own nets, which is the trunk, its tabs and via stacks and the 24 PAD pins of the segments together. Built around a stand-in segment that holds only its pins, the same trunk, tabs and stacks came to 56.9 fF a leg against the budget of 60 fF, and the rest is the segments' PAD metal and the fringe that the drawn segments add near their top edge.
+With the present segment, Magic's netlist of the stage (`make layout`) gives each pad node 278.6 fF to substrate and 1.4 fF to the segments' own nets. That is the trunk, its tabs and via stacks, and the PAD line and finger heads of the 24 segments, which now hang on the pad directly (9.6 fF a segment). Built around a stand-in segment that holds only its pins, the same trunk, tabs and stacks came to 56.9 fF a leg against the budget of 60 fF, and the rest is the segments' PAD metal and the fringe that the drawn segments add near their top edge.
 
-The wiring resistance is measured from the drawn shapes by `make wiring` (`doc/wiring.md`): 0.182 ohm on each leg, from the pad label to the 24 segments' series-resistor contacts, with the kit's sheet and via values. A first estimate with the trunk as a line and the 24 segments as equal loads gave 0.14 ohm, and 0.28 ohm for the via stack and tab of one PAD (48 via3, 2 via4), which is in series with that segment alone.
+The wiring resistance is measured from the drawn shapes by `make wiring` (`doc/wiring.md`): 0.149 ohm on leg P and 0.149 ohm on leg N, from the pad label to the contacts of the fingers of all 24 segments, with the kit's sheet and via values. That is 0.037 ohm from the replica's copy (0.186 ohm). An earlier segment, whose PAD pin sat right over its two series resistors, gave 0.182 ohm.
 
 ## Straps
 
@@ -87,6 +87,6 @@ Every port of `spice/out_stage.spice` has one label in the top cell: the text on
 
 ## Checks
 
-`signoff run signoff/out_stage.toml` on the drawn stage passes DRC in the kit's KLayout deck and Magic's full rules, LVS against `spice/out_stage.spice` with `spice/seg_out.spice`, and pex, with an area of 260,690 um^2. The rows and the layout fault are in `signoff/out_stage.toml` and in the README.
+`signoff run signoff/out_stage.toml --only drc,lvs` on the present stage passes DRC in the kit's KLayout deck and Magic's full rules and LVS against `spice/out_stage.spice` with `spice/seg_out.spice`, with an area of 165,660 um^2. The rows and the layout fault are in `signoff/out_stage.toml` and in the README.
 
 `tests/test_layout_stage.py` builds the stage around two stand-in segments and checks the top cell, the 48 references and one label on a pin shape for every port. The layout fault `tests/faults/trunk_too_narrow.patch` draws the PADP trunk at 1.6 um. Measured on the shapes, leg P goes from 0.182 to 0.365 ohm, 0.18 ohm from the replica, and PADP loses 5.3 fF to substrate by the stand-in's extraction.
