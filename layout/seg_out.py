@@ -585,15 +585,16 @@ class Segment:
             return bottom
 
         # coarse strips and their head lines
-        heads = {}
+        heads, head_line, short_bottom = {}, {}, {}
         for side, strips in ((UP, up_strips), (DOWN, down_strips)):
-            length = side["coarse"][8][0]
             for net, xc in strips:
+                length = side["coarse"][int(net[-1])][len(heads.get(net, []))]
                 bottom = finger(xc - 0.175, 0.35, length)
                 heads.setdefault(net, []).append(xc)
+                head_line[net] = min(head_line.get(net, 0.0), bottom + 1.0)
+                short_bottom[net[0]] = min(short_bottom.get(net[0], 0.0), bottom)
             xs = [xc for _, xc in strips]
-            implants(cv, min(xs) - 0.175, max(xs) + 0.175, bottom, 0.0)
-        short_bottom = {"U": -UP["coarse"][8][0] - 4.16, "D": -DOWN["coarse"][8][0] - 4.16}
+            implants(cv, min(xs) - 0.175, max(xs) + 0.175, short_bottom[strips[0][0][0]], 0.0)
 
         # long fingers of bits 4 and 5
         long_heads = {}
@@ -639,7 +640,7 @@ class Segment:
         # strips to their drains: bit 8 on met1 into the top row, bits 6 and 7 on met3 into the next
         for net, xs in heads.items():
             side_rows = (up_top, up_middle) if net[0] == "U" else (down_top, down_middle)
-            y_head = short_bottom[net[0]] + 1.0
+            y_head = head_line[net]
             row = side_rows[0] if net.endswith("8") else side_rows[1]
             targets = drains_of(row, net)
             enables = [(it[1] + it[2]) / 2 for it in row.items if it[0] == "g" and it[3]["kind"] == "E"
