@@ -56,6 +56,15 @@ Each entry is a failure met while building the lane, with its cause and the fix 
 
 After these attempts the segment still misses the 33 fF budget at tt, ss and ff, by 6 to 14 fF, and a pad node holds 1.385 pF at ff against 1.1 pF. Most of what is left is the pull-up's disabled data switches, whose channels hang on the pad through their fingers while the pull-up drives. Taking them off as in attempt 3 puts the data pfets at VDD and about 94 um of pfet gate on PG against 28.8 um, which needs a larger predriver. One data switch shared by every finger of a side (attempt 7) keeps today's gate on PG and NG but hangs the enabled enables on the pad while the side is off, which costs more at ss than it saves at ff. The predriver for attempt 3 has not been designed, so the budget stays open.
 
+**Segment directions with the trim off the pad path.** Four cells were built on the segment's interface and measured with `python3 -m voltlaunch.segcap --cell <cell> --corners tt ss ff ss_cold ff_hot_low ss_rc_low ff_rc_high` and `python3 -m voltlaunch.trimsweep --cell <cell>` (schematic, scratch cells outside the repository). The comparison is in `doc/seg_out_trim.md`, and the attempts within each are here.
+
+1. The coarse fingers on the pad side with the fine trim behind the fixed switch (A, the cell kept). With four coarse and five fine bits behind a 260 ohm rail piece the pull-up's dV/dI over V/I read 0.997 to 1.085 at tt alone (4.37% from its mean), and with a 60 ohm rail piece 0.999 to 1.035, which put the cause in the switch's source being lifted by the rail piece (about 2.4% of ratio per 100 ohm at tt). Four coarse bits need about 110 ohm of fine range behind the switch, which would take about 136 um of fine enables to hold low, so the cell went to five coarse bits. With a 130 ohm rail piece the pull-up ratio reached 4.55% from its mean (1.070 at ss_cold), and with 110 ohm 3.54%. Enables of 0.84 um instead of 1.5 um on the coarse pairs gained 1.9 fF at ff but took the ratio to 4.47%. The fine fingers of bits 0 and 1 were first res_generic_po and are res_high_po in the cell kept.
+2. The whole trim behind one data switch a side (B), PAD, a series resistor, one switch and then a fixed finger with the coarse and fine fingers to the rail. It has two pad-side nets a side and reads 20.7 to 29.3 fF, but the switch's source sits I times 400 to 1000 ohm above its rail, and dV/dI over V/I read 0.97 to 2.0 across levels and corners (pull-up mean 1.20 with a 66.8% deviation), with the leg at 53.7 to 60.6 ohm. Holding that term to a couple of percent needs about 30 mV across the switch, a pfet of roughly 180 um. A larger series resistor (600 ohm) hides the trim node better but left the ss pull-down at 1267 ohm at code 511, out of range. Discarded.
+3. Finger-end enables with the data switches at the rail (C), every coarse finger res_high_po. A disabled finger shows the pad one enable drain, but while a side is off the enabled pairs' channels, middle nodes and data drains sit in front of the off switches: 28.5 to 38.7 fF with ss the worst, 19 pad-side nets a side, and 93.9 um of pfet on PG against 28.8 um. Balanced pairs (PG 36 um) read 4 to 6 fF more. Four coarse fingers with a five-bit fine network of 430 to 570 ohm behind the fixed switch cut it to 21.6 to 29.3 fF, but that network degenerated the switch as in B (pull-up ratio 22% from its mean). Discarded.
+4. A with the coarse switches' drive gated by their enables (D). Each coarse finger has one switch at the rail, driven from PG or NG through a pass gate while enabled and held off by a keeper while disabled, with an inverter for the enable polarity the cell lacks, and bits 7 and 8 as single strips. It reads 19.8 to 22.8 fF and meets every trim limit (pull-up ratio within 3.52% of its mean, least fine range 1.50 coarse steps), with seven pad-side nets a side. It adds 40 transistors a segment and delays the pad edge by 1.4 to 13 ps depending on the corner and code (6.5 ps at tt and 12.3 ps at ss on the fall, one segment against the same cell with its coarse gates tied to PG and NG); larger pass gates and a 1 um inverter and keeper did not shorten that. It is not drawn yet, and it is the next candidate once its device count and edge delay have had their own review.
+
+The same stage check found the cell before these on a code that is not monotonic within its search: at ff_rc_high its pull-down fine bits 0 and 1 together weigh 2.95 units of bit 0 against 2.71 for bit 2, so 96 steps of the fine code go the wrong way (`python3 -m voltlaunch.trimsweep --corners ff_rc_high --stored-ratios` on that cell). The cell kept has none at any corner or crossing.
+
 **Pad trunk over its capacitance budget.** The first drawn trunk of out_stage, met4 9 um wide under met5 7 um wide with met3 landings across the gap to each pair of PADs, had 82 fF to substrate a leg against the 60 fF budget, and met5 alone 12 um wide with tabs overhanging the PADs still had 72 fF. Magic counts the fringe of every layer edge, including the edges of met4 and met5 over a PAD of the same net, so each added layer and each overhang cost capacitance. The trunk is now met5 alone, 7 um wide, with met4 and the vias kept 0.25 um inside each PAD: 56.9 fF a leg. The figures are Magic's extraction of the flattened stage (`extract all`, `ext2spice cthresh 0`) built around a segment of pins and strips only, less the 16.9 fF of its PAD pins.
 
 **Drawn segment doubles its pad capacitance.** The first drawing of seg_out (`layout/seg_out.py`) is clean in the kit's DRC deck, in Magic's full rules and in LVS, but its wiring adds as much pad capacitance as the whole schematic holds. We appended the capacitors of Magic's netlist (`signoff extract` on a scratch configuration, capacitance only) to the schematic (exploration script outside the repository) and ran `python3 -m voltlaunch.segcap --cell <that netlist> --corners tt`. It read 88.3 fF a segment against 44.3 fF for the schematic alone. With only the NU, ND and PAD wiring added it read 53.9 fF, and with only the wiring of the pairs' joined middle nodes 47.0 fF, so about 32 fF comes from the drain routes. Each coarse drain runs from its switch row up through the rows above (met3), across a jog band (met2) and up to its finger end (met1), and the rows are four deep on each side. A second drawing put every row beside its own fingers, with the rows mirrored in pairs and the fingers hanging from three NU lines joined by one vertical. It cut the drain wiring, but the 116 um vertical and the extra lines put about 14 fF on NU and 7 fF on ND, and it read 95.2 fF (97.7 fF with the vertical on met3). Jog lines at 1 um instead of 0.6 um read 89.3 fF. The first drawing is kept, with each drain crossing over to its finger end at the end's own height instead of in a jog band above the rows, which brings the rows 6 um closer to the fingers and reads 85.8 fF. The segment's capacitance as drawn was read at tt only.
