@@ -292,19 +292,23 @@ the item stands in ``signoff/pending``.
        tt, ss and ff (SDD22 -8.7, -9.6 and -8.2 dB), and with every wiring capacitor of one
        side removed the node still reads 1.9 pF at ff.
      - stops return_loss, return_loss_drawn, pad_cap
-     - A segment with its trim off the pad path and few pad-side nets, at most 32 fF as
-       drawn, chosen from at least two directions compared on one segment.
-     - Not built yet: ``make seg-cap`` and ``make seg-sweep`` of each direction, then
-       ``stage_ac`` and ``blocks`` on the redrawn stage. The rows stand in
-       ``signoff/pending`` with their figures.
+     - A segment with its trim split: five coarse fingers on the pad side and the fine trim
+       behind the fixed switch, seven pad-side nets a side, chosen from four directions
+       compared on one segment. The cell with gated coarse switches reads 20 to 23 fF on the
+       schematic and is the next candidate.
+     - ``make seg-cap`` and ``make seg-sweep`` of each direction (``doc/seg_out_trim.md``,
+       ``doc/failures.md``): the cell kept reads 29.6 to 40.1 fF on the schematic against
+       39.0 to 47.1 before. Drawn, the stage reads 1.659 pF and -10.66 dB at tt
+       (``stage_ac``, extracted). The rows stay in ``signoff/pending`` with their figures.
    * - R27
      - A trim of the switches' gate level sized to carry the whole range lowers the pfet's
        overdrive from 1.39 to 0.63 V at ff, and the leg's dV/dI spreads to 46.6 to 68.8 ohm
        over the pad levels on one code.
      - stops rout and the 4 % ratio rule at ff
      - A gate-level trim only as a fine trim of a few percent on top of a coarse poly trim.
-     - Not built yet: ``make seg-sweep`` of any direction that uses it, at every corner and
-       crossing.
+     - No direction compared uses a gate-level trim, and the cell kept has none.
+       ``make seg-sweep`` of the cell kept at every corner and crossing: dV/dI over V/I
+       within 3.61 % of its mean, the leg at 48.97 to 50.90 ohm.
    * - R28
      - Coarse poly bits and a fine switch trim move apart over the corners (the nfet 2.27
        times against the poly's 1.52), so a fine range of one coarse step leaves the code
@@ -312,14 +316,19 @@ the item stands in ``signoff/pending``.
      - stops cal_rout_mismatch, rout at ff
      - Fine range at least 1.5 coarse steps at ff, coarse bits on top of the code so that
        the search decides them with the fine bits at zero.
-     - Not built yet: ``make seg-sweep`` printing the step at every calibrated code and the
-       coverage of each coarse step, and ``cal`` at every corner.
+     - ``make seg-sweep`` runs tx_cal's search on the swept codes and prints the step at
+       every calibrated code, the wrong-way steps within each stage and the fine range over
+       each coarse step: on the cell kept no step goes the wrong way, the least fine range is
+       1.57 coarse steps (1.65 at ff), and the largest step at a calibrated code 0.37 %.
+       ``cal`` runs at every corner in the sign-off. The same check found 96 wrong-way fine
+       steps at ff_rc_high in the cell before.
    * - R29
      - res_xhigh_po moves by -1.47e-3/K against +0.514e-3/K for res_high_po, so a code
        that mixes them is not monotonic over temperature.
      - stops the step rule, cal_rout_mismatch
      - Every trim finger of one segment in res_high_po.
-     - Not built yet: ``make seg-sweep`` at ss_cold and ff_hot_low of the redesigned cell.
+     - ``make seg-sweep`` of the cell kept, every trim finger res_high_po: no wrong-way step
+       in either stage at ss_cold and ff_hot_low or any other corner and crossing.
    * - R30
      - The CPU target was set on the stage that the redesign replaces, and lane_short waited
        on it, while at the measured figures CI with lane_short comes to about 100 minutes.
