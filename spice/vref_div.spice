@@ -2,9 +2,9 @@
 .subckt vref_div VDD VSS TAP1 TAP2
 
 * TAP1 = r_pu/(1 + r_pu) of VDD and TAP2 = r_pu/(r_pu + r_pd), from the mean ratios of
-* make seg-sweep, r_pu = 1.0203 and r_pd = 1.0117, which give 0.50502 and 0.50212. In units the
-* string is 20 1/20 above TAP1, 1/9 between the taps and 20 1/3 below TAP2 (40.5 in all), which
-* lands within 0.07% of both taps in terms of the calibrated resistance.
+* make seg-sweep, r_pu = 1.0188 and r_pd = 1.0101, which give 0.50466 and 0.50214. In units the
+* string is 20 1/17 above TAP1, 1/10 between the taps and 20 1/3 below TAP2 (40.5 in all), which
+* lands within 0.015% of both taps in terms of the calibrated resistance.
 * Every element is the same unit or m units of it in parallel, so the head-to-body share is
 * the same everywhere and the ratios hold at every res corner and temperature even though
 * the heads and bodies of res_high_po move apart.
@@ -13,7 +13,7 @@
 * 0.11% for a section of 20, so the TAP1 ratio moves the pull-up target by 0.15% sigma.
 * The body terminals go to VSS as the substrate under the poly.
 
-* upper section, 20 units and 1/20 unit
+* upper section, 20 units and 1/17 unit
 XT1 VDD NT1 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XT2 NT1 NT2 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XT3 NT2 NT3 VSS sky130_fd_pr__res_high_po w=2.85 l=10
@@ -34,10 +34,10 @@ XT17 NT16 NT17 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XT18 NT17 NT18 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XT19 NT18 NT19 VSS sky130_fd_pr__res_high_po w=2.85 l=10
 XT20 NT19 NT20 VSS sky130_fd_pr__res_high_po w=2.85 l=10
-XT21 NT20 TAP1 VSS sky130_fd_pr__res_high_po w=2.85 l=10 m=20
+XT21 NT20 TAP1 VSS sky130_fd_pr__res_high_po w=2.85 l=10 m=17
 
-* between the taps, 1/9 unit
-XM1 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=2.85 l=10 m=9
+* between the taps, 1/10 unit
+XM1 TAP1 TAP2 VSS sky130_fd_pr__res_high_po w=2.85 l=10 m=10
 
 * lower section, 20 units and 1/3 unit
 XB1 TAP2 NB1 VSS sky130_fd_pr__res_high_po w=2.85 l=10

@@ -605,8 +605,8 @@ def standard_cells(pdk_root):
 # Mean dV/dI over V/I ratios of the pull-up and pull-down that `make seg-sweep` settles on over
 # all seven corners with the present seg_out (doc/seg_out_trim.md). A corner swept alone has no
 # other corners to average over, so it is calibrated with these.
-MEAN_RATIO_PU = 1.0203
-MEAN_RATIO_PD = 1.0117
+MEAN_RATIO_PU = 1.0188
+MEAN_RATIO_PD = 1.0101
 
 
 def corner_codes(sweep, coarse_bits=None):
