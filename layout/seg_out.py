@@ -17,17 +17,18 @@ def snap(value):
     return round(value / GRID) * GRID
 
 
-# sizes of spice/seg_out.spice: finger (w, l) lists, switch (w, l), fingers a switch and pairs a bit
+# sizes of spice/seg_out.spice
+# coarse: finger length of each bit; switch: (w, l, fingers) of the one switch at the rail;
+# pass: fingers of 0.42 um in each device of the gate's transmission gate
 UP = {
     "fixed": (1.41, 4.135),
     "switch": (15.5, 0.15, 4),
     "rail": (2.0, 3.864),
     "fine": [(1.41, 2.58), (1.41, 0.69), (2.85, 0.653), (5.73, 0.636)],
     "fine_enable": (3.571, 0.15),
-    "coarse": {4: [56.047], 5: [27.54], 6: [13.286], 7: [13.286] * 2, 8: [13.286] * 4},
-    "pairs": {4: 1, 5: 2, 6: 4, 7: 8, 8: 16},
-    "data": (0.42, 0.15),
-    "enable": (1.5, 0.15),
+    "coarse": {4: 58.591, 5: 28.812, 6: 13.922, 7: 6.478, 8: 2.755},
+    "coarse_switch": (0.42, 0.15, {4: 1, 5: 2, 6: 4, 7: 8, 8: 16}),
+    "pass": {4: 1, 5: 1, 6: 1, 7: 2, 8: 4},
 }
 DOWN = {
     "fixed": (1.41, 4.265),
@@ -35,11 +36,11 @@ DOWN = {
     "rail": (2.0, 7.598),
     "fine": [(0.35, 4.99), (0.35, 2.01), (0.35, 0.518), (1.41, 2.002)],
     "fine_enable": (0.442, 0.15),
-    "coarse": {4: [63.389], 5: [29.068], 6: [14.05], 7: [14.05] * 2, 8: [14.05] * 4},
-    "pairs": {4: 1, 5: 1, 6: 2, 7: 4, 8: 8},
-    "data": (0.42, 0.20),
-    "enable": (0.55, 0.15),
+    "coarse": {4: 64.98, 5: 30.659, 6: 14.846, 7: 6.939, 8: 2.986},
+    "coarse_switch": (0.42, 0.20, {4: 1, 5: 1, 6: 2, 7: 4, 8: 8}),
+    "pass": {4: 1, 5: 1, 6: 1, 7: 1, 8: 2},
 }
+GATE_W, GATE_L = 0.42, 0.15
 FINE_PAIRS = (1, 2, 4, 8)
 
 
@@ -152,20 +153,6 @@ def stack_to_met3(cv, x, y):
 
 def gate(width, length, net, kind, bus=None, contact_shift=0.0):
     return {"w": width, "l": length, "net": net, "kind": kind, "bus": bus, "shift": contact_shift}
-
-
-def unit_pair(data_w, data_l, enable_w, enable_l, drain, data_net, bus, supply):
-    enable = gate(enable_w, enable_l, supply, "E", bus)
-    data = gate(data_w, data_l, data_net, "D")
-    tie = ("tie", drain.replace("C", "E"))
-    return [supply, enable, tie, data, drain, dict(data), tie, dict(enable)]
-
-
-def mirrored_units(count, *args):
-    chain = []
-    for _ in range(count):
-        chain += unit_pair(*args)
-    return chain + [args[-1]]
 
 
 def contact_rows(height):
@@ -386,8 +373,6 @@ class View:
 
 # floorplan
 FINGER_PITCH = 0.85
-ROW_X = 3.35
-EDGE_FINGER = 1.15
 LINE_GAP = 0.45
 TOP_ROOM = 3.45
 BUS_SLOT = 0.6
@@ -395,24 +380,39 @@ BUS_SLOT = 0.6
 # coupling to the supply shows on the pad.
 TAP_DROP = 0.3
 ROW_FOOT = 2.45
-FINE_X = 4.9
 FINE_GAP = 0.6
 TRACK = 0.65
+
+# supply straps and gate spine at each side edge, distance from the edge
+OUTER_STRAP = 0.7
+INNER_STRAP = 1.45
+SPINE = 2.4
+UNIT_EDGE = 3.0
+FINE_EDGE = 3.2
+
+# coarse unit: switch, then the gate block beyond it, away from the fingers
+CONTACT = 0.33
+SWITCH_GAP = 0.7
+RAIL_CONTACT = 0.55
+LINE_V = 0.815
+GATE_V = -0.505
+OTHER_ROW = 1.44
+PAD_V = 0.93
+FAR_TAP = OTHER_ROW + 1.075
+NEAR_TAP = -2.0
+# Unit 8 of the pull-up takes its 16 fingers in two rows, the second mirrored about the drain
+# line, so that the unit is no wider than the pull-down's.
+MIRROR_AXIS = 2 * LINE_V
+# Keep 1.3 um from a switch to a finger strip on the pull-down, where the switch's tap implant
+# must stay 0.38 um from the strip's psdm, and 1.34 um on the pull-up, where the switch's nwell
+# reaches 0.4 um past its diffusion. Strips beside a fixed finger keep 0.84 um of rpm apart.
+FIXED_APART = 2.69
+STRIP_CLEAR = {"n": 1.335, "p": 1.3}
 
 
 def implants(cv, x0, x1, y_bot, y_top):
     """rpm, psdm and npc over res_high_po poly from x0 to x1."""
     high_po_implants(cv, x0 - 0.26, x1 + 0.26, y_bot, y_top)
-
-
-def pair_frame(rows):
-    buses = [b for r in rows for b in r.buses()]
-    we = max(w for r in rows for w in r.widths("E"))
-    wd = max(w for r in rows for w in r.widths("D"))
-    rise = max(we + 0.25, wd + 0.34)
-    y_u = rise + 0.58
-    slots = {bus: y_u + 0.65 + BUS_SLOT * k for k, bus in enumerate(buses)}
-    return rise, y_u, slots, y_u + 0.65 + BUS_SLOT * (len(buses) - 1) + 0.16
 
 
 # The fine enables sit beside their drains, so their strip runs above the drain lines and the
@@ -430,22 +430,8 @@ def switch_frame(row):
     return wd + 0.34, wd + 0.25, {}, wd + 0.54
 
 
-def coarse_units(side, bit, count):
-    prefix, gate_net, bus, supply = side_names(side)
-    return mirrored_units(count, *side["data"], *side["enable"], f"{prefix}C{bit}", gate_net,
-                          f"{bus}{bit}", supply)
-
-
 def side_names(side):
     return ("U", "PG", "PUB", "VDD") if side is UP else ("D", "NG", "PD", "VSS")
-
-
-def half_unit(side, bit, drain_first):
-    prefix, gate_net, bus, supply = side_names(side)
-    data = gate(*side["data"], gate_net, "D")
-    enable = gate(*side["enable"], supply, "E", f"{bus}{bit}")
-    chain = [f"{prefix}C{bit}", data, None, enable, supply]
-    return chain if drain_first else chain[::-1]
 
 
 def fine_chain(side, bit, count):
@@ -476,6 +462,232 @@ def chain_width(chain):
 
 def drains_of(row, net):
     return row.drain_lines[net][0]
+
+
+class Local:
+    """A unit's own frame: u runs from the unit's finger end outward to the side edge, v up
+    from the switch diffusion. mirror flips v about an axis."""
+
+    def __init__(self, cv, x_in, sign, y0, mirror=None):
+        self.cv, self.x_in, self.sign, self.y0, self.mirror = cv, x_in, sign, y0, mirror
+
+    def x(self, u):
+        return self.x_in + self.sign * u
+
+    def y(self, v):
+        return self.y0 + (self.mirror - v if self.mirror is not None else v)
+
+    def rect(self, layer, u0, v0, u1, v1):
+        self.cv.rect(layer, self.x(u0), self.y(v0), self.x(u1), self.y(v1))
+
+
+def switch_columns(count, length):
+    """Contacts (kind, centre) and gate starts from the inner end; one finger has its drain innermost."""
+    kinds = ["D", "S"] if count == 1 else ["S" if k % 2 == 0 else "D" for k in range(count + 1)]
+    contacts, gates, u = [], [], 0.0
+    for k, kind in enumerate(kinds):
+        contacts.append((kind, u + CONTACT / 2))
+        u += CONTACT
+        if k < len(kinds) - 1:
+            gates.append(u)
+            u += length
+    return contacts, gates, u
+
+
+def switch_width(count, length):
+    return switch_columns(count, length)[2]
+
+
+def draw_switch(t, count, width, length, pmos):
+    """Coarse switch: drains up to the drain line, sources down to the tap, gates joined below."""
+    contacts, gates, total = switch_columns(count, length)
+    t.rect("diff", 0, 0, total, width)
+    t.rect("psdm" if pmos else "nsdm", -0.125, -0.125, total + 0.125, width + 0.125)
+    for ug in gates:
+        t.rect("poly", ug, -0.67, ug + length, width + 0.13)
+    drains = [uc for kind, uc in contacts if kind == "D"]
+    lo = min(gates[0], min(drains) - 0.2)
+    hi = max(gates[-1] + length, max(drains) + 0.2)
+    t.rect("poly", lo, -0.67, hi, -0.34)
+    t.rect("npc", lo - 0.1, -0.69, hi + 0.1, -0.32)
+    rows = contact_rows(width)
+    for kind, uc in contacts:
+        for v in rows:
+            t.rect("licon", uc - 0.085, v, uc + 0.085, v + 0.17)
+        if kind == "D":
+            t.rect("li", uc - 0.085, rows[0] - 0.08, uc + 0.085, LINE_V + 0.145)
+            t.rect("mcon", uc - 0.085, LINE_V - 0.085, uc + 0.085, LINE_V + 0.085)
+            t.rect("licon", uc - 0.085, -0.59, uc + 0.085, -0.42)
+            t.rect("li", uc - 0.085, -0.68, uc + 0.085, -0.33)
+            t.rect("mcon", uc - 0.085, -0.59, uc + 0.085, -0.42)
+        else:
+            t.rect("li", uc - 0.085, NEAR_TAP - 0.085, uc + 0.085, rows[-1] + 0.25)
+    t.rect("met1", min(drains) - 0.145, LINE_V - 0.145, max(drains) + 0.145, LINE_V + 0.145)
+    t.rect("met1", min(drains) - 0.145, GATE_V - 0.145, max(drains) + 0.145, GATE_V + 0.145)
+    return drains
+
+
+def draw_tap(t, u0, u1, vc, implant):
+    t.rect("tap", u0, vc - 0.205, u1, vc + 0.205)
+    t.rect(implant, u0 - 0.125, vc - 0.33, u1 + 0.125, vc + 0.33)
+    lo, hi = min(u0, u1), max(u0, u1)
+    t.rect("li", lo + 0.04, vc - 0.085, hi - 0.04, vc + 0.085)
+    for k in range(int((hi - lo - 0.24 - 0.17) / 0.5) + 1):
+        u = lo + 0.12 + k * 0.5
+        t.rect("licon", u, vc - 0.085, u + 0.17, vc + 0.085)
+        t.rect("mcon", u, vc - 0.085, u + 0.17, vc + 0.085)
+    t.rect("met1", u0, vc - 0.25, u1, vc + 0.25)
+
+
+def block_width(fingers):
+    return block_columns(fingers)[2]
+
+
+def block_columns(fingers):
+    """Contacts (net role, b centre) and gates (net role, b start) from the block's outer end."""
+    contacts = [("N", CONTACT / 2), ("RAIL", CONTACT + GATE_L + RAIL_CONTACT / 2)]
+    gates = [("BUS", CONTACT), ("N", CONTACT + GATE_L + RAIL_CONTACT)]
+    b = CONTACT + 2 * GATE_L + RAIL_CONTACT
+    contacts.append(("G", b + CONTACT / 2))
+    b += CONTACT
+    for k in range(fingers):
+        gates.append(("PASS", b))
+        b += GATE_L
+        contacts.append(("GATE" if k % 2 == 0 else "G", b + CONTACT / 2))
+        b += CONTACT
+    return contacts, gates, b
+
+
+def draw_block(t, u_outer, fingers, pmos_near):
+    """Enable inverter, transmission gate and keeper of one coarse bit.
+
+    The near row (the keeper's type) holds the inverter half, the keeper and the gate-side pass
+    device, the far row the other inverter half and the enable-side pass device. b runs inward
+    from the block's outer end."""
+    contacts, gates, total = block_columns(fingers)
+    far = OTHER_ROW
+
+    def rect(layer, b0, v0, b1, v1):
+        t.rect(layer, u_outer - b0, v0, u_outer - b1, v1)
+
+    rail_end = CONTACT + GATE_L + RAIL_CONTACT
+    near_implant, far_implant = ("psdm", "nsdm") if pmos_near else ("nsdm", "psdm")
+
+    # diffusion: the far row breaks under the keeper
+    rect("diff", 0, 0, total, GATE_W)
+    rect("diff", 0, far, rail_end - 0.11, far + GATE_W)
+    rect("diff", rail_end + 0.17, far, total, far + GATE_W)
+    rect(near_implant, -0.125, -0.125, total + 0.125, GATE_W + 0.125)
+    rect(far_implant, -0.125, far - 0.125, total + 0.125, far + GATE_W + 0.125)
+
+    # gates
+    last = gates[-1][1] + GATE_L
+    for role, b in gates:
+        if role == "BUS":
+            rect("poly", b, -0.67, b + GATE_L, far + GATE_W + 0.13)
+        elif role == "N":
+            rect("poly", b, -0.13, b + GATE_L, PAD_V + 0.135)
+        else:
+            rect("poly", b, -0.67, b + GATE_L, GATE_W + 0.13)
+            rect("poly", b, PAD_V - 0.135, b + GATE_L, far + GATE_W + 0.13)
+    rect("poly", 0, -0.67, last, -0.34)
+    rect("npc", -0.1, -0.69, last + 0.1, -0.32)
+    rect("licon", 0.08, -0.59, 0.25, -0.42)
+    pad = rail_end - 0.3
+    rect("poly", pad, PAD_V - 0.135, last, PAD_V + 0.135)
+    rect("licon", rail_end - 0.22, PAD_V - 0.085, rail_end - 0.05, PAD_V + 0.085)
+    rect("npc", rail_end - 0.32, PAD_V - 0.185, rail_end + 0.05, PAD_V + 0.185)
+
+    # contacts of both rows
+    rows = contact_rows(GATE_W)
+    ends = {}
+    for role, bc in contacts:
+        for v in rows:
+            rect("licon", bc - 0.085, v, bc + 0.085, v + 0.17)
+            rect("licon", bc - 0.085, far + v, bc + 0.085, far + v + 0.17)
+        low, high = rows[0] - 0.08, far + rows[-1] + 0.25
+        if role == "RAIL":
+            rect("li", bc - 0.085, NEAR_TAP - 0.085, bc + 0.085, rows[-1] + 0.25)
+            rect("li", bc - 0.085, far + rows[0] - 0.08, bc + 0.085, FAR_TAP + 0.085)
+            continue
+        if role == "G":
+            low = GATE_V - 0.175
+            rect("mcon", bc - 0.085, GATE_V - 0.085, bc + 0.085, GATE_V + 0.085)
+        if role == "GATE":
+            rect("mcon", bc - 0.085, PAD_V - 0.085, bc + 0.085, PAD_V + 0.085)
+        rect("li", bc - 0.085, low, bc + 0.085, high)
+        ends.setdefault(role, []).append(bc)
+
+    # inverter output to the keeper and pass gates
+    rect("li", 0.08, PAD_V - 0.165, rail_end - 0.05, PAD_V + 0.165)
+
+    # gate line toward the switch, and the gate-side line out to the spine
+    rect("met1", min(ends["G"]) - 0.145, GATE_V - 0.145, total, GATE_V + 0.145)
+    return {"gate_end": max(ends["GATE"]) + 0.145, "total": total}
+
+
+def unit_width(side, bit):
+    width, length, counts = side["coarse_switch"]
+    rows = 2 if counts[bit] > 8 else 1
+    return switch_width(counts[bit] // rows, length) + SWITCH_GAP + block_width(side["pass"][bit])
+
+
+def draw_unit(cv, side, bit, x_in, sign, y0, straps):
+    """Coarse bit: switch at the finger end, gate block beyond it; returns its extent and nets.
+
+    straps holds the x of the near supply (met3), the far supply (met1) and the gate spine."""
+    width, length, counts = side["coarse_switch"]
+    pmos = side is UP
+    rows = 2 if counts[bit] > 8 else 1
+    per_row = counts[bit] // rows
+    switch = switch_width(per_row, length)
+    u_block = switch + SWITCH_GAP
+    fingers = side["pass"][bit]
+    u_outer = u_block + block_width(fingers)
+    t = Local(cv, x_in, sign, y0)
+    near_implant, far_implant = ("nsdm", "psdm") if pmos else ("psdm", "nsdm")
+
+    drains = draw_switch(t, per_row, width, length, pmos)
+    block = draw_block(t, u_outer, fingers, pmos)
+    draw_tap(t, -0.2, u_outer + 0.2, NEAR_TAP, near_implant)
+    draw_tap(t, u_block, u_outer + 0.2, FAR_TAP, far_implant)
+    t.rect("met1", min(drains) - 0.145, GATE_V - 0.145, u_block + 0.1, GATE_V + 0.145)
+    near_taps = [t.y(NEAR_TAP)]
+    top = FAR_TAP + 0.25
+    if rows == 2:
+        mirrored = Local(cv, x_in, sign, y0, MIRROR_AXIS)
+        draw_switch(mirrored, per_row, width, length, pmos)
+        draw_tap(mirrored, -0.2, switch, NEAR_TAP, near_implant)
+        mirrored.rect("met1", switch, NEAR_TAP - 0.25, u_outer + 0.2, NEAR_TAP + 0.25)
+        near_taps.append(mirrored.y(NEAR_TAP))
+        # both gate lines meet in the gap beside the block
+        u_join = switch + 0.35
+        mirrored.rect("met1", min(drains) - 0.145, GATE_V - 0.145, u_join + 0.145, GATE_V + 0.145)
+        t.rect("met1", u_join - 0.145, GATE_V - 0.145, u_join + 0.145, MIRROR_AXIS - GATE_V + 0.145)
+        top = MIRROR_AXIS - NEAR_TAP + 0.45
+
+    # wells
+    if pmos:
+        t.rect("nwell", -0.4, NEAR_TAP - 0.45, u_outer + 0.4, 0.8)
+        if rows == 2:
+            t.rect("nwell", -0.4, 0.8, switch + 0.25, MIRROR_AXIS - NEAR_TAP + 0.45)
+    else:
+        t.rect("nwell", u_block - 0.4, 1.0, u_outer + 0.4, FAR_TAP + 0.435)
+
+    # supplies out to the straps at the edge, the gate-side line out to the spine
+    near_x, far_x, spine_x = straps
+    edge = t.x(u_outer + 0.2)
+    for y in near_taps:
+        cv.rect("met1", edge, y - 0.25, near_x, y + 0.25)
+        stack_to_met3(cv, near_x, y)
+    y = t.y(FAR_TAP)
+    cv.rect("met1", edge, y - 0.25, far_x - sign * 0.2, y + 0.25)
+    gate_y = t.y(PAD_V)
+    cv.rect("met1", t.x(u_outer - block["gate_end"]), gate_y - 0.145, spine_x, gate_y + 0.145)
+    stack_to_met3(cv, spine_x, gate_y)
+    return {"drains": [t.x(u) for u in drains], "line_y": t.y(LINE_V), "bottom": t.y(NEAR_TAP - 0.45),
+            "top": t.y(top), "outer": t.x(u_outer), "gate_y": gate_y,
+            "near": near_taps, "far": [t.y(FAR_TAP)], "bus_x": t.x(u_outer - CONTACT / 2), "y0": y0}
 
 
 class Segment:
@@ -511,63 +723,55 @@ class Segment:
             top = max(row.widths("D") + row.widths("E"))
             self.cv.rect("nwell", row.x0 - 0.7, y0 - ROW_FOOT, row.x1 + 0.5, y0 + top + 0.45)
         for bus, y in slots.items():
-            if bus not in self.pins:
-                y = y0 + y
-                self.cv.rect("met2", 0, y - 0.15, self.width, y + 0.15)
-                self.pins[bus] = ("met2", (0.0, y - 0.15, self.width, y + 0.15))
+            self.bus(bus, y0 + y)
+
+    def bus(self, name, y):
+        if name not in self.pins:
+            self.cv.rect("met2", 0, y - 0.15, self.width, y + 0.15)
+            self.pins[name] = ("met2", (0.0, y - 0.15, self.width, y + 0.15))
 
     def line_y(self, row, net):
         return row.view.y(row.drain_lines[net][1])
 
+    def finger(self, x0, w, length, top=0.0, line=LINE_GAP):
+        bottom = high_po(self.cv, x0, top, w, length)
+        self.cv.rect("met1", x0 + 0.05, top - 0.5, x0 + w - 0.05, line)
+        implants(self.cv, x0, x0 + w, bottom, top)
+        return bottom
+
     def build(self):
         cv = self.cv
+        sides = {"U": {"sign": -1}, "D": {"sign": 1}}
 
-        # rows, placed along x
-        up_top = Row(ROW_X, [(0.0, coarse_units(UP, 8, UP["pairs"][8] // 2))], "VDD", "PG", "n")
-        up_middle = Row(ROW_X, [(0.0, coarse_units(UP, 5, 1)[:-1] + coarse_units(UP, 7, 4)[:-1]
-                                 + coarse_units(UP, 6, 2))], "VDD", "PG", "n")
-        fine_up = [(width, length, f"UT{bit}", fine_chain(UP, bit, FINE_PAIRS[bit]))
-                   for bit, (width, length) in reversed(list(enumerate(UP["fine"])))]
-        chains, x, finger_x = [(0.0, half_unit(UP, 4, True))], ROW_X + chain_width(half_unit(UP, 4, True)), FINE_X
-        for width, length, net, chain in fine_up:
-            start = finger_x + width / 2 - chain_width(chain) / 2
-            assert start - x >= 0.3, net
-            chains.append((start - x, chain))
-            x = start + chain_width(chain)
-            finger_x += width + FINE_GAP
-        up_fine = Row(ROW_X, chains, "VDD", "PG", "n")
-        left = [up_top, up_middle, up_fine]
-        self.vdd_strap = max(r.x1 for r in left) + 0.6
-        self.vss_strap = self.vdd_strap + 0.65
-        right_x = self.vss_strap + 0.65
+        # columns across the cell: units, finger strips about the middle, units
+        up_switch = Row(0.0, [(0.0, switch_chain(UP))], "VDD", "PG", "n")
+        down_switch = Row(0.0, [(0.0, switch_chain(DOWN))], "VSS", "NG", "p")
+        up_fixed, down_fixed = up_switch.x1, down_switch.x1
+        strip = 0.175 + 0.46
+        x_in_up = UNIT_EDGE + max(unit_width(UP, bit) for bit in (5, 6, 7, 8))
+        strips = {"UC8": x_in_up + STRIP_CLEAR["n"]}
+        strips["UC7"] = strips["UC8"] + FINGER_PITCH
+        strips["UC6"] = strips["UC7"] + FINGER_PITCH
+        strips["UF"] = strips["UC6"] + max(strip + 0.3 + 0.7 + up_fixed / 2, FIXED_APART)
+        strips["UC5"] = strips["UF"] + max(up_fixed / 2 + 0.5 + 0.3 + strip, FIXED_APART)
+        strips["UC4"] = strips["UC5"] + FINGER_PITCH
+        strips["DC4"] = strips["UC4"] + FINGER_PITCH
+        strips["DC5"] = strips["DC4"] + FINGER_PITCH
+        strips["DF"] = strips["DC5"] + max(STRIP_CLEAR["p"] + down_fixed / 2, FIXED_APART)
+        strips["DC6"] = strips["DF"] + max(STRIP_CLEAR["p"] + down_fixed / 2, FIXED_APART)
+        strips["DC7"] = strips["DC6"] + FINGER_PITCH
+        strips["DC8"] = strips["DC7"] + FINGER_PITCH
+        x_in_down = strips["DC8"] + STRIP_CLEAR["p"]
+        self.width = width = snap(x_in_down + max(unit_width(DOWN, bit) for bit in (5, 6, 7, 8)) + UNIT_EDGE)
+        sides["U"].update(x_in=x_in_up, spine=SPINE, near=INNER_STRAP, far=OUTER_STRAP)
+        sides["D"].update(x_in=x_in_down, spine=width - SPINE, near=width - INNER_STRAP, far=width - OUTER_STRAP)
+        for side in sides.values():
+            side.update(near_taps=[], far_taps=[], gates=[])
 
-        down_top = Row(right_x, [(0.0, coarse_units(DOWN, 8, DOWN["pairs"][8] // 2))], "VSS", "NG", "p")
-        down_middle = Row(right_x, [(0.0, coarse_units(DOWN, 7, 2)[:-1] + coarse_units(DOWN, 6, 1)
-                                     + half_unit(DOWN, 5, False)[1:])], "VSS", "NG", "p")
-        fine_down = []
-        for bit in range(4):
-            part = fine_chain(DOWN, bit, FINE_PAIRS[bit])
-            fine_down += (part[::-1] if bit == 0 else part[1:])
-        down_fine = Row(right_x, [(0.0, fine_down + half_unit(DOWN, 4, False)[1:])], "VSS", "NG", "p")
-        right = [down_top, down_middle, down_fine]
-
-        # pad-side fingers: x of each strip centre
-        up_strips = [("UC8", x) for x in (4.575, 5.425, 6.275, 7.125)] + \
-                    [("UC7", 8.39), ("UC7", 9.24), ("UC6", 15.175)]
-        up_switch = Row(17.05, [(0.0, switch_chain(UP))], "VDD", "PG", "n")
-        down_switch = Row(right_x + 0.3, [(0.0, switch_chain(DOWN))], "VSS", "NG", "p")
-        first = down_switch.x1 + 1.45
-        down_strips = [("DC7", first), ("DC7", first + 0.85), ("DC6", first + 1.7)] + \
-                      [("DC8", first + 2.55 + FINGER_PITCH * k) for k in range(4)]
-        outer = max(down_strips[-1][1] + FINGER_PITCH, max(r.x1 for r in right) + 1.3)
-        long_down = (outer, outer + FINGER_PITCH)
-        self.width = long_down[1] + EDGE_FINGER
-        long_up = (EDGE_FINGER, EDGE_FINGER + FINGER_PITCH)
-        width = self.width
-
-        # pad line over every finger top
-        cv.rect("met1", long_up[0] - 0.125, LINE_GAP - 0.25, long_down[1] + 0.125, LINE_GAP + 0.25)
-        middle = width / 2
+        # pad line over the finger tops and the PAD pin at its middle
+        lo, hi = strips["UC8"] - 0.175, strips["DC8"] + 0.175
+        cv.rect("met1", lo - 0.125, LINE_GAP - 0.25, hi + 0.125, LINE_GAP + 0.25)
+        middle = snap((strips["UC4"] + strips["DC4"]) / 2)
         cv.rect("met1", middle - 2.0, LINE_GAP - 0.25, middle + 2.0, LINE_GAP + 1.25)
         cv.rect("met2", middle - 2.0, LINE_GAP - 0.25, middle + 2.0, LINE_GAP + 1.25)
         for k in range(12):
@@ -579,92 +783,145 @@ class Segment:
         cv.rect("met3", middle - 2.2, LINE_GAP - 0.25, middle + 2.2, TOP_ROOM)
         self.pins["PAD"] = ("met3", (middle - 2.2, TOP_ROOM - 2.0, middle + 2.2, TOP_ROOM))
 
-        def finger(x0, w, length, top=0.0, line=LINE_GAP):
-            bottom = high_po(cv, x0, top, w, length)
-            cv.rect("met1", x0 + 0.05, top - 0.5, x0 + w - 0.05, line)
-            return bottom
+        # finger strips, each hanging from the pad line
+        ends = {}
+        for net, xc in strips.items():
+            side = UP if net[0] == "U" else DOWN
+            w, length = side["fixed"] if net[1] == "F" else (0.35, side["coarse"][int(net[-1])])
+            ends[net] = self.finger(xc - w / 2, w, length)
 
-        # coarse strips and their head lines
-        heads, head_line, short_bottom = {}, {}, {}
-        for side, strips in ((UP, up_strips), (DOWN, down_strips)):
-            for net, xc in strips:
-                length = side["coarse"][int(net[-1])][len(heads.get(net, []))]
-                bottom = finger(xc - 0.175, 0.35, length)
-                heads.setdefault(net, []).append(xc)
-                head_line[net] = min(head_line.get(net, 0.0), bottom + 1.0)
-                short_bottom[net[0]] = min(short_bottom.get(net[0], 0.0), bottom)
-            xs = [xc for _, xc in strips]
-            implants(cv, min(xs) - 0.175, max(xs) + 0.175, short_bottom[strips[0][0][0]], 0.0)
-
-        # long fingers of bits 4 and 5
-        long_heads = {}
-        for side, xs in ((UP, long_up), (DOWN, long_down[::-1])):
-            prefix = side_names(side)[0]
-            for xc, bit in zip(xs, (4, 5)):
-                bottom = finger(xc - 0.175, 0.35, side["coarse"][bit][0])
-                implants(cv, xc - 0.175, xc + 0.175, bottom, 0.0)
-                long_heads[f"{prefix}C{bit}"] = (xc, bottom + 1.08, bottom + 2.135)
-        implants(cv, down_strips[0][1] - 0.175, long_down[1] + 0.175, short_bottom["D"], 0.0)
-
-        # fixed fingers over their data switches
-        switch_rows = []
-        for side, row in ((UP, up_switch), (DOWN, down_switch)):
-            w, length = side["fixed"]
-            x0 = (row.x0 + row.x1) / 2 - w / 2
-            bottom = finger(x0, w, length)
-            implants(cv, x0, x0 + w, bottom, 0.0)
+        # fixed fingers' switches right under the finger ends
+        fixed = {}
+        for side, row, net in ((UP, up_switch, "UF"), (DOWN, down_switch, "DF")):
+            row.x0 = strips[net] - row.x1 / 2
+            row.place()
             frame = switch_frame(row)
-            y0 = bottom - 0.8 - frame[3]
-            self.draw_row(row, y0, frame, self.vdd_strap if side is UP else self.vss_strap)
-            net = side_names(side)[0] + "F"
+            y0 = ends[net] - 0.8 - frame[3]
+            tap_x = row.x0 - 0.45 if side is UP else row.x1 + 0.45
+            self.draw_row(row, y0, frame, tap_x)
             y_line = self.line_y(row, net)
-            xc = x0 + w / 2
-            cv.rect("met1", xc - 0.15, y_line - 0.145, xc + 0.15, bottom + 1.0)
-            switch_rows.append(row)
+            cv.rect("met1", strips[net] - 0.15, y_line - 0.145, strips[net] + 0.15, ends[net] + 1.0)
+            fixed[side_names(side)[0]] = (row, tap_x)
 
-        # coarse rows under the strips
-        frame_top = pair_frame([up_top, down_top])
-        edge = min(min(short_bottom.values()) - 0.8, min(r.y0 for r in switch_rows) - ROW_FOOT - 1.0)
-        y_top = edge - frame_top[3]
-        frame_middle = pair_frame([up_middle, down_middle])
-        y_middle = y_top - ROW_FOOT - 0.6 - frame_middle[3]
+        # coarse units of bits 8 to 5 at their finger ends, stacked down the side
+
+        def met2_clear(x0, y0, x1, y1):
+            return all(bx1 < x0 - 0.14 or bx0 > x1 + 0.14 or by1 < y0 - 0.14 or by0 > y1 + 0.14
+                       for layer, (bx0, by0, bx1, by1) in cv.shapes if layer == "met2")
+
+        def place_unit(side, bit, x_in, ceiling, below=False):
+            prefix, _, bus_prefix, _ = side_names(side)
+            net = f"{prefix}C{bit}"
+            info = sides[prefix]
+            natural = ends[net] + 1.0 - LINE_V
+            rows = 2 if side["coarse_switch"][2][bit] > 8 else 1
+            height = (MIRROR_AXIS - NEAR_TAP + 0.45) if rows == 2 else FAR_TAP + 0.25
+            y0 = natural if ceiling is None else min(natural, ceiling - 0.5 - height)
+            if below:
+                # under its own strip, clear of the resistor's implant
+                y0 = min(y0, ends[net] - 0.2 - 0.5 - (LINE_V + 0.145))
+
+            # Every enable bus runs the full width, so the unit steps down until its bus, its
+            # supply stacks and its gate stack all clear the met2 already drawn.
+            while True:
+                spots = [(info["near"], y0 + NEAR_TAP), (info["spine"], y0 + PAD_V)]
+                if rows == 2:
+                    spots.append((info["near"], y0 + MIRROR_AXIS - NEAR_TAP))
+                if all(met2_clear(x - 0.2, y - 0.2, x + 0.2, y + 0.2) for x, y in spots):
+                    free = [y0 + GATE_V - 0.05 * k for k in range(20)
+                            if met2_clear(0, y0 + GATE_V - 0.05 * k - 0.15, self.width, y0 + GATE_V - 0.05 * k + 0.15)]
+                    if free:
+                        y_bus = free[0]
+                        break
+                y0 -= 0.1
+            unit = draw_unit(cv, side, bit, x_in, info["sign"], y0, (info["near"], info["far"], info["spine"]))
+            x = unit["bus_x"]
+            cv.rect("li", x - 0.085, min(y0 - 0.67, y_bus - 0.085), x + 0.085, y0 - 0.34)
+            cv.rect("mcon", x - 0.085, y_bus - 0.085, x + 0.085, y_bus + 0.085)
+            cv.rect("met1", x - 0.16, y_bus - 0.16, x + 0.16, y_bus + 0.16)
+            via1(cv, x, y_bus)
+            self.bus(f"{bus_prefix}{bit}", y_bus)
+            info["near_taps"] += unit["near"]
+            info["far_taps"] += unit["far"]
+            info["gates"].append(unit["gate_y"])
+
+            # drain line on to the finger end, up into its head where the unit sits lower
+            xs = unit["drains"] + [strips[net]]
+            cv.rect("met1", min(xs) - 0.145, unit["line_y"] - 0.145, max(xs) + 0.145, unit["line_y"] + 0.145)
+            if y0 < natural:
+                cv.rect("met1", strips[net] - 0.125, unit["line_y"] - 0.145, strips[net] + 0.125, ends[net] + 1.0)
+            return unit
+
+        # gate stacks of the fixed switches and the top ends of their middle-node drops, which
+        # the units' buses must clear
+        ties = {}
+        for side in (UP, DOWN):
+            row, _ = fixed[side_names(side)[0]]
+            lo, hi = row.gate_line
+            x = lo + 0.16 if side is UP else hi - 0.16
+            y_gate = row.view.y(-0.505)
+            stack_to_met3(cv, x, y_gate)
+            cv.rect("met3", x, y_gate - 0.17, sides[side_names(side)[0]]["spine"], y_gate + 0.17)
+            sides[side_names(side)[0]]["gates"].append(y_gate)
+            net = f"{side_names(side)[0]}X"
+            xs, y_local = row.tie_lines[net]
+            y_tie = row.view.y(y_local)
+            x = sorted(xs, reverse=side is UP)[0]
+            stack_to_met3(cv, x, y_tie)
+            ties[side_names(side)[0]] = (x, y_tie)
+            _, tap_x = fixed[side_names(side)[0]]
+            stack_to_met3(cv, tap_x, row.view.y(-1.7 - TAP_DROP))
+
+        units = {}
+        for side in (UP, DOWN):
+            ceiling = None
+            for bit in (8, 7, 6, 5):
+                unit = place_unit(side, bit, sides[side_names(side)[0]]["x_in"], ceiling)
+                units[(side_names(side)[0], bit)] = unit
+                ceiling = unit["bottom"]
+
+        # each fixed switch's tap comes down on met3 to the tap line of unit 5
+        for side in (UP, DOWN):
+            prefix = side_names(side)[0]
+            row, tap_x = fixed[prefix]
+            unit = units[(prefix, 5)]
+            y_top, y_low = row.view.y(-1.7 - TAP_DROP), unit["near"][0]
+            self.free_x([tap_x], side_names(side)[3], y_low, y_top)
+            stack_to_met3(cv, tap_x, y_low)
+            cv.rect("met3", tap_x - 0.17, y_low - 0.2, tap_x + 0.17, y_top + 0.2)
+            inner = sides[prefix]["x_in"] - sides[prefix]["sign"] * 0.1
+            cv.rect("met1", inner, y_low - 0.25, tap_x, y_low + 0.25)
+
+        # fine block: enables in one row, fingers above it hanging from the UX and DX lines
+        fine_up = [(width_, length, f"UT{bit}", fine_chain(UP, bit, FINE_PAIRS[bit]))
+                   for bit, (width_, length) in reversed(list(enumerate(UP["fine"])))]
+        chains, x, finger_x = [], FINE_EDGE, FINE_EDGE
+        for w, length, net, chain in fine_up:
+            start = finger_x + w / 2 - chain_width(chain) / 2
+            if chains:
+                assert start - x >= 0.3, net
+            chains.append((start - x if chains else 0.0, chain))
+            x = start + chain_width(chain)
+            finger_x += w + FINE_GAP
+        first = FINE_EDGE + fine_up[0][0] / 2 - chain_width(fine_up[0][3]) / 2
+        up_fine = Row(first, chains, "VDD", "PG", "n")
+        fine_down = []
+        for bit in range(4):
+            part = fine_chain(DOWN, bit, FINE_PAIRS[bit])
+            fine_down += (part[::-1] if bit == 0 else part[1:])
+        down_fine = Row(width - FINE_EDGE - chain_width(fine_down), [(0.0, fine_down)], "VSS", "NG", "p")
         frame_fine = fine_frame([up_fine, down_fine])
-        head_y = -DOWN["coarse"][4][0] - 4.16 + 1.08
-        y_fine = head_y - frame_fine[1] - 0.145
-        for rows, y0, frame in (((up_top, down_top), y_top, frame_top),
-                                ((up_middle, down_middle), y_middle, frame_middle),
-                                ((up_fine, down_fine), y_fine, frame_fine)):
-            for r in rows:
-                self.draw_row(r, y0, frame, self.vdd_strap if r.well == "n" else self.vss_strap)
+        above = frame_fine[3] + 0.8 + LINE_GAP + 0.8 + 2.0
+        tallest = {"U": max(length for _, length in UP["fine"]) + 4.16,
+                   "D": max(length for _, length in DOWN["fine"]) + 4.16}
+        y_fine = min(units[(side_names(side)[0], 5)]["bottom"] - 0.5 - above - tallest[side_names(side)[0]] for side in (UP, DOWN))
+        for r, side in ((up_fine, UP), (down_fine, DOWN)):
+            self.draw_row(r, y_fine, frame_fine, sides[side_names(side)[0]]["near"])
 
-        # strips to their drains: bit 8 on met1 into the top row, bits 6 and 7 on met3 into the next
-        for net, xs in heads.items():
-            side_rows = (up_top, up_middle) if net[0] == "U" else (down_top, down_middle)
-            y_head = head_line[net]
-            row = side_rows[0] if net.endswith("8") else side_rows[1]
-            targets = drains_of(row, net)
-            enables = [(it[1] + it[2]) / 2 for it in row.items if it[0] == "g" and it[3]["kind"] == "E"
-                       and row in (up_top, down_top)]
-            x_drop = min((x for x in xs if all(abs(x - e) >= 0.45 for e in enables)),
-                         key=lambda x: min(abs(x - t) for t in targets))
-            cv.rect("met1", min(xs) - 0.17, y_head - 0.25, max(xs) + 0.17, y_head + 0.25)
-            y_line = self.line_y(row, net)
-            cv.rect("met1", min(targets + [x_drop]) - 0.145, y_line - 0.145, max(targets + [x_drop]) + 0.145,
-                    y_line + 0.145)
-            if row in (up_top, down_top):
-                cv.rect("met1", x_drop - 0.15, y_line - 0.145, x_drop + 0.15, y_head)
-            else:
-                self.drop(net, x_drop, y_head, y_line)
+            stack_to_met3(cv, sides[side_names(side)[0]]["near"], r.view.y(-1.7 - TAP_DROP))
+            sides[side_names(side)[0]]["near_taps"].append(r.view.y(-1.7 - TAP_DROP))
+        fine_bottom = y_fine - ROW_FOOT
 
-        # long fingers: bit 5 into the middle row, bit 4 into the fine row, on met1
-        for net, row in (("UC5", up_middle), ("DC5", down_middle), ("UC4", up_fine), ("DC4", down_fine)):
-            xc, y_head, head_top = long_heads[net]
-            y_line = self.line_y(row, net)
-            x_drain = drains_of(row, net)[0]
-            cv.rect("met1", xc - 0.125, min(y_head, y_line) - 0.145, xc + 0.125, max(y_head, y_line) + 0.145)
-            cv.rect("met1", min(xc, x_drain) - 0.125, y_line - 0.145, max(xc, x_drain) + 0.125, y_line + 0.145)
-
-        # fine fingers behind the data switch, hanging from the UX and DX lines
         fine_top = y_fine + frame_fine[3] + 0.8
         rails = {}
         for side, row, fingers in ((UP, up_fine, fine_up), (DOWN, down_fine, None)):
@@ -676,80 +933,81 @@ class Segment:
                     centre = xs[-1] if w < 1 else (xs[1] + xs[2]) / 2
                     spots.append((w, length, f"DT{bit}", centre, xs[-1] if w < 1 else xs[1]))
             else:
-                spots, x0 = [], FINE_X
+                spots, x0 = [], FINE_EDGE
                 for w, length, net, _ in fingers:
                     xs = drains_of(row, net)
                     centre = x0 + w / 2
                     spots.append((w, length, net, centre, min(xs, key=lambda x: abs(x - centre))))
                     x0 += w + FINE_GAP
-            tallest = max(length for _, length, _, _, _ in spots) + 4.16
-            top = fine_top + tallest
+            top = fine_top + tallest[side_names(side)[0]]
             line = top + LINE_GAP
             bottoms = []
             for w, length, net, centre, x_drop in spots:
-                bottom = finger(centre - w / 2, w, length, top, line)
+                bottom = high_po(cv, centre - w / 2, top, w, length)
+                cv.rect("met1", centre - w / 2 + 0.05, top - 0.5, centre + w / 2 - 0.05, line)
                 bottoms.append(bottom)
                 self.drop(net, x_drop, bottom + 1.0, self.line_y(row, net))
-            implants(cv, min(s[3] - s[0] / 2 for s in spots), max(s[3] + s[0] / 2 for s in spots), min(bottoms), top)
-            rails[prefix] = (line, min(s[3] - s[0] / 2 for s in spots), max(s[3] + s[0] / 2 for s in spots))
+            x_lo = min(s[3] - s[0] / 2 for s in spots)
+            x_hi = max(s[3] + s[0] / 2 for s in spots)
+            implants(cv, x_lo, x_hi, min(bottoms), top)
 
-        # rail pieces from the line's end to the supply strap
-        for side in (UP, DOWN):
-            prefix = side_names(side)[0]
-            line, x_lo, x_hi = rails[prefix]
+            # rail piece across the top of the block, from the line to the strap at the edge
             w, length = side["rail"]
             total = length + 2.46
-            if side is UP:
-                x0 = self.vdd_strap - 0.5 - total
-            else:
-                x0 = self.vss_strap + 0.35
+            x0 = FINE_EDGE if side is UP else width - FINE_EDGE - total
             pieces = generic_po(cv, x0, line + 0.8, w, length, horizontal=True)
-            inner, outer = (pieces[0], pieces[1]) if side is UP else (pieces[1], pieces[0])
-            strap = self.vdd_strap if side is UP else self.vss_strap
+            outer, inner = (pieces[0], pieces[1]) if side is UP else (pieces[1], pieces[0])
+            strap = sides[side_names(side)[0]]["near"]
             cv.rect("met1", min(outer[0], strap - 0.2), outer[1], max(outer[2], strap + 0.2), outer[3])
+            stack_to_met3(cv, strap, (outer[1] + outer[3]) / 2)
+            sides[side_names(side)[0]]["near_taps"].append((outer[1] + outer[3]) / 2)
             cv.rect("met1", inner[0], line - 0.25, inner[2], inner[3])
-            rails[prefix] = (line, min(x_lo, inner[0]), max(x_hi, inner[2]))
+            rails[side_names(side)[0]] = (line, min(x_lo, inner[0]), max(x_hi, inner[2]))
 
-        # switch middle nodes down to their lines, and the data gates from the bottom pins
-        rail_top = y_fine - ROW_FOOT - 1.0
-        bottom = rail_top - 3.9
-        for side, row in ((UP, up_switch), (DOWN, down_switch)):
-            prefix, gate_net, _, _ = side_names(side)
-            net = f"{prefix}X"
-            xs, y_local = row.tie_lines[net]
-            line, x_lo, x_hi = rails[prefix]
-            y_tie = row.view.y(y_local)
-            x = self.free_x(sorted(xs, key=lambda c: -abs(c - (row.x0 + row.x1) / 2)), net, y_tie, line)
-            stack_to_met3(cv, x, y_tie)
+        # middle nodes of the fixed switches down to their lines
+        for side in (UP, DOWN):
+            net = f"{side_names(side)[0]}X"
+            x, y_tie = ties[side_names(side)[0]]
+            line, x_lo, x_hi = rails[side_names(side)[0]]
+            self.free_x([x], net, y_tie, line)
             stack_to_met3(cv, x, line)
             cv.rect("met3", x - 0.17, line - 0.2, x + 0.17, y_tie + 0.2)
             cv.rect("met1", min(x_lo, x - 0.2), line - 0.25, max(x_hi, x + 0.2), line + 0.25)
 
-            rows = [row] + ([up_top, up_middle, up_fine] if side is UP else [down_top, down_middle, down_fine])
-            lo, hi = row.gate_line
-            y_gate = row.view.y(-0.505)
-            candidates = [round(lo + 0.3 + 0.05 * k, 3) for k in range(int((hi - lo) / 0.05))]
-            candidates += [round(hi + 0.05 * k, 3) for k in range(60)] + [round(lo - 0.05 * k, 3) for k in range(60)]
-            x = self.free_x(candidates, gate_net, bottom, y_gate)
-            for r in rows:
-                gl = r.gate_line
-                cv.rect("met1", min(gl[0], x - 0.2), r.view.y(-0.65), max(gl[1], x + 0.2), r.view.y(-0.36))
-                stack_to_met3(cv, x, r.view.y(-0.505))
-            cv.rect("met3", x - 0.4, bottom, x + 0.4, bottom + 2.0)
-            cv.rect("met3", x - 0.17, bottom, x + 0.17, y_gate + 0.2)
-            self.pins[gate_net] = ("met3", (x - 0.4, bottom, x + 0.4, bottom + 2.0))
+        # coarse bit 4 at its finger end, below the fine block
+        for side in (UP, DOWN):
+            info = sides[side_names(side)[0]]
+            net = f"{side_names(side)[0]}C4"
+            x_in = strips["DC4"] - strip - 0.3 - 0.4 if side is UP else strips["DC4"]
+            unit = place_unit(side, 4, x_in, fine_bottom, below=True)
+            units[(side_names(side)[0], 4)] = unit
 
-        # rails under the rows, tied to every row tap by a strap
-        for name, (ya, yb), strap, side in (("VDD", (rail_top - 1.6, rail_top), self.vdd_strap,
-                                              left + [up_switch]),
-                                             ("VSS", (rail_top - 3.5, rail_top - 1.9), self.vss_strap,
-                                              right + [down_switch])):
-            cv.rect("met2", 0, ya, width, yb)
-            self.pins[name] = ("met2", (0.0, ya, width, yb))
-            top_tap = max(r.view.y(-1.45 - TAP_DROP) for r in side)
-            cv.rect("met1", strap - 0.2, ya, strap + 0.2, top_tap)
+        # rails along the bottom edge, straps up each side, gate spines up to the top unit
+        rail_top = min(u["bottom"] for u in units.values()) - 1.0
+        bottom = rail_top - 3.9
+        vdd = (rail_top - 1.6, rail_top)
+        vss = (rail_top - 3.5, rail_top - 1.9)
+        cv.rect("met2", 0, vdd[0], width, vdd[1])
+        cv.rect("met2", 0, vss[0], width, vss[1])
+        self.pins["VDD"] = ("met2", (0.0, vdd[0], width, vdd[1]))
+        self.pins["VSS"] = ("met2", (0.0, vss[0], width, vss[1]))
+        for side, near_rail, far_rail in ((UP, vdd, vss), (DOWN, vss, vdd)):
+            info = sides[side_names(side)[0]]
+            # near (keeper-type) supply on met3, far supply on met1 at the edge
+            near, far = info["near"], info["far"]
+            top_near = max(info["near_taps"])
+            cv.rect("met3", near - 0.2, near_rail[0], near + 0.2, top_near + 0.2)
+            for k in range(3):
+                via2(cv, near, near_rail[0] + 0.35 + 0.45 * k)
+            top_far = max(info["far_taps"])
+            cv.rect("met1", far - 0.2, far_rail[0], far + 0.2, top_far + 0.25)
             for k in range(4):
-                via1(cv, strap, ya + 0.3 + k * 0.35)
+                via1(cv, far, far_rail[0] + 0.3 + 0.35 * k)
+            spine = info["spine"]
+            cv.rect("met3", spine - 0.17, bottom, spine + 0.17, max(info["gates"]) + 0.2)
+            cv.rect("met3", spine - 0.4, bottom, spine + 0.4, bottom + 2.0)
+            self.pins[side_names(side)[1]] = ("met3", (spine - 0.4, bottom, spine + 0.4, bottom + 2.0))
+        self.units = units
 
         # cell origin at the bottom left
         shift = -bottom

@@ -341,7 +341,7 @@ def test_built_stage_netlist():
     text = BUILT.read_text()
     found = devices(text)
     # one instance for each transistor line of seg_out, and its two rail pieces
-    assert sum(1 for _, model, _ in found.values() if FET.fullmatch(model)) == 48 * 30
+    assert sum(1 for _, model, _ in found.values() if FET.fullmatch(model)) == 48 * 70
     generic = {name: nodes for name, (nodes, model, _) in found.items() if model == "sky130_fd_pr__res_generic_po"}
     assert len(generic) == 48 * 2
     assert all("r" in found[name][2] for name in generic)
