@@ -89,6 +89,9 @@ The weight each net had on the pad node was measured on these segments. NU and N
 The wiring column sums Magic's capacitors on each net of the group, so a capacitor between two nets of one group counts twice. On the second segment, removing the capacitors of every UE*k* and DE*k* in the same way takes the pad node at ff from 2.346 to 2.270 pF. Removing every capacitor of the pull-up's nets (NU, UF1, UF2, UX, UC*k*, UE*k*) gives 1.925 pF, and of the pull-down's nets 1.869 pF, so both sides weigh about the same.
 
 3. The split-trim cell (`spice/seg_out.spice`), drawn with seven pad-side nets a side: the fingers hang from one PAD line at the top, the strips of bit 8 end right over their switch row and those of bits 6 and 7 reach the row under it on 10 um of met3, and the fine fingers and rail pieces sit near the rails (`doc/out_stage_layout.md`). It is clean in DRC and LVS, Magic gives its pad-side nets 45.1 fF a segment, 9.6 fF of it on PAD itself, and the stage reads 1.659 pF on the pad node and -10.66 dB of SDD22 at tt (`signoff sim signoff/out_stage.toml stage_ac --corner tt`, extracted). That is 0.47 pF below the second segment at tt but still over the 1.1 pF row, and 0.34 dB short of the specification's -11 dB. The largest pieces left are the PAD line across the 35 um cell with its 20 finger heads, the 15 um drain line of UC8 and its crossing of the PUB8 strip. ss and ff were not run.
+4. The gated cell, where each coarse finger ends at one switch whose gate comes from PG or NG through a pass gate (`spice/seg_out.spice`). Its twelve strips hang together from a 17 um PAD line in the middle of the cell, and each coarse switch sits with its gate block right beside its finger end (`doc/out_stage_layout.md`). It is clean in DRC and LVS, Magic gives its pad-side nets 26.2 fF a segment, 6.2 fF of it on PAD, and the stage reads 1.152 pF on the pad node and -13.33 dB of SDD22 at tt (`signoff sim signoff/out_stage.toml stage_ac --corner tt`, extracted). That meets -11 dB and the -12 dB row at tt, but the pad node is still 52 fF over the 1.1 pF row. The cell grew from 35.05 to 41.455 um, because the switch of bit 8 and its block sit beside the strips, so each trunk is 460 um long. ss and ff were not run.
+
+   Three faults of the first drawing of this cell were found by DRC and LVS of the segment alone (a configuration outside the repository that lists only seg_out). The switch of bit 4 on the pull-down was placed at the height of its finger's end head, right under the strip, and overlapped its poly and implants. Each bit 4 unit now sits 0.5 um below the rpm of its strip. The full-width enable buses ran over via stacks of other nets (PD6 on a VDD stack), so each unit now steps down until its bus, its supply stacks and its gate stack clear every met2 shape already drawn. The tap of the fixed pull-up switch was joined to the tap line of bit 7 across the end head of UC6, which shorted UC6 to VDD. Both fixed switches now reach the tap line of bit 5 on met3.
 
 **Lane rows after extraction.** With the drawn stage's netlist in every bench that holds the driver (CI run of 24e7153), the driver bench's return loss went from -12.5, -13.0 and -12.1 dB on the schematic to -8.74, -9.56 and -8.24 dB at tt, ss and ff, and its pad node from 1.31, 1.21 and 1.38 pF to 2.12, 1.89 and 2.33 pF, so return_loss, met before, now misses the specification's -11 dB. The cause is the segment's own wiring, as in the entry above. The near-end P/N skew went from +7.2, +1.8 and -4.1 ps to +15.6, +14.0 and -12.9 ps, because the heavier pad node stretches the pull-up and pull-down edges by different amounts, and the long eye height fell from 340, 319 and 357 mV to 302, 281 and 312 mV with the eye width within 0.01 UI. Every other row stayed within its margin. The fix is a segment with far less capacitance on its pad side (fewer switched fingers on the pad, or the impedance trim moved off the pad path), which is not drawn yet, so the rows stand in `signoff/pending` with these figures.
 

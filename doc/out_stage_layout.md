@@ -17,50 +17,49 @@ Every segment's PAD, PUB0 to PUB8, PD0 to PD8, VDD and VSS are joined as in `spi
 
 ## Segment
 
-`layout/seg_out.py` draws one seg_out as a cell of 35.05 x 81.185 um. Every size of the schematic sits in the `UP` and `DOWN` tables at the top of the script, so a change of a finger or a switch is one edit there. The pull-up is drawn in the left half with its pfets in nwell, and the pull-down in the right half. The seven pad-side nets of a side (PAD, UF or DF and the finger ends UC4 to UC8 or DC4 to DC8) are kept short, and everything behind a data switch goes down near the rails.
+`layout/seg_out.py` draws one seg_out as a cell of 41.455 x 81.6 um. Every size of the schematic sits in the `UP` and `DOWN` tables at the top of the script. The pull-up is drawn in the left half, the pull-down in the right half, and the pad-side nets of a side (PAD, UF or DF and the finger ends UC4 to UC8 or DC4 to DC8) are kept in the middle of the cell.
 
 | Part | Pull-up (left half) | Pull-down (right half) |
 |---|---|---|
-| PAD line | met1 across the top edge, under the PAD pin | the same line |
-| Long fingers, bits 4 and 5 | along the left edge | along the right edge |
-| Short fingers, bits 6 to 8 | over the top row, from x = 4.4 | over the top row, beside the fixed finger |
-| Fixed finger and its switch | near the middle, switch right under the finger end | near the middle, switch right under the finger end |
-| Top row | 16 pairs of bit 8 | 8 pairs of bit 8 |
-| Middle row | bits 5, 7 and 6 | bits 7, 6 and 5 |
-| Fine row | bit 4 and the four fine enables | the four fine enables and bit 4 |
-| Fine fingers and rail piece | over the fine row, from the UX line | over the fine row, from the DX line |
+| PAD line | met1 over the twelve strips, 17 um, under the PAD pin | the same line |
+| Strips, outside in | UC8, UC7, UC6, UF, UC5, UC4 | DC8, DC7, DC6, DF, DC5, DC4 |
+| Fixed switch | right under UF | right under DF |
+| Units of bits 8 to 5 | at the finger ends, between the strips and the left edge | the same at the right edge |
+| Unit of bit 4 | under UC4's end, below the fine block | under DC4's end |
+| Fine fingers, fine enables, rail piece | lower left, from the UX line | lower right, from the DX line |
+| Supply straps and gate spine | VSS (met1), VDD (met3) and PG (met3) along the left edge | VDD (met1), VSS (met3) and NG (met3) along the right edge |
 
-Every finger hangs from the PAD line. The strips of bit 8 end about 0.8 um above the top row and reach its drain line on met1, and the strips of bits 6 and 7 reach the middle row's drain lines on met3, about 10 um down. The middle row sits right under the top row, so the finger end of bit 5 reaches its drain on a short met1 run from the head beside it. The fine row is placed with its drain line at the height of the pull-down's bit 4 head, so DC4 is one met1 run and UC4 runs about 7 um down the left edge. Each data switch of a fixed finger is drawn as four fingers around two drains, with its middle node (UX or DX) on both outer contacts and the centre one, so UF and DF have two drain contacts and a 1 um line up to the finger head. The middle node goes down on met3 to the UX or DX line of the fine block. The rail piece lies across the top of that block, from the line to the supply strap.
+A coarse unit is the bit's switch with its gate block beyond it, away from the strips. The switch's drains face up to a drain line that runs on in met1 to the finger's end head. Its gates are joined by a poly strip below, and the gate line (UG*k* or DG*k*) runs straight on in met1 to the pass devices of the block beside it, 1 to 5 um. The block holds two rows, the keeper's type level with the switch and the other type above it. The near row has the inverter half, the keeper and the pass device driven by the enable, and the far row the other inverter half and the pass device driven by the inverter's output (UN*k* or DN*k*), which is taken across between the rows on li to a poly contact. The keeper's rail comes from the switch's tap, the other rail from a tap above the far row, and the PG or NG side of the pass devices leaves on a met1 line to the spine at the edge. The pull-up's bit 8 has its 16 fingers in two rows mirrored about their shared drain line, so that unit is 8.3 um wide, no wider than the pull-down's.
 
-The fine enables sit right beside their drains, so their gate strip runs above the drain lines, and each fine finger reaches its drain line on met3 past the bus contacts. The trim buses run across the cell on met2 above their rows, one strip a bus, and the VDD and VSS rails run on met2 along the bottom edge. PG and NG come up from their pins at the bottom on met3 and tap every gate line on the way.
+Each enable bus runs across the whole cell on met2, at the height of its block. A unit steps down from its finger end until its bus, its supply stacks and its gate stack all clear the met2 already drawn, so the units of bits 6 and 7 and of bit 4 sit 1 to 4 um below their finger ends, and the finger head continues down on met1 to the drain line. The fixed switches are drawn as before, four fingers around two drains, and their middle nodes UX and DX go down on met3 to the lines of the fine blocks. Their taps reach the tap line of bit 5 on met3, and their gates take a met3 branch from the spine. The fine block and rail pieces are those of the earlier cell, with the rail pieces at the outer end next to the straps. The VDD and VSS rails run on met2 along the bottom edge, and PG and NG come up from their pins at the bottom on met3.
 
 Magic's extraction of the segment alone (`signoff extract` on a configuration that lists only seg_out, capacitance only) gives each pad-side net the wiring below. Each figure is the sum of Magic's capacitors on that net, to substrate and to every other net.
 
 | Net | Pull-up (fF) | Net | Pull-down (fF) |
 |---|---|---|---|
-| UF | 2.14 | DF | 1.59 |
-| UC4 | 2.33 | DC4 | 1.33 |
-| UC5 | 1.28 | DC5 | 1.32 |
-| UC6 | 3.43 | DC6 | 3.01 |
-| UC7 | 4.76 | DC7 | 3.87 |
-| UC8 | 6.55 | DC8 | 3.86 |
-| PAD (both sides) | 9.63 | | |
+| UF | 2.52 | DF | 1.97 |
+| UC4 | 0.97 | DC4 | 0.82 |
+| UC5 | 1.69 | DC5 | 1.87 |
+| UC6 | 1.60 | DC6 | 1.57 |
+| UC7 | 1.94 | DC7 | 1.62 |
+| UC8 | 1.82 | DC8 | 1.54 |
+| PAD (both sides) | 6.24 | | |
 
-The stage on this segment reads 1.659 pF on the pad node and -10.66 dB of SDD22 at tt (`make layout`, then `signoff sim signoff/out_stage.toml stage_ac --corner tt`, extracted). That is still over the 1.1 pF row and the -11 dB of the specification (`doc/failures.md`). ss and ff have not been run on it.
+The pad-side nets carry 26.2 fF a segment (25.9 fF counting each capacitor between two of them once), against 45.1 fF on the earlier cell, and PAD holds 6.2 fF of it with its twelve heads. Behind the switches, UX and DX carry 10.6 and 8.2 fF, mostly on their met3 runs to the fine blocks. The gate nets read 1.0 to 5.4 fF (UG8 the largest, with its two switch rows), and PG and NG carry 19.5 and 19.4 fF each, most of it the 78 um spine and the branches to the units, which the predriver drives.
 
-The pad-side nets carry 45.1 fF a segment, of which PAD holds 9.6 fF (almost all of it to substrate: the 33 um line, the 20 finger heads and the pin). UC8 is the largest finger end, with 1.9 fF to the PUB8 strip that its drop crosses and a 15 um drain line under 16 pairs. Behind the switches, UX and DX carry 12.6 and 10.1 fF, mostly on their met3 runs to the fine block, and UE8 carries 9.0 fF on the line that joins its 16 pairs under the top row.
+The stage on this segment reads 1.152 pF on the pad node and -13.33 dB of SDD22 at tt (`make layout`, then `signoff sim signoff/out_stage.toml stage_ac --corner tt`, extracted), which meets the specification's -11 dB and the -12 dB row but is 52 fF over the 1.1 pF row (`doc/failures.md`). ss and ff have not been run on it.
 
 ## Pad trunks
 
-Each leg's trunk is a 7 um met5 strip, 0.5 um clear of both rows, from the first PAD of the leg to the last (389.45 um with the 35.05 um segment). The P and N trunks are 31.15 um apart. The pad node of a leg is the middle of its trunk, where the PADP or PADN label sits, and the pad connects there from above.
+Each leg's trunk is a 7 um met5 strip, 0.5 um clear of both rows, from the first PAD of the leg to the last (459.9 um with the 41.455 um segment). The P and N trunks are 37.56 um apart. The pad node of a leg is the middle of its trunk, where the PADP or PADN label sits, and the pad connects there from above.
 
 Each PAD is reached inside its own footprint: met4 0.25 um inside the PAD's met3, via3 and via4 arrays over that met4, and a met5 tab from the via4 array to the trunk's centre line. The tabs run to the centre line so that a narrower piece of trunk drawn about that line still reaches every PAD.
 
 We use met5 alone because the trunk's capacitance to substrate is mostly fringe, and every layer added under met5 brought its own fringe with it. In Magic's extraction (the sky130A tech file, `extract all` and `ext2spice cthresh 0` on the flattened stage), a 334 um trunk of met4 9 um wide under met5 7 um wide had 75 fF to substrate, against 52 fF for met5 alone 12 um wide, and met3 landings across the gap added more. The attempts are listed in `doc/failures.md`.
 
-With the present segment, Magic's netlist of the stage (`make layout`) gives each pad node 278.6 fF to substrate and 1.4 fF to the segments' own nets. That is the trunk, its tabs and via stacks, and the PAD line and finger heads of the 24 segments, which now hang on the pad directly (9.6 fF a segment). Built around a stand-in segment that holds only its pins, the same trunk, tabs and stacks came to 56.9 fF a leg against the budget of 60 fF, and the rest is the segments' PAD metal and the fringe that the drawn segments add near their top edge.
+With the present segment, Magic's netlist of the stage (`make layout`) gives each pad node 211.1 fF to substrate and 3.1 fF to the segments' own nets. That is the trunk, its tabs and via stacks, and the PAD line and finger heads of the 24 segments, which hang on the pad directly (6.2 fF a segment). Built around a stand-in segment that holds only its pins, the same trunk, tabs and stacks came to 56.9 fF a leg against the budget of 60 fF, and the rest is the segments' PAD metal and the fringe that the drawn segments add near their top edge.
 
-The wiring resistance is measured from the drawn shapes by `make wiring` (`doc/wiring.md`): 0.149 ohm on leg P and 0.149 ohm on leg N, from the pad label to the contacts of the fingers of all 24 segments, with the kit's sheet and via values. That is 0.037 ohm from the replica's copy (0.186 ohm). An earlier segment, whose PAD pin sat right over its two series resistors, gave 0.182 ohm.
+The wiring resistance is measured from the drawn shapes by `make wiring` (`doc/wiring.md`): 0.156 ohm on each leg, from the pad label to the contacts of the fingers of all 24 segments, with the kit's sheet and via values. That is 0.030 ohm from the replica's copy (0.186 ohm).
 
 ## Straps
 
@@ -87,6 +86,6 @@ Every port of `spice/out_stage.spice` has one label in the top cell: the text on
 
 ## Checks
 
-`signoff run signoff/out_stage.toml --only drc,lvs` on the present stage passes DRC in the kit's KLayout deck and Magic's full rules and LVS against `spice/out_stage.spice` with `spice/seg_out.spice`, with an area of 165,660 um^2. The rows and the layout fault are in `signoff/out_stage.toml` and in the README.
+`signoff run signoff/out_stage.toml --only drc,lvs` on the present stage passes DRC in the kit's KLayout deck and Magic's full rules and LVS against `spice/out_stage.spice` with `spice/seg_out.spice`, with an area of 192,810 um^2. The rows and the layout fault are in `signoff/out_stage.toml` and in the README.
 
 `tests/test_layout_stage.py` builds the stage around two stand-in segments and checks the top cell, the 48 references and one label on a pin shape for every port. The layout fault `tests/faults/trunk_too_narrow.patch` draws the PADP trunk at 1.6 um. Measured on the shapes, leg P goes from 0.182 to 0.365 ohm, 0.18 ohm from the replica, and PADP loses 5.3 fF to substrate by the stand-in's extraction.
