@@ -5,8 +5,8 @@
 * unit pfet, about 3 unit loads on AB (delay_inv inv1_fo4_tt, 57 ps rise at tt)
 * Leg N switches on the opposite edge of leg P, and in the FFE-off setting the 7 cancel
 * segments about double any difference between the rising and the falling path at the pads.
-* The nfet width trims that difference, set in the drv_out transient at tt with the split
-* seg_out (0.63 um gave 8.0 ps of P/N skew, 0.66 um -0.2 ps, 0.71 um -12.8 ps).
+* The nfet width trims that difference, set in the drv_out transient at tt with the gated
+* seg_out (0.61 um gave 13.2 ps of P/N skew and 0.66 um -1.9 ps).
 XAN AB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.90 ps=1.90
 XAP AB A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 

@@ -2,7 +2,9 @@
 
 ## Design
 
-Each segment has a pull-up and a pull-down of about 1200 ohm, so 24 segments in parallel make a 50 ohm leg. The trim code of each side is split. Bits 4 to 8 are a coarse stage of five res_high_po fingers that hang from the pad, each with its own data switch at the finger end and a static enable at the rail. Bits 0 to 3 are a fine stage that sits behind the fixed finger's data switch, on the rail side, where the pad can't see it while the side is off. The calibration's search (tx_cal, MSB first) decides the coarse bits with the fine bits at zero and then the fine bits, so the code only has to be monotonic within each stage, and the fine range covers at least 1.5 coarse steps at every corner so that the fine stage always reaches the target.
+Each segment has a pull-up and a pull-down of about 1200 ohm, so 24 segments in parallel make a 50 ohm leg. The trim code of each side is split. Bits 4 to 8 are a coarse stage of five res_high_po fingers that hang from the pad, each ending at one switch at the rail. Bits 0 to 3 are a fine stage that sits behind the fixed finger's data switch, on the rail side, where the pad can't see it while the side is off. The calibration's search (tx_cal, MSB first) decides the coarse bits with the fine bits at zero and then the fine bits, so the code only has to be monotonic within each stage, and the fine range covers at least 1.5 coarse steps at every corner so that the fine stage always reaches the target.
+
+A coarse bit's enable does not sit in the current path. It gates the drive of the bit's switch: while the bit is enabled a transmission gate passes PG (or NG) to the switch's gate, and while it is disabled the pass gate is off and a keeper holds the gate at the off level. A disabled finger therefore shows the pad only one off drain at its end, whichever way the side drives, and an enabled finger's end sits near the rail while its side drives. The cell gets only one polarity of each enable (PUBk and PDk), so each coarse bit has a minimum inverter for the other.
 
 | Part | Pull-up | Pull-down |
 |---|---|---|
@@ -10,14 +12,16 @@ Each segment has a pull-up and a pull-down of about 1200 ohm, so 24 segments in 
 | data switch | pfet 15.5 / 0.15, about 245 ohm at tt | nfet 9 / 0.20, about 125 ohm |
 | rail piece | res_generic_po 2 x 3.864 um, 110 ohm, UX to VDD | res_generic_po 2 x 7.598 um, 200 ohm, DX to VSS |
 | fine bits 0 to 3 | res_high_po of 871, 436, 218 and 109 ohm from UX, each with a pfet enable at 55% of its finger (3.571 / 0.15, m = 1 to 8) | 5918, 2959, 1480 and 740 ohm from DX, each with an nfet enable at 25% (0.442 / 0.15, m = 1 to 8) |
-| coarse bits 4 and 5 | single res_high_po 0.35 um strips, 56.0 and 27.5 um | 63.4 and 29.1 um |
-| coarse bits 6 to 8 | 1, 2 and 4 strips of one 14.2 kohm unit (0.35 x 13.29 um) | 1, 2 and 4 strips of 15.0 kohm (0.35 x 14.05 um) |
-| coarse pairs | data pfet 0.42 / 0.15 at the finger end and enable pfet 1.5 / 0.15 at VDD, m = 1 to 16, 17% of the bit | data nfet 0.42 / 0.20 and enable nfet 0.55 / 0.15, m = 1, 1, 2, 4 and 8, 6 to 12% of the bit |
-| gate on PG and NG | 28.5 um of pfet | 15.7 um of nfet at L 0.2 |
+| coarse fingers, bits 4 to 8 | one res_high_po 0.35 um strip each, 58.6, 28.8, 13.9, 6.5 and 2.8 um | 65.0, 30.7, 14.8, 6.9 and 3.0 um |
+| coarse switches | pfet 0.42 / 0.15 at VDD, m = 1 to 16, 13% of the bit | nfet 0.42 / 0.20 at VSS, m = 1, 1, 2, 4 and 8, 4 to 8% of the bit |
+| coarse gating, each bit | inverter 0.42 / 0.15 pair, pass gate 0.42 um (0.84 and 1.68 um for bits 7 and 8), keeper pfet 0.42 / 0.15 | inverter, pass gate 0.42 um (0.84 um for bit 8), keeper nfet 0.42 / 0.15 |
+| gate on PG and NG | 15.5 um of fixed pfet, 0 to 13.0 um of coarse pfet behind the pass gates, 7.6 um of pass-gate diffusion | 9 um of fixed nfet, 0 to 6.7 um behind the pass gates, 5.0 um of diffusion |
 
-The rail piece's drop lifts the data switch's source, and the switch's channel then depends on the current through it, so the leg's dV/dI departs from its V/I by more at high current. With a 130 ohm pull-up rail piece the pull-up's dV/dI over V/I spread 4.55% from its mean, and with 110 ohm 3.61%, so the fine fingers hang beside the rail piece instead of in series with it, and the rail piece is kept low. The nfet's larger overdrive tolerates 200 ohm on the pull-down.
+The rail piece's drop lifts the data switch's source, and the switch's channel then depends on the current through it, so the leg's dV/dI departs from its V/I by more at high current. With a 130 ohm pull-up rail piece the pull-up's dV/dI over V/I spread 4.55% from its mean, and with 110 ohm 3.52%, so the fine fingers hang beside the rail piece instead of in series with it, and the rail piece is kept low. The nfet's larger overdrive tolerates 200 ohm on the pull-down.
 
-Every trim finger is res_high_po, so fine and coarse weights follow the same poly over process and temperature. The fixed finger is res_high_po as well. Only the two rail pieces are res_generic_po, with their contact heads in r (two ends of three rows of six contacts, 2*rcontact/18), and they carry no trim. The segment holds 30 transistor instances (126 with m expanded) and 30 resistors.
+Every trim finger is res_high_po, so fine and coarse weights follow the same poly over process and temperature. The fixed finger is res_high_po as well. Only the two rail pieces are res_generic_po, with their contact heads in r (two ends of three rows of six contacts, 2*rcontact/18), and they carry no trim. Bits 7 and 8 are single short strips, so their contact heads are a larger part of their weight (about 18% of bit 8), and the sweep's fine range over each coarse step (at least 1.53) still covers that.
+
+The coarse switches turn on through their pass gates, so the enabled coarse fingers start to conduct later than the fixed finger. In a one-segment edge deck with an ideal 50 ps edge on PG and NG (1200 ohm to VDD/2 and 13 fF on the pad, schematic, scratch deck outside the repository) the pad's midpoint came 6.5 ps later at tt, 12.3 ps at ss and 1.4 ps at ff than with the coarse gates tied straight to PG and NG, about the same on the rise and the fall. Larger pass gates (2 and 4 times) and a 1 um inverter and keeper shortened it by 1 to 3 ps at ss and were not kept. The segment holds 70 transistor instances (129 with m expanded) and 22 resistors, against 34 and 38 in the switched-finger cell before it.
 
 ## Directions compared
 
@@ -26,14 +30,14 @@ Four directions were built as scratch cells on the same interface and measured w
 | Direction | Pad-side nets a side | Pad capacitance, tt / ss / ff (fF) | Crossings (fF) | Trim limits | Gate on PG / NG (um) | Transistor instances |
 |---|---|---|---|---|---|---|
 | switched fingers with their trim on the pad side (the cell before) | 12 | 44.0 / 39.0 / 47.1 | 41.6 to 45.3 | all met; 96 wrong-way fine steps at ff_rc_high on the pull-down | 28.8 / 17.6 | 34 |
-| A: coarse fingers on the pad side, fine trim behind the fixed switch (kept) | 7 | 34.0 / 29.6 / 40.1 | 30.8 to 37.3 | all met | 28.5 / 15.7 | 30 |
+| A: coarse fingers on the pad side with stacked data switch and enable, fine trim behind the fixed switch | 7 | 34.0 / 29.6 / 40.1 | 30.8 to 37.3 | all met | 28.5 / 15.7 | 30 |
 | B: the whole trim behind one data switch a side | 2 | 25.9 / 20.7 / 29.3 | 23.5 to 26.4 | dV/dI over V/I 0.97 to 2.0, leg 53.7 to 60.6 ohm | 26 / 10 | 24 |
 | C: finger-end enables, data switches at the rail | 19 | 34.2 / 38.7 / 28.5 | 32.5 to 35.7 | all met | 93.9 / 26.6 | 34 |
-| D: A with each coarse switch's drive gated by its enable | 7 | 21.2 / 22.7 / 20.1 | 19.8 to 22.8 | all met | 28.5 at most / 15.7 at most | 70 |
+| D: A with each coarse switch's drive gated by its enable (kept) | 7 | 21.2 / 22.7 / 20.1 | 19.8 to 22.8 | all met | 28.5 at most / 15.7 at most | 70 |
 
-In A the worst case is ff with 17 segments up, where the pull-up that drives shows 45.1 fF. Calibration enables few coarse bits at ff, and a disabled bit keeps its data pfet on while its side drives, so the channel, the middle node and the enable's drain hang on the pad through the finger. That is most of the 29.9 fF of devices there. D takes exactly that away: each coarse finger has one switch at the rail, and a disabled finger's switch is held off by a pass gate and a keeper that the enable controls, so the finger end shows one off drain. D also draws bits 7 and 8 as one strip each instead of 2 and 4 unit strips, which cuts the coarse poly by about 40%. Its cost is 40 more transistors a segment (an inverter for the missing enable polarity, a pass gate and a keeper for each coarse bit a side), about 1,900 more in the stage, and a pad edge that arrives 1.4 to 13 ps later depending on the corner and code, because the coarse switches turn on through the pass gates (one-segment edge deck at tt, ss and ff against the same cell with its coarse gates tied to PG and NG). A was drawn first, because D's gating and its count of devices need a predriver and run-cost review of their own. The discarded cells and their attempts are in `doc/failures.md`.
+In A the worst case is ff with 17 segments up, where the pull-up that drives shows 45.1 fF. Calibration enables few coarse bits at ff, and a disabled bit keeps its data pfet on while its side drives, so the channel, the middle node and the enable's drain hang on the pad through the finger. That is most of the 29.9 fF of devices there. D takes exactly that away, and it draws bits 7 and 8 as one strip each instead of 2 and 4 unit strips, which cuts the coarse poly by about 40%. A was drawn first: the stage on it read 1.659, 1.492 and 1.842 pF on the pad node and -10.66, -11.39 and -9.81 dB of SDD22 at tt, ss and ff (`stage_ac`, extracted), so it missed the specification at tt and ff. D was drawn next and is kept, at the cost of 40 more transistors a segment (about 1,900 more in the stage) and the turn-on delay of its coarse fingers. A sizing pass over A (four coarse bits, uncontacted middle nodes, larger pairs) reached 24.1 to 30.7 fF with its pull-up ratio 3.82% from the mean, and went no further because the ratio at ss_cold caps the pairs' share. The discarded cells and their attempts are in `doc/failures.md`.
 
-B shows why the coarse range can't go behind the switch. The switch's source sits I times the trim network above its rail, so its overdrive falls with the current, and with 400 to 1000 ohm of trim below it dV/dI over V/I spread from 0.97 to 2.0 across levels and corners. In A the network behind the switch stays within 110 to 200 ohm. C trades the disabled channels for enabled ones: with every enable at the finger end, the enabled pairs' channels and middle nodes sit in front of the off data switches at the rail, so ss, where calibration enables the most fingers, is the worst corner, and the data switches at the rail put 94 um of pfet on PG.
+B shows why the coarse range can't go behind the switch. The switch's source sits I times the trim network above its rail, so its overdrive falls with the current, and with 400 to 1000 ohm of trim below it dV/dI over V/I spread from 0.97 to 2.0 across levels and corners. In D the network behind the switch stays within 110 to 200 ohm. C trades the disabled channels for enabled ones: with every enable at the finger end, the enabled pairs' channels and middle nodes sit in front of the off data switches at the rail, so ss, where calibration enables the most fingers, is the worst corner, and the data switches at the rail put 94 um of pfet on PG.
 
 ## Pad capacitance
 
@@ -45,15 +49,15 @@ Segment pad capacitance at the worse FFE-off level, in fF, as the total with pol
 
 | Corner | Codes (up, down) | Level | Total | Poly | Devices |
 |---|---|---|---|---|---|
-| tt | 240, 229 | 17 up | 34.0 | 12.2 | 21.8 |
-| ss | 400, 421 | 17 up | 29.6 | 14.2 | 15.4 |
-| ff | 85, 68 | 17 up | 40.1 | 10.2 | 29.9 |
-| ss_cold | 339, 304 | 7 up | 32.0 | 14.7 | 17.3 |
-| ff_hot_low | 149, 167 | 17 up | 37.3 | 9.8 | 27.5 |
-| ss_rc_low | 177, 178 | 17 up | 37.1 | 10.4 | 26.7 |
-| ff_rc_high | 305, 304 | 17 up | 30.8 | 13.5 | 17.3 |
+| tt | 240, 228 | 7 up | 20.8 | 8.0 | 12.8 |
+| ss | 389, 406 | 17 up | 22.6 | 10.3 | 12.3 |
+| ff | 85, 69 | 7 up | 19.9 | 7.1 | 12.8 |
+| ss_cold | 339, 304 | 17 up | 22.3 | 9.7 | 12.6 |
+| ff_hot_low | 149, 165 | 17 up | 19.7 | 6.8 | 13.0 |
+| ss_rc_low | 176, 166 | 17 up | 21.9 | 6.9 | 15.0 |
+| ff_rc_high | 307, 307 | 17 up | 19.8 | 9.0 | 10.8 |
 
-The cell misses 33 fF at tt, ff, ff_hot_low and ss_rc_low, and the cell before it missed at every corner and crossing by 6 to 14 fF. As drawn the segment adds 45.1 fF of wiring on its pad-side nets (`doc/out_stage_layout.md`), and the drawn stage reads 1.659 pF on the pad node at tt, so the segment is over its 32 fF as drawn.
+The driving and the off state now lie within about 1.5 fF of each other at every corner, because neither leaves a conducting channel on the pad side. Most of the devices' share is the off switches' drains and overlap on the pad-side nets. Drawn, the segment adds 26.2 fF of wiring on its pad-side nets (`doc/out_stage_layout.md`), and the stage reads 1.152 pF on the pad node at tt, 52 fF over the 1.1 pF row.
 
 ## Heads
 
@@ -88,47 +92,47 @@ The tables below are from `make seg-sweep` on this cell (schematic, heads at 152
 
 | corner | side | R code 0 | R code 511 | code | V/I at balance | spare weak | spare strong | weak-half step | step at code | leg dV/dI of the side | dV/dI over V/I | transistor share at code | largest transistor share |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | pull-up | 1588 | 901 | 240 | 1176.6 | 47% | 53% | 0.48% | 0.35% | 48.97 to 50.76 | 0.999 to 1.035 | 15.9% | 16.9% |
-| tt | pull-down | 1585 | 907 | 229 | 1186.8 | 45% | 55% | 0.33% | 0.21% | 49.42 to 50.36 | 0.999 to 1.018 | 9.4% | 10.6% |
-| ss | pull-up | 1873 | 1056 | 400 | 1179.0 | 78% | 22% | 0.53% | 0.32% | 49.08 to 50.79 | 0.999 to 1.034 | 16.5% | 17.4% |
-| ss | pull-down | 1909 | 1095 | 421 | 1189.5 | 82% | 18% | 0.34% | 0.18% | 49.52 to 50.95 | 0.999 to 1.028 | 13.0% | 13.6% |
-| ff | pull-up | 1335 | 762 | 85 | 1177.5 | 17% | 83% | 0.46% | 0.27% | 49.01 to 50.80 | 0.999 to 1.035 | 16.1% | 16.6% |
-| ff | pull-down | 1314 | 753 | 68 | 1190.3 | 13% | 87% | 0.33% | 0.26% | 49.57 to 50.29 | 1.000 to 1.014 | 6.9% | 8.5% |
-| ss_cold | pull-up | 1782 | 1003 | 339 | 1178.8 | 66% | 34% | 0.49% | 0.26% | 49.02 to 51.87 | 0.998 to 1.056 | 18.1% | 18.6% |
-| ss_cold | pull-down | 1718 | 974 | 304 | 1189.8 | 59% | 41% | 0.34% | 0.24% | 49.55 to 50.46 | 0.999 to 1.018 | 8.2% | 9.4% |
-| ff_hot_low | pull-up | 1448 | 823 | 149 | 1178.1 | 29% | 71% | 0.50% | 0.27% | 49.05 to 50.84 | 0.999 to 1.036 | 17.2% | 17.7% |
-| ff_hot_low | pull-down | 1481 | 852 | 167 | 1188.3 | 33% | 67% | 0.34% | 0.23% | 49.41 to 50.89 | 0.998 to 1.028 | 12.1% | 13.4% |
-| ss_rc_low | pull-up | 1491 | 841 | 177 | 1179.7 | 35% | 65% | 0.48% | 0.37% | 49.07 to 51.97 | 0.998 to 1.057 | 20.6% | 22.2% |
-| ss_rc_low | pull-down | 1492 | 865 | 178 | 1192.2 | 35% | 65% | 0.32% | 0.25% | 49.60 to 51.88 | 0.998 to 1.044 | 14.4% | 17.4% |
-| ff_rc_high | pull-up | 1697 | 971 | 305 | 1179.5 | 60% | 40% | 0.49% | 0.34% | 49.12 to 50.14 | 0.999 to 1.020 | 12.3% | 12.9% |
-| ff_rc_high | pull-down | 1709 | 977 | 304 | 1191.1 | 59% | 41% | 0.34% | 0.24% | 49.62 to 50.04 | 1.000 to 1.008 | 5.8% | 6.5% |
+| tt | pull-up | 1588 | 901 | 229 | 1179.7 | 45% | 55% | 0.48% | 0.23% | 49.11 to 50.65 | 0.999 to 1.030 | 15.5% | 16.4% |
+| tt | pull-down | 1585 | 903 | 226 | 1191.8 | 44% | 56% | 0.33% | 0.24% | 49.63 to 50.49 | 0.999 to 1.017 | 7.9% | 8.5% |
+| ss | pull-up | 1873 | 1054 | 389 | 1177.8 | 76% | 24% | 0.53% | 0.21% | 49.04 to 50.43 | 0.999 to 1.028 | 15.7% | 16.4% |
+| ss | pull-down | 1909 | 1080 | 406 | 1188.6 | 79% | 21% | 0.34% | 0.18% | 49.49 to 50.56 | 0.999 to 1.021 | 10.4% | 10.8% |
+| ff | pull-up | 1335 | 764 | 84 | 1180.7 | 16% | 84% | 0.46% | 0.30% | 49.15 to 50.93 | 0.999 to 1.035 | 15.6% | 16.3% |
+| ff | pull-down | 1314 | 755 | 67 | 1193.7 | 13% | 87% | 0.33% | 0.28% | 49.72 to 50.42 | 1.000 to 1.014 | 6.5% | 7.0% |
+| ss_cold | pull-up | 1782 | 1001 | 338 | 1179.7 | 66% | 34% | 0.49% | 0.28% | 49.07 to 51.67 | 0.998 to 1.051 | 16.6% | 17.4% |
+| ss_cold | pull-down | 1718 | 972 | 295 | 1190.0 | 58% | 42% | 0.34% | 0.19% | 49.56 to 50.26 | 1.000 to 1.014 | 7.0% | 7.2% |
+| ff_hot_low | pull-up | 1449 | 822 | 149 | 1178.2 | 29% | 71% | 0.50% | 0.27% | 49.05 to 50.82 | 0.999 to 1.035 | 16.6% | 17.7% |
+| ff_hot_low | pull-down | 1481 | 844 | 165 | 1189.0 | 32% | 68% | 0.34% | 0.23% | 49.44 to 50.84 | 0.998 to 1.026 | 10.9% | 11.6% |
+| ss_rc_low | pull-up | 1491 | 836 | 176 | 1180.0 | 34% | 66% | 0.48% | 0.37% | 49.08 to 51.86 | 0.998 to 1.055 | 19.5% | 20.9% |
+| ss_rc_low | pull-down | 1492 | 845 | 166 | 1191.5 | 32% | 68% | 0.32% | 0.21% | 49.58 to 51.50 | 0.999 to 1.037 | 13.2% | 14.0% |
+| ff_rc_high | pull-up | 1697 | 975 | 306 | 1179.9 | 60% | 40% | 0.49% | 0.30% | 49.14 to 50.08 | 0.999 to 1.019 | 11.5% | 12.7% |
+| ff_rc_high | pull-down | 1709 | 983 | 306 | 1191.2 | 60% | 40% | 0.34% | 0.23% | 49.62 to 50.00 | 1.000 to 1.007 | 4.8% | 5.3% |
 
-No step goes the wrong way in either search stage at any corner or crossing. The least fine range over a coarse step is 1.57 (ss_rc_low pull-down), and at ff it is 1.65 and 1.66.
+No step goes the wrong way in either search stage at any corner or crossing. The least fine range over a coarse step is 1.53 (ss_rc_low pull-down), and at ff it is 1.65 and 1.66.
 
 | corner | pull-up | pull-down |
 |---|---|---|
 | tt | 1.69 | 1.65 |
-| ss | 1.82 | 1.67 |
+| ss | 1.70 | 1.60 |
 | ff | 1.65 | 1.66 |
-| ss_cold | 1.69 | 1.64 |
-| ff_hot_low | 1.77 | 1.69 |
-| ss_rc_low | 1.72 | 1.57 |
-| ff_rc_high | 1.72 | 1.64 |
+| ss_cold | 1.68 | 1.64 |
+| ff_hot_low | 1.70 | 1.65 |
+| ss_rc_low | 1.70 | 1.53 |
+| ff_rc_high | 1.74 | 1.68 |
 
 The leg's dV/dI at each pad level after calibration, in ohm, with the number of segments pulling up:
 
 | corner | pull-up code | pull-down code | 17 up | 7 up | 24 up | 16 up | 8 up | 0 up | worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 240 | 229 | 49.82 | 50.05 | 48.97 | 49.89 | 50.08 | 49.42 | 48.97 |
-| ss | 400 | 421 | 50.05 | 50.24 | 49.08 | 50.13 | 50.29 | 49.52 | 49.08 |
-| ff | 85 | 68 | 49.82 | 50.11 | 49.01 | 49.90 | 50.13 | 49.57 | 49.01 |
-| ss_cold | 339 | 304 | 50.10 | 50.43 | 49.02 | 50.20 | 50.48 | 49.55 | 49.02 |
-| ff_hot_low | 149 | 167 | 50.03 | 50.20 | 49.05 | 50.12 | 50.25 | 49.41 | 49.05 |
-| ss_rc_low | 177 | 178 | 50.57 | 50.82 | 49.07 | 50.70 | 50.90 | 49.60 | 49.07 |
-| ff_rc_high | 305 | 304 | 49.65 | 49.88 | 49.12 | 49.70 | 49.89 | 49.62 | 49.12 |
+| tt | 229 | 226 | 49.90 | 50.14 | 49.11 | 49.97 | 50.17 | 49.63 | 49.11 |
+| ss | 389 | 406 | 49.83 | 50.03 | 49.04 | 49.90 | 50.06 | 49.49 | 49.04 |
+| ff | 84 | 67 | 49.95 | 50.24 | 49.15 | 50.03 | 50.26 | 49.72 | 49.15 |
+| ss_cold | 338 | 295 | 50.02 | 50.34 | 49.07 | 50.11 | 50.37 | 49.56 | 49.07 |
+| ff_hot_low | 149 | 165 | 50.01 | 50.19 | 49.05 | 50.09 | 50.23 | 49.44 | 49.05 |
+| ss_rc_low | 176 | 166 | 50.44 | 50.70 | 49.08 | 50.56 | 50.77 | 49.58 | 49.08 |
+| ff_rc_high | 306 | 306 | 49.63 | 49.85 | 49.14 | 49.68 | 49.86 | 49.62 | 49.14 |
 
-The mean ratios over the seven corners, both sides' levels and the calibrated codes are r_pu = 1.0203 and r_pd = 1.0117. Every pull-up ratio lies within 3.61% of its mean and every pull-down ratio within 3.22%. The calibration taps that follow are 0.50502 and 0.50212 of VDD (`spice/vref_div.spice`).
+The mean ratios over the seven corners, both sides' levels and the calibrated codes are r_pu = 1.0188 and r_pd = 1.0101. Every pull-up ratio lies within 3.52% of its mean and every pull-down ratio within 2.69%. The calibration taps that follow are 0.50466 and 0.50214 of VDD (`spice/vref_div.spice`).
 
 ## Against the targets
 
-Every side of every corner and crossing reaches its calibration target with at least 13% of the code range to spare at both ends (ff pull-down, code 68 of 511). The largest step at a calibrated code is 0.37% and the largest weak-half step 0.53%, below the 0.75% limit. The transistors hold at most 22.2% of R (ss_rc_low pull-up), below 30% at every corner and code. After calibration the leg's dV/dI is 48.97 to 50.90 ohm at every level, corner and crossing, inside 45 to 55 ohm. The pad capacitance is over the budget (see Pad capacitance).
+Every side of every corner and crossing reaches its calibration target with at least 13% of the code range to spare at both ends (ff pull-down, code 67 of 511). The largest step at a calibrated code is 0.37% and the largest weak-half step 0.53%, below the 0.75% limit. The transistors hold at most 20.9% of R (ss_rc_low pull-up), below 30% at every corner and code. After calibration the leg's dV/dI is 49.04 to 50.77 ohm at every level, corner and crossing, inside 45 to 55 ohm. The segment reads 19.7 to 22.6 fF on the schematic, under the 33 fF that `make seg-cap` allows, and the drawn stage's pad node is over its 1.1 pF row (see Pad capacitance).
