@@ -292,14 +292,14 @@ the item stands in ``signoff/pending``.
        tt, ss and ff (SDD22 -8.7, -9.6 and -8.2 dB), and with every wiring capacitor of one
        side removed the node still reads 1.9 pF at ff.
      - stops return_loss, return_loss_drawn, pad_cap
-     - A segment with its trim split: five coarse fingers on the pad side and the fine trim
-       behind the fixed switch, seven pad-side nets a side, chosen from four directions
-       compared on one segment. The cell with gated coarse switches reads 20 to 23 fF on the
-       schematic and is the next candidate.
+     - A segment with its trim split: five coarse fingers on the pad side, each with one
+       switch whose drive its enable gates, and the fine trim behind the fixed switch, seven
+       pad-side nets a side, chosen from four directions compared on one segment.
      - ``make seg-cap`` and ``make seg-sweep`` of each direction (``doc/seg_out_trim.md``,
-       ``doc/failures.md``): the cell kept reads 29.6 to 40.1 fF on the schematic against
-       39.0 to 47.1 before. Drawn, the stage reads 1.659 pF and -10.66 dB at tt
-       (``stage_ac``, extracted). The rows stay in ``signoff/pending`` with their figures.
+       ``doc/failures.md``): the cell kept reads 19.7 to 22.6 fF on the schematic against
+       39.0 to 47.1 before. Drawn, the stage reads -13.32, -13.18 and -12.89 dB and 1.152,
+       1.173 and 1.215 pF at tt, ss and ff (``stage_ac``, extracted), so return loss is met
+       and the pad node stays in ``signoff/pending``.
    * - R27
      - A trim of the switches' gate level sized to carry the whole range lowers the pfet's
        overdrive from 1.39 to 0.63 V at ff, and the leg's dV/dI spreads to 46.6 to 68.8 ohm
@@ -308,7 +308,7 @@ the item stands in ``signoff/pending``.
      - A gate-level trim only as a fine trim of a few percent on top of a coarse poly trim.
      - No direction compared uses a gate-level trim, and the cell kept has none.
        ``make seg-sweep`` of the cell kept at every corner and crossing: dV/dI over V/I
-       within 3.61 % of its mean, the leg at 48.97 to 50.90 ohm.
+       within 3.52 % of its mean, the leg at 49.04 to 50.77 ohm.
    * - R28
      - Coarse poly bits and a fine switch trim move apart over the corners (the nfet 2.27
        times against the poly's 1.52), so a fine range of one coarse step leaves the code
@@ -319,7 +319,7 @@ the item stands in ``signoff/pending``.
      - ``make seg-sweep`` runs tx_cal's search on the swept codes and prints the step at
        every calibrated code, the wrong-way steps within each stage and the fine range over
        each coarse step: on the cell kept no step goes the wrong way, the least fine range is
-       1.57 coarse steps (1.65 at ff), and the largest step at a calibrated code 0.37 %.
+       1.53 coarse steps (1.65 at ff), and the largest step at a calibrated code 0.37 %.
        ``cal`` runs at every corner in the sign-off. The same check found 96 wrong-way fine
        steps at ff_rc_high in the cell before.
    * - R29

@@ -1,9 +1,9 @@
 """Memory bookings of the simulator runs that share the machine.
 
-A schematic deck of the driver holds 2.2 GB and the whole lane 2.9 GB from the moment it
-is parsed, because every kit transistor carries its own model cards. The sign-off command
-starts nine benches at once and a bench may run two decks at a time, so six lane decks and
-three driver decks could ask for 24 GB together. Every deck therefore books its own size for
+A deck of the driver holds 3.6 GB and the whole lane 4.2 GB from the moment it is parsed,
+because every kit transistor carries its own model cards. The sign-off command starts many
+benches at once and a bench may run two decks at a time, so six lane decks and three driver
+decks could ask for 36 GB together. Every deck therefore books its own size for
 as long as it runs, and waits until the bookings of every bench on the machine leave room:
 
     booked + wanted <= total memory - RESERVE_GB
@@ -28,11 +28,11 @@ RESERVE_GB = 2.5
 POLL_S = 2.0
 MAX_POLLS = 3600
 
-# booked sizes, from the peak memory that each deck printed (README, run cost); the replica
-# sweeps hold about 116 MB and book nothing
-LANE_GB = 2.9
-DRIVER_GB = 2.3
-STAGE_GB = 1.4
+# booked sizes, from the peak memory that each deck printed with the gated segment (4.23, 3.61
+# and 2.69 GB at tt, doc/run_cost.md); the replica sweeps hold about 116 MB and book nothing
+LANE_GB = 4.4
+DRIVER_GB = 3.8
+STAGE_GB = 2.8
 CAL_GB = 0.9
 
 # priorities of waiting decks, the most urgent first: the decks of the short benches (the

@@ -770,3 +770,7 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 - The eye deck's extra iterations at ff and the cost of the segments' still trim devices (sixth round) have no fix yet, so `blocks` at ff stays over 20 CPU-min in CI.
 - The step ceiling was compared at ff only (section "Step ceiling at ff"). tt, ss and a 5 ps ceiling were not run, and the benches still use 25 ps.
 - The static deck's fixed cost of about 1.6 s an `ac` call, and an `sp` analysis in place of its 24 `ac` calls, were not looked into further.
+
+## The gated segment (R30)
+
+The gated segment holds 70 transistor instances against 34 in the switched-finger cell, so the drawn stage's netlist went from 1,632 to 3,360 transistors after folding. Outside CI, on a machine shared with three to six other decks, `signoff sim signoff/lane.toml blocks --corner tt` took 1947 CPU s (32.4 min, eye deck 1174 s) with a peak of 3.61 GB, and `lane_long --corner tt` 2614 CPU s (43.6 min, lane transient 2064 s) with 4.23 GB. The split cell drawn before it (30 transistors a segment, 1,440 in the stage) took 1706 and 2380 CPU s with 2.09 and 2.71 GB under a similar load. The drv_out transient at tt (schematic) took 523 CPU s against 335 s. The memory ledger books 4.4, 3.8 and 2.8 GB for lane, driver and stage decks, and the lane benches' time-outs in `signoff/lane.toml` went from 75 to 110 minutes, because fewer decks now fit at once. Every run stays over the 25 and 20 CPU-min targets, and the figures of the CI run of this stage are in the README. Inverters that make the enables' second polarity sit in each segment (10 of the 36 added transistors), and bringing that polarity in on the trim buses instead would take 480 transistors off the stage.

@@ -63,7 +63,7 @@ The driving and the off state now lie within about 1.5 fF of each other at every
 
 A poly contact is 152 ohm nominal and 252 ohm at the kit's high-resistance corner, and neither the res_generic_po model nor capacitance-only extraction holds it. The two rail pieces are drawn with three rows of six contacts at each end (licon 0.17 um, spacing 0.17 um, poly enclosure 0.05 um), so each carries 2 x 152/18 = 16.9 ohm of heads, from one parameter of seg_out, `rcontact=152`, which a deck can set per instance. res_high_po holds its heads in the kit model. The heads are only the `r={2*rcontact/18}` term of a res_generic_po instance, and the poly bodies of res_generic_po are the cap_p2ps instances XC<resistor>A and XC<resistor>B, so LVS compares the resistors alone.
 
-`make seg-sweep-contacts` sweeps ss once more with every contact at 252 ohm and the codes from the stored mean ratios (r_pu = 1.0203, r_pd = 1.0117). It reads codes 401 and 422, 22% and 17% spare at the strong end, weak-half steps of 0.61% and 0.37%, dV/dI over V/I of 0.999 to 1.034, no wrong-way step in either stage, fine ranges of 2.03 and 1.79 coarse steps, and the leg at 49.12 to 51.03 ohm. At 152 ohm ss settles on codes 400 and 421, so the high contact value costs about one code.
+`make seg-sweep-contacts` sweeps ss once more with every contact at 252 ohm and the codes from the stored mean ratios (r_pu = 1.0188, r_pd = 1.0101). It reads codes 400 and 406, 22% and 21% spare at the strong end, weak-half steps of 0.61% and 0.37%, steps at the code of 0.37% and 0.19%, dV/dI over V/I of 0.999 to 1.031, no wrong-way step in either stage, fine ranges of 1.90 and 1.71 coarse steps, and the leg at 49.18 to 50.28 ohm. At 152 ohm ss settles on codes 389 and 406, so the high contact value costs 11 codes on the pull-up, whose rail piece carries its heads in series with the data switch.
 
 ## Ports
 
