@@ -49,3 +49,24 @@ def test_every_deck_books_its_own_size_while_it_runs(tmp_path, monkeypatch):
     deck = tmp_path / "lane_long.sp"
     assert runs.ngspice(deck, tmp_path, 2.9, 0) == ("No. of Data Rows : 3\n", 0)
     assert events == [("book", 2.9, 0), ("run", "lane_long.sp"), ("free", 2.9, 0)]
+
+
+def test_cosim_image_is_relative_to_the_deck_folder(tmp_path):
+    # A checkout under a folder with capitals: the absolute path would be lowered by ngspice.
+    work = tmp_path / "CheckOut" / "run"
+    (work / "loop_1200").mkdir(parents=True)
+    image = work / "cal_loop.vvp"
+    image.write_text("")
+    assert runs.cosim_image(image, work) == "cal_loop.vvp"
+    assert runs.cosim_image(image, work / "loop_1200") == "../cal_loop.vvp"
+
+
+def test_cosim_image_with_capitals_fails(tmp_path):
+    work = tmp_path / "run"
+    (work / "Deck").mkdir(parents=True)
+    with pytest.raises(runs.BenchError):
+        runs.cosim_image(work / "Source.vvp", work)
+    with pytest.raises(runs.BenchError):
+        runs.cosim_image(work / "Images" / "source.vvp", work)
+    # Going up out of a folder with capitals names no capital.
+    assert runs.cosim_image(work / "source.vvp", work / "Deck") == "../source.vvp"

@@ -67,7 +67,7 @@ def pwl_pulse(rise_ns, fall_ns, vdd):
     return "PWL(" + " ".join(f"{t:.3f}n {v:g}" for t, v in points) + ")"
 
 
-def loop_deck(env, reference_ohm, vvp, stdcells):
+def loop_deck(env, reference_ohm, runs.cosim_image(vvp, folder), stdcells):
     vdd = env["vdd"]
     half = CLOCK_NS / 2
     stop_ns = (START_CLOCKS[1] + LOOP_CLOCKS) * CLOCK_NS
@@ -160,7 +160,7 @@ def run_loop(env, reference_ohm, vvp, stdcells, tag):
     folder = Path(env["dir"]) / tag
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop.txt").unlink(missing_ok=True)
-    output = trimcodes.simulate(folder / "loop.sp", loop_deck(env, reference_ohm, vvp, stdcells), memory.CAL_GB,
+    output = trimcodes.simulate(folder / "loop.sp", loop_deck(env, reference_ohm, runs.cosim_image(vvp, folder), stdcells), memory.CAL_GB,
                                 memory.SHORT_PRIORITY)
     reversals = len(runs.TIME_REVERSAL.findall(output))
     check_log(runs.TIME_REVERSAL.sub("", output), folder / "loop.log")

@@ -334,7 +334,8 @@ def lane(env, channel, shift_ns=None, with_model=True, skew_n_ps=None):
     stop_ns = word_edge_ns(shift_ns) + RUN_AFTER_WORD_NS
 
     def whole_lane():
-        text, vectors = lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns, channel=channel,
+        text, vectors = lane_deck(env, codes, selects, channel_path, runs.cosim_image(vvp, workdir), stop_ns,
+                                  shift_ns, channel=channel,
                                   skew_n_ps=skew_n_ps)
         deck = workdir / f"lane_{channel}.sp"
         deck.write_text(text)

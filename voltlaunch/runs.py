@@ -86,6 +86,21 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\n"
 TIME_REVERSAL = re.compile(r"Error: time reversal \([^)]*\) in Icarus Shim VPI!")
 
 
+def cosim_image(image, deck_folder):
+    """Path of an Icarus image as a d_cosim model line names it, relative to the folder in which
+    ngspice runs the deck.
+
+    ngspice lowers the case of a .model line, its quoted strings too, so an absolute path under
+    a folder with capitals named a file that was not there, and the deck ran without its RTL
+    (doc/failures.md). The relative path holds only the bench's own lower-case names; one with a
+    capital is refused here rather than lost."""
+    text = os.path.relpath(Path(image).resolve(), Path(deck_folder).resolve())
+    if text != text.lower():
+        raise BenchError(f"the co-simulation image {image} is named with capitals from {deck_folder}, "
+                         "which ngspice would lower")
+    return text
+
+
 def ngspice(deck, workdir, gb, priority, timeout=3600):
     """Runs a deck once the memory ledger has room for gb; returns its log and the number of
     d_cosim time reversals. The booking lasts as long as the run."""

@@ -164,3 +164,11 @@ The wiring column sums Magic's capacitors on each net of the group, so a capacit
 **Setup slack of the routed logic at the slow corner.** Three runs of the OpenROAD flow on tx_ctrl are recorded (the stock flow with `flow/config.mk` in `build/flow`, ss at 1.60 V and 100 C, ff at 1.95 V and -40 C, 5% derate). In the first, the stock flow mapped the segment map's preset sums (`main_end`, `cancel_end`, the check for 24) onto the kit's full and half adder cells, and port budgets counted from the clock at the port. After the tree the worst setup slack was -5.0 ns, on the path from `preset_sel` through the sums and the `settled` compare into `seq.timer` and `reg_rdata[10]`, and we stopped the run in global routing, where repair made no progress. In the second, with `ADDER_MAP_FILE` empty so that ABC maps the sums to plain gates, the worst register path of the synthesised netlist read 10.8 ns at slow instead of 18.6 ns, and the routed block had -0.93 ns at slow (`reg_rdata[10]`, the combinational read of `settled`) and -0.09 ns on d16, with +0.097 ns of hold at fast and no route violation. Both misses were the clock tree's 0.5 to 1.3 ns insertion delay charged against an output budget. In the third, the port budgets count from the mean clock arrival at the registers once the tree is built (`at_mean_arrival` of signoff's `sdc.tcl`), timing repair runs after the tree with the constraints read again (`flow/post_cts.tcl`), and the core starts at 30% utilisation. It gave +0.080 ns setup at slow and +0.110 ns hold at fast with no route violation. The committed flow adds one free site beside each cell, which took the router from 9.6 to 5.5 minutes (`doc/flow.md`).
 
 **Setup slack after the user word and the idle set.** With the user word selected by a mux after the pattern register and the segment map's idle set, the flow missed setup at slow by 0.80 ns on `reg_rdata[10]`, the combinational read of `settled` through the map's sums, its select and the compare of all 144 selects, and by 0.50 ns on d16, where the word mux stood between the word-clock registers and the 32:16 stage's capture on the half clock (run at 619962a). The user word is now loaded by the word source's own register (`tx_prbs`), so the path into tx_ser32 is as before, and `settled` and `sum_ok` are registered in tx_regs before the read port, which shows them one word clock later. The run at cc52dd7 met setup with +0.125 ns at slow.
+
+## The lane and calibration decks lost their RTL under a checkout path with capitals
+
+A run of `.ci/run` on a clean clone under `/tmp/ciD` ran every `lane_long`, `lane_short` and `cal` deck without its Icarus half: ngspice lowers the case of a `.model` line, its quoted strings too, so the d_cosim model named `/tmp/cid/.../lane_source.vvp`, which is not there, and the deck ran with zero co-simulator ports until `runs.check_log` refused its log. The lane decks ran their whole 21 minutes first. Fix: the decks name the image relative to the folder in which ngspice runs (`runs.cosim_image`), and a path that would still hold a capital is refused before the run (`tests/test_runs.py`). The lane and calibration benches were not run again after the fix.
+
+## The gated segment's pulse deck finds no operating point at ff
+
+In the same run the `blocks` bench at ff stopped in its short-channel pulse deck: source stepping failed at every one of its four operating points, and the deck refuses what ngspice falls back on. Outside the bench, on that deck's operating point alone (4.7 GB, 470 s each), plain Newton with dynamic gmin stepping, dynamic gmin stepping alone and source stepping with 1000 iterations failed the same way, and the true gmin stepping after them ends on a state that earlier proved to be no operating point (`voltlaunch/pulses.py`). Fixed-step source and gmin stepping were started and stopped before an answer. Not fixed yet; the ff rows of `blocks` stand in `signoff/pending`.
