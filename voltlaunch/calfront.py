@@ -67,7 +67,7 @@ def pwl_pulse(rise_ns, fall_ns, vdd):
     return "PWL(" + " ".join(f"{t:.3f}n {v:g}" for t, v in points) + ")"
 
 
-def loop_deck(env, reference_ohm, runs.cosim_image(vvp, folder), stdcells):
+def loop_deck(env, reference_ohm, vvp, stdcells):
     vdd = env["vdd"]
     half = CLOCK_NS / 2
     stop_ns = (START_CLOCKS[1] + LOOP_CLOCKS) * CLOCK_NS
