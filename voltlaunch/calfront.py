@@ -160,8 +160,8 @@ def run_loop(env, reference_ohm, vvp, stdcells, tag):
     folder = Path(env["dir"]) / tag
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop.txt").unlink(missing_ok=True)
-    output = trimcodes.simulate(folder / "loop.sp", loop_deck(env, reference_ohm, runs.cosim_image(vvp, folder), stdcells), memory.CAL_GB,
-                                memory.SHORT_PRIORITY)
+    deck = loop_deck(env, reference_ohm, runs.cosim_image(vvp, folder), stdcells)
+    output = trimcodes.simulate(folder / "loop.sp", deck, memory.CAL_GB, memory.SHORT_PRIORITY)
     reversals = len(runs.TIME_REVERSAL.findall(output))
     check_log(runs.TIME_REVERSAL.sub("", output), folder / "loop.log")
     table = read_table(folder / "loop.txt", 1 + len(LOOP_VECTORS))

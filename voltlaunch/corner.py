@@ -335,8 +335,7 @@ def lane(env, channel, shift_ns=None, with_model=True, skew_n_ps=None):
 
     def whole_lane():
         text, vectors = lane_deck(env, codes, selects, channel_path, runs.cosim_image(vvp, workdir), stop_ns,
-                                  shift_ns, channel=channel,
-                                  skew_n_ps=skew_n_ps)
+                                  shift_ns, channel=channel, skew_n_ps=skew_n_ps)
         deck = workdir / f"lane_{channel}.sp"
         deck.write_text(text)
         _, reversals = runs.ngspice(deck, workdir, memory.LANE_GB, memory.LANE_PRIORITY)
