@@ -774,3 +774,7 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 ## The gated segment (R30)
 
 The gated segment holds 70 transistor instances against 34 in the switched-finger cell, so the drawn stage's netlist went from 1,632 to 3,360 transistors after folding. Outside CI, on a machine shared with three to six other decks, `signoff sim signoff/lane.toml blocks --corner tt` took 1947 CPU s (32.4 min, eye deck 1174 s) with a peak of 3.61 GB, and `lane_long --corner tt` 2614 CPU s (43.6 min, lane transient 2064 s) with 4.23 GB. The split cell drawn before it (30 transistors a segment, 1,440 in the stage) took 1706 and 2380 CPU s with 2.09 and 2.71 GB under a similar load. The drv_out transient at tt (schematic) took 523 CPU s against 335 s. The memory ledger books 4.4, 3.8 and 2.8 GB for lane, driver and stage decks, and the lane benches' time-outs in `signoff/lane.toml` went from 75 to 110 minutes, because fewer decks now fit at once. Every run stays over the 25 and 20 CPU-min targets, and the figures of the CI run of this stage are in the README. Inverters that make the enables' second polarity sit in each segment (10 of the 36 added transistors), and bringing that polarity in on the trim buses instead would take 480 transistors off the stage.
+
+### CI run of the gated segment (b03c1b7)
+
+`.ci/run` on a clean clone of b03c1b7 (empty HOME, CI=true, eight cores): `make check` took 80 min 53 s, the lowest available memory was 3.19 GB over 243 readings 20 s apart, and no bench was killed. CPU and peak memory as the benches printed them: `blocks` 1292 CPU-s at tt and 1320 at ss, 3.61 GB (extracted stage, other blocks schematic); `flow` 563 CPU-s, 0.79 GB; `logic` 7 CPU-s, 0.10 GB; `stage_ac` 47, 51 and 63 CPU-s at tt, ss and ff, 2.69 GB (extracted stage). `blocks` at ff stopped in its pulse deck's operating point, and every `lane_long`, `lane_short` and `cal` deck was refused for running without its RTL (both in `doc/failures.md`), so those benches printed no cost; the lane decks ran about 21 minutes each before that. The run is not repeated after the fix of the image path, so these are not figures of a whole sign-off.
