@@ -172,3 +172,7 @@ A run of `.ci/run` on a clean clone under `/tmp/ciD` ran every `lane_long`, `lan
 ## The gated segment's pulse deck finds no operating point at ff
 
 In the same run the `blocks` bench at ff stopped in its short-channel pulse deck: source stepping failed at every one of its four operating points, and the deck refuses what ngspice falls back on. Outside the bench, on that deck's operating point alone (the ff pulse deck of that run, extracted output stage, other blocks schematic, with `op` in place of its transients; 4.7 GB and about 470 s each), plain Newton with dynamic gmin stepping, dynamic gmin stepping alone and source stepping with 1000 iterations failed the same way, and the true gmin stepping after them ends on a state that earlier proved to be no operating point (`voltlaunch/pulses.py`). Fixed-step source and gmin stepping were started and stopped before an answer. Not fixed yet; the ff rows of `blocks` stand in `signoff/pending`.
+
+## The pending list was refused for a reason of two words
+
+The CI run of 17ef5e8 ended after 3 minutes: `signoff` refused `signoff/pending` because the row `lane:spec:return_loss_room` gave `as return_loss` as its reason, and a reason needs three words or more. The lane configuration ran nothing, and only the drawn stage's configuration was judged. Fix: the row gives its full reason. A run of `signoff run signoff/lane.toml --only logic` reads the list before anything else and now passes that point.
