@@ -363,8 +363,9 @@ def test_static_levels_come_from_the_first_ac_operating_point_of_each_state(tmp_
     cold = blocks.static_deck("ff", tmp_path / "h", [tmp_path / "c"], 1.89, {"pu": 83, "pd": 89},
                               {"ffe_off": off, "long": off}, cold=True)
     head = cold[:cold.index(".control")].splitlines()
-    assert ".option noopiter" in head and ".option gminsteps=0" in head
-    assert [line for line in cold.splitlines() if "gminsteps" not in line and "noopiter" not in line] \
+    assert ".option noopiter" in head and ".option gminsteps=0" in head and ".option bypass=0" in head
+    solver = ("gminsteps", "noopiter", "bypass")
+    assert [line for line in cold.splitlines() if not any(word in line for word in solver)] \
         == text.splitlines()
     control = text[text.index(".control"):].splitlines()
     assert "op" not in control

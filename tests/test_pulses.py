@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from voltlaunch import model, phases, ports, pulses
+from voltlaunch import model, phases, ports, pulses, runs
 
 UI = 400e-12
 
@@ -182,15 +182,23 @@ def test_operating_points_skip_the_plain_newton_start(tmp_path, monkeypatch):
     head = text[:text.index(".control")].splitlines()
     assert ".option klu" in head and ".option noopiter" in head and ".option gminsteps=0" in head
     assert ".option noopiter" not in text[text.index(".control"):]
+    # device bypass off where source stepping takes the operating point, on elsewhere
+    assert runs.TRANSIENT_OPTIONS_NO_BYPASS in head and runs.TRANSIENT_OPTIONS not in head
+    assert "bypass=0" in runs.TRANSIENT_OPTIONS_NO_BYPASS and "bypass=1" in runs.TRANSIENT_OPTIONS
+    assert runs.TRANSIENT_OPTIONS_NO_BYPASS.replace("bypass=0", "bypass=1") == runs.TRANSIENT_OPTIONS
     warm, _, _ = pulses.pulse_deck("tt", "long", tmp_path / "chan_long.spice", tmp_path / "h",
                                    [tmp_path / "cells"], 1.8, {"pu": 83, "pd": 89}, cold=False)
     head = warm[:warm.index(".control")].splitlines()
     assert ".option noopiter" in head and not any("gminsteps" in line for line in head)
+    assert runs.TRANSIENT_OPTIONS in head and not any("bypass=0" in line for line in head)
 
 
 def test_static_control_head_keeps_the_plain_start_and_gmin_stepping():
     head = pulses.control_head()
     assert ".option klu" in head and not any("noopiter" in line or "gminsteps" in line for line in head)
+    assert not any("bypass" in line for line in head)
+    cold = pulses.control_head(cold=True)
+    assert ".option gminsteps=0" in cold and ".option bypass=0" in cold
 
 
 SOURCE_STEPPING = "Note: Starting source stepping\nNote: Source stepping completed\n"

@@ -237,6 +237,12 @@ def control_head(latched=False, transient=False, cold=False):
     a state that is no operating point: both pads at 0.98 V and 0.89 A drawn from the supply.
     A cold deck goes straight to source stepping (gminsteps=0), which reaches the operating
     point in about 260 iterations at ff and 200 at tt and ss, within 0.4 mV of gmin stepping.
+    On the gated segment at ff that source stepping failed on every pulse and eye deck while
+    device bypass was on, and with bypass off it reached the pulse deck's operating point in
+    380 iterations, the far end flat to 10 uV over the 0.2 ns before the clock starts and
+    equal to ngspice's sparse solver there. The transient that follows takes about 27% longer
+    without bypass (8.2 ns of the short pulse deck at tt, 58 s against 46 s), so only a cold
+    deck turns it off (doc/failures.md).
 
     Without .ic the plain start converges at tt and ss in about 20 iterations, so the static
     deck keeps it there. At ff it failed at each of the static deck's 24 operating points, and
@@ -245,7 +251,10 @@ def control_head(latched=False, transient=False, cold=False):
     loss come from them."""
     options = [".option klu"] + ([".option noopiter"] if latched or cold else [])
     options += [".option gminsteps=0"] if cold else []
-    options += [runs.TRANSIENT_OPTIONS] if transient else []
+    if transient:
+        options.append(runs.TRANSIENT_OPTIONS_NO_BYPASS if cold else runs.TRANSIENT_OPTIONS)
+    elif cold:
+        options.append(".option bypass=0")
     return options + [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
                       "set numdgt=12"]
 

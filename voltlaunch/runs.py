@@ -73,6 +73,9 @@ def run(command, cwd, log, timeout):
 # cut the rejected steps. On the first 40 ns of the lane at tt they took the analysis from
 # 453 s to 290 s, and moved the far-end waveform by at most 5.5 mV (doc/run_cost.md).
 TRANSIENT_OPTIONS = ".option bypass=1 reltol=2e-3 abstol=1e-10 vntol=1e-5"
+# The same tolerances with device bypass off, for a deck whose operating point takes source
+# stepping (pulses.control_head).
+TRANSIENT_OPTIONS_NO_BYPASS = TRANSIENT_OPTIONS.replace("bypass=1", "bypass=0")
 
 # The kit's own ngspice start-up settings. Without ng_nomodcheck the lane netlist
 # took minutes to load.
