@@ -29,7 +29,8 @@ def behavioural_run(tmp_path_factory):
     source_vvp = corner.compile_rtl(workdir)
     channel = channels.build("long", workdir)
     stop_ns = corner.word_edge_ns() + corner.RUN_AFTER_WORD_NS
-    text, vectors = corner.lane_deck(env, codes, selects, channel, source_vvp, stop_ns, levels=[level])
+    text, vectors = corner.lane_deck(env, codes, selects, channel, runs.cosim_image(source_vvp, workdir),
+                                     stop_ns, levels=[level])
     deck = workdir / "lane_behav.sp"
     deck.write_text(text)
     # the behavioural lane holds a few MB, so it books a token amount

@@ -70,3 +70,15 @@ def test_cosim_image_with_capitals_fails(tmp_path):
         runs.cosim_image(work / "Images" / "source.vvp", work)
     # Going up out of a folder with capitals names no capital.
     assert runs.cosim_image(work / "source.vvp", work / "Deck") == "../source.vvp"
+
+
+def test_cosim_model_line_names_its_image_and_delay():
+    line = runs.cosim_model("ser32", "../lane_source.vvp", "10p")
+    assert line == '.model ser32 d_cosim(simulation="ivlng" sim_args=["../lane_source.vvp"] delay=10p)'
+
+
+def test_cosim_model_refuses_an_absolute_or_capital_image(tmp_path):
+    with pytest.raises(runs.BenchError):
+        runs.cosim_model("ser32", str(tmp_path / "lane_source.vvp"), "10p")
+    with pytest.raises(runs.BenchError):
+        runs.cosim_model("cal_loop", "Loop/cal_loop.vvp", "100p")

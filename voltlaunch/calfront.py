@@ -99,7 +99,7 @@ def loop_deck(env, reference_ohm, vvp, stdcells):
         "* tx_cal in Icarus, vectors most significant bit first",
         "acal [" + " ".join(f"d_{name}" for name in LOOP_INPUTS) + "] ["
         + " ".join(f"d_{name}" for name in LOOP_OUTPUTS) + "] cal_loop",
-        f'.model cal_loop d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=100p)',
+        runs.cosim_model("cal_loop", vvp, "100p"),
         "aout [" + " ".join(f"d_{name}" for name in LOOP_OUTPUTS) + "] ["
         + " ".join(f"{name}_src" for name in LOOP_OUTPUTS) + "] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} "

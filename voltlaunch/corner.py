@@ -118,7 +118,7 @@ def lane_deck(env, codes, selects, channel_path, vvp, stop_ns, shift_ns=None, le
         "aclocks [rst_n ckword ck156] [drst dckword dck156] bridge_in",
         f".model bridge_in adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p)",
         "acosim [drst dckword dck156] [" + " ".join(f"q{j}" for j in reversed(range(16))) + "] ser32",
-        f'.model ser32 d_cosim(simulation="ivlng" sim_args=["{vvp}"] delay=10p)',
+        runs.cosim_model("ser32", vvp, "10p"),
         "aout [" + " ".join(f"q{j}" for j in range(16)) + "] ["
         + " ".join(f"b{j}" for j in range(16)) + "] bridge_out",
         f".model bridge_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} "

@@ -104,6 +104,17 @@ def cosim_image(image, deck_folder):
     return text
 
 
+def cosim_model(name, image, delay):
+    """The .model line of a d_cosim instance that runs an Icarus image, the one writer of it for
+    every deck. image is the path that cosim_image gives: one that is absolute or holds a capital
+    is refused, since ngspice would lower it."""
+    text = str(image)
+    if Path(text).is_absolute() or text != text.lower():
+        raise BenchError(f"the co-simulation image {text} is not a lower-case path relative to the deck's "
+                         "folder (cosim_image)")
+    return f'.model {name} d_cosim(simulation="ivlng" sim_args=["{text}"] delay={delay})'
+
+
 def ngspice(deck, workdir, gb, priority, timeout=3600):
     """Runs a deck once the memory ledger has room for gb; returns its log and the number of
     d_cosim time reversals. The booking lasts as long as the run."""
