@@ -171,7 +171,9 @@ A run of `.ci/run` on a clean clone under `/tmp/ciD` ran every `lane_long`, `lan
 
 ## The gated segment's pulse deck finds no operating point at ff
 
-In the same run the `blocks` bench at ff stopped in its short-channel pulse deck: source stepping failed at every one of its four operating points, and the deck refuses what ngspice falls back on. Outside the bench, on that deck's operating point alone (the ff pulse deck of that run, extracted output stage, other blocks schematic, with `op` in place of its transients; 4.7 GB and about 470 s each), plain Newton with dynamic gmin stepping, dynamic gmin stepping alone and source stepping with 1000 iterations failed the same way, and the true gmin stepping after them ends on a state that earlier proved to be no operating point (`voltlaunch/pulses.py`). Fixed-step source and gmin stepping were started and stopped before an answer. Not fixed yet; the ff rows of `blocks` stand in `signoff/pending`.
+In the same run the `blocks` bench at ff stopped in its short-channel pulse deck: source stepping failed at every one of its four operating points, and the deck refuses what ngspice falls back on. Outside the bench, on that deck's operating point alone (the ff pulse deck of that run, extracted output stage, other blocks schematic, with `op` in place of its transients; 4.7 GB and about 470 s each), plain Newton with dynamic gmin stepping, dynamic gmin stepping alone and source stepping with 1000 iterations failed the same way, and the true gmin stepping after them ends on a state that earlier proved to be no operating point (`voltlaunch/pulses.py`). Fixed-step source and gmin stepping were started and stopped before an answer.
+
+Cause and fix. On the base run of that pulse deck alone, with a 0.6 ns transient after its operating point (ngspice by hand in a scratch folder, 3.6 GB and 1 to 3 minutes each), source stepping failed with KLU and device bypass on, with 400 iterations a step (itl2), with a fixed ladder of 50 steps, and with rshunt at 1e12 ohm. It reached the operating point with ngspice's sparse solver in place of KLU, with device bypass off (380 iterations), and with the default tolerances, whose bypass is off as well; it also reached it with the ff models at 27 C and with the tt models at -40 C, so only the ff models at -40 C with bypass on failed. The transient operating point that ngspice falls back on is no operating point here: from it the far-end differential moved by 4 to 6 mV in the first 0.2 ns, before the clock starts, while from the operating point that source stepping reached with bypass off it stays within 10 uV (-0.94109 V) and equals the sparse solver's. A deck that takes source stepping now turns device bypass off (`pulses.control_head`, `runs.TRANSIENT_OPTIONS_NO_BYPASS`). Bypass off costs about 27% of the transient (58 s against 46 s for the 8.2 ns base run at tt) and the sparse solver about 120% (100 s), so the cold decks keep KLU and only the cold decks lose bypass.
 
 ## The pending list was refused for a reason of two words
 

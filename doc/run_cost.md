@@ -778,3 +778,7 @@ The gated segment holds 70 transistor instances against 34 in the switched-finge
 ### CI run of the gated segment (b03c1b7)
 
 `.ci/run` on a clean clone of b03c1b7 (empty HOME, CI=true, eight cores): `make check` took 80 min 53 s, the lowest available memory was 3.19 GB over 243 readings 20 s apart, and no bench was killed. CPU and peak memory as the benches printed them: `blocks` 1292 CPU-s at tt and 1320 at ss, 3.61 GB (extracted stage, other blocks schematic); `flow` 563 CPU-s, 0.79 GB; `logic` 7 CPU-s, 0.10 GB; `stage_ac` 47, 51 and 63 CPU-s at tt, ss and ff, 2.69 GB (extracted stage). `blocks` at ff stopped in its pulse deck's operating point, and every `lane_long`, `lane_short` and `cal` deck was refused for running without its RTL (both in `doc/failures.md`), so those benches printed no cost; the lane decks ran about 21 minutes each before that. The run is not repeated after the fix of the image path, so these are not figures of a whole sign-off.
+
+### Cold decks without device bypass
+
+A deck whose operating point takes source stepping (the corners where the replica sweep's warm start fails, ff among them) runs with device bypass off since c310051, because source stepping failed with bypass on at ff on the gated segment (`doc/failures.md`). The base run of the short pulse deck (8.2 ns, 667 time points, extracted stage, ngspice by hand in a scratch folder) took 46 s of transient with bypass on and 58 s with it off at tt, and 61 s with it off at ff; ngspice's sparse solver in place of KLU took 100 s at tt and 102 s at ff. The decks at tt and ss keep bypass on.
