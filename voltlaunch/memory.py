@@ -29,11 +29,12 @@ POLL_S = 2.0
 MAX_POLLS = 3600
 
 # booked sizes, from the peak memory that each deck printed with the gated segment (4.23, 3.61
-# and 2.69 GB at tt, doc/run_cost.md); the replica sweeps hold about 116 MB and book nothing
+# and 2.69 GB at tt, and 1.60 GB for each calibration run at ff, doc/run_cost.md); the replica
+# sweeps hold about 116 MB and book nothing
 LANE_GB = 4.4
 DRIVER_GB = 3.8
 STAGE_GB = 2.8
-CAL_GB = 0.9
+CAL_GB = 1.7
 
 # priorities of waiting decks, the most urgent first: the decks of the short benches (the
 # calibration loop and the drawn stage's AC deck), which run for seconds to minutes under a

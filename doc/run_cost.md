@@ -782,3 +782,7 @@ The gated segment holds 70 transistor instances against 34 in the switched-finge
 ### Cold decks without device bypass
 
 A deck whose operating point takes source stepping (the corners where the replica sweep's warm start fails, ff among them) runs with device bypass off since c310051, because source stepping failed with bypass on at ff on the gated segment (`doc/failures.md`). The base run of the short pulse deck (8.2 ns, 667 time points, extracted stage, ngspice by hand in a scratch folder) took 46 s of transient with bypass on and 58 s with it off at tt, and 61 s with it off at ff; ngspice's sparse solver in place of KLU took 100 s at tt and 102 s at ff. The decks at tt and ss keep bypass on.
+
+### Bench runs before the final CI run
+
+Each of these is one `signoff sim signoff/lane.toml BENCH --corner CORNER` on the gated segment, several at once on the eight-core machine, so their CPU time carries that load. `lane_long` at ss took 1476 CPU s with a peak of 4.23 GB (6b1b552), `lane_long` at ff 1755 CPU s and 4.23 GB (c310051), `lane_short` at tt 1427 CPU s and 4.23 GB (c310051), `blocks` at ff 1590 CPU s and 3.61 GB (c310051, eye deck 961 s) and `cal` at ff 242 CPU s with 1.60 GB for each of its nine runs (c2137ab). The calibration decks had booked 0.9 GB, the peak of the switched-finger cell, so the ledger now books 1.7 GB for each (`voltlaunch/memory.py`).
