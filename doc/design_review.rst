@@ -346,8 +346,10 @@ the item stands in ``signoff/pending``.
      - costs cm_noise margin, misses the 3 ps budget
      - Pull-up and pull-down edges matched at the pads of the redrawn stage, through the
        predriver's timing and the two sides' pad-side capacitance.
-     - ``lane_long`` and ``lane_short`` print ``pn_skew_ps`` at every corner; pending item
-       pn_skew_ss until the redrawn stage.
+     - ``lane_long`` and ``lane_short`` print ``pn_skew_ps`` at every corner. On the redrawn
+       stage of the gated segment ``lane_long`` reads -9.1, +11.1 and -4.9 ps and
+       ``lane_short`` +9.0, +11.6 and +4.4 ps at tt, ss and ff (CI run of e97c680, extracted),
+       so pending item pn_skew_ss stays open with its figure.
    * - R32
      - The lane and driver transients run with a 25 ps step ceiling, which on 40 ns cuts
        places the far-end edges about 7 ps later than a 10 ps ceiling, and no bench figure

@@ -34,18 +34,21 @@ cm-skew-run:
 cm-skew-table:
 	$(PYTHON) -m voltlaunch.cmskew --corner tt --skew-ps 5 --reuse
 
-# eye of the ss scan's nominal case (make margin-scan MARGIN_CORNER=ss at f82d105); the
-# sampling instant is the word-clock edge plus half its 50 ps rise plus that case's far_sample_ns
-EYE_SS_SAMPLE_NS ?= 35.547
+# far-end eyes at ss from the lane runs of a sign-off run, by default the last `make check` in
+# build/signoff/lane/spec (EYE_RUN_DIR) named as EYE_RUN in the caption. Each run's sampling
+# instant is the word-clock edge's midpoint (16.737 ns) plus the far_sample_ns that it printed.
+EYE_RUN_DIR ?= build/signoff/lane/spec
+EYE_RUN ?= the last make check at $(shell git rev-parse --short HEAD)
+WORD_EDGE_MID_NS = 16.737
+eye_sample_ns = $(shell awk '/^far_sample_ns = / {print $(WORD_EDGE_MID_NS) + $$3}' $(EYE_RUN_DIR)/$(1)/ss/command.log)
 eye-plot-ss:
-	$(PYTHON) -m voltlaunch.eyeplot build/scan/ss/case0/lane.txt --sample-ns $(EYE_SS_SAMPLE_NS) \
-	    --caption "lane_long at ss, extracted out_stage, other blocks schematic, long channel, nominal case of make margin-scan MARGIN_CORNER=ss at f82d105" \
+	@test -n "$(call eye_sample_ns,lane_long)" || { echo "eye-plot-ss: no far_sample_ns in $(EYE_RUN_DIR)/lane_long/ss/command.log"; exit 1; }
+	$(PYTHON) -m voltlaunch.eyeplot $(EYE_RUN_DIR)/lane_long/ss/lane.txt --sample-ns $(call eye_sample_ns,lane_long) \
+	    --caption "lane_long at ss, extracted out_stage, other blocks schematic, long channel, long preset, $(EYE_RUN)" \
 	    --out doc/plots/eye_long_ss.png
 
-# short-channel eye at ss from `signoff sim signoff/lane.toml lane_short --corner ss --out build/ls_ss`;
-# the sampling instant is the word-clock edge's midpoint (16.737 ns) plus that run's far_sample_ns
-EYE_SHORT_SS_SAMPLE_NS ?= 33.6306
 eye-plot-short-ss:
-	$(PYTHON) -m voltlaunch.eyeplot build/ls_ss/spec/lane_short/ss/lane.txt --sample-ns $(EYE_SHORT_SS_SAMPLE_NS) \
-	    --caption "lane_short at ss, extracted out_stage, other blocks schematic, short channel, short preset, signoff sim at 33d3b24" \
+	@test -n "$(call eye_sample_ns,lane_short)" || { echo "eye-plot-short-ss: no far_sample_ns in $(EYE_RUN_DIR)/lane_short/ss/command.log"; exit 1; }
+	$(PYTHON) -m voltlaunch.eyeplot $(EYE_RUN_DIR)/lane_short/ss/lane.txt --sample-ns $(call eye_sample_ns,lane_short) \
+	    --caption "lane_short at ss, extracted out_stage, other blocks schematic, short channel, short preset, $(EYE_RUN)" \
 	    --out doc/plots/eye_short_ss.png

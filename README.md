@@ -16,79 +16,82 @@ The channels are the project's own models (coupled RLGC ladders, see `doc/channe
 
 ## Results
 
-Every figure below names the run that made it. The output stage (`out_stage`, both legs' 48 segments and their pad wiring) is drawn (`layout/`, `doc/out_stage_layout.md`), and every bench that holds it simulates the project's netlist of its extraction (`make layout`: Magic's capacitance-only netlist with the fingers folded into m= instances, the res_generic_po heads in r and their bodies at cap high). Every other block is simulated from its schematic, the hand-written transistor netlist with estimated wire loads and junction areas. Model figures are marked as such.
+Every figure below names the run that made it. The output stage (`out_stage`, both legs' 48 gated segments and their pad wiring) is drawn (`layout/`, `doc/out_stage_layout.md`), and every bench that holds it simulates the project's netlist of its extraction (`make layout`: Magic's capacitance-only netlist with the fingers folded into m= instances, the res_generic_po heads in r and their bodies at cap high). Every other block is simulated from its schematic, the hand-written transistor netlist with estimated wire loads and junction areas. Model figures are marked as such.
 
 Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model: `blocks` and `lane_short` the short channel's, `lane_long` the long channel's. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
 
-The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the run of `.ci/run` on a clean clone of commit fef83a7 with an empty HOME and CI=true. Every bench of that run simulated to its end, but `lane_long` and `lane_short` stopped in their last step, the figures, on a name clash in `voltlaunch/corner.py` (`doc/failures.md`), so the lane's verdict was SIGNOFF FAIL on their rows. The clash is mended in bc937b7, and the figures of both lane benches below were computed again by the mended code (`corner.model_figures`) from the waveforms and pulse files that the CI run left. `lane_short` at tt then ran again whole through `signoff sim` on bc937b7 and printed 0 errors in 269 bits, 659.7 mV and 0.945 UI of eye, the same figures as the recomputation, in 35.4 CPU-min beside the CI run. The full CI run was not repeated after the mend. The calibration bench at ff and the drawn stage's AC bench at ff waited out their limits in that run (`doc/failures.md`), so their ff figures come from `signoff sim signoff/lane.toml cal --corner ff` on 8344afb and `signoff run -j 3 signoff/out_stage.toml` on 63899e3. Every other figure is as the CI run printed it. Figures marked (x) hold the extracted output stage. The step ceiling of every transient deck is 15 ps (R32, `doc/run_cost.md`).
+The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the run of `.ci/run` on a clean clone of commit e97c680 with an empty HOME and CI=true, the gated segment drawn. `.ci/run` exited 0: both configurations ended SIGNOFF OPEN, which means that everything that failed is on the pending list, and here that is the pad-node capacitance alone (`pad_cap` and `pad_cap_drawn`). The lane's configuration judged 31 rows, each at the corners it names, and met all but `pad_cap`. Figures marked (x) hold the extracted output stage. The step ceiling of every transient deck is 15 ps (R32, `doc/run_cost.md`). At ff the decks whose operating point takes source stepping run with device bypass off (`doc/failures.md`).
 
 `lane_long` and `lane_short` compare 268 to 269 far-end bits after the pipeline has filled and fold 279 to 285 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Far-end bit errors, long channel (prbs_errors) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0 | lane_long |
-| Far-end eye width, long channel (eye_width_long) (x) | 0.86 UI | 0.83 UI | 0.85 UI | at least 0.46 UI | lane_long |
-| Far-end eye height, long channel (x) | 314 mV | 293 mV | 325 mV | | lane_long |
-| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 10.1 mV | 8.5 mV | 7.8 mV | at most 17.5 mV | lane_long |
-| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | +13.7 ps | -13.6 ps | +10.9 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
-| Latency, word-clock edge to the pad (latency) (x) | 40.1 UI | 40.6 UI | 39.7 UI | at most 48 UI | lane_long |
-| Energy per bit, every block and clock buffer (energy) (x) | 20.7 pJ | 18.9 pJ | 22.5 pJ | at most 35 pJ at tt | lane_long |
-| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 6.5 %, 2.6 % | 6.7 %, 5.5 % | 8.3 %, 3.9 % | at most 20 % | lane_long, model |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 286 mV | 280 mV | 293 mV | at least 50 mV | lane_long, model estimate |
+| Far-end eye width, long channel (eye_width_long) (x) | 0.85 UI | 0.83 UI | 0.85 UI | at least 0.46 UI | lane_long |
+| Far-end eye height, long channel (x) | 347 mV | 314 mV | 362 mV |  | lane_long |
+| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 7.1 mV | 6.9 mV | 4.0 mV | at most 17.5 mV | lane_long |
+| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | -9.1 ps | +11.1 ps | -4.9 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
+| Latency, word-clock edge to the pad (latency) (x) | 40.0 UI | 40.6 UI | 39.6 UI | at most 48 UI | lane_long |
+| Energy per bit, every block and clock buffer (energy) (x) | 19.8 pJ | 18.6 pJ | 20.6 pJ | at most 35 pJ at tt | lane_long |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 3.7 %, 3.4 % | 3.1 %, 4.9 % | 5.9 %, 4.4 % | at most 20 % | lane_long, model |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 321 mV | 291 mV | 339 mV | at least 50 mV | lane_long, model estimate |
 | Far-end bit errors, short channel, whole lane (prbs_errors_short, prbs_bits_short) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0, at least 254 bits | lane_short |
-| Far-end eye, short channel, whole lane (x) | 660 mV, 0.94 UI | 626 mV, 0.91 UI | 692 mV, 0.93 UI | | lane_short |
-| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 8.9 mV | 7.4 mV | 6.8 mV | at most 17.5 mV | lane_short |
-| Model against transistors, short channel, whole lane (x) | 1.1 %, 0.9 % | 1.8 %, 1.2 % | 3.1 %, 1.3 % | | lane_short, model |
-| Short-channel eye height, short preset (eye_height_short) (x) | 659 mV | 625 mV | 692 mV | at least 250 mV | blocks |
-| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 1.2 %, 0.9 % | 1.7 %, 1.2 % | 3.0 %, 1.3 % | at most 20 % | blocks, model |
-| Launched swing, FFE off (swing) (x) | 757 mVppd | 721 mVppd | 794 mVppd | 650 to 900 mVppd | blocks |
-| Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.2 ohm | 49.0 ohm | 49.3 ohm | 45 to 55 ohm | blocks |
-| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -8.74 dB | -9.56 dB | -8.24 dB | at most -11 dB, not met, pending | blocks |
-| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 2.12 pF | 1.89 pF | 2.33 pF | at most 1.1 pF, not met, pending | blocks |
-| Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 2.4 dB | 2.5 dB | 2.4 dB | at most 4 dB | blocks |
-| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.6, 50.7 ohm | 50.9, 50.2 ohm (`signoff sim` at 8344afb) | 45 to 55 ohm | cal |
-| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.56 to 51.46 ohm | | | 45 to 55 ohm | cal |
-| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 (`signoff sim` at 8344afb) | 1 | cal |
+| Far-end eye, short channel, whole lane (x) | 663 mV, 0.93 UI | 631 mV, 0.90 UI | 695 mV, 0.92 UI |  | lane_short |
+| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 5.8 mV | 6.3 mV | 3.6 mV | at most 17.5 mV | lane_short |
+| P/N skew at the near-end pads, short channel (x) | +9.0 ps | +11.6 ps | +4.4 ps |  | lane_short |
+| Model against transistors, short channel, whole lane (x) | 0.6 %, 0.5 % | 2.8 %, 1.2 % | 2.7 %, 1.5 % |  | lane_short, model |
+| Short-channel eye height, short preset (eye_height_short) (x) | 663 mV | 631 mV | 695 mV | at least 250 mV | blocks |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 0.7 %, 0.5 % | 2.7 %, 1.1 % | 2.7 %, 1.6 % | at most 20 % | blocks, model |
+| Launched swing, FFE off (swing) (x) | 760 mVppd | 724 mVppd | 797 mVppd | 650 to 900 mVppd | blocks |
+| Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.1 ohm | 49.0 ohm | 49.2 ohm | 45 to 55 ohm | blocks |
+| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -13.32 dB | -13.17 dB | -12.88 dB | at most -11 dB | blocks |
+| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 1.153 pF | 1.173 pF | 1.216 pF | at most 1.1 pF, not met, pending | blocks |
+| Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 3.1 dB | 3.0 dB | 3.2 dB | at most 4 dB | blocks |
+| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.9, 50.5 ohm | 50.7, 50.7 ohm | 50.9, 50.3 ohm | 45 to 55 ohm | cal |
+| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
+| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.79 to 50.91 ohm | | | 45 to 55 ohm | cal |
+| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 240, 227 | 401, 417 | 85, 68 |  | every bench at its corner |
 | Logic bench failures and cases (logic_failures, logic_cases) | 0 of 21 | | | 0, at least 8 | logic |
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
 | Worst setup and hold slack of the routed logic, slow and fast corners with 5 % derate (flow_setup_slack, flow_hold_slack) | +0.125 ns, +0.107 ns | | | at least 0 | flow |
 | Routing violations (flow_violations) | 0 | | | 0 | flow |
-| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 207, 215 | 356, 371 | 92, 104 | | every bench at its corner |
 
-The drawn stage alone (`signoff/out_stage.toml`) passes DRC in the kit's KLayout deck and Magic's full rules, LVS and pex, with an area of 260,690 um^2, and its layout fault is caught. In the CI run its AC bench gave -8.72 and -9.55 dB at tt and ss, and at ff it waited in the memory ledger until its 30-minute limit (`doc/failures.md`). With the mend of 63899e3, `signoff run -j 3 signoff/out_stage.toml` on that commit, run beside the CI run's faults, ended SIGNOFF OPEN with every corner measured. Its netlist holds 1,632 transistor instances, folded from the 5,472 of Magic's netlist on this machine.
+Each lane bench's skew row is the largest of 141 near-end transitions, and its sign tells which pad crossed first; the plan's 3 ps at ss is a project item (pn_skew_ss) and stays in `signoff/pending`.
+
+The drawn stage alone (`signoff/out_stage.toml`) passes DRC in the kit's KLayout deck and Magic's full rules, LVS and pex, with an area of 192,810 um^2, and its layout fault is caught. Its netlist holds 3,360 transistor instances, folded from the 6,960 of Magic's netlist on this machine.
 
 | Row of signoff/out_stage.toml | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| SDD22 of the stage alone with pad and ESD (return_loss_drawn, and return_loss_drawn_room at -12 dB) (x) | -8.72 dB | -9.55 dB | -8.21 dB | at most -11 dB, not met, pending |
-| Pad-node capacitance (pad_cap_drawn) (x) | 2.13 pF | 1.89 pF | 2.35 pF | at most 1.1 pF, not met, pending |
-| Pad wiring of the worse leg, from the drawn shapes (wiring_ohm) | 0.182 ohm | | | at most 0.5 ohm |
-| Distance of a leg's wiring from rep_wire (wiring_rep_diff_ohm) | 0.004 ohm | | | at most 0.1 ohm |
+| SDD22 of the stage alone with pad and ESD (return_loss_drawn, and return_loss_drawn_room at -12 dB) (x) | -13.32 dB | -13.18 dB | -12.89 dB | at most -11 dB |
+| Pad-node capacitance (pad_cap_drawn) (x) | 1.152 pF | 1.173 pF | 1.215 pF | at most 1.1 pF, not met, pending |
+| Pad wiring of the worse leg, from the drawn shapes (wiring_ohm) | 0.156 ohm | | | at most 0.5 ohm |
+| Distance of a leg's wiring from rep_wire (wiring_rep_diff_ohm) | 0.030 ohm | | | at most 0.1 ohm |
 
-The drawing takes the pad node from 1.29 pF (the schematic with the poly bodies, at tt) to 2.13 pF, and the return loss from -12.7 to -8.7 dB. About 0.1 pF of that is the pad trunk and the segments' PAD pins. The rest is the wiring of the segment's own nets, the finger ends and middle nodes of the short coarse fingers and the fixed-finger nets, which sit a few hundred ohm to a few kilohm from the pad and count almost fully at 1.25 GHz. Three drawings of the segment are recorded in `doc/failures.md`, and with every wiring capacitor of one side's nets removed the pad node still reads 1.9 pF at ff, so no drawing of the present segment meets the row. The heavier pad node also slows the pull-up and pull-down edges by different amounts, which moved the near-end P/N skew from +7.2, +1.8 and -4.1 ps to the figures above, and lowers the long eye by 38 to 45 mV. Both wait on a segment with less capacitance on its pad side, and stand in `signoff/pending`.
+The gated segment keeps its trim off the pad path: each coarse finger has one switch at the rail whose gate its enable holds off, so a disabled finger shows the pad only an off drain, and the fine trim sits behind the fixed finger's switch. That leaves seven pad-side nets a side instead of about a dozen, and one segment reads 19.7 to 22.6 fF on the schematic at tt, ss, ff and the four crossings, against 39.0 to 47.1 fF for the switched-finger segment before it (`make seg-cap`, `doc/seg_out_trim.md`, where four directions are compared). Drawn, each segment adds 26.2 fF of wiring on its pad-side nets, so the pad node reads 1.15 to 1.22 pF against the 1.1 pF row, 2 to 5 fF a segment over. The return loss meets -11 dB and the project's -12 dB at every corner, with 0.88 dB or more to spare on -12 dB. The switched-finger segment read -8.7, -9.6 and -8.2 dB and 2.12, 1.89 and 2.33 pF at tt, ss and ff in the CI run of fef83a7. The near-end P/N skew stays over the plan's 3 ps; on this stage it is -9.1, +11.1 and -4.9 ps at tt, ss and ff on the long channel.
 
-`make check` took 80 minutes in that run on eight cores, and `.ci/run` exited 2 on the lane's SIGNOFF FAIL. `make layout` and pytest came first (656 tests passed in 1.7 minutes). The lane's configuration ran for 78 minutes, about 53 for its benches and 25 for its three faults side by side, and the drawn stage's configuration ran beside it for 32 minutes. Its benches started fourteen at a time (`signoff run -j 14`), so the three `lane_short` runs waited about 14 minutes for the eleven calibration runs (three corners and eight mismatch samples) to free their places. The calibration bench at ff and the drawn stage's AC bench at ff waited in the memory ledger behind the lane decks until their 30-minute limits, which is mended in 8344afb (`doc/failures.md`); without a value of cal_rout at ff the comparator fault could not be judged. The other two lane faults were caught: the segment map without break-before-make and the seg_sel post-complement fault. CPU a bench: blocks 23.8, 24.5 and 29.1 CPU-min at tt, ss and ff (pending item blocks_cpu_ff), cal 3.6 and 3.7 at tt and ss, flow 19.0, logic 0.2. The lane benches stopped before printing theirs, and their whole-lane decks took 33, 32 and 35 minutes (`lane_long`) and 30, 28 and 30 (`lane_short`) by ngspice's clock. The largest decks held 2.25 GB (driver), 0.82 GB (cal) and 0.77 GB (flow), and a lane deck 2.87 GB in the `signoff sim` runs of `lane_short` before CI. The machine's available memory never fell below 2.50 GB (241 readings 20 s apart, printed by `.ci/run`), and no bench was killed for memory.
+`make check` took 88 min 23 s in that run on eight cores. `make layout` and pytest came first (674 tests passed in 1.1 minutes). The lane's configuration ran for 87 minutes, 62 for its benches and 25 for its three faults, and each fault was caught: the segment map without break-before-make, the calibration comparator's inputs swapped and the seg_sel post-complement fault. The drawn stage's configuration ran beside it for 4.3 minutes. CPU a bench: lane_long 29.2, 27.9 and 31.9 CPU-min at tt, ss and ff, lane_short 26.6, 25.6 and 28.5, blocks 21.5, 20.6 and 28.4, cal 3.3, 2.9 and 5.1 (2.3 to 3.3 for each of its eight mismatch samples at tt), stage_ac 0.9, 0.9 and 1.3, flow 10.3 and logic 0.1. Every lane bench and `blocks` at ff stay over the plan's 25 and 20 CPU-min (pending item blocks_cpu_ff). The largest decks held 4.23 GB (a lane deck), 3.61 GB (driver), 2.69 GB (stage AC), 1.60 GB (cal) and 0.74 GB (flow). The machine's available memory never fell below 3.00 GB (266 readings 20 s apart, printed by `.ci/run`), and no bench was killed for memory.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
-The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots/eye_short_ss.png` (the datasheet gives their runs), the model's bathtub of the long preset at ss in `doc/plots/bathtub_long_ss.png`, the far-end eye at tt of an earlier run in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, the same netlists as 75c5fce, schematic, drawn by `python3 -m voltlaunch.eyeplot` from that run's waveform as `make eye-plot` does), the channel loss in `doc/plots/channel_loss.png`, and the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`. The far-end eye at ss is in `doc/plots/eye_long_ss.png` (277 bits of the nominal case of `make margin-scan MARGIN_CORNER=ss` at f82d105, extracted output stage, drawn by `make eye-plot-ss`).
+The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots/eye_short_ss.png`, from the waveforms of `lane_long` and `lane_short` at ss in the CI run of e97c680 (`make eye-plot-ss eye-plot-short-ss` with EYE_RUN_DIR on that run's folder). The model's bathtub of the long preset at ss is in `doc/plots/bathtub_long_ss.png`, from the long-channel pulses of `lane_long` at ss in the same run. The far-end eye at tt of an earlier run is in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, the switched-finger segment, schematic), the channel loss in `doc/plots/channel_loss.png`, the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`, and the drawn stage in `doc/plots/out_stage_layout.png`. The datasheet gives each plot's run.
 
 | Block figure | Value | Limit | Source |
 |---|---|---|---|
-| Segment trim, tt, ss, ff and four crossings | 1200 ohm V/I reached with at least 18 % of the code range spare, weak-half step at most 0.70 %, transistors at most 24.2 % of R, heads at 152 ohm a contact; at ss with 252 ohm a contact, 24 % spare at the strong end | step 0.75 %, share 30 % | schematic, `make seg-sweep` (`doc/seg_out_trim.md`) |
-| Leg dV/dI after calibration, every corner and crossing | 48.99 to 50.56 ohm | 45 to 55 ohm | schematic, `make seg-sweep` |
-| dV/dI over V/I, spread about its mean | 3.61 % pull-up, 2.05 % pull-down | 4 % | schematic, `make seg-sweep` |
-| Segment pad capacitance at 1.25 GHz, tt, ss, ff and four crossings | 44.0, 39.0 and 47.1 fF at tt, ss and ff, 41.6 to 45.3 fF at the crossings (50.0, 43.4 and 55.4 fF at tt, ss and ff before the rework), not met after seven recorded attempts (`doc/failures.md`) | 33 fF (plan budget) | schematic, `make seg-cap`, `python3 -m voltlaunch.segcap --corners <crossings>` (`doc/seg_out_trim.md`) |
-| FFE-off transient, tt, ss, ff and four crossings | 722 to 797 mVppd; at tt rise 62.6 ps, fall 47.0 ps, P/N skew 3.8 ps; skew 60 ps at ss and 108 ps at ss cold with the bench's slow tap lines, against the plan's 3 ps (`doc/seg_out_trim.md`) | 650 to 900 mVppd | schematic, `make drv-tran DRV_CORNER=<corner>`, `make crossed-drv` |
-| Selectors and predrivers, and output stage, on supplies of their own, long preset on PRBS7 | 5.68 and 11.20 pJ/bit at tt over 254 bits, 5.20 and 10.14 at ss, 6.17 and 12.26 at ff (`doc/energy.md`) | 3 and 9.6 pJ/bit at tt (plan budget) | extracted stage, `make sel-energy` at 1706b63 |
+| Segment trim, tt, ss, ff and four crossings | 1200 ohm V/I reached with at least 13 % of the code range spare (ff pull-down), weak-half step at most 0.53 %, step at a calibrated code at most 0.37 %, transistors at most 20.9 % of R, no wrong-way step in either search stage, heads at 152 ohm a contact; at ss with 252 ohm a contact, 21 % spare at the strong end | step 0.75 %, share 30 % | gated segment, schematic, `make seg-sweep` and `make seg-sweep-contacts` (`doc/seg_out_trim.md`) |
+| Leg dV/dI after calibration, every corner and crossing | 49.04 to 50.77 ohm | 45 to 55 ohm | gated segment, schematic, `make seg-sweep` |
+| dV/dI over V/I, spread about its mean | 3.52 % pull-up, 2.69 % pull-down | 4 % | gated segment, schematic, `make seg-sweep` |
+| Segment pad capacitance at 1.25 GHz, tt, ss, ff and four crossings | 20.8, 22.6 and 19.9 fF at tt, ss and ff, 19.7 to 22.3 fF at the crossings (44.0, 39.0 and 47.1 fF for the switched-finger segment); drawn, 26.2 fF of pad-side wiring more | 33 fF on the schematic, 32 fF as drawn (plan budgets) | gated segment, schematic, `make seg-cap` (`doc/seg_out_trim.md`); wiring from the drawn shapes (`doc/out_stage_layout.md`) |
+| FFE-off transient, tt, ss, ff and four crossings | 722 to 797 mVppd; at tt rise 62.6 ps, fall 47.0 ps, P/N skew 3.8 ps; skew 60 ps at ss and 108 ps at ss cold with the bench's slow tap lines, against the plan's 3 ps | 650 to 900 mVppd | switched-finger segment, schematic, `make drv-tran DRV_CORNER=<corner>`, `make crossed-drv`; not run again on the gated segment, whose launched swing is in the table above |
+| Selectors and predrivers, and output stage, on supplies of their own, long preset on PRBS7 | 5.68 and 11.20 pJ/bit at tt over 254 bits, 5.20 and 10.14 at ss, 6.17 and 12.26 at ff (`doc/energy.md`) | 3 and 9.6 pJ/bit at tt (plan budget) | switched-finger stage extracted, `make sel-energy` at 1706b63; not run again on the gated stage |
 | Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-ss taps-r5-ff` on the cells of 4806962 (137 and 138 bits a line, every tap in even and odd slots, true and complement), `make crossed-taps` |
 | Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-ss muxtree-ff` on the cells of 4806962, `make crossed-muxtree` |
-| Calibration loop at the crossings | 52.07 ohm at ss cold, 50.71 at ff hot, 51.66 at ss with low res and cap, 49.44 at ff with high res and cap | 45 to 55 ohm | schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
-| Calibration mismatch, eight samples at ss and ff | worst leg 51.82 ohm at ss, 51.34 ohm at ff | 45 to 55 ohm | schematic, `make cal-mismatch` (`doc/calibration.md`) |
+| Calibration loop at the crossings | 52.07 ohm at ss cold, 50.71 at ff hot, 51.66 at ss with low res and cap, 49.44 at ff with high res and cap | 45 to 55 ohm | switched-finger segment, schematic, `make crossed-cal` (`doc/crossed_corners.md`); the gated segment's sweep covers the crossings (`make seg-sweep`), its loop was not run there |
+| Calibration mismatch, eight samples | legs of 48.79 to 50.91 ohm at tt on the gated segment (CI run of e97c680) and 48.79 to 51.06 ohm at ff (`signoff sim signoff/lane.toml cal --corner ff` at c2137ab); worst leg 51.82 ohm at ss and 51.34 ohm at ff on the switched-finger segment | 45 to 55 ohm | schematic, bench `cal` and `make cal-mismatch` (`doc/calibration.md`) |
 | Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan_tt.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
-| Phase margin, each bench phase moved 100 ps early and late at ss and ff | 0 errors in all 7 cases at each corner, 268 to 270 bits compared; latency 40.59 UI at ss and 39.69 UI at ff, moving by the 0.25 UI of the word-clock shift (within 0.002 UI) in the CK156 cases, so the same pad slot (`doc/margin_scan_ss.md`, `doc/margin_scan_ff.md`) | 0 errors | extracted out_stage, other blocks schematic, `make margin-scan MARGIN_CORNER=ss` and `=ff` at f82d105 |
-| Common-mode noise with 5 ps of extra delay in leg N at tt | 11.77 mV at the channel input against 10.38 mV without it, 5.55 mV added against the 10.8 mV budgeted (`doc/cm_skew.md`) | 17.5 mV | extracted out_stage, other blocks schematic, `make cm-skew-run` at 536f734 |
+| Phase margin, each bench phase moved 100 ps early and late at ss and ff | 0 errors in all 7 cases at each corner, 268 to 270 bits compared; latency 40.59 UI at ss and 39.69 UI at ff, moving by the 0.25 UI of the word-clock shift (within 0.002 UI) in the CK156 cases, so the same pad slot (`doc/margin_scan_ss.md`, `doc/margin_scan_ff.md`) | 0 errors | switched-finger stage extracted, other blocks schematic, `make margin-scan MARGIN_CORNER=ss` and `=ff` at f82d105; not run again on the gated stage |
+| Common-mode noise with 5 ps of extra delay in leg N at tt | 11.77 mV at the channel input against 10.38 mV without it, 5.55 mV added against the 10.8 mV budgeted (`doc/cm_skew.md`) | 17.5 mV | switched-finger stage extracted, other blocks schematic, `make cm-skew-run` at 536f734; not run again on the gated stage |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 
 The transient runs are noiseless and each compares a few hundred bits, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.
@@ -109,7 +112,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` builds the drawn stage and its netlist (`make layout`), runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 14`), and its output is printed once both have ended. Its AC bench takes under 1.5 CPU-minutes a corner on the extracted stage. In the CI run of fef83a7 each whole-lane deck took 28 to 35 minutes and the driver bench 24 to 29 CPU-min a corner, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, the calibration and drawn-stage decks ahead of the lane decks, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
+`make check` builds the drawn stage and its netlist (`make layout`), runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 14`), and its output is printed once both have ended. Its AC bench takes under 1.5 CPU-minutes a corner on the extracted stage. In the CI run of e97c680 each lane bench took 25.6 to 31.9 CPU-min a corner and the driver bench 20.6 to 28.4, the most at ff (`doc/run_cost.md`). Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free, the calibration and drawn-stage decks ahead of the lane decks, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
 
 ## Layout of the project
 
@@ -141,7 +144,7 @@ make check
 | `stage`, `stage-bodies` | the output stage's AC bench through `signoff sim` on the schematic at `STAGE_CORNER`, or outside it with the res_generic_po bodies added |
 | `pulses` | the per-tap pulse benches at `PULSE_CORNER` (tt) for each channel in `PULSE_CHANNELS` (short and long) |
 | `presets`, `presets-again` | the pulses at tt, ss and ff and the stored preset pair, or the choice again from the last pulses |
-| `bathtub` | the model's bathtub of the stored long preset at ss into `doc/plots/bathtub_long_ss.png`, from the long-channel pulses at ss, which it simulates first when they are missing |
+| `bathtub` | the model's bathtub of the stored long preset at ss into `doc/plots/bathtub_long_ss.png`, from the long-channel pulses at ss (`BATHTUB_PULSES`, those of `make pulses` unless given), which it simulates first when they are missing |
 | `cal`, `cal-codes`, `cal-trace`, `cal-mismatch`, `cmp-offset` | the calibration loop at tt, the replica sweep codes, the training trace plot, eight mismatch samples at ss and ff, the comparator offset |
 | `logic`, `logic-synth`, `rtables` | the logic bench, the Yosys synthesis check of tx_ctrl, the R(code) tables of the logic bench |
 | `flow` | `tx_ctrl` through the stock OpenROAD flow on sky130hd in `build/flow`, with the flow bench's slack and violation figures |
@@ -153,5 +156,5 @@ make check
 | `sizing` | gm/ID and delay tables at tt, ss and ff |
 | `channels`, `channel-plot` | the channel subcircuits and Touchstone files, and the loss plot |
 | `rtl` | the Icarus build of the word source (tx_prbs into the 32:16 stage) that ngspice runs in d_cosim |
-| `eye-plot`, `eye-plot-ss` | the far-end eye of the last tt lane run, or of the ss margin scan's nominal case, into `doc/plots` |
+| `eye-plot`, `eye-plot-ss`, `eye-plot-short-ss` | the far-end eye of the last tt lane run, or of the ss runs of `lane_long` and `lane_short` in a sign-off run's folder (`EYE_RUN_DIR`, the last `make check` unless given), into `doc/plots` |
 | `layout`, `layout-plot` | the GDS of out_stage in `build/layout/`, and its plot into `doc/plots` |

@@ -70,7 +70,7 @@ The wiring copy (`rep_wire`) is met4, 2 um by 230 um, 5.32 ohm at tt. That is 24
 
 TAP1 sets the pull-up and TAP2 the pull-down. With r_pu and r_pd the mean ratios of the leg's dV/dI at its operating levels to its V/I at the balance point, TAP1 = r_pu/(1 + r_pu) of VDD and TAP2 = r_pu/(r_pu + r_pd). A pull-up at V/I = 1200/r_pu then has a dV/dI of 1200 ohm a segment, 50 ohm a leg, and the pull-down follows at 1200/r_pd.
 
-The seg-sweep of the present segment (`make seg-sweep`, schematic, `doc/seg_out_trim.md`) gives r_pu = 1.0186 and r_pd = 1.0070 over every corner, crossing and pad level, so TAP1 is 0.50461 and TAP2 0.50286 of VDD. The string is built from one unit of res_high_po, 2.85 um by 10 um (1281 ohm at tt): 20 units and a fifth of a unit (five in parallel) above TAP1, 1/14 unit between the taps (14 units in parallel) and 20 1/2 units below TAP2. That lands within 0.025% of both taps in terms of the calibrated resistance. Every element is the unit or units of it in parallel, so the ratio of heads to bodies is the same everywhere and the taps hold at every res corner and temperature. res_high_po matches far better than res_generic_po (2.06% um against 12% um in the kit's matching constants), so a section of 20 units has a sigma of 0.11% and TAP1 moves the pull-up target by 0.15% sigma. The string is 52.2 kohm and draws 34 uA at tt.
+The seg-sweep of the present segment, the gated one (`make seg-sweep`, schematic, `doc/seg_out_trim.md`), gives r_pu = 1.0188 and r_pd = 1.0101 over every corner, crossing and pad level, so TAP1 is 0.50466 and TAP2 0.50214 of VDD. The string is built from one unit of res_high_po, 2.85 um by 10 um (1281 ohm at tt): 20 units and a seventeenth of a unit (17 in parallel) above TAP1, a tenth of a unit between the taps (10 in parallel) and 20 1/3 units below TAP2. That lands within 0.015% of both taps in terms of the calibrated resistance (`spice/vref_div.spice`). Every element is the unit or units of it in parallel, so the ratio of heads to bodies is the same everywhere and the taps hold at every res corner and temperature. res_high_po matches far better than res_generic_po (2.06% um against 12% um in the kit's matching constants), so a section of 20 units has a sigma of 0.11% and TAP1 moves the pull-up target by 0.15% sigma. The string is 51.9 kohm and draws 35 uA at tt. The switched-finger segment before it gave r_pu = 1.0186 and r_pd = 1.0070 and taps of 0.50461 and 0.50286, which the tables below that name it ran with.
 
 ## Comparator
 
@@ -103,13 +103,15 @@ Every figure below is from the schematic (hand-written netlists with estimated w
 
 | Corner | Codes, transistor loop (pu, pd) | Codes, replica sweep | rout pull-up | rout pull-down | fail_flag at 600 ohm | CPU |
 |---|---|---|---|---|---|---|
-| tt | 208, 217 | 208, 216 | 50.61 ohm | 49.83 ohm | 1 (pull-up at 511) | 230 s |
-| ss | 357, 372 | 357, 372 | 50.61 ohm | 50.62 ohm | 1 (pull-up at 511) | 231 s |
-| ff | 92, 105 | 92, 104 | 50.61 ohm | 49.79 ohm | 1 (pull-up at 511) | 372 s |
+| tt | 240, 228 | 240, 227 | 50.88 ohm | 50.47 ohm | 1 (pull-up at 511) | 195 s |
+| ss | 401, 417 | 401, 417 | 50.65 ohm | 50.73 ohm | 1 (pull-up at 511) | 173 s |
+| ff | 85, 69 | 85, 68 | 50.90 ohm | 50.28 ohm | 1 (pull-up at 511) | 304 s |
 
-The table is from the CI run of `.ci/run` on a clean clone of a0e720e, the present netlists: the loop columns from the bench `cal` and the sweep column from the bench `blocks` at each corner. At tt and ff the loop lands one pull-down code above the sweep, a last decision that falls within the comparator's offset, and the pull-up codes agree.
+The table is from the CI run of `.ci/run` on a clean clone of e97c680, the gated segment: the loop columns from the bench `cal` and the sweep column from the replica sweep of the benches `blocks` and `stage_ac` at each corner. At tt and ff the loop lands one pull-down code above the sweep, a last decision that falls within the comparator's offset, and the pull-up codes agree. The eight mismatch samples of that run at tt read 48.79 to 50.91 ohm (pull-up codes 231 to 256, pull-down codes 225 to 244).
 
-rout is the leg's dV/dI at pad levels of VDD/2 -0.2, -0.1, +0.1 and +0.2 V, with all 24 segments pulling up and then all pulling down, and each side reports the level farthest from 50 ohm. At every corner the loop reaches cal_done 11.04 us after start, with no d_cosim time reversal. The peak memory of a run is 0.8 GB.
+rout is the leg's dV/dI at pad levels of VDD/2 -0.2, -0.1, +0.1 and +0.2 V, with all 24 segments pulling up and then all pulling down, and each side reports the level farthest from 50 ohm. At every corner the loop reaches cal_done 11.04 us after start, with no d_cosim time reversal. The peak memory of a run is 1.60 GB with the gated segment (0.8 GB with the switched-finger one).
+
+The CI run of a0e720e on the switched-finger segment read codes 208 and 217 at tt, 357 and 372 at ss and 92 and 105 at ff, and 49.79 to 50.62 ohm.
 
 The SAR steps of the tt loop are plotted in `doc/plots/cal_training_tt.png` (`make cal-trace`). The common spikes on both comparator inputs at each strobe are the kickback of the input pair, which the 1.8 pF input capacitors keep equal on both sides.
 
@@ -142,7 +144,7 @@ ss_cold failed twice while `cal_sw` was built from nfet_01v8 and pfet_01v8 (the 
 
 Each sample runs with the kit's corner header with device mismatch on (`MC_MM_SWITCH=1`) and a fixed seed of 1 to 8, which is the header that the sign-off command gives its mismatch samples. The replica and the leg draw their own mismatch, and the rout deck places the front end first, as the loop deck does, so that a sample draws the same replica in both. The loop against 600 ohm is left out of these runs.
 
-The table below ran on the present segment and its divider taps (0.50461 and 0.50286 of VDD), with the low-Vt cal_sw and three samples at a time (`make cal-mismatch CAL_JOBS=3`, 28 minutes on a shared eight-core machine). The pull-up codes and legs are those of the run on the segment with finger-end pull-down enables, whose pull-up was the same, and the pull-down legs moved by at most 0.6 ohm.
+The table below ran on the switched-finger segment before the gated one and its divider taps (0.50461 and 0.50286 of VDD), with the low-Vt cal_sw and three samples at a time (`make cal-mismatch CAL_JOBS=3`, 28 minutes on a shared eight-core machine). The pull-up codes and legs are those of the run on the segment with finger-end pull-down enables, whose pull-up was the same, and the pull-down legs moved by at most 0.6 ohm.
 
 <!-- cal-mismatch table begin -->
 Written by `python3 -m voltlaunch.calfront mismatch --corners ss ff` (schematic).

@@ -156,7 +156,7 @@ Clearing enable returns the sequencer to IDLE on the next edge from any state, a
 
 ## Calibration
 
-`tx_cal` finds the pull-up code first and then the pull-down code, each by a successive approximation over the nine bits, MSB first, from mid-scale (256). In the first step the replica pull-up drives ZQ against the board's 1200 ohm through the closed reference switch, and the comparator compares the node between the switch halves with TAP1. In the second step the switch opens, the replica pull-up stays on at its new code, the replica pull-down turns on, and the comparator compares their node with TAP2. The taps sit at 0.50461 and 0.50286 of VDD, so that the leg's small-signal dV/dI, not its V/I, lands on 50 ohm. A higher code is a stronger pull-up or pull-down.
+`tx_cal` finds the pull-up code first and then the pull-down code, each by a successive approximation over the nine bits, MSB first, from mid-scale (256). In the first step the replica pull-up drives ZQ against the board's 1200 ohm through the closed reference switch, and the comparator compares the node between the switch halves with TAP1. In the second step the switch opens, the replica pull-up stays on at its new code, the replica pull-down turns on, and the comparator compares their node with TAP2. The taps sit at 0.50466 and 0.50214 of VDD, so that the leg's small-signal dV/dI, not its V/I, lands on 50 ohm. A higher code is a stronger pull-up or pull-down.
 
 The FSM moves on a tick of one word clock in eight. Each decision waits for the synchronised VALID to fall with CMP_CLK low, raises CMP_CLK, waits for VALID to rise, reads Q and lowers CMP_CLK. Each of these two waits times out when the 33rd tick passes without the event (264 word clocks, 3.4 us). A search that ends at code 0 takes one more decision there.
 
@@ -212,11 +212,11 @@ The loss plot is the model of both ladders, drawn by `make channel-plot` (`pytho
 
 ## Output stage
 
-The 48 segments of both legs, their series resistors and the pad wiring are drawn as `out_stage` by a gdstk script (`layout/out_stage.py`), in two rows of 24 segments of 30.55 x 147 um with the pad trunks of both legs on met5 between the rows. The floorplan, the trunks and the straps are described in `doc/out_stage_layout.md`.
+The 48 segments of both legs and the pad wiring are drawn as `out_stage` by a gdstk script (`layout/out_stage.py`), in two rows of 24 gated segments of 41.455 x 81.6 um with the pad trunks of both legs between the rows, 192,810 um^2 in all. The floorplan, the segment's drawing, the trunks and the straps are described in `doc/out_stage_layout.md`. The stage holds 3,360 transistor instances after folding (6,960 in Magic's netlist).
 
 ![Drawn out_stage](plots/out_stage_layout.png)
 
-The plot is the drawn layout (the GDS of `make layout`), drawn by `make layout-plot` with KLayout's layout view at commit 24e7153. The drawing has not changed since.
+The plot is the drawn layout of the gated segment (the GDS of `make layout`), drawn by `make layout-plot` with KLayout's layout view at commit 36de4ae; `make layout-plot` at e97c680 drew the same picture.
 
 ## Special cases
 
@@ -232,41 +232,42 @@ An asynchronous reset loads the idle set at once, without the break clock, so th
 
 ## Results at tt, ss and ff
 
-The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). Every figure is a transistor simulation with the extracted output stage and every other block from its schematic, except those marked as model estimates and the logic rows. The transient runs are noiseless and compare a few hundred bits each, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise.
+The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). Every figure is a transistor simulation with the extracted output stage of the gated segment and every other block from its schematic, except those marked as model estimates and the logic rows. The transient runs are noiseless and compare a few hundred bits each, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Far-end bit errors, long channel (prbs_errors) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0 | lane_long |
-| Far-end eye width, long channel (eye_width_long) (x) | 0.86 UI | 0.83 UI | 0.85 UI | at least 0.46 UI | lane_long |
-| Far-end eye height, long channel (x) | 314 mV | 293 mV | 325 mV | | lane_long |
-| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 10.1 mV | 8.5 mV | 7.8 mV | at most 17.5 mV | lane_long |
-| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | +13.7 ps | -13.6 ps | +10.9 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
-| Latency, word-clock edge to the pad (latency) (x) | 40.1 UI | 40.6 UI | 39.7 UI | at most 48 UI | lane_long |
-| Energy per bit, every block and clock buffer (energy) (x) | 20.7 pJ | 18.9 pJ | 22.5 pJ | at most 35 pJ at tt | lane_long |
-| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 6.5 %, 2.6 % | 6.7 %, 5.5 % | 8.3 %, 3.9 % | at most 20 % | lane_long, model |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 286 mV | 280 mV | 293 mV | at least 50 mV | lane_long, model estimate |
+| Far-end eye width, long channel (eye_width_long) (x) | 0.85 UI | 0.83 UI | 0.85 UI | at least 0.46 UI | lane_long |
+| Far-end eye height, long channel (x) | 347 mV | 314 mV | 362 mV |  | lane_long |
+| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 7.1 mV | 6.9 mV | 4.0 mV | at most 17.5 mV | lane_long |
+| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | -9.1 ps | +11.1 ps | -4.9 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
+| Latency, word-clock edge to the pad (latency) (x) | 40.0 UI | 40.6 UI | 39.6 UI | at most 48 UI | lane_long |
+| Energy per bit, every block and clock buffer (energy) (x) | 19.8 pJ | 18.6 pJ | 20.6 pJ | at most 35 pJ at tt | lane_long |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 3.7 %, 3.4 % | 3.1 %, 4.9 % | 5.9 %, 4.4 % | at most 20 % | lane_long, model |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 321 mV | 291 mV | 339 mV | at least 50 mV | lane_long, model estimate |
 | Far-end bit errors, short channel, whole lane (prbs_errors_short, prbs_bits_short) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0, at least 254 bits | lane_short |
-| Far-end eye, short channel, whole lane (x) | 660 mV, 0.94 UI | 626 mV, 0.91 UI | 692 mV, 0.93 UI | | lane_short |
-| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 8.9 mV | 7.4 mV | 6.8 mV | at most 17.5 mV | lane_short |
-| Model against transistors, short channel, whole lane (x) | 1.1 %, 0.9 % | 1.8 %, 1.2 % | 3.1 %, 1.3 % | | lane_short, model |
-| Short-channel eye height, short preset (eye_height_short) (x) | 659 mV | 625 mV | 692 mV | at least 250 mV | blocks |
-| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 1.2 %, 0.9 % | 1.7 %, 1.2 % | 3.0 %, 1.3 % | at most 20 % | blocks, model |
-| Launched swing, FFE off (swing) (x) | 757 mVppd | 721 mVppd | 794 mVppd | 650 to 900 mVppd | blocks |
-| Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.2 ohm | 49.0 ohm | 49.3 ohm | 45 to 55 ohm | blocks |
-| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -8.74 dB | -9.56 dB | -8.24 dB | at most -11 dB, not met, pending | blocks |
-| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 2.12 pF | 1.89 pF | 2.33 pF | at most 1.1 pF, not met, pending | blocks |
-| Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 2.4 dB | 2.5 dB | 2.4 dB | at most 4 dB | blocks |
-| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.8, 50.3 ohm | 50.6, 50.7 ohm | 50.9, 50.2 ohm (`signoff sim` at 8344afb) | 45 to 55 ohm | cal |
-| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.56 to 51.46 ohm | | | 45 to 55 ohm | cal |
-| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 (`signoff sim` at 8344afb) | 1 | cal |
+| Far-end eye, short channel, whole lane (x) | 663 mV, 0.93 UI | 631 mV, 0.90 UI | 695 mV, 0.92 UI |  | lane_short |
+| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 5.8 mV | 6.3 mV | 3.6 mV | at most 17.5 mV | lane_short |
+| P/N skew at the near-end pads, short channel (x) | +9.0 ps | +11.6 ps | +4.4 ps |  | lane_short |
+| Model against transistors, short channel, whole lane (x) | 0.6 %, 0.5 % | 2.8 %, 1.2 % | 2.7 %, 1.5 % |  | lane_short, model |
+| Short-channel eye height, short preset (eye_height_short) (x) | 663 mV | 631 mV | 695 mV | at least 250 mV | blocks |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 0.7 %, 0.5 % | 2.7 %, 1.1 % | 2.7 %, 1.6 % | at most 20 % | blocks, model |
+| Launched swing, FFE off (swing) (x) | 760 mVppd | 724 mVppd | 797 mVppd | 650 to 900 mVppd | blocks |
+| Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.1 ohm | 49.0 ohm | 49.2 ohm | 45 to 55 ohm | blocks |
+| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -13.32 dB | -13.17 dB | -12.88 dB | at most -11 dB | blocks |
+| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 1.153 pF | 1.173 pF | 1.216 pF | at most 1.1 pF, not met, pending | blocks |
+| Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 3.1 dB | 3.0 dB | 3.2 dB | at most 4 dB | blocks |
+| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.9, 50.5 ohm | 50.7, 50.7 ohm | 50.9, 50.3 ohm | 45 to 55 ohm | cal |
+| cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
+| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.79 to 50.91 ohm | | | 45 to 55 ohm | cal |
+| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 240, 227 | 401, 417 | 85, 68 |  | every bench at its corner |
 | Logic bench failures and cases (logic_failures, logic_cases) | 0 of 21 | | | 0, at least 8 | logic |
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
 | Worst setup and hold slack of the routed logic, slow and fast corners with 5 % derate (flow_setup_slack, flow_hold_slack) | +0.125 ns, +0.107 ns | | | at least 0 | flow |
 | Routing violations (flow_violations) | 0 | | | 0 | flow |
-| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 207, 215 | 356, 371 | 92, 104 | | every bench at its corner |
 
-The figures come from the run of `.ci/run` on a clean clone of commit fef83a7, with the lane figures computed again from that run's waveforms by the code of bc937b7, as the README explains. Return loss and the pad-node capacitance miss with the present segment drawn, and the P/N skew at the pads misses its 3 ps budget. Each stands in `signoff/pending` with its figure until the segment is redesigned with its trim off the pad path.
+The figures come from the run of `.ci/run` on a clean clone of commit e97c680 (`signoff run -j 14 signoff/lane.toml`), as the README explains. The lane meets every row of the specification at tt, ss and ff. The pad-node capacitance, the project's own row, reads 1.153 to 1.216 pF against 1.1 pF, and the P/N skew at the pads misses the plan's 3 ps at ss; both stand in `signoff/pending` with their figures. The calibration bench's eight mismatch samples at tt read 48.79 to 50.91 ohm.
 
 ## Latency per stage
 
@@ -278,25 +279,25 @@ Latency counts from the word-clock edge that loads a word into the 32:16 stage t
 | d16 to d8 (16:8) | 8 | 16.5 | 16.6 | 16.3 |
 | d8 to d4 (8:4) | 4 | 8.2 | 8.2 | 8.2 |
 | d4 to E (4:2) | 2 | 4.3 | 4.3 | 4.3 |
-| E to the pads (FFE, final mux, selector, predriver, output stage) | 5 | 2.8 | 3.1 | 2.6 |
+| E to the pads (FFE, final mux, selector, predriver, output stage) | 5 | 2.8 | 3.1 | 2.5 |
 | capture margins at the boundaries | 8 | in the rows above | | |
-| word-clock edge to the pads | 35 | 40.1 | 40.6 | 39.7 |
+| word-clock edge to the pads | 35 | 40.1 | 40.6 | 39.6 |
 
-Every boundary waits for its capture edge, which the phase table places a quarter of the slower period or more after the launch, so the boundary rows carry the margins: about 15 UI at tt against the budget's 8, most of it at the 16:8 stage. The path from E to the pads is 2.2 UI inside its budget. The total stays 7.4 UI inside the specification's limit at the slowest corner and moves by 0.9 UI from ff to ss. The clocked stages hold their slots at every corner, so most of that change comes from the path after the last capture edge.
+Every boundary waits for its capture edge, which the phase table places a quarter of the slower period or more after the launch, so the boundary rows carry the margins: about 15 UI at tt against the budget's 8, most of it at the 16:8 stage. The path from E to the pads is about 2 UI inside its budget. The total stays 7.4 UI inside the specification's limit at the slowest corner and moves by 1.0 UI from ff to ss. The clocked stages hold their slots at every corner, so most of that change comes from the path after the last capture edge.
 
-The figures come from `lane_short` at each corner (`signoff sim signoff/lane.toml lane_short --corner tt`, `ss` and `ff` at commit 33d3b24, transistors with the extracted output stage). `lane_long` has the same data path to the pads and prints the same arrivals.
+The figures come from `lane_short` at each corner in the CI run of e97c680 (transistors with the extracted output stage of the gated segment). `lane_long` has the same data path to the pads and printed the same arrivals in that run.
 
 ## Eye diagrams
 
-Both eyes are the far-end differential voltage of the whole transistor lane at ss (1.71 V, 105 C, res and cap high), with the extracted output stage and every other block from its schematic, folded on the bench's sampling instant. The runs are noiseless and short, so they show the channel's intersymbol interference and the lane's own timing, not an error rate.
+Both eyes are the far-end differential voltage of the whole transistor lane at ss (1.71 V, 105 C, res and cap high), with the extracted output stage of the gated segment and every other block from its schematic, folded on the bench's sampling instant. The runs are noiseless and short, so they show the channel's intersymbol interference and the lane's own timing, not an error rate.
 
 ![Short-channel eye at ss](plots/eye_short_ss.png)
 
-The short-channel eye comes from `signoff sim signoff/lane.toml lane_short --corner ss` at commit 33d3b24 (25 ps step ceiling), with the stored short preset. It folds 282 bits after the pipeline has filled: 624.5 mV of eye height and 0.90 UI of width, with 0 errors in 268 compared bits.
+The short-channel eye comes from `lane_short` at ss in the CI run of e97c680, with the stored short preset, drawn by `make eye-plot-short-ss` with `EYE_RUN_DIR` on that run's folder. It folds 282 bits after the pipeline has filled: 631.5 mV of eye height and 0.90 UI of width, with 0 errors in 268 compared bits.
 
 ![Long-channel eye at ss](plots/eye_long_ss.png)
 
-The long-channel eye comes from the nominal case of the phase margin scan at ss (`make margin-scan MARGIN_CORNER=ss`, `doc/margin_scan_ss.md`), a `lane_long` run with the stored long preset, as its caption states.
+The long-channel eye comes from `lane_long` at ss in the same run, with the stored long preset, drawn by `make eye-plot-ss`. It folds 277 bits: 313.6 mV and 0.83 UI, with 0 errors in 268 compared bits.
 
 ## Bathtub estimate
 
@@ -306,27 +307,25 @@ The bathtub gives the model's bit error ratio at a decision threshold of 0 V aga
 
 | Figure | Value |
 |---|---|
-| Width at 1e-6 | 0.811 UI |
-| Width at 1e-12 | 0.770 UI |
-| Trim codes of the pulse run (pull-up, pull-down) | 356, 371 |
+| Width at 1e-6 | 0.805 UI |
+| Width at 1e-12 | 0.763 UI |
+| Trim codes of the pulse run (pull-up, pull-down) | 401, 417 |
 
-The pulses are transistor pulses of the schematic (`ffe_taps` and `drv_out` with the schematic `out_stage`, through the long channel model) at the codes that the replica sweep and `tx_cal` found at ss, made by `make pulses PULSE_CORNER=ss PULSE_CHANNELS=long` with the netlists and pulse bench of commit aae715f. The plot and figures come from `make bathtub` at commit 56ab1f5, which runs `python3 -m voltlaunch.bathtub build/pulses/ss/pulses_long.txt --preset 0 16 8 0`. The drawn stage's extracted netlist was not used here. Below about 1e-14 the curve is the rounding floor of the FFT in the estimate, not a tail of the distribution.
+The pulses are the transistor pulses that `lane_long` made at ss in the CI run of e97c680 (`ffe_taps` and `drv_out` with the extracted output stage of the gated segment, through the long channel model) at the codes that the replica sweep and `tx_cal` found there. The plot and figures come from `make bathtub` with `BATHTUB_PULSES` on that run's `pulses_long.txt`, which runs `python3 -m voltlaunch.bathtub PULSES --preset 0 16 8 0`. Below about 1e-14 the curve is the rounding floor of the FFT in the estimate, not a tail of the distribution.
 
 ## Run cost
 
-Each bench prints its own CPU seconds (the bench and every simulator it starts) and the peak resident memory of its largest child. The figures below are from the CI run of fef83a7 on an 8-core machine, with every bench of the lane's configuration started at once (`signoff run -j 14`) and the drawn stage's configuration beside it. CPU time on a shared machine moves with its load by 15 % or more.
+Each bench prints its own CPU seconds (the bench and every simulator it starts) and the peak resident memory of its largest child. The figures below are from the CI run of e97c680 on an 8-core machine, with every bench of the lane's configuration started at once (`signoff run -j 14`) and the drawn stage's configuration beside it. CPU time on a shared machine moves with its load by 15 % or more.
 
 | Bench | tt | ss | ff | Peak memory of one deck |
 |---|---|---|---|---|
-| lane_long, whole-lane deck alone by ngspice's clock | 33 min | 32 min | 35 min | 2.87 GB |
-| lane_short, whole-lane deck alone by ngspice's clock | 30 min | 28 min | 30 min | 2.87 GB |
-| blocks | 23.8 CPU-min | 24.5 CPU-min | 29.1 CPU-min | 2.25 GB |
-| cal | 3.6 CPU-min | 3.7 CPU-min | waited out its limit; 7.8 CPU-min in `signoff sim` at 8344afb | 0.82 GB |
-| logic | 0.2 CPU-min | | | 0.10 GB |
-| flow | 19.0 CPU-min | | | 0.77 GB |
-| stage_ac (drawn stage alone) | 0.5 CPU-min | 0.5 CPU-min | no value | |
+| lane_long | 29.2 CPU-min | 27.9 CPU-min | 31.9 CPU-min | 4.23 GB |
+| lane_short | 26.6 CPU-min | 25.6 CPU-min | 28.5 CPU-min | 4.23 GB |
+| blocks | 21.5 CPU-min | 20.6 CPU-min | 28.4 CPU-min | 3.61 GB |
+| cal | 3.3 CPU-min | 2.9 CPU-min | 5.1 CPU-min | 1.60 GB |
+| cal, eight mismatch samples at tt | 2.3 to 3.3 CPU-min each | | | 1.60 GB |
+| logic | 0.1 CPU-min | | | 0.10 GB |
+| flow | 10.3 CPU-min | | | 0.74 GB |
+| stage_ac (drawn stage alone) | 0.9 CPU-min | 0.9 CPU-min | 1.3 CPU-min | 2.69 GB |
 
-The lane benches stopped in their figures step in that run (`doc/failures.md`), so they printed no cpu_seconds, and the lane decks' own times stand in for them. The `signoff sim` runs of `lane_short` before CI took 31.5, 28.4 and 34.3 CPU-min at tt, ss and ff under other load, with their pulse decks. The calibration and drawn-stage benches at ff waited out their 30-minute limits in the memory ledger, which is mended (8344afb).
-
-The whole CI run (`.ci/run`, `make check`) took 80 minutes: 1.7 for the layout and pytest, then 78 for the lane's configuration (about 53 for the benches and 25 for the three faults), with the drawn stage's configuration beside it for 32. The lowest available memory was 2.50 GB over 241 readings, and no bench was killed. The specification aims at 30 minutes and the plan allows 90.
-
+The whole CI run (`.ci/run`, `make check`) took 88 min 23 s: 1.1 minutes of pytest after `make layout`, then 87 minutes for the lane's configuration (62 for the benches and 25 for its three faults, each caught), with the drawn stage's configuration beside it for 4.3 minutes. The lowest available memory was 3.00 GB over 266 readings, and no bench was killed. The specification aims at 30 minutes and the plan allows 90. Every lane bench is over the plan's 25 CPU-min a corner and `blocks` at ff over its 20 (pending item blocks_cpu_ff): the gated segment doubled the stage's transistors. At ff the decks that take source stepping run without device bypass, which costs about a quarter more transient time there (`doc/run_cost.md`).

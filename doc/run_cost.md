@@ -786,3 +786,19 @@ A deck whose operating point takes source stepping (the corners where the replic
 ### Bench runs before the final CI run
 
 Each of these is one `signoff sim signoff/lane.toml BENCH --corner CORNER` on the gated segment, several at once on the eight-core machine, so their CPU time carries that load. `lane_long` at ss took 1476 CPU s with a peak of 4.23 GB (6b1b552), `lane_long` at ff 1755 CPU s and 4.23 GB (c310051), `lane_short` at tt 1427 CPU s and 4.23 GB (c310051), `blocks` at ff 1590 CPU s and 3.61 GB (c310051, eye deck 961 s) and `cal` at ff 242 CPU s with 1.60 GB for each of its nine runs (c2137ab). The calibration decks had booked 0.9 GB, the peak of the switched-finger cell, so the ledger now books 1.7 GB for each (`voltlaunch/memory.py`).
+
+### CI run of the gated segment (e97c680)
+
+`.ci/run` on a clean clone of e97c680 (empty HOME, CI=true, eight cores) exited 0 with both configurations SIGNOFF OPEN: `make check` took 88 min 23 s, the lane's configuration 87 minutes (62 for its benches, 25 for its three faults), the drawn stage's beside it 4.3 minutes. The lowest available memory was 3.00 GB over 266 readings 20 s apart, and no bench was killed. CPU and peak memory as the benches printed them (extracted stage, other blocks schematic):
+
+| Bench | tt | ss | ff | Peak memory |
+|---|---|---|---|---|
+| lane_long | 1749 CPU s | 1673 | 1913 | 4.23 GB |
+| lane_short | 1597 | 1536 | 1710 | 4.23 GB |
+| blocks | 1289 | 1236 | 1705 | 3.61 GB |
+| cal | 195 | 173 | 304 | 1.60 GB |
+| stage_ac | 53 | 55 | 75 | 2.69 GB |
+| flow | 615 | | | 0.74 GB |
+| logic | 7 | | | 0.10 GB |
+
+Where the same bench ran at the same corner before CI (lane_long at ss and ff, lane_short at tt, blocks at ff, cal at ff), CI printed the same figures, with 7 to 26% more CPU. Every lane bench is over the 25 CPU-min target and blocks at ff over 20 (pending item blocks_cpu_ff).
