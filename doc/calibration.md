@@ -113,7 +113,7 @@ rout is the leg's dV/dI at pad levels of VDD/2 -0.2, -0.1, +0.1 and +0.2 V, with
 
 The CI run of a0e720e on the switched-finger segment read codes 208 and 217 at tt, 357 and 372 at ss and 92 and 105 at ff, and 49.79 to 50.62 ohm.
 
-The SAR steps of the tt loop are plotted in `doc/plots/cal_training_tt.png` (`make cal-trace`). The common spikes on both comparator inputs at each strobe are the kickback of the input pair, which the 1.8 pF input capacitors keep equal on both sides.
+The SAR steps of the tt loop are plotted in `doc/plots/cal_training_tt.png` (`make cal-trace` on the netlists of e97c680, codes 240 and 228). The common spikes on both comparator inputs at each strobe are the kickback of the input pair, which the 1.8 pF input capacitors keep equal on both sides.
 
 ## Crossed corners
 

@@ -22,7 +22,7 @@ Every figure on this page is from the schematic, which means the hand-written tr
 | FFE tap retimer with selectors and predrivers as load | `make taps-r5-<corner>` | pass | pass | pass | pass | pass |
 | Output segment trim | `make seg-sweep` | pass | pass | pass | pass | pass |
 | Driver transient | `python3 -m voltlaunch.trimsweep --drv-tran --corner <corner>` | pass | pass | pass | pass | pass |
-| Calibration loop | `python3 -m voltlaunch.calfront cal --corner <corner>` | pass | pass | pass | pass | pass |
+| Calibration loop | `python3 -m voltlaunch.calfront cal --corner <corner>` | pass | pass | pass | pass | not run |
 
 ## Mux tree with its clock buffers
 
@@ -90,35 +90,52 @@ Each corner's figures come from one run of `make seg-sweep`, which covers tt, ss
 
 | corner | side | R code 0 | R code 511 | code | V/I at balance | spare weak | spare strong | weak-half step | step at code | leg dV/dI of the side | dV/dI over V/I | transistor share at code | largest transistor share |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | pull-up | 1662 | 853 | 205 | 1178.4 | 40% | 60% | 0.43% | 0.11% | 49.06 to 50.58 | 0.999 to 1.030 | 18.8% | 19.4% |
-| tt | pull-down | 1812 | 845 | 214 | 1191.6 | 42% | 58% | 0.61% | 0.14% | 49.64 to 50.18 | 1.000 to 1.011 | 10.1% | 11.2% |
-| ss | pull-up | 1978 | 1016 | 352 | 1177.5 | 69% | 31% | 0.42% | 0.16% | 49.03 to 50.52 | 0.999 to 1.030 | 19.2% | 19.5% |
-| ss | pull-down | 2184 | 1034 | 368 | 1190.2 | 72% | 28% | 0.57% | 0.14% | 49.57 to 50.51 | 1.000 to 1.018 | 13.4% | 14.0% |
-| ff | pull-up | 1398 | 719 | 91 | 1179.7 | 18% | 82% | 0.40% | 0.31% | 49.11 to 50.75 | 0.999 to 1.032 | 18.5% | 19.1% |
-| ff | pull-down | 1507 | 699 | 103 | 1192.3 | 20% | 80% | 0.59% | 0.24% | 49.67 to 50.00 | 1.000 to 1.006 | 7.7% | 9.2% |
-| ss_cold | pull-up | 1851 | 954 | 296 | 1177.8 | 58% | 42% | 0.60% | 0.16% | 48.99 to 51.79 | 0.998 to 1.055 | 21.0% | 21.4% |
-| ss_cold | pull-down | 1958 | 905 | 262 | 1191.6 | 51% | 49% | 0.70% | 0.13% | 49.64 to 50.20 | 1.000 to 1.011 | 9.3% | 10.1% |
-| ff_hot_low | pull-up | 1541 | 788 | 150 | 1177.5 | 29% | 71% | 0.38% | 0.14% | 49.03 to 50.62 | 0.999 to 1.032 | 19.4% | 19.7% |
-| ff_hot_low | pull-down | 1701 | 803 | 179 | 1190.4 | 35% | 65% | 0.49% | 0.22% | 49.54 to 50.32 | 0.999 to 1.015 | 12.5% | 13.6% |
-| ss_rc_low | pull-up | 1610 | 826 | 183 | 1177.6 | 36% | 64% | 0.59% | 0.17% | 49.00 to 51.52 | 0.999 to 1.050 | 23.7% | 24.2% |
-| ss_rc_low | pull-down | 1719 | 826 | 192 | 1191.3 | 38% | 62% | 0.61% | 0.28% | 49.60 to 51.01 | 0.999 to 1.028 | 15.4% | 17.5% |
-| ff_rc_high | pull-up | 1738 | 897 | 242 | 1177.4 | 47% | 53% | 0.26% | 0.14% | 49.04 to 49.97 | 1.000 to 1.019 | 15.1% | 15.3% |
-| ff_rc_high | pull-down | 1940 | 895 | 256 | 1189.6 | 50% | 50% | 0.58% | 0.34% | 49.56 to 49.76 | 1.000 to 1.004 | 6.5% | 7.2% |
+| tt | pull-up | 1588 | 901 | 229 | 1179.7 | 45% | 55% | 0.48% | 0.23% | 49.11 to 50.65 | 0.999 to 1.030 | 15.5% | 16.4% |
+| tt | pull-down | 1585 | 903 | 226 | 1191.8 | 44% | 56% | 0.33% | 0.24% | 49.64 to 50.49 | 1.000 to 1.017 | 7.9% | 8.5% |
+| ss | pull-up | 1873 | 1054 | 388 | 1180.2 | 76% | 24% | 0.52% | 0.24% | 49.15 to 50.56 | 0.999 to 1.028 | 15.6% | 16.4% |
+| ss | pull-down | 1909 | 1080 | 405 | 1190.6 | 79% | 21% | 0.34% | 0.18% | 49.58 to 50.66 | 1.000 to 1.021 | 10.3% | 10.8% |
+| ff | pull-up | 1335 | 764 | 84 | 1180.7 | 16% | 84% | 0.46% | 0.30% | 49.15 to 50.93 | 0.999 to 1.035 | 15.6% | 16.3% |
+| ff | pull-down | 1314 | 755 | 67 | 1193.7 | 13% | 87% | 0.33% | 0.28% | 49.72 to 50.42 | 1.000 to 1.014 | 6.5% | 7.0% |
+| ss_cold | pull-up | 1782 | 1001 | 338 | 1179.7 | 66% | 34% | 0.49% | 0.28% | 49.07 to 51.67 | 0.998 to 1.051 | 16.6% | 17.4% |
+| ss_cold | pull-down | 1718 | 972 | 295 | 1190.0 | 58% | 42% | 0.34% | 0.19% | 49.56 to 50.26 | 1.000 to 1.014 | 7.0% | 7.2% |
+| ff_hot_low | pull-up | 1449 | 822 | 149 | 1178.2 | 29% | 71% | 0.50% | 0.27% | 49.05 to 50.82 | 0.999 to 1.035 | 16.6% | 17.7% |
+| ff_hot_low | pull-down | 1481 | 844 | 165 | 1189.0 | 32% | 68% | 0.34% | 0.23% | 49.44 to 50.84 | 0.998 to 1.026 | 10.9% | 11.6% |
+| ss_rc_low | pull-up | 1491 | 836 | 176 | 1180.0 | 34% | 66% | 0.48% | 0.37% | 49.08 to 51.86 | 0.998 to 1.055 | 19.5% | 20.9% |
+| ss_rc_low | pull-down | 1492 | 845 | 166 | 1191.5 | 32% | 68% | 0.32% | 0.21% | 49.58 to 51.50 | 0.999 to 1.037 | 13.2% | 14.0% |
+| ff_rc_high | pull-up | 1697 | 975 | 306 | 1179.9 | 60% | 40% | 0.49% | 0.30% | 49.14 to 50.08 | 0.999 to 1.019 | 11.5% | 12.7% |
+| ff_rc_high | pull-down | 1709 | 983 | 306 | 1191.2 | 60% | 40% | 0.34% | 0.23% | 49.62 to 50.00 | 1.000 to 1.007 | 4.8% | 5.3% |
+
+| corner | side | wrong-way steps, coarse stage | wrong-way steps, fine stage | fine range over the coarse step, least |
+|---|---|---|---|---|
+| tt | pull-up | 0 | 0 | 1.69 |
+| tt | pull-down | 0 | 0 | 1.65 |
+| ss | pull-up | 0 | 0 | 1.70 |
+| ss | pull-down | 0 | 0 | 1.61 |
+| ff | pull-up | 0 | 0 | 1.65 |
+| ff | pull-down | 0 | 0 | 1.66 |
+| ss_cold | pull-up | 0 | 0 | 1.68 |
+| ss_cold | pull-down | 0 | 0 | 1.64 |
+| ff_hot_low | pull-up | 0 | 0 | 1.70 |
+| ff_hot_low | pull-down | 0 | 0 | 1.65 |
+| ss_rc_low | pull-up | 0 | 0 | 1.70 |
+| ss_rc_low | pull-down | 0 | 0 | 1.53 |
+| ff_rc_high | pull-up | 0 | 0 | 1.74 |
+| ff_rc_high | pull-down | 0 | 0 | 1.68 |
 
 | corner | pull-up code | pull-down code | 17 up | 7 up | 24 up | 16 up | 8 up | 0 up | worst |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 205 | 214 | 49.78 | 50.06 | 49.06 | 49.85 | 50.07 | 49.64 | 49.06 |
-| ss | 352 | 368 | 49.84 | 50.09 | 49.03 | 49.91 | 50.11 | 49.57 | 49.03 |
-| ff | 91 | 103 | 49.79 | 50.07 | 49.11 | 49.86 | 50.08 | 49.67 | 49.11 |
-| ss_cold | 296 | 262 | 50.00 | 50.40 | 48.99 | 50.10 | 50.43 | 49.64 | 48.99 |
-| ff_hot_low | 150 | 179 | 49.82 | 50.06 | 49.03 | 49.89 | 50.09 | 49.54 | 49.03 |
-| ss_rc_low | 183 | 192 | 50.21 | 50.51 | 49.00 | 50.31 | 50.56 | 49.60 | 49.00 |
-| ff_rc_high | 242 | 256 | 49.49 | 49.74 | 49.04 | 49.54 | 49.74 | 49.56 | 49.04 |
+| tt | 229 | 226 | 49.90 | 50.14 | 49.11 | 49.97 | 50.17 | 49.64 | 49.11 |
+| ss | 388 | 405 | 49.94 | 50.13 | 49.15 | 50.01 | 50.17 | 49.58 | 49.15 |
+| ff | 84 | 67 | 49.95 | 50.24 | 49.15 | 50.03 | 50.26 | 49.72 | 49.15 |
+| ss_cold | 338 | 295 | 50.02 | 50.34 | 49.07 | 50.11 | 50.37 | 49.56 | 49.07 |
+| ff_hot_low | 149 | 165 | 50.01 | 50.19 | 49.05 | 50.09 | 50.23 | 49.44 | 49.05 |
+| ss_rc_low | 176 | 166 | 50.44 | 50.70 | 49.08 | 50.56 | 50.77 | 49.58 | 49.08 |
+| ff_rc_high | 306 | 306 | 49.63 | 49.85 | 49.14 | 49.68 | 49.86 | 49.62 | 49.14 |
 
 ```
-r_pu = 1.0186, largest deviation 3.61%
-r_pd = 1.0070, largest deviation 2.05%
-taps: 0.5046 and 0.5029 of VDD
+r_pu = 1.0188, largest deviation 3.52%
+r_pd = 1.0101, largest deviation 2.69%
+taps: 0.5047 and 0.5022 of VDD
 ```
 
 | | tt | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
@@ -153,20 +170,20 @@ The bench is `spice/levels/cal_front.spice` with tx_cal in d_cosim, run and meas
 
 | Figure | Criterion | tt | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| leg dV/dI farthest from 50 ohm (ohm) | 45 to 55 (specification) | 50.6133 | 52.0729 | 50.7136 | 51.66 | 49.4369 |
-| pull-up leg dV/dI (ohm) |  | 50.6133 | 52.0729 | 50.7136 | 51.66 | 49.4369 |
-| pull-down leg dV/dI (ohm) |  | 49.8277 | 50.3471 | 50.4117 | 51.1747 | 49.8347 |
-| pull-up code |  | 208 | 299 | 152 | 186 | 244 |
-| pull-down code |  | 217 | 263 | 180 | 195 | 256 |
-| cal_done against 1200 ohm | exactly 1 (bench) | 1 | 1 | 1 | 1 | 1 |
-| time to cal_done (ns) |  | 11040.5 | 11040.6 | 11040.5 | 11040.6 | 11040.5 |
-| cal_fail against 600 ohm | at least 1 (specification) | 1 | 1 | 1 | 1 | 1 |
-| pull-up code against 600 ohm |  | 511 | 511 | 511 | 511 | 511 |
-| d_cosim time reversals |  | 0 | 0 | 0 | 0 | 0 |
-| CPU time (s) |  | 365.197 | 353.693 | 383.407 | 381.852 | 534.654 |
-| Verdict | | pass | pass | pass | pass | pass |
+| leg dV/dI farthest from 50 ohm (ohm) | 45 to 55 (specification) | 50.8839 | 51.6116 | 51.132 | 51.94 | not run |
+| pull-up leg dV/dI (ohm) |  | 50.8839 | 51.6116 | 51.132 | 51.94 | not run |
+| pull-down leg dV/dI (ohm) |  | 50.4695 | 50.3201 | 50.9807 | 51.5482 | not run |
+| pull-up code |  | 240 | 340 | 160 | 177 | not run |
+| pull-down code |  | 228 | 305 | 166 | 168 | not run |
+| cal_done against 1200 ohm | exactly 1 (bench) | 1 | 1 | 1 | 1 | not run |
+| time to cal_done (ns) |  | 11040.5 | 11040.6 | 11040.5 | 11040.6 | not run |
+| cal_fail against 600 ohm | at least 1 (specification) | 1 | 1 | 1 | 1 | not run |
+| pull-up code against 600 ohm |  | 511 | 511 | 511 | 511 | not run |
+| d_cosim time reversals |  | 0 | 0 | 0 | 0 | not run |
+| CPU time (s) |  | 157.516 | 138.201 | 111.049 | 126.886 | not run |
+| Verdict | | pass | pass | pass | pass | not run |
 
-- Least margin on rout_ohm: ss_cold.
+- Least margin on rout_ohm: ss_rc_low.
 
 ## Findings
 

@@ -171,7 +171,7 @@ A reference that no corner can reach (600 ohm) ends in cal_fail with the pull-up
 
 ![SAR steps of the calibration loop at tt](plots/cal_training_tt.png)
 
-The SAR steps above are the transistor loop (`cal_front` with `tx_cal` in d_cosim) at tt on the schematic, drawn by `make cal-trace` (`python3 -m voltlaunch.calfront trace`) at commit c4b3401. That run used the segment before its later reworks, so its codes (207 and 215) differ from those of the present loop (208 and 217 in the CI run of a0e720e, `doc/calibration.md`).
+The SAR steps above are the transistor loop (`cal_front` with `tx_cal` in d_cosim) at tt on the schematic with the gated segment, drawn by `make cal-trace` (`python3 -m voltlaunch.calfront trace`) on the netlists of e97c680. Its codes, 240 and 228, are those of the bench `cal` at tt in the CI run of that commit. The search decides the coarse bits first with the fine bits at zero, then the fine bits.
 
 ## Presets and tap weights
 

@@ -178,3 +178,7 @@ Cause and fix. On the base run of that pulse deck alone, with a 0.6 ns transient
 ## The pending list was refused for a reason of two words
 
 The CI run of 17ef5e8 ended after 3 minutes: `signoff` refused `signoff/pending` because the row `lane:spec:return_loss_room` gave `as return_loss` as its reason, and a reason needs three words or more. The lane configuration ran nothing, and only the drawn stage's configuration was judged. Fix: the row gives its full reason. A run of `signoff run signoff/lane.toml --only logic` reads the list before anything else and now passes that point.
+
+## P/N skew at the pads on the gated segment's drawn stage
+
+The CI run of e97c680 reads -9.1, +11.1 and -4.9 ps of near-end P/N skew at tt, ss and ff on the long channel and +9.0, +11.6 and +4.4 ps on the short one (`lane_long` and `lane_short`, largest of 141 transitions, extracted stage), against the plan's 3 ps at ss. Two attempts are recorded: the predriver's input nfet went from 0.61 to 0.66 um, which took the drv_out transient at tt from 13.2 to -1.9 ps on the split segment (39c0896, `spice/predrv.spice`), and the gated segment took the pad node from about 2.1 pF to 1.15 to 1.22 pF, which took the lane at ss from -13.6 ps (switched-finger stage, CI run of fef83a7) to +11.1 ps. The skew at tt and at ss now has opposite signs on the long channel, so a fixed trim of the predriver's P against N timing moves both corners the same way and cannot bring ss under 3 ps without taking tt further out; an edge whose pull-up and pull-down speeds track over the corners is needed, and no third attempt has been run. The item stays in `signoff/pending` as pn_skew_ss.
