@@ -22,7 +22,7 @@ Every figure on this page is from the schematic, which means the hand-written tr
 | FFE tap retimer with selectors and predrivers as load | `make taps-r5-<corner>` | pass | pass | pass | pass | pass |
 | Output segment trim | `make seg-sweep` | pass | pass | pass | pass | pass |
 | Driver transient | `python3 -m voltlaunch.trimsweep --drv-tran --corner <corner>` | pass | pass | pass | pass | pass |
-| Calibration loop | `python3 -m voltlaunch.calfront cal --corner <corner>` | pass | pass | pass | pass | not run |
+| Calibration loop | `python3 -m voltlaunch.calfront cal --corner <corner>` | pass | pass | pass | pass | pass |
 
 ## Mux tree with its clock buffers
 
@@ -170,18 +170,18 @@ The bench is `spice/levels/cal_front.spice` with tx_cal in d_cosim, run and meas
 
 | Figure | Criterion | tt | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| leg dV/dI farthest from 50 ohm (ohm) | 45 to 55 (specification) | 50.8839 | 51.6116 | 51.132 | 51.94 | not run |
-| pull-up leg dV/dI (ohm) |  | 50.8839 | 51.6116 | 51.132 | 51.94 | not run |
-| pull-down leg dV/dI (ohm) |  | 50.4695 | 50.3201 | 50.9807 | 51.5482 | not run |
-| pull-up code |  | 240 | 340 | 160 | 177 | not run |
-| pull-down code |  | 228 | 305 | 166 | 168 | not run |
-| cal_done against 1200 ohm | exactly 1 (bench) | 1 | 1 | 1 | 1 | not run |
-| time to cal_done (ns) |  | 11040.5 | 11040.6 | 11040.5 | 11040.6 | not run |
-| cal_fail against 600 ohm | at least 1 (specification) | 1 | 1 | 1 | 1 | not run |
-| pull-up code against 600 ohm |  | 511 | 511 | 511 | 511 | not run |
-| d_cosim time reversals |  | 0 | 0 | 0 | 0 | not run |
-| CPU time (s) |  | 157.516 | 138.201 | 111.049 | 126.886 | not run |
-| Verdict | | pass | pass | pass | pass | not run |
+| leg dV/dI farthest from 50 ohm (ohm) | 45 to 55 (specification) | 50.8839 | 51.6116 | 51.132 | 51.94 | 49.5305 |
+| pull-up leg dV/dI (ohm) |  | 50.8839 | 51.6116 | 51.132 | 51.94 | 49.5305 |
+| pull-down leg dV/dI (ohm) |  | 50.4695 | 50.3201 | 50.9807 | 51.5482 | 49.8416 |
+| pull-up code |  | 240 | 340 | 160 | 177 | 307 |
+| pull-down code |  | 228 | 305 | 166 | 168 | 307 |
+| cal_done against 1200 ohm | exactly 1 (bench) | 1 | 1 | 1 | 1 | 1 |
+| time to cal_done (ns) |  | 11040.5 | 11040.6 | 11040.5 | 11040.6 | 11040.5 |
+| cal_fail against 600 ohm | at least 1 (specification) | 1 | 1 | 1 | 1 | 1 |
+| pull-up code against 600 ohm |  | 511 | 511 | 511 | 511 | 511 |
+| d_cosim time reversals |  | 0 | 0 | 0 | 0 | 0 |
+| CPU time (s) |  | 157.516 | 138.201 | 111.049 | 126.886 | 237.274 |
+| Verdict | | pass | pass | pass | pass | pass |
 
 - Least margin on rout_ohm: ss_rc_low.
 

@@ -26,7 +26,7 @@ The mux tree is one cell, `ser2`, used at 16:8, 8:4 and 4:2. The 4:2 stage deliv
 
 A segment is a pull-up and a pull-down of about 1200 ohm each, so 24 in parallel make 50 ohm. A preset gives segment counts: n_pre on the inverted pre stream, n_main on the main stream, n_post on the inverted post stream, and n_cancel pairs of +main and -main, with n_pre + n_main + n_post + 2 n_cancel = 24. The tap weights are the counts over 24. The cancel pairs lower the swing without changing the output resistance. With FFE off, 17 segments follow +main and 7 follow -main (main 10, cancel 7), which launches 2 VDD (10/24) 100/(100 + 2 Rout), 750 mVppd at 1.8 V and 50 ohm.
 
-The pull-up and pull-down resistance of every segment is trimmed by two 9-bit codes, which the replica and both legs share. The pads see the channel through 200 fF of pad and ESD capacitance each, which the channel models hold.
+The pull-up and pull-down resistance of every segment is trimmed by two 9-bit codes, which the replica and both legs share. Each side of a segment is a fixed poly finger with its data switch, four fine fingers behind that switch (bits 0 to 3) and five coarse fingers on the pad side (bits 4 to 8), each coarse finger with one switch at the rail that follows the data while its bit is set and is held off while it is clear, so a disabled finger shows the pad only an off drain (`doc/seg_out_trim.md`). The pads see the channel through 200 fF of pad and ESD capacitance each, which the channel models hold.
 
 ## Analog ports of tx_lane
 

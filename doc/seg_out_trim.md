@@ -57,7 +57,7 @@ Segment pad capacitance at the worse FFE-off level, in fF, as the total with pol
 | ss_rc_low | 176, 166 | 17 up | 21.9 | 6.9 | 15.0 |
 | ff_rc_high | 307, 307 | 17 up | 19.8 | 9.0 | 10.8 |
 
-The driving and the off state now lie within about 1.5 fF of each other at every corner, because neither leaves a conducting channel on the pad side. Most of the devices' share is the off switches' drains and overlap on the pad-side nets. Drawn, the segment adds 26.2 fF of wiring on its pad-side nets (`doc/out_stage_layout.md`), and the stage reads 1.152 pF on the pad node at tt, 52 fF over the 1.1 pF row.
+The driving and the off state now lie within about 1.5 fF of each other at every corner, because neither leaves a conducting channel on the pad side. Most of the devices' share is the off switches' drains and overlap on the pad-side nets. Drawn, the segment adds 26.2 fF of wiring on its pad-side nets (`doc/out_stage_layout.md`), and the stage reads 1.152, 1.173 and 1.215 pF on the pad node at tt, ss and ff (`stage_ac`, extracted, CI run of e97c680), 52 to 115 fF over the 1.1 pF row. Less the 200 fF of pad and ESD and the 56.9 fF of trunk, tabs and via stacks that the stand-in build of the stage gives a leg, that is 37.3, 38.2 and 39.9 fF a drawn segment at tt, ss and ff against the 32 fF budget.
 
 ## Heads
 
