@@ -148,21 +148,21 @@ The bench is `benches/drv_out_tran.sp`, run and measured by `voltlaunch.trimswee
 
 | Figure | Criterion | tt | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
-| launched swing (mVppd) | 650 to 900 (specification) | 759.2 | 723.5 | 722.1 | 725.0 | 795.5 |
-| PADP rise, 20-80% (ps) |  | 62.6 | 59.7 | 63.5 | 34.5 | 56.3 |
-| PADP fall, 20-80% (ps) |  | 47.0 | 21.2 | 42.3 | 53.8 | 43.0 |
-| PADN rise, 20-80% (ps) |  | 62.6 | 59.7 | 63.5 | 34.5 | 56.3 |
-| PADN fall, 20-80% (ps) |  | 47.0 | 21.2 | 42.3 | 53.8 | 43.0 |
-| P/N skew, P rising (ps) |  | -3.8 | 108.0 | 15.5 | -57.8 | 17.0 |
-| P/N skew, P falling (ps) |  | 3.8 | -108.0 | -15.5 | 57.8 | -17.0 |
-| MAIN_T rise to MAIN_C fall at the tap lines (ps) |  | 1.5 | 52.3 | -2.8 | -20.8 | 13.9 |
-| supply power (mW) |  | 33.31 | 29.35 | 30.20 | 30.16 | 36.68 |
-| pull-up code |  | 205 | 296 | 150 | 183 | 242 |
-| pull-down code |  | 214 | 262 | 179 | 192 | 256 |
-| ngspice CPU time (s) |  | 373 | 386 | 385 | 379 | 362 |
+| launched swing (mVppd) | 650 to 900 (specification) | 759.6 | 723.4 | 723.7 | 725.9 | 795.3 |
+| PADP rise, 20-80% (ps) |  | 48.5 | 43.2 | 46.4 | 42.9 | 43.6 |
+| PADP fall, 20-80% (ps) |  | 46.2 | 21.0 | 39.0 | 56.3 | 34.5 |
+| PADN rise, 20-80% (ps) |  | 48.5 | 43.2 | 46.4 | 42.9 | 43.6 |
+| PADN fall, 20-80% (ps) |  | 46.2 | 21.1 | 39.0 | 56.3 | 34.5 |
+| P/N skew, P rising (ps) |  | -1.9 | 118.7 | 15.6 | -52.7 | 18.2 |
+| P/N skew, P falling (ps) |  | 1.9 | -118.7 | -15.6 | 52.7 | -18.2 |
+| MAIN_T rise to MAIN_C fall at the tap lines (ps) |  | 1.4 | 52.1 | -2.9 | -20.7 | 13.7 |
+| supply power (mW) |  | 33.27 | 29.35 | 30.08 | 30.04 | 36.81 |
+| pull-up code |  | 229 | 338 | 149 | 176 | 306 |
+| pull-down code |  | 226 | 295 | 165 | 166 | 306 |
+| ngspice CPU time (s) |  | 245 | 230 | 472 | 498 | 256 |
 | Verdict | | pass | pass | pass | pass | pass |
 
-- Least margin on swing_mvppd: ff_hot_low.
+- Least margin on swing_mvppd: ss_cold.
 
 ## Calibration loop
 
@@ -203,12 +203,12 @@ The skew between the true and complement line of a tap is the figure that moves.
 
 ### Output segment trim
 
-Every run on this page is of the present segment and the clock buffers with their output nfets at L 0.18 um (`make crossed-corners`, schematic). The segment passes at every crossing. Each side reaches its balance point with at least 29% of the code range to spare at each end at a crossing (ff_hot_low pull-up, 18% at ff), the largest weak-half step at a crossing is 0.70% (ss_cold pull-down) against the 0.75% target, and the largest transistor share is 24.2% (ss_rc_low pull-up) against 30%. At the codes the sweep finds for each crossing, the leg's dV/dI stays within 48.99 to 50.56 ohm at every pad level. The widest dV/dI over V/I ratio is 1.055 on the pull-up at ss_cold, which keeps the pull-up spread inside the 4% that the calibration taps allow. With 0.42 um data pfets on the coarse pull-up bits the same crossing read 1.066 and missed the 4%, because res_high_po grows less than the switches there, so those pfets are now 0.50 um (`doc/seg_out_trim.md`). At ff_rc_high the fine bits weigh more than a step and the pull-down's R rises at 96 codes by up to 1.75 ohm (0.98 of a median step), each at a carry into bit 2.
+The segment and calibration sections and the driver transient on this page are of the gated segment, run again with `make crossed-seg crossed-drv crossed-cal` on the netlists of e97c680 (schematic); the mux tree and tap sections are from the earlier runs named there, whose blocks have not changed. The segment passes at every crossing. Each side reaches its balance point with at least 29% of the code range to spare at each end at a crossing (ff_hot_low pull-up; 13% at ff on the pull-down), the largest weak-half step at a crossing is 0.50% (ff_hot_low pull-up) against the 0.75% target, the largest step at a calibrated code 0.37% (ss_rc_low pull-up), and the largest transistor share is 20.9% (ss_rc_low pull-up) against 30%. No step goes the wrong way in either search stage, and the fine range covers at least 1.53 coarse steps (ss_rc_low pull-down). The widest dV/dI over V/I ratio is 1.055 on the pull-up at ss_rc_low, inside the 4% of the calibration taps about the mean ratio (`doc/seg_out_trim.md`). The switched-finger segment before it had 96 wrong-way fine steps at ff_rc_high on the pull-down, which the gated cell's split code does not have.
 
 ### Driver transient
 
-The launched swing stays inside 650 to 900 mVppd at every crossing (722 to 796 mVppd). The P/N skew of this bench misses the plan's 3 ps at every crossing, 108 ps at ss_cold and 58 ps at ss_rc_low. Its tap lines come from one clkbuf_16 each with PWL edges moved 32 ps to line them up at tt, and at the slow corners they take 260 to 410 ps from 20 to 80%, so both pads first move the same way while both lines sit near mid-rail. The figure describes that bump more than the driver. The skew at the pads is measured by `lane_long` with the lane's own tap lines (`pn_skew_ps`), and after extraction with the drawn stage (pending item pn_skew_ss).
+The launched swing stays inside 650 to 900 mVppd at every crossing (723 to 795 mVppd). The P/N skew of this bench misses the plan's 3 ps at every crossing but tt (-1.9 ps there), 119 ps at ss_cold and 53 ps at ss_rc_low. Its tap lines come from one clkbuf_16 each with PWL edges moved 32 ps to line them up at tt, and at the slow corners they take 260 to 410 ps from 20 to 80%, so both pads first move the same way while both lines sit near mid-rail. The figure describes that bump more than the driver. The skew at the pads is measured by `lane_long` with the lane's own tap lines (`pn_skew_ps`), and after extraction with the drawn stage (pending item pn_skew_ss). The gated segment's pad rise edges are 43 to 49 ps on this page's five corners, against 35 to 64 ps for the switched-finger segment.
 
 ### Calibration loop
 
-The loop passes at every crossing, with the leg between 49.44 and 52.07 ohm. It failed at ss_cold before (56.7 ohm with one-finger sense switches, 43.7 ohm with sixteen), because a transmission gate of standard-Vt devices has a dead band near 0.9 V at ss, -40 C and 1.71 V. One finger reads 380 kohm at 0.92 V there, so the sense switch left the comparator input 200 mV from its node at the first strobe, and the upper half of the reference switch dropped 165 mV and moved the sensed middle. cal_sw now uses nfet_01v8_lvt and pfet_01v8_lvt, which peak at 7.6 kohm a finger at ss_cold (`doc/calibration.md`, `doc/failures.md`). At ss_cold the loop finds the replica sweep's codes (307 and 272) and reads 52.07 ohm on the pull-up, the spread of the segment's own dV/dI over the pad levels.
+The loop passes at every crossing with the gated segment, with the leg between 49.53 and 51.94 ohm (ss_rc_low pull-up the farthest). With the switched-finger segment it read 49.44 to 52.07 ohm. It failed at ss_cold before (56.7 ohm with one-finger sense switches, 43.7 ohm with sixteen), because a transmission gate of standard-Vt devices has a dead band near 0.9 V at ss, -40 C and 1.71 V. One finger reads 380 kohm at 0.92 V there, so the sense switch left the comparator input 200 mV from its node at the first strobe, and the upper half of the reference switch dropped 165 mV and moved the sensed middle. cal_sw now uses nfet_01v8_lvt and pfet_01v8_lvt, which peak at 7.6 kohm a finger at ss_cold (`doc/calibration.md`, `doc/failures.md`). With the gated segment the loop lands on codes 340 and 305 at ss_cold, two and ten codes from the sweep's stored-ratio codes (338 and 295).
