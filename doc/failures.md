@@ -182,3 +182,7 @@ The CI run of 17ef5e8 ended after 3 minutes: `signoff` refused `signoff/pending`
 ## P/N skew at the pads on the gated segment's drawn stage
 
 The CI run of e97c680 reads -9.1, +11.1 and -4.9 ps of near-end P/N skew at tt, ss and ff on the long channel and +9.0, +11.6 and +4.4 ps on the short one (`lane_long` and `lane_short`, largest of 141 transitions, extracted stage), against the plan's 3 ps at ss. Two attempts are recorded: the predriver's input nfet went from 0.61 to 0.66 um, which took the drv_out transient at tt from 13.2 to -1.9 ps on the split segment (39c0896, `spice/predrv.spice`), and the gated segment took the pad node from about 2.1 pF to 1.15 to 1.22 pF, which took the lane at ss from -13.6 ps (switched-finger stage, CI run of fef83a7) to +11.1 ps. The skew at tt and at ss now has opposite signs on the long channel, so a fixed trim of the predriver's P against N timing moves both corners the same way and cannot bring ss under 3 ps without taking tt further out; an edge whose pull-up and pull-down speeds track over the corners is needed, and no third attempt has been run. The item stays in `signoff/pending` as pn_skew_ss.
+
+## Lane decks killed for memory outside CI
+
+After the CI run of e97c680, `make crossed-seg crossed-drv crossed-cal`, `make cm-skew-run` and `make margin-scan` at ss and at ff (three workers each) were started together on the same machine. The lane decks of the scans and of the skew run book 4.4 GB each in the memory ledger, but the segment sweeps and the drv_out transients of `voltlaunch.trimsweep` start ngspice without a booking, so the ledger let through more than the machine holds and the kernel's out-of-memory killer ended six lane decks (ngspice exit -9, 4.3 GB each), among them both decks of the skew run. The crossed runs finished, the two scans and the skew run were stopped, and the ss scan was started again alone with four workers. Not fixed: `trimsweep.run_ngspice` still runs outside the ledger, so its targets must not run beside the lane targets. CI runs none of them.
