@@ -185,4 +185,4 @@ The CI run of e97c680 reads -9.1, +11.1 and -4.9 ps of near-end P/N skew at tt, 
 
 ## Lane decks killed for memory outside CI
 
-After the CI run of e97c680, `make crossed-seg crossed-drv crossed-cal`, `make cm-skew-run` and `make margin-scan` at ss and at ff (three workers each) were started together on the same machine. The lane decks of the scans and of the skew run book 4.4 GB each in the memory ledger, but the segment sweeps and the drv_out transients of `voltlaunch.trimsweep` start ngspice without a booking, so the ledger let through more than the machine holds and the kernel's out-of-memory killer ended six lane decks (ngspice exit -9, 4.3 GB each), among them both decks of the skew run. The crossed runs finished, the two scans and the skew run were stopped, and the ss scan was started again alone with four workers. Not fixed: `trimsweep.run_ngspice` still runs outside the ledger, so its targets must not run beside the lane targets. CI runs none of them.
+After the CI run of e97c680, `make crossed-seg crossed-drv crossed-cal`, `make cm-skew-run` and `make margin-scan` at ss and at ff (three workers each) were started together on the same machine. The lane decks of the scans and of the skew run book 4.4 GB each in the memory ledger, but the segment sweeps and the drv_out transients of `voltlaunch.trimsweep` start ngspice without a booking, so the ledger let through more than the machine holds and the kernel's out-of-memory killer ended thirteen lane decks within about ten minutes (ngspice exit -9, 4.3 GB each, as the kernel log reports), among them both decks of the skew run. The crossed runs finished, the two scans and the skew run were stopped, and the ss scan was started again alone with four workers. Not fixed: `trimsweep.run_ngspice` still runs outside the ledger, so its targets must not run beside the lane targets. CI runs none of them.
