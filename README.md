@@ -90,7 +90,8 @@ The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots
 | Calibration loop at the crossings | 52.07 ohm at ss cold, 50.71 at ff hot, 51.66 at ss with low res and cap, 49.44 at ff with high res and cap | 45 to 55 ohm | switched-finger segment, schematic, `make crossed-cal` (`doc/crossed_corners.md`); the gated segment's sweep covers the crossings (`make seg-sweep`), its loop was not run there |
 | Calibration mismatch, eight samples | legs of 48.79 to 50.91 ohm at tt on the gated segment (CI run of e97c680) and 48.79 to 51.06 ohm at ff (`signoff sim signoff/lane.toml cal --corner ff` at c2137ab); worst leg 51.82 ohm at ss and 51.34 ohm at ff on the switched-finger segment | 45 to 55 ohm | schematic, bench `cal` and `make cal-mismatch` (`doc/calibration.md`) |
 | Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan_tt.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
-| Phase margin, each bench phase moved 100 ps early and late at ss and ff | 0 errors in all 7 cases at each corner, 268 to 270 bits compared; latency 40.59 UI at ss and 39.69 UI at ff, moving by the 0.25 UI of the word-clock shift (within 0.002 UI) in the CK156 cases, so the same pad slot (`doc/margin_scan_ss.md`, `doc/margin_scan_ff.md`) | 0 errors | switched-finger stage extracted, other blocks schematic, `make margin-scan MARGIN_CORNER=ss` and `=ff` at f82d105; not run again on the gated stage |
+| Phase margin, each bench phase moved 100 ps early and late at ss | 0 errors in all 7 cases, 268 to 269 bits compared; latency 40.57 UI, moving by the 0.25 UI of the word-clock shift in the CK156 cases, so the same pad slot; eye width 0.831 to 0.833 UI (`doc/margin_scan_ss.md`) | 0 errors | gated stage extracted, other blocks schematic, `make margin-scan MARGIN_CORNER=ss MARGIN_WORKERS=4` at 38d154e (the netlists of e97c680) |
+| Phase margin, each bench phase moved 100 ps early and late at ff | 0 errors in all 7 cases, 269 to 270 bits compared; latency 39.69 UI, the same pad slot (`doc/margin_scan_ff.md`) | 0 errors | switched-finger stage extracted, other blocks schematic, `make margin-scan MARGIN_CORNER=ff` at f82d105; not run again on the gated stage |
 | Common-mode noise with 5 ps of extra delay in leg N at tt | 11.77 mV at the channel input against 10.38 mV without it, 5.55 mV added against the 10.8 mV budgeted (`doc/cm_skew.md`) | 17.5 mV | switched-finger stage extracted, other blocks schematic, `make cm-skew-run` at 536f734; not run again on the gated stage |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 
