@@ -79,9 +79,10 @@ the item stands in ``signoff/pending``.
      - costs cm_noise margin
      - Budget with the long preset: skew at most 3 ps, edges within 10 %, imbalance at most
        8 %; true and complement final muxes matched.
-     - ``lane_long`` and ``lane_short`` print cm_noise_mv at every corner (10.1, 8.5 and
-       7.8 mV at tt, ss and ff with the long preset on the extracted stage, CI run of fef83a7). ``make cm-skew-run``: the lane at tt on the extracted stage
-       with a 5 ps line in leg N adds 5.6 mV at the channel input (10.4 to 11.8 mV), against
+     - ``lane_long`` and ``lane_short`` print cm_noise_mv at every corner (7.1, 6.9 and
+       4.0 mV at tt, ss and ff with the long preset on the gated segment's extracted stage,
+       CI run of e97c680). ``make cm-skew-run`` at 69fbbee: the lane at tt on that stage
+       with a 5 ps line in leg N adds 6.7 mV at the channel input (7.1 to 9.8 mV), against
        the 10.8 mV budgeted (``doc/cm_skew.md``).
    * - R8
      - 335 simulated bits per lane run cost 11 CPU-min, so the CI critical path is 32 to 35
@@ -90,7 +91,7 @@ the item stands in ``signoff/pending``.
      - Each lane bench characterises its own channel only, faults aim at short benches.
      - Every bench prints cpu_seconds and peak_memory_mb, and ``.ci/run`` the time of each
        phase and of the whole run; the datasheet's run-cost section records both for the CI
-       run of fef83a7 (``doc/datasheet.md``, ``doc/run_cost.md``).
+       run of e97c680 (``doc/datasheet.md``, ``doc/run_cost.md``).
    * - R9
      - The per-stage latency budget left out the capture margins, so it does not add up to
        the pad arrival.

@@ -92,7 +92,7 @@ The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots
 | Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan_tt.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
 | Phase margin, each bench phase moved 100 ps early and late at ss | 0 errors in all 7 cases, 268 to 269 bits compared; latency 40.57 UI, moving by the 0.25 UI of the word-clock shift in the CK156 cases, so the same pad slot; eye width 0.831 to 0.833 UI (`doc/margin_scan_ss.md`) | 0 errors | gated stage extracted, other blocks schematic, `make margin-scan MARGIN_CORNER=ss MARGIN_WORKERS=4` at 38d154e (the netlists of e97c680) |
 | Phase margin, each bench phase moved 100 ps early and late at ff | 0 errors in all 7 cases, 269 to 270 bits compared; latency 39.69 UI, the same pad slot (`doc/margin_scan_ff.md`) | 0 errors | switched-finger stage extracted, other blocks schematic, `make margin-scan MARGIN_CORNER=ff` at f82d105; not run again on the gated stage |
-| Common-mode noise with 5 ps of extra delay in leg N at tt | 11.77 mV at the channel input against 10.38 mV without it, 5.55 mV added against the 10.8 mV budgeted (`doc/cm_skew.md`) | 17.5 mV | switched-finger stage extracted, other blocks schematic, `make cm-skew-run` at 536f734; not run again on the gated stage |
+| Common-mode noise with 5 ps of extra delay in leg N at tt | 9.76 mV at the channel input against 7.11 mV without it, 6.74 mV added against the 10.8 mV budgeted (`doc/cm_skew.md`); 11.77 against 10.38 mV on the switched-finger stage (536f734) | 17.5 mV | gated stage extracted, other blocks schematic, `make cm-skew-run` at 69fbbee (the netlists of e97c680) |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 
 The transient runs are noiseless and each compares a few hundred bits, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise. The rows of the specification that are not met or not built yet are listed in `signoff/pending`, which CI prints.

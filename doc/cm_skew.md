@@ -34,3 +34,20 @@ The line adds 5.55 mV of common-mode noise (the AC RMS of the difference). It ad
 ## Against the budget
 
 On the lane with the drawn output stage, 5 ps of skew adds about 5.6 mV at tt, half of the 10.8 mV in the budget of R7. The budget's figure corresponds to an RMS slope of about 4.3 V/ns on one leg, twice what the drawn stage's pad edges give, so the budget is conservative for this stage. The reference already carries 10.4 mV with a skew of up to 15.6 ps at the pads, and with the extra 5 ps the channel input reads 11.8 mV, below the 17.5 mV that the specification gives the pads. Note that the pads' own skew of 10 to 16 ps, far from the 3 ps budget at ss, remains open in `signoff/pending` (pn_skew_ss), and this run does not change that.
+
+## On the gated segment's stage
+
+`make cm-skew-run` ran again at commit 69fbbee, whose netlists are those of the CI run of e97c680: the drawn stage of the gated segment as extracted, every other block its schematic, both lane decks side by side, 20.7 CPU-min each.
+
+| Figure | 0 ps | 5 ps in leg N |
+|---|---|---|
+| Common-mode noise at the channel input | 7.11 mV | 9.76 mV |
+| P/N skew at the channel input, largest | -9.1 ps | -14.3 ps |
+| P/N skew at the channel input, median | -5.7 ps | -11.7 ps |
+| Common-mode noise at the pads (`cm_noise_mv`) | 7.11 mV | 7.23 mV |
+| P/N skew at the pads (`pn_skew_ps`) | -9.1 ps | -9.4 ps |
+| Far-end bit errors | 0 | 0 |
+| Far-end eye width | 0.852 UI | 0.852 UI |
+| Far-end eye height | 347.1 mV | 346.7 mV |
+
+The line adds 6.74 mV of common-mode noise as the AC RMS of the difference of the two common modes, against 6.28 mV from the first-order estimate (5 ps over twice the RMS slope of leg N, 2.51 V/ns) and the 10.8 mV budgeted, and the channel input stays at 9.76 mV against the 17.5 mV limit. The window is 291 bits with 141 transitions paired in both runs. The reference's figures equal those of `lane_long` at tt in the CI run of e97c680.
