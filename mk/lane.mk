@@ -36,11 +36,12 @@ cm-skew-table:
 
 # far-end eyes at ss from the lane runs of a sign-off run, by default the last `make check` in
 # build/signoff/lane/spec (EYE_RUN_DIR) named as EYE_RUN in the caption. Each run's sampling
-# instant is the word-clock edge's midpoint (16.737 ns) plus the far_sample_ns that it printed.
+# instant is the word-clock edge's midpoint (corner.word_time_ns) plus the far_sample_ns that it
+# printed.
 EYE_RUN_DIR ?= build/signoff/lane/spec
 EYE_RUN ?= the last make check at $(shell git rev-parse --short HEAD)
-WORD_EDGE_MID_NS = 16.737
-eye_sample_ns = $(shell awk '/^far_sample_ns = / {print $(WORD_EDGE_MID_NS) + $$3}' $(EYE_RUN_DIR)/$(1)/ss/command.log)
+WORD_TIME_NS = $(shell $(PYTHON) -c 'from voltlaunch import corner; print(corner.word_time_ns())')
+eye_sample_ns = $(shell awk '/^far_sample_ns = / {print $(WORD_TIME_NS) + $$3}' $(EYE_RUN_DIR)/$(1)/ss/command.log)
 eye-plot-ss:
 	@test -n "$(call eye_sample_ns,lane_long)" || { echo "eye-plot-ss: no far_sample_ns in $(EYE_RUN_DIR)/lane_long/ss/command.log"; exit 1; }
 	$(PYTHON) -m voltlaunch.eyeplot $(EYE_RUN_DIR)/lane_long/ss/lane.txt --sample-ns $(call eye_sample_ns,lane_long) \
