@@ -149,3 +149,19 @@ def test_garbled_waiting_booking_fails(tmp_path, text):
     with pytest.raises(memory.LedgerError):
         with memory.booking(1.0, folder=tmp_path, budget=4.0, poll_s=0, max_polls=1):
             pass
+
+
+def test_booking_waits_for_a_core(tmp_path, monkeypatch):
+    monkeypatch.setattr(memory, "SLOTS", 1)
+    with memory.booking(0.5, folder=tmp_path, budget=20.0):
+        with pytest.raises(memory.LedgerError, match="2 polls"):
+            with memory.booking(0.5, folder=tmp_path, budget=20.0, poll_s=0, max_polls=2):
+                pass
+    with memory.booking(0.5, folder=tmp_path, budget=20.0, poll_s=0, max_polls=1) as path:
+        assert path.exists()
+
+
+def test_fits_needs_memory_and_a_core():
+    assert memory.fits(2.0, 1.0, 4.0, running=1, slots=2)
+    assert not memory.fits(2.0, 1.0, 4.0, running=2, slots=2)
+    assert not memory.fits(3.5, 1.0, 4.0, running=0, slots=2)

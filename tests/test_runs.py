@@ -2,7 +2,7 @@ from contextlib import contextmanager
 
 import pytest
 
-from voltlaunch import runs
+from voltlaunch import kit, runs
 
 REVERSAL = "Error: time reversal (5.195e-08->5.194490902e-08) in Icarus Shim VPI!"
 
@@ -46,9 +46,20 @@ def test_every_deck_books_its_own_size_while_it_runs(tmp_path, monkeypatch):
 
     monkeypatch.setattr(runs.memory, "booking", booking)
     monkeypatch.setattr(runs.parts, "run_child", run_child)
+    header = tmp_path / "header.spice"
+    header.write_text(kit.corner_header("tt"))
     deck = tmp_path / "lane_long.sp"
+    deck.write_text(f"* lane\n.include {header}\n.end\n")
     assert runs.ngspice(deck, tmp_path, 2.9, 0) == ("No. of Data Rows : 3\n", 0)
     assert events == [("book", 2.9, 0), ("run", "lane_long.sp"), ("free", 2.9, 0)]
+    assert "fetcards/lane_long/cards.spice" in deck.read_text()
+
+    # a deck left on the kit's subcircuits books for them
+    events.clear()
+    header.write_text(kit.corner_header("tt").replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=1"))
+    deck.write_text(f"* lane\n.include {header}\n.end\n")
+    runs.ngspice(deck, tmp_path, 0.9, 0, kit_gb=1.7)
+    assert events == [("book", 1.7, 0), ("run", "lane_long.sp"), ("free", 1.7, 0)]
 
 
 def test_cosim_image_is_relative_to_the_deck_folder(tmp_path):

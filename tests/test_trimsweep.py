@@ -196,6 +196,9 @@ def test_missing_or_garbled_output_raises(text):
 
 
 def test_ngspice_error_raises(tmp_path, monkeypatch):
+    monkeypatch.setenv("VOLTLAUNCH_LEDGER", str(tmp_path / "ledger"))
+    (tmp_path / "deck.sp").write_text("* deck\n.end\n")
+
     def fake_run(*args, **kwargs):
         return subprocess.CompletedProcess(args, 0, "supply 1.8\nError: unknown subckt: seg_out\n", "")
     monkeypatch.setattr(ts.subprocess, "run", fake_run)

@@ -161,7 +161,8 @@ def run_loop(env, reference_ohm, vvp, stdcells, tag):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "loop.txt").unlink(missing_ok=True)
     deck = loop_deck(env, reference_ohm, runs.cosim_image(vvp, folder), stdcells)
-    output = trimcodes.simulate(folder / "loop.sp", deck, memory.CAL_GB, memory.SHORT_PRIORITY)
+    output = trimcodes.simulate(folder / "loop.sp", deck, memory.CAL_GB, memory.SHORT_PRIORITY,
+                                kit_gb=memory.CAL_KIT_GB)
     reversals = len(runs.TIME_REVERSAL.findall(output))
     check_log(runs.TIME_REVERSAL.sub("", output), folder / "loop.log")
     table = read_table(folder / "loop.txt", 1 + len(LOOP_VECTORS))
@@ -261,7 +262,8 @@ def leg_rout(env, pu, pd, tag="rout"):
     folder.mkdir(parents=True, exist_ok=True)
     for name in ("pullup.txt", "pulldown.txt"):
         (folder / name).unlink(missing_ok=True)
-    run_ngspice(folder / "rout.sp", rout_deck(env, pu, pd), memory.CAL_GB, memory.SHORT_PRIORITY)
+    run_ngspice(folder / "rout.sp", rout_deck(env, pu, pd), memory.CAL_GB, memory.SHORT_PRIORITY,
+                kit_gb=memory.CAL_KIT_GB)
     levels = [env["vdd"] / 2 + offset for offset in LEVEL_OFFSETS]
     out = {}
     for side, name in (("pu", "pullup.txt"), ("pd", "pulldown.txt")):

@@ -1,12 +1,13 @@
 """Memory bookings of the simulator runs that share the machine.
 
-A deck of the driver holds 3.6 GB and the whole lane 4.2 GB from the moment it is parsed,
-because every kit transistor carries its own model cards. The sign-off command starts many
-benches at once and a bench may run two decks at a time, so six lane decks and three driver
-decks could ask for 36 GB together. Every deck therefore books its own size for
-as long as it runs, and waits until the bookings of every bench on the machine leave room:
+On the kit's subcircuits a deck of the driver held 3.6 GB and the whole lane 4.2 GB from the
+moment it was parsed, because every kit transistor carried its own model cards; on shared
+cards (voltlaunch.fetcards) they hold far less. The sign-off command starts many benches at
+once and a bench may run two decks at a time, so more decks can ask to run than the machine
+has memory or cores for. Every deck therefore books its own size for as long as it runs, and
+waits until the bookings of every bench on the machine leave room and a core:
 
-    booked + wanted <= total memory - RESERVE_GB
+    booked + wanted <= total memory - RESERVE_GB, and fewer than SLOTS decks running
 
 A booking is a file in a folder shared by all benches (one file a booking, named by the
 booking process), read under a file lock. The booking of a process that has ended no longer
@@ -28,13 +29,21 @@ RESERVE_GB = 2.5
 POLL_S = 2.0
 MAX_POLLS = 3600
 
-# booked sizes, from the peak memory that each deck printed with the gated segment (4.23, 3.61
-# and 2.69 GB at tt, and 1.60 GB for each calibration run at ff, doc/run_cost.md); the replica
-# sweeps hold about 116 MB and book nothing
-LANE_GB = 4.4
-DRIVER_GB = 3.8
-STAGE_GB = 2.8
-CAL_GB = 1.7
+# one ngspice run a core
+SLOTS = os.cpu_count() or 1
+
+# booked sizes of decks on shared model cards, about twice the peaks printed at tt (0.25 GB for
+# a lane deck, 0.21 for the driver's, 0.23 for the stage's AC deck and 0.20 for a calibration
+# run, doc/run_cost.md); the replica sweeps hold under 0.1 GB and book nothing
+LANE_GB = 0.6
+DRIVER_GB = 0.5
+STAGE_GB = 0.5
+CAL_GB = 0.4
+
+# decks left on the kit's subcircuits, where the header turns mismatch on: the largest such
+# deck, and the calibration decks of the mismatch samples (1.60 GB)
+KIT_CARDS_GB = 4.4
+CAL_KIT_GB = 1.7
 
 # priorities of waiting decks, the most urgent first: the decks of the short benches (the
 # calibration loop and the drawn stage's AC deck), which run for seconds to minutes under a
@@ -86,7 +95,12 @@ def alive(pid):
 
 def booked(folder, is_alive=alive):
     """Sum of the live bookings in GB; the files of ended processes are removed."""
-    total = 0.0
+    return sum(bookings(folder, is_alive))
+
+
+def bookings(folder, is_alive=alive):
+    """Sizes of the live bookings in GB; the files of ended processes are removed."""
+    sizes = []
     for path in sorted(folder.glob("*.gb")):
         pid_text = path.stem.split("-")[0]
         try:
@@ -97,14 +111,14 @@ def booked(folder, is_alive=alive):
         if size <= 0:
             raise LedgerError(f"booking {path} holds {size} GB")
         if is_alive(pid):
-            total += size
+            sizes.append(size)
         else:
             path.unlink(missing_ok=True)
-    return total
+    return sizes
 
 
-def fits(booked_gb, wanted_gb, budget):
-    return booked_gb + wanted_gb <= budget
+def fits(booked_gb, wanted_gb, budget, running=0, slots=None):
+    return booked_gb + wanted_gb <= budget and running < (SLOTS if slots is None else slots)
 
 
 @contextmanager
@@ -156,7 +170,8 @@ def _admit(folder, wanted_gb, limit, poll_s, max_polls, still_needed, priority, 
             if still_needed is not None and not still_needed():
                 return False
             with _locked(folder):
-                if (fits(booked(folder), wanted_gb, limit)
+                sizes = bookings(folder)
+                if (fits(sum(sizes), wanted_gb, limit, len(sizes))
                         and not waiting_ahead(folder, priority, waiting.name)):
                     return _write(folder / f"{name}.gb", f"{wanted_gb}\n") if keep else None
                 if not waiting.exists():

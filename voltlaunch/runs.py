@@ -8,7 +8,7 @@ import sys
 import time
 from pathlib import Path
 
-from voltlaunch import kit, memory, parts
+from voltlaunch import fetcards, kit, memory, parts
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -115,12 +115,14 @@ def cosim_model(name, image, delay):
     return f'.model {name} d_cosim(simulation="ivlng" sim_args=["{text}"] delay={delay})'
 
 
-def ngspice(deck, workdir, gb, priority, timeout=3600):
-    """Runs a deck once the memory ledger has room for gb; returns its log and the number of
-    d_cosim time reversals. The booking lasts as long as the run."""
+def ngspice(deck, workdir, gb, priority, timeout=3600, kit_gb=memory.KIT_CARDS_GB):
+    """Runs a deck on shared model cards once the memory ledger has room for gb (kit_gb where
+    the deck stays on the kit's subcircuits); returns its log and the number of d_cosim time
+    reversals. The booking lasts as long as the run."""
     (workdir / ".spiceinit").write_text(SPICEINIT)
+    shared = fetcards.share(deck)
     log = workdir / (deck.stem + ".log")
-    with memory.booking(gb, priority=priority):
+    with memory.booking(gb if shared else max(gb, kit_gb), priority=priority):
         text = run(["ngspice", "-b", deck.name], workdir, log, timeout)
     return text, check_log(text, log)
 

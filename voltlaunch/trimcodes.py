@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from voltlaunch import logicsim, memory, parts, ports, runs
+from voltlaunch import fetcards, logicsim, memory, parts, ports, runs
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = ("seg_out", "cal_sw", "rep_wire", "vref_div", "cmp_sa")
@@ -40,13 +40,16 @@ def deck_head(title, header, netlists, extra=()):
     return [f"* {title}"] + [f".include {path.resolve()}" for path in paths] + [""]
 
 
-def simulate(deck, text, gb=None, priority=memory.DRIVER_PRIORITY, timeout=3600):
-    """Writes and runs one deck in its folder, booking gb in the memory ledger while it runs
-    (nothing without gb); returns the log as it stands."""
+def simulate(deck, text, gb=None, priority=memory.DRIVER_PRIORITY, timeout=3600, kit_gb=None):
+    """Writes and runs one deck in its folder on shared model cards, booking gb in the memory
+    ledger while it runs (kit_gb where the deck stays on the kit's subcircuits, nothing without
+    gb); returns the log as it stands."""
     deck = Path(deck)
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(text)
     (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    if not fetcards.share(deck) and gb is not None:
+        gb = max(gb, kit_gb or memory.KIT_CARDS_GB)
     log = deck.with_suffix(".log")
     try:
         if gb is None:
@@ -62,9 +65,9 @@ def simulate(deck, text, gb=None, priority=memory.DRIVER_PRIORITY, timeout=3600)
     return output
 
 
-def run_ngspice(deck, text, gb=None, priority=memory.DRIVER_PRIORITY, timeout=3600):
+def run_ngspice(deck, text, gb=None, priority=memory.DRIVER_PRIORITY, timeout=3600, kit_gb=None):
     """simulate, refusing any error line of the log."""
-    output = simulate(deck, text, gb, priority, timeout)
+    output = simulate(deck, text, gb, priority, timeout, kit_gb)
     check_log(output, Path(deck).with_suffix(".log"))
     return output
 

@@ -14,7 +14,7 @@ import numpy as np
 from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
-from voltlaunch import kit, ports
+from voltlaunch import fetcards, kit, memory, ports
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "seg_out_dc.sp"
@@ -111,12 +111,15 @@ ERROR_PATTERN = re.compile(r"error|fatal|singular|too small|no convergence|abort
 
 
 def run_ngspice(deck_path, log_path):
-    """Run one deck in batch mode and return its output, refusing any error."""
+    """Run one deck in batch mode on shared model cards, booked in the memory ledger, and return
+    its output, refusing any error."""
     rundir = Path(deck_path).parent
     (rundir / ".spiceinit").write_text(SPICEINIT)
+    gb = memory.DRIVER_GB if fetcards.share(deck_path) else memory.KIT_CARDS_GB
     try:
-        result = subprocess.run(["ngspice", "-b", Path(deck_path).name], capture_output=True, text=True,
-                                timeout=1800, cwd=rundir)
+        with memory.booking(gb, priority=memory.DRIVER_PRIORITY):
+            result = subprocess.run(["ngspice", "-b", Path(deck_path).name], capture_output=True, text=True,
+                                    timeout=1800, cwd=rundir)
     except FileNotFoundError as exc:
         raise SweepError("ngspice not found") from exc
     text = result.stdout + result.stderr
