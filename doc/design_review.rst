@@ -71,8 +71,8 @@ the item stands in ``signoff/pending``.
        in the same pad slot (schematic). ``make margin-scan MARGIN_CORNER=ss`` and ``=ff`` on
        the extracted output stage: zero errors in all seven cases at each corner, and the
        latency moves only by the word clock's own 0.25 UI (``doc/margin_scan_ss.md``,
-       ``doc/margin_scan_ff.md``). The ss scan ran again on the gated segment's stage at
-       38d154e with the same result; the ff scan is of the switched-finger stage (f82d105).
+       ``doc/margin_scan_ff.md``). Both scans ran again on the gated segment's stage, ss at
+       38d154e and ff at 598d50b, with the same result.
    * - R7
      - Budgeted with FFE off, the common-mode noise misses the long preset's four times
        larger mean squared pad step, so it reaches 13 to 15 mV.

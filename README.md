@@ -82,16 +82,16 @@ The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots
 | Leg dV/dI after calibration, every corner and crossing | 49.04 to 50.77 ohm | 45 to 55 ohm | gated segment, schematic, `make seg-sweep` |
 | dV/dI over V/I, spread about its mean | 3.52 % pull-up, 2.69 % pull-down | 4 % | gated segment, schematic, `make seg-sweep` |
 | Segment pad capacitance at 1.25 GHz, tt, ss, ff and four crossings | 20.8, 22.6 and 19.9 fF at tt, ss and ff, 19.7 to 22.3 fF at the crossings (44.0, 39.0 and 47.1 fF for the switched-finger segment); drawn, 26.2 fF of pad-side wiring more | 33 fF on the schematic, 32 fF as drawn (plan budgets) | gated segment, schematic, `make seg-cap` (`doc/seg_out_trim.md`); wiring from the drawn shapes (`doc/out_stage_layout.md`) |
-| FFE-off transient, tt, ss, ff and four crossings | 722 to 797 mVppd; at tt rise 62.6 ps, fall 47.0 ps, P/N skew 3.8 ps; skew 60 ps at ss and 108 ps at ss cold with the bench's slow tap lines, against the plan's 3 ps | 650 to 900 mVppd | switched-finger segment, schematic, `make drv-tran DRV_CORNER=<corner>`, `make crossed-drv`; not run again on the gated segment, whose launched swing is in the table above |
-| Selectors and predrivers, and output stage, on supplies of their own, long preset on PRBS7 | 5.68 and 11.20 pJ/bit at tt over 254 bits, 5.20 and 10.14 at ss, 6.17 and 12.26 at ff (`doc/energy.md`) | 3 and 9.6 pJ/bit at tt (plan budget) | switched-finger stage extracted, `make sel-energy` at 1706b63; not run again on the gated stage |
+| FFE-off transient, tt, ss, ff and four crossings | 759.6, 722 and 797 mVppd at tt, ss and ff, 723 to 795 at the crossings; at tt rise 48.5 ps, fall 46.2 ps, P/N skew 1.9 ps; skew 60.6 ps at ss, 24.5 ps at ff and 118.7 ps at ss cold, where the bench's own tap lines arrive 20.8, 16.2 and 52.1 ps apart, against the plan's 3 ps | 650 to 900 mVppd | gated segment, schematic, `make drv-tran DRV_CORNER=<corner>` on 598d50b, `make crossed-drv` (`doc/crossed_corners.md`) |
+| Selectors and predrivers, and output stage, on supplies of their own, long preset on PRBS7 | 5.71 and 10.23 pJ/bit at tt over 254 bits, 5.68 and 9.35 at ss, 5.38 and 11.11 at ff (`doc/energy.md`) | 3 and 9.6 pJ/bit at tt (plan budget) | gated segment's stage extracted, `make sel-energy` at 598d50b |
 | Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-ss taps-r5-ff` on the cells of 4806962 (137 and 138 bits a line, every tap in even and odd slots, true and complement), `make crossed-taps` |
 | Mux tree on PRBS7 | 0 errors of 300 at tt, ss, ff and four crossings | 0 | schematic, `make muxtree-ss muxtree-ff` on the cells of 4806962, `make crossed-muxtree` |
-| Calibration loop at the crossings | 52.07 ohm at ss cold, 50.71 at ff hot, 51.66 at ss with low res and cap, 49.44 at ff with high res and cap | 45 to 55 ohm | switched-finger segment, schematic, `make crossed-cal` (`doc/crossed_corners.md`); the gated segment's sweep covers the crossings (`make seg-sweep`), its loop was not run there |
+| Calibration loop at the crossings | 51.61 ohm at ss cold, 51.13 at ff hot, 51.94 at ss with low res and cap, 49.53 at ff with high res and cap (the leg farthest from 50 ohm) | 45 to 55 ohm | gated segment, schematic, `make crossed-cal` (`doc/crossed_corners.md`) |
 | Calibration mismatch, eight samples | legs of 48.79 to 50.91 ohm at tt on the gated segment (CI run of e97c680) and 48.79 to 51.06 ohm at ff (`signoff sim signoff/lane.toml cal --corner ff` at c2137ab); worst leg 51.82 ohm at ss and 51.34 ohm at ff on the switched-finger segment | 45 to 55 ohm | schematic, bench `cal` and `make cal-mismatch` (`doc/calibration.md`) |
 | Phase margin, each bench phase moved 100 ps early and late at tt | 0 errors in all 7 cases, the same pad slot (`doc/margin_scan_tt.md`) | 0 errors | schematic, `make margin-scan`, before the segment rework |
 | Phase margin, each bench phase moved 100 ps early and late at ss | 0 errors in all 7 cases, 268 to 269 bits compared; latency 40.57 UI, moving by the 0.25 UI of the word-clock shift in the CK156 cases, so the same pad slot; eye width 0.831 to 0.833 UI (`doc/margin_scan_ss.md`) | 0 errors | gated stage extracted, other blocks schematic, `make margin-scan MARGIN_CORNER=ss MARGIN_WORKERS=4` at 38d154e (the netlists of e97c680) |
-| Phase margin, each bench phase moved 100 ps early and late at ff | 0 errors in all 7 cases, 269 to 270 bits compared; latency 39.69 UI, the same pad slot (`doc/margin_scan_ff.md`) | 0 errors | switched-finger stage extracted, other blocks schematic, `make margin-scan MARGIN_CORNER=ff` at f82d105; not run again on the gated stage |
+| Phase margin, each bench phase moved 100 ps early and late at ff | 0 errors in all 7 cases, 269 to 270 bits compared; latency 39.61 UI, the same pad slot (`doc/margin_scan_ff.md`) | 0 errors | gated segment's stage extracted, other blocks schematic, `make margin-scan MARGIN_CORNER=ff` at 598d50b |
 | Common-mode noise with 5 ps of extra delay in leg N at tt | 9.76 mV at the channel input against 7.11 mV without it, 6.74 mV added against the 10.8 mV budgeted (`doc/cm_skew.md`); 11.77 against 10.38 mV on the switched-finger stage (536f734) | 17.5 mV | gated stage extracted, other blocks schematic, `make cm-skew-run` at 69fbbee (the netlists of e97c680) |
 | Channel loss at 1.25 GHz | 14.0 dB long, 4.0 dB short | 14 and 4 dB | model, `tests/test_channels.py` |
 

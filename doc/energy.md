@@ -19,17 +19,19 @@ Note that a transmission gate draws no supply current of its own. The charge tha
 
 ## Results
 
-Run: `make sel-energy` (`SEL_ENERGY_CORNER=<corner>` for ss and ff) at commit 1706b63, on the extracted output stage, 254 bits in the window and 278 bits sent, 0 bit errors at the pads at each corner. The tt run shared the machine with several sign-off runs (load 10 to 15 on 8 cores), and ss and ff ran side by side as those ended. Each deck held 2.25 GB.
+Run: `make sel-energy` (`SEL_ENERGY_CORNER=<corner>` for ss and ff) at commit 598d50b, on the gated segment's drawn stage as extracted, 254 bits in the window and 278 bits sent, 0 bit errors at the pads at each corner. The three corners ran one after the other, beside the ff margin scan and the drv_out transients. Each deck held 0.20 GB on shared model cards (`doc/run_cost.md`).
 
 | Corner | Trim codes (pu, pd) | Selectors and predrivers | Output stage | Clock buffer, taps and tap lines | CPU-min |
 |---|---|---|---|---|---|
-| tt | 207, 215 | 5.68 pJ/bit | 11.20 pJ/bit | 3.45 pJ/bit | 15.5 |
-| ss, 1.71 V | 356, 371 | 5.20 pJ/bit | 10.14 pJ/bit | 3.23 pJ/bit | 14.1 |
-| ff, 1.89 V | 92, 104 | 6.17 pJ/bit | 12.26 pJ/bit | 3.67 pJ/bit | 17.6 |
+| tt | 240, 227 | 5.71 pJ/bit | 10.23 pJ/bit | 3.43 pJ/bit | 8.2 |
+| ss, 1.71 V | 401, 417 | 5.68 pJ/bit | 9.35 pJ/bit | 3.22 pJ/bit | 8.3 |
+| ff, 1.89 V | 85, 68 | 5.38 pJ/bit | 11.11 pJ/bit | 3.66 pJ/bit | 11.4 |
 | budget at tt | | 3 pJ/bit | 9.6 pJ/bit | | |
 
-The selectors and predrivers take 1.9 times their budget at tt, and they are over it at every corner. Spread over 48 segments, 5.68 pJ/bit is 118 fJ a segment and bit. A segment follows its tap line, which toggles on 64 of every 127 bits of PRBS7, so each toggle costs about 234 fJ, and a rise and a fall together the energy of 145 fF charged to 1.8 V. The data-switch gates on PG and NG are about 80 fF of that (45 and 35 fF by `predrv`'s comments), which alone come to 3.1 pJ/bit at this activity, so the budget can't be met without less gate charge in the segment's data switches. The rest is the predriver's own drains and gates and its crowbar current, which this bench does not separate.
+The switched-finger stage (commit 1706b63, same bench) read 5.68, 5.20 and 6.17 pJ/bit for the selectors and predrivers and 11.20, 10.14 and 12.26 pJ/bit for the output stage at tt, ss and ff.
 
-The output stage is 17 % over its budget. With the stored preset and 50 ohm legs the leg currents alone give 17 mA on a bit that repeats its predecessor (16 segments against 8 on each leg) and 9 mA on a transition, 13.0 mA on average over PRBS7 and 9.3 pJ/bit at 1.8 V. That is within the budget. The further 1.9 pJ/bit is dynamic: the pad nodes (2.1 pF each on the drawn stage against a budget of 1.1 pF), the segments' own nodes and the switches' crowbar current, which this bench does not separate.
+The selectors and predrivers take 1.9 times their budget at tt, and they are over it at every corner. Spread over 48 segments, 5.71 pJ/bit is 119 fJ a segment and bit. A segment follows its tap line, which toggles on 64 of every 127 bits of PRBS7, so each toggle costs about 236 fJ, and a rise and a fall together the energy of 146 fF charged to 1.8 V. The data-switch gates on PG and NG are about 80 fF of that (45 and 35 fF by `predrv`'s comments), which alone come to 3.1 pJ/bit at this activity, so the budget can't be met without less gate charge in the segment's data switches. The rest is the predriver's own drains and gates and its crowbar current, which this bench does not separate.
+
+The output stage is 7 % over its budget at tt. With the stored preset and 50 ohm legs the leg currents alone give 17 mA on a bit that repeats its predecessor (16 segments against 8 on each leg) and 9 mA on a transition, 13.0 mA on average over PRBS7 and 9.3 pJ/bit at 1.8 V. That is within the budget. The further 0.9 pJ/bit is dynamic: the pad nodes (1.15 pF each on the drawn gated stage against a budget of 1.1 pF), the segments' own nodes and the switches' crowbar current, which this bench does not separate. The gated stage draws about 1 pJ/bit less than the switched-finger stage, whose pad nodes were 2.1 pF each, and the bench does not separate how much of that the pad node accounts for.
 
 Not run: the schematic stage (`--schematic`), the crossings, and a channel as the load.

@@ -185,4 +185,8 @@ The CI run of e97c680 reads -9.1, +11.1 and -4.9 ps of near-end P/N skew at tt, 
 
 ## Lane decks killed for memory outside CI
 
-After the CI run of e97c680, `make crossed-seg crossed-drv crossed-cal`, `make cm-skew-run` and `make margin-scan` at ss and at ff (three workers each) were started together on the same machine. The lane decks of the scans and of the skew run book 4.4 GB each in the memory ledger, but the segment sweeps and the drv_out transients of `voltlaunch.trimsweep` start ngspice without a booking, so the ledger let through more than the machine holds and the kernel's out-of-memory killer ended thirteen lane decks within about ten minutes (ngspice exit -9, 4.3 GB each, as the kernel log reports), among them both decks of the skew run. The crossed runs finished, the two scans and the skew run were stopped, and the ss scan was started again alone with four workers. Not fixed: `trimsweep.run_ngspice` still runs outside the ledger, so its targets must not run beside the lane targets. CI runs none of them.
+After the CI run of e97c680, `make crossed-seg crossed-drv crossed-cal`, `make cm-skew-run` and `make margin-scan` at ss and at ff (three workers each) were started together on the same machine. The lane decks of the scans and of the skew run book 4.4 GB each in the memory ledger, but the segment sweeps and the drv_out transients of `voltlaunch.trimsweep` start ngspice without a booking, so the ledger let through more than the machine holds and the kernel's out-of-memory killer ended thirteen lane decks within about ten minutes (ngspice exit -9, 4.3 GB each, as the kernel log reports), among them both decks of the skew run. The crossed runs finished, the two scans and the skew run were stopped, and the ss scan was started again alone with four workers. `trimsweep.run_ngspice` now books its decks in the ledger (598d50b), and since the decks run on shared model cards a lane deck holds 0.25 GB in place of 4.3.
+
+## Lane runs over their CPU target on the gated segment
+
+The gated segment doubled the drawn stage's transistors, and in the CI run of e97c680 a lane run took 25.6 to 31.9 CPU-min a corner against 25, and `blocks` 28.4 at ff against 20. Six rounds of solver settings, operating-point paths and step ceilings had found no cut that kept the waveforms, and we took fewer transistor instances to be the only lever left. The cause was in how the decks used the kit. Its transistor subcircuits hold every binned model card, so each instance carried a private copy of 40 to 48 cards, and the device load spent nearly half its time reaching into them. The decks now run the kit's transistors on card sets shared by type, width and finger count (`voltlaunch/fetcards.py`), with the same time points, iterations and figures, and at tt the lane run took 1098 CPU s against 1749 and 0.25 GB against 4.23 (`doc/run_cost.md`).

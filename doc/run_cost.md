@@ -9,6 +9,7 @@ Two command benches dominate the sign-off run, `lane_long` (the whole transistor
 - Fifth round (the driver bench at ff): the pulse, swing and eye decks found no operating point at ff, and the replica sweeps and the static deck spent most of their time on failed Newton starts. Source stepping and a probe of the sweep's warm start took the analysis time of the ff operating points from 531 to 243 s, and `blocks` at ff from 1383 to 1216 CPU s under a heavier load (1136 to 1170 in three runs, scaled to the before run's load). tt is unchanged. In CI it took 24.7 CPU-min at ff, still over 20.
 - Sixth round (where the driver bench's eye deck spends its time, on its first 40 ns): at ff and -40 C it takes 22 % more Newton iterations than at tt, no longer through failed Newton solves but a little more on every edge, spread over the taps, the driver and the clock buffer. At both corners a fifth to two fifths of its transient time goes to the segments' trim enables, which never move, and the idle branches behind them. No solver setting or deck change that was tried cut the time without moving the far-end waveform by 37 mV or more, so nothing changed.
 - Both lanes in CI (R30): `make check` took 80 minutes with `lane_short` and the flow in the run, against 73 before them.
+- Shared model cards (on the gated segment's drawn stage): every deck now runs the kit's transistors as plain instances on one card set per type, width and finger count, in place of the kit's subcircuits with their private cards. The same time points and Newton iterations, every printed figure within a few parts in 10^4, and at tt `lane_long` from 1749 to 1098 CPU s and 4.23 to 0.25 GB, `blocks` from 1289 to 698 CPU s and 3.61 to 0.23 GB.
 - Step ceiling at ff (R32, with the drawn stage): against 10 ps, the 25 ps ceiling moves the near-end P/N skew and the short eye's vertical closure by more than a tenth of their margin. 15 ps holds every figure, at 12 to 17 % more CPU, and is now the ceiling of every transient deck.
 
 ## The drawn stage in the decks
@@ -802,3 +803,55 @@ Each of these is one `signoff sim signoff/lane.toml BENCH --corner CORNER` on th
 | logic | 7 | | | 0.10 GB |
 
 Where the same bench ran at the same corner before CI (lane_long at ss and ff, lane_short at tt, blocks at ff, cal at ff), CI printed the same figures, with 7 to 26% more CPU. Every lane bench is over the 25 CPU-min target and blocks at ff over 20 (pending item blocks_cpu_ff).
+
+## Shared model cards
+
+The kit's continuous models wrap each transistor type in a subcircuit that holds all of its binned model cards (48 for nfet_01v8, pfet_01v8 and pfet_01v8_hvt, 40 and 42 for the lvt types). ngspice expands that subcircuit for every instance, so every transistor of a deck carries a private copy of the cards: about 1 MB an instance, 4.2 GB for the whole lane, and a device load that reaches into thousands of scattered model structures at every Newton iteration. The cards read a single instance value, the width and finger count through the source and drain sheet resistance (`rsh = {swx_nrds}`, with `swx_nrds = 89.1*nf/w+443.5` for the nfets), and every other instance value enters through the transistor line (`l`, `w`, the diffusion areas and perimeters, `nrd`, `nrs`, and `delvto` from `l` and `w`).
+
+Before a deck runs, `voltlaunch/fetcards.py` rewrites each kit transistor whose geometry is written in numbers into a plain M element on a card set for its type, width and finger count. The cards are the kit's own with the instance values put in, the transistor line is the kit's own with its expressions kept, and the deck includes the card sets right after the corner header, so the corner's global parameters still apply. The netlists that a deck includes are rewritten into a folder beside it, and the source files are left alone. A transistor whose width is an expression stays on the kit's subcircuit, and a deck whose header turns mismatch on is run as written, because the order of the random draws could differ. `runs.ngspice`, `trimcodes.simulate` and `trimsweep.run_ngspice` share the cards of every deck they run. The whole lane deck at tt holds 11,701 transistor lines (most in the standard-cell library it includes) on 65 card sets.
+
+### Same answer
+
+The circuit, its parameters and the tolerances are unchanged, so each deck takes the same time points and the same Newton iterations as before, and its waveforms differ only by the solver's own tolerance.
+
+| Run | Time points | Iterations | Largest difference |
+|---|---|---|---|
+| 100 chains of 20 inverters, 8 ns (scratch deck, tt) | 668, both | 2951, both | 1e-13 V |
+| `blocks` short pulse deck at tt from the CI run of e97c680, its four runs | 667 each, both | 2354, 2417, 2419 and 2428, both | 28 uV at the far end (vntol is 10 uV) |
+| the same deck's operating point at reltol 1e-7, vntol 1e-11 | | | 3 pV on every one of 4,484 named nodes |
+| `lane_long` lane deck at tt | 14266, both | 54695, both | figures below |
+| `blocks` eye deck at tt | 9051, both | 35822, both | figures below |
+
+`tests/test_fetcards.py` runs an inverter pair with an nfet_01v8 at m=2, a pfet_01v8_hvt and a pfet_01v8_lvt at ff both ways and compares the operating point and the time of an edge.
+
+The benches at tt (`signoff sim signoff/lane.toml BENCH --corner tt`, with `stage_ac` from `signoff/out_stage.toml`) ran on the working tree that became 598d50b, before its memory bookings were lowered, with the same decks. Against the CI run of e97c680 on the kit's subcircuits:
+
+| Figure at tt | Kit subcircuits (CI of e97c680) | Shared cards |
+|---|---|---|
+| lane_long bit_errors, bits_compared | 0, 269 | 0, 269 |
+| lane_long eye_width_ui, eye_height_mv | 0.851586, 347.098 | 0.851586, 347.097 |
+| lane_long cm_noise_mv, pn_skew_ps | 7.11206, -9.06195 | 7.11205, -9.06209 |
+| lane_long latency_ui, energy_pj_per_bit | 40.0352, 19.7767 | 40.0352, 19.7767 |
+| lane_long model_eh_error_pct, model_ew_error_pct | 3.73628, 3.38157 | 3.73703, 3.38194 |
+| lane_long model_eh_long_1e6_mv | 321.192 | 321.197 |
+| blocks eye_height_short_mv, eye_width_short_ui | 662.693, 0.934362 | 662.693, 0.934362 |
+| blocks swing_mvppd, rout_ohm | 759.745, 49.1496 | 759.766, 49.1496 |
+| blocks sdd22_max_db, pad_cap_pf | -13.3178, 1.15306 | -13.3178, 1.15306 |
+| blocks vec_short_db, model_eh_error_pct | 3.09433, 0.674996 | 3.09433, 0.675984 |
+| cal rout_pu_ohm, rout_pd_ohm, codes | 50.8839, 50.4695, 240 and 228 | the same |
+| stage_ac sdd22_max_db, pad_cap_pf | -13.3233, 1.15207 | the same |
+
+The trim codes, the stored and the lane's own presets and every bit count are the same, and no figure moved by more than a thousandth of its margin.
+
+### Cost
+
+| Bench at tt | CPU s, kit subcircuits (CI of e97c680) | CPU s, shared cards | Peak memory |
+|---|---|---|---|
+| lane_long | 1749 (codes 14, pulses 333, lane 1401) | 1098 (codes 28, pulses 229, lane 841) | 4.23 to 0.25 GB |
+| blocks | 1289 (pulses 189, static 171, swing 105, eye 808) | 698 (pulses 126, static 67, swing 59, eye 432) | 3.61 to 0.23 GB |
+| cal | 195 | 101 | 1.60 to 0.20 GB |
+| stage_ac | 53 | 21 | 2.69 to 0.23 GB |
+
+In the CI run each bench shared the eight cores with as many decks as the memory ledger admitted (about five lane and driver decks), and these runs with one to three others, so part of the difference is the load (about 15 %, fifth round). ngspice's own accounting of the lane deck shows where the rest comes from: the device load went from 911 to 498 s over the same 54,695 iterations (16.7 to 9.1 ms an iteration), the factorisation from 212 to 185 s, and the expansion of the netlist from 33 to 3.4 s. The eye deck of `blocks` went from 537 to 255 s of load and from 114 to 102 s of factorisation. The `codes` part of `lane_long` rose because its run had the first version of the rewrite, which took 1.4 ms of Python a transistor line (about 7 s for each of the three sweep decks and 18 s for the lane deck). The rewrite in 598d50b takes 0.3 s for the cell netlist and 0.7 s for the standard-cell library, and the `blocks`, `cal` and `stage_ac` runs had it.
+
+The smaller decks changed the memory ledger. A deck now books 0.4 to 0.6 GB (`voltlaunch/memory.py`), and the ledger admits one deck a core, so that the sign-off run no longer puts twenty simulations on eight cores. Decks left on the kit's subcircuits (the calibration's mismatch samples) book as before.
