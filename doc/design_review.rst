@@ -91,7 +91,8 @@ the item stands in ``signoff/pending``.
      - Each lane bench characterises its own channel only, faults aim at short benches.
      - Every bench prints cpu_seconds and peak_memory_mb, and ``.ci/run`` the time of each
        phase and of the whole run; the datasheet's run-cost section records both for the CI
-       run of e97c680 (``doc/datasheet.md``, ``doc/run_cost.md``).
+       run of 5e62164, 16.9 to 21.2 CPU-min a lane run and 41 minutes in all
+       (``doc/datasheet.md``, ``doc/run_cost.md``).
    * - R9
      - The per-stage latency budget left out the capture margins, so it does not add up to
        the pad arrival.
@@ -176,7 +177,9 @@ the item stands in ``signoff/pending``.
      - Every bench prints cpu_seconds and peak_memory_mb. The CI run's time is recorded in
        the README: 71 minutes with nine at once (111 before the tolerances and the decks side
        by side), no bench killed, available memory at least 3.3 GB with the 2.5 GB reserve of
-       the memory bookings (``doc/run_cost.md``, Memory).
+       the memory bookings (``doc/run_cost.md``, Memory). With the kit's transistors on shared
+       model cards a lane deck holds 0.25 GB, and the CI run of 5e62164 took 41 minutes with
+       at least 13.6 GB available (``doc/run_cost.md``, Shared model cards).
    * - R18
      - Capacitance-only extraction hides the trunk and via resistance of the drawn output
        stage, and its one locked row can't catch a resistive slip.
@@ -270,7 +273,9 @@ the item stands in ``signoff/pending``.
        killed (README, ``doc/run_cost.md``). With the drawn stage in the decks and its own
        configuration beside the lane's, ``make check`` on a clean clone of 24e7153 took 73
        minutes, lane_long 36 to 46 CPU-min and blocks 26 to 32, with available memory at
-       least 2.94 GB.
+       least 2.94 GB. On the gated segment, with every deck on shared model cards, the CI run
+       of 5e62164 took 41 minutes, lane runs 16.9 to 21.2 CPU-min and blocks 13.7 to 19.4,
+       with at least 13.6 GB available, and blocks_cpu_ff left the pending list.
    * - R24
      - The driver transient read 63 ps of P/N skew at ss and 111 ps at ss and -40 C from its
        own slow tap lines, so the 3 ps budget of R7 was never measured where it applies.

@@ -189,4 +189,4 @@ After the CI run of e97c680, `make crossed-seg crossed-drv crossed-cal`, `make c
 
 ## Lane runs over their CPU target on the gated segment
 
-The gated segment doubled the drawn stage's transistors, and in the CI run of e97c680 a lane run took 25.6 to 31.9 CPU-min a corner against 25, and `blocks` 28.4 at ff against 20. Six rounds of solver settings, operating-point paths and step ceilings had found no cut that kept the waveforms, and we took fewer transistor instances to be the only lever left. The cause was in how the decks used the kit. Its transistor subcircuits hold every binned model card, so each instance carried a private copy of 40 to 48 cards, and the device load spent nearly half its time reaching into them. The decks now run the kit's transistors on card sets shared by type, width and finger count (`voltlaunch/fetcards.py`), with the same time points, iterations and figures, and at tt the lane run took 1098 CPU s against 1749 and 0.25 GB against 4.23 (`doc/run_cost.md`).
+The gated segment doubled the drawn stage's transistors, and in the CI run of e97c680 a lane run took 25.6 to 31.9 CPU-min a corner against 25, and `blocks` 28.4 at ff against 20. Six rounds of solver settings, operating-point paths and step ceilings had found no cut that kept the waveforms, and we took fewer transistor instances to be the only lever left. The cause was in how the decks used the kit. Its transistor subcircuits hold every binned model card, so each instance carried a private copy of 40 to 48 cards, and the device load spent nearly half its time reaching into them. The decks now run the kit's transistors on card sets shared by type, width and finger count (`voltlaunch/fetcards.py`), with the same time points, iterations and figures, and at tt the lane run took 1098 CPU s against 1749 and 0.25 GB against 4.23. In the CI run of 5e62164 every lane run took 16.9 to 21.2 CPU-min a corner, `blocks` 13.7 to 19.4, and `make check` 41 minutes against 88 (`doc/run_cost.md`).

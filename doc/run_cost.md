@@ -1,6 +1,6 @@
 # Run cost of the corner benches
 
-Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in six rounds and a comparison of step ceilings, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
+Two command benches dominate the sign-off run, `lane_long` (the whole transistor lane) and `blocks` (the driver bench). Both run a replica sweep for the trim codes, the tap pulse decks and then their own decks, all on schematic transistors. This page shows where their CPU time goes and what was changed to cut it, in six rounds, a comparison of step ceilings and the shared model cards, with the figures before and after each. The circuits, limits and compared bits are the same throughout.
 
 - First round (operating points, further below): `blocks` at ff from 2967 to 2627 CPU s, `lane_long` unchanged.
 - Second round (transient tolerances, and the independent decks of a bench side by side): at tt, `lane_long` from 2586 to 1515 CPU s (43 to 25 CPU-min) and 20 min of wall time, `blocks` from 2131 to 1345 CPU s and from 36 to 11.5 min of wall time.
@@ -9,7 +9,7 @@ Two command benches dominate the sign-off run, `lane_long` (the whole transistor
 - Fifth round (the driver bench at ff): the pulse, swing and eye decks found no operating point at ff, and the replica sweeps and the static deck spent most of their time on failed Newton starts. Source stepping and a probe of the sweep's warm start took the analysis time of the ff operating points from 531 to 243 s, and `blocks` at ff from 1383 to 1216 CPU s under a heavier load (1136 to 1170 in three runs, scaled to the before run's load). tt is unchanged. In CI it took 24.7 CPU-min at ff, still over 20.
 - Sixth round (where the driver bench's eye deck spends its time, on its first 40 ns): at ff and -40 C it takes 22 % more Newton iterations than at tt, no longer through failed Newton solves but a little more on every edge, spread over the taps, the driver and the clock buffer. At both corners a fifth to two fifths of its transient time goes to the segments' trim enables, which never move, and the idle branches behind them. No solver setting or deck change that was tried cut the time without moving the far-end waveform by 37 mV or more, so nothing changed.
 - Both lanes in CI (R30): `make check` took 80 minutes with `lane_short` and the flow in the run, against 73 before them.
-- Shared model cards (on the gated segment's drawn stage): every deck now runs the kit's transistors as plain instances on one card set per type, width and finger count, in place of the kit's subcircuits with their private cards. The same time points and Newton iterations, every printed figure within a few parts in 10^4, and at tt `lane_long` from 1749 to 1098 CPU s and 4.23 to 0.25 GB, `blocks` from 1289 to 698 CPU s and 3.61 to 0.23 GB.
+- Shared model cards (on the gated segment's drawn stage): every deck now runs the kit's transistors as plain instances on one card set per type, width and finger count, in place of the kit's subcircuits with their private cards. The same time points and Newton iterations, every printed figure within a few parts in 10^4, and at tt `lane_long` from 1749 to 1098 CPU s and 4.23 to 0.25 GB, `blocks` from 1289 to 698 CPU s and 3.61 to 0.23 GB. In CI every lane run took 16.9 to 21.2 CPU-min a corner and `blocks` 13.7 to 19.4, within the 25 and 20 of the plan, and `make check` 41 minutes against 88.
 - Step ceiling at ff (R32, with the drawn stage): against 10 ps, the 25 ps ceiling moves the near-end P/N skew and the short eye's vertical closure by more than a tenth of their margin. 15 ps holds every figure, at 12 to 17 % more CPU, and is now the ceiling of every transient deck.
 
 ## The drawn stage in the decks
@@ -759,7 +759,7 @@ These were run on single decks cut from the ff bench folder (`build/runcost/scra
 | `bypass=1` on the short pulse deck, 4 ns | operating point twice as slow, transient 3% faster | net loss |
 | Sparse in place of KLU for the latched operating point | 72 s to 137 s | the matrix lookups of `.ic` are slower in Sparse |
 
-## Not done yet
+## Not done after the sixth round
 
 - The replica sweep at ff still falls back on gmin stepping at all 512 points, now at 66 iterations a point, and why its warm start fails there was not found.
 - The crossed corners were not run again with the clock-buffer change of the fourth round.
@@ -802,7 +802,7 @@ Each of these is one `signoff sim signoff/lane.toml BENCH --corner CORNER` on th
 | flow | 615 | | | 0.74 GB |
 | logic | 7 | | | 0.10 GB |
 
-Where the same bench ran at the same corner before CI (lane_long at ss and ff, lane_short at tt, blocks at ff, cal at ff), CI printed the same figures, with 7 to 26% more CPU. Every lane bench is over the 25 CPU-min target and blocks at ff over 20 (pending item blocks_cpu_ff).
+Where the same bench ran at the same corner before CI (lane_long at ss and ff, lane_short at tt, blocks at ff, cal at ff), CI printed the same figures, with 7 to 26% more CPU. Every lane bench was over the 25 CPU-min target and blocks at ff over 20, until the decks ran on shared model cards (next section).
 
 ## Shared model cards
 
@@ -855,3 +855,58 @@ The trim codes, the stored and the lane's own presets and every bit count are th
 In the CI run each bench shared the eight cores with as many decks as the memory ledger admitted (about five lane and driver decks), and these runs with one to three others, so part of the difference is the load (about 15 %, fifth round). ngspice's own accounting of the lane deck shows where the rest comes from: the device load went from 911 to 498 s over the same 54,695 iterations (16.7 to 9.1 ms an iteration), the factorisation from 212 to 185 s, and the expansion of the netlist from 33 to 3.4 s. The eye deck of `blocks` went from 537 to 255 s of load and from 114 to 102 s of factorisation. The `codes` part of `lane_long` rose because its run had the first version of the rewrite, which took 1.4 ms of Python a transistor line (about 7 s for each of the three sweep decks and 18 s for the lane deck). The rewrite in 598d50b takes 0.3 s for the cell netlist and 0.7 s for the standard-cell library, and the `blocks`, `cal` and `stage_ac` runs had it.
 
 The smaller decks changed the memory ledger. A deck now books 0.4 to 0.6 GB (`voltlaunch/memory.py`), and the ledger admits one deck a core, so that the sign-off run no longer puts twenty simulations on eight cores. Decks left on the kit's subcircuits (the calibration's mismatch samples) book as before.
+
+### CI run on shared cards (5e62164)
+
+`.ci/run` on a clean clone of 5e62164 (empty HOME, CI=true, eight cores) exited 0 with both configurations SIGNOFF OPEN, as before: the lane's configuration met 30 of its 31 rows at tt, ss and ff and missed only pad_cap, caught its three faults, and the drawn stage's configuration missed only pad_cap_drawn. `make check` took 40 min 43 s against 88 min 23 s in the CI run of e97c680: 1.0 minute of pytest (697 tests), then 39.4 minutes for the lane's configuration (27.5 for its benches and 11.9 for its faults), with the drawn stage's configuration beside it for 2.4 minutes. The lowest available memory was 13.64 GB over 123 readings 20 s apart (3.00 GB before), and no bench was killed.
+
+| Bench | tt | ss | ff | Peak memory | ff in the CI run of e97c680 |
+|---|---|---|---|---|---|
+| lane_long | 1092 CPU s (18.2 min) | 1084 (18.1) | 1272 (21.2) | 0.25 GB | 1913 (31.9), 4.23 GB |
+| lane_short | 1065 (17.7) | 1017 (16.9) | 1167 (19.4) | 0.25 GB | 1710 (28.5), 4.23 GB |
+| blocks | 842 (14.0) | 820 (13.7) | 1162 (19.4) | 0.23 GB | 1705 (28.4), 3.61 GB |
+| cal | 110 (1.8) | 90 (1.5) | 155 (2.6) | 0.20 GB | 304 (5.1), 1.60 GB |
+| cal, eight mismatch samples at tt (kit subcircuits) | 124 to 164 each | | | 1.60 GB | |
+| stage_ac | 22 | 23 | 35 | 0.30 GB | 75, 2.69 GB |
+| flow | 540 (9.0) | | | 0.75 GB | |
+| logic | 4 | | | 0.10 GB | |
+
+Every lane run is now within the 25 CPU-min a corner and `blocks` within its 20, the nearest being `lane_long` at ff (21.2) and `blocks` at ff (19.4). The lane transient itself took 844, 819 and 931 CPU s at tt, ss and ff (1401, 1339 and 1441 before), and the long pulses 233, 252 and 314 (333, 322 and 439).
+
+Every figure of the specification's rows, against the CI run of e97c680 on the kit's subcircuits. The move is the larger of the three corners' changes over the margin of the earlier figure.
+
+| Row | Figure | CI of e97c680, tt / ss / ff | CI of 5e62164, tt / ss / ff | Largest move over margin |
+|---|---|---|---|---|
+| prbs_errors_tt | lane_long.bit_errors | 0 | 0 | 0.000 |
+| prbs_errors | lane_long.bit_errors | 0 / 0 / 0 | 0 / 0 / 0 | 0.000 |
+| prbs_bits | lane_long.bits_compared | 269 / 268 / 269 | 269 / 268 / 269 | 0.000 |
+| eye_width_long | lane_long.eye_width_ui | 0.851586 / 0.831895 / 0.845666 | 0.851586 / 0.832757 / 0.845433 | 0.002 |
+| cm_noise_long | lane_long.cm_noise_mv | 7.11206 / 6.87617 / 4.0294 | 7.11205 / 6.50761 / 3.99942 | 0.035 |
+| latency | lane_long.latency_ui | 40.0352 / 40.5707 / 39.6117 | 40.0352 / 40.5746 / 39.6122 | 0.001 |
+| energy | lane_long.energy_pj_per_bit | 19.7767 | 19.7767 | 0.000 |
+| model_eh_long | lane_long.model_eh_error_pct | 3.73628 / 3.08242 / 5.87123 | 3.73703 / 3.23525 / 5.92388 | 0.009 |
+| model_ew_long | lane_long.model_ew_error_pct | 3.38157 / 4.90286 / 4.36902 | 3.38194 / 4.80645 / 4.40043 | 0.006 |
+| eh_long_1e6 | lane_long.model_eh_long_1e6_mv | 321.192 / 291.308 / 339.229 | 321.197 / 291.357 / 339.143 | 0.000 |
+| eye_height_short | blocks.eye_height_short_mv | 662.693 / 630.552 / 694.806 | 662.693 / 630.721 / 694.797 | 0.000 |
+| short_bits | blocks.bits_short | 254 / 254 / 254 | 254 / 254 / 254 | 0.000 |
+| model_eh_short | blocks.model_eh_error_pct | 0.674996 / 2.69362 / 2.6932 | 0.675984 / 2.69565 / 2.76646 | 0.004 |
+| model_ew_short | blocks.model_ew_error_pct | 0.497946 / 1.05673 / 1.5695 | 0.498348 / 1.04244 / 1.60188 | 0.002 |
+| swing | blocks.swing_mvppd | 759.745 / 723.69 / 796.57 | 759.766 / 723.698 / 796.57 | 0.000 |
+| rout | blocks.rout_ohm | 49.1496 / 48.987 / 49.2446 | 49.1496 / 48.987 / 49.2446 | 0.000 |
+| return_loss | blocks.sdd22_max_db | -13.3178 / -13.1739 / -12.8807 | -13.3178 / -13.1739 / -12.8807 | 0.000 |
+| vec_short | blocks.vec_short_db | 3.09433 / 2.97403 / 3.19744 | 3.09433 / 2.95596 / 3.19662 | 0.018 |
+| cal_rout | cal.rout_ohm | 50.8839 / 50.7322 / 50.9041 | 50.8839 / 50.7322 / 50.9041 | 0.000 |
+| cal_rout_mismatch | cal.rout_ohm | 50.8839 / 50.7322 / 50.9041 | 50.8839 / 50.7322 / 50.9041 | 0.000 |
+| cal_out_of_range | cal.fail_flag | 1 / 1 / 1 | 1 / 1 / 1 | 0.000 |
+| prbs_errors_short | lane_short.bit_errors | 0 / 0 / 0 | 0 / 0 / 0 | 0.000 |
+| prbs_bits_short | lane_short.bits_compared | 269 / 268 / 269 | 269 / 268 / 269 | 0.000 |
+| cm_noise_short | lane_short.cm_noise_mv | 5.82269 / 6.3485 / 3.55928 | 5.82276 / 6.25621 / 3.52517 | 0.008 |
+| logic_failures | logic.failures | 0 | 0 | 0.000 |
+| logic_cases | logic.cases | 21 | 21 | 0.000 |
+| logic_cal_fail | logic.cal_fail_flagged | 1 | 1 | 0.000 |
+| logic_reset | logic.unknown_outputs | 0 | 0 | 0.000 |
+| flow_setup_slack | flow.setup_slack_ns | 0.1252 | 0.1252 | 0.000 |
+| flow_hold_slack | flow.hold_slack_ns | 0.1072 | 0.1072 | 0.000 |
+| flow_violations | flow.route_violations | 0 | 0 | 0.000 |
+
+pad_cap (1.153, 1.173 and 1.216 pF), pad_cap_drawn (1.152, 1.173 and 1.215 pF) and the -12 dB return-loss room are unchanged to the printed digits. At tt every figure is the same to five or six digits, as in the bench runs above. At ss and ff the lane deck took 34 fewer and 40 more Newton iterations over 52,000 and 60,000, with one and two more time points, so its step sequence parted from the earlier one somewhere in the run at the level of the solver's tolerances. The largest move is the lane's common-mode noise at ss (6.88 to 6.51 mV, 3.5 % of its margin). The near-end P/N skew, which is pending, read +9.9 ps at ss against +11.1 (lane_short +10.5 against +11.6) and -4.9 at ff, and lane_short at ff read -5.0 against +4.4: the figure is the largest of 141 skews with its sign, and the two directions of transition give near mirror-image extremes (section "Step ceiling at ff").
