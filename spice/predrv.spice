@@ -19,15 +19,22 @@ XBP AD AB VDD VDD sky130_fd_pr__pfet_01v8 w=2.40 l=0.15 ad=0.6960 as=0.6960 pd=5
 * The nfet turns the pull-up on and the pfet turns it off. Both gate inverters were set for
 * pad rise and fall within 4% at tt, ss and ff in a one-segment edge sweep (leg load scaled
 * by 24) and within 2% in the drv_out transient at tt.
-* PG falls through 515 ohm and rises through 775 ohm at tt, an RC of 23 and 35 ps
+* The two gate nfets then set the rising pads against the falling ones in the whole lane on
+* the drawn stage. With 2.00 um here and 1.50 um in XNGN, rising pads crossed mid-swing 7.7,
+* 7.9 and 3.3 ps after falling ones at tt, ss and ff (lane_long near end). XNGN's wider nfet
+* takes the pull-down off sooner on a rising pad, and this one, a little narrower, turns the
+* pull-up on a little later, which narrows the gap between alternating bits and longer runs
+* that any common shift of the rising edge widens (doc/failures.md, P/N skew at the pads).
+* PG falls through 540 ohm and rises through 775 ohm at tt, an RC of 24 and 35 ps
 * (ron_nfet ronn_l015_vds03_tt, ron_pfet ronp_l015_vds03_tt).
-XPGN PG AD VSS VSS sky130_fd_pr__nfet_01v8 w=2.00 l=0.15 ad=0.5800 as=0.5800 pd=4.58 ps=4.58
+XPGN PG AD VSS VSS sky130_fd_pr__nfet_01v8 w=1.91 l=0.15 ad=0.5539 as=0.5539 pd=4.40 ps=4.40
 XPGP PG AD VDD VDD sky130_fd_pr__pfet_01v8 w=5.50 l=0.15 ad=1.5950 as=1.5950 pd=11.58 ps=11.58
 
 * pull-down gate inverter, about 35 fF of nfet gates on NG
-* NG rises through 947 ohm and falls through 686 ohm at tt, an RC of 33 and 24 ps
+* NG rises through 947 ohm and falls through 545 ohm at tt, an RC of 33 and 19 ps
 * (ron_pfet ronp_l015_vds03_tt, ron_nfet ronn_l015_vds03_tt).
-XNGN NG AD VSS VSS sky130_fd_pr__nfet_01v8 w=1.50 l=0.15 ad=0.4350 as=0.4350 pd=3.58 ps=3.58
+* The nfet is 1.89 um for the P/N skew at the pads, with XPGN above.
+XNGN NG AD VSS VSS sky130_fd_pr__nfet_01v8 w=1.89 l=0.15 ad=0.5481 as=0.5481 pd=4.36 ps=4.36
 XNGP NG AD VDD VDD sky130_fd_pr__pfet_01v8 w=4.50 l=0.15 ad=1.3050 as=1.3050 pd=9.58 ps=9.58
 
 .ends predrv

@@ -472,3 +472,30 @@ def test_pn_skew_refuses_missing_or_garbled_legs():
         measure.pn_skews(SKEW_T, p, n, 2.0, 3.0, SKEW_UI)
     with pytest.raises(ValueError):
         measure.largest_magnitude([])
+
+
+def test_skew_offsets_split_edges_from_legs_in_either_leg_order():
+    # N rises 2 ps late and falls 5 ps early: both legs' rising edges cross 3.5 ps after their
+    # falling edges on average, and P crosses 1.5 ps after N
+    p, n = skew_pair(lambda k, rising: 0.002 if rising else -0.005)
+    skews, senses = measure.pn_skew_senses(SKEW_T, p, n, 2.0, 22.0, SKEW_UI)
+    assert set(senses) == {1, -1}
+    assert skews[senses == 1] == pytest.approx(np.full((senses == 1).sum(), 0.005), abs=1e-6)
+    edge, leg = measure.skew_offsets(skews, senses)
+    assert edge == pytest.approx(0.0035, abs=1e-6)
+    assert leg == pytest.approx(0.0015, abs=1e-6)
+    swapped = measure.skew_offsets(*measure.pn_skew_senses(SKEW_T, n, p, 2.0, 22.0, SKEW_UI))
+    assert swapped == pytest.approx((0.0035, -0.0015), abs=1e-6)
+
+
+def test_skew_offsets_refuse_one_sense_or_garbled_input():
+    with pytest.raises(ValueError, match="rises and where it falls"):
+        measure.skew_offsets([1.0, 2.0], [1, 1])
+    with pytest.raises(ValueError, match="1 or -1"):
+        measure.skew_offsets([1.0, 2.0], [1, 0])
+    with pytest.raises(ValueError):
+        measure.skew_offsets([1.0, np.nan], [1, -1])
+    with pytest.raises(ValueError):
+        measure.skew_offsets([1.0, 2.0, 3.0], [1, -1])
+    with pytest.raises(ValueError):
+        measure.skew_offsets([], [])

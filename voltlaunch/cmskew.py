@@ -39,7 +39,7 @@ def channel_input(workdir, record):
     t_pad = corner.word_time_ns() + record["figures"]["arrival_pad_ns"]
     window, bits = corner.noise_window(t_pad, stop_ns - corner.UI_NS)
     leg_n = waves["v(chan_inn)" if skewed else "v(padn)"]
-    noise, skews = corner.common_mode(time_ns, waves["v(padp)"], leg_n, window)
+    noise, skews, _ = corner.common_mode(time_ns, waves["v(padp)"], leg_n, window)
     return {
         "time_ns": time_ns,
         "common": (waves["v(padp)"] + leg_n) / 2,

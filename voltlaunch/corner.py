@@ -207,10 +207,11 @@ def noise_window(t_pad, last_ns):
 
 
 def common_mode(time_ns, v_p, v_n, window):
-    """AC RMS of (v_p + v_n)/2 in mV and the P/N skews in ps over a window."""
+    """AC RMS of (v_p + v_n)/2 in mV, and the P/N skews in ps over a window with the sense of
+    P's transition at each."""
     noise = measure.ac_rms(time_ns, (v_p + v_n) / 2, *window) * 1e3
-    skews = measure.pn_skews(time_ns, v_p, v_n, *window, UI_NS)
-    return noise, 1e3 * np.asarray(skews)
+    skews, senses = measure.pn_skew_senses(time_ns, v_p, v_n, *window, UI_NS)
+    return noise, 1e3 * np.asarray(skews), senses
 
 
 def figures(env, waves, sent, stop_ns, shift_ns=None):
@@ -258,9 +259,11 @@ def figures(env, waves, sent, stop_ns, shift_ns=None):
 
     # common mode, P/N skew, energy
     window, bits_in_window = noise_window(t_pad, last_ns)
-    out["cm_noise_mv"], skews = common_mode(time_ns, waves["v(padp)"], waves["v(padn)"], window)
+    out["cm_noise_mv"], skews, senses = common_mode(time_ns, waves["v(padp)"], waves["v(padn)"], window)
     out["pn_skew_ps"] = measure.largest_magnitude(skews)
     out["pn_skew_transitions"] = len(skews)
+    # what a fixed trim of the rising against the falling path, or of one leg, can take out
+    out["pn_edge_offset_ps"], out["pn_leg_offset_ps"] = measure.skew_offsets(skews, senses)
     energy = measure.energy_per_bit(waves["time"], waves["i(vlane)"], vdd,
                                     window[0] * 1e-9, window[1] * 1e-9, bits_in_window)
     out["energy_pj_per_bit"] = energy * 1e12

@@ -518,12 +518,18 @@ def _paired(times, senses, other_times, other_senses, t_start, t_stop, half_ui, 
         if len(near) != 1:
             raise ValueError(f"{name} transition at {time:g} has {len(near)} transitions of the other leg "
                              "in the other direction within half a UI")
-        partners.append((time, other_times[near[0]]))
+        partners.append((time, other_times[near[0]], sense))
     return partners
 
 
 def pn_skews(t, v_p, v_n, t_start, t_stop, ui, hysteresis=0.2, min_pairs=8):
-    """t_P - t_N at every transition in the interval, in the unit of t.
+    """t_P - t_N at every transition in the interval, in the unit of t (pn_skew_senses)."""
+    return pn_skew_senses(t, v_p, v_n, t_start, t_stop, ui, hysteresis, min_pairs)[0]
+
+
+def pn_skew_senses(t, v_p, v_n, t_start, t_stop, ui, hysteresis=0.2, min_pairs=8):
+    """t_P - t_N at every transition in the interval, in the unit of t, and the sense of P's
+    transition there (1 rising, -1 falling).
 
     Each leg is read at its own mid level, halfway between its lowest and highest value in the
     interval, with a band of hysteresis times its half swing either side (leg_transitions). A
@@ -549,7 +555,27 @@ def pn_skews(t, v_p, v_n, t_start, t_stop, ui, hysteresis=0.2, min_pairs=8):
     if len(pairs) < min_pairs or len(backward) < min_pairs:
         raise ValueError(f"{len(pairs)} and {len(backward)} transitions of the legs in the interval, "
                          f"need {min_pairs}")
-    return np.array([p_time - n_time for p_time, n_time in pairs])
+    return (np.array([p_time - n_time for p_time, n_time, _ in pairs]),
+            np.array([sense for _, _, sense in pairs], dtype=int))
+
+
+def skew_offsets(skews, senses):
+    """(edge, leg) offsets of a set of P/N skews, in their unit.
+
+    edge is half the difference of the mean skew where P rises and where P falls: how much
+    later both legs' rising edges cross mid-swing than their falling edges. leg is half their
+    sum: how much later leg P crosses than leg N on average. A skew is edge on the transitions
+    where P rises and -edge where it falls, plus leg, plus what the pattern adds."""
+    skews = np.asarray(skews, dtype=float)
+    senses = np.asarray(senses)
+    if skews.ndim != 1 or skews.shape != senses.shape or not np.all(np.isfinite(skews)):
+        raise ValueError("need one finite skew for each sense")
+    if not np.all(np.isin(senses, (1, -1))):
+        raise ValueError("a sense is 1 or -1")
+    rising, falling = skews[senses == 1], skews[senses == -1]
+    if rising.size == 0 or falling.size == 0:
+        raise ValueError("need transitions where P rises and where it falls")
+    return (rising.mean() - falling.mean()) / 2, (rising.mean() + falling.mean()) / 2
 
 
 def largest_magnitude(values):
