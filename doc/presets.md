@@ -27,14 +27,14 @@ Run: `make presets`. The pulses are schematic transistor pulses (final 2:1 stage
 
 | Preset | Pre / main / post / cancel | Corner | Eye height | Eye width | Height at 1e-6 (estimate) | Width at 1e-6 (estimate) |
 |---|---|---|---|---|---|---|
-| short | 0 / 17 / -7 / 0 | tt | 660 mV | 0.936 UI | 651 mV | 0.898 UI |
-| short | 0 / 17 / -7 / 0 | ss | 618 mV | 0.925 UI | 608 mV | 0.886 UI |
-| short | 0 / 17 / -7 / 0 | ff | 712 mV | 0.940 UI | 698 mV | 0.902 UI |
-| short | 0 / 17 / -7 / 0 | worst | 618 mV | 0.925 UI | | |
-| long | 0 / 16 / -8 / 0 | tt | 316 mV | 0.807 UI | 324 mV | 0.810 UI |
-| long | 0 / 16 / -8 / 0 | ss | 296 mV | 0.820 UI | 302 mV | 0.815 UI |
-| long | 0 / 16 / -8 / 0 | ff | 329 mV | 0.802 UI | 339 mV | 0.807 UI |
-| long | 0 / 16 / -8 / 0 | worst | 296 mV | 0.802 UI | | |
+| short | 0 / 17 / -7 / 0 | tt | 660 mV | 0.933 UI | 651 mV | 0.895 UI |
+| short | 0 / 17 / -7 / 0 | ss | 619 mV | 0.921 UI | 609 mV | 0.882 UI |
+| short | 0 / 17 / -7 / 0 | ff | 717 mV | 0.937 UI | 703 mV | 0.899 UI |
+| short | 0 / 17 / -7 / 0 | worst | 619 mV | 0.921 UI | | |
+| long | 0 / 16 / -8 / 0 | tt | 322 mV | 0.809 UI | 330 mV | 0.811 UI |
+| long | 0 / 16 / -8 / 0 | ss | 300 mV | 0.820 UI | 305 mV | 0.815 UI |
+| long | 0 / 16 / -8 / 0 | ff | 338 mV | 0.806 UI | 348 mV | 0.810 UI |
+| long | 0 / 16 / -8 / 0 | worst | 300 mV | 0.806 UI | | |
 
 | Preset | Pre / main / post / cancel | Peak launched swing at 1.8 V and 50 ohm | At 1.89 V and 45 ohm |
 |---|---|---|---|
@@ -45,20 +45,20 @@ Each corner's own best preset is given for information only. Every bench runs th
 
 | Channel | Corner | Own best, pre / main / post / cancel | Eye height | Eye width |
 |---|---|---|---|---|
-| short | tt | 0 / 17 / -7 / 0 | 660 mV | 0.936 UI |
-| short | ss | 0 / 17 / -7 / 0 | 618 mV | 0.925 UI |
-| short | ff | 0 / 17 / -7 / 0 | 712 mV | 0.940 UI |
-| long | tt | 0 / 16 / -8 / 0 | 316 mV | 0.807 UI |
-| long | ss | 0 / 16 / -8 / 0 | 296 mV | 0.820 UI |
-| long | ff | 0 / 16 / -8 / 0 | 329 mV | 0.802 UI |
+| short | tt | 0 / 17 / -7 / 0 | 660 mV | 0.933 UI |
+| short | ss | 0 / 17 / -7 / 0 | 619 mV | 0.921 UI |
+| short | ff | 0 / 17 / -7 / 0 | 717 mV | 0.937 UI |
+| long | tt | 0 / 16 / -8 / 0 | 322 mV | 0.809 UI |
+| long | ss | 0 / 16 / -8 / 0 | 300 mV | 0.820 UI |
+| long | ff | 0 / 16 / -8 / 0 | 338 mV | 0.806 UI |
 
 ## Pulses
 
 | Channel | Corner | Trim codes (pull-up, pull-down) | Main-cursor peak |
 |---|---|---|---|
-| short | tt | 207, 215 | 699 mV |
-| short | ss | 356, 371 | 659 mV |
-| short | ff | 92, 104 | 736 mV |
-| long | tt | 207, 215 | 342 mV |
-| long | ss | 356, 371 | 315 mV |
-| long | ff | 92, 104 | 363 mV |
+| short | tt | 240, 227 | 710 mV |
+| short | ss | 401, 417 | 669 mV |
+| short | ff | 85, 68 | 749 mV |
+| long | tt | 240, 227 | 347 mV |
+| long | ss | 401, 417 | 319 mV |
+| long | ff | 85, 68 | 370 mV |
