@@ -353,10 +353,15 @@ the item stands in ``signoff/pending``.
      - costs cm_noise margin, misses the 3 ps budget
      - Pull-up and pull-down edges matched at the pads of the redrawn stage, through the
        predriver's timing and the two sides' pad-side capacitance.
-     - ``lane_long`` and ``lane_short`` print ``pn_skew_ps`` at every corner. On the redrawn
-       stage of the gated segment ``lane_long`` reads -9.1, +11.1 and -4.9 ps and
-       ``lane_short`` +9.0, +11.6 and +4.4 ps at tt, ss and ff (CI run of e97c680, extracted),
-       so pending item pn_skew_ss stays open with its figure.
+     - ``lane_long`` and ``lane_short`` print ``pn_skew_ps`` at every corner, and beside it
+       ``pn_edge_offset_ps`` and ``pn_leg_offset_ps``, the rising edges' lag behind the falling
+       ones and leg P's behind leg N. On the redrawn stage of the gated segment ``lane_long``
+       read -9.1, +11.1 and -4.9 ps at tt, ss and ff (CI run of e97c680, extracted): one edge
+       offset of about 8 ps at tt and ss and 3 ps at ff, with the legs within 0.1 ps. With
+       the predriver's gate nfets at 1.91 and 1.89 um ``signoff sim ... lane_long --corner ss``
+       on dfe7a29 read -4.1 ps with an edge offset of +0.9 ps; the rest is the pattern's
+       share, which a fixed trim can't remove (three attempts in ``doc/failures.md``), so
+       pending item pn_skew_ss stays open with its figure.
    * - R32
      - The lane and driver transients run with a 25 ps step ceiling, which on 40 ns cuts
        places the far-end edges about 7 ps later than a 10 ps ceiling, and no bench figure

@@ -28,6 +28,8 @@ Run: `make sel-energy` (`SEL_ENERGY_CORNER=<corner>` for ss and ff) at commit 59
 | ff, 1.89 V | 85, 68 | 5.38 pJ/bit | 11.11 pJ/bit | 3.66 pJ/bit | 11.4 |
 | budget at tt | | 3 pJ/bit | 9.6 pJ/bit | | |
 
+With the predriver's gate nfets at 1.91 and 1.89 um (commit dfe7a29, set for the P/N skew at the pads), the same bench at tt read 5.74 pJ/bit for the selectors and predrivers, 10.08 pJ/bit for the output stage and 3.43 pJ/bit for the rest, with the same trim codes, 0 bit errors at the pads and 7.8 CPU-min. The output stage draws 0.15 pJ/bit less because the pull-down now turns off sooner on a rising pad and overlaps the pull-up for less time. ss and ff were not run again with these sizes.
+
 The switched-finger stage (commit 1706b63, same bench) read 5.68, 5.20 and 6.17 pJ/bit for the selectors and predrivers and 11.20, 10.14 and 12.26 pJ/bit for the output stage at tt, ss and ff.
 
 The selectors and predrivers take 1.9 times their budget at tt, and they are over it at every corner. Spread over 48 segments, 5.71 pJ/bit is 119 fJ a segment and bit. A segment follows its tap line, which toggles on 64 of every 127 bits of PRBS7, so each toggle costs about 236 fJ, and a rise and a fall together the energy of 146 fF charged to 1.8 V. The data-switch gates on PG and NG are about 80 fF of that (45 and 35 fF by `predrv`'s comments), which alone come to 3.1 pJ/bit at this activity, so the budget can't be met without less gate charge in the segment's data switches. The rest is the predriver's own drains and gates and its crowbar current, which this bench does not separate.

@@ -181,7 +181,42 @@ The CI run of 17ef5e8 ended after 3 minutes: `signoff` refused `signoff/pending`
 
 ## P/N skew at the pads on the gated segment's drawn stage
 
-The CI run of e97c680 reads -9.1, +11.1 and -4.9 ps of near-end P/N skew at tt, ss and ff on the long channel and +9.0, +11.6 and +4.4 ps on the short one (`lane_long` and `lane_short`, largest of 141 transitions, extracted stage), against the plan's 3 ps at ss. Two attempts are recorded: the predriver's input nfet went from 0.61 to 0.66 um, which took the drv_out transient at tt from 13.2 to -1.9 ps on the split segment (39c0896, `spice/predrv.spice`), and the gated segment took the pad node from about 2.1 pF to 1.15 to 1.22 pF, which took the lane at ss from -13.6 ps (switched-finger stage, CI run of fef83a7) to +11.1 ps. The skew at tt and at ss now has opposite signs on the long channel, so a fixed trim of the predriver's P against N timing moves both corners the same way and cannot bring ss under 3 ps without taking tt further out; an edge whose pull-up and pull-down speeds track over the corners is needed, and no third attempt has been run. The item stays in `signoff/pending` as pn_skew_ss.
+The CI run of e97c680 reads -9.1, +11.1 and -4.9 ps of near-end P/N skew at tt, ss and ff on the long channel and +9.0, +11.6 and +4.4 ps on the short one (`lane_long` and `lane_short`, largest of 141 transitions, extracted stage), and the CI run of 5e62164 -9.1, +9.9 and -4.9 ps on the long one, against the plan's 3 ps at ss.
+
+Attempts 1 and 2. The predriver's input nfet went from 0.61 to 0.66 um, which took the drv_out transient at tt from 13.2 to -1.9 ps on the split segment (39c0896, `spice/predrv.spice`). The gated segment took the pad node from about 2.1 pF to 1.15 to 1.22 pF, which took the lane at ss from -13.6 ps (switched-finger stage, CI run of fef83a7) to +11.1 ps.
+
+A wrong reading, now corrected. After attempt 2 this entry said that the skew had opposite signs at tt and ss, so that no fixed trim could serve both corners. That was read from the sign of the largest skew alone. Split by the sense of P's transition, the same waveforms tell another story. Runs: `signoff sim signoff/lane.toml lane_long` at tt, ss and ff on b9c54bd, extracted stage, and a scratch script over the near-end pads from 45 ns to the end, 132 transitions. At all three corners the rising pads cross mid-swing later than the falling ones, on both legs alike:
+
+| Corner | P rising, mean (range) | P falling, mean (range) | Leg offset |
+|---|---|---|---|
+| tt | +7.8 (+6.0 to +8.9) ps | -7.6 (-9.1 to -5.7) ps | +0.1 ps |
+| ss | +8.0 (+4.8 to +9.9) ps | -7.8 (-9.5 to -4.1) ps | +0.1 ps |
+| ff | +3.3 (+1.2 to +4.8) ps | -3.3 (-4.9 to -1.2) ps | 0.0 ps |
+
+So a worst skew of -9.1 at tt and +9.9 at ss is the same edge offset of about 8 ps, seen on a falling and on a rising P. The spread about each mean follows the pattern. At ss, transitions inside an alternating run (0101) read about 3 ps less than all others, and each group spreads by about ±1 ps. The lane benches now print the two means' half difference and half sum beside the skew, as `pn_edge_offset_ps` and `pn_leg_offset_ps` (`measure.skew_offsets`, dfe7a29).
+
+Attempt 3: the predriver's sizes, tried in the whole lane. Each size set ran as a scratch copy of the ss or tt lane deck of b9c54bd, with only `predrv` changed and written on the kit's own subcircuits (ngspice by hand, one thread a deck, about 18 CPU-min each). A copy at the old sizes gave the same means and ranges as the bench's own waveforms, to the 0.01 ps the script prints. Edge offset and largest skew at ss, with tt where it ran:
+
+| Change from 0.66 / 2.40 / 2.00 / 1.50 um (XAN / XBP / XPGN / XNGN) | Edge offset ss | Largest ss | Edge offset tt | Largest tt |
+|---|---|---|---|---|
+| none | +7.9 ps | +9.9 ps | +7.7 ps | -9.1 ps |
+| XAN 0.80 | -5.1 ps | +11.4 ps | -0.7 ps | +2.5 ps |
+| XAN 0.745 | -0.7 ps | +6.0 ps | +2.4 ps | +3.8 ps |
+| XBP 3.0 | -15.1 ps | +22.9 ps | | |
+| XBP 2.605 | -1.1 ps | +6.3 ps | +1.0 ps | +2.6 ps |
+| XPGN 2.6, XNGN 1.95 | -19.8 ps | -29.2 ps | -9.4 ps | -12.9 ps |
+| XPGN 2.17, XNGN 1.63 | -1.9 ps | +7.3 ps | +2.0 ps | +3.8 ps |
+| XPGN 2.5 | -6.2 ps | -14.1 ps | | |
+| XNGP 3.6 | -9.3 ps | -18.7 ps | | |
+| XNGN 1.9 | -2.8 ps | +7.6 ps | | |
+| XNGN 2.2 | -8.2 ps | -14.2 ps | | |
+| XPGN 1.91, XNGN 1.89 | +0.9 ps | +3.7 ps | +4.0 ps | +5.4 ps |
+| XPGN 1.65, XNGN 2.25 | +6.8 ps | +9.1 ps | +8.6 ps | +12.4 ps |
+| XPGN 1.46, XNGN 2.57 | +14.6 ps | +20.0 ps | +14.4 ps | +21.5 ps |
+
+Every size removes the edge offset at some width. The largest skew, though, is set by how far the alternating transitions sit from the others. Every single change that moves the rising edge earlier moves the alternating transitions 1.15 to 1.8 times as far as the rest, so the 2.9 ps gap at ss grows to 4 ps and more by the time the offset is gone. A likely cause, not separated by a run: an earlier rising edge also widens each single-bit pulse, so the next edge starts further from mid-swing. The pull-down taken off sooner (XNGN wider) with the pull-up turned on a little later (XPGN narrower) kept the gap nearest where it started, at 3.4 ps. Taken further, that pair slows the pull-up too much, as the last two rows show. The sizes kept are XPGN 1.91 and XNGN 1.89 um (dfe7a29). On ff the same copy read an edge offset of +0.9 ps and +2.0 ps at worst. `signoff sim signoff/lane.toml lane_long --corner ss` on dfe7a29 then read -4.1 ps, an edge offset of +0.93 ps and 6.65 mV of common-mode noise, against +9.9 ps and 6.51 mV before. Its window starts earlier than the scratch script's, so its worst is 0.4 ps above the scratch figure. The knobs move ss about twice as much as tt while the offset was the same at both, so tt is now the larger at about 5 ps. The drv_out transient, fed by ideal tap lines (R24), moved from ±1.9 to ±9.0 ps at tt (`make drv-tran`, dfe7a29). The stored presets are unchanged (`make presets`). The output stage's energy at tt went from 10.23 to 10.08 pJ/bit (`make sel-energy`), as the pull-down now overlaps the pull-up for less time.
+
+What is left is the pattern's share at ss, about 3.4 ps either side when the offset is centred. A fixed predriver trim can't remove it. Pull-up and pull-down edges of the same shape at the pad are needed, so that an earlier edge does not also change the next one's start. The item stays in `signoff/pending` as pn_skew_ss with three recorded attempts.
 
 ## Lane decks killed for memory outside CI
 
