@@ -82,7 +82,7 @@ The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots
 | Leg dV/dI after calibration, every corner and crossing | 49.04 to 50.77 ohm | 45 to 55 ohm | gated segment, schematic, `make seg-sweep` |
 | dV/dI over V/I, spread about its mean | 3.52 % pull-up, 2.69 % pull-down | 4 % | gated segment, schematic, `make seg-sweep` |
 | Segment pad capacitance at 1.25 GHz, tt, ss, ff and four crossings | 20.8, 22.6 and 19.9 fF at tt, ss and ff, 19.7 to 22.3 fF at the crossings (44.0, 39.0 and 47.1 fF for the switched-finger segment); drawn, 26.2 fF of pad-side wiring more | 33 fF on the schematic, 32 fF as drawn (plan budgets) | gated segment, schematic, `make seg-cap` (`doc/seg_out_trim.md`); wiring from the drawn shapes (`doc/out_stage_layout.md`) |
-| FFE-off transient, tt, ss, ff and four crossings | 759.6, 721.9 and 797.2 mVppd at tt, ss and ff (dfe7a29), 723 to 795 at the crossings (598d50b); at tt rise 44.9 ps, fall 47.4 ps, P/N skew 9.0 ps; skew 70.1 ps at ss and 19.8 ps at ff, where the bench's own tap lines arrive 20.8 and 16.2 ps apart (R24: this bench measures its sources, and the 3 ps of the plan is read at the lane's pads); at 598d50b, before the predriver's gate nfets moved, 1.9 ps at tt and 118.7 ps at ss cold | 650 to 900 mVppd | gated segment, schematic, `make drv-tran DRV_CORNER=<corner>` on dfe7a29; `make crossed-drv` on 598d50b, not run again with the present predriver (`doc/crossed_corners.md`) |
+| FFE-off transient, tt, ss, ff and four crossings | 759.6, 721.9 and 797.2 mVppd at tt, ss and ff, 723 to 795 at the crossings; at tt rise 44.9 ps, fall 47.4 ps, P/N skew 9.0 ps; skew 70.1 ps at ss and 19.8 ps at ff, where the bench's own tap lines arrive 20.8 and 16.2 ps apart (R24: this bench measures its sources, and the 3 ps of the plan is read at the lane's pads); at 598d50b, before the predriver's gate nfets moved, 1.9 ps at tt and 118.7 ps at ss cold | 650 to 900 mVppd | gated segment, schematic, `make drv-tran DRV_CORNER=<corner>` on dfe7a29, `make crossed-drv` on 7cefaa5 (`doc/crossed_corners.md`) |
 | Selectors and predrivers, and output stage, on supplies of their own, long preset on PRBS7 | 5.71 and 10.23 pJ/bit at tt over 254 bits, 5.68 and 9.35 at ss, 5.38 and 11.11 at ff (`doc/energy.md`) | 3 and 9.6 pJ/bit at tt (plan budget) | gated segment's stage extracted, `make sel-energy` at 598d50b |
 | Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-ss taps-r5-ff` on the cells of 4806962 (137 and 138 bits a line, every tap in even and odd slots, true and complement), `make crossed-taps` |

@@ -149,17 +149,17 @@ The bench is `benches/drv_out_tran.sp`, run and measured by `voltlaunch.trimswee
 | Figure | Criterion | tt | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
 | launched swing (mVppd) | 650 to 900 (specification) | 759.6 | 723.4 | 723.7 | 725.9 | 795.3 |
-| PADP rise, 20-80% (ps) |  | 48.5 | 43.2 | 46.4 | 42.9 | 43.6 |
-| PADP fall, 20-80% (ps) |  | 46.2 | 21.0 | 39.0 | 56.3 | 34.5 |
-| PADN rise, 20-80% (ps) |  | 48.5 | 43.2 | 46.4 | 42.9 | 43.6 |
-| PADN fall, 20-80% (ps) |  | 46.2 | 21.1 | 39.0 | 56.3 | 34.5 |
-| P/N skew, P rising (ps) |  | -1.9 | 118.7 | 15.6 | -52.7 | 18.2 |
-| P/N skew, P falling (ps) |  | 1.9 | -118.7 | -15.6 | 52.7 | -18.2 |
-| MAIN_T rise to MAIN_C fall at the tap lines (ps) |  | 1.4 | 52.1 | -2.9 | -20.7 | 13.7 |
-| supply power (mW) |  | 33.27 | 29.35 | 30.08 | 30.04 | 36.81 |
+| PADP rise, 20-80% (ps) |  | 44.9 | 42.4 | 43.4 | 30.7 | 38.9 |
+| PADP fall, 20-80% (ps) |  | 47.4 | 20.9 | 39.3 | 55.7 | 34.7 |
+| PADN rise, 20-80% (ps) |  | 44.9 | 42.4 | 43.4 | 30.7 | 38.9 |
+| PADN fall, 20-80% (ps) |  | 47.4 | 20.9 | 39.3 | 55.7 | 34.7 |
+| P/N skew, P rising (ps) |  | -9.0 | 116.7 | 16.0 | -60.5 | 19.9 |
+| P/N skew, P falling (ps) |  | 9.0 | -116.7 | -16.0 | 60.5 | -19.9 |
+| MAIN_T rise to MAIN_C fall at the tap lines (ps) |  | 1.4 | 52.2 | -0.6 | -20.8 | 16.2 |
+| supply power (mW) |  | 33.24 | 29.32 | 30.04 | 30.00 | 36.76 |
 | pull-up code |  | 229 | 338 | 149 | 176 | 306 |
 | pull-down code |  | 226 | 295 | 165 | 166 | 306 |
-| ngspice CPU time (s) |  | 245 | 230 | 472 | 498 | 256 |
+| ngspice CPU time (s) |  | 117 | 112 | 121 | 126 | 122 |
 | Verdict | | pass | pass | pass | pass | pass |
 
 - Least margin on swing_mvppd: ss_cold.
@@ -203,11 +203,11 @@ The skew between the true and complement line of a tap is the figure that moves.
 
 ### Output segment trim
 
-The segment and calibration sections and the driver transient on this page are of the gated segment, run again with `make crossed-seg crossed-drv crossed-cal` on the netlists of e97c680 (schematic); the mux tree and tap sections are from the earlier runs named there, whose blocks have not changed. The segment passes at every crossing. Each side reaches its balance point with at least 29% of the code range to spare at each end at a crossing (ff_hot_low pull-up; 13% at ff on the pull-down), the largest weak-half step at a crossing is 0.50% (ff_hot_low pull-up) against the 0.75% target, the largest step at a calibrated code 0.37% (ss_rc_low pull-up), and the largest transistor share is 20.9% (ss_rc_low pull-up) against 30%. No step goes the wrong way in either search stage, and the fine range covers at least 1.53 coarse steps (ss_rc_low pull-down). The widest dV/dI over V/I ratio is 1.055 on the pull-up at ss_rc_low, inside the 4% of the calibration taps about the mean ratio (`doc/seg_out_trim.md`). The switched-finger segment before it had 96 wrong-way fine steps at ff_rc_high on the pull-down, which the gated cell's split code does not have.
+The segment and calibration sections on this page are of the gated segment, run again with `make crossed-seg crossed-cal` on the netlists of e97c680 (schematic), and the driver transient with `make crossed-drv` on 7cefaa5, with the predriver's gate nfets at 1.91 and 1.89 um (schematic); the mux tree and tap sections are from the earlier runs named there, whose blocks have not changed. The segment passes at every crossing. Each side reaches its balance point with at least 29% of the code range to spare at each end at a crossing (ff_hot_low pull-up; 13% at ff on the pull-down), the largest weak-half step at a crossing is 0.50% (ff_hot_low pull-up) against the 0.75% target, the largest step at a calibrated code 0.37% (ss_rc_low pull-up), and the largest transistor share is 20.9% (ss_rc_low pull-up) against 30%. No step goes the wrong way in either search stage, and the fine range covers at least 1.53 coarse steps (ss_rc_low pull-down). The widest dV/dI over V/I ratio is 1.055 on the pull-up at ss_rc_low, inside the 4% of the calibration taps about the mean ratio (`doc/seg_out_trim.md`). The switched-finger segment before it had 96 wrong-way fine steps at ff_rc_high on the pull-down, which the gated cell's split code does not have.
 
 ### Driver transient
 
-The launched swing stays inside 650 to 900 mVppd at every crossing (723 to 795 mVppd). The P/N skew of this bench misses the plan's 3 ps at every crossing but tt (-1.9 ps there), 119 ps at ss_cold and 53 ps at ss_rc_low. Its tap lines come from one clkbuf_16 each with PWL edges moved 32 ps to line them up at tt, and at the slow corners they take 260 to 410 ps from 20 to 80%, so both pads first move the same way while both lines sit near mid-rail. The figure describes that bump more than the driver. The skew at the pads is measured by `lane_long` with the lane's own tap lines (`pn_skew_ps`), and after extraction with the drawn stage (pending item pn_skew_ss). The gated segment's pad rise edges are 43 to 49 ps on this page's five corners, against 35 to 64 ps for the switched-finger segment.
+The launched swing stays inside 650 to 900 mVppd at every crossing (723 to 795 mVppd). The P/N skew of this bench misses the plan's 3 ps at every crossing and at tt, with 9.0 ps at tt, 117 ps at ss_cold and 61 ps at ss_rc_low. With the earlier gate nfets (2.00 and 1.50 um, run on e97c680) it read -1.9 ps at tt, 119 ps at ss_cold and 53 ps at ss_rc_low; the lane's pads moved the other way, from +9.9 to -4.1 ps at ss (`doc/failures.md`). Its tap lines come from one clkbuf_16 each with PWL edges moved 32 ps to line them up at tt, and at the slow corners they take 260 to 410 ps from 20 to 80%, so both pads first move the same way while both lines sit near mid-rail. The figure describes that bump more than the driver. The skew at the pads is measured by `lane_long` with the lane's own tap lines (`pn_skew_ps`), and after extraction with the drawn stage (pending item pn_skew_ss). The gated segment's pad rise edges are 31 to 45 ps on this page's five corners with the present predriver (43 to 49 ps with the earlier one), against 35 to 64 ps for the switched-finger segment.
 
 ### Calibration loop
 
