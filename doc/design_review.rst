@@ -81,7 +81,8 @@ the item stands in ``signoff/pending``.
        8 %; true and complement final muxes matched.
      - ``lane_long`` and ``lane_short`` print cm_noise_mv at every corner (7.1, 6.9 and
        4.0 mV at tt, ss and ff with the long preset on the gated segment's extracted stage,
-       CI run of e97c680). ``make cm-skew-run`` at 69fbbee: the lane at tt on that stage
+       CI run of e97c680; 4.1, 6.7 and 2.7 mV with the predriver's gate nfets at 1.91 and
+       1.89 um, CI run of 7cefaa5). ``make cm-skew-run`` at 69fbbee: the lane at tt on that stage
        with a 5 ps line in leg N adds 6.7 mV at the channel input (7.1 to 9.8 mV), against
        the 10.8 mV budgeted (``doc/cm_skew.md``).
    * - R8
@@ -91,7 +92,7 @@ the item stands in ``signoff/pending``.
      - Each lane bench characterises its own channel only, faults aim at short benches.
      - Every bench prints cpu_seconds and peak_memory_mb, and ``.ci/run`` the time of each
        phase and of the whole run; the datasheet's run-cost section records both for the CI
-       run of 5e62164, 16.9 to 21.2 CPU-min a lane run and 41 minutes in all
+       run of 7cefaa5, 15.5 to 20.0 CPU-min a lane run and 39 minutes in all
        (``doc/datasheet.md``, ``doc/run_cost.md``).
    * - R9
      - The per-stage latency budget left out the capture margins, so it does not add up to
@@ -179,7 +180,8 @@ the item stands in ``signoff/pending``.
        by side), no bench killed, available memory at least 3.3 GB with the 2.5 GB reserve of
        the memory bookings (``doc/run_cost.md``, Memory). With the kit's transistors on shared
        model cards a lane deck holds 0.25 GB, and the CI run of 5e62164 took 41 minutes with
-       at least 13.6 GB available (``doc/run_cost.md``, Shared model cards).
+       at least 13.6 GB available (``doc/run_cost.md``, Shared model cards); the CI run of
+       7cefaa5 took 39 minutes with at least 13.8 GB available.
    * - R18
      - Capacitance-only extraction hides the trunk and via resistance of the drawn output
        stage, and its one locked row can't catch a resistive slip.
@@ -275,7 +277,8 @@ the item stands in ``signoff/pending``.
        minutes, lane_long 36 to 46 CPU-min and blocks 26 to 32, with available memory at
        least 2.94 GB. On the gated segment, with every deck on shared model cards, the CI run
        of 5e62164 took 41 minutes, lane runs 16.9 to 21.2 CPU-min and blocks 13.7 to 19.4,
-       with at least 13.6 GB available, and blocks_cpu_ff left the pending list.
+       with at least 13.6 GB available, and blocks_cpu_ff left the pending list. The CI run
+       of 7cefaa5 took 39 minutes, lane runs 15.5 to 20.0 CPU-min and blocks 11.9 to 16.3.
    * - R24
      - The driver transient read 63 ps of P/N skew at ss and 111 ps at ss and -40 C from its
        own slow tap lines, so the 3 ps budget of R7 was never measured where it applies.
@@ -359,9 +362,10 @@ the item stands in ``signoff/pending``.
        read -9.1, +11.1 and -4.9 ps at tt, ss and ff (CI run of e97c680, extracted): one edge
        offset of about 8 ps at tt and ss and 3 ps at ff, with the legs within 0.1 ps. With
        the predriver's gate nfets at 1.91 and 1.89 um ``signoff sim ... lane_long --corner ss``
-       on dfe7a29 read -4.1 ps with an edge offset of +0.9 ps; the rest is the pattern's
-       share, which a fixed trim can't remove (three attempts in ``doc/failures.md``), so
-       pending item pn_skew_ss stays open with its figure.
+       on dfe7a29 read -4.1 ps with an edge offset of +0.9 ps, and the CI run of 7cefaa5
+       +5.4, -4.1 and +2.0 ps at tt, ss and ff (edge offsets +4.0, +0.9 and +0.8 ps); the
+       rest is the pattern's share, which a fixed trim can't remove (three attempts in
+       ``doc/failures.md``), so pending item pn_skew_ss stays open with its figure.
    * - R32
      - The lane and driver transients run with a 25 ps step ceiling, which on 40 ns cuts
        places the far-end edges about 7 ps later than a 10 ps ceiling, and no bench figure

@@ -20,28 +20,28 @@ Every figure below names the run that made it. The output stage (`out_stage`, bo
 
 Each corner bench gets its trim codes and selects the way the chip does. It sweeps the calibration replica at its corner, runs the calibration RTL (`tx_cal`) in Icarus against that sweep, reads the stored preset from `tx_regs` and `tx_segmap` in Icarus, and simulates its own per-tap pulses at those codes for the model: `blocks` and `lane_short` the short channel's, `lane_long` the long channel's. The stored presets come from `make presets` (`doc/presets.md`): long pre 0, main 16, post -8 and short pre 0, main 17, post -7, one pair for every corner.
 
-The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the run of `.ci/run` on a clean clone of commit 5e62164 with an empty HOME and CI=true, the gated segment drawn and every deck on shared model cards (`voltlaunch/fetcards.py`). The earlier CI run of e97c680, on the kit's own transistor subcircuits, printed every row within 3.5 % of its margin of these (`doc/run_cost.md`), and the eye plots below come from its waveforms. `.ci/run` exited 0: both configurations ended SIGNOFF OPEN, which means that everything that failed is on the pending list, and here that is the pad-node capacitance alone (`pad_cap` and `pad_cap_drawn`). The lane's configuration judged 31 rows, each at the corners it names, and met all but `pad_cap`. Figures marked (x) hold the extracted output stage. The step ceiling of every transient deck is 15 ps (R32, `doc/run_cost.md`). At ff the decks whose operating point takes source stepping run with device bypass off (`doc/failures.md`).
+The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the run of `.ci/run` on a clean clone of commit 7cefaa5 with an empty HOME and CI=true, the gated segment drawn, the predriver's gate nfets at 1.91 and 1.89 um and every deck on shared model cards (`voltlaunch/fetcards.py`). `.ci/run` exited 0: both configurations ended SIGNOFF OPEN, which means that everything that failed is on the pending list, and here that is the pad-node capacitance alone (`pad_cap` and `pad_cap_drawn`). The lane's configuration judged 31 rows, each at the corners it names, and met all but `pad_cap`. Figures marked (x) hold the extracted output stage. The step ceiling of every transient deck is 15 ps (R32, `doc/run_cost.md`). At ff the decks whose operating point takes source stepping run with device bypass off (`doc/failures.md`).
 
 `lane_long` and `lane_short` compare 268 to 269 far-end bits after the pipeline has filled and fold 279 to 285 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Far-end bit errors, long channel (prbs_errors) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0 | lane_long |
-| Far-end eye width, long channel (eye_width_long) (x) | 0.85 UI | 0.83 UI | 0.85 UI | at least 0.46 UI | lane_long |
-| Far-end eye height, long channel (x) | 347 mV | 314 mV | 361 mV |  | lane_long |
-| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 7.1 mV | 6.5 mV | 4.0 mV | at most 17.5 mV | lane_long |
-| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | -9.1 ps | +9.9 ps | -4.9 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
+| Far-end eye width, long channel (eye_width_long) (x) | 0.85 UI | 0.83 UI | 0.84 UI | at least 0.46 UI | lane_long |
+| Far-end eye height, long channel (x) | 348 mV | 316 mV | 362 mV |  | lane_long |
+| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 4.1 mV | 6.7 mV | 2.7 mV | at most 17.5 mV | lane_long |
+| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | +5.4 ps | -4.1 ps | +2.0 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
 | Latency, word-clock edge to the pad (latency) (x) | 40.0 UI | 40.6 UI | 39.6 UI | at most 48 UI | lane_long |
-| Energy per bit, every block and clock buffer (energy) (x) | 19.8 pJ | 18.6 pJ | 20.6 pJ | at most 35 pJ at tt | lane_long |
-| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 3.7 %, 3.4 % | 3.2 %, 4.8 % | 5.9 %, 4.4 % | at most 20 % | lane_long, model |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 321 mV | 291 mV | 339 mV | at least 50 mV | lane_long, model estimate |
+| Energy per bit, every block and clock buffer (energy) (x) | 19.7 pJ | 18.4 pJ | 20.5 pJ | at most 35 pJ at tt | lane_long |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 3.6 %, 3.6 % | 3.1 %, 5.2 % | 6.0 %, 4.6 % | at most 20 % | lane_long, model |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 322 mV | 293 mV | 339 mV | at least 50 mV | lane_long, model estimate |
 | Far-end bit errors, short channel, whole lane (prbs_errors_short, prbs_bits_short) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0, at least 254 bits | lane_short |
-| Far-end eye, short channel, whole lane (x) | 663 mV, 0.93 UI | 631 mV, 0.90 UI | 695 mV, 0.92 UI |  | lane_short |
-| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 5.8 mV | 6.3 mV | 3.5 mV | at most 17.5 mV | lane_short |
-| P/N skew at the near-end pads, short channel (x) | +9.0 ps | +10.5 ps | -5.0 ps |  | lane_short |
-| Model against transistors, short channel, whole lane (x) | 0.6 %, 0.5 % | 2.8 %, 1.2 % | 2.8 %, 1.5 % |  | lane_short, model |
+| Far-end eye, short channel, whole lane (x) | 663 mV, 0.93 UI | 632 mV, 0.89 UI | 695 mV, 0.92 UI |  | lane_short |
+| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 3.5 mV | 7.4 mV | 2.8 mV | at most 17.5 mV | lane_short |
+| P/N skew at the near-end pads, short channel (x) | -4.5 ps | -8.7 ps | +1.8 ps |  | lane_short |
+| Model against transistors, short channel, whole lane (x) | 0.6 %, 0.2 % | 2.5 %, 1.7 % | 2.9 %, 1.7 % |  | lane_short, model |
 | Short-channel eye height, short preset (eye_height_short) (x) | 663 mV | 631 mV | 695 mV | at least 250 mV | blocks |
-| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 0.7 %, 0.5 % | 2.7 %, 1.0 % | 2.8 %, 1.6 % | at most 20 % | blocks, model |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 0.7 %, 0.2 % | 2.4 %, 1.6 % | 2.9 %, 1.8 % | at most 20 % | blocks, model |
 | Launched swing, FFE off (swing) (x) | 760 mVppd | 724 mVppd | 797 mVppd | 650 to 900 mVppd | blocks |
 | Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.1 ohm | 49.0 ohm | 49.2 ohm | 45 to 55 ohm | blocks |
 | Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -13.32 dB | -13.17 dB | -12.88 dB | at most -11 dB | blocks |
@@ -70,11 +70,11 @@ The drawn stage alone (`signoff/out_stage.toml`) passes DRC in the kit's KLayout
 
 The gated segment keeps its trim off the pad path: each coarse finger has one switch at the rail whose gate its enable holds off, so a disabled finger shows the pad only an off drain, and the fine trim sits behind the fixed finger's switch. That leaves seven pad-side nets a side instead of about a dozen, and one segment reads 19.7 to 22.6 fF on the schematic at tt, ss, ff and the four crossings, against 39.0 to 47.1 fF for the switched-finger segment before it (`make seg-cap`, `doc/seg_out_trim.md`, where four directions are compared). Drawn, each segment adds 26.2 fF of wiring on its pad-side nets, so the pad node reads 1.15 to 1.22 pF against the 1.1 pF row, 2 to 5 fF a segment over. The return loss meets -11 dB and the project's -12 dB at every corner, with 0.88 dB or more to spare on -12 dB. The switched-finger segment read -8.7, -9.6 and -8.2 dB and 2.12, 1.89 and 2.33 pF at tt, ss and ff in the CI run of fef83a7. The near-end P/N skew stays over the plan's 3 ps; on this stage it is -9.1, +11.1 and -4.9 ps at tt, ss and ff on the long channel.
 
-`make check` took 40 min 43 s in that run on eight cores. `make layout` and pytest came first (697 tests passed in 1.0 minute). The lane's configuration ran for 39.4 minutes, 27.5 for its benches and 11.9 for its three faults, and each fault was caught: the segment map without break-before-make, the calibration comparator's inputs swapped and the seg_sel post-complement fault. The drawn stage's configuration ran beside it for 2.4 minutes. CPU a bench: lane_long 18.2, 18.1 and 21.2 CPU-min at tt, ss and ff, lane_short 17.7, 16.9 and 19.4, blocks 14.0, 13.7 and 19.4, cal 1.8, 1.5 and 2.6 (2.1 to 2.7 for each of its eight mismatch samples at tt, which stay on the kit's own subcircuits), stage_ac 0.4, 0.4 and 0.6, flow 9.0 and logic 0.1. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The largest decks held 0.25 GB (a lane deck), 0.23 GB (driver), 0.30 GB (stage AC), 0.20 GB (cal, 1.60 GB for a mismatch sample) and 0.75 GB (flow). The machine's available memory never fell below 13.64 GB (123 readings 20 s apart, printed by `.ci/run`), and no bench was killed for memory. The CI run of e97c680 had taken 88 min 23 s, with lane benches of 25.6 to 31.9 CPU-min and 4.23 GB decks.
+`make check` took 39 min 24 s in that run on eight cores. `make layout` and pytest came first (699 tests passed in 0.9 minutes). The lane's configuration ran for 38.3 minutes, 27.5 for its benches and 10.8 for its three faults, and each fault was caught: the segment map without break-before-make, the calibration comparator's inputs swapped and the seg_sel post-complement fault. The drawn stage's configuration ran beside it for 2.4 minutes. CPU a bench: lane_long 17.7, 17.1 and 20.0 CPU-min at tt, ss and ff, lane_short 16.0, 15.5 and 18.0, blocks 12.4, 11.9 and 16.3, cal 1.7, 1.4 and 2.4 (1.9 to 2.7 for each of its eight mismatch samples at tt, which stay on the kit's own subcircuits), stage_ac 0.4, 0.4 and 0.6, flow 9.3 and logic 0.1. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The largest decks held 0.25 GB (a lane deck), 0.23 GB (driver), 0.30 GB (stage AC), 0.20 GB (cal, 1.60 GB for a mismatch sample) and 0.79 GB (flow). The machine's available memory never fell below 13.81 GB (119 readings 20 s apart, printed by `.ci/run`), and no bench was killed for memory. The CI run of e97c680 had taken 88 min 23 s, with lane benches of 25.6 to 31.9 CPU-min and 4.23 GB decks.
 
 Energy counts every transistor block, its clock buffers and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 
-The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots/eye_short_ss.png`, from the waveforms of `lane_long` and `lane_short` at ss in the CI run of e97c680 (`make eye-plot-ss eye-plot-short-ss` with EYE_RUN_DIR on that run's folder). The model's bathtub of the long preset at ss is in `doc/plots/bathtub_long_ss.png`, from the long-channel pulses of `lane_long` at ss in the same run. The far-end eye at tt of an earlier run is in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, the switched-finger segment, schematic), the channel loss in `doc/plots/channel_loss.png`, the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`, and the drawn stage in `doc/plots/out_stage_layout.png`. The datasheet gives each plot's run.
+The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots/eye_short_ss.png`, from the waveforms of `lane_long` and `lane_short` at ss in the CI run of 7cefaa5 (`make eye-plot-ss eye-plot-short-ss` with EYE_RUN_DIR on that run's folder). The model's bathtub of the long preset at ss is in `doc/plots/bathtub_long_ss.png`, from the long-channel pulses of `lane_long` at ss in the same run. The far-end eye at tt of an earlier run is in `doc/plots/eye_long_tt.png` (278 bits of the tt lane_long run in the CI run of a0e720e, the switched-finger segment, schematic), the channel loss in `doc/plots/channel_loss.png`, the SAR steps of the calibration loop at tt in `doc/plots/cal_training_tt.png`, and the drawn stage in `doc/plots/out_stage_layout.png`. The datasheet gives each plot's run.
 
 | Block figure | Value | Limit | Source |
 |---|---|---|---|
@@ -113,7 +113,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` builds the drawn stage and its netlist (`make layout`), runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 14`), and its output is printed once both have ended. Its AC bench takes under a CPU-minute a corner on the extracted stage. In the CI run of 5e62164 each lane bench took 16.9 to 21.2 CPU-min a corner and the driver bench 13.7 to 19.4, the most at ff (`doc/run_cost.md`). Before a deck runs, its kit transistors are put on model cards shared by type, width and finger count (`voltlaunch/fetcards.py`), which gives the same answer at about 0.25 GB a deck in place of 4.2. Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free and fewer decks run than the machine has cores, the calibration and drawn-stage decks ahead of the lane decks, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
+`make check` builds the drawn stage and its netlist (`make layout`), runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 14`), and its output is printed once both have ended. Its AC bench takes under a CPU-minute a corner on the extracted stage. In the CI run of 7cefaa5 each lane bench took 15.5 to 20.0 CPU-min a corner and the driver bench 11.9 to 16.3, the most at ff, and `make check` took 39 min 24 s (`doc/run_cost.md`). Before a deck runs, its kit transistors are put on model cards shared by type, width and finger count (`voltlaunch/fetcards.py`), which gives the same answer at about 0.25 GB a deck in place of 4.2. Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free and fewer decks run than the machine has cores, the calibration and drawn-stage decks ahead of the lane decks, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
 
 ## Layout of the project
 

@@ -237,21 +237,21 @@ The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Far-end bit errors, long channel (prbs_errors) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0 | lane_long |
-| Far-end eye width, long channel (eye_width_long) (x) | 0.85 UI | 0.83 UI | 0.85 UI | at least 0.46 UI | lane_long |
-| Far-end eye height, long channel (x) | 347 mV | 314 mV | 361 mV |  | lane_long |
-| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 7.1 mV | 6.5 mV | 4.0 mV | at most 17.5 mV | lane_long |
-| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | -9.1 ps | +9.9 ps | -4.9 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
+| Far-end eye width, long channel (eye_width_long) (x) | 0.85 UI | 0.83 UI | 0.84 UI | at least 0.46 UI | lane_long |
+| Far-end eye height, long channel (x) | 348 mV | 316 mV | 362 mV |  | lane_long |
+| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 4.1 mV | 6.7 mV | 2.7 mV | at most 17.5 mV | lane_long |
+| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | +5.4 ps | -4.1 ps | +2.0 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
 | Latency, word-clock edge to the pad (latency) (x) | 40.0 UI | 40.6 UI | 39.6 UI | at most 48 UI | lane_long |
-| Energy per bit, every block and clock buffer (energy) (x) | 19.8 pJ | 18.6 pJ | 20.6 pJ | at most 35 pJ at tt | lane_long |
-| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 3.7 %, 3.4 % | 3.2 %, 4.8 % | 5.9 %, 4.4 % | at most 20 % | lane_long, model |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 321 mV | 291 mV | 339 mV | at least 50 mV | lane_long, model estimate |
+| Energy per bit, every block and clock buffer (energy) (x) | 19.7 pJ | 18.4 pJ | 20.5 pJ | at most 35 pJ at tt | lane_long |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 3.6 %, 3.6 % | 3.1 %, 5.2 % | 6.0 %, 4.6 % | at most 20 % | lane_long, model |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 322 mV | 293 mV | 339 mV | at least 50 mV | lane_long, model estimate |
 | Far-end bit errors, short channel, whole lane (prbs_errors_short, prbs_bits_short) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0, at least 254 bits | lane_short |
-| Far-end eye, short channel, whole lane (x) | 663 mV, 0.93 UI | 631 mV, 0.90 UI | 695 mV, 0.92 UI |  | lane_short |
-| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 5.8 mV | 6.3 mV | 3.5 mV | at most 17.5 mV | lane_short |
-| P/N skew at the near-end pads, short channel (x) | +9.0 ps | +10.5 ps | -5.0 ps |  | lane_short |
-| Model against transistors, short channel, whole lane (x) | 0.6 %, 0.5 % | 2.8 %, 1.2 % | 2.8 %, 1.5 % |  | lane_short, model |
+| Far-end eye, short channel, whole lane (x) | 663 mV, 0.93 UI | 632 mV, 0.89 UI | 695 mV, 0.92 UI |  | lane_short |
+| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 3.5 mV | 7.4 mV | 2.8 mV | at most 17.5 mV | lane_short |
+| P/N skew at the near-end pads, short channel (x) | -4.5 ps | -8.7 ps | +1.8 ps |  | lane_short |
+| Model against transistors, short channel, whole lane (x) | 0.6 %, 0.2 % | 2.5 %, 1.7 % | 2.9 %, 1.7 % |  | lane_short, model |
 | Short-channel eye height, short preset (eye_height_short) (x) | 663 mV | 631 mV | 695 mV | at least 250 mV | blocks |
-| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 0.7 %, 0.5 % | 2.7 %, 1.0 % | 2.8 %, 1.6 % | at most 20 % | blocks, model |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 0.7 %, 0.2 % | 2.4 %, 1.6 % | 2.9 %, 1.8 % | at most 20 % | blocks, model |
 | Launched swing, FFE off (swing) (x) | 760 mVppd | 724 mVppd | 797 mVppd | 650 to 900 mVppd | blocks |
 | Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.1 ohm | 49.0 ohm | 49.2 ohm | 45 to 55 ohm | blocks |
 | Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -13.32 dB | -13.17 dB | -12.88 dB | at most -11 dB | blocks |
@@ -267,7 +267,7 @@ The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (
 | Worst setup and hold slack of the routed logic, slow and fast corners with 5 % derate (flow_setup_slack, flow_hold_slack) | +0.125 ns, +0.107 ns | | | at least 0 | flow |
 | Routing violations (flow_violations) | 0 | | | 0 | flow |
 
-The figures come from the run of `.ci/run` on a clean clone of commit 5e62164 (`signoff run -j 14 signoff/lane.toml`), as the README explains. The earlier CI run of e97c680 printed every row within 3.5 % of its margin of these. The lane meets every row of the specification at tt, ss and ff. The pad-node capacitance, the project's own row, reads 1.153 to 1.216 pF against 1.1 pF, and the P/N skew at the pads misses the plan's 3 ps at ss; both stand in `signoff/pending` with their figures. The calibration bench's eight mismatch samples at tt read 48.79 to 50.91 ohm.
+The figures come from the run of `.ci/run` on a clean clone of commit 7cefaa5 (`signoff run -j 14 signoff/lane.toml`), as the README explains, with the predriver's gate nfets at 1.91 and 1.89 um. The lane meets every row of the specification at tt, ss and ff. The pad-node capacitance, the project's own row, reads 1.153 to 1.216 pF against 1.1 pF, and the P/N skew at the pads misses the plan's 3 ps at ss (-4.1 ps, from +9.9 ps with the earlier predriver); both stand in `signoff/pending` with their figures. The calibration bench's eight mismatch samples at tt read 48.79 to 50.91 ohm.
 
 ## Latency per stage
 
@@ -285,7 +285,7 @@ Latency counts from the word-clock edge that loads a word into the 32:16 stage t
 
 Every boundary waits for its capture edge, which the phase table places a quarter of the slower period or more after the launch, so the boundary rows carry the margins: about 15 UI at tt against the budget's 8, most of it at the 16:8 stage. The path from E to the pads is about 2 UI inside its budget. The total stays 7.4 UI inside the specification's limit at the slowest corner and moves by 1.0 UI from ff to ss. The clocked stages hold their slots at every corner, so most of that change comes from the path after the last capture edge.
 
-The figures come from `lane_short` at each corner in the CI run of 5e62164 (transistors with the extracted output stage of the gated segment). `lane_long` has the same data path to the pads and printed the same arrivals in that run.
+The figures come from `lane_short` at each corner in the CI run of 7cefaa5 (transistors with the extracted output stage of the gated segment). `lane_long` has the same data path to the pads and printed the same arrivals in that run.
 
 ## Eye diagrams
 
@@ -293,11 +293,11 @@ Both eyes are the far-end differential voltage of the whole transistor lane at s
 
 ![Short-channel eye at ss](plots/eye_short_ss.png)
 
-The short-channel eye comes from `lane_short` at ss in the CI run of e97c680, with the stored short preset, drawn by `make eye-plot-short-ss` with `EYE_RUN_DIR` on that run's folder. It folds 282 bits after the pipeline has filled: 631.5 mV of eye height and 0.90 UI of width, with 0 errors in 268 compared bits.
+The short-channel eye comes from `lane_short` at ss in the CI run of 7cefaa5, with the stored short preset, drawn by `make eye-plot-short-ss` with `EYE_RUN_DIR` on that run's folder. It folds 282 bits after the pipeline has filled. The bench read 632.0 mV of eye height and 0.89 UI of width, with 0 errors in 268 compared bits.
 
 ![Long-channel eye at ss](plots/eye_long_ss.png)
 
-The long-channel eye comes from `lane_long` at ss in the same run, with the stored long preset, drawn by `make eye-plot-ss`. It folds 277 bits: 313.6 mV and 0.83 UI, with 0 errors in 268 compared bits.
+The long-channel eye comes from `lane_long` at ss in the same run, with the stored long preset, drawn by `make eye-plot-ss`. It folds 277 bits. The bench read 315.8 mV and 0.83 UI, with 0 errors in 268 compared bits.
 
 ## Bathtub estimate
 
@@ -307,25 +307,25 @@ The bathtub gives the model's bit error ratio at a decision threshold of 0 V aga
 
 | Figure | Value |
 |---|---|
-| Width at 1e-6 | 0.805 UI |
-| Width at 1e-12 | 0.763 UI |
+| Width at 1e-6 | 0.806 UI |
+| Width at 1e-12 | 0.764 UI |
 | Trim codes of the pulse run (pull-up, pull-down) | 401, 417 |
 
-The pulses are the transistor pulses that `lane_long` made at ss in the CI run of e97c680 (`ffe_taps` and `drv_out` with the extracted output stage of the gated segment, through the long channel model) at the codes that the replica sweep and `tx_cal` found there. The plot and figures come from `make bathtub` with `BATHTUB_PULSES` on that run's `pulses_long.txt`, which runs `python3 -m voltlaunch.bathtub PULSES --preset 0 16 8 0`. Below about 1e-14 the curve is the rounding floor of the FFT in the estimate, not a tail of the distribution.
+The pulses are the transistor pulses that `lane_long` made at ss in the CI run of 7cefaa5 (`ffe_taps` and `drv_out` with the extracted output stage of the gated segment, through the long channel model) at the codes that the replica sweep and `tx_cal` found there. The plot and figures come from `make bathtub` with `BATHTUB_PULSES` on that run's `pulses_long.txt`, which runs `python3 -m voltlaunch.bathtub PULSES --preset 0 16 8 0`. Below about 1e-14 the curve is the rounding floor of the FFT in the estimate, not a tail of the distribution.
 
 ## Run cost
 
-Each bench prints its own CPU seconds (the bench and every simulator it starts) and the peak resident memory of its largest child. The figures below are from the CI run of 5e62164 on an 8-core machine, with every bench of the lane's configuration started at once (`signoff run -j 14`), the drawn stage's configuration beside it, and at most one simulation a core admitted by the memory ledger. Every deck runs the kit's transistors on shared model cards (`voltlaunch/fetcards.py`). CPU time on a shared machine moves with its load by 15 % or more.
+Each bench prints its own CPU seconds (the bench and every simulator it starts) and the peak resident memory of its largest child. The figures below are from the CI run of 7cefaa5 on an 8-core machine, with every bench of the lane's configuration started at once (`signoff run -j 14`), the drawn stage's configuration beside it, and at most one simulation a core admitted by the memory ledger. Every deck runs the kit's transistors on shared model cards (`voltlaunch/fetcards.py`). CPU time on a shared machine moves with its load by 15 % or more.
 
 | Bench | tt | ss | ff | Peak memory of one deck |
 |---|---|---|---|---|
-| lane_long | 18.2 CPU-min | 18.1 CPU-min | 21.2 CPU-min | 0.25 GB |
-| lane_short | 17.7 CPU-min | 16.9 CPU-min | 19.4 CPU-min | 0.25 GB |
-| blocks | 14.0 CPU-min | 13.7 CPU-min | 19.4 CPU-min | 0.23 GB |
-| cal | 1.8 CPU-min | 1.5 CPU-min | 2.6 CPU-min | 0.20 GB |
-| cal, eight mismatch samples at tt (on the kit's own subcircuits) | 2.1 to 2.7 CPU-min each | | | 1.60 GB |
+| lane_long | 17.7 CPU-min | 17.1 CPU-min | 20.0 CPU-min | 0.25 GB |
+| lane_short | 16.0 CPU-min | 15.5 CPU-min | 18.0 CPU-min | 0.25 GB |
+| blocks | 12.4 CPU-min | 11.9 CPU-min | 16.3 CPU-min | 0.23 GB |
+| cal | 1.7 CPU-min | 1.4 CPU-min | 2.4 CPU-min | 0.20 GB |
+| cal, eight mismatch samples at tt (on the kit's own subcircuits) | 1.9 to 2.7 CPU-min each | | | 1.60 GB |
 | logic | 0.1 CPU-min | | | 0.10 GB |
-| flow | 9.0 CPU-min | | | 0.75 GB |
+| flow | 9.3 CPU-min | | | 0.79 GB |
 | stage_ac (drawn stage alone) | 0.4 CPU-min | 0.4 CPU-min | 0.6 CPU-min | 0.30 GB |
 
-The whole CI run (`.ci/run`, `make check`) took 40 min 43 s: 1.0 minute of pytest after `make layout`, then 39.4 minutes for the lane's configuration (27.5 for the benches and 11.9 for its three faults, each caught), with the drawn stage's configuration beside it for 2.4 minutes. The lowest available memory was 13.64 GB over 123 readings, and no bench was killed. The specification aims at 30 minutes and the plan allows 90. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The CI run of e97c680, on the kit's subcircuits, had taken 88 min 23 s, with lane runs of 25.6 to 31.9 CPU-min and 4.23 GB decks, and every row figure of the two runs agrees within 3.5 % of its margin (`doc/run_cost.md`).
+The whole CI run (`.ci/run`, `make check`) took 39 min 24 s: 0.9 minutes of pytest after `make layout`, then 38.3 minutes for the lane's configuration (27.5 for the benches and 10.8 for its three faults, each caught), with the drawn stage's configuration beside it for 2.4 minutes. The lowest available memory was 13.81 GB over 119 readings, and no bench was killed. The CI run of 5e62164, before the predriver's gate nfets moved, took 40 min 43 s. The specification aims at 30 minutes and the plan allows 90. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The CI run of e97c680, on the kit's subcircuits, had taken 88 min 23 s, with lane runs of 25.6 to 31.9 CPU-min and 4.23 GB decks, and every row figure of the two runs agrees within 3.5 % of its margin (`doc/run_cost.md`).

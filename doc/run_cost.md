@@ -910,3 +910,20 @@ Every figure of the specification's rows, against the CI run of e97c680 on the k
 | flow_violations | flow.route_violations | 0 | 0 | 0.000 |
 
 pad_cap (1.153, 1.173 and 1.216 pF), pad_cap_drawn (1.152, 1.173 and 1.215 pF) and the -12 dB return-loss room are unchanged to the printed digits. At tt every figure is the same to five or six digits, as in the bench runs above. At ss and ff the lane deck took 34 fewer and 40 more Newton iterations over 52,000 and 60,000, with one and two more time points, so its step sequence parted from the earlier one somewhere in the run at the level of the solver's tolerances. The largest move is the lane's common-mode noise at ss (6.88 to 6.51 mV, 3.5 % of its margin). The near-end P/N skew, which is pending, read +9.9 ps at ss against +11.1 (lane_short +10.5 against +11.6) and -4.9 at ff, and lane_short at ff read -5.0 against +4.4: the figure is the largest of 141 skews with its sign, and the two directions of transition give near mirror-image extremes (section "Step ceiling at ff").
+
+### CI run with the predriver's new gate nfets (7cefaa5)
+
+`.ci/run` on a clean clone of 7cefaa5 (empty HOME, CI=true, eight cores), after the predriver's gate nfets went to 1.91 and 1.89 um for the P/N skew at the pads (`doc/failures.md`), exited 0 with both configurations SIGNOFF OPEN: the lane's configuration met 30 of its 31 rows at tt, ss and ff and missed only pad_cap, caught its three faults, and the drawn stage's configuration missed only pad_cap_drawn. `make check` took 39 min 24 s: 0.9 minutes of pytest, then 38.3 minutes for the lane's configuration (27.5 for its benches and 10.8 for its faults), with the drawn stage's configuration beside it for 2.4 minutes. The lowest available memory was 13.81 GB over 119 readings 20 s apart, and no bench was killed.
+
+| Bench | tt | ss | ff | Peak memory |
+|---|---|---|---|---|
+| lane_long | 1064 CPU s (17.7 min) | 1028 (17.1) | 1198 (20.0) | 0.25 GB |
+| lane_short | 959 (16.0) | 930 (15.5) | 1080 (18.0) | 0.25 GB |
+| blocks | 744 (12.4) | 714 (11.9) | 979 (16.3) | 0.23 GB |
+| cal | 101 (1.7) | 85 (1.4) | 142 (2.4) | 0.20 GB |
+| cal, eight mismatch samples at tt (kit subcircuits) | 115 to 162 each | | | 1.60 GB |
+| stage_ac | 21 | 21 | 33 | 0.30 GB |
+| flow | 556 (9.3) | | | 0.79 GB |
+| logic | 6 | | | 0.10 GB |
+
+The benches took 1 to 16 % less CPU than in the CI run of 5e62164; the circuits differ in two predriver widths only, and the load of the machine moves CPU time by about 15 %, so these runs do not tell the two apart. The rows that moved are the common-mode noise and the P/N skew, which the new widths were for: cm_noise_long 4.10, 6.65 and 2.71 mV at tt, ss and ff (7.11, 6.51 and 4.00 before) and cm_noise_short 3.51, 7.40 and 2.78 mV (5.82, 6.26 and 3.53), against 17.5 mV. Every other row figure moved by at most 0.03 of its margin.
