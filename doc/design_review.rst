@@ -72,7 +72,8 @@ the item stands in ``signoff/pending``.
        the extracted output stage: zero errors in all seven cases at each corner, and the
        latency moves only by the word clock's own 0.25 UI (``doc/margin_scan_ss.md``,
        ``doc/margin_scan_ff.md``). Both scans ran again on the gated segment's stage, ss at
-       38d154e and ff at 598d50b, with the same result.
+       38d154e and ff at 598d50b, and once more with the predriver's gate nfets at 1.91 and
+       1.89 um (ss at db0b391, ff at dfe7a29), with the same result.
    * - R7
      - Budgeted with FFE off, the common-mode noise misses the long preset's four times
        larger mean squared pad step, so it reaches 13 to 15 mV.
@@ -82,9 +83,10 @@ the item stands in ``signoff/pending``.
      - ``lane_long`` and ``lane_short`` print cm_noise_mv at every corner (7.1, 6.9 and
        4.0 mV at tt, ss and ff with the long preset on the gated segment's extracted stage,
        CI run of e97c680; 4.1, 6.7 and 2.7 mV with the predriver's gate nfets at 1.91 and
-       1.89 um, CI run of 7cefaa5). ``make cm-skew-run`` at 69fbbee: the lane at tt on that stage
-       with a 5 ps line in leg N adds 6.7 mV at the channel input (7.1 to 9.8 mV), against
-       the 10.8 mV budgeted (``doc/cm_skew.md``).
+       1.89 um, CI run of 7cefaa5). ``make cm-skew-run`` at 69fbbee: the lane at tt on the
+       gated segment's stage with a 5 ps line in leg N adds 6.7 mV at the channel input (7.1
+       to 9.8 mV), against the 10.8 mV budgeted; at 7e93f39, with the new gate nfets, 6.8 mV
+       (4.1 to 7.9 mV) (``doc/cm_skew.md``).
    * - R8
      - 335 simulated bits per lane run cost 11 CPU-min, so the CI critical path is 32 to 35
        minutes.

@@ -51,3 +51,20 @@ On the lane with the drawn output stage, 5 ps of skew adds about 5.6 mV at tt, h
 | Far-end eye height | 347.1 mV | 346.7 mV |
 
 The line adds 6.74 mV of common-mode noise as the AC RMS of the difference of the two common modes, against 6.28 mV from the first-order estimate (5 ps over twice the RMS slope of leg N, 2.51 V/ns) and the 10.8 mV budgeted, and the channel input stays at 9.76 mV against the 17.5 mV limit. The window is 291 bits with 141 transitions paired in both runs. The reference's figures equal those of `lane_long` at tt in the CI run of e97c680.
+
+## With the predriver's gate nfets at 1.91 and 1.89 um
+
+`make cm-skew-run` ran again at commit 7e93f39, whose circuits are those of the CI run of 7cefaa5 (the predriver's gate nfets set for the P/N skew at the pads, `doc/failures.md`), both lane decks beside the two margin scans, 16.8 and 16.6 CPU-min.
+
+| Figure | 0 ps | 5 ps in leg N |
+|---|---|---|
+| Common-mode noise at the channel input | 4.10 mV | 7.92 mV |
+| P/N skew at the channel input, largest | +5.4 ps | -11.3 ps |
+| P/N skew at the channel input, median | -3.3 ps | -8.0 ps |
+| Common-mode noise at the pads (`cm_noise_mv`) | 4.10 mV | 4.34 mV |
+| P/N skew at the pads (`pn_skew_ps`) | +5.4 ps | -6.1 ps |
+| Far-end bit errors | 0 | 0 |
+| Far-end eye width | 0.850 UI | 0.850 UI |
+| Far-end eye height | 348.0 mV | 347.5 mV |
+
+The line adds 6.81 mV as the AC RMS of the difference of the two common modes, against 6.33 mV from the first-order estimate (5 ps over twice the RMS slope of leg N, 2.53 V/ns) and the 10.8 mV budgeted. The channel input reads 7.92 mV against the 17.5 mV limit, where the earlier predriver gave 9.76 mV. The window is 291 bits with 141 transitions paired in both runs, and the reference's figures equal those of `lane_long` at tt in the CI run of 7cefaa5.

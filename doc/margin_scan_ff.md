@@ -3,14 +3,14 @@
 
 Whole transistor lane on the long channel at ff, with the drawn output stage as extracted (out_stage from `build/layout/out_stage_extracted.spice`, `make layout`) and every other block as its schematic in `spice/`, the netlists that the sign-off benches simulate. Each bench phase is moved 100 ps early and late against the 1.25 GHz clock. The 156.25 MHz clock and the word clock move together, and latency counts from each case's own word-clock edge. Each run compares 269 to 270 PRBS7 bits at the far end after its own alignment. The channel's pulse deck and the model comparison are not run in the scan.
 
-Simulated by `make margin-scan MARGIN_CORNER=ff` at commit 598d50b. The waveforms stay in `build/scan/ff/`. CPU minutes count the trim-code sweep, the lane deck and the figures of each case.
+Simulated by `make margin-scan MARGIN_CORNER=ff` at commit dfe7a29 with local changes. The waveforms stay in `build/scan/ff/`. CPU minutes count the trim-code sweep, the lane deck and the figures of each case.
 
 | case | bit_errors | bits_compared | latency_ui | eye_width_ui | near_bit_errors | cpu_min |
 |---|---|---|---|---|---|---|
-| nominal | 0 | 269 | 39.612 | 0.845 | 0 | 15.1 |
-| CK625 early | 0 | 269 | 39.614 | 0.845 | 0 | 15.9 |
-| CK625 late | 0 | 269 | 39.612 | 0.842 | 0 | 15.5 |
-| CK312 early | 0 | 269 | 39.612 | 0.845 | 0 | 15.1 |
-| CK312 late | 0 | 269 | 39.612 | 0.845 | 0 | 16.4 |
-| CK156 early | 0 | 269 | 39.862 | 0.846 | 0 | 16.0 |
-| CK156 late | 0 | 270 | 39.362 | 0.845 | 0 | 15.9 |
+| nominal | 0 | 269 | 39.613 | 0.844 | 0 | 17.6 |
+| CK625 early | 0 | 269 | 39.615 | 0.843 | 0 | 18.1 |
+| CK625 late | 0 | 269 | 39.612 | 0.840 | 0 | 17.9 |
+| CK312 early | 0 | 269 | 39.612 | 0.843 | 0 | 17.5 |
+| CK312 late | 0 | 269 | 39.613 | 0.844 | 0 | 18.6 |
+| CK156 early | 0 | 269 | 39.862 | 0.844 | 0 | 17.9 |
+| CK156 late | 0 | 270 | 39.363 | 0.844 | 0 | 17.5 |

@@ -3,14 +3,14 @@
 
 Whole transistor lane on the long channel at ss, with the drawn output stage as extracted (out_stage from `build/layout/out_stage_extracted.spice`, `make layout`) and every other block as its schematic in `spice/`, the netlists that the sign-off benches simulate. Each bench phase is moved 100 ps early and late against the 1.25 GHz clock. The 156.25 MHz clock and the word clock move together, and latency counts from each case's own word-clock edge. Each run compares 268 to 269 PRBS7 bits at the far end after its own alignment. The channel's pulse deck and the model comparison are not run in the scan.
 
-Simulated by `make margin-scan MARGIN_CORNER=ss` at commit 38d154e. The waveforms stay in `build/scan/ss/`. CPU minutes count the trim-code sweep, the lane deck and the figures of each case.
+Simulated by `make margin-scan MARGIN_CORNER=ss` at commit db0b391. The waveforms stay in `build/scan/ss/`. CPU minutes count the trim-code sweep, the lane deck and the figures of each case.
 
 | case | bit_errors | bits_compared | latency_ui | eye_width_ui | near_bit_errors | cpu_min |
 |---|---|---|---|---|---|---|
-| nominal | 0 | 268 | 40.571 | 0.832 | 0 | 20.2 |
-| CK625 early | 0 | 268 | 40.571 | 0.832 | 0 | 21.9 |
-| CK625 late | 0 | 268 | 40.571 | 0.832 | 0 | 20.0 |
-| CK312 early | 0 | 268 | 40.570 | 0.831 | 0 | 19.8 |
-| CK312 late | 0 | 268 | 40.571 | 0.833 | 0 | 21.8 |
-| CK156 early | 0 | 268 | 40.821 | 0.832 | 0 | 21.1 |
-| CK156 late | 0 | 269 | 40.321 | 0.832 | 0 | 20.6 |
+| nominal | 0 | 268 | 40.573 | 0.830 | 0 | 15.6 |
+| CK625 early | 0 | 268 | 40.574 | 0.830 | 0 | 16.6 |
+| CK625 late | 0 | 268 | 40.574 | 0.830 | 0 | 15.5 |
+| CK312 early | 0 | 268 | 40.573 | 0.830 | 0 | 15.4 |
+| CK312 late | 0 | 268 | 40.573 | 0.831 | 0 | 16.6 |
+| CK156 early | 0 | 268 | 40.824 | 0.830 | 0 | 16.3 |
+| CK156 late | 0 | 269 | 40.324 | 0.830 | 0 | 15.9 |
