@@ -32,9 +32,10 @@ MAX_POLLS = 3600
 # one ngspice run a core
 SLOTS = os.cpu_count() or 1
 
-# booked sizes of decks on shared model cards, about twice the peaks printed at tt (0.25 GB for
-# a lane deck, 0.21 for the driver's, 0.23 for the stage's AC deck and 0.20 for a calibration
-# run, doc/run_cost.md); the replica sweeps hold under 0.1 GB and book nothing
+# booked sizes of decks on shared model cards, 1.7 to 2.4 times the peaks that the benches
+# printed in CI (0.25 GB for a lane deck, 0.23 for the driver's, 0.30 for the stage's AC deck
+# and 0.20 for a calibration run, doc/run_cost.md); the replica sweeps hold under 0.1 GB and
+# book nothing
 LANE_GB = 0.6
 DRIVER_GB = 0.5
 STAGE_GB = 0.5
