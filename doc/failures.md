@@ -185,7 +185,7 @@ The CI run of e97c680 reads -9.1, +11.1 and -4.9 ps of near-end P/N skew at tt, 
 
 Attempts 1 and 2. The predriver's input nfet went from 0.61 to 0.66 um, which took the drv_out transient at tt from 13.2 to -1.9 ps on the split segment (39c0896, `spice/predrv.spice`). The gated segment took the pad node from about 2.1 pF to 1.15 to 1.22 pF, which took the lane at ss from -13.6 ps (switched-finger stage, CI run of fef83a7) to +11.1 ps.
 
-A wrong reading, now corrected. After attempt 2 this entry said that the skew had opposite signs at tt and ss, so that no fixed trim could serve both corners. That was read from the sign of the largest skew alone. Split by the sense of P's transition, the same waveforms tell another story. Runs: `signoff sim signoff/lane.toml lane_long` at tt, ss and ff on b9c54bd, extracted stage, and a scratch script over the near-end pads from 45 ns to the end, 132 transitions. At all three corners the rising pads cross mid-swing later than the falling ones, on both legs alike:
+A wrong reading, now corrected. After attempt 2 this entry said that the skew had opposite signs at tt and ss, so that no fixed trim could serve both corners. That was read from the sign of the largest skew alone. Split by the sense of P's transition, the same waveforms tell another story. We ran `signoff sim signoff/lane.toml lane_long` at tt, ss and ff on b9c54bd (extracted stage) and read the near-end pads with a scratch script from 40 ns (tt) or 45 ns (ss, ff) to the end, 131 to 138 transitions. At all three corners the rising pads cross mid-swing later than the falling ones, on both legs alike:
 
 | Corner | P rising, mean (range) | P falling, mean (range) | Leg offset |
 |---|---|---|---|
@@ -195,7 +195,7 @@ A wrong reading, now corrected. After attempt 2 this entry said that the skew ha
 
 So a worst skew of -9.1 at tt and +9.9 at ss is the same edge offset of about 8 ps, seen on a falling and on a rising P. The spread about each mean follows the pattern. At ss, transitions inside an alternating run (0101) read about 3 ps less than all others, and each group spreads by about ±1 ps. The lane benches now print the two means' half difference and half sum beside the skew, as `pn_edge_offset_ps` and `pn_leg_offset_ps` (`measure.skew_offsets`, dfe7a29).
 
-Attempt 3: the predriver's sizes, tried in the whole lane. Each size set ran as a scratch copy of the ss or tt lane deck of b9c54bd, with only `predrv` changed and written on the kit's own subcircuits (ngspice by hand, one thread a deck, about 18 CPU-min each). A copy at the old sizes gave the same means and ranges as the bench's own waveforms, to the 0.01 ps the script prints. Edge offset and largest skew at ss, with tt where it ran:
+Attempt 3 changed the predriver's sizes in the whole lane. Each size set ran as a scratch copy of the ss or tt lane deck of b9c54bd, with only `predrv` changed and written on the kit's own subcircuits (ngspice by hand, one thread a deck, about 18 CPU-min each). A copy at the old sizes gave the same means and ranges as the bench's own waveforms, to the 0.01 ps the script prints. Edge offset and largest skew at ss, with tt where it ran:
 
 | Change from 0.66 / 2.40 / 2.00 / 1.50 um (XAN / XBP / XPGN / XNGN) | Edge offset ss | Largest ss | Edge offset tt | Largest tt |
 |---|---|---|---|---|
@@ -214,9 +214,9 @@ Attempt 3: the predriver's sizes, tried in the whole lane. Each size set ran as 
 | XPGN 1.65, XNGN 2.25 | +6.8 ps | +9.1 ps | +8.6 ps | +12.4 ps |
 | XPGN 1.46, XNGN 2.57 | +14.6 ps | +20.0 ps | +14.4 ps | +21.5 ps |
 
-Every size removes the edge offset at some width. The largest skew, though, is set by how far the alternating transitions sit from the others. Every single change that moves the rising edge earlier moves the alternating transitions 1.15 to 1.8 times as far as the rest, so the 2.9 ps gap at ss grows to 4 ps and more by the time the offset is gone. A likely cause, not separated by a run: an earlier rising edge also widens each single-bit pulse, so the next edge starts further from mid-swing. The pull-down taken off sooner (XNGN wider) with the pull-up turned on a little later (XPGN narrower) kept the gap nearest where it started, at 3.4 ps. Taken further, that pair slows the pull-up too much, as the last two rows show. The sizes kept are XPGN 1.91 and XNGN 1.89 um (dfe7a29). On ff the same copy read an edge offset of +0.9 ps and +2.0 ps at worst. `signoff sim signoff/lane.toml lane_long --corner ss` on dfe7a29 then read -4.1 ps, an edge offset of +0.93 ps and 6.65 mV of common-mode noise, against +9.9 ps and 6.51 mV before. Its window starts earlier than the scratch script's, so its worst is 0.4 ps above the scratch figure. The knobs move ss about twice as much as tt while the offset was the same at both, so tt is now the larger at about 5 ps. The drv_out transient, fed by ideal tap lines (R24), moved from ±1.9 to ±9.0 ps at tt (`make drv-tran`, dfe7a29). The stored presets are unchanged (`make presets`). The output stage's energy at tt went from 10.23 to 10.08 pJ/bit (`make sel-energy`), as the pull-down now overlaps the pull-up for less time.
+Every size removes the edge offset at some width. The largest skew, though, is set by how far the alternating transitions sit from the others. Every single change that moves the rising edge earlier moves the alternating transitions 1.15 to 1.8 times as far as the rest, so the 2.9 ps gap at ss grows to 4 ps and more by the time the offset is gone. The likely cause, which no run has separated, is that an earlier rising edge also widens each single-bit pulse, and the next edge then starts further from mid-swing. The pull-down taken off sooner (XNGN wider) with the pull-up turned on a little later (XPGN narrower) kept the gap nearest where it started, at 3.4 ps. Taken further, that pair slows the pull-up too much, as the last two rows show. The sizes kept are XPGN 1.91 and XNGN 1.89 um (dfe7a29). The scratch copy at ff with these sizes read an edge offset of +0.9 ps and +2.0 ps at worst. `signoff sim signoff/lane.toml lane_long --corner ss` on dfe7a29 then read -4.1 ps, an edge offset of +0.93 ps and 6.65 mV of common-mode noise, against +9.9 ps and 6.51 mV before. Its window starts earlier than the scratch script's, so its worst is 0.4 ps above the scratch figure. The knobs move ss about twice as much as tt while the offset was the same at both, so tt is now the larger at about 5 ps. The drv_out transient, fed by ideal tap lines (R24), moved from ±1.9 to ±9.0 ps at tt (`make drv-tran`, dfe7a29). The stored presets are unchanged (`make presets`). The output stage's energy at tt went from 10.23 to 10.08 pJ/bit (`make sel-energy`), as the pull-down now overlaps the pull-up for less time.
 
-The CI run of 7cefaa5 read +5.4, -4.1 and +2.0 ps on `lane_long` at tt, ss and ff, with edge offsets of +4.0, +0.9 and +0.8 ps, and 4.1, 6.7 and 2.7 mV of common-mode noise (7.1, 6.5 and 4.0 mV before). On `lane_short` it read -4.5, -8.7 and +1.8 ps with edge offsets of +3.7, -0.7 and +0.5 ps, and 3.5, 7.4 and 2.8 mV (5.8, 6.3 and 3.5 before). On the short channel the pattern's share at ss is larger than on the long one, and its noise at ss rose by 1.1 mV, against 17.5 mV. What is left is the pattern's share at ss, about 3.4 ps either side on the long channel when the offset is centred. A fixed predriver trim can't remove it. Pull-up and pull-down edges of the same shape at the pad are needed, so that an earlier edge does not also change the next one's start. The item stays in `signoff/pending` as pn_skew_ss with three recorded attempts.
+The CI run of 7cefaa5 read +5.4, -4.1 and +2.0 ps on `lane_long` at tt, ss and ff, with edge offsets of +4.0, +0.9 and +0.8 ps, and 4.1, 6.7 and 2.7 mV of common-mode noise (7.1, 6.5 and 4.0 mV before). On `lane_short` it read -4.5, -8.7 and +1.8 ps with edge offsets of +3.7, -0.7 and +0.5 ps, and 3.5, 7.4 and 2.8 mV (5.8, 6.3 and 3.5 before). On the short channel the pattern's share at ss is larger than on the long one, and its common-mode noise at ss rose by 1.1 mV, still far inside the 17.5 mV limit. What is left is the pattern's share at ss, about 3.4 ps either side on the long channel when the offset is centred. A fixed predriver trim can't remove it. Pull-up and pull-down edges of the same shape at the pad are needed, so that an earlier edge does not also change the next one's start. The item stays in `signoff/pending` as pn_skew_ss with three recorded attempts.
 
 ## Lane decks killed for memory outside CI
 
