@@ -214,7 +214,7 @@ Attempt 3 changed the predriver's sizes in the whole lane. Each size set ran as 
 | XPGN 1.65, XNGN 2.25 | +6.8 ps | +9.1 ps | +8.6 ps | +12.4 ps |
 | XPGN 1.46, XNGN 2.57 | +14.6 ps | +20.0 ps | +14.4 ps | +21.5 ps |
 
-Every size removes the edge offset at some width. The largest skew, though, is set by how far the alternating transitions sit from the others. Every single change that moves the rising edge earlier moves the alternating transitions 1.15 to 1.8 times as far as the rest, so the 2.9 ps gap at ss grows to 4 ps and more by the time the offset is gone. The likely cause, which no run has separated, is that an earlier rising edge also widens each single-bit pulse, and the next edge then starts further from mid-swing. The pull-down taken off sooner (XNGN wider) with the pull-up turned on a little later (XPGN narrower) kept the gap nearest where it started, at 3.4 ps. Taken further, that pair slows the pull-up too much, as the last two rows show. The sizes kept are XPGN 1.91 and XNGN 1.89 um (dfe7a29). The scratch copy at ff with these sizes read an edge offset of +0.9 ps and +2.0 ps at worst. `signoff sim signoff/lane.toml lane_long --corner ss` on dfe7a29 then read -4.1 ps, an edge offset of +0.93 ps and 6.65 mV of common-mode noise, against +9.9 ps and 6.51 mV before. Its window starts earlier than the scratch script's, so its worst is 0.4 ps above the scratch figure. The knobs move ss about twice as much as tt while the offset was the same at both, so tt is now the larger at about 5 ps. The drv_out transient, fed by ideal tap lines (R24), moved from ±1.9 to ±9.0 ps at tt (`make drv-tran`, dfe7a29). The stored presets are unchanged (`make presets`). The output stage's energy at tt went from 10.23 to 10.08 pJ/bit (`make sel-energy`), as the pull-down now overlaps the pull-up for less time.
+Every size removes the edge offset at some width. The largest skew, though, is set by how far the alternating transitions sit from the others. Every single change that moves the rising edge earlier moves the alternating transitions 1.15 to 1.8 times as far as the rest, so the 2.9 ps gap at ss grows to 4 ps and more by the time the offset is gone. The likely cause, which no run has separated, is that an earlier rising edge also widens each single-bit pulse, and the next edge then starts further from mid-swing. The pull-down taken off sooner (XNGN wider) with the pull-up turned on a little later (XPGN narrower) kept the gap nearest where it started, at 3.4 ps. Taken further, that pair slows the pull-up too much, as the last two rows show. The sizes kept are XPGN 1.91 and XNGN 1.89 um (dfe7a29). The scratch copy at ff with these sizes read an edge offset of +0.9 ps and +2.0 ps at worst. `signoff sim signoff/lane.toml lane_long --corner ss` on dfe7a29 then read -4.1 ps, an edge offset of +0.93 ps and 6.65 mV of common-mode noise, against +9.9 ps and 6.51 mV before. Its window starts earlier than the scratch script's, so its worst is 0.4 ps above the scratch figure. Every knob moves the offset at ss about 1.5 times as much as at tt, while the offset was the same at both, so tt is now the larger at about 5 ps. The drv_out transient, fed by ideal tap lines (R24), moved from ±1.9 to ±9.0 ps at tt (`make drv-tran`, dfe7a29). The stored presets are unchanged (`make presets`). The output stage's energy at tt went from 10.23 to 10.08 pJ/bit (`make sel-energy`), as the pull-down now overlaps the pull-up for less time.
 
 The CI run of 7cefaa5 read +5.4, -4.1 and +2.0 ps on `lane_long` at tt, ss and ff, with edge offsets of +4.0, +0.9 and +0.8 ps, and 4.1, 6.7 and 2.7 mV of common-mode noise (7.1, 6.5 and 4.0 mV before). On `lane_short` it read -4.5, -8.7 and +1.8 ps with edge offsets of +3.7, -0.7 and +0.5 ps, and 3.5, 7.4 and 2.8 mV (5.8, 6.3 and 3.5 before). On the short channel the pattern's share at ss is larger than on the long one, and its common-mode noise at ss rose by 1.1 mV, still far inside the 17.5 mV limit. What is left is the pattern's share at ss, about 3.4 ps either side on the long channel when the offset is centred. A fixed predriver trim can't remove it. Pull-up and pull-down edges of the same shape at the pad are needed, so that an earlier edge does not also change the next one's start. The item stays in `signoff/pending` as pn_skew_ss with three recorded attempts.
 
