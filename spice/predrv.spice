@@ -5,8 +5,10 @@
 * unit pfet, about 3 unit loads on AB (delay_inv inv1_fo4_tt, 57 ps rise at tt)
 * Leg N switches on the opposite edge of leg P, and in the FFE-off setting the 7 cancel
 * segments about double any difference between the rising and the falling path at the pads.
-* The nfet width trims that difference, set in the drv_out transient at tt with the gated
-* seg_out (0.61 um gave 13.2 ps of P/N skew and 0.66 um -1.9 ps).
+* The nfet width trims that difference. It was set in the drv_out transient at tt with the
+* gated seg_out and the earlier gate nfets (0.61 um gave 13.2 ps and 0.66 um -1.9 ps). In the
+* whole lane it also makes the edge depend on the bit pattern, so the lane's skew is trimmed
+* at the gate nfets instead.
 XAN AB A VSS VSS sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.1914 as=0.1914 pd=1.90 ps=1.90
 XAP AB A VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
@@ -16,15 +18,11 @@ XBN AD AB VSS VSS sky130_fd_pr__nfet_01v8 w=1.20 l=0.15 ad=0.3480 as=0.3480 pd=2
 XBP AD AB VDD VDD sky130_fd_pr__pfet_01v8 w=2.40 l=0.15 ad=0.6960 as=0.6960 pd=5.38 ps=5.38
 
 * pull-up gate inverter, about 45 fF of pfet gates on PG
-* The nfet turns the pull-up on and the pfet turns it off. Both gate inverters were set for
-* pad rise and fall within 4% at tt, ss and ff in a one-segment edge sweep (leg load scaled
-* by 24) and within 2% in the drv_out transient at tt.
-* The two gate nfets then set the rising pads against the falling ones in the whole lane on
-* the drawn stage. With 2.00 um here and 1.50 um in XNGN, rising pads crossed mid-swing 7.7,
-* 7.9 and 3.3 ps after falling ones at tt, ss and ff (lane_long near end). XNGN's wider nfet
-* takes the pull-down off sooner on a rising pad, and this one, a little narrower, turns the
-* pull-up on a little later, which narrows the gap between alternating bits and longer runs
-* that any common shift of the rising edge widens (doc/failures.md, P/N skew at the pads).
+* The nfet turns the pull-up on and the pfet turns it off.
+* The two gate nfets set the rising pads against the falling ones in the whole lane. At 2.00
+* and 1.50 um the rising pads crossed mid-swing 7.7 to 7.9 ps late at tt and ss. XNGN wider
+* takes the pull-down off sooner, and this one a little narrower keeps alternating bits
+* nearest the longer runs (doc/failures.md, P/N skew at the pads).
 * PG falls through 540 ohm and rises through 775 ohm at tt, an RC of 24 and 35 ps
 * (ron_nfet ronn_l015_vds03_tt, ron_pfet ronp_l015_vds03_tt).
 XPGN PG AD VSS VSS sky130_fd_pr__nfet_01v8 w=1.91 l=0.15 ad=0.5539 as=0.5539 pd=4.40 ps=4.40

@@ -54,7 +54,7 @@ The line adds 6.74 mV of common-mode noise as the AC RMS of the difference of th
 
 ## With the predriver's gate nfets at 1.91 and 1.89 um
 
-`make cm-skew-run` ran again at commit 7e93f39, whose circuits are those of the CI run of 7cefaa5 (the predriver's gate nfets set for the P/N skew at the pads, `doc/failures.md`), both lane decks beside the two margin scans, 16.8 and 16.6 CPU-min.
+`make cm-skew-run` ran again at commit 7e93f39, whose circuits are those of the CI run of 7cefaa5 (the predriver's gate nfets set for the P/N skew at the pads, `doc/failures.md`), with the drawn stage as extracted and every other block its schematic, both lane decks beside the two margin scans, 16.8 and 16.6 CPU-min.
 
 | Figure | 0 ps | 5 ps in leg N |
 |---|---|---|

@@ -28,7 +28,7 @@ Run: `make sel-energy` (`SEL_ENERGY_CORNER=<corner>` for ss and ff) at commit 59
 | ff, 1.89 V | 85, 68 | 5.38 pJ/bit | 11.11 pJ/bit | 3.66 pJ/bit | 11.4 |
 | budget at tt | | 3 pJ/bit | 9.6 pJ/bit | | |
 
-With the predriver's gate nfets at 1.91 and 1.89 um (commit dfe7a29, set for the P/N skew at the pads), the same bench at tt read 5.74 pJ/bit for the selectors and predrivers, 10.08 pJ/bit for the output stage and 3.43 pJ/bit for the rest, with the same trim codes, 0 bit errors at the pads and 7.8 CPU-min. The output stage draws 0.15 pJ/bit less because the pull-down now turns off sooner on a rising pad and overlaps the pull-up for less time. ss and ff were not run again with these sizes.
+With the predriver's gate nfets at 1.91 and 1.89 um (commit dfe7a29, set for the P/N skew at the pads), the same bench at tt, on the extracted stage, read 5.74 pJ/bit for the selectors and predrivers, 10.08 pJ/bit for the output stage and 3.43 pJ/bit for the rest, with the same trim codes, 0 bit errors at the pads and 7.8 CPU-min. The output stage draws 0.15 pJ/bit less because the pull-down now turns off sooner on a rising pad and overlaps the pull-up for less time. ss and ff were not run again with these sizes.
 
 The switched-finger stage (commit 1706b63, same bench) read 5.68, 5.20 and 6.17 pJ/bit for the selectors and predrivers and 11.20, 10.14 and 12.26 pJ/bit for the output stage at tt, ss and ff.
 

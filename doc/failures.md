@@ -195,7 +195,7 @@ A wrong reading, now corrected. After attempt 2 this entry said that the skew ha
 
 So a worst skew of -9.1 at tt and +9.9 at ss is the same edge offset of about 8 ps, seen on a falling and on a rising P. The spread about each mean follows the pattern. At ss, transitions inside an alternating run (0101) read about 3 ps less than all others, and each group spreads by about ±1 ps. The lane benches now print the two means' half difference and half sum beside the skew, as `pn_edge_offset_ps` and `pn_leg_offset_ps` (`measure.skew_offsets`, dfe7a29).
 
-Attempt 3 changed the predriver's sizes in the whole lane. Each size set ran as a scratch copy of the ss or tt lane deck of b9c54bd, with only `predrv` changed and written on the kit's own subcircuits (ngspice by hand, one thread a deck, about 18 CPU-min each). A copy at the old sizes gave the same means and ranges as the bench's own waveforms, to the 0.01 ps the script prints. Edge offset and largest skew at ss, with tt where it ran:
+Attempt 3 changed the predriver's sizes in the whole lane. Each size set ran as a scratch copy of the ss, tt or ff lane deck of b9c54bd (extracted output stage, every other block its schematic), with only `predrv` changed and written on the kit's own subcircuits (ngspice by hand, one thread a deck, about 18 CPU-min each). A copy at the old sizes gave the same means and ranges as the bench's own waveforms, to the 0.01 ps the script prints. Edge offset and largest skew at ss, with tt where it ran:
 
 | Change from 0.66 / 2.40 / 2.00 / 1.50 um (XAN / XBP / XPGN / XNGN) | Edge offset ss | Largest ss | Edge offset tt | Largest tt |
 |---|---|---|---|---|
