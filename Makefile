@@ -11,13 +11,16 @@ include $(sort $(wildcard mk/*.mk))
 test:
 	$(PYTHON) -m pytest -q tests
 
-lane:
+# the drawn stage and its netlist are the cell that lane_long simulates (signoff/lane.toml), so a
+# fresh clone builds them first, with the RTL image and the channels
+lane: layout rtl channels
 	signoff sim signoff/lane.toml lane_long --corner tt
 
 # Every bench at once: three corners of lane_long, lane_short, blocks and cal, and the logic
-# and flow benches. Their decks wait in the memory ledger (voltlaunch/memory.py), which admits
-# the six lane decks (2.9 GB each) first, so fewer jobs would only hold the short benches
-# back until a long one ends. signoff shares -j among the faults.
+# and flow benches. Their decks wait in the memory ledger (voltlaunch/memory.py) for a core and
+# for memory, the short benches' decks first. In the CI run of 7cefaa5 a lane deck peaked at
+# 0.25 GB and a driver deck at 0.23 GB, so the cores set how many run at once and fewer jobs
+# would only hold the short benches back. signoff shares -j among the faults.
 SIGNOFF_JOBS ?= 14
 
 signoff:
@@ -27,7 +30,8 @@ clean:
 	rm -rf build
 
 # Jobs of the drawn stage's configuration, which runs beside the lane's: one bench at three
-# corners, a 1.4 GB deck each, which waits in the memory ledger behind the lane's decks
+# corners, whose AC deck peaked at 0.30 GB in the CI run of 7cefaa5 and goes ahead of the lane's
+# decks in the memory ledger
 STAGE_JOBS ?= 3
 CHECK_LOG := build/check
 LATER_CONFIGS = $(filter-out %.limits.toml signoff/lane.toml signoff/out_stage.toml,$(wildcard signoff/*.toml))
