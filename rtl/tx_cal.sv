@@ -6,13 +6,16 @@
 // replica pull-down against that pull-up at the second tap. The search moves on
 // a tick of one clock in eight, and each decision waits, with a time-out, for
 // the synchronised cmp_valid to fall after the strobe is released and to rise
-// after it is set. A start pulse restarts the search from any state.
+// after it is set. A start pulse restarts the search from any state. A search
+// that loses run goes back to its reset state, with the replica off, the
+// reference switch open and the strobe low.
 module tx_cal #(
   parameter int TIMEOUT = 32
 ) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
+  input  logic       run,
 
   output logic       cmp_clk,
   input  logic       cmp_valid,
@@ -91,6 +94,21 @@ module tx_cal #(
       pu_code    <= MIDSCALE;
       pd_code    <= '0;
       cal_busy   <= 1'b1;
+      cal_done   <= 1'b0;
+      cal_fail   <= 1'b0;
+    end else if (cal_busy && !run) begin
+      divider    <= '0;
+      valid_sync <= '0;
+      q_sync     <= '0;
+      phase      <= IDLE;
+      step       <= 1'b0;
+      bit_index  <= '0;
+      end_check  <= 1'b0;
+      timer      <= '0;
+      cmp_clk    <= 1'b0;
+      pu_code    <= '0;
+      pd_code    <= '0;
+      cal_busy   <= 1'b0;
       cal_done   <= 1'b0;
       cal_fail   <= 1'b0;
     end else begin

@@ -48,7 +48,7 @@ module tx_ctrl (
   logic [8:0]  pu_override, pd_override;
   logic        pu_override_en, pd_override_en;
 
-  logic        cal_start;
+  logic        cal_start, cal_run;
   logic [8:0]  pu_code, pd_code;
   logic        map_en, data_en, seq_fail;
   logic        sum_ok, settled;
@@ -103,6 +103,7 @@ module tx_ctrl (
     .settled   (settled),
     .sum_ok    (sum_ok),
     .cal_start (cal_start),
+    .cal_run   (cal_run),
     .map_en    (map_en),
     .drv_en    (drv_en),
     .data_en   (data_en),
@@ -114,6 +115,7 @@ module tx_ctrl (
     .clk       (clk_word),
     .rst_n     (word_rst_n),
     .start     (cal_start),
+    .run       (cal_run),
     .cmp_clk   (cmp_clk),
     .cmp_valid (cmp_valid),
     .cmp_q     (cmp_q),

@@ -4,7 +4,8 @@
 // a while, runs the calibration, loads the segment map, enables the driver and
 // then lets the pattern generator run. Every wait has a time-out that ends in
 // FAIL, which holds the driver off until enable is dropped or a recalibration is
-// asked for. Dropping enable returns to IDLE from any state.
+// asked for. Dropping enable returns to IDLE from any state. The calibration runs
+// only in CAL and stops wherever the sequencer leaves it.
 module tx_seq #(
   parameter int RESET_CLOCKS  = 16,
   parameter int CAL_TIMEOUT   = 12000,
@@ -21,6 +22,7 @@ module tx_seq #(
   input  logic       sum_ok,
 
   output logic       cal_start,
+  output logic       cal_run,
   output logic       map_en,
   output logic       drv_en,
   output logic       data_en,
@@ -38,6 +40,7 @@ module tx_seq #(
 
   logic [13:0] timer;
 
+  assign cal_run  = state == CAL;
   assign map_en   = state == LOAD || state == ENABLE || state == DATA;
   assign drv_en   = state == ENABLE || state == DATA;
   assign data_en  = state == DATA;

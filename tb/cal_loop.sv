@@ -8,12 +8,15 @@ module cal_loop (
   output logic [27:0] out
 );
 
-  logic       rst_n, clk, start, cmp_q, cmp_valid;
+  logic       rst_n, clk, start, run, cmp_q, cmp_valid;
   logic       cmp_clk, rep_pu_en, rep_pd_en, zq_en, tap_sel;
   logic       cal_busy, cal_done, cal_fail;
   logic [8:0] pu_code, pd_code;
 
   assign {rst_n, clk, start, cmp_q, cmp_valid} = in;
+
+  // no sequencer to stop the search
+  assign run = 1'b1;
 
   tx_cal cal (.*);
 

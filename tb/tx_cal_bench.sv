@@ -9,6 +9,7 @@ module tx_cal_bench;
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
   logic       start = 1'b0;
+  logic       run = 1'b1;
   logic       cmp_clk;
   logic       cmp_valid = 1'b0;
   logic       cmp_q = 1'b0;

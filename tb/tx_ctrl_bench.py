@@ -23,6 +23,11 @@ IDLE, RESET, CAL, LOAD, ENABLE, DATA, FAIL = range(7)
 R_REF = 1200.0
 R_OUT_OF_RANGE = 600.0
 BRING_UP_CLOCKS = 4000
+
+# calibration controls of the replica, the reference switch and the comparator
+FRONT_END = ("rep_pu_en", "rep_pd_en", "zq_en", "tap_sel", "cmp_clk", "cal_busy")
+QUIET_WITHIN = 3
+QUIET_CLOCKS = 600
 ALL_SELECTS = (1 << SEGMENTS * len(TAPS)) - 1
 
 # idle set: cancel pairs only, segments 0 to 11 on +main and 12 to 23 on -main
@@ -597,6 +602,90 @@ async def recalibration_restarts(dut):
     assert int(dut.tap_sel.value) == 1, "not yet in the pull-down step"
     await lane.control(recal=1)
     await lane.wait_state({CAL})
+    restarted = comparator.decisions
+    state = await lane.wait_state({DATA, FAIL})
+    assert state == DATA
+    expected_pu, expected_pd = comparator.expected_codes(int(dut.pu_trim.value))
+    assert abs(int(dut.pu_trim.value) - expected_pu) <= 1
+    assert abs(int(dut.pd_trim.value) - expected_pd) <= 1
+    assert comparator.decisions - restarted in (18, 19, 20)
+
+
+def front_end_on(dut):
+    return [name for name in FRONT_END if int(getattr(dut, name).value)]
+
+
+async def decisions_reached(dut, comparator, count, step):
+    """Word clocks until the comparator has made `count` decisions with the search in `step`."""
+    for _ in range(BRING_UP_CLOCKS):
+        await RisingEdge(dut.clk_word)
+        await ReadOnly()
+        if comparator.decisions >= count and int(dut.tap_sel.value) == step - 1:
+            return
+    raise AssertionError(f"no decision {count} in step {step}, {comparator.decisions} made")
+
+
+async def front_end_stops(dut, comparator, states, clocks=QUIET_CLOCKS):
+    """The front end goes quiet within QUIET_WITHIN word clocks and stays so while the sequencer is
+    in `states`, at most `clocks` clocks; returns the clocks it stayed quiet."""
+    for clock in range(1, QUIET_WITHIN + 1):
+        await RisingEdge(dut.clk_word)
+        await ReadOnly()
+        if not front_end_on(dut):
+            break
+    else:
+        raise AssertionError(f"{front_end_on(dut)} still on {QUIET_WITHIN} word clocks after leaving CAL")
+
+    decisions = comparator.decisions
+    quiet = 0
+    while quiet < clocks:
+        await RisingEdge(dut.clk_word)
+        await ReadOnly()
+        state = int(dut.seq_state.value)
+        if state not in states:
+            break
+        assert not front_end_on(dut), f"{front_end_on(dut)} on again in state {state} after {quiet} clocks"
+        assert not idle_problems(dut), idle_problems(dut)
+        assert int(dut.drv_en.value) == 0, f"drv_en high in state {state}"
+        quiet += 1
+    assert comparator.decisions == decisions, f"{comparator.decisions - decisions} strobes after leaving CAL"
+    return quiet
+
+
+async def check_search_restarted(lane):
+    status = await lane.read(ADDR_STATUS)
+    assert status & 0b111 == 0, f"cal_busy, cal_fail, cal_done {status & 0b111:03b} after the stop"
+    assert await lane.read(ADDR_CODES) == 0, "codes of the stopped search left on the trim buses"
+
+
+@cocotb.test()
+async def calibration_stops_when_disabled(dut):
+    lane, comparator = await start(dut, "ss")
+    await lane.control()
+    for step in (1, 2):
+        await decisions_reached(dut, comparator, comparator.decisions + 4 * step, step)
+        assert int(dut.cal_busy.value) == 1, f"step {step}: not calibrating"
+        await lane.control(enable=0)
+        quiet = await front_end_stops(dut, comparator, {IDLE})
+        assert quiet == QUIET_CLOCKS, f"step {step}: left IDLE after {quiet} clocks"
+        await check_search_restarted(lane)
+        await lane.control()
+    await lane.wait_state({DATA, FAIL})
+    assert int(dut.seq_state.value) == DATA
+    expected_pu, expected_pd = comparator.expected_codes(int(dut.pu_trim.value))
+    assert abs(int(dut.pu_trim.value) - expected_pu) <= 1
+    assert abs(int(dut.pd_trim.value) - expected_pd) <= 1
+
+
+@cocotb.test()
+async def calibration_stops_on_recal(dut):
+    lane, comparator = await start(dut, "ff")
+    await lane.control()
+    await decisions_reached(dut, comparator, 5, 1)
+    await lane.control(recal=1)
+    quiet = await front_end_stops(dut, comparator, {RESET})
+    assert int(dut.seq_state.value) == CAL, f"state {int(dut.seq_state.value)} after RESET"
+    assert quiet >= 12, f"quiet for {quiet} clocks of RESET"
     restarted = comparator.decisions
     state = await lane.wait_state({DATA, FAIL})
     assert state == DATA
