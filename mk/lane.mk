@@ -53,3 +53,11 @@ eye-plot-short-ss:
 	$(PYTHON) -m voltlaunch.eyeplot $(EYE_RUN_DIR)/lane_short/ss/lane.txt --sample-ns $(call eye_sample_ns,lane_short) \
 	    --caption "lane_short at ss, extracted out_stage, other blocks schematic, short channel, short preset, $(EYE_RUN)" \
 	    --out doc/plots/eye_short_ss.png
+
+# far-end crossing jitter of lane_long and lane_short at JITTER_CORNERS of the sign-off run in
+# EYE_RUN_DIR, named as EYE_RUN, into doc/jitter.md
+.PHONY: jitter-table
+JITTER_CORNERS ?= tt ss ff
+jitter-table:
+	$(PYTHON) -m voltlaunch.crossjitter $(EYE_RUN_DIR) --corners $(JITTER_CORNERS) --run "$(EYE_RUN)" \
+	    --command "make jitter-table" --out doc/jitter.md
