@@ -28,6 +28,25 @@ A segment is a pull-up and a pull-down of about 1200 ohm each, so 24 in parallel
 
 The pull-up and pull-down resistance of every segment is trimmed by two 9-bit codes, which the replica and both legs share. Each side of a segment is a fixed poly finger with its data switch, four fine fingers behind that switch (bits 0 to 3) and five coarse fingers on the pad side (bits 4 to 8), each coarse finger with one switch at the rail that follows the data while its bit is set and is held off while it is clear, so a disabled finger shows the pad only an off drain (`doc/seg_out_trim.md`). The pads see the channel through 200 fF of pad and ESD capacitance each, which the channel models hold.
 
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply (VPWR, VDD of `cal_front`) | 1.71 to 1.89 V, 1.8 V nominal |
+| Temperature | -40 to 105 C |
+| Data rate | 2.5 GBd NRZ |
+| Word clock | 78.125 MHz, 32 bits a word |
+| Load | 100 ohm differential at the far end of the channel |
+| Reference resistor on ZQ | 1200 ohm to ground |
+
+The lane is signed off at the three corners below, which `signoff/lane.limits.toml` sets. A corner that names no resistor or capacitor corner uses the typical ones.
+
+| Corner | Process | Supply | Temperature | Resistors | Capacitors |
+|---|---|---|---|---|---|
+| tt | tt | 1.80 V | 25 C | typical | typical |
+| ss | ss | 1.71 V | 105 C | high | high |
+| ff | ff | 1.89 V | -40 C | low | low |
+
 ## Analog ports of tx_lane
 
 | Port | Direction | Width | Clock domain | Function |
@@ -188,6 +207,18 @@ The idle set is fixed in `tx_segmap` and is not a register. Segments 0 to 11 fol
 
 A chip can't tell its corner, so each stored preset is the one whose worst figure over tt, ss and ff is best in the model (`doc/presets.md`). As an example, the long preset with a one after a run of zeros drives all 24 segments high in the first bit, and 8 of them low again in the next bit, which de-emphasises the following bits to 8/24 of the full swing.
 
+### Launched levels of the presets
+
+Each preset's levels follow from the number of segments that pull a leg one way in a bit, n, as 2 VDD (n/24) 100/(100 + 2 Rout) peak-to-peak into the 100 ohm load. The transition bit is the first bit after a change that the next bit repeats (n = n_main + n_post - n_pre), and the steady bit lies inside a long run (n = n_main - n_pre - n_post). De-emphasis is 20 log10 of the steady level over the transition level. Pre-shoot, 20 log10 of the last bit before a change (n = n_main + n_pre - n_post) over the steady level, applies only to a preset with pre segments, and neither stored preset has any.
+
+| Preset | Pre / main / post / cancel | Transition bit | Steady bit | De-emphasis | Pre-shoot |
+|---|---|---|---|---|---|
+| short | 0 / 17 / 7 / 0 | 1800 mVppd | 750 mVppd | -7.60 dB | no pre tap |
+| long | 0 / 16 / 8 / 0 | 1800 mVppd | 600 mVppd | -9.54 dB | no pre tap |
+| FFE off | 0 / 10 / 0 / 7 | 750 mVppd | 750 mVppd | 0.00 dB | no pre tap |
+
+The table is the resistive model at 1.8 V and 50 ohm a leg, printed by `python3 -m voltlaunch.emphasis` from the stored presets in `rtl/tx_presets.svh` at commit ecc3b18. No simulation goes into it. The transistor lane's FFE-off swing is in Results at tt, ss and ff.
+
 ## Data words and test patterns
 
 One 32-bit word goes to `tx_ser32` every word clock, and word bit 0 is the first bit sent. The pattern field of CONTROL picks where the word comes from. Its reset value is 0, so a lane that is only enabled sends PRBS7.
@@ -268,6 +299,48 @@ The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (
 | Routing violations (flow_violations) | 0 | | | 0 | flow |
 
 The figures come from the run of `.ci/run` on a clean clone of commit 7cefaa5 (`signoff run -j 14 signoff/lane.toml`), as the README explains, with the predriver's gate nfets at 1.91 and 1.89 um. The lane meets every row of the specification at tt, ss and ff. The pad-node capacitance, the project's own row, reads 1.153 to 1.216 pF against 1.1 pF, and the P/N skew at the pads misses the plan's 3 ps at ss (-4.1 ps, from +9.9 ps with the earlier predriver); both stand in `signoff/pending` with their figures. The calibration bench's eight mismatch samples at tt read 48.79 to 50.91 ohm.
+
+## Transmitter tests of the 32GFC test suite
+
+The transmitter tests of the FC-PI-6 Clause 6.3 32GFC Transmitter Electrical Physical Layer Test Suite map onto the locked rows below, by test number. The limits are the lane's own rows at 2.5 GBd, with the return-loss rows over 50 MHz to 1.25 GHz (SCC22 from 250 MHz), so they claim no compliance with the suite. The figures come from the CI run of 7cefaa5, as in Results at tt, ss and ff, with the extracted output stage. The rows locked after that run have no figure yet, and their cells read "next CI run".
+
+| Test | Row | Limit | tt, ss, ff | Bench |
+|---|---|---|---|---|
+| 6.1.2 differential output voltage | swing | 650 to 900 mVppd, FFE off, eight ones and eight zeros | 760, 724, 797 mVppd | blocks |
+| 6.1.3 rise and fall times | transition_time | at least 10 ps, 20 to 80 %, FFE off | next CI run | blocks |
+| 6.1.4 eye height and width | eye_width_long | at least 0.46 UI, long channel | 0.85, 0.83, 0.84 UI | lane_long |
+| 6.1.4 eye height and width | ew_long_1e6 | at least 0.46 UI at 1e-6, long channel (model estimate) | next CI run | lane_long |
+| 6.1.4 eye height and width | eh_long_1e6 (stretch) | at least 50 mV at 1e-6, long channel (model estimate) | 322, 293, 339 mV | lane_long |
+| 6.1.4 eye height and width | eye_height_short | at least 250 mV, short channel | 663, 631, 695 mV | blocks |
+| 6.1.5 vertical eye closure | vec_short (stretch) | at most 4 dB, short channel | 3.1, 3.0, 3.2 dB | blocks |
+| 6.1.6 common mode noise, RMS | cm_noise_long | at most 17.5 mV at the pads | 4.1, 6.7, 2.7 mV | lane_long |
+| 6.1.6 common mode noise, RMS | cm_noise_short | at most 17.5 mV at the pads | 3.5, 7.4, 2.8 mV | lane_short |
+| 6.2.1 SDD22 | return_loss | at most -11 dB | -13.32, -13.17, -12.88 dB | blocks |
+| 6.2.2 SCC22 | scc22 | at most -2 dB | next CI run | blocks |
+| 6.2.3 SDC22 | sdc22 | at most -25 + 20 f / 28.05 GHz dB | next CI run | blocks |
+| 6.2.4 SCD22 | scd22 | at most -25 + 20 f / 28.05 GHz dB | next CI run | blocks |
+
+## Crossing jitter
+
+We take the far-end differential's zero crossings in each lane run, one for every transition between the bits that the bench compared, at the bench's own sampling instants. Data-dependent jitter (DDJ) is the peak-to-peak of the crossing times about a one-UI grid fitted to them. Duty-cycle distortion (DCD) is the mean rising crossing less the mean falling one. The even/odd figure is the mean length of the UIs of even word bits less that of odd ones, where the duty cycle of the 1.25 GHz clock shows. The first 8 compared bits follow the zeros before data and are left out, as in the eye. The runs are noiseless, so random jitter is not simulated, and the figures hold only the deterministic jitter of the pattern, the channel and the lane's timing.
+
+`make jitter-table` measures them (`voltlaunch/crossjitter.py`) on the waveforms of a sign-off run in `EYE_RUN_DIR`, named by `EYE_RUN`, and writes `doc/jitter.md` with the bits and transitions of each run. The table is still to be made from the next CI run.
+
+| Figure | lane_long, tt, ss, ff | lane_short, tt, ss, ff |
+|---|---|---|
+| Bits and transitions used | next CI run | next CI run |
+| DDJ | next CI run | next CI run |
+| DCD | next CI run | next CI run |
+| Even less odd UI | next CI run | next CI run |
+
+## Pad levels and area
+
+The driver bench reads the pads' DC levels with FFE off while a one is held, and their mean is the common-mode level.
+
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| DC common-mode level of the pads, the mean of pad_high_ffe_off_v and pad_low_ffe_off_v | next CI run | next CI run | next CI run | blocks |
+| Area of the drawn `out_stage`, both legs with their pad trunks | 192,810 um^2 | | | `make layout`, CI run of 7cefaa5 |
 
 ## Latency per stage
 
