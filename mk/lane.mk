@@ -54,10 +54,11 @@ eye-plot-short-ss:
 	    --caption "lane_short at ss, extracted out_stage, other blocks schematic, short channel, short preset, $(EYE_RUN)" \
 	    --out doc/plots/eye_short_ss.png
 
-# far-end crossing jitter of lane_long and lane_short at JITTER_CORNERS of the sign-off run in
-# EYE_RUN_DIR, named as EYE_RUN, into doc/jitter.md
+# far-end crossing jitter of JITTER_BENCHES at JITTER_CORNERS of the sign-off run in EYE_RUN_DIR,
+# named as EYE_RUN, into doc/jitter.md
 .PHONY: jitter-table
+JITTER_BENCHES ?= lane_long lane_short
 JITTER_CORNERS ?= tt ss ff
 jitter-table:
-	$(PYTHON) -m voltlaunch.crossjitter $(EYE_RUN_DIR) --corners $(JITTER_CORNERS) --run "$(EYE_RUN)" \
-	    --command "make jitter-table" --out doc/jitter.md
+	$(PYTHON) -m voltlaunch.crossjitter $(EYE_RUN_DIR) --benches $(JITTER_BENCHES) --corners $(JITTER_CORNERS) \
+	    --run "$(EYE_RUN)" --command "make jitter-table" --out doc/jitter.md
