@@ -18,6 +18,8 @@ CELLS = ("clkbuf", "tap_latch", "tap_inv", "tap_mux", "seg_sel", "predrv", "seg_
 LEVELS = ("ffe_taps", "drv_out")
 TAP_LINES = ("PRE_T", "PRE_C", "MAIN_T", "MAIN_C", "POST_T", "POST_C")
 PULSE_TAPS = {"pre": "PRE_T", "main": "MAIN_T", "post": "POST_T"}
+SELECTOR_VECTORS = ([f"v(xdrv.y{leg}{segment})" for leg in "pn" for segment in range(ports.SEGMENTS)]
+                    + [f"v({line.lower()})" for line in TAP_LINES])
 
 # Every run starts from an operating point with the latches in their all-low state
 # (latch_states), so the clock starts at once and word 0 follows one clock cycle later.
@@ -274,8 +276,15 @@ def check_operating_points(text, log="ngspice log"):
 
 # pulse deck
 
-def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes, cold=True):
-    """One deck: the all-low baseline, then one E word high with every segment on each tap."""
+def selector_file(channel, run):
+    return f"selectors_{channel}_{run}.txt"
+
+
+def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes, cold=True, selectors=False):
+    """One deck: the all-low baseline, then one E word high with every segment on each tap.
+
+    With selectors, each tap run also writes the 48 selector outputs and the six tap lines at
+    drv_out's ports to a file of its own."""
     launch = launch_ns(0)
     stop = launch + SPAN_UI[channel] * phases.UI_NS + phases.UI_NS
     period = phases.PERIOD_NS["CK1250"]
@@ -294,7 +303,8 @@ def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes,
     lines += select_sources(one_tap_levels("MAIN_T"), vdd) + trim_lines(codes, names)
     lines += ["", "* channel and far-end load", f"xchan padp padn outp outn chan_{channel}",
               f"rload outp outn {LOAD_OHM}", ""]
-    lines += [".save v(outp) v(outn)"] + control_head(latched=True, transient=True, cold=cold)
+    saved = ["v(outp)", "v(outn)"] + (SELECTOR_VECTORS if selectors else [])
+    lines += [".save " + " ".join(saved)] + control_head(latched=True, transient=True, cold=cold)
     cases = ["base", *PULSE_TAPS]
     for index, run in enumerate(cases):
         line = PULSE_TAPS.get(run, "MAIN_T")
@@ -308,6 +318,8 @@ def pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes,
         lines.append(TRAN_STEP.format(stop=stop, ceiling=MAX_STEP_PS))
         lines.append("rusage all")
         lines.append(f"wrdata pulses_{channel}_{run}.txt v(outp) v(outn)")
+        if selectors and run != "base":
+            lines.append(f"wrdata {selector_file(channel, run)} " + " ".join(SELECTOR_VECTORS))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", cases, launch * 1e-9
 
@@ -365,18 +377,20 @@ def main_peak(path):
 
 
 def simulate(workdir, corner_name, codes, channel, header=None, netlists=None, vdd=None,
-             priority=memory.DRIVER_PRIORITY, cold=True):
+             priority=memory.DRIVER_PRIORITY, cold=True, selectors=False):
     """Tap pulses of one channel at one corner at the given trim codes; returns the pulse file.
 
-    The deck waits in the memory ledger at the given priority. Its operating points take source
-    stepping, which reached them at tt, ss and ff, unless cold is False (control_head)."""
+    With selectors, the selector outputs of each tap run stay in workdir/pulses_<channel>
+    (selector_file). The deck waits in the memory ledger at the given priority. Its operating
+    points take source stepping, which reached them at tt, ss and ff, unless cold is False
+    (control_head)."""
     if channel not in SPAN_UI:
         raise PulseError(f"unknown channel {channel!r}")
     workdir = Path(workdir).resolve() / f"pulses_{channel}"
     header, netlists, vdd = runs.corner_inputs(workdir, corner_name, CELLS, header, netlists, vdd)
     channel_path = channels.build(channel, workdir)
     text, cases, launch_s = pulse_deck(corner_name, channel, channel_path, header, netlists, vdd, codes,
-                                       cold)
+                                       cold, selectors)
     deck = workdir / f"pulses_{channel}.sp"
     deck.write_text(text)
     log, _ = runs.ngspice(deck, workdir, memory.DRIVER_GB, priority)
