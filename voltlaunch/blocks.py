@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from voltlaunch import (channels, logicsim, measure, memory, model, parts, phases, ports, prbs, pulses, runs,
-                        trimcodes)
+                        taparrival, trimcodes)
 
 UI_NS = phases.UI_NS
 PRESETS = ("short", "long", "ffe_off")
@@ -498,7 +498,8 @@ def blocks(env):
     sent = eye_pattern()
 
     def pulses_short():
-        return pulses.simulate(workdir, corner_name, codes, "short", header, netlists, vdd, cold=not warm)
+        return pulses.simulate(workdir, corner_name, codes, "short", header, netlists, vdd, cold=not warm,
+                               selectors=True)
 
     def static():
         # rout and sdd22 with the tap lines held
@@ -535,6 +536,7 @@ def blocks(env):
                                ("swing", swing)],
                               workers=2, side_gb=memory.DRIVER_GB, priority=memory.DRIVER_PRIORITY)
     out["main_peak_short_mv"] = 1e3 * pulses.main_peak(done["pulses_short"])
+    out.update(taparrival.figures(workdir / "pulses_short", vdd))
     out.update(done["static"])
     out.update(done["swing"])
     with parts.part("model"):
