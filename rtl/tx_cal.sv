@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Impedance calibration of the replica segment by successive approximation,
+// Impedance calibration of the replica segments by successive approximation,
 // MSB first, one comparator decision a bit. Step 1 balances the replica pull-up
 // against the reference resistor at the first tap, and step 2 balances the
 // replica pull-down against that pull-up at the second tap. The search moves on

@@ -22,7 +22,7 @@ Each corner bench gets its trim codes and selects the way the chip does. It swee
 
 The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the run of `.ci/run` on a clean clone of commit 7cefaa5 with an empty HOME and CI=true, the gated segment drawn, the predriver's gate nfets at 1.91 and 1.89 um and every deck on shared model cards (`voltlaunch/fetcards.py`). `.ci/run` exited 0: both configurations ended SIGNOFF OPEN, which means that everything that failed is on the pending list, and here that is the pad-node capacitance alone (`pad_cap` and `pad_cap_drawn`). The lane's configuration judged 31 rows, each at the corners it names, and met all but `pad_cap`. Figures marked (x) hold the extracted output stage. The step ceiling of every transient deck is 15 ps (R32, `doc/run_cost.md`). At ff the decks whose operating point takes source stepping run with device bypass off (`doc/failures.md`).
 
-`lane_long` and `lane_short` compare 268 to 269 far-end bits after the pipeline has filled and fold 279 to 285 bits into the eye. `blocks` compares 254 bits of the short channel and folds 254.
+`lane_long` and `lane_short` compare 268 to 269 far-end bits after the pipeline has filled and fold 279 to 285 bits into the eye. `blocks` compares 270 bits of the short channel and folds 254 of them into the eye.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 
 | rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.9, 50.5 ohm | 50.7, 50.7 ohm | 50.9, 50.3 ohm | 45 to 55 ohm | cal |
 | cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
 | rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.79 to 50.91 ohm | | | 45 to 55 ohm | cal |
-| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 240, 227 | 401, 417 | 85, 68 |  | every bench at its corner |
+| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 240, 227 | 401, 417 | 85, 68 |  | blocks, lane_long and lane_short at their corner; the transistor loop of `cal` lands one pull-down code higher at tt and ff (240, 228 and 85, 69 in the CI run of e97c680, `doc/calibration.md`) |
 | Logic bench failures and cases (logic_failures, logic_cases) | 0 of 21 | | | 0, at least 8 | logic |
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
@@ -68,7 +68,7 @@ The drawn stage alone (`signoff/out_stage.toml`) passes DRC in the kit's KLayout
 | Pad wiring of the worse leg, from the drawn shapes (wiring_ohm) | 0.156 ohm | | | at most 0.5 ohm |
 | Distance of a leg's wiring from rep_wire (wiring_rep_diff_ohm) | 0.030 ohm | | | at most 0.1 ohm |
 
-The gated segment keeps its trim off the pad path: each coarse finger has one switch at the rail whose gate its enable holds off, so a disabled finger shows the pad only an off drain, and the fine trim sits behind the fixed finger's switch. That leaves seven pad-side nets a side instead of about a dozen, and one segment reads 19.7 to 22.6 fF on the schematic at tt, ss, ff and the four crossings, against 39.0 to 47.1 fF for the switched-finger segment before it (`make seg-cap`, `doc/seg_out_trim.md`, where four directions are compared). Drawn, each segment adds 26.2 fF of wiring on its pad-side nets, so the pad node reads 1.15 to 1.22 pF against the 1.1 pF row, 2 to 5 fF a segment over. The return loss meets -11 dB and the project's -12 dB at every corner, with 0.88 dB or more to spare on -12 dB. The switched-finger segment read -8.7, -9.6 and -8.2 dB and 2.12, 1.89 and 2.33 pF at tt, ss and ff in the CI run of fef83a7. The near-end P/N skew stays over the plan's 3 ps; on this stage it is -9.1, +11.1 and -4.9 ps at tt, ss and ff on the long channel.
+The gated segment keeps its trim off the pad path: each coarse finger has one switch at the rail whose gate its enable holds off, so a disabled finger shows the pad only an off drain, and the fine trim sits behind the fixed finger's switch. That leaves seven pad-side nets a side instead of about a dozen, and one segment reads 19.7 to 22.6 fF on the schematic at tt, ss, ff and the four crossings, against 39.0 to 47.1 fF for the switched-finger segment before it (`make seg-cap`, `doc/seg_out_trim.md`, where four directions are compared). Drawn, each segment adds 26.2 fF of wiring on its pad-side nets, so the pad node reads 1.15 to 1.22 pF against the 1.1 pF row, 2 to 5 fF a segment over. The return loss meets -11 dB and the project's -12 dB at every corner, with 0.88 dB or more to spare on -12 dB. The switched-finger segment read -8.7, -9.6 and -8.2 dB and 2.12, 1.89 and 2.33 pF at tt, ss and ff in the CI run of fef83a7. On this stage the near-end P/N skew of the long channel is +5.4, -4.1 and +2.0 ps at tt, ss and ff with the predriver's gate nfets at 1.91 and 1.89 um, still over the plan's 3 ps at ss (-9.1, +11.1 and -4.9 ps with the earlier predriver in the CI run of e97c680).
 
 `make check` took 39 min 24 s in that run on eight cores. `make layout` and pytest came first (699 tests passed in 0.9 minutes). The lane's configuration ran for 38.3 minutes, 27.5 for its benches and 10.8 for its three faults, and each fault was caught: the segment map without break-before-make, the calibration comparator's inputs swapped and the seg_sel post-complement fault. The drawn stage's configuration ran beside it for 2.4 minutes. CPU a bench: lane_long 17.7, 17.1 and 20.0 CPU-min at tt, ss and ff, lane_short 16.0, 15.5 and 18.0, blocks 12.4, 11.9 and 16.3, cal 1.7, 1.4 and 2.4 (1.9 to 2.7 for each of its eight mismatch samples at tt, which stay on the kit's own subcircuits), stage_ac 0.4, 0.4 and 0.6, flow 9.3 and logic 0.1. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The largest decks held 0.25 GB (a lane deck), 0.23 GB (driver), 0.30 GB (stage AC), 0.20 GB (cal, 1.60 GB for a mismatch sample) and 0.79 GB (flow). The machine's available memory never fell below 13.81 GB (119 readings 20 s apart, printed by `.ci/run`), and no bench was killed for memory. The CI run of e97c680 had taken 88 min 23 s, with lane benches of 25.6 to 31.9 CPU-min and 4.23 GB decks.
 
@@ -82,7 +82,7 @@ The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots
 | Leg dV/dI after calibration, every corner and crossing | 49.04 to 50.77 ohm | 45 to 55 ohm | gated segment, schematic, `make seg-sweep` |
 | dV/dI over V/I, spread about its mean | 3.52 % pull-up, 2.69 % pull-down | 4 % | gated segment, schematic, `make seg-sweep` |
 | Segment pad capacitance at 1.25 GHz, tt, ss, ff and four crossings | 20.8, 22.6 and 19.9 fF at tt, ss and ff, 19.7 to 22.3 fF at the crossings (44.0, 39.0 and 47.1 fF for the switched-finger segment); drawn, 26.2 fF of pad-side wiring more | 33 fF on the schematic, 32 fF as drawn (plan budgets) | gated segment, schematic, `make seg-cap` (`doc/seg_out_trim.md`); wiring from the drawn shapes (`doc/out_stage_layout.md`) |
-| FFE-off transient, tt, ss, ff and four crossings | 759.6, 721.9 and 797.2 mVppd at tt, ss and ff, 723 to 795 at the crossings; at tt rise 44.9 ps, fall 47.4 ps, P/N skew 9.0 ps; skew 70.1 ps at ss and 19.8 ps at ff, where the bench's own tap lines arrive 20.8 and 16.2 ps apart (R24: this bench measures its sources, and the 3 ps of the plan is read at the lane's pads); at 598d50b, before the predriver's gate nfets moved, 1.9 ps at tt and 118.7 ps at ss cold | 650 to 900 mVppd | gated segment, schematic, `make drv-tran DRV_CORNER=<corner>` on dfe7a29, `make crossed-drv` on 7cefaa5 (`doc/crossed_corners.md`) |
+| FFE-off transient, tt, ss, ff and four crossings | 759.6, 721.9 and 797.2 mVppd at tt, ss and ff, 723 to 795 at the crossings; at tt rise 44.9 ps, fall 47.4 ps, P/N skew 9.0 ps; skew 70.1 ps at ss and 19.8 ps at ff (R24: this bench measures its sources, and the 3 ps of the plan is read at the lane's pads); at the crossings ss_rc_low and ff_rc_high the bench's own tap lines arrive -20.8 and +16.2 ps apart (MAIN_T rise to MAIN_C fall) with 60.5 and 19.9 ps of skew; at 598d50b, before the predriver's gate nfets moved, 1.9 ps at tt and 118.7 ps at ss cold | 650 to 900 mVppd | gated segment, schematic, `make drv-tran DRV_CORNER=<corner>` on dfe7a29, `make crossed-drv` on 7cefaa5 (`doc/crossed_corners.md`) |
 | Selectors and predrivers, and output stage, on supplies of their own, long preset on PRBS7 | 5.71 and 10.23 pJ/bit at tt over 254 bits, 5.68 and 9.35 at ss, 5.38 and 11.11 at ff (`doc/energy.md`) | 3 and 9.6 pJ/bit at tt (plan budget) | gated segment's stage extracted, `make sel-energy` at 598d50b |
 | Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-ss taps-r5-ff` on the cells of 4806962 (137 and 138 bits a line, every tap in even and odd slots, true and complement), `make crossed-taps` |
@@ -120,7 +120,7 @@ make check
 | Folder | Contents |
 |---|---|
 | `spice/` | leaf cells, one subcircuit a file |
-| `spice/levels/` | mux tree stages, `ffe_taps`, `drv_out` and `tx_lane` |
+| `spice/levels/` | mux tree stages, `ffe_taps`, `drv_out`, `tx_lane` and the calibration front end `cal_front` |
 | `layout/` | gdstk scripts of the drawn output stage and its segment, and the stage's plot (`doc/out_stage_layout.md`) |
 | `benches/` | ngspice decks of the blocks, and the sizing decks with their tables in `doc/sizing/` |
 | `flow/` | the OpenROAD flow configuration of `tx_ctrl`, its constraints and its step scripts (`doc/flow.md`) |
@@ -134,7 +134,7 @@ make check
 
 | Target | What it runs |
 |---|---|
-| `lane` | the whole transistor lane on the long channel at tt through `signoff sim` |
+| `lane` | the whole transistor lane on the long channel at tt through `signoff sim`, after `layout`, `rtl` and `channels` |
 | `margin-scan`, `margin-scan-table` | the lane at `MARGIN_CORNER` (tt unless given) on the extracted output stage with each bench phase moved 100 ps early and late, into `doc/margin_scan_<corner>.md`, or the table again from the last scan's waveforms |
 | `cm-skew-run`, `cm-skew-table` | the lane at tt with a 5 ps line in leg N between the pad and the channel, beside a run without it, and the common-mode noise and P/N skew at the channel's input (`doc/cm_skew.md`) |
 | `seg-sweep` | DC sweep of seg_out over all trim codes at tt, ss, ff and the four crossings |

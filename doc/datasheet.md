@@ -1,6 +1,6 @@
 # voltlaunch transmitter lane
 
-voltlaunch is one 2.5 GBd NRZ transmit lane for a Fibre Channel host bus adapter, in the style of a 32GFC host port, on SKY130 at 1.8 V. A 32-bit word at 78.125 MHz is serialised by an RTL 32:16 stage and a static-CMOS 2:1 mux tree, retimed into a three-tap FFE, and driven out by a source-series-terminated driver of 24 equal segments per leg. Every segment follows the pre-cursor, main or post-cursor stream with either sign, so the same segments set the FFE weights and the swing, and a leg always presents 24 segments in parallel to its pad. A replica segment and a clocked comparator trim the segment resistance against a 1200 ohm reference resistor on the board. No compliance with any standard is claimed.
+voltlaunch is one 2.5 GBd NRZ transmit lane for a Fibre Channel host bus adapter, in the style of a 32GFC host port, on SKY130 at 1.8 V. A 32-bit word at 78.125 MHz is serialised by an RTL 32:16 stage and a static-CMOS 2:1 mux tree, retimed into a three-tap FFE, and driven out by a source-series-terminated driver of 24 equal segments per leg. Every segment follows the pre-cursor, main or post-cursor stream with either sign, so the same segments set the FFE weights and the swing, and a leg always presents 24 segments in parallel to its pad. Two replica segments and a clocked comparator trim the segment resistance against a 1200 ohm reference resistor on the board. No compliance with any standard is claimed.
 
 ```
  word[31:0] 78.125M        d16 156.25M       d8 312.5M      d4 625M      E,O 1.25G
@@ -78,7 +78,7 @@ Each clock input feeds one `clkbuf`, which makes the true and complement clock o
 | CK156 | 156.25 MHz | 2312 ps |
 | word clock (`tx_ctrl` only) | 78.125 MHz | 2312 ps, the edge of CK156 |
 
-The word clock must rise together with CK156, because `tx_ser32` samples the word clock on the falling edge of its 156.25 MHz clock to pick the low or the high half. Moving CK625, CK312 and CK156 (with the word clock) 100 ps early and late against CK1250 at tt gave no bit error in the whole lane (`doc/margin_scan.md`, schematic, before the segment rework).
+The word clock must rise together with CK156, because `tx_ser32` samples the word clock on the falling edge of its 156.25 MHz clock to pick the low or the high half. Moving CK625, CK312 and CK156 (with the word clock) 100 ps early and late against CK1250 at tt gave no bit error in the whole lane (`doc/margin_scan_tt.md`, schematic, before the segment rework).
 
 ## Analog ports of cal_front
 
@@ -107,8 +107,8 @@ The word clock must rise together with CK156, because `tx_ser32` samples the wor
 | reg_addr | input | 4 | clk_word | register address |
 | reg_wdata | input | 32 | clk_word | write data |
 | reg_write | input | 1 | clk_word | write strobe, sampled on the rising edge |
-| reg_rdata | output | 32 | combinational | read data of reg_addr |
-| tx_word | input | 32 | clk_word | user word, sampled on the rising edge while pattern 4 is set, bit 0 sent first |
+| reg_rdata | output | 32 | combinational | read data of reg_addr, with settled and sum_ok one word clock late |
+| tx_word | input | 32 | clk_word | user word, sampled on the rising edge while bit 2 of the pattern field is set (patterns 4 to 7), bit 0 sent first |
 | d16 | output | 16 | clk_half, falling edge | half words to D0 to D15, low half first |
 | sel, sel_b | output | 144 each | clk_word | segment selects and their complements, registered |
 | drv_en | output | 1 | clk_word | status, high in ENABLE and DATA |
@@ -125,7 +125,7 @@ The word into `tx_ser32` comes from the pattern generator `tx_prbs` or from tx_w
 
 ## Registers
 
-Writes take effect on the rising edge of the word clock. Reads are combinational from the address. Writes to STATUS, CODES and the unused addresses 6 to 15 are ignored, and the unused addresses and bits read 0.
+Writes take effect on the rising edge of the word clock. Reads are combinational from the address, except the settled and sum_ok bits of STATUS, which are registered and show the segment map as it was one word clock earlier. Writes to STATUS, CODES and the unused addresses 6 to 15 are ignored, and the unused addresses and bits read 0.
 
 | Address | Register | Bits | Field | Reset | Function |
 |---|---|---|---|---|---|
@@ -184,7 +184,7 @@ The FSM moves on a tick of one word clock in eight. Each decision waits for the 
 | 1 | 0 | 0 | search running, the trim buses carry the trial codes |
 | 0 | 1 | 0 | both codes found and held on the trim buses |
 | 0 | 1 | 1 | a code ended at full scale (511) with the comparator still asking for more, the decision at code 0 still asked for less, or the comparator did not answer within its time-out |
-| 0 | 0 | 0 | no calibration since reset, codes at 0 |
+| 0 | 0 | 0 | no calibration since reset, or the last one stopped when the sequencer left CAL, codes at 0 |
 
 A reference that no corner can reach (600 ohm) ends in cal_fail with the pull-up at 511. The design, the error budget and the results at every corner are in `doc/calibration.md`.
 
@@ -257,7 +257,7 @@ A preset may be changed under live data. `tx_segmap` changes its selects break-b
 
 The trim override in TRIM replaces the calibrated code on its bus while it is enabled, for the replica and both legs, except while a calibration runs. A calibration always searches with its own trial codes and stores its result in CODES, and the override takes the bus back when cal_busy falls. The override value is a code in the same sense as CODES, so PUB0 to PUB8 carry the complement of the pull-up override.
 
-A calibration that fails leaves the sequencer in FAIL with the codes where the search ended. Writing recal, or clearing and setting enable, runs the whole sequence again, and every pass through RESET restarts `tx_cal`, a search in progress included. `tx_cal` ends every search by itself, because the longest search that its decision time-outs allow is 20 decisions of at most 66 ticks (10,560 word clocks). The sequencer's time-out of 12,000 word clocks in CAL is a backstop above that.
+A calibration that fails leaves the sequencer in FAIL with the codes where the search ended. Writing recal, or clearing and setting enable, runs the whole sequence again. `tx_cal` searches only while the sequencer is in CAL. A search in progress stops on the edge after the sequencer leaves CAL, whether enable was cleared, recal written or the sequencer timed out, and it returns to its reset state: the replica off, the reference switch open, CMP_CLK low, and cal_busy, cal_done, cal_fail and both codes at 0. After a time-out in CAL, STATUS therefore shows seq_fail with cal_done and cal_fail low. Every pass through CAL starts a new search from mid-scale. `tx_cal` ends every search by itself, because the longest search that its decision time-outs allow is 20 decisions of at most 66 ticks (10,560 word clocks). The sequencer's time-out of 12,000 word clocks in CAL is a backstop above that.
 
 An asynchronous reset loads the idle set at once, without the break clock, so that the pads are defined from the start of reset. If rst_n falls while the lane sends data, a segment that changes tap can have both selects on for a gate delay. Clearing enable before the reset avoids this, because the sequencer then returns to the idle set through the break clock.
 
@@ -291,7 +291,7 @@ The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (
 | rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.9, 50.5 ohm | 50.7, 50.7 ohm | 50.9, 50.3 ohm | 45 to 55 ohm | cal |
 | cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
 | rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.79 to 50.91 ohm | | | 45 to 55 ohm | cal |
-| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 240, 227 | 401, 417 | 85, 68 |  | every bench at its corner |
+| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 240, 227 | 401, 417 | 85, 68 |  | blocks, lane_long and lane_short at their corner; the transistor loop of `cal` lands one pull-down code higher at tt and ff (240, 228 and 85, 69 in the CI run of e97c680, `doc/calibration.md`) |
 | Logic bench failures and cases (logic_failures, logic_cases) | 0 of 21 | | | 0, at least 8 | logic |
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
@@ -354,7 +354,7 @@ Latency counts from the word-clock edge that loads a word into the 32:16 stage t
 | d4 to E (4:2) | 2 | 4.3 | 4.3 | 4.3 |
 | E to the pads (FFE, final mux, selector, predriver, output stage) | 5 | 2.8 | 3.1 | 2.5 |
 | capture margins at the boundaries | 8 | in the rows above | | |
-| word-clock edge to the pads | 35 | 40.1 | 40.6 | 39.6 |
+| word-clock edge to the pads | 35 | 40.0 | 40.6 | 39.6 |
 
 Every boundary waits for its capture edge, which the phase table places a quarter of the slower period or more after the launch, so the boundary rows carry the margins: about 15 UI at tt against the budget's 8, most of it at the 16:8 stage. The path from E to the pads is about 2 UI inside its budget. The total stays 7.4 UI inside the specification's limit at the slowest corner and moves by 1.0 UI from ff to ss. The clocked stages hold their slots at every corner, so most of that change comes from the path after the last capture edge.
 
