@@ -4,6 +4,7 @@ import pytest
 from voltlaunch import blocks, model, ports, prbs, pulses
 
 UI = 0.4
+SWEEP = np.linspace(blocks.BAND_HZ[0], blocks.BAND_HZ[1], blocks.BAND_POINTS)
 
 
 def two_leg_z(r_p, r_n, load=100.0, c_pad=0.0, freq=(1e3,), c_n=None):
@@ -82,6 +83,88 @@ def test_sdd22_of_unequal_legs_averages_the_single_ended_reflections():
     assert blocks.sdd22(z)[0].real == pytest.approx(expected, rel=1e-9)
 
 
+def today_sdd22(z, load_ohm=100.0, port_ohm=50.0):
+    y = np.linalg.inv(z) - np.array([[1, -1], [-1, 1]]) / load_ohm
+    s = np.linalg.solve(np.eye(2) + port_ohm * y, np.eye(2) - port_ohm * y)
+    return (s[:, 0, 0] - s[:, 0, 1] - s[:, 1, 0] + s[:, 1, 1]) / 2
+
+
+def driver_z(y_driver, load=100.0):
+    """Z of a driver of admittance y_driver[f] with the load between the pads."""
+    g = 1 / load
+    return np.linalg.inv(np.asarray(y_driver) + np.array([[g, -g], [-g, g]]))
+
+
+def transconductance_y(gm, freq=(1e8,)):
+    """50 ohm legs and a current gm v(PADP) into PADN: S21 is -25 gm and S12 is zero."""
+    y = np.zeros((len(freq), 2, 2), dtype=complex)
+    y[:, 0, 0] = y[:, 1, 1] = 1 / 50
+    y[:, 1, 0] = gm
+    return y
+
+
+def shunt_reflection(r, c, freq):
+    y = 1 / r + 2j * np.pi * np.asarray(freq) * c
+    return (1 - 50 * y) / (1 + 50 * y)
+
+
+def test_sdd22_is_todays_on_an_unequal_network():
+    y = transconductance_y(3e-3, freq=SWEEP)
+    y[:, 0, 0] += 1 / 45 - 1 / 50 + 2j * np.pi * SWEEP * 1.1e-12
+    y[:, 1, 1] += 1 / 58 - 1 / 50 + 2j * np.pi * SWEEP * 0.8e-12
+    z = driver_z(y)
+    assert np.allclose(blocks.sdd22(z), today_sdd22(z), rtol=1e-12, atol=1e-15)
+    assert np.allclose(blocks.mixed_mode(z).sdd, today_sdd22(z), rtol=1e-12, atol=1e-15)
+
+
+def test_mixed_mode_of_a_shunt_capacitor_on_padp_only():
+    freq = SWEEP
+    x = 2 * np.pi * freq * 50 * 1e-12
+    y = np.zeros((freq.size, 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / 50 + 2j * np.pi * freq * 1e-12
+    y[:, 1, 1] = 1 / 50
+    terms = blocks.mixed_mode(driver_z(y))
+    half = -1j * x / (2 + 1j * x) / 2
+    for value in (terms.sdd, terms.scc, terms.sdc, terms.scd):
+        assert np.allclose(value, half, rtol=1e-9, atol=1e-12)
+    assert np.allclose(terms.s[:, 1, 1], 0, atol=1e-12) and np.allclose(terms.s[:, 0, 1], 0, atol=1e-12)
+    # x = 0.3927 at 1.25 GHz, so |SCD22| = x / (2 sqrt(4 + x^2)) = 0.0963
+    assert 20 * np.log10(abs(terms.scd[-1])) == pytest.approx(-20.32, abs=0.01)
+
+
+def test_exchanged_pads_flip_the_conversion_terms_only():
+    c_p, c_n = 1.1e-12, 0.7e-12
+    y = np.zeros((SWEEP.size, 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / 45 + 2j * np.pi * SWEEP * c_p
+    y[:, 1, 1] = 1 / 56 + 2j * np.pi * SWEEP * c_n
+    forward = blocks.mixed_mode(driver_z(y))
+    backward = blocks.mixed_mode(driver_z(y[:, ::-1, ::-1]))
+    s11, s22 = shunt_reflection(45, c_p, SWEEP), shunt_reflection(56, c_n, SWEEP)
+    assert np.allclose(forward.sdc, (s11 - s22) / 2, rtol=1e-9) and np.allclose(forward.scd, (s11 - s22) / 2)
+    assert np.allclose(backward.sdc, -forward.sdc) and np.allclose(backward.scd, -forward.scd)
+    assert np.allclose(backward.sdd, forward.sdd) and np.allclose(backward.scc, forward.scc)
+
+
+def test_mixed_mode_keeps_sdc_and_scd_apart():
+    gm = 2e-3
+    terms = blocks.mixed_mode(driver_z(transconductance_y(gm)))
+    assert terms.s[0, 1, 0] == pytest.approx(-25 * gm) and abs(terms.s[0, 0, 1]) < 1e-12
+    assert terms.sdc[0] == pytest.approx(12.5 * gm) and terms.scd[0] == pytest.approx(-12.5 * gm)
+    assert terms.sdd[0] == pytest.approx(12.5 * gm) and terms.scc[0] == pytest.approx(-12.5 * gm)
+
+
+def test_conversion_limit_line():
+    assert blocks.conversion_limit_db(50e6) == pytest.approx(-25 + 20 * 50e6 / 28.05e9)
+    assert blocks.conversion_limit_db([1.25e9])[0] == pytest.approx(-24.1087, abs=1e-4)
+    assert blocks.conversion_limit_db(28.05e9) == pytest.approx(-5.0)
+
+
+def test_sweep_holds_both_band_edges_and_the_capacitance_point():
+    for hz in (blocks.BAND_HZ[0], blocks.COMMON_BAND_HZ[0], blocks.PAD_CAP_HZ, blocks.BAND_HZ[1]):
+        assert np.min(np.abs(SWEEP - hz)) <= 1e-6 * hz
+    assert SWEEP[1] - SWEEP[0] == pytest.approx(20e6)
+
+
 @pytest.mark.parametrize("values, worst", [
     ([-20.0, -15.0, -12.0], -12.0), ([-12.0, -15.0, -20.0], -12.0),
 ])
@@ -91,8 +174,6 @@ def test_worst_in_band_in_both_orders(values, worst):
 
 
 # pad capacitance
-
-SWEEP = np.linspace(50e6, 1.25e9, 60)
 
 
 def test_pad_capacitance_of_known_legs():
@@ -136,6 +217,68 @@ def test_worst_in_band_ignores_points_outside_and_needs_the_whole_band():
         blocks.worst_in_band([50e6, 600e6], [-20.0, -18.0])
     with pytest.raises(blocks.BenchError):
         blocks.worst_in_band([50e6, 600e6, 1.25e9], [-20.0, float("nan"), -18.0])
+
+
+def test_worst_in_band_of_the_common_mode_band():
+    freq = [50e6, 230e6, 250e6, 700e6, 1.25e9]
+    assert blocks.worst_in_band(freq, [-1.0, -1.5, -4.0, -3.0, -3.5], blocks.COMMON_BAND_HZ) == -3.0
+    assert blocks.worst_in_band(freq, [-1.0, -1.5, -3.0, -4.0, -3.5], blocks.COMMON_BAND_HZ) == -3.0
+    with pytest.raises(blocks.BenchError):
+        blocks.worst_in_band([50e6, 230e6, 1.25e9], [-1.0, -2.0, -3.0], blocks.COMMON_BAND_HZ)
+
+
+def write_ac(path, freq, z, column):
+    rows = [" frequency v(padp) v(padp) v(padn) v(padn)"]
+    for f, p, n in zip(freq, z[:, 0, column], z[:, 1, column]):
+        rows.append(f" {f:.12e} {p.real:.12e} {p.imag:.12e} {n.real:.12e} {n.imag:.12e}")
+    path.write_text("\n".join(rows) + "\n")
+
+
+def static_run(workdir, r_p=45.0, r_n=56.0, c_p=1.1e-12, c_n=0.8e-12):
+    """Probe files and level lines of the static deck for two legs of known R and C."""
+    log = []
+    for which, state in blocks.static_states():
+        name = blocks.state_name(which, state)
+        log.append(f"level {name} 1.1 0.7")
+        for kind, freq in (("rout", np.array([1e3])), ("sdd", SWEEP)):
+            if kind == "sdd" and which != "ffe_off":
+                continue
+            y = np.zeros((freq.size, 2, 2), dtype=complex)
+            y[:, 0, 0] = 1 / r_p + 2j * np.pi * freq * c_p
+            y[:, 1, 1] = 1 / r_n + 2j * np.pi * freq * c_n
+            z = driver_z(y)
+            for column, pad in enumerate("pn"):
+                write_ac(workdir / f"{kind}_{name}_{pad}.txt", freq, z, column)
+    return "\n".join(log) + "\n"
+
+
+def test_static_figures_of_known_legs(tmp_path):
+    out = blocks.static_figures(static_run(tmp_path), tmp_path)
+    s11, s22 = shunt_reflection(45, 1.1e-12, SWEEP), shunt_reflection(56, 0.8e-12, SWEEP)
+    limit = -25 + 20 * SWEEP / 28.05e9
+    common = SWEEP >= 250e6 - 1
+    conversion = 20 * np.log10(np.abs(s11 - s22) / 2) - limit
+    assert out["sdd22_max_db"] == pytest.approx(np.max(20 * np.log10(np.abs(s11 + s22) / 2)), abs=1e-9)
+    assert out["scc22_max_db"] == pytest.approx(np.max(20 * np.log10(np.abs(s11 + s22) / 2)[common]), abs=1e-9)
+    assert out["scd22_margin_db"] == pytest.approx(np.max(conversion), abs=1e-9)
+    assert out["sdc22_margin_db"] == pytest.approx(np.max(conversion), abs=1e-9)
+    assert out["rout_ffe_off_p_ohm"] == pytest.approx(45.0, rel=1e-6)
+    assert out["pad_cap_pf"] == pytest.approx(1.1, rel=1e-6)
+
+
+def test_static_figures_refuse_a_missing_or_garbled_probe_file(tmp_path):
+    log = static_run(tmp_path)
+    path = tmp_path / "sdd_ffe_off_000_n.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:5] + [lines[5].replace(lines[5].split()[2], "nan")] + lines[6:]) + "\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.static_figures(log, tmp_path)
+    path.write_text("\n".join(lines[:5] + [lines[5].rsplit(" ", 1)[0]] + lines[6:]) + "\n")
+    with pytest.raises(blocks.BenchError):
+        blocks.static_figures(log, tmp_path)
+    path.unlink()
+    with pytest.raises(FileNotFoundError):
+        blocks.static_figures(log, tmp_path)
 
 
 def test_read_ac_known_and_garbled(tmp_path):
@@ -186,6 +329,133 @@ def test_settled_swing_needs_both_runs():
         blocks.settled_swing(time, diff, 4)
     with pytest.raises(ValueError):
         blocks.settled_swing(time[:-1], diff, 8)
+
+
+def trapezoid(high=0.4, low=-0.38, rise=0.05, fall=0.08, periods=3, points=64):
+    """Alternating high and low UIs, linear edges of the given full times (ns) from each boundary."""
+    corners_t, corners_v = [0.0], [low]
+    level = low
+    for bit in range(2 * periods):
+        target = high if bit % 2 == 0 else low
+        start = (bit + 1) * UI
+        corners_t += [start, start + (rise if target > level else fall)]
+        corners_v += [level, target]
+        level = target
+    corners_t.append((2 * periods + 2) * UI)
+    corners_v.append(level)
+    time = np.arange(0, corners_t[-1], UI / points)
+    return time, np.interp(time, corners_t, corners_v)
+
+
+@pytest.mark.parametrize("levels", [(0.4, -0.38), (-0.38, 0.4)])
+def test_transition_times_of_a_trapezoid(levels):
+    time, diff = trapezoid()
+    starts, durations, senses = blocks.transition_times(time, diff, levels)
+    assert list(senses) == [1, -1] * 3
+    assert durations[senses > 0] == pytest.approx([0.6 * 0.05] * 3, rel=1e-9)
+    assert durations[senses < 0] == pytest.approx([0.6 * 0.08] * 3, rel=1e-9)
+    assert starts[0] == pytest.approx(UI + 0.2 * 0.05, rel=1e-9)
+    assert starts[1] == pytest.approx(2 * UI + 0.2 * 0.08, rel=1e-9)
+
+
+def test_transition_times_ignore_a_wobble_inside_the_band():
+    time = np.arange(0, 2.0, 0.001)
+    diff = np.interp(time, [0, 0.5, 0.55, 0.57, 0.6, 0.65, 2.0], [-0.4, -0.4, 0.0, -0.05, 0.0, 0.4, 0.4])
+    _, durations, senses = blocks.transition_times(time, diff, (0.4, -0.4))
+    # 8 V/ns on both ramps: -0.24 V at 0.52 ns and +0.24 V at 0.63 ns
+    lower, upper = 0.5 + 0.16 / 8, 0.6 + 0.24 / 8
+    assert list(senses) == [1] and durations[0] == pytest.approx(upper - lower, rel=1e-6)
+
+
+def test_transition_times_refuse_no_edge_or_garbled_input():
+    time, diff = trapezoid()
+    with pytest.raises(blocks.BenchError, match="no edge"):
+        blocks.transition_times(time, np.full(time.size, 0.1), (0.4, -0.38))
+    with pytest.raises(blocks.BenchError, match="no edge"):
+        blocks.transition_times(time, 0.3 * diff, (0.4, -0.38))
+    for levels in [(0.4, 0.4), (0.4, float("nan")), (0.4,)]:
+        with pytest.raises(blocks.BenchError):
+            blocks.transition_times(time, diff, levels)
+    broken = diff.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        blocks.transition_times(time, broken, (0.4, -0.38))
+    with pytest.raises(ValueError):
+        blocks.transition_times(time[:-1], diff, (0.4, -0.38))
+
+
+def swing_wave(run_rise, run_fall, clock_rise, clock_fall, run_level=0.4, clock_level=0.3, lead_ui=5,
+               clock_high=None):
+    """Differential pads for the swing pattern: runs at +-run_level, 0101 bits at +-clock_level."""
+    pattern = blocks.swing_pattern()
+    clock_start = 2 * blocks.SWING_RUN_UI * blocks.SWING_PERIODS
+    targets = []
+    for index, bit in enumerate(pattern):
+        level = run_level if index < clock_start else clock_level
+        if index >= clock_start and bit and clock_high and index in clock_high:
+            level = clock_high[index]
+        targets.append(level if bit else -level)
+    corners_t, corners_v = [0.0], [-run_level]
+    level = -run_level
+    for index, target in enumerate(targets + [-run_level]):
+        if target == level:
+            continue
+        start = (lead_ui + index) * UI
+        clock = clock_start <= index < len(pattern)
+        edge = (clock_rise if clock else run_rise) if target > level else (clock_fall if clock else run_fall)
+        corners_t += [start, start + edge]
+        corners_v += [level, target]
+        level = target
+    corners_t.append((lead_ui + len(pattern) + 6) * UI)
+    corners_v.append(level)
+    time = np.arange(0, corners_t[-1], UI / 64)
+    diff = np.interp(time, corners_t, corners_v)
+    return time, diff
+
+
+def write_swing(workdir, time, diff):
+    rows = [" time v(padp) v(padn)"]
+    rows += [f" {t * 1e-9:.12e} {0.9 + v / 2:.12e} {0.9 - v / 2:.12e}" for t, v in zip(time, diff)]
+    (workdir / "swing.txt").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("edges", [(0.06, 0.09, 0.05, 0.1), (0.1, 0.05, 0.09, 0.06)])
+def test_swing_figures_of_known_edges_in_both_patterns(tmp_path, edges):
+    run_rise, run_fall, clock_rise, clock_fall = edges
+    write_swing(tmp_path, *swing_wave(*edges))
+    out = blocks.swing_figures(tmp_path, ["v(padp)", "v(padn)"])
+    assert out["swing_mvppd"] == pytest.approx(800.0, rel=1e-6)
+    assert out["transition_min_ps"] == pytest.approx(600 * min(edges), rel=1e-6)
+    assert out["transition_max_ps"] == pytest.approx(600 * max(edges), rel=1e-6)
+    assert out["transition_rise_ps"] == pytest.approx(600 * (2 * run_rise + 6 * clock_rise) / 8, rel=1e-6)
+    assert out["transition_fall_ps"] == pytest.approx(600 * (2 * run_fall + 6 * clock_fall) / 8, rel=1e-6)
+
+
+def test_each_pattern_is_timed_between_its_own_levels():
+    time, diff = swing_wave(0.06, 0.06, 0.06, 0.06, run_level=0.4, clock_level=0.25)
+    edges = blocks.pattern_transitions(time, diff, blocks.SWING_RUN_UI)
+    assert len(edges["runs"][0]) == 4 and len(edges["clock"][0]) == blocks.CLOCK_BITS - 4
+    assert list(edges["runs"][1]) == [1, -1, 1, -1]
+    assert np.allclose(edges["runs"][0], 0.036) and np.allclose(edges["clock"][0], 0.036)
+    high, low, times, senses = blocks.clock_levels(time, diff)
+    assert (high, low) == (pytest.approx(0.25), pytest.approx(-0.25))
+    assert list(senses) == [1, -1] * 6
+
+
+def test_swing_figures_refuse_a_short_edge_or_missing_run(tmp_path):
+    time, diff = swing_wave(0.06, 0.06, 0.06, 0.06, clock_high={38: 0.05})
+    with pytest.raises(blocks.BenchError):
+        blocks.pattern_transitions(time, diff, blocks.SWING_RUN_UI)
+    time, diff = swing_wave(0.06, 0.06, 0.06, 0.06)
+    clock_start = (5 + 2 * blocks.SWING_RUN_UI * blocks.SWING_PERIODS) * UI
+    with pytest.raises(blocks.BenchError):
+        blocks.pattern_transitions(time, np.where(time > clock_start, -0.4, diff), blocks.SWING_RUN_UI)
+    write_swing(tmp_path, time[time < clock_start + 6 * UI], diff[time < clock_start + 6 * UI])
+    with pytest.raises(blocks.BenchError):
+        blocks.swing_figures(tmp_path, ["v(padp)", "v(padn)"])
+    (tmp_path / "swing.txt").unlink()
+    with pytest.raises(FileNotFoundError):
+        blocks.swing_figures(tmp_path, ["v(padp)", "v(padn)"])
 
 
 # vertical closure
@@ -295,6 +565,7 @@ def test_eye_pattern_is_long_enough_to_fold():
     assert len(blocks.eye_pattern()) >= blocks.EYE_FIRST + 254 + model.TRAILING_BITS
     assert len(blocks.eye_pattern()) % 2 == 0
     assert pulses.split_streams(blocks.swing_pattern())[0][:4] == [1, 1, 1, 1]
+    assert blocks.swing_pattern()[32:36] == [1, 0, 1, 0] and len(blocks.swing_pattern()) == 48
 
 
 # far-end alignment and eye

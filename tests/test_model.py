@@ -329,6 +329,21 @@ def test_bathtub_of_a_triangle_is_known_at_every_phase():
     assert model.bathtub_opening(closed, 1e-3) is None and model.bathtub_width(closed, 1e-3) == 0.0
 
 
+def test_long_figure_at_1e6_of_a_box_pulse(tmp_path):
+    # A one-UI box with edges of 1/64 UI: without jitter the eye is open from crossing to
+    # crossing, and 2 ps RMS moves each edge in by Q(2e-6) sigma.
+    from voltlaunch import corner
+    lines = ["# voltlaunch pulses channel=long corner=tt ui_s=4e-10 pu_code=3 pd_code=4",
+             "time_s p_pre_v p_main_v p_post_v"]
+    for k in range(800):
+        lines.append(f"{k * 6.25e-12:.6e} 0.0 {0.6 if 192 <= k < 256 else 0.0} 0.0")
+    path = write_lines(tmp_path, lines)
+    out = corner.long_model(path, model.FFE_OFF, "tt")
+    expected = 1 - 2 * model.q_of(2e-6) * model.JITTER_RMS_S / UI
+    assert out["model_ew_long_1e6_ui"] == pytest.approx(expected, abs=2e-3)
+    assert out["model_eh_long_1e6_mv"] == pytest.approx(2e3 * (0.6 * 10 / 24 - model.q_of(1e-6) * 2e-3), rel=2e-3)
+
+
 def test_bathtub_agrees_with_the_statistical_eye_width():
     pulses = CASES / "pulses_long_ideal.txt"
     preset = model.Preset(0, 16, 8, 0)

@@ -112,7 +112,7 @@ def test_deck_sets_every_gate_in_each_state_before_its_probe_runs(tmp_path):
     for name in ("ffe_off_010", "ffe_off_000"):
         for pad in ("p", "n"):
             assert f"wrdata sdd_{name}_{pad}.txt v(padp) v(padn)" in control
-    assert control.count("ac lin 60 5e+07 1.25e+09") == 4
+    assert control.count("ac lin 61 5e+07 1.25e+09") == 4
 
 
 def test_cold_deck_goes_straight_to_source_stepping(tmp_path):

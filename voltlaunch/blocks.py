@@ -4,6 +4,7 @@ driver's own figures."""
 import itertools
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -15,13 +16,18 @@ PRESETS = ("short", "long", "ffe_off")
 ROUT_TARGET_OHM = 50.0
 PROBE_HZ = 1e3
 BAND_HZ = (50e6, 1.25e9)
-BAND_POINTS = 60
+COMMON_BAND_HZ = (250e6, 1.25e9)
+BAND_POINTS = 61
+CONVERSION_LIMIT_DB = -25.0
+CONVERSION_SLOPE_DB = 20.0
+CONVERSION_SCALE_HZ = 28.05e9
 PAD_CAP_HZ = 1.25e9
 PAD_FARAD = channels.PAD_CAPACITANCE
 LOAD_OHM = pulses.LOAD_OHM
 PORT_OHM = 50.0
 SWING_RUN_UI = 8
 SWING_PERIODS = 2
+CLOCK_BITS = 16
 EYE_FIRST = model.FOLD_START_BITS
 EYE_FOLDED = 254
 EYE_BITS = EYE_FIRST + EYE_FOLDED + model.TRAILING_BITS
@@ -128,17 +134,42 @@ def largest(values):
     return max(values)
 
 
-def sdd22(z, load_ohm=LOAD_OHM, port_ohm=PORT_OHM):
-    """Mixed-mode differential reflection of the driver alone, from Z of the driver with its load.
+class MixedMode(NamedTuple):
+    s: np.ndarray
+    sdd: np.ndarray
+    scc: np.ndarray
+    sdc: np.ndarray
+    scd: np.ndarray
+
+
+def mixed_mode(z, load_ohm=LOAD_OHM, port_ohm=PORT_OHM):
+    """Single-ended S of the driver alone, PADP as port 1 and PADN as port 2, and its mixed-mode
+    reflection and conversion terms, from Z of the driver with its load.
 
     The differential load between the pads is taken out of Y first. The ports are single-ended
-    with port_ohm each, so 2 port_ohm differential."""
+    with port_ohm each, so the differential mode sees 2 port_ohm and the common mode port_ohm / 2."""
     y = np.linalg.inv(z)
     g = 1.0 / load_ohm
     y = y - np.array([[g, -g], [-g, g]])
     unit = np.eye(2)
     s = np.linalg.solve(unit + port_ohm * y, unit - port_ohm * y)
-    return (s[:, 0, 0] - s[:, 0, 1] - s[:, 1, 0] + s[:, 1, 1]) / 2
+    s11, s12, s21, s22 = s[:, 0, 0], s[:, 0, 1], s[:, 1, 0], s[:, 1, 1]
+    return MixedMode(s, sdd=(s11 - s12 - s21 + s22) / 2, scc=(s11 + s12 + s21 + s22) / 2,
+                     sdc=(s11 + s12 - s21 - s22) / 2, scd=(s11 - s12 + s21 - s22) / 2)
+
+
+def sdd22(z, load_ohm=LOAD_OHM, port_ohm=PORT_OHM):
+    """Mixed-mode differential reflection of the driver alone (mixed_mode)."""
+    return mixed_mode(z, load_ohm, port_ohm).sdd
+
+
+def conversion_limit_db(freq):
+    """Limit line of SCD22 and SDC22 below 4 GHz, linear in frequency."""
+    return CONVERSION_LIMIT_DB + CONVERSION_SLOPE_DB * np.asarray(freq, dtype=float) / CONVERSION_SCALE_HZ
+
+
+def magnitude_db(values):
+    return 20 * np.log10(np.abs(values))
 
 
 def worst_in_band(freq, values_db, band=BAND_HZ):
@@ -156,7 +187,14 @@ def worst_in_band(freq, values_db, band=BAND_HZ):
 
 
 def settled_swing(time_ns, diff, run_ui, ui_ns=UI_NS):
-    """Peak-to-peak differential swing from the settled ends of the last full runs of ones and zeros.
+    """Peak-to-peak differential swing from the settled ends of the last full runs of ones and zeros
+    (settled_levels)."""
+    high, low = settled_levels(time_ns, diff, run_ui, ui_ns)
+    return high - low
+
+
+def settled_levels(time_ns, diff, run_ui, ui_ns=UI_NS):
+    """Settled high and low level of the last full runs of ones and zeros.
 
     A run is the span between two crossings of zero about run_ui apart. Its level is the mean over
     the UI that ends three quarters of a UI before the next crossing, clear of that edge's start."""
@@ -177,7 +215,92 @@ def settled_swing(time_ns, diff, run_ui, ui_ns=UI_NS):
         raise BenchError(f"no full run of {run_ui} UI of both ones and zeros")
     if levels[1] <= 0 or levels[-1] >= 0:
         raise BenchError(f"settled levels {levels[1]:g} and {levels[-1]:g} do not straddle zero")
-    return levels[1] - levels[-1]
+    return levels[1], levels[-1]
+
+
+def transition_times(time_ns, diff, levels):
+    """Start, 20-80% time and sense (+1 rising) of every edge of diff between two levels.
+
+    The levels may come in either order. An edge runs from the last crossing of its near
+    threshold to the first crossing of the far one, so a wobble inside the band does not split
+    it, and the waveform is taken as linear between its points."""
+    time_ns, diff = measure._waveform(time_ns, diff, "diff")
+    levels = [float(level) for level in levels]
+    if len(levels) != 2 or not all(np.isfinite(levels)) or levels[0] == levels[1]:
+        raise BenchError(f"need two distinct finite levels, got {levels}")
+    low, high = min(levels), max(levels)
+    lower, upper = low + 0.2 * (high - low), low + 0.8 * (high - low)
+
+    def crossing(k, level):
+        return time_ns[k] + (level - diff[k]) / (diff[k + 1] - diff[k]) * (time_ns[k + 1] - time_ns[k])
+
+    zone = np.where(diff >= upper, 1, np.where(diff <= lower, -1, 0))
+    banded = np.flatnonzero(zone)
+    starts, durations, senses = [], [], []
+    for before, after in zip(banded[:-1], banded[1:]):
+        if zone[before] == zone[after]:
+            continue
+        sense = int(zone[after])
+        near, far = (lower, upper) if sense > 0 else (upper, lower)
+        start = crossing(before, near)
+        starts.append(start)
+        durations.append(crossing(after - 1, far) - start)
+        senses.append(sense)
+    if not starts:
+        raise BenchError(f"no edge passes both {lower:g} and {upper:g}")
+    return np.array(starts), np.array(durations), np.array(senses, dtype=int)
+
+
+def edges_through(edges, times, senses):
+    """20-80% times and senses of the edges (transition_times) that pass through the given
+    crossings of zero, one edge each, of the same sense."""
+    starts, durations, edge_senses = edges
+    found = []
+    for time, sense in zip(times, senses):
+        inside = np.flatnonzero((starts <= time) & (starts + durations >= time))
+        if len(inside) != 1 or edge_senses[inside[0]] != sense:
+            raise BenchError(f"the crossing at {time:.4f} ns is not on exactly one edge of its sense")
+        found.append(inside[0])
+    return durations[found], edge_senses[found]
+
+
+def clock_levels(time_ns, diff, ui_ns=UI_NS):
+    """High and low level of the alternating bits of the swing pattern, and the crossings between them.
+
+    A bit of the 0101 run is a span of about one UI between two crossings of zero. The first and
+    last such bit border a long run and are left out. A level is the mean over its bits of diff
+    at each bit's UI centre, halfway between the bit's two crossings. Returns (high, low, times and
+    senses of the crossings between two bits that are kept)."""
+    time_ns, diff = measure._waveform(time_ns, diff, "diff")
+    times, senses = measure.crossings(time_ns, diff, 0.0)
+    bits = np.flatnonzero(np.abs(np.diff(times) / ui_ns - 1) <= 0.5)[1:-1]
+    if len(bits) < 4 or np.any(np.diff(bits) != 1):
+        raise BenchError(f"{len(bits)} bits of an alternating run, need four in one piece")
+    centres = np.interp((times[bits] + times[bits + 1]) / 2, time_ns, diff)
+    high, low = centres[senses[bits] > 0], centres[senses[bits] < 0]
+    if np.any(high <= 0) or np.any(low >= 0):
+        raise BenchError("a bit of the alternating run has its centre on the wrong side of zero")
+    inner = bits[1:]
+    return float(high.mean()), float(low.mean()), times[inner], senses[inner]
+
+
+def pattern_transitions(time_ns, diff, run_ui, ui_ns=UI_NS):
+    """20-80% times and senses of the edges of the swing pattern, each pattern between its own
+    levels: {"runs": edges between full runs of run_ui bits (settled_levels), "clock": edges
+    between kept bits of the 0101 run (clock_levels)}.
+
+    An edge of the runs starts a full run and follows one, or starts the first run of the waveform."""
+    time_ns, diff = measure._waveform(time_ns, diff, "diff")
+    times, senses = measure.crossings(time_ns, diff, 0.0)
+    lengths = np.diff(times) / ui_ns
+    runs = [k for k in range(len(lengths))
+            if abs(lengths[k] - run_ui) <= 0.5 and (k == 0 or lengths[k - 1] >= run_ui - 0.5)]
+    high, low = settled_levels(time_ns, diff, run_ui, ui_ns)
+    run_edges = edges_through(transition_times(time_ns, diff, (high, low)), times[runs], senses[runs])
+    clock_high, clock_low, clock_times, clock_senses = clock_levels(time_ns, diff, ui_ns)
+    clock_edges = edges_through(transition_times(time_ns, diff, (clock_high, clock_low)), clock_times,
+                                clock_senses)
+    return {"runs": run_edges, "clock": clock_edges}
 
 
 def eye_centre(opening):
@@ -357,7 +480,7 @@ def transient_deck(name, title, corner_name, header, netlists, vdd, codes, level
 
 
 def swing_pattern():
-    return ([1] * SWING_RUN_UI + [0] * SWING_RUN_UI) * SWING_PERIODS
+    return ([1] * SWING_RUN_UI + [0] * SWING_RUN_UI) * SWING_PERIODS + [1, 0] * (CLOCK_BITS // 2)
 
 
 def eye_pattern():
@@ -378,7 +501,7 @@ def run_deck(text, name, workdir):
 def static_figures(log, workdir):
     levels = parse_levels(log)
     rout = {}
-    worst_sdd = []
+    worst = {"sdd22_max_db": [], "scc22_max_db": [], "scd22_margin_db": [], "sdc22_margin_db": []}
     pad_farad = []
     for which, state in static_states():
         name = state_name(which, state)
@@ -394,7 +517,12 @@ def static_figures(log, workdir):
                 freq, data = read_ac(workdir / f"sdd_{name}_{pad}.txt", ["v(padp)", "v(padn)"])
                 sweep.append((data["v(padp)"], data["v(padn)"]))
             z = impedance_matrix(*sweep)
-            worst_sdd.append(worst_in_band(freq, 20 * np.log10(np.abs(sdd22(z)))))
+            terms = mixed_mode(z)
+            limit = conversion_limit_db(freq)
+            worst["sdd22_max_db"].append(worst_in_band(freq, magnitude_db(terms.sdd)))
+            worst["scc22_max_db"].append(worst_in_band(freq, magnitude_db(terms.scc), COMMON_BAND_HZ))
+            worst["scd22_margin_db"].append(worst_in_band(freq, magnitude_db(terms.scd) - limit))
+            worst["sdc22_margin_db"].append(worst_in_band(freq, magnitude_db(terms.sdc) - limit))
             pad_farad.extend(pad_capacitance(freq, z))
     values = [value for pair in rout.values() for value in pair]
     out = {
@@ -403,9 +531,9 @@ def static_figures(log, workdir):
         "rout_max_ohm": max(values),
         "rout_ffe_off_p_ohm": rout[state_name("ffe_off", (0, 1, 0))][0],
         "rout_ffe_off_n_ohm": rout[state_name("ffe_off", (0, 1, 0))][1],
-        "sdd22_max_db": max(worst_sdd),
         "pad_cap_pf": 1e12 * largest(pad_farad),
     }
+    out.update({name: largest(found) for name, found in worst.items()})
     high = levels[state_name("ffe_off", (0, 1, 0))]
     out["pad_high_ffe_off_v"] = high[0]
     out["pad_low_ffe_off_v"] = high[1]
@@ -414,8 +542,24 @@ def static_figures(log, workdir):
 
 def swing_figures(workdir, vectors):
     waves = measure.read_wrdata(workdir / "swing.txt", vectors)
+    time_ns = waves["time"] * 1e9
     diff = waves["v(padp)"] - waves["v(padn)"]
-    return {"swing_mvppd": 1e3 * settled_swing(waves["time"] * 1e9, diff, SWING_RUN_UI)}
+    out = {"swing_mvppd": 1e3 * settled_swing(time_ns, diff, SWING_RUN_UI)}
+
+    # The first and last alternating bit are not kept and the last one runs into the idle low,
+    # so the 0101 run gives four edges fewer than it has bits.
+    edges = pattern_transitions(time_ns, diff, SWING_RUN_UI)
+    expected = {"runs": 2 * SWING_PERIODS, "clock": CLOCK_BITS - 4}
+    for name, count in expected.items():
+        if len(edges[name][0]) != count:
+            raise BenchError(f"{len(edges[name][0])} edges of the {name} pattern, expected {count}")
+    durations = np.concatenate([edges[name][0] for name in expected])
+    senses = np.concatenate([edges[name][1] for name in expected])
+    out["transition_min_ps"] = 1e3 * float(durations.min())
+    out["transition_max_ps"] = 1e3 * float(durations.max())
+    out["transition_rise_ps"] = 1e3 * float(durations[senses > 0].mean())
+    out["transition_fall_ps"] = 1e3 * float(durations[senses < 0].mean())
+    return out
 
 
 def far_end_eye(time_ns, far, sent):
@@ -508,14 +652,14 @@ def blocks(env):
         return static_figures(run_deck(text, "blocks_static", static_dir), static_dir)
 
     def swing():
-        # launched swing, FFE off, eight ones and eight zeros; two runs of ones and the zeros
-        # between them are enough for settled_swing
+        # launched swing and transition times, FFE off, eight ones and eight zeros and then 0101,
+        # run until the last alternating bit has reached the pads
         swing_dir = workdir / "swing"
-        stop = pulses.launch_ns(0) + (3 * SWING_RUN_UI + MAX_FLIGHT_UI) * UI_NS
+        stop = pulses.launch_ns(0) + (len(swing_pattern()) + MAX_FLIGHT_UI) * UI_NS
         pads = [f"cpadp padp 0 {PAD_FARAD:g}", f"cpadn padn 0 {PAD_FARAD:g}", f"rload padp padn {LOAD_OHM}"]
-        text, vectors = transient_deck("swing", "launched swing, eight ones and eight zeros", corner_name,
-                                       header, netlists, vdd, codes, levels["ffe_off"], swing_pattern(), stop,
-                                       pads, cold=not warm)
+        text, vectors = transient_deck("swing", "launched swing and transitions, runs of eight and 0101",
+                                       corner_name, header, netlists, vdd, codes, levels["ffe_off"],
+                                       swing_pattern(), stop, pads, cold=not warm)
         run_deck(text, "blocks_swing", swing_dir)
         return swing_figures(swing_dir, vectors)
 
