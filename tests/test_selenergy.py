@@ -5,7 +5,7 @@ from voltlaunch import blocks, ports, pulses, selenergy
 
 UI = selenergy.UI_NS
 VDD = 1.8
-CURRENTS = {"vsel": -2e-3, "vstage": -7.5e-3, "vpwr": -1e-3}
+CURRENTS = {"vsel": -2e-3, "vstage": -7.5e-3, "vmux": -3e-3, "vpwr": -1e-3}
 
 
 def split_text():
@@ -90,6 +90,7 @@ def test_supply_energies_of_known_currents():
     # constant current times VDD over one UI a bit
     assert energies["sel"] == pytest.approx(1e12 * VDD * 2e-3 * UI * 1e-9, rel=1e-9)
     assert energies["stage"] == pytest.approx(1e12 * VDD * 7.5e-3 * UI * 1e-9, rel=1e-9)
+    assert energies["muxes"] == pytest.approx(1e12 * VDD * 3e-3 * UI * 1e-9, rel=1e-9)
     assert energies["taps"] == pytest.approx(1e12 * VDD * 1e-3 * UI * 1e-9, rel=1e-9)
 
 
@@ -125,13 +126,49 @@ def test_figures_refuse_a_supply_that_absorbs():
         selenergy.figures(pad_waves(sent, 3, currents), VDD, sent)
 
 
-def test_deck_has_three_supplies_and_one_thread(tmp_path):
+def test_deck_has_four_supplies_and_one_thread(tmp_path):
     path = tmp_path / "drv_split.spice"
     path.write_text(split_text())
+    taps = tmp_path / "taps_split.spice"
+    taps.write_text(selenergy.split_taps_netlist(selenergy.TAPS.read_text()))
     levels = pulses.one_tap_levels("MAIN_T")
-    text, vectors = selenergy.energy_deck("tt", "hdr.spice", ["cells.spice"], path, VDD, {"pu": 100, "pd": 200},
-                                          levels, selenergy.sequence(), cold=False)
-    for source in ("vsel", "vstage", "vpwr"):
+    text, vectors = selenergy.energy_deck("tt", "hdr.spice", ["cells.spice"], path, taps, VDD,
+                                          {"pu": 100, "pd": 200}, levels, selenergy.sequence(), cold=False)
+    for source in ("vsel", "vstage", "vmux", "vpwr"):
         assert f"\n{source} {source} 0 1.8\n" in text
         assert f"i({source})" in vectors
+    assert "\nxtaps e o ck ckb pre_t pre_c main_t main_c post_t post_c vpwr 0 vmux taps_split\n" in text
+    assert f".include {taps}" in text
     assert "set num_threads=1" in text
+
+
+# bench copy of ffe_taps
+
+def test_taps_copy_moves_the_six_final_muxes_only():
+    text = selenergy.split_taps_netlist(selenergy.TAPS.read_text())
+    found = instances(text)
+    muxes = [words for words in found if words[-1] == "tap_mux"]
+    assert len(muxes) == 6 and all(words[-3:-1] == ["VMUX", "VSS"] for words in muxes)
+    assert sorted(words[-4] for words in muxes) == sorted(pulses.TAP_LINES)
+    others = [words for words in found if words[-1] != "tap_mux"]
+    assert len(others) == 12 and all(words[-3:-1] == ["VDD", "VSS"] for words in others)
+    assert ".ends taps_split" in text and "ffe_taps" not in text.split("\n", 1)[1]
+
+
+def test_taps_copy_refuses_a_missing_mux():
+    text = selenergy.TAPS.read_text().replace("XPOST_C ROP_C EP_C CK CKB POST_C VDD VSS tap_mux\n", "")
+    with pytest.raises(selenergy.EnergyError, match="5 muxes"):
+        selenergy.split_taps_netlist(text)
+
+
+def test_taps_copy_refuses_a_mux_on_another_supply():
+    text = selenergy.TAPS.read_text().replace("MAIN_T VDD VSS tap_mux", "MAIN_T VSS VDD tap_mux")
+    with pytest.raises(selenergy.EnergyError, match="XMAIN_T"):
+        selenergy.split_taps_netlist(text)
+
+
+def test_taps_instance_refuses_other_ports(tmp_path):
+    path = tmp_path / "taps_split.spice"
+    path.write_text(selenergy.split_taps_netlist(selenergy.TAPS.read_text()).replace(" VSS VMUX", " VMUX VSS", 1))
+    with pytest.raises(selenergy.EnergyError, match="ports"):
+        selenergy.taps_instance(path)
