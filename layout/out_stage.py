@@ -24,7 +24,7 @@ GRID = 0.005
 # The trunk is met5 alone, because met4 or met3 stacked under it added more capacitance to
 # substrate than it saved in resistance. At each PAD, met4, via3 and via4 stay 0.25 um inside
 # the PAD, where they add the least fringe.
-TRUNK = 7.0
+TRUNK = 5.0
 ROW_CLEARANCE = 0.5
 ROW_GAP = TRUNK + 2 * ROW_CLEARANCE
 LEG_GAP = 4.0

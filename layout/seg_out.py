@@ -375,6 +375,7 @@ class View:
 FINGER_PITCH = 0.85
 LINE_GAP = 0.45
 TOP_ROOM = 3.45
+PAD_HALF = 1.0
 BUS_SLOT = 0.6
 # The row taps are kept 0.5 um clear of the middle-node lines under the rows, because that
 # coupling to the supply shows on the pad.
@@ -687,7 +688,8 @@ def draw_unit(cv, side, bit, x_in, sign, y0, straps):
     stack_to_met3(cv, spine_x, gate_y)
     return {"drains": [t.x(u) for u in drains], "line_y": t.y(LINE_V), "bottom": t.y(NEAR_TAP - 0.45),
             "top": t.y(top), "outer": t.x(u_outer), "gate_y": gate_y,
-            "near": near_taps, "far": [t.y(FAR_TAP)], "bus_x": t.x(u_outer - CONTACT / 2), "y0": y0}
+            "near": near_taps, "far": [t.y(FAR_TAP)], "bus_x": t.x(u_outer - CONTACT / 2), "y0": y0,
+            "inner": t.x(-0.2)}
 
 
 class Segment:
@@ -772,16 +774,18 @@ class Segment:
         lo, hi = strips["UC8"] - 0.175, strips["DC8"] + 0.175
         cv.rect("met1", lo - 0.125, LINE_GAP - 0.25, hi + 0.125, LINE_GAP + 0.25)
         middle = snap((strips["UC4"] + strips["DC4"]) / 2)
-        cv.rect("met1", middle - 2.0, LINE_GAP - 0.25, middle + 2.0, LINE_GAP + 1.25)
-        cv.rect("met2", middle - 2.0, LINE_GAP - 0.25, middle + 2.0, LINE_GAP + 1.25)
-        for k in range(12):
+        cv.rect("met1", middle - PAD_HALF, LINE_GAP - 0.25, middle + PAD_HALF, LINE_GAP + 1.25)
+        cv.rect("met2", middle - PAD_HALF, LINE_GAP - 0.25, middle + PAD_HALF, LINE_GAP + 1.25)
+        columns = int((2 * PAD_HALF - 0.48) / 0.32 + 1e-9) + 1
+        for k in range(columns):
             for j in range(3):
-                via1(cv, middle - 1.76 + 0.32 * k, LINE_GAP - 0.03 + 0.32 * j)
-        for k in range(9):
+                via1(cv, middle - 0.16 * (columns - 1) + 0.32 * k, LINE_GAP - 0.03 + 0.32 * j)
+        columns = int((2 * PAD_HALF - 0.8) / 0.4 + 1e-9) + 1
+        for k in range(columns):
             for j in range(2):
-                via2(cv, middle - 1.6 + 0.4 * k, LINE_GAP + 0.1 + 0.4 * j)
-        cv.rect("met3", middle - 2.2, LINE_GAP - 0.25, middle + 2.2, TOP_ROOM)
-        self.pins["PAD"] = ("met3", (middle - 2.2, TOP_ROOM - 2.0, middle + 2.2, TOP_ROOM))
+                via2(cv, middle - 0.2 * (columns - 1) + 0.4 * k, LINE_GAP + 0.1 + 0.4 * j)
+        cv.rect("met3", middle - PAD_HALF - 0.2, LINE_GAP - 0.25, middle + PAD_HALF + 0.2, TOP_ROOM)
+        self.pins["PAD"] = ("met3", (middle - PAD_HALF - 0.2, TOP_ROOM - 2.0, middle + PAD_HALF + 0.2, TOP_ROOM))
 
         # finger strips, each hanging from the pad line
         ends = {}
@@ -876,7 +880,11 @@ class Segment:
         for side in (UP, DOWN):
             ceiling = None
             for bit in (8, 7, 6, 5):
-                unit = place_unit(side, bit, sides[side_names(side)[0]]["x_in"], ceiling)
+                # The strips outside a bit's own have stopped above its end, so its unit comes in
+                # under them to its finger, which keeps the drain line to a finger pitch.
+                clear = STRIP_CLEAR["n"] if side is UP else -STRIP_CLEAR["p"]
+                x_in = strips[f"{side_names(side)[0]}C{bit}"] - clear
+                unit = place_unit(side, bit, x_in, ceiling)
                 units[(side_names(side)[0], bit)] = unit
                 ceiling = unit["bottom"]
 
@@ -889,8 +897,9 @@ class Segment:
             self.free_x([tap_x], side_names(side)[3], y_low, y_top)
             stack_to_met3(cv, tap_x, y_low)
             cv.rect("met3", tap_x - 0.17, y_low - 0.2, tap_x + 0.17, y_top + 0.2)
-            inner = sides[prefix]["x_in"] - sides[prefix]["sign"] * 0.1
-            cv.rect("met1", inner, y_low - 0.25, tap_x, y_low + 0.25)
+            inner = unit["inner"]
+            if (tap_x - inner) * sides[prefix]["sign"] < 0:
+                cv.rect("met1", inner, y_low - 0.25, tap_x, y_low + 0.25)
 
         # fine block: enables in one row, fingers above it hanging from the UX and DX lines
         fine_up = [(width_, length, f"UT{bit}", fine_chain(UP, bit, FINE_PAIRS[bit]))

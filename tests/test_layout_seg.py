@@ -56,7 +56,8 @@ def test_pad_on_top_edge():
     layer, datatype, (x0, y0, x1, y1) = seg_out.PINS["PAD"]
     assert (layer, datatype) == (70, 20)
     assert abs(y1 - seg_out.HEIGHT) < EPS
-    assert x1 - x0 >= 4 - EPS and y1 - y0 >= 2 - EPS
+    # room for the stage's via4 (0.8 um, 0.35 um of metal round it) 0.25 um inside the pin
+    assert x1 - x0 >= 2 - EPS and y1 - y0 >= 2 - EPS
 
 
 def test_gate_pins_on_bottom_edge():

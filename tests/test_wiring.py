@@ -136,7 +136,7 @@ def test_replica_per_leg(values, tmp_path):
     known = tmp_path / "rep_wire_115.spice"
     known.write_text(".subckt rep_wire A B\nR1 A B sky130_fd_pr__res_generic_m4 w=2 l=230\n.ends\n")
     assert wiring.rep_wire_ohm(values, known) == pytest.approx(115 * 0.047 / 24, rel=1e-6)
-    assert wiring.rep_wire_ohm(values) == pytest.approx(95 * 0.047 / 24, rel=1e-6)
+    assert wiring.rep_wire_ohm(values) == pytest.approx(126 * 0.047 / 24, rel=1e-6)
     garbled = tmp_path / "rep_wire.spice"
     garbled.write_text(".subckt rep_wire A B\nR1 A B sky130_fd_pr__res_generic_m4 w=2\n.ends\n")
     with pytest.raises(wiring.WiringError):
