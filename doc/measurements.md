@@ -50,6 +50,51 @@ The bench prints `pn_skew_ps`, the skew t(PADP) − t(PADN) of largest magnitude
 
 The driver bench's static deck injects 1 A of AC current into each pad in turn and reads both pad voltages, which gives the 2 by 2 impedance matrix Z of the two pads at each frequency, with the 200 fF of pad and ESD and the 100 ohm load in place. The row sum of Y = inv(Z) is a pad's admittance to ground when both pads move together, so the load between the pads drops out. `blocks.pad_capacitance` divides its imaginary part by ω at 1.25 GHz, the last point of the sweep that also gives SDD22. The bench prints `pad_cap_pf`, the largest of both pads at both FFE-off levels. Everything inside a segment reaches the pad through at most a few hundred ohm, so at 1.25 GHz this is the capacitance that sets the return loss, and it includes the pad and ESD.
 
+## Transition time
+
+The swing deck of the driver bench also gives the 20-80 % rise and fall times of the differential pad voltage V(PADP) − V(PADN), with FFE off, the 200 fF of pad and ESD at each pad and the 100 ohm load between them. Its pattern is two periods of eight ones and eight zeros followed by sixteen bits of 1010, so one transient carries both patterns of FC-PI-6 Clause 6.3, 32GFC Transmitter Electrical Physical Layer Test Suite, Test 6.1.3 (the square wave and the 0101 clock pattern). `swing_mvppd` is measured as before, from the runs of eight.
+
+Each pattern is timed between its own levels, which are found from the crossings of zero:
+
+| Pattern | Levels | Edges timed |
+|---|---|---|
+| Eight ones and eight zeros | The settled levels of `swing_mvppd`: the mean over the UI that ends 0.75 UI before the next crossing, for the last full run of ones and of zeros | Every crossing that starts a run of eight and follows one, and the first edge of the waveform (two rises and two falls) |
+| 0101 | The mean of the high bits and of the low bits, each read at its UI centre, halfway between the bit's two crossings | Every crossing between two kept bits (six rises and six falls) |
+
+A bit of the 0101 run is a span of about one UI between two crossings. The first and last such bit border a long run and are left out, and so are the edges into and out of them. An edge runs from the last crossing of its near threshold (20 % of the way from the low to the high level for a rise, 80 % for a fall) to the first crossing of the far one, with the waveform taken as linear between its time points, so a wobble inside the band does not split an edge. A crossing of zero that does not lie on exactly one such edge of its own sense, or a count of edges other than four and twelve, stops the bench.
+
+| Figure | Definition | Limit |
+|---|---|---|
+| `transition_min_ps` | Shortest 20-80 % time over both patterns and both senses | at least 10 ps |
+| `transition_max_ps` | Longest 20-80 % time over both patterns and both senses | none |
+| `transition_rise_ps` | Mean of the eight rise times | none |
+| `transition_fall_ps` | Mean of the eight fall times | none |
+
+At tt, `signoff sim signoff/lane.toml blocks --corner tt` at 0b93a11 (the driver's cells from their schematics, out_stage from its extracted netlist) gave 74.06 ps shortest and 77.17 ps longest, with means of 74.84 ps rising and 74.87 ps falling. The 0101 edges are the shorter ones (74.1 ps against 77.2 ps on the runs). `swing_mvppd` read 759.76 mV, the same to 0.001 mV as the old pattern's window of the same waveform. The transient's step ceiling is 15 ps, so an edge holds about five time points. The ss and ff corners were not run.
+
+## Common-mode return loss and mode conversion
+
+The static deck's probe runs that give SDD22 also give the common-mode return loss and the two mode conversions. The 100 ohm load is taken out of Y = inv(Z) of the two pads, and the driver alone is turned into a single-ended S matrix with 50 ohm ports, PADP as port 1 and PADN as port 2 (`blocks.mixed_mode`). The mixed-mode terms follow from it:
+
+| Term | From the single-ended S |
+|---|---|
+| SDD22 | (S11 − S12 − S21 + S22) / 2 |
+| SCC22 | (S11 + S12 + S21 + S22) / 2 |
+| SDC22 | (S11 + S12 − S21 − S22) / 2 |
+| SCD22 | (S11 − S12 + S21 − S22) / 2 |
+
+The sweep is `ac lin 61` from 50 MHz to 1.25 GHz, 20 MHz a step, so 250 MHz and 1.25 GHz both lie on it. Exchanging the pads flips the sign of SDC22 and SCD22 and leaves their size alone. Each figure is the worst over both FFE-off data states:
+
+| Figure | Definition | Test | Limit |
+|---|---|---|---|
+| `scc22_max_db` | Largest 20 log10 \|SCC22\| from 250 MHz to 1.25 GHz | 6.2.2 | at most −2 dB |
+| `sdc22_margin_db` | Largest 20 log10 \|SDC22\| − (−25 + 20 f / 28.05 GHz) from 50 MHz to 1.25 GHz | 6.2.3 | at most 0 dB |
+| `scd22_margin_db` | Largest 20 log10 \|SCD22\| − (−25 + 20 f / 28.05 GHz) from 50 MHz to 1.25 GHz | 6.2.4 | at most 0 dB |
+
+The same run at tt gave −13.32 dB for `scc22_max_db`, worst at 1.25 GHz, and −33.13 dB for both conversion margins, worst at 50 MHz (SCD22 and SDC22 about −58 dB across the band, from legs of 49.98 and 50.23 ohm). SCC22 lies within 0.01 dB of SDD22, since in this deck the legs share only the load and the ideal supply, so S12 and S21 are small. `sdd22_max_db` (−13.317 dB) and `pad_cap_pf` (1.1531 pF) are read at 1.25 GHz, which both sweeps hold, so the 61-point sweep leaves them where the 60-point one had them.
+
+The tests are those of FC-PI-6 Clause 6.3, 32GFC Transmitter Electrical Physical Layer Test Suite. Its limit line for the conversions is linear in frequency below 4 GHz, which covers the whole band here. The eye width at 1e-6 of Test 6.1.4 is the model estimate `lane_long.model_ew_long_1e6_ui`, from the long-channel pulses with the stored long preset, 2 ps RMS jitter and 2 mV RMS noise.
+
 ## The output stage alone
 
 The drawn stage is signed off on its own in `signoff/out_stage.toml`, whose bench `stage_ac` (`voltlaunch/stage.py`) uses the same probe runs, SDD22 and pad capacitance as the driver bench. Its deck holds one `out_stage` with the 200 fF of pad and ESD at each pad and the 100 ohm load, and no selectors or predrivers. Ideal sources hold every PG and NG where the FFE-off setting puts them. The stored FFE-off preset goes through the segment map (tx_regs and tx_segmap in Icarus), and both gates of a segment sit at the complement of the tap line that its selector passes, as seg_sel and the three inverting stages of predrv leave them. With data high, 17 segments of leg P pull up and 7 pull down, and leg N is the reverse. The operating point of each data state must put PADP above PADN for data high and below it for data low, or the bench fails. The trim codes come from the replica sweep and the calibration RTL at the corner.
@@ -76,4 +121,4 @@ Latency runs from the word-clock edge that takes in a word to the start of that 
 
 ## Tests
 
-`python3 -m pytest -q tests/test_measure.py` checks each function on signals with a known answer. The reader test runs ngspice on `tests/cases/wrdata_probe.cir` and then garbles the output in several ways. The eye tests use piecewise-linear NRZ with unequal rise and fall times and late falling edges after a run, where the width is known in closed form and changes when the edges are swapped, on uniform and uneven time grids and with the reference time on either side of the crossing. The skew tests use two NRZ legs of unequal swing and mid level with a known delay on one leg, swapped legs, unequal delays on rising and falling edges in both orders, a glitch short of the band and one beyond it, and a leg that misses a pulse. The pad capacitance tests in `tests/test_blocks.py` use two legs of known resistance and unequal capacitance behind a load that does not change the answer.
+`python3 -m pytest -q tests/test_measure.py` checks each function on signals with a known answer. The reader test runs ngspice on `tests/cases/wrdata_probe.cir` and then garbles the output in several ways. The eye tests use piecewise-linear NRZ with unequal rise and fall times and late falling edges after a run, where the width is known in closed form and changes when the edges are swapped, on uniform and uneven time grids and with the reference time on either side of the crossing. The skew tests use two NRZ legs of unequal swing and mid level with a known delay on one leg, swapped legs, unequal delays on rising and falling edges in both orders, a glitch short of the band and one beyond it, and a leg that misses a pulse. The pad capacitance tests in `tests/test_blocks.py` use two legs of known resistance and unequal capacitance behind a load that does not change the answer. The transition tests there use piecewise-linear edges with unequal rise and fall times, different again on the runs and on the 0101 bits and at different levels, in both orders, with a wobble inside the band, a bit that stops short of the 80 % point and a missing 0101 run. The mixed-mode tests use a shunt capacitor on one leg, the same network with the pads exchanged, and a transconductance from PADP into PADN, which tells SDC22 from SCD22.
