@@ -61,4 +61,4 @@ JITTER_BENCHES ?= lane_long lane_short
 JITTER_CORNERS ?= tt ss ff
 jitter-table:
 	$(PYTHON) -m voltlaunch.crossjitter $(EYE_RUN_DIR) --benches $(JITTER_BENCHES) --corners $(JITTER_CORNERS) \
-	    --run "$(EYE_RUN)" --command "make jitter-table" --out doc/jitter.md
+	    --run "$(EYE_RUN)" --command "make jitter-table at $(shell git rev-parse --short HEAD)" --out doc/jitter.md

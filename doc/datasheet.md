@@ -324,14 +324,16 @@ The transmitter tests of the FC-PI-6 Clause 6.3 32GFC Transmitter Electrical Phy
 
 We take the far-end differential's zero crossings in each lane run, one for every transition between the bits that the bench compared, at the bench's own sampling instants. Data-dependent jitter (DDJ) is the peak-to-peak of the crossing times about a one-UI grid fitted to them. Duty-cycle distortion (DCD) is the mean rising crossing less the mean falling one. The even/odd figure is the mean length of the UIs of even word bits less that of odd ones, where the duty cycle of the 1.25 GHz clock shows. The first 8 compared bits follow the zeros before data and are left out, as in the eye. The runs are noiseless, so random jitter is not simulated, and the figures hold only the deterministic jitter of the pattern, the channel and the lane's timing.
 
-`make jitter-table` measures them (`voltlaunch/crossjitter.py`) on the waveforms of a sign-off run in `EYE_RUN_DIR`, named by `EYE_RUN`, and writes `doc/jitter.md` with the bits and transitions of each run. The table is still to be made from the next CI run.
+`make jitter-table` measures them (`voltlaunch/crossjitter.py`) on the waveforms of a sign-off run in `EYE_RUN_DIR`, named by `EYE_RUN`, and writes `doc/jitter.md` with the bits and transitions of each run. So far it has measured one run (at 1ac29e6), `lane_long` at tt from `make lane` on a clean clone of 4eb3838 (extracted output stage, every other block from its schematic), whose bench printed the same figures as the CI run of 7cefaa5 at tt. The other rows are still to be measured on the next CI run.
 
-| Figure | lane_long, tt, ss, ff | lane_short, tt, ss, ff |
-|---|---|---|
-| Bits and transitions used | next CI run | next CI run |
-| DDJ | next CI run | next CI run |
-| DCD | next CI run | next CI run |
-| Even less odd UI | next CI run | next CI run |
+| Bench | Corner | Bits | Transitions | DDJ | DCD | Even less odd UI |
+|---|---|---|---|---|---|---|
+| lane_long | tt | 261 | 130 | 75.7 ps (0.189 UI) | +3.7 ps | +3.8 ps |
+| lane_long | ss | next CI run | next CI run | next CI run | next CI run | next CI run |
+| lane_long | ff | next CI run | next CI run | next CI run | next CI run | next CI run |
+| lane_short | tt | next CI run | next CI run | next CI run | next CI run | next CI run |
+| lane_short | ss | next CI run | next CI run | next CI run | next CI run | next CI run |
+| lane_short | ff | next CI run | next CI run | next CI run | next CI run | next CI run |
 
 ## Pad levels and area
 
