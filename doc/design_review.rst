@@ -5,8 +5,11 @@ The plan of the lane was reviewed before design work by reviewers who had only t
 requirements and the plan. Each fault they could show is listed below with the case that
 fails, how bad it is, the fix now in the design, and the test or run that covers it. A
 second reading of the plan added R12 and R13, a review of the changed plan after the
-first lane added R14 to R18, and a review before the output stage is drawn added R19 to R25, and a review after the drawn stage came back in the lane added R26 to R32. Where the covering part is not built yet, the row says so and
-the item stands in ``signoff/pending``.
+first lane added R14 to R18, a review before the output stage is drawn added R19 to R25,
+a review after the drawn stage came back in the lane added R26 to R32, and a review before
+the release and the second drawn block added R33 to R42. Where the covering part is not
+built yet, the row says so and names the step that builds it, and where its run is still to
+come, the row says run pending.
 
 .. list-table::
    :header-rows: 1
@@ -102,8 +105,8 @@ the item stands in ``signoff/pending``.
      - minor
      - Per-stage budget with capture margins (35 UI).
      - ``lane_long`` and ``lane_short`` print the arrival of word 0's first bit at d16, d8,
-       d4, E and the pad (40.1, 40.6 and 39.7 UI to the pad at tt, ss and ff), set against
-       the budget stage by stage in the datasheet's latency table.
+       d4, E and the pad (40.0, 40.6 and 39.6 UI to the pad at tt, ss and ff in the CI run
+       of 7cefaa5), set against the budget stage by stage in the datasheet's latency table.
    * - R10
      - The off-side drains seen through their resistors add about 450 fF, so a pad node is
        700 to 800 fF.
@@ -380,3 +383,113 @@ the item stands in ``signoff/pending``.
        stage (``doc/run_cost.md``): against 10 ps the 25 ps ceiling moved pn_skew_ps from
        10.95 to 12.94 ps in size and vec_short_db by 0.104 of its margin, and 15 ps held
        every figure within a tenth. Every transient deck now runs with 15 ps.
+   * - R33
+     - Each tap line carries 54 fF in the schematic, an estimate made before the stage was
+       drawn. The drawn stage's two rows of 24 columns make a line that reaches every column
+       about 2 mm long, about 500 ohm and 675 fF with its selectors against the 430 fF that
+       the line driver was sized for, so its 69 ps edge becomes about 110 ps at ss, and the
+       lumped capacitor shows no delay along the line.
+     - every lane and driver row signed off on an optimistic load, energy about 1.2 pJ/bit
+       low
+     - Each of the six tap lines in ``drv_out`` is an RC ladder in the drawn column order,
+       fed as R34 and R35 say, with the line driver resized where the edge at the farthest
+       selector or a lane row needs it.
+     - ``make drv-tran`` at tt, ss and ff on the ladders, run pending. ``blocks`` prints the
+       tap_spread and tap_pn_offset figures, run pending. Every lane and driver row on the
+       ladders comes with the next CI run, run pending.
+   * - R34
+     - Leg P's segment k sits at column k and leg N's at column 12 + k, so with the row fed
+       at its middle leg P's mean arrival leads leg N's by 1.7 ps on MAIN and lags by 3.5 ps
+       on POST at tt (2.2 and 4.3 ps at ss), and by about 7.5 ps on the net crossing of the
+       FFE-off setting at ss (Elmore estimate).
+     - drv_array's 1 ps P/N row fails at every corner, and up to 2.2 ps more of the pending
+       P/N skew at ss
+     - Each leg's 12 columns of a row are fed at their own middle through one more level of
+       equal branches, so segment k of leg P and of leg N sit at the same distance from
+       their feed.
+     - ``blocks`` prints the tap_pn_offset figures on the ladders at tt, ss and ff, run
+       pending. drv_array's pn_offset_ps row is not built yet (built with drv_array, the next
+       drawn block).
+   * - R35
+     - Fed at the row's middle, each 500 um half row with 12 selectors spreads the arrivals
+       by 9.5 ps at tt and 11.8 ps at ss, against the 5 ps row.
+     - drv_array's spread row fails at every corner
+     - The same feed as R34, each leg's columns from their own middle, which the estimate
+       puts at 2.2 ps at tt and 2.7 ps at ss.
+     - ``blocks`` prints the tap_spread figures on the ladders at tt, ss and ff, run
+       pending. drv_array's arrival_spread_ps row is not built yet (built with drv_array).
+   * - R36
+     - Capacitance-only extraction makes each tap line one node without its about 500 ohm,
+       so both of drv_array's rows read about 0 ps for any feed, an end-fed strip too (about
+       42 ps of spread and 21 ps of P/N offset by Elmore), and the lane loses the lines'
+       share of skew and common-mode noise.
+     - drv_array's rows can't fail, and the lane figures read optimistic after extraction
+     - The project's netlist of drv_array splits each tap line at every slice's tap and puts
+       between the pieces the resistance of the drawn line, measured from the drawn shapes
+       at the kit's sheet and via values as for the pad trunk, with Magic's capacitance kept
+       on the pieces.
+     - Not built yet (built with drv_array, the next drawn block): drv_array's layout fault,
+       a strip fed from its end, must move a row, and a pytest checks the netlist on a known
+       line.
+   * - R37
+     - Preset loads the FFE-off setting, main 10 and 7 cancel pairs. Measured against that
+       peak of 10 segments a post step is 1/10, twice the 0.05 ceiling, and a partner that
+       asks only for pre and post steps never leaves it, about 123 mV of eye at 1e-6 at tt
+       against 322 mV for the stored long preset.
+     - the step rows and the trained-eye row fail, and training stops short
+     - Every step is measured against the full scale of 24 segments on +main (one segment is
+       0.042), the partner requests c(0) as well, and a c(0) step moves one cancel pair, which
+       the datasheet gives as outside the 0.05 window.
+     - Not built yet (transmitter training): the step rows of ``blocks`` against full scale,
+       and ``lane_long`` and ``lane_short`` trained from preset and from initialize.
+   * - R38
+     - In the coefficient update of IEEE 802.3 Clause 72 an increment of c(-1) or c(+1)
+       moves it towards zero, while the plan's increment added de-emphasis, so a partner
+       that asks for more post-cursor equalization would strip the post tap to zero.
+     - training with any other partner goes the wrong way
+     - An increment of pre or post moves a segment from the tap back to +main and a
+       decrement moves one onto the tap, with the minimum at the largest count and the
+       maximum at zero.
+     - Not built yet (transmitter training): a logic bench case with a fixed sequence of
+       Clause 72 requests checks the direction of every count.
+   * - R39
+     - The segment map hands out consecutive blocks, so with cancel pairs one post step
+       changes two selects, and preset or initialize under data changes eight at once,
+       freezing 8/24 of the swing for 32 UI.
+     - a live step costs up to 8/24 of the eye for a word
+     - The segment map moves towards its target one segment per break-before-make cycle, so
+       any step changes one segment's select.
+     - Not built yet (transmitter training): a logic bench case counts the selects changed
+       in each cycle, and the lane runs with a live step.
+   * - R40
+     - The pad-side nets use met1, met3, met4 and met5 and met2 carries the enable buses and
+       rails across every cell, so a rule that keeps the tap-line feed off those layers
+       leaves none, and a feed around a row end adds about 1.3 mm a line, 200 fF and
+       1 pJ/bit.
+     - the feed can't be drawn as planned
+     - The rule is a keep-out distance from pad-side shapes, at least 10 um from PAD metal
+       and the trunk, which allows met4 at the boundary between two legs' columns.
+     - Not built yet (built with drv_array): DRC of the feed, and the stage's pad-node
+       capacitance with drv_array beside it.
+   * - R41
+     - Tried as a new user would, ``bash .ci/run --setup-only && make lane`` on a fresh clone
+       failed, because ``make lane`` had no prerequisite on the drawn stage's netlist and
+       every row read that there is no file build/layout/out_stage_extracted.spice.
+     - the README's first command does not run
+     - ``make lane`` builds the drawn stage's GDS and the project's netlist of it
+       (``make layout``), the RTL image (``make rtl``) and the channels (``make channels``)
+       before ``signoff sim signoff/lane.toml lane_long --corner tt``.
+     - The README's two commands on a fresh clone of 4eb3838 (``env -i`` with an empty HOME
+       and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE) exited 0 after 17 min
+       20 s: the setup, ``make layout``, ``make rtl`` and ``make channels``, then
+       ``lane_long`` at tt (extracted output stage, other blocks schematic) with all 11 of
+       its rows met: 0 errors in 269 bits, 0.850 UI, 4.10 mV, 40.04 UI, 19.66 pJ/bit and
+       +5.40 ps of P/N skew, the figures of the CI run of 7cefaa5 to the README's digits, in
+       1242 CPU s and 0.25 GB on a machine shared with other simulations.
+   * - R42
+     - The longer tap lines add about 6 x 1/4 x 246 fF x 1.8 V^2 = 1.2 pJ/bit, so the plan's
+       2 pJ/bit for the final muxes and tap wiring is at least 3.3.
+     - minor, the lane stays near 21 pJ/bit against 35
+     - Budget 3.3 pJ/bit for the final muxes and tap wiring.
+     - ``make sel-energy`` at tt and the energy row of ``lane_long`` at tt on the ladders,
+       run pending, and again after drv_array is drawn.

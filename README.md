@@ -107,6 +107,8 @@ On a fresh machine of this kind, this sets everything up and runs the whole lane
 bash .ci/run --setup-only && make lane
 ```
 
+`make lane` builds the drawn stage and its netlist, the RTL image and the channels before the lane runs. On a fresh clone of 4eb3838 with an empty HOME the two commands took 17 min 20 s on a machine shared with other simulations, and `lane_long` met all 11 of its rows at tt with the figures of the CI run of 7cefaa5 given under Results.
+
 and this runs the tests and every sign-off configuration, which is what CI runs:
 
 ```

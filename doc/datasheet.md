@@ -360,7 +360,7 @@ Latency counts from the word-clock edge that loads a word into the 32:16 stage t
 
 Every boundary waits for its capture edge, which the phase table places a quarter of the slower period or more after the launch, so the boundary rows carry the margins: about 15 UI at tt against the budget's 8, most of it at the 16:8 stage. The path from E to the pads is about 2 UI inside its budget. The total stays 7.4 UI inside the specification's limit at the slowest corner and moves by 1.0 UI from ff to ss. The clocked stages hold their slots at every corner, so most of that change comes from the path after the last capture edge.
 
-The figures come from `lane_short` at each corner in the CI run of 7cefaa5 (transistors with the extracted output stage of the gated segment). `lane_long` has the same data path to the pads and printed the same arrivals in that run.
+The figures come from `lane_short` at each corner in the CI run of 7cefaa5 (transistors with the extracted output stage of the gated segment). `lane_long` has the same data path to the pads and printed the same arrivals in that run. Each stage row is rounded on its own, so at tt the rows add up to 40.2 UI against the total of 40.0 UI (40.04 UI in `signoff sim signoff/lane.toml lane_long --corner tt` on a fresh clone of 4eb3838).
 
 ## Eye diagrams
 

@@ -225,3 +225,11 @@ After the CI run of e97c680, `make crossed-seg crossed-drv crossed-cal`, `make c
 ## Lane runs over their CPU target on the gated segment
 
 The gated segment doubled the drawn stage's transistors, and in the CI run of e97c680 a lane run took 25.6 to 31.9 CPU-min a corner against 25, and `blocks` 28.4 at ff against 20. Six rounds of solver settings, operating-point paths and step ceilings had found no cut that kept the waveforms, and we took fewer transistor instances to be the only lever left. The cause was in how the decks used the kit. Its transistor subcircuits hold every binned model card, so each instance carried a private copy of 40 to 48 cards, and the device load spent nearly half its time reaching into them. The decks now run the kit's transistors on card sets shared by type, width and finger count (`voltlaunch/fetcards.py`), with the same time points, iterations and figures, and at tt the lane run took 1098 CPU s against 1749 and 0.25 GB against 4.23. In the CI run of 5e62164 every lane run took 16.9 to 21.2 CPU-min a corner, `blocks` 13.7 to 19.4, and `make check` 41 minutes against 88 (`doc/run_cost.md`).
+
+## Calibration kept running after the sequencer left CAL
+
+Clearing enable or writing recal while `tx_cal` searched took the sequencer to IDLE or RESET, but `tx_cal` only ever listened to its start pulse, so it went on with the replica on, the reference switch closed and the comparator strobed through IDLE and RESET, and through FAIL after the sequencer's own time-out in CAL. `tx_seq` now drives `cal_run`, high only in CAL, and a busy `tx_cal` that sees it low returns to its reset state on the next word clock. One logic bench case clears enable in each of the two steps of a search, another writes recal in the first step, and both check that the controls are quiet within three word clocks and stay quiet. On the earlier RTL both cases fail with the replica, the reference switch and the strobe still on three clocks after the write. With the fix the logic bench runs 23 cases with no failure, and the flow still routes with no violation (`signoff sim signoff/lane.toml flow` at 49c4600: setup slack +0.063 ns slow, hold +0.102 ns fast, where the worst setup path is the d16 output port).
+
+## make lane on a fresh clone found no drawn stage
+
+The README's first command, `bash .ci/run --setup-only && make lane`, failed on a fresh clone, because `make lane` went straight to `signoff sim` and the lane reads the drawn stage's GDS and the project's netlist of it from `build/layout`, which only `make layout` or `make check` had built. `make lane` now depends on `layout`, `rtl` and `channels`. On a fresh clone of 4eb3838 with an empty HOME the two commands ran through in 17 min 20 s with every row of `lane_long` met at tt.
