@@ -24,10 +24,14 @@ XP2 M2 M VDD VDD sky130_fd_pr__pfet_01v8 w=4.7 l=0.15 ad=1.363 as=1.363 pd=9.98 
 XN3 M3 M2 VSS VSS sky130_fd_pr__nfet_01v8 w=6.2 l=0.15 ad=1.798 as=1.798 pd=12.98 ps=12.98
 XP3 M3 M2 VDD VDD sky130_fd_pr__pfet_01v8 w=5.7 l=0.15 ad=1.653 as=1.653 pd=11.98 ps=11.98 m=4
 
-* line driver into about 430 fF (24 passing and 24 off selectors, 64 fF of wire)
-* N4, 23 um in four fingers, is 68 ohm at ss (ron_nfet ronn_l015_vds03_ss, 1570 ohm um)
-* for a 69 ps line fall (20-80%). P4, 100 um in ten fingers, is 4.3 times N4, near the
-* tt on-resistance ratio (ron_pfet ronp_l015_vds03_tt, 4260 ohm um), so T and C cross mid-swing.
-XN4 Y M3 VSS VSS sky130_fd_pr__nfet_01v8 w=5.75 l=0.15 ad=1.668 as=1.668 pd=12.08 ps=12.08 m=4
-XP4 Y M3 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=10
+* line driver into about 860 fF (24 passing and 24 off selectors, 476 fF of tap-line ladder
+* in drv_out, 10 fF of route here)
+* N4, 46 um in eight fingers, is 34 ohm at ss (ron_nfet ronn_l015_vds03_ss, 1570 ohm um),
+* twice the width that gave a 69 ps line fall into the 430 fF lumped load. At that width
+* the ladder slowed the far selector's fall from 86 to 154 ps at ss, and the rising line came
+* through up to 22 ps ahead of the falling one. P4, 200 um in twenty fingers, is 4.3 times N4,
+* near the tt on-resistance ratio (ron_pfet ronp_l015_vds03_tt, 4260 ohm um), so T and C cross
+* mid-swing.
+XN4 Y M3 VSS VSS sky130_fd_pr__nfet_01v8 w=5.75 l=0.15 ad=1.668 as=1.668 pd=12.08 ps=12.08 m=8
+XP4 Y M3 VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=20
 .ends tap_mux
