@@ -385,9 +385,9 @@ come, the row says run pending.
        every figure within a tenth. Every transient deck now runs with 15 ps.
    * - R33
      - Each tap line carries 54 fF in the schematic, an estimate made before the stage was
-       drawn. The drawn stage's two rows of 24 columns make a line that reaches every column
-       about 2 mm long, about 500 ohm and 675 fF with its selectors against the 430 fF that
-       the line driver was sized for, so its 69 ps edge becomes about 110 ps at ss, and the
+       drawn. On the drawn stage's two rows of 24 columns a line that reaches every column is
+       about 2 mm long, with about 500 ohm and, with its selectors, 675 fF against the 430 fF
+       that the line driver was sized for. Its 69 ps edge becomes about 110 ps at ss, and the
        lumped capacitor shows no delay along the line.
      - every lane and driver row signed off on an optimistic load, energy about 1.2 pJ/bit
        low

@@ -286,7 +286,7 @@ The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (
 | Launched swing, FFE off (swing) (x) | 760 mVppd | 724 mVppd | 797 mVppd | 650 to 900 mVppd | blocks |
 | Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.1 ohm | 49.0 ohm | 49.2 ohm | 45 to 55 ohm | blocks |
 | Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -13.32 dB | -13.17 dB | -12.88 dB | at most -11 dB | blocks |
-| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 1.153 pF | 1.173 pF | 1.216 pF | at most 1.1 pF, not met, pending | blocks |
+| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 1.153 pF | 1.174 pF | 1.216 pF | at most 1.1 pF, not met, pending | blocks |
 | Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 3.1 dB | 3.0 dB | 3.2 dB | at most 4 dB | blocks |
 | rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.9, 50.5 ohm | 50.7, 50.7 ohm | 50.9, 50.3 ohm | 45 to 55 ohm | cal |
 | cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
