@@ -4,7 +4,8 @@
 // FFE presets are writable registers whose reset values are the stored presets,
 // so the lane comes up with them before any write. The active preset (short,
 // long or the fixed FFE-off setting) is selected here and handed to the segment
-// map as four counts. Reads are combinational from the address.
+// map as four counts. The read mux is combinational from the address, but settled
+// and sum_ok reach STATUS through a register, so they read a word clock late.
 module tx_regs (
   input  logic        clk,
   input  logic        rst_n,
