@@ -149,17 +149,17 @@ The bench is `benches/drv_out_tran.sp`, run and measured by `voltlaunch.trimswee
 | Figure | Criterion | tt | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|
 | launched swing (mVppd) | 650 to 900 (specification) | 759.6 | 723.4 | 723.7 | 725.9 | 795.3 |
-| PADP rise, 20-80% (ps) |  | 44.9 | 42.4 | 43.4 | 30.7 | 38.9 |
-| PADP fall, 20-80% (ps) |  | 47.4 | 20.9 | 39.3 | 55.7 | 34.7 |
-| PADN rise, 20-80% (ps) |  | 44.9 | 42.4 | 43.4 | 30.7 | 38.9 |
-| PADN fall, 20-80% (ps) |  | 47.4 | 20.9 | 39.3 | 55.7 | 34.7 |
-| P/N skew, P rising (ps) |  | -9.0 | 116.7 | 16.0 | -60.5 | 19.9 |
-| P/N skew, P falling (ps) |  | 9.0 | -116.7 | -16.0 | 60.5 | -19.9 |
-| MAIN_T rise to MAIN_C fall at the tap lines (ps) |  | 1.4 | 52.2 | -0.6 | -20.8 | 16.2 |
-| supply power (mW) |  | 33.24 | 29.32 | 30.04 | 30.00 | 36.76 |
+| PADP rise, 20-80% (ps) |  | 39.5 | 42.9 | 39.5 | 52.3 | 35.9 |
+| PADP fall, 20-80% (ps) |  | 19.1 | 21.8 | 18.3 | 54.8 | 17.5 |
+| PADN rise, 20-80% (ps) |  | 39.5 | 42.8 | 39.5 | 52.3 | 35.9 |
+| PADN fall, 20-80% (ps) |  | 19.1 | 21.8 | 18.3 | 54.8 | 17.5 |
+| P/N skew, P rising (ps) |  | 82.9 | 304.6 | 113.9 | 4.1 | 111.2 |
+| P/N skew, P falling (ps) |  | -82.9 | -304.6 | -113.9 | -4.1 | -111.2 |
+| MAIN_T rise to MAIN_C fall at the tap lines (ps) |  | 56.1 | 177.0 | 69.7 | -0.1 | 103.5 |
+| supply power (mW) |  | 34.12 | 28.94 | 30.67 | 31.06 | 37.51 |
 | pull-up code |  | 229 | 338 | 149 | 176 | 306 |
 | pull-down code |  | 226 | 295 | 165 | 166 | 306 |
-| ngspice CPU time (s) |  | 117 | 112 | 121 | 126 | 122 |
+| ngspice CPU time (s) |  | 178 | 198 | 177 | 187 | 176 |
 | Verdict | | pass | pass | pass | pass | pass |
 
 - Least margin on swing_mvppd: ss_cold.
@@ -203,12 +203,30 @@ The skew between the true and complement line of a tap is the figure that moves.
 
 ### Output segment trim
 
-The segment and calibration sections on this page are of the gated segment, run again with `make crossed-seg crossed-cal` on the netlists of e97c680 (schematic), and the driver transient with `make crossed-drv` on 7cefaa5, with the predriver's gate nfets at 1.91 and 1.89 um (schematic); the mux tree and tap sections are from the earlier runs named there, whose blocks have not changed. The segment passes at every crossing. Each side reaches its balance point with at least 29% of the code range to spare at each end at a crossing (ff_hot_low pull-up; 13% at ff on the pull-down), the largest weak-half step at a crossing is 0.50% (ff_hot_low pull-up) against the 0.75% target, the largest step at a calibrated code 0.37% (ss_rc_low pull-up), and the largest transistor share is 20.9% (ss_rc_low pull-up) against 30%. No step goes the wrong way in either search stage, and the fine range covers at least 1.53 coarse steps (ss_rc_low pull-down). The widest dV/dI over V/I ratio is 1.055 on the pull-up at ss_rc_low, inside the 4% of the calibration taps about the mean ratio (`doc/seg_out_trim.md`). The switched-finger segment before it had 96 wrong-way fine steps at ff_rc_high on the pull-down, which the gated cell's split code does not have.
+The segment and calibration sections on this page are of the gated segment, run again with `make crossed-seg crossed-cal` on the netlists of e97c680 (schematic), and the driver transient with `make crossed-drv` on 9fd3a8e, with the tap lines as RC ladders (schematic); the mux tree and tap sections are from the earlier runs named there, whose blocks have not changed. The segment passes at every crossing. Each side reaches its balance point with at least 29% of the code range to spare at each end at a crossing (ff_hot_low pull-up; 13% at ff on the pull-down), the largest weak-half step at a crossing is 0.50% (ff_hot_low pull-up) against the 0.75% target, the largest step at a calibrated code 0.37% (ss_rc_low pull-up), and the largest transistor share is 20.9% (ss_rc_low pull-up) against 30%. No step goes the wrong way in either search stage, and the fine range covers at least 1.53 coarse steps (ss_rc_low pull-down). The widest dV/dI over V/I ratio is 1.055 on the pull-up at ss_rc_low, inside the 4% of the calibration taps about the mean ratio (`doc/seg_out_trim.md`). The switched-finger segment before it had 96 wrong-way fine steps at ff_rc_high on the pull-down, which the gated cell's split code does not have.
 
 ### Driver transient
 
-The launched swing stays inside 650 to 900 mVppd at every crossing (723 to 795 mVppd). The P/N skew of this bench misses the plan's 3 ps at every crossing and at tt, with 9.0 ps at tt, 117 ps at ss_cold and 61 ps at ss_rc_low. With the earlier gate nfets (2.00 and 1.50 um, run on e97c680) it read -1.9 ps at tt, 119 ps at ss_cold and 53 ps at ss_rc_low; the lane's pads moved the other way, from +9.9 to -4.1 ps at ss (`doc/failures.md`). Its tap lines come from one clkbuf_16 each with PWL edges moved 32 ps to line them up at tt, and at the slow corners they take 260 to 410 ps from 20 to 80%, so both pads first move the same way while both lines sit near mid-rail. The figure describes that bump more than the driver. The skew at the pads is measured by `lane_long` with the lane's own tap lines (`pn_skew_ps`), and after extraction with the drawn stage (pending item pn_skew_ss). The gated segment's pad rise edges are 31 to 45 ps on this page's five corners with the present predriver (43 to 49 ps with the earlier one), against 35 to 64 ps for the switched-finger segment.
+The launched swing stays inside 650 to 900 mVppd at every crossing (723 to 795 mVppd), the same as with the lumped tap lines. The bench's tap lines come from one clkbuf_16 each, with PWL edges moved 32 ps to line them up at tt on the lumped load. The clkbuf_16 drives 6.7 um of nfet, under a third of the old line driver's in `tap_mux`, so on the ladder it takes 350 to 560 ps from its input to mid-rail at tt and ss. MAIN_T and MAIN_C then cross 56 ps apart at tt, 0 ps at ss, 104 ps at ff (`make drv-tran DRV_CORNER=<corner>` on 63291f1) and -0.1 to 177 ps at the crossings, against 1.4 ps at tt with the lumped lines. The pads follow their sources, with P/N skews of 83 ps at tt, 1.5 ps at ss, 108 ps at ff and 4 to 305 ps at the crossings, and with pad falls of 14 to 22 ps wherever the two lines part by more than 50 ps. This bench does not hold the final muxes, so the resize of their line driver does not reach it, and `make drv-tran DRV_CORNER=ss` on 9af17f7 read the same figures. The figures describe the bench's sources more than the driver. The skew at the pads is measured by `lane_long` with the lane's own tap lines (`pn_skew_ps`), and after extraction with the drawn stage (pending item pn_skew_ss). With the lumped lines and the present predriver (7cefaa5) this bench read a P/N skew of 9.0 ps at tt, 117 ps at ss_cold and 61 ps at ss_rc_low, and pad rise edges of 31 to 45 ps.
 
 ### Calibration loop
 
 The loop passes at every crossing with the gated segment, with the leg between 49.53 and 51.94 ohm (ss_rc_low pull-up the farthest). With the switched-finger segment it read 49.44 to 52.07 ohm. It failed at ss_cold before (56.7 ohm with one-finger sense switches, 43.7 ohm with sixteen), because a transmission gate of standard-Vt devices has a dead band near 0.9 V at ss, -40 C and 1.71 V. One finger reads 380 kohm at 0.92 V there, so the sense switch left the comparator input 200 mV from its node at the first strobe, and the upper half of the reference switch dropped 165 mV and moved the sensed middle. cal_sw now uses nfet_01v8_lvt and pfet_01v8_lvt, which peak at 7.6 kohm a finger at ss_cold (`doc/calibration.md`, `doc/failures.md`). With the gated segment the loop lands on codes 340 and 305 at ss_cold, two and ten codes from the sweep's stored-ratio codes (338 and 295).
+
+### Tap lines as RC ladders
+
+Each tap line in `drv_out` is an RC ladder with one tap a segment column in the drawn order (`voltlaunch/drvgen.py`, 63291f1). From the entry on the stage's centre line at the boundary between the legs, a 95.6 um met4 run goes to each strip, and a met2 branch of six columns goes on from there to the middle of each leg's twelve columns, so each of the four feeds sits 70.1 ohm from the entry at typical. Each column's tap carries one pitch (41.455 um) of met2, 10.4 ohm and 6.2 fF. A line holds 720.5 ohm and 476 fF of wire, and the 48 selectors come on top of that. The resistors take the kit's typical sheet and via values with its temperature coefficients, so they are 24% higher at 105 C, and they don't follow the kit's resistor corner.
+
+The arrival figures come from the driver bench's short pulse deck, in which every segment takes one tap at a time and the tap's lines carry a single-bit pulse. Leg P passes the true line and leg N the complement, so one event is a rising edge in leg P and a falling one in leg N. Each of the 48 selector outputs is timed at VDD/2 (`voltlaunch/taparrival.py`). The spread is the latest arrival in a leg less the earliest, the P/N offset is leg P's mean arrival less leg N's, and the far edge is the 20-80% time of the latest output in a leg. The lines' own offset at the entry is printed beside them. Ranges are over the three taps and both events.
+
+| Case | Spread in a leg | P/N offset | True less complement line at the entry | Far edge, rise and fall | Run |
+|---|---|---|---|---|---|
+| ss, lumped 54 fF | 0.0 ps | -9.6 to +6.3 ps | -5.5 to +2.4 ps | 115 and 86 ps | pulse deck alone on 4eb3838 |
+| ss, ladder, N4 23 um | 3.5 to 4.5 ps | -28.8 to +23.4 ps | -22.3 to +17.0 ps | 179 and 156 ps | blocks at ss on 67f8f27 |
+| ss, ladder, N4 46 um | 3.4 to 4.4 ps | -6.9 to 0.0 ps | -8.3 to +2.0 ps | 158 and 117 ps | blocks at ss on 9af17f7 |
+| tt, ladder, N4 46 um | 2.5 to 3.3 ps | -3.0 to +3.1 ps | -3.7 to +3.8 ps | 126 and 82 ps | pulse deck alone on 9af17f7 |
+| ff, ladder, N4 46 um | 1.8 to 2.6 ps | -4.9 to +3.3 ps | -4.2 to +2.7 ps | 99 and 56 ps | pulse deck alone on 9af17f7 |
+
+The blocks rows are `signoff sim signoff/lane.toml blocks --corner ss`, with the output stage from the extracted netlist in build/layout (a segment then being redrawn) and every other block its schematic. The rows marked alone ran `voltlaunch.pulses.simulate` with `selectors=True` from a script on a copy of the tree, with the schematic stage and the codes of the corner's sweep. Every figure is from the schematic with the estimated tap-line ladder.
+
+The spread stays inside the plan's 5 ps at every corner. It is 1.5 to 1.6 times the Elmore estimate of 2.2 ps at tt and 2.7 ps at ss, which counts each selector as 7.7 fF. The geometry gives no P/N offset, as leg P's segment k and leg N's sit at the same place about their feeds. What is left is the difference between rising and falling edges, of the final muxes at the entry and of the selectors behind them. The selectors add about 2 ps either way between a rising and a falling output at ss (6.5 ps before the resize), and the entry offset is the final muxes' (`doc/failures.md`, final tap muxes too weak for the tap-line ladder). With N4 and P4 of `tap_mux` twice as wide (46 and 200 um), the ss figures are within those of the lumped load, but the far edge stays 37% slower on the rise and 36% on the fall than with the lumped load. The short-channel eye at ss was 631.2 mV high and 0.905 UI wide (630.6 mV and 0.902 UI before the resize), against 631 mV with the lumped lines in the README.

@@ -233,3 +233,7 @@ Clearing enable or writing recal while `tx_cal` searched took the sequencer to I
 ## make lane on a fresh clone found no drawn stage
 
 The README's first command, `bash .ci/run --setup-only && make lane`, failed on a fresh clone, because `make lane` went straight to `signoff sim` and the lane reads the drawn stage's GDS and the project's netlist of it from `build/layout`, which only `make layout` or `make check` had built. `make lane` now depends on `layout`, `rtl` and `channels`. On a fresh clone of 4eb3838 with an empty HOME the two commands ran through in 17 min 20 s with every row of `lane_long` met at tt.
+
+## Final tap muxes too weak for the tap-line ladder
+
+With the tap lines modelled as RC ladders in `drv_out` (one tap a column, each leg's columns fed at their middle), each line carries about 860 fF against the 430 fF that the final mux's line driver had been sized for. At ss the driver bench's short pulse deck (`signoff sim signoff/lane.toml blocks --corner ss` on 67f8f27) then read a 20-80% edge of up to 179 ps rising and 156 ps falling at the farthest selector output, against 115 and 86 ps with the lumped 54 fF (the same deck on the circuits of 4eb3838). The rising line, pulled up by the 4.3 times wider P4, came through up to 22 ps ahead of the falling one, so leg P's mean arrival stood -28.8 to +23.4 ps from leg N's. The geometry had no part in it: averaged over the rising and the falling event the offset was -2.8 ps, the same as at the lines' entry. N4 and P4 are now twice as wide (46 and 200 um), which left the two lines -8.3 to +2.0 ps apart at the entry and leg P's arrival -6.9 to 0.0 ps from leg N's at ss (-9.6 to +6.3 ps with the lumped load), and the far edges at up to 158 and 117 ps (9af17f7).
