@@ -376,7 +376,6 @@ FINGER_PITCH = 0.85
 LINE_GAP = 0.45
 TOP_ROOM = 3.45
 PAD_HALF = 1.0
-PAD_LINE = 0.5
 BUS_SLOT = 0.6
 # The row taps are kept 0.5 um clear of the middle-node lines under the rows, because that
 # coupling to the supply shows on the pad.
@@ -771,13 +770,11 @@ class Segment:
         for side in sides.values():
             side.update(near_taps=[], far_taps=[], gates=[])
 
-        # pad line over the top ends of the finger heads and the PAD pin at its middle
-        # The line lies on the heads' own met1 rather than above them, which saves the fringe
-        # of twelve risers.
+        # pad line over the finger tops and the PAD pin at its middle
         lo, hi = strips["UC8"] - 0.175, strips["DC8"] + 0.175
-        cv.rect("met1", lo - 0.125, -PAD_LINE, hi + 0.125, 0.0)
+        cv.rect("met1", lo - 0.125, LINE_GAP - 0.25, hi + 0.125, LINE_GAP + 0.25)
         middle = snap((strips["UC4"] + strips["DC4"]) / 2)
-        cv.rect("met1", middle - PAD_HALF, -PAD_LINE, middle + PAD_HALF, LINE_GAP + 1.25)
+        cv.rect("met1", middle - PAD_HALF, LINE_GAP - 0.25, middle + PAD_HALF, LINE_GAP + 1.25)
         cv.rect("met2", middle - PAD_HALF, LINE_GAP - 0.25, middle + PAD_HALF, LINE_GAP + 1.25)
         columns = int((2 * PAD_HALF - 0.48) / 0.32 + 1e-9) + 1
         for k in range(columns):
@@ -795,7 +792,7 @@ class Segment:
         for net, xc in strips.items():
             side = UP if net[0] == "U" else DOWN
             w, length = side["fixed"] if net[1] == "F" else (0.35, side["coarse"][int(net[-1])])
-            ends[net] = self.finger(xc - w / 2, w, length, line=0.0)
+            ends[net] = self.finger(xc - w / 2, w, length)
 
         # fixed fingers' switches right under the finger ends
         fixed = {}
@@ -866,23 +863,14 @@ class Segment:
             row, _ = fixed[side_names(side)[0]]
             lo, hi = row.gate_line
             x = lo + 0.16 if side is UP else hi - 0.16
-            # The pull-down's stacks keep out of the band where the enable buses of both units 7
-            # run under unit 8: its gate stack sits at the top of the gate line, and its middle
-            # node leaves beside the row at the height of its tap.
-            y_gate = row.view.y(-0.505 if side is UP else -0.405)
+            y_gate = row.view.y(-0.505)
             stack_to_met3(cv, x, y_gate)
             cv.rect("met3", x, y_gate - 0.17, sides[side_names(side)[0]]["spine"], y_gate + 0.17)
             sides[side_names(side)[0]]["gates"].append(y_gate)
             net = f"{side_names(side)[0]}X"
             xs, y_local = row.tie_lines[net]
             y_tie = row.view.y(y_local)
-            if side is UP:
-                x = max(xs)
-            else:
-                x, y_tap = row.x0 - 0.52, row.view.y(-1.7 - TAP_DROP)
-                cv.rect("met1", x - 0.16, y_tie - 0.145, min(xs), y_tie + 0.145)
-                cv.rect("met1", x - 0.16, y_tap - 0.16, x + 0.16, y_tie + 0.145)
-                y_tie = y_tap
+            x = sorted(xs, reverse=side is UP)[0]
             stack_to_met3(cv, x, y_tie)
             ties[side_names(side)[0]] = (x, y_tie)
             _, tap_x = fixed[side_names(side)[0]]

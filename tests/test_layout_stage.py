@@ -85,21 +85,3 @@ def test_met1_rail_under_met2_bus_is_refused():
     segment.PINS["PUB7"] = (69, 20, (0.0, 153.2, 30.0, 153.5))
     with pytest.raises(ValueError, match="clear of met2"):
         stage.build(gdstk.Library("out_stage"), segment)
-
-
-def test_trunk_band_of_the_segment_holds_only_the_pad():
-    from layout import seg_out
-    stage = load_stage_script()
-    library = gdstk.Library("seg", unit=1e-6, precision=5e-9)
-    cell = seg_out.draw(library)
-    _, _, (pad_x0, pad_y0, pad_x1, _) = seg_out.PINS["PAD"]
-    band = seg_out.HEIGHT - stage.ROW_OVERLAP
-    assert pad_y0 + stage.PAD_INSET >= band - 1e-6
-    inside = 0
-    for polygon in cell.polygons:
-        (x0, _), (x1, y1) = polygon.bounding_box()
-        if y1 > band + 1e-6:
-            assert (polygon.layer, polygon.datatype) in ((68, 20), (68, 44), (69, 20), (69, 44), (70, 20))
-            assert x0 >= pad_x0 - 1e-6 and x1 <= pad_x1 + 1e-6, (polygon.layer, x0, x1)
-            inside += 1
-    assert inside > 0
