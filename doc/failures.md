@@ -93,6 +93,10 @@ The wiring column sums Magic's capacitors on each net of the group, so a capacit
 
    Three faults of the first drawing of this cell were found by DRC and LVS of the segment alone (a configuration outside the repository that lists only seg_out). The switch of bit 4 on the pull-down was placed at the height of its finger's end head, right under the strip, and overlapped its poly and implants. Each bit 4 unit now sits 0.5 um below the rpm of its strip. The full-width enable buses ran over via stacks of other nets (PD6 on a VDD stack), so each unit now steps down until its bus, its supply stacks and its gate stack clear every met2 shape already drawn. The tap of the fixed pull-up switch was joined to the tap line of bit 7 across the end head of UC6, which shorted UC6 to VDD. Both fixed switches now reach the tap line of bit 5 on met3.
 
+5. The gated cell with the coarse units of bits 5 to 7 at their own finger ends (`doc/out_stage_layout.md`). Each of these units moved in under the shorter strips outside its own, so that its drain line is one strip clearance plus the switch's own drains, and the PAD stack is 2 um wide instead of 4 um. Magic gives the pad-side nets 23.6 fF a segment, 5.9 fF of it on PAD. The trunk is 5 um wide instead of 7 um, and the replica's wiring copy follows the leg from 0.156 to 0.247 ohm. The stage reads 1.120, 1.139 and 1.166 pF on the pad node and -13.55, -13.41 and -13.21 dB of SDD22 at tt, ss and ff (`signoff run signoff/out_stage.toml`, commit 1ac29e6, extracted), with DRC, LVS, both wiring rows and the trunk_too_narrow fault holding, so it is still 20 to 66 fF over the 1.1 pF row. In the lane, `signoff sim signoff/lane.toml blocks --corner ff` on this stage printed a pad node of 1.166 pF and -13.21 dB of return loss (a copy of commit 9fd3a8e with this drawing), against 1.216 pF and -12.88 dB with the fourth drawing (a copy of 04f3b02 with the earlier layout scripts and replica copy).
+
+   A further drawing went on from there (commit 10f4187): the pull-down's gate and middle-node stacks out of the band under unit 8, so that both units 7 sit right under unit 8 and both units 6 at their finger ends, the PAD line on the heads' top ends, and the trunk laid over the PADs with the rows 1.5 um apart. Magic gave the pad-side nets 22.3 fF a segment, and the stage read 1.096, 1.110 and 1.135 pF and -13.72, -13.62 and -13.43 dB, clean in DRC, LVS, the wiring rows and the fault. In the lane, however, `signoff sim signoff/lane.toml blocks --corner ff` stopped at the operating point of the short-channel pulse deck, where source stepping failed in all four runs and the bench refuses the transient fallback. It failed the same way with the replica's earlier wiring copy, while the earlier stage ran through with either copy. The netlists hold the same devices and match the schematic by LVS, so the difference lies in how the drawn netlist presents them to the solver, which was not found in the time. That drawing was taken back, and it is the next candidate once the pulse deck's operating point at ff holds on it. What is left on the pad-side nets after it is mostly the kit's res_high_po heads and the switches' own contacts, and the trunk's capacitance is mostly the fringe of its 458 um length, which the segment's width sets.
+
 **Lane rows after extraction.** With the drawn stage's netlist in every bench that holds the driver (CI run of 24e7153), the driver bench's return loss went from -12.5, -13.0 and -12.1 dB on the schematic to -8.74, -9.56 and -8.24 dB at tt, ss and ff, and its pad node from 1.31, 1.21 and 1.38 pF to 2.12, 1.89 and 2.33 pF, so return_loss, met before, now misses the specification's -11 dB. The cause is the segment's own wiring, as in the entry above. The near-end P/N skew went from +7.2, +1.8 and -4.1 ps to +15.6, +14.0 and -12.9 ps, because the heavier pad node stretches the pull-up and pull-down edges by different amounts, and the long eye height fell from 340, 319 and 357 mV to 302, 281 and 312 mV with the eye width within 0.01 UI. Every other row stayed within its margin. The fix is a segment with far less capacitance on its pad side (fewer switched fingers on the pad, or the impedance trim moved off the pad path), which is not drawn yet, so the rows stand in `signoff/pending` with these figures.
 
 ## Benches and tools

@@ -28,15 +28,15 @@ The head figures count the licon cuts on every head of every res_generic_po in t
 | `head_contacts_min` | fewest contacts on one res_generic_po head | |
 | `head_ohm_max` | poly contact resistance over `head_contacts_min` | |
 
-Sheet, cut and poly contact resistances are the nominal values of the extract section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` (for example 0.047 ohm/sq on met4, 0.38 ohm a via4 and 152 ohm a poly contact). The replica uses the same met4 sheet, although the kit's SPICE model of res_generic_m4 is 0.046 ohm/sq, so the comparison is between squares. Both follow the metal's corner together.
+Sheet, cut and poly contact resistances are the nominal values of the extract section of `$PDK_ROOT/sky130A/libs.tech/magic/sky130A.tech` (for example 0.047 ohm/sq on met4, 0.38 ohm a via4 and 152 ohm a poly contact). The replica uses the same met4 sheet, which is also the typical sheet of the kit's SPICE model of res_generic_m4, so the comparison is between squares. Both follow the metal's corner together.
 
 The run stops with a message and a non-zero exit on a missing or unreadable GDS, a missing label, a label on no shape, a leg with no poly contact, the two legs on one net, a value missing from the tech file, a grid that loses a contact, and a grid without a solution.
 
 ## The drawn stage
 
-On the drawn stage (`make layout`, then `make wiring`) each leg reads 0.182 ohm: 0.18222 ohm for PADP and 0.18225 ohm for PADN. The replica was set to that figure, 95 squares of met4, so `rep_wire_ohm` is 0.186 ohm and the distance 0.004 ohm. Every res_generic_po head holds at least 9 contacts, so the largest head is 16.9 ohm. In the sign-off (`signoff/out_stage.toml`, bench `wiring`) the script also reads the stage's netlist from `$SIGNOFF_NETLIST` and fails unless every port of out_stage has a label in the top cell, so the figures belong to the cell that the benches simulate.
+On the drawn stage (`make layout`, then `make wiring`, commit 1ac29e6) each leg reads 0.247 ohm: 0.24687 ohm for PADP and 0.24689 ohm for PADN, with the 5 um trunk and the segment's 2 um PAD stack. The replica was set to that figure, 126 squares of met4, so `rep_wire_ohm` is 0.247 ohm and the distance 0.0001 ohm. Every res_generic_po head holds at least 18 contacts, so the largest head is 8.4 ohm. In the sign-off (`signoff/out_stage.toml`, bench `wiring`) the script also reads the stage's netlist from `$SIGNOFF_NETLIST` and fails unless every port of out_stage has a label in the top cell, so the figures belong to the cell that the benches simulate.
 
-The layout fault `tests/faults/trunk_too_narrow.patch` draws the PADP trunk at the met5 minimum width of 1.6 um over its whole length. Leg P then reads 0.365 ohm, still under 0.5 ohm, and 0.18 ohm from the replica, which row wiring_rep_diff_ohm catches. The narrow trunk has less capacitance, so the return loss would not have shown it.
+The layout fault `tests/faults/trunk_too_narrow.patch` draws the PADP trunk at the met5 minimum width of 1.6 um over its whole length. Leg P then reads 0.449 ohm, still under 0.5 ohm, and 0.202 ohm from the replica, which row wiring_rep_diff_ohm catches (`signoff run signoff/out_stage.toml`, commit 1ac29e6). The narrow trunk has less capacitance, so the return loss would not have shown it.
 
 ## Tests
 
