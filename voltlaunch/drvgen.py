@@ -19,7 +19,7 @@ LEG_INPUTS = {
 # drawn stage (layout/seg_out.py WIDTH and HEIGHT, layout/out_stage.py ROW_GAP)
 COLUMN_UM = 41.455
 ROW_UM = 81.6
-ROW_GAP_UM = 8.0
+ROW_GAP_UM = 6.0
 GROUP = SEGMENTS // 2
 ROWS = ("bottom", "top")
 
