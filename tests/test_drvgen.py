@@ -137,7 +137,7 @@ def test_four_feeds_are_equal_and_each_leg_sits_alike_about_its_feed():
         name = line.lower()
         feeds = [reach[f"{name}_{row}_feed{leg}"] for row in ("bottom", "top") for leg in "pn"]
         assert max(feeds) - min(feeds) < 1e-9
-        assert feeds[0] == pytest.approx(95.6 * 0.047 + 3.41 + 6 * 41.455 * 0.25, rel=1e-4)
+        assert feeds[0] == pytest.approx(94.6 * 0.047 + 3.41 + 6 * 41.455 * 0.25, rel=1e-4)
         for segment in range(24):
             (column_p, row), (column_n, _) = drawn_column("P", segment), drawn_column("N", segment)
             assert reach[f"{name}_{row}{column_p}"] == pytest.approx(reach[f"{name}_{row}{column_n}"])
@@ -149,12 +149,12 @@ def test_four_feeds_are_equal_and_each_leg_sits_alike_about_its_feed():
 
 
 def test_line_totals_match_the_hand_figure():
-    # 44 pitches of ladder and 24 of feed at 41.455 um of met2 0.5 um, 0.25 ohm/um; two 95.6 um
+    # 44 pitches of ladder and 24 of feed at 41.455 um of met2 0.5 um, 0.25 ohm/um; two 94.6 um
     # met4 runs 1 um wide at 0.047 ohm/sq; two via stacks of 3.41 ohm. Capacitance at 0.15 fF/um
     # on 48 pitches of ladder, the feeds and the runs.
-    total_ohm = 68 * 41.455 * 0.25 + 2 * 95.6 * 0.047 + 2 * 3.41
-    total_ff = (48 + 24) * 41.455 * 0.15 + 2 * 95.6 * 0.15
-    assert total_ohm == pytest.approx(720.54, abs=0.01) and total_ff == pytest.approx(476.4, abs=0.1)
+    total_ohm = 68 * 41.455 * 0.25 + 2 * 94.6 * 0.047 + 2 * 3.41
+    total_ff = (48 + 24) * 41.455 * 0.15 + 2 * 94.6 * 0.15
+    assert total_ohm == pytest.approx(720.45, abs=0.01) and total_ff == pytest.approx(476.1, abs=0.1)
     text = drvgen.netlist()
     for line in names.TAPS:
         assert sum(ohm for *_, ohm in resistors_of(text, line).values()) == pytest.approx(total_ohm, rel=2e-4)

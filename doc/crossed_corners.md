@@ -215,7 +215,7 @@ The loop passes at every crossing with the gated segment, with the leg between 4
 
 ### Tap lines as RC ladders
 
-Each tap line in `drv_out` is an RC ladder with one tap a segment column in the drawn order (`voltlaunch/drvgen.py`, 63291f1). From the entry on the stage's centre line at the boundary between the legs, a 95.6 um met4 run goes to each strip, and a met2 branch of six columns goes on from there to the middle of each leg's twelve columns, so each of the four feeds sits 70.1 ohm from the entry at typical. Each column's tap carries one pitch (41.455 um) of met2, 10.4 ohm and 6.2 fF. A line holds 720.5 ohm and 476 fF of wire, and the 48 selectors come on top of that. The resistors take the kit's typical sheet and via values with its temperature coefficients, so they are 24% higher at 105 C, and they don't follow the kit's resistor corner.
+Each tap line in `drv_out` is an RC ladder with one tap a segment column in the drawn order (`voltlaunch/drvgen.py`, 63291f1). From the entry on the stage's centre line at the boundary between the legs, a 94.6 um met4 run goes to each strip (95.6 um in these runs, before the 5 um trunk brought the rows 1 um closer), and a met2 branch of six columns goes on from there to the middle of each leg's twelve columns, so each of the four feeds sits 70.1 ohm from the entry at typical. Each column's tap carries one pitch (41.455 um) of met2, 10.4 ohm and 6.2 fF. A line holds 720.5 ohm and 476 fF of wire, and the 48 selectors come on top of that. The resistors take the kit's typical sheet and via values with its temperature coefficients, so they are 24% higher at 105 C, and they don't follow the kit's resistor corner.
 
 The arrival figures come from the driver bench's short pulse deck, in which every segment takes one tap at a time and the tap's lines carry a single-bit pulse. Leg P passes the true line and leg N the complement, so one event is a rising edge in leg P and a falling one in leg N. Each of the 48 selector outputs is timed at VDD/2 (`voltlaunch/taparrival.py`). The spread is the latest arrival in a leg less the earliest, the P/N offset is leg P's mean arrival less leg N's, and the far edge is the 20-80% time of the latest output in a leg. The lines' own offset at the entry is printed beside them. Ranges are over the three taps and both events.
 
