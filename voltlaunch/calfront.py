@@ -201,8 +201,8 @@ def rout_deck(env, pu, pd):
     for bit, level in enumerate(code_bits(pd)):
         lines.append(rail(f"lpd{bit}", level, vdd))
     lines += [
-        "* the leg's pad wiring, 0.22 ohm: rep_wire's met4 at 24 times its width",
-        "rwire legpad pad sky130_fd_pr__res_generic_m4 w=48 l=230",
+        "* the leg's pad wiring, 0.247 ohm: rep_wire's met4 at 24 times its width",
+        "rwire legpad pad sky130_fd_pr__res_generic_m4 w=48 l=252",
         "vpg lpg 0 0",
         "vng lng 0 0",
         f"vpad pad 0 {vdd / 2:g}",

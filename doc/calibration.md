@@ -64,7 +64,7 @@ The comparator inputs draw no DC current, so the small switches that pick MID or
 
 In step 2 the open switch still leaks from NODE towards the grounded reference through both halves in series. A low-Vt finger leaks 0.23 nA when off at ff and 105 C, so 600 fingers take about 0.14 uA, 0.02% of the pull-down current. The results below include it.
 
-The wiring copy (`rep_wire`) is met4, 2 um by 230 um, 5.32 ohm at tt. That is 24 times the leg's pad wiring of 0.22 ohm, which one segment of 24 sees as 5.3 ohm. It sits between each replica's pad and NODE, so both steps see the wiring in series with the devices, as the leg does. The copy follows the metal's corner and temperature like the real wiring. It is 5.3/1200, so a 10% error in the copy moves the result by 0.04%.
+The wiring copy (`rep_wire`) is met4, 2 um by 252 um, 5.93 ohm at tt. That is 24 times the leg's pad wiring of 0.247 ohm (the 5 um trunk of the fifth drawing), which one segment of 24 sees as 5.9 ohm. It sits between each replica's pad and NODE, so both steps see the wiring in series with the devices, as the leg does. The copy follows the metal's corner and temperature like the real wiring. It is 5.9/1200, so a 10% error in the copy moves the result by 0.05%.
 
 ## Reference string
 
@@ -89,7 +89,7 @@ A comparator that gives only a sign leaves up to one full step after its last de
 | One trim step at the found code | 0.75% | 0.10 to 0.17% pull-up, 0.09 to 0.23% pull-down | replica sweeps at tt, ss and ff (`make cal-codes` and the corner runs), schematic |
 | Comparator offset, 1.7 sigma | 1% | 0.74% (sigma 1.97 mV at 0.61 mV a code and 0.135% a code at tt) | `make cmp-offset`, schematic |
 | Replica against the average of 24 segments | 1% | set by the seg_out resistor area (0.6% sigma) | seg_out |
-| Wiring copy | | 5.32 ohm against 24 x 0.222 ohm, under 0.05% | rep_wire and the rout bench's leg wiring at tt |
+| Wiring copy | | 5.93 ohm against 24 x 0.247 ohm, under 0.05% | rep_wire and the rout bench's leg wiring at tt |
 | Reference switch | | 0.10 ohm of 1200 (0.01%) at tt, 0.54 ohm (0.05%) at ss_cold | operating point at the found code, h1 and h2 |
 | Reference string | | 0.15% sigma, 0.025% from rounding the taps | kit matching table |
 | Pull-up in all | 2.75% | | |
