@@ -160,4 +160,5 @@ make check
 | `channels`, `channel-plot` | the channel subcircuits and Touchstone files, and the loss plot |
 | `rtl` | the Icarus build of the word source (tx_prbs into the 32:16 stage) that ngspice runs in d_cosim |
 | `eye-plot`, `eye-plot-ss`, `eye-plot-short-ss` | the far-end eye of the last tt lane run, or of the ss runs of `lane_long` and `lane_short` in a sign-off run's folder (`EYE_RUN_DIR`, the last `make check` unless given), into `doc/plots` |
+| `jitter-table` | data-dependent jitter, duty-cycle distortion and the even/odd UI difference of the far-end crossings of `lane_long` and `lane_short` at every corner of a sign-off run's folder (`EYE_RUN_DIR`), into `doc/jitter.md` |
 | `layout`, `layout-plot` | the GDS of out_stage in `build/layout/`, and its plot into `doc/plots` |
