@@ -394,9 +394,12 @@ come, the row says run pending.
      - Each of the six tap lines in ``drv_out`` is an RC ladder in the drawn column order,
        fed as R34 and R35 say, with the line driver resized where the edge at the farthest
        selector or a lane row needs it.
-     - ``make drv-tran`` at tt, ss and ff on the ladders, run pending. ``blocks`` prints the
-       tap_spread and tap_pn_offset figures, run pending. Every lane and driver row on the
-       ladders comes with the next CI run, run pending.
+     - ``make drv-tran`` at tt, ss and ff on the ladders (63291f1): 759.6, 721.9 and
+       797.2 mVppd, as with the lumped lines. ``blocks`` at ss (9af17f7) read 3.4 to 4.4 ps
+       of spread within a leg and P/N offsets of -6.9 to 0.0 ps, and 158 and 117 ps rising
+       and falling edges at the farthest selector, after the line driver was doubled (179 and
+       156 ps before, ``doc/failures.md``). Every lane and driver row on the ladders comes
+       with the next CI run, run pending.
    * - R34
      - Leg P's segment k sits at column k and leg N's at column 12 + k, so with the row fed
        at its middle leg P's mean arrival leads leg N's by 1.7 ps on MAIN and lags by 3.5 ps
@@ -491,5 +494,7 @@ come, the row says run pending.
        2 pJ/bit for the final muxes and tap wiring is at least 3.3.
      - minor, the lane stays near 21 pJ/bit against 35
      - Budget 3.3 pJ/bit for the final muxes and tap wiring.
-     - ``make sel-energy`` at tt and the energy row of ``lane_long`` at tt on the ladders,
-       run pending, and again after drv_array is drawn.
+     - ``make sel-energy`` at tt on the ladders (9af17f7): the final muxes and tap lines
+       draw 6.01 pJ/bit against 3.3, so the budget is missed and stands in the pending list
+       (``doc/energy.md``). The energy row of ``lane_long`` at tt on the ladders comes with
+       the next CI run, run pending, and both again after drv_array is drawn.
