@@ -263,77 +263,84 @@ An asynchronous reset loads the idle set at once, without the break clock, so th
 
 ## Results at tt, ss and ff
 
-The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). Every figure is a transistor simulation with the extracted output stage of the gated segment and every other block from its schematic, except those marked as model estimates and the logic rows. The transient runs are noiseless and compare a few hundred bits each, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise.
+The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (1.89 V, -40 C, res and cap low). Every figure is a transistor simulation with the extracted output stage (the fifth drawing of the gated segment) and every other block from its schematic, the tap lines as RC ladders of the drawn stage's length, except those marked as model estimates and the logic rows. The transient runs are noiseless and compare a few hundred bits each, so they prove no low error rate. The 1e-6 figure is the model's estimate under 2 ps RMS random jitter and 2 mV RMS noise.
 
 | Row | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Far-end bit errors, long channel (prbs_errors) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0 | lane_long |
-| Far-end eye width, long channel (eye_width_long) (x) | 0.85 UI | 0.83 UI | 0.84 UI | at least 0.46 UI | lane_long |
-| Far-end eye height, long channel (x) | 348 mV | 316 mV | 362 mV |  | lane_long |
-| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 4.1 mV | 6.7 mV | 2.7 mV | at most 17.5 mV | lane_long |
-| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | +5.4 ps | -4.1 ps | +2.0 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
-| Latency, word-clock edge to the pad (latency) (x) | 40.0 UI | 40.6 UI | 39.6 UI | at most 48 UI | lane_long |
-| Energy per bit, every block and clock buffer (energy) (x) | 19.7 pJ | 18.4 pJ | 20.5 pJ | at most 35 pJ at tt | lane_long |
-| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 3.6 %, 3.6 % | 3.1 %, 5.2 % | 6.0 %, 4.6 % | at most 20 % | lane_long, model |
-| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 322 mV | 293 mV | 339 mV | at least 50 mV | lane_long, model estimate |
+| Far-end eye width, long channel (eye_width_long) (x) | 0.85 UI | 0.84 UI | 0.84 UI | at least 0.46 UI | lane_long |
+| Far-end eye height, long channel (x) | 350 mV | 312 mV | 363 mV |  | lane_long |
+| Common-mode noise at the pads, long channel (cm_noise_long) (x) | 3.9 mV | 4.2 mV | 6.1 mV | at most 17.5 mV | lane_long |
+| P/N skew at the near-end pads, largest of 141 transitions (pn_skew_ps) (x) | +4.9 ps | +8.5 ps | +4.7 ps | 3 ps at ss after extraction (plan), not met, pending | lane_long |
+| Latency, word-clock edge to the pad (latency) (x) | 40.2 UI | 40.8 UI | 39.8 UI | at most 48 UI | lane_long |
+| Energy per bit, every block and clock buffer (energy) (x) | 22.8 pJ | 21.3 pJ | 24.1 pJ | at most 35 pJ at tt | lane_long |
+| Model against transistors, long eye height and width (model_eh_long, model_ew_long) (x) | 3.2 %, 3.3 % | 2.2 %, 4.3 % | 5.9 %, 4.8 % | at most 20 % | lane_long, model |
+| Long eye height at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (eh_long_1e6, stretch) (x) | 322 mV | 289 mV | 341 mV | at least 50 mV | lane_long, model estimate |
+| Long eye width at 1e-6, 2 ps RMS jitter and 2 mV RMS noise (ew_long_1e6, test 6.1.4) (x) | 0.805 UI | 0.809 UI | 0.804 UI | at least 0.46 UI | lane_long, model estimate |
 | Far-end bit errors, short channel, whole lane (prbs_errors_short, prbs_bits_short) (x) | 0 of 269 | 0 of 268 | 0 of 269 | 0, at least 254 bits | lane_short |
-| Far-end eye, short channel, whole lane (x) | 663 mV, 0.93 UI | 632 mV, 0.89 UI | 695 mV, 0.92 UI |  | lane_short |
-| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 3.5 mV | 7.4 mV | 2.8 mV | at most 17.5 mV | lane_short |
-| P/N skew at the near-end pads, short channel (x) | -4.5 ps | -8.7 ps | +1.8 ps |  | lane_short |
-| Model against transistors, short channel, whole lane (x) | 0.6 %, 0.2 % | 2.5 %, 1.7 % | 2.9 %, 1.7 % |  | lane_short, model |
-| Short-channel eye height, short preset (eye_height_short) (x) | 663 mV | 631 mV | 695 mV | at least 250 mV | blocks |
-| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 0.7 %, 0.2 % | 2.4 %, 1.6 % | 2.9 %, 1.8 % | at most 20 % | blocks, model |
+| Far-end eye, short channel, whole lane (x) | 664 mV, 0.93 UI | 632 mV, 0.90 UI | 695 mV, 0.92 UI |  | lane_short |
+| Common-mode noise at the pads, short channel (cm_noise_short) (x) | 3.5 mV | 4.1 mV | 6.0 mV | at most 17.5 mV | lane_short |
+| P/N skew at the near-end pads, short channel (x) | +5.2 ps | -6.1 ps | +5.7 ps |  | lane_short |
+| Model against transistors, short channel, whole lane (x) | 0.4 %, 0.1 % | 3.8 %, 0.6 % | 2.9 %, 1.9 % |  | lane_short, model |
+| Short-channel eye height, short preset (eye_height_short) (x) | 663 mV | 631 mV | 696 mV | at least 250 mV | blocks |
+| Model against transistors, short eye height and width (model_eh_short, model_ew_short) (x) | 0.5 %, 0.1 % | 3.6 %, 0.4 % | 2.8 %, 1.9 % | at most 20 % | blocks, model |
 | Launched swing, FFE off (swing) (x) | 760 mVppd | 724 mVppd | 797 mVppd | 650 to 900 mVppd | blocks |
-| Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.1 ohm | 49.0 ohm | 49.2 ohm | 45 to 55 ohm | blocks |
-| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -13.32 dB | -13.17 dB | -12.88 dB | at most -11 dB | blocks |
-| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 1.153 pF | 1.174 pF | 1.216 pF | at most 1.1 pF, not met, pending | blocks |
+| Shortest 20-80 % transition at the pads, 0101 and eight ones and eight zeros, FFE off (transition_time, test 6.1.3) (x) | 71.1 ps | 95.2 ps | 55.5 ps | at least 10 ps | blocks |
+| Output resistance per leg, dV/dI at the pad levels, worst (rout) (x) | 49.1 ohm | 49.0 ohm | 49.1 ohm | 45 to 55 ohm | blocks |
+| Return loss, worst SDD22 from 50 MHz to 1.25 GHz (return_loss, and return_loss_room of the project's own at -12 dB) (x) | -13.54 dB | -13.41 dB | -13.21 dB | at most -11 dB | blocks |
+| Common-mode return loss, worst SCC22 from 250 MHz to 1.25 GHz (scc22, test 6.2.2) (x) | -13.55 dB | -13.41 dB | -13.21 dB | at most -2 dB | blocks |
+| SCD22 and SDC22 above -25 + 20 f / 28.05 GHz dB, worst from 50 MHz to 1.25 GHz (scd22, sdc22, tests 6.2.3 and 6.2.4) (x) | -33.1 dB | -36.6 dB | -32.0 dB | at most 0 dB | blocks |
+| Pad-node capacitance at 1.25 GHz with 200 fF of pad and ESD (pad_cap, the project's own row) (x) | 1.121 pF | 1.140 pF | 1.166 pF | at most 1.1 pF, not met, out of reach after five drawings | blocks |
 | Vertical eye closure at the eye centre, short channel (vec_short, stretch) (x) | 3.1 dB | 3.0 dB | 3.2 dB | at most 4 dB | blocks |
-| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.9, 50.5 ohm | 50.7, 50.7 ohm | 50.9, 50.3 ohm | 45 to 55 ohm | cal |
+| Arrival spread at the selector outputs within a leg, and leg P's mean arrival less leg N's, worst tap line and edge (x) | 3.3 ps, +3.1 ps | 4.4 ps, -6.9 ps | 2.6 ps, -4.9 ps |  | blocks |
+| rout after the transistor calibration loop, pull-up and pull-down (cal_rout) | 50.9, 50.5 ohm | 50.7, 50.8 ohm | 50.9, 50.3 ohm | 45 to 55 ohm | cal |
 | cal_fail against 600 ohm (cal_out_of_range) | 1 | 1 | 1 | 1 | cal |
-| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.79 to 50.91 ohm | | | 45 to 55 ohm | cal |
-| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 240, 227 | 401, 417 | 85, 68 |  | blocks, lane_long and lane_short at their corner; the transistor loop of `cal` lands one pull-down code higher at tt and ff (240, 228 and 85, 69 in the CI run of e97c680, `doc/calibration.md`) |
-| Logic bench failures and cases (logic_failures, logic_cases) | 0 of 21 | | | 0, at least 8 | logic |
+| rout over eight mismatch samples at tt (cal_rout_mismatch) | 48.81 to 50.93 ohm | | | 45 to 55 ohm | cal |
+| Trim codes, pull-up and pull-down, replica sweep and tx_cal | 240, 227 | 401, 417 | 86, 69 |  | every bench at its corner |
+| Logic bench failures and cases (logic_failures, logic_cases) | 0 of 23 | | | 0, at least 8 | logic |
 | cal_fail in the case that can't converge (logic_cal_fail) | 1 | | | 1 | logic |
 | Unknown outputs of tx_ctrl after reset (logic_reset) | 0 | | | 0 | logic |
-| Worst setup and hold slack of the routed logic, slow and fast corners with 5 % derate (flow_setup_slack, flow_hold_slack) | +0.125 ns, +0.107 ns | | | at least 0 | flow |
+| Worst setup and hold slack of the routed logic, slow and fast corners with 5 % derate (flow_setup_slack, flow_hold_slack) | +0.063 ns, +0.102 ns | | | at least 0 | flow |
 | Routing violations (flow_violations) | 0 | | | 0 | flow |
 
-The figures come from the run of `.ci/run` on a clean clone of commit 7cefaa5 (`signoff run -j 14 signoff/lane.toml`), as the README explains, with the predriver's gate nfets at 1.91 and 1.89 um. The lane meets every row of the specification at tt, ss and ff. The pad-node capacitance, the project's own row, reads 1.153 to 1.216 pF against 1.1 pF, and the P/N skew at the pads misses the plan's 3 ps at ss (-4.1 ps, from +9.9 ps with the earlier predriver); both stand in `signoff/pending` with their figures. The calibration bench's eight mismatch samples at tt read 48.79 to 50.91 ohm.
+The figures come from the run of `.ci/run` on a clean clone of commit 948607a (`signoff run -j 14 signoff/lane.toml`), as the README explains. The lane meets every row of the specification at tt, ss and ff, the five rows of the 32GFC test suite's transmitter tests included. The pad-node capacitance, the project's own row, reads 1.121 to 1.166 pF against 1.1 pF after five drawings and is recorded as out of reach, so the configuration ends SIGNOFF OPEN and not SIGNOFF PASS. The P/N skew at the pads misses the plan's 3 ps at ss (+8.5 ps), and the 1.25 GHz clock's even/odd difference misses the plan's 0.03 UI at ss and ff (Crossing jitter below). All three stand in `signoff/pending` with their figures. The calibration bench's eight mismatch samples at tt read 48.81 to 50.93 ohm.
 
 ## Transmitter tests of the 32GFC test suite
 
-The transmitter tests of the FC-PI-6 Clause 6.3 32GFC Transmitter Electrical Physical Layer Test Suite map onto the locked rows below, by test number. The limits are the lane's own rows at 2.5 GBd, with the return-loss rows over 50 MHz to 1.25 GHz (SCC22 from 250 MHz), so they claim no compliance with the suite. The figures come from the CI run of 7cefaa5, as in Results at tt, ss and ff, with the extracted output stage. The rows locked after that run have no figure yet, and their cells read "next CI run".
+The transmitter tests of the FC-PI-6 Clause 6.3 32GFC Transmitter Electrical Physical Layer Test Suite map onto the locked rows below, by test number. The limits are the lane's own rows at 2.5 GBd, with the return-loss rows over 50 MHz to 1.25 GHz (SCC22 from 250 MHz), so they claim no compliance with the suite. The figures come from the CI run of 948607a, as in Results at tt, ss and ff, with the extracted output stage.
 
 | Test | Row | Limit | tt, ss, ff | Bench |
 |---|---|---|---|---|
 | 6.1.2 differential output voltage | swing | 650 to 900 mVppd, FFE off, eight ones and eight zeros | 760, 724, 797 mVppd | blocks |
-| 6.1.3 rise and fall times | transition_time | at least 10 ps, 20 to 80 %, FFE off | next CI run | blocks |
-| 6.1.4 eye height and width | eye_width_long | at least 0.46 UI, long channel | 0.85, 0.83, 0.84 UI | lane_long |
-| 6.1.4 eye height and width | ew_long_1e6 | at least 0.46 UI at 1e-6, long channel (model estimate) | next CI run | lane_long |
-| 6.1.4 eye height and width | eh_long_1e6 (stretch) | at least 50 mV at 1e-6, long channel (model estimate) | 322, 293, 339 mV | lane_long |
-| 6.1.4 eye height and width | eye_height_short | at least 250 mV, short channel | 663, 631, 695 mV | blocks |
+| 6.1.3 rise and fall times | transition_time | at least 10 ps, 20 to 80 %, FFE off | 71.1, 95.2, 55.5 ps | blocks |
+| 6.1.4 eye height and width | eye_width_long | at least 0.46 UI, long channel | 0.85, 0.84, 0.84 UI | lane_long |
+| 6.1.4 eye height and width | ew_long_1e6 | at least 0.46 UI at 1e-6, long channel (model estimate) | 0.805, 0.809, 0.804 UI | lane_long |
+| 6.1.4 eye height and width | eh_long_1e6 (stretch) | at least 50 mV at 1e-6, long channel (model estimate) | 322, 289, 341 mV | lane_long |
+| 6.1.4 eye height and width | eye_height_short | at least 250 mV, short channel | 663, 631, 696 mV | blocks |
 | 6.1.5 vertical eye closure | vec_short (stretch) | at most 4 dB, short channel | 3.1, 3.0, 3.2 dB | blocks |
-| 6.1.6 common mode noise, RMS | cm_noise_long | at most 17.5 mV at the pads | 4.1, 6.7, 2.7 mV | lane_long |
-| 6.1.6 common mode noise, RMS | cm_noise_short | at most 17.5 mV at the pads | 3.5, 7.4, 2.8 mV | lane_short |
-| 6.2.1 SDD22 | return_loss | at most -11 dB | -13.32, -13.17, -12.88 dB | blocks |
-| 6.2.2 SCC22 | scc22 | at most -2 dB | next CI run | blocks |
-| 6.2.3 SDC22 | sdc22 | at most -25 + 20 f / 28.05 GHz dB | next CI run | blocks |
-| 6.2.4 SCD22 | scd22 | at most -25 + 20 f / 28.05 GHz dB | next CI run | blocks |
+| 6.1.6 common mode noise, RMS | cm_noise_long | at most 17.5 mV at the pads | 3.9, 4.2, 6.1 mV | lane_long |
+| 6.1.6 common mode noise, RMS | cm_noise_short | at most 17.5 mV at the pads | 3.5, 4.1, 6.0 mV | lane_short |
+| 6.2.1 SDD22 | return_loss | at most -11 dB | -13.54, -13.41, -13.21 dB | blocks |
+| 6.2.2 SCC22 | scc22 | at most -2 dB | -13.55, -13.41, -13.21 dB | blocks |
+| 6.2.3 SDC22 | sdc22 | at most -25 + 20 f / 28.05 GHz dB | 33.1, 36.6, 32.0 dB below the limit | blocks |
+| 6.2.4 SCD22 | scd22 | at most -25 + 20 f / 28.05 GHz dB | 33.1, 36.6, 32.0 dB below the limit | blocks |
 
 ## Crossing jitter
 
 We take the far-end differential's zero crossings in each lane run, one for every transition between the bits that the bench compared, at the bench's own sampling instants. Data-dependent jitter (DDJ) is the peak-to-peak of the crossing times about a one-UI grid fitted to them. Duty-cycle distortion (DCD) is the mean rising crossing less the mean falling one. The even/odd figure is the mean length of the UIs of even word bits less that of odd ones, where the duty cycle of the 1.25 GHz clock shows. The first 8 compared bits follow the zeros before data and are left out, as in the eye. The runs are noiseless, so random jitter is not simulated, and the figures hold only the deterministic jitter of the pattern, the channel and the lane's timing.
 
-`make jitter-table` measures them (`voltlaunch/crossjitter.py`) on the waveforms of a sign-off run in `EYE_RUN_DIR`, named by `EYE_RUN`, and writes `doc/jitter.md` with the bits and transitions of each run. So far it has measured one run (at 1ac29e6), `lane_long` at tt from `make lane` on a clean clone of 4eb3838 (extracted output stage, every other block from its schematic), whose bench printed the same figures as the CI run of 7cefaa5 at tt. The other rows are still to be measured on the next CI run.
+`make jitter-table` measures them (`voltlaunch/crossjitter.py`) on the waveforms of a sign-off run in `EYE_RUN_DIR`, named by `EYE_RUN`, and writes `doc/jitter.md` with the bits and transitions of each run. The table below is from the lane runs of the CI run of 948607a (extracted output stage, every other block from its schematic).
 
 | Bench | Corner | Bits | Transitions | DDJ | DCD | Even less odd UI |
 |---|---|---|---|---|---|---|
-| lane_long | tt | 261 | 130 | 75.7 ps (0.189 UI) | +3.7 ps | +3.8 ps |
-| lane_long | ss | next CI run | next CI run | next CI run | next CI run | next CI run |
-| lane_long | ff | next CI run | next CI run | next CI run | next CI run | next CI run |
-| lane_short | tt | next CI run | next CI run | next CI run | next CI run | next CI run |
-| lane_short | ss | next CI run | next CI run | next CI run | next CI run | next CI run |
-| lane_short | ff | next CI run | next CI run | next CI run | next CI run | next CI run |
+| lane_long | tt | 261 | 130 | 74.4 ps (0.186 UI) | +3.6 ps | +3.3 ps |
+| lane_long | ss | 260 | 129 | 75.2 ps (0.188 UI) | +3.4 ps | -40.8 ps |
+| lane_long | ff | 261 | 130 | 78.1 ps (0.195 UI) | +3.7 ps | +17.6 ps |
+| lane_short | tt | 261 | 130 | 27.6 ps (0.069 UI) | -0.1 ps | -0.6 ps |
+| lane_short | ss | 260 | 129 | 39.1 ps (0.098 UI) | +0.0 ps | -36.0 ps |
+| lane_short | ff | 261 | 130 | 32.6 ps (0.081 UI) | -0.0 ps | +11.4 ps |
+
+The even/odd difference at ss, -40.8 ps on the long channel, is 0.10 UI against the 0.03 UI that the plan allows the 1.25 GHz clock's duty cycle, and the near-end pads show about the same, so it comes from the lane's clock path and not from the channel. The eye width at ss is still 0.84 UI. It stands in `signoff/pending` (clock_duty_ss).
 
 ## Pad levels and area
 
@@ -341,8 +348,8 @@ The driver bench reads the pads' DC levels with FFE off while a one is held, and
 
 | Figure | tt | ss | ff | Source |
 |---|---|---|---|---|
-| DC common-mode level of the pads, the mean of pad_high_ffe_off_v and pad_low_ffe_off_v | next CI run | next CI run | next CI run | blocks |
-| Area of the drawn `out_stage`, both legs with their pad trunks | 192,810 um^2 | | | `make layout`, CI run of 7cefaa5 |
+| DC common-mode level of the pads, the mean of pad_high_ffe_off_v and pad_low_ffe_off_v | 0.904 V | 0.858 V | 0.950 V | blocks, CI run of 948607a |
+| Area of the drawn `out_stage`, both legs with their pad trunks | 190,560 um^2 | | | `make layout`, fifth drawing, CI run of 948607a |
 
 ## Latency per stage
 
@@ -350,29 +357,29 @@ Latency counts from the word-clock edge that loads a word into the 32:16 stage t
 
 | Stage | Budget (UI) | tt | ss | ff |
 |---|---|---|---|---|
-| word-clock edge to d16 (32:16, falling edge of 156.25 MHz) | 8 | 8.4 | 8.4 | 8.3 |
+| word-clock edge to d16 (32:16, falling edge of 156.25 MHz) | 8 | 8.3 | 8.4 | 8.3 |
 | d16 to d8 (16:8) | 8 | 16.5 | 16.6 | 16.3 |
 | d8 to d4 (8:4) | 4 | 8.2 | 8.2 | 8.2 |
 | d4 to E (4:2) | 2 | 4.3 | 4.3 | 4.3 |
-| E to the pads (FFE, final mux, selector, predriver, output stage) | 5 | 2.8 | 3.1 | 2.5 |
+| E to the pads (FFE, final mux, selector, predriver, output stage) | 5 | 3.0 | 3.4 | 2.7 |
 | capture margins at the boundaries | 8 | in the rows above | | |
-| word-clock edge to the pads | 35 | 40.0 | 40.6 | 39.6 |
+| word-clock edge to the pads | 35 | 40.3 | 40.9 | 39.8 |
 
-Every boundary waits for its capture edge, which the phase table places a quarter of the slower period or more after the launch, so the boundary rows carry the margins: about 15 UI at tt against the budget's 8, most of it at the 16:8 stage. The path from E to the pads is about 2 UI inside its budget. The total stays 7.4 UI inside the specification's limit at the slowest corner and moves by 1.0 UI from ff to ss. The clocked stages hold their slots at every corner, so most of that change comes from the path after the last capture edge.
+Every boundary waits for its capture edge, which the phase table places a quarter of the slower period or more after the launch, so the boundary rows carry the margins: about 15 UI at tt against the budget's 8, most of it at the 16:8 stage. The path from E to the pads is 1.6 UI or more inside its budget, and the tap-line ladders added about 0.2 UI to it. The total stays 7.1 UI inside the specification's limit at the slowest corner and moves by 1.1 UI from ff to ss. The clocked stages hold their slots at every corner, so most of that change comes from the path after the last capture edge.
 
-The figures come from `lane_short` at each corner in the CI run of 7cefaa5 (transistors with the extracted output stage of the gated segment). `lane_long` has the same data path to the pads and printed the same arrivals in that run. Each stage row is rounded on its own, so at tt the rows add up to 40.2 UI against the total of 40.0 UI (40.04 UI in `signoff sim signoff/lane.toml lane_long --corner tt` on a fresh clone of 4eb3838).
+The figures come from `lane_short` at each corner in the CI run of 948607a (transistors with the extracted output stage of the fifth drawing and the tap-line ladders). `lane_long` has the same data path to the pads and printed arrivals within 0.1 UI of these in that run. Each stage row is rounded on its own, so the rows need not add up to the total to the last digit.
 
 ## Eye diagrams
 
-Both eyes are the far-end differential voltage of the whole transistor lane at ss (1.71 V, 105 C, res and cap high), with the extracted output stage of the gated segment and every other block from its schematic, folded on the bench's sampling instant. The runs are noiseless and short, so they show the channel's intersymbol interference and the lane's own timing, not an error rate.
+Both eyes are the far-end differential voltage of the whole transistor lane at ss (1.71 V, 105 C, res and cap high), with the extracted output stage of the gated segment's fifth drawing, the tap lines as RC ladders and every other block from its schematic, folded on the bench's sampling instant. The runs are noiseless and short, so they show the channel's intersymbol interference and the lane's own timing, not an error rate.
 
 ![Short-channel eye at ss](plots/eye_short_ss.png)
 
-The short-channel eye comes from `lane_short` at ss in the CI run of 7cefaa5, with the stored short preset, drawn by `make eye-plot-short-ss` with `EYE_RUN_DIR` on that run's folder. It folds 282 bits after the pipeline has filled. The bench read 632.0 mV of eye height and 0.89 UI of width, with 0 errors in 268 compared bits.
+The short-channel eye comes from `lane_short` at ss in the CI run of 948607a, with the stored short preset, drawn by `make eye-plot-short-ss` with `EYE_RUN_DIR` on a copy of that run's folder. The bench folded 284 bits after the pipeline had filled and read 632.3 mV of eye height and 0.90 UI of width, with 0 errors in 268 compared bits.
 
 ![Long-channel eye at ss](plots/eye_long_ss.png)
 
-The long-channel eye comes from `lane_long` at ss in the same run, with the stored long preset, drawn by `make eye-plot-ss`. It folds 277 bits. The bench read 315.8 mV and 0.83 UI, with 0 errors in 268 compared bits.
+The long-channel eye comes from `lane_long` at ss in the same run, with the stored long preset, drawn by `make eye-plot-ss`. The plot folds 277 bits and the bench 279, and the bench read 312.2 mV and 0.84 UI, with 0 errors in 268 compared bits. The crossings at the UI edges are split in two, which is the clock's even/odd difference of Crossing jitter.
 
 ## Bathtub estimate
 
@@ -382,25 +389,25 @@ The bathtub gives the model's bit error ratio at a decision threshold of 0 V aga
 
 | Figure | Value |
 |---|---|
-| Width at 1e-6 | 0.806 UI |
-| Width at 1e-12 | 0.764 UI |
+| Width at 1e-6 | 0.809 UI |
+| Width at 1e-12 | 0.768 UI |
 | Trim codes of the pulse run (pull-up, pull-down) | 401, 417 |
 
-The pulses are the transistor pulses that `lane_long` made at ss in the CI run of 7cefaa5 (`ffe_taps` and `drv_out` with the extracted output stage of the gated segment, through the long channel model) at the codes that the replica sweep and `tx_cal` found there. The plot and figures come from `make bathtub` with `BATHTUB_PULSES` on that run's `pulses_long.txt`, which runs `python3 -m voltlaunch.bathtub PULSES --preset 0 16 8 0`. Below about 1e-14 the curve is the rounding floor of the FFT in the estimate, not a tail of the distribution.
+The pulses are the transistor pulses that `lane_long` made at ss in the CI run of 948607a (`ffe_taps` and `drv_out` with the tap-line ladders and the extracted output stage of the fifth drawing, through the long channel model) at the codes that the replica sweep and `tx_cal` found there. The plot and figures come from `make bathtub` with `BATHTUB_PULSES` on that run's `pulses_long.txt`, which runs `python3 -m voltlaunch.bathtub PULSES --preset 0 16 8 0`. Below about 1e-14 the curve is the rounding floor of the FFT in the estimate, not a tail of the distribution.
 
 ## Run cost
 
-Each bench prints its own CPU seconds (the bench and every simulator it starts) and the peak resident memory of its largest child. The figures below are from the CI run of 7cefaa5 on an 8-core machine, with every bench of the lane's configuration started at once (`signoff run -j 14`), the drawn stage's configuration beside it, and at most one simulation a core admitted by the memory ledger. Every deck runs the kit's transistors on shared model cards (`voltlaunch/fetcards.py`). CPU time on a shared machine moves with its load by 15 % or more.
+Each bench prints its own CPU seconds (the bench and every simulator it starts) and the peak resident memory of its largest child. The figures below are from the CI run of 948607a on an 8-core machine, with every bench of the lane's configuration started at once (`signoff run -j 14`), the drawn stage's configuration beside it, and at most one simulation a core admitted by the memory ledger. Every deck runs the kit's transistors on shared model cards (`voltlaunch/fetcards.py`). CPU time on a shared machine moves with its load by 15 % or more.
 
 | Bench | tt | ss | ff | Peak memory of one deck |
 |---|---|---|---|---|
-| lane_long | 17.7 CPU-min | 17.1 CPU-min | 20.0 CPU-min | 0.25 GB |
-| lane_short | 16.0 CPU-min | 15.5 CPU-min | 18.0 CPU-min | 0.25 GB |
-| blocks | 12.4 CPU-min | 11.9 CPU-min | 16.3 CPU-min | 0.23 GB |
-| cal | 1.7 CPU-min | 1.4 CPU-min | 2.4 CPU-min | 0.20 GB |
-| cal, eight mismatch samples at tt (on the kit's own subcircuits) | 1.9 to 2.7 CPU-min each | | | 1.60 GB |
-| logic | 0.1 CPU-min | | | 0.10 GB |
-| flow | 9.3 CPU-min | | | 0.79 GB |
-| stage_ac (drawn stage alone) | 0.4 CPU-min | 0.4 CPU-min | 0.6 CPU-min | 0.30 GB |
+| lane_long | 19.6 CPU-min | 19.1 CPU-min | 22.0 CPU-min | 0.25 GB |
+| lane_short | 17.2 CPU-min | 17.4 CPU-min | 19.2 CPU-min | 0.25 GB |
+| blocks | 14.1 CPU-min | 13.7 CPU-min | 18.6 CPU-min | 0.23 GB |
+| cal | 1.8 CPU-min | 1.8 CPU-min | 3.3 CPU-min | 0.20 GB |
+| cal, eight mismatch samples at tt (on the kit's own subcircuits) | 2.5 to 4.7 CPU-min each | | | 1.60 GB |
+| logic | 0.2 CPU-min | | | 0.10 GB |
+| flow | 11.9 CPU-min | | | 0.79 GB |
+| stage_ac (drawn stage alone) | 0.5 CPU-min | 0.4 CPU-min | 0.7 CPU-min | 0.30 GB |
 
-The whole CI run (`.ci/run`, `make check`) took 39 min 24 s: 0.9 minutes of pytest after `make layout`, then 38.3 minutes for the lane's configuration (27.5 for the benches and 10.8 for its three faults, each caught), with the drawn stage's configuration beside it for 2.4 minutes. The lowest available memory was 13.81 GB over 119 readings, and no bench was killed. The CI run of 5e62164, before the predriver's gate nfets moved, took 40 min 43 s. The specification aims at 30 minutes and the plan allows 90. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The CI run of e97c680, on the kit's subcircuits, had taken 88 min 23 s, with lane runs of 25.6 to 31.9 CPU-min and 4.23 GB decks, and every row figure of the two runs agrees within 3.5 % of its margin (`doc/run_cost.md`).
+The whole CI run (`.ci/run`, `make check`) took 43 min 5 s: 1.0 minute of pytest after `make layout`, then 41.7 minutes for the lane's configuration (30.8 for the benches and 10.9 for its three faults, each caught), with the drawn stage's configuration beside it for 3.0 minutes. The lowest available memory was 13.98 GB over 130 readings, and no bench was killed. The CI run of 7cefaa5, with the lumped tap lines and the fourth drawing, took 39 min 24 s, and the benches now take 6 to 14 % more CPU, within the 15 % that the machine's load moves them. The specification aims at 30 minutes and the plan allows 90. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The CI run of e97c680, on the kit's subcircuits, had taken 88 min 23 s, with lane runs of 25.6 to 31.9 CPU-min and 4.23 GB decks (`doc/run_cost.md`).
