@@ -243,11 +243,11 @@ The loss plot is the model of both ladders, drawn by `make channel-plot` (`pytho
 
 ## Output stage
 
-The 48 segments of both legs and the pad wiring are drawn as `out_stage` by a gdstk script (`layout/out_stage.py`), in two rows of 24 gated segments of 41.455 x 81.6 um with the pad trunks of both legs between the rows, 192,810 um^2 in all. The floorplan, the segment's drawing, the trunks and the straps are described in `doc/out_stage_layout.md`. The stage holds 3,360 transistor instances after folding (6,960 in Magic's netlist).
+The 48 segments of both legs and the pad wiring are drawn as `out_stage` by a gdstk script (`layout/out_stage.py`), in two rows of 24 gated segments of 41.455 x 81.6 um with the pad trunks of both legs between the rows, 190,560 um^2 in all (the fifth drawing of the segment, with 5 um trunks). The floorplan, the segment's drawing, the trunks and the straps are described in `doc/out_stage_layout.md`. The stage holds 3,360 transistor instances after folding (6,960 in Magic's netlist).
 
 ![Drawn out_stage](plots/out_stage_layout.png)
 
-The plot is the drawn layout of the gated segment (the GDS of `make layout`), drawn by `make layout-plot` with KLayout's layout view at commit 36de4ae; `make layout-plot` at e97c680 drew the same picture.
+The plot is the drawn layout of the gated segment's fifth drawing (the GDS of `make layout`), drawn by `make layout-plot` with KLayout's layout view at commit 8f1a1bb.
 
 ## Special cases
 
@@ -410,4 +410,4 @@ Each bench prints its own CPU seconds (the bench and every simulator it starts) 
 | flow | 11.9 CPU-min | | | 0.79 GB |
 | stage_ac (drawn stage alone) | 0.5 CPU-min | 0.4 CPU-min | 0.7 CPU-min | 0.30 GB |
 
-The whole CI run (`.ci/run`, `make check`) took 43 min 5 s: 1.0 minute of pytest after `make layout`, then 41.7 minutes for the lane's configuration (30.8 for the benches and 10.9 for its three faults, each caught), with the drawn stage's configuration beside it for 3.0 minutes. The lowest available memory was 13.98 GB over 130 readings, and no bench was killed. The CI run of 7cefaa5, with the lumped tap lines and the fourth drawing, took 39 min 24 s, and the benches now take 6 to 14 % more CPU, within the 15 % that the machine's load moves them. The specification aims at 30 minutes and the plan allows 90. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The CI run of e97c680, on the kit's subcircuits, had taken 88 min 23 s, with lane runs of 25.6 to 31.9 CPU-min and 4.23 GB decks (`doc/run_cost.md`).
+The whole CI run (`.ci/run`, `make check`) took 43 min 5 s: 1.0 minute of pytest after `make layout`, then 41.7 minutes for the lane's configuration (30.8 for the benches and 10.9 for its three faults, each caught), with the drawn stage's configuration beside it for 3.0 minutes. The lowest available memory was 13.98 GB over 130 readings, and no bench was killed. The CI run of 7cefaa5, with the lumped tap lines and the fourth drawing, took 39 min 24 s, and the benches now take 6 to 15 % more CPU, about what the machine's load moves them by, so the ladders' share is not told apart. The specification aims at 30 minutes and the plan allows 90. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The CI run of e97c680, on the kit's subcircuits, had taken 88 min 23 s, with lane runs of 25.6 to 31.9 CPU-min and 4.23 GB decks (`doc/run_cost.md`).
