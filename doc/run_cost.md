@@ -927,3 +927,23 @@ pad_cap (1.153, 1.173 and 1.216 pF), pad_cap_drawn (1.152, 1.173 and 1.215 pF) a
 | logic | 6 | | | 0.10 GB |
 
 The benches took 1 to 16 % less CPU than in the CI run of 5e62164; the circuits differ in two predriver widths only, and the load of the machine moves CPU time by about 15 %, so these runs do not tell the two apart. The rows that moved are the common-mode noise and the P/N skew, which the new widths were for: cm_noise_long 4.10, 6.65 and 2.71 mV at tt, ss and ff (7.11, 6.51 and 4.00 before) and cm_noise_short 3.51, 7.40 and 2.78 mV (5.82, 6.26 and 3.53), against 17.5 mV. Every other row figure moved by at most 0.03 of its margin.
+
+### CI run on the tap-line ladders and the fifth drawing (948607a)
+
+`.ci/run` on a clean clone of 948607a (empty HOME, CI=true, eight cores, with a copy of the shared folder beside it so that the lock was compared) exited 0 with both configurations SIGNOFF OPEN: the lane's configuration met 35 of its 36 rows at tt, ss and ff, the five rows of the 32GFC test suite's transmitter tests included, and missed only pad_cap, which carries `out_of_reach`. It caught its three faults. The drawn stage's configuration missed only pad_cap_drawn, also out of reach. `make check` took 43 min 5 s: 1.0 minute of pytest, then 41.7 minutes for the lane's configuration (30.8 for its benches and 10.9 for its faults), with the drawn stage's configuration beside it for 3.0 minutes. The lowest available memory was 13.98 GB over 130 readings 20 s apart, and no bench was killed.
+
+| Bench | tt | ss | ff | Peak memory |
+|---|---|---|---|---|
+| lane_long | 1173 CPU s (19.6 min) | 1146 (19.1) | 1320 (22.0) | 0.25 GB |
+| lane_short | 1029 (17.2) | 1041 (17.4) | 1150 (19.2) | 0.25 GB |
+| blocks | 846 (14.1) | 822 (13.7) | 1116 (18.6) | 0.23 GB |
+| cal | 110 (1.8) | 106 (1.8) | 196 (3.3) | 0.20 GB |
+| cal, eight mismatch samples at tt (kit subcircuits) | 148 to 282 each | | | 1.60 GB |
+| stage_ac | 30 | 25 | 40 | 0.30 GB |
+| flow | 716 (11.9) | | | 0.79 GB |
+| logic | 10 | | | 0.10 GB |
+
+Against the CI run of 7cefaa5 the lane benches took 6.5 to 12 % more CPU and `blocks` 14 to 15 % more. The tap lines add about 360 nodes to every deck that holds the driver, the line drivers are twice as wide, and `blocks` now also carries a 0101 run in its swing deck and saves the 48 selector outputs in its pulse deck. The load of the machine moves CPU time by about 15 %, so these runs do not separate the ladders' share from the machine's. Every lane bench stays within the plan's 25 CPU-min a corner and `blocks` within its 20.
+
+`signoff run --release` was then run once on each configuration in the same clone: on `signoff/out_stage.toml` it ended SIGNOFF OPEN with exit 0, the pad node being the one row open, which carries `out_of_reach`.
+
