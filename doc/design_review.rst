@@ -398,8 +398,9 @@ come, the row says run pending.
        797.2 mVppd, as with the lumped lines. ``blocks`` at ss (9af17f7) read 3.4 to 4.4 ps
        of spread within a leg and P/N offsets of -6.9 to 0.0 ps, and 158 and 117 ps rising
        and falling edges at the farthest selector, after the line driver was doubled (179 and
-       156 ps before, ``doc/failures.md``). Every lane and driver row on the ladders comes
-       with the next CI run, run pending.
+       156 ps before, ``doc/failures.md``). In the CI run of 948607a every row of the lane's
+       configuration held on the ladders at tt, ss and ff, pad_cap aside, which is out of
+       reach after five drawings.
    * - R34
      - Leg P's segment k sits at column k and leg N's at column 12 + k, so with the row fed
        at its middle leg P's mean arrival leads leg N's by 1.7 ps on MAIN and lags by 3.5 ps
@@ -410,17 +411,20 @@ come, the row says run pending.
      - Each leg's 12 columns of a row are fed at their own middle through one more level of
        equal branches, so segment k of leg P and of leg N sit at the same distance from
        their feed.
-     - ``blocks`` prints the tap_pn_offset figures on the ladders at tt, ss and ff, run
-       pending. drv_array's pn_offset_ps row is not built yet (built with drv_array, the next
-       drawn block).
+     - ``blocks`` prints the tap_pn_offset figures on the ladders: worst +3.1, -6.9 and
+       -4.9 ps at tt, ss and ff in the CI run of 948607a. The ladder itself adds about 0 ps,
+       and the rest is the true and complement final muxes' edges, which the 1 ps row of
+       drv_array will hold. drv_array's pn_offset_ps row is not built yet (built with
+       drv_array, the next drawn block).
    * - R35
      - Fed at the row's middle, each 500 um half row with 12 selectors spreads the arrivals
        by 9.5 ps at tt and 11.8 ps at ss, against the 5 ps row.
      - drv_array's spread row fails at every corner
      - The same feed as R34, each leg's columns from their own middle, which the estimate
        puts at 2.2 ps at tt and 2.7 ps at ss.
-     - ``blocks`` prints the tap_spread figures on the ladders at tt, ss and ff, run
-       pending. drv_array's arrival_spread_ps row is not built yet (built with drv_array).
+     - ``blocks`` prints the tap_spread figures on the ladders: worst 3.3, 4.4 and 2.6 ps
+       at tt, ss and ff in the CI run of 948607a, against the 5 ps row that drv_array will
+       carry. drv_array's arrival_spread_ps row is not built yet (built with drv_array).
    * - R36
      - Capacitance-only extraction makes each tap line one node without its about 500 ohm,
        so both of drv_array's rows read about 0 ps for any feed, an end-fed strip too (about
@@ -496,5 +500,6 @@ come, the row says run pending.
      - Budget 3.3 pJ/bit for the final muxes and tap wiring.
      - ``make sel-energy`` at tt on the ladders (9af17f7): the final muxes and tap lines
        draw 6.01 pJ/bit against 3.3, so the budget is missed and stands in the pending list
-       (``doc/energy.md``). The energy row of ``lane_long`` at tt on the ladders comes with
-       the next CI run, run pending, and both again after drv_array is drawn.
+       (``doc/energy.md``). ``lane_long`` read 22.8 pJ/bit at tt on the ladders in the CI run
+       of 948607a, against 19.7 with the lumped lines and 35 in the specification. Both are
+       run again after drv_array is drawn.
