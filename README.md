@@ -102,7 +102,7 @@ The far-end eyes at ss are plotted in `doc/plots/eye_long_ss.png` and `doc/plots
 | dV/dI over V/I, spread about its mean | 3.52 % pull-up, 2.69 % pull-down | 4 % | gated segment, schematic, `make seg-sweep` |
 | Segment pad capacitance at 1.25 GHz, tt, ss, ff and four crossings | 20.8, 22.6 and 19.9 fF at tt, ss and ff, 19.7 to 22.3 fF at the crossings (44.0, 39.0 and 47.1 fF for the switched-finger segment); drawn, 23.6 fF of pad-side wiring more on the fifth drawing (26.2 fF on the fourth) | 33 fF on the schematic, 32 fF as drawn (plan budgets) | gated segment, schematic, `make seg-cap` (`doc/seg_out_trim.md`); wiring from the drawn shapes (`doc/out_stage_layout.md`) |
 | FFE-off transient, tt, ss, ff and four crossings | 759.6, 721.9 and 797.2 mVppd at tt, ss and ff on the tap-line ladders, the same as with the lumped lines; every crossing passes. The bench drives the tap lines from its own clock-buffer sources with fixed offsets, which are too weak for the ladders, so its P/N skew (82.9, 1.5 and 107.8 ps at tt, ss and ff) measures those sources (R24), and the 3 ps of the plan is read at the lane's pads | 650 to 900 mVppd | gated segment, schematic, `make drv-tran DRV_CORNER=<corner>` on 63291f1 and at ss on 9af17f7, `make crossed-drv` on 9fd3a8e (`doc/crossed_corners.md`) |
-| Final muxes with their tap lines, selectors and predrivers, and output stage, each on a supply of its own, long preset on PRBS7 | 6.01, 5.87 and 10.00 pJ/bit at tt over 254 bits with the tap-line ladders (`doc/energy.md`); 5.71 and 10.23 for the selectors and the stage with the lumped lines (598d50b); ss and ff not run on the ladders | 3.3, 3 and 9.6 pJ/bit at tt (plan budgets), not met, pending | tap lines schematic, fourth drawing of the stage extracted, `make sel-energy` at 9af17f7 |
+| Final muxes with their tap lines, selectors and predrivers, and output stage, each on a supply of its own, long preset on PRBS7 | 6.01, 5.87 and 10.00 pJ/bit at tt over 254 bits with the tap-line ladders (`doc/energy.md`); 5.71 and 10.23 for the selectors and the stage with the lumped lines (598d50b); ss and ff not run on the ladders | 3.3, 3 and 9.6 pJ/bit at tt (plan budgets), not met, pending | tap lines schematic, the output stage extracted from build/layout while the segment was being redrawn, `python3 -m voltlaunch.selenergy --corner tt` (the command of `make sel-energy`) at 9af17f7 |
 | Far-end crossing jitter, PRBS7, no random jitter simulated | DDJ 74.4, 75.2 and 78.1 ps at tt, ss and ff on the long channel and 27.6, 39.1 and 32.6 ps on the short one; DCD +3.4 to +3.7 ps long, within 0.2 ps short; even less odd UI +3.3, -40.8 and +17.6 ps long and -0.6, -36.0 and +11.4 ps short, 260 to 261 bits each (`doc/jitter.md`) | even/odd 0.03 UI, 12 ps (plan), not met at ss and ff, pending | extracted out_stage, other blocks schematic, `make jitter-table` on the lane runs of the CI run of 948607a |
 | Comparator offset sigma, 32 samples at tt | 1.97 mV | 2.6 mV | schematic, `make cmp-offset` |
 | ffe_taps on PRBS7, each tap in even and odd slots | 0 errors at tt, ss, ff and four crossings | 0 | schematic, `make taps-r5-ss taps-r5-ff` on the cells of 4806962 (137 and 138 bits a line, every tap in even and odd slots, true and complement), `make crossed-taps` |
