@@ -76,7 +76,7 @@ The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 
 
 Each lane bench's skew row is the largest of 141 near-end transitions, and its sign tells which pad crossed first. The benches also print `pn_edge_offset_ps`, half the difference of the mean skew where P rises and where it falls (how much later the rising edges cross mid-swing than the falling ones), and `pn_leg_offset_ps`, half their sum (how much later leg P crosses than leg N). On `lane_long` the edge offsets are +3.6, +5.3 and -2.1 ps at tt, ss and ff and the leg offsets below 0.03 ps, so the skew now comes from the edges and the bit pattern. With the lumped tap lines and the narrower line driver (CI run of 7cefaa5) the skew was +5.4, -4.1 and +2.0 ps. The plan's 3 ps at ss is a project item (pn_skew_ss) and stays in `signoff/pending` (three attempts in `doc/failures.md`).
 
-The tap-line ladders load each final mux with about 476 fF of wire and 48 selectors, against 54 fF of wire before. The line driver was doubled for that load (`spice/tap_mux.spice`), because at ss its edge at the farthest selector had slowed from 115 to 179 ps and leg P's arrivals had moved up to 29 ps off leg N's (`doc/failures.md`). The lane's energy went from 19.7 to 22.8 pJ/bit at tt with it, still within 35. In the same run the far-end crossings show an even/odd UI difference of -40.8 ps at ss on the long channel and -36.0 ps on the short one (+3.3 and -0.6 ps at tt), which the 1.25 GHz clock's duty cycle shows up as (`doc/jitter.md`). It is 0.10 UI against the plan's 0.03 UI and stands in `signoff/pending`. The eye width at ss is 0.84 UI with it.
+The tap-line ladders load each final mux with about 476 fF of wire and 48 selectors, against 54 fF of wire before. The line driver was doubled for that load (`spice/tap_mux.spice`), because at ss its edge at the farthest selector had slowed from 115 to 179 ps and leg P's arrivals had moved up to 29 ps off leg N's (`doc/failures.md`). The lane's energy went from 19.7 to 22.8 pJ/bit at tt with it, still within 35. In the same run the far-end crossings show an even/odd UI difference of -40.8 ps at ss on the long channel and -36.0 ps on the short one (+3.3 and -0.6 ps at tt), which the 1.25 GHz clock's duty cycle shows up as (`doc/jitter.md`). It is 0.10 UI against the plan's 0.03 UI and was there before the ladders too (-36.3 ps in `lane_long` at ss on 25f3fc0). The driver bench's pulses put it in the final muxes, whose clock-high slot is about 35 ps short at ss (`doc/failures.md`). It stands in `signoff/pending`, and the eye width at ss is 0.84 UI with it.
 
 The drawn stage alone (`signoff/out_stage.toml`) passes DRC in the kit's KLayout deck and Magic's full rules, LVS and pex, with an area of 190,560 um^2, and its layout fault is caught. Its netlist holds 3,360 transistor instances, folded from the 6,960 of Magic's netlist on this machine.
 

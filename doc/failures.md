@@ -241,3 +241,12 @@ The README's first command, `bash .ci/run --setup-only && make lane`, failed on 
 ## Final tap muxes too weak for the tap-line ladder
 
 With the tap lines modelled as RC ladders in `drv_out` (one tap a column, each leg's columns fed at their middle), each line carries about 860 fF against the 430 fF that the final mux's line driver had been sized for. At ss the driver bench's short pulse deck (`signoff sim signoff/lane.toml blocks --corner ss` on 67f8f27) then read a 20-80% edge of up to 179 ps rising and 156 ps falling at the farthest selector output, against 115 and 86 ps with the lumped 54 fF (the same deck on the circuits of 4eb3838). The rising line, pulled up by the 4.3 times wider P4, came through up to 22 ps ahead of the falling one, so leg P's mean arrival stood -28.8 to +23.4 ps from leg N's. The geometry had no part in it: averaged over the rising and the falling event the offset was -2.8 ps, the same as at the lines' entry. N4 and P4 are now twice as wide (46 and 200 um), which left the two lines -8.3 to +2.0 ps apart at the entry and leg P's arrival -6.9 to 0.0 ps from leg N's at ss (-9.6 to +6.3 ps with the lumped load), and the far edges at up to 158 and 117 ps (9af17f7).
+
+## Even and odd UIs of unequal length at ss
+
+The far-end crossing jitter of the lane runs (`make jitter-table` on the CI run of 948607a, `doc/jitter.md`) shows the even UIs 40.8 ps shorter than the odd ones at ss on the long channel and 36.0 ps on the short one, and 17.6 and 11.4 ps longer at ff, against +3.3 and -0.6 ps at tt. The plan allows the 1.25 GHz clock a duty-cycle error of 0.03 UI (12 ps). The near-end pads show the same split, and so did `signoff sim signoff/lane.toml lane_long --corner ss` on 25f3fc0, with the lumped tap lines and the fourth drawing (-36.3 ps), so it is older than the tap-line ladders and comes from the lane's clocking, not from the channel.
+
+The driver bench's pulse deck at ss places it in the final muxes. A one-bit pulse on MAIN, which the muxes send in the clock-high slot, is 366 to 372 ps wide at the selector outputs, while the pulses on PRE and POST, sent in the clock-low slot, are 404 to 407 ps (the selector files of `blocks` at ss in the same CI run). A high and a low slot add up to 774 ps rather than 800, so the delay through the muxes depends on which clock edge switches them, which points at the CK and CKB drive of the muxes (the output stage of `clkbuf`, with its nfet at L 0.18 um since the fourth run-cost round) rather than at the tap lines. At tt the two slots are 393 and 397 ps, at ff 406 and 397 ps.
+
+The eye width at ss is still 0.84 UI and every row holds, so the item stands in `signoff/pending` (clock_duty_ss). The fix is to match the rising and falling edges of CK and CKB at the muxes at ss, which was not tried here.
+
