@@ -340,7 +340,7 @@ We take the far-end differential's zero crossings in each lane run, one for ever
 | lane_short | ss | 260 | 129 | 39.1 ps (0.098 UI) | +0.0 ps | -36.0 ps |
 | lane_short | ff | 261 | 130 | 32.6 ps (0.081 UI) | -0.0 ps | +11.4 ps |
 
-The even/odd difference at ss, -40.8 ps on the long channel, is 0.10 UI against the 0.03 UI that the plan allows the 1.25 GHz clock's duty cycle, and the near-end pads show about the same, so it comes from the lane's clock path and not from the channel. The eye width at ss is still 0.84 UI. It stands in `signoff/pending` (clock_duty_ss).
+The even/odd difference at ss, -40.8 ps on the long channel, is 0.10 UI against the 0.03 UI that the plan allows the 1.25 GHz clock's duty cycle, and the near-end pads show about the same, so it comes from the lane's clock path and not from the channel. It was there before the tap-line ladders too, and the driver bench's pulses put it in the final muxes, whose clock-high slot is about 35 ps short at ss (`doc/failures.md`). The eye width at ss is still 0.84 UI. It stands in `signoff/pending` (clock_duty_ss).
 
 ## Pad levels and area
 
