@@ -135,7 +135,7 @@ and this runs the tests and every sign-off configuration, which is what CI runs:
 make check
 ```
 
-`make check` builds the drawn stage and its netlist (`make layout`), runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 14`), and its output is printed once both have ended. Its AC bench takes under a CPU-minute a corner on the extracted stage. In the CI run of 7cefaa5 each lane bench took 15.5 to 20.0 CPU-min a corner and the driver bench 11.9 to 16.3, the most at ff, and `make check` took 39 min 24 s (`doc/run_cost.md`). Before a deck runs, its kit transistors are put on model cards shared by type, width and finger count (`voltlaunch/fetcards.py`), which gives the same answer at about 0.25 GB a deck in place of 4.2. Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free and fewer decks run than the machine has cores, the calibration and drawn-stage decks ahead of the lane decks, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
+`make check` builds the drawn stage and its netlist (`make layout`), runs `pytest`, prints `signoff/pending`, then `signoff run` on each configuration in `signoff/`, and prints each bench's CPU seconds and peak memory. The drawn stage's configuration (`signoff/out_stage.toml`, `-j 3`) starts together with the lane's (`-j 14`), and its output is printed once both have ended. Its AC bench takes under a CPU-minute a corner on the extracted stage. In the CI run of 948607a each lane bench took 17.2 to 22.0 CPU-min a corner and the driver bench 13.7 to 18.6, the most at ff, and `make check` took 43 min 5 s (`doc/run_cost.md`). Before a deck runs, its kit transistors are put on model cards shared by type, width and finger count (`voltlaunch/fetcards.py`), which gives the same answer at about 0.25 GB a deck in place of 4.2. Every deck waits in the memory ledger (`voltlaunch/memory.py`) until it fits with 2.5 GB kept free and fewer decks run than the machine has cores, the calibration and drawn-stage decks ahead of the lane decks, and each bench runs a second deck beside its first when there is room. `.ci/run` times each phase and reads the machine's available memory every 20 s.
 
 ## Layout of the project
 
