@@ -492,7 +492,9 @@ come, the row says run pending.
        ``lane_long`` at tt (extracted output stage, other blocks schematic) with all 11 of
        its rows met: 0 errors in 269 bits, 0.850 UI, 4.10 mV, 40.04 UI, 19.66 pJ/bit and
        +5.40 ps of P/N skew, the figures of the CI run of 7cefaa5 to the README's digits, in
-       1242 CPU s and 0.25 GB on a machine shared with other simulations.
+       1242 CPU s and 0.25 GB on a machine shared with other simulations. Again on a fresh
+       clone of f8d8bdb, with the tap-line ladders and the fifth drawing: exit 0 after 25 min
+       22 s, all 12 rows of ``lane_long`` at tt met with the figures of the CI run of 948607a.
    * - R42
      - The longer tap lines add about 6 x 1/4 x 246 fF x 1.8 V^2 = 1.2 pJ/bit, so the plan's
        2 pJ/bit for the final muxes and tap wiring is at least 3.3.

@@ -127,7 +127,7 @@ On a fresh machine of this kind, this sets everything up and runs the whole lane
 bash .ci/run --setup-only && make lane
 ```
 
-`make lane` builds the drawn stage and its netlist, the RTL image and the channels before the lane runs. On a fresh clone of 4eb3838 with an empty HOME the two commands took 17 min 20 s on a machine shared with other simulations, and `lane_long` met all 11 of its rows at tt with the figures of the CI run of 7cefaa5 given under Results.
+`make lane` builds the drawn stage and its netlist, the RTL image and the channels before the lane runs. On a fresh clone of f8d8bdb (the circuits of the CI run of 948607a), run with `env -i`, an empty HOME and the machine's PATH, PDK_ROOT, PDK, FLOW_HOME and PYTHON_EXE, the two commands exited 0 after 25 min 22 s on a machine shared with a sign-off run, and `lane_long` met all 12 of its rows at tt with the figures of that CI run given under Results (1191 CPU s, 0.25 GB).
 
 and this runs the tests and every sign-off configuration, which is what CI runs:
 
