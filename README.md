@@ -34,6 +34,15 @@ Each corner bench gets its trim codes and selects the way the chip does. It swee
 
 The figures come from `signoff run -j 14 signoff/lane.toml` and `signoff run -j 3 signoff/out_stage.toml` in the run of `.ci/run` on a clean clone of commit 948607a with an empty HOME and CI=true: the fifth drawing of the segment, the tap-line ladders with the final muxes' line driver doubled for their load, and every deck on shared model cards (`voltlaunch/fetcards.py`). `.ci/run` exited 0, and both configurations ended SIGNOFF OPEN, which means that everything that failed is on the pending list. Here that is the pad-node capacitance alone (`pad_cap` and `pad_cap_drawn`), which is not met and is recorded as out of reach, so neither configuration is signed off with SIGNOFF PASS. The lane's configuration judged 36 rows, each at the corners it names, and met all but `pad_cap`. Figures marked (x) hold the extracted output stage. The step ceiling of every transient deck is 15 ps (R32, `doc/run_cost.md`). At ff the decks whose operating point takes source stepping run with device bypass off (`doc/failures.md`).
 
+`signoff run --release` was run once on each configuration after that CI run, in the same clone of 948607a. Both exited 0, and their last lines were:
+
+```
+SIGNOFF OPEN out_stage (not signed off): 5 passed; open: spec; not applicable: lef, rebuilt, goals
+SIGNOFF OPEN lane (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+```
+
+The one row open in each is the pad node's budget, which carries `out_of_reach` with its five recorded drawings, so the release bars hold, but neither configuration reaches SIGNOFF PASS and the lane is not signed off. Every other row of both configurations is met at tt, ss and ff, and every fault is caught.
+
 `lane_long` and `lane_short` compare 268 to 269 far-end bits after the pipeline has filled and fold 279 to 285 bits into the eye. `blocks` compares 270 bits of the short channel and folds 254 of them into the eye.
 
 | Row | tt | ss | ff | Limit | Bench |

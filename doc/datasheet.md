@@ -303,7 +303,7 @@ The corners are tt (1.80 V, 25 C), ss (1.71 V, 105 C, res and cap high) and ff (
 | Worst setup and hold slack of the routed logic, slow and fast corners with 5 % derate (flow_setup_slack, flow_hold_slack) | +0.063 ns, +0.102 ns | | | at least 0 | flow |
 | Routing violations (flow_violations) | 0 | | | 0 | flow |
 
-The figures come from the run of `.ci/run` on a clean clone of commit 948607a (`signoff run -j 14 signoff/lane.toml`), as the README explains. The lane meets every row of the specification at tt, ss and ff, the five rows of the 32GFC test suite's transmitter tests included. The pad-node capacitance, the project's own row, reads 1.121 to 1.166 pF against 1.1 pF after five drawings and is recorded as out of reach, so the configuration ends SIGNOFF OPEN and not SIGNOFF PASS. The P/N skew at the pads misses the plan's 3 ps at ss (+8.5 ps), and the 1.25 GHz clock's even/odd difference misses the plan's 0.03 UI at ss and ff (Crossing jitter below). All three stand in `signoff/pending` with their figures. The calibration bench's eight mismatch samples at tt read 48.81 to 50.93 ohm.
+The figures come from the run of `.ci/run` on a clean clone of commit 948607a (`signoff run -j 14 signoff/lane.toml`), as the README explains. The lane meets every row of the specification at tt, ss and ff, the five rows of the 32GFC test suite's transmitter tests included. The pad-node capacitance, the project's own row, reads 1.121 to 1.166 pF against 1.1 pF after five drawings and is recorded as out of reach, so the configuration ends SIGNOFF OPEN and not SIGNOFF PASS, in CI and in `signoff run --release` alike (both exit 0, the release bars holding with that row out of reach). The P/N skew at the pads misses the plan's 3 ps at ss (+8.5 ps), and the 1.25 GHz clock's even/odd difference misses the plan's 0.03 UI at ss and ff (Crossing jitter below). All three stand in `signoff/pending` with their figures. The calibration bench's eight mismatch samples at tt read 48.81 to 50.93 ohm.
 
 ## Transmitter tests of the 32GFC test suite
 

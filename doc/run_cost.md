@@ -945,5 +945,5 @@ The benches took 1 to 16 % less CPU than in the CI run of 5e62164; the circuits 
 
 Against the CI run of 7cefaa5 the lane benches took 6.5 to 12 % more CPU and `blocks` 14 to 15 % more. The tap lines add about 360 nodes to every deck that holds the driver, the line drivers are twice as wide, and `blocks` now also carries a 0101 run in its swing deck and saves the 48 selector outputs in its pulse deck. The load of the machine moves CPU time by about 15 %, so these runs do not separate the ladders' share from the machine's. Every lane bench stays within the plan's 25 CPU-min a corner and `blocks` within its 20.
 
-`signoff run --release` was then run once on each configuration in the same clone: on `signoff/out_stage.toml` it ended SIGNOFF OPEN with exit 0, the pad node being the one row open, which carries `out_of_reach`.
+`signoff run --release` was then run once on each configuration in the same clone. Both ended SIGNOFF OPEN with exit 0, the pad node being the one row open in each, which carries `out_of_reach`. The release of the lane's configuration took 44 minutes beside a `make lane` on a fresh clone and a `lane_long` at ss on 25f3fc0, with 31.1 minutes for its benches and 10.9 for its faults, and printed the same row figures as the CI run.
 
