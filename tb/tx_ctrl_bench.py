@@ -265,6 +265,13 @@ async def start(dut, corner="tt", r_ref=R_REF):
     return lane, Comparator(dut, corner, r_ref)
 
 
+def codes_near_expected(dut, comparator):
+    """Both trim codes within one step of what the comparator model expects."""
+    expected_pu, expected_pd = comparator.expected_codes(int(dut.pu_trim.value))
+    assert abs(int(dut.pu_trim.value) - expected_pu) <= 1
+    assert abs(int(dut.pd_trim.value) - expected_pd) <= 1
+
+
 # Reset
 
 @cocotb.test()
@@ -586,9 +593,7 @@ async def reset_during_calibration(dut):
     dut.rst_n.value = 1
     await ClockCycles(dut.clk_word, 3)
     await lane.bring_up()
-    expected_pu, expected_pd = comparator.expected_codes(int(dut.pu_trim.value))
-    assert abs(int(dut.pu_trim.value) - expected_pu) <= 1
-    assert abs(int(dut.pd_trim.value) - expected_pd) <= 1
+    codes_near_expected(dut, comparator)
 
 
 @cocotb.test()
@@ -605,9 +610,7 @@ async def recalibration_restarts(dut):
     restarted = comparator.decisions
     state = await lane.wait_state({DATA, FAIL})
     assert state == DATA
-    expected_pu, expected_pd = comparator.expected_codes(int(dut.pu_trim.value))
-    assert abs(int(dut.pu_trim.value) - expected_pu) <= 1
-    assert abs(int(dut.pd_trim.value) - expected_pd) <= 1
+    codes_near_expected(dut, comparator)
     assert comparator.decisions - restarted in (18, 19, 20)
 
 
@@ -672,9 +675,7 @@ async def calibration_stops_when_disabled(dut):
         await lane.control()
     await lane.wait_state({DATA, FAIL})
     assert int(dut.seq_state.value) == DATA
-    expected_pu, expected_pd = comparator.expected_codes(int(dut.pu_trim.value))
-    assert abs(int(dut.pu_trim.value) - expected_pu) <= 1
-    assert abs(int(dut.pd_trim.value) - expected_pd) <= 1
+    codes_near_expected(dut, comparator)
 
 
 @cocotb.test()
@@ -689,9 +690,7 @@ async def calibration_stops_on_recal(dut):
     restarted = comparator.decisions
     state = await lane.wait_state({DATA, FAIL})
     assert state == DATA
-    expected_pu, expected_pd = comparator.expected_codes(int(dut.pu_trim.value))
-    assert abs(int(dut.pu_trim.value) - expected_pu) <= 1
-    assert abs(int(dut.pd_trim.value) - expected_pd) <= 1
+    codes_near_expected(dut, comparator)
     assert comparator.decisions - restarted in (18, 19, 20)
 
 
