@@ -1,8 +1,12 @@
+import importlib.util
 import re
+from pathlib import Path
 
 import pytest
 
 from voltlaunch import drvgen, ports as names
+
+ROOT = Path(__file__).resolve().parent.parent
 
 
 def subckt_ports(text):
@@ -192,3 +196,17 @@ def test_header_and_one_subcircuit_each(tmp_path):
 def test_usage_error():
     assert drvgen.main([]) == 2
     assert drvgen.main(["only_one.spice"]) == 2
+
+
+def _layout_module(name):
+    spec = importlib.util.spec_from_file_location(f"{name}_for_drvgen", ROOT / "layout" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_ladder_geometry_follows_the_drawn_stage():
+    segment, stage = _layout_module("seg_out"), _layout_module("out_stage")
+    assert drvgen.COLUMN_UM == pytest.approx(segment.WIDTH)
+    assert drvgen.ROW_UM == pytest.approx(segment.HEIGHT)
+    assert drvgen.ROW_GAP_UM == pytest.approx(stage.ROW_GAP)
