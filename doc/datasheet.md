@@ -175,7 +175,7 @@ Clearing enable returns the sequencer to IDLE on the next edge from any state, a
 
 ## Calibration
 
-`tx_cal` finds the pull-up code first and then the pull-down code, each by a successive approximation over the nine bits, MSB first, from mid-scale (256). In the first step the replica pull-up drives ZQ against the board's 1200 ohm through the closed reference switch, and the comparator compares the node between the switch halves with TAP1. In the second step the switch opens, the replica pull-up stays on at its new code, the replica pull-down turns on, and the comparator compares their node with TAP2. The taps sit at 0.50466 and 0.50214 of VDD, so that the leg's small-signal dV/dI, not its V/I, lands on 50 ohm. A higher code is a stronger pull-up or pull-down. The codes are not tracked after calibration. They hold each leg within 45 to 55 ohm at the temperature and supply where they were found, but codes found at one end of the temperature and supply range can fail that window at the other end, as they do at ss and ff. Write recal after the die's temperature or supply has moved. Our benches calibrate at the corner they run and do not show this drift.
+`tx_cal` finds the pull-up code first and then the pull-down code, each by a successive approximation over the nine bits, MSB first, from mid-scale (256). In the first step the replica pull-up drives ZQ against the board's 1200 ohm through the closed reference switch, and the comparator compares the node between the switch halves with TAP1. In the second step the switch opens, the replica pull-up stays on at its new code, the replica pull-down turns on, and the comparator compares their node with TAP2. The taps sit at 0.50466 and 0.50214 of VDD, so that the leg's small-signal dV/dI, not its V/I, lands on 50 ohm. A higher code is a stronger pull-up or pull-down. The codes are not tracked after calibration. They hold each leg within 45 to 55 ohm at the temperature and supply where they were found, but codes found at one end of the temperature and supply range can fail that window at the other end. They did at ss and ff when the codes that `tx_cal` found on the transistor replica at one end were held and the extracted segment was run at the other. Those runs are not among our benches, which always calibrate at the corner they run. Write recal after the die's temperature or supply has moved.
 
 The FSM moves on a tick of one word clock in eight. Each decision waits for the synchronised VALID to fall with CMP_CLK low, raises CMP_CLK, waits for VALID to rise, reads Q and lowers CMP_CLK. Each of these two waits times out when the 33rd tick passes without the event (264 word clocks, 3.4 us). A search that ends at code 0 takes one more decision there.
 
