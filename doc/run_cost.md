@@ -947,3 +947,20 @@ Against the CI run of 7cefaa5 the lane benches took 6.5 to 12 % more CPU and `bl
 
 `signoff run --release` was then run once on each configuration in the same clone. Both ended SIGNOFF OPEN with exit 0, the pad node being the one row open in each, which carries `out_of_reach`. The release of the lane's configuration took 44 minutes beside a `make lane` on a fresh clone and a `lane_long` at ss on 25f3fc0, with 31.1 minutes for its benches and 10.9 for its faults, and printed the same row figures as the CI run.
 
+
+### CI run of e60fd98, the same decks again
+
+`.ci/run` on a clean clone of e60fd98 (empty HOME, CI=true, eight cores, a copy of the shared folder beside it) exited 0 with both configurations SIGNOFF OPEN on the pad node alone, as in the run of 948607a. The decks, limits and faults are those of 948607a, since only documents, the pending list, a drvgen test and the logic bench's shared trim-code check changed between the two, and the row figures printed were the same. `make check` took 50 min 13 s: 59 s of pytest (789 passed), then 48.9 minutes for the lane's configuration (35.3 for its benches and 13.6 for its three faults, each caught), with the drawn stage's configuration beside it for 2.5 minutes. The lowest available memory was 13.51 GB over 151 readings 20 s apart, and no bench was killed.
+
+| Bench | tt | ss | ff | Peak memory |
+|---|---|---|---|---|
+| lane_long | 1389 CPU s (23.1 min) | 1326 (22.1) | 1545 (25.8) | 0.25 GB |
+| lane_short | 1365 (22.7) | 1203 (20.0) | 1506 (25.1) | 0.25 GB |
+| blocks | 1134 (18.9) | 1114 (18.6) | 1500 (25.0) | 0.23 GB |
+| cal | 102 (1.7) | 104 (1.7) | 166 (2.8) | 0.20 GB |
+| cal, eight mismatch samples at tt (kit subcircuits) | 135 to 267 each | | | 1.60 GB |
+| stage_ac | 27 | 24 | 38 | 0.30 GB |
+| flow | 752 (12.5) | | | 0.77 GB |
+| logic | 9 | | | 0.10 GB |
+
+On the same decks the lane benches took 16 to 33 % more CPU than in the run of 948607a and `blocks` 34 to 36 % more, while `cal`, `stage_ac` and the flow moved by -15 to +5 %. That is more than the 15 % that the machine's load had been seen to move them by. At ff `lane_long` and `lane_short` went over the 25 CPU-min a corner and `blocks` over its 20. The benches of this run add up to 243 CPU-min, and with the faults' seven runs (64 CPU-min) to 307, against the plan's 260 CPU-min a CI run. Why the same decks cost this much more was not looked into, so the CPU budget stands in the pending list as `ci_cpu`.
