@@ -323,7 +323,11 @@ def draw_row(cv, row, y0, y_e, y_u, slots, strap_x):
             cv.rect("met1", xc - 0.16, y_bus - 0.16, xc + 0.16, y_bus + 0.16)
             via1(cv, xc, y_bus)
     if groups:
-        cv.rect("npc", min(g[1] for g in groups) - 0.04, y_e - 0.02, max(g[2] for g in groups) + 0.04, y_e + 0.35)
+        # npc 0.1 um round every poly contact (licon.15) and 0.04 um past the strips' ends
+        contacts = [xc for g in groups for xc in g[3]]
+        lo = min(min(g[1] for g in groups) - 0.04, min(contacts) - 0.085 - 0.1)
+        hi = max(max(g[2] for g in groups) + 0.04, max(contacts) + 0.085 + 0.1)
+        cv.rect("npc", lo, y_e - 0.02, hi, y_e + 0.35)
 
     # drain lines
     row.drain_lines = {}

@@ -91,3 +91,27 @@ def test_inner_shapes_keep_off_the_side_edges(cell):
         if (polygon.layer, polygon.datatype) in full_width and x0 < EPS and x1 > seg_out.WIDTH - EPS:
             continue
         assert x0 >= 0.5 - EPS and x1 <= seg_out.WIDTH - 0.5 + EPS, (polygon.layer, x0, x1)
+
+
+def layer_shapes(cell, name):
+    layer, datatype = seg_out.LAYERS[name]
+    return [p for p in cell.polygons if (p.layer, p.datatype) == (layer, datatype)]
+
+
+def test_npc_encloses_every_poly_contact(cell):
+    # licon.15 of the kit's rules: npc 0.1 um round every contact on poly, here taken square
+    npc = layer_shapes(cell, "npc")
+    poly = layer_shapes(cell, "poly")
+    active = layer_shapes(cell, "diff") + layer_shapes(cell, "tap")
+    short = []
+    checked = 0
+    for contact in layer_shapes(cell, "licon"):
+        if not gdstk.boolean(contact, poly, "and") or gdstk.boolean(contact, active, "and"):
+            continue
+        checked += 1
+        (x0, y0), (x1, y1) = contact.bounding_box()
+        ring = gdstk.rectangle((x0 - 0.1 + EPS, y0 - 0.1 + EPS), (x1 + 0.1 - EPS, y1 + 0.1 - EPS))
+        if gdstk.boolean(ring, npc, "not"):
+            short.append((round(x0, 3), round(y0, 3)))
+    assert checked > 100
+    assert not short, short
