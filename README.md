@@ -87,9 +87,9 @@ Each lane bench's skew row is the largest of 141 near-end transitions, and its s
 
 The tap-line ladders load each final mux with about 476 fF of wire and 48 selectors, against 54 fF of wire before. The line driver was doubled for that load (`spice/tap_mux.spice`), because at ss its edge at the farthest selector had slowed from 115 to 179 ps and leg P's arrivals had moved up to 29 ps off leg N's (`doc/failures.md`). The lane's energy went from 19.7 to 22.8 pJ/bit at tt with it, still within 35. In the same run the far-end crossings show an even/odd UI difference of -40.8 ps at ss on the long channel and -36.0 ps on the short one (+3.3 and -0.6 ps at tt), which the 1.25 GHz clock's duty cycle shows up as (`doc/jitter.md`). It is 0.10 UI against the plan's 0.03 UI and was there before the ladders too (-36.3 ps in `lane_long` at ss on 25f3fc0). The driver bench's pulses put it in the final muxes, whose clock-high slot is about 35 ps short at ss (`doc/failures.md`). It stands in `signoff/pending`, and the eye width at ss is 0.84 UI with it.
 
-The drawn stage alone (`signoff/out_stage.toml`) passes the sign-off's DRC, in the kit's KLayout deck and Magic's full rules, and LVS and pex, with an area of 190,560 um^2, and its layout fault is caught. Its netlist holds 3,360 transistor instances, folded from the 6,960 of Magic's netlist on this machine.
+The drawn stage alone (`signoff/out_stage.toml`) passes the sign-off's DRC (the kit's KLayout deck and Magic's full rules), LVS and pex, with an area of 190,560 um^2, and its layout fault is caught. Its netlist holds 3,360 transistor instances, folded from the 6,960 of Magic's netlist on this machine.
 
-The sign-off's DRC does not hold the kit's licon.15 (npc 0.1 um round every contact on poly). The kit's full KLayout deck with its front-end checks on reports no licon.15 on the stage of 8c88fe6, and its only other reports, licon.7 on the resistors' 0.19 x 2.0 um contacts, come from the deck; in CI a layout test checks npc round every poly contact of the segment (`doc/out_stage_layout.md`).
+The sign-off's DRC does not hold the kit's licon.15 (npc 0.1 um round every contact on poly). A layout test stands in for it in CI, and the kit's full KLayout deck, run by hand, reports no licon.15 on the stage (`doc/out_stage_layout.md`).
 
 | Row of signoff/out_stage.toml | tt | ss | ff | Limit |
 |---|---|---|---|---|

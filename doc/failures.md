@@ -250,7 +250,6 @@ The driver bench's pulse deck at ss places it in the final muxes. A one-bit puls
 
 The eye width at ss is still 0.84 UI and every row holds, so the item stands in `signoff/pending` (clock_duty_ss). The fix is to match the rising and falling edges of CK and CKB at the muxes at ss, which was not tried here.
 
-
 ## Enable strips' end contacts 0.09 um inside npc
 
-In `layout/seg_out.py` the npc over each row's enable strips stopped 0.04 um past the poly, and the poly ended 0.05 um past its last contact, so the end contacts had 0.09 um of npc on the strip's axis against the kit's 0.1 um (licon.15): four a segment, 192 on the stage. The sign-off's DRC passed with them; the kit's full KLayout deck with its front-end checks reported them. The npc now reaches 0.1 um past every contact of the strips, the full deck reports no licon.15 on 8c88fe6, and the project's netlist of the stage is the same file as before. `tests/test_layout_seg.py` checks npc round every poly contact of the segment.
+In `layout/seg_out.py` the npc over each row's enable strips stopped 0.04 um past the poly, and the poly ended 0.05 um past its last contact, so the end contacts had 0.09 um of npc on the strip's axis against the kit's 0.1 um (licon.15): the kit's full KLayout deck with its front-end checks reported four a segment, 192 on the stage, on the drawn shapes of 7bd80d3, where the sign-off's DRC had passed. The npc now reaches 0.1 um past every contact of the strips, the full deck reports no licon.15 on 8c88fe6, and the project's netlist of the stage is the same file as before. `tests/test_layout_seg.py` checks npc round every poly contact of the segment.

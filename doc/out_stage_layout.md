@@ -88,8 +88,8 @@ Every port of `spice/out_stage.spice` has one label in the top cell: the text on
 
 ## Checks
 
-`signoff run signoff/out_stage.toml` on the present stage (commit 8c88fe6) passes the sign-off's DRC, in the kit's KLayout deck and Magic's full rules and LVS against `spice/out_stage.spice` with `spice/seg_out.spice`, with an area of 190,561 um^2. The rows and the layout fault are in `signoff/out_stage.toml` and in the README.
+`signoff run signoff/out_stage.toml` on the present stage (commit 8c88fe6) passes the sign-off's DRC (the kit's KLayout deck and Magic's full rules) and LVS against `spice/out_stage.spice` with `spice/seg_out.spice`, with an area of 190,561 um^2. The rows and the layout fault are in `signoff/out_stage.toml` and in the README.
 
-The sign-off's DRC does not hold the kit's licon.15, npc at least 0.1 um round every contact on poly: it passed on an earlier drawing whose enable strips had 0.09 um of npc past their end contacts, 192 on the stage. The kit's full KLayout deck, `sky130A.lydrc` from `$PDK_ROOT/sky130A/libs.tech/klayout/drc` with `FEOL` set to true in a copy outside the repository, run on `build/layout/out_stage.gds` of 8c88fe6 (`klayout -b -r`, 12 s), reports no licon.15 and no other rule except licon.7. It reports licon.7 on 70 contacts of each segment, which are the 0.19 x 2.0 um contacts of the res_high_po resistors inside rpm, none of them on tap. licon.7 asks 0.12 um of tap round a contact on tap, and the deck reports every contact wider than 0.17 um both ways, on tap or not, so these reports come from the deck and not from the drawing. This run is not part of CI. In CI, `tests/test_layout_seg.py` checks that npc covers 0.1 um round every contact on poly of the segment, taken square, and stands in for licon.15.
+The sign-off's DRC does not hold the kit's licon.15, npc at least 0.1 um round every contact on poly: it passed on the drawing of 7bd80d3, whose enable strips had 0.09 um of npc past their end contacts, 192 on the stage by the deck below. The kit's full KLayout deck, `sky130A.lydrc` from `$PDK_ROOT/sky130A/libs.tech/klayout/drc` with `FEOL` set to true in a copy outside the repository, run on the drawn shapes (`build/layout/out_stage.gds`) of 8c88fe6 (`klayout -b -r`, 12 s), reports no licon.15 and no other rule except licon.7. It reports licon.7 on 70 contacts of each segment, which are the 0.19 x 2.0 um contacts of the res_high_po resistors inside rpm, none of them on tap. licon.7 asks 0.12 um of tap round a contact on tap, and the deck reports every contact wider than 0.17 um both ways, on tap or not, so these reports come from the deck and not from the drawing. This run is not part of CI. In CI, `tests/test_layout_seg.py` checks that npc covers 0.1 um round every contact on poly of the segment, taken square, and stands in for licon.15.
 
 `tests/test_layout_stage.py` builds the stage around two stand-in segments and checks the top cell, the 48 references and one label on a pin shape for every port. The layout fault `tests/faults/trunk_too_narrow.patch` draws the PADP trunk at 1.6 um. Measured on the shapes, leg P goes from 0.247 to 0.449 ohm, 0.202 ohm from the replica, and the fault run of the same sign-off catches it on wiring_rep_diff_ohm.
