@@ -100,7 +100,7 @@ The sign-off's DRC does not hold the kit's licon.15 (npc 0.1 um round every cont
 
 The gated segment keeps its trim off the pad path: each coarse finger has one switch at the rail whose gate its enable holds off, so a disabled finger shows the pad only an off drain, and the fine trim sits behind the fixed finger's switch. That leaves seven pad-side nets a side instead of about a dozen, and one segment reads 19.7 to 22.6 fF on the schematic at tt, ss, ff and the four crossings, against 39.0 to 47.1 fF for the switched-finger segment before it (`make seg-cap`, `doc/seg_out_trim.md`, where four directions are compared). The fifth drawing puts the coarse units of bits 5 to 7 at their own finger ends, narrows the PAD stack to 2 um and the trunk to 5 um, and the replica's wiring copy follows the leg from 0.156 to 0.247 ohm. Drawn, each segment adds 23.6 fF of wiring on its pad-side nets (26.2 fF on the fourth drawing), so the pad node reads 1.12 to 1.17 pF against the 1.1 pF row, 0.8 to 2.8 fF a segment over. What is left on those nets is mostly the res_high_po heads and the switches' own contacts, and the trunk's capacitance is mostly the fringe of its 458 um length, which the segment's width sets. A further drawing read 1.096, 1.110 and 1.135 pF on the stage alone but left the driver bench's pulse deck at ff without an operating point, so it was taken back (`doc/failures.md`). The row is therefore recorded as out of reach with its five drawings, and the return loss meets -11 dB and the project's -12 dB at every corner with 1.21 dB or more to spare on -12 dB.
 
-`make check` took 43 min 5 s in that run on eight cores. `make layout` and pytest came first (788 tests passed in 1.0 minute). The lane's configuration ran for 41.7 minutes, 30.8 for its benches and 10.9 for its three faults, and each fault was caught: the segment map without break-before-make, the calibration comparator's inputs swapped and the seg_sel post-complement fault. The drawn stage's configuration ran beside it for 3.0 minutes. CPU a bench: lane_long 19.6, 19.1 and 22.0 CPU-min at tt, ss and ff, lane_short 17.2, 17.4 and 19.2, blocks 14.1, 13.7 and 18.6, cal 1.8, 1.8 and 3.3 (2.5 to 4.7 for each of its eight mismatch samples at tt, which stay on the kit's own subcircuits), stage_ac 0.5, 0.4 and 0.7, flow 11.9 and logic 0.2. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The largest decks held 0.25 GB (a lane deck), 0.23 GB (driver), 0.30 GB (stage AC), 0.20 GB (cal, 1.60 GB for a mismatch sample) and 0.79 GB (flow). The machine's available memory never fell below 13.98 GB (130 readings 20 s apart, printed by `.ci/run`), and no bench was killed for memory. The CI run of 7cefaa5, with the lumped tap lines and the fourth drawing, had taken 39 min 24 s with lane benches of 15.5 to 20.0 CPU-min. The CI run of e60fd98, on the same decks, printed the same row figures, but its benches at ff went over those CPU targets (`doc/run_cost.md`, pending as `ci_cpu`).
+`make check` took 43 min 5 s in that run on eight cores. `make layout` and pytest came first (788 tests passed in 1.0 minute). The lane's configuration ran for 41.7 minutes, 30.8 for its benches and 10.9 for its three faults, and each fault was caught: the segment map without break-before-make, the calibration comparator's inputs swapped and the seg_sel post-complement fault. The drawn stage's configuration ran beside it for 3.0 minutes. CPU a bench: lane_long 19.6, 19.1 and 22.0 CPU-min at tt, ss and ff, lane_short 17.2, 17.4 and 19.2, blocks 14.1, 13.7 and 18.6, cal 1.8, 1.8 and 3.3 (2.5 to 4.7 for each of its eight mismatch samples at tt, which stay on the kit's own subcircuits), stage_ac 0.5, 0.4 and 0.7, flow 11.9 and logic 0.2. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The largest decks held 0.25 GB (a lane deck), 0.23 GB (driver), 0.30 GB (stage AC), 0.20 GB (cal, 1.60 GB for a mismatch sample) and 0.79 GB (flow). The machine's available memory never fell below 13.98 GB (130 readings 20 s apart, printed by `.ci/run`), and no bench was killed for memory. The CI run of 7cefaa5, with the lumped tap lines and the fourth drawing, had taken 39 min 24 s with lane benches of 15.5 to 20.0 CPU-min. The CI runs of e60fd98 and 21e878f, on the same circuits, printed the same row figures, but their benches went over those CPU targets, at ff in the first and at every corner in the second, whose `make check` took 73 min 6 s (`doc/run_cost.md`, pending as `ci_cpu`).
 
 Energy counts every transistor block, its clock buffers, the tap-line ladders and the 16 kit buffers that carry d16 into the mux tree, all on one supply. The 32:16 stage itself is RTL in the co-simulation, and the plan's 0.2 pJ/bit for it is not in the figure.
 

@@ -410,4 +410,4 @@ Each bench prints its own CPU seconds (the bench and every simulator it starts) 
 | flow | 11.9 CPU-min | | | 0.79 GB |
 | stage_ac (drawn stage alone) | 0.5 CPU-min | 0.4 CPU-min | 0.7 CPU-min | 0.30 GB |
 
-The whole CI run (`.ci/run`, `make check`) took 43 min 5 s: 1.0 minute of pytest after `make layout`, then 41.7 minutes for the lane's configuration (30.8 for the benches and 10.9 for its three faults, each caught), with the drawn stage's configuration beside it for 3.0 minutes. The lowest available memory was 13.98 GB over 130 readings, and no bench was killed. The CI run of 7cefaa5, with the lumped tap lines and the fourth drawing, took 39 min 24 s, and the benches now take 6 to 15 % more CPU, about what the machine's load moves them by, so the ladders' share is not told apart. The specification aims at 30 minutes and the plan allows 90. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The CI run of e97c680, on the kit's subcircuits, had taken 88 min 23 s, with lane runs of 25.6 to 31.9 CPU-min and 4.23 GB decks (`doc/run_cost.md`). The CI run of e60fd98, on the same decks, printed the same row figures, but its benches at ff went over those CPU targets (`doc/run_cost.md`).
+The whole CI run (`.ci/run`, `make check`) took 43 min 5 s: 1.0 minute of pytest after `make layout`, then 41.7 minutes for the lane's configuration (30.8 for the benches and 10.9 for its three faults, each caught), with the drawn stage's configuration beside it for 3.0 minutes. The lowest available memory was 13.98 GB over 130 readings, and no bench was killed. The CI run of 7cefaa5, with the lumped tap lines and the fourth drawing, took 39 min 24 s, and the benches now take 6 to 15 % more CPU, about what the machine's load moves them by, so the ladders' share is not told apart. The specification aims at 30 minutes and the plan allows 90. Every lane bench is within the plan's 25 CPU-min a corner and `blocks` within its 20. The CI run of e97c680, on the kit's subcircuits, had taken 88 min 23 s, with lane runs of 25.6 to 31.9 CPU-min and 4.23 GB decks (`doc/run_cost.md`). The CI runs of e60fd98 and 21e878f, on the same circuits, printed the same row figures, but their benches went over those CPU targets, at ff in the first and at every corner in the second, whose `make check` took 73 min 6 s (`doc/run_cost.md`).

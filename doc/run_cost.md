@@ -964,3 +964,20 @@ Against the CI run of 7cefaa5 the lane benches took 6.5 to 12 % more CPU and `bl
 | logic | 9 | | | 0.10 GB |
 
 On the same decks the lane benches took 16 to 33 % more CPU than in the run of 948607a and `blocks` 34 to 36 % more, while `cal`, `stage_ac` and the flow moved by -15 to +5 %. That is more than the 15 % that the machine's load had been seen to move them by. At ff `lane_long` and `lane_short` went over the 25 CPU-min a corner and `blocks` over its 20. The benches of this run add up to 243 CPU-min, and with the faults' seven runs (64 CPU-min) to 307, against the plan's 260 CPU-min a CI run. Why the same decks cost this much more was not looked into, so the CPU budget stands in the pending list as `ci_cpu`.
+
+### CI run of 21e878f, the same netlists again
+
+`.ci/run` on a clean clone of 21e878f (empty HOME, CI=true, eight cores, a copy of the shared folder beside it) exited 0 with both configurations SIGNOFF OPEN on the pad node alone. Against e60fd98 the segment's npc was widened round the enable strips' contacts, which left the project's netlist of the stage the same file, so every deck simulated the same circuit, and the row figures printed were the same. `make check` took 73 min 6 s: 1.7 minutes of pytest (790 passed), then 70.9 minutes for the lane's configuration (52.3 for its benches and 18.6 for its three faults, each caught), with the drawn stage's configuration beside it for 4.7 minutes. The lowest available memory was 13.71 GB over 220 readings 20 s apart, and no bench was killed.
+
+| Bench | tt | ss | ff | Peak memory |
+|---|---|---|---|---|
+| lane_long | 2150 CPU s (35.8 min) | 2082 (34.7) | 2464 (41.1) | 0.25 GB |
+| lane_short | 1896 (31.6) | 1791 (29.9) | 2075 (34.6) | 0.25 GB |
+| blocks | 1484 (24.7) | 1478 (24.6) | 1868 (31.1) | 0.23 GB |
+| cal | 159 (2.7) | 159 (2.6) | 278 (4.6) | 0.20 GB |
+| cal, eight mismatch samples at tt (kit subcircuits) | 248 to 503 each | | | 1.60 GB |
+| stage_ac | 41 | 38 | 58 | 0.30 GB |
+| flow | 1417 (23.6) | | | 0.76 GB |
+| logic | 11 | | | 0.10 GB |
+
+On the same circuits every bench took more CPU than in the run of e60fd98: the lane benches 38 to 59 %, `blocks` 25 to 33 %, `cal` and `stage_ac` 51 to 67 % and the flow 88 %. The benches add up to 364 CPU-min, and with the faults' seven runs (86 CPU-min) to 449, against the plan's 260 CPU-min a CI run, and every lane bench and `blocks` is over its target at every corner. Apart from a code-duplication scan of a few seconds at its start, nothing else ran on the machine during the run; why the same decks cost this much more was not looked into, and `ci_cpu` stays in the pending list.
