@@ -89,7 +89,7 @@ The tap-line ladders load each final mux with about 476 fF of wire and 48 select
 
 The drawn stage alone (`signoff/out_stage.toml`) passes the sign-off's DRC (the kit's KLayout deck and Magic's full rules), LVS and pex, with an area of 190,560 um^2, and its layout fault is caught. Its netlist holds 3,360 transistor instances, folded from the 6,960 of Magic's netlist on this machine.
 
-The sign-off's DRC does not hold the kit's licon.15 (npc 0.1 um round every contact on poly). A layout test stands in for it in CI, and the kit's full KLayout deck, run by hand, reports no licon.15 on the stage (`doc/out_stage_layout.md`).
+The sign-off's DRC does not hold the kit's licon.15 (npc 0.1 um round every contact on poly). A layout test stands in for it in CI, and the kit's full KLayout deck, run outside CI, reports no licon.15 on the stage (`doc/out_stage_layout.md`).
 
 | Row of signoff/out_stage.toml | tt | ss | ff | Limit |
 |---|---|---|---|---|
